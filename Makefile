@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile                    BELQ build, benches and checks
+# ============================================================================
+PYTHON  ?= python3
+BUILD   ?= build
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lint synth model loop vco plots test check signoff clean
+
+all: lint synth model loop plots
+
+# logic
+lint:
+	verilator --lint-only -Wall -Irtl rtl/belq_logic.sv --top-module belq_logic
+	verilator --lint-only -Wall -Irtl rtl/belq_cosim.sv --top-module belq_cosim
+
+synth:
+	mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log \
+	  -p "read_slang $(filter-out rtl/belq_cosim.sv,$(wildcard rtl/*.sv)) --top belq_logic; synth -top belq_logic; stat"
+
+# model
+model:
+	$(PYTHON) model/run_model.py build --build $(BUILD)/model
+
+# benches at one corner, with plots
+vco:
+	mkdir -p $(BUILD)/vco_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/vco_$(CORNER)) $(PYTHON) scripts/vco_sweep.py --plot
+
+loop:
+	mkdir -p $(BUILD)/loop_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) $(PYTHON) scripts/belq_bench.py loop --plot
+
+plots: vco
+
+# checks
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

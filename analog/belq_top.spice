@@ -1,0 +1,71 @@
+* ============================================================================
+* belq_top.spice              BELQ analog top level
+* ============================================================================
+* The logic's outputs reach the blocks through kit buf_2 cells on the
+* analog supply, as in the chip.
+.subckt belq_top vdd vss ref_in ck_t ck_c dqs_t dqs_c ref fb bb
++ l_band3 l_band2 l_band1 l_band0 l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0
++ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en
+
+* logic interface buffers
+xbb3  l_band3  vss vss vdd vdd band3  sky130_fd_sc_hd__buf_2
+xbb2  l_band2  vss vss vdd vdd band2  sky130_fd_sc_hd__buf_2
+xbb1  l_band1  vss vss vdd vdd band1  sky130_fd_sc_hd__buf_2
+xbb0  l_band0  vss vss vdd vdd band0  sky130_fd_sc_hd__buf_2
+xbp4  l_pcode4 vss vss vdd vdd pcode4 sky130_fd_sc_hd__buf_2
+xbp3  l_pcode3 vss vss vdd vdd pcode3 sky130_fd_sc_hd__buf_2
+xbp2  l_pcode2 vss vss vdd vdd pcode2 sky130_fd_sc_hd__buf_2
+xbp1  l_pcode1 vss vss vdd vdd pcode1 sky130_fd_sc_hd__buf_2
+xbp0  l_pcode0 vss vss vdd vdd pcode0 sky130_fd_sc_hd__buf_2
+xbm3  l_mod3   vss vss vdd vdd mod3   sky130_fd_sc_hd__buf_2
+xbm2  l_mod2   vss vss vdd vdd mod2   sky130_fd_sc_hd__buf_2
+xbm1  l_mod1   vss vss vdd vdd mod1   sky130_fd_sc_hd__buf_2
+xbm0  l_mod0   vss vss vdd vdd mod0   sky130_fd_sc_hd__buf_2
+xbpr  l_preset vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
+xben  l_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+
+* bias and reference path
+xbias  vdd vss bias_en ibias vmid  bias
+xrefb  vdd vss ref_in ref  ref_buffer
+
+* phase detectors
+xpfd   vdd vss ref fb up up_b dn dn_b  pfd
+xbbpd  vdd vss ref fb bb  bbpd
+
+* pumps
+xcpi   vdd vss up up_b dn dn_b preset vmid ibias vi  cp_int
+xcpp   vdd vss up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
+
+* oscillator
+xring  vdd vss vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+
+* output buffers, the same on every node
+xob0  vdd vss p0 ck_t   outbuf
+xob1  vdd vss p1 pclk   outbuf
+xob2  vdd vss p2 dqs_t  outbuf
+xob3  vdd vss p3 dummy3 outbuf
+xob4  vdd vss p4 ck_c   outbuf
+xob5  vdd vss p5 dummy5 outbuf
+xob6  vdd vss p6 dqs_c  outbuf
+xob7  vdd vss p7 dummy7 outbuf
+
+* feedback divider
+xpre   vdd vss pclk pq pq_b  prescaler
+xcnt   vdd vss pq mod3 mod2 mod1 mod0 fb  counter
+
+* wire loads
+cw_up     up     vss  2f
+cw_up_b   up_b   vss  2f
+cw_dn     dn     vss  2f
+cw_dn_b   dn_b   vss  2f
+cw_vi     vi     vss  5f
+cw_vp     vp     vss  5f
+cw_ibias  ibias  vss  10f
+cw_vmid   vmid   vss  10f
+cw_ref    ref    vss  3f
+cw_fb     fb     vss  5f
+cw_bb     bb     vss  2f
+cw_pclk   pclk   vss  2f
+cw_pq     pq     vss  1f
+cw_preset preset vss  5f
+.ends belq_top
