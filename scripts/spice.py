@@ -13,26 +13,48 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEV_HEADERS = Path(os.environ.get("BELQ_DEV_HEADERS", "/tmp/belq/headers"))
-CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CELL_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LIMITS = ROOT / "signoff/belq.limits.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\b")
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def corner_header(corner):
-    """Header of the corner: signoff's own in a signoff run, else a development copy."""
+def corner_header(corner, workdir):
+    """Header of the corner: signoff's own in a signoff run, else one written from the limits file."""
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
         return Path(header)
-    path = DEV_HEADERS / f"{corner}.spice"
-    if not path.exists():
-        raise SimulationError(f"no corner header {path}")
+    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if corner not in corners:
+        raise SimulationError(f"no corner {corner} in {LIMITS}")
+    c = corners[corner]
+    models = PDK / "libs.tech/combined"
+    rescap = f"res_{c.get('res', 'typical')}__cap_{c.get('cap', 'typical')}"
+    lines = [f"* {corner}, development header",
+             ".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {models}/continuous/parameters_fet_{c['process']}.spice",
+             f".include {models}/continuous/parameters_res_{c.get('res', 'nom')}.spice",
+             f".include {models}/continuous/parameters_cap_{c.get('cap', 'nom')}.spice"]
+    lines += [f".include {models}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {models}/corners/{c['process']}.spice",
+              f".include {models}/corners/{c['process']}/specialized_cells.spice",
+              f".include {models}/rescap/{rescap}.spice",
+              f".include {models}/rescap/{rescap}__lin.spice",
+              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    path = Path(workdir) / f"header_{corner}.spice"
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -45,11 +67,12 @@ def cell_netlists():
     return blocks + [CELL_LIBRARY]
 
 
-def compose(body, corner="tt", params=None, includes=()):
+def compose(body, corner="tt", params=None, includes=(), workdir=None):
     """Deck text: title, header, netlists, extra includes, parameters, body."""
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or Path(body).resolve().parent)
     lines = Path(body).read_text().splitlines()
     title, rest = lines[0], lines[1:]
-    deck = [title, f".include {corner_header(corner)}"]
+    deck = [title, f".include {corner_header(corner, workdir)}"]
     deck += [f".include {p}" for p in cell_netlists()]
     deck += [f".include {Path(p).resolve()}" for p in includes]
     for name, value in (params or {}).items():
@@ -59,21 +82,33 @@ def compose(body, corner="tt", params=None, includes=()):
 
 
 def parse_figures(text):
+    """Figures printed as 'name = number', with SPICE scale suffixes.
+
+    A name printed twice with different values raises, because a search or a
+    repeated measure would otherwise hand back whichever came last.
+    """
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+        if not match:
+            continue
+        suffix = match.group(3).lower()
+        if suffix not in SCALE:
+            raise SimulationError(f"unreadable figure line: {line.strip()}")
+        name, value = match.group(1).lower(), float(match.group(2)) * SCALE[suffix]
+        if name in figures and figures[name] != value:
+            raise SimulationError(f"figure {name} printed twice with different values")
+        figures[name] = value
     return figures
 
 
-def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout=3600):
-    """Run one deck in workdir; return its figures. Any ngspice error raises."""
+def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout=3600, require=()):
+    """Run one deck in workdir; return its figures. Any ngspice error or missing figure raises."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     name = name or Path(body).stem
     deck = workdir / f"{name}.spice"
-    deck.write_text(compose(body, corner, params, includes))
+    deck.write_text(compose(body, corner, params, includes, workdir))
     log = workdir / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                             text=True, timeout=timeout)
@@ -83,7 +118,11 @@ def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout
               and "errorcount" not in l.lower()]
     if result.returncode != 0 or failed:
         raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(failed[:5]))
-    return parse_figures(result.stdout)
+    figures = parse_figures(result.stdout)
+    missing = [name for name in require if name not in figures]
+    if missing:
+        raise SimulationError(f"{deck}: no figure {', '.join(missing)}")
+    return figures
 
 
 def main():

@@ -1,0 +1,15 @@
+# ============================================================================
+# conftest.py                 Shared paths for the script tests
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"

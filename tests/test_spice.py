@@ -1,0 +1,45 @@
+# ============================================================================
+# test_spice.py               Deck runner figure parsing
+# ============================================================================
+import pytest
+
+import spice
+
+
+def test_scale_suffixes():
+    figures = spice.parse_figures("a = 2.5p\nb = 1e-3\nc = 4meg\nd = -3k\n")
+    assert figures["a"] == pytest.approx(2.5e-12)
+    assert figures["b"] == pytest.approx(1e-3)
+    assert figures["c"] == pytest.approx(4e6)
+    assert figures["d"] == pytest.approx(-3e3)
+
+
+def test_meas_line_takes_first_number():
+    figures = spice.parse_figures("delay_ps = 9.797288e-11 targ= 1.12e-09 trig= 1.02e-09\n")
+    assert figures["delay_ps"] == pytest.approx(9.797288e-11)
+
+
+def test_unknown_suffix_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures("delay = 5ns\n")
+
+
+def test_conflicting_repeat_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures("x = 1\nx = 2\n")
+
+
+def test_missing_required_figure_fails(tmp_path):
+    body = tmp_path / "tb.spice"
+    body.write_text("title\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"found = 1\"\n.endc\n.end\n")
+    figures = spice.run(body, tmp_path / "run", require=("found",))
+    assert figures["found"] == 1
+    with pytest.raises(spice.SimulationError):
+        spice.run(body, tmp_path / "run2", require=("absent",))
+
+
+def test_ngspice_error_fails(tmp_path):
+    body = tmp_path / "tb.spice"
+    body.write_text("title\nv1 a 0 1\nr1 a 0 nosuchvalue\n.op\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(body, tmp_path / "run")
