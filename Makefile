@@ -11,14 +11,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: lint synth model loop plots
 
 # logic
+RTL := rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_logic.sv
+
 lint:
-	verilator --lint-only -Wall -Irtl rtl/belq_logic.sv --top-module belq_logic
-	verilator --lint-only -Wall -Irtl rtl/belq_cosim.sv --top-module belq_cosim
+	verilator --lint-only -Wall $(RTL) --top-module belq_logic
+	verilator --lint-only -Wall $(RTL) rtl/belq_cosim.sv --top-module belq_cosim
 
 synth:
 	mkdir -p $(BUILD)/synth
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log \
-	  -p "read_slang $(filter-out rtl/belq_cosim.sv,$(wildcard rtl/*.sv)) --top belq_logic; synth -top belq_logic; stat"
+	  -p "read_slang --top belq_logic $(RTL); synth -top belq_logic; stat"
 
 # model
 model:

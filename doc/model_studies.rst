@@ -1,0 +1,170 @@
+==================================
+BELQ loop model and bandwidth trim
+==================================
+
+1. Model
+========
+
+The loop model places one real-number SystemVerilog module for each analog block around the synthesised ``belq_logic``, wired as in the chip, and runs under Verilator with event times at 1 fs. Between events the pumps hold closed-form trajectories and the ring integrates its phase exactly on them, so the model has no time step. Both ring gains scale with the band's frequency, which makes the loop at N = 8 the same as at N = 16 in units of time. Parameters, the cycle record and the co-simulation lines are given in ``model/README.md``.
+
+Every figure in this document comes from the model with the nominal parameters of the frequency plan (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz, I_i 5 uA, C_I 8 pF, I_p 2.2 uA a code, R_p 20 kOhm, C_p 1 pF, reset pulse 120 ps), unless a gain is said to be scaled. No corner has been fitted yet, so no row here is a corner result.
+
+2. Calibration as built
+=======================
+
+The dither sets the modulus in pairs, M + x[j] on one falling reference edge and M - x[j] on the next, from 16 values that repeat every 32 reference cycles. The counter loads the modulus at its terminal count, so a value set in cycle c shapes the feedback period that ends at the edge sampled in cycle c + 2. The sign sampled in an odd window cycle c therefore belongs to the undisplaced edge that closes pair (c - 3) / 2.
+
+The correlator sums s (x[j-3] - g x[j]) over the 16 undisplaced edges of a window, with s = +1 for an early edge (bb = 1) and g = TARGET / 32. A positive sum is a slow loop and raises pcode by one code. The sequence is, from j = 0, x = -1 -1 +1 +1 -1 -1 +1 -1 -1 -1 -1 +1 +1 +1 +1 +1. The floor at code 6, the top at 31 and the failure after four updates at a rail are as specified.
+
+This correlator differs from the plan, which correlates with the dither one and three edges back, s (x[j] + g x[j-1]). Section 4 shows that the planned form has no null. A late displaced edge pulls the next and the third undisplaced edges early at every code, so both planned terms correlate positively and no positive weight balances them. What changes sign with the bandwidth is the correlation with the dither seven edges back, x[j-3]: a wide loop has already pulled the phase back by then and a narrow one has not.
+
+3. Lock
+=======
+
+Both moduli lock from a ring 3% slow at the preset vi and a feedback edge 1 ns late, at pcode 16 with the dither off. The third case runs the calibration sequence at M = 8: 150 cycles of settling, dither and LMS for 26 windows (24 updates), then the code frozen. The table gives the offset over the last 16 cycles and the time from which every offset stays within 10 ps of it.
+
++---------------------+------------------+----------------+-------------+----------+--------------------+
+| Case                | Offset           | Peak-to-peak   | Settled     | vi       | pcode              |
++=====================+==================+================+=============+==========+====================+
+| M = 4               | 0.00 ps          | 0.00 ps        | 3.94 us     | 0.932 V  | 16                 |
++---------------------+------------------+----------------+-------------+----------+--------------------+
+| M = 8               | 0.00 ps          | 0.00 ps        | 3.94 us     | 0.932 V  | 16                 |
++---------------------+------------------+----------------+-------------+----------+--------------------+
+| M = 8, calibrated   | 0.02 ps          | 0.01 ps        | 1.08 us     | 0.932 V  | 17 (cycled 16, 17) |
+|                     |                  |                | after freeze|          |                    |
++---------------------+------------------+----------------+-------------+----------+--------------------+
+
+The calibrated case ends one code above the nominal null because the ring runs 3% below its nominal frequency, which lowers both gains by 3%. The pump currents are matched in these runs, so the offsets carry no static error.
+
+.. figure:: model_lock.png
+
+   Offset and code. Model, nominal parameters: ``python3 model/run_model.py lock``.
+
+4. Calibration null (design review R1)
+======================================
+
+With the LMS open and the dither on, the window sum was recorded at every fixed pcode from 4 to 31, at N = 8 and 16, with Kv_p scaled by 0.6, 1 and 1.6 and with Kv_i scaled by 0.62 and 1.4. The loop starts in lock, the first three windows are discarded and the next seven are averaged. A quiet loop gives the same sum in every window. In every run the sums that the driver derives from the recorded sign and moduli equal the LMS's own sums, which checks the edge alignment of section 2.
+
+The adopted correlator crosses zero exactly once in every case, and the null code follows Kv_p as a constant bandwidth requires (16 x 1 = 26.7 x 0.6 = 10 x 1.6). The table gives the null, the first code whose mean sum is at or below zero.
+
++-------------------+------------+-------------+-----------+
+| Gains             | N = 8      | N = 16      | Crossings |
++===================+============+=============+===========+
+| nominal           | 16         | 16          | 1, 1      |
++-------------------+------------+-------------+-----------+
+| Kv_p x 0.6        | 26         | 27          | 1, 1      |
++-------------------+------------+-------------+-----------+
+| Kv_p x 1.6        | 10         | 10          | 1, 1      |
++-------------------+------------+-------------+-----------+
+| Kv_i x 0.62       | 15         | 16          | 1, 1      |
++-------------------+------------+-------------+-----------+
+| Kv_i x 1.4        | 16         | 17          | 1, 1      |
++-------------------+------------+-------------+-----------+
+
+The same records were correlated in the planned form, s (x[j] + g x[j-1]), with g = 0, 0.5, 1 and 63/32, and the frequency-dither candidate was run with the modulus M + x[k] from a balanced 32-cycle sequence whose running sum stays within two steps, correlated with the step of the feedback period that ends at the sampled edge. The table gives what each did.
+
++----------------------------+------------------------------------------------------------------------+
+| Scheme                     | Result                                                                 |
++============================+========================================================================+
+| pairs, s (x[j] + g x[j-1]) | No crossing at nominal Kv_p and at x 1.6 for any g: the sum is 0 to    |
+|                            | +8 at codes 4 to 8 and +4 to +34 above. At Kv_p x 0.6 one crossing at  |
+|                            | codes 5 to 12, and at Kv_i x 1.4 with g of 0.5 or less one crossing    |
+|                            | at codes 4 to 5, both far below the 2 MHz point.                       |
++----------------------------+------------------------------------------------------------------------+
+| frequency dither, s x      | No crossing anywhere: the sum stays at -20 to -30 of 32, because the   |
+|                            | sign follows the dither's own running sum, not the loop.               |
++----------------------------+------------------------------------------------------------------------+
+| pairs, s (x[j-3] - g x[j]) | Exactly one crossing in all ten cases (table above).                   |
++----------------------------+------------------------------------------------------------------------+
+
+The closed LMS was started four codes above and four below the nominal null and ran 24 updates. In all four runs it reached the null within five updates and then cycled between codes 15 and 16. With Kv_p scaled by 0.25 the code climbed to 31, sat there for four updates, set cal_failed and returned to 16.
+
++------------+-------+-------+------------+------------+
+| Run        | Start | Final | Cycle      | cal_failed |
++============+=======+=======+============+============+
+| N = 8      | 20    | 16    | 15, 16     | 0          |
++------------+-------+-------+------------+------------+
+| N = 8      | 12    | 16    | 15, 16     | 0          |
++------------+-------+-------+------------+------------+
+| N = 16     | 20    | 16    | 15, 16     | 0          |
++------------+-------+-------+------------+------------+
+| N = 16     | 12    | 16    | 15, 16     | 0          |
++------------+-------+-------+------------+------------+
+| N = 16,    | 16    | 16    | none       | 1          |
+| Kv_p x0.25 |       |       |            |            |
++------------+-------+-------+------------+------------+
+
+.. figure:: model_null.png
+
+   Mean window sum against pcode for the adopted, the planned and the frequency-dither correlator, and the nominal null against g. Model, nominal and scaled gains: ``python3 model/run_model.py null``.
+
+5. Weight default
+=================
+
+Because the window sums are sums of signs, the null moves with g in steps, not smoothly. From the nominal records, g codes 0 to 10 put the null at 18 (N = 8) and 17 (N = 16), codes 11 to 31 put it at 16 at both moduli, and codes 32 to 63 put it at 9. Code 16 gives 1.99 MHz (section 6), so the TARGET reset value is 21 (g = 0.66), the middle of the range that trims to code 16, with ten codes of margin on either side. Values below 11 trim one or two codes higher (2.11 MHz at code 17) and values of 32 and above put the null at code 9. g is therefore a coarse selector of the target, not a fine trim.
+
+6. Bandwidth (design review R4)
+===============================
+
+The bandwidth is the -3 dB point of the phase transfer from reference to feedback, measured on the model: the loop closes with feedback 1 ns late, the offsets of 1024 cycles give the step response, and the transfer is the transform of its differences. One run at each trimmed code modulates the reference phase by 50 ps at the measured -3 dB frequency, and the feedback followed with a gain of 0.712 at both moduli, against 0.707 expected.
+
+Trimmed codes come from a closed LMS started at 16 and run for 24 updates. The table gives the bandwidth at fixed codes and after trim.
+
++-------------------------+------------+------------+-------------+------------+
+| Case                    | pcode      | N = 8      | N = 16      | Peaking    |
++=========================+============+============+=============+============+
+| fixed                   | 15         | 1.88 MHz   | 1.88 MHz    | 1.0 dB     |
++-------------------------+------------+------------+-------------+------------+
+| fixed                   | 16         | 1.99 MHz   | 1.99 MHz    | 0.9 dB     |
++-------------------------+------------+------------+-------------+------------+
+| fixed                   | 17         | 2.11 MHz   | 2.11 MHz    | 0.8 dB     |
++-------------------------+------------+------------+-------------+------------+
+| trimmed, nominal        | 16         | 1.99 MHz   | 1.99 MHz    | 0.9 dB     |
++-------------------------+------------+------------+-------------+------------+
+| trimmed, Kv_i x 0.62    | 16         | 1.89 MHz   | 1.89 MHz    | 0.6 dB     |
++-------------------------+------------+------------+-------------+------------+
+| trimmed, Kv_i x 1.4     | 16         | 2.10 MHz   | 2.10 MHz    | 1.2 dB     |
++-------------------------+------------+------------+-------------+------------+
+| trimmed, Kv_p x 0.6     | 26         | 1.95 MHz   | 1.95 MHz    | 0.9 dB     |
++-------------------------+------------+------------+-------------+------------+
+| trimmed, Kv_p x 1.6     | 10         | 1.99 MHz   | 1.99 MHz    | 0.9 dB     |
++-------------------------+------------+------------+-------------+------------+
+
+The trimmed code is the one held after the 24th update. The LMS cycles between two adjacent codes, so the frozen code can also be the lower one, which gives 1.88 MHz at the nominal gains. Every case lies within 1.6 to 2.4 MHz and within 10% of 2 MHz.
+
+.. figure:: model_bandwidth.png
+
+   Phase transfer at pcode 15, 16, 17 and after trim. Model, nominal parameters: ``python3 model/run_model.py bandwidth``.
+
+7. Start condition of the loop deck
+===================================
+
+The ``step`` run reproduces the transistor loop's start: N = 16, band 8, pcode 16, vi at 0.85 V with the ring at 800 MHz there, the loop closed on a reference edge with feedback due 1 ns late, dither off. The first recorded offset is 995.6 ps, because the proportional pump speeds the ring for the nanosecond before fb arrives. The offset undershoots to -103 ps at 0.44 us and stays within 10 ps of zero from 2.06 us. The cycle record is ``step.csv`` in the run's output folder.
+
+.. figure:: model_step.png
+
+   Offset, vi and vp after the loop closes. Model, nominal parameters: ``python3 model/run_model.py step``.
+
+8. CPU time
+===========
+
+The model bench has about 7 CPU minutes a corner. The table gives the CPU time of each subcommand, runs and measurements with the build excluded, on this machine.
+
++-------------+-------+-----------+
+| Subcommand  | Runs  | CPU time  |
++=============+=======+===========+
+| build       |       | 15.5 s    |
++-------------+-------+-----------+
+| lock        | 3     | 1.7 s     |
++-------------+-------+-----------+
+| null        | 453   | 25.4 s    |
++-------------+-------+-----------+
+| bandwidth   | 28    | 11.8 s    |
++-------------+-------+-----------+
+| step        | 1     | 1.1 s     |
++-------------+-------+-----------+
+
+9. Not run
+==========
+
+No corner fit has been run, because the block benches that give the fitted parameters do not exist yet. The rows of this document are at the nominal parameters with scaled gains standing in for the corners. Noise is not modelled, so no jitter figure comes from these runs. Band search, the start-up sequencer, lock detection and the watchdog are not in the logic yet, so the lock time from reset is not measured. Static offsets with mismatched pumps and the sampler's own offset have not been studied against the null.

@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ============================================================================
+# vco_sweep.py                Ring oscillator tuning curves at one corner
+# ============================================================================
+"""Tuning curves of ring_core with its buffers at the corner in SIGNOFF_CORNER.
+
+Prints fmin_mhz, fmax_mhz, overlap_pct, band_800, band_400, kvi_mhz_per_v and
+kvp_mhz_per_v as 'name = number' lines, and writes vco_tuning_<corner>.csv in
+the work folder. tuning_table() is the entry point for the loop's model fit.
+"""
+import argparse
+import csv
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench" / "tb_vco.spice"
+
+BANDS = tuple(range(15, -1, -1))
+VI_GRID = (1.2, 0.85, 0.5)
+VI_LOW, VI_HIGH, VI_PRESET = 0.5, 1.2, 0.85
+VP_REST = 0.85
+KV_STEP = 0.1
+
+# start-up and measured cycles a point
+START_CYCLES = 6
+MEASURED_CYCLES = 10
+FIRST_GUESS_MHZ = 2500.0
+
+# The sweep lumps each clock-tree clkbuf_16 into its input capacitance, because
+# outbuf isolates the ring from it and the 160 devices would triple the CPU time.
+CLKBUF_LINE = "xcb  far  0 0 vdd vdd  x  sky130_fd_sc_hd__clkbuf_16"
+CLKBUF_LOAD_LINE = "cl   x    0    200f"
+CLKBUF_INPUT = "ccb  far  0    7f"
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# deck
+# ----------------------------------------------------------------------------
+def bench_circuit():
+    """The circuit of the VCO bench without its control block, tree inputs lumped."""
+    text = BENCH.read_text()
+    cut = text.find(".control")
+    if cut < 0 or text.count(CLKBUF_LINE) != 1 or text.count(CLKBUF_LOAD_LINE) != 1:
+        raise SweepError(f"{BENCH}: control block or clock-tree load not found")
+    return text[:cut].replace(CLKBUF_LINE, CLKBUF_INPUT).replace(CLKBUF_LOAD_LINE, "")
+
+
+def predictions(points, first_guess):
+    """Control-language estimate of each point's frequency in MHz, with the
+    lowest and highest share of it that the window and the step must cover.
+
+    Within a band the ratio seen between the same two (vi, vp) points of the
+    nearest band before is reused, and a lower band extrapolates the two bands
+    above it. Any other point gets a long window and the step of the fastest
+    point so far (highest share None)."""
+    estimates = []
+    index_of = {}
+    for index, (band, vi, vp) in enumerate(points):
+        previous = points[index - 1] if index else None
+        estimate = None
+        if previous is None:
+            estimate = (f"{first_guess}", 0.4, 1.0)
+        elif band != previous[0]:
+            above = [b for b in (band + 1, band + 2) if (b, vi, vp) in index_of]
+            if band < previous[0] and len(above) == 2:
+                a, b = (index_of[(x, vi, vp)] for x in above)
+                estimate = (f"$f{a}*$f{a}/$f{b}", 0.8, 1.2)
+        else:
+            others = sorted({p[0] for p in index_of if p[0] != band}, key=lambda b: abs(b - band))
+            for other in others:
+                here, before = (other, vi, vp), (other,) + previous[1:]
+                if here in index_of and before in index_of:
+                    estimate = (f"$f{index - 1}*$f{index_of[here]}/$f{index_of[before]}", 0.8, 1.2)
+                    break
+        if estimate is None:
+            estimate = (f"$f{index - 1}", 0.5, None)
+        index_of[(band, vi, vp)] = index
+        estimates.append(estimate)
+    return estimates
+
+
+def point_commands(index, band, vi, vp, estimate):
+    expression, low, high = estimate
+    rise_a = START_CYCLES
+    rise_b = START_CYCLES + MEASURED_CYCLES
+    step_basis = f"{high}*f_est" if high else "1.05*$fastest"
+    return f"""
+alterparam band={band}
+alterparam vi={vi}
+alterparam vp={vp}
+reset
+let f_est = {expression}
+let t_step = 1/(50*{step_basis}*1e6)
+let t_stop = {rise_b + 1.5}/({low}*f_est*1e6)
+tran $&t_step $&t_stop 0 $&t_step
+meas tran a{index} when v(ck_t)=$vmid rise={rise_a}
+meas tran b{index} when v(ck_t)=$vmid rise={rise_b}
+meas tran c{index} when v(ck_t)=$vmid fall={rise_a + 1}
+let period = (b{index}-a{index})/{MEASURED_CYCLES}
+let freq = 1e-6/period
+let duty = 100*(c{index}-a{index})/period
+if duty > 100
+  let duty = duty-100
+end
+let p_ring = -(i(vcore)+i(vbuf))*$vdd
+meas tran e{index} avg p_ring from=$&a{index} to=$&b{index}
+let power = e{index}*1e3
+let step_ps = t_step*1e12
+echo "p{index}_freq_mhz = $&freq"
+echo "p{index}_duty_pct = $&duty"
+echo "p{index}_power_mw = $&power"
+echo "p{index}_step_ps = $&step_ps"
+set f{index} = "$&freq"
+if $&freq > $fastest
+  set fastest = "$&freq"
+end
+destroy all
+"""
+
+
+def sweep_body(points, first_guess=FIRST_GUESS_MHZ):
+    """Deck body that runs every point in order in one ngspice process."""
+    lines = [bench_circuit(), ".control", "set num_threads=1",
+             "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
+             "save v(ck_t) i(vcore) i(vbuf)", f"set fastest = {first_guess}"]
+    for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess))):
+        lines.append(point_commands(index, *point, estimate))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_points(points, workdir, corner, name, first_guess=FIRST_GUESS_MHZ):
+    """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp).
+
+    Order the points fastest first where possible; any failed point raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    body = workdir / f"{name}_body.spice"
+    body.write_text(sweep_body(points, first_guess))
+    band, vi, vp = points[0]
+    try:
+        figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp}, name=name)
+    except spice.SimulationError as error:
+        raise SweepError(str(error)) from error
+    results = []
+    for index, point in enumerate(points):
+        keys = [f"p{index}_{k}" for k in ("freq_mhz", "duty_pct", "power_mw", "step_ps")]
+        missing = [k for k in keys if k not in figures]
+        if missing:
+            raise SweepError(f"{name}: no {', '.join(missing)} for band {point[0]}, "
+                             f"vi {point[1]}, vp {point[2]}")
+        freq, duty, power, step = (figures[k] for k in keys)
+        if not (freq > 0 and math.isfinite(freq)):
+            raise SweepError(f"{name}: bad frequency {freq} at {point}")
+        if 1e6 / (freq * step) < 49.5:
+            raise SweepError(f"{name}: {1e6 / (freq * step):.1f} steps a cycle at {point}")
+        results.append((point, freq, duty, power))
+    return results
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+def band_spans(table, vp=VP_REST):
+    """Lowest and highest frequency of each band over its measured vi points."""
+    spans = {}
+    for (band, vi, point_vp), freq in table.items():
+        if abs(point_vp - vp) > 1e-9:
+            continue
+        low, high = spans.get(band, (math.inf, -math.inf))
+        spans[band] = (min(low, freq), max(high, freq))
+    return spans
+
+
+def worst_overlap(spans):
+    """Worst overlap of frequency-adjacent bands, percent of the slower band's span.
+
+    spans maps band to (lowest, highest) frequency. Bands are ordered by the
+    centre of their span, whatever their codes."""
+    if len(spans) < 2:
+        raise SweepError("overlap needs at least two bands")
+    ordered = sorted(spans.values(), key=lambda s: (s[0] + s[1]) / 2)
+    worst = math.inf
+    for slow, fast in zip(ordered, ordered[1:]):
+        width = slow[1] - slow[0]
+        if width <= 0:
+            raise SweepError(f"band span {slow} does not tune")
+        worst = min(worst, 100.0 * (slow[1] - fast[0]) / width)
+    return worst
+
+
+def nearest_band(table, target_mhz, vi=VI_PRESET, vp=VP_REST):
+    """Band whose frequency at the preset is nearest the target, by ratio."""
+    candidates = {band: f for (band, point_vi, point_vp), f in table.items()
+                  if abs(point_vi - vi) < 1e-9 and abs(point_vp - vp) < 1e-9}
+    if not candidates:
+        raise SweepError(f"no point at vi {vi}, vp {vp}")
+    return min(candidates, key=lambda b: abs(math.log(candidates[b] / target_mhz)))
+
+
+def slope(table, band, low_point, high_point):
+    """Frequency slope in MHz/V between two (vi, vp) points of one band."""
+    (vi_a, vp_a), (vi_b, vp_b) = low_point, high_point
+    step = (vi_b - vi_a) + (vp_b - vp_a)
+    return (table[(band, vi_b, vp_b)] - table[(band, vi_a, vp_a)]) / step
+
+
+# ----------------------------------------------------------------------------
+# sweep
+# ----------------------------------------------------------------------------
+def grid_points():
+    return [(band, vi, VP_REST) for band in BANDS for vi in VI_GRID]
+
+
+def gain_points(band):
+    return [(band, round(VI_PRESET + KV_STEP, 3), VP_REST),
+            (band, VI_PRESET, round(VP_REST + KV_STEP, 3)),
+            (band, VI_PRESET, round(VP_REST - KV_STEP, 3)),
+            (band, round(VI_PRESET - KV_STEP, 3), VP_REST)]
+
+
+def measure(corner=None, workdir=None):
+    """Run the grid and the gain points; return the per-point records."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}")
+    records = run_points(grid_points(), workdir, corner, "vco_grid")
+    table = {point: freq for point, freq, _, _ in records}
+    band = nearest_band(table, 800.0)
+    guess = table[(band, VI_PRESET, VP_REST)] * 1.3
+    records += run_points(gain_points(band), workdir, corner, "vco_gain", first_guess=guess)
+    return corner, workdir, records
+
+
+def tuning_table(corner=None, workdir=None):
+    """Tuning table {(band, vi, vp): MHz} at the corner, from transistor runs."""
+    _, _, records = measure(corner, workdir)
+    return {point: freq for point, freq, _, _ in records}
+
+
+def summarize(records):
+    table = {point: freq for point, freq, _, _ in records}
+    spans = band_spans(table)
+    band_800 = nearest_band(table, 800.0)
+    band_400 = nearest_band(table, 400.0)
+    kv_i = slope(table, band_800, (VI_PRESET - KV_STEP, VP_REST), (VI_PRESET + KV_STEP, VP_REST))
+    kv_p = slope(table, band_800, (VI_PRESET, VP_REST - KV_STEP), (VI_PRESET, VP_REST + KV_STEP))
+    at_preset = [r for r in records if r[0] == (band_800, VI_PRESET, VP_REST)][0]
+    return {
+        "fmin_mhz": table[(min(spans), VI_LOW, VP_REST)],
+        "fmax_mhz": table[(max(spans), VI_HIGH, VP_REST)],
+        "overlap_pct": worst_overlap(spans),
+        "band_800": band_800,
+        "band_400": band_400,
+        "f_band_800_mhz": at_preset[1],
+        "kvi_mhz_per_v": kv_i,
+        "kvp_mhz_per_v": kv_p,
+        "kvi_per_f": kv_i / at_preset[1],
+        "duty_band_800_pct": at_preset[2],
+        "ring_buffer_band_800_mw": at_preset[3],
+    }
+
+
+def write_csv(path, corner, records):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "band", "vi", "vp", "freq_mhz", "duty_pct", "ring_buffer_mw"])
+        for (band, vi, vp), freq, duty, power in sorted(records):
+            writer.writerow([corner, band, vi, vp, f"{freq:.2f}", f"{duty:.2f}", f"{power:.3f}"])
+
+
+def write_plot(path, corner, records):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError as error:
+        raise SweepError(f"--plot needs matplotlib: {error}") from error
+    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=120)
+    for band in sorted({p[0] for p, *_ in records}):
+        curve = sorted((p[1], f) for p, f, _, _ in records if p[0] == band and p[2] == VP_REST)
+        axes.plot([v for v, _ in curve], [f for _, f in curve], marker=".", linewidth=1)
+        axes.annotate(str(band), (curve[-1][0], curve[-1][1]), fontsize=6,
+                      xytext=(3, 0), textcoords="offset points", va="center")
+    axes.axhspan(400, 800, color="0.9", zorder=0)
+    axes.set_xlabel("vi (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"ring_core tuning, {corner}, vp = {VP_REST} V", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--workdir", default=None)
+    parser.add_argument("--plot", nargs="?", const="", default=None,
+                        help="write a PNG of the tuning curves (default in the work folder)")
+    args = parser.parse_args()
+    try:
+        corner, workdir, records = measure(args.corner, args.workdir)
+        figures = summarize(records)
+        csv_path = Path(workdir) / f"vco_tuning_{corner}.csv"
+        write_csv(csv_path, corner, records)
+        if args.plot is not None:
+            write_plot(args.plot or Path(workdir) / f"vco_tuning_{corner}.png", corner, records)
+    except (SweepError, spice.SimulationError, OSError) as error:
+        print(f"vco_sweep: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"points = {len(records)}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"csv: {csv_path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
