@@ -38,10 +38,10 @@ xmn_dni  vbuf  dn_b  sn    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * weak inversion to overlap the two ranges at ff and -40 C. Each tail
 * exceeds the 5 uA that the buffer carries while only one pump is on.
 xmb_ntl  bnt   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=6
-xmb_nip  bnd   vi    bnt   vss   sky130_fd_pr__nfet_01v8  w=40   l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb_nin  vbuf  vbuf  bnt   vss   sky130_fd_pr__nfet_01v8  w=40   l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb_nl1  bnd   bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
-xmb_nl2  vbuf  bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
+xmb_nip  bnd   vi    bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
+xmb_nin  vbuf  vbuf  bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
+xmb_nl1  bnd   bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
+xmb_nl2  vbuf  bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
 
 xmb_ptl  bpt   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=5
 xmb_pip  bpd   vi    bpt   vdd   sky130_fd_pr__pfet_01v8  w=40   l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -1,21 +1,23 @@
 // ============================================================================
 // belq_cosim.sv               Single-vector wrapper for d_cosim
 // ============================================================================
+// Plain integer parameters, because vlnggen passes -G values to Verilator
+// without the quotes that a sized literal needs.
 module belq_cosim #(
-  parameter logic [7:0] CONTROL_RESET = 8'd0,
-  parameter logic [3:0] MODULUS_RESET = 4'd8,
-  parameter logic [3:0] BAND_RESET    = 4'd8,
-  parameter logic [5:0] WEIGHT_RESET  = 6'd21
+  parameter int CONTROL_RESET = 0,
+  parameter int MODULUS_RESET = 8,
+  parameter int BAND_RESET    = 8,
+  parameter int WEIGHT_RESET  = 21
 ) (
   input  logic [15:0] din,
   output logic [15:0] dout
 );
 
   belq_logic #(
-    .CONTROL_RESET (CONTROL_RESET),
-    .MODULUS_RESET (MODULUS_RESET),
-    .BAND_RESET    (BAND_RESET),
-    .WEIGHT_RESET  (WEIGHT_RESET)
+    .CONTROL_RESET (8'(CONTROL_RESET)),
+    .MODULUS_RESET (4'(MODULUS_RESET)),
+    .BAND_RESET    (4'(BAND_RESET)),
+    .WEIGHT_RESET  (6'(WEIGHT_RESET))
   ) u_logic (
     .ref_clk    (din[15]),
     .fb         (din[14]),
