@@ -35,21 +35,22 @@ xmd_mid  vmid  en_b  vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 
 * ----------------------------------------------------------------------------
 * ibias output
 * ----------------------------------------------------------------------------
-* Pumps mirror ibias with the w=1 l=2 unit of xmn_ib.
+* Pumps mirror ibias with the w=1 l=2 unit of xmn_ib (same length).
 xmp_ib   ibias vpg   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
 xmn_ib   ibias ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=10
 
 * ----------------------------------------------------------------------------
 * vmid reference and buffer
 * ----------------------------------------------------------------------------
+* divider, 0.4722 of the supply
 xr_top   vdd   vref  vss         sky130_fd_pr__res_xhigh_po w=0.69 l=57.06
 xr_bot   vref  rtail vss         sky130_fd_pr__res_xhigh_po w=0.69 l=51.04
 xmd_div  rtail en    vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * symmetrical OTA, output mirrors ten to one
 xmo_tail otail vng   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4
-xmo_inp  od1   vref  otail vss   sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo_inn  od2   vmid  otail vss   sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo_inp  od1   vref  otail vss   sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  m=5
+xmo_inn  od2   vmid  otail vss   sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  m=5
 xmo_ld1  od1   od1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmo_ld2  od2   od2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmo_src  vmid  od1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=10

@@ -10,16 +10,19 @@ xmpr_n   preset_b preset vss vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * ----------------------------------------------------------------------------
 * current sources
 * ----------------------------------------------------------------------------
-* Mirrors of ibias use the w=1 l=2 unit of the bias diode, and every ratio
-* is set by the multiplier so that all devices share one model bin.
+* ibias is mirrored with the w=1 l=2 unit of the bias diode.
+* Ratios are set by multipliers, because the models are binned in width.
 xmn_ref  vpb   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
-xmp_ref  vpb   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
+xmp_ref  vpb   vpb   pref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
+xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* Wide and long so the source stays saturated with vi at 1.2 V on a 1.71 V supply.
-xmp_src  psrc  vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
-xmp_en   sp    preset psrc vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn_src  nsrc  ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
-xmn_en   sn    preset_b nsrc vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* Enable switches sit on the rail side, with a replica in the pmos reference,
+* to keep their junctions off the switch nodes. Sources are wide and long so
+* they stay saturated with vi at 1.2 V on a 1.71 V supply.
+xmp_en   psrc  preset vdd  vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
+xmn_en   nsrc  preset_b vss vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn_src  sn    ibias nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
 
 * ----------------------------------------------------------------------------
 * steering switches
@@ -55,7 +58,7 @@ xc_buf   vbuf  vss               sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * preset switch and integrating capacitor
 * ----------------------------------------------------------------------------
 * The nmos carries the preset near vmid, where the pmos is off, so it is the
-* wider device: about 3 kOhm at ss for an 8 pF settling under 100 ns.
+* wider device: about 1 kOhm at ss, well below the 5 kOhm that 8 pF allows.
 xmt_n    vi    preset   vmid vss sky130_fd_pr__nfet_01v8  w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt_p    vi    preset_b vmid vdd sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
@@ -67,6 +70,7 @@ xc_i3    vi    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * wire loads
 cw_preset_b preset_b vss 1.0f
 cw_vpb      vpb      vss 2.0f
+cw_pref     pref     vss 0.5f
 cw_psrc     psrc     vss 0.5f
 cw_sp       sp       vss 0.5f
 cw_nsrc     nsrc     vss 0.5f

@@ -18,8 +18,8 @@ xmi_n0   pcode_b0 pcode0   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad
 * ----------------------------------------------------------------------------
 * unit references, 2.2 uA a unit
 * ----------------------------------------------------------------------------
-* ibias is mirrored with the w=1 l=2 unit of the bias diode. Every current
-* ratio below is set by the multiplier so that all units share one model bin.
+* ibias is mirrored with the w=1 l=2 unit of the bias diode.
+* Ratios are set by multipliers, because the models are binned in width.
 xmn_ref  vpb   ibias    vss   vss  sky130_fd_pr__nfet_01v8  w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  m=11
 
 * Replicas of five enable units and of the up switch at mid-code density put

@@ -6,48 +6,50 @@
 * ring inverters
 * Stage k drives p<k> from p<k+3> and p<k+4> from p<k-1>, so the differential
 * signal is delayed 45 degrees a stage and inverted once at the wrap (p3 to p0).
-xmn0    p0    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp0    p0    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn4    p4    p7    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp4    p4    p7    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn1    p1    p4    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp1    p1    p4    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn5    p5    p0    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp5    p5    p0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn2    p2    p5    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp2    p2    p5    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn6    p6    p1    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp6    p6    p1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn3    p3    p6    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp3    p3    p6    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
-xmn7    p7    p2    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp7    p7    p2    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5     l=0.15  ad=1.450 as=1.450 pd=10.58 ps=10.58
+xmn0    p0    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp0    p0    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn4    p4    p7    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp4    p4    p7    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn1    p1    p4    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp1    p1    p4    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn5    p5    p0    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp5    p5    p0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn2    p2    p5    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp2    p2    p5    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn6    p6    p1    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp6    p6    p1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn3    p3    p6    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp3    p3    p6    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmn7    p7    p2    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp7    p7    p2    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * cross-coupled latches
-* Half the inverter width: weaker latches let the ring settle in the common-mode
-* latched state, stronger ones slow the fastest band below its target.
-xln0a   p0    p4    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp0a   p0    p4    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln0b   p4    p0    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp0b   p4    p0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln1a   p1    p5    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp1a   p1    p5    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln1b   p5    p1    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp1b   p5    p1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln2a   p2    p6    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp2a   p2    p6    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln2b   p6    p2    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp2b   p6    p2    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln3a   p3    p7    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp3a   p3    p7    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xln3b   p7    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=1.25  l=0.15  ad=0.362 as=0.362 pd=3.08 ps=3.08
-xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The latch nmos is 0.8 of the inverter nmos so that it overpowers the inverter
+* pmos in the state p0 = p2 = p4 = p6 high; at 0.5 the ring stayed latched there.
+xln0a   p0    p4    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp0a   p0    p4    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln0b   p4    p0    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp0b   p4    p0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln1a   p1    p5    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp1a   p1    p5    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln1b   p5    p1    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp1b   p5    p1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln2a   p2    p6    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp2a   p2    p6    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln2b   p6    p2    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp2b   p6    p2    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln3a   p3    p7    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp3a   p3    p7    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xln3b   p7    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.652 as=0.652 pd=5.08 ps=5.08
+xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * starving devices on the shared source rail
-* The gate-to-vdd device keeps the ring running with vi and vp at vss.
-xsfix   vsn   vdd   vss   vss  sky130_fd_pr__nfet_01v8    w=3.2   l=0.5   ad=0.928 as=0.928 pd=6.98 ps=6.98
-xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.5   ad=2.320 as=2.320 pd=16.58 ps=16.58
-xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5   ad=1.160 as=1.160 pd=8.58 ps=8.58
+* The gate-to-vdd device keeps the ring running with vi and vp at vss and sets
+* how lightly it is starved. The vp device gives Kv_p of about 0.25 f per volt.
+* Long channels here because the rail current noise sets the flicker noise.
+xsfix   vsn   vdd   vss   vss  sky130_fd_pr__nfet_01v8    w=3.6   l=0.5   ad=1.044 as=1.044 pd=7.78 ps=7.78
+xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8    w=9     l=0.5   ad=2.610 as=2.610 pd=18.58 ps=18.58
+xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8    w=3.8   l=0.5   ad=1.102 as=1.102 pd=8.18 ps=8.18
 xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8    w=4     l=4     ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * band bit inverters
@@ -62,70 +64,72 @@ xbn3    bandb3 band3 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.
 xbp3    bandb3 band3 vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * band capacitors, binary weighted on every node
+* Lengths include the 0.15 um MIM edge growth so the weights are exactly 1:2:4:8.
+* A switch scales with its capacitor, so every bit has the same time constant.
 xsw00   sw00  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw01   sw01  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw02   sw02  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw03   sw03  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb00   p0    sw00  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb01   p0    sw01  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb02   p0    sw02  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb03   p0    sw03  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb00   p0    sw00  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb01   p0    sw01  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb02   p0    sw02  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb03   p0    sw03  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw10   sw10  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw11   sw11  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw12   sw12  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw13   sw13  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb10   p1    sw10  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb11   p1    sw11  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb12   p1    sw12  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb13   p1    sw13  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb10   p1    sw10  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb11   p1    sw11  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb12   p1    sw12  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb13   p1    sw13  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw20   sw20  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw21   sw21  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw22   sw22  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw23   sw23  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb20   p2    sw20  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb21   p2    sw21  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb22   p2    sw22  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb23   p2    sw23  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb20   p2    sw20  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb21   p2    sw21  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb22   p2    sw22  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb23   p2    sw23  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw30   sw30  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw31   sw31  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw32   sw32  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw33   sw33  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb30   p3    sw30  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb31   p3    sw31  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb32   p3    sw32  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb33   p3    sw33  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb30   p3    sw30  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb31   p3    sw31  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb32   p3    sw32  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb33   p3    sw33  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw40   sw40  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw41   sw41  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw42   sw42  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw43   sw43  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb40   p4    sw40  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb41   p4    sw41  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb42   p4    sw42  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb43   p4    sw43  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb40   p4    sw40  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb41   p4    sw41  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb42   p4    sw42  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb43   p4    sw43  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw50   sw50  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw51   sw51  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw52   sw52  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw53   sw53  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb50   p5    sw50  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb51   p5    sw51  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb52   p5    sw52  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb53   p5    sw53  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb50   p5    sw50  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb51   p5    sw51  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb52   p5    sw52  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb53   p5    sw53  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw60   sw60  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw61   sw61  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw62   sw62  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw63   sw63  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb60   p6    sw60  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb61   p6    sw61  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb62   p6    sw62  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb63   p6    sw63  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb60   p6    sw60  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb61   p6    sw61  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb62   p6    sw62  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb63   p6    sw63  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 xsw70   sw70  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw71   sw71  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw72   sw72  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsw73   sw73  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
-xcb70   p7    sw70  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcb71   p7    sw71  sky130_fd_pr__cap_mim_m3_1 w=2.0 l=4.1
-xcb72   p7    sw72  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcb73   p7    sw73  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.2
+xcb70   p7    sw70  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcb71   p7    sw71  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
+xcb72   p7    sw72  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcb73   p7    sw73  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
 
 * wire loads
 cw_p0      p0      vss  3.0f

@@ -2,7 +2,7 @@ cp_int currents, lock-pulse charge and preset settling at vi = vctl
 * ============================================================================
 * tb_cp_int.spice             Integral pump currents, charge and preset
 * ============================================================================
-* Parameter from the runner: vctl (vi held by a source, V).
+* Parameter from the runner: vctl (vi held by a source through 100 Ohm, V).
 * Schedule: up held 0.1 to 0.3 us, dn held 0.35 to 0.55 us, idle to 0.8 us,
 * up and dn pulsing together for 120 ps every 20 ns from 0.8 us, preset of a
 * second pump from vi = 1.2 V at 0.95 us.
@@ -20,7 +20,7 @@ xbias  vdd 0 en ibias vmid  bias
 * ----------------------------------------------------------------------------
 * up and dn drive, 50 Ohm sources with 50 ps edges into inv_2
 * ----------------------------------------------------------------------------
-* Each inverter input carries the complement of its output; a held level and
+* Each inverter input carries the complement of its output. A held level and
 * the lock pulses are stacked as series sources.
 vup_h  up_s1  0      pwl(0 {vdd} 100n {vdd} 100.05n 0 300n 0 300.05n {vdd})
 vup_p  up_s   up_s1  pulse(0 {-vdd} 800n 50p 50p 70p 20n)

@@ -4,7 +4,7 @@ cp_prop currents over the vp range and vp step at pcode = code
 * ============================================================================
 * Parameter from the runner: code (pcode, 0 to 31).
 * Schedule: vp held at vc, vc - 0.3 V and vc + 0.3 V in turn (vc = 0.4722 vdd,
-* the nominal vmid), each for an idle, an up and a dn window of 100 ns; a
+* the nominal vmid), each for an idle, an up and a dn window of 100 ns. A
 * second pump with vp free takes a 1 ns up pulse at 1100 ns.
 
 .param vc = {0.4722*vdd}
@@ -122,12 +122,20 @@ meas tran vmid_min  min v(vmid) from=200n to=1000n
 meas tran vp2_before find v(vp2) at=1099n
 meas tran vp2_peak   max  v(vp2) from=1100n to=1115n
 let vp_step_mv = (vp2_peak - vp2_before)*1e3
+
+* vmid kick from the idle dn current of the free pump during its pulse
+meas tran vmid_before find v(vmid) at=1099n
+meas tran vmid_low    min  v(vmid) from=1100n to=1130n
+let vmid_kick_mv = (vmid_before - vmid_low)*1e3
 let vmid_sag_mv = (vmid_idle - vmid_min)*1e3
 
 echo "rp_kohm = $&rp_kohm"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
-echo "mismatch_pct = $&mismatch_pct"
+* mismatch is undefined with every branch off
+if iup_ua + idn_ua > 1
+  echo "mismatch_pct = $&mismatch_pct"
+end
 echo "iup_lo_ua = $&iup_lo_ua"
 echo "idn_lo_ua = $&idn_lo_ua"
 echo "iup_hi_ua = $&iup_hi_ua"
@@ -135,5 +143,6 @@ echo "idn_hi_ua = $&idn_hi_ua"
 echo "vmid_v = $&vmid_idle"
 echo "vmid_sag_mv = $&vmid_sag_mv"
 echo "vp_step_mv = $&vp_step_mv"
+echo "vmid_kick_mv = $&vmid_kick_mv"
 .endc
 .end

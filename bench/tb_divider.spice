@@ -2,15 +2,15 @@ BELQ feedback divider, prescaler and counter from a ring-rate clock
 * ============================================================================
 * tb_divider.spice            Ratio, duty, delay and power of the divider
 * ============================================================================
-* Parameters fin (Hz), m, m2 and tchange (s) must all be given. Use m2 = m for
-* a run without a modulus change. The change is armed at tchange and reaches
-* the mod pins on the next falling fb edge, through the register and buf_2
-* cells that stand in for the logic, so it lands half a period from the load.
-* tchange must leave eight fb periods of start-up and measurement before it.
 
 * ----------------------------------------------------------------------------
 * Supplies and parameters
 * ----------------------------------------------------------------------------
+
+* fin (Hz), m, m2 and tchange (s) have no defaults, and m2 = m runs without a
+* change. The change is armed at tchange and registered on the next falling fb
+* edge, half a period from the load, as the logic registers it on the falling
+* reference edge. tchange must leave eight fb periods before it.
 
 * The deck starts from zero with uic and ramps the supplies, because the op
 * point of the floating dynamic nodes needs gmin stepping.

@@ -1,42 +1,12 @@
 BELQ closed loop on transistors, N = 16
 * ============================================================================
-* tb_loop.spice               Closed loop from preset codes and vi
+* tb_loop.spice               Closed loop from the preset operating point
 * ============================================================================
-* Parameters from the runner: tref (first reference edge at the source),
-* vi0 (preset vi), tstop, maxstep, tsave. The logic and its bridges come in
-* as a generated include beside the deck.
-
-* supplies
-vdd    vdd    0  {vdd}
-vtree  vtree  0  {vdd}
-
-* reference, 50 Ohm source with 300 ps edges
-vref   refsrc 0  pulse(0 {vdd} {tref} 300p 300p 9.7n 20n)
-rref   refsrc ref_in  50
-
-* IP
-xtop  vdd 0 ref_in ck_t ck_c dqs_t dqs_c ref fb bb
-+ l_band3 l_band2 l_band1 l_band0 l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0
-+ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en  belq_top
-
-* clock-tree input models, met3 pi into clkbuf_16 on 200 fF
-.subckt tree_input vdd vss in
-c1   in   vss  22f
-r1   in   far  47
-c2   far  vss  22f
-xb   far  vss vss vdd vdd out  sky130_fd_sc_hd__clkbuf_16
-cl   out  vss  200f
-.ends tree_input
-xt_ck_t   vtree 0 ck_t   tree_input
-xt_ck_c   vtree 0 ck_c   tree_input
-xt_dqs_t  vtree 0 dqs_t  tree_input
-xt_dqs_c  vtree 0 dqs_c  tree_input
-
-* start condition
-.ic v(xtop.vi)={vi0}
+* Parameters from the runner: tref, tstop, maxstep. The circuit, the logic
+* and the preset operating point come in as includes.
 
 .options method=trap
-.tran {maxstep} {tstop} {tsave} {maxstep}
+.tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1
 save v(ref) v(fb) v(bb) v(ck_t) v(dqs_t) v(ck_c) v(dqs_c) i(vdd) v(xtop.vi) v(xtop.vp) v(xtop.vmid)

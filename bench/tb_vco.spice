@@ -4,9 +4,9 @@ ring_core and output buffers on their loads
 * ============================================================================
 
 * time step from a coarse frequency estimate, fast enough for the ff corner
-.param f_est={1.3e9*(1+0.4*(vi-0.85))/(1+0.243*(15-band))}
+.param f_est={1.25e9*(1+0.45*(vi-0.85))/(1+0.24*(15-band))}
 .csparam t_step={1/(50*1.5*f_est)}
-.csparam t_stop={40/(0.6*f_est)}
+.csparam t_stop={30/(0.6*f_est)}
 .csparam v_mid={vdd/2}
 .csparam v_dd={vdd}
 
@@ -17,6 +17,7 @@ vcore  vdd_core  0  {vdd}
 vbuf   vdd_buf   0  {vdd}
 vtree  vdd_tree  0  {vdd}
 vctl   vdd_ctl   0  {vdd}
+vpre   vdd_pre   0  {vdd}
 
 * ----------------------------------------------------------------------------
 * control voltages through the loop filter impedance
@@ -77,48 +78,54 @@ xt4  vdd_tree ck_c   tree_input
 xt6  vdd_tree dqs_c  tree_input
 
 * ----------------------------------------------------------------------------
-* prescaler input on p1 and matching dummy loads
+* prescaler on p1, matching loads on the dummy buffers
 * ----------------------------------------------------------------------------
-* The TSPC prescaler input is about 5 fF; 40 um of wire adds 4 fF.
-cpre  pre_clk  0  9f
-cd3   dum3     0  9f
-cd5   dum5     0  9f
-cd7   dum7     0  9f
+xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler
+cpq    pre_q    0  5f
+cwpre  pre_clk  0  2f
+* The prescaler clock input is about 6 fF; each dummy carries that and the same wire.
+cd3   dum3     0  8f
+cd5   dum5     0  8f
+cd7   dum7     0  8f
 
 * one node pulled high at start so the ring leaves its metastable point
 .ic v(p0)={vdd}
+
+* Source stepping finds the operating point at -40 C, where gmin stepping gives up.
+.option gminsteps=0
 
 .control
 set num_threads=1
 tran $&t_step $&t_stop 0 $&t_step
 
 * frequency and duty over ten cycles after start-up
-meas tran t_a when v(ck_t)=$&v_mid rise=20
-meas tran t_b when v(ck_t)=$&v_mid rise=30
-meas tran t_f when v(ck_t)=$&v_mid fall=21
+meas tran t_a when v(ck_t)=$&v_mid rise=12
+meas tran t_b when v(ck_t)=$&v_mid rise=22
+meas tran t_f when v(ck_t)=$&v_mid fall=1 td=$&t_a
 let period = (t_b-t_a)/10
 let freq_mhz = 1e-6/period
 let duty_pct = 100*(t_f-t_a)/period
-if duty_pct > 100
-  let duty_pct = duty_pct-100
-end
 
 * supply power over the same cycles
 let p_core = -i(vcore)*v_dd
 let p_buf = -i(vbuf)*v_dd
 let p_tree = -i(vtree)*v_dd
 let p_ctl = -i(vctl)*v_dd
+let p_pre = -i(vpre)*v_dd
 meas tran core_w avg p_core from=$&t_a to=$&t_b
 meas tran buf_w avg p_buf from=$&t_a to=$&t_b
 meas tran tree_w avg p_tree from=$&t_a to=$&t_b
 meas tran ctl_w avg p_ctl from=$&t_a to=$&t_b
+meas tran pre_w avg p_pre from=$&t_a to=$&t_b
 let core_mw = core_w*1e3
 let buffer_mw = (buf_w+tree_w)*1e3
-let power_mw = (core_w+buf_w+tree_w+ctl_w)*1e3
+let prescaler_mw = pre_w*1e3
+let power_mw = (core_w+buf_w+tree_w+ctl_w+pre_w)*1e3
 echo "freq_mhz = $&freq_mhz"
 echo "duty_pct = $&duty_pct"
 echo "power_mw = $&power_mw"
 echo "core_mw = $&core_mw"
 echo "buffer_mw = $&buffer_mw"
+echo "prescaler_mw = $&prescaler_mw"
 .endc
 .end

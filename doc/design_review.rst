@@ -39,3 +39,38 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 |      | budget.                                      |          | first, and take the two-run form where a      |                                                 |
 |      |                                              |          | corner projects over 20 minutes.              |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification found the cases below. Each held for the plan as written. The table gives the fix that the design takes and where it stands.
+
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
++======+==============================================+==========+===============================================+=================================================+
+| S1   | Static phase taken from ten cycles that      | high     | Static phase and lock residual are taken      | @S1@                                            |
+|      | start in lock shows only about 15% of an     |          | from the last 16 reference cycles of the      |                                                 |
+|      | integral-path offset, so a 200 ps error      |          | settling run, with PFD, pumps, bias and       |                                                 |
+|      | reads as about 30 ps.                        |          | reference buffer as transistors.              |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| S2   | A reference that starts late or pauses       | high     | Re-enter at loop settling only when band      | Not built yet (keys sequencer, watchdog).       |
+|      | during band search makes the watchdog        |          | search has completed for the current M, and   |                                                 |
+|      | re-enter at loop settling with a band that   |          | otherwise restart from bias start-up or band  |                                                 |
+|      | was never searched.                          |          | search, whatever the relock bit says.         |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| S3   | Binary search keeps a band that cannot       | medium   | Store the count error of every band tried     | Not built yet (key band_search); the model case |
+|      | reach the target on a chip between the       |          | and finish on the band with the smallest      | that sweeps ring speed between the corners is   |
+|      | tested corners (0.67 of typical speed,       |          | absolute error.                               | listed with it.                                 |
+|      | 800 MHz).                                    |          |                                               |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| S4   | Lock judged by cycle count alone stays high  | high     | A phase-window detector compares ref and fb   | Not built yet (key lock_detection).             |
+|      | with a steady 3.4 ns phase error when vi     |          | with copies delayed by about 1 ns. It must    |                                                 |
+|      | sits at the end of its range.                |          | hold throughout the lock check, and           |                                                 |
+|      |                                              |          | loss_of_lock is set when it fails for         |                                                 |
+|      |                                              |          | several cycles.                               |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| S5   | The model agreement figure passes with a     | high     | The RMS difference is taken over the first    | @S5@                                            |
+|      | loop gain error of 50% or more, because the  |          | ten reference cycles after the step, and a    |                                                 |
+|      | RMS of two decaying responses over a long    |          | project goal holds the ratio of the times to  |                                                 |
+|      | window is small.                             |          | fall to 37% of the step within 20%.           |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+

@@ -21,6 +21,8 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELL_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff/belq.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\b")
+FAILURE = re.compile(r"^\s*error\b|\bfailed!|singular matrix|timestep too small|simulation interrupted|"
+                     r"no such (vector|variable)", re.I)
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -113,9 +115,7 @@ def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                             text=True, timeout=timeout)
     log.write_text(result.stdout + result.stderr)
-    failed = [l for l in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|failed|singular matrix|timestep too small", l, re.I)
-              and "errorcount" not in l.lower()]
+    failed = [l for l in (result.stdout + result.stderr).splitlines() if FAILURE.search(l)]
     if result.returncode != 0 or failed:
         raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(failed[:5]))
     figures = parse_figures(result.stdout)

@@ -4,15 +4,12 @@
 # ============================================================================
 """Tuning curves of ring_core with its buffers at the corner in SIGNOFF_CORNER.
 
-Prints fmin_mhz, fmax_mhz, overlap_pct, band_800, band_400, kvi_mhz_per_v and
-kvp_mhz_per_v as 'name = number' lines, and writes vco_tuning_<corner>.csv in
-the work folder. tuning_table() is the entry point for the loop's model fit.
+tuning_table() returns the curves to the loop's model fit.
 """
 import argparse
 import csv
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -30,9 +27,10 @@ VP_REST = 0.85
 KV_STEP = 0.1
 
 # start-up and measured cycles a point
-START_CYCLES = 6
-MEASURED_CYCLES = 10
+START_CYCLES = 5
+MEASURED_CYCLES = 8
 FIRST_GUESS_MHZ = 2500.0
+BAND_STEP = 0.25
 
 # The sweep lumps each clock-tree clkbuf_16 into its input capacitance, because
 # outbuf isolates the ring from it and the 160 devices would triple the CPU time.
@@ -57,26 +55,38 @@ def bench_circuit():
     return text[:cut].replace(CLKBUF_LINE, CLKBUF_INPUT).replace(CLKBUF_LOAD_LINE, "")
 
 
-def predictions(points, first_guess):
+def band_scale(band):
+    """Coarse frequency of a band relative to band 15, from the capacitor plan."""
+    return 1.0 / (1.0 + BAND_STEP * (15 - band))
+
+
+def predictions(points, first_guess=None):
     """Control-language estimate of each point's frequency in MHz, with the
     lowest and highest share of it that the window and the step must cover.
 
     Within a band the ratio seen between the same two (vi, vp) points of the
     nearest band before is reused, and a lower band extrapolates the two bands
     above it. Any other point gets a long window and the step of the fastest
-    point so far (highest share None)."""
+    point so far (highest share None). Without a first guess the first point
+    is scaled from FIRST_GUESS_MHZ for band 15."""
     estimates = []
     index_of = {}
     for index, (band, vi, vp) in enumerate(points):
         previous = points[index - 1] if index else None
         estimate = None
         if previous is None:
-            estimate = (f"{first_guess}", 0.4, 1.0)
+            guess = first_guess or FIRST_GUESS_MHZ * band_scale(band)
+            estimate = (f"{guess:.1f}", 0.25, 1.0)
         elif band != previous[0]:
             above = [b for b in (band + 1, band + 2) if (b, vi, vp) in index_of]
             if band < previous[0] and len(above) == 2:
                 a, b = (index_of[(x, vi, vp)] for x in above)
                 estimate = (f"$f{a}*$f{a}/$f{b}", 0.8, 1.2)
+            else:
+                same = [p for p in index_of if p[1:] == (vi, vp)]
+                base = min(same, key=lambda p: abs(p[0] - band)) if same else previous
+                ratio = band_scale(band) / band_scale(base[0])
+                estimate = (f"$f{index_of[base]}*{ratio:.4f}", 0.5, None)
         else:
             others = sorted({p[0] for p in index_of if p[0] != band}, key=lambda b: abs(b - band))
             for other in others:
@@ -107,13 +117,10 @@ let t_stop = {rise_b + 1.5}/({low}*f_est*1e6)
 tran $&t_step $&t_stop 0 $&t_step
 meas tran a{index} when v(ck_t)=$vmid rise={rise_a}
 meas tran b{index} when v(ck_t)=$vmid rise={rise_b}
-meas tran c{index} when v(ck_t)=$vmid fall={rise_a + 1}
+meas tran c{index} when v(ck_t)=$vmid fall=1 td=$&a{index}
 let period = (b{index}-a{index})/{MEASURED_CYCLES}
 let freq = 1e-6/period
 let duty = 100*(c{index}-a{index})/period
-if duty > 100
-  let duty = duty-100
-end
 let p_ring = -(i(vcore)+i(vbuf))*$vdd
 meas tran e{index} avg p_ring from=$&a{index} to=$&b{index}
 let power = e{index}*1e3
@@ -130,18 +137,19 @@ destroy all
 """
 
 
-def sweep_body(points, first_guess=FIRST_GUESS_MHZ):
+def sweep_body(points, first_guess=None):
     """Deck body that runs every point in order in one ngspice process."""
     lines = [bench_circuit(), ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
-             "save v(ck_t) i(vcore) i(vbuf)", f"set fastest = {first_guess}"]
+             "save v(ck_t) i(vcore) i(vbuf)",
+             f"set fastest = {first_guess or FIRST_GUESS_MHZ * band_scale(points[0][0]):.1f}"]
     for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess))):
         lines.append(point_commands(index, *point, estimate))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(points, workdir, corner, name, first_guess=FIRST_GUESS_MHZ):
+def run_points(points, workdir, corner, name, first_guess=None):
     """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp).
 
     Order the points fastest first where possible; any failed point raises."""
@@ -257,9 +265,11 @@ def summarize(records):
     kv_i = slope(table, band_800, (VI_PRESET - KV_STEP, VP_REST), (VI_PRESET + KV_STEP, VP_REST))
     kv_p = slope(table, band_800, (VI_PRESET, VP_REST - KV_STEP), (VI_PRESET, VP_REST + KV_STEP))
     at_preset = [r for r in records if r[0] == (band_800, VI_PRESET, VP_REST)][0]
+    lowest = [f for (_, vi, vp), f in table.items() if (vi, vp) == (VI_LOW, VP_REST)]
+    highest = [f for (_, vi, vp), f in table.items() if (vi, vp) == (VI_HIGH, VP_REST)]
     return {
-        "fmin_mhz": table[(min(spans), VI_LOW, VP_REST)],
-        "fmax_mhz": table[(max(spans), VI_HIGH, VP_REST)],
+        "fmin_mhz": min(lowest),
+        "fmax_mhz": max(highest),
         "overlap_pct": worst_overlap(spans),
         "band_800": band_800,
         "band_400": band_400,
@@ -294,6 +304,7 @@ def write_plot(path, corner, records):
         axes.annotate(str(band), (curve[-1][0], curve[-1][1]), fontsize=6,
                       xytext=(3, 0), textcoords="offset points", va="center")
     axes.axhspan(400, 800, color="0.9", zorder=0)
+    axes.set_yscale("log")
     axes.set_xlabel("vi (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(f"ring_core tuning, {corner}, vp = {VP_REST} V", fontsize=9)
