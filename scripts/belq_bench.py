@@ -111,8 +111,8 @@ def fit_detector(folder):
     pfd = spice.run(BENCH / "tb_pfd.spice", folder, corner(), {"offset_ps": 0}, name="pfd",
                     require=("reset_ps",))
     buffer = spice.run(BENCH / "tb_ref_buffer.spice", folder, corner(), {}, name="ref_buffer",
-                       require=("delay_ps",))
-    return {"reset_ps": pfd["reset_ps"], "ref_delay_ps": buffer["delay_ps"]}
+                       require=("delay_rise_ps",))
+    return {"reset_ps": pfd["reset_ps"], "ref_delay_ps": buffer["delay_rise_ps"]}
 
 
 def model_parameters(fit):
