@@ -3,6 +3,8 @@ ring_core and output buffers on their loads
 * tb_vco.spice                Ring oscillator frequency, duty and power
 * ============================================================================
 
+* band, vi and vp come from the runner as parameters
+
 * time step from a coarse frequency estimate, fast enough for the ff corner
 .param f_est={1.25e9*(1+0.45*(vi-0.85))/(1+0.24*(15-band))}
 .csparam t_step={1/(50*1.5*f_est)}
@@ -88,15 +90,14 @@ cd3   dum3     0  8f
 cd5   dum5     0  8f
 cd7   dum7     0  8f
 
-* one node pulled high at start so the ring leaves its metastable point
-.ic v(p0)={vdd}
-
-* Source stepping finds the operating point at -40 C, where gmin stepping gives up.
-.option gminsteps=0
+* Power-up start from discharged nodes, with one ring node pulled high and the
+* control nodes at their source values. The ring has no reliable operating point
+* to start from, and the DC solvers fail on it at ss and ff.
+.ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}
 
 .control
 set num_threads=1
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_stop 0 $&t_step uic
 
 * frequency and duty over ten cycles after start-up
 meas tran t_a when v(ck_t)=$&v_mid rise=12

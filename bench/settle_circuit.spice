@@ -1,0 +1,58 @@
+* ============================================================================
+* settle_circuit.spice        Settling run: detector, pumps, bias on transistors
+* ============================================================================
+* The ring, its buffers and the divider are replaced by an oscillator model
+* fitted to the ring's tuning curve at the corner. Everything from the
+* reference input to vi and vp is the IP's own transistor netlist.
+* Parameters: tref, f_lock, kvi, kvp, vi_lock, vp_rest, n, phase0.
+
+* supplies
+vdd    vdd    0  {vdd}
+
+* reference, 50 Ohm source with 300 ps edges
+vref   refsrc 0  pulse(0 {vdd} {tref} 300p 300p 9.7n 20n)
+rref   refsrc ref_in  50
+
+* logic interface buffers
+xbp4  l_pcode4 0 0 vdd vdd pcode4 sky130_fd_sc_hd__buf_2
+xbp3  l_pcode3 0 0 vdd vdd pcode3 sky130_fd_sc_hd__buf_2
+xbp2  l_pcode2 0 0 vdd vdd pcode2 sky130_fd_sc_hd__buf_2
+xbp1  l_pcode1 0 0 vdd vdd pcode1 sky130_fd_sc_hd__buf_2
+xbp0  l_pcode0 0 0 vdd vdd pcode0 sky130_fd_sc_hd__buf_2
+xbpr  l_preset 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+xben  l_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+
+* IP blocks on transistors
+xbias  vdd 0 bias_en ibias vmid  bias
+xrefb  vdd 0 ref_in ref  ref_buffer
+xpfd   vdd 0 ref fb up up_b dn dn_b  pfd
+xbbpd  vdd 0 ref fb bb  bbpd
+xcpi   vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
+xcpp   vdd 0 up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
+
+* oscillator and divider model
+* Phase deviation from f_lock in ring cycles on a 1 F integrator, so the node
+* stays small and keeps its precision over thousands of cycles.
+bphase 0 dphi i = {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest})
+cphase dphi 0 1
+rphase dphi 0 1e12
+* ring gate loads on the control nodes
+cgvi   vi  0  20f
+cgvp   vp  0  10f
+* Feedback rises each time the ring phase passes a multiple of n, with an
+* edge of about 50 ps, and drives the PFD and sampler through 200 Ohm.
+bfb    fbsrc 0 v = {vdd}/2*(1+tanh(140*sin(2*pi*({f_lock}*time + v(dphi) - {phase0})/{n})))
+rfb    fbsrc fb  200
+
+* wire loads
+cw_up     up     0  2f
+cw_up_b   up_b   0  2f
+cw_dn     dn     0  2f
+cw_dn_b   dn_b   0  2f
+cw_vi     vi     0  5f
+cw_vp     vp     0  5f
+cw_ibias  ibias  0  10f
+cw_vmid   vmid   0  10f
+cw_ref    ref    0  3f
+cw_fb     fb     0  5f
+cw_bb     bb     0  2f
