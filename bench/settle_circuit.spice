@@ -36,6 +36,7 @@ xcpp   vdd 0 up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  c
 bphase 0 dphi i = {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest})
 cphase dphi 0 1
 rphase dphi 0 1e12
+.ic v(dphi)=0
 * ring gate loads on the control nodes
 cgvi   vi  0  20f
 cgvp   vp  0  10f

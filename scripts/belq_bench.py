@@ -60,10 +60,15 @@ def cpu_minutes():
 # ----------------------------------------------------------------------------
 # Block fits
 # ----------------------------------------------------------------------------
-def fit_ring(folder, target_mhz):
-    """Band nearest the target at the preset, vi that puts it on the target, and gains."""
+def preset_table(folder):
+    """Every band at the preset vi and vp."""
     presets = [(band, VI_PRESET, VP_REST) for band in vco_sweep.BANDS]
-    table = {p: f for p, f, _, _ in vco_sweep.run_points(presets, folder, corner(), f"ring_{int(target_mhz)}")}
+    return {p: f for p, f, _, _ in vco_sweep.run_points(presets, folder, corner(), "ring_presets")}
+
+
+def fit_ring(folder, target_mhz, table=None):
+    """Band nearest the target at the preset, vi that puts it on the target, and gains."""
+    table = dict(table or preset_table(folder))
     band = vco_sweep.nearest_band(table, target_mhz)
     guess = table[(band, VI_PRESET, VP_REST)] * 1.3
     points = vco_sweep.gain_points(band)
@@ -83,6 +88,8 @@ def fit_ring(folder, target_mhz):
 def lock_voltage(table, band, target_mhz):
     """vi at which the band reaches the target, interpolated on its measured vi points."""
     curve = sorted((vi, f) for (b, vi, vp), f in table.items() if b == band and abs(vp - VP_REST) < 1e-9)
+    if len(curve) < 2 or curve[0][1] == curve[-1][1]:
+        raise BenchError(f"band {band} has no tuning curve to interpolate")
     for (vi_a, f_a), (vi_b, f_b) in zip(curve, curve[1:]):
         if min(f_a, f_b) <= target_mhz <= max(f_a, f_b) and f_a != f_b:
             return vi_a + (target_mhz - f_a) * (vi_b - vi_a) / (f_b - f_a)
@@ -148,10 +155,12 @@ def run_model(command, folder, params, extra=()):
 def model_bench():
     folder = workdir("model")
     figures = {}
+    table = preset_table(folder / "ring")
+    blocks = fit_pumps(folder / "pumps", VI_PRESET)
+    blocks.update(fit_detector(folder / "detector"))
     for n in (8, 16):
-        fit = fit_ring(folder / f"ring_n{n}", n * REFERENCE_HZ / 1e6)
-        fit.update(fit_pumps(folder / f"pumps_n{n}", fit["vi_lock"]))
-        fit.update(fit_detector(folder / "detector"))
+        fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, table)
+        fit.update(blocks)
         (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
         result = run_model("bandwidth", folder / f"model_n{n}", model_parameters(fit))
         key = f"bw_n{n}_mhz"
@@ -159,9 +168,11 @@ def model_bench():
             raise BenchError(f"the model printed no {key}")
         figures[key] = result[key]
         figures[f"trim_pcode_n{n}"] = result[f"trim_m{n // 2}_p1_i1_pcode"]
+        figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{n // 2}_c16_mhz"]
         figures[f"kvi_n{n}_mhz_per_v"] = fit["kvi_mhz_per_v"]
         figures[f"kvp_n{n}_mhz_per_v"] = fit["kvp_mhz_per_v"]
         figures[f"band_n{n}"] = fit["band"]
+    figures.update({"ii_ua": blocks["ii_ua"], "ip_unit_ua": blocks["ip_unit_ua"], "reset_ps": blocks["reset_ps"]})
     figures["cpu_minutes"] = cpu_minutes()
     return figures
 
@@ -219,7 +230,9 @@ rfail  cal_failed  0  1meg
 
 
 def preset_levels(folder, band, vdd):
-    """The logic's outputs at their preset levels, for the operating point alone."""
+    """The logic's outputs at their preset levels, for the preset phase alone."""
+    if not 0 <= band <= 15:
+        raise BenchError(f"band {band} is not a 4-bit code")
     bits = {f"l_band{i}": band >> i & 1 for i in range(4)}
     bits.update({f"l_pcode{i}": LOOP_PCODE >> i & 1 for i in range(5)})
     bits.update({f"l_mod{i}": LOOP_M >> i & 1 for i in range(4)})
@@ -231,64 +244,83 @@ def preset_levels(folder, band, vdd):
     return path
 
 
-NODE = re.compile(r"^\s*([a-z][\w.#]*)\s*=\s*([-+]?\d[\d.eE+-]*)\s*$")
-DRIVEN = re.compile(r"^(l_\w+|vdd|vtree|refsrc|fbsrc|ref_in|cal_failed|rst_n|dphi)$|#branch$")
+# Nodes held by sources, and the oscillator model's phase, which its own
+# circuit starts at zero: it moves by well under a femtosecond in the preset.
+DRIVEN = re.compile(r"^(l_\w+|vdd|vtree|refsrc|fbsrc|ref_in|cal_failed|rst_n|dphi)$")
 
 
-def preset_operating_point(folder, circuit, band, vi_node, vi, vdd, kick=(), params=None):
-    """Initial conditions on every node: the operating point at the preset codes and vi.
+def read_raw_state(path):
+    """Node values at the last point of an ASCII rawfile."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + i].split()[1] for i in range(count)]
+        rows = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if len(rows) != count * points:
+            raise BenchError(f"{path}: {len(rows)} value lines for {points} points of {count} variables")
+        last = rows[-count:]
+        values = [float(last[0].split()[-1])] + [float(line.split()[0]) for line in last[1:]]
+    except (StopIteration, ValueError, IndexError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: not an ASCII rawfile ({error})") from None
+    return dict(zip(names, values))
+
+
+def preset_state(folder, circuit, band, prefix, fit, vdd, params=None):
+    """State of every node after a preset phase, and the next feedback edge.
 
     The co-simulated logic settles its outputs only after the first time step,
-    so a run from its own operating point would start with the bias off."""
+    and the PFD's latches have several stable states with both inputs low, so
+    the loop is not started from its own operating point. A first preset run
+    with the codes held by sources and vi and vp held at their presets finds
+    the feedback edges. A second one places the reference on the first of
+    them, so the PFD ends idle, and its last point is the loop's start."""
     folder.mkdir(parents=True, exist_ok=True)
-    held = folder / "held_vi.spice"
-    held.write_text(f"vheld  {vi_node}  0  {vi:.4f}\n")
+    held = folder / "held.spice"
+    held.write_text(f"vheld_vi  {prefix}vi  0  {fit['vi_lock']:.4f}\n"
+                    f"vheld_vp  {prefix}vp  {prefix}vmid  0\n")
     includes = circuit + [preset_levels(folder, band, vdd), held]
-    spice.run(BENCH / "tb_loop_op.spice", folder, corner(), {"tref": 1, **(params or {})}, includes, name="loop_op")
+    base = dict(params or {}, maxstep="25p")
+
+    spice.run(BENCH / "tb_loop_preset.spice", folder / "free", corner(),
+              dict(base, tref=1, tstop="60n", tsnap=0), includes, name="preset_free")
+    columns = measure.read_wrdata(folder / "free" / "preset.txt")
+    edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(fb)"), vdd / 2)
+    edges = edges[edges > 5e-9]
+    if edges.size < 2:
+        raise BenchError(f"fewer than two feedback edges in the free preset run, see {folder / 'free'}")
+    first, period = float(edges[0]), float(edges[1] - edges[0])
+
+    snapshot = first + 5e-9
+    aligned = first - fit["ref_delay_ps"] * 1e-12 - 150e-12
+    spice.run(BENCH / "tb_loop_preset.spice", folder / "aligned", corner(),
+              dict(base, tref=f"{aligned:.6e}", tstop=f"{snapshot:.6e}", tsnap=f"{snapshot - 100e-12:.6e}"),
+              includes, name="preset_aligned")
+    state = read_raw_state(folder / "aligned" / "preset.raw")
     voltages = {}
-    for line in (folder / "loop_op.log").read_text().splitlines():
-        match = NODE.match(line)
+    for name, value in state.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
         if match and not DRIVEN.search(match.group(1)):
-            voltages[match.group(1)] = float(match.group(2))
-    if abs(voltages.get(vi_node, 0.0) - vi) > 1e-3 or not any(k.endswith("vmid") for k in voltages):
-        raise BenchError(f"operating point gave no vi or vmid, see {folder / 'loop_op.log'}")
-    voltages.update(kick)
-    lines = ["* preset operating point, generated by scripts/belq_bench.py"]
+            voltages[match.group(1)] = value
+    if abs(voltages.get(f"{prefix}vi", 0.0) - fit["vi_lock"]) > 1e-3:
+        raise BenchError(f"preset state has no vi at {fit['vi_lock']:.4f} V, see {folder / 'aligned'}")
+    lines = ["* preset state, generated by scripts/belq_bench.py"]
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(voltages.items())]
     path = folder / "preset_ic.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def first_feedback_edge(folder, includes, params, vdd):
-    """First clean feedback edge of the loop from its preset, with no reference yet."""
-    quiet = dict(params, tref=1, tstop="30n")
-    spice.run(BENCH / "tb_loop.spice", folder, corner(), quiet, includes, name="loop_start")
-    columns = measure.read_wrdata(folder / "loop.txt")
-    time = measure.column(columns, "time")
-    edges = measure.edge_times(time, measure.column(columns, "v(fb)"), vdd / 2)
-    edges = edges[edges > 5e-9]
-    if edges.size == 0:
-        raise BenchError("no feedback edge in the first 30 ns")
-    return float(edges[0])
+    return path, first + period - snapshot, snapshot
 
 
 def transistor_run(folder, fit, vdd, cycles):
     """The whole transistor loop from its preset, feedback one step late."""
     library = build_logic(folder, fit["band"])
     circuit = [BENCH / "loop_circuit.spice", ROOT / "analog" / "belq_top.spice"]
-    initial = preset_operating_point(folder / "preset", circuit, fit["band"], "xtop.vi", fit["vi_lock"], vdd,
-                                     kick={"xtop.p0": vdd, "xtop.p4": 0.0})
+    initial, t_feedback, _ = preset_state(folder / "preset", circuit, fit["band"], "xtop.", fit, vdd)
     includes = circuit + [logic_include(folder, library, vdd), initial]
-    params = {"maxstep": "25p"}
-
-    # reference placed so that the first feedback edge is one step late
-    t_feedback = first_feedback_edge(folder / "start", includes, params, vdd)
     tref = t_feedback - STEP_PS * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
-    if tref < 1e-9:
-        tref += 1 / REFERENCE_HZ
     tstop = tref + cycles / REFERENCE_HZ
-    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}")
+    params = {"maxstep": "25p", "tref": f"{tref:.6e}", "tstop": f"{tstop:.6e}"}
     started = cpu_minutes()
     spice.run(BENCH / "tb_loop.spice", folder, corner(), params, includes, name="loop")
     return measure.read_wrdata(folder / "loop.txt"), cpu_minutes() - started, tstop
@@ -297,22 +329,20 @@ def transistor_run(folder, fit, vdd, cycles):
 def settling_run(folder, fit, vdd, tstop):
     """Detector, pumps and bias on transistors around the fitted oscillator model."""
     library = build_logic(folder, fit["band"])
-    first_edge = 15e-9
     f_lock = 2 * LOOP_M * REFERENCE_HZ
     params = {"f_lock": f"{f_lock:.6e}",
               "kvi": f"{fit['kvi_mhz_per_v'] * 1e6:.6e}", "kvp": f"{fit['kvp_mhz_per_v'] * 1e6:.6e}",
-              "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{VP_REST}", "n": 2 * LOOP_M,
-              "phase0": f"{f_lock * first_edge:.6f}"}
+              "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{VP_REST}", "n": 2 * LOOP_M, "phase0": 0}
     circuit = [BENCH / "settle_circuit.spice"]
-    initial = preset_operating_point(folder / "preset", circuit, fit["band"], "vi", fit["vi_lock"], vdd,
-                                     kick={"dphi": 0.0}, params=params)
+    initial, t_feedback, snapshot = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params)
     includes = circuit + [logic_include(folder, library, vdd), initial]
-    tref = first_edge - STEP_PS * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
-    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p")
+    tref = t_feedback - STEP_PS * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
+    # the model's phase runs on from the preset state's time
+    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p",
+                  phase0=f"{-f_lock * snapshot:.6f}")
     started = cpu_minutes()
     spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle")
     return measure.read_wrdata(folder / "settle.txt"), cpu_minutes() - started
-
 
 
 def offsets_ps(columns, vdd):

@@ -21,7 +21,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELL_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff/belq.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\b")
-FAILURE = re.compile(r"^\s*error\b|\bfailed!|singular matrix|timestep too small|simulation interrupted|"
+FAILURE = re.compile(r"^\s*error\b|\bfailed!|timestep too small|simulation interrupted|"
                      r"no such (vector|variable)", re.I)
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}

@@ -206,10 +206,11 @@ def worst_overlap(spans):
         raise SweepError("overlap needs at least two bands")
     ordered = sorted(spans.values(), key=lambda s: (s[0] + s[1]) / 2)
     worst = math.inf
+    for span in ordered:
+        if span[1] - span[0] <= 0:
+            raise SweepError(f"band span {span} does not tune")
     for slow, fast in zip(ordered, ordered[1:]):
         width = slow[1] - slow[0]
-        if width <= 0:
-            raise SweepError(f"band span {slow} does not tune")
         worst = min(worst, 100.0 * (slow[1] - fast[0]) / width)
     return worst
 

@@ -6,7 +6,7 @@ The feedback divider divides the ring clock by N = 2M. A divide-by-2 prescaler i
 
 The prescaler is a nine-transistor true single-phase clock flip-flop whose state node is fed back as its data, so the state toggles on every rising clk edge. Two static inverters follow the state node and give q_b and q. The clocked pull-down of the output stage sits next to the state node, so the node never shares charge with its stack while it floats with clk low.
 
-The counter divides each period into a high half of ceil(M/2) clk cycles and a low half of floor(M/2) cycles. A four-bit thermometer register is loaded with floor(M/2) ones at the end of each half and drains by one position each cycle. The terminal count is reached when at most one position is full, and in the high half of an odd modulus one cycle later. A toggle flop changes fb at every terminal count, so fb rises at the end of the low half. Every flop is a clocked-CMOS master-slave pair with its next-state logic folded into the master, and one local inverter gives the inverted clock. fb rises when the feedback flop's slave discharges through its clk device, so the feedback edge never waits for the inverted clock and its delay does not depend on the modulus. A static inverter drives fb.
+The counter divides each period into a high half of ceil(M/2) clk cycles and a low half of floor(M/2) cycles. A four-bit thermometer register is loaded with floor(M/2) ones at the end of each half and drains by one position each cycle. The terminal count is reached when at most one position is full, and in the high half of an odd modulus one cycle later. A toggle flop changes fb at every terminal count, so fb rises at the end of the low half. Every flop is a clocked-CMOS master-slave pair with its next-state logic folded into the master, and one local inverter gives the inverted clock. fb rises when the feedback flop's slave discharges through its clk device, so the feedback edge never waits for the inverted clock and passes the same two stages at every modulus. A static inverter drives fb.
 
 Four latches follow mod while fb is low and hold it while fb is high. The load at the end of the low half takes the code present on mod at that edge, and the load in the middle of the period, close to where the logic changes mod on the falling reference edge, reuses the held code. A change on mod therefore takes effect at the next rising edge of fb and never within a period. Each latch has a clocked keeper that is off while the latch follows mod.
 
@@ -50,17 +50,17 @@ Every code on mod[3:0] divides, and none stalls the counter. Codes outside 3 to 
 | 10, 12, 14 | 8 | 16 | 4, 4 |
 | 11, 13, 15 | 9 | 18 | 5, 4 |
 
-At M = 3 fb is low for one clk cycle only. M = 3 occurs only as the dither's short period, whose edge is early by one clk cycle, so the sampler then finds fb two cycles into its high half.
+At M = 3 fb is low for one clk cycle only. M = 3 occurs only as the short period of the dither about M = 4, whose edge comes one clk cycle early, so the reference edge then falls in the middle of the two-cycle high half.
 
 ## 4. Timing
 
-The modulus is taken at the load, the rising clk edge that ends the low half. A change that reached mod 1.8 ns before the load was taken at that load (ss, m = 3 at 800 MHz), and a change that reached mod 0.2 ns after a load was taken at the following one (tt, ss and ff). The logic changes mod on the falling reference edge, at least 4 ns from the load, which keeps clear of both.
+The modulus is taken at the load, the rising clk edge that ends the low half. A change from 3 to 4 that reached mod 0.63 ns before the load was taken at that load (1.5 GHz, ss at 1.71 V and -40 C), and a change that reached mod 0.2 to 0.4 ns after a load was taken at the following one (tt, ss and ff). The logic changes mod on the falling reference edge, at least 4 ns from the load, which keeps clear of both.
 
 The delay from the rising ring clock edge that ends the count to the rising edge of fb is given in section 5. It varies by up to 12 ps over moduli 3 to 9 at one corner, and by at most 5.4 ps between adjacent moduli, because the counter's clock load depends on its state at the load edge.
 
 ## 5. Results
 
-The figures below come from bench/tb_divider.spice on the schematic netlists with wire loads, driven through 50 Ohm with 60 ps edges and two kit inverters standing in for the output buffer, with fb loaded by 10 fF and two sky130_fd_sc_hd__inv_1. Every run listed divided correctly (count_error = 0), took a modulus change at the next load, and ran at 50 steps a ring clock cycle.
+The figures below come from bench/tb_divider.spice on the schematic netlists with wire loads, driven through 50 Ohm with 60 ps edges and two kit inverters standing in for the output buffer, with fb loaded by 10 fF and two sky130_fd_sc_hd__inv_1. Every run in the first three tables divided correctly (count_error = 0) and took its modulus change at the next load. All runs used 50 steps a ring clock cycle.
 
 The first table gives the runs at 800 MHz for every modulus. The modulus changed from 8 to 9 in the m = 8 runs and from 9 to 7 in the m = 9 runs, and the period in which mod changed kept the old modulus in both.
 
@@ -86,6 +86,17 @@ The crossings were run outside the signoff corners with a hand-composed header, 
 | ff, 1.71 V, 105 C | 393.2 to 410.6 | 0.114 |
 
 Codes 0, 1, 2 and 10 to 15 were run at 1.5 GHz at ss and ff, each followed by a change to m = 4. Each divided as listed in section 3 and counted 8 after the change.
+
+Further runs on the same netlists, each correct, are listed below.
+
+| Run | Corners | Purpose |
+|---|---|---|
+| 2.0 GHz, m = 9 | ss, and ss at -40 C | margin above the 1.5 GHz limit |
+| 1.5 GHz, m = 3 to 4 | tt, ss, ff, and ss at -40 C | change 0.63 to 0.95 ns before the load |
+| mod registered on the rising fb edge | tt at 800 MHz (4 to 3), ss at 800 MHz (8 to 9), ss and ff at 1.5 GHz (9 to 7) | change 0.2 to 0.4 ns after the load |
+| analog/outbuf.spice as the driver | tt at 800 MHz (8 to 9), ss at 1.5 GHz (m = 4, and 9 to 7), ff at 1.5 GHz (9 to 7) | the real buffer in place of the two inverters |
+
+The last two rows used copies of the testbench with the register clock or the driver changed, and the outbuf run used the version of that block present at the time.
 
 ## 6. Testbench
 
