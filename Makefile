@@ -6,9 +6,9 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth model loop vco plots test check signoff clean
+.PHONY: all lint synth model model-studies loop vco plots test check signoff clean
 
-all: lint synth model loop plots
+all: lint synth model plots
 
 # logic
 RTL := rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_logic.sv
@@ -26,16 +26,24 @@ synth:
 model:
 	$(PYTHON) model/run_model.py build --build $(BUILD)/model
 
-# benches at one corner, with plots
+# benches at one corner; the plots in doc/ are written here
 vco:
 	mkdir -p $(BUILD)/vco_$(CORNER)
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/vco_$(CORNER)) $(PYTHON) scripts/vco_sweep.py --plot
+	$(PYTHON) scripts/vco_sweep.py --corner $(CORNER) --workdir $(BUILD)/vco_$(CORNER) \
+	  --plot doc/vco_tuning_$(CORNER).png
 
 loop:
 	mkdir -p $(BUILD)/loop_$(CORNER)
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) $(PYTHON) scripts/belq_bench.py loop --plot
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) \
+	  $(PYTHON) scripts/belq_bench.py loop --plot doc/loop_lock_$(CORNER).png
 
-plots: vco
+model-studies:
+	$(PYTHON) model/run_model.py lock --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
+	$(PYTHON) model/run_model.py null --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
+	$(PYTHON) model/run_model.py bandwidth --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
+	$(PYTHON) model/run_model.py step --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
+
+plots: vco loop
 
 # checks
 test:
@@ -45,7 +53,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: lint synth model test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -53,6 +53,11 @@ xob7  vdd vss p7 dummy7 outbuf
 xpre   vdd vss pclk pq pq_b  prescaler
 xcnt   vdd vss pq mod3 mod2 mod1 mod0 fb  counter
 
+* dummy buffer loads, matching the prescaler input and its wire
+cd3       dummy3 vss  9f
+cd5       dummy5 vss  9f
+cd7       dummy7 vss  9f
+
 * wire loads
 cw_up     up     vss  2f
 cw_up_b   up_b   vss  2f
@@ -68,4 +73,19 @@ cw_bb     bb     vss  2f
 cw_pclk   pclk   vss  2f
 cw_pq     pq     vss  1f
 cw_preset preset vss  5f
+cw_bias   bias_en vss 5f
+cw_band3  band3  vss  5f
+cw_band2  band2  vss  5f
+cw_band1  band1  vss  5f
+cw_band0  band0  vss  5f
+cw_pcode4 pcode4 vss  4f
+cw_pcode3 pcode3 vss  4f
+cw_pcode2 pcode2 vss  4f
+cw_pcode1 pcode1 vss  4f
+cw_pcode0 pcode0 vss  4f
+cw_mod3   mod3   vss  4f
+cw_mod2   mod2   vss  4f
+cw_mod1   mod1   vss  4f
+cw_mod0   mod0   vss  4f
+cw_pq_b   pq_b   vss  1f
 .ends belq_top

@@ -72,7 +72,8 @@ class Model:
     """The built model with the user's parameters. kvi and kvp are given at
     800 MHz, as in the frequency plan, and scaled here to each run's fvco."""
 
-    def __init__(self, binary, out, params, jobs):
+    def __init__(self, binary, out, params, jobs, fitted=False):
+        self.fitted = fitted
         self.binary = Path(binary)
         self.out = Path(out)
         self.params = dict(params)
@@ -237,7 +238,9 @@ def study_bandwidth(model):
         for code in (15, 16, 17):
             period_cases[f"bw_m{m}_c{code}"] = dict(m=m, pcode=code, phase_step_ps=1000.0, t_bias=0.0,
                                                     cycles=1024)
-    spreads = [(1.0, 1.0)] + [(1.0, kvi) for kvi in KVI_SCALES] + [(kvp, 1.0) for kvp in KVP_SCALES if kvp != 1.0]
+    spreads = [(1.0, 1.0)]
+    if not model.fitted:
+        spreads += [(1.0, kvi) for kvi in KVI_SCALES] + [(kvp, 1.0) for kvp in KVP_SCALES if kvp != 1.0]
     trims = {f"trim_m{m}_p{kvp:g}_i{kvi:g}": trim_case(m, 16, kvp_scale=kvp, kvi_scale=kvi)
              for m in (4, 8) for kvp, kvi in spreads}
     records = model.run_many({**period_cases, **trims})
@@ -417,6 +420,8 @@ def main(argv=None):
                         help="model parameter, passed to every run as a plusarg")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="runs at once")
     parser.add_argument("--plot", metavar="DIR", help="write the study's figure into DIR")
+    parser.add_argument("--fitted", action="store_true",
+                        help="parameters fitted at a corner: no gain spreads around them")
     args = parser.parse_args(argv)
 
     started = time.time()
@@ -428,7 +433,7 @@ def main(argv=None):
             print(f"cpu_s = {built.ru_utime + built.ru_stime:.2f}")
             return 0
         params = parse_params(args.param)
-        model = Model(binary, args.out, params, args.jobs)
+        model = Model(binary, args.out, params, args.jobs, args.fitted)
         command = " ".join(["run_model.py", args.command] + [f"--param {p}" for p in args.param])
         study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "step": study_step}
         figures, data = study[args.command](model)

@@ -162,7 +162,7 @@ def model_bench():
         fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, table)
         fit.update(blocks)
         (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
-        result = run_model("bandwidth", folder / f"model_n{n}", model_parameters(fit))
+        result = run_model("bandwidth", folder / f"model_n{n}", model_parameters(fit), ["--fitted"])
         key = f"bw_n{n}_mhz"
         if key not in result:
             raise BenchError(f"the model printed no {key}")
@@ -355,7 +355,7 @@ def offsets_ps(columns, vdd):
 
 def loop_bench(plot=None):
     folder = workdir("loop")
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
+    vdd = spice.corner_vdd(corner())
     n = 2 * LOOP_M
     fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6)
     fit.update(fit_pumps(folder / "pumps", fit["vi_lock"]))

@@ -31,6 +31,16 @@ class SimulationError(RuntimeError):
     pass
 
 
+def corner_vdd(corner):
+    """Supply of the corner: signoff's in a signoff run, else the limits file's."""
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if corner not in corners:
+        raise SimulationError(f"no corner {corner} in {LIMITS}")
+    return float(corners[corner]["vdd"])
+
+
 def corner_header(corner, workdir):
     """Header of the corner: signoff's own in a signoff run, else one written from the limits file."""
     header = os.environ.get("SIGNOFF_HEADER")

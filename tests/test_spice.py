@@ -43,3 +43,11 @@ def test_ngspice_error_fails(tmp_path):
     body.write_text("title\nv1 a 0 1\nr1 a 0 nosuchvalue\n.op\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(body, tmp_path / "run")
+
+
+def test_corner_supply_from_limits(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert spice.corner_vdd("ss") == pytest.approx(1.71)
+    assert spice.corner_vdd("ff") == pytest.approx(1.89)
+    with pytest.raises(spice.SimulationError):
+        spice.corner_vdd("nokit")
