@@ -14,7 +14,7 @@ The logic is co-simulated through d_cosim with Verilator. Its registers are buil
 
 The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point landed in the one with dn asserted, which pulled vp down by 0.65 V before the first reference edge. Both were seen in the first loop runs at tt (see the notes).
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A free run of 60 ns finds the feedback edges, and a second run places a reference edge on the first of them, so that the PFD ends idle. The state of every node 5 ns after that edge starts the loop run, and its first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs.
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A free run of 70 ns finds the feedback edges, and a second run places a reference edge on the first of them, so that the PFD ends idle. The state of every node 5 ns after that edge starts the loop run, and its first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs.
 
 3. Run time and the two-run form
 ================================

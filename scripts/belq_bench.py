@@ -287,16 +287,25 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None):
         path.write_text(f"vheld_vi  {prefix}vi  0  {vi:.5f}\nvheld_vp  {prefix}vp  {prefix}vmid  0\n")
         return circuit + [levels, path]
 
-    spice.run(BENCH / "tb_loop_preset.spice", folder / "free", corner(),
-              dict(base, tref=1, tstop="60n", tsnap=0), held("free", fit["vi_lock"]), name="preset_free")
-    columns = measure.read_wrdata(folder / "free" / "preset.txt")
-    edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(fb)"), vdd / 2)
-    edges = edges[edges > 5e-9]
-    if edges.size < 3:
-        raise BenchError(f"fewer than three feedback edges in the free preset run, see {folder / 'free'}")
-    first, period = float(edges[1]), float(edges[2] - edges[1])
-    error_mhz = 2 * LOOP_M / period / 1e6 - 2 * LOOP_M * REFERENCE_HZ / 1e6
-    vi = fit["vi_lock"] - error_mhz / fit["kvi_mhz_per_v"]
+    def free_run(name, vi):
+        spice.run(BENCH / "tb_loop_preset.spice", folder / name, corner(),
+                  dict(base, tref=1, tstop="70n", tsnap=0), held(name, vi), name="preset_free")
+        columns = measure.read_wrdata(folder / name / "preset.txt")
+        edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(fb)"), vdd / 2)
+        edges = edges[edges > 5e-9]
+        if edges.size < 3:
+            raise BenchError(f"fewer than three feedback edges in the free preset run, see {folder / name}")
+        period = float(edges[2] - edges[1])
+        return float(edges[1]), period, 2 * LOOP_M / period / 1e6 - 2 * LOOP_M * REFERENCE_HZ / 1e6
+
+    # one secant step on the frequency error, because the tuning curve is convex
+    vi_fit = fit["vi_lock"]
+    _, _, error_fit = free_run("free", vi_fit)
+    vi = vi_fit - error_fit / fit["kvi_mhz_per_v"]
+    first, period, error_mhz = free_run("free_corrected", vi)
+    if abs(error_mhz - error_fit) > 0.05:
+        vi -= error_mhz * (vi - vi_fit) / (error_mhz - error_fit)
+        first, period, error_mhz = free_run("free_final", vi)
 
     snapshot = first + 5e-9
     aligned = first - fit["ref_delay_ps"] * 1e-12 - 150e-12
