@@ -32,6 +32,8 @@ REFERENCE_HZ = 50e6
 VI_PRESET = 0.85
 VP_REST = 0.85
 STEP_PS = 1000.0
+VI_STEP = 0.05
+VP_STEP = 0.1
 SETTLE_US = 4.0
 TRANSISTOR_CYCLES = 16
 LOOP_M = 8
@@ -66,23 +68,28 @@ def preset_table(folder):
     return {p: f for p, f, _, _ in vco_sweep.run_points(presets, folder, corner(), "ring_presets")}
 
 
-def fit_ring(folder, target_mhz, table=None):
-    """Band nearest the target at the preset, vi that puts it on the target, and gains."""
+def fit_ring(folder, target_mhz, table=None, vp_rest=VP_REST):
+    """Band nearest the target at the preset, the vi that puts it on the target,
+    and both gains at that vi with vp at its rest level. The tuning curve is
+    convex, so the gains are taken at the operating point, not at the preset."""
     table = dict(table or preset_table(folder))
     band = vco_sweep.nearest_band(table, target_mhz)
     guess = table[(band, VI_PRESET, VP_REST)] * 1.3
     points = vco_sweep.gain_points(band)
     table.update({p: f for p, f, _, _ in vco_sweep.run_points(points, folder, corner(),
                                                                 f"ring_{int(target_mhz)}_gain", first_guess=guess)})
-    step = vco_sweep.KV_STEP
-    kv_i = vco_sweep.slope(table, band, (VI_PRESET - step, VP_REST), (VI_PRESET + step, VP_REST))
-    kv_p = vco_sweep.slope(table, band, (VI_PRESET, VP_REST - step), (VI_PRESET, VP_REST + step))
-    f_preset = table[(band, VI_PRESET, VP_REST)]
+    vi_lock = lock_voltage(table, band, target_mhz)
+    vi, vp = round(vi_lock, 4), round(vp_rest, 4)
+    around = [(band, round(vi - VI_STEP, 4), vp), (band, round(vi + VI_STEP, 4), vp),
+              (band, vi, round(vp - VP_STEP, 4)), (band, vi, round(vp + VP_STEP, 4))]
+    table.update({p: f for p, f, _, _ in vco_sweep.run_points(around, folder, corner(),
+                                                                f"ring_{int(target_mhz)}_operating", first_guess=guess)})
+    kv_i = vco_sweep.slope(table, band, (vi - VI_STEP, vp), (vi + VI_STEP, vp))
+    kv_p = vco_sweep.slope(table, band, (vi, vp - VP_STEP), (vi, vp + VP_STEP))
     if kv_i <= 0 or kv_p <= 0:
         raise BenchError(f"band {band}: gains {kv_i:.1f} and {kv_p:.1f} MHz/V are not positive")
-    vi_lock = lock_voltage(table, band, target_mhz)
-    return {"band": band, "f_preset_mhz": f_preset, "kvi_mhz_per_v": kv_i, "kvp_mhz_per_v": kv_p,
-            "vi_lock": vi_lock}
+    return {"band": band, "f_preset_mhz": table[(band, VI_PRESET, VP_REST)], "kvi_mhz_per_v": kv_i,
+            "kvp_mhz_per_v": kv_p, "vi_lock": vi_lock, "vp_rest": vp_rest, "target_mhz": target_mhz}
 
 
 def lock_voltage(table, band, target_mhz):
@@ -106,12 +113,14 @@ def fit_pumps(folder, vi):
     integral = spice.run(BENCH / "tb_cp_int.spice", folder, corner(), {"vctl": f"{vi:.4f}"},
                          name="cp_int", require=("iup_ua", "idn_ua"))
     proportional = spice.run(BENCH / "tb_cp_prop.spice", folder, corner(), {"code": LOOP_PCODE},
-                             name="cp_prop", require=("iup_ua", "idn_ua"))
+                             name="cp_prop", require=("iup_ua", "idn_ua", "rp_kohm", "vmid_v"))
     return {
         "ii_ua":      (integral["iup_ua"] + integral["idn_ua"]) / 2,
         "ii_up_ua":   integral["iup_ua"],
         "ii_dn_ua":   integral["idn_ua"],
         "ip_unit_ua": (proportional["iup_ua"] + proportional["idn_ua"]) / 2 / LOOP_PCODE,
+        "rp_kohm":    proportional["rp_kohm"],
+        "vmid_v":     proportional["vmid_v"],
     }
 
 
@@ -126,9 +135,12 @@ def fit_detector(folder):
 
 def model_parameters(fit):
     """Model parameters from the block fits. The model takes its gains at
-    800 MHz and scales them with frequency, as the ring's do."""
-    scale = 800.0 / fit["f_preset_mhz"]
+    800 MHz and scales them with frequency, as the ring's do; the fitted gains
+    are taken where the band runs at its target."""
+    scale = 800.0 / fit["target_mhz"]
     return {
+        "rp":            f"{fit['rp_kohm'] * 1e3:.6e}",
+        "vmid":          f"{fit['vmid_v']:.5f}",
         "kvi":           f"{fit['kvi_mhz_per_v'] * 1e6 * scale:.6e}",
         "kvp":           f"{fit['kvp_mhz_per_v'] * 1e6 * scale:.6e}",
         "ii":            f"{fit['ii_ua'] * 1e-6:.6e}",
@@ -159,7 +171,7 @@ def model_bench():
     blocks = fit_pumps(folder / "pumps", VI_PRESET)
     blocks.update(fit_detector(folder / "detector"))
     for n in (8, 16):
-        fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, table)
+        fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, table, vp_rest=blocks["vmid_v"])
         fit.update(blocks)
         (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
         result = run_model("bandwidth", folder / f"model_n{n}", model_parameters(fit), ["--fitted"])
@@ -347,7 +359,8 @@ def settling_run(folder, fit, vdd, tstop):
     f_lock = 2 * LOOP_M * REFERENCE_HZ
     params = {"f_lock": f"{f_lock:.6e}",
               "kvi": f"{fit['kvi_mhz_per_v'] * 1e6:.6e}", "kvp": f"{fit['kvp_mhz_per_v'] * 1e6:.6e}",
-              "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{VP_REST}", "n": 2 * LOOP_M, "phase0": 0}
+              "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{fit['vp_rest']:.5f}", "n": 2 * LOOP_M,
+              "phase0": 0}
     circuit = [BENCH / "settle_circuit.spice"]
     initial, t_feedback, snapshot, _, _ = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params)
     includes = circuit + [logic_include(folder, library, vdd), initial]
@@ -372,8 +385,8 @@ def loop_bench(plot=None):
     folder = workdir("loop")
     vdd = spice.corner_vdd(corner())
     n = 2 * LOOP_M
-    fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6)
-    fit.update(fit_pumps(folder / "pumps", fit["vi_lock"]))
+    fit = fit_pumps(folder / "pumps", VI_PRESET)
+    fit.update(fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, vp_rest=fit["vmid_v"]))
     fit.update(fit_detector(folder / "detector"))
     (folder / "fit.json").write_text(json.dumps(fit, indent=2))
     figures = {"fit_cpu_minutes": cpu_minutes(), "band": fit["band"], "vi_lock": fit["vi_lock"]}

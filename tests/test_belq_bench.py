@@ -224,7 +224,9 @@ def test_preset_levels_band_out_of_range_fails(tmp_path, band):
 # Model parameters
 # ----------------------------------------------------------------------------
 FIT = {
-    "f_preset_mhz":  400.0,
+    "target_mhz":    400.0,
+    "rp_kohm":       23.0,
+    "vmid_v":        0.81,
     "kvi_mhz_per_v": 150.0,
     "kvp_mhz_per_v": 60.0,
     "ii_ua":         10.0,
@@ -238,11 +240,11 @@ FIT = {
 def test_model_parameters_scaled_to_800_mhz():
     params = {name: float(value) for name, value in belq_bench.model_parameters(FIT).items()}
     assert params == pytest.approx({"kvi": 300e6, "kvp": 120e6, "ii": 10e-6, "pump_mismatch": 0.2,
-                                    "ip_unit": 2.5e-6, "t_reset": 80e-12})
+                                    "ip_unit": 2.5e-6, "t_reset": 80e-12, "rp": 23e3, "vmid": 0.81})
 
 
 def test_model_parameters_from_fast_band():
-    params = belq_bench.model_parameters(dict(FIT, f_preset_mhz=1600.0))
+    params = belq_bench.model_parameters(dict(FIT, target_mhz=1600.0))
     assert float(params["kvi"]) == pytest.approx(75e6)
     assert float(params["kvp"]) == pytest.approx(30e6)
 
@@ -261,4 +263,4 @@ def test_model_parameters_missing_fit_fails():
 
 def test_model_parameters_zero_frequency_fails():
     with pytest.raises(ZeroDivisionError):
-        belq_bench.model_parameters(dict(FIT, f_preset_mhz=0.0))
+        belq_bench.model_parameters(dict(FIT, target_mhz=0.0))

@@ -15,7 +15,11 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 ## 1. Results
 
-@RESULTS@
+The table gives the figures of this first closed loop. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads, and no block is drawn or extracted yet. Limits are the specification's.
+
+@TABLE@
+
+The design review of the plan and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, and the loop bench with its run times in `doc/loop_bench.rst`. What is not met or not built yet stands in `signoff/pending`.
 
 ## 2. Use
 
