@@ -84,8 +84,8 @@ def fit_ring(folder, target_mhz, table=None, vp_rest=VP_REST):
               (band, vi, round(vp - VP_STEP, 4)), (band, vi, round(vp + VP_STEP, 4))]
     table.update({p: f for p, f, _, _ in vco_sweep.run_points(around, folder, corner(),
                                                                 f"ring_{int(target_mhz)}_operating", first_guess=guess)})
-    kv_i = vco_sweep.slope(table, band, (vi - VI_STEP, vp), (vi + VI_STEP, vp))
-    kv_p = vco_sweep.slope(table, band, (vi, vp - VP_STEP), (vi, vp + VP_STEP))
+    kv_i = vco_sweep.slope(table, band, around[0][1:], around[1][1:])
+    kv_p = vco_sweep.slope(table, band, around[2][1:], around[3][1:])
     if kv_i <= 0 or kv_p <= 0:
         raise BenchError(f"band {band}: gains {kv_i:.1f} and {kv_p:.1f} MHz/V are not positive")
     return {"band": band, "f_preset_mhz": table[(band, VI_PRESET, VP_REST)], "kvi_mhz_per_v": kv_i,
