@@ -11,6 +11,7 @@ BELQ closed loop on transistors, N = 16
 set num_threads=1
 save v(ref) v(fb) v(bb) v(ck_t) v(dqs_t) v(ck_c) v(dqs_c) i(vdd) v(xtop.vi) v(xtop.vp) v(xtop.vmid)
 run
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(fb) v(bb) v(ck_t) v(dqs_t) v(ck_c) v(dqs_c) i(vdd) v(xtop.vi) v(xtop.vp) v(xtop.vmid)

@@ -10,6 +10,7 @@ BELQ loop preset phase, codes and control voltages held
 .control
 set num_threads=1
 run
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata preset.txt v(ref) v(fb)

@@ -11,6 +11,7 @@ BELQ settling run, transistor detector and pumps with the oscillator model
 set num_threads=1
 save v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi)
 run
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi)
