@@ -1,6 +1,6 @@
-====================
+=====================
 BELQ closed-loop runs
-====================
+=====================
 
 1. Loop bench
 =============
@@ -21,7 +21,19 @@ The bench therefore runs a preset phase. The logic's outputs are held at their p
 
 The whole transistor deck holds about 700 MOSFETs with the clock-tree loads. It was timed at tt and ss before the settling runs were chosen. The table gives the single-thread runs, taken while other simulations shared the machine.
 
-@TIMING@
++--------+------------------------------------+--------------------------------------------+
+| Corner | Run                                | Time                                       |
++========+====================================+============================================+
+| tt     | 0.2 us, first start condition      | 242 s wall                                 |
++--------+------------------------------------+--------------------------------------------+
+| ss     | 0.2 us, first start condition      | 172 s wall                                 |
++--------+------------------------------------+--------------------------------------------+
+| tt     | 3 us, first start condition        | stopped by its limit after 55 CPU minutes  |
++--------+------------------------------------+--------------------------------------------+
+| tt     | 16 cycles in the loop bench        | 14.9 CPU minutes a microsecond             |
++--------+------------------------------------+--------------------------------------------+
+| ss     | 16 cycles in the loop bench        | 11.3 CPU minutes a microsecond             |
++--------+------------------------------------+--------------------------------------------+
 
 A settled run needs about 4 us, which projects well over 20 minutes at every corner. The loop bench therefore uses the specification's two-run form at every corner, and each figure names its run.
 
@@ -45,4 +57,8 @@ The step comparison takes the offsets of the whole transistor loop and of the mo
 4. Results
 ==========
 
-@RESULTS@
+The results of the loop bench at each corner are in the README's table of results, with their runs. At tt the settling run ends with a residual of 0.05 ps and a static error of -4.3 ps, and the whole transistor loop counts 16 oscillator cycles in every feedback cycle and draws 2.93 mW. The whole transistor loop responds faster than the model (see the note on model agreement), which leaves model_agreement open at ss and the project row model_step_time open at tt and ss.
+
+.. figure:: loop_lock_tt.png
+
+   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists.

@@ -17,7 +17,24 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 The table gives the figures of this first closed loop. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads, and no block is drawn or extracted yet. Limits are the specification's.
 
-@TABLE@
+| Figure | tt | ss | ff | Limit | Run, netlist |
+|---|---|---|---|---|---|
+| Slowest band at vi = 0.5 V | 247 MHz | 167 MHz | 372 MHz | at most 400 MHz | vco bench, schematic |
+| Fastest band at vi = 1.2 V | 1527 MHz | 1173 MHz | 2001 MHz | at least 800 MHz | vco bench, schematic |
+| Worst band overlap | 29.7% | 30.1% | 30.1% | at least 10% | vco bench, schematic |
+| Lock residual, last 16 cycles | 0.05 ps | 0.17 ps | @FF_RES@ | at most 20 ps | loop bench, settling run |
+| Static phase error | -4.3 ps | -7.9 ps | @FF_SPE@ | within 50 ps | loop bench, settling run |
+| Count error | 0 | 0 | @FF_CNT@ | 0 | loop bench, whole transistor loop |
+| Power at 800 MHz, outputs on their loads | 2.93 mW | 2.34 mW | @FF_PWR@ | at most 14 mW at tt | loop bench, whole transistor loop |
+| Phase order errors, runt pulses | 0, 0 | 0, 0 | @FF_ORD@ | 0, 0 | loop bench, whole transistor loop |
+| Step response, RMS difference over 10 cycles | 15.2% | 25.1% | @FF_STEP@ | at most 20% | loop bench, whole transistor loop against the model |
+| Step response, 37% time ratio | 0.79 | 0.77 | @FF_TAU@ | 0.8 to 1.2 (project row) | loop bench, whole transistor loop against the model |
+| Bandwidth after trim, N = 8 | 2.24 MHz | 2.56 MHz | 1.82 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Bandwidth after trim, N = 16 | 2.22 MHz | 2.58 MHz | 1.66 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Calibration null, pcode 4 to 31 | one crossing in all 10 cases | | | one crossing | model, nominal and scaled gains |
+| Bandwidth at pcode 16 | 1.99 MHz | | | | model, nominal gains |
+
+The settling run keeps every block from the reference input to vi and vp on transistors, with the logic co-simulated, and replaces the ring and divider by a phase integrator fitted at the corner. The whole transistor loop runs 16 reference cycles from the same start. A full transistor run to lock would take over 20 CPU minutes a corner (about 15 CPU minutes a microsecond at tt), so the loop bench uses this two-run form everywhere. Jitter, lock time, quadrature and duty have no bench yet.
 
 The design review of the plan and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, and the loop bench with its run times in `doc/loop_bench.rst`. What is not met or not built yet stands in `signoff/pending`.
 
