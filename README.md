@@ -15,22 +15,22 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 ## 1. Results
 
-The table gives the figures of this first closed loop. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads, and no block is drawn or extracted yet. Limits are the specification's.
+The table gives the figures of this first closed loop, from the signoff run of .ci/run on a clean clone (loop, model and vco benches). Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads, and no block is drawn or extracted yet. Limits are the specification's.
 
 | Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
 | Slowest band at vi = 0.5 V | 247 MHz | 167 MHz | 372 MHz | at most 400 MHz | vco bench, schematic |
 | Fastest band at vi = 1.2 V | 1527 MHz | 1173 MHz | 2001 MHz | at least 800 MHz | vco bench, schematic |
 | Worst band overlap | 29.7% | 30.1% | 30.1% | at least 10% | vco bench, schematic |
-| Lock residual, last 16 cycles | 0.05 ps | 0.17 ps | 0.13 ps | at most 20 ps | loop bench, settling run |
-| Static phase error | -4.3 ps | -7.9 ps | 10.2 ps | within 50 ps | loop bench, settling run |
+| Lock residual, last 16 cycles | 0.09 ps | 0.10 ps | 0.16 ps | at most 20 ps | loop bench, settling run |
+| Static phase error | -4.3 ps | -7.5 ps | 10.2 ps | within 50 ps | loop bench, settling run |
 | Count error | 0 | 0 | 0 | 0 | loop bench, whole transistor loop |
 | Power at 800 MHz, outputs on their loads | 2.93 mW | 2.34 mW | 3.44 mW | at most 14 mW at tt | loop bench, whole transistor loop |
 | Phase order errors, runt pulses | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, whole transistor loop |
-| Step response, RMS difference over 10 cycles | 15.2% | 25.1% | 12.1% | at most 20% | loop bench, whole transistor loop against the model |
-| Step response, 37% time ratio | 0.79 | 0.77 | 0.78 | 0.8 to 1.2 (project row) | loop bench, whole transistor loop against the model |
-| Bandwidth after trim, N = 8 | 2.24 MHz | 2.56 MHz | 1.82 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
-| Bandwidth after trim, N = 16 | 2.22 MHz | 2.58 MHz | 1.66 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Step response, RMS difference over 10 cycles | 11.2% | 25.3% | 13.0% | at most 20% | loop bench, whole transistor loop against the model |
+| Step response, 37% time ratio | 0.84 | 0.77 | 0.77 | 0.8 to 1.2 (project row) | loop bench, whole transistor loop against the model |
+| Bandwidth after trim, N = 8 | 2.24 MHz | 2.30 MHz | 1.82 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Bandwidth after trim, N = 16 | 2.22 MHz | 2.61 MHz | 1.65 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
 | Calibration null, pcode 4 to 31 | one crossing in all 10 cases | | | one crossing | model, nominal and scaled gains |
 | Bandwidth at pcode 16 | 1.99 MHz | | | | model, nominal gains |
 
