@@ -32,6 +32,8 @@ SPECIFIED_G  = (0.0, 0.5, 1.0, 63 / 32)
 KVP_SCALES   = (0.6, 1.0, 1.6)
 KVI_SCALES   = (0.62, 1.4)
 CODES        = range(4, 32)
+SPREAD_KVI   = (0.6, 1.0, 1.4, 2.0, 2.3)
+SPREAD_KVP   = (0.6, 1.0, 1.6)
 
 
 class ModelError(RuntimeError):
@@ -72,8 +74,9 @@ class Model:
     """The built model with the user's parameters. kvi and kvp are given at
     800 MHz, as in the frequency plan, and scaled here to each run's fvco."""
 
-    def __init__(self, binary, out, params, jobs, fitted=False):
+    def __init__(self, binary, out, params, jobs, fitted=False, moduli=(4, 8)):
         self.fitted = fitted
+        self.moduli = tuple(moduli)
         self.binary = Path(binary)
         self.out = Path(out)
         self.params = dict(params)
@@ -133,6 +136,16 @@ def update_codes(record):
     return [int(record["pcode"][row + 1]) for row in ends if row + 1 < record["pcode"].size]
 
 
+def final_cycle(codes, updates=4):
+    """Lower and upper code of the one-code cycle that the last updates settle in."""
+    if len(codes) < updates:
+        raise ModelError(f"{len(codes)} updates, {updates} needed to find the final cycle")
+    last = codes[-updates:]
+    if max(last) - min(last) > 1:
+        raise ModelError(f"the last updates {last} are not a one-code cycle")
+    return min(last), max(last)
+
+
 # ----------------------------------------------------------------------------
 # Subcommands
 # ----------------------------------------------------------------------------
@@ -160,15 +173,19 @@ def study_lock(model):
 
 
 def study_null(model):
-    conditions = [(m, kvp, 1.0) for m in (4, 8) for kvp in KVP_SCALES]
-    conditions += [(m, 1.0, kvi) for m in (4, 8) for kvi in KVI_SCALES]
+    moduli = model.moduli
+    if model.fitted:
+        conditions = [(m, 1.0, 1.0) for m in moduli]
+    else:
+        conditions = [(m, kvp, 1.0) for m in moduli for kvp in KVP_SCALES]
+        conditions += [(m, 1.0, kvi) for m in moduli for kvi in KVI_SCALES]
     cases = {}
     for m, kvp, kvi in conditions:
         for code in CODES:
             common = dict(m=m, pcode=code, dither=1, lms=0, phase_step_ps=0.0, t_bias=0.0,
                           kvp_scale=kvp, kvi_scale=kvi, cycles=WINDOW * 13)
             cases[f"null_m{m}_p{kvp}_i{kvi}_c{code}"] = common
-            if kvi == 1.0:
+            if kvi == 1.0 and not model.fitted:
                 cases[f"freq_m{m}_p{kvp}_c{code}"] = dict(common, scheme="frequency")
     records = model.run_many(cases)
 
@@ -196,7 +213,7 @@ def study_null(model):
             changes, _ = measure.zero_crossings(specified[g]) if np.any(specified[g]) else (0, None)
             figures[f"specified_{label}_g{g:.3f}_crossings"] = changes
         curves[label] = {"adopted": adopted, "specified": {f"{g:.3f}": v for g, v in specified.items()}}
-        if kvi == 1.0:
+        if kvi == 1.0 and not model.fitted:
             frequency = [float(measure.frequency_correlation(records[f"freq_m{m}_p{kvp}_c{code}"], m)[1:].mean())
                          for code in CODES]
             curves[label]["frequency"] = frequency
@@ -204,7 +221,7 @@ def study_null(model):
             figures[f"frequency_{label}_crossings"] = changes
 
     # null against the weight, from the same records: g leaves the open loop alone
-    for m in (4, 8):
+    for m in moduli if not model.fitted else ():
         sweep = []
         for code_g in range(64):
             sums = [measure.pair_correlation(records[f"null_m{m}_p1.0_i1.0_c{code}"], m,
@@ -215,13 +232,14 @@ def study_null(model):
 
     # closed LMS from four codes either side of the null, and a trim that must fail
     trims = {}
-    for m in (4, 8):
+    for m in moduli:
         null = figures[f"null_n{2 * m}_kvp1_kvi1_code"]
         if null < 0:
             raise ModelError(f"no null at N = {2 * m} to start the closed LMS from")
         for side, start in (("above", null + 4), ("below", null - 4)):
             trims[f"lms_m{m}_{side}"] = trim_case(m, start)
-    trims["lms_m8_weak"] = trim_case(8, 16, kvp_scale=0.25)
+    if not model.fitted:
+        trims["lms_m8_weak"] = trim_case(8, 16, kvp_scale=0.25)
     records = model.run_many({name: case for name, case in trims.items()})
     for name, record in records.items():
         codes = update_codes(record)
@@ -245,14 +263,21 @@ def study_bandwidth(model):
              for m in (4, 8) for kvp, kvi in spreads}
     records = model.run_many({**period_cases, **trims})
 
-    trimmed = {}
+    trimmed, cycle_codes = {}, {}
     for name in trims:
         trimmed[name] = int(records[name]["pcode"][-1])
         if int(records[name]["cal_failed"][-1]):
             raise ModelError(f"{name}: calibration failed")
-    steps = {f"bw_{name}": dict(m=trims[name]["m"], pcode=trimmed[name], phase_step_ps=1000.0, t_bias=0.0,
-                                cycles=1024, kvp_scale=trims[name]["kvp_scale"],
-                                kvi_scale=trims[name]["kvi_scale"]) for name in trims}
+        cycle_codes[name] = final_cycle(update_codes(records[name]))
+
+    # the frozen code, and both codes of the final one-code cycle
+    steps = {}
+    for name in trims:
+        common = dict(m=trims[name]["m"], phase_step_ps=1000.0, t_bias=0.0, cycles=1024,
+                      kvp_scale=trims[name]["kvp_scale"], kvi_scale=trims[name]["kvi_scale"])
+        steps[f"bw_{name}"] = dict(common, pcode=trimmed[name])
+        for side, code in zip(("low", "high"), cycle_codes[name]):
+            steps[f"bw_{name}_{side}"] = dict(common, pcode=code)
     records.update(model.run_many(steps))
 
     for name in list(period_cases) + list(steps):
@@ -263,6 +288,7 @@ def study_bandwidth(model):
         responses[name] = impulse
     for name, code in trimmed.items():
         figures[f"{name}_pcode"] = code
+        figures[f"{name}_pcode_low"], figures[f"{name}_pcode_high"] = cycle_codes[name]
 
     # one sine run at each trimmed -3 dB point checks the extraction
     sines = {}
@@ -277,6 +303,29 @@ def study_bandwidth(model):
     figures["bw_n8_mhz"] = figures["bw_trim_m4_p1_i1_mhz"]
     figures["bw_n16_mhz"] = figures["bw_trim_m8_p1_i1_mhz"]
     return figures, responses
+
+
+def study_spread(model):
+    """Trimmed bandwidth over the integral and proportional gain spreads, at both
+    codes of the final cycle."""
+    grid = [(m, kvp, kvi) for m in (4, 8) for kvp in SPREAD_KVP for kvi in SPREAD_KVI]
+    trims = {f"trim_m{m}_p{kvp:g}_i{kvi:g}": trim_case(m, 16, kvp_scale=kvp, kvi_scale=kvi)
+             for m, kvp, kvi in grid}
+    records = model.run_many(trims)
+    steps, figures = {}, {}
+    for name, case in trims.items():
+        record = records[name]
+        low, high = final_cycle(update_codes(record))
+        figures[f"{name}_failed"] = int(record["cal_failed"][-1])
+        figures[f"{name}_pcode_low"], figures[f"{name}_pcode_high"] = low, high
+        for side, code in (("low", low), ("high", high)):
+            steps[f"bw_{name}_{side}"] = dict(m=case["m"], pcode=code, phase_step_ps=1000.0, t_bias=0.0,
+                                              cycles=1024, kvp_scale=case["kvp_scale"],
+                                              kvi_scale=case["kvi_scale"])
+    for name, record in model.run_many(steps).items():
+        impulse = measure.step_transfer(record["offset_ps"], 1000.0)
+        figures[f"{name}_mhz"] = measure.bandwidth_3db(impulse, model.fref)[0] / 1e6
+    return figures, {}
 
 
 def study_step(model):
@@ -413,7 +462,7 @@ def plot_step(traces, path, command, params):
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="BELQ loop model studies")
-    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "step"))
+    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "step"))
     parser.add_argument("--build", default="/tmp/belq_model_build", help="Verilator build folder")
     parser.add_argument("--out", default="/tmp/belq_model_runs", help="folder for cycle records")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
@@ -422,6 +471,8 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="DIR", help="write the study's figure into DIR")
     parser.add_argument("--fitted", action="store_true",
                         help="parameters fitted at a corner: no gain spreads around them")
+    parser.add_argument("--m", type=int, action="append", choices=(4, 8),
+                        help="modulus of the null study (default 4 and 8)")
     args = parser.parse_args(argv)
 
     started = time.time()
@@ -433,9 +484,10 @@ def main(argv=None):
             print(f"cpu_s = {built.ru_utime + built.ru_stime:.2f}")
             return 0
         params = parse_params(args.param)
-        model = Model(binary, args.out, params, args.jobs, args.fitted)
+        model = Model(binary, args.out, params, args.jobs, args.fitted, args.m or (4, 8))
         command = " ".join(["run_model.py", args.command] + [f"--param {p}" for p in args.param])
-        study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "step": study_step}
+        study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "spread": study_spread,
+                 "step": study_step}
         figures, data = study[args.command](model)
 
         if args.plot:
@@ -448,6 +500,8 @@ def main(argv=None):
                 plot_null(data, target, command, params)
             elif args.command == "bandwidth":
                 plot_bandwidth(data, figures, target, command, params, model.fref)
+            elif args.command == "spread":
+                pass
             else:
                 plot_step(data, target, command, params)
         summary = {"command": command, "figures": figures}

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py              Model fitted at a corner, and its figures
+# ============================================================================
+"""BELQ model bench at the corner in SIGNOFF_CORNER.
+
+Measures the blocks on their transistor benches, fits the real-number model,
+and prints the trimmed bandwidth, the calibration null, the lock time from
+reset and the jitter estimate as 'name = number' lines.
+"""
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import belq_bench  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco_sweep  # noqa: E402
+from belq_bench import BenchError, corner, cpu_minutes, workdir  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC_BENCH = ROOT / "model" / "run_logic_bench.py"
+
+MODULI = (4, 5, 6, 7, 8)
+LOCK_LIMIT_US = 40.0
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+def band_table(folder):
+    """Every band at the low, preset and high vi, vp at rest."""
+    records = vco_sweep.run_points(vco_sweep.grid_points(), folder, corner(), "ring_grid")
+    return records, {point: freq for point, freq, _, _ in records}
+
+
+def write_table(path, records):
+    vco_sweep.write_csv(path, corner(), records)
+    return path
+
+
+def worse_bandwidth(figures, n, low=1.6, high=2.4):
+    """Bandwidth at the code of the final cycle nearer a limit, and both codes."""
+    pair = [figures[f"bw_n{n}_code_{side}_mhz"] for side in ("low", "high")]
+    return min(pair, key=lambda bw: min(bw - low, high - bw))
+
+
+def null_figures(result, n):
+    key = f"null_n{n}_kvp1_kvi1"
+    missing = [k for k in (f"{key}_crossings", f"{key}_code") if k not in result]
+    if missing:
+        raise BenchError(f"the null study printed no {', '.join(missing)}")
+    return {f"null_crossings_n{n}": result[f"{key}_crossings"], f"null_code_n{n}": result[f"{key}_code"]}
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+def cold_start(folder, table_path, m, params):
+    """Reset to lock at modulus m. A run that never locks returns None for its time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = [sys.executable, str(LOGIC_BENCH), "coldstart", "--table", str(table_path), "--m", str(m),
+                 "--out", str(folder), "--build", str(folder.parent / "logic_build")]
+    arguments += [f"--param={k}={v}" for k, v in params.items()]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
+    (folder / "coldstart.log").write_text(result.stdout + result.stderr)
+    figures = spice.parse_figures(result.stdout)
+    if result.returncode != 0 and "lock_time_us" in figures:
+        raise BenchError(f"cold start at M = {m} printed a lock time and failed, see {folder}")
+    if result.returncode != 0:
+        if "locked = 0" not in result.stdout:
+            raise BenchError(f"cold start at M = {m} failed: {result.stderr.strip()[-400:]}")
+        return None, figures
+    if "lock_time_us" not in figures:
+        raise BenchError(f"cold start at M = {m} printed no lock_time_us, see {folder}")
+    return figures["lock_time_us"], figures
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def model_bench():
+    folder = workdir("model")
+    figures = {}
+    records, table = band_table(folder / "ring")
+    table_path = write_table(folder / "ring_table.csv", records)
+    blocks = belq_bench.fit_pumps(folder / "pumps", belq_bench.VI_PRESET)
+    blocks.update(belq_bench.fit_detector(folder / "detector"))
+
+    fits = {}
+    for n in (8, 16):
+        fit = belq_bench.fit_ring(folder / "ring", n * belq_bench.REFERENCE_HZ / 1e6, table,
+                                  vp_rest=blocks["vmid_v"])
+        fit.update(blocks)
+        fits[n] = fit
+        (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
+        figures[f"band_n{n}"] = fit["band"]
+        figures[f"vi_lock_n{n}"] = fit["vi_lock"]
+        figures[f"kvi_n{n}_mhz_per_v"] = fit["kvi_mhz_per_v"]
+        figures[f"kvp_n{n}_mhz_per_v"] = fit["kvp_mhz_per_v"]
+        figures[f"kvi_per_v_n{n}"] = fit["kvi_mhz_per_v"] / fit["target_mhz"]
+        figures[f"kvp_per_v_n{n}"] = fit["kvp_mhz_per_v"] / fit["target_mhz"]
+
+    # bandwidth after trim and the calibration null, each N with its own gains
+    trims = {}
+    for n in (8, 16):
+        params = belq_bench.model_parameters(fits[n])
+        result = belq_bench.run_model("bandwidth", folder / f"model_n{n}", params, ["--fitted", "--jobs", "2"])
+        m = n // 2
+        for side in ("low", "high"):
+            key = f"bw_trim_m{m}_p1_i1_{side}_mhz"
+            if key not in result:
+                raise BenchError(f"the model printed no {key}")
+            figures[f"bw_n{n}_code_{side}_mhz"] = result[key]
+            figures[f"trim_pcode_n{n}_{side}"] = result[f"trim_m{m}_p1_i1_pcode_{side}"]
+        figures[f"bw_n{n}_mhz"] = worse_bandwidth(figures, n)
+        figures[f"trim_pcode_n{n}"] = result[f"trim_m{m}_p1_i1_pcode"]
+        figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{m}_c16_mhz"]
+        trims[n] = int(result[f"trim_m{m}_p1_i1_pcode"])
+        null = belq_bench.run_model("null", folder / f"null_n{n}", params, ["--fitted", "--jobs", "2",
+                                                                           f"--m={m}"])
+        figures.update(null_figures(null, n))
+
+    # reset to lock at every modulus, gains of the nearer N
+    lock_times, unlocked = {}, 0
+    for m in MODULI:
+        params = belq_bench.model_parameters(fits[8 if m <= 6 else 16])
+        time_us, result = cold_start(folder / f"coldstart_m{m}", table_path, m, params)
+        if time_us is None:
+            unlocked += 1
+            figures[f"lock_time_m{m}_us"] = float("nan")
+        else:
+            lock_times[m] = time_us
+            figures[f"lock_time_m{m}_us"] = time_us
+        for name in ("band", "pcode", "vi_final", "cal_failed"):
+            if name in result:
+                figures[f"coldstart_m{m}_{name}"] = result[name]
+    figures["unlocked_runs"] = unlocked
+    figures["lock_time_us"] = max(lock_times.values()) if len(lock_times) == len(MODULI) else float("nan")
+
+    # jitter estimate from the ring's sensitivity and the device noise
+    import jitter
+    figures.update(jitter.estimate(fits[8], fits[16], corner(), folder / "jitter", trims[8], trims[16]))
+
+    figures["cpu_minutes"] = cpu_minutes()
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args()
+    try:
+        figures = model_bench()
+    except (BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
+            subprocess.TimeoutExpired, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
