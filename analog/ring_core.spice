@@ -66,6 +66,10 @@ xbp3    bandb3 band3 vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.
 * band capacitors, binary weighted on every node
 * Lengths include the 0.15 um MIM edge growth so the weights are exactly 1:2:4:8.
 * A switch scales with its capacitor, so every bit has the same time constant.
+* While a bit is 1 its tie device joins the open switch node to the ring node,
+* so the node follows the ring swing from vsn up and the switch stays off. A
+* floating node kept its history and moved the band by up to 2%, and keepers to
+* vss made the open switch conduct at the bottom of every cycle.
 xsw00   sw00  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw01   sw01  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw02   sw02  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -74,6 +78,10 @@ xcb00   p0    sw00  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb01   p0    sw01  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb02   p0    sw02  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb03   p0    sw03  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie00  sw00  band0  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie01  sw01  band1  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie02  sw02  band2  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie03  sw03  band3  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw10   sw10  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw11   sw11  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw12   sw12  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -82,6 +90,10 @@ xcb10   p1    sw10  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb11   p1    sw11  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb12   p1    sw12  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb13   p1    sw13  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie10  sw10  band0  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie11  sw11  band1  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie12  sw12  band2  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie13  sw13  band3  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw20   sw20  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw21   sw21  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw22   sw22  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -90,6 +102,10 @@ xcb20   p2    sw20  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb21   p2    sw21  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb22   p2    sw22  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb23   p2    sw23  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie20  sw20  band0  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie21  sw21  band1  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie22  sw22  band2  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie23  sw23  band3  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw30   sw30  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw31   sw31  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw32   sw32  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -98,6 +114,10 @@ xcb30   p3    sw30  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb31   p3    sw31  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb32   p3    sw32  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb33   p3    sw33  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie30  sw30  band0  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie31  sw31  band1  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie32  sw32  band2  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie33  sw33  band3  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw40   sw40  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw41   sw41  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw42   sw42  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -106,6 +126,10 @@ xcb40   p4    sw40  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb41   p4    sw41  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb42   p4    sw42  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb43   p4    sw43  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie40  sw40  band0  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie41  sw41  band1  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie42  sw42  band2  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie43  sw43  band3  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw50   sw50  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw51   sw51  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw52   sw52  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -114,6 +138,10 @@ xcb50   p5    sw50  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb51   p5    sw51  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb52   p5    sw52  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb53   p5    sw53  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie50  sw50  band0  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie51  sw51  band1  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie52  sw52  band2  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie53  sw53  band3  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw60   sw60  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw61   sw61  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw62   sw62  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -122,6 +150,10 @@ xcb60   p6    sw60  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb61   p6    sw61  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb62   p6    sw62  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb63   p6    sw63  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie60  sw60  band0  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie61  sw61  band1  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie62  sw62  band2  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie63  sw63  band3  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw70   sw70  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw71   sw71  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsw72   sw72  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -130,6 +162,10 @@ xcb70   p7    sw70  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb71   p7    sw71  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb72   p7    sw72  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb73   p7    sw73  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
+xtie70  sw70  band0  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie71  sw71  band1  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie72  sw72  band2  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie73  sw73  band3  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 cw_p0      p0      vss  3.0f

@@ -91,8 +91,8 @@ cd5   dum5     0  8f
 cd7   dum7     0  8f
 
 * Power-up start from discharged nodes, with one ring node pulled high and the
-* control nodes at their source values. The ring has no reliable operating point
-* to start from, and the DC solvers fail on it at ss and ff.
+* control nodes at their source values. The sweep drops this line for its
+* second start state, the DC operating point.
 .ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}
 
 .control

@@ -25,12 +25,19 @@ VI_GRID = (1.2, 0.85, 0.5)
 VI_LOW, VI_HIGH, VI_PRESET = 0.5, 1.2, 0.85
 VP_REST = 0.85
 KV_STEP = 0.1
+VI_STEP = 0.05
+TARGETS_MHZ = (800.0, 400.0)
 
 # start-up and measured cycles a point
-START_CYCLES = 4
-MEASURED_CYCLES = 6
+START_CYCLES = 3
+MEASURED_CYCLES = 4
 FIRST_GUESS_MHZ = 2500.0
 BAND_STEP = 0.25
+
+# Start states: band 15 has every switch open, band 5 mixes open and closed bits.
+STATE_BANDS = (15, 5)
+SETTLE_NS = 100.0
+STATE_CYCLES = 5
 
 # The sweep lumps each clock-tree clkbuf_16 and the prescaler into their input
 # capacitances. outbuf isolates the ring from them, so the frequency moves by
@@ -40,6 +47,7 @@ CLKBUF_LOAD_LINE = "cl   x    0    200f"
 CLKBUF_INPUT = "ccb  far  0    7f"
 PRESCALER_LINES = ("xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler", "cpq    pre_q    0  5f")
 PRESCALER_INPUT = "cpre   pre_clk  0  6f"
+START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}"
 
 
 class SweepError(RuntimeError):
@@ -49,14 +57,21 @@ class SweepError(RuntimeError):
 # ----------------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------------
-def bench_circuit():
-    """The circuit of the VCO bench without its control block, tree inputs lumped."""
+def bench_circuit(start="discharged"):
+    """The circuit of the VCO bench without its control block, tree inputs lumped.
+
+    start "operating_point" drops the bench's initial condition, so a
+    transient without uic starts from the DC operating point."""
     text = BENCH.read_text()
     cut = text.find(".control")
-    lines = (CLKBUF_LINE, CLKBUF_LOAD_LINE) + PRESCALER_LINES
+    lines = (CLKBUF_LINE, CLKBUF_LOAD_LINE, START_LINE) + PRESCALER_LINES
     if cut < 0 or any(text.count(line) != 1 for line in lines):
-        raise SweepError(f"{BENCH}: control block, clock-tree load or prescaler not found")
+        raise SweepError(f"{BENCH}: control block, initial condition, clock-tree load or prescaler not found")
+    if start not in ("discharged", "operating_point"):
+        raise SweepError(f"unknown start state {start}")
     circuit = text[:cut].replace(CLKBUF_LINE, CLKBUF_INPUT).replace(CLKBUF_LOAD_LINE, "")
+    if start == "operating_point":
+        circuit = circuit.replace(START_LINE, "")
     return circuit.replace(PRESCALER_LINES[0], PRESCALER_INPUT).replace(PRESCALER_LINES[1], "")
 
 
@@ -65,28 +80,33 @@ def band_scale(band):
     return 1.0 / (1.0 + BAND_STEP * (15 - band))
 
 
-def predictions(points, first_guess=None):
+def predictions(points, first_guess=None, known=None):
     """Control-language estimate of each point's frequency in MHz, with the
     lowest and highest share of it that the window and the step must cover.
 
+    A point in known (point to MHz, from an earlier run) takes that value.
     Within a band the ratio seen between the same two (vi, vp) points of the
     nearest band before is reused, and a lower band extrapolates the two bands
-    above it. Any other point gets a long window and the step of the fastest
-    point so far (highest share None). Without a first guess the first point
-    is scaled from FIRST_GUESS_MHZ for band 15."""
+    above it. Failing that, a lower vi in the same band is taken to run at 0.7
+    to 1.0 of the point before. Any other point gets a long window and the
+    step of the fastest point so far (highest share None). Without a first
+    guess the first point is scaled from FIRST_GUESS_MHZ for band 15."""
     estimates = []
     index_of = {}
+    known = known or {}
     for index, (band, vi, vp) in enumerate(points):
         previous = points[index - 1] if index else None
         estimate = None
-        if previous is None:
+        if (band, vi, vp) in known:
+            estimate = (f"{known[(band, vi, vp)]:.3f}", 0.9, 1.1)
+        elif previous is None:
             guess = first_guess or FIRST_GUESS_MHZ * band_scale(band)
             estimate = (f"{guess:.1f}", 0.25, 1.0)
         elif band != previous[0]:
             above = [b for b in (band + 1, band + 2) if (b, vi, vp) in index_of]
             if band < previous[0] and len(above) == 2:
                 a, b = (index_of[(x, vi, vp)] for x in above)
-                estimate = (f"$f{a}*$f{a}/$f{b}", 0.8, 1.2)
+                estimate = (f"$f{a}*$f{a}/$f{b}", 0.9, 1.1)
             else:
                 same = [p for p in index_of if p[1:] == (vi, vp)]
                 base = min(same, key=lambda p: abs(p[0] - band)) if same else previous
@@ -97,8 +117,10 @@ def predictions(points, first_guess=None):
             for other in others:
                 here, before = (other, vi, vp), (other,) + previous[1:]
                 if here in index_of and before in index_of:
-                    estimate = (f"$f{index - 1}*$f{index_of[here]}/$f{index_of[before]}", 0.8, 1.2)
+                    estimate = (f"$f{index - 1}*$f{index_of[here]}/$f{index_of[before]}", 0.9, 1.1)
                     break
+            if estimate is None and vi < previous[1] and vp == previous[2]:
+                estimate = (f"$f{index - 1}", 0.7, 1.0)
         if estimate is None:
             estimate = (f"$f{index - 1}", 0.5, None)
         index_of[(band, vi, vp)] = index
@@ -142,26 +164,81 @@ destroy all
 """
 
 
-def sweep_body(points, first_guess=None):
+def sweep_body(points, first_guess=None, known=None):
     """Deck body that runs every point in order in one ngspice process."""
     lines = [bench_circuit(), ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
              "save v(ck_t) i(vcore) i(vbuf)",
              f"set fastest = {first_guess or FIRST_GUESS_MHZ * band_scale(points[0][0]):.1f}"]
-    for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess))):
+    for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess, known))):
         lines.append(point_commands(index, *point, estimate))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(points, workdir, corner, name, first_guess=None):
+def state_commands(index, band, vi, vp, mhz, start):
+    """One point run for SETTLE_NS and then measured over STATE_CYCLES periods."""
+    step = 1.0 / (50 * 1.05 * mhz * 1e6)
+    stop = SETTLE_NS * 1e-9 + (STATE_CYCLES + 2.5) / (0.9 * mhz * 1e6)
+    uic = " uic" if start == "discharged" else ""
+    return f"""
+alterparam band={band}
+alterparam vi={vi}
+alterparam vp={vp}
+reset
+tran {step:.6e} {stop:.6e} 0 {step:.6e}{uic}
+meas tran a{index} when v(ck_t)=$vmid rise=1 td={SETTLE_NS:.1f}n
+meas tran b{index} when v(ck_t)=$vmid rise={STATE_CYCLES + 1} td={SETTLE_NS:.1f}n
+let freq = 1e-6*{STATE_CYCLES}/(b{index}-a{index})
+echo "s{index}_freq_mhz = $&freq"
+destroy all
+"""
+
+
+def state_body(points, known, start):
+    lines = [bench_circuit(start), ".control", "set num_threads=1",
+             "set vmid = \"$&v_mid\"", "save v(ck_t)"]
+    for index, point in enumerate(points):
+        lines.append(state_commands(index, *point, known[point], start))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_states(points, workdir, corner, name, known):
+    """{(point, start): MHz} after SETTLE_NS from each start state.
+
+    known gives each point's frequency in MHz from the sweep, for the step and
+    the window. Starts are "discharged" (the bench's initial condition) and
+    "operating_point" (DC operating point, no initial condition)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    results = {}
+    band, vi, vp = points[0]
+    for start in ("discharged", "operating_point"):
+        body = workdir / f"{name}_{start}_body.spice"
+        body.write_text(state_body(points, known, start))
+        try:
+            figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp},
+                                name=f"{name}_{start}")
+        except spice.SimulationError as error:
+            raise SweepError(str(error)) from error
+        for index, point in enumerate(points):
+            key = f"s{index}_freq_mhz"
+            if key not in figures:
+                raise SweepError(f"{name}: no {key} for {point} from the {start} start")
+            results[(point, start)] = figures[key]
+    return results
+
+
+def run_points(points, workdir, corner, name, first_guess=None, known=None):
     """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp).
 
-    Order the points fastest first where possible; any failed point raises."""
+    Order the points fastest first where possible; any failed point raises.
+    known maps points to frequency estimates in MHz for the step and window."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     body = workdir / f"{name}_body.spice"
-    body.write_text(sweep_body(points, first_guess))
+    body.write_text(sweep_body(points, first_guess, known))
     band, vi, vp = points[0]
     try:
         figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp}, name=name)
@@ -231,6 +308,54 @@ def slope(table, band, low_point, high_point):
     return (table[(band, vi_b, vp_b)] - table[(band, vi_a, vp_a)]) / step
 
 
+def operating_voltage(table, band, target_mhz, vp=VP_REST):
+    """vi at which the band reaches the target, interpolated between its two
+    measured vi points nearest the target that bracket it."""
+    curve = sorted((vi, f) for (b, vi, point_vp), f in table.items()
+                   if b == band and abs(point_vp - vp) < 1e-9)
+    if len(curve) < 2:
+        raise SweepError(f"band {band} has fewer than two vi points at vp {vp}")
+    for (vi_a, f_a), (vi_b, f_b) in zip(curve, curve[1:]):
+        if f_b <= f_a:
+            raise SweepError(f"band {band} does not speed up from vi {vi_a} to {vi_b}")
+    for (vi_a, f_a), (vi_b, f_b) in zip(curve, curve[1:]):
+        if f_a <= target_mhz <= f_b:
+            return vi_a + (target_mhz - f_a) * (vi_b - vi_a) / (f_b - f_a)
+    raise SweepError(f"band {band} spans {curve[0][1]:.1f} to {curve[-1][1]:.1f} MHz, "
+                     f"not {target_mhz} MHz")
+
+
+def reach(table, band, vp=VP_REST):
+    """Frequency at the low and the high end of vi over that at the preset."""
+    preset = table[(band, VI_PRESET, vp)]
+    return table[(band, VI_LOW, vp)] / preset, table[(band, VI_HIGH, vp)] / preset
+
+
+def narrowest_span(spans):
+    """Smallest tuning span of any band, percent of its lowest frequency."""
+    if not spans:
+        raise SweepError("no band spans")
+    for band, (low, high) in spans.items():
+        if not 0 < low <= high:
+            raise SweepError(f"band {band} span {low} to {high} MHz")
+    return min(100.0 * (high / low - 1.0) for low, high in spans.values())
+
+
+def start_state_spread(results):
+    """Worst difference between the two start states of a point, percent of
+    the discharged start's frequency. results maps (point, start) to MHz."""
+    points = {point for point, _ in results}
+    if not points:
+        raise SweepError("no start-state results")
+    worst = 0.0
+    for point in points:
+        pair = [results.get((point, start)) for start in ("discharged", "operating_point")]
+        if any(f is None or not (f > 0 and math.isfinite(f)) for f in pair):
+            raise SweepError(f"start states of {point}: {pair}")
+        worst = max(worst, 100.0 * abs(pair[1] - pair[0]) / pair[0])
+    return worst
+
+
 # ----------------------------------------------------------------------------
 # sweep
 # ----------------------------------------------------------------------------
@@ -245,47 +370,95 @@ def gain_points(band):
             (band, round(VI_PRESET - KV_STEP, 3), VP_REST)]
 
 
-def measure(corner=None, workdir=None):
-    """Run the grid and the gain points; return the per-point records."""
+def operating_points(table):
+    """{target MHz: (band, vi)}: the band nearest each target at the preset and
+    the vi that puts it on the target, from the grid points alone."""
+    grid = {p: f for p, f in table.items() if p[1] in VI_GRID and abs(p[2] - VP_REST) < 1e-9}
+    operating = {}
+    for target in TARGETS_MHZ:
+        band = nearest_band(grid, target)
+        operating[target] = (band, round(operating_voltage(grid, band, target), 3))
+    return operating
+
+
+def around_points(operating):
+    """vi steps around each operating point, and vp steps at the first target."""
+    points = []
+    for target, (band, vi) in operating.items():
+        points += [(band, round(vi + VI_STEP, 3), VP_REST), (band, round(vi - VI_STEP, 3), VP_REST)]
+        if target == TARGETS_MHZ[0]:
+            points += [(band, vi, round(VP_REST + KV_STEP, 3)), (band, vi, round(VP_REST - KV_STEP, 3))]
+    return points
+
+
+def measure(corner=None, workdir=None, start_states=True):
+    """Run the grid, the operating points and the start states; return the
+    per-point records and the start-state frequencies."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}")
     records = run_points(grid_points(), workdir, corner, "vco_grid")
     table = {point: freq for point, freq, _, _ in records}
-    band = nearest_band(table, 800.0)
-    guess = table[(band, VI_PRESET, VP_REST)] * 1.3
-    records += run_points(gain_points(band), workdir, corner, "vco_gain", first_guess=guess)
-    return corner, workdir, records
+    operating = operating_points(table)
+    around = around_points(operating)
+    known = {point: target for target, (band, vi) in operating.items()
+             for point in around if point[0] == band}
+    records += run_points(around, workdir, corner, "vco_operating", known=known)
+    states = {}
+    if start_states:
+        points = [(band, VI_PRESET, VP_REST) for band in STATE_BANDS]
+        states = run_states(points, workdir, corner, "vco_start", {p: table[p] for p in points})
+    return corner, workdir, records, states
 
 
 def tuning_table(corner=None, workdir=None):
     """Tuning table {(band, vi, vp): MHz} at the corner, from transistor runs."""
-    _, _, records = measure(corner, workdir)
+    _, _, records, _ = measure(corner, workdir, start_states=False)
     return {point: freq for point, freq, _, _ in records}
 
 
-def summarize(records):
+def summarize(records, states=None):
     table = {point: freq for point, freq, _, _ in records}
     spans = band_spans(table)
-    band_800 = nearest_band(table, 800.0)
-    band_400 = nearest_band(table, 400.0)
-    kv_i = slope(table, band_800, (VI_PRESET - KV_STEP, VP_REST), (VI_PRESET + KV_STEP, VP_REST))
-    kv_p = slope(table, band_800, (VI_PRESET, VP_REST - KV_STEP), (VI_PRESET, VP_REST + KV_STEP))
+    operating = operating_points(table)
+    band_800, vi_800 = operating[TARGETS_MHZ[0]]
+    band_400, vi_400 = operating[TARGETS_MHZ[1]]
+
+    def kv_i(band, vi):
+        return slope(table, band, (round(vi - VI_STEP, 3), VP_REST), (round(vi + VI_STEP, 3), VP_REST))
+
+    kvi_800 = kv_i(band_800, vi_800)
+    kvi_400 = kv_i(band_400, vi_400)
+    kvp_800 = slope(table, band_800, (vi_800, round(VP_REST - KV_STEP, 3)), (vi_800, round(VP_REST + KV_STEP, 3)))
     at_preset = [r for r in records if r[0] == (band_800, VI_PRESET, VP_REST)][0]
     lowest = [f for (_, vi, vp), f in table.items() if (vi, vp) == (VI_LOW, VP_REST)]
     highest = [f for (_, vi, vp), f in table.items() if (vi, vp) == (VI_HIGH, VP_REST)]
-    return {
+    reach_800 = reach(table, band_800)
+    reach_400 = reach(table, band_400)
+    figures = {
         "fmin_mhz": min(lowest),
         "fmax_mhz": max(highest),
         "overlap_pct": worst_overlap(spans),
+        "span_min_pct": narrowest_span(spans),
         "band_800": band_800,
         "band_400": band_400,
+        "vi_800": vi_800,
+        "vi_400": vi_400,
+        "kvi_mhz_per_v": kvi_800,
+        "kvp_mhz_per_v": kvp_800,
+        "kvi_per_v_800": kvi_800 / TARGETS_MHZ[0],
+        "kvi_per_v_400": kvi_400 / TARGETS_MHZ[1],
+        "kvp_per_v_800": kvp_800 / TARGETS_MHZ[0],
+        "reach_low_800": reach_800[0],
+        "reach_high_800": reach_800[1],
+        "reach_low_400": reach_400[0],
+        "reach_high_400": reach_400[1],
         "f_band_800_mhz": at_preset[1],
-        "kvi_mhz_per_v": kv_i,
-        "kvp_mhz_per_v": kv_p,
-        "kvi_per_f": kv_i / at_preset[1],
         "duty_band_800_pct": at_preset[2],
         "ring_buffer_band_800_mw": at_preset[3],
     }
+    if states:
+        figures["start_state_pct"] = start_state_spread(states)
+    return figures
 
 
 def write_csv(path, corner, records):
@@ -327,8 +500,8 @@ def main():
                         help="write a PNG of the tuning curves (default in the work folder)")
     args = parser.parse_args()
     try:
-        corner, workdir, records = measure(args.corner, args.workdir)
-        figures = summarize(records)
+        corner, workdir, records, states = measure(args.corner, args.workdir)
+        figures = summarize(records, states)
         csv_path = Path(workdir) / f"vco_tuning_{corner}.csv"
         write_csv(csv_path, corner, records)
         if args.plot is not None:

@@ -146,3 +146,162 @@ def test_slope_missing_point_fails():
 def test_slope_over_one_point_fails():
     with pytest.raises(ZeroDivisionError):
         vco_sweep.slope(GAIN_TABLE, 6, (0.75, REST), (0.75, REST))
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+CURVE = {
+    (6, 0.5,  REST): 600.0,
+    (6, 0.85, REST): 700.0,
+    (6, 1.2,  REST): 900.0,
+    (6, 0.85, 0.95): 2000.0,
+    (9, 0.85, REST): 1000.0,
+}
+
+
+@pytest.mark.parametrize("target, vi", [(800.0, 1.025), (650.0, 0.675), (600.0, 0.5), (900.0, 1.2)])
+def test_operating_voltage_interpolates_the_bracket(target, vi):
+    assert vco_sweep.operating_voltage(CURVE, 6, target) == pytest.approx(vi)
+
+
+@pytest.mark.parametrize("target", [590.0, 910.0])
+def test_operating_voltage_outside_the_band_fails(target):
+    with pytest.raises(SweepError):
+        vco_sweep.operating_voltage(CURVE, 6, target)
+
+
+def test_operating_voltage_needs_two_points():
+    with pytest.raises(SweepError):
+        vco_sweep.operating_voltage(CURVE, 9, 1000.0)
+
+
+def test_operating_voltage_of_a_falling_curve_fails():
+    table = dict(CURVE)
+    table[(6, 1.2, REST)] = 650.0
+    with pytest.raises(SweepError):
+        vco_sweep.operating_voltage(table, 6, 680.0)
+
+
+def test_operating_points_ignore_points_off_the_grid():
+    table = {(band, vi, REST): f * 1.8 ** band
+             for band in (0, 1, 2) for vi, f in ((0.5, 300.0), (0.85, 400.0), (1.2, 520.0))}
+    base = vco_sweep.operating_points(table)
+    table[(1, 0.9, REST)] = 1000.0
+    table[(0, 0.9, REST)] = 1.0
+    assert vco_sweep.operating_points(table) == base
+    assert base == {800.0: (1, 0.98), 400.0: (0, 0.85)}
+
+
+def test_around_points_step_vi_at_both_and_vp_at_the_first_target():
+    points = vco_sweep.around_points({800.0: (12, 0.9), 400.0: (6, 0.7)})
+    assert points == [(12, 0.95, REST), (12, 0.85, REST), (12, 0.9, 0.95), (12, 0.9, 0.75),
+                      (6, 0.75, REST), (6, 0.65, REST)]
+
+
+# ----------------------------------------------------------------------------
+# Reach and span
+# ----------------------------------------------------------------------------
+def test_reach_is_low_then_high_over_preset():
+    assert vco_sweep.reach(CURVE, 6) == (pytest.approx(600.0 / 700.0), pytest.approx(900.0 / 700.0))
+
+
+def test_reach_without_preset_point_fails():
+    with pytest.raises(KeyError):
+        vco_sweep.reach({(6, 0.5, REST): 600.0, (6, 1.2, REST): 900.0}, 6)
+
+
+@pytest.mark.parametrize("spans", [{0: (300.0, 400.0), 1: (350.0, 450.0)},
+                                   {1: (350.0, 450.0), 0: (300.0, 400.0)}])
+def test_narrowest_span_in_either_order(spans):
+    assert vco_sweep.narrowest_span(spans) == pytest.approx(100.0 * 100.0 / 350.0)
+
+
+@pytest.mark.parametrize("spans", [{}, {0: (0.0, 400.0)}, {0: (400.0, 300.0)}],
+                         ids=["none", "zero", "inverted"])
+def test_narrowest_span_of_bad_spans_fails(spans):
+    with pytest.raises(SweepError):
+        vco_sweep.narrowest_span(spans)
+
+
+# ----------------------------------------------------------------------------
+# Start states
+# ----------------------------------------------------------------------------
+FAST, SLOW = (15, 0.85, REST), (5, 0.85, REST)
+
+
+@pytest.mark.parametrize("fast, slow", [((1000.0, 1001.0), (500.0, 499.0)),
+                                        ((1001.0, 1000.0), (499.0, 500.0)),
+                                        ((1000.0, 1000.5), (500.0, 501.0))])
+def test_start_state_spread_is_worst_point(fast, slow):
+    results = {(FAST, "discharged"): fast[0], (FAST, "operating_point"): fast[1],
+               (SLOW, "discharged"): slow[0], (SLOW, "operating_point"): slow[1]}
+    expected = max(100.0 * abs(fast[1] - fast[0]) / fast[0], 100.0 * abs(slow[1] - slow[0]) / slow[0])
+    assert vco_sweep.start_state_spread(results) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {(FAST, "discharged"): 1000.0},
+    {(FAST, "discharged"): 1000.0, (FAST, "operating_point"): float("nan")},
+    {(FAST, "discharged"): 0.0, (FAST, "operating_point"): 1000.0},
+], ids=["none", "one-start", "nan", "zero"])
+def test_start_state_spread_of_missing_or_bad_results_fails(results):
+    with pytest.raises(SweepError):
+        vco_sweep.start_state_spread(results)
+
+
+def test_operating_point_start_drops_the_initial_condition():
+    discharged = vco_sweep.bench_circuit()
+    operating = vco_sweep.bench_circuit("operating_point")
+    assert discharged.count(vco_sweep.START_LINE) == 1
+    assert vco_sweep.START_LINE not in operating
+    with pytest.raises(SweepError):
+        vco_sweep.bench_circuit("charged")
+
+
+def test_state_deck_measures_after_settling():
+    known = {FAST: 1200.0, SLOW: 400.0}
+    discharged = vco_sweep.state_body([FAST, SLOW], known, "discharged")
+    operating = vco_sweep.state_body([FAST, SLOW], known, "operating_point")
+    assert discharged.count(" uic\n") == 2 and " uic" not in operating
+    settle = f"td={vco_sweep.SETTLE_NS:.1f}n"
+    assert operating.count(f"rise=1 {settle}") == 2
+    assert operating.count(f"rise={vco_sweep.STATE_CYCLES + 1} {settle}") == 2
+    step = float(operating.split("tran ")[1].split()[0])
+    assert 1 / (step * 1200e6) == pytest.approx(52.5)
+
+
+def test_states_are_read_by_start(monkeypatch, tmp_path):
+    runs = {"discharged": {"s0_freq_mhz": 1000.0, "s1_freq_mhz": 400.0},
+            "operating_point": {"s0_freq_mhz": 1002.0, "s1_freq_mhz": 401.0}}
+    monkeypatch.setattr(vco_sweep.spice, "run",
+                        lambda body, workdir, corner, params, name: runs[name.split("_", 2)[2]])
+    results = vco_sweep.run_states([FAST, SLOW], tmp_path, "tt", "vco_start", {FAST: 1000.0, SLOW: 400.0})
+    assert results == {(FAST, "discharged"): 1000.0, (SLOW, "discharged"): 400.0,
+                       (FAST, "operating_point"): 1002.0, (SLOW, "operating_point"): 401.0}
+
+
+def test_state_missing_from_a_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco_sweep.spice, "run",
+                        lambda body, workdir, corner, params, name: {"s0_freq_mhz": 1000.0})
+    with pytest.raises(SweepError):
+        vco_sweep.run_states([FAST, SLOW], tmp_path, "tt", "vco_start", {FAST: 1000.0, SLOW: 400.0})
+
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+def test_known_points_take_their_value():
+    estimates = vco_sweep.predictions([FAST, SLOW, (5, 0.5, 0.95)], known={SLOW: 412.5})
+    assert estimates[1] == ("412.500", 0.9, 1.1)
+    assert estimates[2] == ("$f1", 0.5, None)
+
+
+def test_lower_vi_in_the_first_band_is_no_faster_than_the_point_before():
+    points = [(15, 1.2, REST), (15, 0.85, REST), (15, 0.5, REST), (15, 0.85, 0.95), (14, 1.2, REST)]
+    estimates = vco_sweep.predictions(points)
+    assert estimates[1] == ("$f0", 0.7, 1.0)
+    assert estimates[2] == ("$f1", 0.7, 1.0)
+    assert estimates[3] == ("$f2", 0.5, None)
+    assert estimates[4][1:] == (0.5, None)

@@ -1,9 +1,36 @@
-# Ring core: open band switch nodes and the operating point
+# Ring core: open band switch nodes
 
-Each band capacitor runs from a ring node to a switch node, and an nmos switch grounds that node when the band bit is 0. With the bit at 1 the switch node floats, coupled to the ring node through the capacitor. Its DC level is whatever charge it held when the switch opened. If the node starts low enough to swing below vss by a threshold, the open switch conducts at the bottom of each cycle and the node settles there (clamped state). If it starts higher it stays above vss and the capacitor is fully removed (floating state) until junction leakage pulls it down, which takes about a microsecond at 105 C and far longer at -40 C.
+## 1. Design
 
-The two states differ by about 1% in frequency. In tb_vco.spice at ss, band 13, vi = vp = 0.85 V on the schematic, a start from the DC operating point (clamped) settled at 621 MHz after 120 cycles and a start from discharged nodes (floating) at 627.6 MHz. After a band change the new band therefore lands within about 1% of its measured frequency, depending on when its switches opened, and drifts by that much at most. The band search resolves about 5% a band and the loop follows the drift, so the spread is left in place.
+Each band capacitor runs from a ring node to a switch node, and an nmos switch grounds that node while its band bit is 0. While the bit is 1 a tie device, a minimum nfet_01v8 with its gate on the band bit, joins the switch node to its own ring node. The open switch node then carries the ring waveform, and the capacitor has no DC voltage across it. The ring swings between the shared source rail vsn and vdd, so the open switch sees a drain voltage at or above vsn and stays off over the whole cycle. No junction on the node is forward biased at either end of the swing. With the bit at 0 the tie is off and the switch holds the node at vss as before.
 
-Keepers from each switch node to vss (long nmos, about 2 ns with the capacitor) were tried to make the state deterministic. They pull the node's average to vss, so the open switch conducts on every cycle, and band 13 at ss fell from 620 to 467 MHz. They were removed.
+The tie is strong on purpose. It shorts the open capacitor, so the capacitor is removed whatever the tie's resistance, and the node settles within a cycle after a band change. A weak device to a mid-supply level would need a resistance well above the capacitor's reactance and a long channel whose gate capacitance would load the node.
 
-The benches start from discharged nodes with one ring node and the control nodes set by initial condition (transient with uic), so every figure is in the floating state. The DC operating point of the ring was unreliable anyway: at -40 C dynamic gmin stepping failed before true gmin stepping converged, and at ss with gmin stepping disabled source stepping failed, and the runner rejects any run that reports a failed step.
+## 2. Failure without a defined level
+
+With nothing on it, an open switch node kept the charge it held when its switch opened. From a low start the node swung below vss by a threshold, the open switch conducted at the bottom of each cycle and the node settled there (clamped state). From a higher start it stayed above vss and the capacitor was fully removed (floating state) until junction leakage pulled it down, which takes about a microsecond at 105 C and far longer at -40 C. The frequency of a band therefore depended on its history.
+
+The table gives the frequency of band 15 at vi = vp = 0.85 V, 100 ns after each start, on the vco bench circuit (tb_vco.spice with the tree inputs lumped as in vco_sweep.py) and the schematic before the ties.
+
+| Corner | Discharged start (MHz) | DC operating point start (MHz) | Difference |
+|---|---|---|---|
+| ss | 979.9 | 956.9 | 2.4% |
+| ff | 1690.8 | 1663.2 | 1.6% |
+
+At ff band 15, vi = 1.2 V, the discharged start itself ended clamped: the bit 3 switch node swung from -0.47 to 1.15 V while its ring node swung from 0.25 to 1.93 V.
+
+Keepers from each switch node to vss (long nmos, about 2 ns with the capacitor) were tried first. They pull the node's average to vss, so the open switch conducts on every cycle, and band 13 at ss fell from 620 to 467 MHz. They were removed.
+
+## 3. Results with the ties
+
+The vco bench prints start_state_pct, the worst difference between the two start states of bands 15 and 5 at vi = vp = 0.85 V, measured over five periods after 100 ns. One start is the bench's own (discharged nodes, one ring node high). The other is the DC operating point, which converges with the ties in place at every corner. The table gives the figures from `vco_sweep.py` on the schematic with the ties and the other devices unchanged.
+
+| Corner | start_state_pct | fmin (MHz) | fmax (MHz) | overlap (%) |
+|---|---|---|---|---|
+| tt | 0.0014 | 245.8 | 1417.5 | 36.3 |
+| ss | 0.0028 | 165.8 | 1087.7 | 35.8 |
+| ff | 0.0000 | 369.6 | 1861.2 | 35.1 |
+
+At ss band 15, vi = 0.85 V, the ring node and the bit 3 switch node both swing from 0.36 V up, to 1.74 and 1.69 V. At ff band 15, vi = 1.2 V, they start at 0.25 V.
+
+The ties cost speed in band 15, where the band capacitors are out and the switch nodes' own capacitance loads the ring nodes. At ss, vi = 0.85 V, band 15 fell from 980 MHz (floating) to 908.5 MHz. With the ties present but held off it ran at 918.5 MHz, so their junctions and overlaps cost 6.3% and their channels 1%. The loss in fmax at ss, from 1173 to 1088 MHz, leaves less room for the drawn ring than the design review asks for (R11).
