@@ -5,11 +5,12 @@
 #   make -f /work/main/model/belq_model.mk MODEL_BUILD=/tmp/belq/logic/build
 BELQ_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 MODEL_BUILD ?= /tmp/belq_model
-RTL         := belq_registers belq_dither belq_lms belq_logic
 MODEL       := belq_model_reference belq_model_pfd belq_model_cp_int belq_model_cp_prop \
                belq_model_ring belq_model_prescaler belq_model_counter belq_model_bbpd \
                belq_model_bias belq_model_top
-RTL_FILES   := $(RTL:%=$(BELQ_ROOT)/rtl/%.sv)
+# Every RTL file but the d_cosim wrapper, which the model does not use. The
+# logic has no package, so the order of the files does not matter.
+RTL_FILES   := $(filter-out %/belq_cosim.sv,$(sort $(wildcard $(BELQ_ROOT)/rtl/*.sv)))
 MODEL_FILES := $(MODEL:%=$(BELQ_ROOT)/model/%.sv)
 
 # The model runs in seconds with femtosecond precision, and the RTL carries

@@ -47,7 +47,7 @@ module belq_model_counter (
         if (!level) begin
           modulus = mod;
           assert (modulus >= 4'd3 && modulus <= 4'd9)
-            else $error("counter loaded modulus %0d at %e s", modulus, $realtime);
+            else $error("assertion: counter loaded modulus %0d at %e s", modulus, $realtime);
           level     = 1'b1;
           remaining = (int'(modulus) + 1) / 2;
         end else begin

@@ -12,7 +12,10 @@ module belq_model_cp_prop (
   input  real        capacitance,
   input  real        mismatch,
   input  real        vmid,
+  input  int         vmid_revision,
   input  real        vdd,
+  input  real        vp_min,
+  input  real        vp_max,
   output real        vp_time,
   output real        vp_value,
   output real        vp_target,
@@ -26,11 +29,13 @@ module belq_model_cp_prop (
   endfunction
 
   // vp rests at vmid when the loop closes
-  logic started;
+  logic        started;
+  int unsigned token;
 
   initial begin
     started  = 1'b0;
     revision = 0;
+    token    = 0;
   end
 
   // hold rises once the parameters are set and falls when the loop closes
@@ -41,8 +46,26 @@ module belq_model_cp_prop (
     vp_target = vmid;
     vp_tau    = resistance * capacitance;
     started   = !hold;
+    token     = token + 1;
     revision  = revision + 1;
   end
+
+  // The pump's sources run out of headroom at vp_min and vp_max. vp follows
+  // its exponential up to the limit and then stays there, with the current
+  // that R_p draws at that level.
+  task automatic stop_at(input real limit, input real delay, input int unsigned ticket);
+    fork
+      begin
+        #(delay);
+        if (ticket == token) begin
+          vp_time   = $realtime;
+          vp_value  = limit;
+          vp_target = limit;
+          revision  = revision + 1;
+        end
+      end
+    join_none
+  endtask
 
   task automatic update();
     real now, v, i_up, i_dn, i_code;
@@ -53,17 +76,26 @@ module belq_model_cp_prop (
     i_up   = up && enable ? i_code * (1.0 + mismatch / 2.0) : 0.0;
     i_dn   = dn && enable ? i_code * (1.0 - mismatch / 2.0) : 0.0;
 
-    assert (v > 0.0 && v < vdd) else $error("vp = %f V left the rails at %e s", v, now);
+    assert (v >= 0.0 && v <= vdd) else $error("assertion: vp = %f V left the rails at %e s", v, now);
 
+    token     = token + 1;
     vp_time   = now;
     vp_value  = v;
     vp_target = vmid + (i_up - i_dn) * resistance;
     vp_tau    = resistance * capacitance;
+    if (vp_target > vp_max && vp_target > vmid) begin
+      if (v >= vp_max) vp_target = v;
+      else             stop_at(vp_max, vp_tau * $ln((vp_target - v) / (vp_target - vp_max)), token);
+    end
+    if (vp_target < vp_min && vp_target < vmid) begin
+      if (v <= vp_min) vp_target = v;
+      else             stop_at(vp_min, vp_tau * $ln((v - vp_target) / (vp_min - vp_target)), token);
+    end
     revision  = revision + 1;
   endtask
 
   always begin
-    @(up or dn or pcode or enable);
+    @(up or dn or pcode or enable or vmid_revision);
     if (started) update();
   end
 

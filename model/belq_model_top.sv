@@ -9,9 +9,11 @@ module belq_model_top;
   real    fref, period, fvco, kvi, kvp, band_ratio, vi0, vmid, vdd;
   real    ii, ci, ip_unit, rp, cp, t_reset, t_div, t_bb, t_bias;
   real    pump_mismatch, prop_mismatch, phase_step, pm_amplitude, pm_frequency, jitter_rms;
+  real    ring_scale, kvi_scale, kvp_scale, vi_min, vi_max, vp_min, vp_max, vi_start;
+  int     updates;
   int     m, pcode_preset, band_preset, weight, cycles, seed, lms, dither, dither_start, dither_stop;
-  logic   frequency_scheme;
-  string  csv_path, scheme;
+  logic   frequency_scheme, coldstart, measured;
+  string  csv_path, scheme, mode, table_path;
 
   function automatic real real_arg(input string name, input real fallback);
     real value;
@@ -26,20 +28,61 @@ module belq_model_top;
   endfunction
 
   // --------------------------------------------------------------------------
+  // Measured ring table
+  // --------------------------------------------------------------------------
+  // Written by run_logic_bench.py from a vco_sweep table: the three vi points,
+  // the vp of those points, then a row a band with its frequencies (MHz) and
+  // Kv_p / f (1/V).
+  real table_vi  [3];
+  real table_f   [16][3];
+  real table_kvp [16];
+  real table_vp;
+
+  task automatic load_table(input string path);
+    int    file, count, band_code;
+    real   f0, f1, f2, ratio;
+    string key;
+
+    file = $fopen(path, "r");
+    assert (file != 0) else $fatal(1, "cannot open ring table %s", path);
+    count = $fscanf(file, "%s %f %f %f", key, table_vi[0], table_vi[1], table_vi[2]);
+    assert (count == 4 && key == "vi") else $fatal(1, "%s: no vi line", path);
+    count = $fscanf(file, "%s %f", key, table_vp);
+    assert (count == 2 && key == "vp") else $fatal(1, "%s: no vp line", path);
+    for (int b = 0; b < 16; b++) begin
+      count = $fscanf(file, "%d %f %f %f %f", band_code, f0, f1, f2, ratio);
+      assert (count == 5 && band_code == b) else $fatal(1, "%s: no row for band %0d", path, b);
+      assert (f0 > 0.0 && f1 > f0 && f2 > f1 && ratio > 0.0)
+        else $fatal(1, "%s: band %0d does not rise with vi and vp", path, b);
+      table_f[b][0] = f0;
+      table_f[b][1] = f1;
+      table_f[b][2] = f2;
+      table_kvp[b]  = ratio;
+    end
+    $fclose(file);
+  endtask
+
+  // --------------------------------------------------------------------------
   // Nets
   // --------------------------------------------------------------------------
   logic       ref_clk, fb, bb, rst_n, reg_we;
   logic [2:0] reg_addr;
-  logic [7:0] reg_wdata;
+  logic [7:0] reg_wdata, reg_rdata;
   logic [3:0] mod, band, counter_mod, study_mod;
   logic [4:0] pcode;
-  logic       preset, bias_en, cal_failed, bias_ready;
+  logic       preset, bias_en, lock, loss_of_lock, cal_failed, bias_ready;
   logic       up, dn, ring_clk, prescaler_q;
   logic       hold;
   logic       configured;
+  logic       ref_stopped;
   int         close_edge;
   int         count_start;
-  real        phase_start;
+  real        phase_start, t_first;
+  real        stop_time, stop_length, t_last_rise;
+  logic       stop_high;
+  real        vmid_now;
+  int         vmid_revision;
+  int         speed_revision;
   real        vi_time, vi_value, vi_slope, vp_time, vp_value, vp_target, vp_tau;
   int         vi_revision, vp_revision;
 
@@ -48,34 +91,45 @@ module belq_model_top;
   // --------------------------------------------------------------------------
   belq_model_reference u_reference (
     .period       (period),
-    .t_first      (period / 2.0),
+    .t_first      (t_first),
     .pm_amplitude (pm_amplitude),
     .pm_frequency (pm_frequency),
     .jitter_rms   (jitter_rms),
     .seed         (seed),
     .run          (configured),
-    .ref_clk      (ref_clk)
+    .stop_time    (stop_time),
+    .stop_length  (stop_length),
+    .stop_high    (stop_high),
+    .ref_clk      (ref_clk),
+    .stopped      (ref_stopped),
+    .t_last_rise  (t_last_rise)
   );
 
   belq_logic u_logic (
-    .ref_clk    (ref_clk),
-    .fb         (fb),
-    .bb         (bb),
-    .rst_n      (rst_n),
-    .reg_we     (reg_we),
-    .reg_addr   (reg_addr),
-    .reg_wdata  (reg_wdata),
-    .mod        (mod),
-    .band       (band),
-    .pcode      (pcode),
-    .preset     (preset),
-    .bias_en    (bias_en),
-    .cal_failed (cal_failed)
+    .ref_clk      (ref_clk),
+    .fb           (fb),
+    .bb           (bb),
+    .rst_n        (rst_n),
+    .reg_we       (reg_we),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .mod          (mod),
+    .band         (band),
+    .pcode        (pcode),
+    .preset       (preset),
+    .bias_en      (bias_en),
+    .lock         (lock),
+    .loss_of_lock (loss_of_lock),
+    .cal_failed   (cal_failed)
   );
 
   belq_model_bias u_bias (
     .bias_en  (bias_en),
     .t_settle (t_bias),
+    .vmid     (vmid),
+    .vmid_now (vmid_now),
+    .revision (vmid_revision),
     .ready    (bias_ready)
   );
 
@@ -89,40 +143,46 @@ module belq_model_top;
   );
 
   belq_model_cp_int u_cp_int (
-    .up          (up),
-    .dn          (dn),
-    .preset      (preset),
-    .enable      (bias_ready),
-    .hold        (hold),
-    .current     (ii),
-    .capacitance (ci),
-    .mismatch    (pump_mismatch),
-    .vmid        (vmid),
-    .vdd         (vdd),
-    .vi_start    (vi0),
-    .vi_time     (vi_time),
-    .vi_value    (vi_value),
-    .vi_slope    (vi_slope),
-    .revision    (vi_revision)
+    .up            (up),
+    .dn            (dn),
+    .preset        (preset),
+    .enable        (bias_ready),
+    .hold          (hold),
+    .current       (ii),
+    .capacitance   (ci),
+    .mismatch      (pump_mismatch),
+    .vmid          (vmid_now),
+    .vmid_revision (vmid_revision),
+    .vdd           (vdd),
+    .vi_min        (vi_min),
+    .vi_max        (vi_max),
+    .vi_start      (vi_start),
+    .vi_time       (vi_time),
+    .vi_value      (vi_value),
+    .vi_slope      (vi_slope),
+    .revision      (vi_revision)
   );
 
   belq_model_cp_prop u_cp_prop (
-    .up           (up),
-    .dn           (dn),
-    .pcode        (pcode),
-    .enable       (bias_ready),
-    .hold         (hold),
-    .unit_current (ip_unit),
-    .resistance   (rp),
-    .capacitance  (cp),
-    .mismatch     (prop_mismatch),
-    .vmid         (vmid),
-    .vdd          (vdd),
-    .vp_time      (vp_time),
-    .vp_value     (vp_value),
-    .vp_target    (vp_target),
-    .vp_tau       (vp_tau),
-    .revision     (vp_revision)
+    .up            (up),
+    .dn            (dn),
+    .pcode         (pcode),
+    .enable        (bias_ready),
+    .hold          (hold),
+    .unit_current  (ip_unit),
+    .resistance    (rp),
+    .capacitance   (cp),
+    .mismatch      (prop_mismatch),
+    .vmid          (vmid_now),
+    .vmid_revision (vmid_revision),
+    .vdd           (vdd),
+    .vp_min        (vp_min),
+    .vp_max        (vp_max),
+    .vp_time       (vp_time),
+    .vp_value      (vp_value),
+    .vp_target     (vp_target),
+    .vp_tau        (vp_tau),
+    .revision      (vp_revision)
   );
 
   belq_model_ring u_ring (
@@ -135,6 +195,15 @@ module belq_model_top;
     .kvp         (kvp),
     .vi0         (vi0),
     .vmid        (vmid),
+    .measured    (measured),
+    .table_vi    (table_vi),
+    .table_f     (table_f),
+    .table_kvp   (table_kvp),
+    .table_vp    (table_vp),
+    .speed       (ring_scale),
+    .speed_revision (speed_revision),
+    .kvi_scale   (kvi_scale),
+    .kvp_scale   (kvp_scale),
     .phase_start (phase_start),
     .vi_time     (vi_time),
     .vi_value    (vi_value),
@@ -202,6 +271,7 @@ module belq_model_top;
     reg_wdata = data;
     @(negedge ref_clk);
     reg_we    = 1'b0;
+    if (coldstart) reg_addr = 3'd6;
   endtask
 
   function automatic logic [7:0] control_word(input logic calibrate);
@@ -239,6 +309,11 @@ module belq_model_top;
 
   always @(posedge fb) t_fb_rise = $realtime;
 
+  // phase offset of the latest cycle, fb less ref, taken mid-cycle
+  real last_offset;
+  initial last_offset = 0.0;
+  always @(negedge ref_clk) if (t_fb_rise > t_ref_rise - period / 2.0) last_offset = t_fb_rise - t_ref_rise;
+
   // one row a reference cycle, taken mid-cycle when the cycle's fb edge is in
   always @(negedge ref_clk) if (cycle >= longint'(close_edge) && !hold) begin
     string offset;
@@ -257,6 +332,335 @@ module belq_model_top;
   end
 
   // --------------------------------------------------------------------------
+  // Cold start monitor
+  // --------------------------------------------------------------------------
+  // Events go to the log as "event <us> <cycle> <name> <value>". Time counts
+  // from the release of rst_n, and cycle from the reference edge at which the
+  // logic leaves its two-stage reset synchroniser (cycle 0). Cycle 1 is the
+  // first edge that takes a register write.
+  real    t_release, t_lock, t_relock, t_lock_fall, t_loss_rise, t_ref_back, t_stop_rise;
+  real    vi_low_seen, vi_high_seen, vi_stop_low, vi_stop_high;
+  longint released_cycle;
+  int     lock_rises, lock_falls, fb_in_stop, band_changes;
+  logic   released, stop_armed;
+
+  initial begin
+    released       = 1'b0;
+    released_cycle = -2;
+    t_release      = 0.0;
+    t_lock         = -1.0;
+    t_relock       = -1.0;
+    t_lock_fall    = -1.0;
+    t_loss_rise    = -1.0;
+    t_ref_back     = -1.0;
+    t_stop_rise    = -1.0;
+    vi_low_seen    = 1.0e9;
+    vi_high_seen   = -1.0e9;
+    vi_stop_low    = 1.0e9;
+    vi_stop_high   = -1.0e9;
+    lock_rises     = 0;
+    lock_falls     = 0;
+    fb_in_stop     = 0;
+    band_changes   = 0;
+    stop_armed     = 1'b0;
+  end
+
+  function automatic real since_release_us();
+    return ($realtime - t_release) * 1.0e6;
+  endfunction
+
+  task automatic note(input string name, input int value);
+    if (coldstart) $display("event %.4f %0d %s %0d", since_release_us(), released_cycle, name, value);
+  endtask
+
+  always @(posedge ref_clk) if (released) released_cycle = released_cycle + 1;
+
+  always @(lock) begin
+    note("lock", int'(lock));
+    if (lock) begin
+      lock_rises++;
+      if (t_lock < 0.0) t_lock = $realtime;
+      else if (t_ref_back >= 0.0 && t_relock < 0.0) t_relock = $realtime;
+    end else if (lock_rises > 0) begin
+      lock_falls++;
+      note("fall_count", window_edges());
+      note("fall_offset_ps", int'(last_offset * 1.0e12));
+      if (stop_armed && t_lock_fall < 0.0) t_lock_fall = $realtime;
+    end
+  end
+
+  always @(loss_of_lock) begin
+    note("loss_of_lock", int'(loss_of_lock));
+    if (loss_of_lock && stop_armed && t_loss_rise < 0.0) t_loss_rise = $realtime;
+  end
+
+  always @(band) if (coldstart) begin
+    note("probe_count", window_edges());
+    note("band", int'(band));
+    band_changes++;
+  end
+
+  always @(pcode)        note("pcode", int'(pcode));
+  always @(preset)       note("preset", int'(preset));
+  always @(cal_failed)   note("cal_failed", int'(cal_failed));
+  always @(bias_en)      note("bias_en", int'(bias_en));
+  always @(bias_ready)   note("bias_ready", int'(bias_ready));
+
+  always @(ref_stopped) begin
+    note("ref_stopped", int'(ref_stopped));
+    if (!ref_stopped && stop_armed) t_ref_back = $realtime;
+  end
+
+  always @(posedge fb) if (ref_stopped) fb_in_stop++;
+
+  int step_seen, search_cycle;
+  initial begin
+    step_seen    = -1;
+    search_cycle = -1;
+  end
+
+  // STEP is read a quarter period after the rising edge, away from the
+  // writes, which change the port on falling edges
+  always begin
+    @(posedge ref_clk);
+    #(period / 4.0);
+    if (coldstart && released && !reg_we && reg_addr == 3'd6 && int'(reg_rdata[3:0]) != step_seen) begin
+      step_seen = int'(reg_rdata[3:0]);
+      note("step", step_seen);
+      if (step_seen == 2 && search_cycle < 0) search_cycle = int'(released_cycle);
+    end
+  end
+
+  // feedback edges in the last 32 reference cycles, counted apart from the
+  // logic, and given with each band change
+  int fb_in_cycle, fb_history [32], fb_slot;
+  initial begin
+    fb_in_cycle = 0;
+    fb_slot     = 0;
+    for (int k = 0; k < 32; k++) fb_history[k] = 0;
+  end
+
+  always @(posedge fb) fb_in_cycle++;
+
+  always @(posedge ref_clk) begin
+    fb_history[fb_slot] = fb_in_cycle;
+    fb_slot             = (fb_slot + 1) % 32;
+    fb_in_cycle         = 0;
+  end
+
+  function automatic int window_edges();
+    int total;
+    total = 0;
+    for (int k = 0; k < 32; k++) total += fb_history[k];
+    return total;
+  endfunction
+
+  // last reference rise before the stop, the origin of the watchdog delays
+  always @(posedge ref_stopped) t_stop_rise = t_last_rise;
+
+  // vi range once the bias is up, sampled on the feedback edges
+  always @(posedge fb) if (coldstart && bias_ready) begin
+    real v;
+    v = vi_now();
+    if (v < vi_low_seen)  vi_low_seen  = v;
+    if (v > vi_high_seen) vi_high_seen = v;
+    if (ref_stopped) begin
+      if (v < vi_stop_low)  vi_stop_low  = v;
+      if (v > vi_stop_high) vi_stop_high = v;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Cold start
+  // --------------------------------------------------------------------------
+  task automatic figure(input string name, input real value);
+    $display("%s = %.6g", name, value);
+  endtask
+
+  function automatic real after_us(input real t, input real origin);
+    return t < 0.0 ? -1.0 : (t - origin) * 1.0e6;
+  endfunction
+
+  task automatic report_coldstart();
+    logic [7:0] status;
+    @(negedge ref_clk);
+    reg_addr = 3'd5;
+    #(period / 4.0);
+    status = reg_rdata;
+    figure("lock_time_us", after_us(t_lock, t_release));
+    figure("band", real'(band));
+    figure("pcode", real'(pcode));
+    figure("vi_final", vi_now());
+    figure("vp_final", vp_now());
+    figure("cal_failed", real'(cal_failed));
+    figure("lock", real'(lock));
+    figure("loss_of_lock", real'(loss_of_lock));
+    figure("status", real'(status));
+    figure("lock_rises", real'(lock_rises));
+    figure("lock_falls", real'(lock_falls));
+    figure("band_changes", real'(band_changes));
+    figure("vi_min", vi_low_seen);
+    figure("vi_max", vi_high_seen);
+    figure("cycles", real'(released_cycle));
+    figure("search_cycle", real'(search_cycle));
+    if (stop_armed) begin
+      figure("stop_lock_fall_ns", t_lock_fall < 0.0 ? -1.0 : (t_lock_fall - t_stop_rise) * 1.0e9);
+      figure("stop_loss_rise_ns", t_loss_rise < 0.0 ? -1.0 : (t_loss_rise - t_stop_rise) * 1.0e9);
+      figure("stop_fb_edges", real'(fb_in_stop));
+      figure("stop_vi_min", vi_stop_low);
+      figure("stop_vi_max", vi_stop_high);
+      figure("relock_time_us", after_us(t_relock, t_ref_back));
+    end
+  endtask
+
+  // writes at fixed cycles after the release, up to eight
+  task automatic scheduled_writes();
+    int at [8];
+    int address [8];
+    int data [8];
+    for (int k = 0; k < 8; k++) begin
+      at[k]      = int_arg($sformatf("write%0d_cycle", k), -1);
+      address[k] = int_arg($sformatf("write%0d_addr", k), 0);
+      data[k]    = int_arg($sformatf("write%0d_data", k), 0);
+    end
+    for (int k = 0; k < 8; k++) if (at[k] >= 0) begin
+      wait (released_cycle >= longint'(at[k]) - 1);
+      write_register(3'(address[k]), 8'(data[k]));
+      note($sformatf("write%0d", address[k]), data[k]);
+    end
+  endtask
+
+  real t_reset_release, ref_delay, stop_at, stop_after_lock, lock_write_after, after_lock, limit;
+  real speed_after, speed_new, speed_ramp;
+  int  lock_write_address, lock_write_data, modulus_cycle;
+
+  // ring speed moved to speed_new at once or in 100 steps over speed_ramp
+  task automatic speed_change();
+    real start;
+    start = ring_scale;
+    for (int k = 1; k <= 100; k++) begin
+      if (speed_ramp > 0.0) #(speed_ramp / 100.0);
+      ring_scale = k == 100 ? speed_new : start + (speed_new - start) * real'(k) / 100.0;
+      speed_revision++;
+      if (speed_ramp <= 0.0) break;
+    end
+  endtask
+
+  task automatic run_coldstart();
+
+    t_reset_release    = real_arg("release_us", 0.2) * 1.0e-6;
+    ref_delay          = real_arg("ref_delay_us", 0.0) * 1.0e-6;
+    stop_at            = real_arg("stop_us", -1.0) * 1.0e-6;
+    stop_after_lock    = real_arg("stop_after_lock_us", -1.0) * 1.0e-6;
+    stop_length        = real_arg("stop_length_us", 5.0) * 1.0e-6;
+    stop_high          = int_arg("stop_high", 0) != 0;
+    lock_write_after   = real_arg("lock_write_us", -1.0) * 1.0e-6;
+    lock_write_address = int_arg("lock_write_addr", 1);
+    lock_write_data    = int_arg("lock_write_data", 0);
+    modulus_cycle      = int_arg("modulus_cycle", 1);
+    after_lock         = real_arg("after_lock_us", 2.0) * 1.0e-6;
+    limit              = real_arg("max_us", 60.0) * 1.0e-6;
+    speed_after        = real_arg("speed_step_us", -1.0) * 1.0e-6;
+    speed_new          = real_arg("speed_step", ring_scale);
+    speed_ramp         = real_arg("speed_ramp_us", 0.0) * 1.0e-6;
+
+    // power-up: ring and pumps run from discharged nodes, logic in reset
+    t_first    = ref_delay + period / 2.0;
+    vi_start   = 0.0;
+    count_start = 1;
+    phase_start = 0.0;
+    // The logic's flops start at zero, where a chip's start unknown and are
+    // cleared by the asynchronous reset. The internal resets are forced high
+    // for an instant so that rst_n falling gives them the edge that clears
+    // every flop, with or without a reference.
+    rst_n      = 1'b1;
+    reg_we     = 1'b0;
+    reg_addr   = 3'd6;
+    reg_wdata  = '0;
+    hold       = 1'b1;
+    configured = 1'b1;
+    force u_logic.reset_n    = 1'b1;
+    force u_logic.fb_reset_n = 1'b1;
+    #(0.5e-12);
+    release u_logic.reset_n;
+    release u_logic.fb_reset_n;
+    #(0.5e-12) rst_n = 1'b0;
+
+    // Calibration ends after the given count of updates in place of the
+    // sequencer's own, as a logic built with that count would.
+    if (updates > 0)
+      force u_logic.u_sequencer.updates_full = u_logic.u_sequencer.lms_update
+                                             && u_logic.u_sequencer.updates == 5'(updates - 1);
+    #(1.0e-12) hold = 1'b0;
+    #(t_reset_release - $realtime);
+    rst_n     = 1'b1;
+    t_release = $realtime;
+    released  = 1'b1;
+    note("release", 1);
+    if (stop_at >= 0.0) begin
+      stop_time  = t_release + stop_at;
+      stop_armed = 1'b1;
+    end
+
+    fork
+      begin
+        if (modulus_cycle >= 0) begin
+          wait (released_cycle >= longint'(modulus_cycle) - 1);
+          write_register(3'd1, 8'(m));
+          note("write1", m);
+        end
+      end
+      scheduled_writes();
+      begin
+        if (stop_after_lock >= 0.0) begin
+          wait (t_lock >= 0.0);
+          stop_time  = t_lock + stop_after_lock;
+          stop_armed = 1'b1;
+        end
+      end
+      begin
+        if (speed_after >= 0.0) begin
+          wait (t_lock >= 0.0);
+          #(t_lock + speed_after - $realtime);
+          note("speed_change", 1);
+          speed_change();
+          note("speed_change", 0);
+        end
+      end
+      begin
+        if (lock_write_after >= 0.0) begin
+          wait (t_lock >= 0.0);
+          #(t_lock + lock_write_after - $realtime);
+          write_register(3'(lock_write_address), 8'(lock_write_data));
+          note($sformatf("write%0d", lock_write_address), lock_write_data);
+        end
+      end
+    join_none
+
+    // run until lock has held long enough after the last planned event
+    fork
+      begin
+        wait (t_lock >= 0.0);
+        if (speed_after >= 0.0) begin
+          #(t_release + limit - $realtime);
+        end else if (stop_armed || stop_after_lock >= 0.0) begin
+          wait (stop_armed);
+          wait (t_relock >= 0.0);
+          #(t_relock + after_lock - $realtime);
+        end else begin
+          #(t_lock + after_lock + (lock_write_after > 0.0 ? lock_write_after : 0.0) - $realtime);
+        end
+      end
+      #(t_release + limit - $realtime);
+    join_any
+    report_coldstart();
+    $fclose(csv);
+    if (t_lock < 0.0) $display("coldstart: no lock within %.1f us", limit * 1.0e6);
+    else              $display("model done: coldstart, lock = %0d", lock);
+    $finish;
+  endtask
+
+  // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
   initial begin
@@ -264,6 +668,9 @@ module belq_model_top;
     int  n_edges;
 
     // parameters, SI units
+    if (!$value$plusargs("mode=%s", mode)) mode = "study";
+    coldstart     = mode == "coldstart";
+    updates       = int_arg("updates", 0);
     m             = int_arg("m", 8);
     fref          = real_arg("fref", 50.0e6);
     period        = 1.0 / fref;
@@ -289,6 +696,13 @@ module belq_model_top;
     pm_amplitude  = real_arg("pm_amplitude_ps", 0.0) * 1.0e-12;
     pm_frequency  = real_arg("pm_frequency", 0.0);
     jitter_rms    = real_arg("jitter_ps", 0.0) * 1.0e-12;
+    ring_scale    = real_arg("ring_scale", 1.0);
+    kvi_scale     = real_arg("kvi_scale", 1.0);
+    kvp_scale     = real_arg("kvp_scale", 1.0);
+    vi_min        = real_arg("vi_min", coldstart ? 0.2 : 0.0);
+    vi_max        = real_arg("vi_max", coldstart ? 1.6 : vdd);
+    vp_min        = real_arg("vp_min", coldstart ? 0.2 : -1.0e9);
+    vp_max        = real_arg("vp_max", coldstart ? 1.6 : 1.0e9);
     pcode_preset  = int_arg("pcode", 16);
     band_preset   = int_arg("band", 8);
     weight        = int_arg("g", -1);
@@ -300,72 +714,90 @@ module belq_model_top;
     dither_stop   = int_arg("dither_stop", 0);
     if (!$value$plusargs("scheme=%s", scheme)) scheme = "pair";
     if (!$value$plusargs("csv=%s", csv_path)) csv_path = "model.csv";
+    measured = $value$plusargs("ring_table=%s", table_path) != 0;
+    if (measured) load_table(table_path);
+    stop_time   = -1.0;
+    stop_length = 0.0;
+    stop_high   = 1'b0;
+    t_first     = period / 2.0;
+    vi_start    = vi0;
 
+    assert (mode == "study" || mode == "coldstart") else $fatal(1, "unknown mode %s", mode);
+    assert (updates == 0 || (updates >= 2 && updates <= 31)) else $fatal(1, "updates = %0d out of range", updates);
     assert (scheme == "pair" || scheme == "frequency") else $fatal(1, "unknown scheme %s", scheme);
     assert (m >= 4 && m <= 8) else $fatal(1, "M = %0d is outside 4 to 8", m);
     assert (phase_step - t_div > -period / 4.0 && phase_step < period / 4.0)
       else $fatal(1, "initial phase error out of range");
+    assert (ring_scale > 0.0 && kvi_scale > 0.0 && kvp_scale > 0.0)
+      else $fatal(1, "ring and gain scales must be positive");
     frequency_scheme = scheme == "frequency";
 
     csv = $fopen(csv_path, "w");
     assert (csv != 0) else $fatal(1, "cannot open %s", csv_path);
     $fdisplay(csv, "cycle,time_ns,offset_ps,vi,vp,pcode,window_cycle,window_sum,window_end,mod,bb,dither,cal_failed");
-    hold       = 1'b1;
-    configured = 1'b1;
 
-    // reset and presets, with the analog blocks held as an initial condition
-    rst_n     = 1'b0;
-    reg_we    = 1'b0;
-    reg_addr  = '0;
-    reg_wdata = '0;
-    @(negedge ref_clk) rst_n = 1'b1;
-    repeat (2) @(posedge ref_clk);
-    write_register(3'd1, 8'(m));
-    write_register(3'd2, 8'(band_preset));
-    write_register(3'd3, 8'(pcode_preset));
-    if (weight >= 0) write_register(3'd4, 8'(weight));
-    write_register(3'd0, control_word(1'b0));
+    if (coldstart) begin
+      close_edge = 0;
+      t_close    = 0.0;
+      run_coldstart();
+    end else begin
+      hold       = 1'b1;
+      configured = 1'b1;
 
-    // The loop closes on a reference edge once the bias has settled. The
-    // ring, prescaler and counter start low, so that no edge is counted at
-    // the start, and the first fb edge lands phase_step after the reference
-    // edge with the ring at fvco. The start moves by half a ring period for a
-    // low ring and by a whole one for an odd count of ring edges.
-    close_edge = int'(cycle) + 2 + int'($ceil(t_bias / period));
-    t_close    = period / 2.0 + real'(close_edge) * period;
-    t_target   = t_close + phase_step - t_div;
-    t_start    = t_close - period / 2.0;
-    n_total    = (t_target - t_start) * fvco;
-    if (real'(int'($ceil(n_total))) - n_total < 0.5) t_start += 0.5 / fvco;
-    n_total    = (t_target - t_start) * fvco;
-    if (int'($ceil(n_total)) % 2 == 0) t_start += 1.0 / fvco;
-    n_total     = (t_target - t_start) * fvco;
-    n_edges     = int'($ceil(n_total));
-    phase_start = real'(n_edges) - n_total;
-    count_start = (n_edges + 1) / 2;
-
-    #(t_start - $realtime) hold = 1'b0;
-
-    // calibration on later, and the run
-    if (dither != 0 || lms != 0) begin
-      wait (cycle >= longint'(close_edge) + longint'(dither_start));
-      write_register(3'd0, control_word(1'b1));
-    end
-    if (frequency_scheme && dither != 0) begin
-      wait (cycle % 32 == 31 && cycle >= longint'(close_edge) + longint'(dither_start));
-      @(negedge ref_clk) study_running = 1'b1;
-    end
-    if (dither_stop > dither_start) begin
-      wait (cycle >= longint'(close_edge) + longint'(dither_stop));
+      // reset and presets, with the analog blocks held as an initial condition
+      rst_n     = 1'b0;
+      reg_we    = 1'b0;
+      reg_addr  = '0;
+      reg_wdata = '0;
+      @(negedge ref_clk) rst_n = 1'b1;
+      repeat (2) @(posedge ref_clk);
+      write_register(3'd1, 8'(m));
+      write_register(3'd2, 8'(band_preset));
+      write_register(3'd3, 8'(pcode_preset));
+      if (weight >= 0) write_register(3'd4, 8'(weight));
       write_register(3'd0, control_word(1'b0));
-      study_running = 1'b0;
+
+      // The loop closes on a reference edge once the bias has settled. The
+      // ring, prescaler and counter start low, so that no edge is counted at
+      // the start, and the first fb edge lands phase_step after the reference
+      // edge with the ring at fvco. The start moves by half a ring period for a
+      // low ring and by a whole one for an odd count of ring edges.
+      close_edge = int'(cycle) + 2 + int'($ceil(t_bias / period));
+      t_close    = period / 2.0 + real'(close_edge) * period;
+      t_target   = t_close + phase_step - t_div;
+      t_start    = t_close - period / 2.0;
+      n_total    = (t_target - t_start) * fvco;
+      if (real'(int'($ceil(n_total))) - n_total < 0.5) t_start += 0.5 / fvco;
+      n_total    = (t_target - t_start) * fvco;
+      if (int'($ceil(n_total)) % 2 == 0) t_start += 1.0 / fvco;
+      n_total     = (t_target - t_start) * fvco;
+      n_edges     = int'($ceil(n_total));
+      phase_start = real'(n_edges) - n_total;
+      count_start = (n_edges + 1) / 2;
+
+      #(t_start - $realtime) hold = 1'b0;
+
+      // calibration on later, and the run
+      if (dither != 0 || lms != 0) begin
+        wait (cycle >= longint'(close_edge) + longint'(dither_start));
+        write_register(3'd0, control_word(1'b1));
+      end
+      if (frequency_scheme && dither != 0) begin
+        wait (cycle % 32 == 31 && cycle >= longint'(close_edge) + longint'(dither_start));
+        @(negedge ref_clk) study_running = 1'b1;
+      end
+      if (dither_stop > dither_start) begin
+        wait (cycle >= longint'(close_edge) + longint'(dither_stop));
+        write_register(3'd0, control_word(1'b0));
+        study_running = 1'b0;
+      end
+      wait (cycle >= longint'(close_edge) + longint'(cycles));
+      @(negedge ref_clk);
+      #1.0e-12;
+      $fclose(csv);
+      $display("model done: cycles = %0d, pcode = %0d, cal_failed = %0d", cycles, pcode, cal_failed);
+      $finish;
     end
-    wait (cycle >= longint'(close_edge) + longint'(cycles));
-    @(negedge ref_clk);
-    #1.0e-12;
-    $fclose(csv);
-    $display("model done: cycles = %0d, pcode = %0d, cal_failed = %0d", cycles, pcode, cal_failed);
-    $finish;
   end
 
 endmodule

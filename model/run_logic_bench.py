@@ -1,0 +1,595 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_logic_bench.py          Cold start runs and the logic bench cases
+# ============================================================================
+import argparse
+import csv
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run_model  # noqa: E402
+
+ROOT   = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases"
+
+FREF         = 50e6
+LOCK_LIMIT   = 40.0
+VI_POINTS    = (0.5, 0.85, 1.2)
+VP_REST      = 0.85
+CORNERS      = ("tt", "ss", "ff")
+MODULI       = (4, 5, 6, 7, 8)
+SPEEDS       = (0.6, 1.45)
+REACH_RATIOS = (1.08, 1.10, 1.12, 1.14)
+VI_WINDOW    = (0.55, 1.15)
+VI_RANGE     = (0.5, 1.2)
+WORKERS      = 2
+
+# Watchdog reaction from the last rising reference edge: the missing edge
+# (one reference period), then three feedback cycles to bring the reference's
+# activity into the feedback domain, four idle feedback cycles, and one more
+# for where the feedback edge falls, each 20 ns in lock.
+WATCHDOG_NS = 20.0 + 8 * 20.0
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|-?inf)$")
+EVENT  = re.compile(r"^event (-?\d+\.\d+) (-?\d+) ([a-z_0-9]+) (-?\d+)$")
+QUIET  = re.compile(r"^(- |model done: |coldstart: no lock within )")
+ERROR  = re.compile(r"(%Error|%Fatal|Assertion failed|assertion: )")
+
+
+class BenchError(RuntimeError):
+    """A run or case that cannot be judged: build error, crash, missing or garbled output."""
+
+
+# ----------------------------------------------------------------------------
+# Ring tables
+# ----------------------------------------------------------------------------
+def read_table(path):
+    """Points {(band, vi, vp): MHz} of a vco_sweep CSV; '#' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no ring table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    frequency = "freq_mhz" if "freq_mhz" in rows[0] else "f_mhz"
+    missing = [c for c in ("band", "vi", "vp", frequency) if c not in rows[0]]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    table = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
+            value = float(row[frequency])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise BenchError(f"{path}: row {number} has frequency {value}")
+        table[point] = value
+    return table
+
+
+def band_rows(table):
+    """Per band: frequencies at the three vi points with vp at rest, and Kv_p / f.
+
+    A band without vp points takes Kv_p / f of the nearest band that has them."""
+    rows, ratios = {}, {}
+    for band in range(16):
+        try:
+            rows[band] = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
+        except KeyError:
+            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
+        if not rows[band][0] < rows[band][1] < rows[band][2]:
+            raise BenchError(f"band {band} does not rise with vi: {rows[band]}")
+        vps = sorted(vp for (b, vi, vp) in table if b == band and vi == VI_POINTS[1])
+        if len(vps) >= 2 and vps[0] < VP_REST < vps[-1]:
+            low, high = table[(band, VI_POINTS[1], vps[0])], table[(band, VI_POINTS[1], vps[-1])]
+            ratio = (high - low) / (vps[-1] - vps[0]) / rows[band][1]
+            if ratio <= 0:
+                raise BenchError(f"band {band}: vp does not speed the ring up")
+            ratios[band] = ratio
+    if not ratios:
+        raise BenchError("no band has vp points for the proportional gain")
+    for band in range(16):
+        if band not in ratios:
+            nearest = min(ratios, key=lambda b: (abs(b - band), b))
+            ratios[band] = ratios[nearest]
+    return {band: (*rows[band], ratios[band]) for band in range(16)}
+
+
+def write_ring_file(rows, path):
+    """The model's own form of the table, read by belq_model_top."""
+    lines = ["vi " + " ".join(f"{v:g}" for v in VI_POINTS), f"vp {VP_REST:g}"]
+    lines += [f"{band} {f0:.4f} {f1:.4f} {f2:.4f} {ratio:.6f}" for band, (f0, f1, f2, ratio) in sorted(rows.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+def parse_output(text):
+    """Figures, events and assertion messages of one cold start run.
+
+    A line that is none of these, or a run without its final line, raises."""
+    figures, events, assertions = {}, [], []
+    finished = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if ERROR.search(line):
+            assertions.append(line)
+            continue
+        match = EVENT.match(line)
+        if match:
+            events.append((float(match.group(1)), int(match.group(2)), match.group(3), int(match.group(4))))
+            continue
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.group(1), float(match.group(2))
+            if name in figures and figures[name] != value:
+                raise BenchError(f"figure {name} printed twice with different values")
+            figures[name] = value
+            continue
+        if QUIET.match(line):
+            finished = finished or line.startswith(("model done: coldstart", "coldstart: no lock"))
+            continue
+        raise BenchError(f"garbled line in the model output: {line!r}")
+    if not finished and not assertions:
+        raise BenchError("the model output has no final line")
+    if finished and not assertions and "lock_time_us" not in figures:
+        raise BenchError("the model output has no lock_time_us")
+    return {"figures": figures, "events": events, "assertions": assertions}
+
+
+def plusargs(params):
+    return [f"+{name}={value}" for name, value in params.items()]
+
+
+def run_coldstart(binary, folder, name, params):
+    """One cold start; its parsed output. A crash without an assertion raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(binary), "+mode=coldstart", f"+csv={folder / (name + '.csv')}"] + plusargs(params)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + text)
+    parsed = parse_output(text)
+    if result.returncode != 0 and not parsed["assertions"]:
+        raise BenchError(f"run {name} exited with {result.returncode}, see {folder / (name + '.log')}")
+    parsed["name"] = name
+    return parsed
+
+
+def event_values(run, name):
+    return [(time, cycle, value) for time, cycle, event, value in run["events"] if event == name]
+
+
+# ----------------------------------------------------------------------------
+# Case plan
+# ----------------------------------------------------------------------------
+def target_mhz(m):
+    return 2 * m * FREF / 1e6
+
+
+def widest_band(rows, m, ratios):
+    """Band with the widest step to the next band at the preset, among those
+    that a ring speed of 0.6 to 1.45 puts at every ratio of the target."""
+    choices = []
+    for band in range(15):
+        step = rows[band + 1][1] / rows[band][1]
+        scales = [target_mhz(m) / (ratio * rows[band][1]) for ratio in ratios]
+        if min(scales) >= SPEEDS[0] and max(scales) <= SPEEDS[1]:
+            choices.append((step, band))
+    if not choices:
+        raise BenchError(f"no band puts M = {m} within the ring speeds {SPEEDS}")
+    return max(choices)[1]
+
+
+def plan(rings, bench_params):
+    """Runs {name: plusargs} and cases [(name, runs, check)] of the bench."""
+    runs, cases = {}, []
+
+    def add(name, table, **params):
+        runs[name] = dict(bench_params, ring_table=str(rings[table]["file"]), **params)
+        return name
+
+    # cold start at every corner table and at the ring speed extremes
+    for corner in CORNERS:
+        for m in MODULI:
+            name = add(f"cold_{corner}_m{m}", corner, m=m)
+            cases.append((f"coldstart_{corner}_m{m}", [name], check_lock))
+    for speed in SPEEDS:
+        for m in MODULI:
+            name = add(f"speed{speed:g}_m{m}", "tt", m=m, ring_scale=speed)
+            cases.append((f"coldstart_speed{speed:g}_m{m}", [name], check_lock))
+
+    # 72 feedback edges a window at the first probe, M = 4
+    tt = rings["tt"]["rows"]
+    fast = 72 / 32 * target_mhz(4) / tt[8][1]
+    cases.append(("count_72_reads_fast", [add("count72", "tt", m=4, ring_scale=f"{fast:.6f}", max_us=6)],
+                  check_fast_count))
+
+    # reference stopped in lock for 5 us, held low and high
+    for m, corner in ((4, "ff"), (8, "ss")):
+        for level in ("low", "high"):
+            name = add(f"stop_{level}_m{m}", corner, m=m, stop_after_lock_us=1.0, stop_length_us=5.0,
+                       stop_high=int(level == "high"), max_us=90)
+            cases.append((f"reference_stop_{level}_m{m}", [name], check_reference_stop))
+
+    # LMS on with the dither off
+    cases.append(("lms_without_dither",
+                  [add("lms_only", "tt", m=8, write0_cycle=2, write0_addr=0, write0_data=0x1B)],
+                  check_lms_without_dither))
+
+    # MODULUS writes during bias start-up and an illegal write in lock
+    writes = dict(modulus_cycle=-1, write0_cycle=1, write0_addr=1, write0_data=5,
+                  write1_cycle=10, write1_addr=1, write1_data=6, write2_cycle=49, write2_addr=1, write2_data=7,
+                  write3_cycle=51, write3_addr=1, write3_data=4,
+                  lock_write_us=1.0, lock_write_addr=1, lock_write_data=9)
+    cases.append(("modulus_writes", [add("modulus_writes", "tt", m=4, **writes), "cold_tt_m4"],
+                  check_modulus_writes))
+
+    # reference starting late, and pausing during band search
+    cases.append(("reference_late", [add("ref_late", "tt", m=6, ref_delay_us=3.0), "cold_tt_m6"],
+                  check_reference_late))
+    cases.append(("reference_pause_in_search",
+                  [add("ref_pause", "tt", m=6, stop_us=2.0, stop_length_us=2.0), "cold_tt_m6"],
+                  check_reference_pause))
+
+    # target at 1.08 to 1.14 times a band at the widest step
+    for m in MODULI:
+        band = widest_band(tt, m, REACH_RATIOS)
+        for ratio in REACH_RATIOS:
+            scale = target_mhz(m) / (ratio * tt[band][1])
+            name = add(f"reach_m{m}_x{ratio:g}", "tt", m=m, ring_scale=f"{scale:.6f}")
+            cases.append((f"band_reach_m{m}_x{ratio:g}", [name], check_reach))
+
+    # In lock the ring slows over 10 us until vi stops at the end of its range
+    # and the proportional path holds the frequency with a steady phase error.
+    # Relock is off, so the logic must report the loss and stay unlocked.
+    cases.append(("vi_at_range_end",
+                  [add("vi_end", "tt", m=8, vi_max=1.2, write0_cycle=1, write0_addr=0, write0_data=0x0F,
+                       speed_step_us=1.0, speed_ramp_us=10.0, speed_step=0.85, max_us=50)], check_vi_end))
+
+    # 23, 24 and 25 updates
+    cases.append(("freeze_update_count",
+                  [add("updates23", "tt", m=8, updates=23), "cold_tt_m8", add("updates25", "tt", m=8, updates=25)],
+                  check_freeze))
+
+    # a calibration that cannot succeed
+    cases.append(("calibration_fails", [add("weak_kvp", "tt", m=8, kvp_scale=0.25)], check_calibration_fails))
+    return runs, cases
+
+
+# ----------------------------------------------------------------------------
+# Checks, each returning None for a pass or the reason of a failure
+# ----------------------------------------------------------------------------
+def asserted(run):
+    return f"model assertion in {run['name']}: {run['assertions'][0][:160]}" if run["assertions"] else None
+
+
+def lock_problem(run, origin_us=0.0):
+    figures = run["figures"]
+    lock_time = figures.get("lock_time_us", -1.0)
+    if lock_time < 0:
+        return f"{run['name']} never locked (band {figures.get('band', -1):g}, vi {figures.get('vi_final', math.nan):.3f} V)"
+    if lock_time - origin_us > LOCK_LIMIT:
+        return f"{run['name']} locked after {lock_time - origin_us:.2f} us"
+    return None
+
+
+def check_lock(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    figures = run["figures"]
+    if figures["lock"] != 1 or figures["lock_falls"] != 0:
+        return f"lock did not hold ({figures['lock_falls']:g} falls)"
+    if figures["cal_failed"] != 0:
+        return "calibration failed"
+    return None
+
+
+def check_fast_count(runs):
+    run = runs[0]
+    reason = asserted(run)
+    if reason:
+        return reason
+    bands = event_values(run, "band")
+    counts = event_values(run, "probe_count")
+    probes = [(value, count) for (_, _, value), (_, _, count) in zip(bands, counts)]
+    first = [i for i, (value, _) in enumerate(probes) if value == 8]
+    if not first or first[-1] + 1 >= len(probes):
+        return "band search did not leave its first probe, band 8"
+    index = next(i for i in first if i + 1 < len(probes))
+    count = probes[index + 1][1]
+    if not 71 <= count <= 73:
+        return f"the first probe counted {count} feedback edges, not 72"
+    if probes[index + 1][0] >= 8:
+        return f"72 counts read as slow: the next probe was band {probes[index + 1][0]}"
+    return None
+
+
+def check_reference_stop(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    if "stop_lock_fall_ns" not in f:
+        return "the reference never stopped"
+    if not 0 <= f["stop_lock_fall_ns"] <= WATCHDOG_NS:
+        return f"lock fell {f['stop_lock_fall_ns']:.0f} ns after the last reference edge"
+    if not 0 <= f["stop_loss_rise_ns"] <= WATCHDOG_NS:
+        return f"loss_of_lock rose {f['stop_loss_rise_ns']:.0f} ns after the last reference edge"
+    expected = 5.0e-6 * FREF
+    if f["stop_fb_edges"] < 0.5 * expected:
+        return f"fb toggled {f['stop_fb_edges']:g} times in the 5 us stop"
+    if not (VI_RANGE[0] <= f["stop_vi_min"] and f["stop_vi_max"] <= VI_RANGE[1]):
+        return f"vi left its range in the stop ({f['stop_vi_min']:.3f} to {f['stop_vi_max']:.3f} V)"
+    if not 0 < f["relock_time_us"] <= LOCK_LIMIT:
+        return f"no relock within {LOCK_LIMIT:g} us of the reference's return"
+    return None
+
+
+def check_lms_without_dither(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    codes = {value for _, _, value in event_values(run, "pcode") if value != 0}
+    if run["figures"]["pcode"] != 16:
+        return f"pcode ended at {run['figures']['pcode']:g}, not 16"
+    if codes - {16}:
+        return f"the LMS moved the code to {sorted(codes - {16})} with the dither off"
+    return None
+
+
+def first_search(run):
+    cycles = [cycle for _, cycle, value in event_values(run, "step") if value == 2]
+    return cycles[0] if cycles else None
+
+
+def check_modulus_writes(runs):
+    run, plain = runs
+    reason = asserted(run) or asserted(plain) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    search = first_search(run)
+    if search is None or search < 50:
+        return f"band search started at cycle {search}"
+    if f["band"] != plain["figures"]["band"]:
+        return f"band {f['band']:g} where an undisturbed start chose {plain['figures']['band']:g}"
+    if f["lock"] != 1 or f["lock_falls"] != 0:
+        return "lock did not hold through the illegal write"
+    if not int(f["status"]) & 0x10:
+        return f"STATUS {int(f['status']):#04x} has no error bit after the illegal write"
+    return None
+
+
+def check_reference_late(runs):
+    run, plain = runs
+    reason = asserted(run) or asserted(plain) or lock_problem(run, origin_us=3.0)
+    if reason:
+        return reason
+    if run["figures"]["band"] != plain["figures"]["band"]:
+        return f"band {run['figures']['band']:g} where a normal start chose {plain['figures']['band']:g}"
+    return check_lock([run]) if run["figures"]["lock_falls"] else None
+
+
+def check_reference_pause(runs):
+    run, plain = runs
+    reason = asserted(run) or asserted(plain) or lock_problem(run, origin_us=2.0)
+    if reason:
+        return reason
+    steps = [value for _, _, value in event_values(run, "step")]
+    if 10 not in steps:
+        return "the pause was not seen as a stopped reference"
+    after = steps[steps.index(10) + 1:]
+    if not after or after[0] not in (1, 2):
+        return f"after the pause the sequence went to step {after[0] if after else None}, not to band search"
+    if run["figures"]["band"] != plain["figures"]["band"]:
+        return f"band {run['figures']['band']:g} where a normal start chose {plain['figures']['band']:g}"
+    return None
+
+
+def check_reach(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    vi = run["figures"]["vi_final"]
+    if not VI_WINDOW[0] <= vi <= VI_WINDOW[1]:
+        return f"band {run['figures']['band']:g} settled at vi = {vi:.3f} V"
+    return None
+
+
+def check_vi_end(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    if f["lock"] != 0 or f["lock_rises"] != 1:
+        return f"lock rose {f['lock_rises']:g} times and ended at {f['lock']:g}"
+    if f["loss_of_lock"] != 1:
+        return "loss_of_lock was not set"
+    if f["vi_final"] < 0.99 * VI_RANGE[1]:
+        return f"vi ended at {f['vi_final']:.3f} V, short of the end of its range"
+    counts = event_values(run, "fall_count")
+    offsets = event_values(run, "fall_offset_ps")
+    if not counts or counts[0][2] != 32:
+        return f"the count was {counts[0][2] if counts else None} when lock fell, so a slip and not the phase was seen"
+    if abs(offsets[0][2]) < 1000:
+        return f"lock fell with a phase error of {offsets[0][2]} ps"
+    return None
+
+
+def check_freeze(runs):
+    for run in runs:
+        reason = asserted(run) or lock_problem(run)
+        if reason:
+            return reason
+        if run["figures"]["cal_failed"]:
+            return f"{run['name']}: calibration failed"
+    codes = [int(run["figures"]["pcode"]) for run in runs]
+    if len(set(codes)) != 1:
+        return f"frozen codes {codes} after 23, 24 and 25 updates"
+    return None
+
+
+def check_calibration_fails(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    if f["cal_failed"] != 1:
+        return f"calibration did not fail (pcode {f['pcode']:g})"
+    if f["pcode"] != 16:
+        return f"pcode {f['pcode']:g} after the failure, not 16"
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def prepare_rings(folder, tables):
+    rings = {}
+    for corner, path in tables.items():
+        rows = band_rows(read_table(path))
+        rings[corner] = {"rows": rows, "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
+    return rings
+
+
+def judge(cases, results):
+    """Lines 'case NAME: pass' or 'case NAME: fail (reason)' and the failed names."""
+    lines, failed = [], []
+    for name, run_names, check in cases:
+        reason = check([results[run] for run in run_names])
+        if reason is None:
+            lines.append(f"case {name}: pass")
+        else:
+            lines.append(f"case {name}: fail ({reason})")
+            failed.append(name)
+    return lines, failed
+
+
+def count_cases(text):
+    """Passes and failures from the case lines of a bench log; a garbled case line raises."""
+    passes, failures = [], []
+    for line in text.splitlines():
+        if not line.startswith("case "):
+            continue
+        match = re.fullmatch(r"case ([a-z0-9_.]+): (pass|fail \((.+)\))", line)
+        if not match:
+            raise BenchError(f"garbled case line: {line!r}")
+        (passes if match.group(2) == "pass" else failures).append(match.group(1))
+    if not passes and not failures:
+        raise BenchError("no case lines")
+    return passes, failures
+
+
+def run_bench(build, out, params, only=None):
+    binary = run_model.build(build)
+    built = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS})
+    runs, cases = plan(rings, params)
+    if only:
+        cases = [case for case in cases if case[0] in only]
+        if not cases:
+            raise BenchError(f"no case named {', '.join(only)}")
+        needed = {run for _, names, _ in cases for run in names}
+        runs = {name: value for name, value in runs.items() if name in needed}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_coldstart, binary, Path(out) / "runs", name, plusargs_of)
+                   for name, plusargs_of in runs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    lines, failed = judge(cases, results)
+    return lines, failed, built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="BELQ cold start and logic bench around the loop model")
+    parser.add_argument("command", choices=("bench", "coldstart"))
+    parser.add_argument("--table", help="ring table as written by vco_sweep (coldstart)")
+    parser.add_argument("--m", type=int, default=8, help="M, 4 to 8 (coldstart)")
+    parser.add_argument("--case", action="append", default=[], help="run only this case (bench, repeatable)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="model parameter, passed to every run as a plusarg")
+    parser.add_argument("--build", default=None, help="Verilator build folder")
+    parser.add_argument("--out", default=None, help="folder for the runs")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    build = Path(args.build or folder / "model_build")
+    try:
+        params = run_model.parse_params(args.param)
+        if args.command == "coldstart":
+            return coldstart(build, folder, args.table, args.m, params)
+        lines, failed, built = run_bench(build, folder, params, args.case)
+    except (BenchError, run_model.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for line in lines:
+        print(line)
+    if failed:
+        print("failed: " + ", ".join(failed))
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(lines)}")
+    print(f"build_cpu_s = {built.ru_utime + built.ru_stime:.2f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+    return 0
+
+
+def coldstart(build, folder, table, m, params):
+    """One cold start with the product's reset values; non-zero without lock."""
+    if not 4 <= m <= 8:
+        raise BenchError(f"M = {m} is outside 4 to 8")
+    binary = run_model.build(build)
+    run_params = dict(params, m=m)
+    if table:
+        rows = band_rows(read_table(table))
+        run_params["ring_table"] = str(write_ring_file(rows, folder / "ring_table.txt"))
+        ignored = [name for name in ("kvi", "kvp", "fvco", "band", "band_ratio", "vi0") if name in run_params]
+        for name in ignored:
+            run_params.pop(name)
+        if ignored:
+            print(f"note: {', '.join(ignored)} not used, the ring comes from the table")
+    else:
+        fvco = float(run_params.get("fvco", 2 * m * FREF))
+        run_params["fvco"] = fvco
+        run_params["kvi"] = float(run_params.get("kvi", run_model.KVI_800)) * fvco / 800e6
+        run_params["kvp"] = float(run_params.get("kvp", run_model.KVP_800)) * fvco / 800e6
+    run = run_coldstart(binary, folder, f"coldstart_m{m}", run_params)
+    f = run["figures"]
+    for name in ("lock_time_us", "band", "pcode", "vi_final", "cal_failed"):
+        value = f.get(name, math.nan)
+        print(f"{name} = {value:.6g}" if name in ("lock_time_us", "vi_final") else f"{name} = {value:g}")
+    for message in run["assertions"]:
+        print(f"error: {message}", file=sys.stderr)
+    if run["assertions"]:
+        return 1
+    if f.get("lock_time_us", -1.0) < 0:
+        print("error: the loop never locked", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
