@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -290,10 +291,10 @@ def study_step(model):
 
 def default_weight():
     text = (ROOT / "rtl" / "belq_logic.sv").read_text()
-    for line in text.splitlines():
-        if "WEIGHT_RESET" in line and "6'd" in line:
-            return int(line.split("6'd")[1].split(";")[0])
-    raise ModelError("no WEIGHT_RESET in rtl/belq_logic.sv")
+    match = re.search(r"WEIGHT_RESET\s*=\s*6'd(\d+)", text)
+    if not match:
+        raise ModelError("no WEIGHT_RESET in rtl/belq_logic.sv")
+    return int(match.group(1))
 
 
 # ----------------------------------------------------------------------------

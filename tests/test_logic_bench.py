@@ -1,0 +1,187 @@
+# ============================================================================
+# test_logic_bench.py         Logic bench runner, parsing and one real case
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import run_logic_bench as bench  # noqa: E402
+
+RUN_TEXT = """\
+event 0.0000 -2 band 8
+event 1.7700 87 probe_count 38
+event 1.7700 87 band 4
+event 29.2900 1463 lock 1
+lock_time_us = 29.29
+band = 7
+pcode = 16
+vi_final = 0.93
+cal_failed = 0
+lock = 1
+model done: coldstart, lock = 1
+- model/belq_model_top.sv:660: Verilog $finish
+"""
+
+
+# ----------------------------------------------------------------------------
+# Model output
+# ----------------------------------------------------------------------------
+def test_run_output_known_answer():
+    run = bench.parse_output(RUN_TEXT)
+    assert run["figures"]["lock_time_us"] == 29.29
+    assert run["figures"]["band"] == 7
+    assert run["events"][1] == (1.77, 87, "probe_count", 38)
+    assert not run["assertions"]
+
+
+def test_assertion_is_kept_as_a_failure():
+    text = RUN_TEXT + "[0] %Error: belq_model_counter.sv:50: Assertion failed: assertion: counter loaded modulus 2\n"
+    run = bench.parse_output(text)
+    assert len(run["assertions"]) == 1
+    run["name"] = "x"
+    assert "modulus 2" in bench.asserted(run)
+
+
+@pytest.mark.parametrize("text", [
+    RUN_TEXT.replace("band = 7", "band is 7"),
+    RUN_TEXT.replace("event 29.2900 1463 lock 1", "event 29.29 lock 1"),
+    RUN_TEXT.replace("model done: coldstart, lock = 1\n", ""),
+    RUN_TEXT.replace("lock_time_us = 29.29\n", ""),
+    RUN_TEXT + "band = 9\n",
+    "",
+])
+def test_garbled_or_missing_output_raises(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_output(text)
+
+
+# ----------------------------------------------------------------------------
+# Case counting
+# ----------------------------------------------------------------------------
+def test_case_lines_known_answer():
+    text = ("case a_m4: pass\ncase b: fail (lock fell 200 ns after the last reference edge)\n"
+            "case c: pass\ncase d_x1.1: fail (band 6 where an undisturbed start chose 7)\nfailures = 2\n")
+    passes, failures = bench.count_cases(text)
+    assert passes == ["a_m4", "c"]
+    assert failures == ["b", "d_x1.1"]
+
+
+@pytest.mark.parametrize("text", ["case a: passed\n", "case a: fail\n", "failures = 0\n", ""])
+def test_garbled_case_lines_raise(text):
+    with pytest.raises(bench.BenchError):
+        bench.count_cases(text)
+
+
+def test_judge_counts_failures():
+    runs = {"one": {"name": "one"}, "two": {"name": "two"}}
+    cases = [("good", ["one"], lambda r: None), ("bad", ["one", "two"], lambda r: f"{len(r)} runs")]
+    lines, failed = bench.judge(cases, runs)
+    assert lines == ["case good: pass", "case bad: fail (2 runs)"]
+    assert failed == ["bad"]
+
+
+def frozen(codes):
+    return [{"name": f"u{i}", "assertions": [], "figures": {"lock_time_us": 29.0, "cal_failed": 0, "pcode": c}}
+            for i, c in enumerate(codes)]
+
+
+@pytest.mark.parametrize("codes, passes", [((16, 16, 16), True), ((16, 16, 17), False),
+                                           ((17, 16, 16), False), ((15, 16, 15), False)])
+def test_freeze_check_compares_every_count(codes, passes):
+    assert (bench.check_freeze(frozen(codes)) is None) == passes
+
+
+def stop_run(fall_ns, loss_ns):
+    figures = {"lock_time_us": 29.0, "stop_lock_fall_ns": fall_ns, "stop_loss_rise_ns": loss_ns,
+               "stop_fb_edges": 250, "stop_vi_min": 0.8, "stop_vi_max": 0.9, "relock_time_us": 29.0}
+    return [{"name": "stop", "assertions": [], "figures": figures}]
+
+
+@pytest.mark.parametrize("fall, loss, passes", [(140.0, 140.0, True), (400.0, 140.0, False),
+                                                (140.0, 400.0, False), (-1.0, 140.0, False)])
+def test_watchdog_delay_check(fall, loss, passes):
+    assert (bench.check_reference_stop(stop_run(fall, loss)) is None) == passes
+
+
+# ----------------------------------------------------------------------------
+# Ring tables
+# ----------------------------------------------------------------------------
+def test_corner_table_known_answer(cases):
+    rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
+    f0, f1, f2, ratio = rows[12]
+    assert (f0, f1, f2) == (688.59, 750.24, 916.39)
+    assert ratio == pytest.approx((771.66 - 735.58) / 0.2 / 750.24, rel=1e-9)
+
+
+def table_text(drop=None, vp_points=True, value=None):
+    lines = ["corner,band,vi,vp,freq_mhz,duty_pct,ring_buffer_mw"]
+    for band in range(16):
+        scale = 1.1 ** band
+        for vi, f in ((0.5, 230.0), (0.85, 250.0), (1.2, 300.0)):
+            if (band, vi) != drop:
+                text = value if value and (band, vi) == (3, 0.85) else f"{f * scale:.3f}"
+                lines.append(f"tt,{band},{vi},0.85,{text},50,2")
+        if vp_points and band == 5:
+            lines += [f"tt,5,0.85,0.75,{240 * scale:.3f},50,2", f"tt,5,0.85,0.95,{260 * scale:.3f},50,2"]
+    return "# comment line\n" + "\n".join(lines) + "\n"
+
+
+def test_missing_vp_points_take_the_nearest_band(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text(table_text())
+    rows = bench.band_rows(bench.read_table(path))
+    assert rows[5][3] == pytest.approx(20.0 / 0.2 / 250.0, rel=1e-4)
+    assert rows[0][3] == rows[5][3] == rows[15][3]
+
+
+@pytest.mark.parametrize("kind", ["band", "vp", "number", "file"])
+def test_broken_tables_raise(tmp_path, kind):
+    path = tmp_path / "table.csv"
+    if kind == "band":
+        path.write_text(table_text(drop=(9, 1.2)))
+    elif kind == "vp":
+        path.write_text(table_text(vp_points=False))
+    elif kind == "number":
+        path.write_text(table_text(value="fast"))
+    with pytest.raises(bench.BenchError):
+        bench.band_rows(bench.read_table(path))
+
+
+# ----------------------------------------------------------------------------
+# Real runs
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def bench_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("logic_bench")
+
+
+def test_probe_counts_follow_the_table(bench_folder, capsys):
+    # Band 8 at the preset vi runs at 900 MHz with this speed, 72 feedback
+    # edges a window at M = 4; each later probe counts its own band.
+    status = bench.main(["bench", "--case", "count_72_reads_fast", "--out", str(bench_folder)])
+    output = capsys.readouterr().out
+    assert status == 0
+    passes, failures = bench.count_cases(output)
+    assert passes + failures == ["count_72_reads_fast"]
+    rows = bench.band_rows(bench.read_table(ROOT / "tests" / "cases" / "ring_table_tt.csv"))
+    speed = 72 / 32 * 400.0 / rows[8][1]
+    run = bench.parse_output((bench_folder / "runs" / "count72.log").read_text().split("\n", 1)[1])
+    bands = [value for _, _, name, value in run["events"] if name == "band"]
+    counts = [value for _, _, name, value in run["events"] if name == "probe_count"]
+    probes = list(zip(bands[1:], counts[2:]))
+    assert len(probes) >= 3
+    for band, count in probes[:3]:
+        assert count == pytest.approx(32 * speed * rows[band][1] / 400.0, abs=1.0)
+
+
+def test_coldstart_command_prints_its_figures(bench_folder, capsys):
+    table = ROOT / "tests" / "cases" / "ring_table_tt.csv"
+    status = bench.main(["coldstart", "--table", str(table), "--m", "6", "--out", str(bench_folder / "cold"),
+                         "--build", str(bench_folder / "model_build")])
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert set(figures) == {"lock_time_us", "band", "pcode", "vi_final", "cal_failed"}
+    assert status == (0 if float(figures["lock_time_us"]) > 0 else 1)
