@@ -11,16 +11,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: lint synth model plots
 
 # logic
-RTL := rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_logic.sv
+RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
+       rtl/belq_watchdog.sv rtl/belq_band_search.sv rtl/belq_sequencer.sv \
+       rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_logic.sv
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module belq_logic
 	verilator --lint-only -Wall $(RTL) rtl/belq_cosim.sv --top-module belq_cosim
 
+# Mapped to the kit at tt; the delay lines come out as the kit's delay cells.
+synth: LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+synth: DONT_USE = -dont_use *lpflow* -dont_use *probe*
 synth:
 	mkdir -p $(BUILD)/synth
-	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log \
-	  -p "read_slang --top belq_logic $(RTL); synth -top belq_logic; stat"
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -p "\
+	  read_liberty -lib $(LIBERTY); \
+	  read_slang -D SYNTHESIS --top belq_logic $(RTL); \
+	  synth -top belq_logic -flatten; \
+	  dfflibmap -liberty $(LIBERTY) $(DONT_USE); \
+	  abc -liberty $(LIBERTY) $(DONT_USE); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  check -assert -mapped; \
+	  tee -q -o $(BUILD)/synth/stat.txt stat -liberty $(LIBERTY); \
+	  write_verilog -noattr $(BUILD)/synth/belq_logic.v"
+	cat $(BUILD)/synth/stat.txt
 
 # model
 model:

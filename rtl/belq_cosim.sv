@@ -4,14 +4,19 @@
 // Plain integer parameters, because vlnggen passes -G values to Verilator
 // without the quotes that a sized literal needs.
 module belq_cosim #(
-  parameter int CONTROL_RESET = 0,
+  parameter int CONTROL_RESET = 31,
   parameter int MODULUS_RESET = 8,
   parameter int BAND_RESET    = 8,
   parameter int WEIGHT_RESET  = 21
 ) (
   input  logic [15:0] din,
-  output logic [15:0] dout
+  output logic [17:0] dout
 );
+
+  // the read-back stays inside, the loop deck has no pins for it
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] register_data;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   belq_logic #(
     .CONTROL_RESET (8'(CONTROL_RESET)),
@@ -19,19 +24,22 @@ module belq_cosim #(
     .BAND_RESET    (4'(BAND_RESET)),
     .WEIGHT_RESET  (6'(WEIGHT_RESET))
   ) u_logic (
-    .ref_clk    (din[15]),
-    .fb         (din[14]),
-    .bb         (din[13]),
-    .rst_n      (din[12]),
-    .reg_we     (din[11]),
-    .reg_addr   (din[10:8]),
-    .reg_wdata  (din[7:0]),
-    .mod        (dout[15:12]),
-    .band       (dout[11:8]),
-    .pcode      (dout[7:3]),
-    .preset     (dout[2]),
-    .bias_en    (dout[1]),
-    .cal_failed (dout[0])
+    .ref_clk      (din[15]),
+    .fb           (din[14]),
+    .bb           (din[13]),
+    .rst_n        (din[12]),
+    .reg_we       (din[11]),
+    .reg_addr     (din[10:8]),
+    .reg_wdata    (din[7:0]),
+    .reg_rdata    (register_data),
+    .mod          (dout[15:12]),
+    .band         (dout[11:8]),
+    .pcode        (dout[7:3]),
+    .preset       (dout[2]),
+    .bias_en      (dout[1]),
+    .cal_failed   (dout[0]),
+    .loss_of_lock (dout[16]),
+    .lock         (dout[17])
   );
 
 endmodule

@@ -12,10 +12,15 @@ module belq_lms (
   input  logic       window_valid,
   input  logic       reference_now,
   input  logic       reference_lagged,
-  input  logic       control_write,
+  input  logic       clear_failure,
   input  logic       pcode_write,
   input  logic [4:0] pcode_value,
+  input  logic       code_load,
+  input  logic       calibration_start,
+  input  logic       code_freeze,
+  input  logic       calibration_fail,
   output logic [4:0] pcode,
+  output logic       update,
   output logic       cal_failed
 );
 
@@ -30,7 +35,8 @@ module belq_lms (
   logic signed [11:0] accumulator;
   logic         [4:0] code_next;
   logic         [2:0] rail_count;
-  logic               update;
+  logic         [4:0] settled_code;
+  logic               settled_valid;
 
   // bb is stable for the whole cycle, so it is taken mid-cycle
   always_ff @(negedge clk or negedge reset_n)
@@ -68,7 +74,16 @@ module belq_lms (
     end else if (pcode_write) begin
       pcode      <= pcode_value;
       rail_count <= '0;
-    end else if (control_write) begin
+    end else if (code_load) begin
+      pcode      <= CODE_MID;
+      rail_count <= '0;
+    end else if (calibration_fail) begin
+      pcode      <= CODE_MID;
+      rail_count <= '0;
+      cal_failed <= 1'b1;
+    end else if (code_freeze) begin
+      if (settled_valid && !cal_failed) pcode <= settled_code;
+    end else if (clear_failure || calibration_start) begin
       rail_count <= '0;
       cal_failed <= 1'b0;
     end else if (update) begin
@@ -83,6 +98,19 @@ module belq_lms (
         pcode      <= code_next;
         rail_count <= rail_count + 3'd1;
       end
+    end
+
+  // The LMS ends in a one-code cycle. The member frozen is the code after the
+  // last update whose sum was zero or negative, whatever the update count.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      settled_code  <= CODE_MID;
+      settled_valid <= 1'b0;
+    end else if (calibration_start) begin
+      settled_valid <= 1'b0;
+    end else if (update && accumulator <= 0) begin
+      settled_code  <= code_next;
+      settled_valid <= 1'b1;
     end
 
 endmodule

@@ -1,8 +1,8 @@
 // ============================================================================
-// belq_registers.sv           Preset registers behind the write port
+// belq_registers.sv           Register block behind the write port
 // ============================================================================
 module belq_registers #(
-  parameter logic [7:0] CONTROL_RESET = 8'd0,
+  parameter logic [7:0] CONTROL_RESET = 8'h1F,
   parameter logic [3:0] MODULUS_RESET = 4'd8,
   parameter logic [3:0] BAND_RESET    = 4'd8,
   parameter logic [5:0] WEIGHT_RESET  = 6'd21
@@ -11,18 +11,38 @@ module belq_registers #(
   input  logic       reset_n,
   input  logic       reg_we,
   input  logic [2:0] reg_addr,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0] reg_wdata,
-  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [7:0] reg_rdata,
+
+  // control
   output logic       enable,
+  output logic       auto_sequence,
   output logic       dither_enable,
   output logic       lms_enable,
+  output logic       relock,
   output logic       control_write,
   output logic [3:0] modulus,
+  output logic       modulus_change,
   output logic [3:0] band,
+  output logic       band_override,
   output logic       pcode_write,
   output logic [4:0] pcode_value,
-  output logic [5:0] weight
+  output logic       pcode_override,
+  output logic [5:0] weight,
+  output logic       clear_loss,
+  output logic       clear_failure,
+
+  // search result
+  input  logic       band_load,
+  input  logic [3:0] band_next,
+
+  // status
+  input  logic [4:0] pcode,
+  input  logic       lock,
+  input  logic       loss_of_lock,
+  input  logic       cal_failed,
+  input  logic       search_done,
+  input  logic [3:0] step
 );
 
   // register map
@@ -31,34 +51,103 @@ module belq_registers #(
   localparam logic [2:0] ADDRESS_BAND    = 3'd2;
   localparam logic [2:0] ADDRESS_PCODE   = 3'd3;
   localparam logic [2:0] ADDRESS_TARGET  = 3'd4;
+  localparam logic [2:0] ADDRESS_STATUS  = 3'd5;
+  localparam logic [2:0] ADDRESS_STEP    = 3'd6;
 
-  // CTRL bits 1 (auto sequence) and 4 (relock) belong to the sequencer and
-  // are not held yet.
+  // STATUS bits cleared by writing 1
+  localparam int STATUS_LOSS       = 1;
+  localparam int STATUS_CAL_FAILED = 2;
+  localparam int STATUS_ERROR      = 4;
+
+  logic write_control;
+  logic write_modulus;
+  logic write_band;
+  logic write_pcode;
+  logic write_target;
+  logic write_status;
+  logic modulus_legal;
+  logic error;
+
+  assign write_control = reg_we && reg_addr == ADDRESS_CONTROL;
+  assign write_modulus = reg_we && reg_addr == ADDRESS_MODULUS;
+  assign write_band    = reg_we && reg_addr == ADDRESS_BAND;
+  assign write_pcode   = reg_we && reg_addr == ADDRESS_PCODE;
+  assign write_target  = reg_we && reg_addr == ADDRESS_TARGET;
+  assign write_status  = reg_we && reg_addr == ADDRESS_STATUS;
+
+  // M from 4 to 8, anything else is refused whole
+  assign modulus_legal = reg_wdata >= 8'd4 && reg_wdata <= 8'd8;
+
+  // CTRL
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       enable        <= CONTROL_RESET[0];
+      auto_sequence <= CONTROL_RESET[1];
       dither_enable <= CONTROL_RESET[2];
       lms_enable    <= CONTROL_RESET[3];
-      modulus       <= MODULUS_RESET;
-      band          <= BAND_RESET;
-      weight        <= WEIGHT_RESET;
-    end else if (reg_we) begin
-      case (reg_addr)
-        ADDRESS_CONTROL: begin
-          enable        <= reg_wdata[0];
-          dither_enable <= reg_wdata[2];
-          lms_enable    <= reg_wdata[3];
-        end
-        ADDRESS_MODULUS: modulus <= reg_wdata[3:0];
-        ADDRESS_BAND:    band    <= reg_wdata[3:0];
-        ADDRESS_TARGET:  weight  <= reg_wdata[5:0];
-        default: ;
-      endcase
+      relock        <= CONTROL_RESET[4];
+    end else if (write_control) begin
+      enable        <= reg_wdata[0];
+      auto_sequence <= reg_wdata[1];
+      dither_enable <= reg_wdata[2];
+      lms_enable    <= reg_wdata[3];
+      relock        <= reg_wdata[4];
     end
 
-  // the code itself lives in the LMS, which also writes it
-  assign control_write = reg_we && reg_addr == ADDRESS_CONTROL;
-  assign pcode_write   = reg_we && reg_addr == ADDRESS_PCODE;
+  // MODULUS and the error bit
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      modulus <= MODULUS_RESET;
+      error   <= 1'b0;
+    end else if (write_modulus) begin
+      if (modulus_legal) modulus <= reg_wdata[3:0];
+      else               error   <= 1'b1;
+    end else if (write_status && reg_wdata[STATUS_ERROR]) begin
+      error <= 1'b0;
+    end
+
+  assign modulus_change = write_modulus && modulus_legal && reg_wdata[3:0] != modulus;
+
+  // BAND, which the band search also loads unless overridden
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      band          <= BAND_RESET;
+      band_override <= 1'b0;
+    end else if (write_band) begin
+      band          <= reg_wdata[3:0];
+      band_override <= reg_wdata[7];
+    end else if (band_load && !band_override) begin
+      band <= band_next;
+    end
+
+  // PCODE override; the code itself lives in the LMS, which also writes it
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)         pcode_override <= 1'b0;
+    else if (write_pcode) pcode_override <= reg_wdata[7];
+
+  // TARGET
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)          weight <= WEIGHT_RESET;
+    else if (write_target) weight <= reg_wdata[5:0];
+
+  // strobes
+  assign control_write = write_control;
+  assign pcode_write   = write_pcode;
   assign pcode_value   = reg_wdata[4:0];
+  assign clear_loss    = write_status && reg_wdata[STATUS_LOSS];
+  assign clear_failure = write_status && reg_wdata[STATUS_CAL_FAILED];
+
+  // read-back, combinational from reg_addr
+  always_comb
+    case (reg_addr)
+      ADDRESS_CONTROL: reg_rdata = {3'b000, relock, lms_enable, dither_enable, auto_sequence, enable};
+      ADDRESS_MODULUS: reg_rdata = {4'b0000, modulus};
+      ADDRESS_BAND:    reg_rdata = {band_override, 3'b000, band};
+      ADDRESS_PCODE:   reg_rdata = {pcode_override, 2'b00, pcode};
+      ADDRESS_TARGET:  reg_rdata = {2'b00, weight};
+      ADDRESS_STATUS:  reg_rdata = {3'b000, error, search_done, cal_failed, loss_of_lock, lock};
+      ADDRESS_STEP:    reg_rdata = {4'b0000, step};
+      default:         reg_rdata = 8'h00;
+    endcase
 
 endmodule
