@@ -428,6 +428,8 @@ module belq_model_top;
       step_seen = int'(reg_rdata[3:0]);
       note("step", step_seen);
       if (step_seen == 2 && search_cycle < 0) search_cycle = int'(released_cycle);
+      assert (step_seen != 2 || bias_ready)
+        else $error("assertion: band search started at cycle %0d before the bias was ready", released_cycle);
     end
   end
 

@@ -32,6 +32,10 @@ VI_WINDOW    = (0.55, 1.15)
 VI_RANGE     = (0.5, 1.2)
 WORKERS      = 2
 
+# The integral pump of the R9 fix, 2.5 uA into C_I, which halves the integral
+# path's share against the model's default of 5 uA.
+BENCH_PARAMS = {"ii": "2.5e-6"}
+
 # Watchdog reaction from the last rising reference edge: the missing edge
 # (one reference period), then three feedback cycles to bring the reference's
 # activity into the feedback domain, four idle feedback cycles, and one more
@@ -506,7 +510,7 @@ def run_bench(build, out, params, only=None):
     binary = run_model.build(build)
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
     rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS})
-    runs, cases = plan(rings, params)
+    runs, cases = plan(rings, dict(BENCH_PARAMS, **params))
     if only:
         cases = [case for case in cases if case[0] in only]
         if not cases:
@@ -518,7 +522,9 @@ def run_bench(build, out, params, only=None):
                    for name, plusargs_of in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
     lines, failed = judge(cases, results)
-    return lines, failed, built
+    figures = {f"{name}_lock_us": result["figures"].get("lock_time_us", -1.0)
+               for name, result in results.items() if name.startswith("cold_")}
+    return lines, failed, built, figures
 
 
 def main(argv=None):
@@ -540,7 +546,7 @@ def main(argv=None):
         params = run_model.parse_params(args.param)
         if args.command == "coldstart":
             return coldstart(build, folder, args.table, args.m, params)
-        lines, failed, built = run_bench(build, folder, params, args.case)
+        lines, failed, built, figures = run_bench(build, folder, params, args.case)
     except (BenchError, run_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -550,6 +556,8 @@ def main(argv=None):
         print(line)
     if failed:
         print("failed: " + ", ".join(failed))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(lines)}")
     print(f"build_cpu_s = {built.ru_utime + built.ru_stime:.2f}")

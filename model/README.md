@@ -1,10 +1,20 @@
 # BELQ loop model
 
-The loop model is real-number SystemVerilog around the same `belq_logic` that is synthesised. Each analog block is one module, wired to the logic as in the chip: reference source, PFD with its reset pulse, integral pump into C_I, proportional pump into R_p and C_p, ring, divide-by-2 prescaler, counter, bang-bang sampler and a bias with a fixed settling delay. Every block is event-driven. Between events the pumps hold closed-form trajectories (vi a ramp, vp an exponential toward vmid + I R_p), and the ring integrates its phase exactly on them, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)). Verilator runs it with `--binary --timing` in seconds at a precision of 1 fs.
+The loop model is real-number SystemVerilog around the same `belq_logic` that is synthesised. Each analog block is one module, wired to the logic as in the chip: reference source, PFD with its reset pulse, integral pump into C_I, proportional pump into R_p and C_p, ring, divide-by-2 prescaler, counter, bang-bang sampler and a bias whose vmid ramps up after bias_en. Every block is event-driven. Between events the pumps hold closed-form trajectories (vi a ramp, vp an exponential toward vmid + I R_p), and the ring integrates its phase exactly on them. Verilator runs it with `--binary --timing` in seconds at a precision of 1 fs.
 
-## 1. Build and run
+## 1. Blocks
 
-The make fragment builds the model binary and the d_cosim library for ngspice into MODEL_BUILD, which must lie outside the repository.
+The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. Both laws integrate in closed form over a vi ramp and a vp exponential. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
+
+The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there.
+
+The reference can start late, and can stop once for a given time, held low or held high, before it resumes on its own grid of edges.
+
+Assertions stop the run with a non-zero exit and a message that starts with `assertion:` when the counter loads a modulus outside 3 to 9, when vi or vp leave the rails, when the ring's frequency falls below 5% of its band, when its phase solution does not converge, and, in a cold start, when band search begins before the bias is ready.
+
+## 2. Build and run
+
+The make fragment builds the model binary and the d_cosim library for ngspice into MODEL_BUILD, which must lie outside the repository. Its RTL list is every file in rtl/ except the d_cosim wrapper.
 
 ```
 make -f model/belq_model.mk MODEL_BUILD=/tmp/belq_model_build model
@@ -21,14 +31,17 @@ make -f model/belq_model.mk MODEL_BUILD=/tmp/belq_model_build cosim
 | bandwidth | step responses at pcode 15, 16, 17 and after trim, sine check at the trimmed -3 dB point | `bw_n8_mhz`, `bw_n16_mhz` and the others |
 | step | the loop deck's start condition, N = 16, pcode 16, band 8, vi0, +1 ns | `step.csv` in `--out` |
 
-In `run_model.py`, kvi and kvp are given at 800 MHz and scaled to each run's fvco, which is N x 50 MHz unless fvco is given. The binary itself takes them at fvco.
+In `run_model.py`, kvi and kvp are given at 800 MHz and scaled to each run's fvco, which is N x 50 MHz unless fvco is given. The binary itself takes them at fvco. The studies run the straight-line ring, and their figures did not change when the table, the bias ramp and the sequenced logic were added (lock, null, bandwidth and step compared line by line against the previous model).
 
-## 2. Parameters
+`model/run_logic_bench.py` runs the cold start and the logic bench (section 5).
 
-Every parameter is a plusarg of the binary, in SI units unless the name says otherwise.
+## 3. Parameters
+
+Every parameter is a plusarg of the binary, in SI units unless the name says otherwise. The table lists those of both modes.
 
 | Plusarg | Default | Meaning |
 |---|---|---|
+| mode | study | `coldstart` runs reset to lock with the product's reset values |
 | csv | model.csv | cycle record |
 | m | 8 | M, 4 to 8 |
 | fref | 50e6 | reference frequency (Hz) |
@@ -37,9 +50,14 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | kvp | 200e6 fvco / 800e6 | proportional gain at fvco (Hz/V) |
 | band | 8 | preset band |
 | band_ratio | 1.10 | frequency ratio of adjacent bands, code 0 slowest |
+| ring_table | none | measured ring in the model's own form (section 4), which replaces fvco, kvi, kvp, band_ratio and vi0 |
+| ring_scale | 1 | speed of the whole ring |
+| kvi_scale, kvp_scale | 1, 1 | scales of the measured gains |
 | vi0 | 0.85 | vi at the loop closing and at fvco (V) |
-| vmid | 0.85 | rest level of vp and preset level of vi (V) |
+| vmid | 0.85 | rest level of vp and preset level of vi once the bias is up (V) |
 | vdd | 1.8 | rail for the vi and vp assertions (V) |
+| vi_min, vi_max | 0, vdd; 0.2, 1.6 in a cold start | integral pump compliance (V) |
+| vp_min, vp_max | none; 0.2, 1.6 in a cold start | proportional pump compliance (V) |
 | ii | 5e-6 | integral pump current (A) |
 | ci | 8e-12 | C_I (F) |
 | ip_unit | 2.2e-6 | proportional pump current a code (A) |
@@ -47,7 +65,7 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | t_reset | 120e-12 | PFD reset pulse (s) |
 | t_div | 0 | ring edge to fb edge, prescaler and counter (s) |
 | t_bb | 50e-12 | sampler clock to bb (s) |
-| t_bias | 1e-6 | bias settling after bias_en (s) |
+| t_bias | 1e-6 | vmid ramp after bias_en (s) |
 | pump_mismatch | 0 | integral pump (up - down) / nominal |
 | prop_mismatch | 0 | proportional pump (up - down) / nominal |
 | phase_step_ps | 1000 | feedback delay at the loop closing, positive late (ps) |
@@ -60,13 +78,72 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | scheme | pair | `frequency` replaces the counter modulus by the frequency-dither candidate |
 | cycles | 400 | reference cycles after the loop closes |
 
-The registers are written during a short reset and preset phase while the pumps, PFD, ring and dividers are held, as an initial condition. The loop closes on the first reference edge after the bias has settled, which is t = 0 of the record. The ring and dividers start so that the first fb edge would arrive `phase_step_ps` after that edge at fvco. The pumps act from the reference edge on, so the recorded first offset is a few picoseconds smaller.
+The cold start takes these as well. Times are in microseconds after the release of rst_n, and cycles are reference cycles counted from the edge at which the logic leaves its two-stage reset synchroniser (cycle 0), so cycle 1 is the first edge that takes a register write.
 
-Assertions stop the run with a non-zero exit when the counter loads a modulus outside 3 to 9, when vi or vp leave the rails, when the ring's frequency falls below 5% of its band, or when its phase solution does not converge.
+| Plusarg | Default | Meaning |
+|---|---|---|
+| release_us | 0.2 | release of rst_n |
+| modulus_cycle | 1 | cycle of the MODULUS write of M, -1 for none |
+| writeK_cycle, writeK_addr, writeK_data | none | up to eight more writes, K = 0 to 7 |
+| lock_write_us, lock_write_addr, lock_write_data | none, 1, 0 | one write this long after lock |
+| ref_delay_us | 0 | first reference edge late by this time |
+| stop_us | none | reference stop at this time |
+| stop_after_lock_us | none | reference stop this long after lock |
+| stop_length_us, stop_high | 5, 0 | length and level of the stop |
+| speed_step_us, speed_step, speed_ramp_us | none, ring_scale, 0 | ring_scale moved to speed_step this long after lock, at once or over the ramp |
+| updates | product | calibration ends after this count of LMS updates |
+| after_lock_us | 2 | run on after lock, or after relock when the reference stops |
+| max_us | 60 | end of the run without lock |
 
-## 3. Cycle record
+In a study the registers are written during a short reset and preset phase while the pumps, PFD, ring and dividers are held, as an initial condition. The loop closes on the first reference edge after the bias has settled, which is t = 0 of the record. The ring and dividers start so that the first fb edge would arrive `phase_step_ps` after that edge at fvco. The pumps act from the reference edge on, so the recorded first offset is a few picoseconds smaller.
 
-One row is written a reference cycle, mid-cycle, from the loop closing on.
+In a cold start every block runs from time zero with C_I discharged, the logic in reset and CTRL at its product reset value, which runs the whole sequence. Verilator starts every flop at zero, so the logic's internal resets are forced high for an instant at time zero and rst_n then falls, which clears every flop as the asynchronous reset does in the chip, with or without a reference. `updates` forces the sequencer's end-of-calibration strobe at the given update count, as a logic built with that count would end; the forced strobe is seen one cycle after the product's own.
+
+## 4. Ring table
+
+`run_logic_bench.py` reads a ring table as `scripts/vco_sweep.py` writes it (columns band, vi, vp, freq_mhz, with `#` comment lines allowed), checks that every band has its three vi points at vp = 0.85 V and rises with vi, takes each band's Kv_p / f from the vp points either side of 0.85 V at vi = 0.85 V (from the nearest band that has them where a band has none) and writes the model's form of it:
+
+```
+vi 0.5 0.85 1.2
+vp 0.85
+0 247.4300 269.5600 328.6700 0.240763
+...
+```
+
+The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py` from the schematic ring on this branch, and their headers name the netlist.
+
+## 5. Cold start and the logic bench
+
+A single cold start prints the lock time (reset release to lock rising), the final band, pcode, vi and the calibration flag, and exits non-zero when the model fails or never locks, after printing what it has.
+
+```
+python3 model/run_logic_bench.py coldstart --table tests/cases/ring_table_tt.csv --m 6 --param ii=2.5e-6
+```
+
+Parameters are passed as in `run_model.py`. With a table the ring comes from the table, so kvi, kvp, fvco, band, band_ratio and vi0 are dropped with a note.
+
+The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once, runs every case on two workers with fixed parameters and the integral pump at 2.5 uA, prints `case NAME: pass` or `case NAME: fail (reason)` for each, then `failures = N` and `cases = K`. It exits non-zero only when a case cannot be judged: a build error, a crash without an assertion, a missing final line or a line it cannot read. A model assertion is a failure of the cases that use that run. `--case NAME` runs one case. The cases are listed below.
+
+| Case | Runs | Passes when |
+|---|---|---|
+| coldstart_{tt,ss,ff}_m{4..8} | corner tables | lock within 40 us holds, calibration does not fail |
+| coldstart_speed{0.6,1.45}_m{4..8} | typical table at 0.6 and 1.45 times its speed | as above |
+| count_72_reads_fast | band 8 at 900 MHz, M = 4 | the first probe sees 72 feedback edges (71 to 73) and the next probe is a slower band |
+| reference_stop_{low,high}_m{4,8} | reference held 5 us in lock, ff at M = 4, ss at M = 8 | lock falls and loss_of_lock rises within 180 ns of the last reference edge, fb toggles on, vi stays within 0.5 to 1.2 V, relock within 40 us of the return |
+| lms_without_dither | CTRL with the LMS on and the dither off | lock, and pcode never leaves 16 |
+| modulus_writes | MODULUS writes at cycles 1, 10, 49, 51, and 9 in lock | band search starts at cycle 50 or later, same band as an undisturbed start, lock held through the refused write, error bit set |
+| reference_late | reference 3 us late | lock within 40 us of its start, same band as a normal start |
+| reference_pause_in_search | reference held low 2 us during band search | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
+| band_reach_m{4..8}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step, ring speed set to put it there | lock within 40 us with vi between 0.55 and 1.15 V |
+| vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
+| freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
+| calibration_fails | Kv_p x 0.25 | cal_failed set, pcode 16, lock |
+
+Each run leaves its command line and log (`<run>.log`) and its cycle record (`<run>.csv`) in `runs/` under `--out`, or under `$SIGNOFF_DIR` in a signoff run. A log holds the figures and one line an event, `event <us> <cycle> <name> <value>`, for the band (with `probe_count`, the feedback edges counted by the model over the 32 cycles before the change), pcode, step (read back from the STEP register), preset, the bias, lock, loss_of_lock, cal_failed and the reference stop.
+
+## 6. Cycle record
+
+One row is written a reference cycle, mid-cycle, from the loop closing on, or from time zero in a cold start.
 
 | Column | Meaning |
 |---|---|
@@ -83,28 +160,28 @@ One row is written a reference cycle, mid-cycle, from the loop closing on.
 | dither | dither running |
 | cal_failed | calibration failure flag |
 
-## 4. Co-simulation with ngspice
+## 7. Co-simulation with ngspice
 
 `belq_cosim` wraps `belq_logic` with one input and one output vector, because vlnggen orders ports by their own rules. d_cosim maps its first pin to the vector's most significant bit.
 
 | din bit | Signal | dout bit | Signal |
 |---|---|---|---|
-| 15 | ref_clk | 15:12 | mod[3:0] |
-| 14 | fb | 11:8 | band[3:0] |
-| 13 | bb | 7:3 | pcode[4:0] |
-| 12 | rst_n | 2 | preset |
-| 11 | reg_we | 1 | bias_en |
-| 10:8 | reg_addr[2:0] | 0 | cal_failed |
-| 7:0 | reg_wdata[7:0] | | |
+| 15 | ref_clk | 17 | lock |
+| 14 | fb | 16 | loss_of_lock |
+| 13 | bb | 15:12 | mod[3:0] |
+| 12 | rst_n | 11:8 | band[3:0] |
+| 11 | reg_we | 7:3 | pcode[4:0] |
+| 10:8 | reg_addr[2:0] | 2 | preset |
+| 7:0 | reg_wdata[7:0] | 1 | bias_en |
+| | | 0 | cal_failed |
 
 The library is built in a scratch folder by vlnggen. vlnggen names it after the first `.v` file on its command line, so with `.sv` sources it writes `.so`, which the make fragment renames. A `--top-module` option is taken by ngspice itself and fails, and none is needed because `belq_cosim` is the only module that nothing instantiates.
 
 ```
-cd $SCRATCH && ngspice vlnggen rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv \
-    rtl/belq_logic.sv rtl/belq_cosim.sv < /dev/null && mv .so belq_cosim.so
+cd $SCRATCH && ngspice vlnggen <rtl/*.sv, belq_cosim.sv last> < /dev/null && mv .so belq_cosim.so
 ```
 
-These lines worked in `tests/cases/model_cosim_plumbing.spice`, with every delay at 10 ps:
+These lines worked in `tests/cases/model_cosim_plumbing.spice` with the 16-bit output of the first logic, with every delay at 10 ps:
 
 ```
 abridge_in [ref fb bb rst_n we a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0]
