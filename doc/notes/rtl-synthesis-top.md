@@ -7,3 +7,5 @@ TMPDIR=/tmp yosys -p "read_slang --top belq_logic rtl/*.sv; synth -top belq_logi
 ```
 
 The same wrapper needs no top option in Verilator's lint or in vlnggen, where `belq_cosim` is the intended top. Shown by a synthesis run of the first logic release.
+
+The delay line instantiates sky130_fd_sc_hd__dlygate4sd3_1 under SYNTHESIS, and read_slang stops with "unknown module" unless the kit's cells are declared first. `read_liberty -lib` on the tt Liberty before read_slang declares them as black boxes, and the two delay lines come out as four kit cells in the netlist. Seen in the synthesis of the sequenced logic.
