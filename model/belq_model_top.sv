@@ -264,7 +264,13 @@ module belq_model_top;
   // --------------------------------------------------------------------------
   // Register port
   // --------------------------------------------------------------------------
+  // Writes from concurrent processes take turns on the port.
+  logic port_busy;
+  initial port_busy = 1'b0;
+
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    while (port_busy) @(negedge ref_clk);
+    port_busy = 1'b1;
     @(negedge ref_clk);
     reg_we    = 1'b1;
     reg_addr  = address;
@@ -272,6 +278,7 @@ module belq_model_top;
     @(negedge ref_clk);
     reg_we    = 1'b0;
     if (coldstart) reg_addr = 3'd6;
+    port_busy = 1'b0;
   endtask
 
   function automatic logic [7:0] control_word(input logic calibrate);

@@ -230,6 +230,11 @@ def plan(rings, bench_params):
                        stop_high=int(level == "high"), max_us=90)
             cases.append((f"reference_stop_{level}_m{m}", [name], check_reference_stop))
 
+    # with relock clear the sequence re-enters at settling in the searched band
+    name = add("stop_relock_off_m8", "tt", m=8, write0_cycle=2, write0_addr=0, write0_data=0x0F,
+               stop_after_lock_us=1.0, stop_length_us=5.0, max_us=90)
+    cases.append(("reference_stop_relock_off_m8", [name], check_reentry))
+
     # LMS on with the dither off
     cases.append(("lms_without_dither",
                   [add("lms_only", "tt", m=8, write0_cycle=2, write0_addr=0, write0_data=0x1B)],
@@ -246,8 +251,10 @@ def plan(rings, bench_params):
     # reference starting late, and pausing during band search
     cases.append(("reference_late", [add("ref_late", "tt", m=6, ref_delay_us=3.0), "cold_tt_m6"],
                   check_reference_late))
+    # relock clear, so that only the search's own completion sends it back
     cases.append(("reference_pause_in_search",
-                  [add("ref_pause", "tt", m=6, stop_us=2.0, stop_length_us=2.0), "cold_tt_m6"],
+                  [add("ref_pause", "tt", m=6, stop_us=2.0, stop_length_us=2.0,
+                       write0_cycle=2, write0_addr=0, write0_data=0x0F), "cold_tt_m6"],
                   check_reference_pause))
 
     # target at 1.08 to 1.14 times a band at the widest step
@@ -262,7 +269,7 @@ def plan(rings, bench_params):
     # and the proportional path holds the frequency with a steady phase error.
     # Relock is off, so the logic must report the loss and stay unlocked.
     cases.append(("vi_at_range_end",
-                  [add("vi_end", "tt", m=8, vi_max=1.2, write0_cycle=1, write0_addr=0, write0_data=0x0F,
+                  [add("vi_end", "tt", m=8, vi_max=1.2, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                        speed_step_us=1.0, speed_ramp_us=10.0, speed_step=0.85, max_us=50)], check_vi_end))
 
     # 23, 24 and 25 updates
@@ -344,6 +351,23 @@ def check_reference_stop(runs):
         return f"vi left its range in the stop ({f['stop_vi_min']:.3f} to {f['stop_vi_max']:.3f} V)"
     if not 0 < f["relock_time_us"] <= LOCK_LIMIT:
         return f"no relock within {LOCK_LIMIT:g} us of the reference's return"
+    return None
+
+
+def check_reentry(runs):
+    reason = check_reference_stop(runs)
+    if reason:
+        return reason
+    run = runs[0]
+    steps = [value for _, _, value in event_values(run, "step")]
+    after = steps[steps.index(10) + 1:] if 10 in steps else []
+    if not after or after[0] != 3:
+        return f"after the stop the sequence went to step {after[0] if after else None}, not to settling"
+    first_lock = min([time for time, _, value in event_values(run, "lock") if value == 1], default=math.inf)
+    bands = [(time, value) for time, _, value in event_values(run, "band")]
+    locked_band = [value for time, value in bands if time <= first_lock][-1]
+    if any(time > first_lock for time, _ in bands) or run["figures"]["band"] != locked_band:
+        return f"the band moved from {locked_band} after the stop"
     return None
 
 

@@ -130,10 +130,11 @@ The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once
 | coldstart_speed{0.6,1.45}_m{4..8} | typical table at 0.6 and 1.45 times its speed | as above |
 | count_72_reads_fast | band 8 at 900 MHz, M = 4 | the first probe sees 72 feedback edges (71 to 73) and the next probe is a slower band |
 | reference_stop_{low,high}_m{4,8} | reference held 5 us in lock, ff at M = 4, ss at M = 8 | lock falls and loss_of_lock rises within 180 ns of the last reference edge, fb toggles on, vi stays within 0.5 to 1.2 V, relock within 40 us of the return |
+| reference_stop_relock_off_m8 | as above with relock clear, typical table | as above, and the sequence re-enters at settling (STEP 3) in the band it had |
 | lms_without_dither | CTRL with the LMS on and the dither off | lock, and pcode never leaves 16 |
 | modulus_writes | MODULUS writes at cycles 1, 10, 49, 51, and 9 in lock | band search starts at cycle 50 or later, same band as an undisturbed start, lock held through the refused write, error bit set |
 | reference_late | reference 3 us late | lock within 40 us of its start, same band as a normal start |
-| reference_pause_in_search | reference held low 2 us during band search | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
+| reference_pause_in_search | reference held low 2 us during band search, relock clear | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
 | band_reach_m{4..8}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step, ring speed set to put it there | lock within 40 us with vi between 0.55 and 1.15 V |
 | vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
 | freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
