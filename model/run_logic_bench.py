@@ -185,17 +185,17 @@ def target_mhz(m):
     return 2 * m * FREF / 1e6
 
 
-def widest_band(rows, m, ratios):
+def widest_band(rows, m, ratios, speeds=SPEEDS):
     """Band with the widest step to the next band at the preset, among those
-    that a ring speed of 0.6 to 1.45 puts at every ratio of the target."""
+    that a ring speed within speeds puts at every ratio of the target."""
     choices = []
     for band in range(15):
         step = rows[band + 1][1] / rows[band][1]
         scales = [target_mhz(m) / (ratio * rows[band][1]) for ratio in ratios]
-        if min(scales) >= SPEEDS[0] and max(scales) <= SPEEDS[1]:
+        if min(scales) >= speeds[0] and max(scales) <= speeds[1]:
             choices.append((step, band))
     if not choices:
-        raise BenchError(f"no band puts M = {m} within the ring speeds {SPEEDS}")
+        raise BenchError(f"no band puts M = {m} within the ring speeds {speeds}")
     return max(choices)[1]
 
 
@@ -257,13 +257,15 @@ def plan(rings, bench_params):
                        write0_cycle=2, write0_addr=0, write0_data=0x0F), "cold_tt_m6"],
                   check_reference_pause))
 
-    # target at 1.08 to 1.14 times a band at the widest step
+    # Target at 1.08 to 1.14 times the band with the widest step, once among
+    # the bands that a slow ring puts there and once among those of a fast one
     for m in MODULI:
-        band = widest_band(tt, m, REACH_RATIOS)
-        for ratio in REACH_RATIOS:
-            scale = target_mhz(m) / (ratio * tt[band][1])
-            name = add(f"reach_m{m}_x{ratio:g}", "tt", m=m, ring_scale=f"{scale:.6f}")
-            cases.append((f"band_reach_m{m}_x{ratio:g}", [name], check_reach))
+        for side, speeds in (("slow", (SPEEDS[0], 1.0)), ("fast", (1.0, SPEEDS[1]))):
+            band = widest_band(tt, m, REACH_RATIOS, speeds)
+            for ratio in REACH_RATIOS:
+                scale = target_mhz(m) / (ratio * tt[band][1])
+                name = add(f"reach_m{m}_{side}_x{ratio:g}", "tt", m=m, ring_scale=f"{scale:.6f}")
+                cases.append((f"band_reach_m{m}_{side}_x{ratio:g}", [name], check_reach))
 
     # In lock the ring slows over 10 us until vi stops at the end of its range
     # and the proportional path holds the frequency with a steady phase error.

@@ -135,7 +135,7 @@ The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once
 | modulus_writes | MODULUS writes at cycles 1, 10, 49, 51, and 9 in lock | band search starts at cycle 50 or later, same band as an undisturbed start, lock held through the refused write, error bit set |
 | reference_late | reference 3 us late | lock within 40 us of its start, same band as a normal start |
 | reference_pause_in_search | reference held low 2 us during band search, relock clear | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
-| band_reach_m{4..8}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step, ring speed set to put it there | lock within 40 us with vi between 0.55 and 1.15 V |
+| band_reach_m{4..8}_{slow,fast}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step among those that a ring speed of 0.6 to 1 (slow) or 1 to 1.45 (fast) puts there, typical table at that speed | lock within 40 us with vi between 0.55 and 1.15 V |
 | vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
 | freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
 | calibration_fails | Kv_p x 0.25 | cal_failed set, pcode 16, lock |
