@@ -44,7 +44,7 @@ WATCHDOG_NS = 20.0 + 8 * 20.0
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|-?inf)$")
 EVENT  = re.compile(r"^event (-?\d+\.\d+) (-?\d+) ([a-z_0-9]+) (-?\d+)$")
-QUIET  = re.compile(r"^(- |model done: |coldstart: no lock within )")
+QUIET  = re.compile(r"^(- |model done: |coldstart: no lock within |Aborting\.\.\.$)")
 ERROR  = re.compile(r"(%Error|%Fatal|Assertion failed|assertion: )")
 
 

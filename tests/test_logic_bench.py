@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -177,11 +178,31 @@ def test_probe_counts_follow_the_table(bench_folder, capsys):
         assert count == pytest.approx(32 * speed * rows[band][1] / 400.0, abs=1.0)
 
 
-def test_coldstart_command_prints_its_figures(bench_folder, capsys):
+@pytest.mark.parametrize("speed", [1.0, 1.45])
+def test_cold_start_settles_on_the_band_curve(bench_folder, capsys, speed):
+    # In lock vp rests at vmid, which is the table's vp, so vi must sit where
+    # the band's quadratic through its three points gives 600 MHz at M = 6.
     table = ROOT / "tests" / "cases" / "ring_table_tt.csv"
-    status = bench.main(["coldstart", "--table", str(table), "--m", "6", "--out", str(bench_folder / "cold"),
-                         "--build", str(bench_folder / "model_build")])
+    status = bench.main(["coldstart", "--table", str(table), "--m", "6", "--param", f"ring_scale={speed}",
+                         "--out", str(bench_folder / f"cold{speed}"), "--build", str(bench_folder / "model_build")])
     output = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert set(figures) == {"lock_time_us", "band", "pcode", "vi_final", "cal_failed"}
     assert status == (0 if float(figures["lock_time_us"]) > 0 else 1)
+    rows = bench.band_rows(bench.read_table(table))
+    curve = np.polyfit(bench.VI_POINTS, speed * np.array(rows[int(figures["band"])][:3]), 2)
+    curve[2] -= 600.0
+    vi = [root.real for root in np.roots(curve) if 0.5 <= root.real <= 1.2]
+    assert len(vi) == 1
+    assert float(figures["vi_final"]) == pytest.approx(vi[0], abs=1e-3)
+
+
+def test_search_before_the_bias_is_an_assertion(bench_folder, capsys):
+    # a bias three times slower than the logic's 50-cycle timer
+    table = ROOT / "tests" / "cases" / "ring_table_tt.csv"
+    status = bench.main(["coldstart", "--table", str(table), "--m", "8", "--param", "t_bias=3e-6",
+                         "--out", str(bench_folder / "slow_bias"), "--build", str(bench_folder / "model_build")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "before the bias was ready" in captured.err
+    assert "lock_time_us = nan" in captured.out
