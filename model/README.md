@@ -6,7 +6,7 @@ The loop model is real-number SystemVerilog around the same `belq_logic` that is
 
 The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. Both laws integrate in closed form over a vi ramp and a vp exponential. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
 
-The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there.
+The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there. The limits apply in a cold start by default. A study has none, so that a loop running away still stops on the rail assertion.
 
 The reference can start late, and can stop once for a given time, held low or held high, before it resumes on its own grid of edges.
 
@@ -56,7 +56,7 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | vi0 | 0.85 | vi at the loop closing and at fvco (V) |
 | vmid | 0.85 | rest level of vp and preset level of vi once the bias is up (V) |
 | vdd | 1.8 | rail for the vi and vp assertions (V) |
-| vi_min, vi_max | 0, vdd; 0.2, 1.6 in a cold start | integral pump compliance (V) |
+| vi_min, vi_max | none; 0.2, 1.6 in a cold start | integral pump compliance (V) |
 | vp_min, vp_max | none; 0.2, 1.6 in a cold start | proportional pump compliance (V) |
 | ii | 5e-6 | integral pump current (A) |
 | ci | 8e-12 | C_I (F) |
