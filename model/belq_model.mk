@@ -34,5 +34,5 @@ $(MODEL_BUILD)/Vbelq_model_top: $(RTL_FILES) $(MODEL_FILES) $(lastword $(MAKEFIL
 # .sv source leaves the name empty, so the library is renamed.
 $(MODEL_BUILD)/cosim/belq_cosim.so: $(RTL_FILES) $(BELQ_ROOT)/rtl/belq_cosim.sv
 	rm -rf $(MODEL_BUILD)/cosim && mkdir -p $(MODEL_BUILD)/cosim
-	cd $(MODEL_BUILD)/cosim && ngspice vlnggen $^ < /dev/null > vlnggen.log 2>&1
+	cd $(MODEL_BUILD)/cosim && ngspice vlnggen -- --timing $(COSIM_FLAGS) $^ < /dev/null > vlnggen.log 2>&1
 	mv $(MODEL_BUILD)/cosim/.so $@

@@ -16,7 +16,7 @@ FIGURE   = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.MULTILINE)
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     build = tmp_path_factory.mktemp("cosim")
-    result = subprocess.run(["make", "-f", str(MAKEFILE), f"MODEL_BUILD={build}", "cosim"],
+    result = subprocess.run(["make", "-f", str(MAKEFILE), f"MODEL_BUILD={build}", "COSIM_FLAGS=-GCONTROL_RESET=0", "cosim"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     folder = build / "cosim"
@@ -27,12 +27,13 @@ def figures(tmp_path_factory):
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
+# The proportional code reads 0 while preset holds both pumps off.
 @pytest.mark.parametrize("time, modulus, band, pcode, preset, bias", [
-    ("30n",  8, 8,  16, 1.8, 0.0),
-    ("95n",  8, 8,  16, 1.8, 0.0),
-    ("110n", 6, 8,  16, 1.8, 0.0),
-    ("130n", 6, 11, 16, 1.8, 0.0),
-    ("150n", 6, 11, 21, 1.8, 0.0),
+    ("30n",  8, 8,  0,  1.8, 0.0),
+    ("95n",  8, 8,  0,  1.8, 0.0),
+    ("110n", 6, 8,  0,  1.8, 0.0),
+    ("130n", 6, 11, 0,  1.8, 0.0),
+    ("150n", 6, 11, 0,  1.8, 0.0),
     ("230n", 6, 11, 21, 0.0, 1.8),
 ])
 def test_outputs_follow_writes(figures, time, modulus, band, pcode, preset, bias):
@@ -42,6 +43,8 @@ def test_outputs_follow_writes(figures, time, modulus, band, pcode, preset, bias
     assert figures[f"preset_{time}"] == pytest.approx(preset)
     assert figures[f"bias_{time}"] == pytest.approx(bias)
     assert figures[f"failed_{time}"] == pytest.approx(0.0)
+    assert figures[f"lock_{time}"] == pytest.approx(0.0)
+    assert figures[f"loss_{time}"] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("name", ["mod_delay", "band_delay", "preset_delay"])

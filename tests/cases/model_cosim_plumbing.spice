@@ -3,7 +3,8 @@ BELQ logic through d_cosim, register writes to the outputs
 * model_cosim_plumbing.spice  Register port and outputs of the co-simulated logic
 * ============================================================================
 * Writes on the rising edges at 90, 110, 130, 150 and 170 ns: MODULUS 6,
-* BAND 11, PCODE 21, CTRL 1 (enable) and TARGET 5. Every bridge and the
+* BAND 11, PCODE 21, CTRL 1 (enable) and TARGET 5. The library is built
+* with CTRL reset to 0, so the loop stays open until the CTRL write. Every bridge and the
 * logic itself are set to 10 ps.
 .param tr=100p dly=10p
 
@@ -29,9 +30,9 @@ vd0   d0     0  pwl(0 0 100n 0 {100n+tr} 1.8 180n 1.8 {180n+tr} 0)
 abridge_in [ref fb bb rst_n we a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0]
 + [dref dfb dbb drst dwe da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] to_digital
 alogic [dref dfb dbb drst dwe da2 da1 da0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [dm3 dm2 dm1 dm0 db3 db2 db1 db0 dp4 dp3 dp2 dp1 dp0 dpreset dbias dfail] logic
-abridge_out [dm3 dm2 dm1 dm0 db3 db2 db1 db0 dp4 dp3 dp2 dp1 dp0 dpreset dbias dfail]
-+ [mod3 mod2 mod1 mod0 band3 band2 band1 band0 pcode4 pcode3 pcode2 pcode1 pcode0 preset bias_en cal_failed] to_analog
++ [dlock dloss dm3 dm2 dm1 dm0 db3 db2 db1 db0 dp4 dp3 dp2 dp1 dp0 dpreset dbias dfail] logic
+abridge_out [dlock dloss dm3 dm2 dm1 dm0 db3 db2 db1 db0 dp4 dp3 dp2 dp1 dp0 dpreset dbias dfail]
++ [lock loss mod3 mod2 mod1 mod0 band3 band2 band1 band0 pcode4 pcode3 pcode2 pcode1 pcode0 preset bias_en cal_failed] to_analog
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay={dly} fall_delay={dly})
 .model logic      d_cosim(simulation="./belq_cosim.so" delay={dly})
 .model to_analog  dac_bridge(out_low=0 out_high=1.8 t_rise={dly} t_fall={dly})
@@ -50,6 +51,8 @@ foreach t 30n 70n 95n 110n 130n 150n 165n 190n 230n
   meas tran preset_$t find v(preset)    at=$t
   meas tran bias_$t   find v(bias_en)   at=$t
   meas tran failed_$t find v(cal_failed) at=$t
+  meas tran lock_$t   find v(lock)       at=$t
+  meas tran loss_$t   find v(loss)       at=$t
 end
 meas tran mod_delay    trig v(ref) val=0.9 fall=5 targ v(mod3)   val=0.9 fall=1
 meas tran band_delay   trig v(ref) val=0.9 rise=6 targ v(band0)  val=0.9 rise=1
