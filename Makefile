@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth model model-studies loop vco plots test check signoff clean
+.PHONY: all lint synth model model-studies model-bench logic-bench loop vco plots test check signoff clean
 
 all: lint synth model plots
 
@@ -52,11 +52,22 @@ loop:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) \
 	  $(PYTHON) scripts/belq_bench.py loop --plot doc/loop_lock_$(CORNER).png
 
+model-bench:
+	mkdir -p $(BUILD)/model_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/model_$(CORNER)) \
+	  $(PYTHON) scripts/model_bench.py
+
+logic-bench:
+	$(PYTHON) scripts/logic_reset.py
+	$(PYTHON) model/run_logic_bench.py bench
+
 model-studies:
 	$(PYTHON) model/run_model.py lock --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
 	$(PYTHON) model/run_model.py null --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
 	$(PYTHON) model/run_model.py bandwidth --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
 	$(PYTHON) model/run_model.py step --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
+	$(PYTHON) model/run_model.py spread --build $(BUILD)/model --out $(BUILD)/model_runs --jobs 2 \
+	  --param ii=2.5e-6
 
 plots: vco loop
 
