@@ -14,15 +14,24 @@ xmpr_n   preset_b preset vss vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * Ratios are set by multipliers, because the models are binned in width.
 xmn_ref  vpb   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
 xmp_ref  vpb   vpb   pref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
-xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
 
-* Enable switches sit on the rail side, with a replica in the pmos reference,
-* to keep their junctions off the switch nodes. Sources are wide and long so
-* they stay saturated with vi at 1.2 V on a 1.71 V supply.
+* nmos reference
+* The sink needs 2.5 ibias units, so it gets its own diode, fed by two
+* pmos units. Each leg carries a replica of its enable switch.
+xmp_nrf  vnb   vpb   nref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
+xmp_nen  nref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn_dio  vnb   vnb   ndio  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2
+xmn_den  ndio  vdd   vss   vss   sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* Enable switches sit on the rail side, with replicas in the reference legs,
+* to keep their junctions off the switch nodes. Sources are long and run at
+* the reference's current density (2.5 uA on two units), so they stay
+* saturated with vi at 1.2 V on a 1.71 V supply.
 xmp_en   psrc  preset vdd  vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
+xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
 xmn_en   nsrc  preset_b vss vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn_src  sn    ibias nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
+xmn_src  sn    vnb   nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2
 
 * ----------------------------------------------------------------------------
 * steering switches
@@ -39,7 +48,8 @@ xmn_dni  vbuf  dn_b  sn    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * Two 5T transconductors share the output: the nmos pair covers the upper
 * part of the vi range and the pmos pair the lower part. Wide pairs run in
 * weak inversion to overlap the two ranges at ff and -40 C. Each tail
-* exceeds the 5 uA that the buffer carries while only one pump is on.
+* (about 6 uA) is more than twice the 2.5 uA that the buffer carries
+* while only one pump is on.
 xmb_ntl  bnt   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=6
 xmb_nip  bnd   vi    bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
 xmb_nin  vbuf  vbuf  bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
@@ -71,6 +81,9 @@ xc_i3    vi    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_preset_b preset_b vss 1.0f
 cw_vpb      vpb      vss 2.0f
 cw_pref     pref     vss 0.5f
+cw_vnb      vnb      vss 1.5f
+cw_nref     nref     vss 0.5f
+cw_ndio     ndio     vss 0.5f
 cw_psrc     psrc     vss 0.5f
 cw_sp       sp       vss 0.5f
 cw_nsrc     nsrc     vss 0.5f
