@@ -4,7 +4,8 @@
 * The ring, its buffers and the divider are replaced by an oscillator model
 * fitted to the ring's tuning curve at the corner. Everything from the
 * reference input to vi and vp is the IP's own transistor netlist.
-* Parameters: tref, f_lock, kvi, kvp, vi_lock, vp_rest, n, phase0.
+* Parameters: tref, f_lock, kvi, kvp, vi_lock, vp_rest, n, phase0. The
+* latches that hold the divider's modulus come in as an include.
 
 * supplies
 vdd    vdd    0  {vdd}
@@ -40,9 +41,25 @@ rphase dphi 0 1e12
 * ring gate loads on the control nodes
 cgvi   vi  0  20f
 cgvp   vp  0  10f
-* Feedback rises each time the ring phase passes a multiple of n, with an
+
+* The divider takes the logic's modulus when fb rises, as the counter does.
+* dpsi carries the feedback phase that moduli other than n/2 add, so that
+* fb rises each time the ring has run 2 mod cycles since the last edge.
+.model divider_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model divider_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+.model modulus_one  d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model modulus_zero d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+abridge_mod [l_mod3 l_mod2 l_mod1 l_mod0 fb] [dmod3 dmod2 dmod1 dmod0 dfb] divider_in
+abridge_held [qmod3 qmod2 qmod1 qmod0] [held3 held2 held1 held0] divider_out
+bpsi   0 dpsi i = ({f_lock} + {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest}))
++               * (1/(2*max(3, 8*v(held3) + 4*v(held2) + 2*v(held1) + v(held0))) - 1/{n})
+cpsi   dpsi 0 1
+rpsi   dpsi 0 1e12
+.ic v(dpsi)=0
+
+* Feedback rises each time the feedback phase passes an integer, with an
 * edge of about 50 ps, and drives the PFD and sampler through 200 Ohm.
-bfb    fbsrc 0 v = {vdd}/2*(1+tanh(140*sin(2*pi*({f_lock}*time + v(dphi) - {phase0})/{n})))
+bfb    fbsrc 0 v = {vdd}/2*(1+tanh(140*sin(2*pi*(({f_lock}*time + v(dphi) - {phase0})/{n} + v(dpsi)))))
 rfb    fbsrc fb  200
 
 * wire loads

@@ -5,15 +5,15 @@ BELQ settling run, transistor detector and pumps with the oscillator model
 * Parameters from the runner: tstop, maxstep, and those of the circuit. The
 * circuit, the logic and the preset operating point come in as includes.
 
-.options method=trap reltol=1e-4
+.options method=trap
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1
-save v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi)
+save v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0)
 run
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi)
+wrdata settle.txt v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0)
 .endc
 .end

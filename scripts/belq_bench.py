@@ -5,12 +5,14 @@
 """BELQ model and loop benches at the corner in SIGNOFF_CORNER.
 
 `model` measures the blocks on their transistor benches, fits the real-number
-model and runs it. `loop` fits what its presets need, runs the whole
-transistor loop with the logic co-simulated, and compares its settling with
-the model's. Both print their figures as 'name = number' lines.
+model and runs it. `loop` fits what its presets need, runs the settling run
+and 16 cycles of the whole transistor loop with the logic co-simulated, and
+compares their settling with the model's. `loop-full` runs the whole
+transistor loop to lock. All print their figures as 'name = number' lines.
 """
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -18,6 +20,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -34,10 +38,32 @@ VP_REST = 0.85
 STEP_PS = 1000.0
 VI_STEP = 0.05
 VP_STEP = 0.1
-SETTLE_US = 4.0
+VI_SLOPE_GUESS = 0.6
+VI_CLOSE = 0.02
+GUESS_MARGIN = 1.15
+SETTLE_US = 3.0
+FULL_US = 4.0
 TRANSISTOR_CYCLES = 16
 LOOP_M = 8
 LOOP_PCODE = 16
+
+# preset phase
+PRESET_FIRST_NS = 120.0
+PRESET_SETTLE_NS = 60.0
+PRESET_MODEL_NS = (25.0, 70.0)
+PRESET_RING_NS = 10.0
+PRESET_CYCLES = 2
+PRESET_RUNS = 5
+ERROR_TARGET_PPM = 50.0
+END_CYCLES = 4
+
+# LMS sign: the pcode write lands on reference edge 2 of the run, the first
+# after the logic's reset release, and the code moves after the first two
+# valid windows on edges 98 and 130
+LMS_CORNERS = ("tt",)
+LMS_SIDE = 4
+LMS_UPDATES = (98, 130)
+LMS_FIRST_EDGE = 3
 
 
 class BenchError(RuntimeError):
@@ -133,6 +159,93 @@ def fit_detector(folder):
     return {"reset_ps": pfd["reset_ps"], "ref_delay_ps": buffer["delay_rise_ps"]}
 
 
+# ----------------------------------------------------------------------------
+# Loop fits, only what the presets need
+# ----------------------------------------------------------------------------
+def nearest_band_search(folder, target_mhz):
+    """Band nearest the target at the preset vi and vp, as fit_ring chooses it,
+    from band 15 and the bands that the capacitor plan puts next to the target.
+    Returns the band and the points measured."""
+    table = {}
+
+    def measure_bands(bands, name):
+        points = [(band, VI_PRESET, VP_REST) for band in sorted(bands, reverse=True)]
+        known = [(b, f) for (b, _, _), f in table.items()]
+        guess = None
+        if known:
+            band, frequency = max(known)
+            guess = GUESS_MARGIN * frequency * vco_sweep.band_scale(points[0][0]) / vco_sweep.band_scale(band)
+        records = vco_sweep.run_points(points, folder, corner(), name, first_guess=guess)
+        table.update({p: f for p, f, _, _ in records})
+
+    measure_bands([15], "ring_band15")
+    top = table[(15, VI_PRESET, VP_REST)]
+    plan = {band: top * vco_sweep.band_scale(band) / vco_sweep.band_scale(15) for band in vco_sweep.BANDS}
+    guess = min(plan, key=lambda b: abs(math.log(plan[b] / target_mhz)))
+    measure_bands({b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15} - {15}, "ring_bands")
+
+    # widen until the nearest band has a measured neighbour on each side
+    for round_number in range(15):
+        band = vco_sweep.nearest_band(table, target_mhz)
+        missing = [b for b in (band - 1, band + 1) if 0 <= b <= 15 and (b, VI_PRESET, VP_REST) not in table]
+        if not missing:
+            return band, table
+        measure_bands(missing, f"ring_bands_{round_number}")
+    raise BenchError(f"no band nearest {target_mhz} MHz found")
+
+
+def fit_operating_point(folder, target_mhz, vp_rest=VP_REST):
+    """Band, lock voltage and both ring gains where the loop runs.
+
+    The band is chosen at the preset as fit_ring does. Four points around
+    the lock voltage that a typical tuning slope predicts, with vp at its
+    rest level, give vi by a secant and both gains there. A guess that misses
+    by more than VI_CLOSE is measured once more around the secant's vi."""
+    band, table = nearest_band_search(folder, target_mhz)
+    preset_mhz = table[(band, VI_PRESET, VP_REST)]
+    vi = VI_PRESET + (target_mhz - preset_mhz) / (VI_SLOPE_GUESS * preset_mhz)
+    vp = round(vp_rest, 4)
+    for attempt in range(2):
+        vi = round(min(max(vi, 0.5 + VI_STEP), 1.2 - VI_STEP), 4)
+        vp_high, vp_low = (band, vi, round(vp + VP_STEP, 4)), (band, vi, round(vp - VP_STEP, 4))
+        vi_high, vi_low = (band, round(vi + VI_STEP, 4), vp), (band, round(vi - VI_STEP, 4), vp)
+        # The first point's step comes from the guess, which must not fall short.
+        guess = GUESS_MARGIN * preset_mhz * (1 + VI_SLOPE_GUESS * (vi + VI_STEP - VI_PRESET))
+        records = vco_sweep.run_points([vp_high, vi_high, vi_low, vp_low], folder, corner(),
+                                       f"ring_operating_{attempt}", first_guess=guess)
+        table.update({p: f for p, f, _, _ in records})
+        kv_i = vco_sweep.slope(table, band, vi_low[1:], vi_high[1:])
+        kv_p = vco_sweep.slope(table, band, vp_low[1:], vp_high[1:])
+        if kv_i <= 0 or kv_p <= 0:
+            raise BenchError(f"band {band}: gains {kv_i:.1f} and {kv_p:.1f} MHz/V are not positive")
+        vi_lock = vi_low[1] + (target_mhz - table[vi_low]) / kv_i
+        if abs(vi_lock - vi) <= VI_CLOSE:
+            break
+        vi = vi_lock
+    if not 0.5 <= vi_lock <= 1.2:
+        raise BenchError(f"band {band} reaches {target_mhz} MHz only at vi = {vi_lock:.3f} V")
+    return {"band": band, "f_preset_mhz": preset_mhz, "kvi_mhz_per_v": kv_i, "kvp_mhz_per_v": kv_p,
+            "vi_lock": vi_lock, "vp_rest": vp_rest, "target_mhz": target_mhz, "vi_gain": vi,
+            "ring_points": len(table)}
+
+
+def fit_loop_pumps(folder, vi, code=LOOP_PCODE):
+    """Both pumps' held currents, R_p and vmid from operating points."""
+    result = spice.run(BENCH / "tb_loop_pumps.spice", folder, corner(), {"vctl": f"{vi:.4f}", "code": code},
+                       name="loop_pumps", require=("iup_ua", "idn_ua", "prop_iup_ua", "prop_idn_ua",
+                                                   "rp_kohm", "vmid_v"))
+    if min(result["iup_ua"], result["idn_ua"], result["prop_iup_ua"], result["prop_idn_ua"]) <= 0:
+        raise BenchError(f"pump currents not positive: {result}")
+    return {
+        "ii_ua":      (result["iup_ua"] + result["idn_ua"]) / 2,
+        "ii_up_ua":   result["iup_ua"],
+        "ii_dn_ua":   result["idn_ua"],
+        "ip_unit_ua": (result["prop_iup_ua"] + result["prop_idn_ua"]) / 2 / code,
+        "rp_kohm":    result["rp_kohm"],
+        "vmid_v":     result["vmid_v"],
+    }
+
+
 def model_parameters(fit):
     """Model parameters from the block fits. The model takes its gains at
     800 MHz and scales them with frequency, as the ring's do; the fitted gains
@@ -192,15 +305,18 @@ def model_bench():
 # ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
-RTL = ["belq_registers.sv", "belq_dither.sv", "belq_lms.sv", "belq_logic.sv", "belq_cosim.sv"]
+# every module of the logic, the d_cosim wrapper last
+RTL = sorted(p.name for p in (ROOT / "rtl").glob("*.sv") if p.name != "belq_cosim.sv") + ["belq_cosim.sv"]
 LOGIC_INPUTS = "ref fb bb rst_n 0 0 0 0 0 0 0 0 0 0 0 0"
-LOGIC_OUTPUTS = ("l_mod3 l_mod2 l_mod1 l_mod0 l_band3 l_band2 l_band1 l_band0 "
+LOGIC_OUTPUTS = ("l_lock l_loss l_mod3 l_mod2 l_mod1 l_mod0 l_band3 l_band2 l_band1 l_band0 "
                  "l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0 l_preset l_bias_en cal_failed")
+CONTROL_LOOP = 1
+CONTROL_CALIBRATE = 13
 SIGNALS = {"reference": "v(ref)", "feedback": "v(fb)", "ck_t": "v(ck_t)", "dqs_t": "v(dqs_t)",
            "ck_c": "v(ck_c)", "dqs_c": "v(dqs_c)", "supply": "i(vdd)"}
 
 
-def build_logic(folder, band):
+def build_logic(folder, band, control=CONTROL_LOOP):
     """The logic as a d_cosim library, its registers preset to the loop's start.
 
     With --x-initial-edge the low rst_n at time zero is an edge, so the
@@ -209,8 +325,8 @@ def build_logic(folder, band):
     build = folder / "cosim"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
-    arguments = ["ngspice", "vlnggen", "--", "--x-initial-edge", "-GCONTROL_RESET=1", f"-GMODULUS_RESET={LOOP_M}",
-                 f"-GBAND_RESET={band}"] + [str(ROOT / "rtl" / name) for name in RTL]
+    arguments = ["ngspice", "vlnggen", "--", "--timing", "--x-initial-edge", f"-GCONTROL_RESET={control}",
+                 f"-GMODULUS_RESET={LOOP_M}", f"-GBAND_RESET={band}"] + [str(ROOT / "rtl" / name) for name in RTL]
     result = subprocess.run(arguments, cwd=build, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (build / "vlnggen.log").write_text(result.stdout + result.stderr)
     library = build / ".so"
@@ -221,9 +337,25 @@ def build_logic(folder, band):
     return target
 
 
-def logic_include(folder, library, vdd):
-    """d_cosim and its bridges, with every bridge delay at 10 ps."""
-    names = LOGIC_INPUTS.split()
+def logic_include(folder, library, vdd, write=None):
+    """d_cosim and its bridges, with every bridge delay at 10 ps.
+
+    write is an (address, data, until) register write: reg_we is held from
+    time zero to until (s), so the first reference edge after the logic's
+    reset takes it."""
+    inputs = LOGIC_INPUTS
+    sources = ""
+    if write is not None:
+        address, data, until = write
+        if not (0 <= address <= 7 and 0 <= data <= 255 and until > 0):
+            raise BenchError(f"register write {write} out of range")
+        bits = [("reg_we", None)] + [(f"reg_a{i}", address >> i & 1) for i in (2, 1, 0)]
+        bits += [(f"reg_d{i}", data >> i & 1) for i in range(7, -1, -1)]
+        inputs = "ref fb bb rst_n " + " ".join(name for name, _ in bits)
+        lines = [f"vreg_we  reg_we  0  pwl(0 {vdd:.4f} {until:.6e} {vdd:.4f} {until + 100e-12:.6e} 0)"]
+        lines += [f"v{name}  {name}  0  {bit * vdd:.4f}" for name, bit in bits[1:]]
+        sources = "\n".join(lines) + "\n"
+    names = inputs.split()
     digital_in = " ".join(f"d_in{i}" for i in range(len(names)))
     digital_out = " ".join(f"d_out{i}" for i in range(len(LOGIC_OUTPUTS.split())))
     text = f"""* logic, generated by scripts/belq_bench.py
@@ -231,22 +363,39 @@ def logic_include(folder, library, vdd):
 .model to_analog  dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=10p t_fall=10p)
 .model logic      d_cosim(simulation="{library}" delay=10p)
 vrst  rst_n  0  pwl(0 0 1n 0 1.1n {vdd:.4f})
-abridge_in  [{LOGIC_INPUTS}] [{digital_in}] to_digital
+{sources}abridge_in  [{inputs}] [{digital_in}] to_digital
 alogic      [{digital_in}] [{digital_out}] logic
 abridge_out [{digital_out}] [{LOGIC_OUTPUTS}] to_analog
 rfail  cal_failed  0  1meg
+rlock  l_lock      0  1meg
+rloss  l_loss      0  1meg
 """
     path = folder / "logic.spice"
     path.write_text(text)
     return path
 
 
-def preset_levels(folder, band, vdd):
+def modulus_latch(folder, m=None):
+    """Latches of the settling circuit's divider model, starting at modulus m."""
+    m = LOOP_M if m is None else m
+    if not 3 <= m <= 9:
+        raise BenchError(f"modulus {m} is outside 3 to 9")
+    lines = ["* modulus latches, generated by scripts/belq_bench.py"]
+    lines += [f"alatch{i}  dmod{i}  dfb  null null  qmod{i}  null  modulus_{'one' if m >> i & 1 else 'zero'}"
+              for i in (3, 2, 1, 0)]
+    path = folder / "modulus_latch.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def preset_levels(folder, band, vdd, pcode=LOOP_PCODE):
     """The logic's outputs at their preset levels, for the preset phase alone."""
     if not 0 <= band <= 15:
         raise BenchError(f"band {band} is not a 4-bit code")
     bits = {f"l_band{i}": band >> i & 1 for i in range(4)}
-    bits.update({f"l_pcode{i}": LOOP_PCODE >> i & 1 for i in range(5)})
+    if not 0 <= pcode <= 31:
+        raise BenchError(f"pcode {pcode} is not a 5-bit code")
+    bits.update({f"l_pcode{i}": pcode >> i & 1 for i in range(5)})
     bits.update({f"l_mod{i}": LOOP_M >> i & 1 for i in range(4)})
     bits.update(l_preset=0, l_bias_en=1)
     lines = ["* preset logic levels, generated by scripts/belq_bench.py"]
@@ -256,9 +405,10 @@ def preset_levels(folder, band, vdd):
     return path
 
 
-# Nodes held by sources, and the oscillator model's phase, which its own
-# circuit starts at zero: it moves by well under a femtosecond in the preset.
-DRIVEN = re.compile(r"^(l_\w+|vdd|vtree|refsrc|fbsrc|ref_in|cal_failed|rst_n|dphi)$")
+# Nodes held by sources or by the divider model's bridges. The oscillator
+# model's phases restart at zero in every run, and the runner carries them on
+# through phase0.
+DRIVEN = re.compile(r"^(l_\w+|vdd|vtree|refsrc|fbsrc|ref_in|cal_failed|rst_n|reg_\w+|dphi|dpsi|held\d)$")
 
 
 def read_raw_state(path):
@@ -279,98 +429,177 @@ def read_raw_state(path):
     return dict(zip(names, values))
 
 
-def preset_state(folder, circuit, band, prefix, fit, vdd, params=None):
-    """State of every node after a preset phase, the next feedback edge and the preset vi.
-
-    The co-simulated logic settles its outputs only after the first time step,
-    and the PFD's latches have several stable states with both inputs low, so
-    the loop is not started from its own operating point. A first preset run
-    with the codes held by sources and vi and vp held finds the feedback
-    edges, and vi is corrected by the frequency error it shows, because the
-    ring in the loop does not run exactly as on its own bench. A second run
-    places the reference on the first feedback edge, so the PFD ends idle,
-    and its last point is the loop's start."""
-    folder.mkdir(parents=True, exist_ok=True)
-    levels = preset_levels(folder, band, vdd)
-    base = dict(params or {}, maxstep="25p")
-
-    def held(name, vi):
-        path = folder / f"held_{name}.spice"
-        path.write_text(f"vheld_vi  {prefix}vi  0  {vi:.5f}\nvheld_vp  {prefix}vp  {prefix}vmid  0\n")
-        return circuit + [levels, path]
-
-    def free_run(name, vi):
-        spice.run(BENCH / "tb_loop_preset.spice", folder / name, corner(),
-                  dict(base, tref=1, tstop="70n", tsnap=0), held(name, vi), name="preset_free")
-        columns = measure.read_wrdata(folder / name / "preset.txt")
-        edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(fb)"), vdd / 2)
-        edges = edges[edges > 5e-9]
-        if edges.size < 3:
-            raise BenchError(f"fewer than three feedback edges in the free preset run, see {folder / name}")
-        period = float(edges[2] - edges[1])
-        return float(edges[1]), period, 2 * LOOP_M / period / 1e6 - 2 * LOOP_M * REFERENCE_HZ / 1e6
-
-    # one secant step on the frequency error, because the tuning curve is convex
-    vi_fit = fit["vi_lock"]
-    _, _, error_fit = free_run("free", vi_fit)
-    vi = vi_fit - error_fit / fit["kvi_mhz_per_v"]
-    first, period, error_mhz = free_run("free_corrected", vi)
-    if abs(error_mhz - error_fit) > 0.05:
-        vi -= error_mhz * (vi - vi_fit) / (error_mhz - error_fit)
-        first, period, error_mhz = free_run("free_final", vi)
-
-    snapshot = first + 5e-9
-    aligned = first - fit["ref_delay_ps"] * 1e-12 - 150e-12
-    spice.run(BENCH / "tb_loop_preset.spice", folder / "aligned", corner(),
-              dict(base, tref=f"{aligned:.6e}", tstop=f"{snapshot:.6e}", tsnap=f"{snapshot - 100e-12:.6e}"),
-              held("aligned", vi), name="preset_aligned")
-    state = read_raw_state(folder / "aligned" / "preset.raw")
+def write_state(folder, raw, prefix, vi):
+    """Initial conditions from the last point of a preset run, with its vi checked."""
+    state = read_raw_state(raw)
     voltages = {}
     for name, value in state.items():
         match = re.fullmatch(r"v\((.+)\)", name)
         if match and not DRIVEN.search(match.group(1)):
             voltages[match.group(1)] = value
     if abs(voltages.get(f"{prefix}vi", 0.0) - vi) > 1e-3:
-        raise BenchError(f"preset state has no vi at {vi:.4f} V, see {folder / 'aligned'}")
+        raise BenchError(f"preset state has no vi at {vi:.4f} V, see {Path(raw).parent}")
     lines = ["* preset state, generated by scripts/belq_bench.py"]
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(voltages.items())]
-    path = folder / "preset_ic.spice"
+    path = Path(folder) / "preset_ic.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path, first + period - snapshot, snapshot, vi, error_mhz
+    return path, state
 
 
-def transistor_run(folder, fit, vdd, cycles):
-    """The whole transistor loop from its preset, feedback one step late."""
+class Preset:
+    """Loop start from a preset phase: initial conditions, the first feedback
+    edge after time zero (s), the preset's length (s) and its oscillator
+    phase (cycles), vi, and the ring's frequency error (ppm) in each run."""
+
+    def __init__(self, initial, t_feedback, elapsed, phase, vi, runs):
+        self.initial = initial
+        self.t_feedback = t_feedback
+        self.elapsed = elapsed
+        self.phase = phase
+        self.vi = vi
+        self.runs = runs
+
+    @property
+    def error_ppm(self):
+        return self.runs[-1]["error_ppm"]
+
+
+def next_vi(runs, kvi_ppm_per_v):
+    """vi that nulls the frequency error: a secant on the last two runs with
+    different vi, else the fitted gain."""
+    vi, error = runs[-1]["vi"], runs[-1]["error_ppm"]
+    others = [r for r in runs[:-1] if abs(r["vi"] - vi) > 1e-6]
+    slope = kvi_ppm_per_v
+    if others and others[-1]["error_ppm"] != error:
+        slope = (error - others[-1]["error_ppm"]) / (vi - others[-1]["vi"])
+    if slope <= 0:
+        raise BenchError(f"the ring's frequency error does not rise with vi: {runs}")
+    return vi - error / slope
+
+
+def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_loop_preset.spice",
+                 ring=("v(ck_t)", 1), pcode=LOOP_PCODE, first=(PRESET_SETTLE_NS, PRESET_FIRST_NS)):
+    """The loop's start from a preset phase.
+
+    The co-simulated logic settles its outputs only after the first time step,
+    and the PFD's latches have several stable states with both inputs low, so
+    the loop is not started from its own operating point. The logic's outputs
+    are held by sources, and vi and vp are held. A first run from the
+    operating point lets the ring settle, and each later run carries on from
+    the last state of the run before with vi corrected by the ring's frequency
+    error at the run's end. The error comes from a straight line through the
+    ring periods from tsnap on, because the ring's frequency can still drift
+    there. From the second run on, the reference is placed on the feedback
+    edges, so that the PFD ends idle, and the last point of the first such
+    run within ERROR_TARGET_PPM starts the loop.
+
+    ring names the column whose rising edges give the ring frequency and the
+    ring cycles that each of its edges stands for, and first the window of
+    the first run (ns)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = preset_levels(folder, band, vdd, pcode)
+    n = 2 * LOOP_M
+    target_hz = n * REFERENCE_HZ
+    kvi_ppm_per_v = fit["kvi_mhz_per_v"] * 1e6 / target_hz * 1e6
+    column_name, ring_cycles = ring
+    vi = fit["vi_lock"]
+    initial, elapsed, phase, t_feedback, runs = None, 0.0, 0.0, None, []
+
+    for index in range(PRESET_RUNS):
+        run_folder = folder / f"free{index}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        held = run_folder / "held.spice"
+        held.write_text(f"vheld_vi  {prefix}vi  0  {vi:.5f}\nvheld_vp  {prefix}vp  {prefix}vmid  0\n")
+        run_params = dict(params or {}, maxstep="25p")
+        if "phase0" in run_params:
+            run_params["phase0"] = f"{-phase:.6f}"
+        if initial is None:
+            tref, tsnap, tstop = 1.0, first[0] * 1e-9, first[1] * 1e-9
+        else:
+            period = n / (target_hz * (1 + runs[-1]["error_ppm"] * 1e-6))
+            tref = t_feedback - fit["ref_delay_ps"] * 1e-12 - 150e-12
+            tsnap = PRESET_RING_NS * 1e-9
+            tstop = t_feedback + (PRESET_CYCLES - 1) * period + 5e-9
+        run_params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tsnap=f"{tsnap:.6e}",
+                          tprint=f"{(tstop - tsnap) / 2:.6e}")
+        includes = circuit + [levels, held] + ([initial] if initial else [])
+        spice.run(BENCH / deck, run_folder, corner(), run_params, includes, name="preset")
+
+        # ring frequency over the window, and the next feedback edge
+        columns = measure.read_wrdata(run_folder / "preset.txt")
+        time = measure.column(columns, "time")
+        ring_edges = measure.edge_times(time, measure.column(columns, column_name), vdd / 2)
+        periods = max(1, measure.MINIMUM_PERIODS // ring_cycles)
+        mean_hz = measure.mean_frequency_hz(ring_edges, tsnap, tstop, periods) * ring_cycles
+        ring_hz, drift = mean_hz, 0.0
+        if ring_cycles == 1:
+            ring_hz, drift = measure.frequency_at(ring_edges, tstop, tsnap, tstop, periods)
+        feedback = measure.edge_times(time, measure.column(columns, "v(fb)"), vdd / 2)
+        period = n / ring_hz
+        if feedback[-1] < tstop - 1.5 * period:
+            raise BenchError(f"no feedback edge in the last feedback period of {run_folder}")
+        t_feedback = float(feedback[-1]) + period - tstop
+        while t_feedback < PRESET_RING_NS * 1e-9:
+            t_feedback += period
+        initial, state = write_state(run_folder, run_folder / "preset.raw", prefix, vi)
+        elapsed += tstop
+        phase += target_hz * tstop + state.get("v(dphi)", 0.0)
+        runs.append({"vi": vi, "error_ppm": (ring_hz / target_hz - 1) * 1e6,
+                     "mean_error_ppm": (mean_hz / target_hz - 1) * 1e6,
+                     "drift_ppm_per_ns": drift / target_hz * 1e6 * 1e-9, "stop_ns": tstop * 1e9})
+        if index > 0 and abs(runs[-1]["error_ppm"]) < ERROR_TARGET_PPM:
+            break
+        if index < PRESET_RUNS - 1:
+            vi = next_vi(runs, kvi_ppm_per_v)
+
+    (folder / "preset_runs.json").write_text(json.dumps(runs, indent=2))
+    return Preset(initial, t_feedback, elapsed, phase, vi, runs)
+
+
+def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", deck="tb_loop.spice"):
+    """The whole transistor loop from its preset, feedback step_ps late."""
     library = build_logic(folder, fit["band"])
     circuit = [BENCH / "loop_circuit.spice", ROOT / "analog" / "belq_top.spice"]
-    initial, t_feedback, _, vi, error_mhz = preset_state(folder / "preset", circuit, fit["band"], "xtop.", fit, vdd)
-    includes = circuit + [logic_include(folder, library, vdd), initial]
-    tref = t_feedback - STEP_PS * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
+    preset = preset_state(folder / "preset", circuit, fit["band"], "xtop.", fit, vdd)
+    includes = circuit + [logic_include(folder, library, vdd), preset.initial]
+    tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
     tstop = tref + cycles / REFERENCE_HZ
-    params = {"maxstep": "25p", "tref": f"{tref:.6e}", "tstop": f"{tstop:.6e}"}
+    params = {"maxstep": maxstep, "tref": f"{tref:.6e}", "tstop": f"{tstop:.6e}"}
     started = cpu_minutes()
-    spice.run(BENCH / "tb_loop.spice", folder, corner(), params, includes, name="loop")
-    return measure.read_wrdata(folder / "loop.txt"), cpu_minutes() - started, tstop, vi, error_mhz
+    spice.run(BENCH / deck, folder, corner(), params, includes, name="loop", timeout=6 * 3600)
+    return measure.read_wrdata(folder / "loop.txt"), cpu_minutes() - started, tstop, preset
 
 
-def settling_run(folder, fit, vdd, tstop):
-    """Detector, pumps and bias on transistors around the fitted oscillator model."""
-    library = build_logic(folder, fit["band"])
+def settle_params(fit):
     f_lock = 2 * LOOP_M * REFERENCE_HZ
-    params = {"f_lock": f"{f_lock:.6e}",
-              "kvi": f"{fit['kvi_mhz_per_v'] * 1e6:.6e}", "kvp": f"{fit['kvp_mhz_per_v'] * 1e6:.6e}",
-              "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{fit['vp_rest']:.5f}", "n": 2 * LOOP_M,
-              "phase0": 0}
-    circuit = [BENCH / "settle_circuit.spice"]
-    initial, t_feedback, snapshot, _, _ = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params)
-    includes = circuit + [logic_include(folder, library, vdd), initial]
-    tref = t_feedback - STEP_PS * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
-    # the model's phase runs on from the preset state's time
-    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p",
-                  phase0=f"{-f_lock * snapshot:.6f}")
+    return {"f_lock": f"{f_lock:.6e}",
+            "kvi": f"{fit['kvi_mhz_per_v'] * 1e6:.6e}", "kvp": f"{fit['kvp_mhz_per_v'] * 1e6:.6e}",
+            "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{fit['vp_rest']:.5f}", "n": 2 * LOOP_M,
+            "phase0": 0}
+
+
+def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pcode=LOOP_PCODE,
+                 control=CONTROL_LOOP, write=None):
+    """Detector, pumps and bias on transistors around the fitted oscillator
+    model, feedback step_ps late. The run ends at tstop (s) or after cycles
+    reference cycles. write (address, data, edge) is a register write taken
+    at reference edge edge of the run, the first being 0."""
+    library = build_logic(folder, fit["band"], control)
+    params = settle_params(fit)
+    circuit = [BENCH / "settle_circuit.spice", modulus_latch(folder)]
+    preset = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params,
+                          deck="tb_settle_preset.spice", ring=("v(fb)", 2 * LOOP_M), pcode=pcode,
+                          first=PRESET_MODEL_NS)
+    tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
+    if write is not None:
+        write = (write[0], write[1], tref + (write[2] + 0.5) / REFERENCE_HZ)
+    includes = circuit + [logic_include(folder, library, vdd, write), preset.initial]
+    if tstop is None:
+        tstop = tref + cycles / REFERENCE_HZ
+    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p", phase0=f"{-preset.phase:.6f}")
     started = cpu_minutes()
-    spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle")
-    return measure.read_wrdata(folder / "settle.txt"), cpu_minutes() - started
+    spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle", timeout=6 * 3600)
+    return measure.read_wrdata(folder / "settle.txt"), cpu_minutes() - started, preset
 
 
 def offsets_ps(columns, vdd):
@@ -381,50 +610,169 @@ def offsets_ps(columns, vdd):
     return reference, offset * 1e12
 
 
+def end_error_ppm(columns, reference, fit, vi_start, vdd, cycles=END_CYCLES, prefix="xtop."):
+    """The ring's free-running frequency error over the last cycles reference
+    cycles (ppm): its mean frequency from ck_t edges, less the fitted gains
+    times the mean moves of vi and vp from vi_start and from vp at the run's
+    start, over N f_ref. Also returns the mean frequency error itself."""
+    if len(reference) < cycles + 1:
+        raise BenchError(f"{len(reference)} reference cycles, {cycles + 1} needed for the end error")
+    time = measure.column(columns, "time")
+    start, stop = float(reference[-cycles - 1]), float(reference[-1])
+    ring_hz = measure.mean_frequency_hz(measure.edge_times(time, measure.column(columns, "v(ck_t)"), vdd / 2),
+                                        start, stop)
+    vi = measure.window_mean(time, measure.column(columns, f"v({prefix}vi)"), start, stop)
+    vp_column = measure.column(columns, f"v({prefix}vp)")
+    vp = measure.window_mean(time, vp_column, start, stop) - vp_column[0]
+    target_hz = 2 * LOOP_M * REFERENCE_HZ
+    control_hz = fit["kvi_mhz_per_v"] * 1e6 * (vi - vi_start) + fit["kvp_mhz_per_v"] * 1e6 * vp
+    return ((ring_hz - control_hz) / target_hz - 1) * 1e6, (ring_hz / target_hz - 1) * 1e6
+
+
+def model_step(folder, fit, vi, first_offset_ps, cycles, error_ppm=0.0):
+    """Model offsets (ps) from the same first offset, with the ring's
+    frequency at vi off N f_ref by error_ppm, as on transistors."""
+    fvco = 2 * LOOP_M * REFERENCE_HZ * (1 + error_ppm * 1e-6)
+    params = dict(model_parameters(fit), vi0=f"{vi:.5f}", phase_step_ps=f"{first_offset_ps:.3f}",
+                  cycles=cycles, fvco=f"{fvco:.9e}")
+    run_model("step", folder, params)
+    return read_model_offsets(folder / "step.csv")
+
+
+def loop_fit(folder):
+    """What the loop's presets and model need, at the corner."""
+    target_mhz = 2 * LOOP_M * REFERENCE_HZ / 1e6
+    fit = {}
+    fit.update(fit_loop_pumps(folder / "pumps", VI_PRESET))
+    fit.update(fit_operating_point(folder / "ring", target_mhz, vp_rest=fit["vmid_v"]))
+    fit.update(fit_detector(folder / "detector"))
+    (folder / "fit.json").write_text(json.dumps(fit, indent=2))
+    return fit
+
+
 def loop_bench(plot=None):
     folder = workdir("loop")
     vdd = spice.corner_vdd(corner())
     n = 2 * LOOP_M
-    fit = fit_pumps(folder / "pumps", VI_PRESET)
-    fit.update(fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, vp_rest=fit["vmid_v"]))
-    fit.update(fit_detector(folder / "detector"))
-    (folder / "fit.json").write_text(json.dumps(fit, indent=2))
-    figures = {"fit_cpu_minutes": cpu_minutes(), "band": fit["band"], "vi_lock": fit["vi_lock"]}
+    started = cpu_minutes()
+    fit = loop_fit(folder)
+    figures = {"band": fit["band"], "vi_lock": fit["vi_lock"], "kvi_mhz_per_v": fit["kvi_mhz_per_v"],
+               "kvp_mhz_per_v": fit["kvp_mhz_per_v"], "ring_points": fit["ring_points"],
+               "fit_cpu_minutes": cpu_minutes() - started}
 
     # run 1: settling, detector and pumps on transistors, oscillator model
-    settle, settle_minutes = settling_run(folder / "settle", fit, vdd, SETTLE_US * 1e-6)
-    settle_reference, settle_ps = offsets_ps(settle, vdd)
+    settle, settle_minutes, _ = settling_run(folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6)
+    _, settle_ps = offsets_ps(settle, vdd)
     figures["lock_residual_ps"] = measure.lock_residual_ps(settle_ps * 1e-12)
     figures["static_phase_error_ps"] = measure.static_phase_error_ps(settle_ps * 1e-12)
     figures["settle_vi_end"] = float(measure.column(settle, "v(vi)")[-1])
     figures["settle_cpu_minutes"] = settle_minutes
 
     # run 2: whole transistor loop, started in lock with a phase step
-    columns, loop_minutes, tstop, vi, error_mhz = transistor_run(folder / "transistor", fit, vdd,
-                                                                 TRANSISTOR_CYCLES)
-    figures["preset_vi"] = vi
-    figures["preset_error_mhz"] = error_mhz
+    columns, loop_minutes, tstop, preset = transistor_run(folder / "transistor", fit, vdd, TRANSISTOR_CYCLES)
     whole = measure.loop_figures(columns, n, SIGNALS, vdd)
     for name in ("count_error", "power_mw", "order_errors", "runt_pulses"):
         figures[name] = whole[name]
     reference, transistor_ps = offsets_ps(columns, vdd)
+    end_ppm, ring_end_ppm = end_error_ppm(columns, reference, fit, preset.vi, vdd)
+    figures["preset_vi"] = preset.vi
+    figures["preset_runs"] = len(preset.runs)
+    figures["freq_error_start_ppm"] = preset.error_ppm
+    figures["freq_error_end_ppm"] = end_ppm
+    figures["ring_error_end_ppm"] = ring_end_ppm
     figures["transistor_lock_residual_ps"] = whole["lock_residual_ps"]
     figures["transistor_cycles"] = len(transistor_ps)
-    figures["loop_cpu_minutes"] = loop_minutes
-    figures["loop_cpu_minutes_per_us"] = loop_minutes / (tstop * 1e6)
+    figures["transistor_cpu_minutes"] = loop_minutes
+    figures["transistor_cpu_minutes_per_us"] = loop_minutes / (tstop * 1e6)
 
-    # model from the same start
-    model_folder = folder / "model"
-    run_model("step", model_folder, dict(model_parameters(fit), vi0=f"{vi:.4f}",
-                                         phase_step_ps=f"{transistor_ps[0]:.3f}",
-                                         cycles=len(settle_ps) + 4))
-    model_ps = read_model_offsets(model_folder / "step.csv")
+    # model from the same start, its ring off by the same error
+    model_ps = model_step(folder / "model", fit, preset.vi, transistor_ps[0], len(settle_ps) + 4,
+                          preset.error_ppm)
     figures["step_error_pct"] = measure.step_error_pct(model_ps[:len(transistor_ps)], transistor_ps)
     figures["step_tau_ratio"] = measure.tau37_ratio(model_ps[:len(transistor_ps)], transistor_ps)[2]
     figures["first_offset_ps"] = transistor_ps[0]
+    figures["transistor_min_offset_ps"] = float(min(transistor_ps))
+    figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
+
+    # LMS sign on transistors, typical corner only
+    if corner() in LMS_CORNERS:
+        lms = lms_sign(folder / "lms", fit, vdd)
+        figures.update(lms)
+    else:
+        print(f"note: LMS sign check skipped at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
     if plot:
         plot_lock(Path(plot), transistor_ps, settle_ps, model_ps, settle)
     figures["cpu_minutes"] = cpu_minutes()
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# LMS sign on transistors
+# ----------------------------------------------------------------------------
+def model_null(folder, fit):
+    """The calibration null at N = 16 of the model fitted at the corner."""
+    result = run_model("null", folder, model_parameters(fit), ["--fitted"])
+    key = f"null_n{2 * LOOP_M}_kvp1_kvi1"
+    if result.get(f"{key}_crossings") != 1 or f"{key}_code" not in result:
+        raise BenchError(f"the fitted model has no single null at N = {2 * LOOP_M}, see {folder}")
+    return int(result[f"{key}_code"])
+
+
+def codes_at(columns, times, vdd):
+    """pcode from the logic's outputs at each time."""
+    time = measure.column(columns, "time")
+    bits = [measure.column(columns, f"v(l_pcode{i})") for i in range(5)]
+    codes = []
+    for t in times:
+        if not time[0] <= t <= time[-1]:
+            raise BenchError(f"no pcode at {t:.4g} s, the run spans {time[0]:.4g} to {time[-1]:.4g} s")
+        codes.append(sum(int(np.interp(t, time, bit) > vdd / 2) << i for i, bit in enumerate(bits)))
+    return codes
+
+
+def update_errors(codes, null, updates=LMS_UPDATES, first=LMS_FIRST_EDGE):
+    """Window ends at which the code does not step by one toward the null,
+    and code changes at any other edge. codes[k] is the code after reference
+    edge k, from edge first on."""
+    errors = 0
+    for k in range(first + 1, len(codes)):
+        before, after = codes[k - 1], codes[k]
+        if k in updates:
+            toward = 1 if before < null else -1 if before > null else 0
+            errors += int(toward == 0 or after - before != toward)
+        else:
+            errors += int(after != before)
+    missing = [k for k in updates if k >= len(codes)]
+    return errors + len(missing)
+
+
+def lms_sign(folder, fit, vdd):
+    """Code steps from four codes either side of the model's null, with the
+    dither and LMS on, in the settling run's form."""
+    null = model_null(folder / "null", fit)
+    figures = {"lms_null_code": null}
+    errors = 0
+    for side, offset in (("above", LMS_SIDE), ("below", -LMS_SIDE)):
+        start = null + offset
+        if not 6 <= start <= 31:
+            raise BenchError(f"start code {start} is outside the LMS range")
+        last = max(LMS_UPDATES) + 1
+        columns, minutes, _ = settling_run(folder / side, fit, vdd, cycles=last + 0.75, step_ps=0.0, pcode=start,
+                                           control=CONTROL_CALIBRATE, write=(3, start, LMS_FIRST_EDGE - 1))
+        time = measure.column(columns, "time")
+        reference = measure.edge_times(time, measure.column(columns, "v(ref)"), vdd / 2)
+        if reference.size < last + 1:
+            raise BenchError(f"{reference.size} reference edges in the {side} run, {last + 1} needed")
+        codes = codes_at(columns, reference[:last + 1] + 0.5 / REFERENCE_HZ, vdd)
+        if codes[LMS_FIRST_EDGE] != start:
+            raise BenchError(f"the {side} run holds pcode {codes[LMS_FIRST_EDGE]} after the write of {start}")
+        (folder / f"{side}_codes.json").write_text(json.dumps(codes))
+        errors += update_errors(codes, null)
+        figures[f"lms_{side}_start"] = start
+        for number, k in enumerate(LMS_UPDATES, start=1):
+            figures[f"lms_{side}_code{number}"] = codes[k]
+        figures[f"lms_{side}_cpu_minutes"] = minutes
+    figures["lms_sign_errors"] = errors
     return figures
 
 
@@ -437,14 +785,18 @@ def read_model_offsets(path):
     return [float(row["offset_ps"]) for row in rows]
 
 
-def plot_lock(path, transistor_ps, settle_ps, model_ps, settle):
+def pyplot():
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError as error:
         raise BenchError(f"plot needs matplotlib: {error}") from None
-    import numpy as np
+    return plt
+
+
+def plot_lock(path, transistor_ps, settle_ps, model_ps, settle):
+    plt = pyplot()
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     axes[0].plot(np.arange(len(settle_ps)), settle_ps, "-", label="settling run", linewidth=0.8)
     axes[0].plot(np.arange(len(model_ps)), model_ps, "--", label="model", linewidth=0.8)
@@ -466,13 +818,64 @@ def plot_lock(path, transistor_ps, settle_ps, model_ps, settle):
     plt.close(figure)
 
 
+def plot_full(path, transistor_ps, model_ps, columns):
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    axes[0].plot(np.arange(len(model_ps)), model_ps, "-", label="model", linewidth=0.8)
+    axes[0].plot(np.arange(len(transistor_ps)), transistor_ps, ".", label="whole loop on transistors",
+                 markersize=3)
+    axes[0].set_ylabel("fb - ref at PFD (ps)")
+    axes[0].legend(fontsize=8)
+    axes[0].grid(alpha=0.3)
+    time = measure.column(columns, "time")
+    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, "v(xtop.vi)"), label="vi", linewidth=0.8)
+    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, "v(xtop.vp)"), label="vp", linewidth=0.3)
+    axes[1].set_xlabel("reference cycle")
+    axes[1].set_ylabel("V")
+    axes[1].legend(fontsize=8)
+    axes[1].grid(alpha=0.3)
+    figure.suptitle(f"BELQ whole transistor loop to lock from a 1 ns step, N = 16, {corner()}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def loop_full(plot=None):
+    """The whole transistor loop run to lock from the 1 ns step, with the
+    model from the same start."""
+    folder = workdir("loop_full")
+    vdd = spice.corner_vdd(corner())
+    started = cpu_minutes()
+    fit = loop_fit(folder)
+    figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
+    columns, minutes, tstop, preset = transistor_run(folder / "transistor", fit, vdd, round(FULL_US * 1e-6 * REFERENCE_HZ))
+    figures.update(measure.loop_figures(columns, 2 * LOOP_M, SIGNALS, vdd))
+    reference, transistor_ps = offsets_ps(columns, vdd)
+    end_ppm, ring_end_ppm = end_error_ppm(columns, reference, fit, preset.vi, vdd)
+    figures.update(freq_error_start_ppm=preset.error_ppm, freq_error_end_ppm=end_ppm,
+                   ring_error_end_ppm=ring_end_ppm, transistor_cycles=len(transistor_ps),
+                   transistor_cpu_minutes=minutes, transistor_cpu_minutes_per_us=minutes / (tstop * 1e6))
+    model_ps = model_step(folder / "model", fit, preset.vi, transistor_ps[0], len(transistor_ps) + 4,
+                          preset.error_ppm)
+    figures["step_error_pct"] = measure.step_error_pct(model_ps[:len(transistor_ps)], transistor_ps)
+    figures["step_tau_ratio"] = measure.tau37_ratio(model_ps[:len(transistor_ps)], transistor_ps)[2]
+    figures["model_static_phase_error_ps"] = measure.static_phase_error_ps(
+        np.asarray(model_ps[:len(transistor_ps)]) * 1e-12)
+    if plot:
+        plot_full(Path(plot), transistor_ps, model_ps, columns)
+    figures["cpu_minutes"] = cpu_minutes()
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("bench", choices=("model", "loop", "loop-full"))
     parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
     args = parser.parse_args()
+    benches = {"model": lambda: model_bench(), "loop": lambda: loop_bench(args.plot),
+               "loop-full": lambda: loop_full(args.plot)}
     try:
-        figures = model_bench() if args.bench == "model" else loop_bench(args.plot)
+        figures = benches[args.bench]()
     except (BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
             subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -14,10 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLED_CYCLES = 16
-RUNT_SHARE     = 0.40
-TAU_LEVEL      = 0.37
-STEP_CYCLES    = 10
+SETTLED_CYCLES  = 16
+RUNT_SHARE      = 0.40
+TAU_LEVEL       = 0.37
+STEP_CYCLES     = 10
+MINIMUM_PERIODS = 20
 
 
 class MeasureError(ValueError):
@@ -217,8 +218,67 @@ def count_error(oscillator_edges, feedback_edges, n):
 
 
 # ----------------------------------------------------------------------------
+# Oscillator frequency
+# ----------------------------------------------------------------------------
+def mean_frequency_hz(edges, start=None, stop=None, periods=MINIMUM_PERIODS):
+    """Mean frequency (Hz) over the whole periods between the first and the last
+    rising edge from start to stop (s). Fewer than periods periods raise."""
+    edges = np.asarray(edges, dtype=float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < periods + 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} oscillator periods in the window, {periods} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("oscillator edges out of order")
+    return (edges.size - 1) / float(edges[-1] - edges[0])
+
+
+def frequency_at(edges, at, start=None, stop=None, periods=MINIMUM_PERIODS):
+    """Frequency (Hz) at time at, and its slope (Hz/s), from a straight line
+    through the periods between the rising edges from start to stop (s), so
+    that a drifting oscillator is read where it is at that time."""
+    edges = np.asarray(edges, dtype=float)
+    mean_frequency_hz(edges, start, stop, periods)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    period = np.diff(edges)
+    middle = 0.5 * (edges[1:] + edges[:-1]) - at
+    slope, intercept = np.polyfit(middle, period, 1)
+    if intercept <= 0:
+        raise MeasureError(f"period trend reaches zero before {at:g} s")
+    return 1.0 / intercept, -slope / intercept ** 2
+
+
+def frequency_error_ppm(edges, nominal_hz, start=None, stop=None, periods=MINIMUM_PERIODS):
+    """Mean frequency over the window against nominal_hz (ppm, positive = fast)."""
+    if not nominal_hz > 0:
+        raise MeasureError(f"nominal frequency {nominal_hz!r} is not positive")
+    return (mean_frequency_hz(edges, start, stop, periods) / nominal_hz - 1.0) * 1e6
+
+
+# ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
+def window_mean(time, values, start, stop):
+    """Time average of a sampled signal from start to stop (s), trapezoidal,
+    with the window's ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.broadcast_to(np.asarray(values, dtype=float), time.shape)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not within the run "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    inner = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inner], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inner],
+                                    [np.interp(stop, time, values)]))
+    segments = np.diff(window_time) * 0.5 * (window_values[1:] + window_values[:-1])
+    return float(np.sum(segments)) / (stop - start)
+
+
 def power_mw(time, supply_voltage, supply_current, start, stop):
     """Average power (mW) delivered by a supply source from start to stop (s).
 
@@ -227,18 +287,7 @@ def power_mw(time, supply_voltage, supply_current, start, stop):
     """
     time = np.asarray(time, dtype=float)
     voltage = np.broadcast_to(np.asarray(supply_voltage, dtype=float), time.shape)
-    power = -voltage * np.asarray(supply_current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not within the run "
-                           f"{time[0]:g} to {time[-1]:g} s")
-
-    # window with interpolated ends
-    inner = (time > start) & (time < stop)
-    window_time = np.concatenate(([start], time[inner], [stop]))
-    ends = np.interp([start, stop], time, power)
-    window_power = np.concatenate(([ends[0]], power[inner], [ends[1]]))
-    segments = np.diff(window_time) * 0.5 * (window_power[1:] + window_power[:-1])
-    average = float(np.sum(segments)) / (stop - start)
+    average = window_mean(time, -voltage * np.asarray(supply_current, dtype=float), start, stop)
 
     # A negative average is taken as a current of the wrong sign, not as a
     # supply that absorbs power.

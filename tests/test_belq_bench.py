@@ -4,9 +4,11 @@
 import math
 import subprocess
 
+import numpy as np
 import pytest
 
 import belq_bench
+import measure
 from belq_bench import BenchError
 
 REST = belq_bench.VP_REST
@@ -189,7 +191,7 @@ def test_preset_levels_band_bits(tmp_path, band, bits):
 
 def test_preset_levels_codes(tmp_path):
     sources = levels(belq_bench.preset_levels(tmp_path, 0, 1.2))
-    outputs = set(belq_bench.LOGIC_OUTPUTS.split()) - {"cal_failed"}
+    outputs = set(belq_bench.LOGIC_OUTPUTS.split()) - {"cal_failed", "l_lock", "l_loss"}
     assert set(sources) == outputs
     assert [sources[f"l_pcode{i}"] for i in (4, 3, 2, 1, 0)] == [1.2, 0, 0, 0, 0]
     assert [sources[f"l_mod{i}"] for i in (3, 2, 1, 0)] == [1.2, 0, 0, 0]
@@ -264,3 +266,209 @@ def test_model_parameters_missing_fit_fails():
 def test_model_parameters_zero_frequency_fails():
     with pytest.raises(ZeroDivisionError):
         belq_bench.model_parameters(dict(FIT, target_mhz=0.0))
+
+
+# ----------------------------------------------------------------------------
+# Preset vi
+# ----------------------------------------------------------------------------
+def test_next_vi_from_fitted_gain():
+    runs = [{"vi": 0.9, "error_ppm": 1000.0}]
+    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.898)
+
+
+def test_next_vi_secant():
+    runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.898, "error_ppm": 200.0}]
+    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.8975)
+    runs = [{"vi": 0.898, "error_ppm": 200.0}, {"vi": 0.9, "error_ppm": 1000.0}]
+    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.8975)
+
+
+def test_next_vi_same_error_uses_gain():
+    runs = [{"vi": 0.9, "error_ppm": -500.0}, {"vi": 0.91, "error_ppm": -500.0}]
+    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.911)
+
+
+def test_next_vi_falling_error_fails():
+    runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.91, "error_ppm": 1500.0}]
+    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.88)
+    runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.91, "error_ppm": 500.0}]
+    with pytest.raises(BenchError):
+        belq_bench.next_vi(runs, 5e5)
+
+
+# ----------------------------------------------------------------------------
+# Frequency error at the end of the whole transistor run
+# ----------------------------------------------------------------------------
+def loop_columns(ring_hz, vi, vp, cycles=8, step=5e-12):
+    """ck_t at ring_hz with vi, vp and vmid constant, and the reference edges."""
+    time = np.arange(0, cycles * 20e-9 + step / 2, step)
+    phase = (time * ring_hz) % 1.0
+    vp_column = np.full(time.size, 0.85 + vp)
+    vp_column[0] = 0.85
+    columns = {"time": time, "v(ck_t)": np.where(phase < 0.5, VDD, 0.0),
+               "v(xtop.vi)": np.full(time.size, vi), "v(xtop.vp)": vp_column}
+    return columns, 1e-9 + 20e-9 * np.arange(cycles)
+
+
+def test_end_error_of_fast_ring():
+    fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
+    columns, reference = loop_columns(802.4e6, 0.9, 0.0)
+    free, ring = belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+    assert ring == pytest.approx(3000.0, abs=30.0)
+    assert free == pytest.approx(3000.0, abs=30.0)
+
+
+def test_end_error_less_control_voltages():
+    # 0.3% fast with vi 1 mV up and vp 2 mV up: 400 * 1 + 150 * 2 kHz of it is the loop's
+    fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
+    columns, reference = loop_columns(802.4e6, 0.901, 0.002)
+    free, ring = belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+    assert ring == pytest.approx(3000.0, abs=30.0)
+    assert free == pytest.approx(3000.0 - 700e3 / 800e6 * 1e6, abs=30.0)
+    free_down, _ = belq_bench.end_error_ppm(columns, reference, fit, 0.902, VDD)
+    assert free_down - free == pytest.approx(1000.0, abs=1.0)
+
+
+def test_end_error_short_run_fails():
+    fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
+    columns, reference = loop_columns(800e6, 0.9, 0.0, cycles=4)
+    with pytest.raises(BenchError):
+        belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+
+
+# ----------------------------------------------------------------------------
+# LMS sign
+# ----------------------------------------------------------------------------
+def code_record(start, steps, last=131, first=3):
+    """Code after each reference edge: 16 before the write, start from edge
+    first, then each (edge, code) in steps."""
+    codes = [16] * first + [start] * (last + 1 - first)
+    for edge, code in steps:
+        codes[edge:] = [code] * (last + 1 - edge)
+    return codes
+
+
+@pytest.mark.parametrize("start, steps", [
+    (20, [(98, 19), (130, 18)]),
+    (12, [(98, 13), (130, 14)]),
+], ids=["above", "below"])
+def test_update_errors_toward_null(start, steps):
+    assert belq_bench.update_errors(code_record(start, steps), 16) == 0
+
+
+@pytest.mark.parametrize("start, steps, errors", [
+    (20, [(98, 21), (130, 22)], 2),
+    (12, [(98, 11), (130, 12)], 1),
+    (20, [(130, 19)], 1),
+    (12, [], 2),
+    (20, [(98, 18), (130, 17)], 1),
+    (20, [(50, 19), (98, 18), (130, 17)], 1),
+], ids=["away above", "away then back below", "first missing", "both missing", "two codes", "early change"])
+def test_update_errors_counted(start, steps, errors):
+    assert belq_bench.update_errors(code_record(start, steps), 16) == errors
+
+
+def test_update_errors_short_record():
+    codes = code_record(20, [(98, 19)], last=110)
+    assert belq_bench.update_errors(codes, 16) == 1
+
+
+def test_codes_from_logic_outputs():
+    time = np.array([0.0, 1e-9, 1.01e-9, 2e-9])
+    code_a, code_b = 0b10110, 0b01001
+    columns = {"time": time}
+    for i in range(5):
+        levels = [VDD * (code_a >> i & 1)] * 2 + [VDD * (code_b >> i & 1)] * 2
+        columns[f"v(l_pcode{i})"] = np.array(levels)
+    assert belq_bench.codes_at(columns, [0.5e-9, 1.5e-9], VDD) == [code_a, code_b]
+    with pytest.raises(BenchError):
+        belq_bench.codes_at(columns, [3e-9], VDD)
+
+
+def test_register_write_sources(tmp_path):
+    path = belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=(3, 20, 55e-9))
+    text = path.read_text()
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("vreg_") and "pwl" not in line:
+            levels[fields[1]] = float(fields[3])
+    assert [levels[f"reg_a{i}"] for i in (2, 1, 0)] == [0, VDD, VDD]
+    assert [levels[f"reg_d{i}"] for i in range(7, -1, -1)] == [0, 0, 0, VDD, 0, VDD, 0, 0]
+    assert "pwl(0 1.8000 5.500000e-08 1.8000 5.510000e-08 0)" in text
+    inputs = next(line for line in text.splitlines() if line.startswith("abridge_in")).split("]")[0]
+    assert inputs.split("[")[1].split() == ["ref", "fb", "bb", "rst_n", "reg_we", "reg_a2", "reg_a1",
+                                            "reg_a0"] + [f"reg_d{i}" for i in range(7, -1, -1)]
+
+
+def test_no_register_write(tmp_path):
+    text = belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD).read_text()
+    assert "reg_we" not in text
+    assert f"[{belq_bench.LOGIC_INPUTS}]" in text
+
+
+@pytest.mark.parametrize("write", [(8, 20, 1e-9), (3, 256, 1e-9), (3, 20, 0.0)])
+def test_register_write_out_of_range_fails(tmp_path, write):
+    with pytest.raises(BenchError):
+        belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=write)
+
+
+@pytest.mark.parametrize("m, models", [(8, ["one", "zero", "zero", "zero"]), (7, ["zero", "one", "one", "one"])])
+def test_modulus_latch(tmp_path, m, models):
+    lines = [l.split() for l in belq_bench.modulus_latch(tmp_path, m).read_text().splitlines() if l.startswith("a")]
+    assert [fields[0] for fields in lines] == ["alatch3", "alatch2", "alatch1", "alatch0"]
+    assert [fields[-1] for fields in lines] == [f"modulus_{name}" for name in models]
+
+
+@pytest.mark.parametrize("m", [2, 10])
+def test_modulus_latch_out_of_range_fails(tmp_path, m):
+    with pytest.raises(BenchError):
+        belq_bench.modulus_latch(tmp_path, m)
+
+
+# ----------------------------------------------------------------------------
+# A ring 0.3% fast of its preset against the model
+# ----------------------------------------------------------------------------
+TT_FIT = {
+    "target_mhz":    800.0,
+    "rp_kohm":       20.0,
+    "vmid_v":        0.85,
+    "kvi_mhz_per_v": 534.0,
+    "kvp_mhz_per_v": 162.0,
+    "ii_ua":         2.48,
+    "ii_up_ua":      2.47,
+    "ii_dn_ua":      2.49,
+    "ip_unit_ua":    2.18,
+    "reset_ps":      132.0,
+}
+
+
+@pytest.fixture(scope="module")
+def fast_ring(tmp_path_factory):
+    """Offsets of a loop whose ring runs 0.3% fast of its preset, the error
+    read from its edges, and the model started without and with that error."""
+    folder = tmp_path_factory.mktemp("fast_ring")
+    time = np.arange(0, 60e-9, 5e-12)
+    ring = np.where((time * 802.4e6) % 1.0 < 0.5, VDD, 0.0)
+    error_ppm = measure.frequency_error_ppm(measure.edge_times(time, ring, VDD / 2), 800e6)
+    loop = belq_bench.model_step(folder, TT_FIT, 0.95, 1000.0, 200, error_ppm=3000.0)
+    nominal = belq_bench.model_step(folder, TT_FIT, 0.95, loop[0], 200)
+    matched = belq_bench.model_step(folder, TT_FIT, 0.95, loop[0], 200, error_ppm=error_ppm)
+    return error_ppm, np.array(loop[:16]), np.array(nominal[:16]), np.array(matched[:16])
+
+
+def test_fast_ring_error_read(fast_ring):
+    error_ppm, *_ = fast_ring
+    assert error_ppm == pytest.approx(3000.0, abs=20.0)
+
+
+def test_fast_ring_fails_agreement(fast_ring):
+    _, loop, nominal, _ = fast_ring
+    assert measure.step_error_pct(nominal, loop) > 20.0
+    assert not 0.8 <= measure.tau37_ratio(nominal, loop)[2] <= 1.2
+
+
+def test_fast_ring_agrees_with_model_started_alike(fast_ring):
+    _, loop, _, matched = fast_ring
+    assert measure.step_error_pct(matched, loop) < 1.0
+    assert measure.tau37_ratio(matched, loop)[2] == pytest.approx(1.0, abs=0.02)

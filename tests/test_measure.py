@@ -267,6 +267,87 @@ def test_count_no_period():
 
 
 # ----------------------------------------------------------------------------
+# Oscillator frequency
+# ----------------------------------------------------------------------------
+FAST = PERIOD / 1.003
+
+
+def ring_waveform(period, stop, first=0.4e-9):
+    time = grid(stop)
+    rises = np.arange(first, stop - period, period)
+    return time, square(time, toggles(rises, period / 2))
+
+
+@pytest.mark.parametrize("period, ppm", [(FAST, 3000.0), (PERIOD * 1.003, -2991.0)], ids=["fast", "slow"])
+def test_frequency_error_of_ring_waveform(period, ppm):
+    time, voltage = ring_waveform(period, 60e-9)
+    edges = measure.edge_times(time, voltage, VDD / 2)
+    assert measure.frequency_error_ppm(edges, 1 / PERIOD) == pytest.approx(ppm, abs=2.0)
+    assert measure.mean_frequency_hz(edges) == pytest.approx(1 / period, rel=2e-6)
+
+
+def test_frequency_window():
+    # 0.3% fast up to 30 ns, on the nominal period after it
+    early = 0.4e-9 + FAST * np.arange(24)
+    late = early[-1] + PERIOD * np.arange(1, 30)
+    edges = np.concatenate((early, late))
+    assert measure.frequency_error_ppm(edges, 1 / PERIOD, stop=early[-1]) == pytest.approx(3000.0, abs=1e-6)
+    assert measure.frequency_error_ppm(edges, 1 / PERIOD, start=early[-1]) == pytest.approx(0.0, abs=1e-6)
+    whole = (52 / (23 / 1.003 + 29) - 1) * 1e6
+    assert measure.frequency_error_ppm(edges, 1 / PERIOD) == pytest.approx(whole, abs=1e-6)
+
+
+def test_frequency_rejects():
+    edges = 0.4e-9 + PERIOD * np.arange(30)
+    with pytest.raises(MeasureError):
+        measure.mean_frequency_hz(edges[:20])
+    with pytest.raises(MeasureError):
+        measure.mean_frequency_hz(edges, start=20e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_frequency_hz(edges[::-1])
+    with pytest.raises(MeasureError):
+        measure.frequency_error_ppm(edges, 0.0)
+    assert measure.mean_frequency_hz(edges[:3], periods=2) == pytest.approx(1 / PERIOD)
+
+
+def chirp_edges(f0, rate, count):
+    """Rising edges of an oscillator whose frequency starts at f0 and rises by
+    rate (Hz/s): the phase f0 t + rate t^2 / 2 passes each whole cycle."""
+    cycles = np.arange(count + 1)
+    return (np.sqrt(f0 ** 2 + 2 * rate * cycles) - f0) / rate
+
+
+def test_frequency_at_drifting_ring():
+    # 800 MHz rising by 10 ppm/ns, read 0.3% fast of the start at 300 ns
+    edges = chirp_edges(800e6, 8e12, 400)
+    frequency, slope = measure.frequency_at(edges, 300e-9, start=250e-9)
+    assert frequency == pytest.approx(800e6 * (1 + 10e-6 * 300), rel=2e-6)
+    assert slope == pytest.approx(8e12, rel=1e-2)
+    assert measure.frequency_at(edges, 0.0, stop=50e-9)[0] == pytest.approx(800e6, rel=2e-6)
+
+
+def test_frequency_at_steady_ring():
+    edges = 0.4e-9 + FAST * np.arange(40)
+    frequency, slope = measure.frequency_at(edges, 0.0)
+    assert frequency == pytest.approx(1 / FAST, rel=1e-9)
+    assert abs(slope) < 1e3
+    with pytest.raises(MeasureError):
+        measure.frequency_at(edges[:10], 0.0)
+
+
+def test_window_mean():
+    time = np.array([0, 1e-9, 3e-9, 4e-9])
+    values = np.array([0.0, 1.0, 1.0, 3.0])
+    assert measure.window_mean(time, values, 0, 4e-9) == pytest.approx(4.5 / 4)
+    assert measure.window_mean(time, values, 0.5e-9, 1e-9) == pytest.approx(0.75)
+    assert measure.window_mean(time, values, 3e-9, 4e-9) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, values, 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, values, 2e-9, 2e-9)
+
+
+# ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
 def test_power_trapezoid(cases):
