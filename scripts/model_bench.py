@@ -37,9 +37,36 @@ def band_table(folder):
     return records, {point: freq for point, freq, _, _ in records}
 
 
-def write_table(path, records):
+def write_table(path, table):
+    records = [(point, freq, 0.0, 0.0) for point, freq in table.items()]
     vco_sweep.write_csv(path, corner(), records)
     return path
+
+
+def fit_operating(folder, table, target_mhz, vp_rest):
+    """Band nearest the target at the preset, the vi that puts it on the target,
+    and both gains there. The points run here join the table, whose vp points
+    give the model its proportional gain."""
+    band = vco_sweep.nearest_band(table, target_mhz)
+    guess = table[(band, vco_sweep.VI_HIGH, vco_sweep.VP_REST)] * 1.15
+    records = vco_sweep.run_points(vco_sweep.gain_points(band), folder, corner(),
+                                   f"ring_{int(target_mhz)}_gain", first_guess=guess)
+    table.update({point: freq for point, freq, _, _ in records})
+    vi = round(belq_bench.lock_voltage(table, band, target_mhz), 4)
+    vp = round(vp_rest, 4)
+    step_i, step_p = belq_bench.VI_STEP, belq_bench.VP_STEP
+    around = [(band, round(vi - step_i, 4), vp), (band, round(vi + step_i, 4), vp),
+              (band, vi, round(vp - step_p, 4)), (band, vi, round(vp + step_p, 4))]
+    operating = {point: freq for point, freq, _, _ in
+                 vco_sweep.run_points(sorted(around, key=lambda p: -p[1] - p[2]), folder, corner(),
+                                      f"ring_{int(target_mhz)}_operating", first_guess=guess)}
+    kv_i = vco_sweep.slope(operating, band, around[0][1:], around[1][1:])
+    kv_p = vco_sweep.slope(operating, band, around[2][1:], around[3][1:])
+    if kv_i <= 0 or kv_p <= 0:
+        raise BenchError(f"band {band}: gains {kv_i:.1f} and {kv_p:.1f} MHz/V are not positive")
+    return {"band": band, "f_preset_mhz": table[(band, vco_sweep.VI_PRESET, vco_sweep.VP_REST)],
+            "kvi_mhz_per_v": kv_i, "kvp_mhz_per_v": kv_p, "vi_lock": vi, "vp_rest": vp_rest,
+            "target_mhz": target_mhz}
 
 
 def worse_bandwidth(figures, n, low=1.6, high=2.4):
@@ -59,11 +86,11 @@ def null_figures(result, n):
 # ----------------------------------------------------------------------------
 # Cold start
 # ----------------------------------------------------------------------------
-def cold_start(folder, table_path, m, params):
+def cold_start(folder, table_path, m, params, build):
     """Reset to lock at modulus m. A run that never locks returns None for its time."""
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [sys.executable, str(LOGIC_BENCH), "coldstart", "--table", str(table_path), "--m", str(m),
-                 "--out", str(folder), "--build", str(folder.parent / "logic_build")]
+                 "--out", str(folder), "--build", str(build)]
     arguments += [f"--param={k}={v}" for k, v in params.items()]
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
     (folder / "coldstart.log").write_text(result.stdout + result.stderr)
@@ -85,16 +112,17 @@ def cold_start(folder, table_path, m, params):
 def model_bench():
     folder = workdir("model")
     figures = {}
-    records, table = band_table(folder / "ring")
-    table_path = write_table(folder / "ring_table.csv", records)
-    blocks = belq_bench.fit_pumps(folder / "pumps", belq_bench.VI_PRESET)
-    blocks.update(belq_bench.fit_detector(folder / "detector"))
+    build = folder / "model_build"
+    _, table = band_table(folder / "ring")
+    detector = belq_bench.fit_detector(folder / "detector")
 
+    # each N at its own operating point, the pumps at its vi
     fits = {}
     for n in (8, 16):
-        fit = belq_bench.fit_ring(folder / "ring", n * belq_bench.REFERENCE_HZ / 1e6, table,
-                                  vp_rest=blocks["vmid_v"])
-        fit.update(blocks)
+        vmid = belq_bench.fit_loop_pumps(folder / f"pumps_preset_n{n}", belq_bench.VI_PRESET)["vmid_v"]
+        fit = fit_operating(folder / "ring", table, n * belq_bench.REFERENCE_HZ / 1e6, vmid)
+        fit.update(belq_bench.fit_loop_pumps(folder / f"pumps_n{n}", fit["vi_lock"]))
+        fit.update(detector)
         fits[n] = fit
         (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
         figures[f"band_n{n}"] = fit["band"]
@@ -103,12 +131,17 @@ def model_bench():
         figures[f"kvp_n{n}_mhz_per_v"] = fit["kvp_mhz_per_v"]
         figures[f"kvi_per_v_n{n}"] = fit["kvi_mhz_per_v"] / fit["target_mhz"]
         figures[f"kvp_per_v_n{n}"] = fit["kvp_mhz_per_v"] / fit["target_mhz"]
+        figures[f"ii_n{n}_ua"] = fit["ii_ua"]
+        figures[f"ip_unit_n{n}_ua"] = fit["ip_unit_ua"]
+    figures["reset_ps"] = detector["reset_ps"]
+    table_path = write_table(folder / "ring_table.csv", table)
 
     # bandwidth after trim and the calibration null, each N with its own gains
     trims = {}
     for n in (8, 16):
         params = belq_bench.model_parameters(fits[n])
-        result = belq_bench.run_model("bandwidth", folder / f"model_n{n}", params, ["--fitted", "--jobs", "2"])
+        result = belq_bench.run_model("bandwidth", folder / f"model_n{n}", params,
+                                      ["--fitted", "--jobs", "2", "--build", str(build)])
         m = n // 2
         for side in ("low", "high"):
             key = f"bw_trim_m{m}_p1_i1_{side}_mhz"
@@ -120,15 +153,15 @@ def model_bench():
         figures[f"trim_pcode_n{n}"] = result[f"trim_m{m}_p1_i1_pcode"]
         figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{m}_c16_mhz"]
         trims[n] = int(result[f"trim_m{m}_p1_i1_pcode"])
-        null = belq_bench.run_model("null", folder / f"null_n{n}", params, ["--fitted", "--jobs", "2",
-                                                                           f"--m={m}"])
+        null = belq_bench.run_model("null", folder / f"null_n{n}", params,
+                                    ["--fitted", "--jobs", "2", f"--m={m}", "--build", str(build)])
         figures.update(null_figures(null, n))
 
     # reset to lock at every modulus, gains of the nearer N
     lock_times, unlocked = {}, 0
     for m in MODULI:
         params = belq_bench.model_parameters(fits[8 if m <= 6 else 16])
-        time_us, result = cold_start(folder / f"coldstart_m{m}", table_path, m, params)
+        time_us, result = cold_start(folder / f"coldstart_m{m}", table_path, m, params, build)
         if time_us is None:
             unlocked += 1
             figures[f"lock_time_m{m}_us"] = float("nan")
