@@ -95,14 +95,13 @@ def cold_start(folder, table_path, m, params, build):
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
     (folder / "coldstart.log").write_text(result.stdout + result.stderr)
     figures = spice.parse_figures(result.stdout)
-    if result.returncode != 0 and "lock_time_us" in figures:
-        raise BenchError(f"cold start at M = {m} printed a lock time and failed, see {folder}")
+    errors = [line for line in result.stderr.splitlines() if line.startswith("error:")]
     if result.returncode != 0:
-        if "locked = 0" not in result.stdout:
+        if errors != ["error: the loop never locked"]:
             raise BenchError(f"cold start at M = {m} failed: {result.stderr.strip()[-400:]}")
         return None, figures
-    if "lock_time_us" not in figures:
-        raise BenchError(f"cold start at M = {m} printed no lock_time_us, see {folder}")
+    if not figures.get("lock_time_us", -1.0) > 0:
+        raise BenchError(f"cold start at M = {m} printed no lock time, see {folder}")
     return figures["lock_time_us"], figures
 
 
