@@ -44,13 +44,28 @@ xln3b   p7    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=2.25  l=0.15  ad=0.6
 xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=2.8   l=0.15  ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * starving devices on the shared source rail
-* The gate-to-vdd device keeps the ring running with vi and vp at vss and sets
-* how lightly it is starved. The vp device gives Kv_p of about 0.25 f per volt.
-* Long channels here because the rail current noise sets the flicker noise.
-xsfix   vsn   vdd   vss   vss  sky130_fd_pr__nfet_01v8    w=3.6   l=0.5   ad=1.044 as=1.044 pd=7.78 ps=7.78
-xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8    w=9     l=0.5   ad=2.610 as=2.610 pd=18.58 ps=18.58
-xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8    w=3.8   l=0.5   ad=1.102 as=1.102 pd=8.18 ps=8.18
-xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8    w=4     l=4     ad=1.160 as=1.160 pd=8.58 ps=8.58
+* The fixed path keeps the ring running with vi and vp at vss. Its resistor's
+* current moves less over the corners than a transistor's, which keeps the slow
+* corner's top band fast, and the gate-to-vdd device carries the rest, so the
+* vi share of the current and the tuning spans stay alike at ss and ff.
+* The vi device is nfet_01v8_lvt because a regular nfet has no gain below about
+* 0.65 V, which put Kv_i/f near 0.7 per volt at the slow corner's operating
+* points. The vp device gives Kv_p of about 0.25 f per volt. Long channels here
+* because the rail current noise sets the flicker noise.
+xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=5.73 l=6.15
+xsfix   vsn   vdd   vss   vss  sky130_fd_pr__nfet_01v8     w=2.4   l=0.5   ad=0.696 as=0.696 pd=5.38 ps=5.38
+xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=18    l=2     ad=5.220 as=5.220 pd=36.58 ps=36.58
+xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8     w=4.4   l=0.5   ad=1.276 as=1.276 pd=9.38 ps=9.38
+xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8     w=4     l=4     ad=1.160 as=1.160 pd=8.58 ps=8.58
+
+* vi gain for bands 14 and 15
+* These bands carry the least capacitance, so the starved edge is a smaller part
+* of their period and they tune least. Band bits 3 to 1 switch in a second vi
+* device that keeps their span above 25%.
+xsvb    vsn   vi    vb1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=2     ad=2.320 as=2.320 pd=16.58 ps=16.58
+xsb3    vb1   band3 vb2   vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.870 as=0.870 pd=6.58 ps=6.58
+xsb2    vb2   band2 vb3   vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.870 as=0.870 pd=6.58 ps=6.58
+xsb1    vb3   band1 vss   vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * band bit inverters
 * A band bit at 1 opens its switches, so code 0 is the slowest band.
@@ -65,107 +80,110 @@ xbp3    bandb3 band3 vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  ad=0.
 
 * band capacitors, binary weighted on every node
 * Lengths include the 0.15 um MIM edge growth so the weights are exactly 1:2:4:8.
-* A switch scales with its capacitor, so every bit has the same time constant.
+* The switches of bits 1 to 3 are a third to a half of the width that would give
+* every bit the same time constant. Their junctions load the ring in band 15,
+* and their time constant stays under a tenth of a cycle wherever their bit is 0.
 * While a bit is 1 its tie device joins the open switch node to the ring node,
 * so the node follows the ring swing from vsn up and the switch stays off. A
 * floating node kept its history and moved the band by up to 2%, and keepers to
-* vss made the open switch conduct at the bottom of every cycle.
+* vss made the open switch conduct at the bottom of every cycle. A tie shares
+* its switch's drain and, in pairs, its ring node contact.
 xsw00   sw00  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw01   sw01  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw02   sw02  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw03   sw03  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw01   sw01  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw02   sw02  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw03   sw03  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb00   p0    sw00  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb01   p0    sw01  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb02   p0    sw02  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb03   p0    sw03  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie00  sw00  band0  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie01  sw01  band1  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie02  sw02  band2  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie03  sw03  band3  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie00  sw00  band0  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie01  sw01  band1  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie02  sw02  band2  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie03  sw03  band3  p0    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw10   sw10  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw11   sw11  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw12   sw12  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw13   sw13  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw11   sw11  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw12   sw12  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw13   sw13  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb10   p1    sw10  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb11   p1    sw11  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb12   p1    sw12  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb13   p1    sw13  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie10  sw10  band0  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie11  sw11  band1  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie12  sw12  band2  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie13  sw13  band3  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie10  sw10  band0  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie11  sw11  band1  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie12  sw12  band2  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie13  sw13  band3  p1    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw20   sw20  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw21   sw21  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw22   sw22  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw23   sw23  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw21   sw21  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw22   sw22  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw23   sw23  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb20   p2    sw20  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb21   p2    sw21  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb22   p2    sw22  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb23   p2    sw23  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie20  sw20  band0  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie21  sw21  band1  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie22  sw22  band2  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie23  sw23  band3  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie20  sw20  band0  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie21  sw21  band1  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie22  sw22  band2  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie23  sw23  band3  p2    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw30   sw30  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw31   sw31  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw32   sw32  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw33   sw33  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw31   sw31  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw32   sw32  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw33   sw33  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb30   p3    sw30  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb31   p3    sw31  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb32   p3    sw32  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb33   p3    sw33  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie30  sw30  band0  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie31  sw31  band1  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie32  sw32  band2  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie33  sw33  band3  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie30  sw30  band0  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie31  sw31  band1  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie32  sw32  band2  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie33  sw33  band3  p3    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw40   sw40  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw41   sw41  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw42   sw42  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw43   sw43  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw41   sw41  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw42   sw42  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw43   sw43  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb40   p4    sw40  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb41   p4    sw41  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb42   p4    sw42  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb43   p4    sw43  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie40  sw40  band0  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie41  sw41  band1  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie42  sw42  band2  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie43  sw43  band3  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie40  sw40  band0  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie41  sw41  band1  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie42  sw42  band2  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie43  sw43  band3  p4    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw50   sw50  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw51   sw51  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw52   sw52  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw53   sw53  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw51   sw51  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw52   sw52  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw53   sw53  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb50   p5    sw50  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb51   p5    sw51  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb52   p5    sw52  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb53   p5    sw53  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie50  sw50  band0  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie51  sw51  band1  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie52  sw52  band2  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie53  sw53  band3  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie50  sw50  band0  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie51  sw51  band1  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie52  sw52  band2  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie53  sw53  band3  p5    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw60   sw60  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw61   sw61  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw62   sw62  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw63   sw63  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw61   sw61  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw62   sw62  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw63   sw63  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb60   p6    sw60  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb61   p6    sw61  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb62   p6    sw62  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb63   p6    sw63  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie60  sw60  band0  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie61  sw61  band1  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie62  sw62  band2  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie63  sw63  band3  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie60  sw60  band0  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie61  sw61  band1  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie62  sw62  band2  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie63  sw63  band3  p6    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xsw70   sw70  bandb0 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw71   sw71  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsw72   sw72  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsw73   sw73  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xsw71   sw71  bandb1 vss   vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw72   sw72  bandb2 vss   vss  sky130_fd_pr__nfet_01v8    w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw73   sw73  bandb3 vss   vss  sky130_fd_pr__nfet_01v8    w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xcb70   p7    sw70  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcb71   p7    sw71  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.35
 xcb72   p7    sw72  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 xcb73   p7    sw73  sky130_fd_pr__cap_mim_m3_1 w=4.35 l=8.85
-xtie70  sw70  band0  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie71  sw71  band1  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie72  sw72  band2  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtie73  sw73  band3  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtie70  sw70  band0  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie71  sw71  band1  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie72  sw72  band2  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
+xtie73  sw73  band3  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 
 * wire loads
 cw_p0      p0      vss  3.0f
@@ -176,7 +194,10 @@ cw_p4      p4      vss  3.0f
 cw_p5      p5      vss  3.0f
 cw_p6      p6      vss  3.0f
 cw_p7      p7      vss  3.0f
-cw_vsn     vsn     vss  4.0f
+cw_vsn     vsn     vss  6.0f
+cw_vb1     vb1     vss  0.5f
+cw_vb2     vb2     vss  0.5f
+cw_vb3     vb3     vss  0.5f
 cw_bandb0  bandb0  vss  8.0f
 cw_bandb1  bandb1  vss  8.0f
 cw_bandb2  bandb2  vss  8.0f
