@@ -395,7 +395,7 @@ def measure(corner=None, workdir=None, start_states=True):
     """Run the grid, the operating points and the start states; return the
     per-point records and the start-state frequencies."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}")
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}").resolve()
     records = run_points(grid_points(), workdir, corner, "vco_grid")
     table = {point: freq for point, freq, _, _ in records}
     operating = operating_points(table)

@@ -18,17 +18,17 @@ Kv_i/f is highest between vi = 0.85 and 1 V, at 0.47 to 0.49 per volt, and falls
 
 ## 2. Results
 
-The table gives the vco bench figures (`vco_sweep.py`, schematic). The operating point is the band nearest the target at vi = 0.85 V and the vi that puts it on the target, and Kv_i is taken over vi +-0.05 V around it. Reach is the frequency at vi = 0.5 and 1.2 V over that at 0.85 V in the 800 MHz band.
+The table gives the vco bench figures (`signoff sim signoff/belq.toml vco`, schematic). The operating point is the band nearest the target at vi = 0.85 V and the vi that puts it on the target, and Kv_i is taken over vi +-0.05 V around it. Reach is the frequency at vi = 0.5 and 1.2 V over that at 0.85 V in the band of the operating point.
 
-| Corner | fmin (MHz) | fmax (MHz) | Overlap (%) | Narrowest span (%) | Kv_i/f at 800 MHz (1/V) | Kv_i/f at 400 MHz (1/V) | Kv_p/f at 800 MHz (1/V) | Reach at 800 MHz |
-|---|---|---|---|---|---|---|---|---|
-| tt | 252.6 | 1528.6 | 28.9 | 27.7 | 0.478 (band 12, vi 0.815 V) | 0.486 (band 5, vi 0.919 V) | 0.276 | 0.889, 1.148 |
-| ss | 177.8 | 1180.7 | 16.7 | 26.4 | 0.425 (band 14, vi 0.658 V) | 0.474 (band 9, vi 0.823 V) | 0.306 | 0.865, 1.124 |
-| ff | 368.6 | 1998.8 | 39.7 | 27.6 | 0.510 (band 9, vi 0.908 V) | 0.426 (band 0, vi 0.769 V) | 0.219 | 0.898, 1.157 |
+| Corner | fmin (MHz) | fmax (MHz) | Overlap (%) | Narrowest span (%) | Kv_i/f at 800 MHz (1/V) | Kv_i/f at 400 MHz (1/V) | Kv_p/f at 800 MHz (1/V) | Reach at 800 MHz | Reach at 400 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 252.7 | 1528.6 | 28.9 | 27.7 | 0.478 (band 12, vi 0.815 V) | 0.486 (band 5, vi 0.919 V) | 0.276 | 0.889, 1.148 | 0.890, 1.150 |
+| ss | 177.9 | 1181.0 | 16.6 | 26.4 | 0.425 (band 14, vi 0.657 V) | 0.473 (band 9, vi 0.821 V) | 0.306 | 0.865, 1.124 | 0.881, 1.139 |
+| ff | 368.8 | 1998.2 | 39.5 | 27.5 | 0.506 (band 9, vi 0.908 V) | 0.424 (band 0, vi 0.768 V) | 0.219 | 0.898, 1.157 | 0.900, 1.154 |
 
-The reach in the 400 MHz band is 0.890 and 1.150 at tt, 0.881 and 1.139 at ss, 0.900 and 1.154 at ff. The narrowest span is band 15's at every corner.
+The narrowest span is band 15's at every corner.
 
-Kv_i/f at the operating points lies within 0.43 to 0.51 per volt at every corner, against the plan's 0.38. The level is set by band 15, which must still tune over 25% at ss and ff. A lower gain narrows band 15 first, because the curve's peak, not its mean, sits at the operating points.
+Kv_i/f at the operating points lies within 0.42 to 0.51 per volt at every corner, against the plan's 0.38. The level is set by band 15, which must still tune over 25% at ss and ff. A lower gain would take band 15 below 25% first, since the operating points sit near the curve's peak while the span follows its mean.
 
 ## 3. Failure with a regular nfet on vi
 
@@ -52,4 +52,4 @@ The attempts were run on copies of ring_core with the band switch ties, through 
 
 The band switch ties added to fix the open switch nodes (see the note on open band switch nodes) cut band 15 at ss, vi = 1.2 V, from 1173 to 1088 MHz. Two changes take it back without touching the ring inverters. The switches of bits 1 to 3 are narrower (0.42, 0.84 and 1.26 um against 0.84, 1.68 and 3.36 um), which gave 1142 MHz with the old vi device. Each tie shares its switch's drain diffusion and, with the tie of the next bit, its ring node contact, which gave 2.6% more. The narrower switches have on-resistances of 3.7 kOhm (w=0.42) at ss and 1.6 kOhm at ff. Their time constant with the capacitor stays below a tenth of a period wherever their bit is 0.
 
-With vi and vp each at 0 or the supply, bands 0 and 15, and starts from all nodes low, all nodes high, one node high and the latched state p0 = p2 = p4 = p6 high, the ring oscillated in all 32 cases at tt, ss and ff (tb_vco.spice circuit, 30 ns). The output duty at the 800 MHz band's preset is 50.5% (tt), 50.1% (ss) and 50.7% (ff), and the ring and buffers take 2.38 mW there at tt.
+With vi and vp each at 0 or the supply, bands 0 and 15, and starts from all nodes low, all nodes high, one node high and the latched state p0 = p2 = p4 = p6 high, the ring oscillated in all 32 cases at tt, ss and ff (tb_vco.spice circuit, 30 ns). The output duty at the 800 MHz band's preset is 50.5% (tt), 50.0% (ss) and 50.8% (ff), and the ring and buffers take 2.38 mW there at tt (vco bench).
