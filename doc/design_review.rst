@@ -10,37 +10,47 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
 +======+==============================================+==========+===============================================+=================================================+
-| R1   | A modulus step on every edge makes the       | high     | Pairs M + x, M - x from a 32-cycle sequence.  | Model, nominal and scaled gains                 |
-|      | bang-bang sign equal the dither bit, so the  |          | The sign is taken on undisplaced edges, with  | (run_model.py null): one crossing in all ten    |
-|      | window sum has no null and pcode walks to a  |          | a 6-bit weight g. The correlation as planned  | cases, LMS converges from 4 codes either side.  |
-|      | rail.                                        |          | had no null on the model, so the logic        | Per-corner fit and transistor sign check are    |
-|      |                                              |          | correlates s (x[j-3] - g x[j]) (row C1).      | not built yet (key lms_sign_transistor).        |
+| R1   | A modulus step on every edge makes the bang- | high     | Pairs M + x, M - x from a 32-cycle sequence.  | Model, nominal and scaled gains (run_model.py   |
+|      | bang sign equal the dither bit, so the       |          | The sign is taken on undisplaced edges, with  | null): one crossing in all ten cases, LMS       |
+|      | window sum has no null and pcode walks to a  |          | a 6-bit weight g. The correlation as planned  | converges from 4 codes either side. Model bench |
+|      | rail.                                        |          | had no null on the model, so the logic        | at every corner: null_crossings_n8 and          |
+|      |                                              |          | correlates s (x[j-3] - g x[j]) (row C1).      | null_crossings_n16 (project row model_null).    |
+|      |                                              |          |                                               | Loop bench at tt: the LMS update's sign on      |
+|      |                                              |          |                                               | transistors from 4 codes above and below the    |
+|      |                                              |          |                                               | null (project row lms_sign_transistor).         |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the schematic     |
-|      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | (rows range_low, range_high). The extracted     |
-|      |                                              |          |                                               | ring and the model lock at M = 4 at ff and      |
-|      |                                              |          |                                               | M = 8 at ss are not built yet (keys ring_layout,|
-|      |                                              |          |                                               | model_corner_lock).                             |
+|      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | (rows range_low, range_high). Model bench cold  |
+|      |                                              |          |                                               | starts at M = 4 to 8 at every corner (project   |
+|      |                                              |          |                                               | row model_corner_lock). The extracted ring is   |
+|      |                                              |          |                                               | not built yet (key ring_layout).                |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R3   | A 6-bit Gray count wrapped at 72 edges a     | high     | 8-bit Gray counter, also used by the lock     | Not built yet (band search, key band_search).   |
-|      | window during band search at ff, M = 4.      |          | detector.                                     |                                                 |
+| R3   | A 6-bit Gray count wrapped at 72 edges a     | high     | 8-bit Gray counter, also used by the lock     | Logic bench cases count_72_reads_fast and       |
+|      | window during band search at ff, M = 4.      |          | detector.                                     | coldstart_ff_m4 (row logic_bench).              |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R4   | Mid-code bandwidth of 2.4 to 2.8 MHz, and a  | high     | I_p of 2.2 uA a code, I_i of 5 uA, C_I of     | Model (run_model.py bandwidth) at pcode 15, 16, |
-|      | 4-bit g moved the trim by 0.6 MHz a step.    |          | 8 pF, g of 6 bits.                            | 17 and after trim, N = 8 and 16, and the model  |
-|      |                                              |          |                                               | bench fitted at each corner (rows bandwidth).   |
+| R4   | Mid-code bandwidth of 2.4 to 2.8 MHz, and a  | high     | I_p of 2.2 uA a code, I_i of 5 uA, C_I of 8   | Model (run_model.py bandwidth) at pcode 15, 16, |
+|      | 4-bit g moved the trim by 0.6 MHz a step.    |          | pF, g of 6 bits.                              | 17 and after trim, N = 8 and 16, and the model  |
+|      |                                              |          |                                               | bench fitted at each corner at both codes of    |
+|      |                                              |          |                                               | the final cycle (rows bandwidth_n8,             |
+|      |                                              |          |                                               | bandwidth_n16).                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R5   | A lost reference left lock asserted while vi | high     | Watchdog in the feedback domain clears lock,  | Not built yet (key watchdog).                   |
-|      | ran out of range.                            |          | sets loss_of_lock, stops the pumps and        |                                                 |
-|      |                                              |          | presets vi.                                   |                                                 |
+| R5   | A lost reference left lock asserted while vi | high     | Watchdog in the feedback domain clears lock,  | Logic bench cases reference_stop_low and        |
+|      | ran out of range.                            |          | sets loss_of_lock, stops the pumps and        | reference_stop_high at M = 4 and 8, and         |
+|      |                                              |          | presets vi.                                   | reference_stop_relock_off_m8 (row logic_bench). |
+|      |                                              |          |                                               | The Icarus reset test stops the reference in    |
+|      |                                              |          |                                               | lock and sees no unknown on either flag (row    |
+|      |                                              |          |                                               | logic_reset).                                   |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R6   | A calibration failing low walked pcode to 0, | high     | Updates only while the dither runs, floor at  | Model run with Kv_p x 0.25 ends with            |
-|      | an unstable loop.                            |          | code 6, failure returns pcode to 16.          | cal_failed and pcode 16. The logic bench cases  |
-|      |                                              |          |                                               | (inverted sampler, LMS without dither) are not  |
-|      |                                              |          |                                               | built yet (row logic_bench).                    |
+| R6   | A calibration failing low walked pcode to 0, | high     | Updates only while the dither runs, floor at  | Model run with Kv_p x 0.25 ends with cal_failed |
+|      | an unstable loop.                            |          | code 6, failure returns pcode to 16.          | and pcode 16. Logic bench cases                 |
+|      |                                              |          |                                               | lms_without_dither and calibration_fails (row   |
+|      |                                              |          |                                               | logic_bench). The inverted sampler was run once |
+|      |                                              |          |                                               | on a copy outside the bench (cal_failed, pcode  |
+|      |                                              |          |                                               | 16, lock at 25.45 us) and is not a bench case.  |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R7   | A MODULUS write during bias start-up started | high     | The bias timer always completes first, and    | Not built yet (keys sequencer, register_port).  |
-|      | band search on an unsettled ring.            |          | only an accepted write that changes M         |                                                 |
-|      |                                              |          | restarts the sequence.                        |                                                 |
+| R7   | A MODULUS write during bias start-up started | high     | The bias timer always completes first, and    | Logic bench case modulus_writes: writes at      |
+|      | band search on an unsettled ring.            |          | only an accepted write that changes M         | cycles 1, 10, 49 and 51 after reset and an      |
+|      |                                              |          | restarts the sequence.                        | illegal write in lock (row logic_bench).        |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R8   | The full transistor loop may not fit the CI  | medium   | Time 0.2 us of the full deck at tt and ss     | Timing runs recorded in the loop bench          |
 |      | budget.                                      |          | first, and take the two-run form where a      | document, section 3. Every corner projects over |
@@ -56,31 +66,29 @@ A second reading of the plan and the specification found the cases below. Each h
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
 +======+==============================================+==========+===============================================+=================================================+
-| S1   | Static phase taken from ten cycles that      | high     | Static phase and lock residual are taken      | Loop bench, settling run of 4 us (rows          |
-|      | start in lock shows only about 15% of an     |          | from the last 16 reference cycles of the      | static_phase, lock_typical, lock_corners).      |
-|      | integral-path offset, so a 200 ps error      |          | settling run, with PFD, pumps, bias and       |                                                 |
-|      | reads as about 30 ps.                        |          | reference buffer as transistors.              |                                                 |
+| S1   | Static phase taken from ten cycles that      | high     | Static phase and lock residual are taken from | Loop bench, settling run of 4 us (rows          |
+|      | start in lock shows only about 15% of an     |          | the last 16 reference cycles of the settling  | static_phase, lock_typical, lock_corners).      |
+|      | integral-path offset, so a 200 ps error      |          | run, with PFD, pumps, bias and reference      |                                                 |
+|      | reads as about 30 ps.                        |          | buffer as transistors.                        |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| S2   | A reference that starts late or pauses       | high     | Re-enter at loop settling only when band      | Not built yet (keys sequencer, watchdog).       |
-|      | during band search makes the watchdog        |          | search has completed for the current M, and   |                                                 |
-|      | re-enter at loop settling with a band that   |          | otherwise restart from bias start-up or band  |                                                 |
-|      | was never searched.                          |          | search, whatever the relock bit says.         |                                                 |
+| S2   | A reference that starts late or pauses       | high     | Re-enter at loop settling only when band      | Logic bench cases reference_late and            |
+|      | during band search makes the watchdog re-    |          | search has completed for the current M, and   | reference_pause_in_search, and re-entry at      |
+|      | enter at loop settling with a band that was  |          | otherwise restart from bias start-up or band  | settling in reference_stop_relock_off_m8 (row   |
+|      | never searched.                              |          | search, whatever the relock bit says.         | logic_bench).                                   |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| S3   | Binary search keeps a band that cannot       | medium   | Store the count error of every band tried     | Not built yet (key band_search); the model case |
-|      | reach the target on a chip between the       |          | and finish on the band with the smallest      | that sweeps ring speed between the corners is   |
-|      | tested corners (0.67 of typical speed,       |          | absolute error.                               | listed with it.                                 |
-|      | 800 MHz).                                    |          |                                               |                                                 |
+| S3   | Binary search keeps a band that cannot reach | medium   | Store the count error of every band tried and | Logic bench cold starts at ring speeds 0.6 and  |
+|      | the target on a chip between the tested      |          | finish on the band with the smallest absolute | 1.45 of typical and on the three corner tables, |
+|      | corners (0.67 of typical speed, 800 MHz).    |          | error.                                        | and the band_reach cases (row logic_bench).     |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| S4   | Lock judged by cycle count alone stays high  | high     | A phase-window detector compares ref and fb   | Not built yet (key lock_detection).             |
-|      | with a steady 3.4 ns phase error when vi     |          | with copies delayed by about 1 ns. It must    |                                                 |
+| S4   | Lock judged by cycle count alone stays high  | high     | A phase-window detector compares ref and fb   | Logic bench case vi_at_range_end: no lock and   |
+|      | with a steady 3.4 ns phase error when vi     |          | with copies delayed by about 1 ns. It must    | loss_of_lock set (row logic_bench).             |
 |      | sits at the end of its range.                |          | hold throughout the lock check, and           |                                                 |
-|      |                                              |          | loss_of_lock is set when it fails for         |                                                 |
-|      |                                              |          | several cycles.                               |                                                 |
+|      |                                              |          | loss_of_lock is set when it fails for several |                                                 |
+|      |                                              |          | cycles.                                       |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | S5   | The model agreement figure passes with a     | high     | The RMS difference is taken over the first    | Loop bench figures step_error_pct and           |
 |      | loop gain error of 50% or more, because the  |          | ten reference cycles after the step, and a    | step_tau_ratio, the goal in signoff/belq.toml,  |
-|      |                                              |          |                                               | and the tests of scripts/measure.py.            |
-|      | RMS of two decaying responses over a long    |          | project goal holds the ratio of the times to  |                                                 |
+|      | RMS of two decaying responses over a long    |          | project goal holds the ratio of the times to  | and the tests of scripts/measure.py.            |
 |      | window is small.                             |          | fall to 37% of the step within 20%.           |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 
@@ -92,10 +100,50 @@ One change to the architecture was made after the review, because the model show
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
 +======+==============================================+==========+===============================================+=================================================+
-| C1   | With the planned correlation s (x[j] + g     | high     | The LMS correlates s (x[j-3] - g x[j]): the   | Model, nominal and scaled gains                 |
-|      | x[j-1]) the window sum stayed at or above    |          | dither seven edges back changes sign with     | (run_model.py null and bandwidth). TARGET reset |
-|      | zero from pcode 4 to 31 at nominal Kv_p for  |          | the bandwidth. g acts as a coarse target      | value 21. Recorded in the model studies,        |
-|      | every g, so the LMS walks to code 31. The    |          | selector: codes 11 to 31 trim to the 2 MHz    | sections 2, 4 and 5.                            |
+| C1   | With the planned correlation s (x[j] + g     | high     | The LMS correlates s (x[j-3] - g x[j]): the   | Model, nominal and scaled gains (run_model.py   |
+|      | x[j-1]) the window sum stayed at or above    |          | dither seven edges back changes sign with the | null and bandwidth). TARGET reset value 21.     |
+|      | zero from pcode 4 to 31 at nominal Kv_p for  |          | bandwidth. g acts as a coarse target          | Recorded in the model studies, sections 2, 4    |
+|      | every g, so the LMS walks to code 31. The    |          | selector: codes 11 to 31 trim to the 2 MHz    | and 5.                                          |
 |      | frequency-dither candidate had no null       |          | point at nominal gains.                       |                                                 |
 |      | either.                                      |          |                                               |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+
+4. Review of the first loop
+===========================
+
+The first closed loop was reviewed in the same way, with the model studies, notes and logic as they stood. The table gives each case that held, the fix that the design takes and the test or run that covers it.
+
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
++======+==============================================+==========+===============================================+=================================================+
+| R9   | The trim holds a response shape, so an       | high     | The vi device is an nfet_01v8_lvt, which      | Model bench at tt, ss and ff: bw_n8_mhz and     |
+|      | integral gain twice the plan (ss, convex vi  |          | holds Kv_i/f at the operating points within   | bw_n16_mhz at both codes of the final cycle     |
+|      | curve) trimmed to 2.61 MHz at N = 16.        |          | 0.43 to 0.51 per volt at every corner, and    | (rows bandwidth_n8, bandwidth_n16), Kv_i/f      |
+|      |                                              |          | the integral pump runs at 2.5 uA into 8 pF.   | printed. Spread table in the model studies,     |
+|      |                                              |          |                                               | section 10 (run_model.py spread).               |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R10  | A ring 0.2 to 0.4% off its preset read as a  | high     | The ring's frequency error is read over many  | Loop bench figures freq_error_start_ppm and     |
+|      | loop gain error in the step comparison.      |          | periods at both ends of the whole transistor  | freq_error_end_ppm (project row                 |
+|      |                                              |          | run, the preset is refined to below 200 ppm,  | loop_frequency_error), step_error_pct and       |
+|      |                                              |          | and the model starts with the same error.     | step_tau_ratio; a measurement test with a ring  |
+|      |                                              |          |                                               | 0.3% fast in tests/test_belq_bench.py.          |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R11  | The extracted ring may lose enough of the    | high     | The schematic ring keeps fmax at ss at or     | vco bench on the schematic at ss (row           |
+|      | schematic's 1173 MHz at ss to miss 800 MHz.  |          | above 1.17 GHz (1181 MHz after the R9         | range_high). The extracted ring is not built    |
+|      |                                              |          | change). The drawn ring must reach 840 MHz in | yet (key ring_layout).                          |
+|      |                                              |          | band 15 at vi = 1.2 V at ss.                  |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R12  | The smallest count error picked the band     | high     | Band search weights a fast count error by 9/4 | Logic bench cases band_reach_m4 to m8 at 1.08   |
+|      | above a target at 1.11 times a band, which   |          | against a slow one, from the band's reach     | to 1.14 times a band, on both sides of the      |
+|      | needed vi below 0.5 V.                       |          | about the vi preset. The model takes the      | typical ring speed (row logic_bench).           |
+|      |                                              |          | measured band table and its quadratic vi      |                                                 |
+|      |                                              |          | curve.                                        |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R13  | The frozen code depended on the parity of    | medium   | Calibration freezes the code after the last   | Logic bench case freeze_update_count (23, 24    |
+|      | the update count, about 6% of bandwidth.     |          | update whose window sum was zero or negative. | and 25 updates freeze the same code).           |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R14  | Open band switch nodes floated, so a band's  | medium   | While a band bit is 1 a tie device joins the  | vco bench figure start_state_pct, two start     |
+|      | frequency depended on its history by 1 to    |          | open switch node to its own ring node, so the | states after 100 ns (project row                |
+|      | 2.4%.                                        |          | capacitor has no DC voltage across it and the | vco_start_state at ss and ff).                  |
+|      |                                              |          | open switch stays off over the whole swing.   |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+

@@ -47,7 +47,7 @@ def netlist_label():
 
 def corner_table(corner, workdir):
     workdir = Path(workdir)
-    _, _, records = vco_sweep.measure(corner, workdir)
+    _, _, records, _ = vco_sweep.measure(corner, workdir, start_states=False)
     done = {point for point, *_ in records}
     extra = [p for p in vp_points() if p not in done]
     preset = {p[0]: f for p, f, _, _ in records if p[1:] == (vco_sweep.VI_PRESET, vco_sweep.VP_REST)}
