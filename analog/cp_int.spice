@@ -13,25 +13,28 @@ xmpr_n   preset_b preset vss vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * ibias is mirrored with the w=1 l=2 unit of the bias diode.
 * Ratios are set by multipliers, because the models are binned in width.
 xmn_ref  vpb   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5
-xmp_ref  vpb   vpb   pref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=4
-xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
+* Eight pmos units share the 5 uA reference, 0.625 uA a unit, so the
+* sources and the buffer tail are whole multiples of it.
+xmp_ref  vpb   vpb   pref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
+xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * nmos reference
-* The sink needs 2.5 ibias units, so it gets its own diode, fed by two
-* pmos units. Each leg carries a replica of its enable switch.
-xmp_nrf  vnb   vpb   nref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
+* The sink needs 4.375 ibias units, so it gets its own diode, fed by seven
+* pmos units. Each leg carries a replica of its enable switch at the
+* source's current.
+xmp_nrf  vnb   vpb   nref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=7
 xmp_nen  nref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn_dio  vnb   vnb   ndio  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2
+xmn_dio  vnb   vnb   ndio  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=7
 xmn_den  ndio  vdd   vss   vss   sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * Enable switches sit on the rail side, with replicas in the reference legs,
 * to keep their junctions off the switch nodes. Sources are long and run at
-* the reference's current density (2.5 uA on two units), so they stay
+* the reference's current density (4.375 uA on seven units), so they stay
 * saturated with vi at 1.2 V on a 1.71 V supply.
 xmp_en   psrc  preset vdd  vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
+xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=7
 xmn_en   nsrc  preset_b vss vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn_src  sn    vnb   nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=2
+xmn_src  sn    vnb   nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=7
 
 * ----------------------------------------------------------------------------
 * steering switches
@@ -48,15 +51,15 @@ xmn_dni  vbuf  dn_b  sn    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * Two 5T transconductors share the output: the nmos pair covers the upper
 * part of the vi range and the pmos pair the lower part. Wide pairs run in
 * weak inversion to overlap the two ranges at ff and -40 C. Each tail
-* (about 6 uA) is more than twice the 2.5 uA that the buffer carries
-* while only one pump is on.
+* (about 6 uA) exceeds the 4.375 uA that the buffer carries while only one
+* pump is on.
 xmb_ntl  bnt   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=6
 xmb_nip  bnd   vi    bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
 xmb_nin  vbuf  vbuf  bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4
 xmb_nl1  bnd   bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
 xmb_nl2  vbuf  bnd   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
 
-xmb_ptl  bpt   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=5
+xmb_ptl  bpt   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=10
 xmb_pip  bpd   vi    bpt   vdd   sky130_fd_pr__pfet_01v8  w=40   l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb_pin  vbuf  vbuf  bpt   vdd   sky130_fd_pr__pfet_01v8  w=40   l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb_pl1  bpd   bpd   vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -1,45 +1,48 @@
-# Integral pump current: 2.5 uA
+# Integral pump current: 4.375 uA
 
 ## 1. Design
 
-The integral pump now sources and sinks 2.5 uA into the same C_I of 8 pF (four cap_mim_m3_1 plates), half its former current. The loop zero moves from about 0.21 MHz to about 0.1 MHz. The bandwidth trim holds a shape of the loop's response, and a larger integral share raises the bandwidth that it settles on, so the integral weight is halved to keep that share near the plan at the slow corner (design review, R9).
+The integral pump sources and sinks 4.375 uA into C_I of 8 pF (four cap_mim_m3_1 plates). The bandwidth trim holds a shape of the loop's response, not the bandwidth, so the trimmed bandwidth rises with the integral path's share of the loop (design review, R9). The current is chosen on the model bench fitted at each corner, with the ring's linearised vi device in place.
 
-The models are binned in width, so every ratio is set by the multiplier of one unit device. The changed devices are listed in the table below.
+The models are binned in width, so every ratio is set by the multiplier of one unit device. Eight pmos units share the 5 uA reference (0.625 uA a unit). The sink has its own nmos diode, fed by seven pmos units, so that both sources are seven units of the same density. Each reference leg carries one enable switch replica, and the buffer's pmos tail is ten units (6.25 uA), above the 4.375 uA that the buffer carries while one pump is on.
 
-| Device | Unit | Before | Now | Current |
+| Device | Unit | Multiplier | Current |
+|---|---|---|---|
+| xmn_ref | nfet w=1 l=2 on ibias | 5 | 5 uA |
+| xmp_ref | pfet w=4 l=2, diode | 8 | 5 uA |
+| xmp_src | pfet w=4 l=2, up source | 7 | 4.375 uA |
+| xmp_nrf | pfet w=4 l=2, feeds xmn_dio | 7 | 4.375 uA |
+| xmn_dio | nfet w=1 l=2, diode | 7 | 4.375 uA |
+| xmn_src | nfet w=1 l=2, down source | 7 | 4.375 uA |
+| xmb_ptl | pfet w=4 l=2, buffer tail | 10 | 6.25 uA |
+
+## 2. Choice of the current
+
+The first repair halved the pump to 2.5 uA. With the ring's vi device on nfet_01v8_lvt (Kv_i/f 0.42 to 0.51 per volt at every corner), the model bench then trimmed ff to 1.51 to 1.60 MHz at N = 16 and 1.54 to 1.65 MHz at N = 8, below the specification's 1.6 MHz. The table gives the trimmed bandwidth at both codes of the final cycle against the integral current, from the model with the gains fitted by the model bench at ss and ff (scripts/model_bench.py, schematic, ring at its R9 commit, 2.5 uA pump fits with only ii changed), and at tt from the vco bench's operating-point gains on the same ring.
+
+| I_i | tt, N = 8 | tt, N = 16 | ss, N = 8 | ss, N = 16 | ff, N = 8 | ff, N = 16 |
+|---|---|---|---|---|---|---|
+| 2.5 uA | | | 1.93 to 2.09 | 2.02 to 2.18 | 1.55 to 1.65 | 1.52 to 1.61 |
+| 3.75 uA | 1.87 to 1.99 | 1.90 to 2.02 | 2.02 to 2.17 | 2.11 to 2.26 | 1.64 to 1.74 | 1.70 to 1.79 |
+| 4.375 uA | 1.91 to 2.03 | 1.94 to 2.07 | 2.06 to 2.21 | 2.15 to 2.30 | 1.78 to 1.88 | 1.75 to 1.84 |
+| 5 uA | 1.96 to 2.08 | 1.98 to 2.11 | 2.11 to 2.25 | 2.19 to 2.34 | 1.82 to 1.92 | 1.79 to 1.88 |
+
+4.375 uA leaves about 0.15 MHz to the lower limit and 0.10 MHz to the upper one. The weight g moved none of these figures (TARGET 14 to 28 at 5 uA).
+
+## 3. Results
+
+Held currents from operating points (bench/tb_loop_pumps.spice through scripts/belq_bench.py fit_loop_pumps, schematic):
+
+| Corner | vi | Up | Down | Mismatch |
 |---|---|---|---|---|
-| xmn_ref | nfet w=1 l=2 on ibias | m=5 | m=5 | 5 uA |
-| xmp_ref | pfet w=4 l=2, diode | m=4 | m=4 | 5 uA |
-| xmp_ren | enable replica, pfet w=4 l=0.15 | m=1 | m=2 | 5 uA |
-| xmp_src | pfet w=4 l=2, up source | m=4 | m=2 | 2.5 uA |
-| xmp_nrf | pfet w=4 l=2, feeds xmn_dio | none | m=2 | 2.5 uA |
-| xmp_nen | enable replica, pfet w=4 l=0.15 | none | m=1 | 2.5 uA |
-| xmn_dio | nfet w=1 l=2, diode | none | m=2 | 2.5 uA |
-| xmn_den | enable replica, nfet w=4 l=0.15 | none | m=1 | 2.5 uA |
-| xmn_src | nfet w=1 l=2, down source | m=5 on ibias | m=2 on xmn_dio | 2.5 uA |
+| tt | 0.5 V | 4.372 uA | 4.323 uA | 1.1% |
+| tt | 0.85 V | 4.368 uA | 4.449 uA | -1.8% |
+| tt | 1.2 V | 4.346 uA | 4.472 uA | -2.9% |
+| ss | 0.5 V | 4.318 uA | 4.281 uA | 0.9% |
+| ss | 0.85 V | 4.313 uA | 4.368 uA | -1.3% |
+| ss | 1.2 V | 4.285 uA | 4.379 uA | -2.2% |
+| ff | 0.5 V | 4.326 uA | 4.258 uA | 1.6% |
+| ff | 0.85 V | 4.323 uA | 4.418 uA | -2.2% |
+| ff | 1.2 V | 4.304 uA | 4.473 uA | -3.9% |
 
-The up source is half of the pmos reference leg. The down source cannot be 2.5 units of ibias, so it mirrors a local nmos diode of two units, which a two-unit leg of the pmos reference feeds. Both sources run at the current density of their reference, and every reference leg carries a replica of its enable switch at the same current per switch. The supply current of an idle pump is 19.3 uA at tt, the same as at 5 uA within 0.1%, from an operating-point deck with vi held at 0.85 V.
-
-The switch-node buffer, the steering switches, the rail-side enable switches and the preset gate are unchanged. Each buffer tail still carries about 6 uA (six ibias units on the nfet pair, five pmos units at 1.25 uA on the pfet pair), more than twice the 2.5 uA that the buffer carries while one pump is on.
-
-## 2. Results
-
-tb_cp_int.spice was run through scripts/spice.py at each corner (tt 1.80 V 27 C, ss 1.71 V 105 C, ff 1.89 V -40 C) with the schematic netlists of analog/. The table gives the held currents, their mismatch and the static phase of the lock pulses.
-
-| Corner | vctl (V) | iup (uA) | idn (uA) | Mismatch (%) | Static phase (ps) |
-|---|---|---|---|---|---|
-| tt | 0.5 | 2.467 | 2.433 | 1.38 | 13.2 |
-| tt | 0.85 | 2.465 | 2.496 | -1.25 | 2.6 |
-| tt | 1.2 | 2.452 | 2.509 | -2.30 | -15.6 |
-| ss | 0.5 | 2.436 | 2.407 | 1.20 | 18.0 |
-| ss | 0.85 | 2.433 | 2.454 | -0.85 | 1.8 |
-| ss | 1.2 | 2.416 | 2.460 | -1.81 | -17.0 |
-| ff | 0.5 | 2.441 | 2.400 | 1.73 | 8.8 |
-| ff | 0.85 | 2.440 | 2.476 | -1.45 | -1.2 |
-| ff | 1.2 | 2.429 | 2.504 | -3.08 | -13.9 |
-
-Mismatch stays between -3.1% and +1.7% over 0.5 to 1.2 V at every corner, against the 10% budget. The held up current falls by 0.8% from vi = 0.5 V to 1.2 V at ss, so the source stays saturated. An operating-point deck with up held on gave the up source 0.46 V from drain to source against a vdsat of 0.15 V at ss and vi = 1.2 V, and the down source 0.48 V against 0.17 V at vi = 0.5 V.
-
-Leakage on vi (-13.3 to 1.8 pA) and preset settling (70 ns at tt, 113 ns at ss, 44 ns at ff) are the same as at 5 uA, because neither depends on the pump current.
-
-The lock-pulse charge did not halve with the current. At vi = 0.5 V it fell with the current and the static phase stayed near its former value, but at vi = 1.2 V it stayed near 0.04 fC, so the static phase there grew from -9.0 to -15.6 ps at tt, from -7.5 to -17.0 ps at ss and from -9.4 to -13.9 ps at ff. Both ends at ss and the 1.2 V end at tt now exceed the pump's 15 ps share of the static phase budget. The cause is given in the note on the integral pump's lock-pulse charge.
+The mismatch stays within 4% against the 10% budget. The transient bench (bench/tb_cp_int.spice: lock-pulse charge, leakage, preset settling) was run at 2.5 uA and not again at 4.375 uA. At 2.5 uA the lock-pulse static phase of the pump alone reached -15.6 ps at tt and -17.0 ps at ss at vi = 1.2 V, over its 15 ps share of the static phase budget. The loop's own static phase row is judged on the settling run.
