@@ -133,7 +133,7 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | change). The drawn ring must reach 840 MHz in | yet (key ring_layout).                          |
 |      |                                              |          | band 15 at vi = 1.2 V at ss.                  |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R12  | The smallest count error picked the band     | high     | Band search weights a fast count error by 9/4 | Logic bench cases band_reach_m4 to m8 at 1.08   |
+| R12  | The smallest count error picked the band     | high     | Band search weights a fast count error by 5/4 | Logic bench cases band_reach_m4 to m8 at 1.08   |
 |      | above a target at 1.11 times a band, which   |          | against a slow one, from the band's reach     | to 1.14 times a band, on both sides of the      |
 |      | needed vi below 0.5 V.                       |          | about the vi preset. The model takes the      | typical ring speed (row logic_bench).           |
 |      |                                              |          | measured band table and its quadratic vi      |                                                 |

@@ -32,9 +32,9 @@ VI_WINDOW    = (0.55, 1.15)
 VI_RANGE     = (0.5, 1.2)
 WORKERS      = 2
 
-# The integral pump of the R9 fix, 2.5 uA into C_I, which halves the integral
-# path's share against the model's default of 5 uA.
-BENCH_PARAMS = {"ii": "2.5e-6"}
+# The integral pump as built, 4.375 uA into C_I, against the model's default
+# of 5 uA.
+BENCH_PARAMS = {"ii": "4.375e-6"}
 
 # Watchdog reaction from the last rising reference edge: the missing edge
 # (one reference period), then three feedback cycles to bring the reference's

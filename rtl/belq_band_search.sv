@@ -2,7 +2,7 @@
 // belq_band_search.sv         Binary band search weighted by reach
 // ============================================================================
 module belq_band_search #(
-  parameter int REACH_NUM     = 9,
+  parameter int REACH_NUM     = 5,
   parameter int REACH_DEN     = 4,
   parameter int SETTLE_CYCLES = 4,
   parameter int WINDOW_CYCLES = 32

@@ -6,7 +6,7 @@ module belq_logic #(
   parameter logic [3:0] MODULUS_RESET = 4'd8,
   parameter logic [3:0] BAND_RESET    = 4'd8,
   parameter logic [5:0] WEIGHT_RESET  = 6'd21,
-  parameter int         REACH_NUM     = 9,
+  parameter int         REACH_NUM     = 5,
   parameter int         REACH_DEN     = 4,
   parameter int         UPDATES       = 24,
   parameter int         DELAY_STAGES  = 2

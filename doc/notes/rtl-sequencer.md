@@ -45,7 +45,7 @@ An accepted MODULUS write that changes M clears search done and restarts from ba
 
 ## 3. Band search
 
-Band 8 is tried first, then the binary search sets or clears one bit a step: a count below 32 keeps the bit, so the next try is faster. Every tried band's count error e = count - 32 is weighed, and the search ends on the band of least cost, not on the last one tried. A fast error costs e times REACH_NUM / REACH_DEN and a slow one |e|, because from the vi preset a band slows by 8 to 9% and speeds up by about 20%. The default ratio is 9/4, from the ring's present tuning curve, and it is a parameter of belq_logic because the ring is being linearised. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its error is extrapolated as 2 e(1) - e(2).
+Band 8 is tried first, then the binary search sets or clears one bit a step: a count below 32 keeps the bit, so the next try is faster. Every tried band's count error e = count - 32 is weighed, and the search ends on the band of least cost, not on the last one tried. A fast error costs e times REACH_NUM / REACH_DEN and a slow one |e|, because from the vi preset a band can slow by less than it can speed up. The ratio is 5/4. It was 9/4 for the first ring, which slowed by 8 to 9% and sped up by about 20% from the preset. The linearised ring reaches 0.87 to 0.90 and 1.12 to 1.16 of its preset frequency, and at 9/4 the search kept the slower band at the widest step of the typical table for targets of 1.12 and 1.14 times a band, which then settled at vi of 1.16 and 1.21 V (logic bench cases band_reach_m8_slow_x1.12 and x1.14, tables regenerated at the ring's R9 commit). At 5/4 all 78 cases pass. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its error is extrapolated as 2 e(1) - e(2).
 
 The 8-bit counter reads up to 255 edges a window, which is 3.2 GHz at N = 8, so a window of 72 counts reads as fast (design review R3). The same counter gives the lock detector its windows.
 
