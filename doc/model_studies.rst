@@ -164,7 +164,30 @@ The model bench has about 7 CPU minutes a corner. The table gives the CPU time o
 | step        | 1     | 1.1 s     |
 +-------------+-------+-----------+
 
-9. Not run
-==========
+9. Bandwidth over the gain spread (design review R9)
+====================================================
 
-No corner fit has been run, because the block benches that give the fitted parameters do not exist yet. The rows of this document are at the nominal parameters with scaled gains standing in for the corners. Noise is not modelled, so no jitter figure comes from these runs. Band search, the start-up sequencer, lock detection and the watchdog are not in the logic yet, so the lock time from reset is not measured. Static offsets with mismatched pumps and the sampler's own offset have not been studied against the null.
+The LMS null holds a shape of the loop's response, so the trimmed bandwidth follows the integral path's share of the loop. The table gives the -3 dB bandwidth at both codes of the final one-code cycle, with the integral pump at 4.375 uA as built and the ring gains scaled from the plan's (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz). Model: ``python3 model/run_model.py spread --param ii=4.375e-6``, 24 updates from code 16.
+
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| N   | Kv_p  | Kv_i x 0.6   | Kv_i x 1     | Kv_i x 1.4   | Kv_i x 2     | Kv_i x 2.3   |
++=====+=======+==============+==============+==============+==============+==============+
+| 8   | x 0.6 | 1.60 to 1.67 | 1.78 to 1.84 | 1.94 to 2.01 | 2.21 to 2.27 | 2.27 to 2.34 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| 8   | x 1   | 1.74 to 1.86 | 1.84 to 1.96 | 2.05 to 2.17 | 2.18 to 2.30 | 2.25 to 2.36 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| 8   | x 1.6 | 1.67 to 1.86 | 1.78 to 1.96 | 1.87 to 2.05 | 2.18 to 2.37 | 2.25 to 2.43 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| 16  | x 0.6 | 1.67 to 1.74 | 1.84 to 1.91 | 2.01 to 2.08 | 2.21 to 2.27 | 2.34 to 2.40 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| 16  | x 1   | 1.74 to 1.86 | 1.84 to 1.96 | 2.05 to 2.17 | 2.18 to 2.30 | 2.36 to 2.47 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+| 16  | x 1.6 | 1.67 to 1.86 | 1.78 to 1.96 | 2.05 to 2.24 | 2.18 to 2.37 | 2.25 to 2.43 |
++-----+-------+--------------+--------------+--------------+--------------+--------------+
+
+The ring's linearised vi device holds Kv_i/f at the operating points within 0.42 to 0.51 per volt at every corner (vco bench, schematic), which is 1.1 to 1.35 times the plan. In that part of the table every case trims within 1.74 to 2.30 MHz. A Kv_i of twice the plan or more, which the first ring reached at the slow corner, takes the upper code to 2.30 to 2.47 MHz. The choice of the pump current against the bandwidth fitted at each corner is recorded in the note on the integral pump current.
+
+10. Not run
+===========
+
+The rows of this document are at the nominal parameters with scaled gains standing in for the corners. The corner fits, the lock time from reset and the jitter estimate come from the model bench (scripts/model_bench.py) and are given in the README with their runs. Noise is not modelled in these studies. Static offsets with mismatched pumps and the sampler's own offset have not been studied against the null.
