@@ -2,6 +2,7 @@
 # Makefile                    BELQ build, benches and checks
 # ============================================================================
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
