@@ -15,39 +15,42 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 ## 1. Results
 
-The table gives the figures of this first closed loop, from the signoff run of .ci/run on a clean clone (loop, model and vco benches). Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads, and no block is drawn or extracted yet. Limits are the specification's.
+BELQ starts from reset on its own. The sequencer waits for the bias, searches the band by cycle counting, closes the loop at pcode 16, trims the bandwidth with the dither on, freezes the code, checks lock and raises the lock flag about 29.3 us after reset release. A watchdog clocked by the feedback clears lock and holds vi when the reference stops, and the register port reads back every setting and the status.
+
+The table gives the figures at each corner. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads. No block is drawn or extracted yet. Limits are the specification's; project rows are marked.
 
 | Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
-| Slowest band at vi = 0.5 V | 247 MHz | 167 MHz | 372 MHz | at most 400 MHz | vco bench, schematic |
-| Fastest band at vi = 1.2 V | 1527 MHz | 1173 MHz | 2001 MHz | at least 800 MHz | vco bench, schematic |
-| Worst band overlap | 29.7% | 30.1% | 30.1% | at least 10% | vco bench, schematic |
-| Lock residual, last 16 cycles | 0.09 ps | 0.10 ps | 0.16 ps | at most 20 ps | loop bench, settling run |
-| Static phase error | -4.3 ps | -7.5 ps | 10.2 ps | within 50 ps | loop bench, settling run |
-| Count error | 0 | 0 | 0 | 0 | loop bench, whole transistor loop |
-| Power at 800 MHz, outputs on their loads | 2.93 mW | 2.34 mW | 3.44 mW | at most 14 mW at tt | loop bench, whole transistor loop |
-| Phase order errors, runt pulses | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, whole transistor loop |
-| Step response, RMS difference over 10 cycles | 11.2% | 25.3% | 13.0% | at most 20% | loop bench, whole transistor loop against the model |
-| Step response, 37% time ratio | 0.84 | 0.77 | 0.77 | 0.8 to 1.2 (project row) | loop bench, whole transistor loop against the model |
-| Bandwidth after trim, N = 8 | 2.24 MHz | 2.30 MHz | 1.82 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
-| Bandwidth after trim, N = 16 | 2.22 MHz | 2.61 MHz | 1.65 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
-| Calibration null, pcode 4 to 31 | one crossing in all 10 cases | | | one crossing | model, nominal and scaled gains |
-| Bandwidth at pcode 16 | 1.99 MHz | | | | model, nominal gains |
+| Slowest band at vi = 0.5 V | 252.7 MHz | 177.9 MHz | 368.8 MHz | at most 400 MHz | vco bench (`signoff sim ... vco`), schematic |
+| Fastest band at vi = 1.2 V | 1528.6 MHz | 1181.0 MHz | 1998.2 MHz | at least 800 MHz | vco bench, schematic |
+| Worst band overlap | 28.9% | 16.6% | 39.5% | at least 10% | vco bench, schematic |
+| Band after two start states, 100 ns on | 0.003% | 0.010% | 0.011% | at most 0.1% at ss and ff (project row) | vco bench, schematic |
+| Kv_i/f at the 800 MHz operating point | 0.49 /V | 0.47 /V | 0.50 /V | | model bench fit, schematic |
+| Bandwidth after trim, N = 8, worse code of the final cycle | 1.92 MHz | 2.21 MHz | 1.68 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Bandwidth after trim, N = 16, worse code of the final cycle | 2.07 MHz | 2.30 MHz | 1.75 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Calibration null crossings, N = 8 and 16 | 1, 1 | 1, 1 | 1, 1 | exactly 1 (project row) | model bench, fitted at the corner |
+| Reset to lock, M = 4 to 8 | 29.29 us | 29.29 us | 29.29 us | at most 40 us | model bench cold starts on the corner's band table |
+| Random jitter estimate, N = 8 | 5.2 ps | 5.9 ps | 5.5 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
+| Random jitter estimate, N = 16 | 5.5 ps | 5.9 ps | 5.0 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
+| Free-running ring at 1 MHz from 800 MHz | -96.9 dBc/Hz | -96.4 dBc/Hz | -97.9 dBc/Hz | budget -96 dBc/Hz | model bench, estimate |
+| Logic bench failures, reset unknowns | 0 of 78, 0 | | | 0, 0 | logic bench, model around the RTL, and Icarus reset test |
+LOOP_ROWS
+The vco and model figures come from `signoff sim` and `scripts/model_bench.py` runs at each corner on the circuits as committed with this table (ring at its R9 commit, integral pump at 4.375 uA). The logic bench and reset test ran under `signoff sim signoff/belq.toml logic`. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. Its CPU time was 9.8 to 10.3 minutes a corner against a plan of 7.
 
-The settling run keeps every block from the reference input to vi and vp on transistors, with the logic co-simulated, and replaces the ring and divider by a phase integrator fitted at the corner. The whole transistor loop runs 16 reference cycles from the same start. A full transistor run to lock would take over 20 CPU minutes a corner (about 15 CPU minutes a microsecond at tt), so the loop bench uses this two-run form everywhere. Jitter, lock time, quadrature and duty have no bench yet.
-
-The design review of the plan and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, and the loop bench with its run times in `doc/loop_bench.rst`. What is not met or not built yet stands in `signoff/pending`.
+The design review and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, the loop bench and its run times in `doc/loop_bench.rst`, and the design failures in `doc/notes/`. What is not met or not built yet stands in `signoff/pending`.
 
 ## 2. Use
 
 Two commands build and check the design.
 
 ```
-make          # lint, synthesis, model, VCO tuning curves and the typical-corner loop with its plots
+make          # lint, synthesis to the kit's cells, model, VCO tuning curves and the typical-corner loop
+make model-bench CORNER=ss   # the model bench at one corner
+make logic-bench             # the logic bench and the reset test
 make check    # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs what the project uses and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Yosys and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
+`.ci/run` installs what the project uses and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
 
 ## 3. Contents
 
@@ -57,9 +60,9 @@ The table lists where each part of the design lives.
 |---|---|
 | analog/ | one hand-written SPICE subcircuit per block, and `belq_top.spice`, which joins them |
 | bench/ | ngspice benches of the blocks and the closed loop |
-| rtl/ | the synthesisable logic: registers, modulus dither, sign-sign LMS, co-simulation wrapper |
-| model/ | the real-number SystemVerilog model around the same logic, and its studies |
-| scripts/ | deck runner, VCO sweep, model and loop benches, waveform measurements |
+| rtl/ | the synthesisable logic: sequencer, band search, lock detection, watchdog, registers, modulus dither, sign-sign LMS, co-simulation wrapper |
+| model/ | the real-number SystemVerilog model around the same logic, its studies and the self-checking logic bench |
+| scripts/ | deck runner, VCO sweep, model bench, loop bench, jitter estimate, reset test, waveform measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, model studies, notes on design failures, plots |
 | tests/ | unit tests of the measurement code, the model and the co-simulation |
