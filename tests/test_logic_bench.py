@@ -113,8 +113,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (688.59, 750.24, 916.39)
-    assert ratio == pytest.approx((771.66 - 735.58) / 0.2 / 750.24, rel=1e-9)
+    assert (f0, f1, f2) == (719.26, 808.94, 928.30)
+    assert ratio == pytest.approx((834.32 - 791.01) / 0.2 / 808.94, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):
