@@ -302,10 +302,9 @@ def test_next_vi_falling_error_fails():
 def loop_columns(ring_hz, vi, vp, cycles=8, step=5e-12):
     """ck_t at ring_hz with vi, vp and vmid constant, and the reference edges."""
     time = np.arange(0, cycles * 20e-9 + step / 2, step)
-    phase = (time * ring_hz) % 1.0
     vp_column = np.full(time.size, 0.85 + vp)
     vp_column[0] = 0.85
-    columns = {"time": time, "v(ck_t)": np.where(phase < 0.5, VDD, 0.0),
+    columns = {"time": time, "v(ck_t)": VDD / 2 * (1 + np.sin(2 * np.pi * ring_hz * time)),
                "v(xtop.vi)": np.full(time.size, vi), "v(xtop.vp)": vp_column}
     return columns, 1e-9 + 20e-9 * np.arange(cycles)
 
@@ -472,3 +471,16 @@ def test_fast_ring_agrees_with_model_started_alike(fast_ring):
     _, loop, _, matched = fast_ring
     assert measure.step_error_pct(matched, loop) < 1.0
     assert measure.tau37_ratio(matched, loop)[2] == pytest.approx(1.0, abs=0.02)
+
+
+def test_start_error_before_first_reference():
+    columns, reference = loop_columns(802.4e6, 0.9, 0.0)
+    assert belq_bench.start_error_ppm(columns, VDD, reference[0] + 12e-9) == pytest.approx(3000.0, abs=10.0)
+    with pytest.raises(measure.MeasureError):
+        belq_bench.start_error_ppm(columns, VDD, 5e-9)
+
+
+def test_next_slope():
+    runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.898, "error_ppm": 200.0}]
+    assert belq_bench.next_slope(runs, 5e5) == pytest.approx(4e5)
+    assert belq_bench.next_slope(runs[:1], 5e5) == pytest.approx(5e5)
