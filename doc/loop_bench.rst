@@ -5,60 +5,163 @@ BELQ closed-loop runs
 1. Loop bench
 =============
 
-The loop bench (``scripts/belq_bench.py loop``) closes the loop at N = 16 from preset codes and control voltages with the feedback edge 1 ns late, and measures how it settles. It first fits what its presets need at the corner from the transistor benches: the band nearest 800 MHz and the vi that puts it on 800 MHz (VCO bench), both ring gains (VCO bench at vi and vp of 0.85 V plus and minus 0.1 V), the pump currents (``tb_cp_int``, ``tb_cp_prop`` at pcode 16), the PFD reset pulse (``tb_pfd``) and the reference buffer delay (``tb_ref_buffer``).
+The loop bench (``scripts/belq_bench.py loop``) closes the loop at N = 16 from preset codes and control voltages with the feedback edge 1 ns late, and measures how it settles. It fits only what its presets and the model need at the corner, from operating points and short runs of the transistor benches:
 
-The logic is co-simulated through d_cosim with Verilator. Its registers are built with the loop's presets as reset values (CTRL enabled with dither and LMS off, M = 8, the fitted band, pcode 16), and its outputs reach the blocks through ``sky130_fd_sc_hd__buf_2`` cells in ``analog/belq_top.spice``. The reference is a 50 Ohm source with 300 ps edges, and each output drives the clock-tree input model (22 fF, 47 Ohm, 22 fF into ``clkbuf_16`` on 200 fF) from its own supply, so the IP's power excludes the tree buffer.
++----------------------------------+-------------------------------------------+-----------------------------------------+
+| Fit                              | Deck                                      | Points                                  |
++==================================+===========================================+=========================================+
+| Band nearest 800 MHz at the      | ``tb_vco`` circuit (``vco_sweep``)        | band 15, then the bands that the        |
+| preset (vi and vp at 0.85 V)     |                                           | capacitor plan puts next to 800 MHz     |
++----------------------------------+-------------------------------------------+-----------------------------------------+
+| Lock vi, Kv_i and Kv_p           | ``tb_vco`` circuit                        | vi +-50 mV and vp +-0.1 V around the    |
+|                                  |                                           | predicted lock vi, vp at vmid           |
++----------------------------------+-------------------------------------------+-----------------------------------------+
+| Pump currents, R_p, vmid         | ``tb_loop_pumps`` (operating points)      | idle, up held, dn held, vp at vmid and  |
+|                                  |                                           | +-0.3 V, pcode 16, vi at 0.85 V         |
++----------------------------------+-------------------------------------------+-----------------------------------------+
+| PFD reset pulse, reference       | ``tb_pfd``, ``tb_ref_buffer``             | one transient each                      |
+| buffer delay                     |                                           |                                         |
++----------------------------------+-------------------------------------------+-----------------------------------------+
 
-2. Start condition
-==================
+The held pump currents come from operating points, so the bench does not run the microsecond transients of ``tb_cp_int`` and ``tb_cp_prop``. With the integral pump before its change to 2.5 uA, the operating points at tt gave 4.9224 and 4.9261 uA for its up and dn currents where ``tb_cp_int`` gave 4.9224 and 4.9261 uA.
 
-The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point landed in the one with dn asserted, which pulled vp down by 0.65 V before the first reference edge. Both were seen in the first loop runs at tt (see the notes).
+The logic is co-simulated through d_cosim with Verilator. Its registers are built with the loop's presets as reset values (CTRL with enable set and the sequence, dither and LMS off, M = 8, the fitted band, pcode 16), and its outputs reach the blocks through ``sky130_fd_sc_hd__buf_2`` cells in ``analog/belq_top.spice``. The reference is a 50 Ohm source with 300 ps edges, and each output drives the clock-tree input model (22 fF, 47 Ohm, 22 fF into ``clkbuf_16`` on 200 fF) from its own supply, so the IP's power excludes the tree buffer.
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A free run of 70 ns finds the feedback edges, and a second run places a reference edge on the first of them, so that the PFD ends idle. The state of every node 5 ns after that edge starts the loop run, and its first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs.
+2. Start condition and frequency error
+======================================
 
-3. Run time and the two-run form
-================================
+The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point can land in the one with dn asserted (see the notes).
 
-The whole transistor deck holds about 700 MOSFETs with the clock-tree loads. It was timed at tt and ss before the settling runs were chosen. The table gives the single-thread runs, taken while other simulations shared the machine.
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm.
 
-+--------+------------------------------------+--------------------------------------------+
-| Corner | Run                                | Time                                       |
-+========+====================================+============================================+
-| tt     | 0.2 us, first start condition      | 242 s wall                                 |
-+--------+------------------------------------+--------------------------------------------+
-| ss     | 0.2 us, first start condition      | 172 s wall                                 |
-+--------+------------------------------------+--------------------------------------------+
-| tt     | 3 us, first start condition        | stopped by its limit after 55 CPU minutes  |
-+--------+------------------------------------+--------------------------------------------+
-| tt     | 16 cycles in the loop bench        | 14.9 CPU minutes a microsecond             |
-+--------+------------------------------------+--------------------------------------------+
-| ss     | 16 cycles in the loop bench        | 11.3 CPU minutes a microsecond             |
-+--------+------------------------------------+--------------------------------------------+
+The co-simulated logic makes ngspice take shorter steps than the preset runs, and the ring's frequency moves by about 0.1% with them. A probe therefore runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error (see the note on the time steps). The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
 
-A settled run needs about 4 us, which projects well over 20 minutes at every corner. The loop bench therefore uses the specification's two-run form at every corner, and each figure names its run.
+The ring's frequency is read from the rising edges of ck_t over the window of each run (60 ns in the first, about 30 ns in the later ones, at least 20 ring periods), as a straight line through the periods evaluated at the run's end, so that a ring whose frequency still drifts is read where it is when the loop starts. One feedback period right after the ring started, as the first bench used, hid a ring that was still speeding up (see the note on the ring's frequency drift).
+
+These figures hold the ring's frequency error against N f_ref = 800 MHz:
+
++-----------------------------+-----------------------------------------------------------------------------------+
+| Figure                      | Definition                                                                        |
++=============================+===================================================================================+
+| ``freq_error_start_ppm``    | mean ring frequency from ck_t edges over the ring periods of the whole transistor |
+|                             | run from 1 ns to its first reference edge at the PFD (about ten periods)          |
++-----------------------------+-----------------------------------------------------------------------------------+
+| ``preset_error_ppm``        | ring frequency at the end of the last preset run, vi and vp held                  |
++-----------------------------+-----------------------------------------------------------------------------------+
+| ``freq_error_end_ppm``      | mean ring frequency from ck_t edges over the last four reference cycles of the    |
+|                             | whole transistor run, less Kv_i times the mean move of vi from its start and      |
+|                             | Kv_p times the mean move of vp from its start, the free-running error there       |
++-----------------------------+-----------------------------------------------------------------------------------+
+| ``ring_error_end_ppm``      | the same mean frequency with no correction, for reference                         |
++-----------------------------+-----------------------------------------------------------------------------------+
+
+The model of the step comparison is started with ``freq_error_start_ppm`` (its fvco), so that a ring that starts off its preset frequency is not read as a loop gain error. The preset and the probe hold the start error below 200 ppm, and a ring that drifts during the whole transistor run shows as an end error far from the start error.
+
+3. Two-run form
+===============
+
+The whole transistor deck holds about 700 MOSFETs with the clock-tree loads and runs at 25 ps steps. A settled run needs about 3 to 4 us, which projects well over 20 CPU minutes at every corner, so the loop bench uses the specification's two-run form at every corner, and each figure names its run.
 
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 | Run                      | Netlist                                                    | Figures                                   |
 +==========================+============================================================+===========================================+
-| settling, 4 us           | reference buffer, PFD, sampler, both pumps, bias and the   | lock_residual_ps, static_phase_error_ps   |
+| settling, 3 us           | reference buffer, PFD, sampler, both pumps, bias and the   | lock_residual_ps, static_phase_error_ps   |
 |                          | logic interface on transistors; ring and divider replaced  | (last 16 reference cycles)                |
 |                          | by a phase integrator fitted to the VCO bench at the       |                                           |
-|                          | corner (``bench/settle_circuit.spice``)                    |                                           |
+|                          | corner, with the divider taking the logic's modulus at     |                                           |
+|                          | each feedback edge (``bench/settle_circuit.spice``)        |                                           |
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 | whole loop, 16 cycles    | every block on transistors, ``analog/belq_top.spice``      | count_error, power_mw, order_errors,      |
 |                          |                                                            | runt_pulses, step_error_pct,              |
-|                          |                                                            | step_tau_ratio                            |
+|                          |                                                            | step_tau_ratio, freq_error_start_ppm,     |
+|                          |                                                            | freq_error_end_ppm                        |
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 
-Static phase and the lock residual come from the settling run, never from the 16 transistor cycles, because the integral path approaches its static error with the loop's slow pole (about 0.6 us). Only a small share of an integral-path offset has appeared after 16 cycles.
+Static phase and the lock residual come from the settling run, never from the 16 transistor cycles, because the integral path approaches its static error with the loop's slow pole. In the model fitted at tt (with the ring before its repairs) the mean of the last 16 cycles after 3 us is 2.2 ps from its final value, and their peak-to-peak spread is 1.3 ps.
 
-The step comparison takes the offsets of the whole transistor loop and of the model started from the same first offset, with the model fitted at the same corner. step_error_pct is the RMS difference over the first ten reference cycles as a share of the step. step_tau_ratio is the ratio of the times for each response to fall to 37% of its step, held within 0.8 to 1.2 by a project goal, so that a loop gain error shows even where the RMS difference is small.
+The settling runs use ngspice's default relative tolerance. Against a tolerance of 1e-4, a 1 us settling run at tt (ring before its repairs) took half the CPU time, and its offsets differed by 2.1 ps on average, with single cycles up to 7 ps, which the lock residual and static phase limits (20 and 50 ps) absorb.
 
-4. Results
+The step comparison takes the offsets of the whole transistor loop and of the model started from the same first offset and the same ring frequency error, with the model fitted at the same corner. step_error_pct is the RMS difference over the first ten reference cycles as a share of the step. step_tau_ratio is the ratio of the times for each response to fall to 37% of its step, held within 0.8 to 1.2 by a project row, so that a loop gain error shows even where the RMS difference is small.
+
+4. LMS sign on transistors
+==========================
+
+The sign of the LMS update is checked on transistors at tt, in the settling run's form with the dither and the LMS on. At ss and ff the bench prints a note that it skips the check. The calibration null at N = 16 comes from the model fitted at tt (``model/run_model.py null --fitted``), and two settling runs start four codes above and four codes below it.
+
+The logic's CTRL reset value is 13 (enable, dither and LMS, no sequence). The LMS resets pcode to 16, so the deck writes the start code through the register port (reg_we, address 3), and the first reference edge after the logic's reset release takes it (edge 2 of the run). The preset holds the start code, and the loop starts in lock with no phase step. The dither starts at the first window boundary, and the LMS moves pcode after the first two valid windows, on reference edges 98 and 130. In the settling run's oscillator model the divider takes the logic's modulus at each feedback edge, as the counter does, so the dither's moduli reach the feedback clock.
+
+``lms_sign_errors`` counts the windows whose update is not one code toward the null, and every code change at another edge, out of four windows.
+
+At tt the fitted model's null is code 15. The run from code 11 stepped to 12 and 13 on edges 98 and 130. The run from code 19 stepped to 18 on edge 98 and made no step on edge 130, and the loop was not locked in that run, so ``lms_sign_errors`` is 1 (see the note on the LMS sign runs).
+
+5. Results
 ==========
 
-The results of the loop bench at each corner are in the README's table of results, with their runs. At tt the settling run ends with a residual of 0.05 ps and a static error of -4.3 ps, and the whole transistor loop counts 16 oscillator cycles in every feedback cycle and draws 2.93 mW. The whole transistor loop responds faster than the model (see the note on model agreement), which leaves model_agreement open at ss and the project row model_step_time open at tt and ss.
+The table gives the loop bench's figures at each corner (``scripts/belq_bench.py loop``, schematic netlists with junction areas and estimated wire loads, ring core of commit 5755381 and integral pump of commit cb64065, logic of commit 6529439). Limits are the specification's, and the 37% time ratio is a project row.
+
+The bench was not run to its end at ff on these circuits, so that column is empty. At tt and ss the whole transistor loop counts 16 oscillator cycles in every feedback cycle, and the ring's frequency error at the end of its 16 cycles stays within 100 ppm of its start error, so no ring drift is left to read as a loop gain error. Every row is met at tt and ss except the LMS sign at tt.
+
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Figure                                   | tt        | ss        | ff        | Limit            | Run                                |
++==========================================+===========+===========+===========+==================+====================================+
+| Lock residual, last 16 cycles            | 1.30 ps   | 4.37 ps   | not run   | at most 20 ps    | settling run                       |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Static phase error                       | 4.26 ps   | -0.86 ps  | not run   | within 50 ps     | settling run                       |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Count error                              | 0         | 0         | not run   | 0                | whole transistor loop              |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Phase order errors, runt pulses          | 0, 0      | 0, 0      | not run   | 0, 0             | whole transistor loop              |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Power at 800 MHz, outputs on their loads | 2.86 mW   | 2.30 mW   | not run   | at most 14 mW    | whole transistor loop              |
+|                                          |           |           |           | at tt            |                                    |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Step response, RMS difference over ten   | 4.96%     | 9.03%     | not run   | at most 20%      | whole transistor loop against the  |
+| cycles                                   |           |           |           |                  | model                              |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Step response, 37% time ratio            | 0.90      | 0.87      | not run   | 0.8 to 1.2       | whole transistor loop against the  |
+|                                          |           |           |           | (project row)    | model                              |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Lowest offset, transistors and model     | -96 and   | -119 and  | not run   |                  | whole transistor loop, model       |
+|                                          | -82 ps    | -90 ps    |           |                  |                                    |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Ring frequency error at the start        | -68 ppm   | -50 ppm   | not run   | within 200 ppm   | whole transistor loop              |
+|                                          |           |           |           | (bench)          |                                    |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Ring frequency error at the end          | -15 ppm   | -67 ppm   | not run   |                  | whole transistor loop              |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| Probe's frequency error before the       | 1461 ppm  | 978 ppm   | not run   |                  | probe                              |
+| correction of vi                         |           |           |           |                  |                                    |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+| LMS windows that miss a step toward the  | 1         | skipped   | skipped   | 0 (project row   | settling form with dither and LMS  |
+| null                                     |           |           |           | proposed)        |                                    |
++------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
+
+The CPU time of each part of the bench was taken from the bench's own figures in the same runs, on a machine that other simulations shared, so the times run above those of an idle machine (the whole transistor run took 11.3 to 14.9 CPU minutes a microsecond in earlier, less loaded runs).
+
++------------------------------------------------+-----------+-----------+-----------+
+| Part (CPU minutes)                             | tt        | ss        | ff        |
++================================================+===========+===========+===========+
+| Fits (ring points, pump operating points, PFD, | 1.80      | 2.01      | not run   |
+| reference buffer)                              |           |           |           |
++------------------------------------------------+-----------+-----------+-----------+
+| Settling run, 3 us                             | 4.01      | 3.07      | not run   |
++------------------------------------------------+-----------+-----------+-----------+
+| Whole transistor run, 16 cycles                | 14.62     | 9.86      | not run   |
++------------------------------------------------+-----------+-----------+-----------+
+| LMS sign runs                                  | 9.42      | skipped   | skipped   |
++------------------------------------------------+-----------+-----------+-----------+
+| Presets, probe, model runs and the rest        | 10.91     | 7.57      | not runT  |
++------------------------------------------------+-----------+-----------+-----------+
+| Total                                          | 40.76     | 22.51     | not run   |
++------------------------------------------------+-----------+-----------+-----------+
+
+The 16 whole transistor cycles took 43.8 CPU minutes a microsecond at tt and 29.6 at ss in these runs. The bench misses its budget of 20 CPU minutes a corner at tt, where the LMS runs add 9.4 minutes, and at ss by 2.5 minutes, mostly in the whole transistor run. Before this change the bench took 42 CPU minutes at ss, 15.6 of them refitting ring points.
 
 .. figure:: loop_lock_tt.png
 
-   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists.
+   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists, ring core of commit 5755381.
+
+6. Whole loop to lock
+=====================
+
+``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, its CPU time and the model's agreement over the run, with a plot of the offsets and of vi and vp. At about 15 CPU minutes a microsecond it takes about 45 CPU minutes or more at tt, so it runs outside CI. It was not run for this release.
