@@ -7,7 +7,7 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth model model-studies model-bench logic-bench loop vco plots test check signoff clean
+.PHONY: all lint synth model model-studies model-bench logic-bench loop loop-full vco plots test check signoff clean
 
 all: lint synth model plots
 
@@ -61,6 +61,12 @@ model-bench:
 logic-bench:
 	$(PYTHON) scripts/logic_reset.py
 	$(PYTHON) model/run_logic_bench.py bench
+
+# the whole transistor loop to lock at one corner, outside CI (about 45 CPU minutes at tt)
+loop-full:
+	mkdir -p $(BUILD)/loop_full_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_full_$(CORNER)) \
+	  $(PYTHON) scripts/belq_bench.py loop-full --plot doc/loop_full_$(CORNER).png
 
 model-studies:
 	$(PYTHON) model/run_model.py lock --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc

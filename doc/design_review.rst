@@ -14,10 +14,12 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 |      | bang sign equal the dither bit, so the       |          | The sign is taken on undisplaced edges, with  | null): one crossing in all ten cases, LMS       |
 |      | window sum has no null and pcode walks to a  |          | a 6-bit weight g. The correlation as planned  | converges from 4 codes either side. Model bench |
 |      | rail.                                        |          | had no null on the model, so the logic        | at every corner: null_crossings_n8 and          |
-|      |                                              |          | correlates s (x[j-3] - g x[j]) (row C1).      | null_crossings_n16 (project row model_null).    |
-|      |                                              |          |                                               | Loop bench at tt: the LMS update's sign on      |
-|      |                                              |          |                                               | transistors from 4 codes above and below the    |
-|      |                                              |          |                                               | null (project row lms_sign_transistor).         |
+|      |                                              |          | correlates s (x[j-3] - g x[j]) (row C1).      | null_crossings_n16 (project rows model_null_n8, |
+|      |                                              |          |                                               | model_null_n16). The loop bench prints the LMS  |
+|      |                                              |          |                                               | update's sign on transistors at tt from 4 codes |
+|      |                                              |          |                                               | above and below the null                        |
+|      |                                              |          |                                               | (loop.lms_sign_errors); no row holds it yet     |
+|      |                                              |          |                                               | (key lms_sign_transistor).                      |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the schematic     |
 |      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | (rows range_low, range_high). Model bench cold  |
