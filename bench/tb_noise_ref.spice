@@ -52,7 +52,10 @@ cw_dn_b  dn_b  0  2f
 .control
 set num_threads=1
 set filetype=ascii
-tran 1p $&t_stop $&t_record 4p
+* The whole run is written, because a run that starts its record late left
+* the PFD stuck with up asserted at ff under the sign-off header.
+tran 1p $&t_stop 0 4p
+echo "t_record = $&t_record"
 write ref_edges.raw
 .endc
 .end

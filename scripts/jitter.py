@@ -610,11 +610,15 @@ def reference_noise(folder, corner, grid):
     over the node's charging current, which the held source carries."""
     folder = Path(folder)
     vdd = spice.corner_vdd(corner)
-    run_bench(BENCH / "tb_noise_ref.spice", folder, corner, {}, "ref_edges")
+    figures = run_bench(BENCH / "tb_noise_ref.spice", folder, corner, {}, "ref_edges", require=("t_record",))
     data = read_raw(folder / "ref_edges.raw")
     time = np.real(data["time"])
+    kept = time >= figures["t_record"]
+    if np.count_nonzero(kept) < 2:
+        raise JitterError(f"no recorded points after {figures['t_record']:.3e} s in {folder / 'ref_edges.raw'}")
+    time = time[kept]
     nodes = held_nodes(data)
-    waves = {node: np.real(data[f"v({node})"]) for node in nodes}
+    waves = {node: np.real(data[f"v({node})"])[kept] for node in nodes}
     crossings = path_crossings(time, waves, vdd)
 
     # held deck
