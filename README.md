@@ -34,15 +34,15 @@ The table gives the figures at each corner. Every figure names the run and the n
 | Random jitter estimate, N = 16 | 5.5 ps | 5.9 ps | 5.0 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
 | Free-running ring at 1 MHz from 800 MHz | -96.9 dBc/Hz | -96.4 dBc/Hz | -97.9 dBc/Hz | budget -96 dBc/Hz | model bench, estimate |
 | Logic bench failures, reset unknowns | 0 of 78, 0 | | | 0, 0 | logic bench, model around the RTL, and Icarus reset test |
-| Lock residual, last 16 cycles | 1.30 ps | 3.34 ps | not run | at most 20 ps | loop bench, settling run (tt: run outside CI; ss: CI run) |
-| Static phase error | 4.26 ps | -0.41 ps | not run | within 50 ps | loop bench, settling run |
-| Count error, phase order errors, runt pulses | 0, 0, 0 | 0, 0, 0 | not run | 0, 0, 0 | loop bench, whole transistor loop |
-| Power at 800 MHz, outputs on their loads | 2.86 mW | 2.31 mW | not run | at most 14 mW at tt | loop bench, whole transistor loop |
-| Ring frequency error at the start of the whole run | -68 ppm | -12 ppm | not run | within 200 ppm (project row) | loop bench, whole transistor loop, many ring periods |
-| Step response, RMS difference over 10 cycles | 4.96% | 8.84% | not run | at most 20% | loop bench, whole transistor loop against the model started with the same frequency error |
-| Step response, 37% time ratio | 0.90 | 0.88 | not run | 0.8 to 1.2 (project row) | loop bench, as above |
+| Lock residual, last 16 cycles | 1.30 ps | 3.34 ps | 3.41 ps | at most 20 ps | loop bench, settling run (tt: run outside CI; ss: CI run) |
+| Static phase error | 4.26 ps | -0.41 ps | 5.87 ps | within 50 ps | loop bench, settling run |
+| Count error, phase order errors, runt pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop bench, whole transistor loop |
+| Power at 800 MHz, outputs on their loads | 2.86 mW | 2.31 mW | 3.66 mW | at most 14 mW at tt | loop bench, whole transistor loop |
+| Ring frequency error at the start of the whole run | -68 ppm | -12 ppm | -56 ppm | within 200 ppm (project row) | loop bench, whole transistor loop, many ring periods |
+| Step response, RMS difference over 10 cycles | 4.96% | 8.84% | 3.63% | at most 20% | loop bench, whole transistor loop against the model started with the same frequency error |
+| Step response, 37% time ratio | 0.90 | 0.88 | 0.92 | 0.8 to 1.2 (project row) | loop bench, as above |
 | LMS sign errors, 4 codes either side of the null | 1 of 4 | | | 0 (project row, tt) | loop bench at tt, settling form with dither and LMS on |
-The vco and model figures come from `signoff sim` and `scripts/model_bench.py` runs at each corner on the circuits as committed with this table (ring at its R9 commit, integral pump at 4.375 uA). The loop figures at tt come from a loop bench run outside CI on the same circuits, and those at ss from the clean-clone CI run. The loop bench at ff was not completed on these circuits. Under signoff the model bench at ff stops in the jitter estimate's reference-path run (the PFD holds up asserted there), so its ff figures above come from `scripts/model_bench.py` run with the repository's own corner header, and the model rows stand in `signoff/pending` until that run is mended. The logic bench and reset test ran under `signoff sim signoff/belq.toml logic`. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. Its CPU time was 9.8 to 10.3 minutes a corner against a plan of 7.
+The vco and model figures come from `signoff sim` and `scripts/model_bench.py` runs at each corner on the circuits as committed with this table (ring at its R9 commit, integral pump at 4.375 uA). The loop figures at tt come from a loop bench run outside CI on the same circuits, and those at ss and ff from the clean-clone CI run (ff took 50.4 CPU minutes). Under signoff the model bench at ff stops in the jitter estimate's reference-path run (the PFD holds up asserted there), so its ff figures above come from `scripts/model_bench.py` run with the repository's own corner header, and the model rows stand in `signoff/pending` until that run is mended. The logic bench and reset test ran under `signoff sim signoff/belq.toml logic`. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. Its CPU time was 9.8 to 10.3 minutes a corner against a plan of 7.
 
 The design review and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, the loop bench and its run times in `doc/loop_bench.rst`, and the design failures in `doc/notes/`. What is not met or not built yet stands in `signoff/pending`.
 
