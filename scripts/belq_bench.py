@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# belq_bench.py               Model and closed-loop benches at a corner
+# belq_bench.py               Block fits and closed-loop bench at a corner
 # ============================================================================
-"""BELQ model and loop benches at the corner in SIGNOFF_CORNER.
+"""BELQ loop bench at the corner in SIGNOFF_CORNER.
 
-`model` measures the blocks on their transistor benches, fits the real-number
-model and runs it. `loop` fits what its presets need, runs the settling run
+The block fits here also serve scripts/model_bench.py. `loop` fits what its
+presets need, runs the settling run
 and 16 cycles of the whole transistor loop with the logic co-simulated, and
 compares their settling with the model's. `loop-full` runs the whole
 transistor loop to lock. All print their figures as 'name = number' lines.
@@ -277,33 +277,6 @@ def run_model(command, folder, params, extra=()):
 
 
 # ----------------------------------------------------------------------------
-# Model bench
-# ----------------------------------------------------------------------------
-def model_bench():
-    folder = workdir("model")
-    figures = {}
-    table = preset_table(folder / "ring")
-    blocks = fit_pumps(folder / "pumps", VI_PRESET)
-    blocks.update(fit_detector(folder / "detector"))
-    for n in (8, 16):
-        fit = fit_ring(folder / "ring", n * REFERENCE_HZ / 1e6, table, vp_rest=blocks["vmid_v"])
-        fit.update(blocks)
-        (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
-        result = run_model("bandwidth", folder / f"model_n{n}", model_parameters(fit), ["--fitted"])
-        key = f"bw_n{n}_mhz"
-        if key not in result:
-            raise BenchError(f"the model printed no {key}")
-        figures[key] = result[key]
-        figures[f"trim_pcode_n{n}"] = result[f"trim_m{n // 2}_p1_i1_pcode"]
-        figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{n // 2}_c16_mhz"]
-        figures[f"kvi_n{n}_mhz_per_v"] = fit["kvi_mhz_per_v"]
-        figures[f"kvp_n{n}_mhz_per_v"] = fit["kvp_mhz_per_v"]
-        figures[f"band_n{n}"] = fit["band"]
-    figures.update({"ii_ua": blocks["ii_ua"], "ip_unit_ua": blocks["ip_unit_ua"], "reset_ps": blocks["reset_ps"]})
-    figures["cpu_minutes"] = cpu_minutes()
-    return figures
-
-
 # ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
@@ -939,10 +912,10 @@ def loop_full(plot=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("model", "loop", "loop-full"))
+    parser.add_argument("bench", choices=("loop", "loop-full"))
     parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
     args = parser.parse_args()
-    benches = {"model": lambda: model_bench(), "loop": lambda: loop_bench(args.plot),
+    benches = {"loop": lambda: loop_bench(args.plot),
                "loop-full": lambda: loop_full(args.plot)}
     try:
         figures = benches[args.bench]()
