@@ -49,6 +49,14 @@ cw_dn_b  dn_b  0  2f
 * KLU gives wrong noise results, so the sparse solver is forced.
 .options sparse
 
+* The operating point starts the PFD's reset ramp at the supply. At ff with
+* the sign-off's simulator settings the operating point otherwise settled with
+* reset_slow at 15 V and reset_tail at -4 V, a solution that exists only where
+* the kit's xhigh_po model turns its resistance negative at some 19 V across,
+* and the PFD then never reset (design note "Jitter estimate: reference path
+* run at ff").
+.ic v(xpfd.reset_slow)={vdd} v(xpfd.reset_tail)={vdd}
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -168,6 +168,60 @@ def test_raw_state_binary_rawfile_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Preset state
+# ----------------------------------------------------------------------------
+def state_raw(path, values):
+    """An ASCII rawfile of one point with these node voltages."""
+    names = ["time"] + [f"v({node})" for node in values]
+    lines = ["Title: state", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    lines += ["Values:", " 0\t1.0e-09"] + [f"\t{value:.6e}" for value in values.values()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_state_written_as_initial_conditions(tmp_path):
+    raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "xpfd.reset_slow": 1.8, "m.x#body": -0.8, "l_band0": 1.8})
+    path, state = belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+    lines = path.read_text().splitlines()
+    assert ".ic v(vi)=0.8" in lines
+    assert ".ic v(xpfd.reset_slow)=1.8" in lines
+    assert not any("l_band0" in line for line in lines)
+    assert state["v(vi)"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("node, value", [("xpfd.reset_slow", 14.2), ("xpfd.reset_tail", -3.9),
+                                         ("xpfd.reset_slow", 2.31)])
+def test_state_outside_supply_fails(tmp_path, node, value):
+    raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, node: value})
+    with pytest.raises(BenchError, match="outside the supply"):
+        belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+
+
+def test_state_at_supply_edges_kept(tmp_path):
+    raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "a": 2.29, "b": -0.49})
+    belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+
+
+def test_state_internal_model_node_not_judged(tmp_path):
+    raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "m.xpfd.xmp33.msky130_fd_pr__pfet_01v8#dbody": 2.4})
+    belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+
+
+def test_state_wrong_vi_fails(tmp_path):
+    raw = state_raw(tmp_path / "s.raw", {"vi": 0.9})
+    with pytest.raises(BenchError, match="no vi"):
+        belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+
+
+@pytest.mark.parametrize("prefix", ["", "xtop."])
+def test_pfd_start_names_the_ramp_nodes(tmp_path, prefix):
+    text = belq_bench.pfd_start(tmp_path, prefix).read_text()
+    assert f".ic v({prefix}xpfd.reset_slow)={{vdd}} v({prefix}xpfd.reset_tail)={{vdd}}" in text
+
+
+# ----------------------------------------------------------------------------
 # Preset levels
 # ----------------------------------------------------------------------------
 def levels(path):
