@@ -7,8 +7,9 @@
 The block fits here also serve scripts/model_bench.py. `loop` fits what its
 presets need, runs the settling run
 and 16 cycles of the whole transistor loop with the logic co-simulated, and
-compares their settling with the model's. `loop-full` runs the whole
-transistor loop to lock. All print their figures as 'name = number' lines.
+compares their settling with the model's. `lms` checks the sign of the LMS
+updates on transistors from both sides of the fitted model's null.
+`loop-full` runs the whole transistor loop to lock. All print their figures as 'name = number' lines.
 """
 import argparse
 import json
@@ -90,36 +91,6 @@ def cpu_minutes():
 # ----------------------------------------------------------------------------
 # Block fits
 # ----------------------------------------------------------------------------
-def preset_table(folder):
-    """Every band at the preset vi and vp."""
-    presets = [(band, VI_PRESET, VP_REST) for band in vco_sweep.BANDS]
-    return {p: f for p, f, _, _ in vco_sweep.run_points(presets, folder, corner(), "ring_presets")}
-
-
-def fit_ring(folder, target_mhz, table=None, vp_rest=VP_REST):
-    """Band nearest the target at the preset, the vi that puts it on the target,
-    and both gains at that vi with vp at its rest level. The tuning curve is
-    convex, so the gains are taken at the operating point, not at the preset."""
-    table = dict(table or preset_table(folder))
-    band = vco_sweep.nearest_band(table, target_mhz)
-    guess = table[(band, VI_PRESET, VP_REST)] * 1.3
-    points = vco_sweep.gain_points(band)
-    table.update({p: f for p, f, _, _ in vco_sweep.run_points(points, folder, corner(),
-                                                                f"ring_{int(target_mhz)}_gain", first_guess=guess)})
-    vi_lock = lock_voltage(table, band, target_mhz)
-    vi, vp = round(vi_lock, 4), round(vp_rest, 4)
-    around = [(band, round(vi - VI_STEP, 4), vp), (band, round(vi + VI_STEP, 4), vp),
-              (band, vi, round(vp - VP_STEP, 4)), (band, vi, round(vp + VP_STEP, 4))]
-    table.update({p: f for p, f, _, _ in vco_sweep.run_points(around, folder, corner(),
-                                                                f"ring_{int(target_mhz)}_operating", first_guess=guess)})
-    kv_i = vco_sweep.slope(table, band, around[0][1:], around[1][1:])
-    kv_p = vco_sweep.slope(table, band, around[2][1:], around[3][1:])
-    if kv_i <= 0 or kv_p <= 0:
-        raise BenchError(f"band {band}: gains {kv_i:.1f} and {kv_p:.1f} MHz/V are not positive")
-    return {"band": band, "f_preset_mhz": table[(band, VI_PRESET, VP_REST)], "kvi_mhz_per_v": kv_i,
-            "kvp_mhz_per_v": kv_p, "vi_lock": vi_lock, "vp_rest": vp_rest, "target_mhz": target_mhz}
-
-
 def lock_voltage(table, band, target_mhz):
     """vi at which the band reaches the target, interpolated on its measured vi points."""
     curve = sorted((vi, f) for (b, vi, vp), f in table.items() if b == band and abs(vp - VP_REST) < 1e-9)
@@ -136,22 +107,6 @@ def lock_voltage(table, band, target_mhz):
     return vi
 
 
-def fit_pumps(folder, vi):
-    """Integral and proportional pump currents at the operating point."""
-    integral = spice.run(BENCH / "tb_cp_int.spice", folder, corner(), {"vctl": f"{vi:.4f}"},
-                         name="cp_int", require=("iup_ua", "idn_ua"))
-    proportional = spice.run(BENCH / "tb_cp_prop.spice", folder, corner(), {"code": LOOP_PCODE},
-                             name="cp_prop", require=("iup_ua", "idn_ua", "rp_kohm", "vmid_v"))
-    return {
-        "ii_ua":      (integral["iup_ua"] + integral["idn_ua"]) / 2,
-        "ii_up_ua":   integral["iup_ua"],
-        "ii_dn_ua":   integral["idn_ua"],
-        "ip_unit_ua": (proportional["iup_ua"] + proportional["idn_ua"]) / 2 / LOOP_PCODE,
-        "rp_kohm":    proportional["rp_kohm"],
-        "vmid_v":     proportional["vmid_v"],
-    }
-
-
 def fit_detector(folder):
     """PFD reset pulse and reference buffer delay."""
     pfd = spice.run(BENCH / "tb_pfd.spice", folder, corner(), {"offset_ps": 0}, name="pfd",
@@ -165,7 +120,7 @@ def fit_detector(folder):
 # Loop fits, only what the presets need
 # ----------------------------------------------------------------------------
 def nearest_band_search(folder, target_mhz):
-    """Band nearest the target at the preset vi and vp, as fit_ring chooses it,
+    """Band nearest the target at the preset vi and vp (vco_sweep.nearest_band),
     from band 15 and the bands that the capacitor plan puts next to the target.
     Returns the band and the points measured."""
     table = {}
@@ -199,7 +154,7 @@ def nearest_band_search(folder, target_mhz):
 def fit_operating_point(folder, target_mhz, vp_rest=VP_REST):
     """Band, lock voltage and both ring gains where the loop runs.
 
-    The band is chosen at the preset as fit_ring does. Four points around
+    The band is the one nearest the target at the preset. Four points around
     the lock voltage that a typical tuning slope predicts, with vp at its
     rest level, give vi by a secant and both gains there. A guess that misses
     by more than VI_CLOSE is measured once more around the secant's vi."""
@@ -762,12 +717,6 @@ def loop_bench(plot=None):
     figures["transistor_min_offset_ps"] = float(min(transistor_ps))
     figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
 
-    # LMS sign on transistors, typical corner only
-    if corner() in LMS_CORNERS:
-        lms = lms_sign(folder / "lms", fit, vdd)
-        figures.update(lms)
-    else:
-        print(f"note: LMS sign check skipped at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
     if plot:
         plot_lock(Path(plot), transistor_ps, settle_ps, model_ps, settle)
     figures["cpu_minutes"] = cpu_minutes()
@@ -844,6 +793,21 @@ def lms_sign(folder, fit, vdd):
     return figures
 
 
+def lms_bench():
+    """The LMS sign check as a bench of its own, so that it runs beside the
+    loop bench; it runs at LMS_CORNERS only."""
+    started = cpu_minutes()
+    if corner() not in LMS_CORNERS:
+        print(f"note: LMS sign check not run at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
+        return {"cpu_minutes": cpu_minutes() - started}
+    folder = workdir("lms")
+    fit = loop_fit(folder)
+    figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
+    figures.update(lms_sign(folder / "lms", fit, spice.corner_vdd(corner())))
+    figures["cpu_minutes"] = cpu_minutes()
+    return figures
+
+
 def read_model_offsets(path):
     import csv
     with open(path) as handle:
@@ -863,49 +827,39 @@ def pyplot():
     return plt
 
 
-def plot_lock(path, transistor_ps, settle_ps, model_ps, settle):
+def plot_offsets(path, title, series, columns, prefix=""):
+    """Offsets at the PFD (series of (label, offsets, style)) over vi and vp
+    of columns, against the reference cycle."""
     plt = pyplot()
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    axes[0].plot(np.arange(len(settle_ps)), settle_ps, "-", label="settling run", linewidth=0.8)
-    axes[0].plot(np.arange(len(model_ps)), model_ps, "--", label="model", linewidth=0.8)
-    axes[0].plot(np.arange(len(transistor_ps)), transistor_ps, "o", label="whole loop on transistors",
-                 markersize=3)
-    axes[0].set_ylabel("fb - ref at PFD (ps)")
-    axes[0].legend(fontsize=8)
-    axes[0].grid(alpha=0.3)
-    time = measure.column(settle, "time")
-    axes[1].plot(time * REFERENCE_HZ, measure.column(settle, "v(vi)"), label="vi", linewidth=0.8)
-    axes[1].plot(time * REFERENCE_HZ, measure.column(settle, "v(vp)"), label="vp", linewidth=0.5)
-    axes[1].set_xlabel("reference cycle")
-    axes[1].set_ylabel("V")
-    axes[1].legend(fontsize=8)
-    axes[1].grid(alpha=0.3)
-    figure.suptitle(f"BELQ lock from a 1 ns step, N = 16, {corner()}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-
-
-def plot_full(path, transistor_ps, model_ps, columns):
-    plt = pyplot()
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    axes[0].plot(np.arange(len(model_ps)), model_ps, "-", label="model", linewidth=0.8)
-    axes[0].plot(np.arange(len(transistor_ps)), transistor_ps, ".", label="whole loop on transistors",
-                 markersize=3)
+    for label, offsets, style in series:
+        axes[0].plot(np.arange(len(offsets)), offsets, style, label=label, linewidth=0.8, markersize=3)
     axes[0].set_ylabel("fb - ref at PFD (ps)")
     axes[0].legend(fontsize=8)
     axes[0].grid(alpha=0.3)
     time = measure.column(columns, "time")
-    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, "v(xtop.vi)"), label="vi", linewidth=0.8)
-    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, "v(xtop.vp)"), label="vp", linewidth=0.3)
+    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, f"v({prefix}vi)"), label="vi", linewidth=0.8)
+    axes[1].plot(time * REFERENCE_HZ, measure.column(columns, f"v({prefix}vp)"), label="vp", linewidth=0.4)
     axes[1].set_xlabel("reference cycle")
     axes[1].set_ylabel("V")
     axes[1].legend(fontsize=8)
     axes[1].grid(alpha=0.3)
-    figure.suptitle(f"BELQ whole transistor loop to lock from a 1 ns step, N = 16, {corner()}", fontsize=10)
+    figure.suptitle(f"{title}, N = {2 * LOOP_M}, {corner()}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def plot_lock(path, transistor_ps, settle_ps, model_ps, settle):
+    plot_offsets(path, "BELQ lock from a 1 ns step",
+                 [("settling run", settle_ps, "-"), ("model", model_ps, "--"),
+                  ("whole loop on transistors", transistor_ps, "o")], settle)
+
+
+def plot_full(path, transistor_ps, model_ps, columns):
+    plot_offsets(path, "BELQ whole transistor loop to lock from a 1 ns step",
+                 [("model", model_ps, "-"), ("whole loop on transistors", transistor_ps, ".")],
+                 columns, prefix="xtop.")
 
 
 def loop_full(plot=None):
@@ -936,22 +890,33 @@ def loop_full(plot=None):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("loop", "loop-full"))
-    parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
-    args = parser.parse_args()
-    benches = {"loop": lambda: loop_bench(args.plot),
-               "loop-full": lambda: loop_full(args.plot)}
+# What a bench's run can raise, which it reports as its error.
+BENCH_ERRORS = (BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
+                subprocess.TimeoutExpired, OSError)
+
+
+def report(bench, errors=()):
+    """Runs bench and prints its figures as 'name = number' lines, or its
+    error; returns the exit code."""
     try:
-        figures = benches[args.bench]()
-    except (BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
-            subprocess.TimeoutExpired) as error:
+        figures = bench()
+    except BENCH_ERRORS + tuple(errors) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("loop", "lms", "loop-full"))
+    parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
+    args = parser.parse_args()
+    benches = {"loop": lambda: loop_bench(args.plot),
+               "lms": lms_bench,
+               "loop-full": lambda: loop_full(args.plot)}
+    return report(benches[args.bench])
 
 
 if __name__ == "__main__":

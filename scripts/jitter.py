@@ -47,13 +47,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import belq_bench  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-import vco_sweep  # noqa: E402
 
-ROOT  = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "bench"
-MODEL = ROOT / "model" / "run_model.py"
+from belq_bench import BENCH, MODEL, REFERENCE_HZ, ROOT  # noqa: E402
 
-REFERENCE_HZ  = 50e6
 BAND_LOW_HZ   = 100e3
 BAND_HIGH_HZ  = 25e6
 BOLTZMANN     = 1.380649e-23
@@ -826,15 +822,17 @@ def plot_sources(path, grid, spectra, results, corner):
 # Command line
 # ----------------------------------------------------------------------------
 def default_fits(folder, corner):
-    """Block fits as scripts/belq_bench.py makes them, from the block benches."""
+    """Block fits at each N as scripts/model_bench.py makes them: the pumps at
+    the preset give vmid, the ring's operating point the band, vi and gains,
+    and the pumps again at that vi."""
     os.environ["SIGNOFF_CORNER"] = corner
-    table = belq_bench.preset_table(folder / "fit" / "ring")
-    blocks = belq_bench.fit_pumps(folder / "fit" / "pumps", belq_bench.VI_PRESET)
-    blocks.update(belq_bench.fit_detector(folder / "fit" / "detector"))
+    detector = belq_bench.fit_detector(folder / "fit" / "detector")
+    vmid = belq_bench.fit_loop_pumps(folder / "fit" / "pumps_preset", belq_bench.VI_PRESET)["vmid_v"]
     fits = {}
     for n in (8, 16):
-        fit = belq_bench.fit_ring(folder / "fit" / "ring", n * REFERENCE_HZ / 1e6, table, vp_rest=blocks["vmid_v"])
-        fit.update(blocks)
+        fit = belq_bench.fit_operating_point(folder / "fit" / f"ring_n{n}", n * REFERENCE_HZ / 1e6, vp_rest=vmid)
+        fit.update(belq_bench.fit_loop_pumps(folder / "fit" / f"pumps_n{n}", fit["vi_lock"]))
+        fit.update(detector)
         fits[n] = fit
     return fits
 
@@ -864,7 +862,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/jitter/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    try:
+    def bench():
         if args.fit_n8 and args.fit_n16:
             fits = {8: json.loads(Path(args.fit_n8).read_text()), 16: json.loads(Path(args.fit_n16).read_text())}
         else:
@@ -877,13 +875,9 @@ def main():
             if pcodes[n] is None:
                 pcodes[n] = int(model[f"trim_m{n // 2}_p1_i1_pcode"])
         figures.update(estimate(fits[8], fits[16], corner, folder, pcodes[8], pcodes[16], args.plot))
-    except (belq_bench.BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
-            subprocess.TimeoutExpired, OSError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures
+
+    return belq_bench.report(bench, (KeyError, ValueError))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import belq_bench  # noqa: E402
-import measure  # noqa: E402
 import spice  # noqa: E402
 import vco_sweep  # noqa: E402
 from belq_bench import BenchError, corner, cpu_minutes, workdir  # noqa: E402
@@ -184,15 +183,7 @@ def model_bench():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args()
-    try:
-        figures = model_bench()
-    except (BenchError, spice.SimulationError, measure.MeasureError, vco_sweep.SweepError,
-            subprocess.TimeoutExpired, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return belq_bench.report(model_bench)
 
 
 if __name__ == "__main__":

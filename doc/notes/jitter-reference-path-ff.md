@@ -1,5 +1,9 @@
-# Jitter estimate: reference path run at ff in CI
+# Jitter estimate: reference path run at ff
 
-In the clean-clone CI run at commit db53f49 the model bench at ff stopped in the jitter estimate's reference-path run with "no edge through to up/up_b in the record" (scripts/jitter.py, path_crossings). Every model row at ff was then unjudged in that run. The same bench ran through at ff outside CI on the same circuits (scripts/model_bench.py with SIGNOFF_CORNER=ff, netlists from the repository): bandwidth 1.68 and 1.75 MHz, lock 29.29 us, jitter 5.5 and 5.0 ps.
+In the clean-clone CI run at commit db53f49 the model bench at ff stopped in the jitter estimate's reference-path run with "no edge through to up/up_b in the record" (scripts/jitter.py, path_crossings), and every model row at ff went unjudged. The same bench ran through at ff outside signoff on the same circuits.
 
-The deck that failed (bench/tb_noise_ref.spice as composed by signoff, with its header and cell netlist) was rerun by hand from time zero. Its first edge pair cleared the PFD as intended (up high from 1.37 to 2.40 ns), and the measured pair switched up at 5.37 ns and up_b at 5.37 ns, 0.37 ns after the reference edge at 5.00 ns. The record of the CI run itself, read back, held up at 1.89 V and up_b low over its whole span from 4.5 ns, so the PFD sat with up asserted there although the rerun by hand switched normally. The run now writes its record from time zero and the script keeps the points after the clearing pair; that change passed at ff outside signoff and failed again under `signoff sim signoff/belq.toml model --corner ff`, with the same message. The difference between the sign-off header and the repository's own corner header is therefore the next thing to look at. It is not found yet. The model rows stand in signoff/pending with this reason until the reference-path run is read correctly at ff in CI.
+Cause. The sign-off runs ngspice with its own start-up settings (HOME holds a .spiceinit with `ngbehavior=hsa` among others); the runs outside it do not. Rerun by hand with that file, the deck as the sign-off composed it (bench/tb_noise_ref.spice at ff, -40 C, res and cap low) settled its operating point with the PFD's reset ramp nodes at reset_slow = 15.2 V and reset_tail = -4.2 V. That is a solution only of the kit's xhigh_po model, whose body resistance, r (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 < 0, turns negative at some 19 V across the short resistor of the ramp. From there the ramp never fell, reset never rose, and up and dn stayed high over the whole record. Without the file the operating point settled at the supply and the PFD reset normally, which is why the runs outside signoff passed. A nodeset did not move the operating point; an initial condition did.
+
+Fix. The reference-path deck starts the ramp at the supply with `.ic v(xpfd.reset_slow)={vdd} v(xpfd.reset_tail)={vdd}`, and the first preset run of the loop and LMS benches does the same through a generated include (scripts/belq_bench.py, pfd_start). A preset state with any circuit node more than 0.5 V outside the supply now fails the bench instead of being carried on. The PFD itself is unchanged: the 15 V state cannot exist in silicon, whose junctions clamp every node near the rails.
+
+Rerun by hand at ff with the sign-off's settings, the deck with the initial condition reset the PFD after its first pair (up and dn low at 2.5 ns), raised up on the measured reference edge (high at 5.5 ns) and reset it again (low at 6.5 ns), as the run without the settings does.
