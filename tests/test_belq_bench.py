@@ -187,7 +187,7 @@ def test_state_written_as_initial_conditions(tmp_path):
     lines = path.read_text().splitlines()
     assert ".ic v(vi)=0.8" in lines
     assert ".ic v(xpfd.reset_slow)=1.8" in lines
-    assert not any("l_band0" in line for line in lines)
+    assert not any("l_band0" in line or "#" in line for line in lines)
     assert state["v(vi)"] == pytest.approx(0.8)
 
 
