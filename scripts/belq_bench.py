@@ -7,8 +7,8 @@
 The block fits here also serve scripts/model_bench.py. `loop` fits what its
 presets need, runs the settling run
 and 16 cycles of the whole transistor loop with the logic co-simulated, and
-compares their settling with the model's. `lms` checks the sign of the LMS
-updates on transistors from both sides of the fitted model's null.
+compares their settling with the model's, and at tt checks the sign of the
+LMS updates on transistors from both sides of the fitted model's null.
 `loop-full` runs the whole transistor loop to lock. All print their figures as 'name = number' lines.
 """
 import argparse
@@ -718,6 +718,11 @@ def loop_bench(plot=None):
     figures["transistor_min_offset_ps"] = float(min(transistor_ps))
     figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
 
+    # LMS sign on transistors, typical corner only
+    if corner() in LMS_CORNERS:
+        figures.update(lms_sign(folder / "lms", fit, vdd))
+    else:
+        print(f"note: LMS sign check not run at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
     if plot:
         plot_lock(Path(plot), transistor_ps, settle_ps, model_ps, settle)
     figures["cpu_minutes"] = cpu_minutes()
@@ -791,21 +796,6 @@ def lms_sign(folder, fit, vdd):
             figures[f"lms_{side}_code{number}"] = codes[k]
         figures[f"lms_{side}_cpu_minutes"] = minutes
     figures["lms_sign_errors"] = errors
-    return figures
-
-
-def lms_bench():
-    """The LMS sign check as a bench of its own, so that it runs beside the
-    loop bench; it runs at LMS_CORNERS only."""
-    started = cpu_minutes()
-    if corner() not in LMS_CORNERS:
-        print(f"note: LMS sign check not run at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
-        return {"cpu_minutes": cpu_minutes() - started}
-    folder = workdir("lms")
-    fit = loop_fit(folder)
-    figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
-    figures.update(lms_sign(folder / "lms", fit, spice.corner_vdd(corner())))
-    figures["cpu_minutes"] = cpu_minutes()
     return figures
 
 
@@ -911,11 +901,10 @@ def report(bench, errors=()):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("loop", "lms", "loop-full"))
+    parser.add_argument("bench", choices=("loop", "loop-full"))
     parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
     args = parser.parse_args()
     benches = {"loop": lambda: loop_bench(args.plot),
-               "lms": lms_bench,
                "loop-full": lambda: loop_full(args.plot)}
     return report(benches[args.bench])
 
