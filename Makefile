@@ -7,7 +7,7 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth model model-studies model-bench logic-bench loop loop-full vco plots test check signoff clean
+.PHONY: all lint synth model model-studies model-bench logic-bench loop loop-full vco plots test check signoff bench-times clean
 
 all: lint synth model plots
 
@@ -84,7 +84,12 @@ test:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- CPU minutes of each bench, from the command logs of the run"; \
+	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/belq || echo "(a bench printed no CPU time, see the error above)"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+bench-times:
+	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/belq
 
 check: lint synth model test signoff
 
