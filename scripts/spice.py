@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELL_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPINIT = PDK / "libs.tech/ngspice/spinit"
 LIMITS = ROOT / "signoff/belq.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\b")
 FAILURE = re.compile(r"^\s*error\b|\bfailed!|timestep too small|simulation interrupted|"
@@ -114,6 +115,21 @@ def parse_figures(text):
     return figures
 
 
+def start_up(workdir):
+    """Outside a signoff run, ngspice starts with the kit's own settings
+    (HSPICE-compatible parsing of the models, among others), which a
+    .spiceinit in the run's folder gives it. Signoff gives its runs their
+    start-up settings itself, so nothing is written there."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    try:
+        text = KIT_SPINIT.read_text()
+    except OSError as error:
+        raise SimulationError(f"the kit's ngspice settings cannot be read: {error}") from None
+    (Path(workdir) / ".spiceinit").write_text("* copied from the kit's ngspice settings by scripts/spice.py\n"
+                                              + text + "set num_threads=1\n")
+
+
 def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout=3600, require=()):
     """Run one deck in workdir; return its figures. Any ngspice error or missing figure raises."""
     workdir = Path(workdir)
@@ -122,6 +138,7 @@ def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout
     deck = workdir / f"{name}.spice"
     deck.write_text(compose(body, corner, params, includes, workdir))
     log = workdir / f"{name}.log"
+    start_up(workdir)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                             text=True, timeout=timeout)
     log.write_text(result.stdout + result.stderr)

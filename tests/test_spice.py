@@ -51,3 +51,33 @@ def test_corner_supply_from_limits(monkeypatch):
     assert spice.corner_vdd("ff") == pytest.approx(1.89)
     with pytest.raises(spice.SimulationError):
         spice.corner_vdd("nokit")
+
+
+def test_kit_settings_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    spice.start_up(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set ngbehavior=hsa" in text
+    assert "set num_threads=1" in text
+
+
+def test_kit_settings_reach_ngspice(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    body = tmp_path / "tb.spice"
+    body.write_text("title\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                    "print v(a)\n.endc\n.end\n")
+    spice.run(body, tmp_path / "run", name="tb")
+    assert "Compatibility modes selected: hs a" in (tmp_path / "run" / "tb.log").read_text()
+
+
+def test_no_settings_written_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    spice.start_up(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_missing_kit_settings_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spice, "KIT_SPINIT", tmp_path / "nokit" / "spinit")
+    with pytest.raises(spice.SimulationError):
+        spice.start_up(tmp_path)
