@@ -32,7 +32,7 @@ The logic is co-simulated through d_cosim with Verilator. Its registers are buil
 
 The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point can land in the one with dn asserted (see the notes).
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm.
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). A preset state with any circuit node more than 0.5 V outside the supply fails the bench.
 
 The co-simulated logic makes ngspice take shorter steps than the preset runs, and the ring's frequency moves by about 0.1% with them. A probe therefore runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error (see the note on the time steps). The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
 
@@ -60,7 +60,9 @@ The model of the step comparison is started with ``freq_error_start_ppm`` (its f
 3. Two-run form
 ===============
 
-The whole transistor deck holds about 700 MOSFETs with the clock-tree loads and runs at 25 ps steps. A settled run needs about 3 to 4 us, which projects well over 20 CPU minutes at every corner, so the loop bench uses the specification's two-run form at every corner, and each figure names its run.
+The whole transistor deck holds about 700 MOSFETs with the clock-tree loads and runs with a 25 ps step limit. A settled run needs about 3 to 4 us, which projects well over 20 CPU minutes at every corner, so the loop bench uses the specification's two-run form at every corner, and each figure names its run.
+
+The step limit does not set the deck's CPU time. 50 ns of the whole transistor deck at ff, from the preset state of a CI run, took 260.6 s with a 25 ps limit and 252.4 s with 50 ps, with 5170 and 5159 accepted and about 2520 rejected time points in both: the ring's edges set the steps (about 10 ps on average), at some 5.6 Newton iterations a point.
 
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 | Run                      | Netlist                                                    | Figures                                   |
