@@ -64,7 +64,7 @@ def table(times):
     corners = sorted({c for row in times.values() for c in row},
                      key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else 9, c))
     header = ["Bench"] + corners
-    rows = [[bench] + [f"{row[c]:.1f}" if c in row else "not run" for c in corners]
+    rows = [[bench] + [f"{row[c]:.1f}" if c in row else "no run" for c in corners]
             for bench, row in times.items()]
     widths = [max(len(r[k]) for r in [header] + rows) for k in range(len(header))]
 

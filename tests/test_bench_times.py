@@ -41,7 +41,7 @@ def test_corner_not_run_shown(tmp_path):
     log(tmp_path, "loop", "ss", "cpu_minutes = 30\n")
     log(tmp_path, "lms", "tt", "cpu_minutes = 12\n")
     text = bench_times.table(bench_times.bench_times(tmp_path / "spec"))
-    assert "| lms   | 12.0 | not run |" in text
+    assert "| lms   | 12.0 | no run |" in text
 
 
 def test_log_without_cpu_fails(tmp_path):

@@ -44,7 +44,7 @@ The table gives the figures at each corner. Every figure names the run and the n
 | LMS sign errors, 4 codes either side of the null | 1 of 4 | | | 0 (project row, tt) | loop bench at tt, settling form with dither and LMS on |
 The vco and model figures come from `signoff sim` and `scripts/model_bench.py` runs at each corner on the circuits as committed with this table (ring at its R9 commit, integral pump at 4.375 uA). The loop figures at tt come from a loop bench run outside CI on the same circuits, and those at ss and ff from the clean-clone CI run (ff took 50.4 CPU minutes). Under signoff the model bench at ff stops in the jitter estimate's reference-path run (the PFD holds up asserted there), so its ff figures above come from `scripts/model_bench.py` run with the repository's own corner header, and the model rows stand in `signoff/pending` until that run is mended. The logic bench and reset test ran under `signoff sim signoff/belq.toml logic`. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. Its CPU time was 9.8 to 10.3 minutes a corner against a plan of 7.
 
-The design review and its cases are in `doc/design_review.rst`, the model studies in `doc/model_studies.rst`, the loop bench and its run times in `doc/loop_bench.rst`, and the design failures in `doc/notes/`. What is not met or not built yet stands in `signoff/pending`.
+The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 
 ## 2. Use
 
