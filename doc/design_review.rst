@@ -18,8 +18,8 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 |      |                                              |          |                                               | model_null_n16). The loop bench prints the LMS  |
 |      |                                              |          |                                               | update's sign on transistors at tt from 4 codes |
 |      |                                              |          |                                               | above and below the null                        |
-|      |                                              |          |                                               | (loop.lms_sign_errors); no row holds it yet     |
-|      |                                              |          |                                               | (key lms_sign_transistor).                      |
+|      |                                              |          |                                               | (project row lms_sign_transistor): 0 at tt in   |
+|      |                                              |          |                                               | the CI run of commit 150ad3d.                   |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the schematic     |
 |      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | (rows range_low, range_high). Model bench cold  |

@@ -94,76 +94,73 @@ The logic's CTRL reset value is 13 (enable, dither and LMS, no sequence). The LM
 
 ``lms_sign_errors`` counts the windows whose update is not one code toward the null, and every code change at another edge, out of four windows.
 
-At tt the fitted model's null is code 15. The run from code 11 stepped to 12 and 13 on edges 98 and 130. The run from code 19 stepped to 18 on edge 98 and made no step on edge 130, and the loop was not locked in that run, so ``lms_sign_errors`` is 1 (see the note on the LMS sign runs).
+At tt the fitted model's null is code 15. In the CI run of commit 150ad3d the run from code 19 stepped to 18 and 17 and the run from code 11 to 12 and 13, each on edges 98 and 130 and at no other edge, so ``lms_sign_errors`` is 0. Before the preset started the PFD's reset ramp at the supply, the run from code 19 began with the PFD unable to reset, lost lock and made one step only (see the note on the LMS sign runs).
 
 5. Results
 ==========
 
-The table gives the loop bench's figures at each corner (``scripts/belq_bench.py loop``, schematic netlists with junction areas and estimated wire loads, ring core of commit 5755381 and integral pump of commit cb64065, logic of commit 6529439). Limits are the specification's, and the 37% time ratio is a project row.
-
-The bench was not run to its end at ff on these circuits, so that column is empty. At tt and ss the whole transistor loop counts 16 oscillator cycles in every feedback cycle, and the ring's frequency error at the end of its 16 cycles stays within 100 ppm of its start error, so no ring drift is left to read as a loop gain error. Every row is met at tt and ss except the LMS sign at tt.
+The table gives the loop bench's figures at each corner in the clean-clone CI run of commit 150ad3d (schematic netlists with junction areas and estimated wire loads). Limits are the specification's, and the 37% time ratio, the start frequency error and the LMS sign are project rows. Every row is met at every corner.
 
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
 | Figure                                   | tt        | ss        | ff        | Limit            | Run                                |
 +==========================================+===========+===========+===========+==================+====================================+
-| Lock residual, last 16 cycles            | 1.30 ps   | 4.37 ps   | not run   | at most 20 ps    | settling run                       |
+| Lock residual, last 16 cycles            | 0.21 ps   | 4.51 ps   | 3.29 ps   | at most 20 ps    | settling run                       |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Static phase error                       | 4.26 ps   | -0.86 ps  | not run   | within 50 ps     | settling run                       |
+| Static phase error                       | 4.05 ps   | -0.30 ps  | 6.04 ps   | within 50 ps     | settling run                       |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Count error                              | 0         | 0         | not run   | 0                | whole transistor loop              |
+| Count error                              | 0         | 0         | 0         | 0                | whole transistor loop              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Phase order errors, runt pulses          | 0, 0      | 0, 0      | not run   | 0, 0             | whole transistor loop              |
+| Phase order errors, runt pulses          | 0, 0      | 0, 0      | 0, 0      | 0, 0             | whole transistor loop              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Power at 800 MHz, outputs on their loads | 2.86 mW   | 2.30 mW   | not run   | at most 14 mW    | whole transistor loop              |
+| Power at 800 MHz, outputs on their loads | 2.86 mW   | 2.31 mW   | 3.66 mW   | at most 14 mW    | whole transistor loop              |
 |                                          |           |           |           | at tt            |                                    |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Step response, RMS difference over ten   | 4.96%     | 9.03%     | not run   | at most 20%      | whole transistor loop against the  |
+| Step response, RMS difference over ten   | 4.82%     | 8.76%     | 3.64%     | at most 20%      | whole transistor loop against the  |
 | cycles                                   |           |           |           |                  | model                              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Step response, 37% time ratio            | 0.90      | 0.87      | not run   | 0.8 to 1.2       | whole transistor loop against the  |
-|                                          |           |           |           | (project row)    | model                              |
+| Step response, 37% time ratio            | 0.91      | 0.88      | 0.92      | 0.8 to 1.2       | whole transistor loop against the  |
+|                                          |           |           |           |                  | model                              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Lowest offset, transistors and model     | -96 and   | -119 and  | not run   |                  | whole transistor loop, model       |
-|                                          | -82 ps    | -90 ps    |           |                  |                                    |
+| Lowest offset, transistors and model     | -96 and   | -119 and  | -100 and  |                  | whole transistor loop, model       |
+|                                          | -86 ps    | -93 ps    | -74 ps    |                  |                                    |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Ring frequency error at the start        | -68 ppm   | -50 ppm   | not run   | within 200 ppm   | whole transistor loop              |
-|                                          |           |           |           | (bench)          |                                    |
+| Ring frequency error at the start        | -26 ppm   | -7 ppm    | -62 ppm   | within 200 ppm   | whole transistor loop              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Ring frequency error at the end          | -15 ppm   | -67 ppm   | not run   |                  | whole transistor loop              |
+| Ring frequency error at the end          | -12 ppm   | -56 ppm   | -14 ppm   |                  | whole transistor loop              |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Probe's frequency error before the       | 1461 ppm  | 978 ppm   | not run   |                  | probe                              |
+| Probe's frequency error before the       | 1450 ppm  | 954 ppm   | 1037 ppm  |                  | probe                              |
 | correction of vi                         |           |           |           |                  |                                    |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| LMS windows that miss a step toward the  | 1         | skipped   | skipped   | 0 (project row   | settling form with dither and LMS  |
-| null                                     |           |           |           | proposed)        |                                    |
+| LMS windows that miss a step toward the  | 0         | not run   | not run   | 0 at tt          | settling form with dither and LMS  |
+| null                                     |           |           |           |                  |                                    |
 +------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
 
-The CPU time of each part of the bench was taken from the bench's own figures in the same runs, on a machine that other simulations shared, so the times run above those of an idle machine (the whole transistor run took 11.3 to 14.9 CPU minutes a microsecond in earlier, less loaded runs).
+The CPU time of each part came from the bench's own figures in the same run, whose benches shared the machine's cores.
 
 +------------------------------------------------+-----------+-----------+-----------+
 | Part (CPU minutes)                             | tt        | ss        | ff        |
 +================================================+===========+===========+===========+
-| Fits (ring points, pump operating points, PFD, | 1.80      | 2.01      | not run   |
+| Fits (ring points, pump operating points, PFD, | 2.49      | 2.22      | 2.84      |
 | reference buffer)                              |           |           |           |
 +------------------------------------------------+-----------+-----------+-----------+
-| Settling run, 3 us                             | 4.01      | 3.07      | not run   |
+| Settling run, 3 us                             | 6.76      | 6.29      | 7.07      |
 +------------------------------------------------+-----------+-----------+-----------+
-| Whole transistor run, 16 cycles                | 14.62     | 9.86      | not run   |
+| Whole transistor run, 16 cycles                | 18.65     | 12.23     | 24.66     |
 +------------------------------------------------+-----------+-----------+-----------+
-| LMS sign runs                                  | 9.42      | skipped   | skipped   |
+| LMS sign runs                                  | 10.70     | not run   | not run   |
 +------------------------------------------------+-----------+-----------+-----------+
-| Presets, probe, model runs and the rest        | 10.91     | 7.57      | not runT  |
+| Presets, probe, model runs and the rest        | 12.42     | 8.25      | 10.16     |
 +------------------------------------------------+-----------+-----------+-----------+
-| Total                                          | 40.76     | 22.51     | not run   |
+| Total                                          | 51.03     | 28.99     | 44.74     |
 +------------------------------------------------+-----------+-----------+-----------+
 
-The 16 whole transistor cycles took 43.8 CPU minutes a microsecond at tt and 29.6 at ss in these runs. The bench misses its budget of 20 CPU minutes a corner at tt, where the LMS runs add 9.4 minutes, and at ss by 2.5 minutes, mostly in the whole transistor run. Before this change the bench took 42 CPU minutes at ss, 15.6 of them refitting ring points.
+The 16 whole transistor cycles took 55.9, 36.7 and 73.9 CPU minutes a microsecond at tt, ss and ff. The bench misses its budget of 20 CPU minutes a corner everywhere (see the document "BELQ bench run times").
 
 .. figure:: loop_lock_tt.png
 
-   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists, ring core of commit 5755381.
+   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists, ring core of commit 5755381, outside CI.
 
 6. Whole loop to lock
 =====================
 
-``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, its CPU time and the model's agreement over the run, with a plot of the offsets and of vi and vp. At about 15 CPU minutes a microsecond it takes about 45 CPU minutes or more at tt, so it runs outside CI. It was not run for this release.
+``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, its CPU time and the model's agreement over the run, with a plot of the offsets and of vi and vp. At the 49 to 56 CPU minutes a microsecond that the whole transistor deck took at tt, the 3 us take some 150 to 170 CPU minutes, so it runs outside CI. A run at tt from commit 70cdfc4 (circuits as in the CI run of commit 150ad3d, but ngspice started without the kit's settings, which development runs take since commit 8ec5a40) was started with ``make loop-full`` and had not finished when this was written.
