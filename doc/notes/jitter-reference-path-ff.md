@@ -7,3 +7,5 @@ Cause. The sign-off runs ngspice with its own start-up settings (HOME holds a .s
 Fix. The reference-path deck starts the ramp at the supply with `.ic v(xpfd.reset_slow)={vdd} v(xpfd.reset_tail)={vdd}`, and the first preset run of the loop and LMS benches does the same through a generated include (scripts/belq_bench.py, pfd_start). A preset state with any circuit node more than 0.5 V outside the supply now fails the bench instead of being carried on. The PFD itself is unchanged: the 15 V state cannot exist in silicon, whose junctions clamp every node near the rails.
 
 Rerun by hand at ff with the sign-off's settings, the deck with the initial condition reset the PFD after its first pair (up and dn low at 2.5 ns), raised up on the measured reference edge (high at 5.5 ns) and reset it again (low at 6.5 ns), as the run without the settings does.
+
+The same model gave the earlier false operating point of the note on the PFD reset pulse (nodes near 10 kV with the resistor at the foot of the stack). Both are fixed in the benches' start states, not in the circuit. A resistor whose model has no such solution, or a longer one of the same value, would remove it from the circuit itself; neither was tried here.
