@@ -55,6 +55,8 @@ Two commands build and check the design.
 make          # lint, synthesis to the kit's cells, model, VCO tuning curves and the typical-corner loop
 make model-bench CORNER=ss   # the model bench at one corner
 make logic-bench             # the logic bench and the reset test
+make loop-full CORNER=tt     # the whole transistor loop to lock, outside CI (some 2.5 CPU hours)
+make bench-times             # CPU minutes of each bench from the last signoff run's logs
 make check    # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
