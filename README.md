@@ -49,7 +49,7 @@ The design review and its cases stand in the document "BELQ design review of the
 
 ## 2. Use
 
-Two commands build and check the design.
+These commands build and check the design; `make` and `make check` are the two that matter for a release.
 
 ```
 make          # lint, synthesis to the kit's cells, model, VCO tuning curves and the typical-corner loop
