@@ -853,28 +853,60 @@ def plot_full(path, transistor_ps, model_ps, columns):
                  columns, prefix="xtop.")
 
 
-def loop_full(plot=None):
+def finished_run(folder):
+    """The columns, end and start vi of a whole transistor run already in
+    folder, as transistor_run left them."""
+    folder = Path(folder)
+    try:
+        deck = (folder / "loop.spice").read_text()
+        initial = (folder / "loop_ic.spice").read_text()
+    except OSError as error:
+        raise BenchError(f"no finished whole transistor run in {folder}: {error}") from None
+    stop = re.search(r"^\.param tstop=(\S+)$", deck, re.M)
+    start = re.search(r"^\.ic v\(xtop\.vi\)=(\S+)$", initial, re.M)
+    if not (stop and start):
+        raise BenchError(f"{folder}: no tstop in loop.spice or no vi in loop_ic.spice")
+    return measure.read_wrdata(folder / "loop.txt"), float(stop.group(1)), float(start.group(1))
+
+
+def loop_full(plot=None, reuse=False):
     """The whole transistor loop run to lock from the 1 ns step, with the
-    model from the same start."""
+    model from the same start. With reuse, the whole transistor run already
+    in the work folder is read instead of run again (its CPU time is then
+    not known)."""
+    if plot:
+        pyplot()
     folder = workdir("loop_full")
     vdd = spice.corner_vdd(corner())
     started = cpu_minutes()
-    fit = loop_fit(folder)
-    figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
-    columns, minutes, tstop, preset, vi, _ = transistor_run(folder / "transistor", fit, vdd,
-                                                            round(FULL_US * 1e-6 * REFERENCE_HZ))
+    if reuse:
+        try:
+            fit = json.loads((folder / "fit.json").read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError(f"no fit of a finished run in {folder}: {error}") from None
+        columns, tstop, vi = finished_run(folder / "transistor")
+        figures = {"band": fit["band"]}
+    else:
+        fit = loop_fit(folder)
+        figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
+        columns, minutes, tstop, _, vi, _ = transistor_run(folder / "transistor", fit, vdd,
+                                                           round(FULL_US * 1e-6 * REFERENCE_HZ))
+        figures.update(transistor_cpu_minutes=minutes, transistor_cpu_minutes_per_us=minutes / (tstop * 1e6))
     figures.update(measure.loop_figures(columns, 2 * LOOP_M, SIGNALS, vdd))
     reference, transistor_ps = offsets_ps(columns, vdd)
     start_ppm = start_error_ppm(columns, vdd, reference[0])
     end_ppm, ring_end_ppm = end_error_ppm(columns, reference, fit, vi, vdd)
     figures.update(freq_error_start_ppm=start_ppm, freq_error_end_ppm=end_ppm,
-                   ring_error_end_ppm=ring_end_ppm, transistor_cycles=len(transistor_ps),
-                   transistor_cpu_minutes=minutes, transistor_cpu_minutes_per_us=minutes / (tstop * 1e6))
+                   ring_error_end_ppm=ring_end_ppm, transistor_cycles=len(transistor_ps))
     model_ps = model_step(folder / "model", fit, vi, transistor_ps[0], len(transistor_ps) + 4, start_ppm)
     figures["step_error_pct"] = measure.step_error_pct(model_ps[:len(transistor_ps)], transistor_ps)
     figures["step_tau_ratio"] = measure.tau37_ratio(model_ps[:len(transistor_ps)], transistor_ps)[2]
     figures["model_static_phase_error_ps"] = measure.static_phase_error_ps(
         np.asarray(model_ps[:len(transistor_ps)]) * 1e-12)
+    # the static phase's drift: mean offset of the 16 cycles before the last 16
+    if len(transistor_ps) >= 32:
+        figures["static_phase_error_before_ps"] = measure.static_phase_error_ps(
+            np.asarray(transistor_ps[-32:-16]) * 1e-12)
     if plot:
         plot_full(Path(plot), transistor_ps, model_ps, columns)
     figures["cpu_minutes"] = cpu_minutes()
@@ -903,9 +935,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=("loop", "loop-full"))
     parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
+    parser.add_argument("--reuse", action="store_true",
+                        help="loop-full: read the finished whole transistor run in the work folder")
     args = parser.parse_args()
     benches = {"loop": lambda: loop_bench(args.plot),
-               "loop-full": lambda: loop_full(args.plot)}
+               "loop-full": lambda: loop_full(args.plot, args.reuse)}
     return report(benches[args.bench])
 
 

@@ -538,3 +538,40 @@ def test_next_slope():
     runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.898, "error_ppm": 200.0}]
     assert belq_bench.next_slope(runs, 5e5) == pytest.approx(4e5)
     assert belq_bench.next_slope(runs[:1], 5e5) == pytest.approx(5e5)
+
+
+# ----------------------------------------------------------------------------
+# Finished whole transistor run
+# ----------------------------------------------------------------------------
+def finished(folder, tstop="3.013480e-06", vi="0.829695"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop.spice").write_text(f"title\n.param tref=1.3e-08\n.param tstop={tstop}\n.end\n")
+    (folder / "loop_ic.spice").write_text(f"* preset\n.ic v(xtop.vp)=0.85\n.ic v(xtop.vi)={vi}\n")
+    (folder / "loop.txt").write_text("time v(ref)\n0 0\n1e-9 1.8\n")
+    return folder
+
+
+def test_finished_run_read(tmp_path):
+    columns, tstop, vi = belq_bench.finished_run(finished(tmp_path / "t"))
+    assert tstop == pytest.approx(3.01348e-6)
+    assert vi == pytest.approx(0.829695)
+    assert list(measure.column(columns, "time")) == [0.0, 1e-9]
+
+
+def test_finished_run_takes_vi_not_vp(tmp_path):
+    _, _, vi = belq_bench.finished_run(finished(tmp_path / "t", vi="0.7"))
+    assert vi == pytest.approx(0.7)
+
+
+def test_finished_run_missing_file_fails(tmp_path):
+    folder = finished(tmp_path / "t")
+    (folder / "loop_ic.spice").unlink()
+    with pytest.raises(BenchError):
+        belq_bench.finished_run(folder)
+
+
+def test_finished_run_without_stop_fails(tmp_path):
+    folder = finished(tmp_path / "t")
+    (folder / "loop.spice").write_text("title\n.param tref=1e-8\n.end\n")
+    with pytest.raises(BenchError):
+        belq_bench.finished_run(folder)
