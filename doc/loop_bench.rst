@@ -163,4 +163,33 @@ The 16 whole transistor cycles took 55.9, 36.7 and 73.9 CPU minutes a microsecon
 6. Whole loop to lock
 =====================
 
-``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, its CPU time and the model's agreement over the run, with a plot of the offsets and of vi and vp. At the 49 to 56 CPU minutes a microsecond that the whole transistor deck took at tt, the 3 us take some 150 to 170 CPU minutes, so it runs outside CI. A run at tt from commit 70cdfc4 (circuits as in the CI run of commit 150ad3d, but ngspice started without the kit's settings, which development runs take since commit 8ec5a40) was started with ``make loop-full`` and had not finished when this was written.
+``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, the model's agreement over the run, and the mean offset of the 16 cycles before the last 16, with a plot of the offsets and of vi and vp. At 43 to 56 CPU minutes a microsecond for the whole transistor deck at tt (this run and the CI runs), 3 us take two hours or more, so it runs outside CI.
+
+It was run once at tt with ``make loop-full`` at commit 70cdfc4, whose circuits are those of the CI run of commit 150ad3d, with ngspice started without the kit's settings (development runs take them since commit 8ec5a40). Its preset state had the PFD's reset ramp at the supply. The 3 us transistor run took about 129 CPU minutes, some 43 a microsecond: the process had used 122.25 CPU minutes seven minutes before it ended. The run's plot step then failed, because the Python that ``make`` found had no matplotlib, so the figures below were read from the same run's files by ``scripts/belq_bench.py loop-full --reuse`` at commit a5ae096, which also drew the plot. The bench now checks for the plot library before it simulates.
+
++------------------------------------------+---------------------+-------------------------+------------------+
+| Figure                                   | Whole loop, 3 us    | Two-run form, CI run of | Limit            |
+|                                          |                     | commit 150ad3d          |                  |
++==========================================+=====================+=========================+==================+
+| Lock residual, last 16 cycles            | 3.05 ps             | 0.21 ps (settling run)  | at most 20 ps    |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Static phase error, last 16 cycles       | -18.5 ps            | 4.05 ps (settling run)  | within 50 ps     |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Static phase error, the 16 cycles before | -19.8 ps            |                         |                  |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Count error, phase order, runts          | 0, 0, 0             | 0, 0, 0 (16 cycles)     | 0, 0, 0          |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Power at 800 MHz                         | 2.85 mW             | 2.86 mW (16 cycles)     | at most 14 mW    |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Ring frequency error, start and end      | -68 and -13 ppm     | -26 and -12 ppm         | start within 200 |
+|                                          |                     |                         | ppm              |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Step response against the model, RMS     | 4.96%, 0.90         | 4.82%, 0.91 (16 cycles) | at most 20%;     |
+| difference over 10 cycles, 37% ratio     |                     |                         | 0.8 to 1.2       |
++------------------------------------------+---------------------+-------------------------+------------------+
+
+The whole loop locks on transistors and meets every loop row at tt. Its static phase error differs from the settling run's by 22.6 ps. After 3 us it still moves toward zero by about 1.2 ps every 16 cycles (-33.4, -27.2, -23.9, -21.1, -19.8 and -18.5 ps over the last six sets of 16 cycles), so its settled value lies some 4 ps above -18.5 ps if the decay goes on at that rate; the model of the same run settles at 0.3 ps. The settling run thus under-reads the static phase at tt by about 18 to 23 ps, well inside the limit of 50 ps. Its cause was not found (see the note on the two-run static phase).
+
+.. figure:: loop_full_tt.png
+
+   Offset at the PFD inputs of the whole transistor loop and of the model from the same start, and vi and vp of the whole loop. ``make loop-full`` at tt, commit 70cdfc4, schematic netlists; plot drawn by ``scripts/belq_bench.py loop-full --reuse`` from the same run.
