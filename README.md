@@ -43,7 +43,7 @@ The table gives the figures at each corner. Every figure names the run and the n
 | Step response, 37% time ratio | 0.91 | 0.88 | 0.92 | 0.8 to 1.2 (project row) | loop bench, as above |
 | LMS windows that miss a step toward the null, 4 codes either side | 0 of 4 (19 to 18 to 17, 11 to 12 to 13, null 15) | | | 0 (project row, tt) | loop bench at tt, settling form with dither and LMS on |
 
-The stretch rows of the bandwidth (1.8 to 2.2 MHz) are missed at ss at N = 16 and at ff at N = 8. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. The CPU time of every bench at every corner in the same run, against the plan's budgets, which none of the vco, model and loop benches meets, is in the document "BELQ bench run times".
+The whole transistor loop was also run to lock once at tt outside CI (`make loop-full`, 3 us from the 1 ns step): lock residual 3.05 ps, static phase -18.5 ps and still moving toward zero by about 1.2 ps every 16 cycles, count, order and runt errors 0, power 2.85 mW. Its static phase sits some 20 ps below the settling run's, within the limit; the document "BELQ closed-loop runs", section 6, gives both runs side by side. The stretch rows of the bandwidth (1.8 to 2.2 MHz) are missed at ss at N = 16 and at ff at N = 8. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. The CPU time of every bench at every corner in the same run, against the plan's budgets, which none of the vco, model and loop benches meets, is in the document "BELQ bench run times".
 
 The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 
