@@ -20,6 +20,11 @@ class TimesError(RuntimeError):
     pass
 
 
+def corner_key(name):
+    """Sort key: the corners in CORNER_ORDER first, any other after them by name."""
+    return (CORNER_ORDER.index(name) if name in CORNER_ORDER else len(CORNER_ORDER), name)
+
+
 def cpu_minutes(log):
     """The bench's CPU minutes from the last cpu_minutes or cpu_s line of log."""
     try:
@@ -51,8 +56,7 @@ def bench_times(spec):
         raise TimesError(f"{spec}: no bench folders")
     times = {}
     for bench in benches:
-        corners = sorted((p for p in bench.iterdir() if p.is_dir()),
-                         key=lambda p: (CORNER_ORDER.index(p.name) if p.name in CORNER_ORDER else 9, p.name))
+        corners = sorted((p for p in bench.iterdir() if p.is_dir()), key=lambda p: corner_key(p.name))
         if not corners:
             raise TimesError(f"{bench}: no corner folders")
         times[bench.name] = {c.name: cpu_minutes(c / "command.log") for c in corners}
@@ -61,8 +65,7 @@ def bench_times(spec):
 
 def table(times):
     """The times as an RST grid of bench rows and corner columns."""
-    corners = sorted({c for row in times.values() for c in row},
-                     key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else 9, c))
+    corners = sorted({c for row in times.values() for c in row}, key=corner_key)
     header = ["Bench"] + corners
     rows = [[bench] + [f"{row[c]:.1f}" if c in row else "no run" for c in corners]
             for bench, row in times.items()]
