@@ -5,7 +5,7 @@ BELQ bench run times
 1. CPU time of each bench
 =========================
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit 150ad3d (``.ci/run`` with an empty HOME, 58 minutes 22 seconds of wall time on 8 cores, 185 CPU minutes in all). It was made by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The logic bench is a digital simulation with no corner, so signoff runs it once, in its tt folder.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit 150ad3d (``.ci/run`` with an empty HOME, 58 minutes 22 seconds of wall time on 8 cores, 185 CPU minutes in all). It was made by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The logic bench is a digital simulation with no corner, so signoff runs it once, in its tt folder. A second clean-clone CI run, of commit 693e510 (56 minutes 19 seconds, 182 CPU minutes), gave logic 1.5; loop 49.3, 28.5 and 43.5; model 11.3, 11.3 and 10.7; vco 5.7, 5.6 and 6.3 at tt, ss and ff.
 
 +-------+------+--------+--------+
 | Bench | tt   | ss     | ff     |

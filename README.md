@@ -17,7 +17,7 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 BELQ starts from reset on its own. The sequencer waits for the bias, searches the band by cycle counting, closes the loop at pcode 16, trims the bandwidth with the dither on, freezes the code, checks lock and raises the lock flag about 29.3 us after reset release. A watchdog clocked by the feedback clears lock and holds vi when the reference stops, and the register port reads back every setting and the status.
 
-The table gives the figures at each corner. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads. No block is drawn or extracted yet. Limits are the specification's; project rows are marked. Unless the row says otherwise, every figure comes from the clean-clone CI run of commit 150ad3d (`.ci/run` with an empty HOME, verdict SIGNOFF OPEN, 58 minutes 22 seconds).
+The table gives the figures at each corner. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads. No block is drawn or extracted yet. Limits are the specification's; project rows are marked. Unless the row says otherwise, every figure comes from the clean-clone CI run of commit 150ad3d (`.ci/run` with an empty HOME, verdict SIGNOFF OPEN, 58 minutes 22 seconds). A second such run on commit 693e510, whose circuits and benches are the same, printed the same figures and verdict in 56 minutes 19 seconds.
 
 | Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
