@@ -7,9 +7,9 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth model model-studies model-bench logic-bench loop loop-full vco plots test check signoff bench-times clean
+.PHONY: all lint synth layout layout-plot model model-studies model-bench logic-bench loop loop-full vco phases plots test check signoff bench-times clean
 
-all: lint synth model plots
+all: lint synth layout model plots
 
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
@@ -38,6 +38,13 @@ synth:
 	  write_verilog -noattr $(BUILD)/synth/belq_logic.v"
 	cat $(BUILD)/synth/stat.txt
 
+# drawn ring core
+layout:
+	$(PYTHON) layout/ring_core.py --out $(BUILD)/layout/ring_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/ring_core.py --out $(BUILD)/layout/ring_core.gds --plot doc/ring_core_layout.png
+
 # model
 model:
 	$(PYTHON) model/run_model.py build --build $(BUILD)/model
@@ -52,6 +59,11 @@ loop:
 	mkdir -p $(BUILD)/loop_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) \
 	  $(PYTHON) scripts/belq_bench.py loop --plot doc/loop_lock_$(CORNER).png
+
+phases:
+	mkdir -p $(BUILD)/phases_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/phases_$(CORNER)) \
+	  $(PYTHON) scripts/phases_bench.py
 
 model-bench:
 	mkdir -p $(BUILD)/model_$(CORNER)
@@ -91,7 +103,7 @@ signoff:
 bench-times:
 	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/belq
 
-check: lint synth model test signoff
+check: lint synth layout model test signoff
 
 clean:
 	rm -rf $(BUILD)
