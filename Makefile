@@ -94,8 +94,19 @@ plots: vco loop
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, each into its own log, printed in turn.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p $(BUILD)/signoff-logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; cat $(BUILD)/signoff-logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/signoff-logs/$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo "--- CPU minutes of each bench, from the command logs of the run"; \
 	$(PYTHON) scripts/bench_times.py $(BUILD)/signoff/belq || echo "(a bench printed no CPU time, see the error above)"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

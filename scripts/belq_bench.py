@@ -12,6 +12,7 @@ LMS updates on transistors from both sides of the fitted model's null.
 `loop-full` runs the whole transistor loop to lock. All print their figures as 'name = number' lines.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -585,9 +586,8 @@ def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", dec
     tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
     tstop = tref + cycles / REFERENCE_HZ
     params = {"maxstep": maxstep, "tref": f"{tref:.6e}", "tstop": f"{tstop:.6e}"}
-    started = cpu_minutes()
-    spice.run(BENCH / deck, folder, corner(), params, includes, name="loop", timeout=6 * 3600)
-    return measure.read_wrdata(folder / "loop.txt"), cpu_minutes() - started, tstop, preset, vi, probe_ppm
+    run = spice.run(BENCH / deck, folder, corner(), params, includes, name="loop", timeout=6 * 3600)
+    return measure.read_wrdata(folder / "loop.txt"), run.cpu_minutes, tstop, preset, vi, probe_ppm
 
 
 def settle_params(fit):
@@ -617,9 +617,8 @@ def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pco
     if tstop is None:
         tstop = tref + cycles / REFERENCE_HZ
     params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p", phase0=f"{-preset.phase:.6f}")
-    started = cpu_minutes()
-    spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle", timeout=6 * 3600)
-    return measure.read_wrdata(folder / "settle.txt"), cpu_minutes() - started, preset
+    run = spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle", timeout=6 * 3600)
+    return measure.read_wrdata(folder / "settle.txt"), run.cpu_minutes, preset
 
 
 def offsets_ps(columns, vdd):
@@ -680,8 +679,15 @@ def loop_bench(plot=None):
                "kvp_mhz_per_v": fit["kvp_mhz_per_v"], "ring_points": fit["ring_points"],
                "fit_cpu_minutes": cpu_minutes() - started}
 
+    # The settling run, the whole transistor run and the LMS sign runs share
+    # only the fit, so they go at once, each ngspice on one thread.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(settling_run, folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6)
+        whole_run = pool.submit(transistor_run, folder / "transistor", fit, vdd, TRANSISTOR_CYCLES)
+        lms = pool.submit(lms_sign, folder / "lms", fit, vdd) if corner() in LMS_CORNERS else None
+
     # run 1: settling, detector and pumps on transistors, oscillator model
-    settle, settle_minutes, _ = settling_run(folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6)
+    settle, settle_minutes, _ = settling.result()
     _, settle_ps = offsets_ps(settle, vdd)
     figures["lock_residual_ps"] = measure.lock_residual_ps(settle_ps * 1e-12)
     figures["static_phase_error_ps"] = measure.static_phase_error_ps(settle_ps * 1e-12)
@@ -689,8 +695,7 @@ def loop_bench(plot=None):
     figures["settle_cpu_minutes"] = settle_minutes
 
     # run 2: whole transistor loop, started in lock with a phase step
-    columns, loop_minutes, tstop, preset, vi, probe_ppm = transistor_run(folder / "transistor", fit, vdd,
-                                                                         TRANSISTOR_CYCLES)
+    columns, loop_minutes, tstop, preset, vi, probe_ppm = whole_run.result()
     whole = measure.loop_figures(columns, n, SIGNALS, vdd)
     for name in ("count_error", "power_mw", "order_errors", "runt_pulses"):
         figures[name] = whole[name]
@@ -719,8 +724,8 @@ def loop_bench(plot=None):
     figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
 
     # LMS sign on transistors, typical corner only
-    if corner() in LMS_CORNERS:
-        figures.update(lms_sign(folder / "lms", fit, vdd))
+    if lms is not None:
+        figures.update(lms.result())
     else:
         print(f"note: LMS sign check not run at {corner()}, it runs at {', '.join(LMS_CORNERS)} only")
     if plot:

@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -30,6 +31,11 @@ SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Figures(dict):
+    """Figures of one run, with its ngspice process's own CPU minutes."""
+    cpu_minutes = 0.0
 
 
 def corner_vdd(corner):
@@ -130,6 +136,32 @@ def start_up(workdir):
                                               + text + "set num_threads=1\n")
 
 
+def run_ngspice(deck, timeout):
+    """ngspice in batch mode on deck, in its folder. Returns the exit code,
+    stdout, stderr and the process's own CPU minutes, which stay right when
+    several runs of one bench go at once."""
+    folder = deck.parent
+    expired = threading.Event()
+    with open(folder / f"{deck.stem}.stdout", "w+") as out, open(folder / f"{deck.stem}.stderr", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    (folder / f"{deck.stem}.stdout").unlink()
+    (folder / f"{deck.stem}.stderr").unlink()
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(["ngspice", "-b", deck.name], timeout, stdout, stderr)
+    return process.returncode, stdout, stderr, (usage.ru_utime + usage.ru_stime) / 60.0
+
+
 def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout=3600, require=()):
     """Run one deck in workdir; return its figures. Any ngspice error or missing figure raises."""
     workdir = Path(workdir)
@@ -139,13 +171,13 @@ def run(body, workdir, corner="tt", params=None, includes=(), name=None, timeout
     deck.write_text(compose(body, corner, params, includes, workdir))
     log = workdir / f"{name}.log"
     start_up(workdir)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                            text=True, timeout=timeout)
-    log.write_text(result.stdout + result.stderr)
-    failed = [l for l in (result.stdout + result.stderr).splitlines() if FAILURE.search(l)]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(failed[:5]))
-    figures = parse_figures(result.stdout)
+    code, stdout, stderr, minutes = run_ngspice(deck, timeout)
+    log.write_text(stdout + stderr)
+    failed = [l for l in (stdout + stderr).splitlines() if FAILURE.search(l)]
+    if code != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice failed ({code}): " + "; ".join(failed[:5]))
+    figures = Figures(parse_figures(stdout))
+    figures.cpu_minutes = minutes
     missing = [name for name in require if name not in figures]
     if missing:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)}")

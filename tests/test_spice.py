@@ -45,6 +45,26 @@ def test_ngspice_error_fails(tmp_path):
         spice.run(body, tmp_path / "run")
 
 
+def test_run_reports_its_own_cpu_time(tmp_path):
+    idle = tmp_path / "idle.spice"
+    idle.write_text("title\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nshell sleep 1\necho \"done = 1\"\n.endc\n.end\n")
+    busy = tmp_path / "busy.spice"
+    busy.write_text("title\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".tran 1p 2u\n.control\nrun\necho \"done = 1\"\n.endc\n.end\n")
+    slept = spice.run(idle, tmp_path / "idle")
+    worked = spice.run(busy, tmp_path / "busy")
+    assert slept.cpu_minutes < 2.0 / 60
+    assert worked.cpu_minutes > 2 * slept.cpu_minutes
+    assert worked.cpu_minutes > slept.cpu_minutes + 1.0 / 60
+
+
+def test_run_past_its_time_limit_fails(tmp_path):
+    body = tmp_path / "tb.spice"
+    body.write_text("title\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nshell sleep 5\n.endc\n.end\n")
+    with pytest.raises(spice.subprocess.TimeoutExpired):
+        spice.run(body, tmp_path / "run", timeout=0.5)
+
+
 def test_corner_supply_from_limits(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert spice.corner_vdd("ss") == pytest.approx(1.71)
