@@ -185,53 +185,4 @@ xtie71  sw71  band1  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0 
 xtie72  sw72  band2  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 xtie73  sw73  band3  p7    vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  ad=0     as=0.061 pd=0    ps=0.71
 
-* wire loads
-cw_p0      p0      vss  3.0f
-cw_p1      p1      vss  3.0f
-cw_p2      p2      vss  3.0f
-cw_p3      p3      vss  3.0f
-cw_p4      p4      vss  3.0f
-cw_p5      p5      vss  3.0f
-cw_p6      p6      vss  3.0f
-cw_p7      p7      vss  3.0f
-cw_vsn     vsn     vss  6.0f
-cw_vb1     vb1     vss  0.5f
-cw_vb2     vb2     vss  0.5f
-cw_vb3     vb3     vss  0.5f
-cw_bandb0  bandb0  vss  8.0f
-cw_bandb1  bandb1  vss  8.0f
-cw_bandb2  bandb2  vss  8.0f
-cw_bandb3  bandb3  vss  8.0f
-cw_sw00    sw00    vss  0.5f
-cw_sw01    sw01    vss  0.5f
-cw_sw02    sw02    vss  0.5f
-cw_sw03    sw03    vss  0.5f
-cw_sw10    sw10    vss  0.5f
-cw_sw11    sw11    vss  0.5f
-cw_sw12    sw12    vss  0.5f
-cw_sw13    sw13    vss  0.5f
-cw_sw20    sw20    vss  0.5f
-cw_sw21    sw21    vss  0.5f
-cw_sw22    sw22    vss  0.5f
-cw_sw23    sw23    vss  0.5f
-cw_sw30    sw30    vss  0.5f
-cw_sw31    sw31    vss  0.5f
-cw_sw32    sw32    vss  0.5f
-cw_sw33    sw33    vss  0.5f
-cw_sw40    sw40    vss  0.5f
-cw_sw41    sw41    vss  0.5f
-cw_sw42    sw42    vss  0.5f
-cw_sw43    sw43    vss  0.5f
-cw_sw50    sw50    vss  0.5f
-cw_sw51    sw51    vss  0.5f
-cw_sw52    sw52    vss  0.5f
-cw_sw53    sw53    vss  0.5f
-cw_sw60    sw60    vss  0.5f
-cw_sw61    sw61    vss  0.5f
-cw_sw62    sw62    vss  0.5f
-cw_sw63    sw63    vss  0.5f
-cw_sw70    sw70    vss  0.5f
-cw_sw71    sw71    vss  0.5f
-cw_sw72    sw72    vss  0.5f
-cw_sw73    sw73    vss  0.5f
 .ends

@@ -1,0 +1,674 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ring_core.py                Ring core with bands, drawn with klayout.db
+# ============================================================================
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Layers and rules (nm)
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "urpm": (79, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+LABEL_PURPOSE = 5
+
+SD      = 290     # source or drain with one contact column
+CUT     = 170     # licon and mcon
+LICON_P = 340
+MCON_P  = 360
+ENDCAP  = 130
+IMPLANT = 125
+WELL    = 180
+PAD_X   = 270     # poly around a gate contact
+PAD_Y   = 330
+STRAP   = 260     # met1 over a contact column, wide enough for a via1
+TRACK   = 260     # met2 under a via1
+
+# Implants, wells and npc are merged at the end, and gaps below their spacing closed.
+CLOSED = {"nsdm": 380, "psdm": 380, "nwell": 1270, "lvtn": 380, "urpm": 840}
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.regions = {key: db.Region() for key in LAYERS}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.regions[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(db.Text(text, x, y))
+
+    def finish(self):
+        self.regions["npc"] = grouped(self.regions["npc"], 280)
+        for layer, region in self.regions.items():
+            region = region.merged()
+            if layer in CLOSED:
+                gap = CLOSED[layer] // 2 + 5
+                region = region.sized(gap, gap, 5).sized(-gap, -gap, 5)
+            if layer == "boundary":
+                region = db.Region(self.cell.bbox())
+            self.cell.shapes(self.index[layer]).insert(region)
+
+
+def grouped(region, space):
+    """Boxes closer than space to one another replaced by the box around them."""
+    boxes = [polygon.bbox() for polygon in region.merged().each()]
+    joined = True
+    while joined:
+        joined = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                if boxes[i].enlarged(space, space).overlaps(boxes[j]):
+                    boxes[i] = boxes[i] + boxes[j]
+                    del boxes[j]
+                    joined = True
+                    break
+            if joined:
+                break
+    return db.Region(boxes)
+
+
+def cuts(low, high, size, pitch, margin):
+    """Centres of as many cuts of a size and pitch as fit between low and high with a margin."""
+    count = max(1, (high - low - 2 * margin - size) // pitch + 1)
+    start = (low + high) // 2 - (count - 1) * pitch // 2
+    start -= start % 5
+    return [start + n * pitch for n in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Contacts and vias
+# ----------------------------------------------------------------------------
+def column(d, x, y1, y2, met1=True):
+    """Contact column over diffusion or tap between y1 and y2. Returns the met1's ends, or the li's."""
+    ys = cuts(min(y1, y2), max(y1, y2), CUT, LICON_P, 60)
+    for y in ys:
+        d.centred("licon", x, y, CUT, CUT)
+    low, high = ys[0] - CUT // 2 - 80, ys[-1] + CUT // 2 + 80
+    d.box("li", x - CUT // 2, low, x + CUT // 2, high)
+    if not met1:
+        return low, high
+    ms = cuts(low, high, CUT, MCON_P, 0)
+    for y in ms:
+        d.centred("mcon", x, y, CUT, CUT)
+    bottom, top = ms[0] - CUT // 2 - 60, ms[-1] + CUT // 2 + 60
+    if top - bottom < 370:
+        middle = (top + bottom) // 2
+        bottom, top = middle - 185, middle + 185
+    d.box("met1", x - STRAP // 2, bottom, x + STRAP // 2, top)
+    return bottom, top
+
+
+def gate_contact(d, x, y, met1=False):
+    """Poly pad with licon and li; with met1, an mcon and a met1 pad as well."""
+    d.centred("poly", x, y, PAD_X, PAD_Y)
+    d.centred("licon", x, y, CUT, CUT)
+    d.centred("npc", x, y, CUT + 200, CUT + 200)
+    d.centred("li", x, y, CUT, PAD_Y + 20)
+    if met1:
+        mcon(d, x, y)
+
+
+def mcon(d, x, y, pad=290):
+    d.centred("mcon", x, y, CUT, CUT)
+    if pad:
+        d.centred("met1", x, y, pad, pad)
+
+
+def via1(d, x, y, across=260, along=320):
+    """Via1 with pads on both metals, 0.085 um enclosure along y and 0.055 across."""
+    d.centred("via1", x, y, 150, 150)
+    d.centred("met1", x, y, across, along)
+    d.centred("met2", x, y, across, along)
+
+
+def via2(d, x, y, across=280, along=370):
+    d.centred("via2", x, y, 200, 200)
+    d.centred("met2", x, y, across, along)
+    d.centred("met3", x, y, 500, 500)
+
+
+def via3(d, x, y):
+    d.centred("via3", x, y, 200, 200)
+    d.centred("met3", x, y, 500, 500)
+    d.centred("met4", x, y, 500, 500)
+
+
+def tap_strip(d, x1, x2, y1, y2, kind):
+    """Substrate (p) or well (n) tap with a row of licons and an li strip."""
+    y1, y2 = min(y1, y2), max(y1, y2)
+    d.box("tap", x1, y1, x2, y2)
+    d.box("nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    y = (y1 + y2) // 2
+    for x in cuts(x1, x2, CUT, LICON_P, 120):
+        d.centred("licon", x, y, CUT, CUT)
+    d.box("li", x1, y - CUT // 2, x2, y + CUT // 2)
+    return y
+
+
+# ----------------------------------------------------------------------------
+# Transistor chain
+# ----------------------------------------------------------------------------
+class Chain:
+    """Transistors in one strip of diffusion, gates vertical, neighbours sharing a source or drain.
+
+    The strip is aligned on its edge at y = edge and grows by side (+1 up, -1 down). A region
+    between two gates of unequal width steps at its centre, clear of both gates. Each gate's poly
+    ends ENDCAP beyond its far edge and `near` beyond the aligned edge."""
+
+    def __init__(self, d, x, edge, side, kind, gates, lvt=False, near=ENDCAP, regions=None):
+        self.d, self.edge, self.side, self.kind = d, edge, side, kind
+        self.widths = [w for w, _ in gates]
+        self.lengths = [l for _, l in gates]
+        count = len(gates)
+        sizes = regions or Chain.sizes(gates)
+        self.regions, self.gates, self.heights = [], [], []
+        position = x
+        for n in range(count + 1):
+            left = self.widths[n - 1] if n > 0 else self.widths[0]
+            right = self.widths[n] if n < count else self.widths[-1]
+            # the taller part keeps 0.25 um of diffusion beyond its gate, the shorter gate's
+            # endcap stays 0.075 um from it
+            split = sizes[n] // 2 if left == right else (sizes[n] - 80 if left > right else 80)
+            d.box("diff", position, edge, position + split, edge + side * left)
+            d.box("diff", position + split, edge, position + sizes[n], edge + side * right)
+            self.regions.append(position + sizes[n] // 2 - (sizes[n] // 2) % 5)
+            self.heights.append(min(left, right))
+            position += sizes[n]
+            if n < count:
+                width, length = gates[n]
+                d.box("diff", position, edge, position + length, edge + side * width)
+                d.box("poly", position, edge - side * near, position + length, edge + side * (width + ENDCAP))
+                self.gates.append(position + length // 2)
+                position += length
+        self.left, self.right = x, position
+        self.depth = max(self.widths)
+        implant = "nsdm" if kind == "n" else "psdm"
+        d.box(implant, x - IMPLANT, edge - side * IMPLANT, position + IMPLANT, edge + side * (self.depth + IMPLANT))
+        if kind == "p":
+            d.box("nwell", x - WELL, edge - side * WELL, position + WELL, edge + side * (self.depth + WELL))
+        if lvt:
+            d.box("lvtn", x + sizes[0] - 180, edge - side * 180, position - sizes[-1] + 180,
+                  edge + side * (self.depth + 180))
+
+    @staticmethod
+    def sizes(gates):
+        widths = [w for w, _ in gates]
+        inner = [SD if a == b else SD + 50 for a, b in zip(widths, widths[1:])]
+        return [SD] + inner + [SD]
+
+    @staticmethod
+    def centres(x, gates, regions=None):
+        """Region centres of a chain at x, without drawing it."""
+        sizes, centres = regions or Chain.sizes(gates), []
+        for n, size in enumerate(sizes):
+            centres.append(x + size // 2 - (size // 2) % 5)
+            x += size + (gates[n][1] if n < len(gates) else 0)
+        return centres
+
+    def y(self, depth):
+        return self.edge + self.side * depth
+
+    def contact(self, n, met1=True):
+        """Contact column over region n, inside its narrower half. Returns the met1 ends."""
+        return column(self.d, self.regions[n], self.y(60), self.y(self.heights[n] - 60), met1)
+
+    def extend(self, n, y):
+        """Gate n's poly continued from the aligned edge to y."""
+        half = self.lengths[n] // 2
+        self.d.box("poly", self.gates[n] - half, self.edge, self.gates[n] + self.lengths[n] - half, y)
+
+
+
+# ----------------------------------------------------------------------------
+# Floorplan (nm)
+# ----------------------------------------------------------------------------
+# Four stage columns stand side by side. Each holds p<s> and p<s+4>: the nmos strip below the
+# track gap and the pmos strip above it, a node's inverter and latch sharing their drain. The eight
+# node tracks run the full width of the gap, so every node has the same wire, the wrap from
+# stage 3 to stage 0 included. The band capacitors of p<s> stand above the column and those of
+# p<s+4> below it, each stack in line with its own node's drain strap.
+PITCH    = 5900
+LATCH_Y  = (400, 960)
+TRACK_Y  = 1560
+TRACK_P  = 560
+PMOS_Y   = 5900
+NTAP     = (11900, 12240)
+VDD_RAIL = (11700, 12800)
+PTAP     = (-3540, -3200)
+VSN_RAIL = (-4700, -3200)
+TOP      = 12800          # tile base above the vdd rail
+BOTTOM   = -4700          # tile base below the vsn rail
+
+NMOS = [(2800, 150), (2250, 150), (2250, 150), (2800, 150)]
+PMOS = [(5600, 150), (2800, 150), (2800, 150), (5600, 150)]
+
+# Switch chain of one node: vss sw0 pk sw1 vss sw2 pk sw3 vss, the ties in pairs on pk.
+SWITCHES = [(420, 150), (420, 150), (420, 150), (420, 150), (840, 150), (420, 150), (420, 150), (1260, 150)]
+SWITCH_GATES = ["bandb0", "band0", "band1", "bandb1", "bandb2", "band2", "band3", "bandb3"]
+BAND_LINES = ["band0", "band1", "band2", "band3", "bandb0", "bandb1", "bandb2", "bandb3"]
+
+# Band capacitors in x and y. Area and perimeter are the schematic's, so the weights stay.
+CAPS    = [(2100, 2100), (2100, 4350), (4350, 4350), (4350, 8850)]
+CAP_GAP = 1850            # a plate's tab keeps its met3 1.34 um from the next capm
+TAB     = 500
+
+# offsets from a tile's chain edge toward its capacitors
+CHAIN_EDGE = 2760
+RISER_VIA  = 250
+LINE_0     = 900
+LINE_P     = 500
+STACK      = 5080
+CAP_0      = 6730
+
+NODE_X   = Chain.centres(0, NMOS)[1]          # drain of p<s> in its column
+SWITCH_X = Chain.centres(0, SWITCHES)          # regions of a switch chain
+TOP_X    = NODE_X - SWITCH_X[2]                # top tile's chain, its first pk on p<s>
+BOTTOM_X = Chain.centres(0, NMOS)[3] - SWITCH_X[2]
+
+
+def column_x(stage):
+    return stage * PITCH
+
+
+def track_y(node):
+    return TRACK_Y + TRACK_P * (node % 8)
+
+
+def band_y(side, line):
+    base = TOP if side > 0 else BOTTOM
+    return base + side * (CHAIN_EDGE + LINE_0 + LINE_P * line)
+
+
+TRACK_L  = column_x(0) - 460
+TRACK_R  = column_x(3) + 2610
+
+# edge blocks
+VSS_WEST  = (-14400, -13600)   # vss spine, met3
+VSN_SPINE = (-3000, -2200)     # vsn spine, met3
+VSS_EAST  = (20800, 21400)     # vss spine of the band inverters, met2
+VDD_EAST  = (21700, 22300)     # vdd spine of the band inverters, met2
+INVERTER  = 23000
+BUS       = 24600
+BUS_P     = 620
+
+
+def bus_x(line):
+    return BUS + BUS_P * line
+
+
+# ----------------------------------------------------------------------------
+# Ring stages
+# ----------------------------------------------------------------------------
+def stage(d, s):
+    """Inverters and latches of p<s> and p<s+4>."""
+    x = column_x(s)
+    nmos = Chain(d, x, 0, -1, "n", NMOS, near=0)
+    pmos = Chain(d, x, PMOS_Y, 1, "p", PMOS, near=0)
+    for n in range(4):
+        nmos.extend(n, PMOS_Y)
+    lower = [nmos.contact(n) for n in range(5)]
+    upper = [pmos.contact(n) for n in range(5)]
+    a, b = nmos.regions[1], nmos.regions[3]
+
+    # sources to the rails
+    for n in (0, 2, 4):
+        r = nmos.regions[n]
+        d.box("met1", r - STRAP // 2, VSN_RAIL[0] + 100, r + STRAP // 2, lower[n][1])
+        via1(d, r, -4300)
+        via1(d, r, -3800)
+        r = pmos.regions[n]
+        d.box("met1", r - STRAP // 2, upper[n][0], r + STRAP // 2, VDD_RAIL[1] - 100)
+        mcon(d, r, (NTAP[0] + NTAP[1]) // 2, pad=0)
+        via1(d, r, 12450)
+
+    # drain straps, each on to its own node's switch chain
+    d.box("met1", a - STRAP // 2, lower[1][0], a + STRAP // 2, TOP + CHAIN_EDGE - 210)
+    d.box("met1", b - STRAP // 2, BOTTOM - CHAIN_EDGE + 210, b + STRAP // 2, upper[3][1])
+    via1(d, a, track_y(s))
+    via1(d, b, track_y(s + 4))
+
+    # latch gates
+    g = nmos.gates
+    gate_contact(d, g[1], LATCH_Y[0])
+    d.box("li", g[1] - 165, LATCH_Y[0] - 165, b + 85, LATCH_Y[0] + 165)
+    mcon(d, b, LATCH_Y[0], pad=0)
+    gate_contact(d, g[2], LATCH_Y[1])
+    d.box("li", a - 85, LATCH_Y[1] - 165, g[2] + 165, LATCH_Y[1] + 165)
+    mcon(d, a, LATCH_Y[1], pad=0)
+
+    # inverter inputs from the tracks
+    for gate, node, land in ((g[0], s + 3, g[0] - 565), (g[3], s + 7, g[3] + 565)):
+        y = track_y(node)
+        gate_contact(d, gate, y)
+        d.box("li", min(land - 85, gate - 165), y - 165, max(land + 85, gate + 165), y + 165)
+        mcon(d, land, y, pad=0)
+        via1(d, land, y, across=320, along=320)
+
+
+# ----------------------------------------------------------------------------
+# Band switches and capacitors
+# ----------------------------------------------------------------------------
+def tile(d, x, side):
+    """Switches, ties and band capacitors of one node; x is the switch chain's left end."""
+    base = TOP if side > 0 else BOTTOM
+    edge = base + side * CHAIN_EDGE
+    chain = Chain(d, x, edge, -side, "n", SWITCHES)
+    r = chain.regions
+
+    def up(offset):
+        return edge + side * offset
+
+    # gates to their band lines
+    for n, net in enumerate(SWITCH_GATES):
+        y = up(LINE_0 + LINE_P * BAND_LINES.index(net))
+        chain.extend(n, y)
+        gate_contact(d, chain.gates[n], y)
+        mcon(d, chain.gates[n], y, pad=0)
+
+    # vss to the tap and the vss line; the ties' ring node contacts joined in li
+    vss_y = base + side * 500
+    for n in (0, 4, 8):
+        chain.contact(n)
+        d.box("met1", r[n] - STRAP // 2, vss_y, r[n] + STRAP // 2, chain.y(chain.heights[n] // 2))
+        mcon(d, r[n], vss_y, pad=0)
+        via1(d, r[n], vss_y)
+    bar = base + side * 1085
+    for n in (2, 6):
+        chain.contact(n, met1=(n == 2))
+        d.box("li", r[n] - 85, bar, r[n] + 85, chain.y(chain.heights[n] // 2))
+    d.box("li", r[2] - 85, bar - 85, r[6] + 85, bar + 85)
+
+    # risers: switch drains to their plates, the ring node to its stack
+    for n in (1, 2, 3, 5, 7):
+        if n != 2:
+            chain.contact(n)
+        d.box("met1", r[n] - STRAP // 2, chain.y(chain.heights[n] // 2), r[n] + STRAP // 2, up(RISER_VIA))
+        via1(d, r[n], up(RISER_VIA))
+    stack = up(STACK)
+    d.box("met2", r[2] - 130, up(RISER_VIA), r[2] + 130, stack)
+    via2(d, r[2], stack)
+    via3(d, r[2], stack)
+
+    # capacitors: met3 plate with a tab toward the chain, met4 top plate over a via3 array
+    near = CAP_0
+    for bit, (width, height) in enumerate(CAPS):
+        far = near + height
+        d.box("capm", x, up(near), x + width, up(far))
+        d.box("met3", x - 140, up(near - TAB), x + width + 140, up(far + 140))
+        d.box("met4", x, up(near), x + width, up(far))
+        for vx in cuts(x, x + width, 200, 400, 140):
+            for vy in cuts(min(up(near), up(far)), max(up(near), up(far)), 200, 400, 140):
+                d.centred("via3", vx, vy, 200, 200)
+        riser = r[(1, 3, 5, 7)[bit]]
+        tab = up(near - 250)
+        d.box("met2", riser - 130, up(RISER_VIA), riser + 130, tab)
+        via2(d, riser, tab)
+        near = far + CAP_GAP
+    d.box("met4", r[2] - 250, stack, r[2] + 250, up(near - CAP_GAP - CAPS[-1][1]))
+
+
+def core(d):
+    for s in range(4):
+        stage(d, s)
+        tile(d, column_x(s) + TOP_X, 1)
+        tile(d, column_x(s) + BOTTOM_X, -1)
+
+    # node tracks
+    for k in range(8):
+        y = track_y(k)
+        d.box("met2", TRACK_L, y - TRACK // 2, TRACK_R, y + TRACK // 2)
+        d.label("met2", f"p{k}", TRACK_R - 200, y)
+
+    # well, taps and rails
+    d.box("nwell", TRACK_L, PMOS_Y - WELL, TRACK_R, NTAP[1] + WELL)
+    tap_strip(d, TRACK_L + 200, TRACK_R - 200, *NTAP, "n")
+    tap_strip(d, TRACK_L, TRACK_R + 2000, *PTAP, "p")
+    d.box("met2", -13000, VDD_RAIL[0], VDD_EAST[1], VDD_RAIL[1])
+    d.box("met2", -11600, VSN_RAIL[0], TRACK_R, VSN_RAIL[1])
+    d.label("met2", "vdd", TRACK_R, (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
+
+    # the core's substrate tap joins the bottom tiles' vss straps
+    for s in range(4):
+        for n in (0, 4, 8):
+            x = column_x(s) + BOTTOM_X + SWITCH_X[n]
+            d.box("met1", x - STRAP // 2, BOTTOM - 500, x + STRAP // 2, sum(PTAP) // 2 + 145)
+            mcon(d, x, sum(PTAP) // 2, pad=0)
+
+    # tile taps and vss lines
+    for side, offset in ((1, TOP_X), (-1, BOTTOM_X)):
+        base = TOP if side > 0 else BOTTOM
+        left, right = column_x(0) + offset - 300, column_x(3) + offset + SWITCH_X[-1] + 445
+        tap_strip(d, left, right, base + side * 330, base + side * 670, "p")
+        d.box("met2", VSS_WEST[0], base + side * 150, VSS_EAST[1], base + side * 850)
+        d.box("met3", VSS_WEST[0], base + side * 150, VSS_WEST[1], base + side * 850)
+        for x in cuts(VSS_WEST[0], VSS_WEST[1], 200, 400, 100):
+            for y in cuts(min(base + side * 150, base + side * 850), max(base + side * 150, base + side * 850), 200, 400, 100):
+                d.centred("via2", x, y, 200, 200)
+    d.label("met2", "vss", VSS_EAST[0], TOP + 500)
+
+
+def band_lines(d):
+    """Band lines of both tile rows, on to the bus; band1 to band3 reach the vi switch too."""
+    right = column_x(3) + BOTTOM_X + SWITCH_X[-1]
+    for side in (1, -1):
+        for line, net in enumerate(BAND_LINES):
+            y = band_y(side, line)
+            left = -5100 if side > 0 and net in ("band1", "band2", "band3") else column_x(0) + TOP_X - 200
+            d.box("met1", left, y - 130, bus_x(line) + 160, y + 130)
+            d.centred("via1", bus_x(line), y, 150, 150)
+    for line, net in enumerate(BAND_LINES):
+        x = bus_x(line)
+        d.box("met2", x - 160, band_y(-1, line) - 200, x + 160, band_y(1, line) + 200)
+        if net.startswith("band") and not net.startswith("bandb"):
+            d.label("met2", net, x, (band_y(-1, line) + band_y(1, line)) // 2)
+
+
+# ----------------------------------------------------------------------------
+# Starving devices, west of the core
+# ----------------------------------------------------------------------------
+def via2_field(d, x1, x2, y1, y2):
+    for x in cuts(min(x1, x2), max(x1, x2), 200, 400, 100):
+        for y in cuts(min(y1, y2), max(y1, y2), 200, 400, 100):
+            d.centred("via2", x, y, 200, 200)
+
+
+def strap(d, x, y1, y2):
+    d.box("met1", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
+
+
+def resistor(d, cx, cy):
+    """res_xhigh_po, 5.73 um wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
+    d.box("poly", cx - 2865, cy - 5155, cx + 2865, cy + 5155)
+    d.box("polyres", cx - 2865, cy - 3075, cx + 2865, cy + 3075)
+    d.box("urpm", cx - 3065, cy - 5355, cx + 3065, cy + 5355)
+    d.box("psdm", cx - 3065, cy - 5355, cx + 3065, cy + 5355)
+    d.box("npc", cx - 2960, cy - 5250, cx + 2960, cy + 5250)
+    for side in (1, -1):
+        for x in (355, 1065, 1775, 2485):
+            for sign in (1, -1):
+                d.box("licon", cx + sign * x - 95, cy + side * 3075, cx + sign * x + 95, cy + side * 5075)
+        d.box("li", cx - 2865, cy + side * 2995, cx + 2865, cy + side * 5155)
+        for x in cuts(cx - 2865, cx + 2865, CUT, MCON_P, 60):
+            for y in cuts(min(cy + side * 3075, cy + side * 5075), max(cy + side * 3075, cy + side * 5075), CUT, MCON_P, 0):
+                d.centred("mcon", x, y, CUT, CUT)
+        d.box("met1", cx - 2845, cy + side * 3050, cx + 2845, cy + side * 5095)
+
+
+def starving(d):
+    # xsvi, three fingers above the vsn rail
+    xsvi = Chain(d, -11400, -2800, 1, "n", [(6000, 2000)] * 3, lvt=True, regions=[500] * 4)
+    for n in (1, 3):
+        low, high = xsvi.contact(n)
+        strap(d, xsvi.regions[n], VSN_RAIL[0] + 100, high)
+        via1(d, xsvi.regions[n], -4300)
+        via1(d, xsvi.regions[n], -3800)
+    for n in (0, 2):
+        low, high = xsvi.contact(n)
+        strap(d, xsvi.regions[n], low, 4200)
+        via1(d, xsvi.regions[n], 4200)
+    d.box("met2", VSS_WEST[0], 3900, -3400, 4500)
+    d.box("met3", VSS_WEST[0], 3900, VSS_WEST[1], 4500)
+    via2_field(d, VSS_WEST[0], VSS_WEST[1], 3900, 4500)
+    d.box("poly", xsvi.gates[0] - 1000, 3330, xsvi.gates[2] + 1000, 3630)
+    vi = xsvi.gates[0]
+    gate_contact(d, vi, 3530, met1=True)
+    d.label("met1", "vi", vi, 3530)
+
+    # xsvb and the band switches in its source, above
+    xsvb = Chain(d, -11400, 5100, 1, "n", [(4000, 2000)] * 2, lvt=True, regions=[500] * 3)
+    xsb = Chain(d, -5100, 5100, 1, "n", [(3000, 150)] * 3)
+    bar = 4800
+    for chain, n in ((xsvb, 0), (xsvb, 2), (xsb, 0)):
+        low, high = chain.contact(n, met1=False)
+        d.box("li", chain.regions[n] - 85, bar, chain.regions[n] + 85, low + 10)
+    d.box("li", xsvb.regions[0] - 85, bar - 85, xsb.regions[0] + 85, bar + 85)
+    low, high = xsvb.contact(1)
+    strap(d, xsvb.regions[1], low, 9800)
+    via1(d, xsvb.regions[1], 9800)
+    d.box("met2", xsvb.regions[1] - 200, 9500, VSN_SPINE[1], 10100)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], 9500, 10100)
+    low, high = xsb.contact(3)
+    strap(d, xsb.regions[3], 4200, high)
+    via1(d, xsb.regions[3], 4200)
+    for gate in xsvb.gates:
+        xsvb.extend(xsvb.gates.index(gate), 9400)
+        gate_contact(d, gate, 9400)
+    d.box("li", xsvb.gates[0] - 85, 9300, xsvb.gates[1] + 85, 9500)
+    mcon(d, vi, 9400, pad=0)
+    strap(d, vi, 3530, 9545)
+
+    # band bits 3, 2 and 1 from the band lines above
+    for n, net in enumerate(("band3", "band2", "band1")):
+        y = 8500 if n != 1 else 9000
+        xsb.extend(n, y)
+        gate_contact(d, xsb.gates[n], y)
+        mcon(d, xsb.gates[n], y, pad=0)
+        strap(d, xsb.gates[n], y - 145, 16000)
+        via1(d, xsb.gates[n], 16000)
+        line = band_y(1, BAND_LINES.index(net))
+        d.box("met2", xsb.gates[n] - 130, 16000, xsb.gates[n] + 130, line)
+        d.centred("via1", xsb.gates[n], line, 150, 150)
+        d.centred("met2", xsb.gates[n], line, 260, 320)
+
+    # fixed current, vp device and decoupling above the top vss line
+    fixed = Chain(d, -13300, 14100, 1, "n", [(2400, 500), (4400, 500)], regions=[500] * 3)
+    decap = Chain(d, -10200, 14100, 1, "n", [(4000, 4000)], regions=[500] * 2)
+    for n in (0, 2):
+        low, high = fixed.contact(n)
+        strap(d, fixed.regions[n], TOP + 500, high)
+        via1(d, fixed.regions[n], TOP + 500)
+    for chain, n in ((fixed, 1), (decap, 0), (decap, 1)):
+        low, high = chain.contact(n)
+        strap(d, chain.regions[n], low, 19200)
+        via1(d, chain.regions[n], 19200)
+    d.box("met2", fixed.regions[1] - 200, 18900, VSN_SPINE[1], 19500)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], 18900, 19500)
+    for chain, n, net in ((fixed, 0, "vdd"), (fixed, 1, "vp"), (decap, 0, "vdd")):
+        x = chain.gates[n]
+        chain.extend(n, 18800)
+        gate_contact(d, x, 18800, met1=True)
+        if net == "vdd":
+            strap(d, x, 12250, 18800)
+            via1(d, x, 12250)
+        else:
+            d.label("met1", "vp", x, 18800)
+
+    # resistor from vsn to vss, below the bottom vss line
+    cx, cy = -6135, -12055
+    resistor(d, cx, cy)
+    d.box("met1", cx - 600, cy + 4000, cx + 600, BOTTOM - 350)
+    for x in (cx - 330, cx, cx + 330):
+        d.centred("via1", x, BOTTOM - 500, 150, 150)
+    d.box("met2", cx - 600, BOTTOM - 700, cx + 600, BOTTOM - 300)
+    for x in (cx - 330, cx, cx + 330):
+        for y in (cy - 4400, cy - 4000):
+            d.centred("via1", x, y, 150, 150)
+    d.box("met2", cx - 600, cy - 4600, VSN_SPINE[1], cy - 3800)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], cy - 4600, cy - 3800)
+
+    # vsn spine
+    d.box("met3", VSN_SPINE[0], cy - 4600, VSN_SPINE[1], 19500)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], VSN_RAIL[0], VSN_RAIL[1])
+    d.label("met3", "vsn", (VSN_SPINE[0] + VSN_SPINE[1]) // 2, 0)
+    d.box("met3", VSS_WEST[0], BOTTOM - 850, VSS_WEST[1], TOP + 850)
+
+
+# ----------------------------------------------------------------------------
+# Band bit inverters, east of the core
+# ----------------------------------------------------------------------------
+def inverters(d):
+    for bit in range(4):
+        y = -3000 + 3800 * bit
+        nmos = Chain(d, INVERTER, y, 1, "n", [(420, 150)])
+        pmos = Chain(d, INVERTER, y + 1420, 1, "p", [(840, 150)])
+        nmos.extend(0, y + 1420)
+        nmos.extend(0, y - 400)
+        gate = nmos.gates[0]
+        source, drain = nmos.regions
+
+        # input below the nmos, output across the gap
+        gate_contact(d, gate, y - 400, met1=True)
+        d.box("met1", gate - 145, y - 545, bus_x(bit) + 160, y - 255)
+        via1(d, bus_x(bit), y - 400, across=320, along=290)
+        low = nmos.contact(1)[0]
+        high = pmos.contact(1)[1]
+        strap(d, drain, low, high)
+        d.box("met1", drain, y + 790, bus_x(bit + 4) + 160, y + 1050)
+        via1(d, bus_x(bit + 4), y + 920, across=320, along=260)
+
+        # supplies from the spines, taps beside
+        nmos.contact(0)
+        d.box("met1", VSS_EAST[0], y + 80, source + 130, y + 340)
+        via1(d, (VSS_EAST[0] + VSS_EAST[1]) // 2, y + 210, across=320, along=260)
+        pmos.contact(0)
+        d.box("met1", VDD_EAST[0], y + 1710, source + 130, y + 1970)
+        via1(d, (VDD_EAST[0] + VDD_EAST[1]) // 2, y + 1840, across=320, along=260)
+        tap_strip(d, INVERTER - 100, INVERTER + 730, y + 2560, y + 2900, "n")
+        d.box("nwell", INVERTER - 300, y + 1240, INVERTER + 930, y + 3080)
+        d.box("li", source - 85, y + 2000, source + 85, y + 2730)
+    d.box("met2", VSS_EAST[0], BOTTOM - 850, VSS_EAST[1], 8400 + 500)
+    d.box("met2", VDD_EAST[0], -3000 + 1500, VDD_EAST[1], VDD_RAIL[1])
+
+
+def draw():
+    d = Drawing("ring_core")
+    core(d)
+    band_lines(d)
+    starving(d)
+    inverters(d)
+    d.finish()
+    return d
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the ring core.")
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--plot", type=Path)
+    options = parser.parse_args()
+    d = draw()
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    d.layout.write(str(options.out))
+
+
+if __name__ == "__main__":
+    main()
