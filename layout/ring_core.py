@@ -3,9 +3,11 @@
 # ring_core.py                Ring core with bands, drawn with klayout.db
 # ============================================================================
 import argparse
+import os
 from pathlib import Path
 
 import klayout.db as db
+import klayout.lay as lay
 
 # ----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -32,7 +34,7 @@ PAD_Y   = 330
 STRAP   = 260     # met1 over a contact column, wide enough for a via1
 TRACK   = 260     # met2 under a via1
 
-# Implants, wells and npc are merged at the end, and gaps below their spacing closed.
+# Implants and wells are merged at the end, with gaps below their spacing closed.
 CLOSED = {"nsdm": 380, "psdm": 380, "nwell": 1270, "lvtn": 380, "urpm": 840}
 
 
@@ -58,15 +60,15 @@ class Drawing:
         self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(db.Text(text, x, y))
 
     def finish(self):
+        # Growing and shrinking joins no diagonal neighbours, so npc is boxed by groups.
         self.regions["npc"] = grouped(self.regions["npc"], 280)
         for layer, region in self.regions.items():
             region = region.merged()
             if layer in CLOSED:
                 gap = CLOSED[layer] // 2 + 5
                 region = region.sized(gap, gap, 5).sized(-gap, -gap, 5)
-            if layer == "boundary":
-                region = db.Region(self.cell.bbox())
             self.cell.shapes(self.index[layer]).insert(region)
+        self.cell.shapes(self.index["boundary"]).insert(self.cell.bbox())
 
 
 def grouped(region, space):
@@ -153,6 +155,16 @@ def via3(d, x, y):
     d.centred("met4", x, y, 500, 500)
 
 
+def via2_field(d, x1, x2, y1, y2):
+    for x in cuts(min(x1, x2), max(x1, x2), 200, 400, 100):
+        for y in cuts(min(y1, y2), max(y1, y2), 200, 400, 100):
+            d.centred("via2", x, y, 200, 200)
+
+
+def strap(d, x, y1, y2):
+    d.box("met1", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
+
+
 def tap_strip(d, x1, x2, y1, y2, kind):
     """Substrate (p) or well (n) tap with a row of licons and an li strip."""
     y1, y2 = min(y1, y2), max(y1, y2)
@@ -171,12 +183,11 @@ def tap_strip(d, x1, x2, y1, y2, kind):
 class Chain:
     """Transistors in one strip of diffusion, gates vertical, neighbours sharing a source or drain.
 
-    The strip is aligned on its edge at y = edge and grows by side (+1 up, -1 down). A region
-    between two gates of unequal width steps at its centre, clear of both gates. Each gate's poly
-    ends ENDCAP beyond its far edge and `near` beyond the aligned edge."""
+    The strip is aligned on its edge at y = edge and grows by side (+1 up, -1 down). Each gate's
+    poly ends ENDCAP beyond its far edge and `near` beyond the aligned edge."""
 
     def __init__(self, d, x, edge, side, kind, gates, lvt=False, near=ENDCAP, regions=None):
-        self.d, self.edge, self.side, self.kind = d, edge, side, kind
+        self.d, self.edge, self.side = d, edge, side
         self.widths = [w for w, _ in gates]
         self.lengths = [l for _, l in gates]
         count = len(gates)
@@ -186,8 +197,9 @@ class Chain:
         for n in range(count + 1):
             left = self.widths[n - 1] if n > 0 else self.widths[0]
             right = self.widths[n] if n < count else self.widths[-1]
-            # the taller part keeps 0.25 um of diffusion beyond its gate, the shorter gate's
-            # endcap stays 0.075 um from it
+            # A region between gates of unequal width steps 0.08 um from the narrower gate, so
+            # the wider gate keeps 0.26 um of diffusion beyond it and the narrower gate's endcap
+            # stays clear of the wider diffusion.
             split = sizes[n] // 2 if left == right else (sizes[n] - 80 if left > right else 80)
             d.box("diff", position, edge, position + split, edge + side * left)
             d.box("diff", position + split, edge, position + sizes[n], edge + side * right)
@@ -200,15 +212,14 @@ class Chain:
                 d.box("poly", position, edge - side * near, position + length, edge + side * (width + ENDCAP))
                 self.gates.append(position + length // 2)
                 position += length
-        self.left, self.right = x, position
-        self.depth = max(self.widths)
+        depth = max(self.widths)
         implant = "nsdm" if kind == "n" else "psdm"
-        d.box(implant, x - IMPLANT, edge - side * IMPLANT, position + IMPLANT, edge + side * (self.depth + IMPLANT))
+        d.box(implant, x - IMPLANT, edge - side * IMPLANT, position + IMPLANT, edge + side * (depth + IMPLANT))
         if kind == "p":
-            d.box("nwell", x - WELL, edge - side * WELL, position + WELL, edge + side * (self.depth + WELL))
+            d.box("nwell", x - WELL, edge - side * WELL, position + WELL, edge + side * (depth + WELL))
         if lvt:
             d.box("lvtn", x + sizes[0] - 180, edge - side * 180, position - sizes[-1] + 180,
-                  edge + side * (self.depth + 180))
+                  edge + side * (depth + 180))
 
     @staticmethod
     def sizes(gates):
@@ -238,15 +249,12 @@ class Chain:
         self.d.box("poly", self.gates[n] - half, self.edge, self.gates[n] + self.lengths[n] - half, y)
 
 
-
 # ----------------------------------------------------------------------------
 # Floorplan (nm)
 # ----------------------------------------------------------------------------
-# Four stage columns stand side by side. Each holds p<s> and p<s+4>: the nmos strip below the
-# track gap and the pmos strip above it, a node's inverter and latch sharing their drain. The eight
-# node tracks run the full width of the gap, so every node has the same wire, the wrap from
-# stage 3 to stage 0 included. The band capacitors of p<s> stand above the column and those of
-# p<s+4> below it, each stack in line with its own node's drain strap.
+# The eight node tracks run the full width of the four stage columns, in the order p0 to p7, so
+# every node has the same wire, the wrap from stage 3 to stage 0 included, and neighbouring tracks
+# are 45 degrees apart. The capacitors of p<s> stand above its column and those of p<s+4> below.
 PITCH    = 5900
 LATCH_Y  = (400, 960)
 TRACK_Y  = 1560
@@ -461,15 +469,12 @@ def core(d):
         tap_strip(d, left, right, base + side * 330, base + side * 670, "p")
         d.box("met2", VSS_WEST[0], base + side * 150, VSS_EAST[1], base + side * 850)
         d.box("met3", VSS_WEST[0], base + side * 150, VSS_WEST[1], base + side * 850)
-        for x in cuts(VSS_WEST[0], VSS_WEST[1], 200, 400, 100):
-            for y in cuts(min(base + side * 150, base + side * 850), max(base + side * 150, base + side * 850), 200, 400, 100):
-                d.centred("via2", x, y, 200, 200)
+        via2_field(d, VSS_WEST[0], VSS_WEST[1], base + side * 150, base + side * 850)
     d.label("met2", "vss", VSS_EAST[0], TOP + 500)
 
 
 def band_lines(d):
     """Band lines of both tile rows, on to the bus; band1 to band3 reach the vi switch too."""
-    right = column_x(3) + BOTTOM_X + SWITCH_X[-1]
     for side in (1, -1):
         for line, net in enumerate(BAND_LINES):
             y = band_y(side, line)
@@ -486,16 +491,6 @@ def band_lines(d):
 # ----------------------------------------------------------------------------
 # Starving devices, west of the core
 # ----------------------------------------------------------------------------
-def via2_field(d, x1, x2, y1, y2):
-    for x in cuts(min(x1, x2), max(x1, x2), 200, 400, 100):
-        for y in cuts(min(y1, y2), max(y1, y2), 200, 400, 100):
-            d.centred("via2", x, y, 200, 200)
-
-
-def strap(d, x, y1, y2):
-    d.box("met1", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
-
-
 def resistor(d, cx, cy):
     """res_xhigh_po, 5.73 um wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
     d.box("poly", cx - 2865, cy - 5155, cx + 2865, cy + 5155)
@@ -550,8 +545,8 @@ def starving(d):
     low, high = xsb.contact(3)
     strap(d, xsb.regions[3], 4200, high)
     via1(d, xsb.regions[3], 4200)
-    for gate in xsvb.gates:
-        xsvb.extend(xsvb.gates.index(gate), 9400)
+    for n, gate in enumerate(xsvb.gates):
+        xsvb.extend(n, 9400)
         gate_contact(d, gate, 9400)
     d.box("li", xsvb.gates[0] - 85, 9300, xsvb.gates[1] + 85, 9500)
     mcon(d, vi, 9400, pad=0)
@@ -606,7 +601,7 @@ def starving(d):
     d.box("met2", cx - 600, cy - 4600, VSN_SPINE[1], cy - 3800)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], cy - 4600, cy - 3800)
 
-    # vsn spine
+    # spines
     d.box("met3", VSN_SPINE[0], cy - 4600, VSN_SPINE[1], 19500)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], VSN_RAIL[0], VSN_RAIL[1])
     d.label("met3", "vsn", (VSN_SPINE[0] + VSN_SPINE[1]) // 2, 0)
@@ -636,7 +631,7 @@ def inverters(d):
         d.box("met1", drain, y + 790, bus_x(bit + 4) + 160, y + 1050)
         via1(d, bus_x(bit + 4), y + 920, across=320, along=260)
 
-        # supplies from the spines, taps beside
+        # supplies from the spines, well tap above
         nmos.contact(0)
         d.box("met1", VSS_EAST[0], y + 80, source + 130, y + 340)
         via1(d, (VSS_EAST[0] + VSS_EAST[1]) // 2, y + 210, across=320, along=260)
@@ -660,6 +655,17 @@ def draw():
     return d
 
 
+def plot(gds, png):
+    """The drawn cell in the kit's layer colours, small enough to keep in doc/."""
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), 500, 800)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the ring core.")
     parser.add_argument("--out", required=True, type=Path)
@@ -668,6 +674,8 @@ def main():
     d = draw()
     options.out.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(options.out))
+    if options.plot:
+        plot(options.out, options.plot)
 
 
 if __name__ == "__main__":
