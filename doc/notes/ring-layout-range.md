@@ -4,7 +4,7 @@
 
 The ring core is drawn by layout/ring_core.py with klayout.db and checked through signoff/ring_core.toml (Magic and KLayout DRC, Magic and netgen LVS, Magic extraction of capacitance only). No device was resized for the layout.
 
-The four stages stand in columns at a 5.9 um pitch. In each column the nmos strip lies below a track gap and the pmos strip above it, mirrored so that p<s> and p<s+4> each share one drain between their inverter and latch device. The eight node tracks run on met2 across all four columns in the order p0 to p7, so that neighbouring tracks are 45 degrees apart and the wrap from stage 3 to stage 0 has the same wire as every other stage. The band switches, ties and capacitors of p<s> stand above its column and those of p<s+4> below, each stack in line with its node's drain strap. The capacitors keep the schematic's sides (2.1 x 2.1, 2.1 x 4.35, 4.35 x 4.35 and 4.35 x 8.85 um), so their area and perimeter, and with them the binary weights, are the schematic's. The starving devices stand west of the core on the vsn rail, a 1.5 um met2 strap under every ring nmos, and the band bit inverters and the band bus east of it.
+The four stages stand in columns at a 5.9 um pitch. In each column the nmos strip lies below a track gap and the pmos strip above it, mirrored so that p<s> and p<s+4> each share one drain between their inverter and latch device. The eight node tracks run on met2 across all four columns in the order p0 to p7, so that neighbouring tracks are 45 degrees apart and the wrap from stage 3 to stage 0 has the same wire as every other stage. The band switches, ties and capacitors of p<s> stand above its column and those of p<s+4> below, each stack in line with its node's drain strap. The capacitors keep the schematic's sides (2.1 x 2.1, 2.1 x 4.35, 4.35 x 4.35 and 4.35 x 8.85 um), so their area and perimeter, and with them the binary weights, are the schematic's. The starving devices stand west of the core on the vsn rail, a 1.5 um met2 strap under every ring nmos, and the band bit inverters and the band bus east of it. `make layout-plot` draws the cell to doc/ring_core_layout.png.
 
 ## 2. Extracted capacitance
 
