@@ -59,6 +59,7 @@ PRESET_RUNS = 5
 ERROR_TARGET_PPM = 50.0
 END_CYCLES = 4
 PROBE_PERIODS = 8
+SECANT_MIN_V = 1e-3
 START_HOLD = 200e-12
 
 # LMS sign: the pcode write lands on reference edge 2 of the run, the first
@@ -424,10 +425,14 @@ class Preset:
 
 
 def next_slope(runs, kvi_ppm_per_v):
-    """Frequency error against vi (ppm/V): a secant on the last two runs with
-    different vi, else the fitted gain."""
+    """Frequency error against vi (ppm/V): a secant from the last run to the
+    latest one at least SECANT_MIN_V away, else the fitted gain.
+
+    Over a fraction of a millivolt the runs' own drift sets the secant: on the
+    extracted ring at tt two runs 0.2 mV apart gave 1.5 times the fitted gain,
+    and the probe then took back only two thirds of its error."""
     vi, error = runs[-1]["vi"], runs[-1]["error_ppm"]
-    others = [r for r in runs[:-1] if abs(r["vi"] - vi) > 1e-6]
+    others = [r for r in runs[:-1] if abs(r["vi"] - vi) >= SECANT_MIN_V]
     slope = kvi_ppm_per_v
     if others and others[-1]["error_ppm"] != error:
         slope = (error - others[-1]["error_ppm"]) / (vi - others[-1]["vi"])

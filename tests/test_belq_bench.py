@@ -540,6 +540,16 @@ def test_next_slope():
     assert belq_bench.next_slope(runs[:1], 5e5) == pytest.approx(5e5)
 
 
+def test_next_slope_skips_close_runs():
+    # the preset runs of the extracted ring at tt
+    runs = [{"vi": 0.692856, "error_ppm": -2971.47}, {"vi": 0.699511, "error_ppm": 93.63},
+            {"vi": 0.699307, "error_ppm": -41.91}]
+    assert belq_bench.next_slope(runs, 4.465e5) == pytest.approx(4.541e5, rel=1e-3)
+    close = [{"vi": 0.699511, "error_ppm": 93.63}, {"vi": 0.699307, "error_ppm": -41.91}]
+    assert belq_bench.next_slope(close, 4.465e5) == pytest.approx(4.465e5)
+    assert belq_bench.next_slope(close[::-1], 4.465e5) == pytest.approx(4.465e5)
+
+
 # ----------------------------------------------------------------------------
 # Finished whole transistor run
 # ----------------------------------------------------------------------------
