@@ -1,0 +1,24 @@
+BELQ output phases at one operating point
+* ============================================================================
+* tb_phases.spice             Output phases and duty at one operating point
+* ============================================================================
+* The circuit of tb_vco.spice comes in as an include, and so does the last
+* state of the run before, once there is one. Parameters from the runner:
+* band, vi, vp, maxstep, tsnap, tstop, tprint. The outputs are written at
+* full resolution from tsnap on, and the rawfile keeps every node at three
+* points (tprint is half the window) for the next run's start.
+
+.options method=trap
+.tran {tprint} {tstop} {tsnap} {maxstep} uic
+.control
+set num_threads=1
+run
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(ck_t) v(dqs_t) v(ck_c) v(dqs_c) v(p0) v(p2) v(p4) v(p6) v(xring.vsn)
+linearize
+set filetype=ascii
+write phases.raw
+.endc
+.end

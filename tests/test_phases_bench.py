@@ -1,0 +1,348 @@
+# ============================================================================
+# test_phases_bench.py        Phase figures and operating point search
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import phases_bench
+import vco_sweep
+from measure import MeasureError
+from phases_bench import PhaseError
+
+VDD    = 1.8
+PERIOD = 1250e-12
+REST   = phases_bench.VP_REST
+
+
+def trapezoid(time, delay, duty, period=PERIOD, ramp=60e-12):
+    """Rail-to-rail trapezoid crossing vdd/2 rising at delay + k period and
+    falling duty periods later."""
+    phase = np.mod(time - delay + ramp / 2, period) - ramp / 2
+    corners = [-ramp / 2, ramp / 2, duty * period - ramp / 2, duty * period + ramp / 2,
+               period - ramp / 2, period + ramp / 2]
+    return np.interp(phase, corners, [0, VDD, VDD, 0, 0, VDD])
+
+
+def outputs(delays=(0.0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), ring=None, cycles=14):
+    """wrdata-like columns of the four outputs and the ring nodes; delays in periods."""
+    time = np.arange(0, cycles * PERIOD, 0.5e-12)
+    columns = {"time": time}
+    for name, delay, duty in zip(phases_bench.OUTPUTS, delays, duties):
+        columns[f"v({name})"] = trapezoid(time, 100e-12 + delay * PERIOD, duty)
+    for name, delay in zip(phases_bench.RING_NODES, ring or delays):
+        columns[f"v({name})"] = trapezoid(time, 30e-12 + delay * PERIOD, 0.5)
+    return columns
+
+
+def figures(columns, start=2 * PERIOD, cycles=8):
+    return phases_bench.phase_figures(columns, VDD / 2, start, cycles)[0]
+
+
+# ----------------------------------------------------------------------------
+# Known waveforms
+# ----------------------------------------------------------------------------
+def test_ideal_quadrature():
+    result = figures(outputs())
+    assert result["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert result["freq_mhz"] == pytest.approx(800.0, rel=1e-6)
+    for index in range(4):
+        assert result[f"spacing_{index}_ps"] == pytest.approx(312.5, abs=0.05)
+    assert result["duty_pct"] == pytest.approx(50.0, abs=0.01)
+    assert result["ck_cross_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late_ps", [7.0, -7.0])
+def test_late_dqs_gives_signed_error(late_ps):
+    dqs = 0.25 + late_ps * 1e-12 / PERIOD
+    result = figures(outputs(delays=(0.0, dqs, 0.5, 0.75)))
+    assert result["quad_error_ps"] == pytest.approx(late_ps, abs=0.05)
+    assert result["spacing_0_ps"] == pytest.approx(312.5 + late_ps, abs=0.05)
+    assert result["spacing_1_ps"] == pytest.approx(312.5 - late_ps, abs=0.05)
+    assert result["spacing_2_ps"] == pytest.approx(312.5, abs=0.05)
+
+
+def test_error_counts_against_quarter_of_measured_period():
+    # at 625 MHz the same 312.5 ps spacing is 87.5 ps short of a quarter
+    period = 1600e-12
+    time = np.arange(0, 14 * period, 0.5e-12)
+    columns = {"time": time}
+    for name, spacing in zip(phases_bench.OUTPUTS, (0.0, 312.5e-12, 800e-12, 1112.5e-12)):
+        columns[f"v({name})"] = trapezoid(time, 100e-12 + spacing, 0.5, period)
+    for name, spacing in zip(phases_bench.RING_NODES, (0.0, 0.25, 0.5, 0.75)):
+        columns[f"v({name})"] = trapezoid(time, spacing * period, 0.5, period)
+    result = phases_bench.phase_figures(columns, VDD / 2, 2 * period, 8)[0]
+    assert result["quad_error_ps"] == pytest.approx(-87.5, abs=0.05)
+    assert result["freq_mhz"] == pytest.approx(625.0, rel=1e-6)
+
+
+def test_falling_edges_do_not_move_quadrature():
+    # DQS_t with a 40% duty: a fall taken for a rise would show 188 ps
+    result = figures(outputs(duties=(0.5, 0.4, 0.5, 0.5)))
+    assert result["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert result["duty_dqs_t_pct"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_duty_of_each_output():
+    result = figures(outputs(duties=(0.487, 0.5, 0.512, 0.5)))
+    assert result["duty_ck_t_pct"] == pytest.approx(48.7, abs=0.01)
+    assert result["duty_ck_c_pct"] == pytest.approx(51.2, abs=0.01)
+    assert result["duty_pct"] == pytest.approx(48.7, abs=0.01)
+
+
+def test_crossing_offset_follows_ck_c_fall():
+    # CK_c high for 51% of the period falls 12.5 ps after CK_t rises
+    result = figures(outputs(duties=(0.5, 0.5, 0.51, 0.5)))
+    assert result["ck_cross_ps"] == pytest.approx(12.5, abs=0.05)
+    early = figures(outputs(duties=(0.5, 0.5, 0.49, 0.5)))
+    assert early["ck_cross_ps"] == pytest.approx(-12.5, abs=0.05)
+
+
+def test_ring_share_measured_at_ring_nodes():
+    ring = (0.0, 0.25 + 4e-12 / PERIOD, 0.5, 0.75)
+    result = figures(outputs(ring=ring))
+    assert result["ring_quad_error_ps"] == pytest.approx(4.0, abs=0.05)
+    assert result["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Worst duty
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("duties, expected", [
+    ({"ck_t": 48.7, "dqs_t": 51.2}, ("ck_t", 48.7)),
+    ({"dqs_t": 51.2, "ck_t": 48.7}, ("ck_t", 48.7)),
+    ({"ck_t": 51.4, "ck_c": 48.7}, ("ck_t", 51.4)),
+    ({"ck_c": 48.7, "ck_t": 51.4}, ("ck_t", 51.4)),
+])
+def test_worst_duty_keeps_sign_in_either_order(duties, expected):
+    assert phases_bench.worst_duty(duties) == expected
+
+
+def test_worst_duty_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        phases_bench.worst_duty({})
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled input
+# ----------------------------------------------------------------------------
+def test_missing_output_column_fails():
+    columns = outputs()
+    del columns["v(dqs_c)"]
+    with pytest.raises(MeasureError):
+        figures(columns)
+
+
+def test_flat_output_fails():
+    columns = outputs()
+    columns["v(ck_c)"] = np.full_like(columns["time"], 0.2)
+    with pytest.raises(MeasureError):
+        figures(columns)
+
+
+def test_outputs_out_of_order_fail():
+    with pytest.raises(MeasureError, match="order"):
+        figures(outputs(delays=(0.0, 0.5, 0.25, 0.75)))
+
+
+def test_runt_pulse_fails():
+    columns = outputs()
+    time = columns["time"]
+    blip = (time > 5 * PERIOD + 1200e-12) & (time < 5 * PERIOD + 1220e-12)
+    columns["v(dqs_t)"] = np.where(blip, VDD, columns["v(dqs_t)"])
+    with pytest.raises(MeasureError):
+        figures(columns)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasureError, match="cycles"):
+        figures(outputs(cycles=6))
+
+
+def test_garbled_wrdata_file_fails(tmp_path):
+    path = tmp_path / "phases.txt"
+    path.write_text("time v(ck_t)\n0 0.1\n1e-12 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+def test_drift_of_a_speeding_ring():
+    periods = np.concatenate((np.full(4, 1250e-12), np.full(4, 1249e-12)))
+    rises = np.concatenate(([0.0], np.cumsum(periods)))
+    assert phases_bench.drift_ppm(rises, 8) == pytest.approx(1e6 * (1250 / 1249 - 1), rel=1e-6)
+    assert phases_bench.drift_ppm(rises[::-1] * -1, 8) < 0
+
+
+def test_drift_needs_its_cycles():
+    with pytest.raises(MeasureError):
+        phases_bench.drift_ppm(np.arange(5) * 1e-9, 8)
+
+
+# ----------------------------------------------------------------------------
+# Operating point search
+# ----------------------------------------------------------------------------
+def band_table(top=1200.0, step=1.18, reach=(0.85, 1.2)):
+    """Bands 8 to 15 at vi 0.5, 0.85 and 1.2 V, each band step times the one below."""
+    table = {}
+    for band in range(8, 16):
+        preset = top / step ** (15 - band)
+        table[(band, 0.5, REST)] = preset * reach[0]
+        table[(band, 0.85, REST)] = preset
+        table[(band, 1.2, REST)] = preset * reach[1]
+    return table
+
+
+def ring(table, speed, bow=0.0):
+    """A sample running speed times the table, with a bow in its vi curve."""
+    calls = []
+
+    def measure_point(band, vi):
+        calls.append((band, vi))
+        frequency = phases_bench.table_frequency(table, band, vi) * speed
+        return frequency * (1 + bow * (vi - 0.5) * (1.2 - vi))
+    return measure_point, calls
+
+
+def test_table_interpolation():
+    table = band_table()
+    assert phases_bench.table_frequency(table, 15, 0.85) == pytest.approx(1200.0)
+    assert phases_bench.table_frequency(table, 15, 1.025) == pytest.approx(1200.0 * 1.1)
+    assert phases_bench.table_slope(table, 15, 1.0) == pytest.approx(1200.0 * 0.2 / 0.35)
+    assert phases_bench.planned_voltage(table, 15, 1200.0 * 1.1) == pytest.approx(1.025)
+    assert phases_bench.planned_voltage(table, 15, 5000.0) == vco_sweep.VI_HIGH
+    assert phases_bench.planned_voltage(table, 15, 10.0) == vco_sweep.VI_LOW
+
+
+@pytest.mark.parametrize("speed", [1.0, 0.97, 1.04])
+def test_search_lands_on_target(speed):
+    table = band_table()
+    measure_point, calls = ring(table, speed, bow=0.3)
+    band, vi, points = phases_bench.find_operating_point(measure_point, table)
+    assert band == vco_sweep.nearest_band(table, 800.0)
+    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
+    assert (band, vi) == calls[-1]
+    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
+
+
+def test_slow_sample_moves_to_faster_band():
+    # an extracted ring at two thirds of the table
+    table = band_table()
+    measure_point, _ = ring(table, 0.66, bow=0.2)
+    first = vco_sweep.nearest_band(table, 800.0)
+    band, vi, points = phases_bench.find_operating_point(measure_point, table)
+    assert band > first
+    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
+    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
+
+
+def test_fast_sample_moves_to_slower_band():
+    table = band_table()
+    measure_point, _ = ring(table, 1.3)
+    first = vco_sweep.nearest_band(table, 800.0)
+    band, _, points = phases_bench.find_operating_point(measure_point, table)
+    assert band < first
+    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
+
+
+def test_no_band_reaches_target():
+    table = band_table()
+    measure_point, calls = ring(table, 0.5)
+    with pytest.raises(PhaseError, match="no band reaches"):
+        phases_bench.find_operating_point(measure_point, table)
+    assert calls[-1] == (15, vco_sweep.VI_HIGH)
+
+
+def test_gap_between_bands_fails():
+    # each band reaches only 3% either way, and bands stand 18% apart
+    table = band_table(reach=(0.97, 1.03))
+    measure_point, _ = ring(table, 1.0)
+    with pytest.raises(PhaseError, match="no band reaches"):
+        phases_bench.find_operating_point(measure_point, table)
+
+
+def test_search_is_limited_by_count():
+    table = band_table()
+    measure_point, calls = ring(table, 0.9)
+    with pytest.raises(PhaseError, match="in 1 runs"):
+        phases_bench.find_operating_point(measure_point, table, runs=1)
+    assert len(calls) == 1
+
+
+def test_ring_slowing_with_vi_fails():
+    table = band_table()
+
+    def measure_point(band, vi):
+        return 900.0 - 100.0 * vi
+    with pytest.raises(PhaseError, match="does not speed up"):
+        phases_bench.find_operating_point(measure_point, table)
+
+
+def test_bad_frequency_fails():
+    with pytest.raises(PhaseError):
+        phases_bench.find_operating_point(lambda band, vi: math.nan, band_table())
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def test_circuit_is_the_vco_bench_with_tree_inputs(tmp_path):
+    first = phases_bench.write_circuit(tmp_path, carry_on=False).read_text()
+    later = phases_bench.write_circuit(tmp_path, carry_on=True).read_text()
+    assert "sky130_fd_sc_hd__clkbuf_16" in first
+    assert "xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler" in first
+    assert ".control" not in first
+    assert not first.startswith("ring_core and output buffers")
+    assert vco_sweep.START_LINE in first
+    assert vco_sweep.START_LINE not in later
+
+
+def test_corner_tables_read():
+    table = phases_bench.corner_table("tt")
+    assert (15, 1.2, REST) in table
+
+
+def test_unknown_corner_has_no_table():
+    with pytest.raises(Exception, match="no ring table"):
+        phases_bench.corner_table("nokit")
+
+
+# ----------------------------------------------------------------------------
+# Carried state
+# ----------------------------------------------------------------------------
+def rawfile(path, vi):
+    names = ["time", "v(vi)", "v(p0)", "v(xring.vsn)", "i(vvi)"]
+    points = [[0.0, vi, 0.4, 0.38, 1e-9], [1e-9, vi, 1.7, 0.37, 2e-9]]
+    lines = ["Title: phases", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in point[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_state_carries_every_node(tmp_path):
+    state = phases_bench.carried_state(rawfile(tmp_path / "phases.raw", 1.1175), 1.1165, VDD).read_text()
+    assert ".ic v(vi)=1.1175" in state
+    assert ".ic v(p0)=1.7" in state
+    assert ".ic v(xring.vsn)=0.37" in state
+    assert "vvi" not in state
+
+
+def test_state_with_vi_off_its_source_fails(tmp_path):
+    with pytest.raises(PhaseError, match="vi ends"):
+        phases_bench.carried_state(rawfile(tmp_path / "phases.raw", 1.02), 1.1165, VDD)
+
+
+def test_state_without_vi_fails(tmp_path):
+    path = rawfile(tmp_path / "phases.raw", 1.0)
+    path.write_text(path.read_text().replace("v(vi)", "v(vx)"))
+    with pytest.raises(PhaseError):
+        phases_bench.carried_state(path, 1.0, VDD)
