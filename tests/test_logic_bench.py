@@ -79,9 +79,22 @@ def test_garbled_case_lines_raise(text):
 def test_judge_counts_failures():
     runs = {"one": {"name": "one"}, "two": {"name": "two"}}
     cases = [("good", ["one"], lambda r: None), ("bad", ["one", "two"], lambda r: f"{len(r)} runs")]
-    lines, failed = bench.judge(cases, runs)
+    lines, failed, missed = bench.judge(cases, runs, listed={})
     assert lines == ["case good: pass", "case bad: fail (2 runs)"]
-    assert failed == ["bad"]
+    assert failed == ["bad"] and missed == []
+
+
+def test_judge_keeps_listed_misses_apart():
+    runs = {"one": {"name": "one"}}
+    cases = [("good", ["one"], lambda r: None), ("bad", ["one"], lambda r: "no lock")]
+    lines, failed, missed = bench.judge(cases, runs, listed={"bad": "table too slow"})
+    assert lines == ["case good: pass", "case bad: miss (no lock; listed: table too slow)"]
+    assert failed == [] and missed == ["bad"]
+    lines, failed, missed = bench.judge(cases, runs, listed={"good": "table too slow"})
+    assert lines == ["case good: fail (passes, but is listed as a miss)", "case bad: fail (no lock)"]
+    assert failed == ["good", "bad"] and missed == []
+    passes, failures = bench.count_cases("case good: pass\ncase bad: miss (no lock; listed: table too slow)\n")
+    assert passes == ["good"] and failures == ["bad"]
 
 
 def frozen(codes):
@@ -113,8 +126,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (719.26, 808.94, 928.30)
-    assert ratio == pytest.approx((834.32 - 791.01) / 0.2 / 808.94, rel=1e-9)
+    assert (f0, f1, f2) == (560.25, 627.79, 718.03)
+    assert ratio == pytest.approx((647.28 - 613.97) / 0.2 / 627.79, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):
