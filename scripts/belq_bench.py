@@ -121,6 +121,16 @@ def fit_detector(folder):
 # ----------------------------------------------------------------------------
 # Loop fits, only what the presets need
 # ----------------------------------------------------------------------------
+def band_guess(known, band):
+    """Frequency (MHz) to size the first step of a band's run, from the
+    nearest measured band (band to MHz) and the capacitor plan, with margin.
+    On the extracted ring the bands lie closer than the plan (1.69 from band
+    15 to 11 at ff against the plan's 2.0), so a band scaled down from far
+    above guesses low, and of two equally near the lower one is taken."""
+    nearest = min(known, key=lambda b: (abs(b - band), b))
+    return GUESS_MARGIN * known[nearest] * vco_sweep.band_scale(band) / vco_sweep.band_scale(nearest)
+
+
 def nearest_band_search(folder, target_mhz):
     """Band nearest the target at the preset vi and vp (vco_sweep.nearest_band),
     from band 15 and the bands that the capacitor plan puts next to the target.
@@ -129,11 +139,8 @@ def nearest_band_search(folder, target_mhz):
 
     def measure_bands(bands, name):
         points = [(band, VI_PRESET, VP_REST) for band in sorted(bands, reverse=True)]
-        known = [(b, f) for (b, _, _), f in table.items()]
-        guess = None
-        if known:
-            band, frequency = max(known)
-            guess = GUESS_MARGIN * frequency * vco_sweep.band_scale(points[0][0]) / vco_sweep.band_scale(band)
+        known = {b: f for (b, _, _), f in table.items()}
+        guess = band_guess(known, points[0][0]) if known else None
         records = vco_sweep.run_points(points, folder, corner(), name, first_guess=guess)
         table.update({p: f for p, f, _, _ in records})
 

@@ -585,3 +585,17 @@ def test_finished_run_without_stop_fails(tmp_path):
     (folder / "loop.spice").write_text("title\n.param tref=1e-8\n.end\n")
     with pytest.raises(BenchError):
         belq_bench.finished_run(folder)
+
+
+# ----------------------------------------------------------------------------
+# First step of a band's run
+# ----------------------------------------------------------------------------
+def test_band_guess_from_nearest_band():
+    # the extracted ring at ff: 15 and 12 to 14 measured, 11 next
+    known = {15: 1265.0, 14: 1097.55, 13: 948.0, 12: 848.4}
+    guess = belq_bench.band_guess(known, 11)
+    assert guess == pytest.approx(1.15 * 848.4 * (1 / 2.0) / (1 / 1.75))
+    assert guess > 750.0
+    assert belq_bench.band_guess({15: 1265.0}, 11) == pytest.approx(1.15 * 1265.0 / 2.0)
+    assert belq_bench.band_guess({12: 848.4, 10: 700.0}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
+    assert belq_bench.band_guess({10: 700.0, 12: 848.4}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
