@@ -219,6 +219,16 @@ def test_state_wrong_vi_fails(tmp_path):
 def test_pfd_start_names_the_ramp_nodes(tmp_path, prefix):
     text = belq_bench.pfd_start(tmp_path, prefix).read_text()
     assert f".ic v({prefix}xpfd.reset_slow)={{vdd}} v({prefix}xpfd.reset_tail)={{vdd}}" in text
+    assert "p0" not in text
+
+
+def test_pfd_start_holds_every_ring_node(tmp_path):
+    text = belq_bench.pfd_start(tmp_path, "xtop.", ring=True).read_text()
+    ring = [line for line in text.splitlines() if "xtop.p" in line]
+    assert len(ring) == 1
+    for k in range(8):
+        assert f"v(xtop.p{k})={{0.52*vdd}}" in ring[0]
+    assert "xtop.p8" not in ring[0]
 
 
 # ----------------------------------------------------------------------------
