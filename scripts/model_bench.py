@@ -170,6 +170,11 @@ def model_bench():
             if name in result:
                 figures[f"coldstart_m{m}_{name}"] = result[name]
     figures["unlocked_runs"] = unlocked
+    for n, m in ((8, 4), (16, 8)):
+        searched = figures.get(f"coldstart_m{m}_band")
+        if searched is not None and int(searched) != fits[n]["band"]:
+            print(f"note: the logic's search took band {int(searched)} at M = {m}, and the fits at N = {n} "
+                  f"use band {fits[n]['band']}")
     figures["lock_time_us"] = max(lock_times.values()) if len(lock_times) == len(MODULI) else float("nan")
 
     # jitter estimate from the ring's sensitivity and the device noise

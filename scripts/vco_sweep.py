@@ -24,6 +24,7 @@ BANDS = tuple(range(15, -1, -1))
 VI_GRID = (1.2, 0.85, 0.5)
 VI_LOW, VI_HIGH, VI_PRESET = 0.5, 1.2, 0.85
 VP_REST = 0.85
+SEARCH_FAST_WEIGHT = 1.25
 KV_STEP = 0.1
 VI_STEP = 0.05
 TARGETS_MHZ = (800.0, 400.0)
@@ -293,12 +294,21 @@ def worst_overlap(spans):
 
 
 def nearest_band(table, target_mhz, vi=VI_PRESET, vp=VP_REST):
-    """Band whose frequency at the preset is nearest the target, by ratio."""
+    """Band that the logic's search settles on for the target: the smallest
+    frequency error at the preset, a fast error weighted SEARCH_FAST_WEIGHT
+    against a slow one as the band search weighs its count errors (design
+    review R12). On the extracted ring at ff, 800 MHz lies 6.1% below band 12
+    and 6.3% above band 11, and the search takes band 11."""
     candidates = {band: f for (band, point_vi, point_vp), f in table.items()
                   if abs(point_vi - vi) < 1e-9 and abs(point_vp - vp) < 1e-9}
     if not candidates:
         raise SweepError(f"no point at vi {vi}, vp {vp}")
-    return min(candidates, key=lambda b: abs(math.log(candidates[b] / target_mhz)))
+
+    def cost(frequency):
+        error = frequency / target_mhz - 1
+        return SEARCH_FAST_WEIGHT * error if error > 0 else -error
+
+    return min(candidates, key=lambda band: (cost(candidates[band]), band))
 
 
 def slope(table, band, low_point, high_point):

@@ -98,12 +98,22 @@ def test_nearest_band_at_preset_only():
 
 
 @pytest.mark.parametrize("slow, fast", [(7, 3), (3, 7)], ids=["codes-down", "codes-up"])
-@pytest.mark.parametrize("target, nearer", [(560.0, "slow"), (570.0, "fast")])
-def test_nearest_band_by_ratio(slow, fast, target, nearer):
-    # 570 MHz is nearer 400 by difference but nearer 800 by ratio
-    table = {(slow, 0.85, REST): 400.0, (fast, 0.85, REST): 800.0}
+@pytest.mark.parametrize("target, nearer", [(710.0, "slow"), (720.0, "fast")])
+def test_nearest_band_weighs_fast_errors(slow, fast, target, nearer):
+    # at 710 MHz, 800 is 12.7% fast (15.8% weighted) and 600 is 15.5% slow;
+    # at 720 MHz, 800 is 11.1% fast (13.9% weighted) and 600 is 16.7% slow
+    table = {(slow, 0.85, REST): 600.0, (fast, 0.85, REST): 800.0}
     expected = slow if nearer == "slow" else fast
     assert vco_sweep.nearest_band(table, target) == expected
+
+
+@pytest.mark.parametrize("low, high", [(11, 12), (12, 11)], ids=["codes-up", "codes-down"])
+def test_nearest_band_takes_the_slow_side_of_a_near_tie(low, high):
+    # extracted ring at ff: band 12 6.1% fast, band 11 6.3% slow of 800 MHz
+    table = {(low, 0.85, REST): 749.93, (high, 0.85, REST): 848.71}
+    assert vco_sweep.nearest_band(table, 800.0) == low
+    table = {(low, 0.85, REST): 749.93, (high, 0.85, REST): 838.0}
+    assert vco_sweep.nearest_band(table, 800.0) == high
 
 
 def test_nearest_band_without_preset_point_fails():
