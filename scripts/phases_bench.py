@@ -38,7 +38,7 @@ RING_NODES = ("p0", "p2", "p4", "p6")
 
 # search
 SEARCH_RUNS      = 10
-SEARCH_TOLERANCE = 0.002
+SEARCH_TOLERANCE = 0.0015
 SEARCH_STEPS     = 50
 FIRST_SETTLE_NS  = 20.0
 VI_SETTLE_NS     = 6.0
@@ -48,14 +48,23 @@ SEARCH_WINDOW_NS = 8.0
 SEARCH_PERIODS   = 4
 
 # record
-RECORD_STEPS  = 200
-LEAD_CYCLES   = 1
-RECORD_CYCLES = 8
-SETTLED_PPM   = 200.0
+RECORD_STEPS   = 200
+LEAD_CYCLES    = 1
+RECORD_CYCLES  = 8
+SETTLED_PPM    = 200.0
+
+# The record at 200 steps a cycle runs 0.19 to 0.23% faster than the search
+# at 50 (trapezoidal truncation, tt and ss), so the search aims that much low.
+RECORD_SPEEDUP = 0.002
 
 # vi carries about 1 mV of ripple from the starving rail through the vi
-# device's gate capacitance, so its last point is held to its source this loosely
+# device's gate capacitance, so its last point is held to its source loosely.
 VI_RIPPLE_V = 5e-3
+
+# A closed band switch node dips to about -0.5 V while its ring node falls
+# (ss, schematic ring, band 13), so a carried state may stand that far outside
+# the supply at any instant; a false operating point lies volts beyond it.
+STATE_MARGIN_V = 1.0
 
 
 class PhaseError(RuntimeError):
@@ -331,11 +340,24 @@ def write_circuit(folder, carry_on):
 
 def carried_state(raw, vi, vdd):
     """Initial conditions for the next run from the last point of a rawfile,
-    with vi near its source and every node near the supply."""
-    node = belq_bench.read_raw_state(raw).get("v(vi)")
+    with vi near its source and every node within STATE_MARGIN_V of the supply."""
+    state = belq_bench.read_raw_state(raw)
+    node = state.get("v(vi)")
     if node is None or abs(node - vi) > VI_RIPPLE_V:
         raise PhaseError(f"vi ends at {node} V against its source at {vi:.4f} V in {raw}")
-    return belq_bench.write_state(Path(raw).parent, raw, "", node, vdd)[0]
+
+    # ngspice takes no initial condition on the models' internal nodes
+    voltages = {name[2:-1]: value for name, value in state.items()
+                if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    outside = sorted(name for name, value in voltages.items()
+                     if not -STATE_MARGIN_V <= value <= vdd + STATE_MARGIN_V)
+    if outside:
+        raise PhaseError(f"{', '.join(outside[:4])} outside the supply at the end of {raw}")
+    path = Path(raw).with_name("carried_ic.spice")
+    lines = ["* last state of the run, written by scripts/phases_bench.py"]
+    lines += [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 class Ring:
@@ -414,7 +436,8 @@ def bench():
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/bench/phases_{corner}")
     label = netlist_label()
     ring = Ring(folder, corner)
-    band, vi, points = find_operating_point(ring.frequency_mhz, corner_table(corner))
+    search_mhz = TARGET_MHZ / (1 + RECORD_SPEEDUP)
+    band, vi, points = find_operating_point(ring.frequency_mhz, corner_table(corner), search_mhz)
     figures, worst, drift = record(ring, band, vi, points[-1][2])
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")

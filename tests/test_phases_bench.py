@@ -346,3 +346,16 @@ def test_state_without_vi_fails(tmp_path):
     path.write_text(path.read_text().replace("v(vi)", "v(vx)"))
     with pytest.raises(PhaseError):
         phases_bench.carried_state(path, 1.0, VDD)
+
+
+def test_state_far_outside_the_supply_fails(tmp_path):
+    path = rawfile(tmp_path / "phases.raw", 1.0)
+    path.write_text(path.read_text().replace("\t3.700000e-01", "\t-1.400000e+00"))
+    with pytest.raises(PhaseError, match="xring.vsn"):
+        phases_bench.carried_state(path, 1.0, VDD)
+
+
+def test_state_keeps_a_switch_node_dip(tmp_path):
+    path = rawfile(tmp_path / "phases.raw", 1.0)
+    path.write_text(path.read_text().replace("\t3.700000e-01", "\t-5.100000e-01"))
+    assert ".ic v(xring.vsn)=-0.51" in phases_bench.carried_state(path, 1.0, VDD).read_text()
