@@ -1,0 +1,54 @@
+# Output phases: quadrature error under mismatch
+
+## 1. Design
+
+The phases bench (scripts/phases_bench.py, deck bench/tb_phases.spice) runs once for each mismatch sample. It loads the ring as the vco bench does, with its eight output buffers, the prescaler on p1 and the clock-tree input models on the four outputs, and finds the band and the vi that put the sample on 800 MHz with vp at rest. It then records eight cycles at 200 steps a cycle or more and measures the rising edges at vdd/2. The quadrature error is the CK_t to DQS_t rise spacing less a quarter of the measured period, averaged over the eight cycles. The bench also prints the same figure at the ring nodes p0 and p2 (ring_quad_error_ps), so that the ring's share and the buffers' share of a sample's error can be told apart.
+
+Each output buffer (analog/outbuf.spice) is two inverters. The ring swings from the starving rail vsn, about 0.4 V, to vdd, so the input inverter's threshold is set high with a strong pmos against a weak nmos. That nmos sets the output's rising edge and so the quadrature.
+
+## 2. Failure with the first buffer
+
+The first buffer had a 0.55/0.15 um input nmos. With it the error spread far beyond the specification's 10 ps. The table gives the 20-sample run at tt on the schematic ring, which then still carried its estimated wire loads (`signoff sim signoff/belq.toml phases --corner tt --schematic --samples 20`, an early form of the phases bench with the first buffer).
+
+| Figure | Mean (ps) | Sigma (ps) | Lowest (ps) | Highest (ps) |
+|---|---|---|---|---|
+| quad_error_ps | 3.2 | 13.2 | -20.2 | 20.5 |
+| ring_quad_error_ps | -0.7 | 3.5 | -6.4 | 4.7 |
+
+Mean and 3 sigma span -36.3 to 42.7 ps. The buffers' share, the output figure less the ring's in each sample, had a sigma of 12.6 ps.
+
+Cause. The input nmos is narrow and short, so its threshold and current mismatch are large, and it pulls the inverter's output down slowly against the pmos. A deck of 24 buffers, each with its own mismatch, driven by one ring node waveform from a mismatch-free phases run and loaded by a lumped clock-tree input (22 fF, 47 ohm, 22 fF and 7 fF), gave a sigma of the rise delay of 7.1, 10.9 and 6.9 ps at tt, ss and ff. The fall delay, which the pmos sets, had 1.7 to 3.0 ps. This deck was run outside the project and is not kept.
+
+## 3. Fix
+
+The same deck compared input stages, all with the first output stage (2.4/5.4 um). Quad sigma is the square root of two times the rise delay's sigma, the buffers' share of one sample's quadrature error. The top band's frequency at ss (band 15, vi = 1.2 V) is from the phases bench circuit on the schematic ring without wire loads, run without mismatch, and shows the load that the input adds to each ring node.
+
+| Input nmos (um) | Input pmos (um) | Rise delay sigma at tt (ps) | Quad sigma at tt (ps) | Top band at ss (MHz) |
+|---|---|---|---|---|
+| 0.55/0.15 | 2.0/0.15 | 7.1 | 10.1 | 1335 |
+| 1.1/0.15 | 4.0/0.15 | 2.6 | 3.7 | not run |
+| 0.84/0.36 | 2.0/0.15 | 2.1 | 2.9 | not run |
+| 1.1/0.3 | 2.0/0.15 | 1.7 | 2.4 | 1270 |
+| 1.2/0.5 | 2.0/0.15 | 1.3 | 1.8 | 1217 |
+| 1.65/0.45 | 2.0/0.15 | 1.0 | 1.4 | not run |
+
+A wider and longer nmos improves the match by more than the square root of its area, which points to the narrow device's own mismatch. The input nmos is now 1.1/0.3 um. The larger ones cost more of the top band than the extracted ring can spare. With 1.1/0.3 um the extracted ring reaches 867.2 MHz at ss in band 15 at vi = 1.2 V, against 898.1 MHz with the first buffer and the 840 MHz that design review R11 asks for (`signoff sim signoff/ring_core.toml ring --corner ss`). At tt and ff it reaches 1109.8 and 1435.2 MHz. A narrower pmos against a longer nmos (1.4/0.15 with 1.1/0.45 um) matched a little better (1.5 ps) for a little more load (1260 MHz) and raised the fall delay's sigma from 2.8 to 4.0 ps.
+
+With the 1.1/0.3 um input and the output stage first set to 3.6/4.4 um (see the note on the duty cycle on the extracted ring), the 20-sample run at tt on the schematic ring without wire loads gave a mean of 0.5 ps and a sigma of 5.0 ps, so mean and 3 sigma spanned -14.4 to 15.5 ps, with shares of 3.6 ps from the ring and 2.8 ps from the buffers.
+
+## 4. Results
+
+The table gives the 20-sample runs with the bench and buffer of commit 89d257f on the extracted ring (`signoff sim signoff/belq.toml phases --corner C --samples 20`, layout of commit 64fb047) and on the schematic ring without wire loads (`--schematic`). Seeds are signoff's, 1 to 20. The buffers' share is the output figure less the ring's in each sample.
+
+| Corner | Netlist | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Ring share sigma (ps) | Buffer share sigma (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | -1.95 | 3.85 | -13.49 | 9.58 | 2.62 | 2.59 |
+| ss | extracted | -2.13 | 4.19 | -14.69 | 10.44 | 2.60 | 3.08 |
+| ff | extracted | -1.58 | 3.61 | -12.42 | 9.27 | 2.58 | 2.27 |
+| tt | schematic | 0.01 | 5.00 | -14.99 | 15.01 | 3.55 | 2.78 |
+| ss | schematic | 0.81 | 5.77 | -16.50 | 18.12 | 3.92 | 3.76 |
+| ff | schematic | 0.12 | 4.27 | -12.68 | 12.93 | 3.18 | 2.37 |
+
+## 5. What remains
+
+The specification's 10 ps is not met after the three attempts above (sections 2, 3 and 4). The buffers' share is now about the ring's own, and on the extracted ring the two add to a sigma of 3.6 to 4.2 ps. The ring's share alone, with a mean of -1.4 to -2.1 ps, would take mean less 3 sigma to -9.1 to -9.9 ps. Most of that mean comes from the layout: without mismatch the extracted ring runs p0 to p2 1.4, 2.2 and 1.5 ps short of a quarter at tt, ss and ff (phases bench on the extracted cell netlist with mismatch off). The ring's devices are at the minimum length of 0.15 um, and its ties and smallest band switches are 0.42 um wide. Quadrature within 10 ps at 3 sigma needs the ring's own share brought down as well as the buffers', by larger ring devices or a buffer that takes both p<k> and p<k+4> and switches at their crossing, which the buffer's one input does not allow.
