@@ -36,7 +36,7 @@ WORKERS      = 2
 # cause. They are printed and counted apart and do not fail the bench; one
 # that passes again fails it until it is taken off this list.
 LISTED_MISSES = {
-    "coldstart_speed0.6_m8": "the extracted ring's tt table at 0.6 speed tops out near 690 MHz in band 15 at "
+    "coldstart_speed0.6_m8": "the extracted ring's tt table at 0.6 speed tops out near 667 MHz in band 15 at "
                              "vi = 1.2 V, short of 800 MHz",
     "vi_at_range_end": "on the extracted ring's tt table the 0.85 speed step is held at vi = 1.169 V, so vi "
                        "never reaches the end of its range",

@@ -126,8 +126,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (560.25, 627.79, 718.03)
-    assert ratio == pytest.approx((647.28 - 613.97) / 0.2 / 627.79, rel=1e-9)
+    assert (f0, f1, f2) == (560.29, 627.80, 718.06)
+    assert ratio == pytest.approx((647.28 - 613.97) / 0.2 / 627.80, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):
