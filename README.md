@@ -52,7 +52,10 @@ The design review and its cases stand in the document "BELQ design review of the
 These commands build and check the design; `make` and `make check` are the two that matter for a release.
 
 ```
-make          # lint, synthesis to the kit's cells, model, VCO tuning curves and the typical-corner loop
+make          # lint, synthesis to the kit's cells, ring core layout, model, VCO tuning curves and the typical-corner loop
+make layout                  # the ring core's GDS from its drawing script, into build/layout
+make layout-plot             # the same, and the layout plot in doc/
+make phases CORNER=ss        # the phases bench at one corner, without mismatch
 make model-bench CORNER=ss   # the model bench at one corner
 make logic-bench             # the logic bench and the reset test
 make loop-full CORNER=tt     # the whole transistor loop to lock, outside CI (some 2.5 CPU hours)
@@ -60,7 +63,7 @@ make bench-times             # CPU minutes of each bench from the last signoff r
 make check    # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs what the project uses and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
+`.ci/run` installs what the project uses and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
 
 ## 3. Contents
 
@@ -69,10 +72,11 @@ The table lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | analog/ | one hand-written SPICE subcircuit per block, and `belq_top.spice`, which joins them |
+| layout/ | the ring core's drawing script (klayout.db), which writes its GDS |
 | bench/ | ngspice benches of the blocks and the closed loop |
 | rtl/ | the synthesisable logic: sequencer, band search, lock detection, watchdog, registers, modulus dither, sign-sign LMS, co-simulation wrapper |
 | model/ | the real-number SystemVerilog model around the same logic, its studies and the self-checking logic bench |
 | scripts/ | deck runner, VCO sweep, model bench, loop bench, jitter estimate, reset test, waveform measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole IP, and the drawn ring core alone), the locked limits and the pending list |
 | doc/ | design review, model studies, notes on design failures, plots |
 | tests/ | unit tests of the measurement code, the model and the co-simulation |
