@@ -21,11 +21,16 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 |      |                                              |          |                                               | (project row lms_sign_transistor): 0 at tt in   |
 |      |                                              |          |                                               | the CI run of commit 150ad3d.                   |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the schematic     |
-|      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | (rows range_low, range_high). Model bench cold  |
-|      |                                              |          |                                               | starts at M = 4 to 8 at every corner (project   |
-|      |                                              |          |                                               | row model_corner_lock). The extracted ring is   |
-|      |                                              |          |                                               | not built yet (key ring_layout).                |
+| R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the extracted     |
+|      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | ring core (rows range_low, range_high). Model   |
+|      |                                              |          |                                               | bench cold starts at M = 4 to 8 at every corner |
+|      |                                              |          |                                               | (project row model_corner_lock). On the         |
+|      |                                              |          |                                               | extracted ring the bands lie closer than the    |
+|      |                                              |          |                                               | plan and the top band at tt is 1.11 GHz (ring   |
+|      |                                              |          |                                               | bench), so the plan's -38% corner move is not   |
+|      |                                              |          |                                               | covered at M = 8 (logic bench case              |
+|      |                                              |          |                                               | coldstart_speed0.6_m8, a listed miss in the     |
+|      |                                              |          |                                               | pending list).                                  |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R3   | A 6-bit Gray count wrapped at 72 edges a     | high     | 8-bit Gray counter, also used by the lock     | Logic bench cases count_72_reads_fast and       |
 |      | window during band search at ff, M = 4.      |          | detector.                                     | coldstart_ff_m4 (row logic_bench).              |
@@ -130,10 +135,14 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | and the model starts with the same error.     | step_tau_ratio; a measurement test with a ring  |
 |      |                                              |          |                                               | 0.3% fast in tests/test_belq_bench.py.          |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R11  | The extracted ring may lose enough of the    | high     | The schematic ring keeps fmax at ss at or     | vco bench on the schematic at ss (row           |
-|      | schematic's 1173 MHz at ss to miss 800 MHz.  |          | above 1.17 GHz (1181 MHz after the R9         | range_high). The extracted ring is not built    |
-|      |                                              |          | change). The drawn ring must reach 840 MHz in | yet (key ring_layout).                          |
-|      |                                              |          | band 15 at vi = 1.2 V at ss.                  |                                                 |
+| R11  | The extracted ring may lose enough of the    | high     | The schematic ring keeps fmax at ss at or     | Ring core configuration, bench ring on the      |
+|      | schematic's 1173 MHz at ss to miss 800 MHz.  |          | above 1.17 GHz (1181 MHz after the R9         | extracted layout with its eight output buffers  |
+|      |                                              |          | change). The drawn ring reaches 840 MHz or    | (locked row ring_range_high, 800 MHz at every   |
+|      |                                              |          | more in band 15 at vi = 1.2 V at ss without   | corner; project row ring_range_margin, 840 MHz  |
+|      |                                              |          | lvt ring devices or lighter capacitors.       | at ss): 1109.8, 867.2 and 1435.2 MHz at tt, ss  |
+|      |                                              |          |                                               | and ff in the CI run of commit 933c686. The first |
+|      |                                              |          |                                               | drawing gave 898.1 MHz at ss; the larger buffer |
+|      |                                              |          |                                               | input of the quadrature repair took 31 MHz.     |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R12  | The smallest count error picked the band     | high     | Band search weights a fast count error by 5/4 | Logic bench cases band_reach_m4 to m8 at 1.08   |
 |      | above a target at 1.11 times a band, which   |          | against a slow one, from the band's reach     | to 1.14 times a band, on both sides of the      |

@@ -10,8 +10,10 @@ The loop bench (``scripts/belq_bench.py loop``) closes the loop at N = 16 from p
 +----------------------------------+-------------------------------------------+-----------------------------------------+
 | Fit                              | Deck                                      | Points                                  |
 +==================================+===========================================+=========================================+
-| Band nearest 800 MHz at the      | ``tb_vco`` circuit (``vco_sweep``)        | band 15, then the bands that the        |
-| preset (vi and vp at 0.85 V)     |                                           | capacitor plan puts next to 800 MHz     |
+| Band that the logic's search     | ``tb_vco`` circuit (``vco_sweep``)        | band 15, then the measured bands        |
+| takes for 800 MHz at the preset  |                                           | nearest 800 MHz, each run's first step  |
+| (vi and vp at 0.85 V, a fast     |                                           | sized from the nearest band measured    |
+| error weighted 5/4)              |                                           |                                         |
 +----------------------------------+-------------------------------------------+-----------------------------------------+
 | Lock vi, Kv_i and Kv_p           | ``tb_vco`` circuit                        | vi +-50 mV and vp +-0.1 V around the    |
 |                                  |                                           | predicted lock vi, vp at vmid           |
@@ -27,12 +29,14 @@ The held pump currents come from operating points, so the bench does not run the
 
 The logic is co-simulated through d_cosim with Verilator. Its registers are built with the loop's presets as reset values (CTRL with enable set and the sequence, dither and LMS off, M = 8, the fitted band, pcode 16), and its outputs reach the blocks through ``sky130_fd_sc_hd__buf_2`` cells in ``analog/belq_top.spice``. The reference is a 50 Ohm source with 300 ps edges, and each output drives the clock-tree input model (22 fF, 47 Ohm, 22 fF into ``clkbuf_16`` on 200 fF) from its own supply, so the IP's power excludes the tree buffer.
 
+The ring core is simulated as extracted from its layout (capacitance only), the other blocks from their schematics with estimated wire loads. After the fit, the settling run, the whole transistor run and, at tt, the LMS sign runs share nothing but the fit, so they run at once, each ngspice on one thread. Each run's CPU minutes are its own ngspice process's, and the bench's cpu_minutes is the sum over every process it ran.
+
 2. Start condition and frequency error
 ======================================
 
 The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point can land in the one with dn asserted (see the notes).
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). A preset state with any circuit node more than 0.5 V outside the supply fails the bench.
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). In the whole deck the first run also starts the eight ring nodes at 0.52 vdd, near the one operating point that the ring has, because on the extracted ring at ff neither gmin nor source stepping found that point and the transient operating point ran for over 25 CPU minutes. A preset state with any circuit node more than 0.5 V outside the supply fails the bench. The secant of a preset step spans at least 1 mV of vi, and the fitted gain stands below that, because two runs 0.2 mV apart gave 1.5 times the ring's gain from their own drift (see the note on the loop start frequency on the extracted ring).
 
 The co-simulated logic makes ngspice take shorter steps than the preset runs, and the ring's frequency moves by about 0.1% with them. A probe therefore runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error (see the note on the time steps). The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
 
