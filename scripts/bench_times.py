@@ -7,13 +7,17 @@
 Every bench of the project prints its own CPU time, as cpu_minutes or
 cpu_s, in the command log that signoff keeps for it under
 build/signoff/NAME/spec/BENCH/CORNER/command.log. The last such line of a
-log is taken. A missing log, or a log without a CPU line, is an error.
+log is taken. A missing log, or a log without a CPU line, is an error. A
+bench with mismatch samples has a folder CORNER_sample_N for each, and its
+samples' minutes are added up under the corner.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
 CORNER_ORDER = ("tt", "ss", "ff")
+SAMPLE_FOLDER = re.compile(r"^(.+)_sample_\d+$")
 
 
 class TimesError(RuntimeError):
@@ -48,27 +52,51 @@ def cpu_minutes(log):
     return found
 
 
-def bench_times(spec):
-    """{bench: {corner: CPU minutes}} for every bench folder under spec."""
+def corner_of(folder_name):
+    """The corner of a run folder: CORNER, or CORNER_sample_N for a sample."""
+    match = SAMPLE_FOLDER.match(folder_name)
+    return match.group(1) if match else folder_name
+
+
+def bench_times(spec, samples=None):
+    """{bench: {corner: CPU minutes}} for every bench folder under spec, the
+    samples of a corner added up; samples, if given, receives
+    {bench: {corner: number of sample folders}}."""
     spec = Path(spec)
     benches = sorted(p for p in spec.iterdir() if p.is_dir()) if spec.is_dir() else []
     if not benches:
         raise TimesError(f"{spec}: no bench folders")
     times = {}
     for bench in benches:
-        corners = sorted((p for p in bench.iterdir() if p.is_dir()), key=lambda p: corner_key(p.name))
-        if not corners:
+        folders = [p for p in bench.iterdir() if p.is_dir()]
+        if not folders:
             raise TimesError(f"{bench}: no corner folders")
-        times[bench.name] = {c.name: cpu_minutes(c / "command.log") for c in corners}
+        row, counts = {}, {}
+        for folder in folders:
+            corner = corner_of(folder.name)
+            row[corner] = row.get(corner, 0.0) + cpu_minutes(folder / "command.log")
+            if corner != folder.name:
+                counts[corner] = counts.get(corner, 0) + 1
+        times[bench.name] = {c: row[c] for c in sorted(row, key=corner_key)}
+        if samples is not None and counts:
+            samples[bench.name] = counts
     return times
 
 
-def table(times):
-    """The times as an RST grid of bench rows and corner columns."""
+def table(times, samples=None):
+    """The times as an RST grid of bench rows and corner columns, a corner's
+    sample count beside its sum."""
+    samples = samples or {}
     corners = sorted({c for row in times.values() for c in row}, key=corner_key)
     header = ["Bench"] + corners
-    rows = [[bench] + [f"{row[c]:.1f}" if c in row else "no run" for c in corners]
-            for bench, row in times.items()]
+
+    def cell(bench, row, corner):
+        if corner not in row:
+            return "no run"
+        count = samples.get(bench, {}).get(corner)
+        return f"{row[corner]:.1f}" + (f" ({count} sample{'s' if count > 1 else ''})" if count else "")
+
+    rows = [[bench] + [cell(bench, row, c) for c in corners] for bench, row in times.items()]
     widths = [max(len(r[k]) for r in [header] + rows) for k in range(len(header))]
 
     def line(char):
@@ -88,11 +116,12 @@ def main():
     parser.add_argument("run", help="a signoff run's folder, such as build/signoff/belq")
     args = parser.parse_args()
     try:
-        times = bench_times(Path(args.run) / "spec")
+        samples = {}
+        times = bench_times(Path(args.run) / "spec", samples)
     except TimesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(table(times))
+    print(table(times, samples))
     return 0
 
 

@@ -36,6 +36,27 @@ def test_corners_in_order(tmp_path):
     assert "| loop  | 1.0 | 2.0 | 3.0 |" in text
 
 
+def test_samples_added_under_their_corner(tmp_path):
+    log(tmp_path, "phases", "tt_sample_1", "cpu_minutes = 1.25\n")
+    log(tmp_path, "phases", "tt_sample_2", "cpu_minutes = 0.5\n")
+    log(tmp_path, "phases", "ss_sample_1", "cpu_minutes = 2\n")
+    log(tmp_path, "vco", "ss", "cpu_minutes = 4\n")
+    samples = {}
+    times = bench_times.bench_times(tmp_path / "spec", samples)
+    assert times == {"phases": {"tt": pytest.approx(1.75), "ss": 2.0}, "vco": {"ss": 4.0}}
+    assert samples == {"phases": {"tt": 2, "ss": 1}}
+    text = bench_times.table(times, samples)
+    assert "1.8 (2 samples)" in text and "2.0 (1 sample)" in text
+    assert "| vco    | no run" in text
+
+
+def test_garbled_sample_log_fails(tmp_path):
+    log(tmp_path, "phases", "tt_sample_1", "cpu_minutes = 1\n")
+    log(tmp_path, "phases", "tt_sample_2", "cpu_minutes = one\n")
+    with pytest.raises(TimesError):
+        bench_times.bench_times(tmp_path / "spec")
+
+
 def test_corner_not_run_shown(tmp_path):
     log(tmp_path, "loop", "tt", "cpu_minutes = 20\n")
     log(tmp_path, "loop", "ss", "cpu_minutes = 30\n")
