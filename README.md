@@ -17,33 +17,43 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 BELQ starts from reset on its own. The sequencer waits for the bias, searches the band by cycle counting, closes the loop at pcode 16, trims the bandwidth with the dither on, freezes the code, checks lock and raises the lock flag about 29.3 us after reset release. A watchdog clocked by the feedback clears lock and holds vi when the reference stops, and the register port reads back every setting and the status.
 
-The table gives the figures at each corner. Every figure names the run and the netlist that made it: schematic means the hand-written SPICE blocks with junction areas and estimated wire loads. No block is drawn or extracted yet. Limits are the specification's; project rows are marked. Unless the row says otherwise, every figure comes from the clean-clone CI run of commit 150ad3d (`.ci/run` with an empty HOME, verdict SIGNOFF OPEN, 58 minutes 22 seconds). A second such run on commit 693e510, whose circuits and benches are the same, printed the same figures and verdict in 56 minutes 19 seconds.
+The table gives the figures at each corner. Every figure names the run and the netlist that made it. The ring core is drawn (layout/ring_core.py, plotted in doc/ring_core_layout.png) and extracted with its capacitance, and every bench that holds the ring simulates that extraction; the other blocks are the hand-written SPICE schematics with junction areas and estimated wire loads. Limits are the specification's; project rows are marked. Every figure comes from the clean-clone CI run of commit 933c686 (`.ci/run` with an empty HOME, 58 minutes 13 seconds on 8 cores, 274 CPU minutes): `signoff run signoff/ring_core.toml` ended SIGNOFF PASS and `signoff run signoff/belq.toml` SIGNOFF OPEN, with the quadrature row and the five rows of the logic's flow open in the pending list.
 
 | Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
-| Slowest band at vi = 0.5 V | 252.7 MHz | 177.9 MHz | 368.8 MHz | at most 400 MHz | vco bench, schematic |
-| Fastest band at vi = 1.2 V | 1528.6 MHz | 1181.0 MHz | 1998.2 MHz | at least 800 MHz | vco bench, schematic |
-| Worst band overlap | 28.9% | 16.6% | 39.5% | at least 10% | vco bench, schematic |
-| Band after two start states, 100 ns on | 0.003% | 0.010% | 0.011% | at most 0.1% at ss and ff (project row) | vco bench, schematic |
-| Kv_i/f at the 800 MHz operating point | 0.49 /V | 0.47 /V | 0.50 /V | | model bench fit, schematic |
-| Bandwidth after trim, N = 8, worse code of the final cycle | 1.92 MHz | 2.23 MHz | 1.69 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
-| Bandwidth after trim, N = 16, worse code of the final cycle | 2.07 MHz | 2.32 MHz | 1.75 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Ring core DRC errors (Magic, KLayout), LVS | 0, 0, matched | | | 0, 0, matched | ring core configuration, layout |
+| Ring core area, wiring capacitance | 3791.5 um2, 397.2 fF | | | | ring core configuration, layout |
+| Ring alone, band 15 at vi = 1.2 V, eight output buffers | 1109.8 MHz | 867.2 MHz | 1435.2 MHz | at least 800 MHz; at least 840 MHz at ss (project row, R11) | ring bench, extracted ring |
+| Slowest band at vi = 0.5 V | 228.3 MHz | 162.9 MHz | 328.2 MHz | at most 400 MHz | vco bench, extracted ring |
+| Fastest band at vi = 1.2 V | 1111.0 MHz | 867.9 MHz | 1437.5 MHz | at least 800 MHz | vco bench, extracted ring |
+| Worst band overlap | 39.6% | 28.9% | 48.0% | at least 10% | vco bench, extracted ring |
+| Band after two start states, 100 ns on | 0.004% | 0.018% | 0.006% | at most 0.1% at ss and ff (project row) | vco bench, extracted ring |
+| Band and vi at 800 MHz | 14, 0.73 V | 15, 0.93 V | 11, 1.00 V | | vco bench, extracted ring, band as the logic's search takes it |
+| Quadrature error at 800 MHz, mean and 3 sigma | -13.5 to 9.6 ps | -14.7 to 10.4 ps | -12.2 to 8.9 ps | within 10 ps (missed, pending) | phases bench, 20 mismatch samples, extracted ring |
+| Duty cycle at 800 MHz, every output and sample | 49.4 to 51.3% | 48.6 to 49.6% | 48.8 to 49.6% | 47 to 53% | phases bench, 20 mismatch samples, extracted ring |
+| CK_t to CK_c crossing offset, mean of 20 samples | 4.6 ps | -3.0 ps | -5.1 ps | | phases bench, extracted ring |
+| Edge spacings CK_t, DQS_t, CK_c, DQS_c, mean of 20 samples | 310.5, 312.9, 312.5, 314.0 ps | 310.3, 312.9, 311.8, 314.6 ps | 311.0, 313.1, 312.7, 313.7 ps | | phases bench, extracted ring |
+| Kv_i/f at the 800 MHz operating point | 0.52 /V | 0.40 /V | 0.45 /V | | model bench fit, extracted ring |
+| Bandwidth after trim, N = 8, worse code of the final cycle | 2.10 MHz | 2.16 MHz | 1.72 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
+| Bandwidth after trim, N = 16, worse code of the final cycle | 2.09 MHz | 2.19 MHz | 1.60 MHz | 1.6 to 2.4 MHz | model bench, fitted at the corner |
 | Calibration null crossings, N = 8 and 16 | 1, 1 | 1, 1 | 1, 1 | exactly 1 (project row) | model bench, fitted at the corner |
 | Reset to lock, M = 4 to 8 | 29.29 us | 29.29 us | 29.29 us | at most 40 us | model bench cold starts on the corner's band table |
-| Random jitter estimate, N = 8 | 5.2 ps | 5.9 ps | 5.5 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
-| Random jitter estimate, N = 16 | 5.5 ps | 5.8 ps | 5.0 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
-| Free-running ring at 1 MHz from 800 MHz | -96.9 dBc/Hz | -96.4 dBc/Hz | -97.9 dBc/Hz | budget -96 dBc/Hz | model bench, estimate |
-| Logic bench failures, reset unknowns | 0 of 78, 0 | | | 0, 0 | logic bench, model around the RTL, and Icarus reset test |
-| Lock residual, last 16 cycles | 0.21 ps | 4.51 ps | 3.29 ps | at most 20 ps | loop bench, settling run |
-| Static phase error | 4.05 ps | -0.30 ps | 6.04 ps | within 50 ps | loop bench, settling run |
+| Random jitter estimate, N = 8 | 5.2 ps | 6.6 ps | 5.0 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
+| Random jitter estimate, N = 16 | 5.2 ps | 5.1 ps | 4.3 ps | at most 15 ps | model bench, estimate from simulated sensitivities and device noise |
+| Free-running ring at 1 MHz from 800 MHz | -96.9 dBc/Hz | -97.1 dBc/Hz | -99.7 dBc/Hz | budget -96 dBc/Hz | model bench, estimate |
+| Logic bench failures, listed misses, reset unknowns | 0 of 79, 2, 0 | | | 0, none, 0 | logic bench on the extracted ring's tables, and Icarus reset test |
+| Lock residual, last 16 cycles | 1.35 ps | 0.80 ps | 4.30 ps | at most 20 ps | loop bench, settling run |
+| Static phase error | 8.26 ps | -8.14 ps | -0.87 ps | within 50 ps | loop bench, settling run |
 | Count error, phase order errors, runt pulses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop bench, whole transistor loop |
-| Power at 800 MHz, outputs on their loads | 2.86 mW | 2.31 mW | 3.66 mW | at most 14 mW at tt | loop bench, whole transistor loop |
-| Ring frequency error at the start of the whole run | -26 ppm | -7 ppm | -62 ppm | within 200 ppm (project row) | loop bench, whole transistor loop, many ring periods |
-| Step response, RMS difference over 10 cycles | 4.82% | 8.76% | 3.64% | at most 20% | loop bench, whole transistor loop against the model started with the same frequency error |
-| Step response, 37% time ratio | 0.91 | 0.88 | 0.92 | 0.8 to 1.2 (project row) | loop bench, as above |
-| LMS windows that miss a step toward the null, 4 codes either side | 0 of 4 (19 to 18 to 17, 11 to 12 to 13, null 15) | | | 0 (project row, tt) | loop bench at tt, settling form with dither and LMS on |
+| Power at 800 MHz, outputs on their loads | 2.86 mW | 2.46 mW | 3.80 mW | at most 14 mW at tt | loop bench, whole transistor loop |
+| Ring frequency error at the start of the whole run | -165 ppm | 14 ppm | -124 ppm | within 200 ppm (project row) | loop bench, whole transistor loop, many ring periods |
+| Step response, RMS difference over 10 cycles | 4.77% | 7.01% | 2.87% | at most 20% | loop bench, whole transistor loop against the model started with the same frequency error |
+| Step response, 37% time ratio | 0.91 | 0.87 | 0.94 | 0.8 to 1.2 (project row) | loop bench, as above |
+| LMS windows that miss a step toward the null, 4 codes either side | 0 of 4 (20 to 19 to 18, 12 to 13 to 14, null 16) | | | 0 (project row, tt) | loop bench at tt, settling form with dither and LMS on |
 
-The whole transistor loop was also run to lock once at tt outside CI (`make loop-full`, 3 us from the 1 ns step): lock residual 3.05 ps, static phase -18.5 ps and still moving toward zero by about 1.2 ps every 16 cycles, count, order and runt errors 0, power 2.85 mW. Its static phase sits some 20 ps below the settling run's, within the limit; the document "BELQ closed-loop runs", section 6, gives both runs side by side. The stretch rows of the bandwidth (1.8 to 2.2 MHz) are missed at ss at N = 16 and at ff at N = 8. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. The CPU time of every bench at every corner in the same run, against the plan's budgets, which none of the vco, model and loop benches meets, is in the document "BELQ bench run times".
+The quadrature row is missed at every corner after three attempts on the output buffer: the buffer's input stage was the larger share of the spread and now matches the ring's own share, whose sigma of 2.6 ps and layout mean of about -2 ps leave no room under 10 ps (note "Output phases: quadrature error under mismatch"). The stretch rows of the bandwidth (1.8 to 2.2 MHz) are met at tt and ss and missed at ff. At ff and M = 4 the logic's own search took band 1 where the model bench fitted band 2, so the N = 8 bandwidth at ff is judged one band off the product's (pending key model_band_choice). Two logic bench cases fail on the extracted ring's tables and are kept as listed misses: the ring at 0.6 of its typical speed cannot reach 800 MHz, and a 0.85 speed step no longer drives vi to the end of its range. The model bench fits the ring, pumps, PFD and reference buffer at the corner, runs the model's trim at N = 8 and 16 with the gains at the operating point, the cold starts on the corner's measured band table, and the jitter estimate. The CPU time of every bench at every corner in the same run, against the plan's budgets, which none of the vco, model, loop and phases benches meets, is in the document "BELQ bench run times".
+
+The whole transistor loop was also run to lock once at tt outside CI on the schematic ring before it was drawn (`make loop-full`, commit 70cdfc4, 3 us from the 1 ns step): lock residual 3.05 ps, static phase -18.5 ps and still moving toward zero by about 1.2 ps every 16 cycles, count, order and runt errors 0, power 2.85 mW. The document "BELQ closed-loop runs", section 6, gives it beside the settling run of that commit.
 
 The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 
@@ -78,5 +88,5 @@ The table lists where each part of the design lives.
 | model/ | the real-number SystemVerilog model around the same logic, its studies and the self-checking logic bench |
 | scripts/ | deck runner, VCO sweep, model bench, loop bench, jitter estimate, reset test, waveform measurements |
 | signoff/ | sign-off configurations (the whole IP, and the drawn ring core alone), the locked limits and the pending list |
-| doc/ | design review, model studies, notes on design failures, plots |
+| doc/ | design review, model studies, loop runs, bench run times, notes on design failures, plots (tuning curves, lock transients, layout) |
 | tests/ | unit tests of the measurement code, the model and the co-simulation |
