@@ -17,9 +17,10 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 |      |                                              |          | correlates s (x[j-3] - g x[j]) (row C1).      | null_crossings_n16 (project rows model_null_n8, |
 |      |                                              |          |                                               | model_null_n16). The loop bench prints the LMS  |
 |      |                                              |          |                                               | update's sign on transistors at tt from 4 codes |
-|      |                                              |          |                                               | above and below the null                        |
-|      |                                              |          |                                               | (project row lms_sign_transistor): 0 at tt in   |
-|      |                                              |          |                                               | the CI run of commit 150ad3d.                   |
+|      |                                              |          |                                               | above and below the null (project row           |
+|      |                                              |          |                                               | lms_sign_transistor): 0 at tt in the CI run of  |
+|      |                                              |          |                                               | commit 933c686 on the extracted ring (20 to 19  |
+|      |                                              |          |                                               | to 18 and 12 to 13 to 14 about null 16).        |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the extracted     |
 |      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | ring core (rows range_low, range_high). Model   |

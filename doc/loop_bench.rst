@@ -98,67 +98,68 @@ The logic's CTRL reset value is 13 (enable, dither and LMS, no sequence). The LM
 
 ``lms_sign_errors`` counts the windows whose update is not one code toward the null, and every code change at another edge, out of four windows.
 
-At tt the fitted model's null is code 15. In the CI run of commit 150ad3d the run from code 19 stepped to 18 and 17 and the run from code 11 to 12 and 13, each on edges 98 and 130 and at no other edge, so ``lms_sign_errors`` is 0. Before the preset started the PFD's reset ramp at the supply, the run from code 19 began with the PFD unable to reset, lost lock and made one step only (see the note on the LMS sign runs).
+On the extracted ring at tt the fitted model's null is code 16. In the CI run of commit 933c686 the run from code 20 stepped to 19 and 18 and the run from code 12 to 13 and 14, so ``lms_sign_errors`` is 0. On the schematic ring (CI run of commit 150ad3d) the null was code 15, and the runs from 19 and 11 stepped likewise, each on edges 98 and 130 and at no other edge. Before the preset started the PFD's reset ramp at the supply, the run from code 19 began with the PFD unable to reset, lost lock and made one step only (see the note on the LMS sign runs).
 
 5. Results
 ==========
 
-The table gives the loop bench's figures at each corner in the clean-clone CI run of commit 150ad3d (schematic netlists with junction areas and estimated wire loads). Limits are the specification's, and the 37% time ratio, the start frequency error and the LMS sign are project rows. Every row is met at every corner.
+The table gives the loop bench's figures at each corner in the clean-clone CI run of commit 933c686, with the ring core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. Limits are the specification's, and the 37% time ratio, the start frequency error and the LMS sign are project rows. Every row is met at every corner. The band is the one that the logic's search takes (at ff band 11 at 0.96 V, where the nearest band by frequency ratio would have been band 12 at 0.67 V).
 
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Figure                                   | tt        | ss        | ff        | Limit            | Run                                |
-+==========================================+===========+===========+===========+==================+====================================+
-| Lock residual, last 16 cycles            | 0.21 ps   | 4.51 ps   | 3.29 ps   | at most 20 ps    | settling run                       |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Static phase error                       | 4.05 ps   | -0.30 ps  | 6.04 ps   | within 50 ps     | settling run                       |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Count error                              | 0         | 0         | 0         | 0                | whole transistor loop              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Phase order errors, runt pulses          | 0, 0      | 0, 0      | 0, 0      | 0, 0             | whole transistor loop              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Power at 800 MHz, outputs on their loads | 2.86 mW   | 2.31 mW   | 3.66 mW   | at most 14 mW    | whole transistor loop              |
-|                                          |           |           |           | at tt            |                                    |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Step response, RMS difference over ten   | 4.82%     | 8.76%     | 3.64%     | at most 20%      | whole transistor loop against the  |
-| cycles                                   |           |           |           |                  | model                              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Step response, 37% time ratio            | 0.91      | 0.88      | 0.92      | 0.8 to 1.2       | whole transistor loop against the  |
-|                                          |           |           |           |                  | model                              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Lowest offset, transistors and model     | -96 and   | -119 and  | -100 and  |                  | whole transistor loop, model       |
-|                                          | -86 ps    | -93 ps    | -74 ps    |                  |                                    |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Ring frequency error at the start        | -26 ppm   | -7 ppm    | -62 ppm   | within 200 ppm   | whole transistor loop              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Ring frequency error at the end          | -12 ppm   | -56 ppm   | -14 ppm   |                  | whole transistor loop              |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| Probe's frequency error before the       | 1450 ppm  | 954 ppm   | 1037 ppm  |                  | probe                              |
-| correction of vi                         |           |           |           |                  |                                    |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
-| LMS windows that miss a step toward the  | 0         | not run   | not run   | 0 at tt          | settling form with dither and LMS  |
-| null                                     |           |           |           |                  |                                    |
-+------------------------------------------+-----------+-----------+-----------+------------------+------------------------------------+
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Figure                                   | tt              | ss              | ff              | Limit            | Run                                |
++==========================================+=================+=================+=================+==================+====================================+
+| Band, lock vi                            | 14, 0.764 V     | 15, 0.933 V     | 11, 0.963 V     |                  | fit                                |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Lock residual, last 16 cycles            | 1.35 ps         | 0.80 ps         | 4.30 ps         | at most 20 ps    | settling run                       |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Static phase error                       | 8.26 ps         | -8.14 ps        | -0.87 ps        | within 50 ps     | settling run                       |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Count error                              | 0               | 0               | 0               | 0                | whole transistor loop              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Phase order errors, runt pulses          | 0, 0            | 0, 0            | 0, 0            | 0, 0             | whole transistor loop              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Power at 800 MHz, outputs on their loads | 2.86 mW         | 2.46 mW         | 3.80 mW         | at most 14 mW at | whole transistor loop              |
+|                                          |                 |                 |                 | tt               |                                    |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Step response, RMS difference over ten   | 4.77%           | 7.01%           | 2.87%           | at most 20%      | whole transistor loop against the  |
+| cycles                                   |                 |                 |                 |                  | model                              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Step response, 37% time ratio            | 0.91            | 0.87            | 0.94            | 0.8 to 1.2       | whole transistor loop against the  |
+|                                          |                 |                 |                 |                  | model                              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Lowest offset, transistors and model     | -98 and -83 ps  | -120 and -57 ps | -84 and -49 ps  |                  | whole transistor loop, model       |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Ring frequency error at the start        | -165 ppm        | 14 ppm          | -124 ppm        | within 200 ppm   | whole transistor loop              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Ring frequency error at the end          | -107 ppm        | 94 ppm          | -15 ppm         |                  | whole transistor loop              |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| Probe's frequency error before the       | 1439 ppm        | 988 ppm         | 1501 ppm        |                  | probe                              |
+| correction of vi                         |                 |                 |                 |                  |                                    |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
+| LMS windows that miss a step toward the  | 0 (null 16)     | not run         | not run         | 0 at tt          | settling form with dither and LMS  |
+| null                                     |                 |                 |                 |                  |                                    |
++------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 
-The CPU time of each part came from the bench's own figures in the same run, whose benches shared the machine's cores.
+The CPU time of each part came from the bench's own figures in the same run, whose benches shared the machine's cores. The settling run, the whole transistor run and the LMS sign runs went at once.
 
 +------------------------------------------------+-----------+-----------+-----------+
 | Part (CPU minutes)                             | tt        | ss        | ff        |
 +================================================+===========+===========+===========+
-| Fits (ring points, pump operating points, PFD, | 2.49      | 2.22      | 2.84      |
+| Fits (ring points, pump operating points, PFD, | 2.61      | 2.77      | 2.59      |
 | reference buffer)                              |           |           |           |
 +------------------------------------------------+-----------+-----------+-----------+
-| Settling run, 3 us                             | 6.76      | 6.29      | 7.07      |
+| Settling run, 3 us                             | 6.84      | 6.23      | 7.42      |
 +------------------------------------------------+-----------+-----------+-----------+
-| Whole transistor run, 16 cycles                | 18.65     | 12.23     | 24.66     |
+| Whole transistor run, 16 cycles                | 19.76     | 14.40     | 23.36     |
 +------------------------------------------------+-----------+-----------+-----------+
-| LMS sign runs                                  | 10.70     | not run   | not run   |
+| LMS sign runs                                  | 12.20     | not run   | not run   |
 +------------------------------------------------+-----------+-----------+-----------+
-| Presets, probe, model runs and the rest        | 12.42     | 8.25      | 10.16     |
+| Presets, probe, model runs and the rest        | 14.55     | 9.03      | 11.37     |
 +------------------------------------------------+-----------+-----------+-----------+
-| Total                                          | 51.03     | 28.99     | 44.74     |
+| Total                                          | 55.96     | 32.43     | 44.74     |
 +------------------------------------------------+-----------+-----------+-----------+
 
-The 16 whole transistor cycles took 55.9, 36.7 and 73.9 CPU minutes a microsecond at tt, ss and ff. The bench misses its budget of 20 CPU minutes a corner everywhere (see the document "BELQ bench run times").
+The 16 whole transistor cycles took 59.2, 43.2 and 70.0 CPU minutes a microsecond at tt, ss and ff. The bench misses its budget of 20 CPU minutes a corner everywhere (see the document "BELQ bench run times"). The figures of the CI run of commit 150ad3d, on the schematic ring with its estimated wire loads, are kept in that commit's version of this document.
 
 .. figure:: loop_lock_tt.png
 
