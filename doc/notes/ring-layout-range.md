@@ -37,6 +37,8 @@ The first drawing meets the specification's 800 MHz at every corner and the desi
 
 Note that the extracted ring runs at about two thirds of its bare schematic's speed in the top band, while the tuning plan was fitted on the schematic with 3 fF of estimated wire on each node. At tt the top band at vi = 1.2 V reaches 1150 MHz in this bench, against the plan's 1.42 GHz for the schematic, so every tuning curve moves and the model must be refitted from the extracted ring.
 
+The output buffer was then changed for the quadrature row (input nmos 1.1/0.3 um, see the note on the quadrature error under mismatch), which loads each ring node more. In the clean-clone CI run of commit 933c686 the same bench gives 1109.8, 867.2 and 1435.2 MHz at tt, ss and ff, still above 840 MHz at ss.
+
 ## 4. Output buffers in the bench
 
 The buffers were first listed as a cell of the configuration with no layout. Signoff then judged both rows on the schematic and failed them ("outbuf has no layout yet; met on the schematic"). They now come in as a netlist through the configuration's spice include, so the rows are judged on the extracted ring core, the only block that the configuration signs off.
