@@ -65,7 +65,7 @@ These commands build and check the design; `make` and `make check` are the two t
 make          # lint, synthesis to the kit's cells, ring core layout, model, VCO tuning curves and the typical-corner loop
 make layout                  # the ring core's GDS from its drawing script, into build/layout
 make layout-plot             # the same, and the layout plot in doc/
-make phases CORNER=ss        # the phases bench at one corner, without mismatch
+make phases CORNER=ss        # the phases bench at one corner, on the schematics without mismatch
 make model-bench CORNER=ss   # the model bench at one corner
 make logic-bench             # the logic bench and the reset test
 make loop-full CORNER=tt     # the whole transistor loop to lock, outside CI (some 2.5 CPU hours)
