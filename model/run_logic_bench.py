@@ -574,7 +574,7 @@ def run_bench(build, out, params, only=None):
     figures = {f"{name}_lock_us": result["figures"].get("lock_time_us", -1.0)
                for name, result in results.items() if name.startswith("cold_")}
     figures["listed_misses"] = len(missed)
-    return lines, failed, built, figures
+    return lines, failed, missed, built, figures
 
 
 def main(argv=None):
@@ -596,7 +596,7 @@ def main(argv=None):
         params = run_model.parse_params(args.param)
         if args.command == "coldstart":
             return coldstart(build, folder, args.table, args.m, params)
-        lines, failed, built, figures = run_bench(build, folder, params, args.case)
+        lines, failed, missed, built, figures = run_bench(build, folder, params, args.case)
     except (BenchError, run_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -606,7 +606,6 @@ def main(argv=None):
         print(line)
     if failed:
         print("failed: " + ", ".join(failed))
-    missed = [name for name in LISTED_MISSES if any(line.startswith(f"case {name}: miss") for line in lines)]
     if missed:
         print("listed misses, not counted as failures: " + ", ".join(missed))
     for name, value in figures.items():

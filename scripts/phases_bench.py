@@ -11,7 +11,6 @@ from power-up, and the record is taken at 200 steps a cycle or more.
 """
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -341,22 +340,8 @@ def write_circuit(folder, carry_on):
 def carried_state(raw, vi, vdd):
     """Initial conditions for the next run from the last point of a rawfile,
     with vi near its source and every node within STATE_MARGIN_V of the supply."""
-    state = belq_bench.read_raw_state(raw)
-    node = state.get("v(vi)")
-    if node is None or abs(node - vi) > VI_RIPPLE_V:
-        raise PhaseError(f"vi ends at {node} V against its source at {vi:.4f} V in {raw}")
-
-    # ngspice takes no initial condition on the models' internal nodes
-    voltages = {name[2:-1]: value for name, value in state.items()
-                if name.startswith("v(") and name.endswith(")") and "#" not in name}
-    outside = sorted(name for name, value in voltages.items()
-                     if not -STATE_MARGIN_V <= value <= vdd + STATE_MARGIN_V)
-    if outside:
-        raise PhaseError(f"{', '.join(outside[:4])} outside the supply at the end of {raw}")
-    path = Path(raw).with_name("carried_ic.spice")
-    lines = ["* last state of the run, written by scripts/phases_bench.py"]
-    lines += [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())]
-    path.write_text("\n".join(lines) + "\n")
+    path, _ = belq_bench.state_ic(raw, Path(raw).with_name("carried_ic.spice"), "vi", vi, vdd, "last state of the run",
+                                  vi_tolerance=VI_RIPPLE_V, margin=STATE_MARGIN_V, error=PhaseError)
     return path
 
 
@@ -432,8 +417,8 @@ def netlist_label():
 
 
 def bench():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/bench/phases_{corner}")
+    corner = belq_bench.corner()
+    folder = belq_bench.workdir("phases")
     label = netlist_label()
     ring = Ring(folder, corner)
     search_mhz = TARGET_MHZ / (1 + RECORD_SPEEDUP)
@@ -441,9 +426,8 @@ def bench():
     figures, worst, drift = record(ring, band, vi, points[-1][2])
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.update(band=band, vi_v=vi, search_runs=len(points), drift_ppm=drift,
-                   cpu_minutes=(usage.ru_utime + usage.ru_stime) / 60.0)
+                   cpu_minutes=belq_bench.cpu_minutes())
     return figures
 
 

@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import tomllib
 from pathlib import Path
@@ -140,10 +141,9 @@ def run_ngspice(deck, timeout):
     """ngspice in batch mode on deck, in its folder. Returns the exit code,
     stdout, stderr and the process's own CPU minutes, which stay right when
     several runs of one bench go at once."""
-    folder = deck.parent
     expired = threading.Event()
-    with open(folder / f"{deck.stem}.stdout", "w+") as out, open(folder / f"{deck.stem}.stderr", "w+") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err,
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err,
                                    stdin=subprocess.DEVNULL)
         timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
         timer.start()
@@ -155,8 +155,6 @@ def run_ngspice(deck, timeout):
         out.seek(0)
         err.seek(0)
         stdout, stderr = out.read(), err.read()
-    (folder / f"{deck.stem}.stdout").unlink()
-    (folder / f"{deck.stem}.stderr").unlink()
     if expired.is_set():
         raise subprocess.TimeoutExpired(["ngspice", "-b", deck.name], timeout, stdout, stderr)
     return process.returncode, stdout, stderr, (usage.ru_utime + usage.ru_stime) / 60.0
