@@ -20,7 +20,7 @@ and device noise, never a measured jitter:
   and integrated from 100 kHz to 25 MHz.
 
 estimate(fit_n8, fit_n16, corner, folder, pcode_n8, pcode_n16) is the
-interface for the model bench. Each fit is a dict as scripts/belq_bench.py
+interface for the model bench. Each fit is a dict as scripts/loop_fit.py
 builds it (band, vi_lock, vp_rest, target_mhz, kvi_mhz_per_v,
 kvp_mhz_per_v, ii_ua, ip_unit_ua, rp_kohm, reset_ps); pcode is the trimmed
 proportional code at that modulus. It returns a dict of figures, among them
@@ -44,11 +44,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import belq_bench  # noqa: E402
+import bench_common  # noqa: E402
+import loop_fit  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-from belq_bench import BENCH, MODEL, REFERENCE_HZ, ROOT  # noqa: E402
+from bench_common import BENCH, MODEL, REFERENCE_HZ, ROOT  # noqa: E402
 
 BAND_LOW_HZ   = 100e3
 BAND_HIGH_HZ  = 25e6
@@ -826,12 +827,12 @@ def default_fits(folder, corner):
     the preset give vmid, the ring's operating point the band, vi and gains,
     and the pumps again at that vi."""
     os.environ["SIGNOFF_CORNER"] = corner
-    detector = belq_bench.fit_detector(folder / "fit" / "detector")
-    vmid = belq_bench.fit_loop_pumps(folder / "fit" / "pumps_preset", belq_bench.VI_PRESET)["vmid_v"]
+    detector = loop_fit.fit_detector(folder / "fit" / "detector")
+    vmid = loop_fit.fit_loop_pumps(folder / "fit" / "pumps_preset", bench_common.VI_PRESET)["vmid_v"]
     fits = {}
     for n in (8, 16):
-        fit = belq_bench.fit_operating_point(folder / "fit" / f"ring_n{n}", n * REFERENCE_HZ / 1e6, vp_rest=vmid)
-        fit.update(belq_bench.fit_loop_pumps(folder / "fit" / f"pumps_n{n}", fit["vi_lock"]))
+        fit = loop_fit.fit_operating_point(folder / "fit" / f"ring_n{n}", n * REFERENCE_HZ / 1e6, vp_rest=vmid)
+        fit.update(loop_fit.fit_loop_pumps(folder / "fit" / f"pumps_n{n}", fit["vi_lock"]))
         fit.update(detector)
         fits[n] = fit
     return fits
@@ -841,7 +842,7 @@ def model_bandwidth(fit, folder, build):
     """The model's trimmed codes and bandwidths for the fit, as the model bench runs it."""
     folder = Path(folder)
     arguments = [sys.executable, str(MODEL), "bandwidth", "--fitted", "--out", str(folder), "--build", str(build)]
-    arguments += [f"--param={k}={v}" for k, v in belq_bench.model_parameters(fit).items()]
+    arguments += [f"--param={k}={v}" for k, v in loop_fit.model_parameters(fit).items()]
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_bandwidth.log").write_text(result.stdout + result.stderr)
@@ -852,7 +853,7 @@ def model_bandwidth(fit, folder, build):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--fit-n8", help="JSON fit at N = 8, as scripts/belq_bench.py writes it")
+    parser.add_argument("--fit-n8", help="JSON fit at N = 8, as scripts/loop_fit.py writes it")
     parser.add_argument("--fit-n16", help="JSON fit at N = 16")
     parser.add_argument("--pcode-n8", type=int, help="trimmed code at N = 8 (default: the model's)")
     parser.add_argument("--pcode-n16", type=int, help="trimmed code at N = 16 (default: the model's)")
@@ -877,7 +878,7 @@ def main():
         figures.update(estimate(fits[8], fits[16], corner, folder, pcodes[8], pcodes[16], args.plot))
         return figures
 
-    return belq_bench.report(bench, (KeyError, ValueError))
+    return bench_common.report(bench, (KeyError, ValueError))
 
 
 if __name__ == "__main__":

@@ -15,10 +15,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import belq_bench  # noqa: E402
+import bench_common  # noqa: E402
+import loop_fit  # noqa: E402
 import spice  # noqa: E402
 import vco_sweep  # noqa: E402
-from belq_bench import BenchError, corner, cpu_minutes, workdir  # noqa: E402
+from bench_common import BenchError, corner, cpu_minutes, workdir  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_BENCH = ROOT / "model" / "run_logic_bench.py"
@@ -51,9 +52,9 @@ def fit_operating(folder, table, target_mhz, vp_rest):
     records = vco_sweep.run_points(vco_sweep.gain_points(band), folder, corner(),
                                    f"ring_{int(target_mhz)}_gain", first_guess=guess)
     table.update({point: freq for point, freq, _, _ in records})
-    vi = round(belq_bench.lock_voltage(table, band, target_mhz), 4)
+    vi = round(loop_fit.lock_voltage(table, band, target_mhz), 4)
     vp = round(vp_rest, 4)
-    step_i, step_p = belq_bench.VI_STEP, belq_bench.VP_STEP
+    step_i, step_p = loop_fit.VI_STEP, loop_fit.VP_STEP
     around = [(band, round(vi - step_i, 4), vp), (band, round(vi + step_i, 4), vp),
               (band, vi, round(vp - step_p, 4)), (band, vi, round(vp + step_p, 4))]
     operating = {point: freq for point, freq, _, _ in
@@ -112,14 +113,14 @@ def model_bench():
     figures = {}
     build = folder / "model_build"
     _, table = band_table(folder / "ring")
-    detector = belq_bench.fit_detector(folder / "detector")
+    detector = loop_fit.fit_detector(folder / "detector")
 
     # each N at its own operating point, the pumps at its vi
     fits = {}
     for n in (8, 16):
-        vmid = belq_bench.fit_loop_pumps(folder / f"pumps_preset_n{n}", belq_bench.VI_PRESET)["vmid_v"]
-        fit = fit_operating(folder / "ring", table, n * belq_bench.REFERENCE_HZ / 1e6, vmid)
-        fit.update(belq_bench.fit_loop_pumps(folder / f"pumps_n{n}", fit["vi_lock"]))
+        vmid = loop_fit.fit_loop_pumps(folder / f"pumps_preset_n{n}", bench_common.VI_PRESET)["vmid_v"]
+        fit = fit_operating(folder / "ring", table, n * bench_common.REFERENCE_HZ / 1e6, vmid)
+        fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}", fit["vi_lock"]))
         fit.update(detector)
         fits[n] = fit
         (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
@@ -137,8 +138,8 @@ def model_bench():
     # bandwidth after trim and the calibration null, each N with its own gains
     trims = {}
     for n in (8, 16):
-        params = belq_bench.model_parameters(fits[n])
-        result = belq_bench.run_model("bandwidth", folder / f"model_n{n}", params,
+        params = loop_fit.model_parameters(fits[n])
+        result = bench_common.run_model("bandwidth", folder / f"model_n{n}", params,
                                       ["--fitted", "--jobs", "2", "--build", str(build)])
         m = n // 2
         for side in ("low", "high"):
@@ -151,14 +152,14 @@ def model_bench():
         figures[f"trim_pcode_n{n}"] = result[f"trim_m{m}_p1_i1_pcode"]
         figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{m}_c16_mhz"]
         trims[n] = int(result[f"trim_m{m}_p1_i1_pcode"])
-        null = belq_bench.run_model("null", folder / f"null_n{n}", params,
+        null = bench_common.run_model("null", folder / f"null_n{n}", params,
                                     ["--fitted", "--jobs", "2", f"--m={m}", "--build", str(build)])
         figures.update(null_figures(null, n))
 
     # reset to lock at every modulus, gains of the nearer N
     lock_times, unlocked = {}, 0
     for m in MODULI:
-        params = belq_bench.model_parameters(fits[8 if m <= 6 else 16])
+        params = loop_fit.model_parameters(fits[8 if m <= 6 else 16])
         time_us, result = cold_start(folder / f"coldstart_m{m}", table_path, m, params, build)
         if time_us is None:
             unlocked += 1
@@ -188,7 +189,7 @@ def model_bench():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args()
-    return belq_bench.report(model_bench)
+    return bench_common.report(model_bench)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import belq_bench  # noqa: E402
+import bench_common  # noqa: E402
+import loop_preset  # noqa: E402
 import measure  # noqa: E402
 import run_logic_bench  # noqa: E402
 import spice  # noqa: E402
@@ -340,7 +341,7 @@ def write_circuit(folder, carry_on):
 def carried_state(raw, vi, vdd):
     """Initial conditions for the next run from the last point of a rawfile,
     with vi near its source and every node within STATE_MARGIN_V of the supply."""
-    path, _ = belq_bench.state_ic(raw, Path(raw).with_name("carried_ic.spice"), "vi", vi, vdd, "last state of the run",
+    path, _ = loop_preset.state_ic(raw, Path(raw).with_name("carried_ic.spice"), "vi", vi, vdd, "last state of the run",
                                   vi_tolerance=VI_RIPPLE_V, margin=STATE_MARGIN_V, error=PhaseError)
     return path
 
@@ -417,8 +418,8 @@ def netlist_label():
 
 
 def bench():
-    corner = belq_bench.corner()
-    folder = belq_bench.workdir("phases")
+    corner = bench_common.corner()
+    folder = bench_common.workdir("phases")
     label = netlist_label()
     ring = Ring(folder, corner)
     search_mhz = TARGET_MHZ / (1 + RECORD_SPEEDUP)
@@ -427,12 +428,12 @@ def bench():
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")
     figures.update(band=band, vi_v=vi, search_runs=len(points), drift_ppm=drift,
-                   cpu_minutes=belq_bench.cpu_minutes())
+                   cpu_minutes=bench_common.cpu_minutes())
     return figures
 
 
 def main():
-    return belq_bench.report(bench, errors=(PhaseError, run_logic_bench.BenchError))
+    return bench_common.report(bench, errors=(PhaseError, run_logic_bench.BenchError))
 
 
 if __name__ == "__main__":

@@ -8,10 +8,15 @@ import numpy as np
 import pytest
 
 import belq_bench
+import bench_common
+import loop_fit
+import loop_measure
+import loop_preset
+import loop_run
 import measure
-from belq_bench import BenchError
+from bench_common import BenchError
 
-REST = belq_bench.VP_REST
+REST = bench_common.VP_REST
 VDD  = 1.8
 
 DECK = """divider and charged capacitor
@@ -58,18 +63,18 @@ GAIN_ONLY = {
     (900.0, 1.2),
 ])
 def test_lock_voltage_on_measured_segment(target, vi):
-    assert belq_bench.lock_voltage(CURVE, 3, target) == pytest.approx(vi)
+    assert loop_fit.lock_voltage(CURVE, 3, target) == pytest.approx(vi)
 
 
 @pytest.mark.parametrize("target, vi", [(845.0, 1.0), (740.0, 0.65)])
 def test_lock_voltage_beyond_measured_points(target, vi):
-    assert belq_bench.lock_voltage(GAIN_ONLY, 3, target) == pytest.approx(vi)
+    assert loop_fit.lock_voltage(GAIN_ONLY, 3, target) == pytest.approx(vi)
 
 
 @pytest.mark.parametrize("target", [1100.0, 500.0], ids=["above", "below"])
 def test_lock_voltage_out_of_range_fails(target):
     with pytest.raises(BenchError):
-        belq_bench.lock_voltage(CURVE, 3, target)
+        loop_fit.lock_voltage(CURVE, 3, target)
 
 
 @pytest.mark.parametrize("table, band", [
@@ -79,7 +84,7 @@ def test_lock_voltage_out_of_range_fails(target):
 ], ids=["flat", "single", "missing"])
 def test_lock_voltage_garbled_band_fails(table, band):
     with pytest.raises(BenchError):
-        belq_bench.lock_voltage(table, band, 700.0)
+        loop_fit.lock_voltage(table, band, 700.0)
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +103,7 @@ def ascii_raw(tmp_path_factory):
 
 
 def test_raw_state_at_last_point(ascii_raw):
-    state = belq_bench.read_raw_state(ascii_raw)
+    state = loop_preset.read_raw_state(ascii_raw)
     assert set(state) == {"time", "v(in)", "v(mid)", "v(src)", "v(cap)", "i(v1)", "i(v2)"}
     assert state["time"]   == pytest.approx(1e-6, rel=1e-9)
     assert state["v(in)"]  == pytest.approx(1.8)
@@ -110,20 +115,20 @@ def test_raw_state_at_last_point(ascii_raw):
 
 
 def test_raw_state_hand_made(cases):
-    state = belq_bench.read_raw_state(cases / "bench_raw_small.txt")
+    state = loop_preset.read_raw_state(cases / "bench_raw_small.txt")
     assert state == {"time": 2e-9, "v(out)": 0.9, "i(vin)": -4.5e-4}
 
 
 def test_raw_state_of_wrdata_file_fails(cases):
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(cases / "bench_raw_wrdata.txt")
+        loop_preset.read_raw_state(cases / "bench_raw_wrdata.txt")
 
 
 def test_raw_state_of_empty_file_fails(tmp_path):
     path = tmp_path / "empty.raw"
     path.write_text("")
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 def test_raw_state_without_values_fails(ascii_raw, tmp_path):
@@ -131,10 +136,10 @@ def test_raw_state_without_values_fails(ascii_raw, tmp_path):
     path = tmp_path / "header.raw"
     path.write_text(text[:text.index("Values:")])
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
     path.write_text(text[:text.index("Values:") + len("Values:\n")])
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 def test_raw_state_cut_inside_point_fails(ascii_raw, tmp_path):
@@ -142,7 +147,7 @@ def test_raw_state_cut_inside_point_fails(ascii_raw, tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(text[:text.index("\n 500\t")] + "\n 500\t4.9e-07\n\t0.1\n")
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 def test_raw_state_cut_between_points_fails(ascii_raw, tmp_path):
@@ -150,7 +155,7 @@ def test_raw_state_cut_between_points_fails(ascii_raw, tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(text[:text.index("\n 500\t") + 1])
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 def test_raw_state_cut_inside_number_fails(ascii_raw, tmp_path):
@@ -158,13 +163,13 @@ def test_raw_state_cut_inside_number_fails(ascii_raw, tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(text[:text.rindex("e-04") + 2])
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 def test_raw_state_binary_rawfile_fails(tmp_path):
     path = simulate(tmp_path / "binary", "binary")
     with pytest.raises(BenchError):
-        belq_bench.read_raw_state(path)
+        loop_preset.read_raw_state(path)
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +188,7 @@ def state_raw(path, values):
 
 def test_state_written_as_initial_conditions(tmp_path):
     raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "xpfd.reset_slow": 1.8, "m.x#body": -0.8, "l_band0": 1.8})
-    path, state = belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+    path, state = loop_preset.write_state(tmp_path, raw, "", 0.8, 1.8)
     lines = path.read_text().splitlines()
     assert ".ic v(vi)=0.8" in lines
     assert ".ic v(xpfd.reset_slow)=1.8" in lines
@@ -196,34 +201,34 @@ def test_state_written_as_initial_conditions(tmp_path):
 def test_state_outside_supply_fails(tmp_path, node, value):
     raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, node: value})
     with pytest.raises(BenchError, match="outside the supply"):
-        belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+        loop_preset.write_state(tmp_path, raw, "", 0.8, 1.8)
 
 
 def test_state_at_supply_edges_kept(tmp_path):
     raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "a": 2.29, "b": -0.49})
-    belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+    loop_preset.write_state(tmp_path, raw, "", 0.8, 1.8)
 
 
 def test_state_internal_model_node_not_judged(tmp_path):
     raw = state_raw(tmp_path / "s.raw", {"vi": 0.8, "m.xpfd.xmp33.msky130_fd_pr__pfet_01v8#dbody": 2.4})
-    belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+    loop_preset.write_state(tmp_path, raw, "", 0.8, 1.8)
 
 
 def test_state_wrong_vi_fails(tmp_path):
     raw = state_raw(tmp_path / "s.raw", {"vi": 0.9})
     with pytest.raises(BenchError, match="no vi"):
-        belq_bench.write_state(tmp_path, raw, "", 0.8, 1.8)
+        loop_preset.write_state(tmp_path, raw, "", 0.8, 1.8)
 
 
 @pytest.mark.parametrize("prefix", ["", "xtop."])
 def test_pfd_start_names_the_ramp_nodes(tmp_path, prefix):
-    text = belq_bench.pfd_start(tmp_path, prefix).read_text()
+    text = loop_preset.pfd_start(tmp_path, prefix).read_text()
     assert f".ic v({prefix}xpfd.reset_slow)={{vdd}} v({prefix}xpfd.reset_tail)={{vdd}}" in text
     assert "p0" not in text
 
 
 def test_pfd_start_holds_every_ring_node(tmp_path):
-    text = belq_bench.pfd_start(tmp_path, "xtop.", ring=True).read_text()
+    text = loop_preset.pfd_start(tmp_path, "xtop.", ring=True).read_text()
     ring = [line for line in text.splitlines() if "xtop.p" in line]
     assert len(ring) == 1
     for k in range(8):
@@ -247,15 +252,15 @@ def levels(path):
 
 @pytest.mark.parametrize("band, bits", [(12, (1, 1, 0, 0)), (3, (0, 0, 1, 1))])
 def test_preset_levels_band_bits(tmp_path, band, bits):
-    path = belq_bench.preset_levels(tmp_path, band, VDD)
+    path = loop_preset.preset_levels(tmp_path, band, VDD)
     assert path == tmp_path / "preset_levels.spice"
     sources = levels(path)
     assert [sources[f"l_band{i}"] for i in (3, 2, 1, 0)] == [VDD * bit for bit in bits]
 
 
 def test_preset_levels_codes(tmp_path):
-    sources = levels(belq_bench.preset_levels(tmp_path, 0, 1.2))
-    outputs = set(belq_bench.LOGIC_OUTPUTS.split()) - {"cal_failed", "l_lock", "l_loss"}
+    sources = levels(loop_preset.preset_levels(tmp_path, 0, 1.2))
+    outputs = set(loop_preset.LOGIC_OUTPUTS.split()) - {"cal_failed", "l_lock", "l_loss"}
     assert set(sources) == outputs
     assert [sources[f"l_pcode{i}"] for i in (4, 3, 2, 1, 0)] == [1.2, 0, 0, 0, 0]
     assert [sources[f"l_mod{i}"] for i in (3, 2, 1, 0)] == [1.2, 0, 0, 0]
@@ -264,7 +269,7 @@ def test_preset_levels_codes(tmp_path):
 
 
 def test_preset_levels_load_in_ngspice(tmp_path):
-    belq_bench.preset_levels(tmp_path, 12, VDD)
+    loop_preset.preset_levels(tmp_path, 12, VDD)
     deck = tmp_path / "deck.cir"
     deck.write_text("preset level check\n.include preset_levels.spice\n.op\n.control\nrun\n"
                     "echo \"band3 = $&v(l_band3)\"\necho \"band0 = $&v(l_band0)\"\n.endc\n.end\n")
@@ -277,13 +282,13 @@ def test_preset_levels_load_in_ngspice(tmp_path):
 
 def test_preset_levels_missing_folder_fails(tmp_path):
     with pytest.raises(OSError):
-        belq_bench.preset_levels(tmp_path / "absent", 12, VDD)
+        loop_preset.preset_levels(tmp_path / "absent", 12, VDD)
 
 
 @pytest.mark.parametrize("band", [16, -1])
 def test_preset_levels_band_out_of_range_fails(tmp_path, band):
     with pytest.raises((BenchError, ValueError)):
-        belq_bench.preset_levels(tmp_path, band, VDD)
+        loop_preset.preset_levels(tmp_path, band, VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -304,19 +309,19 @@ FIT = {
 
 
 def test_model_parameters_scaled_to_800_mhz():
-    params = {name: float(value) for name, value in belq_bench.model_parameters(FIT).items()}
+    params = {name: float(value) for name, value in loop_fit.model_parameters(FIT).items()}
     assert params == pytest.approx({"kvi": 300e6, "kvp": 120e6, "ii": 10e-6, "pump_mismatch": 0.2,
                                     "ip_unit": 2.5e-6, "t_reset": 80e-12, "rp": 23e3, "vmid": 0.81})
 
 
 def test_model_parameters_from_fast_band():
-    params = belq_bench.model_parameters(dict(FIT, target_mhz=1600.0))
+    params = loop_fit.model_parameters(dict(FIT, target_mhz=1600.0))
     assert float(params["kvi"]) == pytest.approx(75e6)
     assert float(params["kvp"]) == pytest.approx(30e6)
 
 
 def test_model_parameters_mismatch_sign():
-    params = belq_bench.model_parameters(dict(FIT, ii_up_ua=9.0, ii_dn_ua=11.0))
+    params = loop_fit.model_parameters(dict(FIT, ii_up_ua=9.0, ii_dn_ua=11.0))
     assert float(params["pump_mismatch"]) == pytest.approx(-0.2)
 
 
@@ -324,12 +329,12 @@ def test_model_parameters_missing_fit_fails():
     fit = dict(FIT)
     del fit["reset_ps"]
     with pytest.raises(KeyError):
-        belq_bench.model_parameters(fit)
+        loop_fit.model_parameters(fit)
 
 
 def test_model_parameters_zero_frequency_fails():
     with pytest.raises(ZeroDivisionError):
-        belq_bench.model_parameters(dict(FIT, target_mhz=0.0))
+        loop_fit.model_parameters(dict(FIT, target_mhz=0.0))
 
 
 # ----------------------------------------------------------------------------
@@ -337,27 +342,27 @@ def test_model_parameters_zero_frequency_fails():
 # ----------------------------------------------------------------------------
 def test_next_vi_from_fitted_gain():
     runs = [{"vi": 0.9, "error_ppm": 1000.0}]
-    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.898)
+    assert loop_preset.next_vi(runs, 5e5) == pytest.approx(0.898)
 
 
 def test_next_vi_secant():
     runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.898, "error_ppm": 200.0}]
-    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.8975)
+    assert loop_preset.next_vi(runs, 5e5) == pytest.approx(0.8975)
     runs = [{"vi": 0.898, "error_ppm": 200.0}, {"vi": 0.9, "error_ppm": 1000.0}]
-    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.8975)
+    assert loop_preset.next_vi(runs, 5e5) == pytest.approx(0.8975)
 
 
 def test_next_vi_same_error_uses_gain():
     runs = [{"vi": 0.9, "error_ppm": -500.0}, {"vi": 0.91, "error_ppm": -500.0}]
-    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.911)
+    assert loop_preset.next_vi(runs, 5e5) == pytest.approx(0.911)
 
 
 def test_next_vi_falling_error_fails():
     runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.91, "error_ppm": 1500.0}]
-    assert belq_bench.next_vi(runs, 5e5) == pytest.approx(0.88)
+    assert loop_preset.next_vi(runs, 5e5) == pytest.approx(0.88)
     runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.91, "error_ppm": 500.0}]
     with pytest.raises(BenchError):
-        belq_bench.next_vi(runs, 5e5)
+        loop_preset.next_vi(runs, 5e5)
 
 
 # ----------------------------------------------------------------------------
@@ -376,7 +381,7 @@ def loop_columns(ring_hz, vi, vp, cycles=8, step=5e-12):
 def test_end_error_of_fast_ring():
     fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
     columns, reference = loop_columns(802.4e6, 0.9, 0.0)
-    free, ring = belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+    free, ring = loop_measure.end_error_ppm(columns, reference, fit, 0.9, VDD)
     assert ring == pytest.approx(3000.0, abs=30.0)
     assert free == pytest.approx(3000.0, abs=30.0)
 
@@ -385,10 +390,10 @@ def test_end_error_less_control_voltages():
     # 0.3% fast with vi 1 mV up and vp 2 mV up: 400 * 1 + 150 * 2 kHz of it is the loop's
     fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
     columns, reference = loop_columns(802.4e6, 0.901, 0.002)
-    free, ring = belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+    free, ring = loop_measure.end_error_ppm(columns, reference, fit, 0.9, VDD)
     assert ring == pytest.approx(3000.0, abs=30.0)
     assert free == pytest.approx(3000.0 - 700e3 / 800e6 * 1e6, abs=30.0)
-    free_down, _ = belq_bench.end_error_ppm(columns, reference, fit, 0.902, VDD)
+    free_down, _ = loop_measure.end_error_ppm(columns, reference, fit, 0.902, VDD)
     assert free_down - free == pytest.approx(1000.0, abs=1.0)
 
 
@@ -396,7 +401,7 @@ def test_end_error_short_run_fails():
     fit = {"kvi_mhz_per_v": 400.0, "kvp_mhz_per_v": 150.0}
     columns, reference = loop_columns(800e6, 0.9, 0.0, cycles=4)
     with pytest.raises(BenchError):
-        belq_bench.end_error_ppm(columns, reference, fit, 0.9, VDD)
+        loop_measure.end_error_ppm(columns, reference, fit, 0.9, VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -416,7 +421,7 @@ def code_record(start, steps, last=131, first=3):
     (12, [(98, 13), (130, 14)]),
 ], ids=["above", "below"])
 def test_update_errors_toward_null(start, steps):
-    assert belq_bench.update_errors(code_record(start, steps), 16) == 0
+    assert loop_measure.update_errors(code_record(start, steps), 16) == 0
 
 
 @pytest.mark.parametrize("start, steps, errors", [
@@ -428,12 +433,12 @@ def test_update_errors_toward_null(start, steps):
     (20, [(50, 19), (98, 18), (130, 17)], 1),
 ], ids=["away above", "away then back below", "first missing", "both missing", "two codes", "early change"])
 def test_update_errors_counted(start, steps, errors):
-    assert belq_bench.update_errors(code_record(start, steps), 16) == errors
+    assert loop_measure.update_errors(code_record(start, steps), 16) == errors
 
 
 def test_update_errors_short_record():
     codes = code_record(20, [(98, 19)], last=110)
-    assert belq_bench.update_errors(codes, 16) == 1
+    assert loop_measure.update_errors(codes, 16) == 1
 
 
 def test_codes_from_logic_outputs():
@@ -443,13 +448,13 @@ def test_codes_from_logic_outputs():
     for i in range(5):
         levels = [VDD * (code_a >> i & 1)] * 2 + [VDD * (code_b >> i & 1)] * 2
         columns[f"v(l_pcode{i})"] = np.array(levels)
-    assert belq_bench.codes_at(columns, [0.5e-9, 1.5e-9], VDD) == [code_a, code_b]
+    assert loop_measure.codes_at(columns, [0.5e-9, 1.5e-9], VDD) == [code_a, code_b]
     with pytest.raises(BenchError):
-        belq_bench.codes_at(columns, [3e-9], VDD)
+        loop_measure.codes_at(columns, [3e-9], VDD)
 
 
 def test_register_write_sources(tmp_path):
-    path = belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=(3, 20, 55e-9))
+    path = loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=(3, 20, 55e-9))
     text = path.read_text()
     levels = {}
     for line in text.splitlines():
@@ -465,20 +470,20 @@ def test_register_write_sources(tmp_path):
 
 
 def test_no_register_write(tmp_path):
-    text = belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD).read_text()
+    text = loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD).read_text()
     assert "reg_we" not in text
-    assert f"[{belq_bench.LOGIC_INPUTS}]" in text
+    assert f"[{loop_preset.LOGIC_INPUTS}]" in text
 
 
 @pytest.mark.parametrize("write", [(8, 20, 1e-9), (3, 256, 1e-9), (3, 20, 0.0)])
 def test_register_write_out_of_range_fails(tmp_path, write):
     with pytest.raises(BenchError):
-        belq_bench.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=write)
+        loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=write)
 
 
 @pytest.mark.parametrize("m, models", [(8, ["one", "zero", "zero", "zero"]), (7, ["zero", "one", "one", "one"])])
 def test_modulus_latch(tmp_path, m, models):
-    lines = [l.split() for l in belq_bench.modulus_latch(tmp_path, m).read_text().splitlines() if l.startswith("a")]
+    lines = [l.split() for l in loop_preset.modulus_latch(tmp_path, m).read_text().splitlines() if l.startswith("a")]
     assert [fields[0] for fields in lines] == ["alatch3", "alatch2", "alatch1", "alatch0"]
     assert [fields[-1] for fields in lines] == [f"modulus_{name}" for name in models]
 
@@ -486,7 +491,7 @@ def test_modulus_latch(tmp_path, m, models):
 @pytest.mark.parametrize("m", [2, 10])
 def test_modulus_latch_out_of_range_fails(tmp_path, m):
     with pytest.raises(BenchError):
-        belq_bench.modulus_latch(tmp_path, m)
+        loop_preset.modulus_latch(tmp_path, m)
 
 
 # ----------------------------------------------------------------------------
@@ -514,9 +519,9 @@ def fast_ring(tmp_path_factory):
     time = np.arange(0, 60e-9, 5e-12)
     ring = np.where((time * 802.4e6) % 1.0 < 0.5, VDD, 0.0)
     error_ppm = measure.frequency_error_ppm(measure.edge_times(time, ring, VDD / 2), 800e6)
-    loop = belq_bench.model_step(folder, TT_FIT, 0.95, 1000.0, 200, error_ppm=3000.0)
-    nominal = belq_bench.model_step(folder, TT_FIT, 0.95, loop[0], 200)
-    matched = belq_bench.model_step(folder, TT_FIT, 0.95, loop[0], 200, error_ppm=error_ppm)
+    loop = loop_run.model_step(folder, TT_FIT, 0.95, 1000.0, 200, error_ppm=3000.0)
+    nominal = loop_run.model_step(folder, TT_FIT, 0.95, loop[0], 200)
+    matched = loop_run.model_step(folder, TT_FIT, 0.95, loop[0], 200, error_ppm=error_ppm)
     return error_ppm, np.array(loop[:16]), np.array(nominal[:16]), np.array(matched[:16])
 
 
@@ -539,25 +544,25 @@ def test_fast_ring_agrees_with_model_started_alike(fast_ring):
 
 def test_start_error_before_first_reference():
     columns, reference = loop_columns(802.4e6, 0.9, 0.0)
-    assert belq_bench.start_error_ppm(columns, VDD, reference[0] + 12e-9) == pytest.approx(3000.0, abs=10.0)
+    assert loop_measure.start_error_ppm(columns, VDD, reference[0] + 12e-9) == pytest.approx(3000.0, abs=10.0)
     with pytest.raises(measure.MeasureError):
-        belq_bench.start_error_ppm(columns, VDD, 5e-9)
+        loop_measure.start_error_ppm(columns, VDD, 5e-9)
 
 
 def test_next_slope():
     runs = [{"vi": 0.9, "error_ppm": 1000.0}, {"vi": 0.898, "error_ppm": 200.0}]
-    assert belq_bench.next_slope(runs, 5e5) == pytest.approx(4e5)
-    assert belq_bench.next_slope(runs[:1], 5e5) == pytest.approx(5e5)
+    assert loop_preset.next_slope(runs, 5e5) == pytest.approx(4e5)
+    assert loop_preset.next_slope(runs[:1], 5e5) == pytest.approx(5e5)
 
 
 def test_next_slope_skips_close_runs():
     # the preset runs of the extracted ring at tt
     runs = [{"vi": 0.692856, "error_ppm": -2971.47}, {"vi": 0.699511, "error_ppm": 93.63},
             {"vi": 0.699307, "error_ppm": -41.91}]
-    assert belq_bench.next_slope(runs, 4.465e5) == pytest.approx(4.541e5, rel=1e-3)
+    assert loop_preset.next_slope(runs, 4.465e5) == pytest.approx(4.541e5, rel=1e-3)
     close = [{"vi": 0.699511, "error_ppm": 93.63}, {"vi": 0.699307, "error_ppm": -41.91}]
-    assert belq_bench.next_slope(close, 4.465e5) == pytest.approx(4.465e5)
-    assert belq_bench.next_slope(close[::-1], 4.465e5) == pytest.approx(4.465e5)
+    assert loop_preset.next_slope(close, 4.465e5) == pytest.approx(4.465e5)
+    assert loop_preset.next_slope(close[::-1], 4.465e5) == pytest.approx(4.465e5)
 
 
 # ----------------------------------------------------------------------------
@@ -603,9 +608,9 @@ def test_finished_run_without_stop_fails(tmp_path):
 def test_band_guess_from_nearest_band():
     # the extracted ring at ff: 15 and 12 to 14 measured, 11 next
     known = {15: 1265.0, 14: 1097.55, 13: 948.0, 12: 848.4}
-    guess = belq_bench.band_guess(known, 11)
+    guess = loop_fit.band_guess(known, 11)
     assert guess == pytest.approx(1.15 * 848.4 * (1 / 2.0) / (1 / 1.75))
     assert guess > 750.0
-    assert belq_bench.band_guess({15: 1265.0}, 11) == pytest.approx(1.15 * 1265.0 / 2.0)
-    assert belq_bench.band_guess({12: 848.4, 10: 700.0}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
-    assert belq_bench.band_guess({10: 700.0, 12: 848.4}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
+    assert loop_fit.band_guess({15: 1265.0}, 11) == pytest.approx(1.15 * 1265.0 / 2.0)
+    assert loop_fit.band_guess({12: 848.4, 10: 700.0}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
+    assert loop_fit.band_guess({10: 700.0, 12: 848.4}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))

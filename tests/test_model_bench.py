@@ -7,7 +7,7 @@ import sys
 import pytest
 
 import model_bench
-from belq_bench import BenchError
+from bench_common import BenchError
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,85 @@
+# ============================================================================
+# loop_measure.py             Loop figures from the runs' waveforms
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from bench_common import BenchError, LOOP_M, REFERENCE_HZ  # noqa: E402
+from loop_preset import PROBE_PERIODS  # noqa: E402
+
+END_CYCLES = 4
+
+# LMS sign: the pcode write lands on reference edge 2 of the run, the first
+# after the logic's reset release, and the code moves after the first two
+# valid windows on edges 98 and 130
+LMS_UPDATES = (98, 130)
+LMS_FIRST_EDGE = 3
+SIGNALS = {"reference": "v(ref)", "feedback": "v(fb)", "ck_t": "v(ck_t)", "dqs_t": "v(dqs_t)",
+           "ck_c": "v(ck_c)", "dqs_c": "v(dqs_c)", "supply": "i(vdd)"}
+
+
+def start_error_ppm(columns, vdd, before):
+    """The ring's frequency error (ppm) over its periods in the loop run from
+    1 ns to before (s), the first reference edge at the PFD."""
+    edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), vdd / 2)
+    frequency = measure.mean_frequency_hz(edges, 1e-9, before, PROBE_PERIODS)
+    return (frequency / (2 * LOOP_M * REFERENCE_HZ) - 1) * 1e6
+
+
+def offsets_ps(columns, vdd):
+    time = measure.column(columns, "time")
+    reference, offset = measure.paired_offsets(
+        measure.edge_times(time, measure.column(columns, "v(ref)"), vdd / 2),
+        measure.edge_times(time, measure.column(columns, "v(fb)"), vdd / 2), end=time[-1])
+    return reference, offset * 1e12
+
+
+def end_error_ppm(columns, reference, fit, vi_start, vdd, cycles=END_CYCLES, prefix="xtop."):
+    """The ring's free-running frequency error over the last cycles reference
+    cycles (ppm): its mean frequency from ck_t edges, less the fitted gains
+    times the mean moves of vi and vp from vi_start and from vp at the run's
+    start, over N f_ref. Also returns the mean frequency error itself."""
+    if len(reference) < cycles + 1:
+        raise BenchError(f"{len(reference)} reference cycles, {cycles + 1} needed for the end error")
+    time = measure.column(columns, "time")
+    start, stop = float(reference[-cycles - 1]), float(reference[-1])
+    ring_hz = measure.mean_frequency_hz(measure.edge_times(time, measure.column(columns, "v(ck_t)"), vdd / 2),
+                                        start, stop)
+    vi = measure.window_mean(time, measure.column(columns, f"v({prefix}vi)"), start, stop)
+    vp_column = measure.column(columns, f"v({prefix}vp)")
+    vp = measure.window_mean(time, vp_column, start, stop) - vp_column[0]
+    target_hz = 2 * LOOP_M * REFERENCE_HZ
+    control_hz = fit["kvi_mhz_per_v"] * 1e6 * (vi - vi_start) + fit["kvp_mhz_per_v"] * 1e6 * vp
+    return ((ring_hz - control_hz) / target_hz - 1) * 1e6, (ring_hz / target_hz - 1) * 1e6
+
+
+def codes_at(columns, times, vdd):
+    """pcode from the logic's outputs at each time."""
+    time = measure.column(columns, "time")
+    bits = [measure.column(columns, f"v(l_pcode{i})") for i in range(5)]
+    codes = []
+    for t in times:
+        if not time[0] <= t <= time[-1]:
+            raise BenchError(f"no pcode at {t:.4g} s, the run spans {time[0]:.4g} to {time[-1]:.4g} s")
+        codes.append(sum(int(np.interp(t, time, bit) > vdd / 2) << i for i, bit in enumerate(bits)))
+    return codes
+
+
+def update_errors(codes, null, updates=LMS_UPDATES, first=LMS_FIRST_EDGE):
+    """Window ends at which the code does not step by one toward the null,
+    and code changes at any other edge. codes[k] is the code after reference
+    edge k, from edge first on."""
+    errors = 0
+    for k in range(first + 1, len(codes)):
+        before, after = codes[k - 1], codes[k]
+        if k in updates:
+            toward = 1 if before < null else -1 if before > null else 0
+            errors += int(toward == 0 or after - before != toward)
+        else:
+            errors += int(after != before)
+    missing = [k for k in updates if k >= len(codes)]
+    return errors + len(missing)
