@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import band_search  # noqa: E402
 import run_model  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -217,11 +218,14 @@ def plan(rings, bench_params):
         runs[name] = dict(bench_params, ring_table=str(rings[table]["file"]), **params)
         return name
 
-    # cold start at every corner table and at the ring speed extremes
+    # cold start at every corner table and at the ring speed extremes, each
+    # corner's start ending on a band that the search's replica allows
     for corner in CORNERS:
         for m in MODULI:
             name = add(f"cold_{corner}_m{m}", corner, m=m)
             cases.append((f"coldstart_{corner}_m{m}", [name], check_lock))
+            allowed = band_search.search_bands(rings[corner]["table"], m)
+            cases.append((f"search_band_{corner}_m{m}", [name], band_check(allowed)))
     for speed in SPEEDS:
         for m in MODULI:
             name = add(f"speed{speed:g}_m{m}", "tt", m=m, ring_scale=speed)
@@ -244,6 +248,12 @@ def plan(rings, bench_params):
     name = add("stop_relock_off_m8", "tt", m=8, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                stop_after_lock_us=1.0, stop_length_us=5.0, max_us=90)
     cases.append(("reference_stop_relock_off_m8", [name], check_reentry))
+
+    # BAND and PCODE written in lock with the override bit clear
+    for address, register in ((2, "band"), (3, "pcode")):
+        name = add(f"handback_{register}", "tt", m=8, lock_write_us=1.0, lock_write_addr=address,
+                   lock_write_data=0x00, after_lock_us=4.0)
+        cases.append((f"handback_{register}_m8", [name, "cold_tt_m8"], handback_check(address)))
 
     # LMS on with the dither off
     cases.append(("lms_without_dither",
@@ -386,6 +396,46 @@ def check_reentry(runs):
     return None
 
 
+def band_check(allowed):
+    def check(runs):
+        run = runs[0]
+        reason = asserted(run)
+        if reason:
+            return reason
+        band = run["figures"].get("band")
+        if band is None:
+            return f"{run['name']} printed no band"
+        if int(band) not in allowed:
+            return f"the search ended on band {band:g}, the replica allows {' or '.join(map(str, allowed))}"
+        return None
+    return check
+
+
+def handback_check(address):
+    def check(runs):
+        run, plain = runs
+        reason = asserted(run) or asserted(plain) or lock_problem(run)
+        if reason:
+            return reason
+        f = run["figures"]
+        written = [time for time, _, _ in event_values(run, f"write{address}")]
+        first_lock = min([time for time, _, value in event_values(run, "lock") if value == 1], default=math.inf)
+        if len(written) != 1 or written[0] <= first_lock:
+            return f"no single write to address {address} in lock (writes at {written} us)"
+        if f["lock"] != 1 or f["lock_falls"] != 0:
+            return f"lock fell {f['lock_falls']:g} times after the write"
+        if f["loss_of_lock"] != 0:
+            return "loss_of_lock rose after the write"
+        for name in ("band", "pcode"):
+            if f[name] != plain["figures"][name]:
+                return f"{name} {f[name]:g} after the write, {plain['figures'][name]:g} in an undisturbed start"
+            moved = [value for time, _, value in event_values(run, name) if time > first_lock]
+            if moved:
+                return f"{name} moved to {moved} in lock"
+        return None
+    return check
+
+
 def check_lms_without_dither(runs):
     run = runs[0]
     reason = asserted(run) or lock_problem(run)
@@ -512,8 +562,10 @@ def check_calibration_fails(runs):
 def prepare_rings(folder, tables):
     rings = {}
     for corner, path in tables.items():
-        rows = band_rows(read_table(path))
-        rings[corner] = {"rows": rows, "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
+        table = read_table(path)
+        rows = band_rows(table)
+        rings[corner] = {"table": table, "rows": rows,
+                         "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
     return rings
 
 
@@ -589,7 +641,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="folder for the runs")
     args = parser.parse_args(argv)
 
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_"))
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build = Path(args.build or folder / "model_build")
     try:
@@ -597,7 +649,7 @@ def main(argv=None):
         if args.command == "coldstart":
             return coldstart(build, folder, args.table, args.m, params)
         lines, failed, missed, built, figures = run_bench(build, folder, params, args.case)
-    except (BenchError, run_model.ModelError) as error:
+    except (BenchError, band_search.SearchError, run_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -1,11 +1,9 @@
 // ============================================================================
-// belq_band_search.sv         Binary band search weighted by reach
+// belq_band_search.sv         Binary band search scored by reach
 // ============================================================================
 module belq_band_search #(
-  parameter int REACH_NUM     = 5,
-  parameter int REACH_DEN     = 4,
   parameter int SETTLE_CYCLES = 4,
-  parameter int WINDOW_CYCLES = 32
+  parameter int WINDOW_CYCLES = 64
 ) (
   input  logic       clk,
   input  logic       reset_n,
@@ -20,67 +18,83 @@ module belq_band_search #(
 
   localparam int         STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES;
   localparam logic [3:0] BAND_FIRST  = 4'd8;
+  localparam int         UNIT        = 256;
+
+  // Reach of each band from the vi preset, in 1/256 of its preset frequency:
+  // down to vi = 0.5 V and up to vi = 1.2 V, the least of the tt, ss and ff
+  // tables of the extracted ring. The top two bands reach less upward.
+  localparam logic [7:0] REACH_DOWN [16] = '{
+    8'd24, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25,
+    8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd30, 8'd29
+  };
+  localparam logic [7:0] REACH_UP [16] = '{
+    8'd32, 8'd32, 8'd32, 8'd32, 8'd33, 8'd33, 8'd33, 8'd34,
+    8'd33, 8'd34, 8'd33, 8'd33, 8'd34, 8'd34, 8'd31, 8'd28
+  };
 
   logic               busy;
   logic         [1:0] step;
-  logic         [5:0] timer;
+  logic         [6:0] timer;
   logic         [3:0] trial;
   logic         [3:0] best_band;
-  logic        [15:0] best_cost;
-  logic signed [10:0] previous_error;
+  logic signed [20:0] best_score;
+  logic         [7:0] previous_count;
   logic               step_end;
-  logic signed [10:0] error;
-  logic        [15:0] cost;
+  logic signed [20:0] score;
+  logic               fast;
   logic         [3:0] bit_mask;
   logic         [3:0] kept;
   logic         [3:0] step_band;
-  logic        [15:0] step_cost;
-  logic signed [10:0] slowest_error;
-  logic        [15:0] slowest_cost;
+  logic signed [20:0] step_score;
+  logic signed [10:0] slowest_count;
+  logic signed [20:0] slowest_score;
   logic         [3:0] final_band;
 
-  // A fast band must slow down from the vi preset, which reaches less far
-  // than speeding up, so a fast count error weighs REACH_NUM / REACH_DEN
-  // times a slow one. Costs are scaled by REACH_DEN.
-  function automatic logic [15:0] weighted(input logic signed [10:0] count_error);
-    if (count_error > 0) return 16'(count_error) * 16'(REACH_NUM);
-    else                 return 16'(-count_error) * 16'(REACH_DEN);
+  // Margin left at the target on the tighter side, scaled by UNIT times the
+  // window. The band that keeps more of its reach both ways wins, so a lock
+  // point is not placed next to either end of vi.
+  function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [3:0] band_code);
+    int target, down, up;
+    target = UNIT * WINDOW_CYCLES;
+    down   = target - int'(count) * (UNIT - int'(REACH_DOWN[band_code]));
+    up     = int'(count) * (UNIT + int'(REACH_UP[band_code])) - target;
+    return 21'(down < up ? down : up);
   endfunction
 
-  function automatic logic better(input logic [15:0] cost_a, input logic [3:0] band_a,
-                                  input logic [15:0] cost_b, input logic [3:0] band_b);
-    // the slower band wins a tie, because it has more reach upward
-    return cost_a < cost_b || (cost_a == cost_b && band_a < band_b);
+  function automatic logic better(input logic signed [20:0] score_a, input logic [3:0] band_a,
+                                  input logic signed [20:0] score_b, input logic [3:0] band_b);
+    // the slower band wins a tie
+    return score_a > score_b || (score_a == score_b && band_a < band_b);
   endfunction
 
-  // count error of the band on trial, positive when fast
-  assign error    = 11'(signed'({3'b000, window_count})) - 11'sd32;
-  assign cost     = weighted(error);
-  assign step_end = busy && timer == 6'(STEP_CYCLES - 1);
+  // band on trial
+  assign score    = reach_score(11'(window_count), trial);
+  assign fast     = window_count > 8'(WINDOW_CYCLES);
+  assign step_end = busy && timer == 7'(STEP_CYCLES - 1);
   assign bit_mask = 4'b1000 >> step;
-  assign kept     = error > 0 ? trial & ~bit_mask : trial;
+  assign kept     = fast ? trial & ~bit_mask : trial;
 
   // best of the bands tried so far, this one included
   always_comb
-    if (step == 2'd0 || better(cost, trial, best_cost, best_band)) begin
-      step_band = trial;
-      step_cost = cost;
+    if (step == 2'd0 || better(score, trial, best_score, best_band)) begin
+      step_band  = trial;
+      step_score = score;
     end else begin
-      step_band = best_band;
-      step_cost = best_cost;
+      step_band  = best_band;
+      step_score = best_score;
     end
 
   // When bands 8, 4, 2 and 1 were all fast, band 0 is never counted. Its
-  // error is taken by extrapolation from bands 1 and 2.
-  assign slowest_error = (error <<< 1) - previous_error;
-  assign slowest_cost  = weighted(slowest_error);
+  // count is taken by extrapolation from bands 1 and 2.
+  assign slowest_count = (11'(window_count) <<< 1) - 11'(previous_count);
+  assign slowest_score = reach_score(slowest_count, 4'd0);
 
   always_comb
-    if (kept == 4'd0 && better(slowest_cost, 4'd0, step_cost, step_band)) final_band = 4'd0;
-    else                                                                  final_band = step_band;
+    if (kept == 4'd0 && better(slowest_score, 4'd0, step_score, step_band)) final_band = 4'd0;
+    else                                                                    final_band = step_band;
 
   // windows open after the band settles and close at the end of the step
-  assign window_mark = busy && (timer == 6'(SETTLE_CYCLES - 1) || step_end);
+  assign window_mark = busy && (timer == 7'(SETTLE_CYCLES - 1) || step_end);
 
   // next band
   assign band_load = start || (step_end && run);
@@ -99,8 +113,8 @@ module belq_band_search #(
       timer          <= '0;
       trial          <= BAND_FIRST;
       best_band      <= BAND_FIRST;
-      best_cost      <= '0;
-      previous_error <= '0;
+      best_score     <= '0;
+      previous_count <= '0;
     end else if (start) begin
       busy  <= 1'b1;
       step  <= '0;
@@ -114,10 +128,10 @@ module belq_band_search #(
       timer          <= '0;
       trial          <= band_next;
       best_band      <= step_band;
-      best_cost      <= step_cost;
-      previous_error <= error;
+      best_score     <= step_score;
+      previous_count <= window_count;
     end else if (busy) begin
-      timer <= timer + 6'd1;
+      timer <= timer + 7'd1;
     end
 
 endmodule

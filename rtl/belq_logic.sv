@@ -6,8 +6,6 @@ module belq_logic #(
   parameter logic [3:0] MODULUS_RESET = 4'd8,
   parameter logic [3:0] BAND_RESET    = 4'd8,
   parameter logic [5:0] WEIGHT_RESET  = 6'd21,
-  parameter int         REACH_NUM     = 5,
-  parameter int         REACH_DEN     = 4,
   parameter int         UPDATES       = 24,
   parameter int         DELAY_STAGES  = 2
 ) (
@@ -183,10 +181,7 @@ module belq_logic #(
     .acknowledge       (acknowledge)
   );
 
-  belq_band_search #(
-    .REACH_NUM    (REACH_NUM),
-    .REACH_DEN    (REACH_DEN)
-  ) u_band_search (
+  belq_band_search u_band_search (
     .clk          (ref_clk),
     .reset_n      (reset_n),
     .start        (search_start),

@@ -65,6 +65,8 @@ module belq_registers #(
   logic write_pcode;
   logic write_target;
   logic write_status;
+  logic load_band;
+  logic load_pcode;
   logic modulus_legal;
   logic error;
 
@@ -108,13 +110,20 @@ module belq_registers #(
 
   assign modulus_change = write_modulus && modulus_legal && reg_wdata[3:0] != modulus;
 
+  // A BAND or PCODE write in the auto sequence loads its value only with the
+  // override bit set. With the bit clear it hands the choice back to the
+  // logic and must not disturb a locked loop. In manual mode the registers
+  // drive the loop, so every write loads.
+  assign load_band  = write_band && (reg_wdata[7] || !auto_sequence);
+  assign load_pcode = write_pcode && (reg_wdata[7] || !auto_sequence);
+
   // BAND, which the band search also loads unless overridden
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       band          <= BAND_RESET;
       band_override <= 1'b0;
     end else if (write_band) begin
-      band          <= reg_wdata[3:0];
+      if (load_band) band <= reg_wdata[3:0];
       band_override <= reg_wdata[7];
     end else if (band_load && !band_override) begin
       band <= band_next;
@@ -132,7 +141,7 @@ module belq_registers #(
 
   // strobes
   assign control_write = write_control;
-  assign pcode_write   = write_pcode;
+  assign pcode_write   = load_pcode;
   assign pcode_value   = reg_wdata[4:0];
   assign clear_loss    = write_status && reg_wdata[STATUS_LOSS];
   assign clear_failure = write_status && reg_wdata[STATUS_CAL_FAILED];

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ============================================================================
+# band_search.py              Replica of the logic's band search decision
+# ============================================================================
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL  = ROOT / "rtl" / "belq_band_search.sv"
+
+FREF_MHZ      = 50.0
+VI_PRESET     = 0.85
+VP_REST       = 0.85
+VI_ENDS       = (0.5, 1.2)
+WINDOW_CYCLES = 64
+UNIT          = 256
+BAND_FIRST    = 8
+STEPS         = 4
+
+# reach from the preset in 1/UNIT of the preset frequency, as in the RTL
+REACH_DOWN = (24, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 30, 29)
+REACH_UP   = (32, 32, 32, 32, 33, 33, 33, 34, 33, 34, 33, 33, 34, 34, 31, 28)
+
+
+class SearchError(RuntimeError):
+    """A table or count that the search cannot be replayed on."""
+
+
+# ----------------------------------------------------------------------------
+# Reach constants
+# ----------------------------------------------------------------------------
+def reach_constants(tables):
+    """Per band, the least reach down and up over the tables, floored to 1/UNIT."""
+    down, up = [], []
+    for band in range(16):
+        lows, highs = [], []
+        for table in tables:
+            try:
+                low, preset, high = (table[(band, vi, VP_REST)] for vi in (VI_ENDS[0], VI_PRESET, VI_ENDS[1]))
+            except KeyError:
+                raise SearchError(f"band {band} lacks a vi point at vp = {VP_REST}") from None
+            if not 0 < low < preset < high:
+                raise SearchError(f"band {band} does not rise with vi: {low}, {preset}, {high}")
+            lows.append(1.0 - low / preset)
+            highs.append(high / preset - 1.0)
+        down.append(math.floor(UNIT * min(lows)))
+        up.append(math.floor(UNIT * min(highs)))
+    return tuple(down), tuple(up)
+
+
+def rtl_constants(path=RTL):
+    """REACH_DOWN, REACH_UP and WINDOW_CYCLES as written in the RTL."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("REACH_DOWN", "REACH_UP"):
+        match = re.search(name + r"\s*\[16\]\s*=\s*'\{([^}]*)\}", text)
+        if not match:
+            raise SearchError(f"{path}: no {name}")
+        numbers = re.findall(r"8'd(\d+)", match.group(1))
+        if len(numbers) != 16:
+            raise SearchError(f"{path}: {name} has {len(numbers)} values, not 16")
+        values[name] = tuple(int(n) for n in numbers)
+    match = re.search(r"parameter int WINDOW_CYCLES\s*=\s*(\d+)", text)
+    if not match:
+        raise SearchError(f"{path}: no WINDOW_CYCLES")
+    values["WINDOW_CYCLES"] = int(match.group(1))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Decision
+# ----------------------------------------------------------------------------
+def reach_score(count, band):
+    target = UNIT * WINDOW_CYCLES
+    down = target - count * (UNIT - REACH_DOWN[band])
+    up = count * (UNIT + REACH_UP[band]) - target
+    return min(down, up)
+
+
+def better(score_a, band_a, score_b, band_b):
+    return score_a > score_b or (score_a == score_b and band_a < band_b)
+
+
+def readings(value):
+    """Whole counts a window of real count value can read."""
+    if not (value >= 0 and math.isfinite(value)):
+        raise SearchError(f"window count {value}")
+    low = math.floor(value)
+    if value - low < 1e-9:
+        return [low % 256]
+    return [low % 256, (low + 1) % 256]
+
+
+def preset_counts(table, m):
+    """Real feedback count of each band in one window at the vi preset."""
+    if not 4 <= m <= 8:
+        raise SearchError(f"M = {m} is outside 4 to 8")
+    target = 2 * m * FREF_MHZ
+    counts = {}
+    for band in range(16):
+        frequency = table.get((band, VI_PRESET, VP_REST))
+        if frequency is None:
+            raise SearchError(f"band {band} has no point at vi = {VI_PRESET}, vp = {VP_REST}")
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise SearchError(f"band {band} runs at {frequency} MHz")
+        counts[band] = WINDOW_CYCLES * frequency / target
+    return counts
+
+
+def end_bands(counts):
+    """Bands the search ends on over every reading of every window."""
+    ends = set()
+
+    def walk(step, trial, best, previous):
+        for count in readings(counts[trial]):
+            score = reach_score(count, trial)
+            if step == 0 or better(score, trial, *best):
+                here = (score, trial)
+            else:
+                here = best
+            mask = 8 >> step
+            kept = trial & ~mask if count > WINDOW_CYCLES else trial
+            if step == STEPS - 1:
+                final = here[1]
+                if kept == 0 and better(reach_score(2 * count - previous, 0), 0, *here):
+                    final = 0
+                ends.add(final)
+            else:
+                walk(step + 1, kept | (mask >> 1), here, count)
+
+    walk(0, BAND_FIRST, None, 0)
+    return sorted(ends)
+
+
+def search_bands(table, m):
+    """Sorted bands the logic's search can end on for the ring table at M."""
+    return end_bands(preset_counts(table, m))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bands the logic's band search can end on")
+    parser.add_argument("tables", nargs="+", help="ring tables as written by vco_sweep")
+    args = parser.parse_args(argv)
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import run_logic_bench
+    try:
+        for path in args.tables:
+            table = run_logic_bench.read_table(path)
+            bands = {m: search_bands(table, m) for m in range(4, 9)}
+            print(f"{Path(path).name}: " + ", ".join(f"M = {m} band {' or '.join(map(str, b))}"
+                                                     for m, b in bands.items()))
+    except (SearchError, run_logic_bench.BenchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
