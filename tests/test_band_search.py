@@ -1,0 +1,153 @@
+# ============================================================================
+# test_band_search.py         Replica of the logic's band search
+# ============================================================================
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import band_search  # noqa: E402
+import run_logic_bench  # noqa: E402
+
+
+def table_of(preset, low=0.9, high=1.14):
+    """Ring table with the given preset frequency (MHz) of each band."""
+    table = {}
+    for band, frequency in preset.items():
+        table[(band, 0.5, 0.85)] = low * frequency
+        table[(band, 0.85, 0.85)] = frequency
+        table[(band, 1.2, 0.85)] = high * frequency
+    return table
+
+
+def bands_around(target_11, target_12):
+    """Band 11 and 12 at the given frequencies, every other band 10% apart."""
+    preset = {band: 750.0 * 1.1 ** (band - 11) for band in range(16)}
+    preset[11], preset[12] = target_11, target_12
+    preset[13] = 1.1 * target_12
+    return table_of(preset)
+
+
+# ----------------------------------------------------------------------------
+# Decision
+# ----------------------------------------------------------------------------
+def test_known_band():
+    # At M = 8, band 11 counts 60 and band 12 counts 68 in 64 cycles. Band 11
+    # keeps 956/16384 of its reach upward, band 12 676/16384 downward.
+    assert band_search.reach_score(60, 11) == 956
+    assert band_search.reach_score(68, 12) == 676
+    assert band_search.search_bands(bands_around(750.0, 850.0), 8) == [11]
+
+
+def test_count_on_either_side_gives_both_bands():
+    # Band 12 counts 66.5: a reading of 66 keeps 1138 and beats band 11,
+    # a reading of 67 keeps 907 and loses to it.
+    assert band_search.reach_score(66, 12) == 1138
+    assert band_search.reach_score(67, 12) == 907
+    assert band_search.search_bands(bands_around(750.0, 831.25), 8) == [11, 12]
+
+
+def test_equal_count_errors_either_side():
+    # Bands 11 and 12 count 58 and 70: 6 counts slow keeps 378 upward, 6
+    # counts fast keeps 214 downward, so the slower band wins.
+    assert band_search.reach_score(58, 11) == 378
+    assert band_search.reach_score(70, 12) == 214
+    assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [11]
+
+
+def test_band_zero_by_extrapolation():
+    # Every probed band is fast at M = 4; band 0 counts about 71.3 from bands 1 and 2.
+    preset = {band: 445.5 * 1.1 ** band for band in range(16)}
+    counts = band_search.preset_counts(table_of(preset), 4)
+    assert counts[1] == pytest.approx(78.408)
+    assert band_search.search_bands(table_of(preset), 4) == [0]
+
+
+def test_tie_goes_to_the_slower_band_in_both_orders():
+    assert band_search.better(100, 3, 100, 4)
+    assert not band_search.better(100, 4, 100, 3)
+    assert band_search.better(101, 4, 100, 3)
+    assert not band_search.better(100, 3, 101, 4)
+
+
+def test_readings():
+    assert band_search.readings(60.0) == [60]
+    assert band_search.readings(66.5) == [66, 67]
+    assert band_search.readings(256.5) == [0, 1]
+
+
+# ----------------------------------------------------------------------------
+# Reach constants
+# ----------------------------------------------------------------------------
+def test_reach_takes_the_least_of_the_tables_in_both_orders():
+    narrow = table_of({band: 500.0 for band in range(16)}, low=0.92, high=1.10)
+    wide = table_of({band: 500.0 for band in range(16)}, low=0.88, high=1.16)
+    for order in ((narrow, wide), (wide, narrow)):
+        down, up = band_search.reach_constants(order)
+        assert down == (math.floor(256 * 0.08 + 1e-9),) * 16
+        assert up == (math.floor(256 * 0.10 + 1e-9),) * 16
+
+
+def test_rtl_constants_match_the_replica_and_the_tables(cases):
+    rtl = band_search.rtl_constants()
+    assert rtl["REACH_DOWN"] == band_search.REACH_DOWN
+    assert rtl["REACH_UP"] == band_search.REACH_UP
+    assert rtl["WINDOW_CYCLES"] == band_search.WINDOW_CYCLES
+    tables = [run_logic_bench.read_table(cases / f"ring_table_{c}.csv") for c in ("tt", "ss", "ff")]
+    assert band_search.reach_constants(tables) == (band_search.REACH_DOWN, band_search.REACH_UP)
+
+
+def test_corner_tables_known_bands(cases):
+    table = run_logic_bench.read_table(cases / "ring_table_ff.csv")
+    assert band_search.search_bands(table, 8) == [11]
+    assert band_search.search_bands(table, 4) == [2]
+
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+def test_missing_preset_point_fails():
+    table = bands_around(750.0, 850.0)
+    del table[(5, 0.85, 0.85)]
+    with pytest.raises(band_search.SearchError):
+        band_search.search_bands(table, 8)
+
+
+@pytest.mark.parametrize("value", [math.nan, -10.0, 0.0, math.inf])
+def test_bad_frequency_fails(value):
+    table = bands_around(750.0, 850.0)
+    table[(9, 0.85, 0.85)] = value
+    with pytest.raises(band_search.SearchError):
+        band_search.search_bands(table, 8)
+
+
+@pytest.mark.parametrize("m", [3, 9])
+def test_modulus_outside_the_plan_fails(m):
+    with pytest.raises(band_search.SearchError):
+        band_search.search_bands(bands_around(750.0, 850.0), m)
+
+
+def test_falling_band_fails_the_reach():
+    table = bands_around(750.0, 850.0)
+    table[(4, 1.2, 0.85)] = 0.5 * table[(4, 0.85, 0.85)]
+    with pytest.raises(band_search.SearchError):
+        band_search.reach_constants([table])
+
+
+def test_garbled_rtl_fails(tmp_path):
+    text = band_search.RTL.read_text().replace("8'd24, ", "", 1)
+    path = tmp_path / "belq_band_search.sv"
+    path.write_text(text)
+    with pytest.raises(band_search.SearchError):
+        band_search.rtl_constants(path)
+
+
+def test_garbled_table_file_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("corner,band,vi,vp,freq_mhz\ntt,0,0.85,0.85,fast\n")
+    with pytest.raises(run_logic_bench.BenchError):
+        band_search.search_bands(run_logic_bench.read_table(path), 8)
+    assert band_search.main([str(path)]) == 1
