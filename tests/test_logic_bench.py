@@ -219,3 +219,42 @@ def test_search_before_the_bias_is_an_assertion(bench_folder, capsys):
     assert status == 1
     assert "before the bias was ready" in captured.err
     assert "lock_time_us = nan" in captured.out
+
+
+# ----------------------------------------------------------------------------
+# Band and hand-back checks
+# ----------------------------------------------------------------------------
+def figures_run(name, events=(), **figures):
+    base = {"lock_time_us": 31.85, "band": 11, "pcode": 16, "lock": 1, "loss_of_lock": 0, "lock_falls": 0}
+    base.update(figures)
+    return {"name": name, "assertions": [], "figures": base, "events": list(events)}
+
+
+@pytest.mark.parametrize("band, allowed, passes", [(11, [11], True), (12, [11, 12], True), (12, [11], False),
+                                                   (10, [11, 12], False)])
+def test_band_check_against_the_replica(band, allowed, passes):
+    assert (bench.band_check(allowed)([figures_run("cold", band=band)]) is None) == passes
+
+
+def test_band_check_without_a_band_fails():
+    run = figures_run("cold")
+    del run["figures"]["band"]
+    assert bench.band_check([11])([run]) is not None
+
+
+LOCKED = [(31.85, 1591, "lock", 1), (32.88, 1642, "write2", 0)]
+
+
+@pytest.mark.parametrize("events, figures, passes", [
+    (LOCKED, {}, True),
+    (LOCKED, {"lock_falls": 1}, False),
+    (LOCKED, {"loss_of_lock": 1}, False),
+    (LOCKED, {"band": 0}, False),
+    (LOCKED + [(33.0, 1650, "band", 0), (33.1, 1655, "band", 11)], {}, False),
+    (LOCKED + [(33.0, 1650, "pcode", 0), (33.1, 1655, "pcode", 16)], {}, False),
+    ([(31.85, 1591, "lock", 1)], {}, False),
+    ([(30.0, 1500, "write2", 0), (31.85, 1591, "lock", 1)], {}, False),
+])
+def test_handback_check(events, figures, passes):
+    runs = [figures_run("handback", events, **figures), figures_run("plain")]
+    assert (bench.handback_check(2)(runs) is None) == passes
