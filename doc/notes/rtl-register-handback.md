@@ -1,0 +1,9 @@
+# BAND and PCODE writes that hand the choice back
+
+A write of BAND or PCODE used to load its value whatever the override bit, so handing the band back to the search with BAND = 0x00 applied band 0 at once. In lock at tt, M = 8, band 14 and pcode 16, the next window counted far below 32, lock fell and the sequence searched again. PCODE = 0x00 set code 0, where the loop has no phase margin. The logic bench cases handback_band_m8 and handback_pcode_m8 failed on the register block of commit dd65ae6 ("lock fell 1 times after the write" and "pcode 0 after the write, 16 in an undisturbed start").
+
+In the auto sequence a write now loads the band or the code only with bit 7 set, and with bit 7 clear it changes the override bit alone. Both cases then pass: lock stays high, loss_of_lock stays low, and band and code keep their values.
+
+In manual mode (CTRL.auto clear) every write still loads, because the registers drive the loop there and nothing else sets the code. The loop bench's LMS sign runs rely on this: they write the start code to PCODE with bit 7 clear in manual mode and check that the LMS starts from it.
+
+Seen in `python3 model/run_logic_bench.py bench --case handback_band_m8 --case handback_pcode_m8` on a copy with the old register block, and in the whole bench on commit fbfeb0d.
