@@ -7,7 +7,7 @@ BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth layout layout-plot model model-studies model-bench logic-bench loop loop-full vco phases plots test check signoff bench-times clean
+.PHONY: all lint synth layout layout-plot model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases plots test check signoff bench-times clean
 
 all: lint synth layout model plots
 
@@ -73,6 +73,14 @@ model-bench:
 logic-bench:
 	$(PYTHON) scripts/logic_reset.py
 	$(PYTHON) model/run_logic_bench.py bench
+
+# The extracted ring's bands at -40 and 105 C at each corner, outside CI
+# (about 15 CPU minutes). Writes tests/cases/ring_temperature_*.csv.
+temperature-tables: layout
+	mkdir -p $(BUILD)/temperature
+	signoff extract signoff/ring_core.toml ring_core
+	$(PYTHON) scripts/temperature_tables.py --extracted build/extracted/ring_core.spice \
+	  --workdir $(abspath $(BUILD)/temperature/runs)
 
 # the whole transistor loop to lock at one corner, outside CI (about 45 CPU minutes at tt)
 loop-full:

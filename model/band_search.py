@@ -21,8 +21,8 @@ BAND_FIRST    = 8
 STEPS         = 4
 
 # reach from the preset in 1/UNIT of the preset frequency, as in the RTL
-REACH_DOWN = (24, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 25, 30, 29)
-REACH_UP   = (32, 32, 32, 32, 33, 33, 33, 34, 33, 34, 33, 33, 34, 34, 31, 28)
+REACH_DOWN = (20, 20, 20, 20, 20, 21, 21, 21, 20, 20, 20, 20, 20, 20, 24, 23)
+REACH_UP   = (28, 28, 28, 28, 28, 29, 29, 29, 28, 28, 28, 28, 27, 27, 28, 26)
 
 
 class SearchError(RuntimeError):
@@ -33,7 +33,10 @@ class SearchError(RuntimeError):
 # Reach constants
 # ----------------------------------------------------------------------------
 def reach_constants(tables):
-    """Per band, the least reach down and up over the tables, floored to 1/UNIT."""
+    """Per band, the least reach down and up over the tables, floored to 1/UNIT.
+
+    Each table gives the reach from its own preset frequency, as the search
+    counts the preset at the temperature the loop then locks at."""
     down, up = [], []
     for band in range(16):
         lows, highs = [], []
@@ -46,6 +49,8 @@ def reach_constants(tables):
                 raise SearchError(f"band {band} does not rise with vi: {low}, {preset}, {high}")
             lows.append(1.0 - low / preset)
             highs.append(high / preset - 1.0)
+        if not lows:
+            raise SearchError("no tables")
         down.append(math.floor(UNIT * min(lows)))
         up.append(math.floor(UNIT * min(highs)))
     return tuple(down), tuple(up)
@@ -56,10 +61,10 @@ def rtl_constants(path=RTL):
     text = Path(path).read_text()
     values = {}
     for name in ("REACH_DOWN", "REACH_UP"):
-        match = re.search(name + r"\s*\[16\]\s*=\s*'\{([^}]*)\}", text)
+        match = re.search(r"localparam int " + name + r"\s*\[16\]\s*=\s*'\{([^}]*)\}", text)
         if not match:
             raise SearchError(f"{path}: no {name}")
-        numbers = re.findall(r"8'd(\d+)", match.group(1))
+        numbers = re.findall(r"-?\d+", match.group(1))
         if len(numbers) != 16:
             raise SearchError(f"{path}: {name} has {len(numbers)} values, not 16")
         values[name] = tuple(int(n) for n in numbers)

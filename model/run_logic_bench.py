@@ -31,6 +31,10 @@ SPEEDS       = (0.6, 1.45)
 REACH_RATIOS = (1.08, 1.10, 1.12, 1.14)
 VI_WINDOW    = (0.55, 1.15)
 VI_RANGE     = (0.5, 1.2)
+TEMPERATURES = (-40, 105)
+DRIFT_CORNERS = ("ss", "ff")
+DRIFT_MODULI  = (4, 8)
+DRIFT_RAMP_US = 50.0
 WORKERS      = 2
 
 # Cases that fail on the present ring tables, kept as they are with their
@@ -41,6 +45,9 @@ LISTED_MISSES = {
                              "vi = 1.2 V, short of 800 MHz",
     "vi_at_range_end": "on the extracted ring's tt table the 0.85 speed step is held at vi = 1.169 V, so vi "
                        "never reaches the end of its range",
+    "temperature_drift_ff_m8_from-40": "at ff the search counts 800 MHz between bands 11 and 12 at -40 C and takes "
+                                       "band 11, which reaches only 772 MHz at vi = 1.2 V at 105 C; one count at "
+                                       "an unknown temperature cannot tell the two apart",
 }
 
 # The integral pump as built, 4.375 uA into C_I, against the model's default
@@ -90,6 +97,62 @@ def read_table(path):
             raise BenchError(f"{path}: row {number} has frequency {value}")
         table[point] = value
     return table
+
+
+def read_temperatures(path):
+    """Tables {temperature: {(band, vi, vp): MHz}} of a temperature_tables CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no temperature table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    missing = [c for c in ("temp_c", "band", "vi", "vp", "freq_mhz") if c not in rows[0]]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    tables = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            temperature = int(row["temp_c"])
+            point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
+            value = float(row["freq_mhz"])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise BenchError(f"{path}: row {number} has frequency {value}")
+        tables.setdefault(temperature, {})[point] = value
+    if set(tables) != set(TEMPERATURES):
+        raise BenchError(f"{path}: temperatures {sorted(tables)}, not {list(TEMPERATURES)}")
+    return tables
+
+
+def temperature_rows(table, corner_rows):
+    """Band rows at one temperature, each band's Kv_p / f taken from the corner table."""
+    rows = {}
+    for band in range(16):
+        try:
+            points = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
+        except KeyError:
+            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
+        if not points[0] < points[1] < points[2]:
+            raise BenchError(f"band {band} does not rise with vi: {points}")
+        rows[band] = (*points, corner_rows[band][3])
+    return rows
+
+
+def drift_speed(start, finish, bands):
+    """Ring speed at the far temperature end against the start, for a model
+    ring that is scaled as a whole: the measured ratio at the end of vi toward
+    which the lock point moves, the furthest from 1 over the given bands."""
+    ratios = []
+    for band in bands:
+        slower = finish[(band, VI_POINTS[1], VP_REST)] < start[(band, VI_POINTS[1], VP_REST)]
+        end = VI_POINTS[2] if slower else VI_POINTS[0]
+        ratios.append(finish[(band, end, VP_REST)] / start[(band, end, VP_REST)])
+    if not ratios:
+        raise BenchError("no band to take the drift from")
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
 
 
 def band_rows(table):
@@ -296,6 +359,21 @@ def plan(rings, bench_params):
     cases.append(("vi_at_range_end_step0.8",
                   [add("vi_end_step08", "tt", m=8, vi_max=1.2, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                        speed_step_us=1.0, speed_ramp_us=10.0, speed_step=0.8, max_us=50)], check_vi_end))
+
+    # Lock at one end of the junction's temperature range and ramp the ring
+    # over 50 us to its speed at the other end. The pumps stop at the ends of
+    # the control range, so a lock point without the reach loses lock.
+    for corner in DRIFT_CORNERS:
+        for m in DRIFT_MODULI:
+            for start, finish in (TEMPERATURES, TEMPERATURES[::-1]):
+                tables = rings[corner]["temperatures"]
+                bands = band_search.search_bands(tables[start], m)
+                speed = drift_speed(tables[start], tables[finish], bands)
+                label = f"{corner}_m{m}_from{start}"
+                name = add(f"drift_{label}", f"{corner}_{start}", m=m, vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                           speed_step_us=1.0, speed_ramp_us=DRIFT_RAMP_US, speed_step=f"{speed:.6f}",
+                           max_us=LOCK_LIMIT + DRIFT_RAMP_US + 10.0)
+                cases.append((f"temperature_drift_{label}", [name], check_drift))
 
     # 23, 24 and 25 updates
     cases.append(("freeze_update_count",
@@ -530,6 +608,23 @@ def check_vi_end(runs):
     return None
 
 
+def check_drift(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    ramp = [value for _, _, value in event_values(run, "speed_change")]
+    if ramp != [1, 0]:
+        return "the ring's speed ramp did not run to its end"
+    if f["lock"] != 1 or f["lock_falls"] != 0 or f["loss_of_lock"] != 0:
+        first_lock = min(time for time, _, value in event_values(run, "lock") if value == 1)
+        locked_band = [value for time, _, value in event_values(run, "band") if time <= first_lock][-1]
+        return (f"lock fell {f['lock_falls']:g} times from band {locked_band}, vi reached "
+                f"{f['vi_min']:.3f} to {f['vi_max']:.3f} V")
+    return None
+
+
 def check_freeze(runs):
     for run in runs:
         reason = asserted(run) or lock_problem(run)
@@ -559,13 +654,22 @@ def check_calibration_fails(runs):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def prepare_rings(folder, tables):
+def prepare_rings(folder, tables, temperatures=None):
+    """Model rings of the corner tables and of each corner's temperature ends."""
     rings = {}
     for corner, path in tables.items():
         table = read_table(path)
         rows = band_rows(table)
         rings[corner] = {"table": table, "rows": rows,
                          "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
+    for corner, path in (temperatures or {}).items():
+        ends = read_temperatures(path)
+        rings[corner]["temperatures"] = ends
+        for temperature, table in ends.items():
+            rows = temperature_rows(table, rings[corner]["rows"])
+            rings[f"{corner}_{temperature}"] = {
+                "table": table, "rows": rows,
+                "file": write_ring_file(rows, Path(folder) / f"ring_{corner}_{temperature}.txt")}
     return rings
 
 
@@ -610,7 +714,8 @@ def count_cases(text):
 def run_bench(build, out, params, only=None):
     binary = run_model.build(build)
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS})
+    rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS},
+                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in DRIFT_CORNERS})
     runs, cases = plan(rings, dict(BENCH_PARAMS, **params))
     if only:
         cases = [case for case in cases if case[0] in only]

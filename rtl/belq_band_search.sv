@@ -20,16 +20,15 @@ module belq_band_search #(
   localparam logic [3:0] BAND_FIRST  = 4'd8;
   localparam int         UNIT        = 256;
 
-  // Reach of each band from the vi preset, in 1/256 of its preset frequency:
-  // down to vi = 0.5 V and up to vi = 1.2 V, the least of the tt, ss and ff
-  // tables of the extracted ring. The top two bands reach less upward.
-  localparam logic [7:0] REACH_DOWN [16] = '{
-    8'd24, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25,
-    8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd25, 8'd30, 8'd29
+  // Reach of each band from the vi preset, in 1/256 of the preset frequency
+  // at the same temperature, down to vi = 0.5 V and up to vi = 1.2 V: the
+  // least over the tt, ss and ff tables of the extracted ring at -40 C, the
+  // corner's own temperature and 105 C.
+  localparam int REACH_DOWN [16] = '{
+    20, 20, 20, 20, 20, 21, 21, 21, 20, 20, 20, 20, 20, 20, 24, 23
   };
-  localparam logic [7:0] REACH_UP [16] = '{
-    8'd32, 8'd32, 8'd32, 8'd32, 8'd33, 8'd33, 8'd33, 8'd34,
-    8'd33, 8'd34, 8'd33, 8'd33, 8'd34, 8'd34, 8'd31, 8'd28
+  localparam int REACH_UP [16] = '{
+    28, 28, 28, 28, 28, 29, 29, 29, 28, 28, 28, 28, 27, 27, 28, 26
   };
 
   logic               busy;
@@ -56,8 +55,8 @@ module belq_band_search #(
   function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [3:0] band_code);
     int target, down, up;
     target = UNIT * WINDOW_CYCLES;
-    down   = target - int'(count) * (UNIT - int'(REACH_DOWN[band_code]));
-    up     = int'(count) * (UNIT + int'(REACH_UP[band_code])) - target;
+    down   = target - int'(count) * (UNIT - REACH_DOWN[band_code]);
+    up     = int'(count) * (UNIT + REACH_UP[band_code]) - target;
     return 21'(down < up ? down : up);
   endfunction
 

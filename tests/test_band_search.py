@@ -36,25 +36,25 @@ def bands_around(target_11, target_12):
 # ----------------------------------------------------------------------------
 def test_known_band():
     # At M = 8, band 11 counts 60 and band 12 counts 68 in 64 cycles. Band 11
-    # keeps 956/16384 of its reach upward, band 12 676/16384 downward.
-    assert band_search.reach_score(60, 11) == 956
-    assert band_search.reach_score(68, 12) == 676
+    # keeps 656/16384 of its reach upward, band 12 336/16384 downward.
+    assert band_search.reach_score(60, 11) == 656
+    assert band_search.reach_score(68, 12) == 336
     assert band_search.search_bands(bands_around(750.0, 850.0), 8) == [11]
 
 
 def test_count_on_either_side_gives_both_bands():
-    # Band 12 counts 66.5: a reading of 66 keeps 1138 and beats band 11,
-    # a reading of 67 keeps 907 and loses to it.
-    assert band_search.reach_score(66, 12) == 1138
-    assert band_search.reach_score(67, 12) == 907
+    # Band 12 counts 66.5: a reading of 66 keeps 808 and beats band 11,
+    # a reading of 67 keeps 572 and loses to it.
+    assert band_search.reach_score(66, 12) == 808
+    assert band_search.reach_score(67, 12) == 572
     assert band_search.search_bands(bands_around(750.0, 831.25), 8) == [11, 12]
 
 
 def test_equal_count_errors_either_side():
-    # Bands 11 and 12 count 58 and 70: 6 counts slow keeps 378 upward, 6
-    # counts fast keeps 214 downward, so the slower band wins.
-    assert band_search.reach_score(58, 11) == 378
-    assert band_search.reach_score(70, 12) == 214
+    # Bands 11 and 12 count 58 and 70: 6 counts slow keeps 88 upward, 6
+    # counts fast leaves band 12 136 short downward, so the slower band wins.
+    assert band_search.reach_score(58, 11) == 88
+    assert band_search.reach_score(70, 12) == -136
     assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [11]
 
 
@@ -82,6 +82,11 @@ def test_readings():
 # ----------------------------------------------------------------------------
 # Reach constants
 # ----------------------------------------------------------------------------
+def test_no_tables_fail():
+    with pytest.raises(band_search.SearchError):
+        band_search.reach_constants([])
+
+
 def test_reach_takes_the_least_of_the_tables_in_both_orders():
     narrow = table_of({band: 500.0 for band in range(16)}, low=0.92, high=1.10)
     wide = table_of({band: 500.0 for band in range(16)}, low=0.88, high=1.16)
@@ -96,7 +101,11 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
     assert rtl["REACH_DOWN"] == band_search.REACH_DOWN
     assert rtl["REACH_UP"] == band_search.REACH_UP
     assert rtl["WINDOW_CYCLES"] == band_search.WINDOW_CYCLES
-    tables = [run_logic_bench.read_table(cases / f"ring_table_{c}.csv") for c in ("tt", "ss", "ff")]
+    tables = []
+    for corner in ("tt", "ss", "ff"):
+        tables.append(run_logic_bench.read_table(cases / f"ring_table_{corner}.csv"))
+        tables += run_logic_bench.read_temperatures(cases / f"ring_temperature_{corner}.csv").values()
+    assert len(tables) == 9
     assert band_search.reach_constants(tables) == (band_search.REACH_DOWN, band_search.REACH_UP)
 
 
@@ -138,7 +147,7 @@ def test_falling_band_fails_the_reach():
 
 
 def test_garbled_rtl_fails(tmp_path):
-    text = band_search.RTL.read_text().replace("8'd24, ", "", 1)
+    text = band_search.RTL.read_text().replace("20, 20, 20, 20, 20, 21", "20, 20, 20, 20, 21", 1)
     path = tmp_path / "belq_band_search.sv"
     path.write_text(text)
     with pytest.raises(band_search.SearchError):
