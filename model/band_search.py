@@ -145,9 +145,23 @@ def search_bands(table, m):
     return end_bands(preset_counts(table, m))
 
 
+def drift_margin(tables, band, m):
+    """Least margin in percent by which the band keeps the target within its
+    vi range in every one of the tables (one a temperature)."""
+    target = 2 * m * FREF_MHZ
+    try:
+        low = max(table[(band, VI_ENDS[0], VP_REST)] for table in tables)
+        high = min(table[(band, VI_ENDS[1], VP_REST)] for table in tables)
+    except KeyError:
+        raise SearchError(f"band {band} lacks a vi end point") from None
+    return 100.0 * min(target / low - 1.0, high / target - 1.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bands the logic's band search can end on")
-    parser.add_argument("tables", nargs="+", help="ring tables as written by vco_sweep")
+    parser.add_argument("tables", nargs="*", help="ring tables as written by vco_sweep")
+    parser.add_argument("--drift", action="append", default=[], metavar="CSV",
+                        help="temperature table: bands searched at each end and their margin at both ends")
     args = parser.parse_args(argv)
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     import run_logic_bench
@@ -157,6 +171,13 @@ def main(argv=None):
             bands = {m: search_bands(table, m) for m in range(4, 9)}
             print(f"{Path(path).name}: " + ", ".join(f"M = {m} band {' or '.join(map(str, b))}"
                                                      for m, b in bands.items()))
+        for path in args.drift:
+            ends = run_logic_bench.read_temperatures(path)
+            for m in range(4, 9):
+                for start in sorted(ends):
+                    found = [f"band {band} {drift_margin(list(ends.values()), band, m):+.1f}%"
+                             for band in search_bands(ends[start], m)]
+                    print(f"{Path(path).name}: M = {m} searched at {start} C: {', '.join(found)}")
     except (SearchError, run_logic_bench.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

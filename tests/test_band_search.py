@@ -160,3 +160,24 @@ def test_garbled_table_file_fails(tmp_path):
     with pytest.raises(run_logic_bench.BenchError):
         band_search.search_bands(run_logic_bench.read_table(path), 8)
     assert band_search.main([str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Margin over temperature
+# ----------------------------------------------------------------------------
+def test_drift_margin_takes_the_worse_end_in_both_orders():
+    # band 0 at 400 MHz target: 360 to 456 MHz cold, 380 to 420 MHz hot
+    cold = table_of({0: 400.0}, low=0.90, high=1.14)
+    hot = table_of({0: 400.0}, low=0.95, high=1.05)
+    for order in ((cold, hot), (hot, cold)):
+        assert band_search.drift_margin(order, 0, 4) == pytest.approx(100 * (400 / 380 - 1))
+    short = table_of({0: 380.0}, low=0.90, high=1.04)
+    assert band_search.drift_margin([cold, short], 0, 4) == pytest.approx(100 * (380 * 1.04 / 400 - 1))
+    assert band_search.drift_margin([cold, short], 0, 4) < 0
+
+
+def test_drift_margin_without_an_end_fails():
+    table = table_of({0: 400.0})
+    del table[(0, 1.2, 0.85)]
+    with pytest.raises(band_search.SearchError):
+        band_search.drift_margin([table], 0, 4)
