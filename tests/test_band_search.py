@@ -166,11 +166,12 @@ def test_garbled_table_file_fails(tmp_path):
 # Margin over temperature
 # ----------------------------------------------------------------------------
 def test_drift_margin_takes_the_worse_end_in_both_orders():
-    # band 0 at 400 MHz target: 360 to 456 MHz cold, 380 to 420 MHz hot
+    # band 0 at a 400 MHz target: 360 to 456 MHz cold, 380 to 420 MHz hot,
+    # so 5.3% left downward and 5.0% upward
     cold = table_of({0: 400.0}, low=0.90, high=1.14)
     hot = table_of({0: 400.0}, low=0.95, high=1.05)
     for order in ((cold, hot), (hot, cold)):
-        assert band_search.drift_margin(order, 0, 4) == pytest.approx(100 * (400 / 380 - 1))
+        assert band_search.drift_margin(order, 0, 4) == pytest.approx(5.0)
     short = table_of({0: 380.0}, low=0.90, high=1.04)
     assert band_search.drift_margin([cold, short], 0, 4) == pytest.approx(100 * (380 * 1.04 / 400 - 1))
     assert band_search.drift_margin([cold, short], 0, 4) < 0
