@@ -1,6 +1,6 @@
 # Lock over the junction's temperature drift
 
-The extracted ring was measured at -40 and 105 C at each process corner (`make temperature-tables`, tables in tests/cases/ring_temperature_*.csv, 16.4 CPU minutes at commit fbfeb0d). From -40 to 105 C the ring slows by 1 to 3% at vi = 0.5 V and 7 to 9% at vi = 1.2 V at tt, and by 4.5 to 7.6% at 0.5 V and 10 to 12% at 1.2 V at ff. At ss it speeds up by 2 to 5% at 0.5 V and slows by 2 to 5% at 1.2 V. The drift is largest where vi is high, and at ff it exceeds the margin that a band keeps on either side of most targets.
+The extracted ring was measured at -40 and 105 C at each process corner (`make temperature-tables`, tables in tests/cases/ring_temperature_*.csv, 16.4 CPU minutes at commit fbfeb0d). From -40 to 105 C the ring slows by 0.4 to 3.5% at vi = 0.5 V and 6 to 9% at vi = 1.2 V at tt, and by 4.5 to 7.6% at 0.5 V and 10 to 12% at 1.2 V at ff. At ss it speeds up by 2 to 5% at 0.5 V and slows by 1 to 5% at 1.2 V. The drift is largest where vi is high, and at ff it exceeds the margin that a band keeps on either side of most targets.
 
 The logic bench locks the model at one temperature end and ramps the ring over 50 us to its speed at the other end, at M = 4 and 8 at ss and ff, with the pumps stopping at vi = 0.5 and 1.2 V. The model's ring is scaled as a whole, by the measured ratio of the two ends at the end of vi toward which the lock point moves. Seven of the eight cases hold lock. At ff and M = 8, searched at -40 C, the search takes band 11, which reaches only 772 MHz at vi = 1.2 V at 105 C. Lock falls when vi reaches 1.2 V, and the sequence searches again.
 
@@ -12,6 +12,6 @@ Three aims of the search were tried against this case.
 
 A blend of the first two passes every case on the replay only in 4 of 121 mixes tried, with at most 0.47% to spare, so it would be fitted to these tables and was not taken.
 
-A count at one temperature cannot tell which band keeps 800 MHz at the other end at ff, because the preset frequency itself moves by 7 to 8% with temperature, more than the 4 to 6% that separates the two candidates' margins. The case stays in as a listed miss (pending key logic_case_drift_ff_m8). Holding it needs either a ring whose adjacent bands overlap by more than the drift at ff, or a band step in lock, which needs to know that vi nears the end of its range. The logic has no measure of vi, and the phase window fails only after vi has stopped on its limit.
+A count at one temperature cannot tell which band keeps 800 MHz at the other end at ff. The preset frequency of bands 11 and 12 moves by 7 to 8% between the two ends, so a count read at an unknown temperature places a band only within that spread, which is wider than the difference between the two bands' margins (attempt 2). The case stays in as a listed miss (pending key logic_case_drift_ff_m8). Holding it needs either a ring whose adjacent bands overlap by more than the drift at ff, or a band step in lock, which needs to know that vi nears the end of its range. The logic has no measure of vi, and the phase window fails only after vi has stopped on its limit.
 
 The margins of the searched bands over both temperature ends are printed by `python3 model/band_search.py --drift tests/cases/ring_temperature_ff.csv` (and the ss and tt tables).
