@@ -110,7 +110,7 @@ vp 0.85
 ...
 ```
 
-The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py` from the schematic ring on this branch, and their headers name the netlist.
+The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py`, and their headers name the netlist. The temperature tables in tests/cases/ring_temperature_{tt,ss,ff}.csv hold every band at the three vi points at -40 and 105 C with the corner's process and supply, made by `scripts/temperature_tables.py` (`make temperature-tables`) from the extracted ring. A temperature end has no vp points, so its model ring takes each band's Kv_p / f from the corner table. In the drift cases the model's ring is scaled as a whole, by the measured ratio of the two ends at the end of vi toward which the lock point moves (vi = 1.2 V where the far end is slower, 0.5 V where it is faster), the furthest from 1 over the bands that the search can take.
 
 ## 5. Cold start and the logic bench
 
@@ -127,16 +127,19 @@ The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once
 | Case | Runs | Passes when |
 |---|---|---|
 | coldstart_{tt,ss,ff}_m{4..8} | corner tables | lock within 40 us holds, calibration does not fail |
+| search_band_{tt,ss,ff}_m{4..8} | the corner cold starts | the final band is one that the search's replay (model/band_search.py) allows on the table |
 | coldstart_speed{0.6,1.45}_m{4..8} | typical table at 0.6 and 1.45 times its speed | as above |
 | count_72_reads_fast | band 8 at 900 MHz, M = 4 | the first probe sees 72 feedback edges (71 to 73) and the next probe is a slower band |
 | reference_stop_{low,high}_m{4,8} | reference held 5 us in lock, ff at M = 4, ss at M = 8 | lock falls and loss_of_lock rises within 180 ns of the last reference edge, fb toggles on, vi stays within 0.5 to 1.2 V, relock within 40 us of the return |
 | reference_stop_relock_off_m8 | as above with relock clear, typical table | as above, and the sequence re-enters at settling (STEP 3) in the band it had |
+| handback_{band,pcode}_m8 | BAND or PCODE written 0x00 1 us after lock, typical table | lock stays high and loss_of_lock low, band and pcode as in an undisturbed start and unchanged in lock |
 | lms_without_dither | CTRL with the LMS on and the dither off | lock, and pcode never leaves 16 |
 | modulus_writes | MODULUS writes at cycles 1, 10, 49, 51, and 9 in lock | band search starts at cycle 50 or later, same band as an undisturbed start, lock held through the refused write, error bit set |
 | reference_late | reference 3 us late | lock within 40 us of its start, same band as a normal start |
 | reference_pause_in_search | reference held low 2 us during band search, relock clear | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
 | band_reach_m{4..8}_{slow,fast}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step among those that a ring speed of 0.6 to 1 (slow) or 1 to 1.45 (fast) puts there, typical table at that speed | lock within 40 us with vi between 0.55 and 1.15 V |
 | vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
+| temperature_drift_{ss,ff}_m{4,8}_from{-40,105} | table of one temperature end, ring ramped over 50 us from 1 us after lock to its measured speed at the other end, vi stopping at 0.5 and 1.2 V | lock within 40 us, the ramp runs to its end, lock never falls and loss_of_lock stays low |
 | freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
 | calibration_fails | Kv_p x 0.25 | cal_failed set, pcode 16, lock |
 

@@ -29,15 +29,15 @@ The steps and their lengths in reference cycles are given below, against the loc
 | STEP | Step | Budget | Logic |
 |---|---|---|---|
 | 1 | Bias start-up, preset | 50 | 50 from CTRL.enable, plus 3 for the reset synchroniser and the idle step |
-| 2 | Band search, preset | 144 | 144, four steps of 4 + 32 |
+| 2 | Band search, preset | 144 | 272, four steps of 4 + 64 |
 | 3 | Loop closed at pcode 16 | 150 | 150 |
 | 4 | Calibration, dither on | 768 | 801 to 832 |
 | 5 | Code frozen, dither stopping | | 32 |
 | 6 | Settling, code frozen | 150 | 150 |
 | 7 | Lock check, four windows | 128 | 128 |
-| | Total | 1390 (27.8 us) | 1458 to 1489 (29.2 to 29.8 us) |
+| | Total | 1390 (27.8 us) | 1586 to 1617 (31.7 to 32.3 us) |
 
-The calibration step is longer than its budget because the dither starts only at the boundary of its own 32-cycle window (up to 32 cycles), and the LMS takes its first update from the second whole window (64 cycles), so 24 updates end 801 to 832 cycles after the step begins. The dither then runs to the end of its window before the second settling starts. A throw-away Icarus testbench with a behavioural ring saw lock 1465 cycles (29.29 us) after reset release at M = 8.
+The band search is longer than its budget because each step counts 64 cycles (section 3). The calibration step is longer than its budget because the dither starts only at the boundary of its own 32-cycle window (up to 32 cycles), and the LMS takes its first update from the second whole window (64 cycles), so 24 updates end 801 to 832 cycles after the step begins. The dither then runs to the end of its window before the second settling starts. A throw-away Icarus testbench with a behavioural ring saw lock 1465 cycles (29.29 us) after reset release at M = 8 with the search's first windows of 32 cycles. The model's cold starts on the three corner tables lock 31.85 us after release at every M with the present search.
 
 Step 8 is lock, step 9 a loss with relock clear (the loop stays closed, lock stays low, and a CTRL write restarts from band search), and step 10 a stopped reference. Step 0 is idle, taken whenever CTRL.enable or CTRL.auto is clear.
 
@@ -45,9 +45,25 @@ An accepted MODULUS write that changes M clears search done and restarts from ba
 
 ## 3. Band search
 
-Band 8 is tried first, then the binary search sets or clears one bit a step: a count below 32 keeps the bit, so the next try is faster. Every tried band's count error e = count - 32 is weighed, and the search ends on the band of least cost, not on the last one tried. A fast error costs e times REACH_NUM / REACH_DEN and a slow one |e|, because from the vi preset a band can slow by less than it can speed up. The ratio is 5/4. It was 9/4 for the first ring, which slowed by 8 to 9% and sped up by about 20% from the preset. The linearised ring reaches 0.87 to 0.90 and 1.12 to 1.16 of its preset frequency, and at 9/4 the search kept the slower band at the widest step of the typical table for targets of 1.12 and 1.14 times a band, which then settled at vi of 1.16 and 1.21 V (logic bench cases band_reach_m8_slow_x1.12 and x1.14, tables regenerated at the ring's R9 commit). At 5/4 all 78 cases pass. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its error is extrapolated as 2 e(1) - e(2).
+Band 8 is tried first, then the binary search sets or clears one bit a step: a count of 64 or less keeps the bit, so the next try is faster. Each step lets the band settle for 4 cycles and counts feedback edges over 64 cycles, so one count is 1.6% of the target. Every tried band gets a score, and the search ends on the band of highest score, not on the last one tried. The score is the margin that the band keeps at the target on its tighter side. From the count c and the band's reach down (D, to vi = 0.5 V) and up (U, to vi = 1.2 V) from the vi preset, both in 1/256 of the preset frequency, it is
 
-The 8-bit counter reads up to 255 edges a window, which is 3.2 GHz at N = 8, so a window of 72 counts reads as fast (design review R3). The same counter gives the lock detector its windows.
+```
+score = min(256 x 64 - c (256 - D), c (256 + U) - 256 x 64)
+```
+
+The reach of each band is a constant table in the RTL, the least over the nine ring tables of the extracted ring (tt, ss and ff, each at -40 C, at its own temperature and at 105 C), and a test checks it against the tables. D runs from 20 to 24 and U from 26 to 29. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its count is extrapolated as 2 c(1) - c(2).
+
+model/band_search.py replays the decision for a ring table over every count phase (each window may read either whole number next to its real count) and lists the bands the search can end on. The logic bench checks that each corner's cold start ends on one of them (cases search_band_*). On the committed tables the search takes the bands below.
+
+| Corner | M = 4 | M = 5 | M = 6 | M = 7 | M = 8 |
+|---|---|---|---|---|---|
+| tt | 7 | 10 | 11 or 12 | 13 | 14 |
+| ss | 10 or 11 | 12 | 13 or 14 | 14 | 15 |
+| ff | 2 | 6 | 8 | 10 | 11 |
+
+The first searches weighed a fast count error by 5/4 against a slow one over 32-cycle windows, which at ff and M = 8 took band 11 or band 12 depending on the count's phase (design review R16). The margin score cannot tell which band holds over the junction's whole temperature range at ff and M = 8, because the count is taken at an unknown temperature (design review R15, logic bench case temperature_drift_ff_m8_from-40, a listed miss).
+
+The 8-bit counter reads up to 255 edges a window, which over 64 cycles is 1.6 GHz at N = 8, above the 1.1 GHz that the search can visit, so a window of 144 counts reads as fast (design review R3). The lock detector keeps its windows of 32 cycles.
 
 ## 4. Calibration
 
@@ -79,7 +95,7 @@ The register map is given below. Bits not listed read 0 and are ignored on a wri
 | 5 | STATUS | 0 lock, 1 loss_of_lock, 2 cal_failed, 3 search done, 4 error; write 1 to bits 1, 2 or 4 to clear | 0 |
 | 6 | STEP | 3:0 sequencer step (read only) | 0 |
 
-A CTRL write also clears cal_failed, as before. A forced band or code skips the band search or the calibration.
+In the auto sequence a BAND or PCODE write loads its band or code only with bit 7 set. With bit 7 clear it changes the override bit alone, so that handing the band or code back to the logic never disturbs a locked loop (design review R18). In manual mode every write loads. A CTRL write also clears cal_failed, as before. A forced band or code skips the band search or the calibration.
 
 ## 8. Manual mode
 
