@@ -23,12 +23,15 @@ module belq_band_search #(
   // Reach of each band from the vi preset, in 1/256 of the preset frequency
   // at the same temperature, down to vi = 0.5 V and up to vi = 1.2 V: the
   // least over the tt, ss and ff tables of the extracted ring at -40 C, the
-  // corner's own temperature and 105 C.
-  localparam int REACH_DOWN [16] = '{
-    20, 20, 20, 20, 20, 21, 21, 21, 20, 20, 20, 20, 20, 20, 24, 23
+  // corner's own temperature and 105 C. Band 15 comes first. The tables are
+  // flat vectors because Icarus takes no array parameters.
+  localparam logic [127:0] REACH_DOWN = {
+    8'd23, 8'd24, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20,
+    8'd21, 8'd21, 8'd21, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20
   };
-  localparam int REACH_UP [16] = '{
-    28, 28, 28, 28, 28, 29, 29, 29, 28, 28, 28, 28, 27, 27, 28, 26
+  localparam logic [127:0] REACH_UP = {
+    8'd26, 8'd28, 8'd27, 8'd27, 8'd28, 8'd28, 8'd28, 8'd28,
+    8'd29, 8'd29, 8'd29, 8'd28, 8'd28, 8'd28, 8'd28, 8'd28
   };
 
   logic               busy;
@@ -55,8 +58,8 @@ module belq_band_search #(
   function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [3:0] band_code);
     int target, down, up;
     target = UNIT * WINDOW_CYCLES;
-    down   = target - int'(count) * (UNIT - REACH_DOWN[band_code]);
-    up     = int'(count) * (UNIT + REACH_UP[band_code]) - target;
+    down   = target - int'(count) * (UNIT - int'(REACH_DOWN[8 * band_code +: 8]));
+    up     = int'(count) * (UNIT + int'(REACH_UP[8 * band_code +: 8])) - target;
     return 21'(down < up ? down : up);
   endfunction
 
