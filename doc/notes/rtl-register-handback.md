@@ -4,6 +4,6 @@ A write of BAND or PCODE used to load its value whatever the override bit, so ha
 
 In the auto sequence a write now loads the band or the code only with bit 7 set, and with bit 7 clear it changes the override bit alone. Both cases then pass: lock stays high, loss_of_lock stays low, and band and code keep their values.
 
-In manual mode (CTRL.auto clear) every write still loads, because the registers drive the loop there and nothing else sets the code. The loop bench's LMS sign runs rely on this: they write the start code to PCODE with bit 7 clear in manual mode and check that the LMS starts from it.
+In manual mode (CTRL.auto clear) every write still loads, because the registers drive the loop there and nothing else sets the code. The loop bench's LMS sign runs rely on this: they write the start code to PCODE with bit 7 clear in manual mode and check that the LMS starts from it. The model's studies wrote BAND and PCODE before CTRL, while the auto sequence of the reset value was still on, so every study ran at pcode 16 and band 8 (tests/test_model_loop.py failed its window sums at pcode 12 and 20). The studies now write CTRL first, and three study runs (pcode 12 with the dither, the LMS from pcode 16, and band 5 at pcode 9 with M = 6) gave cycle records identical to those of the model at commit dd65ae6.
 
 Seen in `python3 model/run_logic_bench.py bench --case handback_band_m8 --case handback_pcode_m8` on a copy with the old register block, and in the whole bench on commit fbfeb0d.
