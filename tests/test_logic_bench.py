@@ -258,3 +258,24 @@ LOCKED = [(31.85, 1591, "lock", 1), (32.88, 1642, "write2", 0)]
 def test_handback_check(events, figures, passes):
     runs = [figures_run("handback", events, **figures), figures_run("plain")]
     assert (bench.handback_check(2)(runs) is None) == passes
+
+
+DRIFT = [(0.0, -2, "band", 8), (3.0, 150, "band", 11), (31.85, 1591, "lock", 1), (32.9, 1642, "speed_change", 1),
+         (82.9, 4142, "speed_change", 0)]
+
+
+@pytest.mark.parametrize("events, figures, passes", [
+    (DRIFT, {}, True),
+    (DRIFT + [(70.0, 3500, "lock", 0), (71.0, 3550, "band", 12)], {"lock_falls": 1, "loss_of_lock": 1,
+                                                                  "band": 12}, False),
+    (DRIFT, {"loss_of_lock": 1}, False),
+    (DRIFT, {"lock": 0}, False),
+    (DRIFT[:-1], {}, False),
+    (DRIFT, {"lock_time_us": -1.0}, False),
+])
+def test_drift_check(events, figures, passes):
+    run = figures_run("drift", events, vi_min=0.8, vi_max=1.2, **figures)
+    reason = bench.check_drift([run])
+    assert (reason is None) == passes
+    if figures.get("lock_falls"):
+        assert "from band 11" in reason
