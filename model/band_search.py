@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL  = ROOT / "rtl" / "belq_band_search.sv"
 
@@ -99,16 +101,45 @@ def readings(value):
     return [low % 256, (low + 1) % 256]
 
 
-def preset_counts(table, m):
-    """Real feedback count of each band in one window at the vi preset."""
+def preset_frequency(rows, band, preset_vi, rest_vp):
+    """The band's frequency at the vi preset and the rest level of vp, as the
+    model's ring takes it: the quadratic through the band's three vi points,
+    scaled by its Kv_p / f for vp away from the table's."""
+    if not VI_ENDS[0] <= preset_vi <= VI_ENDS[1]:
+        raise SearchError(f"vi preset {preset_vi} V is outside the table's {VI_ENDS[0]} to {VI_ENDS[1]} V")
+    points = (VI_ENDS[0], VI_PRESET, VI_ENDS[1])
+    *frequencies, ratio = rows[band]
+    value = 0.0
+    for k, (x, y) in enumerate(zip(points, frequencies)):
+        others = [points[j] for j in range(3) if j != k]
+        value += y * (preset_vi - others[0]) * (preset_vi - others[1]) / ((x - others[0]) * (x - others[1]))
+    return value * (1.0 + ratio * (rest_vp - VP_REST))
+
+
+def preset_counts(table, m, preset_vi=VI_PRESET, rest_vp=VP_REST):
+    """Real feedback count of each band in one window at the vi preset.
+
+    The table's own point serves where the preset and vp are the table's.
+    Elsewhere, as with the bias's measured vmid, the band's frequency comes
+    from its three vi points and its vp points."""
     if not 4 <= m <= 8:
         raise SearchError(f"M = {m} is outside 4 to 8")
     target = 2 * m * FREF_MHZ
+    on_table = abs(preset_vi - VI_PRESET) < 1e-9 and abs(rest_vp - VP_REST) < 1e-9
+    if not on_table:
+        import run_logic_bench
+        try:
+            rows = run_logic_bench.band_rows(table)
+        except run_logic_bench.BenchError as error:
+            raise SearchError(str(error)) from None
     counts = {}
     for band in range(16):
-        frequency = table.get((band, VI_PRESET, VP_REST))
-        if frequency is None:
-            raise SearchError(f"band {band} has no point at vi = {VI_PRESET}, vp = {VP_REST}")
+        if on_table:
+            frequency = table.get((band, VI_PRESET, VP_REST))
+            if frequency is None:
+                raise SearchError(f"band {band} has no point at vi = {VI_PRESET}, vp = {VP_REST}")
+        else:
+            frequency = preset_frequency(rows, band, preset_vi, rest_vp)
         if not (frequency > 0 and math.isfinite(frequency)):
             raise SearchError(f"band {band} runs at {frequency} MHz")
         counts[band] = WINDOW_CYCLES * frequency / target
@@ -140,9 +171,10 @@ def end_bands(counts):
     return sorted(ends)
 
 
-def search_bands(table, m):
-    """Sorted bands the logic's search can end on for the ring table at M."""
-    return end_bands(preset_counts(table, m))
+def search_bands(table, m, preset_vi=VI_PRESET, rest_vp=VP_REST):
+    """Sorted bands the logic's search can end on for the ring table at M,
+    with vi preset and vp resting at the given levels (vmid in the chip)."""
+    return end_bands(preset_counts(table, m, preset_vi, rest_vp))
 
 
 def drift_margin(tables, band, m):
@@ -163,7 +195,6 @@ def main(argv=None):
     parser.add_argument("--drift", action="append", default=[], metavar="CSV",
                         help="temperature table: bands searched at each end and their margin at both ends")
     args = parser.parse_args(argv)
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
     import run_logic_bench
     try:
         for path in args.tables:

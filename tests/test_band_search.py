@@ -182,3 +182,54 @@ def test_drift_margin_without_an_end_fails():
     del table[(0, 1.2, 0.85)]
     with pytest.raises(band_search.SearchError):
         band_search.drift_margin([table], 0, 4)
+
+
+# ----------------------------------------------------------------------------
+# Preset away from the table's point
+# ----------------------------------------------------------------------------
+def with_vp_points(table, band, share):
+    table = dict(table)
+    preset = table[(band, 0.85, 0.85)]
+    table[(band, 0.85, 0.75)] = preset * (1 - 0.1 * share)
+    table[(band, 0.85, 0.95)] = preset * (1 + 0.1 * share)
+    return table
+
+
+def test_preset_on_the_table_point_reads_the_table():
+    table = with_vp_points(bands_around(750.0, 850.0), 5, 0.25)
+    on_point = band_search.preset_counts(table, 8)
+    through_curve = band_search.preset_counts(table, 8, preset_vi=0.85 + 1e-12, rest_vp=0.85)
+    for band in range(16):
+        assert through_curve[band] == pytest.approx(on_point[band], rel=1e-9)
+
+
+def test_preset_away_from_the_table_known_answer():
+    # band 11: 675, 750 and 855 MHz at vi = 0.5, 0.85 and 1.2 V; the quadratic
+    # gives 750 + 0.05 x 257.14 + 0.05^2 x 122.45 = 763.16 MHz at 0.9 V, and
+    # vp 0.05 V above rest at Kv_p / f = 0.25 /V adds 1.25%
+    table = with_vp_points(bands_around(750.0, 850.0), 11, 0.25)
+    rows = run_logic_bench.band_rows(table)
+    frequency = band_search.preset_frequency(rows, 11, 0.9, 0.9)
+    curve = 750.0 + 0.05 * 180.0 / 0.7 + 0.05 ** 2 * 30.0 / (2 * 0.35 ** 2)
+    assert curve == pytest.approx(763.16, abs=0.01)
+    assert frequency == pytest.approx(curve * 1.0125, rel=1e-9)
+    assert band_search.preset_counts(table, 8, 0.9, 0.9)[11] == pytest.approx(64 * frequency / 800)
+
+
+def test_faster_preset_moves_the_search_down():
+    table = with_vp_points(bands_around(750.0, 831.25), 11, 0.25)
+    assert band_search.search_bands(table, 8) == [11, 12]
+    assert band_search.search_bands(table, 8, preset_vi=0.95, rest_vp=0.95) == [11]
+    assert band_search.search_bands(table, 8, preset_vi=0.75, rest_vp=0.75) == [12]
+
+
+@pytest.mark.parametrize("preset_vi", [0.45, 1.25])
+def test_preset_outside_the_table_fails(preset_vi):
+    table = with_vp_points(bands_around(750.0, 850.0), 5, 0.25)
+    with pytest.raises(band_search.SearchError):
+        band_search.search_bands(table, 8, preset_vi=preset_vi, rest_vp=0.85)
+
+
+def test_preset_away_without_vp_points_fails():
+    with pytest.raises(band_search.SearchError):
+        band_search.search_bands(bands_around(750.0, 850.0), 8, preset_vi=0.9, rest_vp=0.9)

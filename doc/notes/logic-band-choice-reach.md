@@ -9,3 +9,5 @@ Three targets still fall where two bands keep nearly the same margin, and both r
 The longer windows add 128 cycles to the search, and the cold starts lock 31.85 us after reset release at every corner and M, against 29.29 us before and the limit of 40 us.
 
 The bands are listed by `python3 model/band_search.py tests/cases/ring_table_*.csv`, the replay of the RTL's decision, and the logic bench checks that each corner's cold start ends on one of them (`python3 model/run_logic_bench.py bench`, commit 23fb378).
+
+The model bench presets vi to the bias's own vmid, which it measured at 0.893 V at ff, and vp rests there too. The ring then runs 2.4 to 2.6% faster during the search than at the tables' 0.85 V, and the model bench's cold starts at ff took bands 1, 5, 8, 10 and 11 at M = 4 to 8 (`signoff sim signoff/belq.toml model --corner ff`, commit 479b2a6). The replica takes the preset and the rest level of vp as arguments, `search_bands(table, m, preset_vi, rest_vp)`, and gives the same five bands for vmid = 0.893 V. The reach table assumes the preset at 0.85 V. From 0.893 V band 11 at ff reaches 11.3% down and 13.5% up, against 9.9% and 15.2% from 0.85 V, so its score understates the reach down and overstates the reach up by about 1.5% each.
