@@ -63,10 +63,10 @@ def rtl_constants(path=RTL):
     text = Path(path).read_text()
     values = {}
     for name in ("REACH_DOWN", "REACH_UP"):
-        match = re.search(r"localparam logic \[127:0\] " + name + r"\s*=\s*\{([^}]*)\}", text)
+        match = re.search(r"localparam logic \[79:0\] " + name + r"\s*=\s*\{([^}]*)\}", text)
         if not match:
             raise SearchError(f"{path}: no {name}")
-        numbers = re.findall(r"8'd(\d+)", match.group(1))
+        numbers = re.findall(r"5'd(\d+)", match.group(1))
         if len(numbers) != 16:
             raise SearchError(f"{path}: {name} has {len(numbers)} values, not 16")
         values[name] = tuple(int(n) for n in reversed(numbers))

@@ -25,13 +25,13 @@ module belq_band_search #(
   // least over the tt, ss and ff tables of the extracted ring at -40 C, the
   // corner's own temperature and 105 C. Band 15 comes first. The tables are
   // flat vectors because Icarus takes no array parameters.
-  localparam logic [127:0] REACH_DOWN = {
-    8'd23, 8'd24, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20,
-    8'd21, 8'd21, 8'd21, 8'd20, 8'd20, 8'd20, 8'd20, 8'd20
+  localparam logic [79:0] REACH_DOWN = {
+    5'd23, 5'd24, 5'd20, 5'd20, 5'd20, 5'd20, 5'd20, 5'd20,
+    5'd21, 5'd21, 5'd21, 5'd20, 5'd20, 5'd20, 5'd20, 5'd20
   };
-  localparam logic [127:0] REACH_UP = {
-    8'd26, 8'd28, 8'd27, 8'd27, 8'd28, 8'd28, 8'd28, 8'd28,
-    8'd29, 8'd29, 8'd29, 8'd28, 8'd28, 8'd28, 8'd28, 8'd28
+  localparam logic [79:0] REACH_UP = {
+    5'd26, 5'd28, 5'd27, 5'd27, 5'd28, 5'd28, 5'd28, 5'd28,
+    5'd29, 5'd29, 5'd29, 5'd28, 5'd28, 5'd28, 5'd28, 5'd28
   };
 
   logic               busy;
@@ -58,8 +58,8 @@ module belq_band_search #(
   function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [3:0] band_code);
     int target, down, up;
     target = UNIT * WINDOW_CYCLES;
-    down   = target - int'(count) * (UNIT - int'(REACH_DOWN[8 * band_code +: 8]));
-    up     = int'(count) * (UNIT + int'(REACH_UP[8 * band_code +: 8])) - target;
+    down   = target - UNIT * int'(count) + int'(count) * int'(REACH_DOWN[5 * band_code +: 5]);
+    up     = UNIT * int'(count) + int'(count) * int'(REACH_UP[5 * band_code +: 5]) - target;
     return 21'(down < up ? down : up);
   endfunction
 

@@ -147,7 +147,7 @@ def test_falling_band_fails_the_reach():
 
 
 def test_garbled_rtl_fails(tmp_path):
-    text = band_search.RTL.read_text().replace("8'd23, 8'd24, ", "8'd23, ", 1)
+    text = band_search.RTL.read_text().replace("5'd23, 5'd24, ", "5'd23, ", 1)
     path = tmp_path / "belq_band_search.sv"
     path.write_text(text)
     with pytest.raises(band_search.SearchError):

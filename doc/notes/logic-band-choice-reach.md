@@ -6,7 +6,7 @@ The search now counts 64 cycles a step (1.6% a count) and scores each tried band
 
 Three targets still fall where two bands keep nearly the same margin, and both remain possible: tt at M = 6 (band 11 keeps 5.9%, band 12 7.1%), ss at M = 4 (band 10 5.0%, band 11 7.8%) and ss at M = 6 (band 13 5.1%, band 14 6.5%). The bandwidth must hold in both bands of each pair.
 
-The longer windows add 128 cycles to the search, and the cold starts lock 31.85 us after reset release at every corner and M, against 29.29 us before and the limit of 40 us.
+The longer windows add 128 cycles to the search, and the cold starts lock 31.85 us after reset release at every corner and M, against 29.29 us before and the limit of 40 us. The score's multipliers take the logic from 1250 cells (11791 um2) to 1800 cells (16179 um2) in `make synth` at tt. The reach fields are 5 bits wide, and the products are formed as 256 c plus or minus c times the reach, which saved 251 cells against 8-bit fields multiplied as 256 minus the reach.
 
 The bands are listed by `python3 model/band_search.py tests/cases/ring_table_*.csv`, the replay of the RTL's decision, and the logic bench checks that each corner's cold start ends on one of them (`python3 model/run_logic_bench.py bench`, commit 23fb378).
 
