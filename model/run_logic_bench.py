@@ -21,21 +21,21 @@ import run_model  # noqa: E402
 ROOT   = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases"
 
-FREF         = 50e6
-LOCK_LIMIT   = 40.0
-VI_POINTS    = (0.5, 0.85, 1.2)
-VP_REST      = 0.85
-CORNERS      = ("tt", "ss", "ff")
-MODULI       = (4, 5, 6, 7, 8)
-SPEEDS       = (0.6, 1.45)
-REACH_RATIOS = (1.08, 1.10, 1.12, 1.14)
-VI_WINDOW    = (0.55, 1.15)
-VI_RANGE     = (0.5, 1.2)
-TEMPERATURES = (-40, 105)
+FREF          = 50e6
+LOCK_LIMIT    = 40.0
+VI_POINTS     = (0.5, 0.85, 1.2)
+VP_REST       = 0.85
+CORNERS       = ("tt", "ss", "ff")
+MODULI        = (4, 5, 6, 7, 8)
+SPEEDS        = (0.6, 1.45)
+REACH_RATIOS  = (1.08, 1.10, 1.12, 1.14)
+VI_WINDOW     = (0.55, 1.15)
+VI_RANGE      = (0.5, 1.2)
+TEMPERATURES  = (-40, 105)
 DRIFT_CORNERS = ("ss", "ff")
 DRIFT_MODULI  = (4, 8)
 DRIFT_RAMP_US = 50.0
-WORKERS      = 2
+WORKERS       = 2
 
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
