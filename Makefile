@@ -13,7 +13,7 @@ BIN     := $(abspath $(BUILD))/bin
 export PATH := $(BIN):$(PATH)
 PY      := $(BIN)/python3
 
-.PHONY: all setup lint synth layout layout-plot model model-studies model-bench logic-bench loop loop-full vco phases plots test check signoff bench-times clean
+.PHONY: all setup lint synth layout layout-plot model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases plots test check signoff bench-times clean
 
 all: setup
 	@echo "== make: lint, synthesis, ring core layout, model build, VCO curves and loop bench at $(CORNER)"
@@ -22,7 +22,7 @@ all: setup
 setup:
 	@scripts/setup.sh $(BIN) $(TOOLS)
 
-lint synth layout layout-plot model model-studies model-bench logic-bench loop loop-full vco phases test signoff bench-times: | setup
+lint synth layout layout-plot model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases test signoff bench-times: | setup
 
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
@@ -92,6 +92,14 @@ model-bench:
 logic-bench:
 	$(PY) scripts/logic_reset.py
 	$(PY) model/run_logic_bench.py bench
+
+# The extracted ring's bands at -40 and 105 C at each corner, outside CI
+# (about 15 CPU minutes). Writes tests/cases/ring_temperature_*.csv.
+temperature-tables: layout
+	mkdir -p $(BUILD)/temperature
+	signoff extract signoff/ring_core.toml ring_core
+	$(PY) scripts/temperature_tables.py --extracted build/extracted/ring_core.spice \
+	  --workdir $(abspath $(BUILD)/temperature/runs)
 
 # the whole transistor loop to lock at one corner, outside CI (about 45 CPU minutes at tt)
 loop-full:

@@ -15,22 +15,27 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import band_search  # noqa: E402
 import run_model  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases"
 
-FREF         = 50e6
-LOCK_LIMIT   = 40.0
-VI_POINTS    = (0.5, 0.85, 1.2)
-VP_REST      = 0.85
-CORNERS      = ("tt", "ss", "ff")
-MODULI       = (4, 5, 6, 7, 8)
-SPEEDS       = (0.6, 1.45)
-REACH_RATIOS = (1.08, 1.10, 1.12, 1.14)
-VI_WINDOW    = (0.55, 1.15)
-VI_RANGE     = (0.5, 1.2)
-WORKERS      = 2
+FREF          = 50e6
+LOCK_LIMIT    = 40.0
+VI_POINTS     = (0.5, 0.85, 1.2)
+VP_REST       = 0.85
+CORNERS       = ("tt", "ss", "ff")
+MODULI        = (4, 5, 6, 7, 8)
+SPEEDS        = (0.6, 1.45)
+REACH_RATIOS  = (1.08, 1.10, 1.12, 1.14)
+VI_WINDOW     = (0.55, 1.15)
+VI_RANGE      = (0.5, 1.2)
+TEMPERATURES  = (-40, 105)
+DRIFT_CORNERS = ("ss", "ff")
+DRIFT_MODULI  = (4, 8)
+DRIFT_RAMP_US = 50.0
+WORKERS       = 2
 
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
@@ -40,6 +45,9 @@ LISTED_MISSES = {
                              "vi = 1.2 V, short of 800 MHz",
     "vi_at_range_end": "on the extracted ring's tt table the 0.85 speed step is held at vi = 1.169 V, so vi "
                        "never reaches the end of its range",
+    "temperature_drift_ff_m8_from-40": "at ff the search counts 800 MHz between bands 11 and 12 at -40 C and takes "
+                                       "band 11, which reaches only 772 MHz at vi = 1.2 V at 105 C; one count at "
+                                       "an unknown temperature cannot tell the two apart",
 }
 
 # The integral pump as built, 4.375 uA into C_I, against the model's default
@@ -89,6 +97,62 @@ def read_table(path):
             raise BenchError(f"{path}: row {number} has frequency {value}")
         table[point] = value
     return table
+
+
+def read_temperatures(path):
+    """Tables {temperature: {(band, vi, vp): MHz}} of a temperature_tables CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no temperature table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    missing = [c for c in ("temp_c", "band", "vi", "vp", "freq_mhz") if c not in rows[0]]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    tables = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            temperature = int(row["temp_c"])
+            point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
+            value = float(row["freq_mhz"])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise BenchError(f"{path}: row {number} has frequency {value}")
+        tables.setdefault(temperature, {})[point] = value
+    if set(tables) != set(TEMPERATURES):
+        raise BenchError(f"{path}: temperatures {sorted(tables)}, not {list(TEMPERATURES)}")
+    return tables
+
+
+def temperature_rows(table, corner_rows):
+    """Band rows at one temperature, each band's Kv_p / f taken from the corner table."""
+    rows = {}
+    for band in range(16):
+        try:
+            points = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
+        except KeyError:
+            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
+        if not points[0] < points[1] < points[2]:
+            raise BenchError(f"band {band} does not rise with vi: {points}")
+        rows[band] = (*points, corner_rows[band][3])
+    return rows
+
+
+def drift_speed(start, finish, bands):
+    """Ring speed at the far temperature end against the start, for a model
+    ring that is scaled as a whole: the measured ratio at the end of vi toward
+    which the lock point moves, the furthest from 1 over the given bands."""
+    ratios = []
+    for band in bands:
+        slower = finish[(band, VI_POINTS[1], VP_REST)] < start[(band, VI_POINTS[1], VP_REST)]
+        end = VI_POINTS[2] if slower else VI_POINTS[0]
+        ratios.append(finish[(band, end, VP_REST)] / start[(band, end, VP_REST)])
+    if not ratios:
+        raise BenchError("no band to take the drift from")
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
 
 
 def band_rows(table):
@@ -217,11 +281,14 @@ def plan(rings, bench_params):
         runs[name] = dict(bench_params, ring_table=str(rings[table]["file"]), **params)
         return name
 
-    # cold start at every corner table and at the ring speed extremes
+    # cold start at every corner table and at the ring speed extremes, each
+    # corner's start ending on a band that the search's replica allows
     for corner in CORNERS:
         for m in MODULI:
             name = add(f"cold_{corner}_m{m}", corner, m=m)
             cases.append((f"coldstart_{corner}_m{m}", [name], check_lock))
+            allowed = band_search.search_bands(rings[corner]["table"], m)
+            cases.append((f"search_band_{corner}_m{m}", [name], band_check(allowed)))
     for speed in SPEEDS:
         for m in MODULI:
             name = add(f"speed{speed:g}_m{m}", "tt", m=m, ring_scale=speed)
@@ -244,6 +311,12 @@ def plan(rings, bench_params):
     name = add("stop_relock_off_m8", "tt", m=8, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                stop_after_lock_us=1.0, stop_length_us=5.0, max_us=90)
     cases.append(("reference_stop_relock_off_m8", [name], check_reentry))
+
+    # BAND and PCODE written in lock with the override bit clear
+    for address, register in ((2, "band"), (3, "pcode")):
+        name = add(f"handback_{register}", "tt", m=8, lock_write_us=1.0, lock_write_addr=address,
+                   lock_write_data=0x00, after_lock_us=4.0)
+        cases.append((f"handback_{register}_m8", [name, "cold_tt_m8"], handback_check(address)))
 
     # LMS on with the dither off
     cases.append(("lms_without_dither",
@@ -286,6 +359,21 @@ def plan(rings, bench_params):
     cases.append(("vi_at_range_end_step0.8",
                   [add("vi_end_step08", "tt", m=8, vi_max=1.2, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                        speed_step_us=1.0, speed_ramp_us=10.0, speed_step=0.8, max_us=50)], check_vi_end))
+
+    # Lock at one end of the junction's temperature range and ramp the ring
+    # over 50 us to its speed at the other end. The pumps stop at the ends of
+    # the control range, so a lock point without the reach loses lock.
+    for corner in DRIFT_CORNERS:
+        for m in DRIFT_MODULI:
+            for start, finish in (TEMPERATURES, TEMPERATURES[::-1]):
+                tables = rings[corner]["temperatures"]
+                bands = band_search.search_bands(tables[start], m)
+                speed = drift_speed(tables[start], tables[finish], bands)
+                label = f"{corner}_m{m}_from{start}"
+                name = add(f"drift_{label}", f"{corner}_{start}", m=m, vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                           speed_step_us=1.0, speed_ramp_us=DRIFT_RAMP_US, speed_step=f"{speed:.6f}",
+                           max_us=LOCK_LIMIT + DRIFT_RAMP_US + 10.0)
+                cases.append((f"temperature_drift_{label}", [name], check_drift))
 
     # 23, 24 and 25 updates
     cases.append(("freeze_update_count",
@@ -386,6 +474,46 @@ def check_reentry(runs):
     return None
 
 
+def band_check(allowed):
+    def check(runs):
+        run = runs[0]
+        reason = asserted(run)
+        if reason:
+            return reason
+        band = run["figures"].get("band")
+        if band is None:
+            return f"{run['name']} printed no band"
+        if int(band) not in allowed:
+            return f"the search ended on band {band:g}, the replica allows {' or '.join(map(str, allowed))}"
+        return None
+    return check
+
+
+def handback_check(address):
+    def check(runs):
+        run, plain = runs
+        reason = asserted(run) or asserted(plain) or lock_problem(run)
+        if reason:
+            return reason
+        f = run["figures"]
+        written = [time for time, _, _ in event_values(run, f"write{address}")]
+        first_lock = min([time for time, _, value in event_values(run, "lock") if value == 1], default=math.inf)
+        if len(written) != 1 or written[0] <= first_lock:
+            return f"no single write to address {address} in lock (writes at {written} us)"
+        if f["lock"] != 1 or f["lock_falls"] != 0:
+            return f"lock fell {f['lock_falls']:g} times after the write"
+        if f["loss_of_lock"] != 0:
+            return "loss_of_lock rose after the write"
+        for name in ("band", "pcode"):
+            if f[name] != plain["figures"][name]:
+                return f"{name} {f[name]:g} after the write, {plain['figures'][name]:g} in an undisturbed start"
+            moved = [value for time, _, value in event_values(run, name) if time > first_lock]
+            if moved:
+                return f"{name} moved to {moved} in lock"
+        return None
+    return check
+
+
 def check_lms_without_dither(runs):
     run = runs[0]
     reason = asserted(run) or lock_problem(run)
@@ -480,6 +608,23 @@ def check_vi_end(runs):
     return None
 
 
+def check_drift(runs):
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run)
+    if reason:
+        return reason
+    f = run["figures"]
+    ramp = [value for _, _, value in event_values(run, "speed_change")]
+    if ramp != [1, 0]:
+        return "the ring's speed ramp did not run to its end"
+    if f["lock"] != 1 or f["lock_falls"] != 0 or f["loss_of_lock"] != 0:
+        first_lock = min(time for time, _, value in event_values(run, "lock") if value == 1)
+        locked_band = [value for time, _, value in event_values(run, "band") if time <= first_lock][-1]
+        return (f"lock fell {f['lock_falls']:g} times from band {locked_band}, vi reached "
+                f"{f['vi_min']:.3f} to {f['vi_max']:.3f} V")
+    return None
+
+
 def check_freeze(runs):
     for run in runs:
         reason = asserted(run) or lock_problem(run)
@@ -509,11 +654,22 @@ def check_calibration_fails(runs):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def prepare_rings(folder, tables):
+def prepare_rings(folder, tables, temperatures=None):
+    """Model rings of the corner tables and of each corner's temperature ends."""
     rings = {}
     for corner, path in tables.items():
-        rows = band_rows(read_table(path))
-        rings[corner] = {"rows": rows, "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
+        table = read_table(path)
+        rows = band_rows(table)
+        rings[corner] = {"table": table, "rows": rows,
+                         "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
+    for corner, path in (temperatures or {}).items():
+        ends = read_temperatures(path)
+        rings[corner]["temperatures"] = ends
+        for temperature, table in ends.items():
+            rows = temperature_rows(table, rings[corner]["rows"])
+            rings[f"{corner}_{temperature}"] = {
+                "table": table, "rows": rows,
+                "file": write_ring_file(rows, Path(folder) / f"ring_{corner}_{temperature}.txt")}
     return rings
 
 
@@ -558,7 +714,8 @@ def count_cases(text):
 def run_bench(build, out, params, only=None):
     binary = run_model.build(build)
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS})
+    rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS},
+                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in DRIFT_CORNERS})
     runs, cases = plan(rings, dict(BENCH_PARAMS, **params))
     if only:
         cases = [case for case in cases if case[0] in only]
@@ -589,7 +746,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="folder for the runs")
     args = parser.parse_args(argv)
 
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_"))
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build = Path(args.build or folder / "model_build")
     try:
@@ -597,7 +754,7 @@ def main(argv=None):
         if args.command == "coldstart":
             return coldstart(build, folder, args.table, args.m, params)
         lines, failed, missed, built, figures = run_bench(build, folder, params, args.case)
-    except (BenchError, run_model.ModelError) as error:
+    except (BenchError, band_search.SearchError, run_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
