@@ -5,11 +5,20 @@
 """Quadrature, duty and edge spacings of the four outputs at 800 MHz, for one
 mismatch sample at the corner in SIGNOFF_CORNER.
 
-The band and vi are found in the sample itself with vp at rest. Every run
-carries on from the last state of the run before, so only the first settles
-from power-up, and the record is taken at 200 steps a cycle or more.
+Every sample of a corner runs at one band and vi: the band that the logic's
+search takes for 800 MHz on the corner's ring table, and the vi at which that
+band reaches 800 MHz between the table's measured points either side. The
+tables (tests/cases, written by scripts/corner_tables.py --extracted) hold the
+extracted ring without mismatch, so the operating point costs no run, where a
+search in each sample cost one or two. Mismatch moves a sample's frequency by
+a few tenths of a percent and its quadrature error by about 0.01 ps, so each
+sample is measured against its own period and prints its frequency. A sample
+more than 1% from 800 MHz fails, because the table then no longer describes
+the ring that is simulated (a changed layout or the schematic ring).
+
+The ring settles from power-up at 50 steps a cycle, and the record carries on
+from its last state at 200 steps a cycle or more.
 """
-import math
 import os
 import sys
 from pathlib import Path
@@ -29,33 +38,21 @@ ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "bench" / "tb_phases.spice"
 CASES = ROOT / "tests" / "cases"
 
-TARGET_MHZ = 800.0
-VI_LOW     = vco_sweep.VI_LOW
-VI_HIGH    = vco_sweep.VI_HIGH
-VP_REST    = vco_sweep.VP_REST
-OUTPUTS    = ("ck_t", "dqs_t", "ck_c", "dqs_c")
-RING_NODES = ("p0", "p2", "p4", "p6")
+TARGET_MHZ          = 800.0
+FREQUENCY_TOLERANCE = 0.01
+VP_REST             = vco_sweep.VP_REST
+OUTPUTS             = ("ck_t", "dqs_t", "ck_c", "dqs_c")
+RING_NODES          = ("p0", "p2", "p4", "p6")
 
-# search
-SEARCH_RUNS      = 10
-SEARCH_TOLERANCE = 0.0015
-SEARCH_STEPS     = 50
-FIRST_SETTLE_NS  = 20.0
-VI_SETTLE_NS     = 6.0
-BAND_SETTLE_NS   = 12.0
-FIRST_WINDOW_NS  = 12.0
-SEARCH_WINDOW_NS = 8.0
-SEARCH_PERIODS   = 4
+# settling from power-up
+SETTLE_STEPS   = 50
+SETTLE_NS      = 10.0
+SETTLE_PERIODS = 4
 
 # record
-RECORD_STEPS   = 200
-LEAD_CYCLES    = 1
-RECORD_CYCLES  = 8
-SETTLED_PPM    = 200.0
-
-# The record at 200 steps a cycle runs 0.19 to 0.23% faster than the search
-# at 50 (trapezoidal truncation, tt and ss), so the search aims that much low.
-RECORD_SPEEDUP = 0.002
+RECORD_STEPS  = 200
+RECORD_CYCLES = 8
+SETTLED_PPM   = 200.0
 
 # vi carries about 1 mV of ripple from the starving rail through the vi
 # device's gate capacitance, so its last point is held to its source loosely.
@@ -213,116 +210,65 @@ def drift_ppm(rises, cycles):
 
 
 # ----------------------------------------------------------------------------
-# Operating point search
-# ----------------------------------------------------------------------------
-def band_curve(table, band):
-    curve = sorted((vi, f) for (b, vi, vp), f in table.items() if b == band and abs(vp - VP_REST) < 1e-9)
-    if len(curve) < 2:
-        raise PhaseError(f"ring table has fewer than two vi points for band {band}")
-    return np.array(curve)
-
-
-def table_frequency(table, band, vi):
-    """Band frequency at vi (MHz) on the table, straight lines between its points and beyond the ends."""
-    curve = band_curve(table, band)
-    index = int(np.clip(np.searchsorted(curve[:, 0], vi) - 1, 0, len(curve) - 2))
-    (vi_a, f_a), (vi_b, f_b) = curve[index], curve[index + 1]
-    return f_a + (vi - vi_a) * (f_b - f_a) / (vi_b - vi_a)
-
-
-def table_slope(table, band, vi):
-    """Table frequency slope (MHz/V) at vi."""
-    curve = band_curve(table, band)
-    index = int(np.clip(np.searchsorted(curve[:, 0], vi) - 1, 0, len(curve) - 2))
-    (vi_a, f_a), (vi_b, f_b) = curve[index], curve[index + 1]
-    return (f_b - f_a) / (vi_b - vi_a)
-
-
-def planned_voltage(table, band, target_mhz):
-    """vi at which the band reaches target_mhz on the table, held within VI_LOW to VI_HIGH."""
-    curve = band_curve(table, band)
-    if np.any(np.diff(curve[:, 1]) <= 0):
-        raise PhaseError(f"band {band} does not speed up with vi in the ring table")
-    vi = float(np.interp(target_mhz, curve[:, 1], curve[:, 0]))
-    return min(max(vi, VI_LOW), VI_HIGH)
-
-
-def next_band(table, band, direction, speed, target_mhz, refused):
-    """The band beyond band in direction (+1 faster, -1 slower) whose table
-    frequency at the preset, times speed, is nearest the target; None where
-    there is none that has not been refused."""
-    bands = sorted({b for b, _, _ in table})
-    choices = [b for b in bands if (b - band) * direction > 0 and b not in refused]
-    if not choices:
-        return None
-    preset = {b: table_frequency(table, b, vco_sweep.VI_PRESET) * speed for b in choices}
-    return min(choices, key=lambda b: abs(math.log(preset[b] / target_mhz)))
-
-
-def find_operating_point(measure_point, table, target_mhz=TARGET_MHZ, runs=SEARCH_RUNS,
-                         tolerance=SEARCH_TOLERANCE):
-    """Band and vi that put the sample on target_mhz, and the points run.
-
-    measure_point(band, vi) returns the frequency in MHz. The first band is
-    the table's nearest at the preset. Within a band vi follows a secant,
-    started from the table's slope scaled by the sample's speed against the
-    table. A band that the scaled table shows cannot reach the target within
-    VI_LOW to VI_HIGH, or that misses it at the end of that range, gives way
-    to the next band toward the target. Raises when no band reaches the
-    target or the search takes more than runs points."""
-    band = vco_sweep.nearest_band(table, target_mhz)
-    vi = planned_voltage(table, band, target_mhz)
-    points, refused = [], set()
-    for _ in range(runs):
-        frequency = measure_point(band, vi)
-        if not (frequency > 0 and math.isfinite(frequency)):
-            raise PhaseError(f"band {band}, vi {vi:.4f} V gave {frequency} MHz")
-        points.append((band, vi, frequency))
-        if abs(frequency / target_mhz - 1) <= tolerance:
-            return band, vi, points
-
-        # secant within the band
-        speed = frequency / table_frequency(table, band, vi)
-        same = [(v, f) for b, v, f in points if b == band]
-        others = [(v, f) for v, f in same[:-1] if abs(v - vi) > 1e-6]
-        if others:
-            slope = (frequency - others[-1][1]) / (vi - others[-1][0])
-        else:
-            slope = table_slope(table, band, vi) * speed
-        if slope <= 0:
-            raise PhaseError(f"band {band} does not speed up with vi: {same}")
-        wanted = vi + (target_mhz - frequency) / slope
-        bound = min(max(wanted, VI_LOW), VI_HIGH)
-        if bound == wanted:
-            vi = wanted
-            continue
-
-        # a band that cannot reach the target
-        direction = 1 if target_mhz > frequency else -1
-        reaches = (table_frequency(table, band, bound) * speed - target_mhz) * direction >= 0
-        at_bound = abs(vi - bound) < 1e-9
-        successor = next_band(table, band, direction, speed, target_mhz, refused | {band})
-        if not at_bound and (reaches or successor is None):
-            vi = bound
-            continue
-        if successor is None:
-            side = "faster" if direction > 0 else "slower"
-            raise PhaseError(f"no band reaches {target_mhz:g} MHz: band {band} gives {frequency:.1f} MHz "
-                             f"at vi {vi:.3f} V, and no {side} band is left to try")
-        refused.add(band)
-        band = successor
-        vi = planned_voltage(table, band, target_mhz / speed)
-    raise PhaseError(f"no operating point within {target_mhz * tolerance:.1f} MHz of {target_mhz:g} MHz "
-                     f"in {runs} runs: {points}")
-
-
-# ----------------------------------------------------------------------------
-# Runs
+# Operating point
 # ----------------------------------------------------------------------------
 def corner_table(corner):
     return run_logic_bench.read_table(CASES / f"ring_table_{corner}.csv")
 
 
+def operating_point(table, target_mhz=TARGET_MHZ):
+    """Band the logic's search takes for target_mhz, and the vi at which the
+    table puts that band on it."""
+    band = vco_sweep.nearest_band(table, target_mhz)
+    return band, vco_sweep.operating_voltage(table, band, target_mhz)
+
+
+def check_frequency(frequency_mhz, band, vi, target_mhz=TARGET_MHZ, tolerance=FREQUENCY_TOLERANCE):
+    error = frequency_mhz / target_mhz - 1
+    if not abs(error) <= tolerance:
+        raise PhaseError(f"the sample runs at {frequency_mhz:.2f} MHz in band {band} at vi {vi:.4f} V, "
+                         f"{100 * error:+.2f}% from {target_mhz:g} MHz, beyond the {100 * tolerance:g}% "
+                         f"within which the ring table's operating point stands for this ring")
+
+
+def differential_quadrature_ps(columns, start, cycles=RECORD_CYCLES):
+    """CK_t/CK_c crossing to DQS_t/DQS_c crossing less a quarter of the
+    differential CK period (ps), mean over cycles CK cycles from start (s)."""
+    time = measure.column(columns, "time")
+    ck = measure.column(columns, "v(ck_t)") - measure.column(columns, "v(ck_c)")
+    dqs = measure.column(columns, "v(dqs_t)") - measure.column(columns, "v(dqs_c)")
+    ck_rises = measure.edge_times(time, ck, 0.0)
+    ck_rises = ck_rises[ck_rises >= start]
+    if ck_rises.size < cycles + 1:
+        raise measure.MeasureError(f"{max(ck_rises.size - 1, 0)} differential CK cycles recorded, {cycles} needed")
+
+    # differential falls stand in for the complement outputs' rises
+    crossings = {"ck_t":  ck_rises[:cycles + 1],
+                 "dqs_t": measure.edge_times(time, dqs, 0.0),
+                 "ck_c":  measure.edge_times(time, ck, 0.0, rising=False),
+                 "dqs_c": measure.edge_times(time, dqs, 0.0, rising=False)}
+    return quadrature_error_ps(edge_spacings(crossings))
+
+
+def settled_figures(columns, threshold, start, maxstep, band, vi, cycles=RECORD_CYCLES):
+    """Figures of the cycles from start (s), with the checks that the record
+    has its steps a cycle, is settled and runs near the target."""
+    figures, worst = phase_figures(columns, threshold, start, cycles)
+    figures["diff_quad_error_ps"] = differential_quadrature_ps(columns, start, cycles)
+    steps = 1e-6 / (figures["freq_mhz"] * maxstep)
+    if steps < RECORD_STEPS:
+        raise PhaseError(f"{steps:.1f} steps a cycle in the record, {RECORD_STEPS} needed")
+    rises = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), threshold)
+    drift = drift_ppm(rises[rises >= start], cycles)
+    if not abs(drift) <= SETTLED_PPM:
+        raise PhaseError(f"the ring drifts {drift:.0f} ppm over the record, not settled")
+    check_frequency(figures["freq_mhz"], band, vi)
+    return figures, worst, drift
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 def write_circuit(folder, carry_on):
     """The circuit of the VCO bench, with its loads, for an include. A run
     that carries on from a state drops the bench's power-up condition."""
@@ -346,63 +292,39 @@ def carried_state(raw, vi, vdd):
     return path
 
 
-class Ring:
-    """One sample's ring, run after run, each carrying on from the last state
-    of the run before."""
-
-    def __init__(self, folder, corner):
-        self.folder = Path(folder)
-        self.corner = corner
-        self.vdd = spice.corner_vdd(corner)
-        self.state = None
-        self.band = None
-        self.last_mhz = None
-        self.runs = 0
-
-    def run(self, band, vi, maxstep, settle, window):
-        """Columns of the outputs from settle to settle + window (s)."""
-        folder = self.folder / f"run{self.runs}"
-        folder.mkdir(parents=True, exist_ok=True)
-        includes = [write_circuit(folder, self.state is not None)] + ([self.state] if self.state else [])
-        stop = settle + window
-        params = {"band": band, "vi": f"{vi:.5f}", "vp": VP_REST, "maxstep": f"{maxstep:.4e}",
-                  "tsnap": f"{settle:.4e}", "tstop": f"{stop:.4e}", "tprint": f"{window / 2:.4e}"}
-        spice.run(DECK, folder, self.corner, params, includes, name="phases")
-        self.state = carried_state(folder / "phases.raw", vi, self.vdd)
-        self.band = band
-        self.runs += 1
-        return measure.read_wrdata(folder / "phases.txt")
-
-    def frequency_mhz(self, band, vi):
-        """Frequency (MHz) at a search point, at SEARCH_STEPS a cycle of the target."""
-        if self.state is None:
-            settle, window = FIRST_SETTLE_NS * 1e-9, FIRST_WINDOW_NS * 1e-9
-        else:
-            settle = (BAND_SETTLE_NS if band != self.band else VI_SETTLE_NS) * 1e-9
-            window = max(SEARCH_WINDOW_NS * 1e-9, (SEARCH_PERIODS + 1.5) / (self.last_mhz * 1e6))
-        maxstep = 1.0 / (SEARCH_STEPS * 1.05 * TARGET_MHZ * 1e6)
-        columns = self.run(band, vi, maxstep, settle, window)
-        time = measure.column(columns, "time")
-        edges = measure.edge_times(time, measure.column(columns, "v(ck_t)"), self.vdd / 2)
-        self.last_mhz = measure.mean_frequency_hz(edges, periods=SEARCH_PERIODS) * 1e-6
-        return self.last_mhz
+def run(folder, corner, band, vi, maxstep, settle, window, state=None):
+    """Columns of the outputs from settle to settle + window (s), from
+    power-up or, with a state, carrying on from it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [write_circuit(folder, state is not None)] + ([state] if state else [])
+    params = {"band": band, "vi": f"{vi:.5f}", "vp": VP_REST, "maxstep": f"{maxstep:.4e}",
+              "tsnap": f"{settle:.4e}", "tstop": f"{settle + window:.4e}", "tprint": f"{window / 2:.4e}"}
+    spice.run(DECK, folder, corner, params, includes, name="phases")
+    return measure.read_wrdata(folder / "phases.txt")
 
 
-def record(ring, band, vi, frequency_mhz):
-    """Figures of the record run, which carries on at the last search point."""
+def settle(folder, corner, band, vi):
+    """State after SETTLE_NS from power-up, and the frequency (MHz) over its
+    last SETTLE_PERIODS periods."""
+    vdd = spice.corner_vdd(corner)
+    period = 1e-6 / TARGET_MHZ
+    window = (SETTLE_PERIODS + 1.5) * period
+    maxstep = 1.0 / (SETTLE_STEPS * 1.02 * TARGET_MHZ * 1e6)
+    columns = run(folder, corner, band, vi, maxstep, SETTLE_NS * 1e-9 - window, window)
+    edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), vdd / 2)
+    frequency = measure.mean_frequency_hz(edges, periods=SETTLE_PERIODS) * 1e-6
+    return carried_state(Path(folder) / "phases.raw", vi, vdd), frequency
+
+
+def record(folder, corner, band, vi, state, frequency_mhz):
+    """Figures of the record, which carries on from the settled state. The
+    change from the settling run's steps to the record's moves the figures
+    by under 0.001 ps, so the record needs no lead of its own."""
     period = 1e-6 / frequency_mhz
     maxstep = 1.0 / (RECORD_STEPS * 1.02 * TARGET_MHZ * 1e6)
-    lead = LEAD_CYCLES * period
-    columns = ring.run(band, vi, maxstep, lead, (RECORD_CYCLES + 2) * period)
-    figures, worst = phase_figures(columns, ring.vdd / 2, lead, RECORD_CYCLES)
-    steps = 1e-6 / (figures["freq_mhz"] * maxstep)
-    if steps < RECORD_STEPS:
-        raise PhaseError(f"{steps:.1f} steps a cycle in the record, {RECORD_STEPS} needed")
-    rises = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), ring.vdd / 2)
-    drift = drift_ppm(rises[rises >= lead], RECORD_CYCLES)
-    if abs(drift) > SETTLED_PPM:
-        raise PhaseError(f"the ring drifts {drift:.0f} ppm over the record, not settled")
-    return figures, worst, drift
+    columns = run(folder, corner, band, vi, maxstep, 0.0, (RECORD_CYCLES + 2) * period, state)
+    return settled_figures(columns, spice.corner_vdd(corner) / 2, 0.0, maxstep, band, vi)
 
 
 def netlist_label():
@@ -421,14 +343,12 @@ def bench():
     corner = bench_common.corner()
     folder = bench_common.workdir("phases")
     label = netlist_label()
-    ring = Ring(folder, corner)
-    search_mhz = TARGET_MHZ / (1 + RECORD_SPEEDUP)
-    band, vi, points = find_operating_point(ring.frequency_mhz, corner_table(corner), search_mhz)
-    figures, worst, drift = record(ring, band, vi, points[-1][2])
+    band, vi = operating_point(corner_table(corner))
+    state, settled_mhz = settle(folder / "settle", corner, band, vi)
+    figures, worst, drift = record(folder / "record", corner, band, vi, state, settled_mhz)
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")
-    figures.update(band=band, vi_v=vi, search_runs=len(points), drift_ppm=drift,
-                   cpu_minutes=bench_common.cpu_minutes())
+    figures.update(band=band, vi_v=vi, drift_ppm=drift, cpu_minutes=bench_common.cpu_minutes())
     return figures
 
 

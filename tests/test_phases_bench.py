@@ -1,8 +1,6 @@
 # ============================================================================
 # test_phases_bench.py        Phase figures and operating point search
 # ============================================================================
-import math
-
 import numpy as np
 import pytest
 
@@ -181,110 +179,6 @@ def test_drift_of_a_speeding_ring():
 def test_drift_needs_its_cycles():
     with pytest.raises(MeasureError):
         phases_bench.drift_ppm(np.arange(5) * 1e-9, 8)
-
-
-# ----------------------------------------------------------------------------
-# Operating point search
-# ----------------------------------------------------------------------------
-def band_table(top=1200.0, step=1.18, reach=(0.85, 1.2)):
-    """Bands 8 to 15 at vi 0.5, 0.85 and 1.2 V, each band step times the one below."""
-    table = {}
-    for band in range(8, 16):
-        preset = top / step ** (15 - band)
-        table[(band, 0.5, REST)] = preset * reach[0]
-        table[(band, 0.85, REST)] = preset
-        table[(band, 1.2, REST)] = preset * reach[1]
-    return table
-
-
-def ring(table, speed, bow=0.0):
-    """A sample running speed times the table, with a bow in its vi curve."""
-    calls = []
-
-    def measure_point(band, vi):
-        calls.append((band, vi))
-        frequency = phases_bench.table_frequency(table, band, vi) * speed
-        return frequency * (1 + bow * (vi - 0.5) * (1.2 - vi))
-    return measure_point, calls
-
-
-def test_table_interpolation():
-    table = band_table()
-    assert phases_bench.table_frequency(table, 15, 0.85) == pytest.approx(1200.0)
-    assert phases_bench.table_frequency(table, 15, 1.025) == pytest.approx(1200.0 * 1.1)
-    assert phases_bench.table_slope(table, 15, 1.0) == pytest.approx(1200.0 * 0.2 / 0.35)
-    assert phases_bench.planned_voltage(table, 15, 1200.0 * 1.1) == pytest.approx(1.025)
-    assert phases_bench.planned_voltage(table, 15, 5000.0) == vco_sweep.VI_HIGH
-    assert phases_bench.planned_voltage(table, 15, 10.0) == vco_sweep.VI_LOW
-
-
-@pytest.mark.parametrize("speed", [1.0, 0.97, 1.04])
-def test_search_lands_on_target(speed):
-    table = band_table()
-    measure_point, calls = ring(table, speed, bow=0.3)
-    band, vi, points = phases_bench.find_operating_point(measure_point, table)
-    assert band == vco_sweep.nearest_band(table, 800.0)
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-    assert (band, vi) == calls[-1]
-    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
-
-
-def test_slow_sample_moves_to_faster_band():
-    # an extracted ring at two thirds of the table
-    table = band_table()
-    measure_point, _ = ring(table, 0.66, bow=0.2)
-    first = vco_sweep.nearest_band(table, 800.0)
-    band, vi, points = phases_bench.find_operating_point(measure_point, table)
-    assert band > first
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
-
-
-def test_fast_sample_moves_to_slower_band():
-    table = band_table()
-    measure_point, _ = ring(table, 1.3)
-    first = vco_sweep.nearest_band(table, 800.0)
-    band, _, points = phases_bench.find_operating_point(measure_point, table)
-    assert band < first
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-
-
-def test_no_band_reaches_target():
-    table = band_table()
-    measure_point, calls = ring(table, 0.5)
-    with pytest.raises(PhaseError, match="no band reaches"):
-        phases_bench.find_operating_point(measure_point, table)
-    assert calls[-1] == (15, vco_sweep.VI_HIGH)
-
-
-def test_gap_between_bands_fails():
-    # each band reaches only 3% either way, and bands stand 18% apart
-    table = band_table(reach=(0.97, 1.03))
-    measure_point, _ = ring(table, 1.0)
-    with pytest.raises(PhaseError, match="no band reaches"):
-        phases_bench.find_operating_point(measure_point, table)
-
-
-def test_search_is_limited_by_count():
-    table = band_table()
-    measure_point, calls = ring(table, 0.9)
-    with pytest.raises(PhaseError, match="in 1 runs"):
-        phases_bench.find_operating_point(measure_point, table, runs=1)
-    assert len(calls) == 1
-
-
-def test_ring_slowing_with_vi_fails():
-    table = band_table()
-
-    def measure_point(band, vi):
-        return 900.0 - 100.0 * vi
-    with pytest.raises(PhaseError, match="does not speed up"):
-        phases_bench.find_operating_point(measure_point, table)
-
-
-def test_bad_frequency_fails():
-    with pytest.raises(PhaseError):
-        phases_bench.find_operating_point(lambda band, vi: math.nan, band_table())
 
 
 # ----------------------------------------------------------------------------
