@@ -1,6 +1,8 @@
 # ============================================================================
-# test_phases_bench.py        Phase figures and operating point search
+# test_phases_bench.py        Phase figures, record checks, operating point
 # ============================================================================
+import math
+
 import numpy as np
 import pytest
 
@@ -24,14 +26,17 @@ def trapezoid(time, delay, duty, period=PERIOD, ramp=60e-12):
     return np.interp(phase, corners, [0, VDD, VDD, 0, 0, VDD])
 
 
-def outputs(delays=(0.0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), ring=None, cycles=14):
-    """wrdata-like columns of the four outputs and the ring nodes; delays in periods."""
-    time = np.arange(0, cycles * PERIOD, 0.5e-12)
+def outputs(delays=(0.0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), ring=None, cycles=14,
+            period=PERIOD, warp=0.0):
+    """wrdata-like columns of the four outputs and the ring nodes; delays in
+    periods. A warp (1/s) speeds the ring up by 2 warp t of its frequency."""
+    time = np.arange(0, cycles * period, 0.5e-12)
+    phase = time + warp * time ** 2
     columns = {"time": time}
     for name, delay, duty in zip(phases_bench.OUTPUTS, delays, duties):
-        columns[f"v({name})"] = trapezoid(time, 100e-12 + delay * PERIOD, duty)
+        columns[f"v({name})"] = trapezoid(phase, 100e-12 + delay * period, duty, period)
     for name, delay in zip(phases_bench.RING_NODES, ring or delays):
-        columns[f"v({name})"] = trapezoid(time, 30e-12 + delay * PERIOD, 0.5)
+        columns[f"v({name})"] = trapezoid(phase, 30e-12 + delay * period, 0.5, period)
     return columns
 
 
@@ -103,6 +108,42 @@ def test_ring_share_measured_at_ring_nodes():
     result = figures(outputs(ring=ring))
     assert result["ring_quad_error_ps"] == pytest.approx(4.0, abs=0.05)
     assert result["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def differential(columns, start=2 * PERIOD):
+    return phases_bench.differential_quadrature_ps(columns, start, 8)
+
+
+def test_ideal_differential_quadrature():
+    assert differential(outputs()) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late_ps", [7.0, -7.0])
+def test_late_dqs_pair_gives_signed_differential_error(late_ps):
+    late = late_ps * 1e-12 / PERIOD
+    result = differential(outputs(delays=(0.0, 0.25 + late, 0.5, 0.75 + late)))
+    assert result == pytest.approx(late_ps, abs=0.05)
+
+
+@pytest.mark.parametrize("late_ps", [10.0, -10.0])
+def test_differential_crossing_lies_between_the_pair(late_ps):
+    # CK_c falling 10 ps after CK_t rises moves their crossing by 5 ps
+    late = late_ps * 1e-12 / PERIOD
+    columns = outputs(delays=(0.0, 0.25, 0.5 + late, 0.75))
+    assert differential(columns) == pytest.approx(-late_ps / 2, abs=0.05)
+    assert figures(columns)["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_differential_without_its_complement_fails():
+    columns = outputs()
+    del columns["v(dqs_c)"]
+    with pytest.raises(MeasureError):
+        differential(columns)
+
+
+def test_differential_short_record_fails():
+    with pytest.raises(MeasureError, match="differential"):
+        differential(outputs(cycles=6))
 
 
 # ----------------------------------------------------------------------------
@@ -179,6 +220,90 @@ def test_drift_of_a_speeding_ring():
 def test_drift_needs_its_cycles():
     with pytest.raises(MeasureError):
         phases_bench.drift_ppm(np.arange(5) * 1e-9, 8)
+
+
+# ----------------------------------------------------------------------------
+# Record checks
+# ----------------------------------------------------------------------------
+RECORD_MAXSTEP = 1.0 / (200 * 1.02 * 800e6)
+
+
+def settled(columns, maxstep=RECORD_MAXSTEP):
+    return phases_bench.settled_figures(columns, VDD / 2, 2 * PERIOD, maxstep, 14, 0.765)
+
+
+def test_settled_record_passes():
+    result, worst, drift = settled(outputs(duties=(0.5, 0.5, 0.512, 0.5)))
+    assert worst == "ck_c"
+    assert result["duty_pct"] == pytest.approx(51.2, abs=0.01)
+    # CK_c falls 15 ps late, so the CK crossing is 7.5 ps late
+    assert result["diff_quad_error_ps"] == pytest.approx(-7.5, abs=0.05)
+    assert drift == pytest.approx(0.0, abs=1.0)
+
+
+def test_coarse_record_fails():
+    with pytest.raises(PhaseError, match="steps a cycle"):
+        settled(outputs(), maxstep=1.0 / (150 * 800e6))
+
+
+@pytest.mark.parametrize("warp", [1.2e5, -1.2e5])
+def test_drifting_record_fails(warp):
+    # 2 warp over the 5 ns between the halves' centres: about 1200 ppm
+    with pytest.raises(PhaseError, match="not settled"):
+        settled(outputs(warp=warp))
+
+
+@pytest.mark.parametrize("speed", [1.015, 0.985])
+def test_record_far_from_target_fails(speed):
+    with pytest.raises(PhaseError, match="from 800 MHz"):
+        settled(outputs(period=PERIOD / speed), maxstep=RECORD_MAXSTEP / 1.1)
+
+
+@pytest.mark.parametrize("frequency, passes", [
+    (807.9, True), (792.1, True), (808.1, False), (791.9, False), (math.nan, False)])
+def test_frequency_window(frequency, passes):
+    if passes:
+        phases_bench.check_frequency(frequency, 14, 0.765)
+    else:
+        with pytest.raises(PhaseError, match="band 14 at vi 0.7650 V"):
+            phases_bench.check_frequency(frequency, 14, 0.765)
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+def two_bands(slow, fast):
+    """Bands 2 and 3, each at vi 0.5, 0.85 and 1.2 V."""
+    table = {}
+    for band, points in ((2, slow), (3, fast)):
+        for vi, frequency in zip((0.5, 0.85, 1.2), points):
+            table[(band, vi, REST)] = frequency
+    return table
+
+
+def test_operating_point_on_the_fast_band():
+    # band 3 is 6.25% fast at the preset, band 2 12.5% slow
+    band, vi = phases_bench.operating_point(two_bands((500, 700, 900), (650, 850, 1050)))
+    assert band == 3
+    assert vi == pytest.approx(0.5 + 0.35 * 150 / 200)
+
+
+def test_operating_point_on_the_slow_band():
+    # band 2 is 5% slow at the preset, band 3 6.25% fast and weighted 5/4
+    band, vi = phases_bench.operating_point(two_bands((600, 760, 840), (650, 850, 1050)))
+    assert band == 2
+    assert vi == pytest.approx(0.85 + 0.35 * 40 / 80)
+
+
+def test_band_short_of_target_fails():
+    with pytest.raises(vco_sweep.SweepError, match="not 800"):
+        phases_bench.operating_point(two_bands((600, 760, 790), (650, 870, 1050)))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corner_tables_hold_an_operating_point(corner):
+    band, vi = phases_bench.operating_point(phases_bench.corner_table(corner))
+    assert vco_sweep.VI_LOW < vi < vco_sweep.VI_HIGH
 
 
 # ----------------------------------------------------------------------------
