@@ -5,19 +5,22 @@
 """Quadrature, duty and edge spacings of the four outputs at 800 MHz, for one
 mismatch sample at the corner in SIGNOFF_CORNER.
 
-Every sample of a corner runs at one band and vi: the band that the logic's
+Every sample of a corner starts at one band and vi: the band that the logic's
 search takes for 800 MHz on the corner's ring table, and the vi at which that
 band reaches 800 MHz between the table's measured points either side. The
 tables (tests/cases, written by scripts/corner_tables.py --extracted) hold the
 extracted ring without mismatch, so the operating point costs no run, where a
 search in each sample cost one or two. Mismatch moves a sample's frequency by
-a few tenths of a percent and its quadrature error by about 0.01 ps, so each
-sample is measured against its own period and prints its frequency. A sample
-more than 1% from 800 MHz fails, because the table then no longer describes
-the ring that is simulated (a changed layout or the schematic ring).
+about 0.4% (one sigma), and its quadrature error by about 0.01 ps for each
+0.1%, so each sample is measured against its own period and prints its
+frequency.
 
 The ring settles from power-up at 50 steps a cycle, and the record carries on
-from its last state at 200 steps a cycle or more.
+from its last state at 200 steps a cycle or more. Mismatch puts about one
+sample in 40 more than 1% from 800 MHz, so a sample estimated beyond 0.8% has
+its vi moved once along the table's slope and settles again. A record more
+than 1% from 800 MHz fails, because the table then no longer describes the
+ring that is simulated (a changed layout or the schematic ring).
 """
 import os
 import sys
@@ -44,10 +47,17 @@ VP_REST             = vco_sweep.VP_REST
 OUTPUTS             = ("ck_t", "dqs_t", "ck_c", "dqs_c")
 RING_NODES          = ("p0", "p2", "p4", "p6")
 
-# settling from power-up
+# settling from power-up, and after a trim of vi
 SETTLE_STEPS   = 50
 SETTLE_NS      = 10.0
+TRIM_SETTLE_NS = 8.0
 SETTLE_PERIODS = 4
+TRIM_TOLERANCE = 0.008
+
+# The record at 200 steps a cycle runs 0.09 to 0.21% faster than the settling
+# run at 50 (trapezoidal truncation, ff to ss without mismatch), so the settled
+# frequency is scaled by that much before it is held to TRIM_TOLERANCE.
+STEP_SPEEDUP = 0.0017
 
 # record
 RECORD_STEPS  = 200
@@ -223,6 +233,24 @@ def operating_point(table, target_mhz=TARGET_MHZ):
     return band, vco_sweep.operating_voltage(table, band, target_mhz)
 
 
+def trimmed_voltage(table, band, vi, estimate_mhz, target_mhz=TARGET_MHZ):
+    """vi that moves a sample estimated at estimate_mhz at vi onto
+    target_mhz, along the slope of the table's segment of band that holds vi,
+    scaled by the sample's speed against the table."""
+    curve = sorted((v, f) for (b, v, p), f in table.items() if b == band and abs(p - VP_REST) < 1e-9)
+    for (vi_a, f_a), (vi_b, f_b) in zip(curve, curve[1:]):
+        if vi_a <= vi <= vi_b and f_b > f_a:
+            speed = estimate_mhz / (f_a + (vi - vi_a) * (f_b - f_a) / (vi_b - vi_a))
+            trimmed = vi + (target_mhz - estimate_mhz) / ((f_b - f_a) / (vi_b - vi_a) * speed)
+            break
+    else:
+        raise PhaseError(f"band {band} has no rising segment of the ring table at vi {vi:.4f} V")
+    if not vco_sweep.VI_LOW <= trimmed <= vco_sweep.VI_HIGH:
+        raise PhaseError(f"the sample at {estimate_mhz:.2f} MHz needs vi {trimmed:.4f} V in band {band}, "
+                         f"outside {vco_sweep.VI_LOW} to {vco_sweep.VI_HIGH} V")
+    return trimmed
+
+
 def check_frequency(frequency_mhz, band, vi, target_mhz=TARGET_MHZ, tolerance=FREQUENCY_TOLERANCE):
     error = frequency_mhz / target_mhz - 1
     if not abs(error) <= tolerance:
@@ -304,17 +332,30 @@ def run(folder, corner, band, vi, maxstep, settle, window, state=None):
     return measure.read_wrdata(folder / "phases.txt")
 
 
-def settle(folder, corner, band, vi):
-    """State after SETTLE_NS from power-up, and the frequency (MHz) over its
-    last SETTLE_PERIODS periods."""
+def settle(folder, corner, band, vi, state=None, settle_ns=SETTLE_NS):
+    """State after settle_ns from power-up or from a state, and the
+    frequency (MHz) over its last SETTLE_PERIODS periods."""
     vdd = spice.corner_vdd(corner)
     period = 1e-6 / TARGET_MHZ
     window = (SETTLE_PERIODS + 1.5) * period
     maxstep = 1.0 / (SETTLE_STEPS * 1.02 * TARGET_MHZ * 1e6)
-    columns = run(folder, corner, band, vi, maxstep, SETTLE_NS * 1e-9 - window, window)
+    columns = run(folder, corner, band, vi, maxstep, settle_ns * 1e-9 - window, window, state)
     edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), vdd / 2)
     frequency = measure.mean_frequency_hz(edges, periods=SETTLE_PERIODS) * 1e-6
     return carried_state(Path(folder) / "phases.raw", vi, vdd), frequency
+
+
+def settle_near_target(folder, corner, table, band, vi):
+    """Settled state, the sample's own vi and its settled frequency (MHz),
+    with vi trimmed once where the estimated record frequency lies beyond
+    TRIM_TOLERANCE."""
+    state, frequency = settle(folder / "settle", corner, band, vi)
+    estimate = frequency * (1 + STEP_SPEEDUP)
+    if abs(estimate / TARGET_MHZ - 1) <= TRIM_TOLERANCE:
+        return state, vi, frequency
+    own = trimmed_voltage(table, band, vi, estimate)
+    state, frequency = settle(folder / "trim", corner, band, own, state, TRIM_SETTLE_NS)
+    return state, own, frequency
 
 
 def record(folder, corner, band, vi, state, frequency_mhz):
@@ -343,12 +384,14 @@ def bench():
     corner = bench_common.corner()
     folder = bench_common.workdir("phases")
     label = netlist_label()
-    band, vi = operating_point(corner_table(corner))
-    state, settled_mhz = settle(folder / "settle", corner, band, vi)
+    table = corner_table(corner)
+    band, table_vi = operating_point(table)
+    state, vi, settled_mhz = settle_near_target(folder, corner, table, band, table_vi)
     figures, worst, drift = record(folder / "record", corner, band, vi, state, settled_mhz)
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")
-    figures.update(band=band, vi_v=vi, drift_ppm=drift, cpu_minutes=bench_common.cpu_minutes())
+    figures.update(band=band, vi_v=vi, vi_trim_mv=(vi - table_vi) * 1e3, settled_mhz=settled_mhz,
+                   drift_ppm=drift, cpu_minutes=bench_common.cpu_minutes())
     return figures
 
 

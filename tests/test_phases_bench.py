@@ -2,6 +2,7 @@
 # test_phases_bench.py        Phase figures, record checks, operating point
 # ============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -298,6 +299,57 @@ def test_operating_point_on_the_slow_band():
 def test_band_short_of_target_fails():
     with pytest.raises(vco_sweep.SweepError, match="not 800"):
         phases_bench.operating_point(two_bands((600, 760, 790), (650, 870, 1050)))
+
+
+FAST_BAND = two_bands((500, 700, 900), (650, 850, 1050))
+TABLE_VI = 0.5 + 0.35 * 150 / 200
+SLOPE = 200 / 0.35
+
+
+@pytest.mark.parametrize("estimate", [792.0, 808.0])
+def test_trim_follows_scaled_table_slope(estimate):
+    vi = phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, estimate)
+    assert vi == pytest.approx(TABLE_VI + (800 - estimate) / (SLOPE * estimate / 800), rel=1e-9)
+
+
+def test_trim_beyond_vi_range_fails():
+    with pytest.raises(PhaseError, match="outside"):
+        phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, 600.0)
+
+
+def test_trim_off_the_table_fails():
+    with pytest.raises(PhaseError, match="no rising segment"):
+        phases_bench.trimmed_voltage(FAST_BAND, 3, 1.3, 792.0)
+
+
+def fake_settle(monkeypatch, frequencies):
+    calls = []
+
+    def settle(folder, corner, band, vi, state=None, settle_ns=phases_bench.SETTLE_NS):
+        calls.append((Path(folder).name, vi, state, settle_ns))
+        return f"state{len(calls)}", frequencies[len(calls) - 1]
+    monkeypatch.setattr(phases_bench, "settle", settle)
+    return calls
+
+
+def test_sample_near_target_keeps_table_vi(monkeypatch, tmp_path):
+    # 797 MHz settled gives about 798.4 MHz in the record, 0.2% slow
+    calls = fake_settle(monkeypatch, [797.0])
+    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    assert (state, vi, frequency) == ("state1", TABLE_VI, 797.0)
+    assert calls == [("settle", TABLE_VI, None, phases_bench.SETTLE_NS)]
+
+
+@pytest.mark.parametrize("settled, faster", [(790.0, True), (806.0, False)])
+def test_sample_far_from_target_trims_once(monkeypatch, tmp_path, settled, faster):
+    calls = fake_settle(monkeypatch, [settled, 799.0])
+    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    estimate = settled * (1 + phases_bench.STEP_SPEEDUP)
+    assert vi == pytest.approx(phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, estimate))
+    assert (vi > TABLE_VI) == faster
+    assert (state, frequency) == ("state2", 799.0)
+    assert calls[1] == ("trim", vi, "state1", phases_bench.TRIM_SETTLE_NS)
+    assert len(calls) == 2
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
