@@ -11,16 +11,15 @@ band reaches 800 MHz between the table's measured points either side. The
 tables (tests/cases, written by scripts/corner_tables.py --extracted) hold the
 extracted ring without mismatch, so the operating point costs no run, where a
 search in each sample cost one or two. Mismatch moves a sample's frequency by
-about 0.4% (one sigma), and its quadrature error by about 0.01 ps for each
-0.1%, so each sample is measured against its own period and prints its
-frequency.
+about 0.3% (one sigma) and its quadrature error by a few hundredths of a ps,
+so each sample is measured against its own period and prints its frequency.
 
-The ring settles from power-up at 50 steps a cycle, and the record carries on
-from its last state at 200 steps a cycle or more. Mismatch puts about one
-sample in 40 more than 1% from 800 MHz, so a sample estimated beyond 0.8% has
-its vi moved once along the table's slope and settles again. A record more
-than 1% from 800 MHz fails, because the table then no longer describes the
-ring that is simulated (a changed layout or the schematic ring).
+The ring settles from its operating point at 50 steps a cycle, and the record
+carries on from its last state at 200 steps a cycle or more. Mismatch can put
+a sample more than 1% from 800 MHz, so a sample estimated beyond 0.8% has its
+vi moved once along the table's slope and settles again. A record more than
+1% from 800 MHz fails, because the table then no longer describes the ring
+that is simulated (a changed layout or the schematic ring).
 """
 import os
 import sys
@@ -47,21 +46,22 @@ VP_REST             = vco_sweep.VP_REST
 OUTPUTS             = ("ck_t", "dqs_t", "ck_c", "dqs_c")
 RING_NODES          = ("p0", "p2", "p4", "p6")
 
-# settling from power-up, and after a trim of vi
+# settling from the operating point, and after a trim of vi
 SETTLE_STEPS   = 50
-SETTLE_NS      = 10.0
+SETTLE_NS      = 7.0
 TRIM_SETTLE_NS = 8.0
-SETTLE_PERIODS = 4
+SETTLE_PERIODS = 2
 TRIM_TOLERANCE = 0.008
 
-# The record at 200 steps a cycle runs 0.09 to 0.21% faster than the settling
-# run at 50 (trapezoidal truncation, ff to ss without mismatch), so the settled
+# The record at 200 steps a cycle runs 0.20 to 0.25% faster than the settling
+# run at 50 (trapezoidal truncation, tt to ss without mismatch), so the settled
 # frequency is scaled by that much before it is held to TRIM_TOLERANCE.
-STEP_SPEEDUP = 0.0017
+STEP_SPEEDUP = 0.0023
 
 # record
 RECORD_STEPS  = 200
 RECORD_CYCLES = 8
+LEAD_CYCLES   = 0.5
 SETTLED_PPM   = 200.0
 
 # vi carries about 1 mV of ripple from the starving rail through the vi
@@ -299,7 +299,7 @@ def settled_figures(columns, threshold, start, maxstep, band, vi, cycles=RECORD_
 # ----------------------------------------------------------------------------
 def write_circuit(folder, carry_on):
     """The circuit of the VCO bench, with its loads, for an include. A run
-    that carries on from a state drops the bench's power-up condition."""
+    that carries on from a state drops the bench's start condition."""
     text = vco_sweep.BENCH.read_text()
     cut = text.find(".control")
     if cut < 0 or text.count(vco_sweep.START_LINE) != 1:
@@ -322,7 +322,7 @@ def carried_state(raw, vi, vdd):
 
 def run(folder, corner, band, vi, maxstep, settle, window, state=None):
     """Columns of the outputs from settle to settle + window (s), from
-    power-up or, with a state, carrying on from it."""
+    the start condition or, with a state, carrying on from it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     includes = [write_circuit(folder, state is not None)] + ([state] if state else [])
@@ -333,7 +333,7 @@ def run(folder, corner, band, vi, maxstep, settle, window, state=None):
 
 
 def settle(folder, corner, band, vi, state=None, settle_ns=SETTLE_NS):
-    """State after settle_ns from power-up or from a state, and the
+    """State after settle_ns from the start condition or from a state, and the
     frequency (MHz) over its last SETTLE_PERIODS periods."""
     vdd = spice.corner_vdd(corner)
     period = 1e-6 / TARGET_MHZ
@@ -360,12 +360,14 @@ def settle_near_target(folder, corner, table, band, vi):
 
 def record(folder, corner, band, vi, state, frequency_mhz):
     """Figures of the record, which carries on from the settled state. The
-    change from the settling run's steps to the record's moves the figures
-    by under 0.001 ps, so the record needs no lead of its own."""
+    operating point of a carried state puts the devices' internal nodes at
+    their DC values, which lengthens the first period by about 0.3 ps (tt),
+    so the record is measured from LEAD_CYCLES on."""
     period = 1e-6 / frequency_mhz
     maxstep = 1.0 / (RECORD_STEPS * 1.02 * TARGET_MHZ * 1e6)
-    columns = run(folder, corner, band, vi, maxstep, 0.0, (RECORD_CYCLES + 2) * period, state)
-    return settled_figures(columns, spice.corner_vdd(corner) / 2, 0.0, maxstep, band, vi)
+    lead = LEAD_CYCLES * period
+    columns = run(folder, corner, band, vi, maxstep, 0.0, lead + (RECORD_CYCLES + 2) * period, state)
+    return settled_figures(columns, spice.corner_vdd(corner) / 2, lead, maxstep, band, vi)
 
 
 def netlist_label():

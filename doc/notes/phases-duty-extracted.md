@@ -4,7 +4,7 @@
 
 The output duty cycle is set in the output buffer (analog/outbuf.spice). The ring node swings from the starving rail vsn to vdd, with a starved falling edge and a stronger rising one, and the input inverter's high threshold turns it into a full swing on the node mid. The input stage pulls mid down more slowly than it pulls it up, so the output stage's threshold on mid moves the output's rising edge more than its falling one. The output stage's nmos to pmos ratio therefore places the duty cycle, and the input stage, sized for matching in the note on the quadrature error under mismatch, is left as it is.
 
-The duty cycle also depends on where 800 MHz falls. The band and vi of the operating point set the ring node's edges, and in one band the duty at ck_t falls by 3 to 4% from vi = 0.5 to 1.2 V (duty_pct in the ring tables in tests/cases, from the vco bench). The phases bench takes the band nearest 800 MHz at the preset vi, as the vco bench does, and finds vi in the sample.
+The duty cycle also depends on where 800 MHz falls. The band and vi of the operating point set the ring node's edges, and in one band the duty at ck_t falls by 3 to 4% from vi = 0.5 to 1.2 V (duty_pct in the ring tables in tests/cases, from the vco bench). The phases bench runs every sample of a corner in the band that the logic's search takes for 800 MHz and at the vi where the corner's ring table puts that band on 800 MHz (note on the operating point from the ring table). The results in section 3 come from the earlier form of the bench, which searched vi in each sample.
 
 ## 2. Near miss with a ratio set on the schematic
 
