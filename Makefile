@@ -60,10 +60,14 @@ loop:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) \
 	  $(PYTHON) scripts/belq_bench.py loop --plot doc/loop_lock_$(CORNER).png
 
-phases:
+# The phases bench runs at the operating point of the extracted ring, so it
+# simulates that ring, with the other blocks from their schematics and no
+# mismatch.
+phases: layout
+	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 	mkdir -p $(BUILD)/phases_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/phases_$(CORNER)) \
-	  $(PYTHON) scripts/phases_bench.py
+	  $(PYTHON) scripts/phases_bench.py --extracted $(BUILD)/extracted/ring_core.spice
 
 model-bench:
 	mkdir -p $(BUILD)/model_$(CORNER)

@@ -21,6 +21,7 @@ vi moved once along the table's slope and settles again. A record more than
 1% from 800 MHz fails, because the table then no longer describes the ring
 that is simulated (a changed layout or the schematic ring).
 """
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -382,6 +383,15 @@ def netlist_label():
     return f"{headings[0]} ({netlist})"
 
 
+def extracted_cells(extracted, folder):
+    """A cell netlist for runs outside signoff, with the ring core as
+    extracted from its layout and every other block from its schematic."""
+    others = [Path(p).resolve() for p in spice.cell_netlists() if Path(p).name != "ring_core.spice"]
+    path = Path(folder) / "cells_extracted.spice"
+    path.write_text(Path(extracted).read_text().rstrip("\n") + "\n" + "".join(f".include {p}\n" for p in others))
+    return path
+
+
 def bench():
     corner = bench_common.corner()
     folder = bench_common.workdir("phases")
@@ -398,6 +408,18 @@ def bench():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--extracted", help="the ring core's netlist from signoff extract, simulated without "
+                                            "mismatch in place of its schematic, outside signoff")
+    args = parser.parse_args()
+    if args.extracted:
+        if os.environ.get("SIGNOFF_HEADER"):
+            parser.error("--extracted is for runs outside signoff, which gives its own netlist")
+        try:
+            os.environ["SIGNOFF_NETLIST"] = str(extracted_cells(args.extracted, bench_common.workdir("phases")))
+        except OSError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     return bench_common.report(bench, errors=(PhaseError, run_logic_bench.BenchError))
 
 

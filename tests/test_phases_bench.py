@@ -430,3 +430,38 @@ def test_state_keeps_a_switch_node_dip(tmp_path):
     path = rawfile(tmp_path / "phases.raw", 1.0)
     path.write_text(path.read_text().replace("\t3.700000e-01", "\t-5.100000e-01"))
     assert ".ic v(xring.vsn)=-0.51" in phases_bench.carried_state(path, 1.0, VDD).read_text()
+
+
+# ----------------------------------------------------------------------------
+# Netlist outside signoff
+# ----------------------------------------------------------------------------
+EXTRACTED = "* ring_core, extracted by Magic\n.subckt ring_core vdd vss\n.ends\n"
+
+
+def test_extracted_cells_hold_the_ring_and_the_other_blocks(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    extracted = tmp_path / "ring_core.spice"
+    extracted.write_text(EXTRACTED)
+    path = phases_bench.extracted_cells(extracted, tmp_path)
+    text = path.read_text()
+    assert text.startswith(EXTRACTED)
+    assert "analog/outbuf.spice" in text
+    assert "analog/ring_core.spice" not in text
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert phases_bench.netlist_label().startswith("ring_core, extracted by Magic")
+
+
+def test_missing_extracted_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["phases_bench.py", "--extracted", str(tmp_path / "none.spice")])
+    assert phases_bench.main() == 1
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_netlist_without_ring_heading_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt outbuf vdd vss in out\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(PhaseError, match="no ring_core heading"):
+        phases_bench.netlist_label()
