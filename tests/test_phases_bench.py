@@ -1,7 +1,8 @@
 # ============================================================================
-# test_phases_bench.py        Phase figures and operating point search
+# test_phases_bench.py        Phase figures, record checks, operating point
 # ============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -26,14 +27,17 @@ def trapezoid(time, delay, duty, period=PERIOD, ramp=60e-12):
     return np.interp(phase, corners, [0, VDD, VDD, 0, 0, VDD])
 
 
-def outputs(delays=(0.0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), ring=None, cycles=14):
-    """wrdata-like columns of the four outputs and the ring nodes; delays in periods."""
-    time = np.arange(0, cycles * PERIOD, 0.5e-12)
+def outputs(delays=(0.0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), ring=None, cycles=14,
+            period=PERIOD, warp=0.0):
+    """wrdata-like columns of the four outputs and the ring nodes; delays in
+    periods. A warp (1/s) speeds the ring up by 2 warp t of its frequency."""
+    time = np.arange(0, cycles * period, 0.5e-12)
+    phase = time + warp * time ** 2
     columns = {"time": time}
     for name, delay, duty in zip(phases_bench.OUTPUTS, delays, duties):
-        columns[f"v({name})"] = trapezoid(time, 100e-12 + delay * PERIOD, duty)
+        columns[f"v({name})"] = trapezoid(phase, 100e-12 + delay * period, duty, period)
     for name, delay in zip(phases_bench.RING_NODES, ring or delays):
-        columns[f"v({name})"] = trapezoid(time, 30e-12 + delay * PERIOD, 0.5)
+        columns[f"v({name})"] = trapezoid(phase, 30e-12 + delay * period, 0.5, period)
     return columns
 
 
@@ -105,6 +109,42 @@ def test_ring_share_measured_at_ring_nodes():
     result = figures(outputs(ring=ring))
     assert result["ring_quad_error_ps"] == pytest.approx(4.0, abs=0.05)
     assert result["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def differential(columns, start=2 * PERIOD):
+    return phases_bench.differential_quadrature_ps(columns, start, 8)
+
+
+def test_ideal_differential_quadrature():
+    assert differential(outputs()) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late_ps", [7.0, -7.0])
+def test_late_dqs_pair_gives_signed_differential_error(late_ps):
+    late = late_ps * 1e-12 / PERIOD
+    result = differential(outputs(delays=(0.0, 0.25 + late, 0.5, 0.75 + late)))
+    assert result == pytest.approx(late_ps, abs=0.05)
+
+
+@pytest.mark.parametrize("late_ps", [10.0, -10.0])
+def test_differential_crossing_lies_between_the_pair(late_ps):
+    # CK_c falling 10 ps after CK_t rises moves their crossing by 5 ps
+    late = late_ps * 1e-12 / PERIOD
+    columns = outputs(delays=(0.0, 0.25, 0.5 + late, 0.75))
+    assert differential(columns) == pytest.approx(-late_ps / 2, abs=0.05)
+    assert figures(columns)["quad_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_differential_without_its_complement_fails():
+    columns = outputs()
+    del columns["v(dqs_c)"]
+    with pytest.raises(MeasureError):
+        differential(columns)
+
+
+def test_differential_short_record_fails():
+    with pytest.raises(MeasureError, match="differential"):
+        differential(outputs(cycles=6))
 
 
 # ----------------------------------------------------------------------------
@@ -184,107 +224,138 @@ def test_drift_needs_its_cycles():
 
 
 # ----------------------------------------------------------------------------
-# Operating point search
+# Record checks
 # ----------------------------------------------------------------------------
-def band_table(top=1200.0, step=1.18, reach=(0.85, 1.2)):
-    """Bands 8 to 15 at vi 0.5, 0.85 and 1.2 V, each band step times the one below."""
+RECORD_MAXSTEP = 1.0 / (200 * 1.02 * 800e6)
+
+
+def settled(columns, maxstep=RECORD_MAXSTEP):
+    return phases_bench.settled_figures(columns, VDD / 2, 2 * PERIOD, maxstep, 14, 0.765)
+
+
+def test_settled_record_passes():
+    result, worst, drift = settled(outputs(duties=(0.5, 0.5, 0.512, 0.5)))
+    assert worst == "ck_c"
+    assert result["duty_pct"] == pytest.approx(51.2, abs=0.01)
+    # CK_c falls 15 ps late, so the CK crossing is 7.5 ps late
+    assert result["diff_quad_error_ps"] == pytest.approx(-7.5, abs=0.05)
+    assert drift == pytest.approx(0.0, abs=1.0)
+
+
+def test_coarse_record_fails():
+    with pytest.raises(PhaseError, match="steps a cycle"):
+        settled(outputs(), maxstep=1.0 / (150 * 800e6))
+
+
+@pytest.mark.parametrize("warp", [1.2e5, -1.2e5])
+def test_drifting_record_fails(warp):
+    # 2 warp over the 5 ns between the halves' centres: about 1200 ppm
+    with pytest.raises(PhaseError, match="not settled"):
+        settled(outputs(warp=warp))
+
+
+@pytest.mark.parametrize("speed", [1.015, 0.985])
+def test_record_far_from_target_fails(speed):
+    with pytest.raises(PhaseError, match="from 800 MHz"):
+        settled(outputs(period=PERIOD / speed), maxstep=RECORD_MAXSTEP / 1.1)
+
+
+@pytest.mark.parametrize("frequency, passes", [
+    (807.9, True), (792.1, True), (808.1, False), (791.9, False), (math.nan, False)])
+def test_frequency_window(frequency, passes):
+    if passes:
+        phases_bench.check_frequency(frequency, 14, 0.765)
+    else:
+        with pytest.raises(PhaseError, match="band 14 at vi 0.7650 V"):
+            phases_bench.check_frequency(frequency, 14, 0.765)
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+def two_bands(slow, fast):
+    """Bands 2 and 3, each at vi 0.5, 0.85 and 1.2 V."""
     table = {}
-    for band in range(8, 16):
-        preset = top / step ** (15 - band)
-        table[(band, 0.5, REST)] = preset * reach[0]
-        table[(band, 0.85, REST)] = preset
-        table[(band, 1.2, REST)] = preset * reach[1]
+    for band, points in ((2, slow), (3, fast)):
+        for vi, frequency in zip((0.5, 0.85, 1.2), points):
+            table[(band, vi, REST)] = frequency
     return table
 
 
-def ring(table, speed, bow=0.0):
-    """A sample running speed times the table, with a bow in its vi curve."""
+def test_operating_point_on_the_fast_band():
+    # band 3 is 6.25% fast at the preset, band 2 12.5% slow
+    band, vi = phases_bench.operating_point(two_bands((500, 700, 900), (650, 850, 1050)))
+    assert band == 3
+    assert vi == pytest.approx(0.5 + 0.35 * 150 / 200)
+
+
+def test_operating_point_on_the_slow_band():
+    # band 2 is 5% slow at the preset, band 3 6.25% fast and weighted 5/4
+    band, vi = phases_bench.operating_point(two_bands((600, 760, 840), (650, 850, 1050)))
+    assert band == 2
+    assert vi == pytest.approx(0.85 + 0.35 * 40 / 80)
+
+
+def test_band_short_of_target_fails():
+    with pytest.raises(vco_sweep.SweepError, match="not 800"):
+        phases_bench.operating_point(two_bands((600, 760, 790), (650, 870, 1050)))
+
+
+FAST_BAND = two_bands((500, 700, 900), (650, 850, 1050))
+TABLE_VI = 0.5 + 0.35 * 150 / 200
+SLOPE = 200 / 0.35
+
+
+@pytest.mark.parametrize("estimate", [792.0, 808.0])
+def test_trim_follows_scaled_table_slope(estimate):
+    vi = phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, estimate)
+    assert vi == pytest.approx(TABLE_VI + (800 - estimate) / (SLOPE * estimate / 800), rel=1e-9)
+
+
+def test_trim_beyond_vi_range_fails():
+    with pytest.raises(PhaseError, match="outside"):
+        phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, 600.0)
+
+
+def test_trim_off_the_table_fails():
+    with pytest.raises(PhaseError, match="no rising segment"):
+        phases_bench.trimmed_voltage(FAST_BAND, 3, 1.3, 792.0)
+
+
+def fake_settle(monkeypatch, frequencies):
     calls = []
 
-    def measure_point(band, vi):
-        calls.append((band, vi))
-        frequency = phases_bench.table_frequency(table, band, vi) * speed
-        return frequency * (1 + bow * (vi - 0.5) * (1.2 - vi))
-    return measure_point, calls
+    def settle(folder, corner, band, vi, state=None, settle_ns=phases_bench.SETTLE_NS):
+        calls.append((Path(folder).name, vi, state, settle_ns))
+        return f"state{len(calls)}", frequencies[len(calls) - 1]
+    monkeypatch.setattr(phases_bench, "settle", settle)
+    return calls
 
 
-def test_table_interpolation():
-    table = band_table()
-    assert phases_bench.table_frequency(table, 15, 0.85) == pytest.approx(1200.0)
-    assert phases_bench.table_frequency(table, 15, 1.025) == pytest.approx(1200.0 * 1.1)
-    assert phases_bench.table_slope(table, 15, 1.0) == pytest.approx(1200.0 * 0.2 / 0.35)
-    assert phases_bench.planned_voltage(table, 15, 1200.0 * 1.1) == pytest.approx(1.025)
-    assert phases_bench.planned_voltage(table, 15, 5000.0) == vco_sweep.VI_HIGH
-    assert phases_bench.planned_voltage(table, 15, 10.0) == vco_sweep.VI_LOW
+def test_sample_near_target_keeps_table_vi(monkeypatch, tmp_path):
+    # 797 MHz settled gives about 798.4 MHz in the record, 0.2% slow
+    calls = fake_settle(monkeypatch, [797.0])
+    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    assert (state, vi, frequency) == ("state1", TABLE_VI, 797.0)
+    assert calls == [("settle", TABLE_VI, None, phases_bench.SETTLE_NS)]
 
 
-@pytest.mark.parametrize("speed", [1.0, 0.97, 1.04])
-def test_search_lands_on_target(speed):
-    table = band_table()
-    measure_point, calls = ring(table, speed, bow=0.3)
-    band, vi, points = phases_bench.find_operating_point(measure_point, table)
-    assert band == vco_sweep.nearest_band(table, 800.0)
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-    assert (band, vi) == calls[-1]
-    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
+@pytest.mark.parametrize("settled, faster", [(790.0, True), (806.0, False)])
+def test_sample_far_from_target_trims_once(monkeypatch, tmp_path, settled, faster):
+    calls = fake_settle(monkeypatch, [settled, 799.0])
+    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    estimate = settled * (1 + phases_bench.STEP_SPEEDUP)
+    assert vi == pytest.approx(phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, estimate))
+    assert (vi > TABLE_VI) == faster
+    assert (state, frequency) == ("state2", 799.0)
+    assert calls[1] == ("trim", vi, "state1", phases_bench.TRIM_SETTLE_NS)
+    assert len(calls) == 2
 
 
-def test_slow_sample_moves_to_faster_band():
-    # an extracted ring at two thirds of the table
-    table = band_table()
-    measure_point, _ = ring(table, 0.66, bow=0.2)
-    first = vco_sweep.nearest_band(table, 800.0)
-    band, vi, points = phases_bench.find_operating_point(measure_point, table)
-    assert band > first
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-    assert vco_sweep.VI_LOW <= vi <= vco_sweep.VI_HIGH
-
-
-def test_fast_sample_moves_to_slower_band():
-    table = band_table()
-    measure_point, _ = ring(table, 1.3)
-    first = vco_sweep.nearest_band(table, 800.0)
-    band, _, points = phases_bench.find_operating_point(measure_point, table)
-    assert band < first
-    assert abs(points[-1][2] / 800.0 - 1) <= phases_bench.SEARCH_TOLERANCE
-
-
-def test_no_band_reaches_target():
-    table = band_table()
-    measure_point, calls = ring(table, 0.5)
-    with pytest.raises(PhaseError, match="no band reaches"):
-        phases_bench.find_operating_point(measure_point, table)
-    assert calls[-1] == (15, vco_sweep.VI_HIGH)
-
-
-def test_gap_between_bands_fails():
-    # each band reaches only 3% either way, and bands stand 18% apart
-    table = band_table(reach=(0.97, 1.03))
-    measure_point, _ = ring(table, 1.0)
-    with pytest.raises(PhaseError, match="no band reaches"):
-        phases_bench.find_operating_point(measure_point, table)
-
-
-def test_search_is_limited_by_count():
-    table = band_table()
-    measure_point, calls = ring(table, 0.9)
-    with pytest.raises(PhaseError, match="in 1 runs"):
-        phases_bench.find_operating_point(measure_point, table, runs=1)
-    assert len(calls) == 1
-
-
-def test_ring_slowing_with_vi_fails():
-    table = band_table()
-
-    def measure_point(band, vi):
-        return 900.0 - 100.0 * vi
-    with pytest.raises(PhaseError, match="does not speed up"):
-        phases_bench.find_operating_point(measure_point, table)
-
-
-def test_bad_frequency_fails():
-    with pytest.raises(PhaseError):
-        phases_bench.find_operating_point(lambda band, vi: math.nan, band_table())
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corner_tables_hold_an_operating_point(corner):
+    band, vi = phases_bench.operating_point(phases_bench.corner_table(corner))
+    assert vco_sweep.VI_LOW < vi < vco_sweep.VI_HIGH
 
 
 # ----------------------------------------------------------------------------
@@ -359,3 +430,38 @@ def test_state_keeps_a_switch_node_dip(tmp_path):
     path = rawfile(tmp_path / "phases.raw", 1.0)
     path.write_text(path.read_text().replace("\t3.700000e-01", "\t-5.100000e-01"))
     assert ".ic v(xring.vsn)=-0.51" in phases_bench.carried_state(path, 1.0, VDD).read_text()
+
+
+# ----------------------------------------------------------------------------
+# Netlist outside signoff
+# ----------------------------------------------------------------------------
+EXTRACTED = "* ring_core, extracted by Magic\n.subckt ring_core vdd vss\n.ends\n"
+
+
+def test_extracted_cells_hold_the_ring_and_the_other_blocks(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    extracted = tmp_path / "ring_core.spice"
+    extracted.write_text(EXTRACTED)
+    path = phases_bench.extracted_cells(extracted, tmp_path)
+    text = path.read_text()
+    assert text.startswith(EXTRACTED)
+    assert "analog/outbuf.spice" in text
+    assert "analog/ring_core.spice" not in text
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert phases_bench.netlist_label().startswith("ring_core, extracted by Magic")
+
+
+def test_missing_extracted_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["phases_bench.py", "--extracted", str(tmp_path / "none.spice")])
+    assert phases_bench.main() == 1
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_netlist_without_ring_heading_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt outbuf vdd vss in out\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(PhaseError, match="no ring_core heading"):
+        phases_bench.netlist_label()
