@@ -7,10 +7,15 @@ import shutil
 import numpy as np
 import pytest
 
-import jitter
-from jitter import JitterError
+import jitter_files
+import jitter_isf
+import jitter_loop
+import jitter_pump
+import jitter_reference
+import jitter_ring
+from jitter_files import JitterError
 
-REFERENCE = 1 / jitter.REFERENCE_HZ
+REFERENCE = 1 / jitter_loop.REFERENCE_HZ
 VDD       = 1.8
 
 
@@ -18,49 +23,49 @@ VDD       = 1.8
 # Integration and loop
 # ----------------------------------------------------------------------------
 def test_white_phase_noise_integrates_to_its_rms():
-    grid = jitter.analysis_grid()
+    grid = jitter_loop.analysis_grid()
     level = 1e-12
     expected = math.sqrt(level * (25e6 - 100e3)) / (2 * math.pi * 800e6)
-    assert jitter.integrated_jitter(grid, np.full(grid.size, level), 800e6) == pytest.approx(expected, rel=1e-3)
+    assert jitter_loop.integrated_jitter(grid, np.full(grid.size, level), 800e6) == pytest.approx(expected, rel=1e-3)
     assert expected == pytest.approx(0.9968e-12, rel=1e-3)
 
 
 def test_jitter_at_half_the_carrier_is_twice_as_long():
-    grid = jitter.analysis_grid()
+    grid = jitter_loop.analysis_grid()
     noise = 1e-12 * (1e6 / grid) ** 2
-    assert jitter.integrated_jitter(grid, noise, 400e6) == pytest.approx(
-        2 * jitter.integrated_jitter(grid, noise, 800e6), rel=1e-9)
+    assert jitter_loop.integrated_jitter(grid, noise, 400e6) == pytest.approx(
+        2 * jitter_loop.integrated_jitter(grid, noise, 800e6), rel=1e-9)
 
 
 def test_negative_spectrum_fails():
-    grid = jitter.analysis_grid()
+    grid = jitter_loop.analysis_grid()
     with pytest.raises(JitterError):
-        jitter.integrated_jitter(grid, -np.ones(grid.size), 800e6)
+        jitter_loop.integrated_jitter(grid, -np.ones(grid.size), 800e6)
 
 
 def test_first_order_sampled_loop_has_its_known_corner():
     # Proportional path alone, decayed within the cycle: H = a z^-1 / (1 - (1 - a) z^-1).
     a = 0.1
     pole = 1 - a
-    corner = math.acos((1 + pole ** 2 - 2 * a ** 2) / (2 * pole)) / (2 * math.pi) * jitter.REFERENCE_HZ
+    corner = math.acos((1 + pole ** 2 - 2 * a ** 2) / (2 * pole)) / (2 * math.pi) * jitter_loop.REFERENCE_HZ
     assert corner == pytest.approx(839.3e3, rel=1e-3)
-    assert jitter.bandwidth_3db((0.0, a, 0.0)) == pytest.approx(corner, rel=1e-4)
-    assert jitter.bandwidth_3db((0.0, 2 * a, 0.0)) > 1.9 * corner
+    assert jitter_loop.bandwidth_3db((0.0, a, 0.0)) == pytest.approx(corner, rel=1e-4)
+    assert jitter_loop.bandwidth_3db((0.0, 2 * a, 0.0)) > 1.9 * corner
 
 
 def test_loop_gains_follow_the_plan():
     fit = {"kvi_mhz_per_v": 300.0, "kvp_mhz_per_v": 200.0, "ii_ua": 5.0, "ip_unit_ua": 2.2, "rp_kohm": 20.0}
-    a_i, a_p, decay = jitter.loop_gains(fit, 16, 16, 8e-12, 1e-12)
+    a_i, a_p, decay = jitter_loop.loop_gains(fit, 16, 16, 8e-12, 1e-12)
     assert a_p == pytest.approx(200e6 * 35.2e-6 * 20e3 * REFERENCE / 16, rel=1e-9)
     assert a_p == pytest.approx(0.176, rel=1e-9)
     assert a_i == pytest.approx(300e6 * 5e-6 * REFERENCE ** 2 / (16 * 8e-12), rel=1e-9)
     assert decay == pytest.approx(math.exp(-1.0), rel=1e-9)
-    assert jitter.loop_gains(fit, 16, 8, 8e-12, 1e-12)[1] == pytest.approx(2 * a_p)
+    assert jitter_loop.loop_gains(fit, 16, 8, 8e-12, 1e-12)[1] == pytest.approx(2 * a_p)
 
 
 def test_loop_settles_to_unity_and_shapes_the_ring_high_pass():
     gains = (0.0078, 0.144, 0.39)
-    loop = jitter.open_loop([1e3, 24e6], gains)
+    loop = jitter_loop.open_loop([1e3, 24e6], gains)
     assert abs(loop[0] / (1 + loop[0])) == pytest.approx(1.0, abs=1e-4)
     assert abs(1 / (1 + loop[0])) < 1e-3
     assert abs(1 / (1 + loop[1])) == pytest.approx(1.0, abs=0.2)
@@ -93,7 +98,7 @@ def kicked_edges(gamma, charge=4e-15, kicks=12, period=1.25e-9, lag=0.0):
 def test_sensitivity_from_a_known_shift_pattern():
     gamma = lambda phase: 3e12 * np.sin(2 * math.pi * phase) - 1e12
     reference, offsets, kicks, charges, phases, truth = kicked_edges(gamma)
-    found_phase, found = jitter.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
+    found_phase, found = jitter_isf.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
     assert found_phase == pytest.approx(phases, abs=1e-9)
     assert found == pytest.approx(truth, rel=1e-6)
 
@@ -102,14 +107,14 @@ def test_windows_and_phases_follow_a_lagging_kicked_ring():
     period = 1.25e-9
     gamma = lambda phase: 3e12 * np.sin(2 * math.pi * phase) - 1e12
     reference, offsets, kicks, charges, phases, truth = kicked_edges(gamma, lag=0.2 * period)
-    found_phase, found = jitter.isf_from_kicks(reference, offsets, kicks, charges, reference[::16] + 0.2 * period)
+    found_phase, found = jitter_isf.isf_from_kicks(reference, offsets, kicks, charges, reference[::16] + 0.2 * period)
     assert found_phase == pytest.approx(phases, abs=1e-9)
     assert found == pytest.approx(truth, rel=1e-6)
 
 
 def test_early_edges_are_a_positive_sensitivity():
     reference, offsets, kicks, charges, _, _ = kicked_edges(lambda phase: np.full(phase.shape, 2e12))
-    _, found = jitter.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
+    _, found = jitter_isf.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
     assert np.all(offsets[-5:] < 0)
     assert found == pytest.approx(np.full(kicks.size, 2e12), rel=1e-6)
 
@@ -117,7 +122,7 @@ def test_early_edges_are_a_positive_sensitivity():
 def test_half_the_charge_gives_the_same_sensitivity():
     gamma = lambda phase: 3e12 * np.cos(2 * math.pi * phase)
     reference, offsets, kicks, charges, _, truth = kicked_edges(gamma, charge=2e-15)
-    _, found = jitter.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
+    _, found = jitter_isf.isf_from_kicks(reference, offsets, kicks, charges, reference[::16])
     assert found == pytest.approx(truth, rel=1e-6)
 
 
@@ -127,7 +132,7 @@ def test_kick_events_give_centre_and_charge():
     for centre, height in ((2e-9, 0.4e-3), (6e-9, 0.2e-3)):
         corners = centre + np.array([-7e-12, -5e-12, 5e-12, 7e-12])
         current += np.interp(time, corners, [0, height, height, 0])
-    centres, charges = jitter.kick_events(time, current)
+    centres, charges = jitter_isf.kick_events(time, current)
     assert centres == pytest.approx([2e-9, 6e-9], abs=1e-14)
     assert charges == pytest.approx([4.8e-15, 2.4e-15], rel=1e-3)
 
@@ -138,21 +143,21 @@ def test_kicked_ring_offsets_pair_with_the_twin():
     twin = VDD / 2 * (1 + np.sin(2 * math.pi * time / period))
     shift = np.where(time > 10 * period, 3e-12, 0.0)
     kicked = VDD / 2 * (1 + np.sin(2 * math.pi * (time - shift) / period))
-    edge_time, offset = jitter.edge_offsets(time, [kicked], [twin], VDD)
+    edge_time, offset = jitter_isf.edge_offsets(time, [kicked], [twin], VDD)
     assert offset[edge_time < 9 * period] == pytest.approx(0.0, abs=1e-15)
     assert offset[edge_time > 11 * period] == pytest.approx(3e-12, rel=1e-3)
 
 
 @pytest.mark.parametrize("full, half", [([1.0, 2.0], [1.1, 2.0]), ([2.0, 1.0], [2.0, 1.1])])
 def test_linearity_takes_the_worse_pair_in_either_order(full, half):
-    assert jitter.pair_linearity(full, half, [4.0, -5.0]) == pytest.approx(0.02)
+    assert jitter_isf.pair_linearity(full, half, [4.0, -5.0]) == pytest.approx(0.02)
 
 
 # ----------------------------------------------------------------------------
 # Ring phase noise
 # ----------------------------------------------------------------------------
 def ring_case(node_isf, psd, generator="id", rail_isf=0.0):
-    points = jitter.BIAS_POINTS
+    points = jitter_isf.BIAS_POINTS
     phases = np.arange(points) / points
     isf = {"node_phase": phases, "node_isf": node_isf(phases),
            "rail_phase": np.array([0.0, 0.06]), "rail_isf": np.full(2, rail_isf)}
@@ -164,24 +169,24 @@ def ring_case(node_isf, psd, generator="id", rail_isf=0.0):
 
 def test_constant_sensitivity_and_white_noise():
     isf, frequency, table = ring_case(lambda p: np.full(p.shape, 2e12), 1e-23)
-    noise = jitter.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
+    noise = jitter_ring.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
     assert noise[0] == pytest.approx(8 * (2e12) ** 2 * 1e-23 / (2 * math.pi * 1e6) ** 2, rel=1e-6)
 
 
 def test_zero_mean_sensitivity_rejects_flicker_and_keeps_white():
     wave = lambda p: 2e12 * np.sin(2 * math.pi * p)
     isf, frequency, table = ring_case(wave, 1e-23, generator="flicker")
-    noise = jitter.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
+    noise = jitter_ring.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
     white = 8 * 0.5 * (2e12) ** 2 * 1e-23 / (2 * math.pi * 1e6) ** 2
     assert noise[0] == pytest.approx(white, rel=1e-3)
     isf, frequency, table = ring_case(wave, 1e-23)
-    assert jitter.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)[0] == pytest.approx(white, rel=1e-3)
+    assert jitter_ring.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)[0] == pytest.approx(white, rel=1e-3)
 
 
 def test_stage_device_sees_node_less_rail():
     isf, frequency, table = ring_case(lambda p: np.full(p.shape, 3e12), 1e-23, rail_isf=1e12)
     table[("xring.xm0", "id")]["rail"] = table[("xring.xm0", "id")]["node"].copy()
-    noise = jitter.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
+    noise = jitter_ring.ring_phase_noise(isf, frequency, table, np.array([1e6]), 800e6)
     assert noise[0] == pytest.approx(8 * (2e12) ** 2 * 1e-23 / (2 * math.pi * 1e6) ** 2, rel=1e-6)
 
 
@@ -189,22 +194,22 @@ def test_stage_device_sees_node_less_rail():
                                               (0.9, 1.0, "stage"), (1.0, 0.1, "node"), (0.1, 1.0, "rail")])
 def test_classify_in_either_order(node, rail, kind):
     outputs = {"node": np.array([[node]]), "rail": np.array([[rail]]), "rest": np.zeros((1, 1))}
-    assert jitter.classify(outputs) == kind
+    assert jitter_ring.classify(outputs) == kind
 
 
 def test_other_stage_devices_are_left_to_symmetry():
     outputs = {"node": np.zeros((1, 1)), "rail": np.ones((1, 1)), "rest": np.ones((1, 1))}
-    assert jitter.classify(outputs) is None
+    assert jitter_ring.classify(outputs) is None
 
 
 # ----------------------------------------------------------------------------
 # Pumps and edges
 # ----------------------------------------------------------------------------
 def test_gating_scales_white_by_duty_and_flicker_by_its_square():
-    assert jitter.gated(1e-22, 0.0, 0.01, flicker=False) == pytest.approx(1e-24)
-    assert jitter.gated(1e-22, 0.0, 0.01, flicker=True) == pytest.approx(1e-26)
-    assert jitter.gated(3e-23, 3e-23, 0.01, flicker=True) == pytest.approx(3e-23)
-    assert jitter.gated(3e-23, 3e-23, 0.01, flicker=False) == pytest.approx(3e-23)
+    assert jitter_pump.gated(1e-22, 0.0, 0.01, flicker=False) == pytest.approx(1e-24)
+    assert jitter_pump.gated(1e-22, 0.0, 0.01, flicker=True) == pytest.approx(1e-26)
+    assert jitter_pump.gated(3e-23, 3e-23, 0.01, flicker=True) == pytest.approx(3e-23)
+    assert jitter_pump.gated(3e-23, 3e-23, 0.01, flicker=False) == pytest.approx(3e-23)
 
 
 @pytest.mark.parametrize("up_at, up_b_at", [(5.3e-9, 5.4e-9), (5.4e-9, 5.3e-9)])
@@ -217,7 +222,7 @@ def test_path_ends_at_the_later_output_in_either_order(up_at, up_b_at):
 
     waves = {"ref_in": step(5.0e-9), "fb": step(8.0e-9), "up": step(up_at), "up_b": step(up_b_at, False),
              "dn": step(8.3e-9), "dn_b": step(8.2e-9, False), "xpfd.inner": step(5.35e-9)}
-    crossings = jitter.path_crossings(time, waves, VDD)
+    crossings = jitter_reference.path_crossings(time, waves, VDD)
     up_nodes = {node for path, node, _, _ in crossings if path == "up"}
     assert up_nodes == {"up", "up_b", "xpfd.inner"}
     assert {node for path, node, _, _ in crossings if path == "dn"} == {"dn", "dn_b"}
@@ -227,7 +232,7 @@ def test_path_ends_at_the_later_output_in_either_order(up_at, up_b_at):
 # Noise files
 # ----------------------------------------------------------------------------
 def test_noise_file_gives_each_generator(cases):
-    frequency, sources = jitter.noise_sources(cases / "jitter_noise.txt")
+    frequency, sources = jitter_files.noise_sources(cases / "jitter_noise.txt")
     assert frequency == pytest.approx([1e3, 1e6, 1e9])
     assert sources[("xa.xm1", "flicker")] == pytest.approx(np.array([3e-12, 2e-12, 1e-12]) ** 2)
     assert sources[("xa.xm1", "id")] == pytest.approx(np.full(3, 16e-24))
@@ -236,12 +241,12 @@ def test_noise_file_gives_each_generator(cases):
 
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(JitterError):
-        jitter.noise_sources(tmp_path / "absent.raw")
+        jitter_files.noise_sources(tmp_path / "absent.raw")
 
 
 def test_noise_file_that_does_not_add_up_fails(cases):
     with pytest.raises(JitterError):
-        jitter.noise_sources(cases / "jitter_noise_garbled.txt")
+        jitter_files.noise_sources(cases / "jitter_noise_garbled.txt")
 
 
 def test_truncated_noise_file_fails(cases, tmp_path):
@@ -249,21 +254,21 @@ def test_truncated_noise_file_fails(cases, tmp_path):
     short = tmp_path / "short.raw"
     short.write_text(text[: text.rindex("\t")])
     with pytest.raises(JitterError):
-        jitter.noise_sources(short)
+        jitter_files.noise_sources(short)
 
 
 def test_non_numeric_noise_file_fails(cases, tmp_path):
     bad = tmp_path / "bad.raw"
     bad.write_text((cases / "jitter_noise.txt").read_text().replace("4.000000000000000e-12", "4.0e-12x", 1))
     with pytest.raises(JitterError):
-        jitter.noise_sources(bad)
+        jitter_files.noise_sources(bad)
 
 
 def test_noise_file_without_values_fails(cases, tmp_path):
     empty = tmp_path / "empty.raw"
     empty.write_text((cases / "jitter_noise.txt").read_text().split("Values:")[0])
     with pytest.raises(JitterError):
-        jitter.noise_sources(empty)
+        jitter_files.noise_sources(empty)
 
 
 def test_noise_file_without_output_spectrum_fails(cases, tmp_path):
@@ -271,4 +276,4 @@ def test_noise_file_without_output_spectrum_fails(cases, tmp_path):
     shutil.copy(cases / "jitter_noise.txt", renamed)
     renamed.write_text(renamed.read_text().replace("onoise_spectrum", "onoise_other"))
     with pytest.raises(JitterError):
-        jitter.noise_sources(renamed)
+        jitter_files.noise_sources(renamed)

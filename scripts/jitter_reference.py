@@ -1,0 +1,140 @@
+# ============================================================================
+# jitter_reference.py         Reference buffer and PFD timing noise
+# ============================================================================
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from bench_common import BENCH, REFERENCE_HZ  # noqa: E402
+from jitter_files import JitterError, generated_body, interpolate_log, noise_sources, read_raw, run_bench  # noqa: E402
+
+EDGE_SWEEP   = "dec 4 1e4 1e9"
+EDGE_CURRENT = 0.05
+HELD_TOP     = ("ref", "fb", "up", "up_b", "dn", "dn_b", "bb", "ref_in")
+HELD_BLOCKS  = ("xrefb", "xpfd", "xbbpd")
+PATH_BLOCKS  = ("xrefb", "xpfd")
+PATH_TOP     = ("ref", "up", "up_b", "dn", "dn_b")
+
+
+def held_nodes(names):
+    """Nodes of the buffer, PFD and sampler, and their top-level nets."""
+    nodes = []
+    for name in names:
+        match = re.fullmatch(r"v\(([\w.]+)\)", name)
+        if not match:
+            continue
+        node = match.group(1)
+        parts = node.split(".")
+        if (len(parts) == 1 and node in HELD_TOP) or (len(parts) == 2 and parts[0] in HELD_BLOCKS):
+            nodes.append(node)
+    return nodes
+
+
+def path_crossings(time, waves, vdd):
+    """(path, node, time, slope) of the first mid-supply crossing of each node
+    from a leading reference edge to the later of up and up_b, and from a
+    leading feedback edge to the later of dn and dn_b."""
+    def first(node, after, rising=None):
+        edges = []
+        for direction in (True, False):
+            if rising in (None, direction):
+                try:
+                    edges.append(measure.edge_times(time, waves[node], vdd / 2, direction))
+                except measure.MeasureError:
+                    pass
+        edges = np.sort(np.concatenate(edges or [np.empty(0)]))
+        edges = edges[edges > after]
+        return float(edges[0]) if edges.size else math.inf
+
+    def rises(node):
+        try:
+            return measure.edge_times(time, waves[node], vdd / 2, True)
+        except measure.MeasureError:
+            raise JitterError(f"{node} never rises in the record") from None
+
+    # the reference leads in the first recorded pair and the feedback in the last
+    crossings = []
+    for path, start, other, ends in (("up", rises("ref_in")[0], "fb", ("up", "up_b")),
+                                     ("dn", rises("fb")[-1], "ref_in", ("dn", "dn_b"))):
+        stop = max(first(end, start) for end in ends)
+        if not math.isfinite(stop):
+            raise JitterError(f"no edge through to {'/'.join(ends)} in the record")
+        if np.any((rises(other) > start) & (rises(other) < stop)):
+            raise JitterError(f"{other} rises before the path to {'/'.join(ends)} has switched")
+        for node, wave in waves.items():
+            parts = node.split(".")
+            if not (node in PATH_TOP or (len(parts) == 2 and parts[0] in PATH_BLOCKS)):
+                continue
+            at = first(node, start)
+            if at <= stop + 1e-15:
+                k = np.searchsorted(time, at)
+                slope = (wave[k] - wave[k - 1]) / (time[k] - time[k - 1])
+                crossings.append((path, node, float(at), float(slope)))
+    if not crossings:
+        raise JitterError("no path node crosses between the input edges and the PFD outputs")
+    return crossings
+
+
+def reference_noise(folder, corner, grid):
+    """Input-referred timing noise of the reference buffer and PFD (s^2/Hz),
+    summed over the crossings of their up and dn paths.
+
+    At each crossing the block is held where it stands, and the noise current
+    into the crossing node is read. Over the half transition before the
+    crossing (tau, at the crossing's slope) it moves the edge by its charge
+    over the node's charging current, which the held source carries."""
+    folder = Path(folder)
+    vdd = spice.corner_vdd(corner)
+    figures = run_bench(BENCH / "tb_noise_ref.spice", folder, corner, {}, "ref_edges", require=("t_record",))
+    data = read_raw(folder / "ref_edges.raw")
+    time = np.real(data["time"])
+    kept = time >= figures["t_record"]
+    if np.count_nonzero(kept) < 2:
+        raise JitterError(f"no recorded points after {figures['t_record']:.3e} s in {folder / 'ref_edges.raw'}")
+    time = time[kept]
+    nodes = held_nodes(data)
+    waves = {node: np.real(data[f"v({node})"])[kept] for node in nodes}
+    crossings = path_crossings(time, waves, vdd)
+
+    # held deck
+    holds = [f"vhold{k}  {node}  0  0" for k, node in enumerate(nodes)]
+    index = {node: k for k, node in enumerate(nodes)}
+    senses = [f"hsense{k}  sense{k}  0  vhold{index[node]}  1" for k, (_, node, _, _) in enumerate(crossings)]
+    include = folder / "ref_holds.spice"
+    include.write_text("* held nodes and sensors, generated by scripts/jitter.py\n" + "\n".join(holds + senses) + "\n")
+    control = [".control", "set num_threads=1", "set filetype=ascii"]
+    for k, (_, node, at, _) in enumerate(crossings):
+        control += [f"alter @vhold{index[n]}[dc] = {np.interp(at, time, waves[n]):.6f}" for n in nodes]
+        control += ["op", f"let held = i(vhold{index[node]})", f'echo "crossing{k}_current = $&held"', "destroy all",
+                    f"noise v(sense{k}) vdd {EDGE_SWEEP} 1", "setplot noise1", f"write ref_{k:02d}.raw",
+                    "destroy all"]
+    control += [".endc", ".end"]
+    body = generated_body(BENCH / "tb_noise_ref.spice", folder, control, "ref_noise")
+    figures = run_bench(body, folder, corner, {}, "ref_noise", includes=[include],
+                        require=[f"crossing{k}_current" for k in range(len(crossings))])
+
+    # Internal nodes of series stacks cross on a small fraction of the path's
+    # current and set no edge, so crossings below EDGE_CURRENT of the path's
+    # largest are left out.
+    currents = [abs(figures[f"crossing{k}_current"]) for k in range(len(crossings))]
+    largest = {path: max(c for c, crossing in zip(currents, crossings) if crossing[0] == path)
+               for path in ("up", "dn")}
+    timing = np.zeros_like(grid)
+    detail = []
+    for k, ((path, node, _, slope), current) in enumerate(zip(crossings, currents)):
+        if current < EDGE_CURRENT * largest[path]:
+            continue
+        tau = 0.5 * vdd / abs(slope)
+        frequency, sources = noise_sources(folder / f"ref_{k:02d}.raw")
+        flicker = sum((v for (d, g), v in sources.items() if g == "flicker"), np.zeros_like(frequency))
+        white = sum((v for (d, g), v in sources.items() if g != "flicker"), np.zeros_like(frequency))
+        timing += (interpolate_log(frequency, grid, white) * tau / REFERENCE_HZ
+                   + interpolate_log(frequency, grid, flicker) * tau ** 2) / current ** 2
+        detail.append((path, node, current, tau))
+    return timing, detail
