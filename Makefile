@@ -50,10 +50,17 @@ model:
 	$(PYTHON) model/run_model.py build --build $(BUILD)/model
 
 # benches at one corner; the plots in doc/ are written here
+
+# The tuning plot runs the whole grid on the cell netlist, extracted ring
+# included, that signoff composed for the vco bench, so
+# `signoff sim signoff/belq.toml vco --corner $(CORNER)` must have run first.
+VCO_NETLIST = $(BUILD)/signoff/belq.sim.vco/spec/vco/$(CORNER)/cells.spice
+
 vco:
+	@test -f $(VCO_NETLIST) || { echo "no $(VCO_NETLIST): run signoff sim signoff/belq.toml vco --corner $(CORNER)"; exit 1; }
 	mkdir -p $(BUILD)/vco_$(CORNER)
-	$(PYTHON) scripts/vco_sweep.py --corner $(CORNER) --workdir $(BUILD)/vco_$(CORNER) \
-	  --plot doc/vco_tuning_$(CORNER).png
+	SIGNOFF_NETLIST=$(abspath $(VCO_NETLIST)) $(PYTHON) scripts/vco_sweep.py --corner $(CORNER) \
+	  --workdir $(BUILD)/vco_$(CORNER) --plot doc/vco_tuning_$(CORNER).png
 
 loop:
 	mkdir -p $(BUILD)/loop_$(CORNER)

@@ -4,14 +4,18 @@
 # ============================================================================
 """Tuning curves of ring_core with its buffers at the corner in SIGNOFF_CORNER.
 
-tuning_table() returns the curves to the loop's model fit.
+As the vco bench it runs only the points of its rows; --plot runs the whole
+grid and the operating points, and draws the curves.
 """
 import argparse
 import csv
 import math
 import os
+import re
 import resource
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,6 +23,7 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "tb_vco.spice"
+CONFIGURATION = ROOT / "signoff" / "belq.toml"
 
 BANDS = tuple(range(15, -1, -1))
 VI_GRID = (1.2, 0.85, 0.5)
@@ -37,6 +42,7 @@ BAND_STEP = 0.25
 
 # Start states: band 15 has every switch open, band 5 mixes open and closed bits.
 STATE_BANDS = (15, 5)
+STATE_FIGURE = "vco.start_state_pct"
 SETTLE_NS = 100.0
 STATE_CYCLES = 5
 
@@ -90,8 +96,9 @@ def predictions(points, first_guess=None, known=None):
     nearest band before is reused, and a lower band extrapolates the two bands
     above it. Failing that, a lower vi in the same band is taken to run at 0.7
     to 1.0 of the point before. Any other point gets a long window and the
-    step of the fastest point so far (highest share None). Without a first
-    guess the first point is scaled from FIRST_GUESS_MHZ for band 15."""
+    step of the fastest point so far (highest share None). A step from the
+    top of vi to its bottom takes 0.6 instead of 0.7. Without a first guess
+    the first point is scaled from FIRST_GUESS_MHZ for band 15."""
     estimates = []
     index_of = {}
     known = known or {}
@@ -121,7 +128,8 @@ def predictions(points, first_guess=None, known=None):
                     estimate = (f"$f{index - 1}*$f{index_of[here]}/$f{index_of[before]}", 0.9, 1.1)
                     break
             if estimate is None and vi < previous[1] and vp == previous[2]:
-                estimate = (f"$f{index - 1}", 0.7, 1.0)
+                low = 0.7 if previous[1] - vi <= VI_HIGH - VI_PRESET + 1e-9 else 0.6
+                estimate = (f"$f{index - 1}", low, 1.0)
         if estimate is None:
             estimate = (f"$f{index - 1}", 0.5, None)
         index_of[(band, vi, vp)] = index
@@ -373,6 +381,35 @@ def grid_points():
     return [(band, vi, VP_REST) for band in BANDS for vi in VI_GRID]
 
 
+def row_points(states=False):
+    """Both ends of vi in every band, fastest first, and the preset of each
+    start-state band where that row applies (its runs take their step and
+    window from it)."""
+    points = []
+    for band in BANDS:
+        points.append((band, VI_HIGH, VP_REST))
+        if states and band in STATE_BANDS:
+            points.append((band, VI_PRESET, VP_REST))
+        points.append((band, VI_LOW, VP_REST))
+    return points
+
+
+def state_corners(path=CONFIGURATION):
+    """Corners of the start-state row, read from the row itself; None where
+    it applies at every corner."""
+    try:
+        configuration = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: {error}") from None
+    rows = [row for row in configuration.get("spec", []) if row.get("figure") == STATE_FIGURE]
+    if len(rows) != 1:
+        raise SweepError(f"{path}: {len(rows)} rows judge {STATE_FIGURE}, one expected")
+    corners = rows[0].get("corners")
+    if corners is not None and not (isinstance(corners, list) and corners):
+        raise SweepError(f"{path}: corners of the {STATE_FIGURE} row are {corners!r}")
+    return None if corners is None else tuple(corners)
+
+
 def gain_points(band):
     return [(band, round(VI_PRESET + KV_STEP, 3), VP_REST),
             (band, VI_PRESET, round(VP_REST + KV_STEP, 3)),
@@ -420,10 +457,46 @@ def measure(corner=None, workdir=None, start_states=True):
     return corner, workdir, records, states
 
 
+def measure_rows(corner=None, workdir=None):
+    """The bench's own runs: row_points, and the start states where their row
+    applies. Returns what measure() returns."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}").resolve()
+    corners = state_corners()
+    with_states = corners is None or corner in corners
+    records = run_points(row_points(with_states), workdir, corner, "vco_rows")
+    states = {}
+    if with_states:
+        table = {point: freq for point, freq, _, _ in records}
+        points = [(band, VI_PRESET, VP_REST) for band in STATE_BANDS]
+        states = run_states(points, workdir, corner, "vco_start", {p: table[p] for p in points})
+    return corner, workdir, records, states
+
+
 def tuning_table(corner=None, workdir=None):
     """Tuning table {(band, vi, vp): MHz} at the corner, from transistor runs."""
     _, _, records, _ = measure(corner, workdir, start_states=False)
     return {point: freq for point, freq, _, _ in records}
+
+
+def row_figures(records, states=None):
+    """Figures of the bench's rows from both ends of vi in every band."""
+    table = {point: freq for point, freq, _, _ in records}
+    spans = band_spans(table)
+    lowest = {band: f for (band, vi, vp), f in table.items() if (vi, vp) == (VI_LOW, VP_REST)}
+    highest = {band: f for (band, vi, vp), f in table.items() if (vi, vp) == (VI_HIGH, VP_REST)}
+    missing = sorted(set(BANDS) - (set(lowest) & set(highest)))
+    if missing:
+        raise SweepError(f"bands {missing} lack a point at vi {VI_LOW} or {VI_HIGH}")
+    figures = {
+        "fmin_mhz": min(lowest.values()),
+        "fmax_mhz": max(highest.values()),
+        "overlap_pct": worst_overlap(spans),
+        "span_min_pct": narrowest_span(spans),
+    }
+    if states:
+        figures["start_state_pct"] = start_state_spread(states)
+    return figures
 
 
 def summarize(records, states=None):
@@ -479,14 +552,34 @@ def write_csv(path, corner, records):
             writer.writerow([corner, band, vi, vp, f"{freq:.2f}", f"{duty:.2f}", f"{power:.3f}"])
 
 
-def write_plot(path, corner, records):
+def run_label(corner, command):
+    """Which run made a plot: command, corner, netlist and commit."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        text = Path(netlist).read_text(errors="replace")
+        ring = "ring_core extracted" if re.search(r"^\*\s*ring_core, extracted", text, re.M) else "ring_core"
+        source = f"{ring}, netlist {os.path.relpath(netlist, ROOT)}"
+    else:
+        source = "schematic netlists"
+    git = ["git", "-C", str(ROOT)]
+    commit = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise SweepError("no git commit to name the run by")
+    changed = subprocess.run(git + ["status", "--porcelain", "--", "scripts", "bench", "analog", "layout"],
+                             capture_output=True, text=True).stdout.strip()
+    if changed:
+        commit += " with uncommitted changes"
+    return f"{command}, {corner}, {source}, commit {commit}"
+
+
+def write_plot(path, corner, records, label):
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError as error:
         raise SweepError(f"--plot needs matplotlib: {error}") from error
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=120)
+    figure, axes = plt.subplots(figsize=(5.6, 4.0), dpi=120)
     for band in sorted({p[0] for p, *_ in records}):
         curve = sorted((p[1], f) for p, f, _, _ in records if p[0] == band and p[2] == VP_REST)
         axes.plot([v for v, _ in curve], [f for _, f in curve], marker=".", linewidth=1)
@@ -498,7 +591,8 @@ def write_plot(path, corner, records):
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(f"ring_core tuning, {corner}, vp = {VP_REST} V", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, label, fontsize=5.5, va="bottom", wrap=True)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path)
 
 
@@ -507,15 +601,20 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", nargs="?", const="", default=None,
-                        help="write a PNG of the tuning curves (default in the work folder)")
+                        help="run the whole grid and write a PNG of the tuning curves (default in the work folder)")
     args = parser.parse_args()
     try:
-        corner, workdir, records, states = measure(args.corner, args.workdir)
-        figures = summarize(records, states)
+        if args.plot is None:
+            corner, workdir, records, states = measure_rows(args.corner, args.workdir)
+            figures = row_figures(records, states)
+        else:
+            corner, workdir, records, _ = measure(args.corner, args.workdir, start_states=False)
+            figures = summarize(records)
         csv_path = Path(workdir) / f"vco_tuning_{corner}.csv"
         write_csv(csv_path, corner, records)
         if args.plot is not None:
-            write_plot(args.plot or Path(workdir) / f"vco_tuning_{corner}.png", corner, records)
+            label = run_label(corner, f"scripts/vco_sweep.py --corner {corner} --plot")
+            write_plot(args.plot or Path(workdir) / f"vco_tuning_{corner}.png", corner, records, label)
     except (SweepError, spice.SimulationError, OSError) as error:
         print(f"vco_sweep: {error}", file=sys.stderr)
         return 1
@@ -523,7 +622,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"points = {len(records)}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
     print(f"csv: {csv_path}")
     return 0
 

@@ -315,3 +315,130 @@ def test_lower_vi_in_the_first_band_is_no_faster_than_the_point_before():
     assert estimates[2] == ("$f1", 0.7, 1.0)
     assert estimates[3] == ("$f2", 0.5, None)
     assert estimates[4][1:] == (0.5, None)
+
+
+def test_a_step_over_the_whole_vi_range_takes_a_longer_window():
+    points = vco_sweep.row_points()
+    estimates = vco_sweep.predictions(points)
+    assert points[:2] == [(15, 1.2, REST), (15, 0.5, REST)]
+    assert estimates[1] == ("$f0", 0.6, 1.0)
+    assert estimates[3] == ("$f2*$f1/$f0", 0.9, 1.1)
+
+
+# ----------------------------------------------------------------------------
+# Bench rows
+# ----------------------------------------------------------------------------
+def test_row_points_hold_both_ends_of_every_band():
+    points = vco_sweep.row_points()
+    assert len(points) == 32 and len(set(points)) == 32
+    assert {p[0] for p in points} == set(range(16))
+    assert {p[1:] for p in points} == {(1.2, REST), (0.5, REST)}
+
+
+def test_row_points_add_the_start_state_presets():
+    points = vco_sweep.row_points(states=True)
+    added = sorted(set(points) - set(vco_sweep.row_points()))
+    assert added == [(5, 0.85, REST), (15, 0.85, REST)]
+    assert points.index((15, 0.85, REST)) == 1 and points.index((5, 0.85, REST)) == points.index((5, 1.2, REST)) + 1
+
+
+def test_start_state_corners_come_from_the_row():
+    assert vco_sweep.state_corners() == ("ss", "ff")
+
+
+STATE_ROW = '[[spec]]\nname = "vco_start_state"\nfigure = "vco.start_state_pct"\nmax = 0.1\n'
+
+
+@pytest.mark.parametrize("text, corners", [
+    (STATE_ROW + 'corners = ["ff"]\n', ("ff",)),
+    (STATE_ROW, None),
+], ids=["one-corner", "every-corner"])
+def test_start_state_corners_of_other_rows(tmp_path, text, corners):
+    path = tmp_path / "belq.toml"
+    path.write_text(text)
+    assert vco_sweep.state_corners(path) == corners
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STATE_ROW + STATE_ROW,
+    STATE_ROW + "corners = []\n",
+    STATE_ROW + "corners = [\n",
+], ids=["no-row", "two-rows", "no-corner", "garbled"])
+def test_start_state_corners_without_one_clear_row_fail(tmp_path, text):
+    path = tmp_path / "belq.toml"
+    path.write_text(text)
+    with pytest.raises(SweepError):
+        vco_sweep.state_corners(path)
+
+
+def test_start_state_corners_without_the_file_fail(tmp_path):
+    with pytest.raises(SweepError):
+        vco_sweep.state_corners(tmp_path / "missing.toml")
+
+
+def row_records(table):
+    return [(point, freq, 50.0, 2.0) for point, freq in table.items()]
+
+
+def ladder(scale=1.0):
+    """Every band 8% above the one below, tuning 0.78 to 1 of its top."""
+    table = {}
+    for band in range(16):
+        top = 300.0 * 1.08 ** band * scale
+        table[(band, 1.2, REST)] = top
+        table[(band, 0.5, REST)] = 0.78 * top
+    return table
+
+
+def test_row_figures_known_answer():
+    figures = vco_sweep.row_figures(row_records(ladder()))
+    assert figures["fmin_mhz"] == pytest.approx(0.78 * 300.0)
+    assert figures["fmax_mhz"] == pytest.approx(300.0 * 1.08 ** 15)
+    assert figures["overlap_pct"] == pytest.approx(100.0 * (1 - 0.78 * 1.08) / 0.22)
+    assert figures["span_min_pct"] == pytest.approx(100.0 * (1 / 0.78 - 1))
+    assert "start_state_pct" not in figures
+
+
+@pytest.mark.parametrize("band", [0, 15])
+def test_row_figures_take_the_extremes_from_any_band(band):
+    table = ladder()
+    table[(band, 0.5, REST)] = 150.0
+    table[(band, 1.2, REST)] = 5000.0
+    figures = vco_sweep.row_figures(row_records(table))
+    assert figures["fmin_mhz"] == 150.0
+    assert figures["fmax_mhz"] == 5000.0
+
+
+@pytest.mark.parametrize("point", [(7, 0.5, REST), (7, 1.2, REST)])
+def test_row_figures_without_a_band_end_fail(point):
+    table = ladder()
+    del table[point]
+    with pytest.raises(SweepError):
+        vco_sweep.row_figures(row_records(table))
+
+
+def test_row_figures_add_the_start_states():
+    results = {(FAST, "discharged"): 1000.0, (FAST, "operating_point"): 1000.5}
+    figures = vco_sweep.row_figures(row_records(ladder()), results)
+    assert figures["start_state_pct"] == pytest.approx(0.05)
+
+
+def test_rows_run_the_start_states_only_where_their_row_applies(monkeypatch, tmp_path):
+    runs = []
+
+    def points(points, workdir, corner, name, first_guess=None, known=None):
+        runs.append(name)
+        return [(p, 1000.0 if p[1] == 0.85 else 900.0, 50.0, 2.0) for p in points]
+
+    def states(points, workdir, corner, name, known):
+        runs.append(name)
+        assert known == {(15, 0.85, REST): 1000.0, (5, 0.85, REST): 1000.0}
+        return {(p, s): 1000.0 for p in points for s in ("discharged", "operating_point")}
+
+    monkeypatch.setattr(vco_sweep, "run_points", points)
+    monkeypatch.setattr(vco_sweep, "run_states", states)
+    assert vco_sweep.measure_rows("tt", tmp_path)[3] == {}
+    assert runs == ["vco_rows"]
+    assert len(vco_sweep.measure_rows("ff", tmp_path)[3]) == 4
+    assert runs == ["vco_rows", "vco_rows", "vco_start"]
