@@ -2,30 +2,28 @@
 # ============================================================================
 # model_bench.py              Model fitted at a corner, and its figures
 # ============================================================================
-"""BELQ model bench at the corner in SIGNOFF_CORNER.
-
-Measures the blocks on their transistor benches, fits the real-number model,
-and prints the trimmed bandwidth, the calibration null, the lock time from
-reset and the jitter estimate as 'name = number' lines.
-"""
+"""BELQ model bench at the corner in SIGNOFF_CORNER."""
 import argparse
 import json
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench_common  # noqa: E402
+import jitter  # noqa: E402
 import loop_fit  # noqa: E402
 import spice  # noqa: E402
 import vco_sweep  # noqa: E402
-from bench_common import BenchError, corner, cpu_minutes, workdir  # noqa: E402
+from bench_common import BENCH, REFERENCE_HZ, BenchError, corner, cpu_minutes, workdir  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_BENCH = ROOT / "model" / "run_logic_bench.py"
 
 MODULI = (4, 5, 6, 7, 8)
-LOCK_LIMIT_US = 40.0
+PFD_ALIGNED = ("20.5n", "25n")
 
 
 # ----------------------------------------------------------------------------
@@ -43,23 +41,68 @@ def write_table(path, table):
     return path
 
 
-def fit_operating(folder, table, target_mhz, vp_rest):
-    """Band nearest the target at the preset, the vi that puts it on the target,
-    and both gains there. The points run here join the table, whose vp points
-    give the model its proportional gain."""
-    band = vco_sweep.nearest_band(table, target_mhz)
-    guess = table[(band, vco_sweep.VI_HIGH, vco_sweep.VP_REST)] * 1.15
-    records = vco_sweep.run_points(vco_sweep.gain_points(band), folder, corner(),
-                                   f"ring_{int(target_mhz)}_gain", first_guess=guess)
+def judged_bands(table, n):
+    """Bands at which the bandwidth rows are judged at modulus n, the first
+    of them carrying the null, the cold starts' pumps and the jitter. For now
+    the band that vco_sweep.nearest_band takes at the preset."""
+    return [vco_sweep.nearest_band(table, n * REFERENCE_HZ / 1e6)]
+
+
+def fit_reset(folder):
+    """PFD reset pulse, the one detector figure the model takes, on the
+    aligned cycle of the PFD bench. The bench's circuit runs to the end of
+    that cycle only, as its offset cycle gives the model nothing."""
+    text = (BENCH / "tb_pfd.spice").read_text()
+    if text.count("\n.tran ") != 1:
+        raise BenchError("tb_pfd.spice: no single .tran line")
+    control = [f".tran 1p {PFD_ALIGNED[1]} 0 10p", ".control", "set num_threads=1", "run",
+               "meas tran supply find v(vdd) at=1n", "let half = supply/2"]
+    for node in ("up", "dn"):
+        for edge in ("rise", "fall"):
+            control.append(f"meas tran {node}_{edge} when v({node})=$&half {edge}=1 "
+                           f"from={PFD_ALIGNED[0]} to={PFD_ALIGNED[1]}")
+    control += ["let reset_ps = (min(up_fall, dn_fall) - max(up_rise, dn_rise)) * 1e12",
+                'echo "reset_ps = $&reset_ps"', ".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = folder / "pfd_reset_body.spice"
+    body.write_text(text[:text.index("\n.tran ") + 1] + "\n".join(control))
+    pfd = spice.run(body, folder, corner(), {"offset_ps": 0}, name="pfd_reset", require=("reset_ps",))
+    if not pfd["reset_ps"] > 0:
+        raise BenchError(f"PFD reset pulse of {pfd['reset_ps']} ps")
+    return {"reset_ps": pfd["reset_ps"]}
+
+
+def estimates(table, points):
+    """Frequency of each point for the step and window of its run: linear in
+    vi on the band's measured curve with vp at rest. A vp step of 0.1 V moves
+    a band by under 3%, inside the run's 10% margin, so vp is left out."""
+    known = {}
+    for band, vi, vp in points:
+        curve = sorted((v, f) for (b, v, p), f in table.items() if b == band and abs(p - vco_sweep.VP_REST) < 1e-9)
+        if len(curve) < 2:
+            raise BenchError(f"band {band} has no tuning curve to estimate vi {vi} from")
+        known[(band, vi, vp)] = float(np.interp(vi, [v for v, _ in curve], [f for _, f in curve]))
+    return known
+
+
+def fit_operating(folder, table, target_mhz, vp_rest, band):
+    """The vi that puts the band on the target, and both gains there. The
+    points run here join the table, whose vp points give the model its
+    proportional gain."""
+    name = f"ring_{int(target_mhz)}_band{band}"
+    gain = vco_sweep.gain_points(band)
+    records = vco_sweep.run_points(gain, folder, corner(), f"{name}_gain", known=estimates(table, gain))
     table.update({point: freq for point, freq, _, _ in records})
     vi = round(loop_fit.lock_voltage(table, band, target_mhz), 4)
     vp = round(vp_rest, 4)
     step_i, step_p = loop_fit.VI_STEP, loop_fit.VP_STEP
     around = [(band, round(vi - step_i, 4), vp), (band, round(vi + step_i, 4), vp),
               (band, vi, round(vp - step_p, 4)), (band, vi, round(vp + step_p, 4))]
+    around_first = sorted(around, key=lambda p: -p[1] - p[2])
     operating = {point: freq for point, freq, _, _ in
-                 vco_sweep.run_points(sorted(around, key=lambda p: -p[1] - p[2]), folder, corner(),
-                                      f"ring_{int(target_mhz)}_operating", first_guess=guess)}
+                 vco_sweep.run_points(around_first, folder, corner(), f"{name}_operating",
+                                      known=estimates(table, around_first))}
     kv_i = vco_sweep.slope(operating, band, around[0][1:], around[1][1:])
     kv_p = vco_sweep.slope(operating, band, around[2][1:], around[3][1:])
     if kv_i <= 0 or kv_p <= 0:
@@ -69,10 +112,16 @@ def fit_operating(folder, table, target_mhz, vp_rest):
             "target_mhz": target_mhz}
 
 
-def worse_bandwidth(figures, n, low=1.6, high=2.4):
-    """Bandwidth at the code of the final cycle nearer a limit, and both codes."""
-    pair = [figures[f"bw_n{n}_code_{side}_mhz"] for side in ("low", "high")]
-    return min(pair, key=lambda bw: min(bw - low, high - bw))
+def nearest_limit(values, low=1.6, high=2.4):
+    """The bandwidth nearest a limit, or furthest outside one."""
+    if not values:
+        raise BenchError("no bandwidth to judge")
+    return min(values, key=lambda bw: min(bw - low, high - bw))
+
+
+def worse_bandwidth(figures, prefix):
+    """Bandwidth at the code of the final cycle nearer a limit."""
+    return nearest_limit([figures[f"{prefix}_code_{side}_mhz"] for side in ("low", "high")])
 
 
 def null_figures(result, n):
@@ -108,22 +157,35 @@ def cold_start(folder, table_path, m, params, build):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def model_figure(result, key):
+    if key not in result:
+        raise BenchError(f"the model printed no {key}")
+    return result[key]
+
+
 def model_bench():
     folder = workdir("model")
     figures = {}
     build = folder / "model_build"
-    _, table = band_table(folder / "ring")
-    detector = loop_fit.fit_detector(folder / "detector")
 
-    # each N at its own operating point, the pumps at its vi
+    # band table of the cold starts, the reset pulse and vmid
+    _, grid = band_table(folder / "ring")
+    table = dict(grid)
+    reset = fit_reset(folder / "detector")
+    vmid = loop_fit.fit_loop_pumps(folder / "pumps_preset", bench_common.VI_PRESET)["vmid_v"]
+
+    # each judged band at its own operating point, the pumps at its vi
     fits = {}
     for n in (8, 16):
-        vmid = loop_fit.fit_loop_pumps(folder / f"pumps_preset_n{n}", bench_common.VI_PRESET)["vmid_v"]
-        fit = fit_operating(folder / "ring", table, n * bench_common.REFERENCE_HZ / 1e6, vmid)
-        fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}", fit["vi_lock"]))
-        fit.update(detector)
-        fits[n] = fit
-        (folder / f"fit_n{n}.json").write_text(json.dumps(fit, indent=2))
+        fits[n] = {}
+        for band in judged_bands(grid, n):
+            fit = fit_operating(folder / "ring", table, n * REFERENCE_HZ / 1e6, vmid, band)
+            fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}_band{band}", fit["vi_lock"]))
+            fit.update(reset)
+            fits[n][band] = fit
+            (folder / f"fit_n{n}_band{band}.json").write_text(json.dumps(fit, indent=2))
+    primary = {n: next(iter(fits[n].values())) for n in fits}
+    for n, fit in primary.items():
         figures[f"band_n{n}"] = fit["band"]
         figures[f"vi_lock_n{n}"] = fit["vi_lock"]
         figures[f"kvi_n{n}_mhz_per_v"] = fit["kvi_mhz_per_v"]
@@ -132,34 +194,37 @@ def model_bench():
         figures[f"kvp_per_v_n{n}"] = fit["kvp_mhz_per_v"] / fit["target_mhz"]
         figures[f"ii_n{n}_ua"] = fit["ii_ua"]
         figures[f"ip_unit_n{n}_ua"] = fit["ip_unit_ua"]
-    figures["reset_ps"] = detector["reset_ps"]
+    figures["reset_ps"] = reset["reset_ps"]
     table_path = write_table(folder / "ring_table.csv", table)
 
-    # bandwidth after trim and the calibration null, each N with its own gains
+    # bandwidth after trim at every judged band, the worst of them judged
     trims = {}
     for n in (8, 16):
-        params = loop_fit.model_parameters(fits[n])
-        result = bench_common.run_model("bandwidth", folder / f"model_n{n}", params,
-                                      ["--fitted", "--jobs", "2", "--build", str(build)])
         m = n // 2
-        for side in ("low", "high"):
-            key = f"bw_trim_m{m}_p1_i1_{side}_mhz"
-            if key not in result:
-                raise BenchError(f"the model printed no {key}")
-            figures[f"bw_n{n}_code_{side}_mhz"] = result[key]
-            figures[f"trim_pcode_n{n}_{side}"] = result[f"trim_m{m}_p1_i1_pcode_{side}"]
-        figures[f"bw_n{n}_mhz"] = worse_bandwidth(figures, n)
-        figures[f"trim_pcode_n{n}"] = result[f"trim_m{m}_p1_i1_pcode"]
-        figures[f"bw_n{n}_pcode16_mhz"] = result[f"bw_m{m}_c16_mhz"]
-        trims[n] = int(result[f"trim_m{m}_p1_i1_pcode"])
-        null = bench_common.run_model("null", folder / f"null_n{n}", params,
-                                    ["--fitted", "--jobs", "2", f"--m={m}", "--build", str(build)])
+        for band, fit in fits[n].items():
+            prefix = f"bw_n{n}_band{band}"
+            result = bench_common.run_model("bandwidth", folder / f"model_n{n}_band{band}",
+                                            loop_fit.model_parameters(fit),
+                                            ["--fitted", "--jobs", "2", "--build", str(build)])
+            for side in ("low", "high"):
+                figures[f"{prefix}_code_{side}_mhz"] = model_figure(result, f"bw_trim_m{m}_p1_i1_{side}_mhz")
+                figures[f"trim_pcode_n{n}_band{band}_{side}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode_{side}")
+            figures[f"{prefix}_mhz"] = worse_bandwidth(figures, prefix)
+            figures[f"trim_pcode_n{n}_band{band}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode")
+            figures[f"{prefix}_pcode16_mhz"] = model_figure(result, f"bw_m{m}_c16_mhz")
+        figures[f"bw_n{n}_mhz"] = nearest_limit([figures[f"bw_n{n}_band{band}_mhz"] for band in fits[n]])
+        trims[n] = int(figures[f"trim_pcode_n{n}_band{primary[n]['band']}"])
+
+    # calibration null at the first judged band
+    for n in (8, 16):
+        null = bench_common.run_model("null", folder / f"null_n{n}", loop_fit.model_parameters(primary[n]),
+                                      ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build)])
         figures.update(null_figures(null, n))
 
-    # reset to lock at every modulus, gains of the nearer N
+    # reset to lock at every modulus, pumps of the nearer N
     lock_times, unlocked = {}, 0
     for m in MODULI:
-        params = loop_fit.model_parameters(fits[8 if m <= 6 else 16])
+        params = loop_fit.model_parameters(primary[8 if m <= 6 else 16])
         time_us, result = cold_start(folder / f"coldstart_m{m}", table_path, m, params, build)
         if time_us is None:
             unlocked += 1
@@ -173,14 +238,13 @@ def model_bench():
     figures["unlocked_runs"] = unlocked
     for n, m in ((8, 4), (16, 8)):
         searched = figures.get(f"coldstart_m{m}_band")
-        if searched is not None and int(searched) != fits[n]["band"]:
-            print(f"note: the logic's search took band {int(searched)} at M = {m}, and the fits at N = {n} "
-                  f"use band {fits[n]['band']}")
+        if searched is not None and int(searched) not in fits[n]:
+            print(f"note: the logic's search took band {int(searched)} at M = {m}, and the bandwidth at N = {n} "
+                  f"is judged at band {', '.join(str(b) for b in fits[n])}")
     figures["lock_time_us"] = max(lock_times.values()) if len(lock_times) == len(MODULI) else float("nan")
 
     # jitter estimate from the ring's sensitivity and the device noise
-    import jitter
-    figures.update(jitter.estimate(fits[8], fits[16], corner(), folder / "jitter", trims[8], trims[16]))
+    figures.update(jitter.estimate(primary[8], primary[16], corner(), folder / "jitter", trims[8], trims[16]))
 
     figures["cpu_minutes"] = cpu_minutes()
     return figures

@@ -56,6 +56,10 @@ PRESCALER_LINES = ("xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler", "cpq    p
 PRESCALER_INPUT = "cpre   pre_clk  0  6f"
 START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}"
 
+# ngspice takes Sparse 1.3 here unless told otherwise; KLU runs the same
+# transients in about 30% less CPU time.
+SOLVER_LINE = ".options klu"
+
 
 class SweepError(RuntimeError):
     pass
@@ -175,7 +179,7 @@ destroy all
 
 def sweep_body(points, first_guess=None, known=None):
     """Deck body that runs every point in order in one ngspice process."""
-    lines = [bench_circuit(), ".control", "set num_threads=1",
+    lines = [bench_circuit(), SOLVER_LINE, ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
              "save v(ck_t) i(vcore) i(vbuf)",
              f"set fastest = {first_guess or FIRST_GUESS_MHZ * band_scale(points[0][0]):.1f}"]
@@ -205,7 +209,7 @@ destroy all
 
 
 def state_body(points, known, start):
-    lines = [bench_circuit(start), ".control", "set num_threads=1",
+    lines = [bench_circuit(start), SOLVER_LINE, ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "save v(ck_t)"]
     for index, point in enumerate(points):
         lines.append(state_commands(index, *point, known[point], start))

@@ -22,18 +22,18 @@ from bench_common import BenchError
     (2.38, 1.65, 2.38),
 ])
 def test_worse_bandwidth_is_nearer_a_limit(low, high, worse):
-    figures = {"bw_n8_code_low_mhz": low, "bw_n8_code_high_mhz": high}
-    assert model_bench.worse_bandwidth(figures, 8) == worse
+    figures = {"bw_n8_band3_code_low_mhz": low, "bw_n8_band3_code_high_mhz": high}
+    assert model_bench.worse_bandwidth(figures, "bw_n8_band3") == worse
 
 
 def test_worse_bandwidth_outside_the_limits():
-    figures = {"bw_n16_code_low_mhz": 1.2, "bw_n16_code_high_mhz": 2.0}
-    assert model_bench.worse_bandwidth(figures, 16) == 1.2
+    figures = {"bw_n16_band11_code_low_mhz": 1.2, "bw_n16_band11_code_high_mhz": 2.0}
+    assert model_bench.worse_bandwidth(figures, "bw_n16_band11") == 1.2
 
 
 def test_worse_bandwidth_needs_both_codes():
     with pytest.raises(KeyError):
-        model_bench.worse_bandwidth({"bw_n8_code_low_mhz": 2.0}, 8)
+        model_bench.worse_bandwidth({"bw_n8_band3_code_low_mhz": 2.0}, "bw_n8_band3")
 
 
 # ----------------------------------------------------------------------------
