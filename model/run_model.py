@@ -253,7 +253,7 @@ def study_null(model):
 
 def study_bandwidth(model):
     period_cases, figures, responses = {}, {}, {}
-    for m in (4, 8):
+    for m in model.moduli:
         for code in (15, 16, 17):
             period_cases[f"bw_m{m}_c{code}"] = dict(m=m, pcode=code, phase_step_ps=1000.0, t_bias=0.0,
                                                     cycles=1024)
@@ -261,7 +261,7 @@ def study_bandwidth(model):
     if not model.fitted:
         spreads += [(1.0, kvi) for kvi in KVI_SCALES] + [(kvp, 1.0) for kvp in KVP_SCALES if kvp != 1.0]
     trims = {f"trim_m{m}_p{kvp:g}_i{kvi:g}": trim_case(m, 16, kvp_scale=kvp, kvi_scale=kvi)
-             for m in (4, 8) for kvp, kvi in spreads}
+             for m in model.moduli for kvp, kvi in spreads}
     records = model.run_many({**period_cases, **trims})
 
     trimmed, cycle_codes = {}, {}
@@ -293,7 +293,7 @@ def study_bandwidth(model):
 
     # one sine run at each trimmed -3 dB point checks the extraction
     sines = {}
-    for m in (4, 8):
+    for m in model.moduli:
         frequency = figures[f"bw_trim_m{m}_p1_i1_mhz"] * 1e6
         sines[f"sine_m{m}"] = dict(m=m, pcode=trimmed[f"trim_m{m}_p1_i1"], phase_step_ps=0.0, t_bias=0.0,
                                    pm_amplitude_ps=50.0, pm_frequency=frequency, cycles=900)
@@ -301,8 +301,8 @@ def study_bandwidth(model):
         frequency = sines[name]["pm_frequency"]
         figures[f"{name}_gain_at_3db"] = measure.sine_gain(record["offset_ps"], record["time_ns"],
                                                            model.fref, frequency, skip=400)
-    figures["bw_n8_mhz"] = figures["bw_trim_m4_p1_i1_mhz"]
-    figures["bw_n16_mhz"] = figures["bw_trim_m8_p1_i1_mhz"]
+    for m in model.moduli:
+        figures[f"bw_n{2 * m}_mhz"] = figures[f"bw_trim_m{m}_p1_i1_mhz"]
     return figures, responses
 
 
@@ -473,7 +473,7 @@ def main(argv=None):
     parser.add_argument("--fitted", action="store_true",
                         help="parameters fitted at a corner: no gain spreads around them")
     parser.add_argument("--m", type=int, action="append", choices=(4, 8),
-                        help="modulus of the null study (default 4 and 8)")
+                        help="modulus of the null and bandwidth studies (default 4 and 8)")
     args = parser.parse_args(argv)
 
     started = time.time()

@@ -124,6 +124,26 @@ def worse_bandwidth(figures, prefix):
     return nearest_limit([figures[f"{prefix}_code_{side}_mhz"] for side in ("low", "high")])
 
 
+def bandwidth_figures(result, n, band):
+    """Figures of one band from the model's bandwidth study at modulus n."""
+    m = n // 2
+    prefix = f"bw_n{n}_band{band}"
+    figures = {}
+    for side in ("low", "high"):
+        figures[f"{prefix}_code_{side}_mhz"] = model_figure(result, f"bw_trim_m{m}_p1_i1_{side}_mhz")
+        figures[f"trim_pcode_n{n}_band{band}_{side}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode_{side}")
+    figures[f"{prefix}_mhz"] = worse_bandwidth(figures, prefix)
+    figures[f"trim_pcode_n{n}_band{band}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode")
+    figures[f"{prefix}_pcode16_mhz"] = model_figure(result, f"bw_m{m}_c16_mhz")
+    return figures
+
+
+def model_figure(result, key):
+    if key not in result:
+        raise BenchError(f"the model printed no {key}")
+    return result[key]
+
+
 def null_figures(result, n):
     key = f"null_n{n}_kvp1_kvi1"
     missing = [k for k in (f"{key}_crossings", f"{key}_code") if k not in result]
@@ -157,20 +177,20 @@ def cold_start(folder, table_path, m, params, build):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def model_figure(result, key):
-    if key not in result:
-        raise BenchError(f"the model printed no {key}")
-    return result[key]
-
-
 def model_bench():
     folder = workdir("model")
     figures = {}
     build = folder / "model_build"
+    spent = [0.0]
+
+    def step_minutes(name):
+        figures[f"cpu_{name}_minutes"] = cpu_minutes() - spent[0]
+        spent[0] = cpu_minutes()
 
     # band table of the cold starts, the reset pulse and vmid
     _, grid = band_table(folder / "ring")
     table = dict(grid)
+    step_minutes("grid")
     reset = fit_reset(folder / "detector")
     vmid = loop_fit.fit_loop_pumps(folder / "pumps_preset", bench_common.VI_PRESET)["vmid_v"]
 
@@ -196,22 +216,16 @@ def model_bench():
         figures[f"ip_unit_n{n}_ua"] = fit["ip_unit_ua"]
     figures["reset_ps"] = reset["reset_ps"]
     table_path = write_table(folder / "ring_table.csv", table)
+    step_minutes("fits")
 
     # bandwidth after trim at every judged band, the worst of them judged
     trims = {}
     for n in (8, 16):
-        m = n // 2
         for band, fit in fits[n].items():
-            prefix = f"bw_n{n}_band{band}"
             result = bench_common.run_model("bandwidth", folder / f"model_n{n}_band{band}",
                                             loop_fit.model_parameters(fit),
-                                            ["--fitted", "--jobs", "2", "--build", str(build)])
-            for side in ("low", "high"):
-                figures[f"{prefix}_code_{side}_mhz"] = model_figure(result, f"bw_trim_m{m}_p1_i1_{side}_mhz")
-                figures[f"trim_pcode_n{n}_band{band}_{side}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode_{side}")
-            figures[f"{prefix}_mhz"] = worse_bandwidth(figures, prefix)
-            figures[f"trim_pcode_n{n}_band{band}"] = model_figure(result, f"trim_m{m}_p1_i1_pcode")
-            figures[f"{prefix}_pcode16_mhz"] = model_figure(result, f"bw_m{m}_c16_mhz")
+                                            ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build)])
+            figures.update(bandwidth_figures(result, n, band))
         figures[f"bw_n{n}_mhz"] = nearest_limit([figures[f"bw_n{n}_band{band}_mhz"] for band in fits[n]])
         trims[n] = int(figures[f"trim_pcode_n{n}_band{primary[n]['band']}"])
 
@@ -242,6 +256,8 @@ def model_bench():
             print(f"note: the logic's search took band {int(searched)} at M = {m}, and the bandwidth at N = {n} "
                   f"is judged at band {', '.join(str(b) for b in fits[n])}")
     figures["lock_time_us"] = max(lock_times.values()) if len(lock_times) == len(MODULI) else float("nan")
+
+    step_minutes("model")
 
     # jitter estimate from the ring's sensitivity and the device noise
     figures.update(jitter.estimate(primary[8], primary[16], corner(), folder / "jitter", trims[8], trims[16]))

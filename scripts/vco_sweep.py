@@ -99,10 +99,11 @@ def predictions(points, first_guess=None, known=None):
     Within a band the ratio seen between the same two (vi, vp) points of the
     nearest band before is reused, and a lower band extrapolates the two bands
     above it. Failing that, a lower vi in the same band is taken to run at 0.7
-    to 1.0 of the point before. Any other point gets a long window and the
-    step of the fastest point so far (highest share None). A step from the
-    top of vi to its bottom takes 0.6 instead of 0.7. Without a first guess
-    the first point is scaled from FIRST_GUESS_MHZ for band 15."""
+    to 1.0 of the point before, or 0.6 to 1.0 for a step from the top of vi
+    to its bottom. Any other point gets a long window and the step of the
+    fastest point measured so far (highest share None, which the first point
+    never has). Without a first guess the first point is scaled from
+    FIRST_GUESS_MHZ for band 15."""
     estimates = []
     index_of = {}
     known = known or {}
@@ -182,7 +183,7 @@ def sweep_body(points, first_guess=None, known=None):
     lines = [bench_circuit(), SOLVER_LINE, ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
              "save v(ck_t) i(vcore) i(vbuf)",
-             f"set fastest = {first_guess or FIRST_GUESS_MHZ * band_scale(points[0][0]):.1f}"]
+             "set fastest = 0"]
     for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess, known))):
         lines.append(point_commands(index, *point, estimate))
     lines += [".endc", ".end", ""]

@@ -1,13 +1,12 @@
 # ============================================================================
 # test_model_bench.py         Figures picked by the model bench
 # ============================================================================
-import math
-import sys
-
 import pytest
 
 import model_bench
 from bench_common import BenchError
+
+REST = model_bench.vco_sweep.VP_REST
 
 
 # ----------------------------------------------------------------------------
@@ -34,6 +33,100 @@ def test_worse_bandwidth_outside_the_limits():
 def test_worse_bandwidth_needs_both_codes():
     with pytest.raises(KeyError):
         model_bench.worse_bandwidth({"bw_n8_band3_code_low_mhz": 2.0}, "bw_n8_band3")
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([2.0, 1.62], 1.62),
+    ([1.62, 2.0], 1.62),
+    ([2.37, 1.65], 2.37),
+    ([1.65, 2.37], 2.37),
+    ([2.0, 1.5, 2.5], 1.5),
+    ([2.5, 2.0], 2.5),
+])
+def test_worst_band_is_nearest_a_limit_in_either_order(values, worst):
+    assert model_bench.nearest_limit(values) == worst
+
+
+def test_no_band_to_judge_fails():
+    with pytest.raises(BenchError):
+        model_bench.nearest_limit([])
+
+
+def bandwidth_result(m, low, high, codes=(15, 16)):
+    return {f"bw_trim_m{m}_p1_i1_low_mhz": low, f"bw_trim_m{m}_p1_i1_high_mhz": high,
+            f"trim_m{m}_p1_i1_pcode_low": codes[0], f"trim_m{m}_p1_i1_pcode_high": codes[1],
+            f"trim_m{m}_p1_i1_pcode": codes[1], f"bw_m{m}_c16_mhz": high}
+
+
+def test_bandwidth_figures_take_the_modulus_of_n():
+    result = {**bandwidth_result(4, 1.70, 1.90, (14, 15)), **bandwidth_result(8, 2.05, 2.30, (17, 18))}
+    n8 = model_bench.bandwidth_figures(result, 8, 3)
+    n16 = model_bench.bandwidth_figures(result, 16, 11)
+    assert n8 == {"bw_n8_band3_code_low_mhz": 1.70, "bw_n8_band3_code_high_mhz": 1.90,
+                  "trim_pcode_n8_band3_low": 14, "trim_pcode_n8_band3_high": 15, "bw_n8_band3_mhz": 1.70,
+                  "trim_pcode_n8_band3": 15, "bw_n8_band3_pcode16_mhz": 1.90}
+    assert n16["bw_n16_band11_mhz"] == 2.30 and n16["trim_pcode_n16_band11"] == 18
+
+
+@pytest.mark.parametrize("missing", ["bw_trim_m8_p1_i1_high_mhz", "trim_m8_p1_i1_pcode", "bw_m8_c16_mhz"])
+def test_bandwidth_figures_without_a_model_figure_fail(missing):
+    result = bandwidth_result(8, 2.0, 2.1)
+    del result[missing]
+    with pytest.raises(BenchError):
+        model_bench.bandwidth_figures(result, 16, 11)
+
+
+# ----------------------------------------------------------------------------
+# Judged bands and fit estimates
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("fast, slow", [(12, 11), (11, 12)], ids=["codes-down", "codes-up"])
+def test_judged_band_is_the_search_rule_at_the_preset(fast, slow):
+    # extracted ring at ff: 848.7 MHz is 6.1% fast, 749.9 MHz 6.3% slow of 800 MHz
+    table = {(fast, 0.85, REST): 848.71, (slow, 0.85, REST): 749.93,
+             (fast, 1.2, REST): 990.0, (slow, 0.5, REST): 660.0, (3, 0.85, REST): 405.0}
+    assert model_bench.judged_bands(table, 16) == [slow]
+    assert model_bench.judged_bands(table, 8) == [3]
+
+
+CURVE = {(6, 0.5, REST): 600.0, (6, 0.85, REST): 700.0, (6, 1.2, REST): 900.0, (6, 0.85, 0.95): 2000.0,
+         (7, 0.85, REST): 800.0}
+
+
+def test_estimates_follow_the_band_curve_at_rest():
+    points = [(6, 0.95, REST), (6, 0.85, 0.95), (6, 0.75, REST), (6, 0.85, 0.75)]
+    known = model_bench.estimates(CURVE, points)
+    assert known == {(6, 0.95, REST): pytest.approx(700.0 + 0.1 * 200.0 / 0.35),
+                     (6, 0.85, 0.95): pytest.approx(700.0), (6, 0.75, REST): pytest.approx(600.0 + 0.25 * 100.0 / 0.35),
+                     (6, 0.85, 0.75): pytest.approx(700.0)}
+
+
+def test_estimate_without_a_curve_fails():
+    with pytest.raises(BenchError):
+        model_bench.estimates(CURVE, [(7, 0.9, REST)])
+
+
+# ----------------------------------------------------------------------------
+# Reset pulse
+# ----------------------------------------------------------------------------
+def test_reset_run_ends_after_the_aligned_cycle(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(body, folder, corner, params, name, require):
+        seen["text"] = body.read_text()
+        return {"reset_ps": 131.95}
+
+    monkeypatch.setattr(model_bench.spice, "run", run)
+    assert model_bench.fit_reset(tmp_path) == {"reset_ps": 131.95}
+    text = seen["text"]
+    assert text.count(".tran ") == 1 and ".tran 1p 25n 0 10p" in text
+    assert "from=20.5n to=25n" in text and "xdut" in text and text.count(".control") == 1
+
+
+@pytest.mark.parametrize("value", [0.0, -5.0, float("nan")])
+def test_reset_pulse_that_is_not_positive_fails(tmp_path, monkeypatch, value):
+    monkeypatch.setattr(model_bench.spice, "run", lambda *args, **kwargs: {"reset_ps": value})
+    with pytest.raises(BenchError):
+        model_bench.fit_reset(tmp_path)
 
 
 # ----------------------------------------------------------------------------

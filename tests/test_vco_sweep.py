@@ -442,3 +442,17 @@ def test_rows_run_the_start_states_only_where_their_row_applies(monkeypatch, tmp
     assert runs == ["vco_rows"]
     assert len(vco_sweep.measure_rows("ff", tmp_path)[3]) == 4
     assert runs == ["vco_rows", "vco_rows", "vco_start"]
+
+
+def test_sweep_and_state_decks_ask_for_klu_before_their_control_block():
+    bodies = [vco_sweep.sweep_body([FAST, SLOW]), vco_sweep.state_body([FAST], {FAST: 1000.0}, "discharged")]
+    for body in bodies:
+        assert body.count(vco_sweep.SOLVER_LINE) == 1
+        assert body.index(vco_sweep.SOLVER_LINE) < body.index(".control")
+
+
+def test_fallback_step_follows_measured_points_only():
+    body = vco_sweep.sweep_body([(15, 1.2, REST), (14, 1.2, REST)])
+    assert "set fastest = 0\n" in body
+    assert "let t_step = 1/(50*1.05*$fastest*1e6)" in body
+    assert "let t_step = 1/(50*1.0*f_est*1e6)" in body
