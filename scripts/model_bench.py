@@ -86,12 +86,19 @@ def estimates(table, points):
     return known
 
 
+def lock_side(points, preset_mhz, target_mhz):
+    """The gain points less the vi step away from the target, which the lock
+    voltage's interpolation never uses."""
+    away = (lambda vi: vi > vco_sweep.VI_PRESET) if target_mhz < preset_mhz else (lambda vi: vi < vco_sweep.VI_PRESET)
+    return [(band, vi, vp) for band, vi, vp in points if not (abs(vp - vco_sweep.VP_REST) < 1e-9 and away(vi))]
+
+
 def fit_operating(folder, table, target_mhz, vp_rest, band):
     """The vi that puts the band on the target, and both gains there. The
     points run here join the table, whose vp points give the model its
     proportional gain."""
     name = f"ring_{int(target_mhz)}_band{band}"
-    gain = vco_sweep.gain_points(band)
+    gain = lock_side(vco_sweep.gain_points(band), table[(band, vco_sweep.VI_PRESET, vco_sweep.VP_REST)], target_mhz)
     records = vco_sweep.run_points(gain, folder, corner(), f"{name}_gain", known=estimates(table, gain))
     table.update({point: freq for point, freq, _, _ in records})
     vi = round(loop_fit.lock_voltage(table, band, target_mhz), 4)

@@ -100,6 +100,14 @@ def test_estimates_follow_the_band_curve_at_rest():
                      (6, 0.85, 0.75): pytest.approx(700.0)}
 
 
+@pytest.mark.parametrize("target, dropped", [(800.0, 0.95), (870.0, 0.75)])
+def test_gain_points_keep_the_side_of_the_target(target, dropped):
+    points = model_bench.vco_sweep.gain_points(14)
+    kept = model_bench.lock_side(points, 836.5, target)
+    assert sorted(set(points) - set(kept)) == [(14, dropped, REST)]
+    assert (14, 0.85, 0.95) in kept and (14, 0.85, 0.75) in kept
+
+
 def test_estimate_without_a_curve_fails():
     with pytest.raises(BenchError):
         model_bench.estimates(CURVE, [(7, 0.9, REST)])
