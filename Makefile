@@ -52,12 +52,11 @@ model:
 # benches at one corner; the plots in doc/ are written here
 
 # The tuning plot runs the whole grid on the cell netlist, extracted ring
-# included, that signoff composed for the vco bench, so
-# `signoff sim signoff/belq.toml vco --corner $(CORNER)` must have run first.
-VCO_NETLIST = $(BUILD)/signoff/belq.sim.vco/spec/vco/$(CORNER)/cells.spice
+# included, that signoff composes for the vco bench.
+VCO_NETLIST = build/signoff/belq.sim.vco/spec/vco/$(CORNER)/cells.spice
 
-vco:
-	@test -f $(VCO_NETLIST) || { echo "no $(VCO_NETLIST): run signoff sim signoff/belq.toml vco --corner $(CORNER)"; exit 1; }
+vco: layout
+	signoff sim signoff/belq.toml vco --corner $(CORNER)
 	mkdir -p $(BUILD)/vco_$(CORNER)
 	SIGNOFF_NETLIST=$(abspath $(VCO_NETLIST)) $(PYTHON) scripts/vco_sweep.py --corner $(CORNER) \
 	  --workdir $(BUILD)/vco_$(CORNER) --plot doc/vco_tuning_$(CORNER).png
