@@ -1,6 +1,8 @@
 # ============================================================================
 # test_vco_sweep.py           Tuning table figures
 # ============================================================================
+import csv
+
 import pytest
 
 import vco_sweep
@@ -335,11 +337,19 @@ def test_row_points_hold_both_ends_of_every_band():
     assert {p[1:] for p in points} == {(1.2, REST), (0.5, REST)}
 
 
-def test_row_points_add_the_start_state_presets():
-    points = vco_sweep.row_points(states=True)
-    added = sorted(set(points) - set(vco_sweep.row_points()))
-    assert added == [(5, 0.85, REST), (15, 0.85, REST)]
-    assert points.index((15, 0.85, REST)) == 1 and points.index((5, 0.85, REST)) == points.index((5, 1.2, REST)) + 1
+def test_preset_estimate_is_the_geometric_mean_of_the_ends():
+    table = {(5, 1.2, REST): 400.0, (5, 0.5, REST): 300.0, (5, 0.85, REST): 1000.0}
+    assert vco_sweep.preset_estimate(table, 5) == pytest.approx(346.41, rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_preset_estimate_is_close_on_the_corner_tables(cases, corner):
+    lines = [line for line in (cases / f"ring_table_{corner}.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    table = {(int(r["band"]), float(r["vi"]), float(r["vp"])): float(r["freq_mhz"])
+             for r in csv.DictReader(lines)}
+    for band in vco_sweep.STATE_BANDS:
+        assert vco_sweep.preset_estimate(table, band) == pytest.approx(table[(band, 0.85, REST)], rel=0.025)
 
 
 def test_start_state_corners_come_from_the_row():
@@ -429,11 +439,11 @@ def test_rows_run_the_start_states_only_where_their_row_applies(monkeypatch, tmp
 
     def points(points, workdir, corner, name, first_guess=None, known=None):
         runs.append(name)
-        return [(p, 1000.0 if p[1] == 0.85 else 900.0, 50.0, 2.0) for p in points]
+        return [(p, 1250.0 if p[1] == 1.2 else 800.0, 50.0, 2.0) for p in points]
 
     def states(points, workdir, corner, name, known):
         runs.append(name)
-        assert known == {(15, 0.85, REST): 1000.0, (5, 0.85, REST): 1000.0}
+        assert known == {(15, 0.85, REST): pytest.approx(1000.0), (5, 0.85, REST): pytest.approx(1000.0)}
         return {(p, s): 1000.0 for p in points for s in ("discharged", "operating_point")}
 
     monkeypatch.setattr(vco_sweep, "run_points", points)
