@@ -52,14 +52,20 @@ model:
 # benches at one corner; the plots in doc/ are written here
 
 # The tuning plot runs the whole grid on the cell netlist, extracted ring
-# included, that signoff composes for the vco bench.
+# included, that signoff composes for the vco bench. signoff sim exits
+# non-zero at tt, where the bench does not run the start states of the row
+# vco_start_state (ss and ff only), so its status is not checked here, and
+# the netlist, which every run writes afresh, must exist. It is copied out
+# first, because the next signoff run of the bench empties its folder.
 VCO_NETLIST = build/signoff/belq.sim.vco/spec/vco/$(CORNER)/cells.spice
 
 vco: layout
-	signoff sim signoff/belq.toml vco --corner $(CORNER)
+	-signoff sim signoff/belq.toml vco --corner $(CORNER)
+	@test -f $(VCO_NETLIST) || { echo "signoff composed no $(VCO_NETLIST)"; exit 1; }
 	mkdir -p $(BUILD)/vco_$(CORNER)
-	SIGNOFF_NETLIST=$(abspath $(VCO_NETLIST)) $(PYTHON) scripts/vco_sweep.py --corner $(CORNER) \
-	  --workdir $(BUILD)/vco_$(CORNER) --plot doc/vco_tuning_$(CORNER).png
+	cp $(VCO_NETLIST) $(BUILD)/vco_$(CORNER)/cells_signoff.spice
+	SIGNOFF_NETLIST=$(abspath $(BUILD)/vco_$(CORNER)/cells_signoff.spice) $(PYTHON) scripts/vco_sweep.py \
+	  --corner $(CORNER) --workdir $(BUILD)/vco_$(CORNER) --plot doc/vco_tuning_$(CORNER).png
 
 loop:
 	mkdir -p $(BUILD)/loop_$(CORNER)
