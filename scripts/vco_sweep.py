@@ -576,13 +576,18 @@ def run_label(corner, command):
     return f"{command}, {corner}, {source}, commit {commit}"
 
 
-def write_plot(path, corner, records, label):
+def pyplot():
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError as error:
         raise SweepError(f"--plot needs matplotlib: {error}") from error
+    return plt
+
+
+def write_plot(path, corner, records, label):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.6, 4.0), dpi=120)
     for band in sorted({p[0] for p, *_ in records}):
         curve = sorted((p[1], f) for p, f, _, _ in records if p[0] == band and p[2] == VP_REST)
@@ -612,6 +617,8 @@ def main():
             corner, workdir, records, states = measure_rows(args.corner, args.workdir)
             figures = row_figures(records, states)
         else:
+            # the sweep takes minutes, so a missing plotting module stops it first
+            pyplot()
             corner, workdir, records, _ = measure(args.corner, args.workdir, start_states=False)
             figures = summarize(records)
         csv_path = Path(workdir) / f"vco_tuning_{corner}.csv"

@@ -2,6 +2,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of BELQ is an estimate from simulated sensitivities and device noise, never a measured jitter. `scripts/jitter.py` makes it at the corner in SIGNOFF_CORNER for N = 8 and 16 with the dither off. The model bench calls its `estimate(fit_n8, fit_n16, corner, folder, pcode_n8, pcode_n16)` with the block fits and the trimmed codes, and the figures `rj_n8_ps` and `rj_n16_ps` are the rows jitter_n8 and jitter_n16.
 
+The code is split by step. `scripts/jitter_isf.py` gives the ring's sensitivity from the charge kicks, `jitter_ring.py` the ring's device noise and free-running phase noise, `jitter_pump.py` the pump, bias and R_p noise, `jitter_reference.py` the reference buffer and PFD, and `jitter_loop.py` the sampled closed loop and the integration. `jitter_files.py` reads ngspice's noise files, and `jitter.py` puts the estimate together and holds its command line and plot.
+
 ## 1. Method
 
 ### 1.1 Ring sensitivity
@@ -68,3 +70,5 @@ The estimate assumes each device's noise is a stationary process scaled by its b
 ## 4. Run time
 
 The estimate took 2.6, 2.6 and 3.3 CPU minutes at tt, ss and ff (both moduli, all benches, one thread a run, two runs at once), measured on a machine running other simulations at the same time. Run alone at ff, each ISF transient took about 60 s, the ring noise runs of a modulus 10 s, the pump bench 3 s and the reference path 13 s.
+
+The ISF deck asks for KLU, which ngspice does not take here by default. On the extracted ring in the model bench at tt (`signoff sim signoff/belq.toml model --corner tt`), an ISF run took 48 s with Sparse 1.3 (commit dd65ae6) and 40 s with KLU (commit 07a0166). rj_n8_ps and rj_n16_ps read 5.197 and 5.185 ps in the first run and 5.203 and 5.188 ps in the second, whose fits also ran their points at other steps. The whole estimate took 2.42 and 2.27 CPU minutes in those runs, and 2.55 at ss and 2.76 at ff (commits 6b3bc2d and ec666a1) on a busier machine.
