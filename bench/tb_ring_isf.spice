@@ -108,7 +108,7 @@ vsense_check  kick_check  k0            0
 * Both rings start from discharged nodes with p0 high, as in tb_vco.spice.
 .ic v(k0)={vdd} v(r0)={vdd} v(xk.vi)={vi} v(xk.vp)={vp} v(xr.vi)={vi} v(xr.vp)={vp}
 
-* KLU in place of ngspice's default Sparse 1.3 here, for about 30% less CPU.
+* KLU in place of ngspice's default Sparse 1.3, which took 20% longer here.
 .options klu
 
 .control

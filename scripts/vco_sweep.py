@@ -56,8 +56,8 @@ PRESCALER_LINES = ("xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler", "cpq    p
 PRESCALER_INPUT = "cpre   pre_clk  0  6f"
 START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}"
 
-# ngspice takes Sparse 1.3 here unless told otherwise; KLU runs the same
-# transients in about 30% less CPU time.
+# ngspice takes Sparse 1.3 here unless told otherwise. KLU ran a 100 ns
+# start-state run in 28% less CPU time, and a sweep point in a few percent less.
 SOLVER_LINE = ".options klu"
 
 
