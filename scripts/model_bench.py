@@ -205,7 +205,10 @@ def model_bench():
     fits = {}
     for n in (8, 16):
         fits[n] = {}
-        for band in judged_bands(grid, n):
+        bands = judged_bands(grid, n)
+        if not bands:
+            raise BenchError(f"no band to judge the bandwidth at N = {n}")
+        for band in bands:
             fit = fit_operating(folder / "ring", table, n * REFERENCE_HZ / 1e6, vmid, band)
             fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}_band{band}", fit["vi_lock"]))
             fit.update(reset)
