@@ -6,4 +6,4 @@ Fix. The benches take the band by the search's rule, a fast error weighted 5/4 (
 
 Still open. The rule is applied to frequencies, and the logic counts whole cycles. At ff and M = 4 the cold start took band 1 where the fits used band 2 (note in the same CI run), so the N = 8 bandwidth at ff is judged one band off the product's. The bench should take its band from the cold start (pending key model_band_choice).
 
-Judged bands. The model bench now fits and judges the bandwidth at every band of a list, `judged_bands(table, n)` in scripts/model_bench.py. Each band gets its own operating point, pumps and trim, and prints `bw_n16_band11_mhz` and the like; `bw_n8_mhz` and `bw_n16_mhz` are the band nearest a limit. The first band of each list also carries the null, the cold starts' pump fits and the jitter estimate. The list still holds the one band that nearest_band gives, until a replica of the logic's search can name every band the search may take (design review R16). A second band costs its fits alone, about 0.4 CPU minutes, not a second grid.
+Judged bands. The model bench now fits and judges the bandwidth at every band of a list, `judged_bands(table, n)` in scripts/model_bench.py. Each band gets its own operating point, pumps and trim, and prints `bw_n16_band11_mhz` and the like; `bw_n8_mhz` and `bw_n16_mhz` are the band nearest a limit. The first band of each list also carries the null, the cold starts' pump fits and the jitter estimate. The list still holds the one band that nearest_band gives, until a replica of the logic's search can name every band the search may take (design review R16). A second band costs its fits alone, about 0.25 CPU minutes at ff, not a second grid. In a run with two bands a list, band 12 at ff and N = 16 trimmed to 1.590 MHz (note "CPU time of the model and vco benches").
