@@ -35,13 +35,13 @@ The table gives the bench's own cpu_minutes figure for runs of `signoff sim sign
 | vco | 1.65, 1.47 | 3.23 | 3.76, 3.32 | 3 |
 | model | 7.27, 8.07, 8.72 | 6.58, 7.27 | 8.00 | 7 |
 
-The vco runs are of commits 62afe6c and a197f3c (tt), bfaa62c (ss), and a197f3c and 74f54f9 (ff). The model runs are of commits 07a0166, ec666a1 and 74f54f9 (tt), 6b3bc2d and 5f19327 (ss) and ec666a1 (ff). From commit ec666a1 on, the model bench runs the same points.
+The vco runs are of commits 62afe6c and a197f3c (tt), bfaa62c (ss), and a197f3c and 74f54f9 (ff). The model runs are of commits 07a0166, ec666a1 and 74f54f9 (tt), 6b3bc2d and a197f3c (ss) and ec666a1 (ff). From commit ec666a1 on, the model bench runs the same points.
 
 The same work takes up to 40% more CPU time when the machine is busy. The same sweep ran at 4.3 to 6.0 ms a time point, an ISF run took 40 s in one model bench run at tt and 68 to 73 s in another, the model's grid took 2.67 and 3.36 CPU minutes, and the model's Verilator build 56 to 75 s. Run side by side at ff under one load, the vco bench of commit dd65ae6 took 4.70 CPU minutes (48 grid points, 6 operating points, the start states) and that of commit 74f54f9 took 3.32. In that pair fmin_mhz read 328.15 and 328.17 MHz, fmax_mhz 1437.5 MHz in both, overlap_pct 47.97% and 47.65% (the top point of band 14 now runs at the step of the other points instead of 7.6 ps) and start_state_pct 0.0056% and 0.0103%.
 
 ## 4. Where the time goes
 
-In the model bench at ss (commit 5f19327) the grid took 2.59 CPU minutes, the fits 0.98, the model's build and runs 1.29 and the jitter estimate 2.65, its two ISF runs about half of that. In the vco bench at ff the 32 points took about 2.1 CPU minutes and the four start-state runs about 2.0, the operating-point start about 9 s longer than the discharged one.
+In the model bench at ss (commit a197f3c) the grid took 2.59 CPU minutes, the fits 0.98, the model's build and runs 1.29 and the jitter estimate 2.65, its two ISF runs about half of that. In the vco bench at ff the 32 points took about 2.1 CPU minutes and the four start-state runs about 2.0, the operating-point start about 9 s longer than the discharged one.
 
 Each of these is what a row judges, at the project's steps of 50 a cycle for frequency and 200 for the ISF, so the budgets of 3 and 7 are met at tt (vco) and in the quieter runs at ss (model) only. The plan's budget table gives the vco bench the rows range_low, range_high and band_overlap, and the start-state runs that design review R14 added take about half of the vco bench at ss and ff.
 
