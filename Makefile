@@ -67,11 +67,14 @@ model:
 	$(PY) model/run_model.py build --build $(BUILD)/model
 
 # benches at one corner; the plots in doc/ are written here
-vco:
-	@echo "== VCO tuning curves at $(CORNER), schematic ring (a few CPU minutes)"
+# The tuning plot runs the whole grid on the extracted ring, with the other
+# blocks from their schematics.
+vco: layout
+	@echo "== VCO tuning curves at $(CORNER), extracted ring (a few CPU minutes)"
+	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 	mkdir -p $(BUILD)/vco_$(CORNER)
-	$(PY) scripts/vco_sweep.py --corner $(CORNER) --workdir $(BUILD)/vco_$(CORNER) \
-	  --plot doc/vco_tuning_$(CORNER).png
+	$(PY) scripts/vco_sweep.py --corner $(CORNER) --workdir $(abspath $(BUILD)/vco_$(CORNER)) \
+	  --extracted $(BUILD)/extracted/ring_core.spice --plot doc/vco_tuning_$(CORNER).png
 
 loop:
 	@echo "== loop bench at $(CORNER), schematics (the longest step of make)"

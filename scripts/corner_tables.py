@@ -33,16 +33,6 @@ def vp_points():
     return points
 
 
-def extracted_cells(extracted, workdir):
-    """A cell netlist with the ring core extracted from its layout and every
-    other block from its schematic, for the runs of this script."""
-    blocks = [p for p in spice.cell_netlists() if p.name != "ring_core.spice"]
-    path = Path(workdir) / "cells_extracted.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f".include {Path(p).resolve()}\n" for p in [extracted] + blocks))
-    return path
-
-
 def last_commit(path):
     return subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], cwd=ROOT,
                           capture_output=True, text=True).stdout.strip() or "uncommitted"
@@ -92,7 +82,7 @@ def main():
                                             "simulated in place of its schematic")
     args = parser.parse_args()
     if args.extracted:
-        os.environ["SIGNOFF_NETLIST"] = str(extracted_cells(args.extracted, args.workdir))
+        os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, args.workdir))
     status = 0
     for corner in args.corner or CORNERS:
         try:

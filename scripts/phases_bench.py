@@ -383,15 +383,6 @@ def netlist_label():
     return f"{headings[0]} ({netlist})"
 
 
-def extracted_cells(extracted, folder):
-    """A cell netlist for runs outside signoff, with the ring core as
-    extracted from its layout and every other block from its schematic."""
-    others = [Path(p).resolve() for p in spice.cell_netlists() if Path(p).name != "ring_core.spice"]
-    path = Path(folder) / "cells_extracted.spice"
-    path.write_text(Path(extracted).read_text().rstrip("\n") + "\n" + "".join(f".include {p}\n" for p in others))
-    return path
-
-
 def bench():
     corner = bench_common.corner()
     folder = bench_common.workdir("phases")
@@ -416,7 +407,7 @@ def main():
         if os.environ.get("SIGNOFF_HEADER"):
             parser.error("--extracted is for runs outside signoff, which gives its own netlist")
         try:
-            os.environ["SIGNOFF_NETLIST"] = str(extracted_cells(args.extracted, bench_common.workdir("phases")))
+            os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, bench_common.workdir("phases")))
         except OSError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

@@ -87,6 +87,17 @@ def cell_netlists():
     return blocks + [CELL_LIBRARY]
 
 
+def extracted_cells(extracted, folder):
+    """A cell netlist for runs outside signoff: the ring core as extracted
+    from its layout (`signoff extract`), written in with its heading, and
+    every other block from its schematic."""
+    others = [Path(p).resolve() for p in cell_netlists() if Path(p).name != "ring_core.spice"]
+    path = Path(folder) / "cells_extracted.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(Path(extracted).read_text().rstrip("\n") + "\n" + "".join(f".include {p}\n" for p in others))
+    return path
+
+
 def compose(body, corner="tt", params=None, includes=(), workdir=None):
     """Deck text: title, header, netlists, extra includes, parameters, body."""
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or Path(body).resolve().parent)

@@ -86,7 +86,7 @@ def main():
                                             "simulated in place of its schematic")
     args = parser.parse_args()
     if args.extracted:
-        os.environ["SIGNOFF_NETLIST"] = str(corner_tables.extracted_cells(args.extracted, args.workdir))
+        os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, args.workdir))
     status = 0
     for corner in args.corner or CORNERS:
         measured = {}

@@ -9,6 +9,7 @@ import pytest
 
 import measure
 import phases_bench
+import spice
 import vco_sweep
 from measure import MeasureError
 from phases_bench import PhaseError
@@ -442,7 +443,7 @@ def test_extracted_cells_hold_the_ring_and_the_other_blocks(tmp_path, monkeypatc
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     extracted = tmp_path / "ring_core.spice"
     extracted.write_text(EXTRACTED)
-    path = phases_bench.extracted_cells(extracted, tmp_path)
+    path = spice.extracted_cells(extracted, tmp_path)
     text = path.read_text()
     assert text.startswith(EXTRACTED)
     assert "analog/outbuf.spice" in text
