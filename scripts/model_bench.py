@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import band_search  # noqa: E402
 import bench_common  # noqa: E402
 import jitter  # noqa: E402
 import loop_fit  # noqa: E402
@@ -41,11 +43,15 @@ def write_table(path, table):
     return path
 
 
-def judged_bands(table, n):
-    """Bands at which the bandwidth rows are judged at modulus n, the first
-    of them carrying the null, the cold starts' pumps and the jitter. For now
-    the band that vco_sweep.nearest_band takes at the preset."""
-    return [vco_sweep.nearest_band(table, n * REFERENCE_HZ / 1e6)]
+def judged_bands(table, n, vmid):
+    """Bands at which the bandwidth rows are judged at modulus n: every band
+    that the logic's search can end on (model/band_search.py), with vi preset
+    and vp resting at vmid as in the chip. The first carries the null, the
+    cold starts' pumps and the jitter."""
+    try:
+        return band_search.search_bands(table, n // 2, vmid, vmid)
+    except band_search.SearchError as error:
+        raise BenchError(f"band search replica at N = {n}: {error}") from None
 
 
 def fit_reset(folder):
@@ -93,14 +99,23 @@ def lock_side(points, preset_mhz, target_mhz):
     return [(band, vi, vp) for band, vi, vp in points if not (abs(vp - vco_sweep.VP_REST) < 1e-9 and away(vi))]
 
 
+def gain_step(folder, table, band, target_mhz):
+    """The band's gain points about the preset that the table lacks. Their vp
+    points give the band search and the model the proportional gain."""
+    name = f"ring_{int(target_mhz)}_band{band}"
+    gain = lock_side(vco_sweep.gain_points(band), table[(band, vco_sweep.VI_PRESET, vco_sweep.VP_REST)], target_mhz)
+    gain = [point for point in gain if point not in table]
+    if gain:
+        records = vco_sweep.run_points(gain, folder, corner(), f"{name}_gain", known=estimates(table, gain))
+        table.update({point: freq for point, freq, _, _ in records})
+
+
 def fit_operating(folder, table, target_mhz, vp_rest, band):
     """The vi that puts the band on the target, and both gains there. The
     points run here join the table, whose vp points give the model its
     proportional gain."""
     name = f"ring_{int(target_mhz)}_band{band}"
-    gain = lock_side(vco_sweep.gain_points(band), table[(band, vco_sweep.VI_PRESET, vco_sweep.VP_REST)], target_mhz)
-    records = vco_sweep.run_points(gain, folder, corner(), f"{name}_gain", known=estimates(table, gain))
-    table.update({point: freq for point, freq, _, _ in records})
+    gain_step(folder, table, band, target_mhz)
     vi = round(loop_fit.lock_voltage(table, band, target_mhz), 4)
     vp = round(vp_rest, 4)
     step_i, step_p = loop_fit.VI_STEP, loop_fit.VP_STEP
@@ -201,19 +216,31 @@ def model_bench():
     reset = fit_reset(folder / "detector")
     vmid = loop_fit.fit_loop_pumps(folder / "pumps_preset", bench_common.VI_PRESET)["vmid_v"]
 
-    # each judged band at its own operating point, the pumps at its vi
-    fits = {}
+    # The search's counts need each band's proportional gain at the preset,
+    # which the gain points of the band nearest the target give first. Every
+    # band that the search can then take is fitted at its own operating point,
+    # the pumps at its vi, until the bands fitted are all it can take.
+    fits = {n: {} for n in (8, 16)}
     for n in (8, 16):
-        fits[n] = {}
-        bands = judged_bands(grid, n)
-        if not bands:
-            raise BenchError(f"no band to judge the bandwidth at N = {n}")
-        for band in bands:
-            fit = fit_operating(folder / "ring", table, n * REFERENCE_HZ / 1e6, vmid, band)
-            fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}_band{band}", fit["vi_lock"]))
-            fit.update(reset)
-            fits[n][band] = fit
-            (folder / f"fit_n{n}_band{band}.json").write_text(json.dumps(fit, indent=2))
+        target_mhz = n * REFERENCE_HZ / 1e6
+        gain_step(folder / "ring", table, vco_sweep.nearest_band(grid, target_mhz), target_mhz)
+    for _ in range(3):
+        missing = {n: [b for b in judged_bands(table, n, vmid) if b not in fits[n]] for n in fits}
+        if not any(missing.values()):
+            break
+        for n, bands in missing.items():
+            for band in bands:
+                fit = fit_operating(folder / "ring", table, n * REFERENCE_HZ / 1e6, vmid, band)
+                fit.update(loop_fit.fit_loop_pumps(folder / f"pumps_n{n}_band{band}", fit["vi_lock"]))
+                fit.update(reset)
+                fits[n][band] = fit
+                (folder / f"fit_n{n}_band{band}.json").write_text(json.dumps(fit, indent=2))
+    else:
+        raise BenchError(f"the bands the search can take still change after three rounds of fits: {missing}")
+    for n in fits:
+        judged = judged_bands(table, n, vmid)
+        fits[n] = {band: fits[n][band] for band in judged}
+        figures[f"judged_bands_n{n}"] = len(judged)
     primary = {n: next(iter(fits[n].values())) for n in fits}
     for n, fit in primary.items():
         figures[f"band_n{n}"] = fit["band"]
@@ -263,8 +290,8 @@ def model_bench():
     for n, m in ((8, 4), (16, 8)):
         searched = figures.get(f"coldstart_m{m}_band")
         if searched is not None and int(searched) not in fits[n]:
-            print(f"note: the logic's search took band {int(searched)} at M = {m}, and the bandwidth at N = {n} "
-                  f"is judged at band {', '.join(str(b) for b in fits[n])}")
+            raise BenchError(f"the logic's search took band {int(searched)} at M = {m}, where the replica gives "
+                             f"bands {', '.join(str(b) for b in fits[n])} and the bandwidth at N = {n} is judged")
     figures["lock_time_us"] = max(lock_times.values()) if len(lock_times) == len(MODULI) else float("nan")
 
     step_minutes("model")

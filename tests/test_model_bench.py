@@ -1,12 +1,15 @@
 # ============================================================================
 # test_model_bench.py         Figures picked by the model bench
 # ============================================================================
+from pathlib import Path
+
 import pytest
 
 import model_bench
 from bench_common import BenchError
 
 REST = model_bench.vco_sweep.VP_REST
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
@@ -79,13 +82,21 @@ def test_bandwidth_figures_without_a_model_figure_fail(missing):
 # ----------------------------------------------------------------------------
 # Judged bands and fit estimates
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("fast, slow", [(12, 11), (11, 12)], ids=["codes-down", "codes-up"])
-def test_judged_band_is_the_search_rule_at_the_preset(fast, slow):
-    # extracted ring at ff: 848.7 MHz is 6.1% fast, 749.9 MHz 6.3% slow of 800 MHz
-    table = {(fast, 0.85, REST): 848.71, (slow, 0.85, REST): 749.93,
-             (fast, 1.2, REST): 990.0, (slow, 0.5, REST): 660.0, (3, 0.85, REST): 405.0}
-    assert model_bench.judged_bands(table, 16) == [slow]
-    assert model_bench.judged_bands(table, 8) == [3]
+def corner_table(corner):
+    import run_logic_bench
+    return run_logic_bench.read_table(CASES / f"ring_table_{corner}.csv")
+
+
+@pytest.mark.parametrize("corner, n, bands", [("ff", 16, [11]), ("ss", 8, [10, 11]), ("tt", 16, [14])])
+def test_judged_bands_are_every_band_the_search_can_take(corner, n, bands):
+    # at ff and M = 8 one count used to give band 11 or 12 (design review R16)
+    assert model_bench.judged_bands(corner_table(corner), n, 0.85) == bands
+
+
+def test_judged_bands_without_a_band_fail():
+    table = {key: value for key, value in corner_table("tt").items() if key[0] != 8}
+    with pytest.raises(BenchError, match="band 8"):
+        model_bench.judged_bands(table, 16, 0.85)
 
 
 CURVE = {(6, 0.5, REST): 600.0, (6, 0.85, REST): 700.0, (6, 1.2, REST): 900.0, (6, 0.85, 0.95): 2000.0,
