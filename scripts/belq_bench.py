@@ -29,12 +29,12 @@ from loop_fit import loop_fit, model_parameters  # noqa: E402
 from loop_measure import (LMS_FIRST_EDGE, LMS_UPDATES, SIGNALS, codes_at, end_error_ppm, offsets_ps,
                           start_error_ppm, update_errors)  # noqa: E402
 from loop_plot import plot_full, plot_lock  # noqa: E402
-from loop_preset import CONTROL_CALIBRATE  # noqa: E402
+from loop_preset import CONTROL_CALIBRATE, CONTROL_LOOP, build_logic  # noqa: E402
 from loop_run import model_step, settling_run, transistor_run  # noqa: E402
 
 SETTLE_US = 3.0
 FULL_US = 3.0
-TRANSISTOR_CYCLES = 16
+TRANSISTOR_CYCLES = 10
 
 LMS_CORNERS = ("tt",)
 LMS_SIDE = 4
@@ -50,24 +50,39 @@ def loop_bench(plot=None):
                "kvp_mhz_per_v": fit["kvp_mhz_per_v"], "ring_points": fit["ring_points"],
                "fit_cpu_minutes": cpu_minutes() - started}
 
+    # logic builds, one for each control value
+    controls = {"loop": CONTROL_LOOP}
+    if corner() in LMS_CORNERS:
+        controls["calibrate"] = CONTROL_CALIBRATE
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(controls)) as pool:
+        builds = {name: pool.submit(build_logic, folder / f"logic_{name}", fit["band"], control)
+                  for name, control in controls.items()}
+    libraries = {name: build.result() for name, build in builds.items()}
+
     # The settling run, the whole transistor run and the LMS sign runs share
-    # only the fit, so they go at once, each ngspice on one thread.
+    # only the fit and the logic, so they go at once, each ngspice on one
+    # thread.
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settling_run, folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6)
-        whole_run = pool.submit(transistor_run, folder / "transistor", fit, vdd, TRANSISTOR_CYCLES)
-        lms = pool.submit(lms_sign, folder / "lms", fit, vdd) if corner() in LMS_CORNERS else None
+        settling = pool.submit(settling_run, folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6,
+                               library=libraries["loop"])
+        whole_run = pool.submit(transistor_run, folder / "transistor", fit, vdd, TRANSISTOR_CYCLES,
+                                library=libraries["loop"])
+        lms = None
+        if "calibrate" in libraries:
+            lms = pool.submit(lms_sign, folder / "lms", fit, vdd, libraries["calibrate"])
 
     # run 1: settling, detector and pumps on transistors, oscillator model
-    settle, settle_minutes, _ = settling.result()
+    settle, settle_minutes, settle_preset = settling.result()
     _, settle_ps = offsets_ps(settle, vdd)
     figures["lock_residual_ps"] = measure.lock_residual_ps(settle_ps * 1e-12)
     figures["static_phase_error_ps"] = measure.static_phase_error_ps(settle_ps * 1e-12)
     figures["settle_vi_end"] = float(measure.column(settle, "v(vi)")[-1])
     figures["settle_cpu_minutes"] = settle_minutes
+    figures["settle_preset_cpu_minutes"] = settle_preset.cpu_minutes
 
     # run 2: whole transistor loop, started in lock with a phase step
-    columns, loop_minutes, tstop, preset, vi, probe_ppm = whole_run.result()
-    whole = measure.loop_figures(columns, n, SIGNALS, vdd)
+    columns, loop_minutes, tstop, preset, vi, probe_ppm, probe_minutes = whole_run.result()
+    whole = measure.loop_figures(columns, n, SIGNALS, vdd, cycles=TRANSISTOR_CYCLES)
     for name in ("count_error", "power_mw", "order_errors", "runt_pulses"):
         figures[name] = whole[name]
     reference, transistor_ps = offsets_ps(columns, vdd)
@@ -84,6 +99,8 @@ def loop_bench(plot=None):
     figures["transistor_lock_residual_ps"] = whole["lock_residual_ps"]
     figures["transistor_cycles"] = len(transistor_ps)
     figures["transistor_cpu_minutes"] = loop_minutes
+    figures["transistor_preset_cpu_minutes"] = preset.cpu_minutes
+    figures["probe_cpu_minutes"] = probe_minutes
     figures["transistor_cpu_minutes_per_us"] = loop_minutes / (tstop * 1e6)
 
     # model from the same start, its ring off by the same error
@@ -107,16 +124,17 @@ def loop_bench(plot=None):
 
 def model_null(folder, fit):
     """The calibration null at N = 16 of the model fitted at the corner."""
-    result = run_model("null", folder, model_parameters(fit), ["--fitted"])
+    result = run_model("null", folder, model_parameters(fit), ["--fitted", "--m", str(LOOP_M)])
     key = f"null_n{2 * LOOP_M}_kvp1_kvi1"
     if result.get(f"{key}_crossings") != 1 or f"{key}_code" not in result:
         raise BenchError(f"the fitted model has no single null at N = {2 * LOOP_M}, see {folder}")
     return int(result[f"{key}_code"])
 
 
-def lms_sign(folder, fit, vdd):
+def lms_sign(folder, fit, vdd, library=None):
     """Code steps from four codes either side of the model's null, with the
-    dither and LMS on, in the settling run's form."""
+    dither and LMS on, in the settling run's form, with library the logic
+    built for calibration."""
     null = model_null(folder / "null", fit)
     figures = {"lms_null_code": null}
     errors = 0
@@ -125,8 +143,9 @@ def lms_sign(folder, fit, vdd):
         if not 6 <= start <= 31:
             raise BenchError(f"start code {start} is outside the LMS range")
         last = max(LMS_UPDATES) + 1
-        columns, minutes, _ = settling_run(folder / side, fit, vdd, cycles=last + 0.75, step_ps=0.0, pcode=start,
-                                           control=CONTROL_CALIBRATE, write=(3, start, LMS_FIRST_EDGE - 1))
+        columns, minutes, preset = settling_run(folder / side, fit, vdd, cycles=last + 0.75, step_ps=0.0,
+                                                pcode=start, control=CONTROL_CALIBRATE,
+                                                write=(3, start, LMS_FIRST_EDGE - 1), library=library)
         time = measure.column(columns, "time")
         reference = measure.edge_times(time, measure.column(columns, "v(ref)"), vdd / 2)
         if reference.size < last + 1:
@@ -140,6 +159,7 @@ def lms_sign(folder, fit, vdd):
         for number, k in enumerate(LMS_UPDATES, start=1):
             figures[f"lms_{side}_code{number}"] = codes[k]
         figures[f"lms_{side}_cpu_minutes"] = minutes
+        figures[f"lms_{side}_preset_cpu_minutes"] = preset.cpu_minutes
     figures["lms_sign_errors"] = errors
     return figures
 
@@ -180,8 +200,8 @@ def loop_full(plot=None, reuse=False):
     else:
         fit = loop_fit(folder)
         figures = {"band": fit["band"], "fit_cpu_minutes": cpu_minutes() - started}
-        columns, minutes, tstop, _, vi, _ = transistor_run(folder / "transistor", fit, vdd,
-                                                           round(FULL_US * 1e-6 * REFERENCE_HZ))
+        columns, minutes, tstop, _, vi, _, _ = transistor_run(folder / "transistor", fit, vdd,
+                                                              round(FULL_US * 1e-6 * REFERENCE_HZ))
         figures.update(transistor_cpu_minutes=minutes, transistor_cpu_minutes_per_us=minutes / (tstop * 1e6))
     figures.update(measure.loop_figures(columns, 2 * LOOP_M, SIGNALS, vdd))
     reference, transistor_ps = offsets_ps(columns, vdd)
@@ -214,3 +234,7 @@ def main():
     benches = {"loop": lambda: loop_bench(args.plot),
                "loop-full": lambda: loop_full(args.plot, args.reuse)}
     return report(benches[args.bench])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

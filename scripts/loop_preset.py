@@ -201,15 +201,17 @@ def write_state(folder, raw, prefix, vi, vdd):
 class Preset:
     """Loop start from a preset phase: initial conditions, the first feedback
     edge after time zero (s), the preset's length (s) and its oscillator
-    phase (cycles), vi, and the ring's frequency error (ppm) in each run."""
+    phase (cycles), vi, the ring's frequency error (ppm) in each run, and the
+    runs' CPU minutes."""
 
-    def __init__(self, initial, t_feedback, elapsed, phase, vi, runs):
+    def __init__(self, initial, t_feedback, elapsed, phase, vi, runs, cpu_minutes=0.0):
         self.initial = initial
         self.t_feedback = t_feedback
         self.elapsed = elapsed
         self.phase = phase
         self.vi = vi
         self.runs = runs
+        self.cpu_minutes = cpu_minutes
 
     @property
     def error_ppm(self):
@@ -263,7 +265,7 @@ def pfd_start(folder, prefix, ring=False):
 
 def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_loop_preset.spice",
                  ring=("v(ck_t)", 1), pcode=LOOP_PCODE, first=(PRESET_SETTLE_NS, PRESET_FIRST_NS),
-                 transistor_ring=True):
+                 transistor_ring=True, maxstep="25p"):
     """The loop's start from a preset phase.
 
     The co-simulated logic settles its outputs only after the first time step,
@@ -280,8 +282,8 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
 
     ring names the column whose rising edges give the ring frequency and the
     ring cycles that each of its edges stands for, first the window of the
-    first run (ns), and transistor_ring whether the circuit holds the ring
-    core as transistors."""
+    first run (ns), transistor_ring whether the circuit holds the ring core
+    as transistors, and maxstep the runs' step limit."""
     folder.mkdir(parents=True, exist_ok=True)
     levels = preset_levels(folder, band, vdd, pcode)
     n = 2 * LOOP_M
@@ -289,14 +291,14 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
     kvi_ppm_per_v = fit["kvi_mhz_per_v"] * 1e6 / target_hz * 1e6
     column_name, ring_cycles = ring
     vi = fit["vi_lock"]
-    initial, elapsed, phase, t_feedback, runs = None, 0.0, 0.0, None, []
+    initial, elapsed, phase, t_feedback, runs, minutes = None, 0.0, 0.0, None, [], 0.0
 
     for index in range(PRESET_RUNS):
         run_folder = folder / f"free{index}"
         run_folder.mkdir(parents=True, exist_ok=True)
         held = run_folder / "held.spice"
         held.write_text(f"vheld_vi  {prefix}vi  0  {vi:.5f}\nvheld_vp  {prefix}vp  {prefix}vmid  0\n")
-        run_params = dict(params or {}, maxstep="25p")
+        run_params = dict(params or {}, maxstep=maxstep)
         if "phase0" in run_params:
             run_params["phase0"] = f"{-phase:.6f}"
         if initial is None:
@@ -309,7 +311,7 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
         run_params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tsnap=f"{tsnap:.6e}",
                           tprint=f"{(tstop - tsnap) / 2:.6e}")
         includes = circuit + [levels, held] + ([initial] if initial else [pfd_start(folder, prefix, transistor_ring)])
-        spice.run(BENCH / deck, run_folder, corner(), run_params, includes, name="preset")
+        minutes += spice.run(BENCH / deck, run_folder, corner(), run_params, includes, name="preset").cpu_minutes
 
         # ring frequency over the window, and the next feedback edge
         columns = measure.read_wrdata(run_folder / "preset.txt")
@@ -339,7 +341,7 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
             vi = next_vi(runs, kvi_ppm_per_v)
 
     (folder / "preset_runs.json").write_text(json.dumps(runs, indent=2))
-    return Preset(initial, t_feedback, elapsed, phase, vi, runs)
+    return Preset(initial, t_feedback, elapsed, phase, vi, runs, minutes)
 
 
 def probe_vi(folder, circuit, logic, preset, fit, vdd):
@@ -355,13 +357,13 @@ def probe_vi(folder, circuit, logic, preset, fit, vdd):
     held = folder / "held.spice"
     held.write_text(f"vheld_vi  xtop.vi  0  {preset.vi:.5f}\nvheld_vp  xtop.vp  xtop.vmid  0\n")
     tstop = preset.t_feedback - 0.5e-9
-    spice.run(BENCH / "tb_loop_preset.spice", folder, corner(),
-              {"maxstep": "25p", "tref": 1.0, "tstop": f"{tstop:.6e}", "tsnap": 0, "tprint": f"{tstop / 2:.6e}"},
-              circuit + [logic, held, preset.initial], name="preset")
+    run = spice.run(BENCH / "tb_loop_preset.spice", folder, corner(),
+                    {"maxstep": "25p", "tref": 1.0, "tstop": f"{tstop:.6e}", "tsnap": 0, "tprint": f"{tstop / 2:.6e}"},
+                    circuit + [logic, held, preset.initial], name="preset")
     columns = measure.read_wrdata(folder / "preset.txt")
     edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), vdd / 2)
     error_ppm = (measure.mean_frequency_hz(edges, 1e-9, tstop, PROBE_PERIODS) / (2 * LOOP_M * REFERENCE_HZ) - 1) * 1e6
     slope = fit["kvi_mhz_per_v"] / (2 * LOOP_M * REFERENCE_HZ / 1e6) * 1e6
     if len(preset.runs) > 1:
         slope = next_slope(preset.runs, slope)
-    return preset.vi - error_ppm / slope, error_ppm
+    return preset.vi - error_ppm / slope, error_ppm, run.cpu_minutes

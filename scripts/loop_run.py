@@ -15,17 +15,19 @@ from loop_preset import (CONTROL_LOOP, PRESET_MODEL_NS, build_logic, logic_inclu
                          preset_bits, preset_state, probe_vi)  # noqa: E402
 
 STEP_PS = 1000.0
+SETTLE_MAXSTEP = "200p"
 
 
-def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", deck="tb_loop.spice"):
-    """The whole transistor loop from its preset, feedback step_ps late.
-    Returns the run's columns, its CPU minutes, its end, the preset, the vi
-    it starts from and the probe's frequency error."""
-    library = build_logic(folder, fit["band"])
+def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", deck="tb_loop.spice", library=None):
+    """The whole transistor loop from its preset, feedback step_ps late, with
+    the logic built into folder unless library is given. Returns the run's
+    columns, its CPU minutes, its end, the preset, the vi it starts from, and
+    the probe's frequency error and CPU minutes."""
+    library = library or build_logic(folder, fit["band"])
     circuit = [BENCH / "loop_circuit.spice", ROOT / "analog" / "belq_top.spice"]
     preset = preset_state(folder / "preset", circuit, fit["band"], "xtop.", fit, vdd)
     logic = logic_include(folder, library, vdd, start=preset_bits(fit["band"]))
-    vi, probe_ppm = probe_vi(folder / "probe", circuit, logic, preset, fit, vdd)
+    vi, probe_ppm, probe_minutes = probe_vi(folder / "probe", circuit, logic, preset, fit, vdd)
 
     # the preset's state with vi moved by the probe's error
     initial = folder / "loop_ic.spice"
@@ -38,7 +40,7 @@ def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", dec
     tstop = tref + cycles / REFERENCE_HZ
     params = {"maxstep": maxstep, "tref": f"{tref:.6e}", "tstop": f"{tstop:.6e}"}
     run = spice.run(BENCH / deck, folder, corner(), params, includes, name="loop", timeout=6 * 3600)
-    return measure.read_wrdata(folder / "loop.txt"), run.cpu_minutes, tstop, preset, vi, probe_ppm
+    return measure.read_wrdata(folder / "loop.txt"), run.cpu_minutes, tstop, preset, vi, probe_ppm, probe_minutes
 
 
 def settle_params(fit):
@@ -50,24 +52,25 @@ def settle_params(fit):
 
 
 def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pcode=LOOP_PCODE,
-                 control=CONTROL_LOOP, write=None):
+                 control=CONTROL_LOOP, write=None, library=None):
     """Detector, pumps and bias on transistors around the fitted oscillator
     model, feedback step_ps late. The run ends at tstop (s) or after cycles
     reference cycles. write (address, data, edge) is a register write taken
-    at reference edge edge of the run, the first being 0."""
-    library = build_logic(folder, fit["band"], control)
+    at reference edge edge of the run, the first being 0. library is the
+    logic built with control, else it is built into folder."""
+    library = library or build_logic(folder, fit["band"], control)
     params = settle_params(fit)
     circuit = [BENCH / "settle_circuit.spice", modulus_latch(folder)]
     preset = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params,
                           deck="tb_settle_preset.spice", ring=("v(fb)", 2 * LOOP_M), pcode=pcode,
-                          first=PRESET_MODEL_NS, transistor_ring=False)
+                          first=PRESET_MODEL_NS, transistor_ring=False, maxstep=SETTLE_MAXSTEP)
     tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
     if write is not None:
         write = (write[0], write[1], tref + (write[2] + 0.5) / REFERENCE_HZ)
     includes = circuit + [logic_include(folder, library, vdd, write, preset_bits(fit["band"], pcode)), preset.initial]
     if tstop is None:
         tstop = tref + cycles / REFERENCE_HZ
-    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep="200p", phase0=f"{-preset.phase:.6f}")
+    params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep=SETTLE_MAXSTEP, phase0=f"{-preset.phase:.6f}")
     run = spice.run(BENCH / "tb_settle.spice", folder, corner(), params, includes, name="settle", timeout=6 * 3600)
     return measure.read_wrdata(folder / "settle.txt"), run.cpu_minutes, preset
 

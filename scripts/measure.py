@@ -382,8 +382,9 @@ def tau37_ratio(model_ps, transistor_ps, step_ps=None):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def loop_figures(columns, n, names, vdd, threshold=None, after=None):
-    """Loop figures of one transistor run, by figure name."""
+def loop_figures(columns, n, names, vdd, threshold=None, after=None, cycles=SETTLED_CYCLES):
+    """Loop figures of one transistor run, by figure name, over its last
+    cycles reference cycles."""
     threshold = vdd / 2 if threshold is None else threshold
     time = column(columns, "time")
     edges = {key: edge_times(time, column(columns, name), threshold) for key, name in names.items()
@@ -391,15 +392,15 @@ def loop_figures(columns, n, names, vdd, threshold=None, after=None):
 
     # settled window
     reference, offset = paired_offsets(edges["reference"], edges["feedback"], end=time[-1])
-    if offset.size < SETTLED_CYCLES:
-        raise MeasureError(f"{offset.size} reference cycles, {SETTLED_CYCLES} needed")
+    if offset.size < cycles:
+        raise MeasureError(f"{offset.size} reference cycles, {cycles} needed")
     if after is None:
-        after = float(reference[-SETTLED_CYCLES])
+        after = float(reference[-cycles])
 
     outputs = ("ck_t", "dqs_t", "ck_c", "dqs_c")
     return {
-        "lock_residual_ps":      lock_residual_ps(offset),
-        "static_phase_error_ps": static_phase_error_ps(offset),
+        "lock_residual_ps":      lock_residual_ps(offset, cycles),
+        "static_phase_error_ps": static_phase_error_ps(offset, cycles),
         "count_error":           count_error(edges["ck_t"], edges["feedback"], n),
         "power_mw":              power_mw(time, vdd, column(columns, names["supply"]), after, time[-1]),
         "order_errors":          order_errors(*(edges[key] for key in outputs), after),

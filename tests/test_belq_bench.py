@@ -3,6 +3,8 @@
 # ============================================================================
 import math
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -405,6 +407,75 @@ def test_end_error_short_run_fails():
 
 
 # ----------------------------------------------------------------------------
+# Whole transistor run of ten reference cycles
+# ----------------------------------------------------------------------------
+def whole_run_columns(offsets_ps, supply_ma=1.5, lead=3e-9, step=5e-12):
+    """A whole run with one reference edge a cycle from lead on, feedback
+    offsets_ps late, a ring of 16 even periods between feedback edges with
+    four outputs in quadrature (ck_t rising 0.3 periods ahead of feedback),
+    and a constant supply current."""
+    cycles = len(offsets_ps)
+    time = np.arange(0, lead + cycles * 20e-9 + 2e-9, step)
+    reference = lead + 20e-9 * np.arange(cycles)
+    feedback = reference + np.asarray(offsets_ps) * 1e-12
+    bounds = np.concatenate(([feedback[0] - 20e-9], feedback, [feedback[-1] + 20e-9]))
+    phase = np.interp(time, bounds, 16.0 * np.arange(bounds.size), left=-np.inf)
+    phase = np.where(np.isinf(phase), 16.0 * (time - bounds[0]) / 20e-9, phase)
+
+    def pulse(edges):
+        return np.any([(time >= t) & (time < t + 10e-9) for t in edges], axis=0) * VDD
+
+    def output(quarter):
+        return np.where((phase + 0.3 - quarter / 4) % 1.0 < 0.5, VDD, 0.0)
+
+    return {"time": time, "v(ref)": pulse(reference), "v(fb)": pulse(feedback),
+            "v(ck_t)": output(0), "v(dqs_t)": output(1), "v(ck_c)": output(2), "v(dqs_c)": output(3),
+            "i(vdd)": np.full(time.size, -supply_ma * 1e-3)}
+
+
+def test_whole_run_of_ten_cycles():
+    offsets = [1000.0, 700.0, 450.0, 250.0, 100.0, 0.0, -60.0, -80.0, -70.0, -50.0]
+    columns = whole_run_columns(offsets)
+    figures = measure.loop_figures(columns, 16, loop_measure.SIGNALS, VDD, cycles=belq_bench.TRANSISTOR_CYCLES)
+    assert belq_bench.TRANSISTOR_CYCLES == 10
+    assert figures["lock_residual_ps"] == pytest.approx(1080.0, abs=6.0)
+    assert figures["static_phase_error_ps"] == pytest.approx(np.mean(offsets), abs=6.0)
+    assert figures["power_mw"] == pytest.approx(1.5 * VDD, rel=1e-6)
+    assert figures["count_error"] == 0
+    assert figures["order_errors"] == 0
+    assert figures["runt_pulses"] == 0
+    assert measure.loop_figures(columns, 15, loop_measure.SIGNALS, VDD, cycles=10)["count_error"] == 1
+
+
+def test_whole_run_window_is_its_last_cycles():
+    offsets = [1000.0, 700.0, 450.0, 250.0, 100.0, 0.0, -60.0, -80.0, -70.0, -50.0]
+    figures = measure.loop_figures(whole_run_columns(offsets), 16, loop_measure.SIGNALS, VDD, cycles=4)
+    assert figures["static_phase_error_ps"] == pytest.approx(np.mean(offsets[-4:]), abs=6.0)
+    assert figures["lock_residual_ps"] == pytest.approx(30.0, abs=6.0)
+
+
+def test_whole_run_swapped_outputs_counted():
+    columns = whole_run_columns([100.0] * 10)
+    columns["v(dqs_t)"], columns["v(dqs_c)"] = columns["v(dqs_c)"], columns["v(dqs_t)"]
+    assert measure.loop_figures(columns, 16, loop_measure.SIGNALS, VDD, cycles=10)["order_errors"] > 0
+
+
+def test_whole_run_too_short_fails():
+    columns = whole_run_columns([100.0] * 9)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(columns, 16, loop_measure.SIGNALS, VDD, cycles=10)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(whole_run_columns([100.0] * 10), 16, loop_measure.SIGNALS, VDD)
+
+
+def test_whole_run_without_supply_column_fails():
+    columns = whole_run_columns([100.0] * 10)
+    del columns["i(vdd)"]
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(columns, 16, loop_measure.SIGNALS, VDD, cycles=10)
+
+
+# ----------------------------------------------------------------------------
 # LMS sign
 # ----------------------------------------------------------------------------
 def code_record(start, steps, last=131, first=3):
@@ -614,3 +685,21 @@ def test_band_guess_from_nearest_band():
     assert loop_fit.band_guess({15: 1265.0}, 11) == pytest.approx(1.15 * 1265.0 / 2.0)
     assert loop_fit.band_guess({12: 848.4, 10: 700.0}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
     assert loop_fit.band_guess({10: 700.0, 12: 848.4}, 11) == pytest.approx(1.15 * 700.0 * (1 / 2.0) / (1 / 2.25))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+SCRIPT = Path(belq_bench.__file__)
+
+
+def test_command_runs_its_main():
+    result = subprocess.run([sys.executable, str(SCRIPT), "nobench"], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "invalid choice" in result.stderr
+
+
+def test_command_lists_its_benches():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--help"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "loop-full" in result.stdout
