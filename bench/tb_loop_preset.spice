@@ -7,7 +7,11 @@ BELQ loop preset phase, codes and control voltages held
 * The rawfile keeps every node at three points from tsnap to tstop (tprint is
 * half the window), and the edges are written at full resolution first.
 
-.options method=trap
+* KLU gives the preset runs the same time points as the default solver at
+* about 60% of its CPU time. With the co-simulated logic, as in the probe,
+* it took about 10% longer over the same steps, so tb_loop.spice keeps the
+* default solver.
+.options method=trap klu
 .tran {tprint} {tstop} {tsnap} {maxstep}
 .control
 set num_threads=1

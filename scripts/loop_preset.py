@@ -14,8 +14,8 @@ import spice  # noqa: E402
 from bench_common import BENCH, BenchError, LOOP_M, LOOP_PCODE, REFERENCE_HZ, ROOT, corner  # noqa: E402
 
 # preset phase
-PRESET_FIRST_NS = 120.0
-PRESET_SETTLE_NS = 60.0
+PRESET_FIRST_NS = 45.0
+PRESET_SETTLE_NS = 15.0
 PRESET_MODEL_NS = (25.0, 70.0)
 PRESET_RING_NS = 10.0
 PRESET_CYCLES = 2

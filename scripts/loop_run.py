@@ -15,7 +15,7 @@ from loop_preset import (CONTROL_LOOP, PRESET_MODEL_NS, build_logic, logic_inclu
                          preset_bits, preset_state, probe_vi)  # noqa: E402
 
 STEP_PS = 1000.0
-SETTLE_MAXSTEP = "200p"
+SETTLE_MAXSTEP = "1n"
 
 
 def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", deck="tb_loop.spice", library=None):
