@@ -23,6 +23,7 @@ def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", dec
     the logic built into folder unless library is given. Returns the run's
     columns, its CPU minutes, its end, the preset, the vi it starts from, and
     the probe's frequency error and CPU minutes."""
+    folder.mkdir(parents=True, exist_ok=True)
     library = library or build_logic(folder, fit["band"])
     circuit = [BENCH / "loop_circuit.spice", ROOT / "analog" / "belq_top.spice"]
     preset = preset_state(folder / "preset", circuit, fit["band"], "xtop.", fit, vdd)
@@ -58,6 +59,7 @@ def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pco
     reference cycles. write (address, data, edge) is a register write taken
     at reference edge edge of the run, the first being 0. library is the
     logic built with control, else it is built into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
     library = library or build_logic(folder, fit["band"], control)
     params = settle_params(fit)
     circuit = [BENCH / "settle_circuit.spice", modulus_latch(folder)]
