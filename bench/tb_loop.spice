@@ -5,7 +5,9 @@ BELQ closed loop on transistors, N = 16
 * Parameters from the runner: tref, tstop, maxstep. The circuit, the logic
 * and the preset operating point come in as includes.
 
-.options method=trap
+* trtol stays at 7 with the logic's bridges in the deck (xtrtol), as in the
+* preset runs and the ring fits, and KLU solves the whole deck faster.
+.options method=trap xtrtol=7 klu
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1

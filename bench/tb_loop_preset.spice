@@ -7,11 +7,12 @@ BELQ loop preset phase, codes and control voltages held
 * The rawfile keeps every node at three points from tsnap to tstop (tprint is
 * half the window), and the edges are written at full resolution first.
 
-* KLU gives the preset runs the same time points as the default solver at
-* about 60% of its CPU time. With the co-simulated logic, as in the probe,
-* it took about 10% longer over the same steps, so tb_loop.spice keeps the
-* default solver.
-.options method=trap klu
+* ngspice cuts trtol from 7 to 1 when the deck holds an XSPICE 'A' device,
+* as the co-simulated logic's bridges are. xtrtol keeps 7, so the probe with
+* the logic takes the same steps as the preset runs without it (at trtol 1
+* it ran the ring 0.14% fast at tt). KLU gives the same time points as the
+* default solver at about 60% of its CPU time.
+.options method=trap xtrtol=7 klu
 .tran {tprint} {tstop} {tsnap} {maxstep}
 .control
 set num_threads=1
