@@ -29,18 +29,18 @@ The held pump currents come from operating points, so the bench does not run the
 
 The logic is co-simulated through d_cosim with Verilator. Its registers are built with the loop's presets as reset values (CTRL with enable set and the sequence, dither and LMS off, M = 8, the fitted band, pcode 16), and its outputs reach the blocks through ``sky130_fd_sc_hd__buf_2`` cells in ``analog/belq_top.spice``. The reference is a 50 Ohm source with 300 ps edges, and each output drives the clock-tree input model (22 fF, 47 Ohm, 22 fF into ``clkbuf_16`` on 200 fF) from its own supply, so the IP's power excludes the tree buffer.
 
-The ring core is simulated as extracted from its layout (capacitance only), the other blocks from their schematics with estimated wire loads. After the fit, the settling run, the whole transistor run and, at tt, the LMS sign runs share nothing but the fit, so they run at once, each ngspice on one thread. Each run's CPU minutes are its own ngspice process's, and the bench's cpu_minutes is the sum over every process it ran.
+The ring core is simulated as extracted from its layout (capacitance only), the other blocks from their schematics with estimated wire loads. After the fit, the logic is built once for each control value (the loop's, and at tt the calibration's), and the settling run, the whole transistor run and, at tt, the LMS sign runs share nothing else, so they run at once, each ngspice on one thread. Each run's CPU minutes are its own ngspice process's, and the bench's cpu_minutes is the sum over every process it ran, the logic builds and model runs included.
 
 2. Start condition and frequency error
 ======================================
 
 The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point can land in the one with dn asserted (see the notes).
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 120 ns from the operating point lets the ring settle. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). In the whole deck the first run also starts the eight ring nodes at 0.52 vdd, near the one operating point that the ring has, because on the extracted ring at ff neither gmin nor source stepping found that point and the transient operating point ran for over 25 CPU minutes. A preset state with any circuit node more than 0.5 V outside the supply fails the bench. The secant of a preset step spans at least 1 mV of vi, and the fitted gain stands below that, because two runs 0.2 mV apart gave 1.5 times the ring's gain from their own drift (see the note on the loop start frequency on the extracted ring).
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 45 ns from the operating point lets the ring settle, and its frequency is read from 15 ns on. A free run of the whole deck at tt from the same start (the first preset deck of the loop bench at commit dd65ae6, saved from time zero) showed the ring within 4 ppm of its final frequency in every 5 ns block from 10 ns on and within 1 ppm from 30 ns on, where it had been read from 60 to 120 ns. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). In the whole deck the first run also starts the eight ring nodes at 0.52 vdd, near the one operating point that the ring has, because on the extracted ring at ff neither gmin nor source stepping found that point and the transient operating point ran for over 25 CPU minutes. A preset state with any circuit node more than 0.5 V outside the supply fails the bench. The secant of a preset step spans at least 1 mV of vi, and the fitted gain stands below that, because two runs 0.2 mV apart gave 1.5 times the ring's gain from their own drift (see the note on the loop start frequency on the extracted ring).
 
-The co-simulated logic makes ngspice take shorter steps than the preset runs, and the ring's frequency moves by about 0.1% with them. A probe therefore runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error (see the note on the time steps). The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
+ngspice lowers its truncation error tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, such as the logic's bridges. At trtol 1 the loop deck took steps about half as long as the preset runs, and the ring ran some 0.14% fast in it, so the whole-deck decks keep trtol at 7 with the option xtrtol (see the note on the co-simulated logic's time step). A probe still runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error. At tt a 12 ns probe from the same preset state ran the ring 1436 ppm fast at trtol 1 and 57 ppm fast at trtol 7, against 69 ppm without the logic. The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
 
-The ring's frequency is read from the rising edges of ck_t over the window of each run (60 ns in the first, about 30 ns in the later ones, at least 20 ring periods), as a straight line through the periods evaluated at the run's end, so that a ring whose frequency still drifts is read where it is when the loop starts. One feedback period right after the ring started, as the first bench used, hid a ring that was still speeding up (see the note on the ring's frequency drift).
+The ring's frequency is read from the rising edges of ck_t over the window of each run (30 ns in the first run and 30 to 45 ns in the later ones, at least 20 ring periods), as a straight line through the periods evaluated at the run's end, so that a ring whose frequency still drifts is read where it is when the loop starts. One feedback period right after the ring started, as the first bench used, hid a ring that was still speeding up (see the note on the ring's frequency drift).
 
 These figures hold the ring's frequency error against N f_ref = 800 MHz:
 
@@ -66,7 +66,7 @@ The model of the step comparison is started with ``freq_error_start_ppm`` (its f
 
 The whole transistor deck holds about 700 MOSFETs with the clock-tree loads and runs with a 25 ps step limit. A settled run needs about 3 to 4 us, which projects well over 20 CPU minutes at every corner, so the loop bench uses the specification's two-run form at every corner, and each figure names its run.
 
-The step limit does not set the deck's CPU time. 50 ns of the whole transistor deck at ff, from the preset state of a CI run, took 260.6 s with a 25 ps limit and 252.4 s with 50 ps, with 5170 and 5159 accepted and about 2520 rejected time points in both: the ring's edges set the steps (about 10 ps on average), at some 5.6 Newton iterations a point.
+The step limit does not set the deck's CPU time with the logic in the deck at ngspice's reduced trtol. 50 ns of the whole transistor deck at ff, from the preset state of a CI run, took 260.6 s with a 25 ps limit and 252.4 s with 50 ps, with 5170 and 5159 accepted and about 2520 rejected time points in both, at some 5.6 Newton iterations a point. Those steps of about 10 ps came from trtol 1, not from the ring's edges. At trtol 7 the 25 ps limit sets the steps, as in the preset runs and the ring fits.
 
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 | Run                      | Netlist                                                    | Figures                                   |
@@ -77,26 +77,32 @@ The step limit does not set the deck's CPU time. 50 ns of the whole transistor d
 |                          | corner, with the divider taking the logic's modulus at     |                                           |
 |                          | each feedback edge (``bench/settle_circuit.spice``)        |                                           |
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
-| whole loop, 16 cycles    | every block on transistors, ``analog/belq_top.spice``      | count_error, power_mw, order_errors,      |
+| whole loop, 10 cycles    | every block on transistors, ``analog/belq_top.spice``      | count_error, power_mw, order_errors,      |
 |                          |                                                            | runt_pulses, step_error_pct,              |
 |                          |                                                            | step_tau_ratio, freq_error_start_ppm,     |
 |                          |                                                            | freq_error_end_ppm                        |
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 
-Static phase and the lock residual come from the settling run, never from the 16 transistor cycles, because the integral path approaches its static error with the loop's slow pole. In the model fitted at tt (with the ring before its repairs) the mean of the last 16 cycles after 3 us is 2.2 ps from its final value, and their peak-to-peak spread is 1.3 ps.
+The whole loop runs ten reference cycles after its lead of about 14 ns, as the specification's two-run form names them. Its count, power, phase order and runts are taken over those ten cycles, the step comparison over the same ten, and the end frequency error over the last four. Static phase and the lock residual come from the settling run, never from the transistor cycles, because the integral path approaches its static error with the loop's slow pole. In the model fitted at tt (with the ring before its repairs) the mean of the last 16 cycles after 3 us is 2.2 ps from its final value, and their peak-to-peak spread is 1.3 ps.
 
 The settling runs use ngspice's default relative tolerance. Against a tolerance of 1e-4, a 1 us settling run at tt (ring before its repairs) took half the CPU time, and its offsets differed by 2.1 ps on average, with single cycles up to 7 ps, which the lock residual and static phase limits (20 and 50 ps) absorb.
+
+The settling form runs with a 1 ns step limit, where it had 200 ps. Its points cluster at the reference and feedback edges, and the limit only sets the steps between them. The 3 us settling run at tt (fit, preset and circuits of the loop bench at commit dd65ae6, rerun from the same deck) took 2.82 CPU minutes with 20433 accepted time points at 1 ns, against 4.66 minutes and 30253 points at 200 ps. Its lock residual was 1.07 ps against 1.35 ps and its static phase 8.64 ps against 8.26 ps, and the offsets of single cycles differed by 0.96 ps RMS and 4.9 ps at most. The settling form keeps trtol at 1, because with trtol 7 and the 1 ns limit its offsets moved by up to 160 ps over the first microsecond.
+
+The settling run stays 3 us long. In the model fitted at tt (same fit), started from the same 1 ns step, the mean of the last 16 cycles is 1.2 ps from its final value after 3 us, 3.9 ps after 2.4 us and 8.8 ps after 2 us, and the settling run on transistors followed it (the mean of its last 16 cycles rose from about 3 ps at 2 us to 8.0 ps at 2.9 us). A shorter run would move the static phase that the row judges by several picoseconds.
 
 The step comparison takes the offsets of the whole transistor loop and of the model started from the same first offset and the same ring frequency error, with the model fitted at the same corner. step_error_pct is the RMS difference over the first ten reference cycles as a share of the step. step_tau_ratio is the ratio of the times for each response to fall to 37% of its step, held within 0.8 to 1.2 by a project row, so that a loop gain error shows even where the RMS difference is small.
 
 4. LMS sign on transistors
 ==========================
 
-The sign of the LMS update is checked on transistors at tt, in the settling run's form with the dither and the LMS on. At ss and ff the bench prints a note that it skips the check. The calibration null at N = 16 comes from the model fitted at tt (``model/run_model.py null --fitted``), and two settling runs start four codes above and four codes below it.
+The sign of the LMS update is checked on transistors at tt, in the settling run's form with the dither and the LMS on. At ss and ff the bench prints a note that it skips the check. The calibration null at N = 16 comes from the model fitted at tt (``model/run_model.py null --fitted --m 8``), and two settling runs start four codes above and four codes below it. Each run ends 0.75 reference cycles after edge 131, once the code after the second update has been read.
 
 The logic's CTRL reset value is 13 (enable, dither and LMS, no sequence). The LMS resets pcode to 16, so the deck writes the start code through the register port (reg_we, address 3), and the first reference edge after the logic's reset release takes it (edge 2 of the run). The preset holds the start code, and the loop starts in lock with no phase step. The dither starts at the first window boundary, and the LMS moves pcode after the first two valid windows, on reference edges 98 and 130. In the settling run's oscillator model the divider takes the logic's modulus at each feedback edge, as the counter does, so the dither's moduli reach the feedback clock.
 
 ``lms_sign_errors`` counts the windows whose update is not one code toward the null, and every code change at another edge, out of four windows.
+
+The LMS sign runs take the settling form's 1 ns step limit. The run from code 20 at tt (deck of the loop bench at commit dd65ae6, rerun with the new limit) stepped to 19 on edge 98 and to 18 on edge 130 at both limits, with 22414 accepted time points and 3.58 CPU minutes at 1 ns against 30442 points and 4.83 minutes at 200 ps.
 
 On the extracted ring at tt the fitted model's null is code 16. In the CI run of commit 933c686 the run from code 20 stepped to 19 and 18 and the run from code 12 to 13 and 14, so ``lms_sign_errors`` is 0. On the schematic ring (CI run of commit 150ad3d) the null was code 15, and the runs from 19 and 11 stepped likewise, each on edges 98 and 130 and at no other edge. Before the preset started the PFD's reset ramp at the supply, the run from code 19 began with the PFD unable to reset, lost lock and made one step only (see the note on the LMS sign runs).
 

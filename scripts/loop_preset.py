@@ -265,7 +265,7 @@ def pfd_start(folder, prefix, ring=False):
 
 def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_loop_preset.spice",
                  ring=("v(ck_t)", 1), pcode=LOOP_PCODE, first=(PRESET_SETTLE_NS, PRESET_FIRST_NS),
-                 transistor_ring=True, maxstep="25p"):
+                 transistor_ring=True):
     """The loop's start from a preset phase.
 
     The co-simulated logic settles its outputs only after the first time step,
@@ -282,8 +282,8 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
 
     ring names the column whose rising edges give the ring frequency and the
     ring cycles that each of its edges stands for, first the window of the
-    first run (ns), transistor_ring whether the circuit holds the ring core
-    as transistors, and maxstep the runs' step limit."""
+    first run (ns), and transistor_ring whether the circuit holds the ring
+    core as transistors."""
     folder.mkdir(parents=True, exist_ok=True)
     levels = preset_levels(folder, band, vdd, pcode)
     n = 2 * LOOP_M
@@ -298,7 +298,7 @@ def preset_state(folder, circuit, band, prefix, fit, vdd, params=None, deck="tb_
         run_folder.mkdir(parents=True, exist_ok=True)
         held = run_folder / "held.spice"
         held.write_text(f"vheld_vi  {prefix}vi  0  {vi:.5f}\nvheld_vp  {prefix}vp  {prefix}vmid  0\n")
-        run_params = dict(params or {}, maxstep=maxstep)
+        run_params = dict(params or {}, maxstep="25p")
         if "phase0" in run_params:
             run_params["phase0"] = f"{-phase:.6f}"
         if initial is None:

@@ -65,7 +65,7 @@ def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pco
     circuit = [BENCH / "settle_circuit.spice", modulus_latch(folder)]
     preset = preset_state(folder / "preset", circuit, fit["band"], "", fit, vdd, params,
                           deck="tb_settle_preset.spice", ring=("v(fb)", 2 * LOOP_M), pcode=pcode,
-                          first=PRESET_MODEL_NS, transistor_ring=False, maxstep=SETTLE_MAXSTEP)
+                          first=PRESET_MODEL_NS, transistor_ring=False)
     tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
     if write is not None:
         write = (write[0], write[1], tref + (write[2] + 0.5) / REFERENCE_HZ)

@@ -688,6 +688,26 @@ def test_band_guess_from_nearest_band():
 
 
 # ----------------------------------------------------------------------------
+# Solver options of the loop decks
+# ----------------------------------------------------------------------------
+def options(deck):
+    lines = (bench_common.BENCH / deck).read_text().splitlines()
+    found = [line.split()[1:] for line in lines if line.lower().startswith(".options")]
+    assert len(found) == 1, f"{deck}: {len(found)} .options lines"
+    return set(found[0])
+
+
+@pytest.mark.parametrize("deck", ["tb_loop.spice", "tb_loop_preset.spice"])
+def test_whole_deck_keeps_trtol_with_the_logic(deck):
+    assert {"method=trap", "xtrtol=7", "klu"} <= options(deck)
+
+
+@pytest.mark.parametrize("deck", ["tb_settle.spice", "tb_settle_preset.spice"])
+def test_settling_form_keeps_the_default_tolerance(deck):
+    assert options(deck) == {"method=trap"}
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 SCRIPT = Path(belq_bench.__file__)
