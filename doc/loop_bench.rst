@@ -36,7 +36,7 @@ The ring core is simulated as extracted from its layout (capacitance only), the 
 
 The loop is not started from its own operating point, for two reasons. The co-simulated logic settles its outputs only after the first time step, so the operating point would be taken with the bias disabled and every code at zero. And the PFD's latches have several stable states with both inputs low, and the operating point can land in the one with dn asserted (see the notes).
 
-The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 45 ns from the operating point lets the ring settle, and its frequency is read from 15 ns on. A free run of the whole deck at tt from the same start (the first preset deck of the loop bench at commit dd65ae6, saved from time zero) showed the ring within 4 ppm of its final frequency in every 5 ns block from 10 ns on and within 1 ppm from 30 ns on, where it had been read from 60 to 120 ns. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most five runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). In the whole deck the first run also starts the eight ring nodes at 0.52 vdd, near the one operating point that the ring has, because on the extracted ring at ff neither gmin nor source stepping found that point and the transient operating point ran for over 25 CPU minutes. A preset state with any circuit node more than 0.5 V outside the supply fails the bench. The secant of a preset step spans at least 1 mV of vi, and the fitted gain stands below that, because two runs 0.2 mV apart gave 1.5 times the ring's gain from their own drift (see the note on the loop start frequency on the extracted ring).
+The bench therefore runs a preset phase. The logic's outputs are held at their preset levels by sources, vi is held at the fitted lock voltage and vp at vmid. A first run of 45 ns from the operating point lets the ring settle, and its frequency is read from 15 ns on. A free run of the whole deck at tt from the same start (the first preset deck of the loop bench at commit dd65ae6, saved from time zero) showed the ring within 4 ppm of its final frequency in every 5 ns block from 10 ns on and within 1 ppm from 30 ns on, where it had been read from 60 to 120 ns. Each later run carries on from the last state of the run before, with vi corrected by the ring's frequency error at that run's end (one secant step a run, at most three runs), and places the reference on the feedback edges so that the PFD ends idle. The preset ends with the first run whose error is within 50 ppm. The first run starts the PFD's reset ramp at the supply by an initial condition, because its operating point could otherwise settle with the ramp's nodes near 14 V and -4 V, where the kit's xhigh_po model has a negative resistance, and the PFD then never reset (see the note on the LMS sign runs). In the whole deck the first run also starts the eight ring nodes at 0.52 vdd, near the one operating point that the ring has, because on the extracted ring at ff neither gmin nor source stepping found that point and the transient operating point ran for over 25 CPU minutes. A preset state with any circuit node more than 0.5 V outside the supply fails the bench. The secant of a preset step spans at least 1 mV of vi, and the fitted gain stands below that, because two runs 0.2 mV apart gave 1.5 times the ring's gain from their own drift (see the note on the loop start frequency on the extracted ring).
 
 ngspice lowers its truncation error tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, such as the logic's bridges. At trtol 1 the loop deck took steps about half as long as the preset runs, and the ring ran some 0.14% fast in it, so the whole-deck decks keep trtol at 7 with the option xtrtol (see the note on the co-simulated logic's time step). A probe still runs the loop deck with the logic, vi and vp held and the reference off, from the preset's state up to the next feedback edge, and vi of the loop run's initial state is moved by the probe's error. At tt a 12 ns probe from the same preset state ran the ring 1436 ppm fast at trtol 1 and 57 ppm fast at trtol 7, against 69 ppm without the logic. The loop run's first reference edge is placed 1 ns ahead of the next feedback edge at the PFD inputs, and the logic's outputs are held at their preset levels for the first 200 ps, because d_cosim drives zero at the operating point.
 
