@@ -74,7 +74,7 @@ logic-bench:
 	$(PYTHON) scripts/logic_reset.py
 	$(PYTHON) model/run_logic_bench.py bench
 
-# the whole transistor loop to lock at one corner, outside CI (about 45 CPU minutes at tt)
+# the whole transistor loop to lock at one corner, outside CI (about an hour of CPU time at tt)
 loop-full:
 	mkdir -p $(BUILD)/loop_full_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_full_$(CORNER)) \

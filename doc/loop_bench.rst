@@ -174,7 +174,7 @@ The 16 whole transistor cycles took 59.2, 43.2 and 70.0 CPU minutes a microsecon
 6. Whole loop to lock
 =====================
 
-``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, the model's agreement over the run, and the mean offset of the 16 cycles before the last 16, with a plot of the offsets and of vi and vp. At 43 to 56 CPU minutes a microsecond for the whole transistor deck at tt (this run and the CI runs), 3 us take two hours or more, so it runs outside CI.
+``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, the model's agreement over the run, and the mean offset of the 16 cycles before the last 16, with a plot of the offsets and of vi and vp. At 43 to 56 CPU minutes a microsecond for the whole transistor deck at tt at the time of this run, 3 us took over two hours, so it runs outside CI. With trtol kept at 7 the deck ran at 21.2 CPU minutes a microsecond in the loop bench at tt (commit 48156e6), which projects to about an hour for 3 us. The whole loop to lock was not rerun at that commit.
 
 It was run once at tt with ``make loop-full`` at commit 70cdfc4, whose circuits are those of the CI run of commit 150ad3d, with ngspice started without the kit's settings (development runs take them since commit 8ec5a40). Its preset state had the PFD's reset ramp at the supply. The 3 us transistor run took about 129 CPU minutes, some 43 a microsecond: the process had used 122.25 CPU minutes seven minutes before it ended. The run's plot step then failed, because the Python that ``make`` found had no matplotlib, so the figures below were read from the same run's files by ``scripts/belq_bench.py loop-full --reuse`` at commit a5ae096, which also drew the plot. The bench now checks for the plot library before it simulates.
 
