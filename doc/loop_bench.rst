@@ -66,7 +66,7 @@ The model of the step comparison is started with ``freq_error_start_ppm`` (its f
 
 The whole transistor deck holds about 700 MOSFETs with the clock-tree loads and runs with a 25 ps step limit. A settled run needs about 3 to 4 us, which projects well over 20 CPU minutes at every corner, so the loop bench uses the specification's two-run form at every corner, and each figure names its run.
 
-The step limit does not set the deck's CPU time with the logic in the deck at ngspice's reduced trtol. 50 ns of the whole transistor deck at ff, from the preset state of a CI run, took 260.6 s with a 25 ps limit and 252.4 s with 50 ps, with 5170 and 5159 accepted and about 2520 rejected time points in both, at some 5.6 Newton iterations a point. Those steps of about 10 ps came from trtol 1, not from the ring's edges. At trtol 7 the 25 ps limit sets the steps, as in the preset runs and the ring fits.
+The step limit does not set the deck's CPU time with the logic in the deck at ngspice's reduced trtol. 50 ns of the whole transistor deck at ff, from the preset state of a CI run, took 260.6 s with a 25 ps limit and 252.4 s with 50 ps, with 5170 and 5159 accepted and about 2520 rejected time points in both, at some 5.6 Newton iterations a point. At tt a 12 ns probe of the same deck took 1034 accepted and 490 rejected time points at trtol 1 and 507 and 23 at trtol 7, where the 25 ps limit sets the steps, as in the preset runs and the ring fits.
 
 +--------------------------+------------------------------------------------------------+-------------------------------------------+
 | Run                      | Netlist                                                    | Figures                                   |
@@ -87,7 +87,7 @@ The whole loop runs ten reference cycles after its lead of about 14 ns, as the s
 
 The settling runs use ngspice's default relative tolerance. Against a tolerance of 1e-4, a 1 us settling run at tt (ring before its repairs) took half the CPU time, and its offsets differed by 2.1 ps on average, with single cycles up to 7 ps, which the lock residual and static phase limits (20 and 50 ps) absorb.
 
-The settling form runs with a 1 ns step limit, where it had 200 ps. Its points cluster at the reference and feedback edges, and the limit only sets the steps between them. The 3 us settling run at tt (fit, preset and circuits of the loop bench at commit dd65ae6, rerun from the same deck) took 2.82 CPU minutes with 20433 accepted time points at 1 ns, against 4.66 minutes and 30253 points at 200 ps. Its lock residual was 1.07 ps against 1.35 ps and its static phase 8.64 ps against 8.26 ps, and the offsets of single cycles differed by 0.96 ps RMS and 4.9 ps at most. The settling form keeps trtol at 1, because with trtol 7 and the 1 ns limit its offsets moved by up to 160 ps over the first microsecond.
+The settling form runs with a 1 ns step limit, where it had 200 ps. Its points cluster at the reference and feedback edges, and the limit only sets the steps between them. The 3 us settling run at tt (fit, preset and circuits of the loop bench at commit dd65ae6, rerun from the same deck) took 2.82 CPU minutes with 20433 accepted time points at 1 ns, against 4.66 minutes and 30253 points at 200 ps. Its lock residual was 1.07 ps against 1.35 ps and its static phase 8.64 ps against 8.26 ps, and the offsets of single cycles differed by 0.96 ps RMS and 4.9 ps at most. The settling form keeps trtol at 1, because with trtol 7 and the 1 ns limit its offsets moved by up to 160 ps over the first microsecond. The 1 ns limit adds step noise of a few picoseconds to single cycles, which the lock residual, a peak-to-peak figure, takes in and the static phase, a mean, mostly averages out. At ss the settled offsets jumped between about -5.7 and -11.6 ps from one cycle to the next, and the lock residual read 5.90 ps where the CI run of commit 933c686 at 200 ps read 0.80 ps. The noise can only raise the residual. A 200 ps limit for the settling run alone would cost about 2 CPU minutes a corner.
 
 The settling run stays 3 us long. In the model fitted at tt (same fit), started from the same 1 ns step, the mean of the last 16 cycles is 1.2 ps from its final value after 3 us, 3.9 ps after 2.4 us and 8.8 ps after 2 us, and the settling run on transistors followed it (the mean of its last 16 cycles rose from about 3 ps at 2 us to 8.0 ps at 2.9 us). A shorter run would move the static phase that the row judges by several picoseconds.
 
@@ -109,63 +109,93 @@ On the extracted ring at tt the fitted model's null is code 16. In the CI run of
 5. Results
 ==========
 
-The table gives the loop bench's figures at each corner in the clean-clone CI run of commit 933c686, with the ring core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. Limits are the specification's, and the 37% time ratio, the start frequency error and the LMS sign are project rows. Every row is met at every corner. The band is the one that the logic's search takes (at ff band 11 at 0.96 V, where the nearest band by frequency ratio would have been band 12 at 0.67 V).
+The table gives the loop bench's figures at each corner, each from one run of ``signoff sim signoff/belq.toml loop --corner X`` at commit 48156e6, with the ring core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads. The corners ran one after another, with no other loop bench on the machine and other work on its remaining cores. Limits are the specification's, and the 37% time ratio, the start frequency error and the LMS sign are project rows. Every row is met at every corner. The band is the one that the logic's search takes (at ff band 11 at 0.96 V, where the nearest band by frequency ratio would have been band 12 at 0.67 V).
 
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 | Figure                                   | tt              | ss              | ff              | Limit            | Run                                |
 +==========================================+=================+=================+=================+==================+====================================+
 | Band, lock vi                            | 14, 0.764 V     | 15, 0.933 V     | 11, 0.963 V     |                  | fit                                |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Lock residual, last 16 cycles            | 1.35 ps         | 0.80 ps         | 4.30 ps         | at most 20 ps    | settling run                       |
+| Lock residual, last 16 cycles            | 1.14 ps         | 5.90 ps         | 3.66 ps         | at most 20 ps    | settling run                       |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Static phase error                       | 8.26 ps         | -8.14 ps        | -0.87 ps        | within 50 ps     | settling run                       |
+| Static phase error                       | 8.70 ps         | -7.94 ps        | -1.14 ps        | within 50 ps     | settling run                       |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 | Count error                              | 0               | 0               | 0               | 0                | whole transistor loop              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 | Phase order errors, runt pulses          | 0, 0            | 0, 0            | 0, 0            | 0, 0             | whole transistor loop              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Power at 800 MHz, outputs on their loads | 2.86 mW         | 2.46 mW         | 3.80 mW         | at most 14 mW at | whole transistor loop              |
+| Power at 800 MHz, outputs on their loads | 2.87 mW         | 2.47 mW         | 3.81 mW         | at most 14 mW at | whole transistor loop              |
 |                                          |                 |                 |                 | tt               |                                    |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Step response, RMS difference over ten   | 4.77%           | 7.01%           | 2.87%           | at most 20%      | whole transistor loop against the  |
+| Step response, RMS difference over ten   | 4.24%           | 6.87%           | 3.91%           | at most 20%      | whole transistor loop against the  |
 | cycles                                   |                 |                 |                 |                  | model                              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Step response, 37% time ratio            | 0.91            | 0.87            | 0.94            | 0.8 to 1.2       | whole transistor loop against the  |
+| Step response, 37% time ratio            | 0.92            | 0.87            | 0.91            | 0.8 to 1.2       | whole transistor loop against the  |
 |                                          |                 |                 |                 |                  | model                              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Lowest offset, transistors and model     | -98 and -83 ps  | -120 and -57 ps | -84 and -49 ps  |                  | whole transistor loop, model       |
+| Ring frequency error at the start        | -10 ppm         | -18 ppm         | -144 ppm        | within 200 ppm   | whole transistor loop              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Ring frequency error at the start        | -165 ppm        | 14 ppm          | -124 ppm        | within 200 ppm   | whole transistor loop              |
+| Ring frequency error at the end          | 115 ppm         | 230 ppm         | 77 ppm          |                  | whole transistor loop              |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Ring frequency error at the end          | -107 ppm        | 94 ppm          | -15 ppm         |                  | whole transistor loop              |
+| Preset runs, error of the last           | 3, 157 ppm      | 3, 38 ppm       | 3, -153 ppm     |                  | preset                             |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
-| Probe's frequency error before the       | 1439 ppm        | 988 ppm         | 1501 ppm        |                  | probe                              |
+| Probe's frequency error before the       | 100 ppm         | -35 ppm         | -240 ppm        |                  | probe                              |
 | correction of vi                         |                 |                 |                 |                  |                                    |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 | LMS windows that miss a step toward the  | 0 (null 16)     | not run         | not run         | 0 at tt          | settling form with dither and LMS  |
 | null                                     |                 |                 |                 |                  |                                    |
 +------------------------------------------+-----------------+-----------------+-----------------+------------------+------------------------------------+
 
-The CPU time of each part came from the bench's own figures in the same run, whose benches shared the machine's cores. The settling run, the whole transistor run and the LMS sign runs went at once.
+The CPU time of each part comes from the bench's own figures in the same runs. The settling run, the whole transistor run and the LMS sign runs went at once. The whole transistor cycles took 21.2, 16.4 and 22.1 CPU minutes a microsecond at tt, ss and ff.
 
 +------------------------------------------------+-----------+-----------+-----------+
 | Part (CPU minutes)                             | tt        | ss        | ff        |
 +================================================+===========+===========+===========+
-| Fits (ring points, pump operating points, PFD, | 2.61      | 2.77      | 2.59      |
+| Fits (ring points, pump operating points, PFD, | 1.98      | 2.55      | 2.09      |
 | reference buffer)                              |           |           |           |
 +------------------------------------------------+-----------+-----------+-----------+
-| Settling run, 3 us                             | 6.84      | 6.23      | 7.42      |
+| Settling run, 3 us                             | 2.79      | 3.53      | 2.77      |
 +------------------------------------------------+-----------+-----------+-----------+
-| Whole transistor run, 16 cycles                | 19.76     | 14.40     | 23.36     |
+| Whole transistor run, 10 cycles                | 4.53      | 3.51      | 4.71      |
 +------------------------------------------------+-----------+-----------+-----------+
-| LMS sign runs                                  | 12.20     | not run   | not run   |
+| Whole-deck presets and probe                   | 3.21      | 3.43      | 3.55      |
 +------------------------------------------------+-----------+-----------+-----------+
-| Presets, probe, model runs and the rest        | 14.55     | 9.03      | 11.37     |
+| Settling form presets                          | 1.63      | 0.73      | 0.48      |
 +------------------------------------------------+-----------+-----------+-----------+
-| Total                                          | 55.96     | 32.43     | 44.74     |
+| LMS sign runs                                  | 8.10      | not run   | not run   |
++------------------------------------------------+-----------+-----------+-----------+
+| Logic builds, model runs and the rest          | 2.93      | 1.37      | 1.25      |
++------------------------------------------------+-----------+-----------+-----------+
+| Total (cpu_minutes)                            | 25.17     | 15.11     | 14.85     |
 +------------------------------------------------+-----------+-----------+-----------+
 
-The 16 whole transistor cycles took 59.2, 43.2 and 70.0 CPU minutes a microsecond at tt, ss and ff. The bench misses its budget of 20 CPU minutes a corner everywhere (see the document "BELQ bench run times"). The figures of the CI run of commit 150ad3d, on the schematic ring with its estimated wire loads, are kept in that commit's version of this document.
+The bench meets its budget of 20 CPU minutes at ss and ff and misses it at tt by 5.2 minutes (see the document "BELQ bench run times"). The LMS sign runs take 8.1 of the 25.2 minutes at tt. They are two runs of 131.75 reference cycles in the settling form, and the logic's window timing sets their length, because the first update comes on edge 98 and the second on edge 130.
+
+The next table gives what each change saved at tt, against a run of commit dd65ae6 with only the script's entry point restored, made with the same command on the same machine (47.64 CPU minutes, every row met with the figures of the CI run of commit 933c686). The presets and probe of that run printed no CPU time of their own, so their figure is the wall time of their runs, each ngspice on a core of its own. The fits did not change, and their 0.47 minutes show the spread that the machine's load gives from run to run.
+
++------------------------------------+--------------------------------+------------------------+------------------------+
+| Change                             | Part                           | Before (CPU minutes)   | After (CPU minutes)    |
++====================================+================================+========================+========================+
+| Ten whole transistor cycles after  | Whole transistor run           | 19.87 (16 cycles, 59.6 | 4.53 (10 cycles, 21.2  |
+| the lead, trtol 7 and KLU          |                                | a microsecond)         | a microsecond)         |
++------------------------------------+--------------------------------+------------------------+------------------------+
+| First preset run of 45 ns, at most | Whole-deck presets and probe   | about 7.4 (wall time   | 3.21                   |
+| three runs, trtol 7 and KLU        |                                | of the runs)           |                        |
++------------------------------------+--------------------------------+------------------------+------------------------+
+| Step limit of 1 ns                 | Settling run                   | 4.66                   | 2.79                   |
++------------------------------------+--------------------------------+------------------------+------------------------+
+| Step limit of 1 ns                 | LMS sign runs                  | 9.11                   | 8.10                   |
++------------------------------------+--------------------------------+------------------------+------------------------+
+| Logic built once for each control  | Settling form presets, logic   | about 5.0              | 4.56                   |
+| value, LMS null at M = 8 alone     | builds, model runs and the     |                        |                        |
+|                                    | rest                           |                        |                        |
++------------------------------------+--------------------------------+------------------------+------------------------+
+| None                               | Fits                           | 1.51                   | 1.98                   |
++------------------------------------+--------------------------------+------------------------+------------------------+
+|                                    | Total (cpu_minutes)            | 47.64                  | 25.17                  |
++------------------------------------+--------------------------------+------------------------+------------------------+
+
+The figures of the CI run of commit 933c686 (16 whole transistor cycles, 56.0, 32.4 and 44.7 CPU minutes at tt, ss and ff with every core shared) are kept in that commit's version of this document.
 
 .. figure:: loop_lock_tt.png
 
