@@ -108,7 +108,7 @@ temperature-tables: layout
 	$(PY) scripts/temperature_tables.py --extracted build/extracted/ring_core.spice \
 	  --workdir $(abspath $(BUILD)/temperature/runs)
 
-# the whole transistor loop to lock at one corner, outside CI (about 45 CPU minutes at tt)
+# the whole transistor loop to lock at one corner, outside CI (about an hour of CPU time at tt)
 loop-full:
 	mkdir -p $(BUILD)/loop_full_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_full_$(CORNER)) \
