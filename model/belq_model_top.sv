@@ -760,12 +760,12 @@ module belq_model_top;
       reg_wdata = '0;
       @(negedge ref_clk) rst_n = 1'b1;
       repeat (2) @(posedge ref_clk);
-      // Manual mode goes first, because in the auto sequence a BAND or PCODE
-      // write without its override bit does not load the value.
+      // BAND and PCODE load only with their override bit. In manual mode the
+      // LMS runs whatever that bit, so a study still trims from its preset.
       write_register(3'd0, control_word(1'b0));
       write_register(3'd1, 8'(m));
-      write_register(3'd2, 8'(band_preset));
-      write_register(3'd3, 8'(pcode_preset));
+      write_register(3'd2, 8'h80 | 8'(band_preset));
+      write_register(3'd3, 8'h80 | 8'(pcode_preset));
       if (weight >= 0) write_register(3'd4, 8'(weight));
 
       // The loop closes on a reference edge once the bias has settled. The

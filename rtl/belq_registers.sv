@@ -110,12 +110,11 @@ module belq_registers #(
 
   assign modulus_change = write_modulus && modulus_legal && reg_wdata[3:0] != modulus;
 
-  // A BAND or PCODE write in the auto sequence loads its value only with the
-  // override bit set. With the bit clear it hands the choice back to the
-  // logic and must not disturb a locked loop. In manual mode the registers
-  // drive the loop, so every write loads.
-  assign load_band  = write_band && (reg_wdata[7] || !auto_sequence);
-  assign load_pcode = write_pcode && (reg_wdata[7] || !auto_sequence);
+  // A BAND or PCODE write loads its value only with the override bit set.
+  // With the bit clear it hands the choice back to the logic and must not
+  // disturb a locked loop, so it changes the override bit alone.
+  assign load_band  = write_band && reg_wdata[7];
+  assign load_pcode = write_pcode && reg_wdata[7];
 
   // BAND, which the band search also loads unless overridden
   always_ff @(posedge clk or negedge reset_n)

@@ -39,6 +39,10 @@ TRANSISTOR_CYCLES = 10
 LMS_CORNERS = ("tt",)
 LMS_SIDE = 4
 
+# A PCODE write loads its code only with the override bit set. The LMS sign
+# runs are in manual mode, where the LMS runs whatever that bit.
+OVERRIDE = 0x80
+
 
 def loop_bench(plot=None):
     folder = workdir("loop")
@@ -145,7 +149,7 @@ def lms_sign(folder, fit, vdd, library=None):
         last = max(LMS_UPDATES) + 1
         columns, minutes, preset = settling_run(folder / side, fit, vdd, cycles=last + 0.75, step_ps=0.0,
                                                 pcode=start, control=CONTROL_CALIBRATE,
-                                                write=(3, start, LMS_FIRST_EDGE - 1), library=library)
+                                                write=(3, OVERRIDE | start, LMS_FIRST_EDGE - 1), library=library)
         time = measure.column(columns, "time")
         reference = measure.edge_times(time, measure.column(columns, "v(ref)"), vdd / 2)
         if reference.size < last + 1:

@@ -3,7 +3,8 @@ BELQ logic through d_cosim, register writes to the outputs
 * model_cosim_plumbing.spice  Register port and outputs of the co-simulated logic
 * ============================================================================
 * Writes on the rising edges at 90, 110, 130, 150 and 170 ns: MODULUS 6,
-* BAND 11, PCODE 21, CTRL 1 (enable) and TARGET 5. The library is built
+* BAND 11 and PCODE 21 with their override bits, CTRL 1 (enable) and
+* TARGET 5. The library is built
 * with CTRL reset to 0, so the loop stays open until the CTRL write. Every bridge and the
 * logic itself are set to 10 ps.
 .param tr=100p dly=10p
@@ -17,7 +18,7 @@ vwe   we     0  pwl(0 0 80n 0 {80n+tr} 1.8 180n 1.8 {180n+tr} 0)
 va2   a2     0  pwl(0 0 160n 0 {160n+tr} 1.8 180n 1.8 {180n+tr} 0)
 va1   a1     0  pwl(0 0 100n 0 {100n+tr} 1.8 140n 1.8 {140n+tr} 0)
 va0   a0     0  pwl(0 0 80n 0 {80n+tr} 1.8 100n 1.8 {100n+tr} 0 120n 0 {120n+tr} 1.8 140n 1.8 {140n+tr} 0)
-vd7   d7     0  0
+vd7   d7     0  pwl(0 0 100n 0 {100n+tr} 1.8 140n 1.8 {140n+tr} 0)
 vd6   d6     0  0
 vd5   d5     0  0
 vd4   d4     0  pwl(0 0 120n 0 {120n+tr} 1.8 140n 1.8 {140n+tr} 0)
