@@ -141,15 +141,17 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | change). The drawn ring reaches 840 MHz or    | (locked row ring_range_high, 800 MHz at every   |
 |      |                                              |          | more in band 15 at vi = 1.2 V at ss without   | corner; project row ring_range_margin, 840 MHz  |
 |      |                                              |          | lvt ring devices or lighter capacitors.       | at ss): 1109.8, 867.2 and 1435.2 MHz at tt, ss  |
-|      |                                              |          |                                               | and ff in the CI run of commit 933c686. The first |
-|      |                                              |          |                                               | drawing gave 898.1 MHz at ss; the larger buffer |
-|      |                                              |          |                                               | input of the quadrature repair took 31 MHz.     |
+|      |                                              |          |                                               | and ff in the CI run of commit 933c686. The     |
+|      |                                              |          |                                               | first drawing gave 898.1 MHz at ss; the larger  |
+|      |                                              |          |                                               | buffer input of the quadrature repair took 31   |
+|      |                                              |          |                                               | MHz.                                            |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R12  | The smallest count error picked the band     | high     | Band search weights a fast count error by 5/4 | Logic bench cases band_reach_m4 to m8 at 1.08   |
-|      | above a target at 1.11 times a band, which   |          | against a slow one, from the band's reach     | to 1.14 times a band, on both sides of the      |
-|      | needed vi below 0.5 V.                       |          | about the vi preset. The model takes the      | typical ring speed (row logic_bench).           |
-|      |                                              |          | measured band table and its quadratic vi      |                                                 |
-|      |                                              |          | curve.                                        |                                                 |
+| R12  | The smallest count error picked the band     | high     | Band search counts 64 cycles a step and       | Logic bench cases band_reach_m4 to m8 at 1.08   |
+|      | above a target at 1.11 times a band, which   |          | scores each band by the reach it keeps on its | to 1.14 times a band, on both sides of the      |
+|      | needed vi below 0.5 V.                       |          | tighter side, from the bands' measured reach  | typical ring speed (row logic_bench).           |
+|      |                                              |          | (replacing the weight of 5/4, R16). The model |                                                 |
+|      |                                              |          | takes the measured band table and its         |                                                 |
+|      |                                              |          | quadratic vi curve.                           |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R13  | The frozen code depended on the parity of    | medium   | Calibration freezes the code after the last   | Logic bench case freeze_update_count (23, 24    |
 |      | the update count, about 6% of bandwidth.     |          | update whose window sum was zero or negative. | and 25 updates freeze the same code).           |
@@ -158,4 +160,45 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      | frequency depended on its history by 1 to    |          | open switch node to its own ring node, so the | states after 100 ns (project row                |
 |      | 2.4%.                                        |          | capacitor has no DC voltage across it and the | vco_start_state at ss and ff).                  |
 |      |                                              |          | open switch stays off over the whole swing.   |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R15  | Only vi follows the ring after lock. At ff   | high     | The extracted ring's bands were measured at   | Logic bench cases                               |
+|      | and M = 8 the search took band 12 with vi at |          | -40 and 105 C at every corner (make           | temperature_drift_{ss,ff}_m{4,8}_from{-40,105}, |
+|      | 0.67 to 0.77 V, which reaches only 4.4%      |          | temperature-tables, 4.5 to 12% at ff). The    | each a 50 us ramp of the ring from one end's    |
+|      | below that point, while the ring's frequency |          | band search scores each band by the reach it  | table to the other's: 7 of 8 hold lock.         |
+|      | moves by several percent between -40 and 105 |          | keeps on its tighter side, with each band's   | temperature_drift_ff_m8_from-40 is a listed     |
+|      | C.                                           |          | least reach over the nine tables. Searched at | miss in the pending list                        |
+|      |                                              |          | -40 C at ff and M = 8, band 11 reaches only   | (logic_case_drift_ff_m8).                       |
+|      |                                              |          | 772 MHz at 105 C: three aims of the search    |                                                 |
+|      |                                              |          | and a band step in lock were tried (note      |                                                 |
+|      |                                              |          | "Lock over the junction's temperature         |                                                 |
+|      |                                              |          | drift").                                      |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R16  | At ff and M = 8 one 32-cycle count put band  | high     | Each search step counts 64 cycles, and each   | Logic bench cases                               |
+|      | 12 at 33 or 34, and with the 5/4 weight a    |          | band is scored by the margin it keeps on its  | search_band_{tt,ss,ff}_m{4..8} (the RTL's cold  |
+|      | reading of 33 won in about 5% of starts. In  |          | tighter side from its own measured reach. At  | start ends on a band of the replica's list) and |
+|      | band 12 the trim gave 1.594 MHz at N = 16.   |          | ff and M = 8 every count phase gives band 11. | tests/test_band_search.py. Model bench at every |
+|      |                                              |          | model/band_search.py replays the search over  | corner: bandwidth_n8 and bandwidth_n16 at each  |
+|      |                                              |          | every count phase, and the model bench judges | band the search can take (both bands 10 and 11  |
+|      |                                              |          | the bandwidth at every band it gives.         | at ss, N = 8).                                  |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R17  | The clean-clone CI run of commit 933c686     | high     | Each bench runs what its rows judge. The      | Clean-clone CI run, CPU time of each bench at   |
+|      | took 274 CPU minutes and 58 minutes on 8     |          | whole transistor run takes ten reference      | each corner from signoff's logs (document "BELQ |
+|      | cores, which a machine of two cores cannot   |          | cycles after its lead, with trtol kept at 7   | bench run times"). Where a bench still misses   |
+|      | finish within 120 minutes.                   |          | beside the logic's bridges (xtrtol) and KLU.  | its budget, bench_cpu_budget stays in the       |
+|      |                                              |          | Presets are as long as their settling, the    | pending list with its figures and attempts.     |
+|      |                                              |          | settling form runs at a 1 ns step limit, and  |                                                 |
+|      |                                              |          | the logic is built once for each control      |                                                 |
+|      |                                              |          | value. A phases sample runs at the band and   |                                                 |
+|      |                                              |          | vi of the corner's ring table and is measured |                                                 |
+|      |                                              |          | against its own period. The vco bench runs    |                                                 |
+|      |                                              |          | both ends of vi in every band and its start   |                                                 |
+|      |                                              |          | states at ss and ff only. The model bench     |                                                 |
+|      |                                              |          | runs its grid once and fits only the bands    |                                                 |
+|      |                                              |          | the search can take.                          |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R18  | Locked at tt, M = 8, BAND = 0x00 written to  | medium   | A BAND or PCODE write loads its value only    | Logic bench cases handback_band_m8 and          |
+|      | hand the band back applied band 0 at once,   |          | with the override bit set, in every mode.     | handback_pcode_m8: lock stays high,             |
+|      | and lock fell. PCODE = 0x00 set code 0, with |          | With the bit clear it changes the override    | loss_of_lock low, band and code unchanged. Both |
+|      | no phase margin.                             |          | bit alone. The LMS sign runs and the model's  | failed on the register block of commit dd65ae6. |
+|      |                                              |          | studies write the bit.                        |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
