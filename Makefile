@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 BUILD   ?= build
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS   := ngspice verilator iverilog yosys magic netgen
+TOOLS   := ngspice verilator iverilog yosys magic netgen signoff
 
 # The Python that scripts/setup.sh selects, first on the PATH for every
 # recipe, signoff's bench commands included. PYTHON, when set, is tried first.

@@ -5,46 +5,50 @@ BELQ bench run times
 1. CPU time of each bench
 =========================
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit 933c686 (``.ci/run`` with an empty HOME, 58 minutes 13 seconds of wall time on 8 cores, 274 CPU minutes in all), in which the ring core is simulated as extracted from its layout. It was made by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench is a digital simulation with no corner, so signoff runs it once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction and the ring bench at three corners) took under 3 minutes beside it.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit 71d7366 (``.ci/run`` with an empty HOME, 23 minutes 45 seconds of wall time on 8 cores, 108.9 CPU minutes for the whole run with the unit tests and the builds). The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench is a digital simulation with no corner, so signoff runs it once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction and the ring bench at three corners) took under 2 minutes beside it.
 
-+--------+-------------------+-------------------+-------------------+
-| Bench  | tt                | ss                | ff                |
-+========+===================+===================+===================+
-| logic  | 1.5               | no run            | no run            |
-+--------+-------------------+-------------------+-------------------+
-| loop   | 56.0              | 32.4              | 44.7              |
-+--------+-------------------+-------------------+-------------------+
-| model  | 13.5              | 13.5              | 14.0              |
-+--------+-------------------+-------------------+-------------------+
-| phases | 23.3 (20 samples) | 20.5 (20 samples) | 24.2 (20 samples) |
-+--------+-------------------+-------------------+-------------------+
-| vco    | 6.9               | 6.4               | 7.2               |
-+--------+-------------------+-------------------+-------------------+
++--------+------------------+------------------+------------------+
+| Bench  | tt               | ss               | ff               |
++========+==================+==================+==================+
+| logic  | 1.3              | no run           | no run           |
++--------+------------------+------------------+------------------+
+| loop   | 22.4             | 11.7             | 15.5             |
++--------+------------------+------------------+------------------+
+| model  | 6.4              | 6.3              | 6.9              |
++--------+------------------+------------------+------------------+
+| phases | 7.4 (20 samples) | 6.3 (20 samples) | 7.3 (20 samples) |
++--------+------------------+------------------+------------------+
+| vco    | 1.5              | 2.2              | 2.7              |
++--------+------------------+------------------+------------------+
 
-The earlier runs on the schematic ring, of commits 150ad3d and 693e510, took 58 minutes 22 seconds (185 CPU minutes) and 56 minutes 19 seconds (182 CPU minutes), with loop 49.3, 28.5 and 43.5, model 11.3, 11.3 and 10.7, and vco 5.7, 5.6 and 6.3 at tt, ss and ff in the second.
+The benches took 97.9 CPU minutes in all. The clean-clone CI run of commit 933c686, before the benches were brought to what their rows judge, took 274 CPU minutes and 58 minutes 13 seconds, with loop 56.0, 32.4 and 44.7, model 13.5, 13.5 and 14.0, phases 23.3, 20.5 and 24.2, vco 6.9, 6.4 and 7.2 at tt, ss and ff, and logic 1.5.
 
 2. Against the plan
 ===================
 
-The plan gives each bench a budget of CPU minutes a corner: vco 3, model 7, loop 20, and phases 1 a sample. None of the four is met, and the pending list holds this under the key bench_cpu_budget.
+The plan gives the sign-off's benches 130 CPU minutes in all, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run above the phases bench took 0.32 to 0.37 CPU minutes a sample on average at each corner, its largest sample 0.50 at ff, and every other budget is met except two. The loop bench took 22.4 at tt against 20, and the logic bench 1.3 against the plan's 1. The pending list holds both under the key bench_cpu_budget.
 
 +--------+------------+---------------------------------------------------------------------------------------------+
 | Bench  | Budget     | Where the time goes (same CI run, from each bench's own figures)                            |
 +========+============+=============================================================================================+
-| vco    | 3          | 48 ring points (16 bands at three vi), the operating points, and two 100 ns start-state     |
-|        |            | runs at bands 15 and 5 for design review R14                                                |
+| vco    | 3          | 32 ring points (both ends of vi in every band) for the range and overlap rows, and at ss    |
+|        |            | and ff, where their row applies, the two 100 ns start-state runs of design review R14       |
 +--------+------------+---------------------------------------------------------------------------------------------+
-| model  | 7          | the same 48 ring points, which the cold starts' band table needs; the jitter estimate 4.0;  |
-|        |            | the pump, PFD and reference buffer fits; the model's build under Verilator                  |
+| model  | 7          | the 48-point grid that the cold starts' band table needs, 2.1 to 2.2; the fits of every     |
+|        |            | band that the logic's search can take, 0.9 to 1.3; the model's build and runs, 1.1; the     |
+|        |            | jitter estimate, the rest                                                                   |
 +--------+------------+---------------------------------------------------------------------------------------------+
-| loop   | 20         | fits 2.6 to 2.8; settling run 6.2 to 7.4; 16 whole transistor cycles 14.4 (ss), 19.8 (tt)   |
-|        |            | and 23.4 (ff), at 43 to 70 CPU minutes a microsecond; the presets of both runs and the      |
-|        |            | probe; at tt the LMS sign runs, 12.2                                                        |
+| loop   | 20         | fits; settling run 2.8 to 3.3; ten whole transistor cycles 3.4 to 5.0 (15.9 to 23.3 CPU     |
+|        |            | minutes a microsecond); the presets of both runs and the probe; at tt the LMS sign runs,    |
+|        |            | two runs of 131.75 reference cycles whose length the logic's window timing sets             |
 +--------+------------+---------------------------------------------------------------------------------------------+
-| phases | 1 a sample | 1.0 to 1.2 a sample: one or two search runs at 50 steps a cycle to put the sample on 800    |
-|        |            | MHz (two in 45 of the 60 samples), then eight cycles at 200 steps a cycle                   |
+| phases | 0.5 a      | 0.28 to 0.50 a sample: 7 ns of settling at 50 steps a cycle from the operating point, then  |
+|        | sample     | 10.5 periods at 200 steps a cycle, 8 of them measured; a sample estimated beyond 0.8% of    |
+|        |            | 800 MHz gets one more settling run (one sample at tt and one at ff)                         |
++--------+------------+---------------------------------------------------------------------------------------------+
+| logic  | 1          | the Verilator build of the model and logic, then 104 short cases in parallel                |
 +--------+------------+---------------------------------------------------------------------------------------------+
 
-The CI run shares the machine's cores between its benches, and the same work takes less CPU time alone: the 48-point ring grid of the vco bench at tt, rerun alone from the CI run's deck, took 2.25 CPU minutes (134.6 s), where the whole vco bench took 5.7 in the CI run of commit 150ad3d. Halving the sweep's step limit made no difference there (127.3 s with 25 steps a cycle against 134.6 s with 50), because the ring's edges set ngspice's steps, as in the whole transistor deck (see the document "BELQ closed-loop runs", section 3).
+Each bench's ``minutes`` in signoff/belq.toml is at least twice its CPU time measured alone with ``signoff sim`` (loop 52 against 25.4 at tt, model 18 against 8.7, vco 8 against 3.8, phases 2 a sample against 0.61 for a sample with its second settling run). Those runs alone were made on a host shared with other runs, and took more CPU time than the same benches in the CI run.
 
-The loop bench sets the CI run's length. Its settling run, whole transistor run and LMS sign runs now run at once after the fit, each ngspice on one thread, but in the CI run every core is busy with the other benches' runs for the first half hour, so the whole transistor runs (19.8, 14.4 and 23.4 CPU minutes at tt, ss and ff, 43 to 70 CPU minutes a microsecond on the extracted ring) finish last. The 16 cycles are the architecture's, and the locked limits take every loop figure from the one bench named loop, so the run cannot be split across benches.
+The loop bench at tt was brought from 47.6 to 25.2 CPU minutes alone by three changes, each recorded with its saving in the document "BELQ closed-loop runs", section 5: ten whole transistor cycles after the lead, presets as long as their settling needs, and trtol kept at 7 beside the co-simulated logic's bridges (the cause of most of the old cost, note "Co-simulated logic halves the whole deck's time step"). The LMS sign runs still take about 8 of its minutes. The settling form keeps trtol at 1, because with it at 7 the offsets moved by up to 160 ps.

@@ -181,15 +181,15 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | every count phase, and the model bench judges | band the search can take (both bands 10 and 11  |
 |      |                                              |          | the bandwidth at every band it gives.         | at ss, N = 8).                                  |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
-| R17  | The clean-clone CI run of commit 933c686     | high     | Each bench runs what its rows judge. The      | Clean-clone CI run, CPU time of each bench at   |
-|      | took 274 CPU minutes and 58 minutes on 8     |          | whole transistor run takes ten reference      | each corner from signoff's logs (document "BELQ |
-|      | cores, which a machine of two cores cannot   |          | cycles after its lead, with trtol kept at 7   | bench run times"). Where a bench still misses   |
-|      | finish within 120 minutes.                   |          | beside the logic's bridges (xtrtol) and KLU.  | its budget, bench_cpu_budget stays in the       |
-|      |                                              |          | Presets are as long as their settling, the    | pending list with its figures and attempts.     |
-|      |                                              |          | settling form runs at a 1 ns step limit, and  |                                                 |
-|      |                                              |          | the logic is built once for each control      |                                                 |
-|      |                                              |          | value. A phases sample runs at the band and   |                                                 |
-|      |                                              |          | vi of the corner's ring table and is measured |                                                 |
+| R17  | The clean-clone CI run of commit 933c686     | high     | Each bench runs what its rows judge. The      | Clean-clone CI run of commit 71d7366 (document  |
+|      | took 274 CPU minutes and 58 minutes on 8     |          | whole transistor run takes ten reference      | "BELQ bench run times"): 23 minutes 45 seconds  |
+|      | cores, which a machine of two cores cannot   |          | cycles after its lead, with trtol kept at 7   | on 8 cores, benches 97.9 CPU minutes in all.    |
+|      | finish within 120 minutes.                   |          | beside the logic's bridges (xtrtol) and KLU.  | vco 1.5 to 2.7, model 6.3 to 6.9, phases 6.3 to |
+|      |                                              |          | Presets are as long as their settling, the    | 7.4 for 20 samples, loop 11.7 and 15.5 at ss    |
+|      |                                              |          | settling form runs at a 1 ns step limit, and  | and ff. The loop bench at tt (22.4 against 20)  |
+|      |                                              |          | the logic is built once for each control      | and the logic bench (1.3 against 1) miss their  |
+|      |                                              |          | value. A phases sample runs at the band and   | budgets and stand in the pending list           |
+|      |                                              |          | vi of the corner's ring table and is measured | (bench_cpu_budget).                             |
 |      |                                              |          | against its own period. The vco bench runs    |                                                 |
 |      |                                              |          | both ends of vi in every band and its start   |                                                 |
 |      |                                              |          | states at ss and ff only. The model bench     |                                                 |
