@@ -72,17 +72,24 @@ def write_table(path, corner, records, extracted=None):
     Path(path).write_text("\n".join(header) + "\n" + body)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def table_arguments(description, workdir):
+    """Command line of the table scripts; with --extracted the runs simulate
+    the extracted ring core in place of its schematic."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="corner to run (repeatable, default all three)")
-    parser.add_argument("--workdir", default="/tmp/belq/model/corner_tables")
+    parser.add_argument("--workdir", default=workdir)
     parser.add_argument("--out", default=str(CASES))
     parser.add_argument("--extracted", help="the ring core's extracted netlist (signoff extract), "
                                             "simulated in place of its schematic")
     args = parser.parse_args()
     if args.extracted:
         os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, args.workdir))
+    return args
+
+
+def main():
+    args = table_arguments(__doc__.splitlines()[0], "/tmp/belq/model/corner_tables")
     status = 0
     for corner in args.corner or CORNERS:
         try:

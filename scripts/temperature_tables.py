@@ -7,7 +7,6 @@
 Each table holds vco_sweep's grid (every band at vi 0.5, 0.85 and 1.2 V, vp at
 rest) at -40 and 105 C, at the corner's own process and supply.
 """
-import argparse
 import csv
 import os
 import re
@@ -77,16 +76,7 @@ def write_table(path, corner, measured, extracted=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", action="append", choices=CORNERS,
-                        help="corner to run (repeatable, default all three)")
-    parser.add_argument("--workdir", default="/tmp/belq/model/temperature_tables")
-    parser.add_argument("--out", default=str(CASES))
-    parser.add_argument("--extracted", help="the ring core's extracted netlist (signoff extract), "
-                                            "simulated in place of its schematic")
-    args = parser.parse_args()
-    if args.extracted:
-        os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, args.workdir))
+    args = corner_tables.table_arguments(__doc__.splitlines()[0], "/tmp/belq/model/temperature_tables")
     status = 0
     for corner in args.corner or CORNERS:
         measured = {}
