@@ -73,54 +73,56 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Ring tables
 # ----------------------------------------------------------------------------
-def read_table(path):
-    """Points {(band, vi, vp): MHz} of a vco_sweep CSV; '#' lines are comments."""
+def table_rows(path, what):
+    """Rows of a CSV table whose '#' lines are comments."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"no ring table at {path}")
+        raise BenchError(f"no {what} at {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     rows = list(csv.DictReader(lines))
     if not rows:
         raise BenchError(f"{path}: no rows")
-    frequency = "freq_mhz" if "freq_mhz" in rows[0] else "f_mhz"
-    missing = [c for c in ("band", "vi", "vp", frequency) if c not in rows[0]]
+    return rows
+
+
+def require_columns(path, rows, columns):
+    missing = [c for c in columns if c not in rows[0]]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
+
+
+def table_point(path, number, row, frequency="freq_mhz", extra=()):
+    """(band, vi, vp), the frequency and the integer columns extra of one row."""
+    try:
+        point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
+        value = float(row[frequency])
+        integers = [int(row[name]) for name in extra]
+    except (TypeError, ValueError):
+        raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+    if not (value > 0 and math.isfinite(value)):
+        raise BenchError(f"{path}: row {number} has frequency {value}")
+    return point, value, integers
+
+
+def read_table(path):
+    """Points {(band, vi, vp): MHz} of a vco_sweep CSV; '#' lines are comments."""
+    rows = table_rows(path, "ring table")
+    frequency = "freq_mhz" if "freq_mhz" in rows[0] else "f_mhz"
+    require_columns(path, rows, ("band", "vi", "vp", frequency))
     table = {}
     for number, row in enumerate(rows, start=2):
-        try:
-            point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
-            value = float(row[frequency])
-        except (TypeError, ValueError):
-            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
-        if not (value > 0 and math.isfinite(value)):
-            raise BenchError(f"{path}: row {number} has frequency {value}")
+        point, value, _ = table_point(path, number, row, frequency)
         table[point] = value
     return table
 
 
 def read_temperatures(path):
     """Tables {temperature: {(band, vi, vp): MHz}} of a temperature_tables CSV."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no temperature table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows:
-        raise BenchError(f"{path}: no rows")
-    missing = [c for c in ("temp_c", "band", "vi", "vp", "freq_mhz") if c not in rows[0]]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    rows = table_rows(path, "temperature table")
+    require_columns(path, rows, ("temp_c", "band", "vi", "vp", "freq_mhz"))
     tables = {}
     for number, row in enumerate(rows, start=2):
-        try:
-            temperature = int(row["temp_c"])
-            point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
-            value = float(row["freq_mhz"])
-        except (TypeError, ValueError):
-            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
-        if not (value > 0 and math.isfinite(value)):
-            raise BenchError(f"{path}: row {number} has frequency {value}")
+        point, value, (temperature,) = table_point(path, number, row, extra=("temp_c",))
         tables.setdefault(temperature, {})[point] = value
     if set(tables) != set(TEMPERATURES):
         raise BenchError(f"{path}: temperatures {sorted(tables)}, not {list(TEMPERATURES)}")
