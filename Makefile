@@ -13,7 +13,7 @@ BIN     := $(abspath $(BUILD))/bin
 export PATH := $(BIN):$(PATH)
 PY      := $(BIN)/python3
 
-.PHONY: all setup lint synth layout layout-plot model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases plots test check signoff bench-times clean
+.PHONY: all setup lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases plots test check signoff bench-times clean
 
 all: setup
 	@echo "== make: lint, synthesis, ring core layout, model build, VCO curves and loop bench at $(CORNER)"
@@ -22,7 +22,7 @@ all: setup
 setup:
 	@scripts/setup.sh $(BIN) $(TOOLS)
 
-lint synth layout layout-plot model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases test signoff bench-times: | setup
+lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases test signoff bench-times: | setup
 
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
@@ -66,12 +66,15 @@ model:
 	@echo "== model build (Verilator)"
 	$(PY) model/run_model.py build --build $(BUILD)/model
 
+# the ring core as extracted from its layout, for the benches run outside signoff
+extracted: layout
+	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+
 # benches at one corner; the plots in doc/ are written here
 # The tuning plot runs the whole grid on the extracted ring, with the other
 # blocks from their schematics.
-vco: layout
+vco: extracted
 	@echo "== VCO tuning curves at $(CORNER), extracted ring (a few CPU minutes)"
-	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 	mkdir -p $(BUILD)/vco_$(CORNER)
 	$(PY) scripts/vco_sweep.py --corner $(CORNER) --workdir $(abspath $(BUILD)/vco_$(CORNER)) \
 	  --extracted $(BUILD)/extracted/ring_core.spice --plot doc/vco_tuning_$(CORNER).png
@@ -85,8 +88,7 @@ loop:
 # The phases bench runs at the operating point of the extracted ring, so it
 # simulates that ring, with the other blocks from their schematics and no
 # mismatch.
-phases: layout
-	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+phases: extracted
 	mkdir -p $(BUILD)/phases_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/phases_$(CORNER)) \
 	  $(PY) scripts/phases_bench.py --extracted $(BUILD)/extracted/ring_core.spice

@@ -114,8 +114,8 @@ def fit_operating(folder, table, target_mhz, vp_rest, band):
     """The vi that puts the band on the target, and both gains there. The
     points run here join the table, whose vp points give the model its
     proportional gain."""
-    name = f"ring_{int(target_mhz)}_band{band}"
     gain_step(folder, table, band, target_mhz)
+    name = f"ring_{int(target_mhz)}_band{band}"
     vi = round(loop_fit.lock_voltage(table, band, target_mhz), 4)
     vp = round(vp_rest, 4)
     step_i, step_p = loop_fit.VI_STEP, loop_fit.VP_STEP
@@ -225,7 +225,8 @@ def model_bench():
         target_mhz = n * REFERENCE_HZ / 1e6
         gain_step(folder / "ring", table, vco_sweep.nearest_band(grid, target_mhz), target_mhz)
     for _ in range(3):
-        missing = {n: [b for b in judged_bands(table, n, vmid) if b not in fits[n]] for n in fits}
+        judged = {n: judged_bands(table, n, vmid) for n in fits}
+        missing = {n: [b for b in judged[n] if b not in fits[n]] for n in fits}
         if not any(missing.values()):
             break
         for n, bands in missing.items():
@@ -238,9 +239,8 @@ def model_bench():
     else:
         raise BenchError(f"the bands the search can take still change after three rounds of fits: {missing}")
     for n in fits:
-        judged = judged_bands(table, n, vmid)
-        fits[n] = {band: fits[n][band] for band in judged}
-        figures[f"judged_bands_n{n}"] = len(judged)
+        fits[n] = {band: fits[n][band] for band in judged[n]}
+        figures[f"judged_bands_n{n}"] = len(judged[n])
     primary = {n: next(iter(fits[n].values())) for n in fits}
     for n, fit in primary.items():
         figures[f"band_n{n}"] = fit["band"]
