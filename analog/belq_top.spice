@@ -39,15 +39,12 @@ xcpp   vdd vss up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp 
 * oscillator
 xring  vdd vss vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 
-* output buffers, the same on every node
-xob0  vdd vss p0 ck_t   outbuf
-xob1  vdd vss p1 pclk   outbuf
-xob2  vdd vss p2 dqs_t  outbuf
-xob3  vdd vss p3 dummy3 outbuf
-xob4  vdd vss p4 ck_c   outbuf
-xob5  vdd vss p5 dummy5 outbuf
-xob6  vdd vss p6 dqs_c  outbuf
-xob7  vdd vss p7 dummy7 outbuf
+* balanced output buffers, one on each node pair p<k>, p<k+4>, so that every
+* ring node carries one buffer input
+xob0  vdd vss p0 p4 ck_t  ck_c   outbuf
+xob2  vdd vss p2 p6 dqs_t dqs_c  outbuf
+xob1  vdd vss p1 p5 pclk  dummy5 outbuf
+xob3  vdd vss p3 p7 dummy3 dummy7 outbuf
 
 * feedback divider
 xpre   vdd vss pclk pq pq_b  prescaler

@@ -43,14 +43,11 @@ xdb0   b0_in  0 0 vdd_ctl vdd_ctl  band0  sky130_fd_sc_hd__buf_2
 * ring and buffers
 * ----------------------------------------------------------------------------
 xring  vdd_core 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
-xbuf0  vdd_buf 0 p0 ck_t   outbuf
-xbuf1  vdd_buf 0 p1 out1   outbuf
-xbuf2  vdd_buf 0 p2 dqs_t  outbuf
-xbuf3  vdd_buf 0 p3 out3   outbuf
-xbuf4  vdd_buf 0 p4 ck_c   outbuf
-xbuf5  vdd_buf 0 p5 out5   outbuf
-xbuf6  vdd_buf 0 p6 dqs_c  outbuf
-xbuf7  vdd_buf 0 p7 out7   outbuf
+* one balanced buffer on each node pair p<k>, p<k+4>
+xbuf0  vdd_buf 0 p0 p4 ck_t   ck_c   outbuf
+xbuf2  vdd_buf 0 p2 p6 dqs_t  dqs_c  outbuf
+xbuf1  vdd_buf 0 p1 p5 out1   out5   outbuf
+xbuf3  vdd_buf 0 p3 p7 out3   out7   outbuf
 
 * ----------------------------------------------------------------------------
 * buffer loads: clock-tree inputs on the four phases, the prescaler's input

@@ -57,14 +57,10 @@ cvi   vi      0   1p
 rvp   vp_set  vp  1k
 cvp   vp      0   1p
 xring vdd_core 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
-xbuf0  vdd_buf 0 p0 ck_t     outbuf
-xbuf1  vdd_buf 0 p1 pre_clk  outbuf
-xbuf2  vdd_buf 0 p2 dqs_t    outbuf
-xbuf3  vdd_buf 0 p3 dum3     outbuf
-xbuf4  vdd_buf 0 p4 ck_c     outbuf
-xbuf5  vdd_buf 0 p5 dum5     outbuf
-xbuf6  vdd_buf 0 p6 dqs_c    outbuf
-xbuf7  vdd_buf 0 p7 dum7     outbuf
+xbuf0  vdd_buf 0 p0 p4 ck_t    ck_c   outbuf
+xbuf2  vdd_buf 0 p2 p6 dqs_t   dqs_c  outbuf
+xbuf1  vdd_buf 0 p1 p5 pre_clk dum5   outbuf
+xbuf3  vdd_buf 0 p3 p7 dum3    dum7   outbuf
 xt0    ck_t   tree_input
 xt2    dqs_t  tree_input
 xt4    ck_c   tree_input

@@ -520,7 +520,7 @@ def test_split_top_groups_every_block(tmp_path):
             assert len(supplies) == 1, line
             counts[supplies.pop()] += 1
         assert "vdd" not in fields, line
-    assert counts == {"ring": 1, "outbuf": 8, "divider": 2, "reference": 3, "pumps": 3, "buffers": 15}
+    assert counts == {"ring": 1, "outbuf": 4, "divider": 2, "reference": 3, "pumps": 3, "buffers": 15}
 
 
 def test_split_top_ports_match_the_loop_circuit(tmp_path):
@@ -541,7 +541,7 @@ def test_split_top_ports_match_the_loop_circuit(tmp_path):
 
 def test_split_top_unknown_block_fails(tmp_path):
     source = tmp_path / "top.spice"
-    source.write_text(loop_run.TOP.read_text().replace(".ends belq_top", "xspare vdd vss ck_t spare outbuf\n.ends belq_top"))
+    source.write_text(loop_run.TOP.read_text().replace(".ends belq_top", "xspare vdd vss ck_t ck_c spare spare_b outbuf\n.ends belq_top"))
     with pytest.raises(BenchError, match="xspare"):
         loop_run.split_supplies(tmp_path / "split.spice", source)
 
