@@ -270,12 +270,13 @@ def check_frequency(frequency_mhz, band, vi, target_mhz=TARGET_MHZ, tolerance=FR
                          f"within which the ring table's operating point stands for this ring")
 
 
-def differential_quadrature_ps(columns, start, cycles=RECORD_CYCLES):
+def differential_quadrature_ps(columns, start, cycles=RECORD_CYCLES, nodes=OUTPUTS):
     """CK_t/CK_c crossing to DQS_t/DQS_c crossing less a quarter of the
-    differential CK period (ps), mean over cycles CK cycles from start (s)."""
+    differential CK period (ps), mean over cycles CK cycles from start (s).
+    nodes stand in for CK_t, DQS_t, CK_c and DQS_c, in that order."""
     time = measure.column(columns, "time")
-    ck = measure.column(columns, "v(ck_t)") - measure.column(columns, "v(ck_c)")
-    dqs = measure.column(columns, "v(dqs_t)") - measure.column(columns, "v(dqs_c)")
+    ck = measure.column(columns, f"v({nodes[0]})") - measure.column(columns, f"v({nodes[2]})")
+    dqs = measure.column(columns, f"v({nodes[1]})") - measure.column(columns, f"v({nodes[3]})")
     ck_rises = measure.edge_times(time, ck, 0.0)
     ck_rises = ck_rises[ck_rises >= start]
     if ck_rises.size < cycles + 1:
@@ -294,6 +295,7 @@ def settled_figures(columns, threshold, start, maxstep, band, vi, cycles=RECORD_
     has its steps a cycle, is settled and runs near the target."""
     figures, worst = phase_figures(columns, threshold, start, cycles)
     figures["diff_quad_error_ps"] = differential_quadrature_ps(columns, start, cycles)
+    figures["ring_diff_quad_error_ps"] = differential_quadrature_ps(columns, start, cycles, RING_NODES)
     steps = 1e-6 / (figures["freq_mhz"] * maxstep)
     if steps < RECORD_STEPS:
         raise PhaseError(f"{steps:.1f} steps a cycle in the record, {RECORD_STEPS} needed")

@@ -127,6 +127,16 @@ def test_late_dqs_pair_gives_signed_differential_error(late_ps):
     assert result == pytest.approx(late_ps, abs=0.05)
 
 
+@pytest.mark.parametrize("late_ps", [3.0, -3.0])
+def test_ring_pair_crossings_give_the_ring_differential_error(late_ps):
+    # p2 and p6 late at the ring nodes, outputs ideal
+    late = late_ps * 1e-12 / PERIOD
+    columns = outputs(ring=(0.0, 0.25 + late, 0.5, 0.75 + late))
+    assert differential(columns) == pytest.approx(0.0, abs=0.05)
+    ring = phases_bench.differential_quadrature_ps(columns, 2 * PERIOD, 8, phases_bench.RING_NODES)
+    assert ring == pytest.approx(late_ps, abs=0.05)
+
+
 @pytest.mark.parametrize("late_ps", [10.0, -10.0])
 def test_differential_crossing_lies_between_the_pair(late_ps):
     # CK_c falling 10 ps after CK_t rises moves their crossing by 5 ps
