@@ -56,6 +56,13 @@ PRESCALER_LINES = ("xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler", "cpq    p
 PRESCALER_INPUT = "cpre   pre_clk  0  6f"
 START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}"
 
+# A closed band switch must hold its capacitor's bottom plate above -0.3 V,
+# or its drain junction conducts while the ring node falls. The rows' runs
+# at the top of vi, where the edges are fastest, record the lowest plate.
+RING_NODES = 8
+BAND_BITS = 4
+PLATE_VI = VI_HIGH
+
 # ngspice takes Sparse 1.3 here unless told otherwise. KLU ran a 100 ns
 # start-state run in 28% less CPU time, and a sweep point in a few percent less.
 SOLVER_LINE = ".options klu"
@@ -142,7 +149,25 @@ def predictions(points, first_guess=None, known=None):
     return estimates
 
 
-def point_commands(index, band, vi, vp, estimate):
+def closed_bits(band):
+    return [bit for bit in range(BAND_BITS) if not (band >> bit) & 1]
+
+
+def plate_nodes(band):
+    """Bottom plates of the band's closed switches, as the schematic names them."""
+    return [f"xring.sw{node}{bit}" for bit in closed_bits(band) for node in range(RING_NODES)]
+
+
+def plate_commands(index, band):
+    lines = []
+    for node in plate_nodes(band):
+        name = f"m{index}_{node.split('.')[-1]}"
+        lines.append(f"meas tran {name} min v({node}) from=$&a{index} to=$&b{index}")
+        lines.append(f'echo "p{index}_plate_{node.split(".")[-1]}_v = $&{name}"')
+    return "\n".join(lines)
+
+
+def point_commands(index, band, vi, vp, estimate, plates=False):
     expression, low, high = estimate
     rise_a = START_CYCLES
     rise_b = START_CYCLES + MEASURED_CYCLES
@@ -170,6 +195,7 @@ echo "p{index}_freq_mhz = $&freq"
 echo "p{index}_duty_pct = $&duty"
 echo "p{index}_power_mw = $&power"
 echo "p{index}_step_ps = $&step_ps"
+{plate_commands(index, band) if plates else ""}
 set f{index} = "$&freq"
 if $&freq > $fastest
   set fastest = "$&freq"
@@ -178,14 +204,23 @@ destroy all
 """
 
 
-def sweep_body(points, first_guess=None, known=None):
-    """Deck body that runs every point in order in one ngspice process."""
+def plate_points(points):
+    """Points whose closed switches' plates are recorded: the top of vi in
+    every band with a closed switch."""
+    return [point for point in points if point[1] == PLATE_VI and closed_bits(point[0])]
+
+
+def sweep_body(points, first_guess=None, known=None, plates=False):
+    """Deck body that runs every point in order in one ngspice process; with
+    plates, the plate_points also record their lowest plate voltages."""
+    recorded = set(plate_points(points)) if plates else set()
+    saved = sorted({node for point in recorded for node in plate_nodes(point[0])})
     lines = [bench_circuit(), SOLVER_LINE, ".control", "set num_threads=1",
              "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
-             "save v(ck_t) i(vcore) i(vbuf)",
+             "save v(ck_t) i(vcore) i(vbuf)" + "".join(f" v({node})" for node in saved),
              "set fastest = 0"]
     for index, (point, estimate) in enumerate(zip(points, predictions(points, first_guess, known))):
-        lines.append(point_commands(index, *point, estimate))
+        lines.append(point_commands(index, *point, estimate, plates=point in recorded))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -244,15 +279,17 @@ def run_states(points, workdir, corner, name, known):
     return results
 
 
-def run_points(points, workdir, corner, name, first_guess=None, known=None):
+def run_points(points, workdir, corner, name, first_guess=None, known=None, plates=None):
     """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp).
 
     Order the points fastest first where possible; any failed point raises.
-    known maps points to frequency estimates in MHz for the step and window."""
+    known maps points to frequency estimates in MHz for the step and window.
+    A plates dict is filled with {(point, plate node): lowest V} for the
+    plate_points."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     body = workdir / f"{name}_body.spice"
-    body.write_text(sweep_body(points, first_guess, known))
+    body.write_text(sweep_body(points, first_guess, known, plates is not None))
     band, vi, vp = points[0]
     try:
         figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp}, name=name)
@@ -271,6 +308,15 @@ def run_points(points, workdir, corner, name, first_guess=None, known=None):
         if 1e6 / (freq * step) < 49.5:
             raise SweepError(f"{name}: {1e6 / (freq * step):.1f} steps a cycle at {point}")
         results.append((point, freq, duty, power))
+    if plates is not None:
+        for index, point in enumerate(points):
+            if point not in plate_points(points):
+                continue
+            for node in plate_nodes(point[0]):
+                key = f"p{index}_plate_{node.split('.')[-1]}_v"
+                if key not in figures or not math.isfinite(figures[key]):
+                    raise SweepError(f"{name}: no {key} for band {point[0]}, vi {point[1]}, vp {point[2]}")
+                plates[(point, node)] = figures[key]
     return results
 
 
@@ -478,13 +524,14 @@ def measure_rows(corner=None, workdir=None):
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}").resolve()
     corners = state_corners()
     with_states = corners is None or corner in corners or is_crossing(corner)
-    records = run_points(row_points(), workdir, corner, "vco_rows")
+    plates = {}
+    records = run_points(row_points(), workdir, corner, "vco_rows", plates=plates)
     states = {}
     if with_states:
         table = {point: freq for point, freq, _, _ in records}
         known = {(band, VI_PRESET, VP_REST): preset_estimate(table, band) for band in STATE_BANDS}
         states = run_states(list(known), workdir, corner, "vco_start", known)
-    return corner, workdir, records, states
+    return corner, workdir, records, states, plates
 
 
 def tuning_table(corner=None, workdir=None):
@@ -493,7 +540,15 @@ def tuning_table(corner=None, workdir=None):
     return {point: freq for point, freq, _, _ in records}
 
 
-def row_figures(records, states=None):
+def lowest_plate(plates):
+    """(V, band, plate node) of the lowest closed-switch plate."""
+    if not plates:
+        raise SweepError("no plate voltages recorded")
+    (point, node), value = min(plates.items(), key=lambda item: item[1])
+    return value, point[0], node
+
+
+def row_figures(records, states=None, plates=None):
     """Figures of the bench's rows from both ends of vi in every band."""
     table = {point: freq for point, freq, _, _ in records}
     spans = band_spans(table)
@@ -510,6 +565,8 @@ def row_figures(records, states=None):
     }
     if states:
         figures["start_state_pct"] = start_state_spread(states)
+    if plates is not None:
+        figures["plate_min_v"], figures["plate_min_band"], _ = lowest_plate(plates)
     return figures
 
 
@@ -634,8 +691,9 @@ def main():
             return 1
     try:
         if args.plot is None:
-            corner, workdir, records, states = measure_rows(args.corner, args.workdir)
-            figures = row_figures(records, states)
+            corner, workdir, records, states, plates = measure_rows(args.corner, args.workdir)
+            figures = row_figures(records, states, plates)
+            print(f"lowest plate: {lowest_plate(plates)[2]}")
         else:
             # the sweep takes minutes, so a missing plotting module stops it first
             pyplot()

@@ -437,7 +437,7 @@ def test_row_figures_add_the_start_states():
 def test_rows_run_the_start_states_only_where_their_row_applies(monkeypatch, tmp_path):
     runs = []
 
-    def points(points, workdir, corner, name, first_guess=None, known=None):
+    def points(points, workdir, corner, name, first_guess=None, known=None, plates=None):
         runs.append(name)
         return [(p, 1250.0 if p[1] == 1.2 else 800.0, 50.0, 2.0) for p in points]
 
@@ -493,7 +493,7 @@ def test_missing_limits_fail(tmp_path):
 def test_start_states_run_at_a_crossing(monkeypatch, tmp_path):
     runs = []
 
-    def points(points, workdir, corner, name, first_guess=None, known=None):
+    def points(points, workdir, corner, name, first_guess=None, known=None, plates=None):
         runs.append(name)
         return [(p, 1250.0 if p[1] == 1.2 else 800.0, 50.0, 2.0) for p in points]
 
@@ -505,3 +505,48 @@ def test_start_states_run_at_a_crossing(monkeypatch, tmp_path):
     monkeypatch.setattr(vco_sweep, "run_states", states)
     assert len(vco_sweep.measure_rows("ss_cold", tmp_path)[3]) == 4
     assert runs == ["vco_rows", "vco_start"]
+
+
+# ----------------------------------------------------------------------------
+# Closed-switch plates
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("band, bits", [(15, []), (14, [0]), (13, [1]), (7, [3]), (0, [0, 1, 2, 3])])
+def test_closed_bits_are_the_band_bits_at_zero(band, bits):
+    assert vco_sweep.closed_bits(band) == bits
+
+
+def test_plate_nodes_name_every_ring_node_of_a_closed_bit():
+    assert vco_sweep.plate_nodes(13) == [f"xring.sw{node}1" for node in range(8)]
+
+
+def test_plate_points_are_the_top_of_vi_with_a_closed_switch():
+    points = vco_sweep.row_points()
+    assert vco_sweep.plate_points(points) == [(band, 1.2, REST) for band in range(14, -1, -1)]
+
+
+def test_sweep_body_records_plates_only_when_asked():
+    points = [(13, 1.2, REST), (13, 0.5, REST)]
+    assert "plate" not in vco_sweep.sweep_body(points)
+    body = vco_sweep.sweep_body(points, plates=True)
+    assert body.count("meas tran m0_sw") == 8 and "m1_sw" not in body
+    assert "save v(ck_t) i(vcore) i(vbuf) v(xring.sw01)" in body
+
+
+@pytest.mark.parametrize("low, high", [(-0.31, -0.12), (-0.12, -0.31)])
+def test_lowest_plate_takes_the_minimum_in_either_order(low, high):
+    plates = {((13, 1.2, REST), "xring.sw21"): low, ((14, 1.2, REST), "xring.sw40"): high}
+    value, band, node = vco_sweep.lowest_plate(plates)
+    assert value == -0.31
+    assert (band, node) == ((13, "xring.sw21") if low == -0.31 else (14, "xring.sw40"))
+
+
+def test_no_plates_fail():
+    with pytest.raises(SweepError):
+        vco_sweep.lowest_plate({})
+
+
+def test_missing_plate_figure_fails(monkeypatch, tmp_path):
+    figures = vco_sweep.spice.Figures({"p0_freq_mhz": 1000.0, "p0_duty_pct": 50.0, "p0_power_mw": 2.0, "p0_step_ps": 19.0})
+    monkeypatch.setattr(vco_sweep.spice, "run", lambda *args, **kwargs: figures)
+    with pytest.raises(SweepError, match="p0_plate_sw01_v"):
+        vco_sweep.run_points([(13, 1.2, REST)], tmp_path, "tt", "rows", plates={})
