@@ -252,36 +252,42 @@ class Chain:
 # ----------------------------------------------------------------------------
 # Floorplan (nm)
 # ----------------------------------------------------------------------------
-# The eight node tracks run the full width of the four stage columns, in the order p0 to p7, so
-# every node has the same wire, the wrap from stage 3 to stage 0 included, and neighbouring tracks
-# are 45 degrees apart. The capacitors of p<s> stand above its column and those of p<s+4> below.
-PITCH    = 5900
+# The eight node tracks run the full width of the four stage columns, so every node has the same
+# wire, the wrap from stage 3 to stage 0 included. A quiet vss track lies between every two node
+# tracks and beyond the outer ones, so that every node track has the same two neighbours. The
+# capacitors of p<s> stand above its column and those of p<s+4> below.
+PITCH    = 10400
 LATCH_Y  = (400, 960)
 TRACK_Y  = 1560
-TRACK_P  = 560
-PMOS_Y   = 5900
-NTAP     = (11900, 12240)
-VDD_RAIL = (11700, 12800)
-PTAP     = (-3540, -3200)
-VSN_RAIL = (-4700, -3200)
-TOP      = 12800          # tile base above the vdd rail
-BOTTOM   = -4700          # tile base below the vsn rail
+TRACK_P  = 1000
+SHIELD   = 140
+PMOS_Y   = 9500
+NTAP     = (21100, 21440)
+VDD_RAIL = (20900, 22000)
+PTAP     = (-6340, -6000)
+VSN_RAIL = (-7500, -6000)
+TOP      = 22000          # tile base above the vdd rail
+BOTTOM   = -7500          # tile base below the vsn rail
 
-NMOS = [(2800, 150), (2250, 150), (2250, 150), (2800, 150)]
-PMOS = [(5600, 150), (2800, 150), (2800, 150), (5600, 150)]
+# The outer columns hold stages 0 and 2. Each quarter period then spans one outer and one inner
+# stage, so a load that the outer columns carry moves no output phase.
+COLUMNS = {0: 0, 1: 1, 3: 2, 2: 3}
+
+NMOS = [(5600, 150), (4500, 150), (4500, 150), (5600, 150)]
+PMOS = [(11200, 150), (5600, 150), (5600, 150), (11200, 150)]
 
 # Switch chain of one node: vss sw0 pk sw1 vss sw2 pk sw3 vss, the ties in pairs on pk.
-SWITCHES = [(420, 150), (420, 150), (420, 150), (420, 150), (840, 150), (420, 150), (420, 150), (1260, 150)]
+SWITCHES = [(1260, 150), (840, 150), (840, 150), (2100, 150), (2520, 150), (840, 150), (840, 150), (3360, 150)]
 SWITCH_GATES = ["bandb0", "band0", "band1", "bandb1", "bandb2", "band2", "band3", "bandb3"]
 BAND_LINES = ["band0", "band1", "band2", "band3", "bandb0", "bandb1", "bandb2", "bandb3"]
 
-# Band capacitors in x and y. Area and perimeter are the schematic's, so the weights stay.
-CAPS    = [(2100, 2100), (2100, 4350), (4350, 4350), (4350, 8850)]
+# Band capacitors, w along x and l along y as in the schematic.
+CAPS    = [(2100, 4350), (4350, 4350), (4350, 8850), (8850, 8850)]
 CAP_GAP = 1850            # a plate's tab keeps its met3 1.34 um from the next capm
 TAB     = 500
 
 # offsets from a tile's chain edge toward its capacitors
-CHAIN_EDGE = 2760
+CHAIN_EDGE = 4860
 RISER_VIA  = 250
 LINE_0     = 900
 LINE_P     = 500
@@ -292,10 +298,12 @@ NODE_X   = Chain.centres(0, NMOS)[1]          # drain of p<s> in its column
 SWITCH_X = Chain.centres(0, SWITCHES)          # regions of a switch chain
 TOP_X    = NODE_X - SWITCH_X[2]                # top tile's chain, its first pk on p<s>
 BOTTOM_X = Chain.centres(0, NMOS)[3] - SWITCH_X[2]
+WEST     = 0                                   # left edge of the first column
+EAST     = 3 * PITCH                           # left edge of the last column
 
 
 def column_x(stage):
-    return stage * PITCH
+    return COLUMNS[stage % 4] * PITCH
 
 
 def track_y(node):
@@ -307,16 +315,18 @@ def band_y(side, line):
     return base + side * (CHAIN_EDGE + LINE_0 + LINE_P * line)
 
 
-TRACK_L  = column_x(0) - 460
-TRACK_R  = column_x(3) + 2610
+TRACK_L  = WEST - 460
+TRACK_R  = EAST + 2610
 
 # edge blocks
 VSS_WEST  = (-14400, -13600)   # vss spine, met3
 VSN_SPINE = (-3000, -2200)     # vsn spine, met3
-VSS_EAST  = (20800, 21400)     # vss spine of the band inverters, met2
-VDD_EAST  = (21700, 22300)     # vdd spine of the band inverters, met2
-INVERTER  = 23000
-BUS       = 24600
+VSS_EAST  = (34300, 34900)     # vss spine of the band inverters and shields, met2
+VDD_EAST  = (35200, 35800)     # vdd spine of the band inverters, met2
+INVERTER  = 36500
+INVERTER_Y = -3000
+INVERTER_P = 5000
+BUS       = 38100
 BUS_P     = 620
 
 
@@ -342,12 +352,12 @@ def stage(d, s):
     for n in (0, 2, 4):
         r = nmos.regions[n]
         d.box("met1", r - STRAP // 2, VSN_RAIL[0] + 100, r + STRAP // 2, lower[n][1])
-        via1(d, r, -4300)
-        via1(d, r, -3800)
+        via1(d, r, VSN_RAIL[0] + 400)
+        via1(d, r, VSN_RAIL[1] - 400)
         r = pmos.regions[n]
         d.box("met1", r - STRAP // 2, upper[n][0], r + STRAP // 2, VDD_RAIL[1] - 100)
         mcon(d, r, (NTAP[0] + NTAP[1]) // 2, pad=0)
-        via1(d, r, 12450)
+        via1(d, r, sum(VDD_RAIL) // 2)
 
     # drain straps, each on to its own node's switch chain
     d.box("met1", a - STRAP // 2, lower[1][0], a + STRAP // 2, TOP + CHAIN_EDGE - 210)
@@ -441,11 +451,14 @@ def core(d):
         tile(d, column_x(s) + TOP_X, 1)
         tile(d, column_x(s) + BOTTOM_X, -1)
 
-    # node tracks
+    # node tracks and the vss tracks between them, joined to the east vss spine
     for k in range(8):
         y = track_y(k)
         d.box("met2", TRACK_L, y - TRACK // 2, TRACK_R, y + TRACK // 2)
         d.label("met2", f"p{k}", TRACK_R - 200, y)
+    for k in range(9):
+        y = track_y(0) + TRACK_P * k - TRACK_P // 2
+        d.box("met2", TRACK_L - 300, y - SHIELD // 2, VSS_EAST[1], y + SHIELD // 2)
 
     # well, taps and rails
     d.box("nwell", TRACK_L, PMOS_Y - WELL, TRACK_R, NTAP[1] + WELL)
@@ -465,7 +478,7 @@ def core(d):
     # tile taps and vss lines
     for side, offset in ((1, TOP_X), (-1, BOTTOM_X)):
         base = TOP if side > 0 else BOTTOM
-        left, right = column_x(0) + offset - 300, column_x(3) + offset + SWITCH_X[-1] + 445
+        left, right = WEST + offset - 300, EAST + offset + SWITCH_X[-1] + 445
         tap_strip(d, left, right, base + side * 330, base + side * 670, "p")
         d.box("met2", VSS_WEST[0], base + side * 150, VSS_EAST[1], base + side * 850)
         d.box("met3", VSS_WEST[0], base + side * 150, VSS_WEST[1], base + side * 850)
@@ -478,7 +491,7 @@ def band_lines(d):
     for side in (1, -1):
         for line, net in enumerate(BAND_LINES):
             y = band_y(side, line)
-            left = -5100 if side > 0 and net in ("band1", "band2", "band3") else column_x(0) + TOP_X - 200
+            left = -5100 if side > 0 and net in ("band1", "band2", "band3") else WEST + TOP_X - 200
             d.box("met1", left, y - 130, bus_x(line) + 160, y + 130)
             d.centred("via1", bus_x(line), y, 150, 150)
     for line, net in enumerate(BAND_LINES):
@@ -492,104 +505,115 @@ def band_lines(d):
 # Starving devices, west of the core
 # ----------------------------------------------------------------------------
 def resistor(d, cx, cy):
-    """res_xhigh_po, 5.73 um wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
-    d.box("poly", cx - 2865, cy - 5155, cx + 2865, cy + 5155)
-    d.box("polyres", cx - 2865, cy - 3075, cx + 2865, cy + 3075)
-    d.box("urpm", cx - 3065, cy - 5355, cx + 3065, cy + 5355)
-    d.box("psdm", cx - 3065, cy - 5355, cx + 3065, cy + 5355)
-    d.box("npc", cx - 2960, cy - 5250, cx + 2960, cy + 5250)
+    """res_xhigh_po, 11.46 um wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
+    d.box("poly", cx - 5730, cy - 5155, cx + 5730, cy + 5155)
+    d.box("polyres", cx - 5730, cy - 3075, cx + 5730, cy + 3075)
+    d.box("urpm", cx - 5930, cy - 5355, cx + 5930, cy + 5355)
+    d.box("psdm", cx - 5930, cy - 5355, cx + 5930, cy + 5355)
+    d.box("npc", cx - 5825, cy - 5250, cx + 5825, cy + 5250)
     for side in (1, -1):
-        for x in (355, 1065, 1775, 2485):
+        for x in range(355, 5730 - 300, 710):
             for sign in (1, -1):
                 d.box("licon", cx + sign * x - 95, cy + side * 3075, cx + sign * x + 95, cy + side * 5075)
-        d.box("li", cx - 2865, cy + side * 2995, cx + 2865, cy + side * 5155)
-        for x in cuts(cx - 2865, cx + 2865, CUT, MCON_P, 60):
+        d.box("li", cx - 5730, cy + side * 2995, cx + 5730, cy + side * 5155)
+        for x in cuts(cx - 5730, cx + 5730, CUT, MCON_P, 60):
             for y in cuts(min(cy + side * 3075, cy + side * 5075), max(cy + side * 3075, cy + side * 5075), CUT, MCON_P, 0):
                 d.centred("mcon", x, y, CUT, CUT)
-        d.box("met1", cx - 2845, cy + side * 3050, cx + 2845, cy + side * 5095)
+        d.box("met1", cx - 5710, cy + side * 3050, cx + 5710, cy + side * 5095)
 
 
 def starving(d):
     # xsvi, three fingers above the vsn rail
-    xsvi = Chain(d, -11400, -2800, 1, "n", [(6000, 2000)] * 3, lvt=True, regions=[500] * 4)
+    base = VSN_RAIL[1] + 400
+    xsvi = Chain(d, -11400, base, 1, "n", [(12000, 2000)] * 3, lvt=True, regions=[500] * 4)
+    top = base + 12000
     for n in (1, 3):
         low, high = xsvi.contact(n)
         strap(d, xsvi.regions[n], VSN_RAIL[0] + 100, high)
-        via1(d, xsvi.regions[n], -4300)
-        via1(d, xsvi.regions[n], -3800)
+        via1(d, xsvi.regions[n], VSN_RAIL[0] + 400)
+        via1(d, xsvi.regions[n], VSN_RAIL[1] - 400)
+    vss_y = top + 1000
     for n in (0, 2):
         low, high = xsvi.contact(n)
-        strap(d, xsvi.regions[n], low, 4200)
-        via1(d, xsvi.regions[n], 4200)
-    d.box("met2", VSS_WEST[0], 3900, -3400, 4500)
-    d.box("met3", VSS_WEST[0], 3900, VSS_WEST[1], 4500)
-    via2_field(d, VSS_WEST[0], VSS_WEST[1], 3900, 4500)
-    d.box("poly", xsvi.gates[0] - 1000, 3330, xsvi.gates[2] + 1000, 3630)
+        strap(d, xsvi.regions[n], low, vss_y)
+        via1(d, xsvi.regions[n], vss_y)
+    d.box("met2", VSS_WEST[0], vss_y - 300, -3400, vss_y + 300)
+    d.box("met3", VSS_WEST[0], vss_y - 300, VSS_WEST[1], vss_y + 300)
+    via2_field(d, VSS_WEST[0], VSS_WEST[1], vss_y - 300, vss_y + 300)
+    d.box("poly", xsvi.gates[0] - 1000, top + 130, xsvi.gates[2] + 1000, top + 430)
     vi = xsvi.gates[0]
-    gate_contact(d, vi, 3530, met1=True)
-    d.label("met1", "vi", vi, 3530)
+    vi_y = top + 330
+    gate_contact(d, vi, vi_y, met1=True)
+    d.label("met1", "vi", vi, vi_y)
 
     # xsvb and the band switches in its source, above
-    xsvb = Chain(d, -11400, 5100, 1, "n", [(4000, 2000)] * 2, lvt=True, regions=[500] * 3)
-    xsb = Chain(d, -5100, 5100, 1, "n", [(3000, 150)] * 3)
-    bar = 4800
+    base = vss_y + 600
+    xsvb = Chain(d, -11400, base, 1, "n", [(8000, 2000)] * 2, lvt=True, regions=[500] * 3)
+    xsb = Chain(d, -5100, base, 1, "n", [(6000, 150)] * 3)
+    top = base + 8000
+    bar = base - 300
     for chain, n in ((xsvb, 0), (xsvb, 2), (xsb, 0)):
         low, high = chain.contact(n, met1=False)
         d.box("li", chain.regions[n] - 85, bar, chain.regions[n] + 85, low + 10)
     d.box("li", xsvb.regions[0] - 85, bar - 85, xsb.regions[0] + 85, bar + 85)
     low, high = xsvb.contact(1)
-    strap(d, xsvb.regions[1], low, 9800)
-    via1(d, xsvb.regions[1], 9800)
-    d.box("met2", xsvb.regions[1] - 200, 9500, VSN_SPINE[1], 10100)
-    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], 9500, 10100)
+    strap(d, xsvb.regions[1], low, top + 700)
+    via1(d, xsvb.regions[1], top + 700)
+    d.box("met2", xsvb.regions[1] - 200, top + 400, VSN_SPINE[1], top + 1000)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], top + 400, top + 1000)
     low, high = xsb.contact(3)
-    strap(d, xsb.regions[3], 4200, high)
-    via1(d, xsb.regions[3], 4200)
+    strap(d, xsb.regions[3], vss_y, high)
+    via1(d, xsb.regions[3], vss_y)
     for n, gate in enumerate(xsvb.gates):
-        xsvb.extend(n, 9400)
-        gate_contact(d, gate, 9400)
-    d.box("li", xsvb.gates[0] - 85, 9300, xsvb.gates[1] + 85, 9500)
-    mcon(d, vi, 9400, pad=0)
-    strap(d, vi, 3530, 9545)
+        xsvb.extend(n, top + 300)
+        gate_contact(d, gate, top + 300)
+    d.box("li", xsvb.gates[0] - 85, top + 200, xsvb.gates[1] + 85, top + 400)
+    mcon(d, vi, top + 300, pad=0)
+    strap(d, vi, vi_y, top + 445)
 
     # band bits 3, 2 and 1 from the band lines above
+    xsb_top = base + 6000
+    riser = band_y(1, 0) - 760
     for n, net in enumerate(("band3", "band2", "band1")):
-        y = 8500 if n != 1 else 9000
+        y = xsb_top + (400 if n != 1 else 900)
         xsb.extend(n, y)
         gate_contact(d, xsb.gates[n], y)
         mcon(d, xsb.gates[n], y, pad=0)
-        strap(d, xsb.gates[n], y - 145, 16000)
-        via1(d, xsb.gates[n], 16000)
+        strap(d, xsb.gates[n], y - 145, riser)
+        via1(d, xsb.gates[n], riser)
         line = band_y(1, BAND_LINES.index(net))
-        d.box("met2", xsb.gates[n] - 130, 16000, xsb.gates[n] + 130, line)
+        d.box("met2", xsb.gates[n] - 130, riser, xsb.gates[n] + 130, line)
         d.centred("via1", xsb.gates[n], line, 150, 150)
         d.centred("met2", xsb.gates[n], line, 260, 320)
 
     # fixed current, vp device and decoupling above the top vss line
-    fixed = Chain(d, -13300, 14100, 1, "n", [(2400, 500), (4400, 500)], regions=[500] * 3)
-    decap = Chain(d, -10200, 14100, 1, "n", [(4000, 4000)], regions=[500] * 2)
+    base = TOP + 1300
+    fixed = Chain(d, -13300, base, 1, "n", [(4800, 500), (8800, 500)], regions=[500] * 3)
+    decap = Chain(d, -10200, base, 1, "n", [(8000, 4000)], regions=[500] * 2)
+    top = base + 8800
     for n in (0, 2):
         low, high = fixed.contact(n)
         strap(d, fixed.regions[n], TOP + 500, high)
         via1(d, fixed.regions[n], TOP + 500)
     for chain, n in ((fixed, 1), (decap, 0), (decap, 1)):
         low, high = chain.contact(n)
-        strap(d, chain.regions[n], low, 19200)
-        via1(d, chain.regions[n], 19200)
-    d.box("met2", fixed.regions[1] - 200, 18900, VSN_SPINE[1], 19500)
-    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], 18900, 19500)
+        strap(d, chain.regions[n], low, top + 700)
+        via1(d, chain.regions[n], top + 700)
+    d.box("met2", fixed.regions[1] - 200, top + 400, VSN_SPINE[1], top + 1000)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], top + 400, top + 1000)
     for chain, n, net in ((fixed, 0, "vdd"), (fixed, 1, "vp"), (decap, 0, "vdd")):
         x = chain.gates[n]
-        chain.extend(n, 18800)
-        gate_contact(d, x, 18800, met1=True)
+        chain.extend(n, top + 300)
+        gate_contact(d, x, top + 300, met1=True)
         if net == "vdd":
-            strap(d, x, 12250, 18800)
-            via1(d, x, 12250)
+            strap(d, x, sum(VDD_RAIL) // 2, top + 300)
+            via1(d, x, sum(VDD_RAIL) // 2)
         else:
-            d.label("met1", "vp", x, 18800)
+            d.label("met1", "vp", x, top + 300)
+    spine_top = top + 1000
 
     # resistor from vsn to vss, below the bottom vss line
-    cx, cy = -6135, -12055
+    cx, cy = -7000, BOTTOM - 850 - 1150 - 5355
     resistor(d, cx, cy)
     d.box("met1", cx - 600, cy + 4000, cx + 600, BOTTOM - 350)
     for x in (cx - 330, cx, cx + 330):
@@ -602,7 +626,7 @@ def starving(d):
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], cy - 4600, cy - 3800)
 
     # spines
-    d.box("met3", VSN_SPINE[0], cy - 4600, VSN_SPINE[1], 19500)
+    d.box("met3", VSN_SPINE[0], cy - 4600, VSN_SPINE[1], spine_top)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], VSN_RAIL[0], VSN_RAIL[1])
     d.label("met3", "vsn", (VSN_SPINE[0] + VSN_SPINE[1]) // 2, 0)
     d.box("met3", VSS_WEST[0], BOTTOM - 850, VSS_WEST[1], TOP + 850)
@@ -613,10 +637,10 @@ def starving(d):
 # ----------------------------------------------------------------------------
 def inverters(d):
     for bit in range(4):
-        y = -3000 + 3800 * bit
-        nmos = Chain(d, INVERTER, y, 1, "n", [(420, 150)])
-        pmos = Chain(d, INVERTER, y + 1420, 1, "p", [(840, 150)])
-        nmos.extend(0, y + 1420)
+        y = INVERTER_Y + INVERTER_P * bit
+        nmos = Chain(d, INVERTER, y, 1, "n", [(840, 150)])
+        pmos = Chain(d, INVERTER, y + 1840, 1, "p", [(1680, 150)])
+        nmos.extend(0, y + 1840)
         nmos.extend(0, y - 400)
         gate = nmos.gates[0]
         source, drain = nmos.regions
@@ -628,21 +652,22 @@ def inverters(d):
         low = nmos.contact(1)[0]
         high = pmos.contact(1)[1]
         strap(d, drain, low, high)
-        d.box("met1", drain, y + 790, bus_x(bit + 4) + 160, y + 1050)
-        via1(d, bus_x(bit + 4), y + 920, across=320, along=260)
+        d.box("met1", drain, y + 1210, bus_x(bit + 4) + 160, y + 1470)
+        via1(d, bus_x(bit + 4), y + 1340, across=320, along=260)
 
         # supplies from the spines, well tap above
         nmos.contact(0)
         d.box("met1", VSS_EAST[0], y + 80, source + 130, y + 340)
         via1(d, (VSS_EAST[0] + VSS_EAST[1]) // 2, y + 210, across=320, along=260)
         pmos.contact(0)
-        d.box("met1", VDD_EAST[0], y + 1710, source + 130, y + 1970)
-        via1(d, (VDD_EAST[0] + VDD_EAST[1]) // 2, y + 1840, across=320, along=260)
-        tap_strip(d, INVERTER - 100, INVERTER + 730, y + 2560, y + 2900, "n")
-        d.box("nwell", INVERTER - 300, y + 1240, INVERTER + 930, y + 3080)
-        d.box("li", source - 85, y + 2000, source + 85, y + 2730)
-    d.box("met2", VSS_EAST[0], BOTTOM - 850, VSS_EAST[1], 8400 + 500)
-    d.box("met2", VDD_EAST[0], -3000 + 1500, VDD_EAST[1], VDD_RAIL[1])
+        d.box("met1", VDD_EAST[0], y + 2500, source + 130, y + 2760)
+        via1(d, (VDD_EAST[0] + VDD_EAST[1]) // 2, y + 2630, across=320, along=260)
+        tap_strip(d, INVERTER - 100, INVERTER + 730, y + 3820, y + 4160, "n")
+        d.box("nwell", INVERTER - 300, y + 1660, INVERTER + 930, y + 4340)
+        d.box("li", source - 85, y + 3400, source + 85, y + 3990)
+    last = INVERTER_Y + INVERTER_P * 3
+    d.box("met2", VSS_EAST[0], BOTTOM - 850, VSS_EAST[1], last + 500)
+    d.box("met2", VDD_EAST[0], INVERTER_Y + 2000, VDD_EAST[1], VDD_RAIL[1])
 
 
 def draw():
