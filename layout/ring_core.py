@@ -516,7 +516,7 @@ def resistor(d, cx, cy):
             for sign in (1, -1):
                 d.box("licon", cx + sign * x - 95, cy + side * 3075, cx + sign * x + 95, cy + side * 5075)
         d.box("li", cx - 5730, cy + side * 2995, cx + 5730, cy + side * 5155)
-        for x in cuts(cx - 5730, cx + 5730, CUT, MCON_P, 60):
+        for x in cuts(cx - 5730, cx + 5730, CUT, MCON_P, 150):
             for y in cuts(min(cy + side * 3075, cy + side * 5075), max(cy + side * 3075, cy + side * 5075), CUT, MCON_P, 0):
                 d.centred("mcon", x, y, CUT, CUT)
         d.box("met1", cx - 5710, cy + side * 3050, cx + 5710, cy + side * 5095)
@@ -664,7 +664,7 @@ def inverters(d):
         via1(d, (VDD_EAST[0] + VDD_EAST[1]) // 2, y + 2630, across=320, along=260)
         tap_strip(d, INVERTER - 100, INVERTER + 730, y + 3820, y + 4160, "n")
         d.box("nwell", INVERTER - 300, y + 1660, INVERTER + 930, y + 4340)
-        d.box("li", source - 85, y + 3400, source + 85, y + 3990)
+        d.box("li", source - 85, y + 3200, source + 85, y + 3990)
     last = INVERTER_Y + INVERTER_P * 3
     d.box("met2", VSS_EAST[0], BOTTOM - 850, VSS_EAST[1], last + 500)
     d.box("met2", VDD_EAST[0], INVERTER_Y + 2000, VDD_EAST[1], VDD_RAIL[1])
