@@ -252,10 +252,10 @@ class Chain:
 # ----------------------------------------------------------------------------
 # Floorplan (nm)
 # ----------------------------------------------------------------------------
-# The eight node tracks run the full width of the four stage columns, so every node has the same
-# wire, the wrap from stage 3 to stage 0 included. A quiet vss track lies between every two node
-# tracks and beyond the outer ones, so that every node track has the same two neighbours. The
-# capacitors of p<s> stand above its column and those of p<s+4> below.
+# Every node track is two column pitches long, which reaches from the node's drain column to the
+# column of the stage that it drives, the wrap from stage 3 to stage 0 included. A quiet vss track
+# lies between every two node tracks and beyond the outer ones, so that every node track has the
+# same two neighbours. The capacitors of p<s> stand above its column and those of p<s+4> below.
 PITCH    = 10400
 LATCH_Y  = (400, 960)
 TRACK_Y  = 1560
@@ -270,8 +270,10 @@ TOP      = 22000          # tile base above the vdd rail
 BOTTOM   = -7500          # tile base below the vsn rail
 
 # The outer columns hold stages 0 and 2. Each quarter period then spans one outer and one inner
-# stage, so a load that the outer columns carry moves no output phase.
+# stage, so a load that the outer columns carry moves no output phase, and no stage drives a
+# stage more than two columns away.
 COLUMNS = {0: 0, 1: 1, 3: 2, 2: 3}
+STRAP_MATCH = 4000
 
 NMOS = [(5600, 150), (4500, 150), (4500, 150), (5600, 150)]
 PMOS = [(11200, 150), (5600, 150), (5600, 150), (11200, 150)]
@@ -308,6 +310,12 @@ def column_x(stage):
 
 def track_y(node):
     return TRACK_Y + TRACK_P * (node % 8)
+
+
+def track_x(node):
+    """Ends of a node's track, from the first of the three columns that it spans."""
+    first = min(COLUMNS[node % 4], COLUMNS[(node + 1) % 4], 1)
+    return first * PITCH - 460, (first + 2) * PITCH + 2610
 
 
 def band_y(side, line):
@@ -360,8 +368,10 @@ def stage(d, s):
         via1(d, r, sum(VDD_RAIL) // 2)
 
     # drain straps, each on to its own node's switch chain
+    # The strap of p<s+4> runs on beyond its pmos contact, because the strap of p<s> passes the pmos
+    # source straps there on its way up and the two nodes would otherwise differ by about 0.8 fF.
     d.box("met1", a - STRAP // 2, lower[1][0], a + STRAP // 2, TOP + CHAIN_EDGE - 210)
-    d.box("met1", b - STRAP // 2, BOTTOM - CHAIN_EDGE + 210, b + STRAP // 2, upper[3][1])
+    d.box("met1", b - STRAP // 2, BOTTOM - CHAIN_EDGE + 210, b + STRAP // 2, upper[3][1] + STRAP_MATCH)
     via1(d, a, track_y(s))
     via1(d, b, track_y(s + 4))
 
@@ -454,8 +464,9 @@ def core(d):
     # node tracks and the vss tracks between them, joined to the east vss spine
     for k in range(8):
         y = track_y(k)
-        d.box("met2", TRACK_L, y - TRACK // 2, TRACK_R, y + TRACK // 2)
-        d.label("met2", f"p{k}", TRACK_R - 200, y)
+        left, right = track_x(k)
+        d.box("met2", left, y - TRACK // 2, right, y + TRACK // 2)
+        d.label("met2", f"p{k}", right - 200, y)
     for k in range(9):
         y = track_y(0) + TRACK_P * k - TRACK_P // 2
         d.box("met2", TRACK_L - 300, y - SHIELD // 2, VSS_EAST[1], y + SHIELD // 2)
