@@ -17,4 +17,16 @@ The table lists the failures that `signoff run signoff/ring_core.toml --only drc
 | licon.14 (Magic), 1 place | The contact on the poly that joins the gates of xsvi sat 0.145 um from its diffusion. | The joining poly and its contact moved 0.1 um away. |
 | nwell.1, diff/tap.10 | A band bit inverter's well was two boxes with a step, narrower than 0.84 um in places, and the ntap strip of the core ran to the ends of its well. | One well box for each inverter and its tap, and the ntap strip 0.2 um inside the well at each end. |
 
-The drawing has passed Magic's full rules and the kit's KLayout deck since commit a3ed2fc, and netgen matched it on the first LVS run (145 devices and 16 ports).
+The first drawing passed Magic's full rules and the kit's KLayout deck from commit a3ed2fc on, and netgen matched it on the first LVS run (145 devices and 16 ports).
+
+## 3. Failures of the drawing at twice the device sizes
+
+The drawing at the schematic's doubled sizes keeps the same chains and contacts. Its first check (`signoff run signoff/ring_core.toml --only drc,lvs`, drawing of commit af211a7) found the failures in the table, both where a block grew in one direction only.
+
+| Rule | Cause | Fix |
+|---|---|---|
+| li.3 (Magic 16 places, KLayout 4), li.c2 (Magic, 8 places), and in LVS the 4 band bit inverter pmos bodies on a net of their own | The li strap from each band bit inverter's pmos source to its well tap started 0.045 um above the top of the source's li column once the pmos was 1.68 um wide, so the well tap was left floating. | The strap starts 0.2 um lower, inside the contact column. |
+| met1.5 (Magic 16 places), m1.5 (KLayout 8) | At 11.46 um wide the resistor's end contacts held 32 mcons on a 0.36 um pitch, and the outer ones came within 0.045 um of the ends of the met1 pad. | The mcon rows keep at least 0.15 um from the ends of the li, which leaves 31 mcons a row and 0.225 um of met1 beyond them. |
+
+The next run (commit 3370344) passed Magic's full rules and the KLayout deck, and netgen matched the layout uniquely (56 nets), with every device drawn at full width in a single finger.
+
