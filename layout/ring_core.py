@@ -272,8 +272,8 @@ BOTTOM   = -7500          # tile base below the vsn rail
 # The outer columns hold stages 0 and 2. Each quarter period then spans one outer and one inner
 # stage, so a load that the outer columns carry moves no output phase, and no stage drives a
 # stage more than two columns away.
-COLUMNS = {0: 0, 1: 1, 3: 2, 2: 3}
-STRAP_MATCH = 4000
+COLUMNS     = {0: 0, 1: 1, 3: 2, 2: 3}
+STRAP_MATCH = 4000        # strap of p<s+4> beyond its pmos contact
 
 NMOS = [(5600, 150), (4500, 150), (4500, 150), (5600, 150)]
 PMOS = [(11200, 150), (5600, 150), (5600, 150), (11200, 150)]
@@ -327,15 +327,15 @@ TRACK_L  = WEST - 460
 TRACK_R  = EAST + 2610
 
 # edge blocks
-VSS_WEST  = (-14400, -13600)   # vss spine, met3
-VSN_SPINE = (-3000, -2200)     # vsn spine, met3
-VSS_EAST  = (34300, 34900)     # vss spine of the band inverters and shields, met2
-VDD_EAST  = (35200, 35800)     # vdd spine of the band inverters, met2
-INVERTER  = 36500
+VSS_WEST   = (-14400, -13600)   # vss spine, met3
+VSN_SPINE  = (-3000, -2200)     # vsn spine, met3
+VSS_EAST   = (34300, 34900)     # vss spine of the band inverters and vss tracks, met2
+VDD_EAST   = (35200, 35800)     # vdd spine of the band inverters, met2
+INVERTER   = 36500
 INVERTER_Y = -3000
 INVERTER_P = 5000
-BUS       = 38100
-BUS_P     = 620
+BUS        = 38100
+BUS_P      = 620
 
 
 def bus_x(line):
