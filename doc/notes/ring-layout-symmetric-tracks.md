@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The eight ring nodes reach the stages that they drive on met2 tracks that run across the stage columns, between the nmos and pmos strips. From the bottom the bundle holds a vss track, p0, a vss track, p1, and so on up to p7 and a last vss track. The node tracks are 0.26 um wide on a 1.0 um pitch, and each vss track is 0.14 um wide and lies midway between two node tracks, 0.3 um from each. The vss tracks run the full width of the core and join the east vss spine. Every node track is two column pitches long (23.87 um) and carries one via from its drain strap and one landing for the inverter gate that it drives. Every node track therefore has the same two neighbours, quiet tracks at the same spacing, and the outer vss tracks are the dummy tracks that give p0 and p7 what the inner nodes have.
+The eight ring nodes reach the stages that they drive on met2 tracks that run across the stage columns, between the nmos and pmos strips. From the bottom the bundle holds a vss track, p0, a vss track, p1, and so on up to p7 and a last vss track. The node tracks are 0.26 um wide on a 1.0 um pitch, and each vss track is 0.14 um wide and lies midway between two node tracks, 0.3 um from each. The vss tracks run the full width of the core and join the east vss spine. Every node track is two column pitches long (23.87 um) and carries one via from its drain strap and one landing for the inverter gate that it drives. Each node track thus has the same two neighbours, quiet tracks at the same spacing, and the outer vss tracks are the dummy tracks that give p0 and p7 what the inner nodes have.
 
-In phase the nodes are circular (p7 is 45 degrees before p0), while a bundle is a line. In the first drawing the tracks ran p0 to p7 side by side, so p0 and p7 had one ring neighbour where the others had two, and the extracted ring ran p0 to p2 short of a quarter period (section 3). Dummy tracks that carry p7 beside p0 and p0 beside p7 give every node track a ring neighbour on both sides, but a line of eight node tracks and two dummies has nine gaps among eight nodes, so p0 and p7 then couple twice as much to each other as any other pair does and still differ from the rest. A quiet track beside every node track removes the difference, and with it the coupling between tracks. The quiet tracks load the nodes to vss instead, so the node tracks are no longer than the stages need. Shortening every node track from the full width of the core to two column pitches (10.4 um less) took 1.8 fF from the capacitance of p0 to p3 to the supplies. With the strap match below in the same step, the top band at ss rose from 968.4 MHz (drawing of commit 3370344) to 984.1 MHz (commit 0e49e5b, `signoff sim signoff/ring_core.toml ring --corner ss`).
+In phase the nodes are circular (p7 is 45 degrees before p0), while a bundle is a line. In the first drawing the tracks ran p0 to p7 side by side, so p0 and p7 had one ring neighbour where the others had two, and the extracted ring ran p0 to p2 short of a quarter period (section 3). Dummy tracks that carry p7 beside p0 and p0 beside p7 give every node track a ring neighbour on both sides, but a line of eight node tracks and two dummies has nine gaps among eight nodes, so p0 and p7 then couple twice as much to each other as any other neighbouring pair does and still differ from the rest. A quiet track beside every node track removes the difference, and with it the coupling between tracks. The quiet tracks load the nodes to vss instead, so the node tracks are no longer than the stages need. Shortening every node track from the full width of the core to two column pitches (10.4 um less) took 1.8 fF from the capacitance of p0 to p3 to the supplies. With the strap match below in the same step, the top band at ss rose from 968.4 MHz (drawing of commit 3370344) to 984.1 MHz (commit 0e49e5b, `signoff sim signoff/ring_core.toml ring --corner ss`).
 
 The columns hold stages 0, 1, 3 and 2 from west to east. With this order no stage drives a stage more than two columns away, the wrap from stage 3 to stage 0 included, so two pitches of track serve every node. The outer columns hold stages 0 and 2, whose capacitor tiles have one neighbouring tile where those of stages 1 and 3 have two. The rising edges of p0 to p2 and of p0/p4 to p2/p6 each span the transitions of stages 1 and 2, and every quarter period spans one stage in an outer column and one in an inner column, so a load that the outer columns carry moves no output phase. The strap of p<s+4> runs 4 um on beyond its pmos contact, beside the pmos source straps that the strap of p<s> passes on its way to its capacitors, which brings the two nodes of a stage within 0.08 fF of each other.
 
