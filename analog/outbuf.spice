@@ -9,18 +9,20 @@
 
 * input stages
 * The rising output edges set the quadrature and follow the input nmos, so
-* most of the old input area goes to it. The pmos is 1.2 um, not the old
-* 2.0 um, because the pmos pair above now pulls the mid node up.
-xmn1p  midp  inp   vss   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp1p  midp  inp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmn1n  midn  inn   vss   vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp1n  midn  inn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98
+* most of the input area goes to it. The gate area is 7% below the old
+* single-ended input (1.1/0.3 and 2.0/0.15 um), to keep the top band.
+xmn1p  midp  inp   vss   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.3   ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmp1p  midp  inp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.1   l=0.15  ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmn1n  midn  inn   vss   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.3   ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmp1n  midn  inn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.1   l=0.15  ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * cross-coupled pmos pair
-* Minimum width, because a stronger pair holds the mid node against the input
-* nmos and its own mismatch then sets the edge.
-xmpc1  midp  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmpc2  midn  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The pair raises a mid node as soon as the other one falls, so each output
+* edge follows the fast rising edge of one input and the duty cycle holds
+* near 50%. A wider pair fights the input nmos and its own mismatch then
+* enters the rising edge.
+xmpc1  midp  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmpc2  midn  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output stages
 * The mid node rises later than it falls, so the nmos is strong for a
