@@ -1,10 +1,9 @@
 * ============================================================================
 * outbuf.spice                Balanced buffer of a ring node pair
 * ============================================================================
-* inp carries p<k> and inn p<k+4>. Each half is an inverter whose nmos
-* outweighs its pmos, held by a cross-coupled pmos pair from the other half,
-* so a mid node falls on its own input's fast rising edge and rises on the
-* other input's.
+* inp carries p<k> and inn p<k+4>. A mid node falls on its own input's
+* rising edge, the fast one of the ring, and the cross-coupled pmos pair
+* raises it when the other mid node falls on the other input's.
 .subckt outbuf vdd vss inp inn outp outn
 
 * input stages

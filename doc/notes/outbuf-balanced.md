@@ -34,6 +34,8 @@ The load on the ring was checked on the VCO bench circuit without mismatch, run 
 
 On the same circuit at the tt operating point (band 11, vi = 1.083 V, 806.5 MHz) the four buffers and their loads draw 3.76 mW (buffer_mw), against 3.80 mW with the first balanced buffer and the budget of 4.0 mW. This figure includes the clkbuf_16 cells of the clock-tree input models, which the datasheet lists apart from the buffers.
 
+The vco bench at tt (`signoff sim signoff/belq.toml vco --corner tt --schematic`, commit f3a5b35) gave a range from 261.8 to 1764.7 MHz. Its band overlap of 8.5% misses the limit of 10%, and with the first balanced buffer it was 8.3%, so the miss comes from the scaled ring's band plan, not from the buffer. That bench prints no buffer power. Its start-state row printed no figure at tt, where it is not judged.
+
 ## 3. Steps
 
 ### 3.1 First balanced buffer
