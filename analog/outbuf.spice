@@ -2,8 +2,8 @@
 * outbuf.spice                Balanced buffer of a ring node pair
 * ============================================================================
 * inp carries p<k> and inn p<k+4>. A mid node falls on its own input's
-* rising edge, the fast one of the ring, and the cross-coupled pmos pair
-* raises it when the other mid node falls on the other input's.
+* rising edge, and the cross-coupled pmos pair raises it when the other mid
+* node falls on the other input's, half a period later.
 .subckt outbuf vdd vss inp inn outp outn
 
 * input stages

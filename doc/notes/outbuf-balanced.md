@@ -4,7 +4,7 @@
 
 Each output buffer (analog/outbuf.spice) takes one node pair of the ring, p<k> on inp and p<k+4> on inn, and drives outp in phase with inp and outn in phase with inn. Four are placed, on (p0, p4) for CK_t and CK_c, (p2, p6) for DQS_t and DQS_c, (p1, p5) for the prescaler clock and a dummy, and (p3, p7) for two dummies.
 
-Each half is an input inverter into a mid node, followed by an output inverter. The two mid nodes are joined by a cross-coupled pmos pair, so that a mid node is pulled up as soon as the other mid node falls. The ring's rising edge is its fast one, because the pull-down is starved from vsn. A rising edge of inp pulls midp down through the input nmos, and the pmos pair then pulls midn up. A rising edge of inn does the same the other way round. Both edges of each output therefore follow the fast rising edge of one input, which keeps the duty cycle near 50% without a strong input pmos.
+Each half is an input inverter into a mid node, followed by an output inverter. The two mid nodes are joined by a cross-coupled pmos pair, so that a mid node is pulled up as soon as the other mid node falls. A rising edge of inp pulls midp down through the input nmos, and the pmos pair then pulls midn up. A rising edge of inn does the same the other way round. Both edges of each output therefore follow a rising edge of one input, and the two inputs rise half a period apart, which keeps the duty cycle near 50% without a strong input pmos.
 
 The table gives the sizes.
 
