@@ -11,7 +11,7 @@ The table gives the sizes.
 | Device | Function | W/L (um) | Reason |
 |---|---|---|---|
 | xmn1p, xmn1n | input nmos | 1.4/0.3 | sets the rising output edge and so the quadrature, and carries most of the input area |
-| xmp1p, xmp1n | input pmos | 1.1/0.15 | pulls the mid node up on the input's slow falling edge before the pmos pair does |
+| xmp1p, xmp1n | input pmos | 1.1/0.15 | starts pulling the mid node up on the input's falling edge, before the pmos pair does |
 | xmpc1, xmpc2 | cross-coupled pmos | 0.8/0.15 | raises a mid node after the other falls, and a wider pair would add its own mismatch to the rising edge |
 | xmn2p, xmn2n | output nmos | 3.6/0.15 | threshold below vdd/2 because the mid node rises later than it falls |
 | xmp2p, xmp2n | output pmos | 4.4/0.15 | drives the clock-tree input model; its mismatch is the second largest share of the rising edge |
