@@ -502,7 +502,7 @@ def test_missing_extracted_netlist_fails(tmp_path, monkeypatch, capsys):
 
 def test_netlist_without_ring_heading_fails(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt outbuf vdd vss in out\n.ends\n")
+    netlist.write_text(".subckt outbuf vdd vss inp inn outp outn\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(PhaseError, match="no ring_core heading"):
         phases_bench.netlist_label()
