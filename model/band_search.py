@@ -23,8 +23,8 @@ BAND_FIRST    = 8
 STEPS         = 4
 
 # reach from the preset in 1/UNIT of the preset frequency, as in the RTL
-REACH_DOWN = (20, 20, 20, 20, 20, 21, 21, 21, 20, 20, 20, 20, 20, 20, 24, 23)
-REACH_UP   = (28, 28, 28, 28, 28, 29, 29, 29, 28, 28, 28, 28, 27, 27, 28, 26)
+REACH_DOWN = (19, 19, 19, 19, 19, 19, 19, 20, 19, 19, 19, 19, 19, 19, 23, 23)
+REACH_UP   = (25, 25, 25, 26, 25, 26, 26, 26, 25, 25, 25, 25, 24, 23, 25, 24)
 
 
 class SearchError(RuntimeError):

@@ -36,25 +36,26 @@ def bands_around(target_11, target_12):
 # ----------------------------------------------------------------------------
 def test_known_band():
     # At M = 8, band 11 counts 60 and band 12 counts 68 in 64 cycles. Band 11
-    # keeps 656/16384 of its reach upward, band 12 336/16384 downward.
-    assert band_search.reach_score(60, 11) == 656
-    assert band_search.reach_score(68, 12) == 336
+    # keeps 476/16384 of its reach upward, band 12 268/16384 downward.
+    assert band_search.reach_score(60, 11) == 476
+    assert band_search.reach_score(68, 12) == 268
     assert band_search.search_bands(bands_around(750.0, 850.0), 8) == [11]
 
 
 def test_count_on_either_side_gives_both_bands():
-    # Band 12 counts 66.5: a reading of 66 keeps 808 and beats band 11,
-    # a reading of 67 keeps 572 and loses to it.
-    assert band_search.reach_score(66, 12) == 808
-    assert band_search.reach_score(67, 12) == 572
-    assert band_search.search_bands(bands_around(750.0, 831.25), 8) == [11, 12]
+    # Band 12 counts 67.5: a reading of 67 keeps 505 and beats band 11's
+    # 476, a reading of 68 keeps 268 and loses to it.
+    assert band_search.reach_score(67, 12) == 505
+    assert band_search.reach_score(68, 12) == 268
+    assert band_search.search_bands(bands_around(750.0, 843.75), 8) == [11, 12]
 
 
 def test_equal_count_errors_either_side():
-    # Bands 11 and 12 count 58 and 70: 6 counts slow keeps 88 upward, 6
-    # counts fast leaves band 12 136 short downward, so the slower band wins.
-    assert band_search.reach_score(58, 11) == 88
-    assert band_search.reach_score(70, 12) == -136
+    # Bands 11 and 12 count 58 and 70: 6 counts slow leaves band 11 86
+    # short upward, 6 counts fast leaves band 12 206 short downward, so the
+    # slower band wins.
+    assert band_search.reach_score(58, 11) == -86
+    assert band_search.reach_score(70, 12) == -206
     assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [11]
 
 
@@ -112,7 +113,7 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
 def test_corner_tables_known_bands(cases):
     table = run_logic_bench.read_table(cases / "ring_table_ff.csv")
     assert band_search.search_bands(table, 8) == [11]
-    assert band_search.search_bands(table, 4) == [2]
+    assert band_search.search_bands(table, 4) == [1]
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +218,7 @@ def test_preset_away_from_the_table_known_answer():
 
 
 def test_faster_preset_moves_the_search_down():
-    table = with_vp_points(bands_around(750.0, 831.25), 11, 0.25)
+    table = with_vp_points(bands_around(750.0, 843.75), 11, 0.25)
     assert band_search.search_bands(table, 8) == [11, 12]
     assert band_search.search_bands(table, 8, preset_vi=0.95, rest_vp=0.95) == [11]
     assert band_search.search_bands(table, 8, preset_vi=0.75, rest_vp=0.75) == [12]

@@ -879,7 +879,7 @@ def fake_ring(monkeypatch, table):
     return runs
 
 
-@pytest.mark.parametrize("corner, band", [("tt", 14), ("ss", 15), ("ff", 11)])
+@pytest.mark.parametrize("corner, band", [("tt", 13), ("ss", 14), ("ff", 11)])
 def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, band):
     import band_search
     table = corner_table(corner)
@@ -904,24 +904,24 @@ def geometric_table(slow_band, slow_error, step):
 
 
 def test_search_band_where_the_nearest_band_differs(monkeypatch, tmp_path):
-    # band 11 is 6.0% slow and band 12 4.7% fast: the weighted frequency
+    # band 11 is 4.7% slow and band 12 3.1% fast: the weighted frequency
     # error takes band 12, the search's reach margins take band 11
     import vco_sweep
-    table = geometric_table(11, 0.060, 1.047 / 0.940)
+    table = geometric_table(11, 0.046875, 1.03125 / 0.953125)
     assert vco_sweep.nearest_band(table, 800.0) == 12
     fake_ring(monkeypatch, table)
     assert loop_fit.search_band(tmp_path, 8)[:2] == (11, [11])
 
 
 def test_search_band_takes_the_lowest_of_two(monkeypatch, tmp_path):
-    # the ff table at the measured vmid: band 12 reads either side of a decision
+    # the ss table at the measured vmid: a count reads either side of a decision
     import band_search
-    table = corner_table("ff")
+    table = corner_table("ss")
     counts = band_search.preset_counts(table, 8, 0.845, 0.845)
-    assert band_search.end_bands(counts) == [11, 12]
+    assert band_search.end_bands(counts) == [14, 15]
     shifted = {(band, 0.85, REST): count * 800.0 / band_search.WINDOW_CYCLES for band, count in counts.items()}
     fake_ring(monkeypatch, shifted)
-    assert loop_fit.search_band(tmp_path, 8)[:2] == (11, [11, 12])
+    assert loop_fit.search_band(tmp_path, 8)[:2] == (14, [14, 15])
 
 
 def test_search_band_failed_point_fails(monkeypatch, tmp_path):

@@ -126,8 +126,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (560.29, 627.80, 718.06)
-    assert ratio == pytest.approx((647.28 - 613.97) / 0.2 / 627.80, rel=1e-9)
+    assert (f0, f1, f2) == (605.17, 674.05, 760.27)
+    assert ratio == pytest.approx((693.49 - 659.87) / 0.2 / 674.05, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):
