@@ -8,28 +8,31 @@
 
 * input stages
 * The rising output edges set the quadrature and follow the input nmos, so
-* most of the input area goes to it. The gate area is 7% below the old
-* single-ended input (1.1/0.3 and 2.0/0.15 um), to keep the top band.
-xmn1p  midp  inp   vss   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.3   ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmp1p  midp  inp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.1   l=0.15  ad=0.319 as=0.319 pd=2.78 ps=2.78
-xmn1n  midn  inn   vss   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.3   ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmp1n  midn  inn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.1   l=0.15  ad=0.319 as=0.319 pd=2.78 ps=2.78
+* most of the input area goes to it. Every device is twice the size first
+* chosen (1.4/0.3 and 1.1/0.15 um at the input), which took the buffer's
+* share of the quadrature error from 2.4 to 1.6 ps sigma on the extracted
+* ring at tt for 4% of the top band at ss.
+xmn1p  midp  inp   vss   vss  sky130_fd_pr__nfet_01v8  w=2.8   l=0.3   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp1p  midp  inp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=2.2   l=0.15  ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmn1n  midn  inn   vss   vss  sky130_fd_pr__nfet_01v8  w=2.8   l=0.3   ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmp1n  midn  inn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=2.2   l=0.15  ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * cross-coupled pmos pair
 * The pair raises a mid node as soon as the other one falls, so each output
 * edge follows the fast rising edge of one input and the duty cycle holds
 * near 50%. A wider pair fights the input nmos and its own mismatch then
 * enters the rising edge.
-xmpc1  midp  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
-xmpc2  midn  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmpc1  midp  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.6   l=0.15  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmpc2  midn  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.6   l=0.15  ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * output stages
 * The mid node rises later than it falls, so the nmos is strong for a
-* threshold below vdd/2 that centres the duty cycle.
-xmn2p  outp  midp  vss   vss  sky130_fd_pr__nfet_01v8  w=3.6   l=0.15  ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmp2p  outp  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.4   l=0.15  ad=1.276 as=1.276 pd=9.38 ps=9.38
-xmn2n  outn  midn  vss   vss  sky130_fd_pr__nfet_01v8  w=3.6   l=0.15  ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmp2n  outn  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.4   l=0.15  ad=1.276 as=1.276 pd=9.38 ps=9.38
+* threshold below vdd/2 that centres the duty cycle. At 7.2/8.8 um the duty
+* was 51.7% at tt without mismatch, at 8.8/7.2 um 50.4%.
+xmn2p  outp  midp  vss   vss  sky130_fd_pr__nfet_01v8  w=8.8   l=0.15  ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmp2p  outp  midp  vdd   vdd  sky130_fd_pr__pfet_01v8  w=7.2   l=0.15  ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmn2n  outn  midn  vss   vss  sky130_fd_pr__nfet_01v8  w=8.8   l=0.15  ad=2.552 as=2.552 pd=18.18 ps=18.18
+xmp2n  outn  midn  vdd   vdd  sky130_fd_pr__pfet_01v8  w=7.2   l=0.15  ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * wire loads
 cw_midp  midp  vss  1.0f

@@ -126,8 +126,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (605.17, 674.05, 760.27)
-    assert ratio == pytest.approx((693.49 - 659.87) / 0.2 / 674.05, rel=1e-9)
+    assert (f0, f1, f2) == (586.48, 653.49, 737.71)
+    assert ratio == pytest.approx((672.52 - 639.53) / 0.2 / 653.49, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):
