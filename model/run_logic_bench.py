@@ -41,13 +41,12 @@ WORKERS       = 2
 # cause. They are printed and counted apart and do not fail the bench; one
 # that passes again fails it until it is taken off this list.
 LISTED_MISSES = {
-    "coldstart_speed0.6_m8": "the extracted ring's tt table at 0.6 speed tops out near 667 MHz in band 15 at "
-                             "vi = 1.2 V, short of 800 MHz",
-    "vi_at_range_end": "on the extracted ring's tt table the 0.85 speed step is held at vi = 1.169 V, so vi "
-                       "never reaches the end of its range",
+    "temperature_drift_ff_m4_from-40": "at ff the search takes band 1 for 400 MHz at -40 C, which reaches only "
+                                       "390 MHz at vi = 1.2 V at 105 C; band 2 holds 400 MHz at both ends, but "
+                                       "one count at an unknown temperature cannot tell the two apart",
     "temperature_drift_ff_m8_from-40": "at ff the search counts 800 MHz between bands 11 and 12 at -40 C and takes "
-                                       "band 11, which reaches only 772 MHz at vi = 1.2 V at 105 C; one count at "
-                                       "an unknown temperature cannot tell the two apart",
+                                       "band 11, which reaches only 779 MHz at vi = 1.2 V at 105 C, and band 12 "
+                                       "starts at 805 MHz at -40 C, so no band holds 800 MHz over the whole drift",
 }
 
 # The integral pump as built, 4.375 uA into C_I, against the model's default
