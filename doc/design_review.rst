@@ -202,3 +202,16 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      | no phase margin.                             |          | bit alone. The LMS sign runs and the model's  | failed on the register block of commit dd65ae6. |
 |      |                                              |          | studies write the bit.                        |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R19  | On the extracted first ring the quadrature   | high     | Ring core at twice its devices and band       | Phases bench, 20 samples at tt, ss and ff on    |
+|      | error's mean and 3 sigma spanned -14.7 to    |          | capacitors, band switches widened to hold a   | the extracted ring (rows quadrature and         |
+|      | 10.4 ps at ss over 20 samples. The ring's    |          | closed switch's plate above -0.3 V. A vss     | duty_cycle): CI_QUAD. Ring share sigma 1.3 to   |
+|      | share had a sigma of 2.6 ps and a mean of    |          | track between every two node tracks and       | 1.4 ps, and under 0.1 ps without mismatch,      |
+|      | -1.4 to -2.2 ps from its edge tracks, the    |          | outside the bundle, and the stages in the     | buffers' share 1.5 to 1.9 ps (note "Output      |
+|      | single-ended buffers' share 2.3 to 3.1 ps.   |          | column order 0, 1, 3, 2, so every node has    | phases: quadrature error under mismatch",       |
+|      |                                              |          | the same neighbours. A balanced buffer on     | section 6). vco bench at every corner (project  |
+|      |                                              |          | each node pair p<k>, p<k+4>, with a           | row vco_switch_plate): CI_PLATE.                |
+|      |                                              |          | cross-coupled pmos pair, at twice its first   |                                                 |
+|      |                                              |          | sizes (notes "Ring core layout: symmetric     |                                                 |
+|      |                                              |          | node tracks" and "Output buffer: balanced     |                                                 |
+|      |                                              |          | buffer on a ring node pair").                 |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+

@@ -6,21 +6,21 @@ Each output buffer (analog/outbuf.spice) takes one node pair of the ring, p<k> o
 
 Each half is an input inverter into a mid node, followed by an output inverter. The two mid nodes are joined by a cross-coupled pmos pair, so that a mid node is pulled up as soon as the other mid node falls. A rising edge of inp pulls midp down through the input nmos, and the pmos pair then pulls midn up. A rising edge of inn does the same the other way round. Both edges of each output therefore follow a rising edge of one input, and the two inputs rise half a period apart, which keeps the duty cycle near 50% without a strong input pmos.
 
-The table gives the sizes.
+The table gives the sizes as built (commit 389b050) and as first chosen (commit f3a5b35). Every device is twice its first size, and the output stage's ratio was then turned to centre the duty cycle (section 3.5).
 
-| Device | Function | W/L (um) | Reason |
-|---|---|---|---|
-| xmn1p, xmn1n | input nmos | 1.4/0.3 | sets the rising output edge and so the quadrature, and carries most of the input area |
-| xmp1p, xmp1n | input pmos | 1.1/0.15 | starts pulling the mid node up on the input's falling edge, before the pmos pair does |
-| xmpc1, xmpc2 | cross-coupled pmos | 0.8/0.15 | raises a mid node after the other falls, and a wider pair would add its own mismatch to the rising edge |
-| xmn2p, xmn2n | output nmos | 3.6/0.15 | threshold below vdd/2 because the mid node rises later than it falls |
-| xmp2p, xmp2n | output pmos | 4.4/0.15 | drives the clock-tree input model; its mismatch is the second largest share of the rising edge |
+| Device | Function | W/L as built (um) | W/L first chosen (um) | Reason |
+|---|---|---|---|---|
+| xmn1p, xmn1n | input nmos | 2.8/0.3 | 1.4/0.3 | sets the rising output edge and so the quadrature, and carries most of the input area |
+| xmp1p, xmp1n | input pmos | 2.2/0.15 | 1.1/0.15 | starts pulling the mid node up on the input's falling edge, before the pmos pair does |
+| xmpc1, xmpc2 | cross-coupled pmos | 1.6/0.15 | 0.8/0.15 | raises a mid node after the other falls, and a wider pair would add its own mismatch to the rising edge |
+| xmn2p, xmn2n | output nmos | 8.8/0.15 | 3.6/0.15 | threshold below vdd/2 because the mid node rises later than it falls |
+| xmp2p, xmp2n | output pmos | 7.2/0.15 | 4.4/0.15 | drives the clock-tree input model; its mismatch is the second largest share of the rising edge |
 
-The input gate area on each ring node is 0.585 um2, 7% below the old single-ended buffer's 1.1/0.3 um nmos and 2.0/0.15 um pmos (0.63 um2).
+The input gate area on each ring node is 1.17 um2, against 0.63 um2 for the old single-ended buffer's 1.1/0.3 um nmos and 2.0/0.15 um pmos.
 
-## 2. Results
+## 2. Results at the first sizes
 
-The table gives the 20-sample phases runs of the final buffer (commit f3a5b35) on the schematic ring (`BELQ_RING_TABLES=/work/runs/buffer/tables signoff sim signoff/belq.toml phases --corner C --schematic --samples 20 -j 3`), with seeds 1 to 20. The ring tables were made for the scaled schematic ring with this buffer (`build/bin/python3 scripts/corner_tables.py --corner C --workdir /work/runs/buffer/tables_work --out /work/runs/buffer/tables`). The buffer share is quad_error_ps less ring_diff_quad_error_ps in each sample, that is, the outputs' rising edges against the crossings of the ring node pairs.
+The table gives the 20-sample phases runs of the buffer at its first sizes (commit f3a5b35) on the schematic ring (`BELQ_RING_TABLES=/work/runs/buffer/tables signoff sim signoff/belq.toml phases --corner C --schematic --samples 20 -j 3`), with seeds 1 to 20. The ring tables were made for the scaled schematic ring with this buffer (`build/bin/python3 scripts/corner_tables.py --corner C --workdir /work/runs/buffer/tables_work --out /work/runs/buffer/tables`). The buffer share is quad_error_ps less ring_diff_quad_error_ps in each sample, that is, the outputs' rising edges against the crossings of the ring node pairs.
 
 | Corner | Band, vi (V) | quad_error_ps mean (ps) | sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Ring share mean, sigma (ps) | Buffer share mean, sigma (ps) | duty_pct range (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -73,6 +73,20 @@ With the nmos 1.5/0.3, input pmos 1.2/0.15, pmos pair 0.42/0.15 and output 3.6/4
 
 Fix (commit f3a5b35). The cross-coupled pmos went from 0.42 to 0.8 um, which raises midp soon after midn falls. Without mismatch, from 0.6 to 0.8 um the duty moved from 51.5 to 50.8% at tt and from 52.4 to 51.4% at ss. The input devices went to 1.4/0.3 and 1.1/0.15 um, so that the ring is no slower than with the first balanced buffer. Section 2 gives the results.
 
+### 3.5 Twice the sizes, on the extracted ring
+
+On the extracted redrawn ring the buffer at its first sizes left a buffers' share with a sigma of 2.42 ps at tt, against a ring share of 1.33 ps, so mean and 3 sigma spanned -9.26 to 8.29 ps (`signoff sim signoff/belq.toml phases --corner tt --samples 20`, commit 1e546fb). Doubling every device halves each one's mismatch variance, at the cost of the larger input load, which the redrawn ring's top band could spare (984.1 MHz at ss with the first sizes in the ring bench, 942.8 MHz with twice them). With twice the sizes the buffers' share fell to 1.56 ps at tt and mean and 3 sigma spanned -6.91 to 6.28 ps.
+
+The doubled output stage (7.2/8.8 um) put the duty cycle between 51.68 and 52.27% at tt. Without mismatch it was 51.69% at tt and 51.19% at ff, 51.09 and 50.70% at 8.0/8.0 um, and 50.44 and 50.16% at 8.8/7.2 um (`signoff sim signoff/belq.toml phases --corner tt,ss,ff --samples 0`, the ss runs of which needed the ring tables remade for the slower ring). The output stage is 8.8/7.2 um (commit 389b050).
+
+The table gives the 20-sample runs of the buffer as built on the extracted ring (`signoff sim signoff/belq.toml phases --corner tt,ss,ff --samples 20`, commit 389b050).
+
+| Corner | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Ring share mean, sigma (ps) | Buffer share mean, sigma (ps) | duty_pct range (%) | ck_cross_ps mean (ps) |
+|---|---|---|---|---|---|---|
+| tt | -6.95 | 6.37 | -0.02, 1.32 | -0.26, 1.61 | 50.44 to 51.00 | 5.16 |
+| ss | -8.17 | 7.29 | -0.11, 1.41 | -0.33, 1.92 | 51.44 to 52.13 | 17.67 |
+| ff | -6.32 | 5.75 | -0.02, 1.28 | -0.27, 1.45 | 50.14 to 50.64 | 1.89 |
+
 ## 4. What remains
 
-The buffer share's sigma stays at 1.7 to 2.6 ps against the aim of 1.5 ps. On the final buffer the rising edge follows the own input nmos (1.1 to 1.3 ps a sigma at tt and ss by the gate offset study), the output pmos (0.9 to 1.1 ps) and the cross-coupled pmos (0.6 to 0.7 ps). Every change tried moved these three against each other and against the duty cycle, within the study deck's uncertainty. Halving the share needs an input stage that weighs both nodes of the pair at their crossing, which the designs here did not achieve without a bias, and the buffer has no bias port. The figures are on the schematic ring. The extracted ring, the ring bench's top band at ss after extraction and the ss duty against the aim remain to be run.
+The buffers' share is now the larger one, with a sigma of 1.5 to 1.9 ps on the extracted ring against the ring's 1.3 to 1.4 ps. The rising edge follows the own input nmos, the output pmos and the cross-coupled pmos, as in section 3.3, and a further halving would need the buffer to weigh both nodes of the pair at their crossing, which the designs here did not achieve without a bias. At ss mean and 3 sigma reach -8.17 ps, beyond the design review's aim of 8 ps and within the specification's 10 ps. The duty cycle at ss lies up to 0.6% above the aim of 48.5 to 51.5%, and within 47 to 53%.

@@ -52,3 +52,28 @@ The table gives the 20-sample runs with the bench and buffer of commit 89d257f o
 ## 5. What remains
 
 The specification's 10 ps is not met after the three attempts above (sections 2, 3 and 4). The buffers' share is now about the ring's own, and on the extracted ring the two add to a sigma of 3.6 to 4.2 ps. The ring's share alone, with a mean of -1.4 to -2.1 ps, would take mean less 3 sigma to -9.1 to -9.9 ps. Most of that mean comes from the layout: without mismatch the extracted ring runs p0 to p2 1.4, 2.2 and 1.5 ps short of a quarter at tt, ss and ff (phases bench on the extracted cell netlist with mismatch off). The ring's devices are at the minimum length of 0.15 um, and its ties and smallest band switches are 0.42 um wide. Quadrature within 10 ps at 3 sigma needs the ring's own share brought down as well as the buffers', by larger ring devices or a buffer that takes both p<k> and p<k+4> and switches at their crossing, which the buffer's one input does not allow.
+
+## 6. Scaled ring, symmetric tracks and balanced buffer
+
+The ring core was then scaled by two (every ring, latch, starving and switch device and every band capacitor), redrawn with a vss track between every two node tracks and outside the bundle (note "Ring core layout: symmetric node tracks"), and each pair of single-ended buffers was replaced by a balanced buffer on p<k> and p<k+4> (note "Output buffer: balanced buffer on a ring node pair"). With the balanced buffer the ring's share is measured where the buffer switches, at the crossings of p0 with p4 and of p2 with p6 (ring_diff_quad_error_ps). The buffers' share is the output figure less that one in each sample. The first step's ring share is the single-ended one of section 4.
+
+The table gives each step's 20-sample run, seeds 1 to 20. Steps 2 and 3 ran on the scaled schematic ring with ring tables made for it, and steps 4 to 6 on the extracted redrawn ring with the committed ring tables (`signoff sim signoff/belq.toml phases --corner C --samples 20`). Step 5 ran on the tables of step 4, with each sample's vi trimmed once to 800 MHz.
+
+| Step | Commit | Netlist | Corner | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Ring share mean, sigma (ps) | Buffer share mean, sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1. first ring, single-ended buffers | 89d257f | extracted | tt | -1.95 | 3.85 | -13.49 | 9.58 | -1.4 (no mismatch), 2.62 | not kept, 2.59 |
+| 1. first ring, single-ended buffers | 89d257f | extracted | ss | -2.13 | 4.19 | -14.69 | 10.44 | -2.2 (no mismatch), 2.60 | not kept, 3.08 |
+| 1. first ring, single-ended buffers | 89d257f | extracted | ff | -1.58 | 3.61 | -12.42 | 9.27 | -1.5 (no mismatch), 2.58 | not kept, 2.27 |
+| 2. ring x2, first balanced buffer | 8553e58 | schematic | tt | 0.66 | 3.41 | -9.57 | 10.89 | not kept, 2.08 | not kept, 2.85 |
+| 3. balanced buffer with a cross-coupled pmos pair | f3a5b35 | schematic | tt | 0.05 | 2.58 | -7.70 | 7.80 | -0.63, 2.08 | 0.68, 2.07 |
+| 3. balanced buffer with a cross-coupled pmos pair | f3a5b35 | schematic | ss | 0.27 | 3.02 | -8.79 | 9.33 | -0.56, 2.22 | 0.83, 2.57 |
+| 3. balanced buffer with a cross-coupled pmos pair | f3a5b35 | schematic | ff | -0.02 | 2.27 | -6.83 | 6.80 | -0.57, 1.91 | 0.56, 1.74 |
+| 4. redrawn ring, same buffer | 1e546fb | extracted | tt | -0.48 | 2.93 | -9.26 | 8.29 | -0.04, 1.33 | -0.44, 2.42 |
+| 5. buffer at twice its sizes, output 7.2/8.8 um | 1e546fb with the buffer of step 5 | extracted | tt | -0.32 | 2.20 | -6.91 | 6.28 | -0.02, 1.32 | -0.29, 1.56 |
+| 6. output stage 8.8/7.2 um | 389b050 | extracted | tt | -0.29 | 2.22 | -6.95 | 6.37 | -0.02, 1.32 | -0.26, 1.61 |
+| 6. output stage 8.8/7.2 um | 389b050 | extracted | ss | -0.44 | 2.58 | -8.17 | 7.29 | -0.11, 1.41 | -0.33, 1.92 |
+| 6. output stage 8.8/7.2 um | 389b050 | extracted | ff | -0.28 | 2.01 | -6.32 | 5.75 | -0.02, 1.28 | -0.27, 1.45 |
+
+The redrawn ring halved the ring's share, from a sigma of 2.6 to 1.3 to 1.4 ps on the extracted ring, and without mismatch its share is under 0.1 ps at every corner. On the same extracted ring the balanced buffer at its first sizes left a buffers' share of 2.4 ps, the larger one, and at twice those sizes it is 1.5 to 1.9 ps. The input gates then load each ring node more, and the top band at ss fell from 984.1 to 942.8 MHz in the ring bench. The quadrature row is met at every corner, with mean and 3 sigma within 8 ps at tt and ff and from -8.17 to 7.29 ps at ss. The single-ended ring share at p0 and p2 has a sigma of 1.54, 1.71 and 1.44 ps at tt, ss and ff in step 6.
+
+The output stage ratio moves the duty cycle and not the quadrature. At 7.2/8.8 um the duty cycle of step 5 lay between 51.68 and 52.27% at tt, and without mismatch at 51.7% at tt and 51.2% at ff. At 8.8/7.2 um it lies between 50.44 and 51.00% at tt, 51.44 and 52.13% at ss and 50.14 and 50.64% at ff (step 6).
