@@ -5,7 +5,7 @@ BELQ quadrature clock PLL datasheet
 1. Description
 ==============
 
-BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 2M, with M from 4 to 8, and delivers four phases at 400 to 800 MHz in 100 MHz steps: CK_t and CK_c at 0 and 180 degrees, DQS_t and DQS_c at 90 and 270 degrees. The phases come straight from the nodes of a four-stage pseudo-differential ring with cross-coupled latches and 16 switched-capacitor bands.
+BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 2M, with M from 4 to 8, and delivers four phases at 400 to 800 MHz in 100 MHz steps: CK_t and CK_c at 0 and 180 degrees, DQS_t and DQS_c at 90 and 270 degrees. The phases come straight from the nodes of a four-stage pseudo-differential ring with cross-coupled latches and 16 switched-capacitor bands, through a balanced buffer on each pair of complementary nodes that switches where the two cross.
 
 The loop is a dual-path charge-pump PLL. An integral pump charges C_I (vi), and a proportional pump with a 5-bit current DAC drives R_p and C_p about vmid (vp). Its bandwidth is trimmed to 2 MHz at start-up by a sign-sign LMS, which correlates the sign of a bang-bang sampler with a pseudo-random dither of the modulus and steps the proportional code. The logic also runs the start-up sequence, searches the band by counting cycles, detects lock and loss of lock, watches the reference from the feedback clock, and holds the registers.
 
@@ -16,7 +16,7 @@ The block diagram shows the signal path. The logic's outputs reach the analog bl
     ref_in --> ref_buffer --+--------------> PFD --up/dn--+--> cp_int ---> vi (C_I) ------+
     (50 ohm)                |                 ^           +--> cp_prop --> vp (R_p, C_p) -+
                             +--> bbpd --bb--+ | fb                       ^ pcode[4:0]     v
-                                            v |                          |           ring_core --> outbuf x8 --> ck_t ck_c dqs_t dqs_c
+                                            v |                          |           ring_core --> outbuf x4 --> ck_t ck_c dqs_t dqs_c
        reg port <--> belq_logic <-----------+ | <--fb--+                 |           band[3:0]       |
                                              -+- mod[3:0] --> counter <-- prescaler (/2) <-----------+
                      band, pcode, preset, enables --> analog (through buf_2 cells)

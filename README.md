@@ -6,7 +6,7 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
  ref_in ─► ref_buffer ─┬──────────────► PFD ──up/dn──┬─► cp_int ──► vi (C_I) ──────┐
  (50 ohm)              │                 ▲           └─► cp_prop ─► vp (R_p‖C_p) ──┤
                        └─► bbpd ──bb──┐  │ fb                      ▲ pcode[4:0]    ▼
-                                      ▼  │                         │          ring_core ─► outbuf x8 ─► ck_t ck_c dqs_t dqs_c
+                                      ▼  │                         │          ring_core ─► outbuf x4 ─► ck_t ck_c dqs_t dqs_c
    reg port ◄──► belq_logic ◄─────────┘  │ ◄──fb──┐                │          band[3:0]      │
                                         ─┴─ mod[3:0] ─► counter ◄─ prescaler (/2) ◄──────────┘
                  band, pcode, preset, enables ─► analog (through buf_2 cells)
