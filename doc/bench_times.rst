@@ -5,32 +5,32 @@ BELQ bench run times
 1. CPU time of each bench
 =========================
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit 8c37272 (``.ci/run`` with an empty HOME, 26 minutes 0 seconds of wall time on 8 cores, 120.3 CPU minutes for the whole run with the unit tests, the builds and the planted faults). The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) took about 2 minutes beside it.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit b3f1773 (``.ci/run`` with an empty HOME, 41 minutes 15 seconds of wall time on 8 cores), the scaled ring core with its balanced buffers. The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) ran beside it.
 
 +--------------+--------------------+--------------------+--------------------+------------------+
 | Bench        | tt                 | ss                 | ff                 | Budget a corner  |
 +==============+====================+====================+====================+==================+
-| flow         | 17.0               | no corner          | no corner          | 10               |
+| flow         | 23.5               | no corner          | no corner          | 10               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| logic        | 0.6                | no corner          | no corner          | 1                |
+| logic        | 0.9                | no corner          | no corner          | 1                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| loop         | 18.0               | 9.6                | 11.6               | 20               |
+| loop         | 26.1               | 14.6               | 18.4               | 20               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| model        | 5.0                | 4.9                | 5.4                | 7                |
+| model        | 7.4                | 7.2                | 12.1               | 7                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| phases       | 5.4 (20 samples)   | 4.9 (20 samples)   | 5.9 (20 samples)   | 0.5 a sample     |
+| phases       | 9.5 (20 samples)   | 8.5 (20 samples)   | 13.0 (20 samples)  | 0.5 a sample     |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| vco          | 1.1                | 1.7                | 2.1                | 3                |
+| vco          | 2.1                | 3.0                | 6.5                | 3                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| All benches  | 93.3               |                    |                    | 130 in all       |
+| All benches  | 152.8              |                    |                    | 130 in all       |
 +--------------+--------------------+--------------------+--------------------+------------------+
 
-The benches took 93.3 CPU minutes in all. The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 20.7 CPU minutes more: the model bench at three corners 14.1, the vco bench at three corners 5.7 and the logic bench 0.8.
+The benches took 152.8 CPU minutes in all. The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 33.3 CPU minutes more: the model bench at three corners 22.4, the vco bench at three corners 9.9 and the logic bench 0.9.
 
 2. Against the plan
 ===================
 
-The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run above every budget is met except the flow's, which took 17.0 CPU minutes, and the pending list holds it under budget:cpu:flow. The table gives where each bench's time goes.
+The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run above the flow (23.5), the loop bench at tt (26.1), the model bench at ff (12.1), the phases bench at ff (0.65 a sample), the vco bench at ff (6.5), the benches together (152.8) and the run (41 minutes 15 seconds) miss their budgets, and the pending list holds each under budget:cpu and budget:wall keys. The host of that run is slow: on it the first ring's vco bench at ss took 2.33 CPU minutes and its phases samples at ss 0.46 to 0.50 (``signoff sim`` at commit 0634879), against 1.7 and about 0.25 in the first ring's CI run of commit 8c37272 below. The first ring's CI runs of commits e3b26f6 and eef707c, on a loaded host, took 159.0 and 155.0 CPU minutes with the same pattern (section 3), and the scaled ring's benches are within 10% of them except the model and vco benches at ff. The table gives where each bench's time goes.
 
 +--------+------------+---------------------------------------------------------------------------------------------+
 | Bench  | Budget     | Where the time goes (from each bench's own figures)                                         |
@@ -56,12 +56,32 @@ The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the l
 | logic  | 1          | the Verilator build of the model and logic, then 104 short cases in parallel                |
 +--------+------------+---------------------------------------------------------------------------------------------+
 
-Each bench's ``minutes`` in signoff/belq.toml is its time-out in wall minutes, at least twice its CPU time with ``signoff sim``: loop 52 against 25.4 at tt, model 18 against 8.7, vco 8 against 3.8 and phases 2 a sample against 0.61 for a sample with its second settling run (each alone on a shared host, before commit 71d7366), logic 6 against 1.1 in the run above, and flow 45 against 22.2 (``signoff sim signoff/belq.toml flow --corner tt`` at commit 2da76a3, beside a sign-off run of the IP).
+Each bench's ``minutes`` in signoff/belq.toml is its time-out in wall minutes, at least twice its CPU time with ``signoff sim``: loop 52 against 25.4 at tt, model 18 against 8.7, vco 12 against 3.6 for the scaled ring at ss on a quiet host (8 until the bench at ff ran past it beside other runs in the CI run of commit 3b0f693) and phases 2 a sample against 0.61 for a sample with its second settling run (each alone on a shared host, before commit 71d7366), logic 6 against 1.1 in the run above, and flow 45 against 22.2 (``signoff sim signoff/belq.toml flow --corner tt`` at commit 2da76a3, beside a sign-off run of the IP).
 
 3. Earlier runs
 ===============
 
-The CPU time of the same benches follows the load of the host. The clean-clone CI runs of commits e3b26f6 and eef707c, with the benches and circuits of the run above, took 44 minutes 10 seconds and 43 minutes 34 seconds on 8 cores, and every bench missed its budget at one corner or more. The vco bench at tt, run alone between them (``signoff sim signoff/belq.toml vco --corner tt``, commit e3b26f6), took 1.94 CPU minutes, where it took 1.1 in the run above beside the other benches. The table gives their CPU minutes at tt, ss and ff.
+The clean-clone CI run of commit 8c37272, on the first ring with its single-ended buffers, took 26 minutes 0 seconds on 8 cores and 120.3 CPU minutes for the whole run with the unit tests, the builds and the planted faults. The table gives its benches' CPU minutes, 93.3 in all, with 20.7 more for the faults' reruns.
+
++--------------+--------------------+--------------------+--------------------+------------------+
+| Bench        | tt                 | ss                 | ff                 | Budget a corner  |
++==============+====================+====================+====================+==================+
+| flow         | 17.0               | no corner          | no corner          | 10               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| logic        | 0.6                | no corner          | no corner          | 1                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| loop         | 18.0               | 9.6                | 11.6               | 20               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| model        | 5.0                | 4.9                | 5.4                | 7                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| phases       | 5.4 (20 samples)   | 4.9 (20 samples)   | 5.9 (20 samples)   | 0.5 a sample     |
++--------------+--------------------+--------------------+--------------------+------------------+
+| vco          | 1.1                | 1.7                | 2.1                | 3                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| All benches  | 93.3               |                    |                    | 130 in all       |
++--------------+--------------------+--------------------+--------------------+------------------+
+
+The CPU time of the same benches follows the load of the host. The clean-clone CI runs of commits e3b26f6 and eef707c, with the benches and circuits of the run of commit 8c37272, took 44 minutes 10 seconds and 43 minutes 34 seconds on 8 cores, and every bench missed its budget at one corner or more. The vco bench at tt, run alone between them (``signoff sim signoff/belq.toml vco --corner tt``, commit e3b26f6), took 1.94 CPU minutes, where it took 1.1 in the run of commit 8c37272 beside the other benches. The table gives their CPU minutes at tt, ss and ff.
 
 +--------+---------------------------+---------------------------+
 | Bench  | Commit e3b26f6            | Commit eef707c            |

@@ -156,44 +156,58 @@ A write to MODULUS with a value outside 4 to 8 is refused and sets STATUS.error,
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from the clean-clone CI run of commit 8c37272 (``.ci/run`` with an empty HOME, 26 minutes 0 seconds on 8 cores), copied from the run's spec/values.csv and the benches' command logs under build/signoff. The conditions are the sign-off corners: tt at 1.8 V and 27 C, ss at 1.71 V and 105 C with resistors and capacitors high, and ff at 1.89 V and -40 C with them low. The ring core is simulated as extracted from its layout (capacitance only), and the other blocks from their hand-written schematics with junction areas and estimated wire loads. Limits are the specification's, and rows marked as project rows are the project's own. The table gives every row at each corner.
+Every figure in this section comes from the clean-clone CI run of commit b3f1773 (``.ci/run`` with an empty HOME, 41 minutes 15 seconds on 8 cores, in which both sign-off configurations ended SIGNOFF PASS), copied from the run's spec/values.csv and the benches' command logs under build/signoff. The conditions are the sign-off corners: tt at 1.8 V and 27 C, ss at 1.71 V and 105 C with resistors and capacitors high, and ff at 1.89 V and -40 C with them low. The ring core is simulated as extracted from its layout (capacitance only), and the other blocks from their hand-written schematics with junction areas and estimated wire loads. Limits are the specification's, and rows marked as project rows are the project's own. The table gives every row at each corner.
 
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
 | Row                  | Parameter                | tt           | ss           | ff           | Limit            | Run                    | Netlist                |
 +======================+==========================+==============+==============+==============+==================+========================+========================+
-| range_low            | Slowest band at vi = 0.5 | 228.4 MHz    | 163.0 MHz    | 328.2 MHz    | at most 400 MHz  | vco bench              | extracted ring core,   |
+| range_low            | Slowest band at vi = 0.5 | 235.6 MHz    | 170.7 MHz    | 337.4 MHz    | at most 400 MHz  | vco bench              | extracted ring core,   |
 |                      | V                        |              |              |              |                  |                        | other blocks schematic |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| range_high           | Fastest band at vi = 1.2 | 1111.0 MHz   | 867.9 MHz    | 1437.5 MHz   | at least 800 MHz | vco bench              | extracted ring core,   |
+| range_high           | Fastest band at vi = 1.2 | 1200.5 MHz   | 944.7 MHz    | 1587.0 MHz   | at least 800 MHz | vco bench              | extracted ring core,   |
 |                      | V                        |              |              |              |                  |                        | other blocks schematic |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| band_overlap         | Overlap of adjacent      | 39.1%        | 28.3%        | 47.6%        | at least 10%     | vco bench              | extracted ring core,   |
+| band_overlap         | Overlap of adjacent      | 30.3%        | 20.7%        | 39.8%        | at least 10%     | vco bench              | extracted ring core,   |
 |                      | bands, worst pair        |              |              |              |                  |                        | other blocks schematic |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| vco_start_state      | Band frequency after two | not judged   | 0.006%       | 0.010%       | at most 0.1% at  | vco bench              | extracted ring core,   |
+| vco_start_state      | Band frequency after two | not judged   | 0.007%       | 0.019%       | at most 0.1% at  | vco bench              | extracted ring core,   |
 |                      | start states, 100 ns     |              |              |              | ss and ff        |                        | other blocks schematic |
 |                      |                          |              |              |              | (project row)    |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| ring_range_high      | Ring core alone, band 15 | 1109.8 MHz   | 867.2 MHz    | 1435.2 MHz   | at least 800 MHz | ring bench             | extracted ring core    |
-|                      | at vi = 1.2 V, eight     |              |              |              |                  |                        |                        |
-|                      | output buffers           |              |              |              |                  |                        |                        |
+| vco_switch_plate     | Lowest plate of a closed | -0.210 V     | -0.228 V     | -0.210 V     | at least -0.3 V  | vco bench              | extracted ring core,   |
+|                      | band switch, top of vi   |              |              |              | (project row)    |                        | other blocks schematic |
+|                      | in every band            |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| ring_range_margin    | Same, slow corner margin | not judged   | 867.2 MHz    | not judged   | at least 840 MHz | ring bench             | extracted ring core    |
+| ring_range_high      | Ring core alone, band 15 | 1197.1 MHz   | 942.8 MHz    | 1580.8 MHz   | at least 800 MHz | ring bench             | extracted ring core    |
+|                      | at vi = 1.2 V, four      |              |              |              |                  |                        |                        |
+|                      | balanced output buffers  |              |              |              |                  |                        |                        |
++----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
+| ring_range_margin    | Same, slow corner margin | not judged   | 942.8 MHz    | not judged   | at least 840 MHz | ring bench             | extracted ring core    |
 |                      |                          |              |              |              | at ss (project   |                        |                        |
 |                      |                          |              |              |              | row)             |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| quadrature           | Quadrature error at 800  | -13.5 to 9.6 | -14.7 to     | -12.2 to 8.9 | within 10 ps     | phases bench, 20       | extracted ring core,   |
-|                      | MHz, mean and 3 sigma of | ps           | 10.4 ps      | ps           | (missed)         | mismatch samples       | other blocks schematic |
+| quadrature           | Quadrature error at 800  | -6.9 to 6.4  | -8.2 to 7.3  | -6.3 to 5.7  | within 10 ps     | phases bench, 20       | extracted ring core,   |
+|                      | MHz, mean and 3 sigma of | ps           | ps           | ps           |                  | mismatch samples       | other blocks schematic |
 |                      | 20 samples               |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| duty_cycle           | Duty cycle at 800 MHz,   | 49.3 to      | 48.6 to      | 48.8 to      | 47 to 53%        | phases bench, 20       | extracted ring core,   |
-|                      | every output and sample  | 51.3%        | 49.6%        | 49.6%        |                  | mismatch samples       | other blocks schematic |
+| duty_cycle           | Duty cycle at 800 MHz,   | 50.4 to      | 51.4 to      | 50.1 to      | 47 to 53%        | phases bench, 20       | extracted ring core,   |
+|                      | every output and sample  | 51.0%        | 52.1%        | 50.6%        |                  | mismatch samples       | other blocks schematic |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| lock_typical,        | Lock residual, peak to   | 0.93 ps      | 5.95 ps      | 3.63 ps      | at most 20 ps    | loop bench, settling   | schematics with an     |
+| no row               | Differential quadrature  | -6.8 to 6.6  | -8.4 to 7.8  | -6.0 to 5.7  | none             | phases bench, 20       | extracted ring core,   |
+|                      | error, CK_t/CK_c         | ps           | ps           | ps           |                  | mismatch samples       | other blocks schematic |
+|                      | crossing to DQS_t/DQS_c  |              |              |              |                  |                        |                        |
+|                      | crossing less a quarter  |              |              |              |                  |                        |                        |
+|                      | period, mean and 3 sigma |              |              |              |                  |                        |                        |
++----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
+| no row               | CK crossing offset, CK_c | 1.2 to 9.1   | 12.7 to 22.6 | -1.4 to 5.2  | none             | phases bench, 20       | extracted ring core,   |
+|                      | fall less CK_t rise,     | ps           | ps           | ps           |                  | mismatch samples       | other blocks schematic |
+|                      | mean and 3 sigma         |              |              |              |                  |                        |                        |
++----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
+| lock_typical,        | Lock residual, peak to   | 0.46 ps      | 0.88 ps      | 1.65 ps      | at most 20 ps    | loop bench, settling   | schematics with an     |
 | lock_corners         | peak over the last 16    |              |              |              |                  | run                    | oscillator fitted to   |
 |                      | cycles                   |              |              |              |                  |                        | the extracted ring     |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| static_phase         | Static phase error       | 8.63 ps      | -8.11 ps     | -1.48 ps     | within 50 ps     | loop bench, settling   | schematics with an     |
+| static_phase         | Static phase error       | -6.40 ps     | -1.86 ps     | 8.69 ps      | within 50 ps     | loop bench, settling   | schematics with an     |
 |                      |                          |              |              |              |                  | run                    | oscillator fitted to   |
 |                      |                          |              |              |              |                  |                        | the extracted ring     |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
@@ -206,19 +220,19 @@ Every figure in this section comes from the clean-clone CI run of commit 8c37272
 | runt_free            | Runt pulses after lock   | 0            | 0            | 0            | 0                | loop bench, whole      | extracted ring core,   |
 |                      |                          |              |              |              |                  | transistor loop        | other blocks schematic |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| power                | Power at 800 MHz,        | 2.87 mW      | 2.47 mW (not | 3.81 mW (not | at most 14 mW at | loop bench, whole      | extracted ring core,   |
+| power                | Power at 800 MHz,        | 5.27 mW      | 3.92 mW (not | 6.43 mW (not | at most 14 mW at | loop bench, whole      | extracted ring core,   |
 |                      | outputs on their loads,  |              | judged)      | judged)      | tt               | transistor loop        | other blocks schematic |
 |                      | logic not included       |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| model_agreement      | Step response, RMS       | 4.12%        | 6.45%        | 3.64%        | at most 20%      | loop bench, whole      | extracted ring core,   |
+| model_agreement      | Step response, RMS       | 2.68%        | 7.30%        | 2.57%        | at most 20%      | loop bench, whole      | extracted ring core,   |
 |                      | difference over ten      |              |              |              |                  | transistor loop        | other blocks           |
 |                      | cycles                   |              |              |              |                  | against the model      | schematic; model       |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| model_step_time      | Step response, 37% time  | 0.92         | 0.88         | 0.92         | 0.8 to 1.2       | same                   | extracted ring core,   |
+| model_step_time      | Step response, 37% time  | 0.93         | 0.90         | 0.95         | 0.8 to 1.2       | same                   | extracted ring core,   |
 |                      | ratio                    |              |              |              | (project row)    |                        | other blocks           |
 |                      |                          |              |              |              |                  |                        | schematic; model       |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| loop_frequency_error | Ring frequency error at  | -27 ppm      | -46 ppm      | -60 ppm      | within 200 ppm   | loop bench, whole      | extracted ring core,   |
+| loop_frequency_error | Ring frequency error at  | -18 ppm      | 19 ppm       | -5 ppm       | within 200 ppm   | loop bench, whole      | extracted ring core,   |
 |                      | the start of the whole   |              |              |              | (project row)    | transistor loop        | other blocks schematic |
 |                      | run                      |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
@@ -226,30 +240,30 @@ Every figure in this section comes from the clean-clone CI run of commit 8c37272
 |                      | step toward the null     |              |              |              | row)             | form with dither and   | oscillator fitted to   |
 |                      |                          |              |              |              |                  | LMS                    | the extracted ring     |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| ref_spur             | Reference spur at f_out  | -68.2 dBc    | -77.5 dBc    | -90.1 dBc    | at most -35 dBc  | loop bench, settling   | schematics; Kv fitted  |
+| ref_spur             | Reference spur at f_out  | -81.6 dBc    | -78.6 dBc    | -67.1 dBc    | at most -35 dBc  | loop bench, settling   | schematics; Kv fitted  |
 |                      | +- 50 MHz, dither off    |              |              |              | (stretch)        | run, vi and vp ripple  | on the extracted ring  |
 |                      |                          |              |              |              |                  | at 50 MHz times Kv     |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| bandwidth_n8         | Bandwidth after trim, N  | 2.095 MHz    | 2.160 MHz    | 1.639 MHz    | 1.6 to 2.4 MHz   | model bench            | model fitted at the    |
+| bandwidth_n8         | Bandwidth after trim, N  | 2.066 MHz    | 2.225 MHz    | 1.627 MHz    | 1.6 to 2.4 MHz   | model bench            | model fitted at the    |
 |                      | = 8, every band the      |              |              |              |                  |                        | corner                 |
 |                      | search can take          |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| bandwidth_n16        | Bandwidth after trim, N  | 2.086 MHz    | 2.084 MHz    | 1.607 MHz    | 1.6 to 2.4 MHz   | model bench            | model fitted at the    |
+| bandwidth_n16        | Bandwidth after trim, N  | 1.659 MHz    | 2.292 MHz    | 1.782 MHz    | 1.6 to 2.4 MHz   | model bench            | model fitted at the    |
 |                      | = 16, every band the     |              |              |              |                  |                        | corner                 |
 |                      | search can take          |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| bandwidth_n8_tight,  | Bandwidth within 10% of  | met          | met          | missed       | 1.8 to 2.2 MHz   | model bench            | model fitted at the    |
-| bandwidth_n16_tight  | 2 MHz                    |              |              |              | (stretch)        |                        | corner                 |
+| bandwidth_n8_tight,  | Bandwidth within 10% of  | met, missed  | missed,      | missed,      | 1.8 to 2.2 MHz   | model bench            | model fitted at the    |
+| bandwidth_n16_tight  | 2 MHz                    |              | missed       | missed       | (stretch)        |                        | corner                 |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
 | model_null_n8,       | Calibration null         | 1, 1         | 1, 1         | 1, 1         | exactly 1        | model bench            | model fitted at the    |
 | model_null_n16       | crossings                |              |              |              | (project rows)   |                        | corner                 |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| jitter_n8            | Random jitter 100 kHz to | 5.20 ps      | 6.59 ps      | 5.03 ps      | at most 15 ps    | model bench, from      | noise of the extracted |
+| jitter_n8            | Random jitter 100 kHz to | 4.23 ps      | 4.34 ps      | 3.91 ps      | at most 15 ps    | model bench, from      | noise of the extracted |
 |                      | 25 MHz, N = 8, estimate  |              |              |              |                  | simulated              | ring core and          |
 |                      |                          |              |              |              |                  | sensitivities and      | schematic blocks,      |
 |                      |                          |              |              |              |                  | device noise           | model loop             |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
-| jitter_n16           | Random jitter 100 kHz to | 5.19 ps      | 5.06 ps      | 4.25 ps      | at most 15 ps    | same                   | same                   |
+| jitter_n16           | Random jitter 100 kHz to | 3.68 ps      | 4.32 ps      | 4.01 ps      | at most 15 ps    | same                   | same                   |
 |                      | 25 MHz, N = 16, estimate |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
 | lock_time            | Reset release to lock, M | 31.85 us     | 31.85 us     | 31.85 us     | at most 40 us    | model bench, cold      | model with the RTL     |
@@ -280,7 +294,7 @@ Every figure in this section comes from the clean-clone CI run of commit 8c37272
 |                      | detailed router          |              |              |              |                  |                        |                        |
 +----------------------+--------------------------+--------------+--------------+--------------+------------------+------------------------+------------------------+
 
-The quadrature row is missed at every corner (section 11). The stretch rows of the bandwidth are missed at ff, where the trimmed bandwidth is 1.64 MHz at N = 8 and 1.61 MHz at N = 16, and met at tt and ss. The band that each corner's figures use is the one that the logic's band search takes, replayed on the ring measured at that corner.
+Every binding row is met at every corner. The quadrature row is met with mean and 3 sigma from -8.2 to 7.3 ps at ss, its worst corner, after the ring core was scaled by two and redrawn with equal neighbours on every node track and a balanced buffer was placed on each node pair (design review R19). Of each sample's error the ring's share, taken at the crossings of p0 with p4 and of p2 with p6, has a sigma of 1.28 to 1.41 ps, and the buffers' share 1.45 to 1.92 ps (note "Output phases: quadrature error under mismatch", section 6). The two rows without a limit give the error as a DRAM interface times it, from the differential crossings of the outputs, and the offset of the CK crossing from the CK_t rise, which follows the duty cycle. The stretch rows of the bandwidth are missed at some corners (section 11.1). The band that each corner's figures use is the one that the logic's band search takes, replayed on the ring measured at that corner.
 
 6. Plots
 ========
@@ -289,7 +303,7 @@ The plots below show the tuning curves, the lock transient, the phase noise by s
 
 .. figure:: vco_tuning_tt.png
 
-   Tuning curves of the 16 bands at tt, extracted ring core. ``make vco`` at tt, commit 74f54f9.
+   Tuning curves of the 16 bands at tt, extracted ring core with the balanced buffers. ``make vco`` at tt, commit e47b429.
 
 .. figure:: loop_lock_tt.png
 
@@ -305,7 +319,7 @@ The plots below show the tuning curves, the lock transient, the phase noise by s
 
 .. figure:: ring_core_layout.png
 
-   Layout of the ring core. ``make layout-plot``, drawn by layout/ring_core.py, which has not changed since the CI run above.
+   Layout of the ring core at twice its first size, with a vss track between every two node tracks. ``make layout-plot``, drawn by layout/ring_core.py of commit 7b952f4, the drawing of the CI run above.
 
 7. Power
 ========
@@ -315,24 +329,24 @@ The table gives the power of each block group in lock at 800 MHz with the output
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
 | Block                                    | tt (mW)                | ss (mW)      | ff (mW)                | Budget at tt (mW)  |
 +==========================================+========================+==============+========================+====================+
-| Ring core and its control                | 1.295                  | 1.021        | 2.114                  | 3.5                |
+| Ring core and its control                | 3.072                  | 1.858        | 4.039                  | 3.5                |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Output buffers on their loads            | 1.080                  | 0.990        | 1.179                  | 4.0                |
+| Output buffers on their loads            | 1.706                  | 1.602        | 1.871                  | 4.0                |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Prescaler and counter                    | 0.124                  | 0.114        | 0.134                  | 1.5                |
+| Prescaler and counter                    | 0.124                  | 0.114        | 0.133                  | 1.5                |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Reference buffer, PFD and sampler        | 0.052                  | 0.048        | 0.056                  | 0.5                |
+| Reference buffer, PFD and sampler        | 0.052                  | 0.049        | 0.056                  | 0.5                |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Pumps, bias and buffer amplifier         | 0.322                  | 0.295        | 0.329                  | 0.7                |
+| Pumps, bias and buffer amplifier         | 0.312                  | 0.300        | 0.333                  | 0.7                |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
 | Buffers of the logic outputs             | 0.00002                | 0.00001      | 0.00002                |                    |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Analog blocks, the sum (row power)       | 2.873                  | 2.468        | 3.811                  | 10.2               |
+| Analog blocks, the sum (row power)       | 5.266                  | 3.924        | 6.433                  | 10.2               |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Logic in lock at 50 MHz, from the flow   | 1.83 (slow Liberty     |              | 2.64 (fast Liberty     | 1.0                |
+| Logic in lock at 50 MHz, from the flow   | 2.94 (slow Liberty     |              | 4.24 (fast Liberty     | 1.0                |
 | report                                   | corner)                |              | corner)                |                    |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
-| Clock-tree input models, outside the IP  | 2.559                  | 2.307        | 2.816                  |                    |
+| Clock-tree input models, outside the IP  | 2.561                  | 2.314        | 2.821                  |                    |
 +------------------------------------------+------------------------+--------------+------------------------+--------------------+
 
 The IP with the logic stays inside the specification's 14 mW at tt with either logic figure. The logic's estimate exceeds its budget of 1.0 mW. It rests on the default activity that OpenSTA assumes on every net rather than on a simulated workload, and no workload was simulated for it.
@@ -345,32 +359,32 @@ The logic (belq_logic) goes through the kit's stock OpenROAD flow scripts on sky
 +----------------------------------------------------------+----------------------------------------------------+
 | Figure                                                   | Value                                              |
 +==========================================================+====================================================+
-| Cells, without tap and fill cells                        | 2168                                               |
+| Cells, without tap and fill cells                        | 2287                                               |
 +----------------------------------------------------------+----------------------------------------------------+
-| Cell area, without tap and fill cells                    | 21732 um2                                          |
+| Cell area, without tap and fill cells                    | 22325 um2                                          |
 +----------------------------------------------------------+----------------------------------------------------+
-| Die, from the floorplan set for 35% core utilization     | 231.2 by 231.2 um; 22583 um2 of cells with the tap |
-|                                                          | cells after routing, 44% of the core               |
+| Die, from the floorplan set for 35% core utilization     | 235.7 by 235.7 um; 23196 um2 of cells with the tap |
+|                                                          | cells after routing, 43% of the core               |
 +----------------------------------------------------------+----------------------------------------------------+
-| Setup and hold slack, slow corner (ss, 100 C, 1.60 V)    | 0.114 ns, 0.255 ns                                 |
+| Setup and hold slack, slow corner (ss, 100 C, 1.60 V)    | 0.076 ns, 0.264 ns                                 |
 +----------------------------------------------------------+----------------------------------------------------+
-| Setup and hold slack, fast corner (ff, -40 C, 1.95 V)    | 2.827 ns, 0.129 ns                                 |
+| Setup and hold slack, fast corner (ff, -40 C, 1.95 V)    | 2.854 ns, 0.136 ns                                 |
 +----------------------------------------------------------+----------------------------------------------------+
 | Detailed router violations                               | 0                                                  |
 +----------------------------------------------------------+----------------------------------------------------+
-| Power in lock (both clocks at 50 MHz), slow and fast     | 1.83 mW, 2.64 mW                                   |
+| Power in lock (both clocks at 50 MHz), slow and fast     | 2.94 mW, 4.24 mW                                   |
 | corners                                                  |                                                    |
 +----------------------------------------------------------+----------------------------------------------------+
-| Power at the clocks of the constraints (feedback at 250  | 2.83 mW, 4.10 mW                                   |
+| Power at the clocks of the constraints (feedback at 250  | 3.86 mW, 5.57 mW                                   |
 | MHz), slow and fast corners                              |                                                    |
 +----------------------------------------------------------+----------------------------------------------------+
-| CPU and wall time                                        | 17.0 CPU minutes, 11.9 minutes on two threads      |
+| CPU and wall time                                        | 23.5 CPU minutes, 16.2 minutes on two threads      |
 +----------------------------------------------------------+----------------------------------------------------+
 
 9. Corner crossings
 ===================
 
-Each block's shortest bench (vco, phases without mismatch, model, and the ring table that the phases bench reads) was run once outside CI at the four crossings that the specification's ranges allow beyond the sign-off corners: ss devices at -40 C and 1.71 V with passives high, ff devices at 105 C and 1.71 V with passives low, ff devices at -40 C and 1.89 V with passives high, and ss devices at 105 C and 1.71 V with passives low. Every binding row was met at every crossing. The stretch rows of the bandwidth were missed at the fast and hot crossing (1.68 MHz at N = 8 and 1.77 MHz at N = 16). The document "BELQ at the crossings of the ranges" gives every figure with its run, made by ``make crossings`` at commits c070544 to 4063ab3. Those commits hold the circuits and layout of the CI run above. The logic's window count has since been held in a register that takes at every rising reference edge the value that the earlier combinational count had, which an Icarus run of both side by side checks (tests/test_window_count.py).
+Each block's shortest bench (vco, phases without mismatch, model, and the ring table that the phases bench reads) was run once outside CI at the four crossings that the specification's ranges allow beyond the sign-off corners: ss devices at -40 C and 1.71 V with passives high, ff devices at 105 C and 1.71 V with passives low, ff devices at -40 C and 1.89 V with passives high, and ss devices at 105 C and 1.71 V with passives low. Every binding row was met at every crossing, quadrature and duty cycle included (-0.15 ps and 51.1% at ss devices, -40 C and 1.71 V, -0.07 ps and 50.7% at ff devices, 105 C and 1.71 V). The stretch rows of the bandwidth were missed at three crossings (1.67 to 2.26 MHz). The document "BELQ at the crossings of the ranges" gives every figure with its run, made by ``make crossings`` at commits 389b050 to 3b0f693, some with edits to documents and tests not yet committed (marked dirty there). Those commits hold the circuits, layout and tables of the CI run above. The vco bench at ff devices, -40 C and 1.89 V ran past its time-out on a loaded host and was run again alone.
 
 10. Verification
 ================
@@ -378,7 +392,7 @@ Each block's shortest bench (vco, phases without mismatch, model, and the ring t
 10.1 Design review
 ------------------
 
-The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of commit 8c37272.
+The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of commit b3f1773.
 
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | ID    | Severity | Case                           | Covered by                     | Status                           |
@@ -386,9 +400,8 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 | R1    | high     | Dither sign correlation with   | model_null_n8, model_null_n16, | met                              |
 |       |          | no null                        | lms_sign_transistor            |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R2    | high     | Slowest and fastest bands at   | range_low, range_high,         | met; logic bench case            |
-|       |          | the corners                    | model_corner_lock              | coldstart_speed0.6_m8 a listed   |
-|       |          |                                |                                | miss                             |
+| R2    | high     | Slowest and fastest bands at   | range_low, range_high,         | met; the cold start at 0.6 of    |
+|       |          | the corners                    | model_corner_lock              | the ring's speed now locks       |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R3    | high     | Gray count wrap during band    | logic_bench                    | met                              |
 |       |          | search at ff, M = 4            |                                |                                  |
@@ -414,11 +427,11 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 | S2    | high     | Re-entry at settling with a    | logic_bench                    | met                              |
 |       |          | band never searched            |                                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| S3    | medium   | Search keeps a band that       | logic_bench                    | met; coldstart_speed0.6_m8 a     |
-|       |          | cannot reach the target        |                                | listed miss                      |
+| S3    | medium   | Search keeps a band that       | logic_bench                    | met                              |
+|       |          | cannot reach the target        |                                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| S4    | high     | Lock by count alone with a     | logic bench case               | listed miss; the case at a 0.8   |
-|       |          | steady phase error             | vi_at_range_end                | speed step passes                |
+| S4    | high     | Lock by count alone with a     | logic bench case               | met                              |
+|       |          | steady phase error             | vi_at_range_end                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | S5    | high     | Model agreement blind to a     | model_agreement,               | met                              |
 |       |          | loop gain error                | model_step_time                |                                  |
@@ -443,21 +456,25 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R14   | medium   | Open band switch nodes float   | vco_start_state                | met                              |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R15   | high     | Temperature drift after lock   | logic_bench                    | 7 of 8 drift cases hold;         |
-|       |          | at ff                          |                                | temperature_drift_ff_m8_from-40  |
-|       |          |                                |                                | a listed miss                    |
+| R15   | high     | Temperature drift after lock   | logic_bench                    | 6 of 8 drift cases hold;         |
+|       |          | at ff                          |                                | temperature_drift_ff_m4_from-40  |
+|       |          |                                |                                | and                              |
+|       |          |                                |                                | temperature_drift_ff_m8_from-40  |
+|       |          |                                |                                | listed misses                    |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R16   | high     | One 32-cycle count mis-picks   | logic_bench, bandwidth rows at | met                              |
 |       |          | the band at ff                 | every band the search can take |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R17   | high     | CI beyond a two-core machine   | run times (section 10.3)       | met, except the flow budget,     |
-|       |          |                                |                                | which is in the pending list     |
+| R17   | high     | CI beyond a two-core machine   | run times (section 10.3)       | missed on this host for the      |
+|       |          |                                |                                | scaled ring (152.8 CPU minutes,  |
+|       |          |                                |                                | 41 minutes 15 seconds); the      |
+|       |          |                                |                                | budgets are in the pending list  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R18   | medium   | Register hand-back disturbs    | logic_bench                    | met                              |
 |       |          | lock                           |                                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R19   | high     | Quadrature under mismatch      | quadrature                     | missed; the change is the next   |
-|       |          | needs the ring scaled and      |                                | design step                      |
+| R19   | high     | Quadrature under mismatch      | quadrature, duty_cycle,        | met                              |
+|       |          | needs the ring scaled and      | vco_switch_plate               |                                  |
 |       |          | balanced buffers               |                                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 
@@ -469,14 +486,14 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
 | Fault                        | Slip                               | Caught by                | Figures with the fault         |
 +==============================+====================================+==========================+================================+
-| cp_int_reference_multiplier  | the integral pump reference device | bandwidth_n16, model     | bandwidth at N = 16 1.460,     |
-|                              | without its multiplier of five, so | bench at every corner    | 1.572, 1.196 MHz at tt, ss and |
-|                              | both integral currents fall to a   |                          | ff                             |
+| cp_int_reference_multiplier  | the integral pump reference device | bandwidth_n16, model     | bandwidth at N = 16 1.315,     |
+|                              | without its multiplier of five, so | bench at every corner    | 1.783, 1.233 MHz at tt, ss and |
+|                              | both integral currents fall to a   |                          | ff, missed at tt and ff        |
 |                              | fifth                              |                          |                                |
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
-| outbuf_input_width           | the output buffer input nmos 11 um | range_high, vco bench at | fastest band 738.9, 584.4,     |
-|                              | wide instead of 1.1 um             | every corner             | 945.2 MHz at tt, ss and ff,    |
-|                              |                                    |                          | missed at tt and ss            |
+| outbuf_input_width           | the input nmos of both halves of   | range_high, vco bench at | fastest band 712.9, 569.4,     |
+|                              | the output buffer 28 um wide       | every corner             | 927.2 MHz at tt, ss and ff,    |
+|                              | instead of 2.8 um                  |                          | missed at tt and ss            |
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
 | logic_freeze_any_update      | the frozen code taken after every  | logic_bench              | 1 failed case                  |
 |                              | LMS update, so it follows the      |                          |                                |
@@ -490,99 +507,62 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 10.3 Run times
 --------------
 
-The table gives the CPU minutes of each bench at each corner in the same CI run, from the benches' own figures in the signoff logs. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The clean-clone CI run took 26 minutes 0 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
+The table gives the CPU minutes of each bench at each corner in the same CI run, from the benches' own figures in the signoff logs. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The clean-clone CI run took 41 minutes 15 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
 
 +--------------+--------------------+--------------------+--------------------+------------------+
 | Bench        | tt                 | ss                 | ff                 | Budget a corner  |
 +==============+====================+====================+====================+==================+
-| flow         | 17.0               | no corner          | no corner          | 10               |
+| flow         | 23.5               | no corner          | no corner          | 10               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| logic        | 0.6                | no corner          | no corner          | 1                |
+| logic        | 0.9                | no corner          | no corner          | 1                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| loop         | 18.0               | 9.6                | 11.6               | 20               |
+| loop         | 26.1               | 14.6               | 18.4               | 20               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| model        | 5.0                | 4.9                | 5.4                | 7                |
+| model        | 7.4                | 7.2                | 12.1               | 7                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| phases       | 5.4 (20 samples)   | 4.9 (20 samples)   | 5.9 (20 samples)   | 0.5 a sample     |
+| phases       | 9.5 (20 samples)   | 8.5 (20 samples)   | 13.0 (20 samples)  | 0.5 a sample     |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| vco          | 1.1                | 1.7                | 2.1                | 3                |
+| vco          | 2.1                | 3.0                | 6.5                | 3                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| All benches  | 93.3               |                    |                    | 130 in all       |
+| All benches  | 152.8              |                    |                    | 130 in all       |
 +--------------+--------------------+--------------------+--------------------+------------------+
 
-The benches took 93.3 CPU minutes, within the plan's 130, and the planted faults' reruns 20.7 more (model bench at three corners 14.1, vco bench at three corners 5.7, logic bench 0.8). Every bench met its budget except the flow (section 11.4). The CPU time of the same benches follows the load of the host. The clean-clone CI runs of commits e3b26f6 and eef707c, with the benches and circuits of this run, took 159.0 and 155.0 CPU minutes for the benches and 44 minutes 10 seconds and 43 minutes 34 seconds in all, and the document "BELQ bench run times" gives them.
+The benches took 152.8 CPU minutes, beyond the plan's 130, and the planted faults' reruns 33.3 more (model bench at three corners 22.4, vco bench at three corners 9.9, logic bench 0.9). The flow, the loop bench at tt, the model, phases and vco benches at ff and the whole run are over their budgets (section 11.3). The CPU time of the same benches follows the host: on the host of this run the first ring's benches take 1.4 to 2 times the CPU minutes of its own CI run of commit 8c37272 (26 minutes 0 seconds, 93.3 CPU minutes for the benches), and the document "BELQ bench run times" gives the earlier runs.
 
 11. Not met
 ===========
 
-The rows and budgets below are not met, and each stands in the pending list, signoff/pending, which CI prints.
+The rows, cases and budgets below are not met, and each stands in the pending list, signoff/pending, which CI prints.
 
-11.1 Quadrature
----------------
-
-The quadrature row is the one binding row that is missed. Its best figure is the CI run's above: mean and 3 sigma over 20 mismatch samples on the extracted ring span -13.5 to 9.6 ps at tt, -14.7 to 10.4 ps at ss and -12.2 to 8.9 ps at ff, against 10 ps. Three attempts on the output buffer are recorded in the note "Output phases: quadrature error under mismatch", sections 2 to 4. The table gives them.
-
-+---+---------------------------------------------+-----------------------------------+---------------------------------------------+
-| # | Change                                      | Mean and 3 sigma at tt            | Cause of what remained                      |
-+===+=============================================+===================================+=============================================+
-| 1 | First buffer, input nmos 0.55/0.15 um       | -36.3 to 42.7 ps, schematic ring  | The narrow input nmos sets the rising edge, |
-|   |                                             |                                   | and its mismatch gave the buffers a sigma   |
-|   |                                             |                                   | of 12.6 ps                                  |
-+---+---------------------------------------------+-----------------------------------+---------------------------------------------+
-| 2 | Input nmos 1.1/0.3 um, output stage 3.6/4.4 | -14.4 to 15.5 ps, schematic ring  | Buffers' sigma 2.8 ps and the ring's 3.6 ps |
-|   | um                                          | without wire loads                |                                             |
-+---+---------------------------------------------+-----------------------------------+---------------------------------------------+
-| 3 | The same buffer on the extracted ring,      | -13.5 to 9.6 ps                   | The ring's own sigma of 2.6 ps and its      |
-|   | phases bench at the ring table's operating  |                                   | layout mean of -1.4 to -2.2 ps leave no     |
-|   | point                                       |                                   | room for the buffers' 2.3 to 3.1 ps         |
-+---+---------------------------------------------+-----------------------------------+---------------------------------------------+
-
-A larger input device would cost more of the top band at ss than the extracted ring can spare against its 840 MHz margin. The row needs the ring's own share brought down as well, which is the next design change (design review R19): the ring core and its band capacitors scaled by two, a balanced buffer on each pair p<k> and p<k+4> that switches at their crossing, and node tracks with equal neighbours.
-
-11.2 Stretch rows
+11.1 Stretch rows
 -----------------
 
-The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at ff, with 1.64 MHz at N = 8 and 1.61 MHz at N = 16, and met at tt and ss. The trim holds the loop's response shape rather than its bandwidth (design review R9), so the bandwidth follows the gain spread of the corner. Stretch rows gate nothing, and no attempt has been made on them.
+The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at some corners in the CI run of section 5. At N = 8 the trimmed bandwidth is 2.07 MHz at tt, 2.23 MHz at ss and 1.63 MHz at ff, so only tt is met, and at N = 16 it is 1.66, 2.29 and 1.78 MHz, so none is met. The trim holds the loop's response shape rather than its bandwidth (design review R9), so the bandwidth follows the gain spread of the corner and of the band's operating point. At tt the search puts 800 MHz in band 13 at vi = 1.04 V, where the proportional gain is lower than in the middle of the band (note "Ring core at twice its first size"). Stretch rows gate nothing, and no attempt has been made on them.
 
-11.3 Logic bench cases
+11.2 Logic bench cases
 ----------------------
 
-Three cases of the logic bench fail and are kept as listed misses, which the bench prints and does not count as failures. The table gives each with its cause.
+Two cases of the logic bench fail and are kept as listed misses, which the bench prints and does not count as failures. Both come from the ring's temperature drift at ff, which moves a band's frequency by 8 to 15% between -40 and 105 C, more at the top of vi, while a band tunes by about 19% at 105 C. The table gives each with its cause. The cases coldstart_speed0.6_m8 and vi_at_range_end, listed misses on the first ring, pass on the scaled ring and have left the list.
 
 +----------------------------------+---------------------------------------------------------------------------------------+
 | Case                             | Cause                                                                                 |
 +==================================+=======================================================================================+
-| coldstart_speed0.6_m8            | The extracted ring's tt table scaled to 0.6 of its speed tops out near 667 MHz in     |
-|                                  | band 15 at vi = 1.2 V, short of 800 MHz. The ring is not built for the plan's -38%    |
-|                                  | corner move, and it reaches 867 MHz at ss.                                            |
+| temperature_drift_ff_m4_from-40  | Searched at -40 C at ff and M = 4, the search takes band 1, which reaches only 390    |
+|                                  | MHz at vi = 1.2 V at 105 C. Band 2 holds 400 MHz at both ends, but one count at an    |
+|                                  | unknown temperature cannot tell the two apart.                                        |
 +----------------------------------+---------------------------------------------------------------------------------------+
-| vi_at_range_end                  | On the extracted ring's tt table the 0.85 speed step is held at vi = 1.169 V, so vi   |
-|                                  | never reaches the end of its range. The same case at a 0.8 step passes.               |
-+----------------------------------+---------------------------------------------------------------------------------------+
-| temperature_drift_ff_m8_from-40  | Searched at -40 C at ff and M = 8, band 11 reaches only 772 MHz at 105 C. Three aims  |
+| temperature_drift_ff_m8_from-40  | Searched at -40 C at ff and M = 8, band 11 reaches only 779 MHz at 105 C, and band 12 |
+|                                  | starts at 805 MHz at -40 C, so no band holds 800 MHz over the whole drift. Three aims |
 |                                  | of the search and a band step in lock were tried (note "Lock over the junction's      |
 |                                  | temperature drift").                                                                  |
 +----------------------------------+---------------------------------------------------------------------------------------+
 
-11.4 Run-time budgets
+11.3 Run-time budgets
 ---------------------
 
-The flow took 17.0 CPU minutes against the plan's 10 in the CI run of section 10.3, and 26.8 and 26.9 in the CI runs of commits e3b26f6 and eef707c, because the router's pin access runs twice at 4.3 to 6.2 CPU minutes a pass. Three attempts on the flow (placement padding, adders left to abc, complex cells left out) are in the note "OpenROAD flow over its CPU budget". Every other budget of the plan was met in that run, the benches' 130 CPU minutes with 93.3 and CI's 30 minutes with 26 minutes 0 seconds.
+The CI run of section 5 took 41 minutes 15 seconds against the plan's 30, and its benches 152.8 CPU minutes against 130 (section 10.3). Over their budgets a corner were the flow (23.5 against 10), the loop bench at tt (26.1 against 20), the model bench at ff (12.1 against 7), the phases bench at ff (0.65 a sample against 0.5) and the vco bench at ff (6.5 against 3). The host of that run is slower than the one of the first ring's CI run: on it the first ring's vco bench at ss took 2.33 CPU minutes and its phases samples 0.46 to 0.50, against 1.7 and about 0.25 in that run. The scaled ring's vco bench at ss takes about 1.5 times the first ring's on the same host. No attempt has been made yet on the benches of the scaled ring, and each budget stands in the pending list. Three attempts on the flow are in the note "OpenROAD flow over its CPU budget".
 
 12. Release runs
 ================
 
-Each sign-off configuration was run once with the release bars, at commit eef707c in the clean clone of that commit's CI run (``signoff run signoff/belq.toml --release`` and ``signoff run signoff/ring_core.toml --release``, each with its own output folder). A release admits no open item, so the pending list does not hold a row there. The table gives the verdicts.
-
-+-------------------------+------------------+------------------------------------------------------------------------------+
-| Configuration           | Verdict          | Checks                                                                       |
-+=========================+==================+==============================================================================+
-| signoff/belq.toml       | SIGNOFF FAIL     | lock passed; spec failed on the quadrature row alone (31 of 32 items         |
-|                         |                  | passed, -14.69 ps at ss); faults passed, all three caught; logic, liberty,   |
-|                         |                  | arcs, reference, rebuilt and goals not applicable                            |
-+-------------------------+------------------+------------------------------------------------------------------------------+
-| signoff/ring_core.toml  | SIGNOFF PASS     | lock, DRC, LVS, extraction, spec (3 of 3 items) and the layout fault passed; |
-|                         |                  | LEF, rebuilt and goals not applicable                                        |
-+-------------------------+------------------+------------------------------------------------------------------------------+
-
-The IP is not released. The quadrature row has three recorded attempts and its best figure (section 11.1), and it can stand at a release only once an out_of_reach record of those attempts is added to the locked limits, or once the row is met. The commits after eef707c add the logic's power in lock to the flow's report and change documents only, so the circuits, logic and rows of the release runs are those of the CI run in section 5.
+In the CI run of section 5 both sign-off configurations ended SIGNOFF PASS: signoff/belq.toml with lock, spec (33 of 33 items) and faults (3 of 3 caught) passed, and signoff/ring_core.toml with lock, DRC, LVS, extraction, spec (3 of 3 items) and its layout fault passed. The release bars (``--release``) were not run on this design. They were last run at commit eef707c on the first ring, where the IP ended SIGNOFF FAIL on the quadrature row alone and the ring core SIGNOFF PASS. A release admits no open item, and the pending list still holds the two logic bench cases and the run-time budgets of section 11.

@@ -25,13 +25,12 @@ The plan was reviewed by working concrete cases through it (headroom, range, sta
 | R2   | The slowest band reached 406 MHz at ff, and  | high     | Typical span of at most 260 MHz to at least   | vco bench at tt, ss and ff on the extracted     |
 |      | the fastest 806 MHz at ss.                   |          | 1.42 GHz, 16 bands about 10% apart.           | ring core (rows range_low, range_high). Model   |
 |      |                                              |          |                                               | bench cold starts at M = 4 to 8 at every corner |
-|      |                                              |          |                                               | (project row model_corner_lock). On the         |
-|      |                                              |          |                                               | extracted ring the bands lie closer than the    |
-|      |                                              |          |                                               | plan and the top band at tt is 1.11 GHz (ring   |
-|      |                                              |          |                                               | bench), so the plan's -38% corner move is not   |
-|      |                                              |          |                                               | covered at M = 8 (logic bench case              |
-|      |                                              |          |                                               | coldstart_speed0.6_m8, a listed miss in the     |
-|      |                                              |          |                                               | pending list).                                  |
+|      |                                              |          |                                               | (project row model_corner_lock). The logic      |
+|      |                                              |          |                                               | bench case coldstart_speed0.6_m8, which scales  |
+|      |                                              |          |                                               | the tt table to 0.6 of its speed, failed on the |
+|      |                                              |          |                                               | first drawing (top band 1.11 GHz at tt) and     |
+|      |                                              |          |                                               | passes on the scaled ring (1.20 GHz, CI run of  |
+|      |                                              |          |                                               | commit b3f1773).                                |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R3   | A 6-bit Gray count wrapped at 72 edges a     | high     | 8-bit Gray counter, also used by the lock     | Logic bench cases count_72_reads_fast and       |
 |      | window during band search at ff, M = 4.      |          | detector.                                     | coldstart_ff_m4 (row logic_bench).              |
@@ -144,7 +143,9 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          |                                               | and ff in the CI run of commit 933c686. The     |
 |      |                                              |          |                                               | first drawing gave 898.1 MHz at ss; the larger  |
 |      |                                              |          |                                               | buffer input of the quadrature repair took 31   |
-|      |                                              |          |                                               | MHz.                                            |
+|      |                                              |          |                                               | MHz. The scaled and redrawn ring with its four  |
+|      |                                              |          |                                               | balanced buffers gives 1197.1, 942.8 and 1580.8 |
+|      |                                              |          |                                               | MHz (CI run of commit b3f1773).                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R12  | The smallest count error picked the band     | high     | Band search counts 64 cycles a step and       | Logic bench cases band_reach_m4 to m8 at 1.08   |
 |      | above a target at 1.11 times a band, which   |          | scores each band by the reach it keeps on its | to 1.14 times a band, on both sides of the      |
@@ -191,10 +192,12 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | value. A phases sample runs at the band and   | (budget:cpu:flow). The CI runs of commits       |
 |      |                                              |          | vi of the corner's ring table and is measured | e3b26f6 and eef707c, on a more loaded host,     |
 |      |                                              |          | against its own period. The vco bench runs    | took 159.0 and 155.0 CPU minutes and about 44   |
-|      |                                              |          | both ends of vi in every band and its start   | minutes.                                        |
-|      |                                              |          | states at ss and ff only. The model bench     |                                                 |
-|      |                                              |          | runs its grid once and fits only the bands    |                                                 |
-|      |                                              |          | the search can take.                          |                                                 |
+|      |                                              |          | both ends of vi in every band and its start   | minutes. On the scaled ring the CI run of       |
+|      |                                              |          | states at ss and ff only. The model bench     | commit b3f1773 took 152.8 CPU minutes for the   |
+|      |                                              |          | runs its grid once and fits only the bands    | benches and 41 minutes 15 seconds, on a host    |
+|      |                                              |          | the search can take.                          | where the first ring's benches also run 1.4 to  |
+|      |                                              |          |                                               | 2 times slower; those budgets stand in the      |
+|      |                                              |          |                                               | pending list too.                               |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R18  | Locked at tt, M = 8, BAND = 0x00 written to  | medium   | A BAND or PCODE write loads its value only    | Logic bench cases handback_band_m8 and          |
 |      | hand the band back applied band 0 at once,   |          | with the override bit set, in every mode.     | handback_pcode_m8: lock stays high,             |
@@ -204,14 +207,14 @@ The first closed loop was reviewed in the same way, with the model studies, note
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R19  | On the extracted first ring the quadrature   | high     | Ring core at twice its devices and band       | Phases bench, 20 samples at tt, ss and ff on    |
 |      | error's mean and 3 sigma spanned -14.7 to    |          | capacitors, band switches widened to hold a   | the extracted ring (rows quadrature and         |
-|      | 10.4 ps at ss over 20 samples. The ring's    |          | closed switch's plate above -0.3 V. A vss     | duty_cycle): CI_QUAD. Ring share sigma 1.3 to   |
-|      | share had a sigma of 2.6 ps and a mean of    |          | track between every two node tracks and       | 1.4 ps, and under 0.1 ps without mismatch,      |
-|      | -1.4 to -2.2 ps from its edge tracks, the    |          | outside the bundle, and the stages in the     | buffers' share 1.5 to 1.9 ps (note "Output      |
-|      | single-ended buffers' share 2.3 to 3.1 ps.   |          | column order 0, 1, 3, 2, so every node has    | phases: quadrature error under mismatch",       |
-|      |                                              |          | the same neighbours. A balanced buffer on     | section 6). vco bench at every corner (project  |
-|      |                                              |          | each node pair p<k>, p<k+4>, with a           | row vco_switch_plate): CI_PLATE.                |
-|      |                                              |          | cross-coupled pmos pair, at twice its first   |                                                 |
-|      |                                              |          | sizes (notes "Ring core layout: symmetric     |                                                 |
-|      |                                              |          | node tracks" and "Output buffer: balanced     |                                                 |
+|      | 10.4 ps at ss over 20 samples. The ring's    |          | closed switch's plate above -0.3 V. A vss     | duty_cycle): -6.9 to 6.4, -8.2 to 7.3 and -6.3  |
+|      | share had a sigma of 2.6 ps and a mean of    |          | track between every two node tracks and       | to 5.7 ps at tt, ss and ff, duty cycle 50.1 to  |
+|      | -1.4 to -2.2 ps from its edge tracks, the    |          | outside the bundle, and the stages in the     | 52.1% (clean-clone CI run of commit b3f1773).   |
+|      | single-ended buffers' share 2.3 to 3.1 ps.   |          | column order 0, 1, 3, 2, so every node has    | Ring share sigma 1.3 to 1.4 ps, and under 0.1   |
+|      |                                              |          | the same neighbours. A balanced buffer on     | ps without mismatch, buffers' share 1.5 to 1.9  |
+|      |                                              |          | each node pair p<k>, p<k+4>, with a           | ps (note "Output phases: quadrature error under |
+|      |                                              |          | cross-coupled pmos pair, at twice its first   | mismatch", section 6). vco bench at every       |
+|      |                                              |          | sizes (notes "Ring core layout: symmetric     | corner (project row vco_switch_plate): -0.210,  |
+|      |                                              |          | node tracks" and "Output buffer: balanced     | -0.228 and -0.210 V.                            |
 |      |                                              |          | buffer on a ring node pair").                 |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+

@@ -17,25 +17,25 @@ BELQ is a quadrature clock PLL for the controller side of a DRAM interface, on S
 
 BELQ starts from reset on its own. The sequencer waits for the bias, searches the band by cycle counting, closes the loop at pcode 16, trims the bandwidth with the dither on, freezes the code, checks lock and raises the lock flag about 31.9 us after reset release. A watchdog clocked by the feedback clears lock and holds vi when the reference stops, and the register port reads back every setting and the status.
 
-The datasheet, "BELQ quadrature clock PLL datasheet", gives every row of the specification at tt, ss and ff with the run and the netlist that made it, and the ports, registers, operation, power by block, the logic's flow, the corner crossings, the verification summary, what is not met and the release runs. The table gives the worst figure of the main rows over the three corners and the datasheet section that holds them. Every figure comes from the clean-clone CI run of commit 8c37272 (`.ci/run` with an empty HOME, 26 minutes 0 seconds on 8 cores), in which `signoff run signoff/ring_core.toml` ended SIGNOFF PASS and `signoff run signoff/belq.toml` SIGNOFF OPEN, with the quadrature row open in the pending list. The ring core is simulated as extracted from its layout and the other blocks from their schematics.
+The datasheet, "BELQ quadrature clock PLL datasheet", gives every row of the specification at tt, ss and ff with the run and the netlist that made it, and the ports, registers, operation, power by block, the logic's flow, the corner crossings, the verification summary, what is not met and the release runs. The table gives the worst figure of the main rows over the three corners and the datasheet section that holds them. Every figure comes from the clean-clone CI run of commit b3f1773 (`.ci/run` with an empty HOME, 41 minutes 15 seconds on 8 cores), in which `signoff run signoff/belq.toml` and `signoff run signoff/ring_core.toml` both ended SIGNOFF PASS. The ring core is simulated as extracted from its layout and the other blocks from their schematics.
 
 | Row | Figure over tt, ss and ff | Limit | Datasheet |
 |---|---|---|---|
-| Output range | slowest band 328.2 MHz at worst, fastest 867.9 MHz at worst | 400 to 800 MHz | 5 |
-| Band overlap | 28.3% at worst | at least 10% | 5 |
-| Quadrature, mean and 3 sigma of 20 samples, extracted ring | -14.7 to 10.4 ps at ss, the worst corner | within 10 ps (missed) | 5, 11.1 |
-| Duty cycle, every output and sample | 48.6 to 51.3% | 47 to 53% | 5 |
-| Static phase error | -8.1 to 8.6 ps | within 50 ps | 5 |
-| Lock residual | 5.95 ps at worst | at most 20 ps | 5 |
-| Bandwidth after trim, N = 8 and 16 | 1.61 to 2.16 MHz | 1.6 to 2.4 MHz | 5 |
-| Random jitter estimate, N = 8 and 16 | 6.59 ps at worst | at most 15 ps | 5 |
+| Output range | slowest band 337.4 MHz at worst, fastest 944.7 MHz at worst | 400 to 800 MHz | 5 |
+| Band overlap | 20.7% at worst | at least 10% | 5 |
+| Quadrature, mean and 3 sigma of 20 samples, extracted ring | -8.2 to 7.3 ps at ss, the worst corner | within 10 ps | 5 |
+| Duty cycle, every output and sample | 50.1 to 52.1% | 47 to 53% | 5 |
+| Static phase error | -6.4 to 8.7 ps | within 50 ps | 5 |
+| Lock residual | 1.65 ps at worst | at most 20 ps | 5 |
+| Bandwidth after trim, N = 8 and 16 | 1.63 to 2.29 MHz | 1.6 to 2.4 MHz | 5 |
+| Random jitter estimate, N = 8 and 16 | 4.34 ps at worst | at most 15 ps | 5 |
 | Reset to lock, M = 4 to 8 | 31.85 us | at most 40 us | 4.1, 5 |
-| Power at 800 MHz, tt | 2.87 mW analog, 1.83 to 2.64 mW logic in lock | at most 14 mW | 5, 7 |
-| Reference spur, dither off (stretch) | -68.2 dBc at worst | at most -35 dBc | 5 |
-| Model and transistor step responses | 6.45% at worst | at most 20% | 5 |
-| Logic flow: setup and hold slack, router violations | 0.114 ns least slack, 0 violations | at least 0, 0 | 8 |
+| Power at 800 MHz, tt | 5.27 mW analog, 2.94 to 4.24 mW logic in lock | at most 14 mW | 5, 7 |
+| Reference spur, dither off (stretch) | -67.1 dBc at worst | at most -35 dBc | 5 |
+| Model and transistor step responses | 7.30% at worst | at most 20% | 5 |
+| Logic flow: setup and hold slack, router violations | 0.076 ns least slack, 0 violations | at least 0, 0 | 8 |
 
-The quadrature row is missed at every corner after three attempts on the output buffer, and the next design change scales the ring core and puts a balanced buffer on each pair of ring nodes (datasheet, section 11.1). The stretch rows of the bandwidth are missed at ff, three logic bench cases are kept as listed misses, and the logic's flow takes more CPU time than the plan gives it. The release runs at commit eef707c ended SIGNOFF FAIL for the IP, on the quadrature row alone, and SIGNOFF PASS for the ring core.
+The quadrature row, missed on the first ring, is met at every corner since the ring core was scaled by two and redrawn with equal neighbours on every node track, and a balanced buffer was placed on each pair of complementary nodes (datasheet, section 5). The stretch rows of the bandwidth are missed at some corners, two logic bench cases of the temperature drift at ff are kept as listed misses, and the flow, several benches and the whole CI run take more time than the plan gives them on the host of that run (datasheet, section 11). The release bars were last run on the first ring.
 
 The datasheet is the summary. The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", the corner crossings in "BELQ at the crossings of the ranges", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 

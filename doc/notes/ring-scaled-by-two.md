@@ -22,13 +22,14 @@ The extracted ring now runs at 0.70 to 0.72 of its schematic, against 0.65 to 0.
 
 ## 3. Tuning
 
-The table gives the vco bench's rows on the extracted ring before (clean-clone CI run of commit 8c37272) and after (the committed ring tables of commit 389b050, written by scripts/corner_tables.py from the extracted ring with the buffers as built, whose grid points are the bench's).
+The table gives the vco bench's rows and the narrowest tuning span of a band on the extracted ring, from the committed ring tables before (commit 0634879, the first drawing with the single-ended buffers) and after (commit 389b050, the redrawn ring with the balanced buffers as built). scripts/corner_tables.py writes the tables from the vco bench's own points at each corner, so their grid gives the rows.
 
-| Row | tt before | tt after | ss before | ss after | ff before | ff after |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 228.4 | 235.5 | 163.0 | 170.6 | 328.2 | 337.7 |
-| range_high (MHz) | 1111.0 | 1200.5 | 867.9 | 944.7 | 1437.5 | 1587.0 |
-| band_overlap (%) | 39.1 | 30.3 | 28.3 | 20.7 | 47.6 | 39.8 |
+| range_low, band 0 at vi = 0.5 V (MHz) | 228.3 | 235.5 | 162.9 | 170.6 | 328.1 | 337.7 |
+| range_high, band 15 at vi = 1.2 V (MHz) | 1111.0 | 1200.5 | 867.9 | 944.7 | 1437.5 | 1587.0 |
+| band_overlap, worst pair (%) | 39.6 | 30.3 | 28.9 | 20.7 | 48.0 | 39.8 |
+| narrowest span, vi = 0.5 to 1.2 V (%) | 27.7 | 25.6 | 26.7 | 24.5 | 27.6 | 27.1 |
 
 The band steps are larger than before, because the wider switches make each band capacitor count more and the fixed wiring is a smaller part of the node. The bands the logic's search takes for 800 MHz moved from 14, 15 and 11 to 13, 15 and 11 at tt, ss and ff. At tt, 800 MHz lies where bands 13 and 14 overlap, so band 13 locks at vi = 1.04 V in the loop bench (commit e47b429), where the proportional gain is lower than in the middle of the band.
 
