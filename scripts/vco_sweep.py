@@ -158,12 +158,17 @@ def plate_nodes(band):
     return [f"xring.sw{node}{bit}" for bit in closed_bits(band) for node in range(RING_NODES)]
 
 
+def plate_figure(index, node):
+    """Name under which point index prints the lowest voltage of a plate node."""
+    return f"p{index}_plate_{node.split('.')[-1]}_v"
+
+
 def plate_commands(index, band):
     lines = []
     for node in plate_nodes(band):
         name = f"m{index}_{node.split('.')[-1]}"
         lines.append(f"meas tran {name} min v({node}) from=$&a{index} to=$&b{index}")
-        lines.append(f'echo "p{index}_plate_{node.split(".")[-1]}_v = $&{name}"')
+        lines.append(f'echo "{plate_figure(index, node)} = $&{name}"')
     return "\n".join(lines)
 
 
@@ -309,11 +314,12 @@ def run_points(points, workdir, corner, name, first_guess=None, known=None, plat
             raise SweepError(f"{name}: {1e6 / (freq * step):.1f} steps a cycle at {point}")
         results.append((point, freq, duty, power))
     if plates is not None:
+        recorded = set(plate_points(points))
         for index, point in enumerate(points):
-            if point not in plate_points(points):
+            if point not in recorded:
                 continue
             for node in plate_nodes(point[0]):
-                key = f"p{index}_plate_{node.split('.')[-1]}_v"
+                key = plate_figure(index, node)
                 if key not in figures or not math.isfinite(figures[key]):
                     raise SweepError(f"{name}: no {key} for band {point[0]}, vi {point[1]}, vp {point[2]}")
                 plates[(point, node)] = figures[key]
