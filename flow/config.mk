@@ -46,3 +46,10 @@ export POST_FINAL_REPORT_TCL              =  $(FLOW_DIR)/corner_reports.tcl
 # run
 export OR_SEED                            =  7
 export NUM_CORES                          ?= 2
+
+# The detailed router takes the access points that global routing's own pin
+# access left in the database, rather than analysing every pin again. One run
+# of each form gave the same violations at every iteration, wire length and
+# vias.
+export DETAILED_ROUTE_ARGS                =  -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+                                             -drc_report_iter_step 5 -no_pin_access
