@@ -1,8 +1,9 @@
 # ============================================================================
 # belq_model.mk               Verilator builds of the loop model and d_cosim
 # ============================================================================
-# Include from a run folder with MODEL_BUILD set, for example
-#   make -f /work/main/model/belq_model.mk MODEL_BUILD=/tmp/belq/logic/build
+# Include from a run folder with MODEL_BUILD set, for example from the
+# repository's root
+#   make -f model/belq_model.mk MODEL_BUILD=$TMPDIR/belq_model
 BELQ_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 MODEL_BUILD ?= /tmp/belq_model
 MODEL       := belq_model_reference belq_model_pfd belq_model_cp_int belq_model_cp_prop \

@@ -41,7 +41,7 @@ The pumps, the bias and the buffer amplifier draw 0.30 mW together at tt with pc
 ## 4. Running the bench
 
 ```
-cd /work/main && python3 scripts/spice.py bench/tb_bias.spice --corner tt --workdir /tmp/belq/pump/runs/bias_tt
+python3 scripts/spice.py bench/tb_bias.spice --corner tt --workdir build/pump/runs/bias_tt
 ```
 
 The same command with `--corner ss` or `--corner ff` runs the other corners.

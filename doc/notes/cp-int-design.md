@@ -45,7 +45,7 @@ Up/down mismatch stays within 3.1% over the control range at every corner. Stati
 ## 4. Running the bench
 
 ```
-cd /work/main && python3 scripts/spice.py bench/tb_cp_int.spice --corner tt --param vctl=0.85 --workdir /tmp/belq/pump/runs/cpi_tt_0.85
+python3 scripts/spice.py bench/tb_cp_int.spice --corner tt --param vctl=0.85 --workdir build/pump/runs/cpi_tt_0.85
 ```
 
 vctl must be given. The corners use `--corner ss` and `--corner ff`.

@@ -50,7 +50,7 @@ Every current stays within 2.3% of its value at vmid over the 0.6 V window (the 
 ## 4. Running the bench
 
 ```
-cd /work/main && python3 scripts/spice.py bench/tb_cp_prop.spice --corner tt --param code=16 --workdir /tmp/belq/pump/runs/cpp_tt_16
+python3 scripts/spice.py bench/tb_cp_prop.spice --corner tt --param code=16 --workdir build/pump/runs/cpp_tt_16
 ```
 
 code must be given (0 to 31). The corners use `--corner ss` and `--corner ff`. mismatch_pct is not printed at pcode 0.

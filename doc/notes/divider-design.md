@@ -126,5 +126,5 @@ A register of kit flip-flops clocked on the falling fb edge drives mod through b
 A run at one corner is made with:
 
 ```
-cd /work/main && python3 scripts/spice.py bench/tb_divider.spice --corner tt --param fin=800e6 --param m=8 --param m2=9 --param tchange=240e-9 --workdir /tmp/belq/divider/tb_divider_tt
+python3 scripts/spice.py bench/tb_divider.spice --corner tt --param fin=800e6 --param m=8 --param m2=9 --param tchange=240e-9 --workdir build/divider/tb_divider_tt
 ```
