@@ -5,39 +5,42 @@ BELQ bench run times
 1. CPU time of each bench
 =========================
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit b3f1773 (``.ci/run`` with an empty HOME, 41 minutes 15 seconds of wall time on 8 cores), the scaled ring core with its balanced buffers. The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) from the command logs of that run, where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) ran beside it.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit cbed5f3 (``.ci/run`` with an empty HOME, 15 minutes 26 seconds of wall time on 8 cores), the scaled ring core with its balanced buffers. The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) at the end of that run, from the command logs where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) ran beside it.
 
 +--------------+--------------------+--------------------+--------------------+------------------+
 | Bench        | tt                 | ss                 | ff                 | Budget a corner  |
 +==============+====================+====================+====================+==================+
-| flow         | 23.5               | no corner          | no corner          | 10               |
+| flow         | 6.6                | no corner          | no corner          | 10               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| logic        | 0.9                | no corner          | no corner          | 1                |
+| logic        | 0.4                | no corner          | no corner          | 1                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| loop         | 26.1               | 14.6               | 18.4               | 20               |
+| loop         | 9.5                | 5.1                | 6.2                | 20               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| model        | 7.4                | 7.2                | 12.1               | 7                |
+| model        | 2.9                | 2.9                | 4.7                | 7                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| phases       | 9.5 (20 samples)   | 8.5 (20 samples)   | 13.0 (20 samples)  | 0.5 a sample     |
+| phases       | 2.9 (20 samples)   | 2.5 (20 samples)   | 3.4 (20 samples)   | 0.5 a sample     |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| vco          | 2.1                | 3.0                | 6.5                | 3                |
+| vco          | 0.8                | 1.2                | 2.5                | 3                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| All benches  | 152.8              |                    |                    | 130 in all       |
+| All benches  | 51.5               |                    |                    | 130 in all       |
 +--------------+--------------------+--------------------+--------------------+------------------+
 
-The benches took 152.8 CPU minutes in all. The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 33.3 CPU minutes more: the model bench at three corners 22.4, the vco bench at three corners 9.9 and the logic bench 0.9.
+The benches took 51.5 CPU minutes in all. The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 15.3 CPU minutes more: the model bench at three corners 10.2, the vco bench at three corners 4.8 and the logic bench 0.4. Of the run's wall time, signoff's spec group took 433 s and its faults group 403 s.
 
 2. Against the plan
 ===================
 
-The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run above the flow (23.5), the loop bench at tt (26.1), the model bench at ff (12.1), the phases bench at ff (0.65 a sample), the vco bench at ff (6.5), the benches together (152.8) and the run (41 minutes 15 seconds) miss their budgets, and the pending list holds each under budget:cpu and budget:wall keys. The host of that run is slow: on it the first ring's vco bench at ss took 2.33 CPU minutes and its phases samples at ss 0.46 to 0.50 (``signoff sim`` at commit 0634879), against 1.7 and about 0.25 in the first ring's CI run of commit 8c37272 below. The first ring's CI runs of commits e3b26f6 and eef707c, on a loaded host, took 159.0 and 155.0 CPU minutes with the same pattern (section 3), and the scaled ring's benches are within 10% of them except the model and vco benches at ff. The table gives where each bench's time goes.
+The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run of section 1 every one of these budgets is met. The largest shares of a budget were the vco bench at ff (2.5 of 3), the flow (6.6 of 10) and the model bench at ff (4.7 of 7). On two cores the benches and the faults' reruns together, 66.8 CPU minutes, need at least 34 minutes, inside the 120 at which CI is cut.
+
+Between the CI run of commit b3f1773 (section 3), which missed six of these budgets, and this one, only the flow changed: the detailed router takes the access points of global routing's pin access instead of running its own (note "OpenROAD flow over its CPU budget"). On the host of section 1 that took the flow from 9.71 to 6.30 CPU minutes with the same routed result, run by ``signoff sim`` before and after the change at commits 954a084 and cbed5f3. Every other bench ran the same decks as in the run of commit b3f1773, and their figures differ by the host. The vco bench at tt, whose deck is unchanged since then, took 0.77 CPU minutes in section 1 against 2.1 in that run, and 0.74 alone on the host of section 1 (``signoff sim signoff/belq.toml vco --corner tt``, commit 954a084). The vco bench at ss took 1.19 CPU minutes alone on that host against 3.6 alone on the host of the run of commit b3f1773. A host about 2.5 times slower than the one of section 1 puts the benches near the plan's 130 CPU minutes again, and the run of commit b3f1773 shows one such host. The table gives where each bench's time goes.
 
 +--------+------------+---------------------------------------------------------------------------------------------+
 | Bench  | Budget     | Where the time goes (from each bench's own figures)                                         |
 +========+============+=============================================================================================+
-| flow   | 10         | in the run of commit ceff522, global routing with its pin access 6.7, detailed routing with |
-|        |            | a second pin access 11.6 (from 720 to 1,400 first-pass violations to none in four or five   |
-|        |            | iterations), and synthesis, floorplan, placement, clock tree and final report 2.5 together  |
+| flow   | 10         | global routing with its pin access, 2.1 in the run of section 1, then detailed              |
+|        |            | routing from the access points it left (676 first-pass violations to none in four           |
+|        |            | iterations), and synthesis, floorplan, placement, clock tree and final report; until        |
+|        |            | commit cbed5f3 the detailed router ran its own pin access as well                           |
 +--------+------------+---------------------------------------------------------------------------------------------+
 | vco    | 3          | 32 ring points (both ends of vi in every band) for the range and overlap rows, and at ss    |
 |        |            | and ff, where their row applies, the two 100 ns start-state runs of design review R14       |
@@ -56,10 +59,30 @@ The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the l
 | logic  | 1          | the Verilator build of the model and logic, then 104 short cases in parallel                |
 +--------+------------+---------------------------------------------------------------------------------------------+
 
-Each bench's ``minutes`` in signoff/belq.toml is its time-out in wall minutes, at least twice its CPU time with ``signoff sim``: loop 52 against 25.4 at tt, model 18 against 8.7, vco 12 against 3.6 for the scaled ring at ss on a quiet host (8 until the bench at ff ran past it beside other runs in the CI run of commit 3b0f693) and phases 2 a sample against 0.61 for a sample with its second settling run (each alone on a shared host, before commit 71d7366), logic 6 against 1.1 in the run above, and flow 45 against 22.2 (``signoff sim signoff/belq.toml flow --corner tt`` at commit 2da76a3, beside a sign-off run of the IP).
+Each bench's ``minutes`` in signoff/belq.toml is its time-out in wall minutes, at least twice its CPU time with ``signoff sim``: loop 52 against 25.4 at tt, model 18 against 8.7, vco 12 against 3.6 for the scaled ring at ss on a quiet host (8 until the bench at ff ran past it beside other runs in the CI run of commit 3b0f693) and phases 2 a sample against 0.61 for a sample with its second settling run (each alone on a shared host, before commit 71d7366), logic 6 against 1.1 in the CI runs of commits e3b26f6 and eef707c, and flow 45 against 22.2 (``signoff sim signoff/belq.toml flow --corner tt`` at commit 2da76a3, beside a sign-off run of the IP).
 
 3. Earlier runs
 ===============
+
+The clean-clone CI run of commit b3f1773, on the same scaled ring core with its balanced buffers and with the flow's second pin access, took 41 minutes 15 seconds on 8 cores. The table gives its benches' CPU minutes, 152.8 in all, with 33.3 more for the faults' reruns (the model bench at three corners 22.4, the vco bench at three corners 9.9 and the logic bench 0.9), which took 885 s of its wall time. The first ring's vco bench at ss took 2.33 CPU minutes on the host of that run and its phases samples at ss 0.46 to 0.50 (``signoff sim`` at commit 0634879), against 1.7 and about 0.25 in the CI run of commit 8c37272 below.
+
++--------------+--------------------+--------------------+--------------------+------------------+
+| Bench        | tt                 | ss                 | ff                 | Budget a corner  |
++==============+====================+====================+====================+==================+
+| flow         | 23.5               | no corner          | no corner          | 10               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| logic        | 0.9                | no corner          | no corner          | 1                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| loop         | 26.1               | 14.6               | 18.4               | 20               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| model        | 7.4                | 7.2                | 12.1               | 7                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| phases       | 9.5 (20 samples)   | 8.5 (20 samples)   | 13.0 (20 samples)  | 0.5 a sample     |
++--------------+--------------------+--------------------+--------------------+------------------+
+| vco          | 2.1                | 3.0                | 6.5                | 3                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| All benches  | 152.8              |                    |                    | 130 in all       |
++--------------+--------------------+--------------------+--------------------+------------------+
 
 The clean-clone CI run of commit 8c37272, on the first ring with its single-ended buffers, took 26 minutes 0 seconds on 8 cores and 120.3 CPU minutes for the whole run with the unit tests, the builds and the planted faults. The table gives its benches' CPU minutes, 93.3 in all, with 20.7 more for the faults' reruns.
 

@@ -188,16 +188,17 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      | finish within 120 minutes.                   |          | beside the logic's bridges (xtrtol) and KLU.  | flow 17.0, loop 18.0, 9.6 and 11.6, model 4.9   |
 |      |                                              |          | Presets are as long as their settling, the    | to 5.4, phases 4.9 to 5.9 for 20 samples, vco   |
 |      |                                              |          | settling form runs at a 1 ns step limit, and  | 1.1 to 2.1, logic 0.6. Every budget is met but  |
-|      |                                              |          | the logic is built once for each control      | the flow's 10, which stands in the pending list |
-|      |                                              |          | value. A phases sample runs at the band and   | (budget:cpu:flow). The CI runs of commits       |
-|      |                                              |          | vi of the corner's ring table and is measured | e3b26f6 and eef707c, on a more loaded host,     |
-|      |                                              |          | against its own period. The vco bench runs    | took 159.0 and 155.0 CPU minutes and about 44   |
-|      |                                              |          | both ends of vi in every band and its start   | minutes. On the scaled ring the CI run of       |
-|      |                                              |          | states at ss and ff only. The model bench     | commit b3f1773 took 152.8 CPU minutes for the   |
-|      |                                              |          | runs its grid once and fits only the bands    | benches and 41 minutes 15 seconds, on a host    |
-|      |                                              |          | the search can take.                          | where the first ring's benches also run 1.4 to  |
-|      |                                              |          |                                               | 2 times slower; those budgets stand in the      |
-|      |                                              |          |                                               | pending list too.                               |
+|      |                                              |          | the logic is built once for each control      | the flow's 10. The CI runs of commits e3b26f6   |
+|      |                                              |          | value. A phases sample runs at the band and   | and eef707c, on a more loaded host, took 159.0  |
+|      |                                              |          | vi of the corner's ring table and is measured | and 155.0 CPU minutes and about 44 minutes. On  |
+|      |                                              |          | against its own period. The vco bench runs    | the scaled ring the CI run of commit b3f1773    |
+|      |                                              |          | both ends of vi in every band and its start   | took 152.8 CPU minutes for the benches and 41   |
+|      |                                              |          | states at ss and ff only. The model bench     | minutes 15 seconds, on a host where the first   |
+|      |                                              |          | runs its grid once and fits only the bands    | ring's benches also run 1.4 to 2 times slower.  |
+|      |                                              |          | the search can take. The flow's detailed      | The CI run of commit cbed5f3, with the flow's   |
+|      |                                              |          | router takes the access points of global      | one pin access pass, took 51.5 CPU minutes for  |
+|      |                                              |          | routing's pin access.                         | the benches (flow 6.6) and 15 minutes 26        |
+|      |                                              |          |                                               | seconds, and met every budget.                  |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R18  | Locked at tt, M = 8, BAND = 0x00 written to  | medium   | A BAND or PCODE write loads its value only    | Logic bench cases handback_band_m8 and          |
 |      | hand the band back applied band 0 at once,   |          | with the override bit set, in every mode.     | handback_pcode_m8: lock stays high,             |

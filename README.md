@@ -35,7 +35,7 @@ The datasheet, "BELQ quadrature clock PLL datasheet", gives every row of the spe
 | Model and transistor step responses | 7.30% at worst | at most 20% | 5 |
 | Logic flow: setup and hold slack, router violations | 0.076 ns least slack, 0 violations | at least 0, 0 | 8 |
 
-The quadrature row, missed on the first ring, is met at every corner since the ring core was scaled by two and redrawn with equal neighbours on every node track, and a balanced buffer was placed on each pair of complementary nodes (datasheet, section 5). The stretch rows of the bandwidth are missed at some corners, two logic bench cases of the temperature drift at ff are kept as listed misses, and the flow, several benches and the whole CI run take more time than the plan gives them on the host of that run (datasheet, section 11). The release bars were last run on the first ring.
+The quadrature row, missed on the first ring, is met at every corner since the ring core was scaled by two and redrawn with equal neighbours on every node track, and a balanced buffer was placed on each pair of complementary nodes (datasheet, section 5). The stretch rows of the bandwidth are missed at some corners, and two logic bench cases of the temperature drift at ff are kept as listed misses (datasheet, section 11). The clean-clone CI run of commit cbed5f3, which differs only in the flow's settings and gave the same worst figure of every row, took 15 minutes 26 seconds on 8 cores and 51.5 CPU minutes for the benches, inside every run-time budget of the plan (datasheet, section 10.3). The release bars were last run on the first ring.
 
 The datasheet is the summary. The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", the corner crossings in "BELQ at the crossings of the ranges", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 
