@@ -379,7 +379,8 @@ The logic (belq_logic) goes through the kit's stock OpenROAD flow scripts on sky
 | MHz), slow and fast corners                              |                                                    |
 +----------------------------------------------------------+----------------------------------------------------+
 | CPU and wall time, CI run of commit cbed5f3 (section     | 6.6 CPU minutes, 4.95 minutes on two threads       |
-| 10.3), with the same routed figures as above             |                                                    |
+| 10.3), with the same slack, violations, cells, area and  |                                                    |
+| power as above                                           |                                                    |
 +----------------------------------------------------------+----------------------------------------------------+
 
 9. Corner crossings
@@ -509,7 +510,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 10.3 Run times
 --------------
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit cbed5f3 (``.ci/run`` with an empty HOME), from the benches' own figures in the signoff logs. That commit differs from the one of section 5 only in the flow's settings, by which the detailed router takes the access points of global routing's pin access instead of running its own, and the worst figure of every row of section 5 and the flow's figures of section 8 came out the same in it (compared with signoff's report of the run). Both configurations ended SIGNOFF PASS. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The run took 15 minutes 26 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit cbed5f3 (``.ci/run`` with an empty HOME), from the benches' own figures in the signoff logs. That commit differs from the one of section 5 only in the flow's settings, by which the detailed router takes the access points of global routing's pin access instead of running its own, and the worst figure of every row of section 5 and the flow's slack, violations, cells, cell area and power of section 8 came out the same in it (compared with signoff's report and the flow's log of the run; the die figures were not printed by that run and were not compared). Both configurations ended SIGNOFF PASS. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The run took 15 minutes 26 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
 
 +--------------+--------------------+--------------------+--------------------+------------------+
 | Bench        | tt                 | ss                 | ff                 | Budget a corner  |
