@@ -45,6 +45,19 @@ xob0  vdd vss p0 p4 ck_t  ck_c   outbuf
 xob2  vdd vss p2 p6 dqs_t dqs_c  outbuf
 xob1  vdd vss p1 p5 pclk  dummy5 outbuf
 xob3  vdd vss p3 p7 dummy3 dummy7 outbuf
+* wire from each ring core pin to its buffer input, from the floorplan of the
+* ring core with the four buffers in a column on its east side and the
+* prescaler beside buffer 1 (BELQ datasheet, section 1): the longest route is
+* about 40 um, and every route is matched to it, so each node carries
+* 0.1 fF per um of 40 um
+cwp0  p0  vss  4f
+cwp1  p1  vss  4f
+cwp2  p2  vss  4f
+cwp3  p3  vss  4f
+cwp4  p4  vss  4f
+cwp5  p5  vss  4f
+cwp6  p6  vss  4f
+cwp7  p7  vss  4f
 
 * feedback divider
 xpre   vdd vss pclk pq pq_b  prescaler

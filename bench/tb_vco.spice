@@ -60,6 +60,19 @@ xbuf0  vdd_buf 0 p0 p4 ck_t    ck_c   outbuf
 xbuf2  vdd_buf 0 p2 p6 dqs_t   dqs_c  outbuf
 xbuf1  vdd_buf 0 p1 p5 pre_clk dum5   outbuf
 xbuf3  vdd_buf 0 p3 p7 dum3    dum7   outbuf
+* wire from each ring core pin to its buffer input, from the floorplan of the
+* ring core with the four buffers in a column on its east side and the
+* prescaler beside buffer 1 (BELQ datasheet, section 1): the longest route is
+* about 40 um, and every route is matched to it, so each node carries
+* 0.1 fF per um of 40 um
+cwp0  p0  0  4f
+cwp1  p1  0  4f
+cwp2  p2  0  4f
+cwp3  p3  0  4f
+cwp4  p4  0  4f
+cwp5  p5  0  4f
+cwp6  p6  0  4f
+cwp7  p7  0  4f
 
 * ----------------------------------------------------------------------------
 * clock-tree input models: 300 um of met3 into clkbuf_16 driving 200 fF

@@ -3,9 +3,9 @@
 # ============================================================================
 # Include from a run folder with MODEL_BUILD set, for example from the
 # repository's root
-#   make -f model/belq_model.mk MODEL_BUILD=$TMPDIR/belq_model
+#   make -f model/belq_model.mk MODEL_BUILD=build/model
 BELQ_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-MODEL_BUILD ?= /tmp/belq_model
+MODEL_BUILD ?= $(BELQ_ROOT)/build/model
 MODEL       := belq_model_reference belq_model_pfd belq_model_cp_int belq_model_cp_prop \
                belq_model_ring belq_model_prescaler belq_model_counter belq_model_bbpd \
                belq_model_bias belq_model_top

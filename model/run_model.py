@@ -464,8 +464,8 @@ def plot_step(traces, path, command, params):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="BELQ loop model studies")
     parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "step"))
-    parser.add_argument("--build", default="/tmp/belq_model_build", help="Verilator build folder")
-    parser.add_argument("--out", default="/tmp/belq_model_runs", help="folder for cycle records")
+    parser.add_argument("--build", default=str(ROOT / "build" / "model"), help="Verilator build folder")
+    parser.add_argument("--out", default=str(ROOT / "build" / "model_runs"), help="folder for cycle records")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="model parameter, passed to every run as a plusarg")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="runs at once")

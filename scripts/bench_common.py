@@ -31,7 +31,7 @@ def corner():
 
 
 def workdir(name):
-    folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/bench/{name}_{corner()}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / f"{name}_{corner()}")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

@@ -109,7 +109,7 @@ def cpu_minutes():
 
 
 def main():
-    args = table_arguments(__doc__.splitlines()[0], "/tmp/belq/model/corner_tables")
+    args = table_arguments(__doc__.splitlines()[0], str(ROOT / "build" / "corner_tables"))
     own = signoff_corner(args)
     folders = {own[0]: own[1]} if own else {c: Path(args.workdir) / c for c in args.corner or CORNERS}
     status = 0

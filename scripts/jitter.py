@@ -167,11 +167,11 @@ def main():
     parser.add_argument("--fit-n16", help="JSON fit at N = 16")
     parser.add_argument("--pcode-n8", type=int, help="trimmed code at N = 8 (default: the model's)")
     parser.add_argument("--pcode-n16", type=int, help="trimmed code at N = 16 (default: the model's)")
-    parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR or /tmp/belq/jitter/CORNER)")
+    parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR or build/jitter_CORNER)")
     parser.add_argument("--plot", metavar="PNG", help="write the phase noise by source to this file")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/jitter/{corner}")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / f"jitter_{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     def bench():
         if args.fit_n8 and args.fit_n16:

@@ -202,7 +202,7 @@ def main():
     parser.add_argument("--workdir", default=None)
     args = parser.parse_args()
     params = dict(p.split("=", 1) for p in args.param)
-    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/run/{Path(args.body).stem}_{args.corner}"
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"{Path(args.body).stem}_{args.corner}"
     try:
         figures = run(args.body, workdir, args.corner, params, args.include)
     except (SimulationError, subprocess.TimeoutExpired) as error:

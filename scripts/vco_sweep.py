@@ -508,7 +508,7 @@ def measure(corner=None, workdir=None, start_states=True):
     """Run the grid, the operating points and the start states; return the
     per-point records and the start-state frequencies."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}").resolve()
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / f"vco_{corner}").resolve()
     records = run_points(grid_points(), workdir, corner, "vco_grid")
     table = {point: freq for point, freq, _, _ in records}
     operating = operating_points(table)
@@ -527,7 +527,7 @@ def measure_rows(corner=None, workdir=None):
     """The bench's own runs: row_points, and the start states where their row
     applies. Returns what measure() returns."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/belq/ring/vco_{corner}").resolve()
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / f"vco_{corner}").resolve()
     corners = state_corners()
     with_states = corners is None or corner in corners or is_crossing(corner)
     plates = {}
@@ -689,7 +689,7 @@ def main():
     if args.extracted:
         if os.environ.get("SIGNOFF_NETLIST"):
             parser.error("--extracted is for runs outside signoff, which gives its own netlist")
-        folder = Path(args.workdir or f"/tmp/belq/ring/vco_{args.corner}")
+        folder = Path(args.workdir or ROOT / "build" / f"vco_{args.corner}")
         try:
             os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, folder))
         except OSError as error:
