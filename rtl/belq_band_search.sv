@@ -27,7 +27,7 @@ module belq_band_search #(
   // flat vectors because Icarus takes no array parameters.
   localparam logic [79:0] REACH_DOWN = {
     5'd23, 5'd23, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19,
-    5'd20, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19
+    5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19
   };
   localparam logic [79:0] REACH_UP = {
     5'd24, 5'd25, 5'd23, 5'd24, 5'd25, 5'd25, 5'd25, 5'd25,

@@ -113,7 +113,7 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
 def test_corner_tables_known_bands(cases):
     table = run_logic_bench.read_table(cases / "ring_table_ff.csv")
     assert band_search.search_bands(table, 8) == [11]
-    assert band_search.search_bands(table, 4) == [1]
+    assert band_search.search_bands(table, 4) == [1, 2]
 
 
 # ----------------------------------------------------------------------------

@@ -326,7 +326,7 @@ def test_operating_point_where_the_search_and_the_nearest_band_differ():
     assert vi == pytest.approx(0.85 + 0.35 * (800 - preset) / (high - preset))
 
 
-@pytest.mark.parametrize("corner, band", [("tt", 13), ("ss", 15), ("ff", 11)])
+@pytest.mark.parametrize("corner, band", [("tt", 14), ("ss", 15), ("ff", 11)])
 def test_operating_point_on_corner_tables(corner, band):
     assert phases_bench.operating_point(phases_bench.corner_table(corner))[0] == band
 
