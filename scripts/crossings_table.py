@@ -8,11 +8,18 @@ Every bench at every crossing leaves, under build/crossings/CROSSING, the
 status, commit and log of its signoff sim run and signoff's own folder. The
 rows that signoff judged are taken from its spec/table.md as they stand.
 Rows judged over mismatch samples are left out by signoff at --samples 0, so
-their one figure without mismatch is set against the row's limits here. A
-missing or unreadable run is an error; a bench that failed is listed.
+their one figure without mismatch is set against the row's limits here and
+marked so. The phases bench also runs over mismatch samples at each crossing
+(phases_mismatch), and those rows' verdicts are signoff's over the samples,
+from that run's spec/table.md and spec/values.csv, checked against each other
+and against the samples' command logs; the figures that no row limits are
+given over the samples as mean and 3 sigma. A missing or unreadable run is an
+error; a bench that failed is listed.
 """
 import argparse
+import csv
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -27,12 +34,23 @@ NOTES         = ROOT / "doc" / "notes"
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 ERROR_LINE    = re.compile(r"^\s*(error\b|Traceback|\w+Error\b)", re.I)
 TABLE_BENCH   = "ring_table"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FAILED_LINE   = re.compile(r"\b\d+ of \d+ runs (failed|gave no value)\b")
+
+# the run of a bench over mismatch samples: (bench, run folder)
+MISMATCH      = ("phases", "phases_mismatch")
+WORST_LINE    = re.compile(r"^worst duty:\s*(\S+)\s*$", re.M)
+ONE_RUN       = "(one run, no mismatch)"
 
 # figures beside the rows: (bench, figure, heading)
 OPERATING = (("phases", "band", "Phases band"), ("phases", "vi_v", "Phases vi (V)"),
              ("phases", "ck_cross_ps", "CK crossing (ps)"),
              ("model", "band_n8", "Band, N = 8"), ("model", "vi_lock_n8", "Lock vi, N = 8 (V)"),
              ("model", "band_n16", "Band, N = 16"), ("model", "vi_lock_n16", "Lock vi, N = 16 (V)"))
+
+# figures of the mismatch samples that no row limits, as mean and 3 sigma: (figure, heading)
+SAMPLED = (("ck_cross_ps", "CK crossing"), ("diff_quad_error_ps", "Differential quadrature"),
+           ("ring_quad_error_ps", "Ring quadrature"), ("ring_diff_quad_error_ps", "Ring differential quadrature"))
 
 
 class CrossingsError(RuntimeError):
@@ -138,8 +156,184 @@ def run_record(folder, bench, crossing):
     except spice.SimulationError as error:
         raise CrossingsError(f"{command_log}: {error}") from None
     errors = [line.strip() for line in (text + signoff_log).splitlines() if ERROR_LINE.match(line)]
-    return {"status": status, "commit": commit, "minutes": minutes, "figures": figures,
+    return {"label": bench, "status": status, "commit": commit, "minutes": minutes, "figures": figures,
             "rows": signoff_rows(run / "table.md"), "error": errors[-1] if errors else None}
+
+
+# ----------------------------------------------------------------------------
+# The run over mismatch samples
+# ----------------------------------------------------------------------------
+def signoff_values(path):
+    """signoff's spec/values.csv as {row: [(value, where)]}, in its order."""
+    lines = read_text(path, "signoff values").splitlines()
+    table = list(csv.reader(lines))
+    if not table or table[0] != VALUES_HEADER:
+        raise CrossingsError(f"{path}: header {table[0] if table else 'none'}, not {VALUES_HEADER}")
+    values = {}
+    for cells in table[1:]:
+        if not cells:
+            continue
+        if len(cells) != len(VALUES_HEADER):
+            raise CrossingsError(f"{path}: unreadable line '{','.join(cells)}'")
+        try:
+            value = float(cells[2])
+        except ValueError:
+            raise CrossingsError(f"{path}: value '{cells[2]}' of row {cells[0]}") from None
+        if value != value:
+            raise CrossingsError(f"{path}: row {cells[0]} has no value")
+        values.setdefault(cells[0], []).append((value, cells[1]))
+    return values
+
+
+def margin(row, value):
+    """How far value lies inside the row's limits (negative outside), as signoff measures it."""
+    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+
+
+def worst_value(row, values):
+    """The (value, where) of values with the least margin; the first one on a tie."""
+    if not values:
+        raise CrossingsError(f"row {row['name']}: no values")
+    return min(values, key=lambda pair: margin(row, pair[0]))
+
+
+def same(a, b):
+    return abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b))
+
+
+def sample_folders(spec, bench, crossing):
+    """{sample number: folder} of the bench's samples at crossing, in order."""
+    pattern = re.compile(rf"^{re.escape(crossing)}_sample_(\d+)$")
+    found = {}
+    if (spec / bench).is_dir():
+        for path in (spec / bench).iterdir():
+            match = pattern.match(path.name)
+            if match and path.is_dir():
+                found[int(match.group(1))] = path
+    if not found:
+        raise CrossingsError(f"{spec / bench}: no mismatch samples at {crossing}")
+    return dict(sorted(found.items()))
+
+
+def sampled_verdict(row, cells, values, samples, logs, crossing):
+    """(figure text, verdict text) of a sampled row from signoff's table line
+    (cells) and values, checked against each other and against the samples'
+    figures (logs: {sample: figures})."""
+    n, name, quantity = len(samples), row["name"], row["figure"].split(".", 1)[1]
+    verdict = f"{cells['Status']} over {n} samples"
+    if not values:
+        if not cells["Status"].startswith("not measured"):
+            raise CrossingsError(f"row {name} at {crossing}: {cells['Status']} in the table, no values")
+        return "none", verdict
+    if cells["Status"].startswith("not measured"):
+        raise CrossingsError(f"row {name} at {crossing}: values, but not measured in the table")
+    worst, where = worst_value(row, values)
+    numbers = [value for value, _ in values]
+    for column, number in (("Worst", worst), ("Least", min(numbers)), ("Greatest", max(numbers))):
+        if cells[column] != f"{number:.5g}":
+            raise CrossingsError(f"row {name} at {crossing}: {column} {cells[column]} in the table, "
+                                 f"{number:.5g} from the values")
+    met = margin(row, worst) >= 0
+    if cells["Status"].split()[0] != ("met" if met else "missed"):
+        raise CrossingsError(f"row {name} at {crossing}: {cells['Status']}, but the worst value {worst:.5g} "
+                             f"is {'inside' if met else 'outside'} the limits")
+    statistic = row.get("statistic", "worst")
+    if statistic == "3sigma":
+        if len(values) != 2 or {w for _, w in values} != {f"{crossing}, 3sigma of {n} samples"}:
+            raise CrossingsError(f"row {name} at {crossing}: values {values}, not the 3 sigma bounds "
+                                 f"of {n} samples")
+        low, high = sorted(numbers)
+        own = [logs[k].get(quantity) for k in samples]
+        if any(v is None for v in own):
+            raise CrossingsError(f"row {name} at {crossing}: a sample's log has no {quantity}")
+        mean, spread = statistics.fmean(own), 3 * statistics.stdev(own)
+        if not (same(mean - spread, low) and same(mean + spread, high)):
+            raise CrossingsError(f"row {name} at {crossing}: the samples' logs give {mean - spread:.5g} to "
+                                 f"{mean + spread:.5g}, the values {low:.5g} to {high:.5g}")
+        return f"mean {(low + high) / 2:.4g}, 3 sigma {(high - low) / 2:.4g} ({low:.4g} to {high:.4g})", verdict
+    if statistic != "worst":
+        raise CrossingsError(f"row {name}: statistic {statistic} is not read here")
+    wheres = [w for _, w in values]
+    wanted = [f"{crossing} sample {k}" for k in samples]
+    if sorted(wheres) != sorted(wanted):
+        raise CrossingsError(f"row {name} at {crossing}: values at {', '.join(wheres)}, not one at each "
+                             f"of the {n} samples")
+    for value, at in values:
+        own = logs[int(at.rsplit(" ", 1)[1])].get(quantity)
+        if own is None or not same(own, value):
+            raise CrossingsError(f"row {name} at {crossing}: {value:g} at {at} in the values, "
+                                 f"{figure_text(own)} in its log")
+    sample = int(where.rsplit(" ", 1)[1])
+    output = logs[sample].get("worst duty")
+    return (f"{worst:.4g} at sample {sample}" + f", {output}" * bool(output)
+            + f" (samples from {min(numbers):.4g} to {max(numbers):.4g})"), verdict
+
+
+def mismatch_record(folder, crossing, rows, bench=MISMATCH[0], name=MISMATCH[1]):
+    """Status, commit, CPU minutes, sampled verdicts, figures over the samples
+    and first error of the bench's run over mismatch samples at one crossing."""
+    folder = Path(folder)
+    status_text = read_text(folder / f"{name}.status", f"status of {name} at {crossing}").strip()
+    try:
+        status = int(status_text)
+    except ValueError:
+        raise CrossingsError(f"{folder / f'{name}.status'}: status '{status_text}'") from None
+    commit = read_text(folder / f"{name}.commit", f"commit of {name} at {crossing}").strip()
+    if not commit:
+        raise CrossingsError(f"{folder / f'{name}.commit'}: empty")
+    signoff_log = read_text(folder / f"{name}.log", f"signoff log of {name} at {crossing}")
+    spec = folder / name / "spec"
+    samples = sample_folders(spec, bench, crossing)
+
+    logs, minutes, failed = {}, [], []
+    for k, path in samples.items():
+        command_log = path / "command.log"
+        text = read_text(command_log, f"command log of {name} at {crossing}, sample {k}")
+        try:
+            minutes.append(bench_times.cpu_minutes(command_log))
+        except bench_times.TimesError:
+            if status == 0:
+                raise
+        try:
+            logs[k] = spice.parse_figures(text)
+        except spice.SimulationError as error:
+            raise CrossingsError(f"{command_log}: {error}") from None
+        worst = WORST_LINE.findall(text)
+        if worst:
+            logs[k]["worst duty"] = worst[-1]
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
+        if errors:
+            failed.append(f"sample {k}: {errors[-1]}")
+    n = len(samples)
+    if failed:
+        error = f"{len(failed)} of {n} samples failed; {failed[0]}"
+    else:
+        lines = [line.strip() for line in signoff_log.splitlines() if ERROR_LINE.match(line)]
+        lines = lines or [line.strip() for line in signoff_log.splitlines() if FAILED_LINE.search(line)]
+        error = lines[-1] if lines else None
+
+    table = signoff_rows(spec / "table.md")
+    values = signoff_values(spec / "values.csv")
+    verdicts = {}
+    for row in sampled_rows(rows, bench):
+        lines = [cells for cells in table if cells["Row"] == row.get("about")]
+        if len(lines) != 1:
+            raise CrossingsError(f"{spec / 'table.md'}: {len(lines)} lines of row {row['name']}")
+        verdicts[row["name"]] = sampled_verdict(row, lines[0], values.get(row["name"], []), samples, logs, crossing)
+    unknown = [key for key in values if key not in verdicts]
+    if unknown:
+        raise CrossingsError(f"{spec / 'values.csv'}: rows {', '.join(unknown)} of no sampled row of {bench}")
+
+    figures = {}
+    for figure, _ in SAMPLED:
+        own = [logs[k].get(figure) for k in samples]
+        if n >= 2 and all(v is not None for v in own):
+            figures[figure] = (statistics.fmean(own), 3 * statistics.stdev(own))
+        else:
+            figures[figure] = None
+    return {"label": f"{bench}, {n} samples", "status": status, "commit": commit,
+            "minutes": sum(minutes) if minutes else None, "samples": n, "verdicts": verdicts,
+            "sampled": figures, "error": error}
 
 
 # ----------------------------------------------------------------------------
@@ -162,18 +356,23 @@ def own_verdict(row, value):
 
 def crossing_rows(records, rows, benches):
     """[(row, limit, unit, figure text, verdict)] of one crossing, signoff's
-    rows first in their bench order, then the sampled rows compared here."""
+    rows first in their bench order, then the sampled rows: signoff's verdict
+    over the mismatch samples under the row's name, where the bench has a
+    mismatch run, and the one figure without mismatch compared here under
+    'NAME, one run'."""
     out = []
     for bench in benches:
         record = records[bench]
         for cells in record["rows"]:
             out.append((row_name(rows, bench, cells["Row"]), cells["Limit"], cells["Unit"], cells["Worst"],
                         cells["Status"]))
+        sampled = records.get(MISMATCH[1]) if bench == MISMATCH[0] else None
         for row in sampled_rows(rows, bench):
+            if sampled:
+                out.append((row["name"], limit_text(row), row.get("unit", ""), *sampled["verdicts"][row["name"]]))
             value = record["figures"].get(row["figure"].split(".", 1)[1])
-            figure = figure_text(value)
-            out.append((row["name"], limit_text(row), row.get("unit", ""), figure,
-                        f"{own_verdict(row, value)} (one run, no mismatch)"))
+            out.append((f"{row['name']}, one run", limit_text(row), row.get("unit", ""), figure_text(value),
+                        f"{own_verdict(row, value)} {ONE_RUN}"))
     return out
 
 
@@ -216,10 +415,22 @@ def title(text, char, over=False):
     return "\n".join(([rule] if over else []) + [text, rule])
 
 
+def sampled_text(pair):
+    return "none" if pair is None else f"mean {pair[0]:.4g}, 3 sigma {pair[1]:.4g}"
+
+
+def sample_count(results):
+    """'N samples' where every crossing's mismatch run has N samples, else 'mismatch samples'."""
+    counts = {r["samples"] for runs in results.values() for r in runs.values() if "samples" in r}
+    return f"{counts.pop()} samples" if len(counts) == 1 else "mismatch samples"
+
+
 def document(results, corners, rows, benches, notes=()):
     """The RST text. results: {crossing: {bench: record}}; notes: titles of
     the notes on what the crossings found."""
     crossings = list(results)
+    mismatch = MISMATCH[0] in benches
+    samples = sample_count(results) if mismatch else ""
     out = [".. Generated by scripts/crossings_table.py from the runs of `make crossings`;",
            "   rerun that target rather than editing this file.", "",
            title("BELQ at the crossings of the ranges", "=", over=True), ""]
@@ -228,20 +439,34 @@ def document(results, corners, rows, benches, notes=()):
             "The sign-off corners put slow devices with high resistance and capacitance at 1.71 V and 105 C, "
             "and fast devices with low ones at 1.89 V and -40 C. The specification's ranges (1.71 to 1.89 V, "
             "-40 to 105 C) also allow the crossings below. Each block's shortest bench was run once at each "
-            "of them, without mismatch, through signoff with its own models, netlists and rows. The ring core "
-            "is simulated as extracted from its layout (capacitance only), the other blocks from their "
-            "schematics. The table gives the crossings.", ""]
+            "of them, without mismatch, through signoff with its own models, netlists and rows"
+            + (f", and the phases bench also over {samples} with mismatch, over which its quadrature and duty "
+               "cycle rows are judged" if mismatch else "")
+            + ". The ring core is simulated as extracted from its layout (capacitance only), the other blocks "
+            "from their schematics. The table gives the crossings.", ""]
     out += [grid(["Crossing", "Devices", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
                  [[name, corners[name]["process"], f"{corners[name]['vdd']:.2f}", corners[name]["temp"],
                    corners[name].get("res", "typical")] for name in crossings]), ""]
 
     out += [title("2. Rows at each crossing", "="), "",
             "The table gives every row of the benches at each crossing, with its figure and verdict. "
-            "Figures and verdicts are signoff's, except for the rows judged over mismatch samples "
-            "(quadrature and duty cycle), which signoff leaves out of a run without samples. Their one "
-            "figure without mismatch is set against the row's limits by scripts/crossings_table.py and "
-            "marked so. Signoff words a verdict 'on the schematic' where any block of the bench is simulated "
-            "from its schematic, as the output buffers and prescaler are here.", ""]
+            "Figures and verdicts are signoff's, from one run of each bench without mismatch, except for the "
+            "rows judged over mismatch samples (quadrature and duty cycle), which signoff leaves out of a run "
+            "without samples."]
+    if mismatch:
+        out[-1] += (f" Those rows under their own names (quadrature, duty_cycle) give signoff's verdict over "
+                    f"the {samples} of the phases bench's mismatch run (mean and 3 sigma of the samples for "
+                    "quadrature, the worst output of the worst sample for the duty cycle, with that sample's "
+                    "number and output), marked 'over N samples'. The rows named 'quadrature, one run' and "
+                    "'duty_cycle, one run' give the one figure of the phases bench's run without mismatch, "
+                    "set against the row's limits by scripts/crossings_table.py and marked '(one run, no "
+                    "mismatch)'; they judge nothing that the samples do not.")
+    else:
+        out[-1] += (" Their one figure without mismatch is set against the row's limits by "
+                    "scripts/crossings_table.py and marked so.")
+    out[-1] += (" Signoff words a verdict 'on the schematic' where any block of the bench is simulated "
+                "from its schematic, as the output buffers and prescaler are here.")
+    out.append("")
     table_rows, order = {}, []
     for crossing in crossings:
         for name, limit, unit, figure, verdict in crossing_rows(results[crossing], rows, benches):
@@ -257,29 +482,48 @@ def document(results, corners, rows, benches, notes=()):
     if columns:
         out += ["The next table gives the operating points behind those rows: the band and vi at which the "
                 "phases bench reached 800 MHz on the crossing's ring table, the single-ended crossing of "
-                "CK_t and CK_c (ck_cross_ps, which no row limits), and the bands and lock voltages at "
-                "which the model bench fitted the loop for N = 8 and 16.", ""]
-        out += [grid(["Crossing"] + [heading for *_, heading in columns],
-                     [[crossing] + [figure_text(results[crossing][bench]["figures"].get(name))
-                                    for bench, name, _ in columns] for crossing in crossings]), ""]
+                "CK_t and CK_c (ck_cross_ps, which no row limits) in its run without mismatch, and the bands "
+                "and lock voltages at which the model bench fitted the loop for N = 8 and 16."
+                + (f" The columns marked '{samples}' give, as mean and 3 sigma over the phases bench's "
+                   "mismatch samples, figures that the bench prints and no row limits: the single-ended CK "
+                   "crossing (ck_cross_ps), the quadrature error between the differential crossings of CK "
+                   "and DQS (diff_quad_error_ps), and the single-ended and differential quadrature errors "
+                   "at the ring nodes p0, p2, p4 and p6 that drive the output buffers (ring_quad_error_ps, "
+                   "ring_diff_quad_error_ps). Quadrature less ring quadrature is the output buffers' share."
+                   if mismatch else ""), ""]
+        headings = [heading.replace("CK crossing (ps)", "CK crossing, one run (ps)") if mismatch else heading
+                    for *_, heading in columns]
+        headings += [f"{heading}, {samples} (ps)" for _, heading in SAMPLED] if mismatch else []
+        table = []
+        for crossing in crossings:
+            line = [crossing] + [figure_text(results[crossing][bench]["figures"].get(name))
+                                 for bench, name, _ in columns]
+            if mismatch:
+                line += [sampled_text(results[crossing][MISMATCH[1]]["sampled"][name]) for name, _ in SAMPLED]
+            table.append(line)
+        out += [grid(["Crossing"] + headings, table), ""]
 
     out += [title("3. Runs", "="), "",
-            "Every run was made by `signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0 -j 1` "
-            "from `make crossings`, which runs each crossing as `make crossing-CROSSING`. The ring table bench "
-            "makes the crossing's ring table, from which the phases bench takes its band and vi. The table "
-            "gives each run's exit status (1 where a row was missed or the bench failed), CPU minutes (the "
-            "bench's own figure) and commit.", ""]
+            "Every run without mismatch was made by `signoff sim bench/crossings.toml BENCH --corner CROSSING "
+            "--samples 0 -j 1` from `make crossings`, which runs each crossing as `make crossing-CROSSING`"
+            + (", and the phases bench's run over mismatch samples by `signoff sim bench/crossings.toml phases "
+               f"--corner CROSSING --samples {samples.split()[0] if samples[0].isdigit() else 'N'} -j 4`, with "
+               "signoff's fixed seeds (listed as 'phases, N samples')"
+               if mismatch else "")
+            + ". The ring table bench makes the crossing's ring table, from which the phases bench takes its "
+            "band and vi. The table gives each run's exit status (1 where a row was missed or the bench "
+            "failed), CPU minutes (the bench's own figure, added up over the samples) and commit.", ""]
     run_rows, total = [], 0.0
     for crossing in crossings:
         for bench, record in results[crossing].items():
             minutes = record["minutes"]
             total += minutes or 0.0
-            run_rows.append([crossing, bench, record["status"], "none" if minutes is None else f"{minutes:.2f}",
-                             record["commit"]])
+            run_rows.append([crossing, record["label"], record["status"],
+                             "none" if minutes is None else f"{minutes:.2f}", record["commit"]])
     out += [grid(["Crossing", "Bench", "Exit status", "CPU minutes", "Commit"], run_rows), "",
             f"The runs took {total:.1f} CPU minutes in all.", ""]
 
-    failures = [(c, b, r) for c in crossings for b, r in results[c].items() if r["status"] != 0]
+    failures = [(c, r) for c in crossings for r in results[c].values() if r["status"] != 0]
     missed = [(c, name) for c in crossings for name, *_, verdict in crossing_rows(results[c], rows, benches)
               if not verdict.startswith("met")]
     out += [title("4. Failures and misses", "="), ""]
@@ -288,12 +532,16 @@ def document(results, corners, rows, benches, notes=()):
     else:
         if failures:
             out += ["These runs ended with an error or a failed row:", ""]
-            out += [f"- {b} at {c}: {r['error'] or 'no error line in its logs'}" for c, b, r in failures]
+            out += [f"- {r['label']} at {c}: {r['error'] or 'no error line in its logs'}" for c, r in failures]
             out.append("")
-        binding = [(c, name) for c, name in missed if not table_rows[name][c].endswith("(stretch)")]
-        stretch = [(c, name) for c, name in missed if (c, name) not in binding]
+        one_run = [(c, name) for c, name in missed if table_rows[name][c].endswith(ONE_RUN)]
+        binding = [(c, name) for c, name in missed
+                   if "(stretch)" not in table_rows[name][c] and (c, name) not in one_run]
+        stretch = [(c, name) for c, name in missed if (c, name) not in binding + one_run]
         for rows_missed, lead in ((binding, "These rows were not met:"),
-                                  (stretch, "These stretch rows, which gate nothing, were not met:")):
+                                  (stretch, "These stretch rows, which gate nothing, were not met:"),
+                                  (one_run, "These figures of the one run without mismatch lie outside their "
+                                            "rows' limits:")):
             if rows_missed:
                 out += [lead, ""] + [f"- {name} at {c}: {table_rows[name][c]}" for c, name in rows_missed] + [""]
     if notes:
@@ -303,11 +551,17 @@ def document(results, corners, rows, benches, notes=()):
     return "\n".join(out)
 
 
-def gather(root, crossings, benches):
+def gather(root, crossings, benches, rows=None):
+    """{crossing: {run: record}}: the ring table and each bench, then the
+    phases bench's run over mismatch samples where phases is among benches."""
+    if rows is None:
+        rows = configuration()[1]
     results = {}
     for crossing in crossings:
         folder = Path(root) / crossing
         results[crossing] = {bench: run_record(folder, bench, crossing) for bench in [TABLE_BENCH] + benches}
+        if MISMATCH[0] in benches:
+            results[crossing][MISMATCH[1]] = mismatch_record(folder, crossing, rows)
     return results
 
 
@@ -325,7 +579,7 @@ def main():
         unknown = [c for c in args.crossing if c not in corners]
         if unknown:
             raise CrossingsError(f"{args.config}: no corner {', '.join(unknown)}")
-        results = gather(args.root, args.crossing, args.bench)
+        results = gather(args.root, args.crossing, args.bench, rows)
         text = document(results, corners, rows, args.bench, note_titles(args.notes))
     except CrossingsError as error:
         print(f"error: {error}", file=sys.stderr)
