@@ -261,7 +261,14 @@ def main():
     parser.add_argument("--plot", metavar="PNG", help="write the lock transient to this file")
     parser.add_argument("--reuse", action="store_true",
                         help="loop-full: read the finished whole transistor run in the work folder")
+    parser.add_argument("--extracted", help="the ring core's netlist from signoff extract, for runs outside signoff")
     args = parser.parse_args()
+    if args.extracted:
+        try:
+            spice.use_extracted(args.extracted, workdir(args.bench))
+        except spice.SimulationError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     benches = {"loop": lambda: loop_bench(args.plot),
                "loop-full": lambda: loop_full(args.plot, args.reuse)}
     return report(benches[args.bench])

@@ -169,10 +169,17 @@ def main():
     parser.add_argument("--pcode-n16", type=int, help="trimmed code at N = 16 (default: the model's)")
     parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR or build/jitter_CORNER)")
     parser.add_argument("--plot", metavar="PNG", help="write the phase noise by source to this file")
+    parser.add_argument("--extracted", help="the ring core's netlist from signoff extract, for runs outside signoff")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / f"jitter_{corner}")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.extracted:
+        try:
+            spice.use_extracted(args.extracted, folder)
+        except spice.SimulationError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     def bench():
         if args.fit_n8 and args.fit_n16:
             fits = {8: json.loads(Path(args.fit_n8).read_text()), 16: json.loads(Path(args.fit_n16).read_text())}

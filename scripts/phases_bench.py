@@ -416,11 +416,9 @@ def main():
                                             "mismatch in place of its schematic, outside signoff")
     args = parser.parse_args()
     if args.extracted:
-        if os.environ.get("SIGNOFF_HEADER"):
-            parser.error("--extracted is for runs outside signoff, which gives its own netlist")
         try:
-            os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, bench_common.workdir("phases")))
-        except OSError as error:
+            spice.use_extracted(args.extracted, bench_common.workdir("phases"))
+        except spice.SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
     return bench_common.report(bench, errors=(PhaseError, run_logic_bench.BenchError))

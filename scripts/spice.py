@@ -98,6 +98,16 @@ def extracted_cells(extracted, folder):
     return path
 
 
+def use_extracted(extracted, folder):
+    """Outside signoff, the runs take the extracted ring core (extracted_cells)."""
+    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
+        raise SimulationError("--extracted is for runs outside signoff, which gives its own netlist")
+    try:
+        os.environ["SIGNOFF_NETLIST"] = str(extracted_cells(extracted, folder))
+    except OSError as error:
+        raise SimulationError(str(error)) from None
+
+
 def compose(body, corner="tt", params=None, includes=(), workdir=None):
     """Deck text: title, header, netlists, extra includes, parameters, body."""
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or Path(body).resolve().parent)

@@ -687,12 +687,9 @@ def main():
     parser.add_argument("--extracted", help="the ring core's netlist from signoff extract, for runs outside signoff")
     args = parser.parse_args()
     if args.extracted:
-        if os.environ.get("SIGNOFF_NETLIST"):
-            parser.error("--extracted is for runs outside signoff, which gives its own netlist")
-        folder = Path(args.workdir or ROOT / "build" / f"vco_{args.corner}")
         try:
-            os.environ["SIGNOFF_NETLIST"] = str(spice.extracted_cells(args.extracted, folder))
-        except OSError as error:
+            spice.use_extracted(args.extracted, Path(args.workdir or ROOT / "build" / f"vco_{args.corner}"))
+        except spice.SimulationError as error:
             print(f"vco_sweep: {error}", file=sys.stderr)
             return 1
     try:

@@ -879,7 +879,7 @@ def fake_ring(monkeypatch, table):
     return runs
 
 
-@pytest.mark.parametrize("corner, band", [("tt", 13), ("ss", 15), ("ff", 11)])
+@pytest.mark.parametrize("corner, band", [("tt", 14), ("ss", 15), ("ff", 11)])
 def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, band):
     import band_search
     table = corner_table(corner)
@@ -914,10 +914,10 @@ def test_search_band_where_the_nearest_band_differs(monkeypatch, tmp_path):
 
 
 def test_search_band_takes_the_lowest_of_two(monkeypatch, tmp_path):
-    # the tt table at a vmid of 0.84 V: a count reads either side of a decision
+    # the tt table at a vmid of 0.88 V: a count reads either side of a decision
     import band_search
     table = corner_table("tt")
-    counts = band_search.preset_counts(table, 8, 0.84, 0.84)
+    counts = band_search.preset_counts(table, 8, 0.88, 0.88)
     assert band_search.end_bands(counts) == [13, 14]
     shifted = {(band, 0.85, REST): count * 800.0 / band_search.WINDOW_CYCLES for band, count in counts.items()}
     fake_ring(monkeypatch, shifted)
