@@ -1,4 +1,4 @@
-ring_core fastest band at vi = 1.2 V with its eight output buffers
+ring_core fastest band at vi = 1.2 V with its four balanced output buffers
 * ============================================================================
 * tb_ring_fmax.spice          Top band frequency of the ring core
 * ============================================================================

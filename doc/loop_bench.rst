@@ -36,7 +36,8 @@ The logic is co-simulated through d_cosim with Verilator. Its registers are buil
 +===========================+=====================+=========================================================+
 | ``power_ring_mw``         | ``vdd_ring``        | ring core with its vi and vp control (xring)            |
 +---------------------------+---------------------+---------------------------------------------------------+
-| ``power_outbuf_mw``       | ``vdd_outbuf``      | the eight output buffers on their loads (xob0 to xob7)  |
+| ``power_outbuf_mw``       | ``vdd_outbuf``      | the four balanced output buffers on their loads (xob0   |
+|                           |                     | to xob3)                                                |
 +---------------------------+---------------------+---------------------------------------------------------+
 | ``power_divider_mw``      | ``vdd_divider``     | prescaler and counter (xpre, xcnt)                      |
 +---------------------------+---------------------+---------------------------------------------------------+

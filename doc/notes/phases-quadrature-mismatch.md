@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The phases bench (scripts/phases_bench.py, deck bench/tb_phases.spice) runs once for each mismatch sample. It loads the ring as the vco bench does, with its eight output buffers, the prescaler on p1 and the clock-tree input models on the four outputs, and runs it with vp at rest in the band and at the vi that the corner's ring table gives for 800 MHz (note on the operating point from the ring table). It then records eight cycles at 200 steps a cycle or more and measures the rising edges at vdd/2. The results below come from the earlier form of the bench, which searched the band and vi in each sample. The quadrature error is the CK_t to DQS_t rise spacing less a quarter of the measured period, averaged over the eight cycles. The bench also prints the same figure at the ring nodes p0 and p2 (ring_quad_error_ps), so that the ring's share and the buffers' share of a sample's error can be told apart.
+The phases bench (scripts/phases_bench.py, deck bench/tb_phases.spice) runs once for each mismatch sample. It loads the ring as the vco bench does, with its output buffers (eight single-ended ones on the first ring, four balanced ones since), the prescaler on p1 and the clock-tree input models on the four outputs, and runs it with vp at rest in the band and at the vi that the corner's ring table gives for 800 MHz (note on the operating point from the ring table). It then records eight cycles at 200 steps a cycle or more and measures the rising edges at vdd/2. The results below come from the earlier form of the bench, which searched the band and vi in each sample. The quadrature error is the CK_t to DQS_t rise spacing less a quarter of the measured period, averaged over the eight cycles. The bench also prints the same figure at the ring nodes p0 and p2 (ring_quad_error_ps), so that the ring's share and the buffers' share of a sample's error can be told apart.
 
 Each output buffer (analog/outbuf.spice) is two inverters. The ring swings from the starving rail vsn, about 0.4 V, to vdd, so the input inverter's threshold is set high with a strong pmos against a weak nmos. That nmos sets the output's rising edge and so the quadrature.
 
