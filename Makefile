@@ -13,7 +13,7 @@ BIN     := $(abspath $(BUILD))/bin
 export PATH := $(BIN):$(PATH)
 PY      := $(BIN)/python3
 
-.PHONY: all setup lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings plots test check signoff bench-times clean
+.PHONY: all setup lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings plots test check signoff bench-times datasheet clean
 
 all: setup
 	@echo "== make: lint, synthesis, ring core layout, model build, VCO curves and loop bench at $(CORNER)"
@@ -22,7 +22,7 @@ all: setup
 setup:
 	@scripts/setup.sh $(BIN) $(TOOLS)
 
-lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings test signoff bench-times: | setup
+lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings test signoff bench-times datasheet: | setup
 
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
@@ -171,6 +171,14 @@ signoff:
 
 bench-times:
 	$(PY) scripts/bench_times.py $(BUILD)/signoff/belq
+
+# The tables of doc/datasheet.rst and README.md from a signoff run's folder,
+# between their markers. RUN_NAME names the run in them, as in
+# RUN_NAME="clean-clone CI run of commit X".
+RUN ?= $(BUILD)/signoff
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: give RUN_NAME, the run that the tables name (RUN=$(RUN))" >&2; exit 1; }
+	$(PY) scripts/datasheet_tables.py $(RUN) --run-name "$(RUN_NAME)" --datasheet doc/datasheet.rst --readme README.md
 
 check: setup
 	@echo "== make check: lint, synthesis, layout, model build, unit tests, then signoff run on every configuration"
