@@ -4,6 +4,7 @@
 PDK_ROOT ?= /opt/pdk
 BUILD   ?= build
 CORNER  ?= tt
+PLOTS   ?= $(BUILD)/plots
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice verilator iverilog yosys magic netgen signoff
 
@@ -13,16 +14,16 @@ BIN     := $(abspath $(BUILD))/bin
 export PATH := $(BIN):$(PATH)
 PY      := $(BIN)/python3
 
-.PHONY: all setup lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings plots test check signoff bench-times datasheet clean
+.PHONY: all setup lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full jitter vco phases crossings plots test check signoff bench-times datasheet clean
 
 all: setup
-	@echo "== make: lint, synthesis, ring core layout, model build, VCO curves and loop bench at $(CORNER)"
-	@$(MAKE) --no-print-directory lint synth layout model plots
+	@echo "== make: lint, synthesis, ring core layout and model build"
+	@$(MAKE) --no-print-directory lint synth layout model
 
 setup:
 	@scripts/setup.sh $(BIN) $(TOOLS)
 
-lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full vco phases crossings test signoff bench-times datasheet: | setup
+lint synth layout layout-plot extracted model model-studies model-bench logic-bench temperature-tables loop loop-full jitter vco phases crossings test signoff bench-times datasheet: | setup
 
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
@@ -78,20 +79,27 @@ model:
 extracted: layout
 	signoff extract signoff/belq.toml ring_core --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 
-# benches at one corner; the plots in doc/ are written here
-# The tuning plot runs the whole grid on the extracted ring, with the other
-# blocks from their schematics.
+# Benches at one corner, on the extracted ring with the other blocks from
+# their schematics. Their plots go to $(PLOTS), which is doc/ only through
+# `make plots`.
 vco: extracted
 	@echo "== VCO tuning curves at $(CORNER), extracted ring (a few CPU minutes)"
-	mkdir -p $(BUILD)/vco_$(CORNER)
+	mkdir -p $(BUILD)/vco_$(CORNER) $(PLOTS)
 	$(PY) scripts/vco_sweep.py --corner $(CORNER) --workdir $(abspath $(BUILD)/vco_$(CORNER)) \
-	  --extracted $(BUILD)/extracted/ring_core.spice --plot doc/vco_tuning_$(CORNER).png
+	  --extracted $(BUILD)/extracted/ring_core.spice --plot $(PLOTS)/vco_tuning_$(CORNER).png
 
-loop:
-	@echo "== loop bench at $(CORNER), schematics (the longest step of make)"
-	mkdir -p $(BUILD)/loop_$(CORNER)
+loop: extracted
+	@echo "== loop bench at $(CORNER), extracted ring (about 10 CPU minutes)"
+	mkdir -p $(BUILD)/loop_$(CORNER) $(PLOTS)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_$(CORNER)) \
-	  $(PY) scripts/belq_bench.py loop --plot doc/loop_lock_$(CORNER).png
+	  $(PY) scripts/belq_bench.py loop --extracted $(BUILD)/extracted/ring_core.spice \
+	  --plot $(PLOTS)/loop_lock_$(CORNER).png
+
+jitter: extracted
+	@echo "== jitter estimate at $(CORNER), extracted ring"
+	mkdir -p $(BUILD)/jitter_$(CORNER) $(PLOTS)
+	SIGNOFF_CORNER=$(CORNER) $(PY) scripts/jitter.py --folder $(abspath $(BUILD)/jitter_$(CORNER)) \
+	  --extracted $(BUILD)/extracted/ring_core.spice --plot $(PLOTS)/jitter_sources_$(CORNER).png
 
 # The phases bench runs at the operating point of the extracted ring, so it
 # simulates that ring, with the other blocks from their schematics and no
@@ -119,15 +127,18 @@ temperature-tables: layout
 	  --workdir $(abspath $(BUILD)/temperature/runs)
 
 # the whole transistor loop to lock at one corner, outside CI (about an hour of CPU time at tt)
-loop-full:
-	mkdir -p $(BUILD)/loop_full_$(CORNER)
+loop-full: extracted
+	mkdir -p $(BUILD)/loop_full_$(CORNER) $(PLOTS)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(abspath $(BUILD)/loop_full_$(CORNER)) \
-	  $(PY) scripts/belq_bench.py loop-full --plot doc/loop_full_$(CORNER).png
+	  $(PY) scripts/belq_bench.py loop-full --extracted $(BUILD)/extracted/ring_core.spice \
+	  --plot $(PLOTS)/loop_full_$(CORNER).png
 
 # Each block's shortest bench once at every crossing of the ranges, outside
-# CI (about 60 CPU minutes). Run the crossings in turn, without -j, because
-# the model bench already runs two model jobs at once. A bench that fails
-# leaves its status and log for doc/crossings.rst, and the others still run.
+# CI, then the phases bench over 20 mismatch samples at the crossing on four
+# cores (about CPU_MINUTES CPU minutes in all). Run the crossings in turn,
+# without -j, because the model bench already runs two model jobs at once and
+# the mismatch run four samples. A bench that fails leaves its status and log
+# for doc/crossings.rst, and the others still run.
 CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSING_BENCHES := vco phases model
 
@@ -145,16 +156,26 @@ crossing-%: layout
 	    --out $(BUILD)/crossings/$*/$$bench > $(BUILD)/crossings/$*/$$bench.log 2>&1; \
 	  echo $$? > $(BUILD)/crossings/$*/$$bench.status; \
 	done
+	@echo "== phases with 20 mismatch samples at $*"; \
+	git describe --always --dirty > $(BUILD)/crossings/$*/phases_mismatch.commit; \
+	BELQ_RING_TABLES=$(abspath $(BUILD)/crossings/tables) \
+	  signoff sim bench/crossings.toml phases --corner $* --samples 20 -j 4 \
+	  --out $(BUILD)/crossings/$*/phases_mismatch > $(BUILD)/crossings/$*/phases_mismatch.log 2>&1; \
+	echo $$? > $(BUILD)/crossings/$*/phases_mismatch.status
 
 model-studies:
-	$(PY) model/run_model.py lock --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
-	$(PY) model/run_model.py null --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
-	$(PY) model/run_model.py bandwidth --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc --jobs 2
-	$(PY) model/run_model.py step --build $(BUILD)/model --out $(BUILD)/model_runs --plot doc
+	mkdir -p $(PLOTS)
+	$(PY) model/run_model.py lock --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS)
+	$(PY) model/run_model.py null --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS) --jobs 2
+	$(PY) model/run_model.py bandwidth --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS) --jobs 2
+	$(PY) model/run_model.py step --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS)
 	$(PY) model/run_model.py spread --build $(BUILD)/model --out $(BUILD)/model_runs --jobs 2 \
 	  --param ii=2.5e-6
 
-plots: vco loop
+# The committed plots at tt, rewritten in doc/ (about 80 CPU minutes, most
+# of it the whole transistor loop).
+plots: | setup
+	$(MAKE) --no-print-directory vco loop jitter loop-full model-studies layout-plot CORNER=tt PLOTS=doc
 
 # checks
 test:
