@@ -11,6 +11,8 @@ The loop is a dual-path charge-pump PLL. An integral pump charges C_I (vi), and 
 
 The block diagram shows the signal path. The logic's outputs reach the analog blocks through sky130_fd_sc_hd__buf_2 cells.
 
+The four output buffers are placed in a column on the east side of the ring core (57 by 117 um as drawn), beside the core's pins p0 to p7, and the prescaler beside the buffer on p1 and p5. The longest route from a ring pin to its buffer input is about 40 um, and every route is matched to it, so each of the eight ring nodes carries the same estimated wire load of 4 fF (0.1 fF per um) in the top level and in every bench of the ring with its buffers.
+
 ::
 
     ref_in --> ref_buffer --+--------------> PFD --up/dn--+--> cp_int ---> vi (C_I) ------+
