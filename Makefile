@@ -170,7 +170,7 @@ model-studies:
 	$(PY) model/run_model.py bandwidth --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS) --jobs 2
 	$(PY) model/run_model.py step --build $(BUILD)/model --out $(BUILD)/model_runs --plot $(PLOTS)
 	$(PY) model/run_model.py spread --build $(BUILD)/model --out $(BUILD)/model_runs --jobs 2 \
-	  --param ii=2.5e-6
+	  --param ii=4.375e-6
 
 # The committed plots at tt, rewritten in doc/ (about 80 CPU minutes, most
 # of it the whole transistor loop).

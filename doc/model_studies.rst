@@ -5,9 +5,11 @@ BELQ loop model and bandwidth trim
 1. Model
 ========
 
-The loop model places one real-number SystemVerilog module for each analog block around the synthesised ``belq_logic``, wired as in the chip, and runs under Verilator with event times at 1 fs. Between events the pumps hold closed-form trajectories and the ring integrates its phase exactly on them, so the model has no time step. Both ring gains scale with the band's frequency, which makes the loop at N = 8 the same as at N = 16 in units of time. Parameters, the cycle record and the co-simulation lines are given in ``model/README.md``.
+The loop model places one real-number SystemVerilog module for each analog block around the synthesised ``belq_logic``, wired as in the chip, and runs under Verilator with event times at 1 fs. Between events the pumps hold closed-form trajectories and the ring integrates its phase exactly on them, so the model has no time step. Both ring gains scale with the band's frequency, which makes the loop at N = 8 the same as at N = 16 in units of time. The build, the parameters and the cycle record are given in "BELQ loop model", sections 2 and 3.
 
-Every figure in this document comes from the model with the nominal parameters of the frequency plan (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz, I_i 5 uA, C_I 8 pF, I_p 2.2 uA a code, R_p 20 kOhm, C_p 1 pF, reset pulse 120 ps), unless a gain is said to be scaled. No corner has been fitted yet, so no row here is a corner result.
+Every figure in this document comes from the model with the nominal parameters of the frequency plan (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz, I_i 5 uA, C_I 8 pF, I_p 2.2 uA a code, R_p 20 kOhm, C_p 1 pF, reset pulse 120 ps), unless a gain is said to be scaled. These are the plan's nominal gains and currents, not a fit to any corner of the design as built, so no row here is a corner result. The integral pump as built sources and sinks 4.375 uA (seven units of 0.625 uA in its netlist) instead of the plan's 5 uA, and only the spread study of section 9 runs at that current. The fits at each corner, with the pump currents, ring gains and reset pulse measured on the transistor benches, are made by the model bench (scripts/model_bench.py, ``make model-bench CORNER=tt``), and the rows that it judges stand in the "BELQ quadrature clock PLL datasheet", section 5, with their runs.
+
+The studies were run once each with the arguments of ``make model-studies PLOTS=doc`` (``build/bin/python3 model/run_model.py STUDY --build build/model --out build/model_runs`` and the study's own options, given with each plot and table), at commit a4b360f and uncommitted changes by other work in the tree. The uncommitted changes were to model/ files only, none to rtl/.
 
 2. Calibration as built
 =======================
@@ -38,7 +40,7 @@ The calibrated case ends one code above the nominal null because the ring runs 3
 
 .. figure:: model_lock.png
 
-   Offset and code. Model, nominal parameters: ``python3 model/run_model.py lock``.
+   Offset and code. Model, nominal parameters: ``build/bin/python3 model/run_model.py lock --build build/model --out build/model_runs --plot doc``, at commit a4b360f and uncommitted changes by other work in the tree.
 
 4. Calibration null (design review R1)
 ======================================
@@ -66,10 +68,12 @@ The same records were correlated in the planned form, s (x[j] + g x[j-1]), with 
 +----------------------------+------------------------------------------------------------------------+
 | Scheme                     | Result                                                                 |
 +============================+========================================================================+
-| pairs, s (x[j] + g x[j-1]) | No crossing at nominal Kv_p and at x 1.6 for any g: the sum is 0 to    |
-|                            | +8 at codes 4 to 8 and +4 to +34 above. At Kv_p x 0.6 one crossing at  |
-|                            | codes 5 to 12, and at Kv_i x 1.4 with g of 0.5 or less one crossing    |
-|                            | at codes 4 to 5, both far below the 2 MHz point.                       |
+| pairs, s (x[j] + g x[j-1]) | No crossing at nominal gains, at Kv_p x 1.6 and at Kv_i x 0.62 for any |
+|                            | g. At nominal gains the sum is 0 to +8 at codes 4 to 8 and +4 to +34   |
+|                            | above, and at Kv_p x 1.6 it is 0 to +34 over every code. At Kv_p x 0.6 |
+|                            | one crossing, the sum turning positive at codes 5 to 12, and at Kv_i   |
+|                            | x 1.4 with g of 0.5 or less one crossing, the sum negative only at     |
+|                            | code 4, both far below the 2 MHz point.                                |
 +----------------------------+------------------------------------------------------------------------+
 | frequency dither, s x      | No crossing anywhere: the sum stays at -20 to -30 of 32, because the   |
 |                            | sign follows the dither's own running sum, not the loop.               |
@@ -77,7 +81,7 @@ The same records were correlated in the planned form, s (x[j] + g x[j-1]), with 
 | pairs, s (x[j-3] - g x[j]) | Exactly one crossing in all ten cases (table above).                   |
 +----------------------------+------------------------------------------------------------------------+
 
-The closed LMS was started four codes above and four below the nominal null and ran 24 updates. In all four runs it reached the null within five updates and then cycled between codes 15 and 16. With Kv_p scaled by 0.25 the code climbed to 31, sat there for four updates, set cal_failed and returned to 16.
+The closed LMS was started four codes above and four below the nominal null and ran 24 updates. In all four runs it reached the null at the fourth update and then cycled between codes 15 and 16. With Kv_p scaled by 0.25 the code climbed to 31, sat there for four updates, set cal_failed and returned to 16.
 
 +------------+-------+-------+------------+------------+
 | Run        | Start | Final | Cycle      | cal_failed |
@@ -96,7 +100,7 @@ The closed LMS was started four codes above and four below the nominal null and 
 
 .. figure:: model_null.png
 
-   Mean window sum against pcode for the adopted, the planned and the frequency-dither correlator, and the nominal null against g. Model, nominal and scaled gains: ``python3 model/run_model.py null``.
+   Mean window sum against pcode for the adopted, the planned and the frequency-dither correlator, and the nominal null against g. Model, nominal and scaled gains: ``build/bin/python3 model/run_model.py null --build build/model --out build/model_runs --plot doc --jobs 2``, at commit a4b360f and uncommitted changes by other work in the tree.
 
 5. Weight default
 =================
@@ -130,11 +134,27 @@ Trimmed codes come from a closed LMS started at 16 and run for 24 updates. The t
 | trimmed, Kv_p x 1.6     | 10         | 1.99 MHz   | 1.99 MHz    | 0.9 dB     |
 +-------------------------+------------+------------+-------------+------------+
 
-The trimmed code is the one held after the 24th update. The LMS cycles between two adjacent codes, so the frozen code can also be the lower one, which gives 1.88 MHz at the nominal gains. Every case lies within 1.6 to 2.4 MHz and within 10% of 2 MHz.
+The trimmed code is the one held after the 24th update. The LMS cycles between two adjacent codes, so the frozen code can also be the other code of its cycle. The next table gives the bandwidth at both codes of the final cycle, the same at N = 8 and N = 16.
+
++-------------------------+------------+----------------------+
+| Case                    | Cycle      | Bandwidth            |
++=========================+============+======================+
+| trimmed, nominal        | 15, 16     | 1.88 to 1.99 MHz     |
++-------------------------+------------+----------------------+
+| trimmed, Kv_i x 0.62    | 15, 16     | 1.77 to 1.89 MHz     |
++-------------------------+------------+----------------------+
+| trimmed, Kv_i x 1.4     | 16, 17     | 2.10 to 2.21 MHz     |
++-------------------------+------------+----------------------+
+| trimmed, Kv_p x 0.6     | 25, 26     | 1.88 to 1.95 MHz     |
++-------------------------+------------+----------------------+
+| trimmed, Kv_p x 1.6     | 9, 10      | 1.81 to 1.99 MHz     |
++-------------------------+------------+----------------------+
+
+Every code of every cycle lies within the specification's 1.6 to 2.4 MHz. The frozen codes also lie within 10% of 2 MHz, but the other code of the cycle does not in two cases: 1.77 MHz at code 15 with Kv_i x 0.62 and 2.21 MHz at code 17 with Kv_i x 1.4.
 
 .. figure:: model_bandwidth.png
 
-   Phase transfer at pcode 15, 16, 17 and after trim. Model, nominal parameters: ``python3 model/run_model.py bandwidth``.
+   Phase transfer at pcode 15, 16, 17 and after trim. Model, nominal parameters: ``build/bin/python3 model/run_model.py bandwidth --build build/model --out build/model_runs --plot doc --jobs 2``, at commit a4b360f and uncommitted changes by other work in the tree.
 
 7. Start condition of the loop deck
 ===================================
@@ -143,31 +163,33 @@ The ``step`` run reproduces the transistor loop's start: N = 16, band 8, pcode 1
 
 .. figure:: model_step.png
 
-   Offset, vi and vp after the loop closes. Model, nominal parameters: ``python3 model/run_model.py step``.
+   Offset, vi and vp after the loop closes. Model, nominal parameters: ``build/bin/python3 model/run_model.py step --build build/model --out build/model_runs --plot doc``, at commit a4b360f and uncommitted changes by other work in the tree.
 
 8. CPU time
 ===========
 
-The model bench has about 7 CPU minutes a corner. The table gives the CPU time of each subcommand, runs and measurements with the build excluded, on this machine.
+The plan gives the model bench 7 CPU minutes a corner. The table gives the CPU time of each subcommand in the runs of section 1, runs and measurements with the build excluded, as each study prints it (``cpu_s``). The build ran once, ahead of the lock study. The bandwidth study runs both codes of each final cycle as well as the frozen one, so it has 48 runs.
 
 +-------------+-------+-----------+
 | Subcommand  | Runs  | CPU time  |
 +=============+=======+===========+
-| build       |       | 15.5 s    |
+| build       |       | 13.7 s    |
 +-------------+-------+-----------+
-| lock        | 3     | 1.7 s     |
+| lock        | 3     | 1.0 s     |
 +-------------+-------+-----------+
-| null        | 453   | 25.4 s    |
+| null        | 453   | 24.1 s    |
 +-------------+-------+-----------+
-| bandwidth   | 28    | 11.8 s    |
+| bandwidth   | 48    | 7.7 s     |
 +-------------+-------+-----------+
-| step        | 1     | 1.1 s     |
+| step        | 1     | 0.7 s     |
++-------------+-------+-----------+
+| spread      | 90    | 12.3 s    |
 +-------------+-------+-----------+
 
 9. Bandwidth over the gain spread (design review R9)
 ====================================================
 
-The LMS null holds a shape of the loop's response, so the trimmed bandwidth follows the integral path's share of the loop. The table gives the -3 dB bandwidth at both codes of the final one-code cycle, with the integral pump at 4.375 uA as built and the ring gains scaled from the plan's (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz). Model: ``python3 model/run_model.py spread --param ii=4.375e-6``, 24 updates from code 16.
+The LMS null holds a shape of the loop's response, so the trimmed bandwidth follows the integral path's share of the loop. The table gives the -3 dB bandwidth at both codes of the final one-code cycle, with the integral pump at 4.375 uA as built and the ring gains scaled from the plan's (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz). Model: ``build/bin/python3 model/run_model.py spread --build build/model --out build/model_runs --jobs 2 --param ii=4.375e-6``, at commit a4b360f and uncommitted changes by other work in the tree, 24 updates from code 16.
 
 +-----+-------+--------------+--------------+--------------+--------------+--------------+
 | N   | Kv_p  | Kv_i x 0.6   | Kv_i x 1     | Kv_i x 1.4   | Kv_i x 2     | Kv_i x 2.3   |
@@ -185,9 +207,9 @@ The LMS null holds a shape of the loop's response, so the trimmed bandwidth foll
 | 16  | x 1.6 | 1.67 to 1.86 | 1.78 to 1.96 | 2.05 to 2.24 | 2.18 to 2.37 | 2.25 to 2.43 |
 +-----+-------+--------------+--------------+--------------+--------------+--------------+
 
-The ring's linearised vi device holds Kv_i/f at the operating points within 0.42 to 0.51 per volt at every corner (vco bench, schematic), which is 1.1 to 1.35 times the plan. In that part of the table every case trims within 1.74 to 2.30 MHz. A Kv_i of twice the plan or more, which the first ring reached at the slow corner, takes the upper code to 2.30 to 2.47 MHz. The choice of the pump current against the bandwidth fitted at each corner is recorded in the note on the integral pump current.
+The ring's linearised vi device held Kv_i/f at the operating points within 0.42 to 0.51 per volt at every corner on the vco bench with the schematic ring of design review R9, which is 1.1 to 1.35 times the plan. That range was not measured again for this document. The columns at x 1 and x 1.4, which bracket it, trim within 1.78 to 2.24 MHz at both codes. A Kv_i of twice the plan or more, which the first ring reached at the slow corner, takes the upper code to 2.27 to 2.47 MHz, and at x 2.3 the upper code lies above the specification's 2.4 MHz in four of the six cases. The lowest figure, 1.60 MHz at the lower code with Kv_i and Kv_p both x 0.6 at N = 8, sits just above the lower limit. The choice of the pump current against the bandwidth fitted at each corner is recorded in the note on the integral pump current.
 
 10. Not run
 ===========
 
-The rows of this document are at the nominal parameters with scaled gains standing in for the corners. The corner fits, the lock time from reset and the jitter estimate come from the model bench (scripts/model_bench.py) and are given in the README with their runs. Noise is not modelled in these studies. Static offsets with mismatched pumps and the sampler's own offset have not been studied against the null.
+The rows of this document are at the nominal parameters with scaled gains standing in for the corners. The corner fits, the lock time from reset and the jitter estimate come from the model bench (scripts/model_bench.py) and are given in the "BELQ quadrature clock PLL datasheet", section 5, with their runs. Noise is not modelled in these studies. Static offsets with mismatched pumps and the sampler's own offset have not been studied against the null.
