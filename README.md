@@ -50,10 +50,12 @@ The datasheet is the summary. The design review and its cases stand in the docum
 These commands build and check the design; `make` and `make check` are the two that matter for a release.
 
 ```
-make          # lint, synthesis to the kit's cells, ring core layout, model, VCO tuning curves and the typical-corner loop
+make          # lint, synthesis to the kit's cells, ring core layout and the model build
 make layout                  # the ring core's GDS from its drawing script, into build/layout
 make layout-plot             # the same, and the layout plot in doc/
-make vco CORNER=ss           # the tuning curves of the extracted ring at one corner, and their plot in doc/
+make vco CORNER=ss           # the tuning curves of the extracted ring at one corner, plot in build/plots
+make loop CORNER=ss          # the loop bench at one corner on the extracted ring, plot in build/plots
+make jitter CORNER=ss        # the jitter estimate at one corner, phase noise plot in build/plots
 make phases CORNER=ss        # the phases bench at one corner, on the extracted ring without mismatch
 make model-bench CORNER=ss   # the model bench at one corner
 make logic-bench             # the logic bench and the reset test
@@ -61,11 +63,13 @@ make flow                    # the logic through the stock OpenROAD flow, slow a
 make crossings               # each block's shortest bench at the four crossings of the ranges, outside CI
 make temperature-tables      # the extracted ring's bands at -40 and 105 C at each corner, outside CI
 make loop-full CORNER=tt     # the whole transistor loop to lock, outside CI (about an hour of CPU time)
+make plots                   # every committed plot in doc/ redrawn at tt (about 80 CPU minutes)
+make datasheet RUN=build/signoff RUN_NAME="..."   # the datasheet's and README's tables from a named signoff run
 make bench-times             # CPU minutes of each bench from the last signoff run's logs
 make check    # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make` and `make check` first run scripts/setup.sh, which selects a Python that has NumPy, Matplotlib, pytest and KLayout's module (the system's Python 3 where it has them), installs the system's packages python3-numpy, python3-pytest and python3-matplotlib where no Python has them, and puts that Python first on the PATH of every recipe, the sign-off's benches included. It stops with the name of any tool that is missing, signoff included, because `make` also extracts the ring core through it. The long steps print what they run, and the signoff runs print the newest line of each configuration's log once a minute. `.ci/run` installs the same packages and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
+`make` and `make check` first run scripts/setup.sh, which selects a Python that has NumPy, Matplotlib, pytest and KLayout's module (the system's Python 3 where it has them), installs the system's packages python3-numpy, python3-pytest and python3-matplotlib where no Python has them, and puts that Python first on the PATH of every recipe, the sign-off's benches included. It stops with the name of any tool that is missing, signoff included, because `make check` runs it and the benches outside CI extract the ring core through it. The long steps print what they run, and the signoff runs print the newest line of each configuration's log once a minute. `.ci/run` installs the same packages and runs `make check`. The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after the verdict.
 
 ## 3. Contents
 
