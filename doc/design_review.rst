@@ -125,7 +125,7 @@ The first closed loop was reviewed in the same way, with the model studies, note
 +======+==============================================+==========+===============================================+=================================================+
 | R9   | The trim holds a response shape, so an       | high     | The vi device is an nfet_01v8_lvt, which      | Model bench at tt, ss and ff: bw_n8_mhz and     |
 |      | integral gain twice the plan (ss, convex vi  |          | holds Kv_i/f at the operating points within   | bw_n16_mhz at both codes of the final cycle     |
-|      | curve) trimmed to 2.61 MHz at N = 16.        |          | 0.43 to 0.51 per volt at every corner, and    | (rows bandwidth_n8, bandwidth_n16), Kv_i/f      |
+|      | curve) trimmed to 2.61 MHz at N = 16.        |          | 0.42 to 0.51 per volt at every corner, and    | (rows bandwidth_n8, bandwidth_n16), Kv_i/f      |
 |      |                                              |          | the integral pump runs at 4.375 uA into 8 pF, | printed. Spread table in the model studies,     |
 |      |                                              |          | chosen on the corner fits.                    | section 9 (run_model.py spread).                |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
