@@ -3,12 +3,11 @@
 # band_search.py              Replica of the logic's band search decision
 # ============================================================================
 import argparse
+import csv
 import math
 import re
 import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL  = ROOT / "rtl" / "belq_band_search.sv"
@@ -17,6 +16,8 @@ FREF_MHZ      = 50.0
 VI_PRESET     = 0.85
 VP_REST       = 0.85
 VI_ENDS       = (0.5, 1.2)
+VI_POINTS     = (VI_ENDS[0], VI_PRESET, VI_ENDS[1])
+TEMPERATURES  = (-40, 105)
 WINDOW_CYCLES = 64
 UNIT          = 256
 BAND_FIRST    = 8
@@ -29,6 +30,109 @@ REACH_UP   = (25, 25, 25, 26, 25, 26, 26, 26, 25, 25, 25, 25, 24, 23, 25, 24)
 
 class SearchError(RuntimeError):
     """A table or count that the search cannot be replayed on."""
+
+
+class BenchError(RuntimeError):
+    """A table, run or case that cannot be judged: a missing or garbled table,
+    a build error, a crash, missing or garbled output."""
+
+
+# ----------------------------------------------------------------------------
+# Ring tables
+# ----------------------------------------------------------------------------
+def table_rows(path, what):
+    """Rows of a CSV table whose '#' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no {what} at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    return rows
+
+
+def require_columns(path, rows, columns):
+    missing = [c for c in columns if c not in rows[0]]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+
+
+def table_point(path, number, row, frequency="freq_mhz", extra=()):
+    """(band, vi, vp), the frequency and the integer columns extra of one row."""
+    try:
+        point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
+        value = float(row[frequency])
+        integers = [int(row[name]) for name in extra]
+    except (TypeError, ValueError):
+        raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+    if not (value > 0 and math.isfinite(value)):
+        raise BenchError(f"{path}: row {number} has frequency {value}")
+    return point, value, integers
+
+
+def read_table(path):
+    """Points {(band, vi, vp): MHz} of a vco_sweep CSV; '#' lines are comments."""
+    rows = table_rows(path, "ring table")
+    frequency = "freq_mhz" if "freq_mhz" in rows[0] else "f_mhz"
+    require_columns(path, rows, ("band", "vi", "vp", frequency))
+    table = {}
+    for number, row in enumerate(rows, start=2):
+        point, value, _ = table_point(path, number, row, frequency)
+        table[point] = value
+    return table
+
+
+def read_temperatures(path):
+    """Tables {temperature: {(band, vi, vp): MHz}} of a temperature_tables CSV.
+
+    Both ends must hold every band's vi points and its own vp points, which
+    give the band's Kv_p / f at that temperature."""
+    rows = table_rows(path, "temperature table")
+    require_columns(path, rows, ("temp_c", "band", "vi", "vp", "freq_mhz"))
+    tables = {}
+    for number, row in enumerate(rows, start=2):
+        point, value, (temperature,) = table_point(path, number, row, extra=("temp_c",))
+        tables.setdefault(temperature, {})[point] = value
+    if set(tables) != set(TEMPERATURES):
+        raise BenchError(f"{path}: temperatures {sorted(tables)}, not {list(TEMPERATURES)}")
+    for temperature, table in tables.items():
+        try:
+            band_rows(table, borrow=False)
+        except BenchError as error:
+            raise BenchError(f"{path} at {temperature} C: {error}") from None
+    return tables
+
+
+def band_rows(table, borrow=True):
+    """Per band: frequencies at the three vi points with vp at rest, and Kv_p / f.
+
+    With borrow, a band without vp points takes Kv_p / f of the nearest band
+    that has them; without, such a band raises."""
+    rows, ratios = {}, {}
+    for band in range(16):
+        try:
+            rows[band] = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
+        except KeyError:
+            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
+        if not rows[band][0] < rows[band][1] < rows[band][2]:
+            raise BenchError(f"band {band} does not rise with vi: {rows[band]}")
+        vps = sorted(vp for (b, vi, vp) in table if b == band and vi == VI_POINTS[1])
+        if len(vps) >= 2 and vps[0] < VP_REST < vps[-1]:
+            low, high = table[(band, VI_POINTS[1], vps[0])], table[(band, VI_POINTS[1], vps[-1])]
+            ratio = (high - low) / (vps[-1] - vps[0]) / rows[band][1]
+            if ratio <= 0:
+                raise BenchError(f"band {band}: vp does not speed the ring up")
+            ratios[band] = ratio
+        elif not borrow:
+            raise BenchError(f"band {band} has no vp points either side of {VP_REST} V at vi = {VI_POINTS[1]} V")
+    if not ratios:
+        raise BenchError("no band has vp points for the proportional gain")
+    for band in range(16):
+        if band not in ratios:
+            nearest = min(ratios, key=lambda b: (abs(b - band), b))
+            ratios[band] = ratios[nearest]
+    return {band: (*rows[band], ratios[band]) for band in range(16)}
 
 
 # ----------------------------------------------------------------------------
@@ -107,11 +211,10 @@ def preset_frequency(rows, band, preset_vi, rest_vp):
     scaled by its Kv_p / f for vp away from the table's."""
     if not VI_ENDS[0] <= preset_vi <= VI_ENDS[1]:
         raise SearchError(f"vi preset {preset_vi} V is outside the table's {VI_ENDS[0]} to {VI_ENDS[1]} V")
-    points = (VI_ENDS[0], VI_PRESET, VI_ENDS[1])
     *frequencies, ratio = rows[band]
     value = 0.0
-    for k, (x, y) in enumerate(zip(points, frequencies)):
-        others = [points[j] for j in range(3) if j != k]
+    for k, (x, y) in enumerate(zip(VI_POINTS, frequencies)):
+        others = [VI_POINTS[j] for j in range(3) if j != k]
         value += y * (preset_vi - others[0]) * (preset_vi - others[1]) / ((x - others[0]) * (x - others[1]))
     return value * (1.0 + ratio * (rest_vp - VP_REST))
 
@@ -127,10 +230,9 @@ def preset_counts(table, m, preset_vi=VI_PRESET, rest_vp=VP_REST):
     target = 2 * m * FREF_MHZ
     on_table = abs(preset_vi - VI_PRESET) < 1e-9 and abs(rest_vp - VP_REST) < 1e-9
     if not on_table:
-        import run_logic_bench
         try:
-            rows = run_logic_bench.band_rows(table)
-        except run_logic_bench.BenchError as error:
+            rows = band_rows(table)
+        except BenchError as error:
             raise SearchError(str(error)) from None
     counts = {}
     for band in range(16):
@@ -195,21 +297,20 @@ def main(argv=None):
     parser.add_argument("--drift", action="append", default=[], metavar="CSV",
                         help="temperature table: bands searched at each end and their margin at both ends")
     args = parser.parse_args(argv)
-    import run_logic_bench
     try:
         for path in args.tables:
-            table = run_logic_bench.read_table(path)
+            table = read_table(path)
             bands = {m: search_bands(table, m) for m in range(4, 9)}
             print(f"{Path(path).name}: " + ", ".join(f"M = {m} band {' or '.join(map(str, b))}"
                                                      for m, b in bands.items()))
         for path in args.drift:
-            ends = run_logic_bench.read_temperatures(path)
+            ends = read_temperatures(path)
             for m in range(4, 9):
                 for start in sorted(ends):
                     found = [f"band {band} {drift_margin(list(ends.values()), band, m):+.1f}%"
                              for band in search_bands(ends[start], m)]
                     print(f"{Path(path).name}: M = {m} searched at {start} C: {', '.join(found)}")
-    except (SearchError, run_logic_bench.BenchError) as error:
+    except (SearchError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

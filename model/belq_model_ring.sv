@@ -16,6 +16,11 @@ module belq_model_ring (
   input  real        table_f    [16][3],
   input  real        table_kvp  [16],
   input  real        table_vp,
+  input  logic       drifting,
+  input  real        far_f      [16][3],
+  input  real        far_kvp    [16],
+  input  real        drift,
+  input  int         drift_revision,
   input  real        speed,
   input  int         speed_revision,
   input  real        kvi_scale,
@@ -40,7 +45,9 @@ module belq_model_ring (
   // Without a table G is the straight line f_band (1 + a_i (vi - vi0)), r = 0
   // and h = f_band a_p, with fvco, kvi and kvp given at band_fit. With the
   // measured table G is the quadratic through the band's three vi points and
-  // its tangents outside them, and r is the band's Kv_p / f.
+  // its tangents outside them, and r is the band's Kv_p / f. With a far
+  // temperature end each of them moves on its own from the start table's
+  // value y to the far table's y', as y + d (y' - y) at drift fraction d.
   real         piece_c0 [3];
   real         piece_c1 [3];
   real         piece_c2 [3];
@@ -171,6 +178,17 @@ module belq_model_ring (
     vp_ref  = vmid;
   endtask
 
+  // band point and Kv_p / f at the drift fraction
+  function automatic real point_frequency(input int b, input int k);
+    if (!drifting) return table_f[b][k];
+    return table_f[b][k] + drift * (far_f[b][k] - table_f[b][k]);
+  endfunction
+
+  function automatic real point_kvp(input int b);
+    if (!drifting) return table_kvp[b];
+    return table_kvp[b] + drift * (far_kvp[b] - table_kvp[b]);
+  endfunction
+
   // Lagrange quadratic through the band's three points, tangents outside
   // them. A falling tangent below the points is held flat, because the vi
   // device is off there and the ring runs on its fixed share of current.
@@ -181,9 +199,9 @@ module belq_model_ring (
     x0 = table_vi[0];
     x1 = table_vi[1];
     x2 = table_vi[2];
-    y0 = table_f[b][0];
-    y1 = table_f[b][1];
-    y2 = table_f[b][2];
+    y0 = point_frequency(b, 0);
+    y1 = point_frequency(b, 1);
+    y2 = point_frequency(b, 2);
     d0 = y0 / ((x0 - x1) * (x0 - x2));
     d1 = y1 / ((x1 - x0) * (x1 - x2));
     d2 = y2 / ((x2 - x0) * (x2 - x1));
@@ -214,7 +232,7 @@ module belq_model_ring (
       piece_c2[k] = speed * kvi_scale * piece_c2[k] * 1.0e6;
     end
     f_band  = speed * y1 * 1.0e6;
-    r_share = kvp_scale * table_kvp[b];
+    r_share = kvp_scale * point_kvp(b);
     h_gain  = 0.0;
     vp_ref  = table_vp;
   endtask
@@ -286,7 +304,7 @@ module belq_model_ring (
   end
 
   always begin
-    @(vi_revision or vp_revision or band or speed_revision);
+    @(vi_revision or vp_revision or band or speed_revision or drift_revision);
     if (started) begin
       advance();
       latch();

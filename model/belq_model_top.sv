@@ -13,7 +13,7 @@ module belq_model_top;
   int     updates;
   int     m, pcode_preset, band_preset, weight, cycles, seed, lms, dither, dither_start, dither_stop;
   logic   frequency_scheme, coldstart, measured;
-  string  csv_path, scheme, mode, table_path;
+  string  csv_path, scheme, mode, table_path, far_path;
 
   function automatic real real_arg(input string name, input real fallback);
     real value;
@@ -28,36 +28,45 @@ module belq_model_top;
   endfunction
 
   // --------------------------------------------------------------------------
-  // Measured ring table
+  // Measured ring tables
   // --------------------------------------------------------------------------
   // Written by run_logic_bench.py from a vco_sweep table: the three vi points,
   // the vp of those points, then a row a band with its frequencies (MHz) and
-  // Kv_p / f (1/V).
-  real table_vi  [3];
-  real table_f   [16][3];
-  real table_kvp [16];
-  real table_vp;
+  // Kv_p / f (1/V). The far table is the ring at the other temperature end,
+  // on the same vi points and vp.
+  real  table_vi  [3];
+  real  table_f   [16][3];
+  real  table_kvp [16];
+  real  table_vp;
+  real  far_vi    [3];
+  real  far_f     [16][3];
+  real  far_kvp   [16];
+  real  far_vp;
+  logic drifting;
+  real  drift;
+  int   drift_revision;
 
-  task automatic load_table(input string path);
+  task automatic load_table(input string path, output real vi [3], output real f [16][3],
+                            output real ratios [16], output real vp);
     int    file, count, band_code;
     real   f0, f1, f2, ratio;
     string key;
 
     file = $fopen(path, "r");
     assert (file != 0) else $fatal(1, "cannot open ring table %s", path);
-    count = $fscanf(file, "%s %f %f %f", key, table_vi[0], table_vi[1], table_vi[2]);
+    count = $fscanf(file, "%s %f %f %f", key, vi[0], vi[1], vi[2]);
     assert (count == 4 && key == "vi") else $fatal(1, "%s: no vi line", path);
-    count = $fscanf(file, "%s %f", key, table_vp);
+    count = $fscanf(file, "%s %f", key, vp);
     assert (count == 2 && key == "vp") else $fatal(1, "%s: no vp line", path);
     for (int b = 0; b < 16; b++) begin
       count = $fscanf(file, "%d %f %f %f %f", band_code, f0, f1, f2, ratio);
       assert (count == 5 && band_code == b) else $fatal(1, "%s: no row for band %0d", path, b);
       assert (f0 > 0.0 && f1 > f0 && f2 > f1 && ratio > 0.0)
         else $fatal(1, "%s: band %0d does not rise with vi and vp", path, b);
-      table_f[b][0] = f0;
-      table_f[b][1] = f1;
-      table_f[b][2] = f2;
-      table_kvp[b]  = ratio;
+      f[b][0]   = f0;
+      f[b][1]   = f1;
+      f[b][2]   = f2;
+      ratios[b] = ratio;
     end
     $fclose(file);
   endtask
@@ -200,6 +209,11 @@ module belq_model_top;
     .table_f        (table_f),
     .table_kvp      (table_kvp),
     .table_vp       (table_vp),
+    .drifting       (drifting),
+    .far_f          (far_f),
+    .far_kvp        (far_kvp),
+    .drift          (drift),
+    .drift_revision (drift_revision),
     .speed          (ring_scale),
     .speed_revision (speed_revision),
     .kvi_scale      (kvi_scale),
@@ -539,9 +553,10 @@ module belq_model_top;
     end
   endtask
 
-  real t_reset_release, ref_delay, stop_at, stop_after_lock, lock_write_after, after_lock, limit;
-  real speed_after, speed_new, speed_ramp;
-  int  lock_write_address, lock_write_data, modulus_cycle;
+  real  t_reset_release, ref_delay, stop_at, stop_after_lock, lock_write_after, after_lock, limit;
+  real  speed_after, speed_new, speed_ramp, drift_after, drift_ramp;
+  int   lock_write_address, lock_write_data, modulus_cycle, drift_steps;
+  logic drift_done;
 
   // ring speed moved to speed_new at once or in 100 steps over speed_ramp
   task automatic speed_change();
@@ -553,6 +568,27 @@ module belq_model_top;
       speed_revision++;
       if (speed_ramp <= 0.0) break;
     end
+  endtask
+
+  // drift fraction to the far end and back, each way in drift_steps steps
+  // over drift_ramp
+  task automatic drift_cycle();
+    real start;
+    start = drift;
+    note("drift", 1);
+    for (int k = 1; k <= drift_steps; k++) begin
+      #(drift_ramp / real'(drift_steps));
+      drift = start + (1.0 - start) * real'(k) / real'(drift_steps);
+      drift_revision++;
+    end
+    note("drift", 2);
+    for (int k = 1; k <= drift_steps; k++) begin
+      #(drift_ramp / real'(drift_steps));
+      drift = 1.0 + (start - 1.0) * real'(k) / real'(drift_steps);
+      drift_revision++;
+    end
+    note("drift", 0);
+    drift_done = 1'b1;
   endtask
 
   task automatic run_coldstart();
@@ -572,6 +608,12 @@ module belq_model_top;
     speed_after        = real_arg("speed_step_us", -1.0) * 1.0e-6;
     speed_new          = real_arg("speed_step", ring_scale);
     speed_ramp         = real_arg("speed_ramp_us", 0.0) * 1.0e-6;
+    drift_after        = real_arg("drift_after_us", -1.0) * 1.0e-6;
+    drift_ramp         = real_arg("drift_ramp_us", 50.0) * 1.0e-6;
+    drift_steps        = int_arg("drift_steps", 100);
+    drift_done         = 1'b0;
+    assert (drift_after < 0.0 || (drifting && drift_ramp > 0.0 && drift_steps > 0))
+      else $fatal(1, "a drift needs ring_table_far, a positive drift_ramp_us and drift_steps");
 
     // power-up: ring and pumps run from discharged nodes, logic in reset
     t_first    = ref_delay + period / 2.0;
@@ -637,6 +679,13 @@ module belq_model_top;
         end
       end
       begin
+        if (drift_after >= 0.0) begin
+          wait (t_lock >= 0.0);
+          #(t_lock + drift_after - $realtime);
+          drift_cycle();
+        end
+      end
+      begin
         if (lock_write_after >= 0.0) begin
           wait (t_lock >= 0.0);
           #(t_lock + lock_write_after - $realtime);
@@ -650,7 +699,10 @@ module belq_model_top;
     fork
       begin
         wait (t_lock >= 0.0);
-        if (speed_after >= 0.0) begin
+        if (drift_after >= 0.0) begin
+          wait (drift_done);
+          #(after_lock);
+        end else if (speed_after >= 0.0) begin
           #(t_release + limit - $realtime);
         end else if (stop_armed || stop_after_lock >= 0.0) begin
           wait (stop_armed);
@@ -724,7 +776,18 @@ module belq_model_top;
     if (!$value$plusargs("scheme=%s", scheme)) scheme = "pair";
     if (!$value$plusargs("csv=%s", csv_path)) csv_path = "model.csv";
     measured = $value$plusargs("ring_table=%s", table_path) != 0;
-    if (measured) load_table(table_path);
+    if (measured) load_table(table_path, table_vi, table_f, table_kvp, table_vp);
+    drifting       = $value$plusargs("ring_table_far=%s", far_path) != 0;
+    drift          = real_arg("drift", 0.0);
+    drift_revision = 0;
+    if (drifting) begin
+      assert (measured) else $fatal(1, "ring_table_far needs ring_table");
+      load_table(far_path, far_vi, far_f, far_kvp, far_vp);
+      assert (far_vi == table_vi && far_vp == table_vp)
+        else $fatal(1, "%s: vi points or vp differ from %s", far_path, table_path);
+    end
+    assert (drift >= 0.0 && drift <= 1.0 && (drifting || drift == 0.0))
+      else $fatal(1, "drift = %f needs ring_table_far and lies within 0 to 1", drift);
     stop_time   = -1.0;
     stop_length = 0.0;
     stop_high   = 1'b0;

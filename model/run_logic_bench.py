@@ -3,7 +3,6 @@
 # run_logic_bench.py          Cold start runs and the logic bench cases
 # ============================================================================
 import argparse
-import csv
 import math
 import os
 import re
@@ -17,36 +16,48 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import band_search  # noqa: E402
 import run_model  # noqa: E402
+from band_search import (TEMPERATURES, VI_POINTS, VP_REST, BenchError, band_rows, read_table,  # noqa: E402
+                         read_temperatures)
 
 ROOT   = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases"
 
 FREF          = 50e6
 LOCK_LIMIT    = 40.0
-VI_POINTS     = (0.5, 0.85, 1.2)
-VP_REST       = 0.85
 CORNERS       = ("tt", "ss", "ff")
 MODULI        = (4, 5, 6, 7, 8)
 SPEEDS        = (0.6, 1.45)
 REACH_RATIOS  = (1.08, 1.10, 1.12, 1.14)
 VI_WINDOW     = (0.55, 1.15)
 VI_RANGE      = (0.5, 1.2)
-TEMPERATURES  = (-40, 105)
-DRIFT_CORNERS = ("ss", "ff")
-DRIFT_MODULI  = (4, 8)
+DRIFT_LEAD_US = 1.0
 DRIFT_RAMP_US = 50.0
 WORKERS       = 2
 
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
-# that passes again fails it until it is taken off this list.
+# that passes again fails it until it is taken off this list. Each drift
+# case here is searched at -40 C in the band below one that holds the target
+# at both ends, which one count at an unknown temperature cannot tell apart.
 LISTED_MISSES = {
-    "temperature_drift_ff_m4_from-40": "at ff the search takes band 1 for 400 MHz at -40 C, which reaches only "
-                                       "390 MHz at vi = 1.2 V at 105 C; band 2 holds 400 MHz at both ends, but "
-                                       "one count at an unknown temperature cannot tell the two apart",
-    "temperature_drift_ff_m8_from-40": "at ff the search counts 800 MHz between bands 11 and 12 at -40 C and takes "
-                                       "band 11, which reaches only 779 MHz at vi = 1.2 V at 105 C, and band 12 "
-                                       "starts at 805 MHz at -40 C, so no band holds 800 MHz over the whole drift",
+    "temperature_drift_tt_m8_from-40": ("searched at -40 C, band 13 keeps -2.9% over both ends and "
+                                        "reaches only 776.8 MHz at vi = 1.2 V at 105 C; band 14 holds "
+                                        "800 MHz at both ends"),
+    "temperature_drift_ff_m4_from-40": ("searched at -40 C, band 1 keeps -3.6% over both ends and "
+                                        "reaches only 385.5 MHz at vi = 1.2 V at 105 C; band 2 holds "
+                                        "400 MHz at both ends"),
+    "temperature_drift_ff_m5_from-40": ("searched at -40 C, band 5 keeps -4.2% over both ends and "
+                                        "reaches only 479.2 MHz at vi = 1.2 V at 105 C; band 6 holds "
+                                        "500 MHz at both ends"),
+    "temperature_drift_ff_m6_from-40": ("searched at -40 C, band 8 keeps -1.3% over both ends and "
+                                        "reaches only 592.3 MHz at vi = 1.2 V at 105 C; band 9 holds "
+                                        "600 MHz at both ends"),
+    "temperature_drift_ff_m7_from-40": ("searched at -40 C, band 10 keeps -0.8% over both ends and "
+                                        "reaches only 694.4 MHz at vi = 1.2 V at 105 C; band 11 holds "
+                                        "700 MHz at both ends"),
+    "temperature_drift_ff_m8_from-40": ("searched at -40 C, band 11 keeps -4.9% over both ends and "
+                                        "reaches only 760.6 MHz at vi = 1.2 V at 105 C; band 12 holds "
+                                        "800 MHz at both ends"),
 }
 
 # The integral pump as built, 4.375 uA into C_I, against the model's default
@@ -65,125 +76,9 @@ QUIET  = re.compile(r"^(- |model done: |coldstart: no lock within |Aborting\.\.\
 ERROR  = re.compile(r"(%Error|%Fatal|Assertion failed|assertion: )")
 
 
-class BenchError(RuntimeError):
-    """A run or case that cannot be judged: build error, crash, missing or garbled output."""
-
-
 # ----------------------------------------------------------------------------
 # Ring tables
 # ----------------------------------------------------------------------------
-def table_rows(path, what):
-    """Rows of a CSV table whose '#' lines are comments."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no {what} at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows:
-        raise BenchError(f"{path}: no rows")
-    return rows
-
-
-def require_columns(path, rows, columns):
-    missing = [c for c in columns if c not in rows[0]]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-
-
-def table_point(path, number, row, frequency="freq_mhz", extra=()):
-    """(band, vi, vp), the frequency and the integer columns extra of one row."""
-    try:
-        point = (int(row["band"]), round(float(row["vi"]), 4), round(float(row["vp"]), 4))
-        value = float(row[frequency])
-        integers = [int(row[name]) for name in extra]
-    except (TypeError, ValueError):
-        raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
-    if not (value > 0 and math.isfinite(value)):
-        raise BenchError(f"{path}: row {number} has frequency {value}")
-    return point, value, integers
-
-
-def read_table(path):
-    """Points {(band, vi, vp): MHz} of a vco_sweep CSV; '#' lines are comments."""
-    rows = table_rows(path, "ring table")
-    frequency = "freq_mhz" if "freq_mhz" in rows[0] else "f_mhz"
-    require_columns(path, rows, ("band", "vi", "vp", frequency))
-    table = {}
-    for number, row in enumerate(rows, start=2):
-        point, value, _ = table_point(path, number, row, frequency)
-        table[point] = value
-    return table
-
-
-def read_temperatures(path):
-    """Tables {temperature: {(band, vi, vp): MHz}} of a temperature_tables CSV."""
-    rows = table_rows(path, "temperature table")
-    require_columns(path, rows, ("temp_c", "band", "vi", "vp", "freq_mhz"))
-    tables = {}
-    for number, row in enumerate(rows, start=2):
-        point, value, (temperature,) = table_point(path, number, row, extra=("temp_c",))
-        tables.setdefault(temperature, {})[point] = value
-    if set(tables) != set(TEMPERATURES):
-        raise BenchError(f"{path}: temperatures {sorted(tables)}, not {list(TEMPERATURES)}")
-    return tables
-
-
-def temperature_rows(table, corner_rows):
-    """Band rows at one temperature, each band's Kv_p / f taken from the corner table."""
-    rows = {}
-    for band in range(16):
-        try:
-            points = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
-        except KeyError:
-            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
-        if not points[0] < points[1] < points[2]:
-            raise BenchError(f"band {band} does not rise with vi: {points}")
-        rows[band] = (*points, corner_rows[band][3])
-    return rows
-
-
-def drift_speed(start, finish, bands):
-    """Ring speed at the far temperature end against the start, for a model
-    ring that is scaled as a whole: the measured ratio at the end of vi toward
-    which the lock point moves, the furthest from 1 over the given bands."""
-    ratios = []
-    for band in bands:
-        slower = finish[(band, VI_POINTS[1], VP_REST)] < start[(band, VI_POINTS[1], VP_REST)]
-        end = VI_POINTS[2] if slower else VI_POINTS[0]
-        ratios.append(finish[(band, end, VP_REST)] / start[(band, end, VP_REST)])
-    if not ratios:
-        raise BenchError("no band to take the drift from")
-    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
-
-
-def band_rows(table):
-    """Per band: frequencies at the three vi points with vp at rest, and Kv_p / f.
-
-    A band without vp points takes Kv_p / f of the nearest band that has them."""
-    rows, ratios = {}, {}
-    for band in range(16):
-        try:
-            rows[band] = [table[(band, vi, VP_REST)] for vi in VI_POINTS]
-        except KeyError:
-            raise BenchError(f"band {band} lacks one of vi = {VI_POINTS} at vp = {VP_REST}") from None
-        if not rows[band][0] < rows[band][1] < rows[band][2]:
-            raise BenchError(f"band {band} does not rise with vi: {rows[band]}")
-        vps = sorted(vp for (b, vi, vp) in table if b == band and vi == VI_POINTS[1])
-        if len(vps) >= 2 and vps[0] < VP_REST < vps[-1]:
-            low, high = table[(band, VI_POINTS[1], vps[0])], table[(band, VI_POINTS[1], vps[-1])]
-            ratio = (high - low) / (vps[-1] - vps[0]) / rows[band][1]
-            if ratio <= 0:
-                raise BenchError(f"band {band}: vp does not speed the ring up")
-            ratios[band] = ratio
-    if not ratios:
-        raise BenchError("no band has vp points for the proportional gain")
-    for band in range(16):
-        if band not in ratios:
-            nearest = min(ratios, key=lambda b: (abs(b - band), b))
-            ratios[band] = ratios[nearest]
-    return {band: (*rows[band], ratios[band]) for band in range(16)}
-
-
 def write_ring_file(rows, path):
     """The model's own form of the table, read by belq_model_top."""
     lines = ["vi " + " ".join(f"{v:g}" for v in VI_POINTS), f"vp {VP_REST:g}"]
@@ -361,19 +256,17 @@ def plan(rings, bench_params):
                   [add("vi_end_step08", "tt", m=8, vi_max=1.2, write0_cycle=2, write0_addr=0, write0_data=0x0F,
                        speed_step_us=1.0, speed_ramp_us=10.0, speed_step=0.8, max_us=50)], check_vi_end))
 
-    # Lock at one end of the junction's temperature range and ramp the ring
-    # over 50 us to its speed at the other end. The pumps stop at the ends of
-    # the control range, so a lock point without the reach loses lock.
-    for corner in DRIFT_CORNERS:
-        for m in DRIFT_MODULI:
+    # Lock at one end of the junction's temperature range, move the ring over
+    # 50 us to its measured table at the other end and back. The pumps stop
+    # at the ends of the control range, so a band without the reach loses lock.
+    for corner in CORNERS:
+        for m in MODULI:
             for start, finish in (TEMPERATURES, TEMPERATURES[::-1]):
-                tables = rings[corner]["temperatures"]
-                bands = band_search.search_bands(tables[start], m)
-                speed = drift_speed(tables[start], tables[finish], bands)
                 label = f"{corner}_m{m}_from{start}"
-                name = add(f"drift_{label}", f"{corner}_{start}", m=m, vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
-                           speed_step_us=1.0, speed_ramp_us=DRIFT_RAMP_US, speed_step=f"{speed:.6f}",
-                           max_us=LOCK_LIMIT + DRIFT_RAMP_US + 10.0)
+                name = add(f"drift_{label}", f"{corner}_{start}", m=m,
+                           ring_table_far=str(rings[f"{corner}_{finish}"]["file"]),
+                           vi_min=VI_RANGE[0], vi_max=VI_RANGE[1], drift_after_us=DRIFT_LEAD_US,
+                           drift_ramp_us=DRIFT_RAMP_US, max_us=LOCK_LIMIT + DRIFT_LEAD_US + 2 * DRIFT_RAMP_US + 10.0)
                 cases.append((f"temperature_drift_{label}", [name], check_drift))
 
     # 23, 24 and 25 updates
@@ -615,13 +508,22 @@ def check_drift(runs):
     if reason:
         return reason
     f = run["figures"]
-    ramp = [value for _, _, value in event_values(run, "speed_change")]
-    if ramp != [1, 0]:
-        return "the ring's speed ramp did not run to its end"
-    if f["lock"] != 1 or f["lock_falls"] != 0 or f["loss_of_lock"] != 0:
-        first_lock = min(time for time, _, value in event_values(run, "lock") if value == 1)
+    ramp = event_values(run, "drift")
+    if [value for _, _, value in ramp] != [1, 2, 0]:
+        return "the drift to the far temperature end and back did not run to its end"
+    first_lock = min(time for time, _, value in event_values(run, "lock") if value == 1)
+    falls = [time for time, _, value in event_values(run, "lock") if value == 0 and time > first_lock]
+    losses = [time for time, _, value in event_values(run, "loss_of_lock") if value == 1 and time > first_lock]
+    if falls or losses or f["lock"] != 1 or f["lock_falls"] != 0 or f["loss_of_lock"] != 0:
         locked_band = [value for time, _, value in event_values(run, "band") if time <= first_lock][-1]
-        return (f"lock fell {f['lock_falls']:g} times from band {locked_band}, vi reached "
+        lost = min(falls + losses, default=math.inf)
+        if lost < ramp[1][0]:
+            where = f"{lost - ramp[0][0]:.1f} us into the drift out"
+        elif lost < ramp[2][0]:
+            where = f"{lost - ramp[1][0]:.1f} us into the drift back"
+        else:
+            where = "after the drift"
+        return (f"lock fell {f['lock_falls']:g} times from band {locked_band}, first {where}, vi reached "
                 f"{f['vi_min']:.3f} to {f['vi_max']:.3f} V")
     return None
 
@@ -656,7 +558,8 @@ def check_calibration_fails(runs):
 # Bench
 # ----------------------------------------------------------------------------
 def prepare_rings(folder, tables, temperatures=None):
-    """Model rings of the corner tables and of each corner's temperature ends."""
+    """Model rings of the corner tables and of each corner's temperature ends,
+    each end with its own Kv_p / f."""
     rings = {}
     for corner, path in tables.items():
         table = read_table(path)
@@ -664,10 +567,8 @@ def prepare_rings(folder, tables, temperatures=None):
         rings[corner] = {"table": table, "rows": rows,
                          "file": write_ring_file(rows, Path(folder) / f"ring_{corner}.txt")}
     for corner, path in (temperatures or {}).items():
-        ends = read_temperatures(path)
-        rings[corner]["temperatures"] = ends
-        for temperature, table in ends.items():
-            rows = temperature_rows(table, rings[corner]["rows"])
+        for temperature, table in read_temperatures(path).items():
+            rows = band_rows(table, borrow=False)
             rings[f"{corner}_{temperature}"] = {
                 "table": table, "rows": rows,
                 "file": write_ring_file(rows, Path(folder) / f"ring_{corner}_{temperature}.txt")}
@@ -703,7 +604,7 @@ def count_cases(text):
     for line in text.splitlines():
         if not line.startswith("case "):
             continue
-        match = re.fullmatch(r"case ([a-z0-9_.]+): (pass|(fail|miss) \((.+)\))", line)
+        match = re.fullmatch(r"case ([a-z0-9_.-]+): (pass|(fail|miss) \((.+)\))", line)
         if not match:
             raise BenchError(f"garbled case line: {line!r}")
         (passes if match.group(2) == "pass" else failures).append(match.group(1))
@@ -716,7 +617,7 @@ def run_bench(build, out, params, only=None):
     binary = run_model.build(build)
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
     rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS},
-                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in DRIFT_CORNERS})
+                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in CORNERS})
     runs, cases = plan(rings, dict(BENCH_PARAMS, **params))
     if only:
         cases = [case for case in cases if case[0] in only]
@@ -749,7 +650,7 @@ def main(argv=None):
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="belq_logic_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    build = Path(args.build or folder / "model_build")
+    build = Path(args.build or folder / "model_build").resolve()
     try:
         params = run_model.parse_params(args.param)
         if args.command == "coldstart":

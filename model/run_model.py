@@ -329,6 +329,33 @@ def study_spread(model):
     return figures, {}
 
 
+def study_drift(model, trim_scales, measure_scales):
+    """Bandwidth at both codes of the final cycle of a trim made with the
+    gains scaled by trim_scales (kvi, kvp), measured with them scaled by
+    measure_scales: the ring trimmed at one temperature end and run at the
+    other."""
+    trim_kvi, trim_kvp = trim_scales
+    kvi, kvp = measure_scales
+    trims = {f"drift_trim_m{m}": trim_case(m, 16, kvp_scale=trim_kvp, kvi_scale=trim_kvi) for m in model.moduli}
+    records = model.run_many(trims)
+    steps, figures = {}, {}
+    for name, case in trims.items():
+        m = case["m"]
+        record = records[name]
+        if int(record["cal_failed"][-1]):
+            raise ModelError(f"{name}: calibration failed")
+        low, high = final_cycle(update_codes(record))
+        figures[f"drift_m{m}_pcode"] = int(record["pcode"][-1])
+        figures[f"drift_m{m}_pcode_low"], figures[f"drift_m{m}_pcode_high"] = low, high
+        for side, code in (("low", low), ("high", high)):
+            steps[f"bw_drift_m{m}_{side}"] = dict(m=m, pcode=code, phase_step_ps=1000.0, t_bias=0.0, cycles=1024,
+                                                  kvp_scale=kvp, kvi_scale=kvi)
+    for name, record in model.run_many(steps).items():
+        impulse = measure.step_transfer(record["offset_ps"], 1000.0)
+        figures[f"{name}_mhz"] = measure.bandwidth_3db(impulse, model.fref)[0] / 1e6
+    return figures, {}
+
+
 def study_step(model):
     record = model.run("step", dict(m=8, pcode=16, band=8, vi0=0.85, phase_step_ps=1000.0, t_bias=0.0,
                                     cycles=400))
@@ -463,7 +490,7 @@ def plot_step(traces, path, command, params):
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="BELQ loop model studies")
-    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "step"))
+    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "drift", "step"))
     parser.add_argument("--build", default=str(ROOT / "build" / "model"), help="Verilator build folder")
     parser.add_argument("--out", default=str(ROOT / "build" / "model_runs"), help="folder for cycle records")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
@@ -474,7 +501,16 @@ def main(argv=None):
                         help="parameters fitted at a corner: no gain spreads around them")
     parser.add_argument("--m", type=int, action="append", choices=(4, 8),
                         help="modulus of the null and bandwidth studies (default 4 and 8)")
+    parser.add_argument("--trim-scales", type=float, nargs=2, metavar=("KVI", "KVP"),
+                        help="gain scales of the trim (drift)")
+    parser.add_argument("--measure-scales", type=float, nargs=2, metavar=("KVI", "KVP"),
+                        help="gain scales of the bandwidth runs after the trim (drift)")
     args = parser.parse_args(argv)
+    if args.command == "drift" and not (args.trim_scales and args.measure_scales):
+        parser.error("drift needs --trim-scales and --measure-scales")
+    for scale in (args.trim_scales or []) + (args.measure_scales or []):
+        if not scale > 0:
+            parser.error(f"gain scale {scale} is not positive")
 
     started = time.time()
     try:
@@ -488,6 +524,7 @@ def main(argv=None):
         model = Model(binary, args.out, params, args.jobs, args.fitted, args.m or (4, 8))
         command = " ".join(["run_model.py", args.command] + [f"--param {p}" for p in args.param])
         study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "spread": study_spread,
+                 "drift": lambda model: study_drift(model, args.trim_scales, args.measure_scales),
                  "step": study_step}
         figures, data = study[args.command](model)
 
@@ -501,7 +538,7 @@ def main(argv=None):
                 plot_null(data, target, command, params)
             elif args.command == "bandwidth":
                 plot_bandwidth(data, figures, target, command, params, model.fref)
-            elif args.command == "spread":
+            elif args.command in ("spread", "drift"):
                 pass
             else:
                 plot_step(data, target, command, params)

@@ -7,6 +7,7 @@ import argparse
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -21,11 +22,16 @@ import spice  # noqa: E402
 import vco_sweep  # noqa: E402
 from bench_common import BENCH, REFERENCE_HZ, BenchError, corner, cpu_minutes, workdir  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT        = Path(__file__).resolve().parent.parent
 LOGIC_BENCH = ROOT / "model" / "run_logic_bench.py"
+TABLES      = ROOT / "tests" / "cases"
+CORNER_DEFINITIONS = (ROOT / "signoff" / "belq.limits.toml", ROOT / "bench" / "crossings.toml")
 
-MODULI = (4, 5, 6, 7, 8)
+MODULI      = (4, 5, 6, 7, 8)
 PFD_ALIGNED = ("20.5n", "25n")
+NOMINAL_MHZ = 2.0
+COLD, HOT   = band_search.TEMPERATURES
+END_NAMES   = {COLD: "cold", HOT: "hot"}
 
 
 # ----------------------------------------------------------------------------
@@ -175,6 +181,95 @@ def null_figures(result, n):
 
 
 # ----------------------------------------------------------------------------
+# Temperature drift
+# ----------------------------------------------------------------------------
+def corner_conditions(name):
+    """Process and junction temperature of a corner of the limits, or of a
+    crossing of the ranges."""
+    for path in CORNER_DEFINITIONS:
+        try:
+            corners = tomllib.loads(path.read_text()).get("corner", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"{path}: {error}") from None
+        for entry in corners:
+            if entry.get("name") == name:
+                return entry["process"], float(entry["temp"])
+    raise BenchError(f"no corner {name} in {', '.join(path.name for path in CORNER_DEFINITIONS)}")
+
+
+def temperature_ends(process):
+    """Band rows of the process's temperature table at both ends."""
+    try:
+        tables = band_search.read_temperatures(TABLES / f"ring_temperature_{process}.csv")
+        return {temperature: band_search.band_rows(table, borrow=False) for temperature, table in tables.items()}
+    except band_search.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def lock_point(frequencies, target_mhz):
+    """vi (V) and slope (MHz/V) where a band reaches the target on the model
+    ring's law: the quadratic through its three vi points, and the tangents
+    outside them, the lower one held flat where it would fall."""
+    x0, _, x2 = band_search.VI_POINTS
+    y0, _, y2 = frequencies
+    c2, c1, c0 = np.polyfit(band_search.VI_POINTS, frequencies, 2)
+    slope_low, slope_high = max(c1 + 2 * c2 * x0, 0.0), c1 + 2 * c2 * x2
+    if target_mhz < y0:
+        if slope_low <= 0:
+            raise BenchError(f"the band runs at {y0:.1f} MHz or more, above {target_mhz:g} MHz")
+        return x0 - (y0 - target_mhz) / slope_low, slope_low
+    if target_mhz > y2:
+        return x2 + (target_mhz - y2) / slope_high, slope_high
+    roots = [root.real for root in np.roots([c2, c1, c0 - target_mhz])
+             if abs(root.imag) < 1e-9 and x0 - 1e-9 <= root.real <= x2 + 1e-9]
+    if not roots:
+        raise BenchError(f"the band's curve {frequencies} does not cross {target_mhz:g} MHz")
+    vi = min(roots)
+    return vi, c1 + 2 * c2 * vi
+
+
+def drift_scales(ends, band, target_mhz, temperature):
+    """Scales of Kv_i and Kv_p at each temperature end against the corner's
+    own temperature, {end: (kvi, kvp)}.
+
+    The band's points and Kv_p / f are taken linear in temperature between the
+    two ends, as the logic bench's model ring moves them. In lock vp rests at
+    its table value, so Kv_p is the target times Kv_p / f."""
+    fraction = (temperature - COLD) / (HOT - COLD)
+    if not 0.0 <= fraction <= 1.0:
+        raise BenchError(f"corner temperature {temperature:g} C is outside {COLD} to {HOT} C")
+
+    def gains(x):
+        *frequencies, ratio = (cold + x * (hot - cold) for cold, hot in zip(ends[COLD][band], ends[HOT][band]))
+        return lock_point(frequencies, target_mhz)[1], ratio
+
+    kvi_here, kvp_here = gains(fraction)
+    scales = {}
+    for end, x in ((COLD, 0.0), (HOT, 1.0)):
+        kvi, kvp = gains(x)
+        scales[end] = (kvi / kvi_here, kvp / kvp_here)
+    return scales
+
+
+def farthest_from_nominal(values):
+    """The bandwidth farthest from 2 MHz."""
+    if not values:
+        raise BenchError("no bandwidth to judge")
+    return max(values, key=lambda bw: abs(bw - NOMINAL_MHZ))
+
+
+def drift_figures(result, n, start):
+    """Figures of one trim at the temperature end start, measured at the other."""
+    m = n // 2
+    label = f"n{n}_trim_{END_NAMES[start]}"
+    low = model_figure(result, f"bw_drift_m{m}_low_mhz")
+    high = model_figure(result, f"bw_drift_m{m}_high_mhz")
+    return {f"bandwidth_drift_{label}": farthest_from_nominal([low, high]),
+            f"bandwidth_drift_{label}_code_low": low, f"bandwidth_drift_{label}_code_high": high,
+            f"drift_pcode_{label}": model_figure(result, f"drift_m{m}_pcode")}
+
+
+# ----------------------------------------------------------------------------
 # Cold start
 # ----------------------------------------------------------------------------
 def cold_start(folder, table_path, m, params, build):
@@ -265,6 +360,28 @@ def model_bench():
             figures.update(bandwidth_figures(result, n, band))
         figures[f"bw_n{n}_mhz"] = nearest_limit([figures[f"bw_n{n}_band{band}_mhz"] for band in fits[n]])
         trims[n] = int(figures[f"trim_pcode_n{n}_band{primary[n]['band']}"])
+
+    # Bandwidth over the junction's temperature range: the first judged band
+    # trimmed with the ring at one end of the temperature table and measured
+    # with it at the other. The pumps, R_p and the detector keep their fit at
+    # the corner, and a crossing takes the table of its process.
+    process, temperature = corner_conditions(corner())
+    ends = temperature_ends(process)
+    for n in (8, 16):
+        fit = primary[n]
+        scales = drift_scales(ends, fit["band"], fit["target_mhz"], temperature)
+        for end, (kvi, kvp) in scales.items():
+            figures[f"drift_kvi_scale_n{n}_{END_NAMES[end]}"] = kvi
+            figures[f"drift_kvp_scale_n{n}_{END_NAMES[end]}"] = kvp
+        for start, finish in ((COLD, HOT), (HOT, COLD)):
+            extra = ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build),
+                     "--trim-scales", *(f"{value:.6f}" for value in scales[start]),
+                     "--measure-scales", *(f"{value:.6f}" for value in scales[finish])]
+            result = bench_common.run_model("drift", folder / f"drift_n{n}_trim_{END_NAMES[start]}",
+                                            loop_fit.model_parameters(fit), extra)
+            figures.update(drift_figures(result, n, start))
+        figures[f"bandwidth_drift_n{n}"] = farthest_from_nominal(
+            [figures[f"bandwidth_drift_n{n}_trim_{END_NAMES[end]}"] for end in (COLD, HOT)])
 
     # calibration null at the first judged band
     for n in (8, 16):

@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import band_search  # noqa: E402
-import run_logic_bench  # noqa: E402
 
 
 def table_of(preset, low=0.9, high=1.14):
@@ -104,14 +103,14 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
     assert rtl["WINDOW_CYCLES"] == band_search.WINDOW_CYCLES
     tables = []
     for corner in ("tt", "ss", "ff"):
-        tables.append(run_logic_bench.read_table(cases / f"ring_table_{corner}.csv"))
-        tables += run_logic_bench.read_temperatures(cases / f"ring_temperature_{corner}.csv").values()
+        tables.append(band_search.read_table(cases / f"ring_table_{corner}.csv"))
+        tables += band_search.read_temperatures(cases / f"ring_temperature_{corner}.csv").values()
     assert len(tables) == 9
     assert band_search.reach_constants(tables) == (band_search.REACH_DOWN, band_search.REACH_UP)
 
 
 def test_corner_tables_known_bands(cases):
-    table = run_logic_bench.read_table(cases / "ring_table_ff.csv")
+    table = band_search.read_table(cases / "ring_table_ff.csv")
     assert band_search.search_bands(table, 8) == [11]
     assert band_search.search_bands(table, 4) == [1, 2]
 
@@ -158,8 +157,8 @@ def test_garbled_rtl_fails(tmp_path):
 def test_garbled_table_file_fails(tmp_path):
     path = tmp_path / "table.csv"
     path.write_text("corner,band,vi,vp,freq_mhz\ntt,0,0.85,0.85,fast\n")
-    with pytest.raises(run_logic_bench.BenchError):
-        band_search.search_bands(run_logic_bench.read_table(path), 8)
+    with pytest.raises(band_search.BenchError):
+        band_search.search_bands(band_search.read_table(path), 8)
     assert band_search.main([str(path)]) == 1
 
 
@@ -176,6 +175,36 @@ def test_drift_margin_takes_the_worse_end_in_both_orders():
     short = table_of({0: 380.0}, low=0.90, high=1.04)
     assert band_search.drift_margin([cold, short], 0, 4) == pytest.approx(100 * (380 * 1.04 / 400 - 1))
     assert band_search.drift_margin([cold, short], 0, 4) < 0
+
+
+def test_drift_listing_known_answer(tmp_path, capsys):
+    # band 0 runs at 400 MHz at the preset at both ends and spans 380 to
+    # 420 MHz at 105 C, so the search takes it at either end and it keeps
+    # 5.0% over both
+    lines = ["corner,temp_c,band,vi,vp,freq_mhz"]
+    for temperature, low, high in ((-40, 0.90, 1.14), (105, 0.95, 1.05)):
+        preset = {band: 400.0 * 1.1 ** band for band in range(16)}
+        for (band, vi, vp), value in with_vp_points(table_of(preset, low, high), 0, 0.25).items():
+            lines.append(f"tt,{temperature},{band},{vi},{vp},{value:.4f}")
+        for band in range(1, 16):
+            lines += [f"tt,{temperature},{band},0.85,0.75,{preset[band] * 0.975:.4f}",
+                      f"tt,{temperature},{band},0.85,0.95,{preset[band] * 1.025:.4f}"]
+    path = tmp_path / "ring_temperature_tt.csv"
+    path.write_text("\n".join(lines) + "\n")
+    assert band_search.main(["--drift", str(path)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert "ring_temperature_tt.csv: M = 4 searched at -40 C: band 0 +5.0%" in output
+    assert "ring_temperature_tt.csv: M = 4 searched at 105 C: band 0 +5.0%" in output
+
+
+def test_drift_listing_without_vp_points_fails(tmp_path):
+    lines = ["corner,temp_c,band,vi,vp,freq_mhz"]
+    for temperature in (-40, 105):
+        for (band, vi, vp), value in table_of({band: 400.0 * 1.1 ** band for band in range(16)}).items():
+            lines.append(f"tt,{temperature},{band},{vi},{vp},{value:.4f}")
+    path = tmp_path / "ring_temperature_tt.csv"
+    path.write_text("\n".join(lines) + "\n")
+    assert band_search.main(["--drift", str(path)]) == 1
 
 
 def test_drift_margin_without_an_end_fails():
@@ -209,7 +238,7 @@ def test_preset_away_from_the_table_known_answer():
     # gives 750 + 0.05 x 257.14 + 0.05^2 x 122.45 = 763.16 MHz at 0.9 V, and
     # vp 0.05 V above rest at Kv_p / f = 0.25 /V adds 1.25%
     table = with_vp_points(bands_around(750.0, 850.0), 11, 0.25)
-    rows = run_logic_bench.band_rows(table)
+    rows = band_search.band_rows(table)
     frequency = band_search.preset_frequency(rows, 11, 0.9, 0.9)
     curve = 750.0 + 0.05 * 180.0 / 0.7 + 0.05 ** 2 * 30.0 / (2 * 0.35 ** 2)
     assert curve == pytest.approx(763.16, abs=0.01)

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import band_search  # noqa: E402
 import run_logic_bench as bench  # noqa: E402
 
 RUN_TEXT = """\
@@ -64,10 +65,11 @@ def test_garbled_or_missing_output_raises(text):
 # ----------------------------------------------------------------------------
 def test_case_lines_known_answer():
     text = ("case a_m4: pass\ncase b: fail (lock fell 200 ns after the last reference edge)\n"
-            "case c: pass\ncase d_x1.1: fail (band 6 where an undisturbed start chose 7)\nfailures = 2\n")
+            "case c: pass\ncase d_x1.1: fail (band 6 where an undisturbed start chose 7)\n"
+            "case e_from-40: miss (lock fell; listed: no reach)\nfailures = 2\n")
     passes, failures = bench.count_cases(text)
     assert passes == ["a_m4", "c"]
-    assert failures == ["b", "d_x1.1"]
+    assert failures == ["b", "d_x1.1", "e_from-40"]
 
 
 @pytest.mark.parametrize("text", ["case a: passed\n", "case a: fail\n", "failures = 0\n", ""])
@@ -124,7 +126,7 @@ def test_watchdog_delay_check(fall, loss, passes):
 # Ring tables
 # ----------------------------------------------------------------------------
 def test_corner_table_known_answer(cases):
-    rows = bench.band_rows(bench.read_table(cases / "ring_table_tt.csv"))
+    rows = band_search.band_rows(band_search.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
     assert (f0, f1, f2) == (571.85, 636.98, 718.93)
     assert ratio == pytest.approx((655.59 - 623.47) / 0.2 / 636.98, rel=1e-9)
@@ -146,9 +148,11 @@ def table_text(drop=None, vp_points=True, value=None):
 def test_missing_vp_points_take_the_nearest_band(tmp_path):
     path = tmp_path / "table.csv"
     path.write_text(table_text())
-    rows = bench.band_rows(bench.read_table(path))
+    rows = band_search.band_rows(band_search.read_table(path))
     assert rows[5][3] == pytest.approx(20.0 / 0.2 / 250.0, rel=1e-4)
     assert rows[0][3] == rows[5][3] == rows[15][3]
+    with pytest.raises(bench.BenchError, match="band 0"):
+        band_search.band_rows(band_search.read_table(path), borrow=False)
 
 
 @pytest.mark.parametrize("kind", ["band", "vp", "number", "file"])
@@ -161,7 +165,46 @@ def test_broken_tables_raise(tmp_path, kind):
     elif kind == "number":
         path.write_text(table_text(value="fast"))
     with pytest.raises(bench.BenchError):
-        bench.band_rows(bench.read_table(path))
+        band_search.band_rows(band_search.read_table(path))
+
+
+def test_ring_file_known_answer(tmp_path):
+    rows = {band: (100.0 + band, 110.0 + band, 130.0 + band, 0.25) for band in range(16)}
+    text = bench.write_ring_file(rows, tmp_path / "ring.txt").read_text().splitlines()
+    assert text[:3] == ["vi 0.5 0.85 1.2", "vp 0.85", "0 100.0000 110.0000 130.0000 0.250000"]
+    assert len(text) == 18 and text[-1].startswith("15 115.0000 ")
+
+
+# ----------------------------------------------------------------------------
+# Drift cases
+# ----------------------------------------------------------------------------
+DRIFT_NAMES = {f"temperature_drift_{corner}_m{m}_from{start}"
+               for corner in ("tt", "ss", "ff") for m in range(4, 9) for start in (-40, 105)}
+
+
+def test_drift_cases_are_every_corner_modulus_and_end(tmp_path, cases):
+    rings = bench.prepare_rings(tmp_path, {c: cases / f"ring_table_{c}.csv" for c in bench.CORNERS},
+                                {c: cases / f"ring_temperature_{c}.csv" for c in bench.CORNERS})
+    runs, plan = bench.plan(rings, bench.BENCH_PARAMS)
+    drift = {name: names for name, names, _ in plan if "drift" in name}
+    assert set(drift) == DRIFT_NAMES and len(drift) == 30
+    for name, (run,) in drift.items():
+        corner, start = name.split("_")[2], int(name.split("from")[1])
+        finish = 105 if start == -40 else -40
+        assert runs[run]["ring_table"] == str(rings[f"{corner}_{start}"]["file"])
+        assert runs[run]["ring_table_far"] == str(rings[f"{corner}_{finish}"]["file"])
+        assert runs[run]["m"] == int(name.split("_m")[1][0])
+        assert runs[run]["drift_ramp_us"] >= 50.0
+        assert runs[run]["max_us"] >= bench.LOCK_LIMIT + runs[run]["drift_after_us"] + 2 * runs[run]["drift_ramp_us"]
+    assert all(name in DRIFT_NAMES for name in bench.LISTED_MISSES)
+
+
+def test_temperature_ends_take_their_own_vp_points(tmp_path, cases):
+    rings = bench.prepare_rings(tmp_path, {"ff": cases / "ring_table_ff.csv"}, {"ff": cases / "ring_temperature_ff.csv"})
+    hot = band_search.read_temperatures(cases / "ring_temperature_ff.csv")[105]
+    low, high = hot[(11, 0.85, 0.75)], hot[(11, 0.85, 0.95)]
+    assert rings["ff_105"]["rows"][11][3] == pytest.approx((high - low) / 0.2 / hot[(11, 0.85, 0.85)], rel=1e-9)
+    assert rings["ff_105"]["rows"][11][3] != rings["ff_-40"]["rows"][11][3]
 
 
 # ----------------------------------------------------------------------------
@@ -180,7 +223,7 @@ def test_probe_counts_follow_the_table(bench_folder, capsys):
     assert status == 0
     passes, failures = bench.count_cases(output)
     assert passes + failures == ["count_72_reads_fast"]
-    rows = bench.band_rows(bench.read_table(ROOT / "tests" / "cases" / "ring_table_tt.csv"))
+    rows = band_search.band_rows(band_search.read_table(ROOT / "tests" / "cases" / "ring_table_tt.csv"))
     speed = 72 / 32 * 400.0 / rows[8][1]
     run = bench.parse_output((bench_folder / "runs" / "count72.log").read_text().split("\n", 1)[1])
     bands = [value for _, _, name, value in run["events"] if name == "band"]
@@ -202,12 +245,59 @@ def test_cold_start_settles_on_the_band_curve(bench_folder, capsys, speed):
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert set(figures) == {"lock_time_us", "band", "pcode", "vi_final", "cal_failed"}
     assert status == (0 if float(figures["lock_time_us"]) > 0 else 1)
-    rows = bench.band_rows(bench.read_table(table))
+    rows = band_search.band_rows(band_search.read_table(table))
     curve = np.polyfit(bench.VI_POINTS, speed * np.array(rows[int(figures["band"])][:3]), 2)
     curve[2] -= 600.0
     vi = [root.real for root in np.roots(curve) if 0.5 <= root.real <= 1.2]
     assert len(vi) == 1
     assert float(figures["vi_final"]) == pytest.approx(vi[0], abs=1e-3)
+
+
+# Two rings written here: the far one moves each vi point by its own ratio
+# and raises Kv_p / f from 0.20 to 0.28 /V.
+DRIFT_START = {band: (410.0 * 1.07 ** (band - 8), 450.0 * 1.07 ** (band - 8), 525.0 * 1.07 ** (band - 8), 0.20)
+               for band in range(16)}
+DRIFT_RATIOS = (0.97, 0.95, 0.92, 1.4)
+DRIFT_FAR = {band: tuple(value * ratio for value, ratio in zip(row, DRIFT_RATIOS)) for band, row in DRIFT_START.items()}
+
+
+def drift_frequency(band, fraction, vi, vp):
+    """The band's frequency on the ring's law, each point and Kv_p / f moved
+    by the fraction from the start ring toward the far one."""
+    *points, ratio = (start + fraction * (far - start) for start, far in zip(DRIFT_START[band], DRIFT_FAR[band]))
+    return np.polyval(np.polyfit(bench.VI_POINTS, points, 2), vi) * (1.0 + ratio * (vp - bench.VP_REST))
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.5, 1.0])
+def test_ring_follows_both_tables_point_by_point(bench_folder, fraction):
+    # vmid 0.95 V keeps vp 0.1 V above the tables' vp in lock, so the run
+    # also weighs Kv_p / f; lock puts the ring on 600 MHz at M = 6
+    binary = bench.run_model.build(bench_folder / "model_build")
+    folder = bench_folder / f"drift{fraction:g}"
+    folder.mkdir()
+    start = bench.write_ring_file(DRIFT_START, folder / "start.txt")
+    far = bench.write_ring_file(DRIFT_FAR, folder / "far.txt")
+    run = bench.run_coldstart(binary, folder, "drift", dict(ring_table=start, ring_table_far=far, drift=fraction,
+                                                           m=6, vmid=0.95))
+    f = run["figures"]
+    assert not run["assertions"] and f["lock"] == 1 and f["lock_falls"] == 0
+    assert 0.5 < f["vi_final"] < 1.2 and f["vp_final"] == pytest.approx(0.95, abs=0.01)
+    assert drift_frequency(int(f["band"]), fraction, f["vi_final"], f["vp_final"]) == pytest.approx(600.0, rel=3e-4)
+    # the start and far rings alone are 3 to 8% apart, and Kv_p / f moves the
+    # frequency by 0.8% at this vp from one end to the other
+    for other in {0.0, 0.5, 1.0} - {fraction}:
+        assert drift_frequency(int(f["band"]), other, f["vi_final"], f["vp_final"]) != pytest.approx(600.0, rel=2e-3)
+
+
+def test_far_table_on_other_vi_points_is_fatal(bench_folder):
+    binary = bench.run_model.build(bench_folder / "model_build")
+    folder = bench_folder / "drift_points"
+    folder.mkdir()
+    start = bench.write_ring_file(DRIFT_START, folder / "start.txt")
+    far = folder / "far.txt"
+    far.write_text(bench.write_ring_file(DRIFT_FAR, far).read_text().replace("vi 0.5 0.85 1.2", "vi 0.4 0.85 1.2"))
+    run = bench.run_coldstart(binary, folder, "drift", dict(ring_table=start, ring_table_far=far, m=6))
+    assert any("vi points or vp differ" in line for line in run["assertions"])
 
 
 def test_search_before_the_bias_is_an_assertion(bench_folder, capsys):
@@ -260,22 +350,30 @@ def test_handback_check(events, figures, passes):
     assert (bench.handback_check(2)(runs) is None) == passes
 
 
-DRIFT = [(0.0, -2, "band", 8), (3.0, 150, "band", 11), (31.85, 1591, "lock", 1), (32.9, 1642, "speed_change", 1),
-         (82.9, 4142, "speed_change", 0)]
+DRIFT = [(0.0, -2, "band", 8), (3.0, 150, "band", 11), (31.85, 1591, "lock", 1), (32.85, 1641, "drift", 1),
+         (82.85, 4141, "drift", 2), (132.85, 6641, "drift", 0)]
 
 
 @pytest.mark.parametrize("events, figures, passes", [
     (DRIFT, {}, True),
-    (DRIFT + [(70.0, 3500, "lock", 0), (71.0, 3550, "band", 12)], {"lock_falls": 1, "loss_of_lock": 1,
+    (DRIFT + [(70.05, 3500, "lock", 0), (71.0, 3550, "band", 12)], {"lock_falls": 1, "loss_of_lock": 1,
                                                                   "band": 12}, False),
+    (DRIFT + [(90.0, 4500, "loss_of_lock", 1), (91.0, 4550, "loss_of_lock", 0)], {}, False),
     (DRIFT, {"loss_of_lock": 1}, False),
     (DRIFT, {"lock": 0}, False),
     (DRIFT[:-1], {}, False),
+    (DRIFT[:-2] + DRIFT[-1:], {}, False),
     (DRIFT, {"lock_time_us": -1.0}, False),
 ])
 def test_drift_check(events, figures, passes):
-    run = figures_run("drift", events, vi_min=0.8, vi_max=1.2, **figures)
+    run = figures_run("drift", sorted(events), vi_min=0.8, vi_max=1.2, **figures)
     reason = bench.check_drift([run])
     assert (reason is None) == passes
     if figures.get("lock_falls"):
-        assert "from band 11" in reason
+        assert "from band 11" in reason and "37.2 us into the drift out" in reason
+
+
+def test_drift_check_tells_the_way_back():
+    events = sorted(DRIFT + [(90.05, 4500, "lock", 0)])
+    run = figures_run("drift", events, vi_min=0.8, vi_max=1.2, lock=0, lock_falls=1)
+    assert "7.2 us into the drift back" in bench.check_drift([run])

@@ -3,10 +3,15 @@
 # ============================================================================
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import model_bench
 from bench_common import BenchError
+
+# model/ is on the path once model_bench is imported
+import band_search  # noqa: E402
+import run_model  # noqa: E402
 
 REST = model_bench.vco_sweep.VP_REST
 CASES = Path(__file__).resolve().parent / "cases"
@@ -83,8 +88,7 @@ def test_bandwidth_figures_without_a_model_figure_fail(missing):
 # Judged bands and fit estimates
 # ----------------------------------------------------------------------------
 def corner_table(corner):
-    import run_logic_bench
-    return run_logic_bench.read_table(CASES / f"ring_table_{corner}.csv")
+    return band_search.read_table(CASES / f"ring_table_{corner}.csv")
 
 
 @pytest.mark.parametrize("corner, n, vmid, bands", [("ff", 16, 0.85, [11]), ("ss", 16, 0.85, [15]),
@@ -196,3 +200,148 @@ def test_cold_start_garbled_or_failed_raises(tmp_path, monkeypatch, text, code, 
     fake_runner(tmp_path, monkeypatch, text, code, error)
     with pytest.raises(BenchError):
         model_bench.cold_start(tmp_path / "run", tmp_path / "table.csv", 8, {}, tmp_path / "b")
+
+
+# ----------------------------------------------------------------------------
+# Temperature drift
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("values, worst", [
+    ([2.3, 1.6], 1.6),
+    ([1.6, 2.3], 1.6),
+    ([1.75, 2.3], 2.3),
+    ([2.3, 1.75], 2.3),
+    ([2.0, 1.9, 2.05], 1.9),
+])
+def test_farthest_from_nominal_in_either_order(values, worst):
+    assert model_bench.farthest_from_nominal(values) == worst
+
+
+def test_farthest_from_nominal_without_values_fails():
+    with pytest.raises(BenchError):
+        model_bench.farthest_from_nominal([])
+
+
+def drift_result(m, low, high, code=15):
+    return {f"bw_drift_m{m}_low_mhz": low, f"bw_drift_m{m}_high_mhz": high, f"drift_m{m}_pcode": code}
+
+
+def test_drift_figures_known_answer():
+    figures = model_bench.drift_figures(drift_result(8, 2.25, 2.05, 17), 16, -40)
+    assert figures == {"bandwidth_drift_n16_trim_cold": 2.25, "bandwidth_drift_n16_trim_cold_code_low": 2.25,
+                       "bandwidth_drift_n16_trim_cold_code_high": 2.05, "drift_pcode_n16_trim_cold": 17}
+    assert model_bench.drift_figures(drift_result(4, 1.95, 1.70), 8, 105)["bandwidth_drift_n8_trim_hot"] == 1.70
+    with pytest.raises(BenchError):
+        model_bench.drift_figures({"bw_drift_m4_low_mhz": 2.0}, 8, 105)
+
+
+def test_lock_point_known_answer():
+    # 300, 400 and 600 MHz at vi = 0.5, 0.85 and 1.2 V
+    points = (300.0, 400.0, 600.0)
+    c2, c1, c0 = np.polyfit((0.5, 0.85, 1.2), points, 2)
+    vi, slope = model_bench.lock_point(points, 500.0)
+    assert np.polyval((c2, c1, c0), vi) == pytest.approx(500.0) and 0.85 < vi < 1.2
+    assert slope == pytest.approx(2 * c2 * vi + c1)
+    # tangents outside the points
+    high = 2 * c2 * 1.2 + c1
+    assert model_bench.lock_point(points, 650.0) == pytest.approx((1.2 + 50.0 / high, high))
+    low = 2 * c2 * 0.5 + c1
+    assert model_bench.lock_point(points, 280.0) == pytest.approx((0.5 - 20.0 / low, low))
+
+
+def test_lock_point_below_a_flat_band_fails():
+    # the tangent at 0.5 V falls, so it is held flat and never reaches 250 MHz
+    with pytest.raises(BenchError):
+        model_bench.lock_point((300.0, 301.0, 600.0), 250.0)
+
+
+def straight_ends():
+    # band 2 straight in vi: 200 MHz/V cold, 171.43 MHz/V hot, Kv_p / f
+    # 0.20 and 0.30 /V
+    cold = {band: (400.0, 470.0, 540.0, 0.20) for band in range(16)}
+    hot = {band: (380.0, 440.0, 500.0, 0.30) for band in range(16)}
+    return {-40: cold, 105: hot}
+
+
+def test_drift_scales_known_answer():
+    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, -40.0)
+    assert scales[-40] == pytest.approx((1.0, 1.0))
+    assert scales[105] == pytest.approx((120.0 / 140.0, 1.5))
+    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, 32.5)
+    assert scales[-40] == pytest.approx((140.0 / 130.0, 0.20 / 0.25))
+    assert scales[105] == pytest.approx((120.0 / 130.0, 0.30 / 0.25))
+
+
+@pytest.mark.parametrize("temperature", [-41.0, 106.0])
+def test_drift_scales_outside_the_ends_fail(temperature):
+    with pytest.raises(BenchError):
+        model_bench.drift_scales(straight_ends(), 2, 450.0, temperature)
+
+
+def test_corner_conditions_of_the_limits_and_the_crossings():
+    assert model_bench.corner_conditions("ff") == ("ff", -40.0)
+    assert model_bench.corner_conditions("tt") == ("tt", 27.0)
+    assert model_bench.corner_conditions("ss_cold") == ("ss", -40.0)
+    with pytest.raises(BenchError):
+        model_bench.corner_conditions("nokit")
+
+
+def test_temperature_ends_of_the_committed_tables():
+    ends = model_bench.temperature_ends("ff")
+    assert sorted(ends) == [-40, 105] and len(ends[105]) == 16
+    with pytest.raises(BenchError):
+        model_bench.temperature_ends("nokit")
+
+
+class DriftModel:
+    """Stands in for the model: a trim settles in the cycle 15, 16 and a
+    step's record decays by a factor set by its case's scales and code."""
+    moduli = (4,)
+    fref = 50e6
+
+    def __init__(self):
+        self.cases = []
+
+    def run_many(self, cases):
+        records = {}
+        for name, case in cases.items():
+            self.cases.append((name, dict(case)))
+            if "lms" in case:
+                codes = np.array([16] * 40 + [15, 16] * 8)
+                records[name] = {"pcode": codes, "window_end": np.ones(codes.size), "dither": np.ones(codes.size),
+                                 "cal_failed": np.zeros(codes.size)}
+            else:
+                decay = 0.5 + 0.1 * case["kvp_scale"] + 0.05 * case["kvi_scale"] + 0.001 * case["pcode"]
+                records[name] = {"offset_ps": 1000.0 * decay ** np.arange(200)}
+        return records
+
+
+def test_drift_study_trims_at_one_end_and_measures_at_the_other():
+    model = DriftModel()
+    figures, _ = run_model.study_drift(model, (1.2, 1.1), (0.8, 0.9))
+    (trim_name, trim), *steps = model.cases
+    assert trim["kvi_scale"] == 1.2 and trim["kvp_scale"] == 1.1 and trim["lms"] == 1
+    assert {case["pcode"] for _, case in steps} == {15, 16}
+    assert all(case["kvi_scale"] == 0.8 and case["kvp_scale"] == 0.9 for _, case in steps)
+    assert figures["drift_m4_pcode_low"] == 15 and figures["drift_m4_pcode_high"] == 16
+    for side, code in (("low", 15), ("high", 16)):
+        decay = 0.5 + 0.1 * 0.9 + 0.05 * 0.8 + 0.001 * code
+        impulse = run_model.measure.step_transfer(1000.0 * decay ** np.arange(200), 1000.0)
+        expected = run_model.measure.bandwidth_3db(impulse, 50e6)[0] / 1e6
+        assert figures[f"bw_drift_m4_{side}_mhz"] == pytest.approx(expected)
+    assert figures["bw_drift_m4_low_mhz"] != figures["bw_drift_m4_high_mhz"]
+
+
+def test_drift_study_with_a_failed_trim_fails():
+    model = DriftModel()
+    original = model.run_many
+
+    def failing(cases):
+        records = original(cases)
+        for record in records.values():
+            if "cal_failed" in record:
+                record["cal_failed"][-1] = 1
+        return records
+
+    model.run_many = failing
+    with pytest.raises(run_model.ModelError):
+        run_model.study_drift(model, (1.0, 1.0), (1.0, 1.0))

@@ -4,7 +4,7 @@ The loop model is real-number SystemVerilog around the same `belq_logic` that is
 
 ## 1. Blocks
 
-The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. Both laws integrate in closed form over a vi ramp and a vp exponential. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
+The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. A second measured table (`+ring_table_far`) is the ring at the other end of the junction's temperature range. At drift fraction d every band's three points and its r_band are then y + d (y' - y), each moving from its value y in the first table to its value y' in the second, so that each point follows its own measured ratio. Both laws integrate in closed form over a vi ramp and a vp exponential, and the drift fraction moves in steps, between which the ring is recomputed. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
 
 The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there. The limits apply in a cold start by default. A study has none, so that a loop running away still stops on the rail assertion.
 
@@ -29,6 +29,7 @@ make -f model/belq_model.mk MODEL_BUILD=$TMPDIR/belq_model cosim
 | lock | M = 4 and 8 from a 3% slow ring and +1 ns, and M = 8 through calibration | settled offset, peak-to-peak, settling time |
 | null | window sum against pcode 4 to 31, N = 8 and 16, gain spreads, three correlators; closed LMS from the null +-4 | crossings, null code, final code |
 | bandwidth | step responses at pcode 15, 16, 17 and after trim, sine check at the trimmed -3 dB point | `bw_n8_mhz`, `bw_n16_mhz` and the others |
+| drift | trim with the gains scaled by `--trim-scales KVI KVP`, step responses at both codes of its final cycle with them scaled by `--measure-scales KVI KVP` | `bw_drift_m{4,8}_{low,high}_mhz`, the codes |
 | step | the loop deck's start condition, N = 16, pcode 16, band 8, vi0, +1 ns | `step.csv` in `--out` |
 
 In `run_model.py`, kvi and kvp are given at 800 MHz and scaled to each run's fvco, which is N x 50 MHz unless fvco is given. The binary itself takes them at fvco. The studies run the straight-line ring, and their figures did not change when the table, the bias ramp and the sequenced logic were added (lock, null, bandwidth and step compared line by line against the previous model).
@@ -51,6 +52,8 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | band | 8 | preset band |
 | band_ratio | 1.10 | frequency ratio of adjacent bands, code 0 slowest |
 | ring_table | none | measured ring in the model's own form (section 4), which replaces fvco, kvi, kvp, band_ratio and vi0 |
+| ring_table_far | none | the same ring at the other temperature end, on the same vi points and vp |
+| drift | 0 | drift fraction from ring_table (0) to ring_table_far (1) |
 | ring_scale | 1 | speed of the whole ring |
 | kvi_scale, kvp_scale | 1, 1 | scales of the measured gains |
 | vi0 | 0.85 | vi at the loop closing and at fvco (V) |
@@ -91,6 +94,7 @@ The cold start takes these as well. Times are in microseconds after the release 
 | stop_after_lock_us | none | reference stop this long after lock |
 | stop_length_us, stop_high | 5, 0 | length and level of the stop |
 | speed_step_us, speed_step, speed_ramp_us | none, ring_scale, 0 | ring_scale moved to speed_step this long after lock, at once or over the ramp |
+| drift_after_us, drift_ramp_us, drift_steps | none, 50, 100 | drift fraction moved to 1 and back this long after lock, each way over the ramp in the given count of steps; the run ends after_lock_us after the return |
 | updates | product | calibration ends after this count of LMS updates |
 | after_lock_us | 2 | run on after lock, or after relock when the reference stops |
 | max_us | 60 | end of the run without lock |
@@ -101,7 +105,7 @@ In a cold start every block runs from time zero with C_I discharged, the logic i
 
 ## 4. Ring table
 
-`run_logic_bench.py` reads a ring table as `scripts/vco_sweep.py` writes it (columns band, vi, vp, freq_mhz, with `#` comment lines allowed), checks that every band has its three vi points at vp = 0.85 V and rises with vi, takes each band's Kv_p / f from the vp points either side of 0.85 V at vi = 0.85 V (from the nearest band that has them where a band has none) and writes the model's form of it:
+`band_search.py` reads a ring table as `scripts/vco_sweep.py` writes it (columns band, vi, vp, freq_mhz, with `#` comment lines allowed), checks that every band has its three vi points at vp = 0.85 V and rises with vi, and takes each band's Kv_p / f from the vp points either side of 0.85 V at vi = 0.85 V (from the nearest band that has them where a band has none). `run_logic_bench.py` writes the model's form of it:
 
 ```
 vi 0.5 0.85 1.2
@@ -110,7 +114,7 @@ vp 0.85
 ...
 ```
 
-The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py`, and their headers name the netlist. The temperature tables in tests/cases/ring_temperature_{tt,ss,ff}.csv hold every band at the three vi points at -40 and 105 C with the corner's process and supply, made by `scripts/temperature_tables.py` (`make temperature-tables`) from the extracted ring. A temperature end has no vp points, so its model ring takes each band's Kv_p / f from the corner table. In the drift cases the model's ring is scaled as a whole, by the measured ratio of the two ends at the end of vi toward which the lock point moves (vi = 1.2 V where the far end is slower, 0.5 V where it is faster), the furthest from 1 over the bands that the search can take.
+The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py`, and their headers name the netlist. The temperature tables in tests/cases/ring_temperature_{tt,ss,ff}.csv hold every band at the three vi points and at vp 0.1 V either side of rest at -40 and 105 C with the corner's process and supply, made by `scripts/temperature_tables.py` (`make temperature-tables`) from the extracted ring. A temperature table that lacks either end, or a band's vp points at either end, is refused, and each end's model ring takes its own Kv_p / f. In the drift cases the model runs on the table of the start end with the other end as its far table.
 
 ## 5. Cold start and the logic bench
 
@@ -122,7 +126,7 @@ python3 model/run_logic_bench.py coldstart --table tests/cases/ring_table_tt.csv
 
 Parameters are passed as in `run_model.py`. With a table the ring comes from the table, so kvi, kvp, fvco, band, band_ratio and vi0 are dropped with a note.
 
-The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once, runs every case on two workers with fixed parameters and the integral pump at 2.5 uA, prints `case NAME: pass` or `case NAME: fail (reason)` for each, then `failures = N` and `cases = K`. It exits non-zero only when a case cannot be judged: a build error, a crash without an assertion, a missing final line or a line it cannot read. A model assertion is a failure of the cases that use that run. `--case NAME` runs one case. The cases are listed below.
+The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once, runs every case on two workers with fixed parameters and the integral pump as built (4.375 uA), prints `case NAME: pass` or `case NAME: fail (reason)` for each, then `failures = N` and `cases = K`. A case on the bench's list of listed misses, each with its cause, prints `case NAME: miss (reason; listed: cause)` when it fails and is not counted in `failures`, and fails the bench when it passes, until it is taken off the list. `listed_misses` counts them. It exits non-zero only when a case cannot be judged: a build error, a crash without an assertion, a missing final line or a line it cannot read. A model assertion is a failure of the cases that use that run. `--case NAME` runs one case. The cases are listed below.
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -139,7 +143,7 @@ The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once
 | reference_pause_in_search | reference held low 2 us during band search, relock clear | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
 | band_reach_m{4..8}_{slow,fast}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step among those that a ring speed of 0.6 to 1 (slow) or 1 to 1.45 (fast) puts there, typical table at that speed | lock within 40 us with vi between 0.55 and 1.15 V |
 | vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
-| temperature_drift_{ss,ff}_m{4,8}_from{-40,105} | table of one temperature end, ring ramped over 50 us from 1 us after lock to its measured speed at the other end, vi stopping at 0.5 and 1.2 V | lock within 40 us, the ramp runs to its end, lock never falls and loss_of_lock stays low |
+| temperature_drift_{tt,ss,ff}_m{4..8}_from{-40,105} | table of one temperature end, ring moved from 1 us after lock over 50 us to the other end's table and over 50 us back, vi stopping at 0.5 and 1.2 V | lock within 40 us, the drift runs to its end, lock never falls and loss_of_lock never rises |
 | freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
 | calibration_fails | Kv_p x 0.25 | cal_failed set, pcode 16, lock |
 
