@@ -2,13 +2,14 @@
 # ============================================================================
 # flow_reports.py             Figures from the OpenROAD flow's reports
 # ============================================================================
-"""Slack, router violations, area, cells, power and CPU time of a flow run.
+"""Slack, router violations, area, die, cells, power and CPU time of a flow run.
 
 Every figure comes from a report or log that the flow wrote in its run
 folder. A missing file, section or number stops the reader with an error,
 so that no figure is printed in its place.
 """
 import argparse
+import json
 import math
 import re
 import sys
@@ -22,6 +23,8 @@ TITLES = {"corner":     re.compile(r"^Corner:\s*(\S+)\s*$"),
           "lock power": re.compile(r"^Power in lock:\s*(\S+)\s*$")}
 VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\S+?)\.?\s*$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s")
+DIE_AREA    = "finish__design__die__area"
+UTILIZATION = "finish__design__instance__utilization"
 
 
 class ReportError(RuntimeError):
@@ -143,7 +146,7 @@ def lock_power(text, where="corner report"):
 
 
 # ----------------------------------------------------------------------------
-# Router, cells and area
+# Router, cells, area and die
 # ----------------------------------------------------------------------------
 def route_violations(text, where="detailed route log"):
     """The violation count after the detailed router's last iteration."""
@@ -186,6 +189,30 @@ def logic_cells(usage):
     return count - sum(item[0] for item in physical), area - sum(item[1] for item in physical)
 
 
+def die_figures(text, where="final report metrics"):
+    """(die area in um2, core utilization in percent) from the metrics that
+    the flow's final report writes as JSON. The flow gives the utilization
+    as a fraction: the area of every cell but the fill cells over the core's."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{where}: {error}") from None
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{where}: not a table of metrics")
+    values = []
+    for key in (DIE_AREA, UTILIZATION):
+        if key not in metrics:
+            raise ReportError(f"{where}: no {key}")
+        value = metrics[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ReportError(f"{where}: {key} is '{value}', not a number")
+        values.append(number(str(value), where))
+    area, utilization = values
+    if area <= 0 or not 0 < utilization <= 1:
+        raise ReportError(f"{where}: die area {area} or utilization {utilization} out of range")
+    return area, utilization * 100.0
+
+
 def cpu_time(text, where="time file"):
     """(wall, CPU) minutes from a line of wall, user and system seconds."""
     fields = text.split()
@@ -212,21 +239,24 @@ def figures(work, time_file):
     lock = lock_power(corner_text, str(reports / "6_corners.rpt"))
     violations = route_violations(read_text(logs / "5_2_route.log"), str(logs / "5_2_route.log"))
     cells, area = logic_cells(cell_usage(read_text(logs / "6_report.log"), str(logs / "6_report.log")))
+    die, utilization = die_figures(read_text(logs / "6_report.json"), str(logs / "6_report.json"))
     wall, cpu = cpu_time(read_text(time_file), str(time_file))
     return [
-        ("setup_slack_slow_ns", corners["slow"][0], ".3f"),
-        ("hold_slack_slow_ns",  corners["slow"][1], ".3f"),
-        ("setup_slack_fast_ns", corners["fast"][0], ".3f"),
-        ("hold_slack_fast_ns",  corners["fast"][1], ".3f"),
-        ("route_violations",    violations,         "d"),
-        ("cells",               cells,              "d"),
-        ("area_um2",            area,               ".1f"),
-        ("power_mw",            corners["fast"][2], ".3f"),
-        ("power_slow_mw",       corners["slow"][2], ".3f"),
-        ("power_lock_mw",       lock["fast"],       ".3f"),
-        ("power_lock_slow_mw",  lock["slow"],       ".3f"),
-        ("wall_minutes",        wall,               ".2f"),
-        ("cpu_minutes",         cpu,                ".2f"),
+        ("setup_slack_slow_ns",  corners["slow"][0],  ".3f"),
+        ("hold_slack_slow_ns",   corners["slow"][1],  ".3f"),
+        ("setup_slack_fast_ns",  corners["fast"][0],  ".3f"),
+        ("hold_slack_fast_ns",   corners["fast"][1],  ".3f"),
+        ("route_violations",     violations,          "d"),
+        ("cells",                cells,               "d"),
+        ("area_um2",             area,                ".1f"),
+        ("die_area_um2",         die,                 ".1f"),
+        ("core_utilization_pct", utilization,         ".1f"),
+        ("power_mw",             corners["fast"][2],  ".3f"),
+        ("power_slow_mw",        corners["slow"][2],  ".3f"),
+        ("power_lock_mw",        lock["fast"],        ".3f"),
+        ("power_lock_slow_mw",   lock["slow"],        ".3f"),
+        ("wall_minutes",         wall,                ".2f"),
+        ("cpu_minutes",          cpu,                 ".2f"),
     ]
 
 

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_flow_reports.py        Figures read from the OpenROAD flow's reports
 # ============================================================================
+import json
 import shutil
 from pathlib import Path
 
@@ -54,6 +55,12 @@ def test_cells_and_area_without_fill_and_taps():
     assert area == pytest.approx(18341.34)
 
 
+def test_die_figures_known_answer():
+    area, utilization = flow_reports.die_figures(case("report.json"))
+    assert area == pytest.approx(52900.0)
+    assert utilization == pytest.approx(36.3915)
+
+
 def test_cpu_time_known_answer():
     wall, cpu = flow_reports.cpu_time(case("time.txt"))
     assert wall == pytest.approx(95.31 / 60)
@@ -68,6 +75,7 @@ def test_run_folder_prints_every_figure(tmp_path, capsys):
     shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "report.log", logs / "6_report.log")
+    shutil.copy(CASES / "report.json", logs / "6_report.json")
     assert flow_reports.main(["--work", str(tmp_path), "--time", str(CASES / "time.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["setup_slack_slow_ns"] == "-0.041"
@@ -77,6 +85,8 @@ def test_run_folder_prints_every_figure(tmp_path, capsys):
     assert printed["power_lock_mw"] == "1.506"
     assert printed["power_lock_slow_mw"] == "0.610"
     assert printed["cpu_minutes"] == "3.00"
+    assert printed["die_area_um2"] == "52900.0"
+    assert printed["core_utilization_pct"] == "36.4"
 
 
 # ----------------------------------------------------------------------------
@@ -177,6 +187,40 @@ def test_cell_report_without_total_fails():
     text = "\n".join(line for line in case("report.log").splitlines() if "Total" not in line)
     with pytest.raises(ReportError, match="Total"):
         flow_reports.cell_usage(text)
+
+
+@pytest.mark.parametrize("key", [flow_reports.DIE_AREA, flow_reports.UTILIZATION])
+def test_metrics_without_a_die_figure_fail(key):
+    metrics = json.loads(case("report.json"))
+    del metrics[key]
+    with pytest.raises(ReportError, match=f"no {key}"):
+        flow_reports.die_figures(json.dumps(metrics))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"finish__design__die__area": 52900', '"finish__design__die__area": "52900"', "not a number"),
+    ('"finish__design__instance__utilization": 0.363915', '"finish__design__instance__utilization": 36.3915',
+     "out of range"),
+    ('"finish__design__die__area": 52900', '"finish__design__die__area": 52900.', "Expecting"),
+])
+def test_garbled_die_figures_fail(old, new, message):
+    text = case("report.json")
+    assert old in text
+    with pytest.raises(ReportError, match=message):
+        flow_reports.die_figures(text.replace(old, new, 1))
+
+
+def test_run_folder_without_metrics_prints_nothing(tmp_path, capsys):
+    logs = tmp_path / "logs" / flow_reports.PLATFORM_PATH
+    reports = tmp_path / "reports" / flow_reports.PLATFORM_PATH
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
+    shutil.copy(CASES / "route.log", logs / "5_2_route.log")
+    shutil.copy(CASES / "report.log", logs / "6_report.log")
+    assert flow_reports.main(["--work", str(tmp_path), "--time", str(CASES / "time.txt")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "6_report.json" in captured.err
 
 
 def test_garbled_time_fails():
