@@ -6,12 +6,16 @@ import shutil
 
 import pytest
 
+import datasheet_lines
+import datasheet_markers
+import datasheet_run
 import datasheet_tables
-from datasheet_tables import DatasheetError, Line, Summary
+from datasheet_lines import Line, Summary
+from datasheet_run import DatasheetError
 
 RUN_NAME = "test run of commit 0000000"
 
-# The test run's lines, in the form of datasheet_tables.ELECTRICAL and SUMMARY.
+# The test run's lines, in the form of datasheet_lines.ELECTRICAL and SUMMARY.
 LINES = (
     Line(("range_low",), "Slowest band at vi = 0.5 V", "vco", 1),
     Line(("range_high",), "Fastest band at vi = 1.2 V", "vco", 1),
@@ -22,21 +26,20 @@ LINES = (
     Line((), "Differential quadrature error, mean and 3 sigma", "phases", 1, figure="diff_quad_error_ps", unit="ps"),
     Line(("lock_typical", "lock_corners"), "Lock residual", "settling", 2),
     Line(("power",), "Power at 800 MHz", "transistor", 2, unjudged="log"),
-    Line(("bandwidth_n8_tight",), "Bandwidth within 10% of 2 MHz", "model", 3, merge="verdict"),
+    Line(("bandwidth_n8_tight",), "Bandwidth within 10% of 2 MHz", "model", 3),
     Line(("logic_bench",), "Failed logic bench cases", "logic", 0, count="cases"),
     Line(("flow_setup_slow",), "Setup slack, slow corner", "flow", 3),
     Line(("flow_route",), "Violations left by the detailed router", "route", 0),
 )
 SUMMARY = (
-    Summary("Output range", (("slowest band {worst_at}", ("range_low",), 1),
-                             ("fastest {worst_at}", ("range_high",), 1)), "5"),
-    Summary("Quadrature, mean and 3 sigma of {samples} samples", (("{worst_corner}", ("quadrature",), 1),), "5"),
-    Summary("Duty cycle", (("{range}", ("duty_cycle",), 1),), "5"),
-    Summary("Lock residual", (("{worst_at}", ("lock_typical", "lock_corners"), 2),), "5"),
-    Summary("Power at 800 MHz, tt", (("{worst} analog", ("power",), 2), ("{logic_lock} logic in lock", (), 2)),
-            "5, 7"),
-    Summary("Logic flow", (("{worst} least slack", ("flow_setup_slow",), 3),
-                           ("{worst} violations", ("flow_route",), 0)), "8"),
+    Summary("Output range", (("slowest band {worst} at {where}", "range_low"),
+                             ("fastest {worst} at {where}", "range_high")), "5"),
+    Summary("Quadrature", (("{worst} at {where}", "quadrature"),), "5"),
+    Summary("Duty cycle", (("{range}", "duty_cycle"),), "5"),
+    Summary("Lock residual", (("{worst} at {where}", "lock_typical"), ("{worst} at {where}", "lock_corners")), "5"),
+    Summary("Power at 800 MHz, tt", (("{worst} analog", "power"), ("{logic_lock} logic in lock", None)), "5, 7"),
+    Summary("Ring margin", (("{worst} at {where}", "ring_range_margin"),), "5"),
+    Summary("Logic flow", (("setup {worst}", "flow_setup_slow"), ("{worst} violations", "flow_route")), "8"),
 )
 
 
@@ -47,28 +50,46 @@ def case(cases, tmp_path):
 
 
 def configs(case):
-    return [datasheet_tables.configuration(case / "config" / name) for name in ("belq.toml", "ring_core.toml")]
+    return [datasheet_run.configuration(case / "config" / name) for name in ("belq.toml", "ring_core.toml")]
 
 
 def load(case):
-    return datasheet_tables.Run(case / "run", configs(case))
+    return datasheet_run.Run(case / "run", configs(case))
 
 
 def write(case, lines=LINES, summary=SUMMARY):
     run = load(case)
-    datasheet_tables.write_documents(
+    datasheet_markers.write_documents(
         [(case / "datasheet.rst", "rst", datasheet_tables.datasheet_blocks(run, RUN_NAME, lines)),
          (case / "README.md", "md", datasheet_tables.readme_blocks(run, RUN_NAME, summary))], RUN_NAME)
 
 
-def values_file(case):
-    return case / "run" / "belq" / "spec" / "values.csv"
+def main_with_case(case):
+    return datasheet_tables.main([str(case / "run"), "--run-name", RUN_NAME, "--config",
+                                  str(case / "config" / "belq.toml"), str(case / "config" / "ring_core.toml"),
+                                  "--datasheet", str(case / "datasheet.rst"), "--readme", str(case / "README.md")])
+
+
+def run_file(case, config, name):
+    return case / "run" / config / ("report.json" if name == "report.json" else f"spec/{name}")
 
 
 def edit(path, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
+
+
+def summary_cells(case):
+    return {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1:4]
+            for line in datasheet_tables.summary_table(load(case), SUMMARY).splitlines()[2:]}
+
+
+def electrical_rows(case):
+    """{first Row cell: [first line of each cell]} of the electrical table."""
+    table = datasheet_tables.electrical_table(load(case), LINES).splitlines()
+    return {cells[0]: cells for cells in ([cell.strip() for cell in line.split("|")[1:-1]] for line in table
+                                          if line.startswith("| ") and not line.startswith("|  "))}
 
 
 # ----------------------------------------------------------------------------
@@ -99,19 +120,16 @@ def test_grid_lines_line_up(case):
 
 def test_without_widths_the_grid_is_crossings_table_grid():
     header, rows = ["Bench", "tt"], [["vco", "0.8"], ["phases", "2.9 (20 samples)"]]
-    assert datasheet_tables.grid(header, rows) == datasheet_tables.crossings_table.grid(header, rows)
+    assert datasheet_markers.grid(header, rows) == datasheet_markers.crossings_table.grid(header, rows)
 
 
 def test_a_long_cell_is_wrapped_in_its_column():
-    text = datasheet_tables.grid(["A", "B"], [["x", "one two three four"]], [3, 9])
+    text = datasheet_markers.grid(["A", "B"], [["x", "one two three four"]], [3, 9])
     assert text.splitlines()[3:5] == ["| x   | one two   |", "|     | three     |"]
 
 
 def test_the_real_mapping_names_rows_the_test_run_lacks(case, capsys):
-    status = datasheet_tables.main([str(case / "run"), "--run-name", RUN_NAME, "--config",
-                                    str(case / "config" / "belq.toml"), str(case / "config" / "ring_core.toml"),
-                                    "--datasheet", str(case / "datasheet.rst"), "--readme", str(case / "README.md")])
-    assert status == 1
+    assert main_with_case(case) == 1
     error = capsys.readouterr().err
     assert "rows of the table that are not in the run:" in error and "band_overlap" in error
     assert "older run" in (case / "datasheet.rst").read_text()
@@ -119,64 +137,250 @@ def test_the_real_mapping_names_rows_the_test_run_lacks(case, capsys):
 
 def test_the_real_mapping_covers_the_configurations():
     rows = {}
-    for path in datasheet_tables.CONFIGS:
-        rows.update(datasheet_tables.configuration(path)["rows"])
-    named = [row for line in datasheet_tables.ELECTRICAL for row in line.rows]
+    for path in datasheet_run.CONFIGS:
+        rows.update(datasheet_run.configuration(path)["rows"])
+    named = [row for line in datasheet_lines.ELECTRICAL for row in line.rows]
     assert sorted(named) == sorted(rows)
-    summary = {row for line in datasheet_tables.SUMMARY for _, part, _ in line.parts for row in part}
+    summary = {row for line in datasheet_lines.SUMMARY for _, row in line.parts if row is not None}
     assert summary <= set(rows)
+
+
+# ----------------------------------------------------------------------------
+# Signoff's status and worst figures
+# ----------------------------------------------------------------------------
+def test_worst_and_status_are_signoffs_own(case):
+    edit(run_file(case, "belq", "table.md"), "| at most 400 | 337.44 | MHz | ff | 170.68 | 337.44 | met on the schematic |",
+         "| at most 400 | 401.5 | MHz | tt | 170.68 | 401.5 | missed on the schematic |")
+    figure, _, status = summary_cells(case)["Output range"]
+    assert figure == "slowest band 401.5 MHz at tt, fastest 944.74 MHz at ss"
+    assert status == "range_low missed on the schematic, range_high met on the schematic"
+    cells = electrical_rows(case)["range_low"]
+    assert cells[2:5] == ["235.6 MHz", "170.7 MHz", "337.4 MHz"]
+    assert cells[6] == "missed on the"
+
+
+def test_corner_cells_carry_no_verdict(case):
+    rows = electrical_rows(case)
+    assert rows["ring_range_margin"][3] == "830.3 MHz" and rows["ring_range_margin"][6] == "missed"
+    assert rows["bandwidth_n8_tight"][2:5] == ["2.066 MHz", "2.225 MHz", "1.627 MHz"]
+    table = datasheet_tables.electrical_table(load(case), LINES)
+    corner_cells = [cell for line in table.splitlines() if line.startswith("|") for cell in line.split("|")[3:6]]
+    assert len(corner_cells) > 3 * len(LINES)
+    assert not [cell for cell in corner_cells if re.search(r"\b(met|missed)\b", cell)]
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_rows_of_one_text_are_placed_by_their_items(case, order):
+    if order == "reversed":
+        path = run_file(case, "belq", "table.md")
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:2] + lines[2:][::-1]) + "\n")
+    run = load(case)
+    assert (run.signoff["lock_typical"]["worst"], run.signoff["lock_typical"]["where"]) == ("0.46105", "tt")
+    assert (run.signoff["lock_corners"]["worst"], run.signoff["lock_corners"]["where"]) == ("1.6483", "ff")
+    assert summary_cells(case)["Lock residual"][0] == "0.46105 ps at tt, 1.6483 ps at ff"
+
+
+def test_a_row_whose_text_changed_is_placed_by_its_item(case):
+    run = load(case)
+    assert run.signoff["ring_range_margin"]["row"] == "Fastest band, ring core with eight buffers, slow corner"
+    assert summary_cells(case)["Ring margin"] == ["830.25 MHz at ss", "at least 840 MHz", "missed"]
+
+
+def test_a_row_without_its_line_fails(case):
+    edit(run_file(case, "belq", "table.md"),
+         "| Highest output frequency, fastest band | at least 800 | 944.74 | MHz | ss | 944.74 | 1587 | "
+         "met on the schematic |\n", "")
+    with pytest.raises(DatasheetError, match="table.md: no line of row range_high"):
+        load(case)
+
+
+def test_a_row_of_one_text_without_its_item_fails(case):
+    edit(run_file(case, "belq", "report.json"), '"name": "lock_corners"', '"name": "lock_elsewhere"')
+    with pytest.raises(DatasheetError, match="row lock_corners has no line of its own text and no report item"):
+        load(case)
+
+
+def test_an_item_that_fits_no_line_fails(case):
+    edit(run_file(case, "ring_core", "report.json"), "(at least 840) at ss", "(at least 800) at ss")
+    with pytest.raises(DatasheetError, match="0 lines fit row ring_range_margin's report item"):
+        load(case)
+
+
+def test_a_line_of_no_row_fails(case):
+    path = run_file(case, "belq", "table.md")
+    path.write_text(path.read_text() + "| Unknown row | at most 1 | 0 |  | tt | 0 | 0 | met |\n")
+    with pytest.raises(DatasheetError, match=r"table.md, line 15: 'Unknown row' is no row of the configuration"):
+        load(case)
+
+
+def test_a_row_without_a_worst_figure_fails_in_the_readme(case):
+    edit(run_file(case, "belq", "table.md"), "| at most 14 | 5.2664 | mW | tt | 5.2664 | 5.2664 |",
+         "| at most 14 |  | mW |  |  |  |")
+    with pytest.raises(DatasheetError, match=r"row power: table.md gives no worst figure \(met on the schematic\)"):
+        summary_cells(case)
+
+
+# ----------------------------------------------------------------------------
+# Figures that no row holds
+# ----------------------------------------------------------------------------
+# tt samples 2.0, -1.0 and 0.5 (mean 0.5, sigma 1.5), ff 0.0, 1.5 and -1.5 (mean 0, sigma 1.5)
+@pytest.mark.parametrize("corner, bounds", [("tt", [-4.0, 5.0]), ("ff", [-4.5, 4.5])])
+def test_sampled_figure_known_answer(case, corner, bounds):
+    assert load(case).sampled("diff_quad_error_ps", corner) == pytest.approx(bounds)
+
+
+def test_sampled_lines_are_said_to_be_computed_here(case):
+    block = datasheet_tables.datasheet_blocks(load(case), RUN_NAME, LINES)["electrical"]
+    intro = block.split("\n\n")[0]
+    assert "(phases.diff_quad_error_ps)" in intro
+    assert "which scripts/datasheet_tables.py computes from the samples' command logs. No row limits them." in intro
+
+
+def test_one_sample_is_too_few(case):
+    for folder in ("ff_sample_2", "ff_sample_3"):
+        shutil.rmtree(case / "run" / "belq" / "spec" / "phases" / folder)
+    with pytest.raises(DatasheetError, match="1 samples of diff_quad_error_ps, at least two needed"):
+        load(case).sampled("diff_quad_error_ps", "ff")
+
+
+# ----------------------------------------------------------------------------
+# The flow's die
+# ----------------------------------------------------------------------------
+def flow_log(case):
+    return case / "run" / "belq" / "spec" / "flow" / "tt" / "command.log"
+
+
+def test_flow_table_gives_the_die(case):
+    table, left_out = datasheet_tables.flow_table(load(case))
+    assert "| Die area " in table and "| 55538 um2 " in table and "| 43.0% " in table
+    assert left_out == []
+
+
+def test_a_log_without_the_die_leaves_it_out_and_says_so(case):
+    edit(flow_log(case), "die_area_um2 = 55538.0\ncore_utilization_pct = 43.0\n", "")
+    block = datasheet_tables.datasheet_blocks(load(case), RUN_NAME, LINES)["flow"]
+    assert ("The flow bench's log in that run has no figure of the die area or the core utilization, so the table "
+            "leaves them out.") in block
+    assert "Die area" not in block and "Core utilization" not in block
+
+
+def test_a_log_without_one_die_figure_leaves_out_only_that(case):
+    edit(flow_log(case), "core_utilization_pct = 43.0\n", "")
+    block = datasheet_tables.datasheet_blocks(load(case), RUN_NAME, LINES)["flow"]
+    assert "has no figure of the core utilization, so the table leaves it out." in block
+    assert "| 55538 um2 " in block
+
+
+def test_a_log_without_a_required_flow_figure_fails(case):
+    edit(flow_log(case), "cells = 2287\n", "")
+    with pytest.raises(DatasheetError, match="flow/tt/command.log: no figure cells"):
+        datasheet_tables.flow_table(load(case))
+
+
+def test_garbled_die_figure_fails(case):
+    edit(flow_log(case), "die_area_um2 = 55538.0", "die_area_um2 = 55538x")
+    with pytest.raises(DatasheetError, match="unreadable figure line: die_area_um2 = 55538x"):
+        datasheet_tables.flow_table(load(case))
 
 
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 def test_missing_values_file_fails(case):
-    values_file(case).unlink()
+    run_file(case, "belq", "values.csv").unlink()
     with pytest.raises(DatasheetError, match="no values file"):
         load(case)
 
 
 def test_text_in_the_value_column_fails(case):
-    edit(values_file(case), "range_low,ss,170.677,", "range_low,ss,fast,")
+    edit(run_file(case, "belq", "values.csv"), "range_low,ss,170.677,", "range_low,ss,fast,")
     with pytest.raises(DatasheetError, match=r"line 3: value 'fast' of range_low is not a number"):
         load(case)
 
 
 def test_short_row_fails(case):
-    edit(values_file(case), "range_high,tt,1200.48,MHz,schematic", "range_high,tt,1200.48")
+    edit(run_file(case, "belq", "values.csv"), "range_high,tt,1200.48,MHz,schematic", "range_high,tt,1200.48")
     with pytest.raises(DatasheetError, match=r"line 5: 3 fields, not 5"):
         load(case)
 
 
 def test_unreadable_where_fails(case):
-    edit(values_file(case), "range_high,tt,", "range_high,tt at noon,")
+    edit(run_file(case, "belq", "values.csv"), "range_high,tt,", "range_high,tt at noon,")
     with pytest.raises(DatasheetError, match="unreadable row"):
         load(case)
 
 
 def test_wrong_header_fails(case):
-    edit(values_file(case), "row,where,value,unit,netlist", "row,where,value")
+    edit(run_file(case, "belq", "values.csv"), "row,where,value,unit,netlist", "row,where,value")
     with pytest.raises(DatasheetError, match="header"):
         load(case)
 
 
 def test_row_at_a_corner_twice_fails(case):
-    edit(values_file(case), "range_low,ff,337.445", "range_low,ss,337.445")
+    edit(run_file(case, "belq", "values.csv"), "range_low,ff,337.445", "range_low,ss,337.445")
     with pytest.raises(DatasheetError, match="range_low at ss twice"):
         load(case)
 
 
-def test_row_without_a_corner_it_judges_fails(case):
-    edit(values_file(case), "range_low,ff,337.445,MHz,schematic\n", "")
+def test_row_without_a_corner_it_holds_fails(case):
+    edit(run_file(case, "belq", "values.csv"), "range_low,ff,337.445,MHz,schematic\n", "")
     with pytest.raises(DatasheetError, match="row range_low has no figure at ff"):
         load(case)
 
 
 def test_row_not_in_the_configuration_fails(case):
-    edit(values_file(case), "flow_route,tt,0.0,,configured\n",
+    edit(run_file(case, "belq", "values.csv"), "flow_route,tt,0.0,,configured\n",
          "flow_route,tt,0.0,,configured\nbogus,tt,1.0,,configured\n")
     with pytest.raises(DatasheetError, match="row bogus is not in the configuration belq"):
         load(case)
+
+
+def test_missing_spec_table_fails(case):
+    run_file(case, "ring_core", "table.md").unlink()
+    with pytest.raises(DatasheetError, match="no spec table"):
+        load(case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| Row | Limit | Worst |", "| Row | Bound | Worst |", "no table with the columns"),
+    ("|---|---|---|---|---|---|---|---|", "|---|---|", "no table with the columns"),
+    ("| flow_route | at most 0 | 0 |  |", "| flow_route | at most 0 | 0 |", r"line 13: unreadable line"),
+    ("| met |\n| flow_route", "| met\n| flow_route", r"line 12: unreadable line"),
+    ("| 0.076 | met |", "| 0.076 |  |", r"line 12: no row text or no status"),
+])
+def test_garbled_spec_table_fails(case, old, new, message):
+    edit(run_file(case, "belq", "table.md"), old, new)
+    with pytest.raises(DatasheetError, match=message):
+        load(case)
+
+
+def test_missing_report_fails(case):
+    run_file(case, "ring_core", "report.json").unlink()
+    with pytest.raises(DatasheetError, match="no report"):
+        load(case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "ring_core/report.json: Expecting property name"),
+    ('{"name": "ring_core", "verdict": "FAIL"}', "no verdict or no checks.spec.items"),
+    ('{"verdict": "", "checks": {"spec": {"items": []}}}', "verdict ''"),
+    ('{"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "x"}]}}}', "not a list of items with name"),
+])
+def test_garbled_report_fails(case, text, message):
+    run_file(case, "ring_core", "report.json").write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        load(case)
+
+
+@pytest.mark.parametrize("config, name", [("belq", "values.csv"), ("belq", "table.md"),
+                                          ("ring_core", "report.json")])
+def test_a_garbled_input_writes_nothing(case, capsys, config, name):
+    run_file(case, config, name).write_text("garbled\n")
+    before = [(case / doc).read_text() for doc in ("datasheet.rst", "README.md")]
+    assert main_with_case(case) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+    assert [(case / doc).read_text() for doc in ("datasheet.rst", "README.md")] == before
 
 
 def test_row_missing_from_the_mapping_fails(case):
@@ -201,7 +405,7 @@ def test_missing_log_figure_fails(case):
 
 
 def test_garbled_log_figure_fails(case):
-    edit(case / "run" / "belq" / "spec" / "flow" / "tt" / "command.log", "cells = 2287", "cells = 2287xyz")
+    edit(flow_log(case), "cells = 2287", "cells = 2287xyz")
     with pytest.raises(DatasheetError, match="unreadable figure line: cells = 2287xyz"):
         datasheet_tables.flow_table(load(case))
 
@@ -210,18 +414,6 @@ def test_missing_sample_log_fails(case):
     (case / "run" / "belq" / "spec" / "phases" / "ss_sample_2" / "command.log").unlink()
     with pytest.raises(DatasheetError, match="no command log of phases at ss_sample_2"):
         datasheet_tables.electrical_table(load(case), LINES)
-
-
-def test_statistic_other_than_the_samples_fails(case):
-    edit(values_file(case), "-2.0,ps", "-2.5,ps")
-    with pytest.raises(DatasheetError, match="row quadrature at ff: bounds"):
-        datasheet_tables.electrical_table(load(case), LINES)
-
-
-def test_flow_log_must_agree_with_the_rows(case):
-    edit(values_file(case), "flow_setup_slow,tt,0.076", "flow_setup_slow,tt,0.075")
-    with pytest.raises(DatasheetError, match="flow_setup_slow is 0.075"):
-        datasheet_tables.flow_table(load(case))
 
 
 def test_power_blocks_must_add_up(case):
@@ -237,62 +429,24 @@ def test_bench_without_a_budget_fails(case):
         datasheet_tables.bench_times_table(load(case))
 
 
-def test_missing_report_fails(case):
-    (case / "run" / "ring_core" / "report.json").write_text("{")
-    with pytest.raises(DatasheetError, match="ring_core/report.json: no verdict"):
-        load(case)
-
-
-# ----------------------------------------------------------------------------
-# The worst figure of the README's table
-# ----------------------------------------------------------------------------
-def summary_figures(case):
-    return {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1]
-            for line in datasheet_tables.summary_table(load(case), SUMMARY).splitlines()[2:]}
-
-
-@pytest.mark.parametrize("order", ["as written", "reversed"])
-def test_worst_figure_of_a_max_and_a_min_row(case, order):
-    if order == "reversed":
-        lines = values_file(case).read_text().splitlines()
-        values_file(case).write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
-    figures = summary_figures(case)
-    # range_low has a maximum: its greatest figure (ff); range_high a minimum: its least (ss)
-    assert figures["Output range"] == "slowest band 337.4 MHz at worst, fastest 944.7 MHz at worst"
-    assert figures["Quadrature, mean and 3 sigma of 3 samples"] == "-5.0 to 8.0 ps at ss, the worst corner"
-    assert figures["Lock residual"] == "1.65 ps at worst"
-
-
-@pytest.mark.parametrize("values", [[170.7, 337.4, 235.6], [337.4, 235.6, 170.7]])
-def test_worst_value_in_both_orders(values):
-    assert datasheet_tables.worst_value({"name": "range_low", "max": 400}, values) == 337.4
-    assert datasheet_tables.worst_value({"name": "range_high", "min": 800}, values) == 170.7
-    assert datasheet_tables.worst_value({"name": "static_phase", "min": -50, "max": 50}, [-6.4, 8.7, -1.9]) == 8.7
-
-
-def test_equal_figures_are_not_called_worst(case):
-    for corner, value in (("ss", "0.875785"), ("ff", "1.64834")):
-        edit(values_file(case), f"lock_corners,{corner},{value}", f"lock_corners,{corner},0.461051")
-    assert summary_figures(case)["Lock residual"] == "0.46 ps"
-
-
 # ----------------------------------------------------------------------------
 # Markers
 # ----------------------------------------------------------------------------
 def test_markers_missing_fail(case):
     run = load(case)
     blocks = datasheet_tables.readme_blocks(run, RUN_NAME, SUMMARY)
+    replace = datasheet_markers.replace_tables
     with pytest.raises(DatasheetError, match="no markers for table summary"):
-        datasheet_tables.replace_tables("# README\n\nNo markers here.\n", blocks, RUN_NAME, "md")
+        replace("# README\n\nNo markers here.\n", blocks, RUN_NAME, "md")
     text = (case / "README.md").read_text()
     end = "<!-- end of the summary table generated by scripts/datasheet_tables.py -->\n"
     with pytest.raises(DatasheetError, match="start marker without an end marker"):
-        datasheet_tables.replace_tables(text.replace(end, ""), blocks, RUN_NAME, "md")
+        replace(text.replace(end, ""), blocks, RUN_NAME, "md")
     start = text.splitlines(keepends=True)[4]
     with pytest.raises(DatasheetError, match="end marker of summary without a start marker"):
-        datasheet_tables.replace_tables(text.replace(start, ""), blocks, RUN_NAME, "md")
+        replace(text.replace(start, ""), blocks, RUN_NAME, "md")
     with pytest.raises(DatasheetError, match="no table flow for this document"):
-        datasheet_tables.replace_tables(text.replace("the summary table", "the flow table"), blocks, RUN_NAME, "md")
+        replace(text.replace("the summary table", "the flow table"), blocks, RUN_NAME, "md")
 
 
 def test_a_document_without_markers_is_not_written(case):
@@ -315,7 +469,7 @@ def test_only_the_text_between_markers_changes(case):
         text += (before + ".. generated by scripts/datasheet_tables.py from old; rerun make datasheet rather than "
                  f"editing\n{between}.. end of the {name} table generated by scripts/datasheet_tables.py\n")
     text += after
-    out = datasheet_tables.replace_tables(text, blocks, RUN_NAME, "rst")
+    out = datasheet_markers.replace_tables(text, blocks, RUN_NAME, "rst")
     assert out.startswith(before) and out.endswith(after)
     assert outside(out) == outside(text) and outside(text).count("MARKED") == len(blocks)
     assert "stale table" not in out and "from old;" not in out
@@ -332,4 +486,4 @@ def outside(text):
 def test_run_name_is_checked():
     for name in ("", "two\nlines", "a -- b"):
         with pytest.raises(DatasheetError, match="run name"):
-            datasheet_tables.check_run_name(name)
+            datasheet_markers.check_run_name(name)

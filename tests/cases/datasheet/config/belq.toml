@@ -28,3 +28,4 @@ figure  = "vco.start_state_pct"
 max     = 0.1
 unit    = "%"
 corners = ["ss", "ff"]
+about   = "Frequency difference after two start states"

@@ -19,3 +19,4 @@ figure  = "ring.fmax_mhz"
 min     = 840
 unit    = "MHz"
 corners = ["ss"]
+about   = "Fastest band, ring core with four balanced buffers, slow corner"
