@@ -58,6 +58,12 @@ LISTED_MISSES = {
     "temperature_drift_ff_m8_from-40": ("searched at -40 C, band 11 keeps -4.9% over both ends and "
                                         "reaches only 760.6 MHz at vi = 1.2 V at 105 C; band 12 holds "
                                         "800 MHz at both ends"),
+    "coldstart_speed0.6_m8": ("at 0.6 of the tt table's speed band 15 reaches only 692.7 MHz at vi = 1.2 V "
+                              "with the ring's output wire loads, so no band reaches 800 MHz and vi runs to "
+                              "the model's 1.6 V; the measured ss table is 0.79 of tt at the top band"),
+    "vi_at_range_end": ("tt at M = 8 now locks in band 14, which still reaches 833.6 MHz at vi = 1.2 V at "
+                        "0.85 of its speed, so vi stops short of its end; vi_at_range_end_step0.8 drives "
+                        "vi to the end"),
 }
 
 # The integral pump as built, 4.375 uA into C_I, against the model's default

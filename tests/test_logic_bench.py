@@ -196,7 +196,7 @@ def test_drift_cases_are_every_corner_modulus_and_end(tmp_path, cases):
         assert runs[run]["m"] == int(name.split("_m")[1][0])
         assert runs[run]["drift_ramp_us"] >= 50.0
         assert runs[run]["max_us"] >= bench.LOCK_LIMIT + runs[run]["drift_after_us"] + 2 * runs[run]["drift_ramp_us"]
-    assert all(name in DRIFT_NAMES for name in bench.LISTED_MISSES)
+    assert set(bench.LISTED_MISSES) <= {name for name, _, _ in plan}
 
 
 def test_temperature_ends_take_their_own_vp_points(tmp_path, cases):
