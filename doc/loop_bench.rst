@@ -254,14 +254,41 @@ Earlier rounds took the bench at tt from 47.64 CPU minutes alone (commit dd65ae6
 
 .. figure:: loop_lock_tt.png
 
-   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop``), schematic netlists, ring core of commit 5755381, outside CI.
+   Offset at the PFD inputs after the 1 ns step, and vi and vp of the settling run. Loop bench at tt (``make loop PLOTS=doc``), commit 9ff15a5, extracted ring core with its wire loads, other blocks from their schematics, outside CI.
 
 6. Whole loop to lock
 =====================
 
 ``scripts/belq_bench.py loop-full`` runs the whole transistor loop at one corner from the same preset, probe and 1 ns step for 3 us, and prints the lock residual, static phase error, count error, power, phase order and runts of its last 16 reference cycles, the frequency errors at both ends, the model's agreement over the run, and the mean offset of the 16 cycles before the last 16, with a plot of the offsets and of vi and vp. At 43 to 56 CPU minutes a microsecond for the whole transistor deck at tt at the time of this run, 3 us took over two hours, so it runs outside CI. With trtol kept at 7 the deck ran at 21.2 CPU minutes a microsecond in the loop bench at tt (commit 48156e6), which projects to about an hour for 3 us. The whole loop to lock was not rerun at that commit.
 
-It was run once at tt with ``make loop-full`` at commit 70cdfc4, whose circuits are those of the CI run of commit 150ad3d, with ngspice started without the kit's settings (development runs take them since commit 8ec5a40). Its preset state had the PFD's reset ramp at the supply. The 3 us transistor run took about 129 CPU minutes, some 43 a microsecond: the process had used 122.25 CPU minutes seven minutes before it ended. The run's plot step then failed, because the Python that ``make`` found had no matplotlib, so the figures below were read from the same run's files by ``scripts/belq_bench.py loop-full --reuse`` at commit a5ae096, which also drew the plot. The bench now checks for the plot library before it simulates.
+On the present design it was run at tt with ``make loop-full PLOTS=doc`` at commit 9ff15a5 (the extracted ring core with the 4 fF wire load on each ring node, the other blocks from their schematics), with the model's sources carrying uncommitted work on the temperature drift in the tree. The 3 us transistor run took 19.4 CPU minutes, 6.4 a microsecond, and the bench 21.5 in all. The loop bench at tt (``make loop PLOTS=doc``, same commit) gives the two-run form's figures beside it.
+
++------------------------------------------+---------------------+-------------------------+------------------+
+| Figure                                   | Whole loop, 3 us    | Two-run form, loop      | Limit            |
+|                                          |                     | bench at tt             |                  |
++==========================================+=====================+=========================+==================+
+| Band, lock vi                            | 14 (vi not printed) | 14, 0.684 V             |                  |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Lock residual, last 16 cycles            | 5.01 ps             | 1.85 ps (settling run)  | at most 20 ps    |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Static phase error, last 16 cycles       | -12.0 ps            | 10.7 ps (settling run)  | within 50 ps     |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Static phase error, the 16 cycles before | -13.2 ps            |                         |                  |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Count error, phase order, runts          | 0, 0, 0             | 0, 0, 0 (16 cycles)     | 0, 0, 0          |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Power at 800 MHz                         | 4.73 mW             | 4.76 mW (16 cycles)     | at most 14 mW    |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Ring frequency error, start and end      | 38 and 34 ppm       | 38 and 117 ppm          | start within 200 |
+|                                          |                     |                         | ppm              |
++------------------------------------------+---------------------+-------------------------+------------------+
+| Step response against the model, RMS     | 3.76%, 0.93         | 3.76%, 0.93 (16 cycles) | at most 20%;     |
+| difference over 10 cycles, 37% ratio     |                     |                         | 0.8 to 1.2       |
++------------------------------------------+---------------------+-------------------------+------------------+
+
+The whole loop locks on transistors on the present design and meets every loop row at tt. Its static phase error lies 22.7 ps below the settling run's, as it did on the schematic ring (22.6 ps), and the model of the same run settles at -1.3 ps.
+
+The earlier run below was made at tt with ``make loop-full`` at commit 70cdfc4, whose circuits are those of the CI run of commit 150ad3d, with ngspice started without the kit's settings (development runs take them since commit 8ec5a40). Its preset state had the PFD's reset ramp at the supply. The 3 us transistor run took about 129 CPU minutes, some 43 a microsecond: the process had used 122.25 CPU minutes seven minutes before it ended. The run's plot step then failed, because the Python that ``make`` found had no matplotlib, so the figures below were read from the same run's files by ``scripts/belq_bench.py loop-full --reuse`` at commit a5ae096, which also drew the plot. The bench now checks for the plot library before it simulates.
 
 +------------------------------------------+---------------------+-------------------------+------------------+
 | Figure                                   | Whole loop, 3 us    | Two-run form, CI run of | Limit            |
@@ -288,4 +315,4 @@ The whole loop locks on transistors and meets every loop row at tt. Its static p
 
 .. figure:: loop_full_tt.png
 
-   Offset at the PFD inputs of the whole transistor loop and of the model from the same start, and vi and vp of the whole loop. ``make loop-full`` at tt, commit 70cdfc4, schematic netlists; plot drawn by ``scripts/belq_bench.py loop-full --reuse`` from the same run.
+   Offset at the PFD inputs of the whole transistor loop and of the model from the same start, and vi and vp of the whole loop. ``make loop-full PLOTS=doc`` at tt, commit 9ff15a5, extracted ring core with its wire loads, other blocks from their schematics.
