@@ -163,7 +163,7 @@ The ``step`` run reproduces the transistor loop's start: N = 16, band 8, pcode 1
 
 .. figure:: model_step.png
 
-   Offset, vi and vp after the loop closes. Model, nominal parameters: ``build/bin/python3 model/run_model.py step --build build/model --out build/model_runs --plot doc``, at commit a4b360f and uncommitted changes by other work in the tree.
+   Offset, vi and vp after the loop closes. Model, nominal parameters: ``build/bin/python3 model/run_model.py step --build build/model --out build/model_runs --plot doc``, at commit 0657bfc, redrawn with room for the caption below the axis label.
 
 8. CPU time
 ===========

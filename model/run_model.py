@@ -481,6 +481,7 @@ def plot_step(traces, path, command, params):
     axes[1].set_xlabel("time after loop closing (us)")
     axes[1].legend(fontsize=7)
     caption(figure, command, params)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
 

@@ -34,7 +34,6 @@ import band_search  # noqa: E402
 import bench_common  # noqa: E402
 import loop_preset  # noqa: E402
 import measure  # noqa: E402
-import run_logic_bench  # noqa: E402
 import spice  # noqa: E402
 import vco_sweep  # noqa: E402
 
@@ -228,7 +227,7 @@ def corner_table(corner):
     """The corner's ring table, from BELQ_RING_TABLES where set (a crossing's
     table, made by its own runs), else from tests/cases."""
     folder = Path(os.environ.get("BELQ_RING_TABLES") or CASES)
-    return run_logic_bench.read_table(folder / f"ring_table_{corner}.csv")
+    return band_search.read_table(folder / f"ring_table_{corner}.csv")
 
 
 def operating_point(table, target_mhz=TARGET_MHZ):
@@ -421,7 +420,7 @@ def main():
         except spice.SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-    return bench_common.report(bench, errors=(PhaseError, run_logic_bench.BenchError))
+    return bench_common.report(bench, errors=(PhaseError, band_search.BenchError))
 
 
 if __name__ == "__main__":

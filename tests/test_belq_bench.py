@@ -864,8 +864,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def corner_table(corner):
-    import run_logic_bench
-    return run_logic_bench.read_table(CASES / f"ring_table_{corner}.csv")
+    import band_search
+    return band_search.read_table(CASES / f"ring_table_{corner}.csv")
 
 
 def fake_ring(monkeypatch, table):

@@ -515,7 +515,7 @@ def test_crossing_table_read_from_its_folder(tmp_path, monkeypatch, cases):
     text = (cases / "ring_table_ss.csv").read_text()
     (tmp_path / "ring_table_ss_cold.csv").write_text(text)
     monkeypatch.setenv("BELQ_RING_TABLES", str(tmp_path))
-    assert phases_bench.corner_table("ss_cold") == phases_bench.run_logic_bench.read_table(cases / "ring_table_ss.csv")
+    assert phases_bench.corner_table("ss_cold") == phases_bench.band_search.read_table(cases / "ring_table_ss.csv")
 
 
 def test_crossing_without_its_table_fails(tmp_path, monkeypatch):
@@ -527,5 +527,5 @@ def test_crossing_without_its_table_fails(tmp_path, monkeypatch):
 def test_garbled_crossing_table_fails(tmp_path, monkeypatch):
     (tmp_path / "ring_table_ss_cold.csv").write_text("corner,band,vi\nss_cold,15,fast\n")
     monkeypatch.setenv("BELQ_RING_TABLES", str(tmp_path))
-    with pytest.raises(phases_bench.run_logic_bench.BenchError):
+    with pytest.raises(phases_bench.band_search.BenchError):
         phases_bench.corner_table("ss_cold")

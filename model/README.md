@@ -14,11 +14,11 @@ Assertions stop the run with a non-zero exit and a message that starts with `ass
 
 ## 2. Build and run
 
-The make fragment builds the model binary and the d_cosim library for ngspice into MODEL_BUILD, which must lie outside the repository. Its RTL list is every file in rtl/ except the d_cosim wrapper.
+The make fragment builds the model binary and the d_cosim library for ngspice into MODEL_BUILD (build/model by default, which git ignores). Its RTL list is every file in rtl/ except the d_cosim wrapper.
 
 ```
-make -f model/belq_model.mk MODEL_BUILD=$TMPDIR/belq_model model
-make -f model/belq_model.mk MODEL_BUILD=$TMPDIR/belq_model cosim
+make -f model/belq_model.mk MODEL_BUILD=build/model model
+make -f model/belq_model.mk MODEL_BUILD=build/model cosim
 ```
 
 `model/run_model.py` builds the binary when needed and runs the studies. Each subcommand takes `--build`, `--out`, `--jobs` (1 or 2 runs at once), `--param name=value` (repeatable, passed to every run) and `--plot DIR`, and exits non-zero when a run or a figure fails.
