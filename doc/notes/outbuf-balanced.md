@@ -20,7 +20,7 @@ The input gate area on each ring node is 1.17 um2, against 0.63 um2 for the old 
 
 ## 2. Results at the first sizes
 
-The table gives the 20-sample phases runs of the buffer at its first sizes (commit f3a5b35) on the schematic ring (`BELQ_RING_TABLES=../runs/buffer/tables signoff sim signoff/belq.toml phases --corner C --schematic --samples 20 -j 3`), with seeds 1 to 20. The ring tables were made for the scaled schematic ring with this buffer (`build/bin/python3 scripts/corner_tables.py --corner C --workdir ../runs/buffer/tables_work --out ../runs/buffer/tables`). The buffer share is quad_error_ps less ring_diff_quad_error_ps in each sample, that is, the outputs' rising edges against the crossings of the ring node pairs.
+The table gives the 20-sample phases runs of the buffer at its first sizes (commit f3a5b35) on the schematic ring (`BELQ_RING_TABLES=TABLES signoff sim signoff/belq.toml phases --corner C --schematic --samples 20 -j 3`, where TABLES is a scratch folder outside the repository), with seeds 1 to 20. The ring tables were made for the scaled schematic ring with this buffer (`build/bin/python3 scripts/corner_tables.py --corner C --workdir WORK --out TABLES`). The buffer share is quad_error_ps less ring_diff_quad_error_ps in each sample, that is, the outputs' rising edges against the crossings of the ring node pairs.
 
 | Corner | Band, vi (V) | quad_error_ps mean (ps) | sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Ring share mean, sigma (ps) | Buffer share mean, sigma (ps) | duty_pct range (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ The vco bench at tt (`signoff sim signoff/belq.toml vco --corner tt --schematic`
 
 ### 3.1 First balanced buffer
 
-The first balanced buffer (commit dd37d0e) had the old input inverter in each half (nmos 1.1/0.3, pmos 2.0/0.15 um), a weak cross-coupled inverter pair (0.42 and 0.84 um) between the mid nodes and output inverters of 3.2/4.8 um. Its phases run at tt (commit 8553e58, `BELQ_RING_TABLES=../runs/buffer/tables_c0 signoff sim signoff/belq.toml phases --corner tt --schematic --samples 20 -j 2`, on a tt ring table made with this buffer) gave a mean of 0.66 ps and a sigma of 3.41 ps, so mean and 3 sigma spanned -9.57 to 10.89 ps and the quadrature row was missed. The ring share had a sigma of 2.08 ps and the buffer share 2.85 ps, no better than the old single-ended buffer's 2.3 to 3.1 ps. The duty cycle lay between 48.10 and 48.92%.
+The first balanced buffer (commit dd37d0e) had the old input inverter in each half (nmos 1.1/0.3, pmos 2.0/0.15 um), a weak cross-coupled inverter pair (0.42 and 0.84 um) between the mid nodes and output inverters of 3.2/4.8 um. Its phases run at tt (commit 8553e58, `BELQ_RING_TABLES=TABLES signoff sim signoff/belq.toml phases --corner tt --schematic --samples 20 -j 2`, on a tt ring table made with this buffer in a scratch folder) gave a mean of 0.66 ps and a sigma of 3.41 ps, so mean and 3 sigma spanned -9.57 to 10.89 ps and the quadrature row was missed. The ring share had a sigma of 2.08 ps and the buffer share 2.85 ps, no better than the old single-ended buffer's 2.3 to 3.1 ps. The duty cycle lay between 48.10 and 48.92%.
 
 Cause. The coupling pair was too weak to make the halves switch together, so each half still switched at its own input's threshold. A gate offset of one sigma on each device in turn (gate offset study, section 3.2) showed that the rising edge of outp followed the input nmos of its own half (1.3 ps a sigma), the output pmos (0.8 ps) and, through the coupling, the other half's input pmos (0.6 ps) and the coupling pmos (0.5 ps).
 
 ### 3.2 Study deck
 
-The study decks ran outside the project, in ../runs/buffer beside the repository. The ring node waveforms come from one phases deck run without mismatch at band 11, vi = 1.0 V and tt (783 MHz), and at the ss and ff operating points of the ring tables. They drive 40 buffers as piecewise-linear sources, each buffer with its own mismatch (the kit's mismatch switch on, seed 1) and both outputs loaded by 22 fF, 47 Ohm, 22 fF and 7 fF in place of the clkbuf_16. The buffer share of one sample is the difference of two buffers' rising edges, so its sigma is the square root of two times the sigma of outp's rise over the 40 buffers. For the first balanced buffer this gave 3.25 ps against the phases bench's 2.85 ps. With 40 buffers the sigma is itself uncertain by about 11%.
+The study decks ran in a scratch folder outside the repository. The ring node waveforms come from one phases deck run without mismatch at band 11, vi = 1.0 V and tt (783 MHz), and at the ss and ff operating points of the ring tables. They drive 40 buffers as piecewise-linear sources, each buffer with its own mismatch (the kit's mismatch switch on, seed 1) and both outputs loaded by 22 fF, 47 Ohm, 22 fF and 7 fF in place of the clkbuf_16. The buffer share of one sample is the difference of two buffers' rising edges, so its sigma is the square root of two times the sigma of outp's rise over the 40 buffers. For the first balanced buffer this gave 3.25 ps against the phases bench's 2.85 ps. With 40 buffers the sigma is itself uncertain by about 11%.
 
 The gate offset study drives one buffer without mismatch for each device, with a 10 mV source in series with that device's gate, and scales each delay change to one sigma of threshold from 5 mV um (nfet) and 6 mV um (pfet) over the root of the gate area. Its sum over the devices was 1.75 ps for the first balanced buffer's rise against 2.30 ps from the mismatch deck, and it ranks the devices.
 
@@ -69,7 +69,7 @@ Neither the pmos pair without an input pmos nor the nmos pair on a common tail s
 
 ### 3.4 Duty cycle at ss
 
-With the nmos 1.5/0.3, input pmos 1.2/0.15, pmos pair 0.42/0.15 and output 3.6/4.4 um (commit bb5777c) the phases run at tt (`signoff sim signoff/belq.toml phases --corner tt --schematic --samples 20 -j 2`, on tables made with that buffer in ../runs/buffer/tables, since remade) gave mean and 3 sigma from -7.37 to 7.42 ps, a ring share sigma of 2.08 ps and a buffer share sigma of 1.94 ps. The duty cycle lay between 52.02 and 52.51%. The mismatch deck at ss put outp's duty between 52.8 and 54.0%, beyond the limit of 53%. The ring ran at 1357.1 MHz in band 15 at vi = 1.2 V and ss, 0.22% slower than with the first balanced buffer.
+With the nmos 1.5/0.3, input pmos 1.2/0.15, pmos pair 0.42/0.15 and output 3.6/4.4 um (commit bb5777c) the phases run at tt (`signoff sim signoff/belq.toml phases --corner tt --schematic --samples 20 -j 2`, on tables made with that buffer in a scratch folder, since remade) gave mean and 3 sigma from -7.37 to 7.42 ps, a ring share sigma of 2.08 ps and a buffer share sigma of 1.94 ps. The duty cycle lay between 52.02 and 52.51%. The mismatch deck at ss put outp's duty between 52.8 and 54.0%, beyond the limit of 53%. The ring ran at 1357.1 MHz in band 15 at vi = 1.2 V and ss, 0.22% slower than with the first balanced buffer.
 
 Fix (commit f3a5b35). The cross-coupled pmos went from 0.42 to 0.8 um, which raises midp soon after midn falls. Without mismatch, from 0.6 to 0.8 um the duty moved from 51.5 to 50.8% at tt and from 52.4 to 51.4% at ss. The input devices went to 1.4/0.3 and 1.1/0.15 um, so that the ring is no slower than with the first balanced buffer. Section 2 gives the results.
 
