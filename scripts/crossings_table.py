@@ -324,13 +324,11 @@ def mismatch_record(folder, crossing, rows, bench=MISMATCH[0], name=MISMATCH[1])
     if unknown:
         raise CrossingsError(f"{spec / 'values.csv'}: rows {', '.join(unknown)} of no sampled row of {bench}")
 
+    # over the samples that printed the figure, which are all of them unless some failed
     figures = {}
     for figure, _ in SAMPLED:
-        own = [logs[k].get(figure) for k in samples]
-        if n >= 2 and all(v is not None for v in own):
-            figures[figure] = (statistics.fmean(own), 3 * statistics.stdev(own))
-        else:
-            figures[figure] = None
+        own = [logs[k][figure] for k in samples if figure in logs[k]]
+        figures[figure] = (statistics.fmean(own), 3 * statistics.stdev(own), len(own)) if len(own) >= 2 else None
     return {"label": f"{bench}, {n} samples", "status": status, "commit": commit,
             "minutes": sum(minutes) if minutes else None, "samples": n, "verdicts": verdicts,
             "sampled": figures, "error": error}
@@ -415,8 +413,12 @@ def title(text, char, over=False):
     return "\n".join(([rule] if over else []) + [text, rule])
 
 
-def sampled_text(pair):
-    return "none" if pair is None else f"mean {pair[0]:.4g}, 3 sigma {pair[1]:.4g}"
+def sampled_text(figure, samples):
+    """Mean and 3 sigma of a figure over samples, or over the part of them that printed it."""
+    if figure is None:
+        return "none"
+    mean, spread, count = figure
+    return f"mean {mean:.4g}, 3 sigma {spread:.4g}" + f" ({count} of {samples} samples)" * (count != samples)
 
 
 def sample_count(results):
@@ -489,7 +491,8 @@ def document(results, corners, rows, benches, notes=()):
                    "crossing (ck_cross_ps), the quadrature error between the differential crossings of CK "
                    "and DQS (diff_quad_error_ps), and the single-ended and differential quadrature errors "
                    "at the ring nodes p0, p2, p4 and p6 that drive the output buffers (ring_quad_error_ps, "
-                   "ring_diff_quad_error_ps). Quadrature less ring quadrature is the output buffers' share."
+                   "ring_diff_quad_error_ps). Quadrature less ring quadrature is the output buffers' share. "
+                   "Where samples failed, the figures are over those that ran, and the cell says how many."
                    if mismatch else ""), ""]
         headings = [heading.replace("CK crossing (ps)", "CK crossing, one run (ps)") if mismatch else heading
                     for *_, heading in columns]
@@ -499,7 +502,8 @@ def document(results, corners, rows, benches, notes=()):
             line = [crossing] + [figure_text(results[crossing][bench]["figures"].get(name))
                                  for bench, name, _ in columns]
             if mismatch:
-                line += [sampled_text(results[crossing][MISMATCH[1]]["sampled"][name]) for name, _ in SAMPLED]
+                record = results[crossing][MISMATCH[1]]
+                line += [sampled_text(record["sampled"][name], record["samples"]) for name, _ in SAMPLED]
             table.append(line)
         out += [grid(["Crossing"] + headings, table), ""]
 

@@ -363,7 +363,9 @@ def test_failed_mismatch_run_is_listed_with_its_error(runs):
         "phases, 3 samples", "1", "0.58"]
     section = text.split("2. Rows at each crossing")[1].split("3. Runs")[0]
     line = [line for line in section.splitlines() if line.startswith("| ss_cold ")][-1]
-    assert [cell.strip() for cell in line.split("|")[5:-1]] == ["none"] * 4
+    ring = [-1.4, -0.2]
+    assert [cell.strip() for cell in line.split("|")[5:-1]][2] == (
+        f"mean {statistics.fmean(ring):.4g}, 3 sigma {3 * statistics.stdev(ring):.4g} (2 of 3 samples)")
 
 
 def test_mismatch_run_that_timed_out_gives_signoffs_line(runs):
