@@ -135,10 +135,12 @@ loop-full: extracted
 
 # Each block's shortest bench once at every crossing of the ranges, outside
 # CI, then the phases bench over 20 mismatch samples at the crossing on four
-# cores (about CPU_MINUTES CPU minutes in all). Run the crossings in turn,
-# without -j, because the model bench already runs two model jobs at once and
-# the mismatch run four samples. A bench that fails leaves its status and log
-# for doc/crossings.rst, and the others still run.
+# cores (about 40 CPU minutes in all by the benches' own counts, 10 of them
+# the mismatch runs at 0.12 to 0.2 a sample, and 33 minutes on the clock for
+# the four crossings in turn, in the runs of doc/crossings.rst). Run the
+# crossings in turn, without -j, because the model bench already runs two
+# model jobs at once and the mismatch run four samples. A bench that fails
+# leaves its status and log for doc/crossings.rst, and the others still run.
 CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSING_BENCHES := vco phases model
 

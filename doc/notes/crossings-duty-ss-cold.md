@@ -21,4 +21,23 @@ The buffer has no resistors or capacitors of the kit, so at ss_rc_low and ff_rc_
 
 ## 3. Fix
 
-None yet, so the case is listed as open. The output stage's ratio cannot absorb it. Over mismatch the worst duty already spans 48.63 to 51.62% at the sign-off corners, and with 46.04% at ss_cold the spread is 5.6% against the specification's window of 6%, so a shift large enough for ss_cold would take ff to within a few tenths of 53%. The balanced buffer of design review R19, which switches at the crossing of p<k> and p<k+4>, takes the single node's duty out of the output and is the planned fix. The duty-cycle corrector of the later version covers DQS. The ss_cold case with 20 samples is rerun when either lands.
+The output stage's ratio could not absorb it. Over mismatch the worst duty then spanned 48.63 to 51.62% at the sign-off corners, and with 46.04% at ss_cold the spread was 5.6% against the specification's window of 6%, so a shift large enough for ss_cold would have taken ff to within a few tenths of 53%. The balanced buffer of design review R19, which switches at the crossing of p<k> and p<k+4>, takes the single node's duty out of the output and was the planned fix (the duty-cycle corrector of the later version covers DQS). It has landed, and section 4 gives the rerun.
+
+## 4. Rerun with the balanced buffer and the wire-loaded ring
+
+The case was rerun at every crossing with the balanced buffers and the 4 fF wire load on each ring node, on the crossings' own ring tables (`make crossing-ss_cold crossing-ff_hot_low crossing-ff_rc_high crossing-ss_rc_low`, one crossing at a time, at commits b49eaab to 8bc5a43 with other work uncommitted in the tree; the commit of each run is in doc/crossings.rst). Each crossing's mismatch run is `BELQ_RING_TABLES=build/crossings/tables signoff sim bench/crossings.toml phases --corner CROSSING --samples 20 -j 4 --out build/crossings/CROSSING/phases_mismatch`, with signoff's fixed seeds, after the ring table bench has written that folder's table. No run was rerun.
+
+The ring node's own duty is still low at ss_cold: p0 at mid-swing (0.234 to 1.736 V) is 46.09% in the run without mismatch, as on the first ring. The output no longer follows it. Each output's rising edge follows one input's rising edge and its falling edge the other input's, so its duty is the spacing from the rise of p<k> to the rise of p<k+4>, 49.93% of the period at ss_cold, plus the buffer's own share. Without mismatch the four outputs at ss_cold gave 50.69 to 50.83%.
+
+Over the mismatch samples (the worst output of each sample, farthest from 50%):
+
+| Crossing | Samples that ran | Worst-output duty (%) | Quadrature, mean and 3 sigma (ps) | Signoff's verdict |
+|---|---|---|---|---|
+| ss_cold | 19 of 20 | 50.71 to 51.49 | -0.35 and 7.77: -8.12 to 7.42 | not measured: sample 19 failed |
+| ff_hot_low | 20 | 50.51 to 51.03 | -0.40 and 6.69: -7.09 to 6.29 | both rows met |
+| ff_rc_high | 5 of 20 | 49.65 to 50.14 | 0.62 and 4.33 (5 samples) | not measured: 15 samples failed |
+| ss_rc_low | 20 | 51.20 to 51.88 | -0.42 and 7.59: -8.01 to 7.16 | both rows met |
+
+The duty at ss_cold, 46.04 to 47.29% on the first ring, is now 50.71 to 51.49% over the 19 samples that ran, 1.5% inside the window at its worst (sample 2, dqs_t). Split as above, from each sample's record (record/phases.txt, edges at vdd/2), the ring's rise-to-rise spacing gives 49.61 to 50.39% over every output and sample at ss_cold, and the buffers add 0.31 to 1.45%: the buffers' share, whose sample-to-sample sigma (0.18 to 0.32% by output) is also larger than the ring's (0.14 to 0.18%), now sets the duty. The same holds at ss_rc_low (ring 49.76 to 50.24%, buffers 0.77 to 1.76%), the highest duty of the crossings. The quadrature's sigma at ss_cold, 2.59 ps, is 1.98 ps from the ring nodes (ring_quad_error_ps) and 1.70 ps from the buffers, which are uncorrelated (r = -0.01); mean less 3 sigma lies 0.12 ps beyond the plan's 8 ps at ss_cold and 0.01 ps beyond it at ss_rc_low, while the specification's 10 ps holds.
+
+Neither row has signoff's verdict at ss_cold, because signoff judges none of a row's samples when one fails. Sample 19 failed in its first settling run: ngspice's operating point with the start condition held came out false (xring.vsn at -3.24 V, the internal nodes of the ring's xhigh_po resistor at 22.2 and -25.7 V, ring nodes near -1.3 V), the state held through the settling window (vsn still at -3.26 V at 7 ns, CK_t flat at 0 V), and the bench reported "signal never crosses 0.855 V rising". The bench holds a carried state to within 1 V of the supply, but not the first operating point. The seeds are fixed, so a rerun would give the same, and none was made. At ff_rc_high the run without mismatch and 15 of the 20 samples failed the bench's settling test (the ring drifts 227 to 273 ppm over the record, against 200 ppm); the 5 samples that ran had their vi trimmed and so settled for 8 ns more (drift 34 to 37 ppm), so 7 ns of settling is too short at that crossing. Both failures are the bench's, and both rows stay open in signoff/pending at those two crossings until the bench checks its first operating point and settles longer.
