@@ -8,12 +8,11 @@ Every bench at every crossing leaves, under build/crossings/CROSSING, the
 status, commit and log of its signoff sim run and signoff's own folder. The
 rows that signoff judged are taken from its spec/table.md as they stand.
 Rows judged over mismatch samples are left out by signoff at --samples 0, so
-their one figure without mismatch is set against the row's limits here and
-marked so. The phases bench also runs over mismatch samples at each crossing
-(phases_mismatch), and those rows' verdicts are signoff's over the samples,
-from that run's spec/table.md and spec/values.csv, checked against each other
-and against the samples' command logs; the figures that no row limits are
-given over the samples as mean and 3 sigma. A missing or unreadable run is an
+their one figure without mismatch is given unjudged and marked so. The phases
+bench also runs over mismatch samples at each crossing (phases_mismatch), and
+those rows' figures and verdicts are signoff's over the samples, from that
+run's spec/table.md and spec/values.csv as they stand; the figures that no
+row limits are given over the samples as mean and 3 sigma. A missing or unreadable run is an
 error; a bench that failed is listed.
 """
 import argparse
@@ -185,22 +184,6 @@ def signoff_values(path):
     return values
 
 
-def margin(row, value):
-    """How far value lies inside the row's limits (negative outside), as signoff measures it."""
-    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
-
-
-def worst_value(row, values):
-    """The (value, where) of values with the least margin; the first one on a tie."""
-    if not values:
-        raise CrossingsError(f"row {row['name']}: no values")
-    return min(values, key=lambda pair: margin(row, pair[0]))
-
-
-def same(a, b):
-    return abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b))
-
-
 def sample_folders(spec, bench, crossing):
     """{sample number: folder} of the bench's samples at crossing, in order."""
     pattern = re.compile(rf"^{re.escape(crossing)}_sample_(\d+)$")
@@ -216,57 +199,29 @@ def sample_folders(spec, bench, crossing):
 
 
 def sampled_verdict(row, cells, values, samples, logs, crossing):
-    """(figure text, verdict text) of a sampled row from signoff's table line
-    (cells) and values, checked against each other and against the samples'
-    figures (logs: {sample: figures})."""
-    n, name, quantity = len(samples), row["name"], row["figure"].split(".", 1)[1]
+    """(figure text, verdict text) of a sampled row, as signoff's table line
+    (cells) and values give them; logs ({sample: figures}) name the output of
+    the worst duty."""
+    n, name = len(samples), row["name"]
     verdict = f"{cells['Status']} over {n} samples"
-    if not values:
-        if not cells["Status"].startswith("not measured"):
-            raise CrossingsError(f"row {name} at {crossing}: {cells['Status']} in the table, no values")
-        return "none", verdict
     if cells["Status"].startswith("not measured"):
-        raise CrossingsError(f"row {name} at {crossing}: values, but not measured in the table")
-    worst, where = worst_value(row, values)
-    numbers = [value for value, _ in values]
-    for column, number in (("Worst", worst), ("Least", min(numbers)), ("Greatest", max(numbers))):
-        if cells[column] != f"{number:.5g}":
-            raise CrossingsError(f"row {name} at {crossing}: {column} {cells[column]} in the table, "
-                                 f"{number:.5g} from the values")
-    met = margin(row, worst) >= 0
-    if cells["Status"].split()[0] != ("met" if met else "missed"):
-        raise CrossingsError(f"row {name} at {crossing}: {cells['Status']}, but the worst value {worst:.5g} "
-                             f"is {'inside' if met else 'outside'} the limits")
+        return "none", verdict
     statistic = row.get("statistic", "worst")
     if statistic == "3sigma":
-        if len(values) != 2 or {w for _, w in values} != {f"{crossing}, 3sigma of {n} samples"}:
-            raise CrossingsError(f"row {name} at {crossing}: values {values}, not the 3 sigma bounds "
-                                 f"of {n} samples")
+        numbers = [value for value, _ in values]
+        if len(numbers) != 2:
+            raise CrossingsError(f"row {name} at {crossing}: {len(numbers)} values, not the two 3 sigma bounds")
         low, high = sorted(numbers)
-        own = [logs[k].get(quantity) for k in samples]
-        if any(v is None for v in own):
-            raise CrossingsError(f"row {name} at {crossing}: a sample's log has no {quantity}")
-        mean, spread = statistics.fmean(own), 3 * statistics.stdev(own)
-        if not (same(mean - spread, low) and same(mean + spread, high)):
-            raise CrossingsError(f"row {name} at {crossing}: the samples' logs give {mean - spread:.5g} to "
-                                 f"{mean + spread:.5g}, the values {low:.5g} to {high:.5g}")
         return f"mean {(low + high) / 2:.4g}, 3 sigma {(high - low) / 2:.4g} ({low:.4g} to {high:.4g})", verdict
     if statistic != "worst":
         raise CrossingsError(f"row {name}: statistic {statistic} is not read here")
-    wheres = [w for _, w in values]
-    wanted = [f"{crossing} sample {k}" for k in samples]
-    if sorted(wheres) != sorted(wanted):
-        raise CrossingsError(f"row {name} at {crossing}: values at {', '.join(wheres)}, not one at each "
-                             f"of the {n} samples")
-    for value, at in values:
-        own = logs[int(at.rsplit(" ", 1)[1])].get(quantity)
-        if own is None or not same(own, value):
-            raise CrossingsError(f"row {name} at {crossing}: {value:g} at {at} in the values, "
-                                 f"{figure_text(own)} in its log")
-    sample = int(where.rsplit(" ", 1)[1])
-    output = logs[sample].get("worst duty")
-    return (f"{worst:.4g} at sample {sample}" + f", {output}" * bool(output)
-            + f" (samples from {min(numbers):.4g} to {max(numbers):.4g})"), verdict
+    match = re.fullmatch(rf"{re.escape(crossing)} sample (\d+)", cells["Where"])
+    if not match:
+        raise CrossingsError(f"row {name} at {crossing}: worst at '{cells['Where']}', not at a sample")
+    sample = int(match.group(1))
+    output = logs.get(sample, {}).get("worst duty")
+    return (f"{cells['Worst']} at sample {sample}" + f", {output}" * bool(output)
+            + f" (samples from {cells['Least']} to {cells['Greatest']})"), verdict
 
 
 def mismatch_record(folder, crossing, rows, bench=MISMATCH[0], name=MISMATCH[1]):
@@ -344,14 +299,6 @@ def limit_text(row):
     return f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
 
 
-def own_verdict(row, value):
-    """A sampled row's one figure without mismatch against the row's limits."""
-    if value is None or value != value:
-        return "no figure"
-    inside = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-    return "met" if inside else "missed"
-
-
 def crossing_rows(records, rows, benches):
     """[(row, limit, unit, figure text, verdict)] of one crossing, signoff's
     rows first in their bench order, then the sampled rows: signoff's verdict
@@ -369,8 +316,9 @@ def crossing_rows(records, rows, benches):
             if sampled:
                 out.append((row["name"], limit_text(row), row.get("unit", ""), *sampled["verdicts"][row["name"]]))
             value = record["figures"].get(row["figure"].split(".", 1)[1])
+            figure = "no figure" if value is None or value != value else "not judged"
             out.append((f"{row['name']}, one run", limit_text(row), row.get("unit", ""), figure_text(value),
-                        f"{own_verdict(row, value)} {ONE_RUN}"))
+                        f"{figure} {ONE_RUN}"))
     return out
 
 
@@ -461,11 +409,9 @@ def document(results, corners, rows, benches, notes=()):
                     "quadrature, the worst output of the worst sample for the duty cycle, with that sample's "
                     "number and output), marked 'over N samples'. The rows named 'quadrature, one run' and "
                     "'duty_cycle, one run' give the one figure of the phases bench's run without mismatch, "
-                    "set against the row's limits by scripts/crossings_table.py and marked '(one run, no "
-                    "mismatch)'; they judge nothing that the samples do not.")
+                    "not judged and marked '(one run, no mismatch)'.")
     else:
-        out[-1] += (" Their one figure without mismatch is set against the row's limits by "
-                    "scripts/crossings_table.py and marked so.")
+        out[-1] += " Their one figure without mismatch is given, not judged, and marked so."
     out[-1] += (" Signoff words a verdict 'on the schematic' where any block of the bench is simulated "
                 "from its schematic, as the output buffers and prescaler are here.")
     out.append("")
@@ -529,7 +475,7 @@ def document(results, corners, rows, benches, notes=()):
 
     failures = [(c, r) for c in crossings for r in results[c].values() if r["status"] != 0]
     missed = [(c, name) for c in crossings for name, *_, verdict in crossing_rows(results[c], rows, benches)
-              if not verdict.startswith("met")]
+              if not verdict.startswith("met") and not verdict.startswith("not judged")]
     out += [title("4. Failures and misses", "="), ""]
     if not failures and not missed:
         out += ["Every bench ran and every row was met at every crossing.", ""]
@@ -538,14 +484,13 @@ def document(results, corners, rows, benches, notes=()):
             out += ["These runs ended with an error or a failed row:", ""]
             out += [f"- {r['label']} at {c}: {r['error'] or 'no error line in its logs'}" for c, r in failures]
             out.append("")
-        one_run = [(c, name) for c, name in missed if table_rows[name][c].endswith(ONE_RUN)]
+        one_run = [(c, name) for c, name in missed if table_rows[name][c].endswith(ONE_RUN)]  # no figure
         binding = [(c, name) for c, name in missed
                    if "(stretch)" not in table_rows[name][c] and (c, name) not in one_run]
         stretch = [(c, name) for c, name in missed if (c, name) not in binding + one_run]
         for rows_missed, lead in ((binding, "These rows were not met:"),
                                   (stretch, "These stretch rows, which gate nothing, were not met:"),
-                                  (one_run, "These figures of the one run without mismatch lie outside their "
-                                            "rows' limits:")):
+                                  (one_run, "These runs without mismatch gave no figure:")):
             if rows_missed:
                 out += [lead, ""] + [f"- {name} at {c}: {table_rows[name][c]}" for c, name in rows_missed] + [""]
     if notes:

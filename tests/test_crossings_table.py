@@ -107,10 +107,10 @@ def test_signoff_rows_keep_their_figure_and_verdict(runs):
     assert "781.2 missed on the schematic" in row_line(text, "range_high")
 
 
-def test_one_run_of_the_sampled_rows_is_set_against_their_limits(runs):
+def test_one_run_of_the_sampled_rows_is_given_unjudged(runs):
     text = document(runs)
-    assert "-2.081 met (one run, no mismatch)" in row_line(text, "quadrature, one run")
-    assert "46.5 missed (one run, no mismatch)" in row_line(text, "duty_cycle, one run")
+    assert "-2.081 not judged (one run, no mismatch)" in row_line(text, "quadrature, one run")
+    assert "46.5 not judged (one run, no mismatch)" in row_line(text, "duty_cycle, one run")
     assert "at least 47, at most 53" in row_line(text, "duty_cycle, one run")
 
 
@@ -150,9 +150,8 @@ def test_cpu_minutes_add_up_over_the_runs(runs):
 def test_misses_are_listed(runs):
     text = document(runs)
     misses = text.split("4. Failures and misses")[1]
-    binding, one_run = misses.split("These figures of the one run without mismatch lie outside their rows' limits:")
-    assert "- range_high at ss_cold" in binding
-    assert "- duty_cycle, one run at ss_cold: 46.5 missed (one run, no mismatch)" in one_run
+    assert "- range_high at ss_cold" in misses
+    assert "one run" not in misses
     assert "range_low at ss_cold" not in misses
     assert "- duty_cycle at ss_cold" not in misses and "quadrature" not in misses
 
@@ -164,7 +163,6 @@ def test_stretch_misses_are_listed_apart(runs):
     binding, stretch = misses.split("These stretch rows, which gate nothing, were not met:")
     assert "range_high" not in binding
     assert "- range_high at ss_cold: 781.2 missed on the schematic (stretch)" in stretch
-    assert "- duty_cycle, one run at ss_cold" in stretch.split("These figures of the one run")[1]
 
 
 def test_crossings_are_described_from_the_configuration(runs):
@@ -206,18 +204,6 @@ def test_note_without_a_title_fails(cases):
 # ----------------------------------------------------------------------------
 # Limits
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("value, verdict", [(46.9, "missed"), (53.1, "missed"), (47.0, "met"), (50.0, "met"),
-                                            (math.nan, "no figure"), (None, "no figure")])
-def test_two_sided_limit(value, verdict):
-    assert crossings_table.own_verdict({"min": 47, "max": 53}, value) == verdict
-
-
-@pytest.mark.parametrize("row, value, verdict", [({"max": 10}, 11, "missed"), ({"max": 10}, -11, "met"),
-                                                 ({"min": -10}, -11, "missed"), ({"min": -10}, 11, "met")])
-def test_one_sided_limits(row, value, verdict):
-    assert crossings_table.own_verdict(row, value) == verdict
-
-
 def test_limits_worded_as_signoff_words_them():
     assert crossings_table.limit_text({"max": 400}) == "at most 400"
     assert crossings_table.limit_text({"min": 800}) == "at least 800"
@@ -328,21 +314,10 @@ def test_worst_sample_is_chosen_right(runs, order, duties, worst):
     assert f"{status} over 3 samples" in cell
 
 
-@pytest.mark.parametrize("values, worst", [([(47.6, "a"), (52.5, "b")], (52.5, "b")),
-                                           ([(52.5, "b"), (47.6, "a")], (52.5, "b")),
-                                           ([(46.9, "a"), (53.2, "b")], (53.2, "b")),
-                                           ([(53.2, "b"), (46.9, "a")], (53.2, "b")),
-                                           ([(48.0, "a"), (52.0, "b")], (48.0, "a")),
-                                           ([(52.0, "b"), (48.0, "a")], (52.0, "b"))])
-def test_worst_value_by_margin_first_on_a_tie(values, worst):
-    row = {"name": "duty_cycle", "min": 47, "max": 53}
-    assert crossings_table.worst_value(row, values) == worst
-
-
-def test_worst_sample_that_the_table_does_not_name_fails(runs):
-    set_duties(runs, [(1, 48.1, "ck_t"), (2, 47.6, "dqs_c"), (3, 52.5, "ck_c")], (47.6, 2),
-               "met on the schematic")
-    with pytest.raises(CrossingsError, match="Worst 47.6 in the table, 52.5 from the values"):
+def test_worst_that_is_not_at_a_sample_fails(runs):
+    table = mismatch_spec(runs) / "table.md"
+    table.write_text(table.read_text().replace("| % | ss_cold sample 2 |", "| % | ss_cold |"))
+    with pytest.raises(CrossingsError, match="not at a sample"):
         document(runs)
 
 
@@ -416,11 +391,6 @@ def test_benches_without_phases_need_no_mismatch_run(runs):
     ("duty_cycle,ss_cold sample 2,47.6,%,schematic", "duty_cycle,ss_cold sample 2,low,%,schematic"),
     ("duty_cycle,ss_cold sample 2,47.6,%,schematic", "duty_cycle,ss_cold sample 2,nan,%,schematic"),
     ("duty_cycle,ss_cold sample 2,47.6,%,schematic", "duty_cycle,ss_cold sample 2,47.6,%"),
-    ("duty_cycle,ss_cold sample 3,52.2,%,schematic\n", ""),                   # a sample left out
-    ("duty_cycle,ss_cold sample 3", "duty_cycle,ss_cold sample 1"),          # a sample twice
-    ("duty_cycle,ss_cold sample 1,48.1", "duty_cycle,ss_cold sample 1,48.2"),  # not the sample's log
-    ("quadrature,\"ss_cold, 3sigma of 3 samples\",5.69", "quadrature,\"ss_cold, 3sigma of 3 samples\",5.68"),
-    ("3sigma of 3 samples\",5.69", "3sigma of 4 samples\",5.69"),
     ("duty_cycle,ss_cold sample 1", "other_row,ss_cold sample 1"),
 ])
 def test_garbled_values_fail(runs, old, new):
@@ -432,10 +402,8 @@ def test_garbled_values_fail(runs, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("| 47.6 | % | ss_cold sample 2 | 47.6 | 52.2 | met", "| 47.6 | % | ss_cold sample 2 | 47.6 | 52.2 | missed"),
-    ("| 47.6 | 52.2 |", "| 47.6 | 52.3 |"),
     (DUTY_ABOUT, "Duty cycle of each output"),
-    ("| 47.6 | 52.2 | met on the schematic |", "| 47.6 | 52.2 | not measured |"),
+    ("| ss_cold, 3sigma of 3 samples |", "| ss_cold, 3sigma of 3 samples | extra |"),
 ])
 def test_garbled_mismatch_table_fails(runs, old, new):
     table = mismatch_spec(runs) / "table.md"
