@@ -20,8 +20,16 @@ a sample more than 1% from 800 MHz, so a sample estimated beyond 0.8% has its
 vi moved once along the table's slope and settles again. A record more than
 1% from 800 MHz fails, because the table then no longer describes the ring
 that is simulated (a changed layout or the schematic ring).
+
+A run whose operating point holds a node more than STATE_MARGIN_V outside
+the supply is false (ss_cold, mismatch sample 19: xring.vsn at -3.24 V).
+The first settling run is then taken again with uic from the power-up start
+of tb_vco.spice, which needs no operating point and settles longer. A record
+that drifts beyond SETTLED_PPM carries on from its last state through
+another settling window and is taken again, up to SETTLE_WINDOWS windows.
 """
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -53,6 +61,11 @@ SETTLE_NS      = 7.0
 TRIM_SETTLE_NS = 8.0
 SETTLE_PERIODS = 2
 TRIM_TOLERANCE = 0.008
+SETTLE_WINDOWS = 3
+
+# From uic the rails start discharged. At ss_cold (mismatch sample 19) the
+# ring then still ran 0.11% fast after 7 ns and 0.014% after 14 ns.
+POWER_UP_SETTLE_NS = 14.0
 
 # The record at 200 steps a cycle runs 0.20 to 0.25% faster than the settling
 # run at 50 (trapezoidal truncation, tt to ss without mismatch), so the settled
@@ -76,6 +89,14 @@ STATE_MARGIN_V = 1.0
 
 
 class PhaseError(RuntimeError):
+    pass
+
+
+class FalseStart(PhaseError):
+    pass
+
+
+class Drifting(PhaseError):
     pass
 
 
@@ -301,7 +322,7 @@ def settled_figures(columns, threshold, start, maxstep, band, vi, cycles=RECORD_
     rises = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), threshold)
     drift = drift_ppm(rises[rises >= start], cycles)
     if not abs(drift) <= SETTLED_PPM:
-        raise PhaseError(f"the ring drifts {drift:.0f} ppm over the record, not settled")
+        raise Drifting(f"the ring drifts {drift:.0f} ppm over the record, not settled")
     check_frequency(figures["freq_mhz"], band, vi)
     return figures, worst, drift
 
@@ -324,6 +345,58 @@ def write_circuit(folder, carry_on):
     return path
 
 
+def start_voltages(log):
+    """Node voltages (V) of the initial transient solution in an ngspice log.
+    Branch currents and the models' internal nodes (names with '#') are left out."""
+    lines = Path(log).read_text().splitlines() if Path(log).is_file() else []
+    heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(heads) != 1:
+        raise PhaseError(f"{log}: {len(heads)} initial transient solutions, 1 expected")
+    voltages = {}
+    body = lines[heads[0] + 1:]
+    for number, line in enumerate(body, start=heads[0] + 2):
+        words = line.split()
+        if not words:
+            if voltages:
+                break
+            continue
+        if words == ["Node", "Voltage"] or all(set(word) == {"-"} for word in words):
+            continue
+        try:
+            name, value = words
+            value = float(value)
+        except ValueError:
+            raise PhaseError(f"{log}:{number}: unreadable operating point line: {line.strip()}") from None
+        if "#" not in name:
+            voltages[name] = value
+    if not voltages:
+        raise PhaseError(f"{log}: the initial transient solution holds no node")
+    return voltages
+
+
+def check_start(log, vdd, margin=STATE_MARGIN_V):
+    """The run's operating point from its log, held to within margin of the supply."""
+    voltages = start_voltages(log)
+    beyond = {node: max(-margin - value, value - vdd - margin) for node, value in voltages.items()}
+    beyond = {node: math.inf if math.isnan(excess) else excess for node, excess in beyond.items()}
+    outside = sorted((node for node, excess in beyond.items() if excess > 0), key=lambda node: -beyond[node])
+    if outside:
+        shown = ", ".join(f"{node} at {voltages[node]:.3g} V" for node in outside[:4])
+        raise FalseStart(f"false operating point with {len(outside)} node(s) more than {margin:g} V "
+                         f"outside the supply ({shown}), see {Path(log).parent}")
+
+
+def power_up_deck(folder):
+    """The bench deck with uic on its transient, for a start without an operating point."""
+    text = DECK.read_text()
+    line = ".tran {tprint} {tstop} {tsnap} {maxstep}"
+    if text.count(line) != 1:
+        raise PhaseError(f"{DECK}: transient line not found")
+    path = Path(folder) / "tb_phases_power_up.spice"
+    path.write_text(text.replace(line, line + " uic"))
+    return path
+
+
 def carried_state(raw, vi, vdd):
     """Initial conditions for the next run from the last point of a rawfile,
     with vi near its source and every node within STATE_MARGIN_V of the supply."""
@@ -332,42 +405,59 @@ def carried_state(raw, vi, vdd):
     return path
 
 
-def run(folder, corner, band, vi, maxstep, settle, window, state=None):
+def run(folder, corner, band, vi, maxstep, settle, window, state=None, power_up=False):
     """Columns of the outputs from settle to settle + window (s), from
-    the start condition or, with a state, carrying on from it."""
+    the start condition or, with a state, carrying on from it. A power-up
+    run starts from the start condition with uic, every other run from its
+    operating point, which is checked."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     includes = [write_circuit(folder, state is not None)] + ([state] if state else [])
     params = {"band": band, "vi": f"{vi:.5f}", "vp": VP_REST, "maxstep": f"{maxstep:.4e}",
               "tsnap": f"{settle:.4e}", "tstop": f"{settle + window:.4e}", "tprint": f"{window / 2:.4e}"}
-    spice.run(DECK, folder, corner, params, includes, name="phases")
+    spice.run(power_up_deck(folder) if power_up else DECK, folder, corner, params, includes, name="phases")
+    if not power_up:
+        check_start(folder / "phases.log", spice.corner_vdd(corner))
     return measure.read_wrdata(folder / "phases.txt")
 
 
-def settle(folder, corner, band, vi, state=None, settle_ns=SETTLE_NS):
+def settle(folder, corner, band, vi, state=None, settle_ns=SETTLE_NS, power_up=False):
     """State after settle_ns from the start condition or from a state, and the
     frequency (MHz) over its last SETTLE_PERIODS periods."""
     vdd = spice.corner_vdd(corner)
     period = 1e-6 / TARGET_MHZ
     window = (SETTLE_PERIODS + 1.5) * period
     maxstep = 1.0 / (SETTLE_STEPS * 1.02 * TARGET_MHZ * 1e6)
-    columns = run(folder, corner, band, vi, maxstep, settle_ns * 1e-9 - window, window, state)
+    columns = run(folder, corner, band, vi, maxstep, settle_ns * 1e-9 - window, window, state, power_up)
     edges = measure.edge_times(measure.column(columns, "time"), measure.column(columns, "v(ck_t)"), vdd / 2)
     frequency = measure.mean_frequency_hz(edges, periods=SETTLE_PERIODS) * 1e-6
     return carried_state(Path(folder) / "phases.raw", vi, vdd), frequency
 
 
+def first_settle(folder, corner, band, vi):
+    """Settled state and frequency (MHz) from the start condition, taken again
+    from power-up where the operating point is false."""
+    try:
+        return settle(folder / "settle", corner, band, vi), False
+    except FalseStart as error:
+        first = error
+    try:
+        return settle(folder / "power_up", corner, band, vi, settle_ns=POWER_UP_SETTLE_NS, power_up=True), True
+    except (PhaseError, measure.MeasureError) as error:
+        raise PhaseError(f"first settling run: {first}; its restart from power-up failed too: {error}") from None
+
+
 def settle_near_target(folder, corner, table, band, vi):
-    """Settled state, the sample's own vi and its settled frequency (MHz),
-    with vi trimmed once where the estimated record frequency lies beyond
-    TRIM_TOLERANCE."""
-    state, frequency = settle(folder / "settle", corner, band, vi)
+    """Settled state, the sample's own vi, its settled frequency (MHz) and
+    whether it started from power-up, with vi trimmed once where the
+    estimated record frequency lies beyond TRIM_TOLERANCE."""
+    (state, frequency), restarted = first_settle(folder, corner, band, vi)
     estimate = frequency * (1 + STEP_SPEEDUP)
     if abs(estimate / TARGET_MHZ - 1) <= TRIM_TOLERANCE:
-        return state, vi, frequency
+        return state, vi, frequency, restarted
     own = trimmed_voltage(table, band, vi, estimate)
     state, frequency = settle(folder / "trim", corner, band, own, state, TRIM_SETTLE_NS)
-    return state, own, frequency
+    return state, own, frequency, restarted
 
 
 def record(folder, corner, band, vi, state, frequency_mhz):
@@ -380,6 +470,23 @@ def record(folder, corner, band, vi, state, frequency_mhz):
     lead = LEAD_CYCLES * period
     columns = run(folder, corner, band, vi, maxstep, 0.0, lead + (RECORD_CYCLES + 2) * period, state)
     return settled_figures(columns, spice.corner_vdd(corner) / 2, lead, maxstep, band, vi)
+
+
+def settled_record(folder, corner, band, vi, state, frequency_mhz):
+    """Figures of the first record that holds still, the count of settling
+    windows it took and the last settled frequency (MHz). A drifting record
+    carries on from its last state through one more window of SETTLE_NS
+    before it is taken again."""
+    vdd = spice.corner_vdd(corner)
+    for windows in range(1, SETTLE_WINDOWS + 1):
+        place = folder / ("record" if windows == 1 else f"record_{windows}")
+        try:
+            return record(place, corner, band, vi, state, frequency_mhz) + (windows, frequency_mhz)
+        except Drifting as error:
+            if windows == SETTLE_WINDOWS:
+                raise PhaseError(f"{error} after {windows} settling windows") from None
+        state, frequency_mhz = settle(folder / f"settle_{windows + 1}", corner, band, vi,
+                                      carried_state(place / "phases.raw", vi, vdd))
 
 
 def netlist_label():
@@ -400,12 +507,13 @@ def bench():
     label = netlist_label()
     table = corner_table(corner)
     band, table_vi = operating_point(table)
-    state, vi, settled_mhz = settle_near_target(folder, corner, table, band, table_vi)
-    figures, worst, drift = record(folder / "record", corner, band, vi, state, settled_mhz)
+    state, vi, settled_mhz, restarted = settle_near_target(folder, corner, table, band, table_vi)
+    figures, worst, drift, windows, settled_mhz = settled_record(folder, corner, band, vi, state, settled_mhz)
     print(f"netlist: {label}")
     print(f"worst duty: {worst}")
     figures.update(band=band, vi_v=vi, vi_trim_mv=(vi - table_vi) * 1e3, settled_mhz=settled_mhz,
-                   drift_ppm=drift, cpu_minutes=bench_common.cpu_minutes())
+                   drift_ppm=drift, settle_windows=windows, power_up_start=int(restarted),
+                   cpu_minutes=bench_common.cpu_minutes())
     return figures
 
 

@@ -261,8 +261,18 @@ def test_coarse_record_fails():
 @pytest.mark.parametrize("warp", [1.2e5, -1.2e5])
 def test_drifting_record_fails(warp):
     # 2 warp over the 5 ns between the halves' centres: about 1200 ppm
-    with pytest.raises(PhaseError, match="not settled"):
+    with pytest.raises(phases_bench.Drifting, match="not settled"):
         settled(outputs(warp=warp))
+
+
+@pytest.mark.parametrize("warp, drifts", [(2.5e4, True), (-2.5e4, True), (1.5e4, False), (-1.5e4, False)])
+def test_drift_limit(warp, drifts):
+    # about 250 and 150 ppm against 200
+    if drifts:
+        with pytest.raises(phases_bench.Drifting):
+            settled(outputs(warp=warp))
+    else:
+        assert abs(settled(outputs(warp=warp))[2]) == pytest.approx(150, rel=0.1)
 
 
 @pytest.mark.parametrize("speed", [1.015, 0.985])
@@ -366,7 +376,7 @@ def test_trim_off_the_table_fails():
 def fake_settle(monkeypatch, frequencies):
     calls = []
 
-    def settle(folder, corner, band, vi, state=None, settle_ns=phases_bench.SETTLE_NS):
+    def settle(folder, corner, band, vi, state=None, settle_ns=phases_bench.SETTLE_NS, power_up=False):
         calls.append((Path(folder).name, vi, state, settle_ns))
         return f"state{len(calls)}", frequencies[len(calls) - 1]
     monkeypatch.setattr(phases_bench, "settle", settle)
@@ -376,19 +386,19 @@ def fake_settle(monkeypatch, frequencies):
 def test_sample_near_target_keeps_table_vi(monkeypatch, tmp_path):
     # 797 MHz settled gives about 798.4 MHz in the record, 0.2% slow
     calls = fake_settle(monkeypatch, [797.0])
-    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
-    assert (state, vi, frequency) == ("state1", TABLE_VI, 797.0)
+    result = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    assert result == ("state1", TABLE_VI, 797.0, False)
     assert calls == [("settle", TABLE_VI, None, phases_bench.SETTLE_NS)]
 
 
 @pytest.mark.parametrize("settled, faster", [(790.0, True), (806.0, False)])
 def test_sample_far_from_target_trims_once(monkeypatch, tmp_path, settled, faster):
     calls = fake_settle(monkeypatch, [settled, 799.0])
-    state, vi, frequency = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
+    state, vi, frequency, restarted = phases_bench.settle_near_target(tmp_path, "tt", FAST_BAND, 3, TABLE_VI)
     estimate = settled * (1 + phases_bench.STEP_SPEEDUP)
     assert vi == pytest.approx(phases_bench.trimmed_voltage(FAST_BAND, 3, TABLE_VI, estimate))
     assert (vi > TABLE_VI) == faster
-    assert (state, frequency) == ("state2", 799.0)
+    assert (state, frequency, restarted) == ("state2", 799.0, False)
     assert calls[1] == ("trim", vi, "state1", phases_bench.TRIM_SETTLE_NS)
     assert len(calls) == 2
 
@@ -471,6 +481,197 @@ def test_state_keeps_a_switch_node_dip(tmp_path):
     path = rawfile(tmp_path / "phases.raw", 1.0)
     path.write_text(path.read_text().replace("\t3.700000e-01", "\t-5.100000e-01"))
     assert ".ic v(xring.vsn)=-0.51" in phases_bench.carried_state(path, 1.0, VDD).read_text()
+
+
+# ----------------------------------------------------------------------------
+# First operating point
+# ----------------------------------------------------------------------------
+def start_log(cases, tmp_path, old=None, new=None):
+    text = (cases / "phases_start_ss.log").read_text()
+    if old:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "phases.log"
+    path.write_text(text)
+    return path
+
+
+VSN_LINE = "xring.vsn                             0.464816"
+UIC_LINE = ".tran {tprint} {tstop} {tsnap} {maxstep} uic\n"
+
+
+def test_start_voltages_of_a_log(cases, tmp_path):
+    voltages = phases_bench.start_voltages(start_log(cases, tmp_path))
+    assert voltages["vi"] == pytest.approx(0.80044)
+    assert voltages["xring.vsn"] == pytest.approx(0.464816)
+    assert voltages["pre_q"] == pytest.approx(3.69503e-06)
+    assert not any("#" in node for node in voltages)
+    assert len(voltages) > 100
+
+
+def test_start_within_the_supply_passes(cases, tmp_path):
+    phases_bench.check_start(start_log(cases, tmp_path), 1.71)
+
+
+@pytest.mark.parametrize("value, false", [("-3.24", True), ("3.0", True), ("-0.9", False), ("2.6", False),
+                                          ("nan", True)])
+def test_start_node_beyond_the_supply(cases, tmp_path, value, false):
+    # the margin is 1 V either side of 0 to 1.71 V
+    log = start_log(cases, tmp_path, VSN_LINE, f"xring.vsn  {value}")
+    if false:
+        with pytest.raises(phases_bench.FalseStart, match="xring.vsn"):
+            phases_bench.check_start(log, 1.71)
+    else:
+        phases_bench.check_start(log, 1.71)
+
+
+def test_false_start_of_ss_cold_sample_19(cases):
+    with pytest.raises(phases_bench.FalseStart) as caught:
+        phases_bench.check_start(cases / "phases_start_false_ss_cold.log", 1.71)
+    # farthest first: the ring resistor's internal nodes, then the supply node
+    assert "8 node(s)" in str(caught.value)
+    assert "(xring.x4.t2 at -25.7 V, xring.x4.t1 at 22.2 V, xring.vsn at -3.24 V" in str(caught.value)
+
+
+def test_log_without_a_start_fails(cases, tmp_path):
+    log = start_log(cases, tmp_path, "Initial Transient Solution", "Transient Solution")
+    with pytest.raises(PhaseError, match="0 initial transient solutions"):
+        phases_bench.check_start(log, 1.71)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(PhaseError, match="0 initial transient solutions"):
+        phases_bench.check_start(tmp_path / "phases.log", 1.71)
+
+
+def test_garbled_start_line_fails(cases, tmp_path):
+    log = start_log(cases, tmp_path, VSN_LINE, "xring.vsn  0.3x")
+    with pytest.raises(PhaseError, match="unreadable operating point line"):
+        phases_bench.check_start(log, 1.71)
+
+
+def test_power_up_deck_adds_uic_only(tmp_path):
+    deck = phases_bench.power_up_deck(tmp_path).read_text()
+    assert UIC_LINE in deck
+    assert deck.replace(UIC_LINE, UIC_LINE.replace(" uic", "")) == phases_bench.DECK.read_text()
+
+
+def fake_spice(monkeypatch, cases, false_values):
+    """ngspice stand-in writing the files of a settling run: its log, with
+    xring.vsn at the next of false_values in an operating point run (None
+    for its own value), its outputs and its rawfile. Returns the decks run."""
+    decks = []
+    vsn = iter(false_values)
+
+    def run(body, workdir, corner, params, includes, name):
+        decks.append((Path(workdir).name, Path(body).read_text(), params))
+        text = (cases / "phases_start_ss.log").read_text()
+        value = next(vsn)
+        power_up = UIC_LINE in Path(body).read_text()
+        if power_up:
+            text = text.replace("Initial Transient Solution", "")
+        elif value is not None:
+            text = text.replace(VSN_LINE, f"xring.vsn  {value}")
+        (Path(workdir) / "phases.log").write_text(text)
+        start, stop = float(params["tsnap"]), float(params["tstop"])
+        time = np.arange(start, stop, 0.5e-12)
+        lines = ["time v(ck_t)"] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, trapezoid(time, 0.0, 0.5))]
+        (Path(workdir) / "phases.txt").write_text("\n".join(lines) + "\n")
+        raw = rawfile(Path(workdir) / "phases.raw", float(params["vi"]))
+        if power_up and value is not None:
+            raw.write_text(raw.read_text().replace("\t3.700000e-01", f"\t{value:.6e}"))
+    monkeypatch.setattr(phases_bench.spice, "run", run)
+    return decks
+
+
+def test_false_start_restarts_from_power_up(monkeypatch, cases, tmp_path):
+    decks = fake_spice(monkeypatch, cases, [-3.24, None])
+    (state, frequency), restarted = phases_bench.first_settle(tmp_path, "tt", 15, 0.8)
+    assert restarted
+    assert [deck[0] for deck in decks] == ["settle", "power_up"]
+    assert UIC_LINE not in decks[0][1] and UIC_LINE in decks[1][1]
+    assert float(decks[0][2]["tstop"]) == pytest.approx(phases_bench.SETTLE_NS * 1e-9)
+    assert float(decks[1][2]["tstop"]) == pytest.approx(phases_bench.POWER_UP_SETTLE_NS * 1e-9)
+    assert frequency == pytest.approx(800.0, rel=1e-6)
+    assert state == tmp_path / "power_up" / "carried_ic.spice"
+    assert vco_sweep.START_LINE in (tmp_path / "power_up" / "circuit.spice").read_text()
+
+
+def test_true_start_runs_once(monkeypatch, cases, tmp_path):
+    decks = fake_spice(monkeypatch, cases, [None])
+    (state, frequency), restarted = phases_bench.first_settle(tmp_path, "tt", 15, 0.8)
+    assert not restarted
+    assert [deck[0] for deck in decks] == ["settle"]
+    assert state == tmp_path / "settle" / "carried_ic.spice"
+
+
+def test_false_restart_names_the_false_operating_point(monkeypatch, cases, tmp_path):
+    # the power-up run ends with xring.vsn at -3.2 V as well
+    fake_spice(monkeypatch, cases, [-3.24, -3.2])
+    with pytest.raises(PhaseError) as caught:
+        phases_bench.first_settle(tmp_path, "tt", 15, 0.8)
+    text = str(caught.value)
+    assert "false operating point" in text and "xring.vsn at -3.24 V" in text
+    assert "restart from power-up failed too" in text and "xring.vsn at -3.2 V" in text
+
+
+# ----------------------------------------------------------------------------
+# Settling windows
+# ----------------------------------------------------------------------------
+def fake_record_runs(monkeypatch, warps):
+    """Records warped by warps in turn, and the settling windows between them."""
+    records, windows = [], []
+    warps = iter(warps)
+
+    def run(folder, corner, band, vi, maxstep, settle, window, state=None, power_up=False):
+        records.append((Path(folder).name, state))
+        return outputs(warp=next(warps))
+
+    def settle(folder, corner, band, vi, state=None, settle_ns=phases_bench.SETTLE_NS, power_up=False):
+        windows.append((Path(folder).name, state, settle_ns))
+        return f"state of {Path(folder).name}", 801.0
+
+    monkeypatch.setattr(phases_bench, "run", run)
+    monkeypatch.setattr(phases_bench, "settle", settle)
+    monkeypatch.setattr(phases_bench, "carried_state", lambda raw, vi, vdd: f"last state of {Path(raw).parent.name}")
+    return records, windows
+
+
+def settled_record(tmp_path):
+    return phases_bench.settled_record(tmp_path, "tt", 14, 0.765, "settled state", 799.0)
+
+
+def test_settled_record_takes_one_window(monkeypatch, tmp_path):
+    records, windows = fake_record_runs(monkeypatch, [1.5e4])
+    figures, worst, drift, count, frequency = settled_record(tmp_path)
+    assert (count, frequency) == (1, 799.0)
+    assert records == [("record", "settled state")]
+    assert windows == []
+
+
+def test_drifting_record_takes_another_window(monkeypatch, tmp_path):
+    records, windows = fake_record_runs(monkeypatch, [2.5e4, 1.0e3])
+    figures, worst, drift, count, frequency = settled_record(tmp_path)
+    assert (count, frequency) == (2, 801.0)
+    assert abs(drift) < 20
+    assert windows == [("settle_2", "last state of record", phases_bench.SETTLE_NS)]
+    assert records == [("record", "settled state"), ("record_2", "state of settle_2")]
+
+
+def test_record_drifting_after_every_window_fails(monkeypatch, tmp_path):
+    records, windows = fake_record_runs(monkeypatch, [-2.5e4] * phases_bench.SETTLE_WINDOWS + [0.0])
+    with pytest.raises(PhaseError, match=f"not settled after {phases_bench.SETTLE_WINDOWS} settling windows"):
+        settled_record(tmp_path)
+    assert len(records) == phases_bench.SETTLE_WINDOWS
+    assert len(windows) == phases_bench.SETTLE_WINDOWS - 1
+
+
+def test_record_far_from_target_takes_no_window(monkeypatch, tmp_path):
+    monkeypatch.setattr(phases_bench, "check_frequency", lambda *args: (_ for _ in ()).throw(PhaseError("far")))
+    records, windows = fake_record_runs(monkeypatch, [0.0, 0.0])
+    with pytest.raises(PhaseError, match="far"):
+        settled_record(tmp_path)
+    assert windows == []
 
 
 # ----------------------------------------------------------------------------
