@@ -40,4 +40,17 @@ Over the mismatch samples (the worst output of each sample, farthest from 50%):
 
 The duty at ss_cold, 46.04 to 47.29% on the first ring, is now 50.71 to 51.49% over the 19 samples that ran, 1.5% inside the window at its worst (sample 2, dqs_t). Split as above, from each sample's record (record/phases.txt, edges at vdd/2), the ring's rise-to-rise spacing gives 49.61 to 50.39% over every output and sample at ss_cold, and the buffers add 0.31 to 1.45%: the buffers' share, whose sample-to-sample sigma (0.18 to 0.32% by output) is also larger than the ring's (0.14 to 0.18%), now sets the duty. The same holds at ss_rc_low (ring 49.76 to 50.24%, buffers 0.77 to 1.76%), the highest duty of the crossings. The quadrature's sigma at ss_cold, 2.59 ps, is 1.98 ps from the ring nodes (ring_quad_error_ps) and 1.70 ps from the buffers, which are uncorrelated (r = -0.01); mean less 3 sigma lies 0.12 ps beyond the plan's 8 ps at ss_cold and 0.01 ps beyond it at ss_rc_low, while the specification's 10 ps holds.
 
-Neither row has signoff's verdict at ss_cold, because signoff judges none of a row's samples when one fails. Sample 19 failed in its first settling run: ngspice's operating point with the start condition held came out false (xring.vsn at -3.24 V, the internal nodes of the ring's xhigh_po resistor at 22.2 and -25.7 V, ring nodes near -1.3 V), the state held through the settling window (vsn still at -3.26 V at 7 ns, CK_t flat at 0 V), and the bench reported "signal never crosses 0.855 V rising". The bench holds a carried state to within 1 V of the supply, but not the first operating point. The seeds are fixed, so a rerun would give the same, and none was made. At ff_rc_high the run without mismatch and 15 of the 20 samples failed the bench's settling test (the ring drifts 227 to 273 ppm over the record, against 200 ppm); the 5 samples that ran had their vi trimmed and so settled for 8 ns more (drift 34 to 37 ppm), so 7 ns of settling is too short at that crossing. Both failures are the bench's, and both rows stay open in signoff/pending at those two crossings until the bench checks its first operating point and settles longer.
+Neither row has signoff's verdict at ss_cold, because signoff judges none of a row's samples when one fails. Sample 19 failed in its first settling run: ngspice's operating point with the start condition held came out false (xring.vsn at -3.24 V, the internal nodes of the ring's xhigh_po resistor at 22.2 and -25.7 V, ring nodes near -1.3 V), the state held through the settling window (vsn still at -3.26 V at 7 ns, CK_t flat at 0 V), and the bench reported "signal never crosses 0.855 V rising". The bench holds a carried state to within 1 V of the supply, but not the first operating point. The seeds are fixed, so a rerun would give the same, and none was made. At ff_rc_high the run without mismatch and 15 of the 20 samples failed the bench's settling test (the ring drifts 227 to 273 ppm over the record, against 200 ppm); the 5 samples that ran had their vi trimmed and so settled for 8 ns more (drift 34 to 37 ppm), so 7 ns of settling is too short at that crossing. Both failures were the bench's, and section 5 gives the rerun once the bench checked its first operating point and settled longer.
+
+## 5. Rerun with the bench's start check and settling windows
+
+The phases bench now checks the operating point of each run, restarts a false first one from the power-up start condition, and gives a drifting record up to two more settling windows (note "Phases bench: false first operating point and settling at ff_rc_high"). The runs without mismatch and the mismatch runs at ss_cold and ff_rc_high were made again with the commands of section 4, at commit fbdb1ac, after which the crossings document ("BELQ at the crossings of the ranges") was written with `make crossings -o crossing-ss_cold -o crossing-ff_hot_low -o crossing-ff_rc_high -o crossing-ss_rc_low`. The other benches and the two other crossings were not rerun, so their figures stand as in section 4.
+
+The table gives the two crossings over all 20 samples.
+
+| Crossing | Samples that ran | Worst-output duty (%) | Quadrature, mean and 3 sigma (ps) | Signoff's verdict |
+|---|---|---|---|---|
+| ss_cold | 20 | 50.71 to 51.49 | -0.16 and 7.99: -8.15 to 7.84 | both rows met |
+| ff_rc_high | 20 | 49.56 to 50.48 | -0.27 and 5.92: -6.18 to 5.65 | both rows met |
+
+At ss_cold, sample 19 started from power-up and recorded 51.29% (dqs_c) and 3.50 ps, and the other 19 samples gave the same figures as before. The worst duty is still sample 2 at dqs_t, 1.5% inside the window. At ff_rc_high, the run without mismatch and the 15 samples that had failed took a second window and then drifted -13.4 to 2.5 ppm, while the 5 trimmed samples ran as before. The run without mismatch gave 49.95% and -0.036 ps there. The duty cycle and quadrature rows are therefore met over mismatch at all four crossings, and neither stays in signoff/pending.
