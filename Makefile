@@ -135,9 +135,9 @@ loop-full: extracted
 
 # Each block's shortest bench once at every crossing of the ranges, outside
 # CI, then the phases bench over 20 mismatch samples at the crossing on four
-# cores (about 40 CPU minutes in all by the benches' own counts, 10 of them
-# the mismatch runs at 0.12 to 0.2 a sample, and 33 minutes on the clock for
-# the four crossings in turn, in the runs of doc/crossings.rst). Run the
+# cores (about 45 CPU minutes in all by the benches' own counts, the mismatch
+# runs at 0.12 to 0.37 a sample, and about 35 minutes on the clock for the
+# four crossings in turn, in the runs of doc/crossings.rst). Run the
 # crossings in turn, without -j, because the model bench already runs two
 # model jobs at once and the mismatch run four samples. A bench that fails
 # leaves its status and log for doc/crossings.rst, and the others still run.
@@ -174,8 +174,8 @@ model-studies:
 	$(PY) model/run_model.py spread --build $(BUILD)/model --out $(BUILD)/model_runs --jobs 2 \
 	  --param ii=4.375e-6
 
-# The committed plots at tt, rewritten in doc/ (about 80 CPU minutes, most
-# of it the whole transistor loop).
+# The committed plots at tt, rewritten in doc/ (about 35 CPU minutes, most
+# of it the whole transistor loop and the loop bench).
 plots: | setup
 	$(MAKE) --no-print-directory vco loop jitter loop-full model-studies layout-plot CORNER=tt PLOTS=doc
 

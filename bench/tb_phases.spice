@@ -10,8 +10,9 @@ BELQ output phases at one operating point
 
 * Every run starts from the operating point with its initial conditions held,
 * not with uic. From its start the ring then settles in 4 to 6 ns where it
-* took 10, because its rails start at their DC levels. KLU gave the same
-* figures as the default sparse solver in less time.
+* took 10, because its rails start at their DC levels. A false operating
+* point is run again from a copy of this deck with uic, from power-up. KLU
+* gave the same figures as the default sparse solver in less time.
 .options method=trap klu
 .tran {tprint} {tstop} {tsnap} {maxstep}
 .control
