@@ -219,3 +219,40 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | node tracks" and "Output buffer: balanced     | -0.228 and -0.210 V.                            |
 |      |                                              |          | buffer on a ring node pair").                 |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+
+3. Cases from the review of the scaled ring
+===========================================
+
+A reading of the design after the scaled ring, its balanced buffers, the flow, the faults and the crossings had landed worked cases by arithmetic and by replaying the band search on the committed temperature tables, and found the cases below in what BELQ reports and what its benches leave out. The table gives each with its fix and the run that covers it.
+
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
++======+==============================================+==========+===============================================+=================================================+
+| R20  | The band search replayed on the ff           | high     | The model's ring follows both measured        | Logic bench, 30 drift cases on the wire-loaded  |
+|      | temperature table gave bands whose margin at |          | temperature tables point by point: each       | ring tables of commit 558594c: 24 hold lock,    |
+|      | the far temperature end is -2.5 to -7.2% for |          | band's vi points and Kv_p/f move from the     | and 6 are listed misses, all searched at -40 C  |
+|      | most starts at M = 4 to 8 (ff, M = 7 from    |          | start end's table to the far end's. The logic | (tt M = 8, -2.9%, and ff M = 4 to 8, -0.8 to    |
+|      | -40 C locked in band 9 at vi = 1.01 V, whose |          | bench ramps the ring from each end to the     | -4.9% from model/band_search.py --drift). The   |
+|      | top at 105 C is 649.5 MHz against 700 MHz),  |          | other and back over 50 us each way at M = 4   | model bench prints bandwidth_drift_n8 and       |
+|      | and the logic bench ran only M = 4 and 8 at  |          | to 8, tt, ss and ff. The tracking path that   | bandwidth_drift_n16 at every corner, which no   |
+|      | ss and ff with the ring scaled as a whole.   |          | holds lock over the drift is the next step of | row judges yet.                                 |
+|      |                                              |          | the plan ("BELQ architecture", section 9.1).  |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R21  | The ss_cold mismatch case of the first ring  | medium   | make crossings also runs the phases bench     | 20-sample phases runs at ss_cold, ff_hot_low,   |
+|      | (worst duty 46.04 to 47.29%) was never       |          | over 20 mismatch samples at each crossing,    | ff_rc_high and ss_rc_low: quadrature met at all |
+|      | rerun, and the crossings were judged from    |          | and the crossings document takes signoff's    | four (-8.15 to 7.84, -7.09 to 6.29, -6.18 to    |
+|      | one run without mismatch while the datasheet |          | verdicts over the samples. The phases bench   | 5.65 and -8.01 to 7.16 ps), duty 50.48 to       |
+|      | called them met.                             |          | restarts a false first operating point from   | 51.88% at worst. bandwidth_n16 is missed at     |
+|      |                                              |          | power-up and settles for up to three windows  | ff_hot_low (1.575 MHz), a pending row.          |
+|      |                                              |          | (note "Phases bench: false first operating    |                                                 |
+|      |                                              |          | point and settling at ff_rc_high").           |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R22  | Datasheet section 5 gave the flow's slack of | medium   | scripts/datasheet_tables.py writes the        | Unit tests on a cut-down run in                 |
+|      | an earlier run than the one it named,        |          | datasheet's and README's tables from a named  | tests/cases/datasheet (known tables, missing or |
+|      | ring_core.toml still described eight output  |          | run's values, table and logs (make            | garbled files fail, text outside the markers    |
+|      | buffers, and the note on the temperature     |          | datasheet), taking every verdict and worst    | kept byte for byte). The datasheet's tables of  |
+|      | drift gave the first ring's figures.         |          | figure from signoff's own outputs.            | the CI run of commit a54bc3d come from the      |
+|      |                                              |          | ring_core.toml names the four balanced        | generator.                                      |
+|      |                                              |          | buffers; the locked row's text that still     |                                                 |
+|      |                                              |          | names eight is a pending row.                 |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
