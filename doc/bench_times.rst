@@ -5,34 +5,34 @@ BELQ bench run times
 1. CPU time of each bench
 =========================
 
-The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit cbed5f3 (``.ci/run`` with an empty HOME, 15 minutes 26 seconds of wall time on 8 cores), the scaled ring core with its balanced buffers. The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) at the end of that run, from the command logs where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) ran beside it.
+The table gives the CPU minutes of each bench at each corner in the clean-clone CI run of commit a54bc3d (``.ci/run`` with an empty HOME, 20 minutes 25 seconds of wall time on 8 cores), the scaled ring core with its balanced buffers and the 4 fF wire load on each of its output nets, with the logic bench's 30 drift cases and the phases bench's second settling window. The ring core is simulated as extracted from its layout. The figures were printed by ``scripts/bench_times.py build/signoff/belq`` (also ``make bench-times``) at the end of that run, from the command logs where every bench prints its own CPU time, and copied here. The phases bench runs once for each of its 20 mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once, in its tt folder. The ring core's own configuration (DRC, LVS, extraction, the ring bench at three corners and its layout fault) ran beside it.
 
 +--------------+--------------------+--------------------+--------------------+------------------+
 | Bench        | tt                 | ss                 | ff                 | Budget a corner  |
 +==============+====================+====================+====================+==================+
-| flow         | 6.6                | no corner          | no corner          | 10               |
+| flow         | 6.1                | no corner          | no corner          | 10               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| logic        | 0.4                | no corner          | no corner          | 1                |
+| logic        | 0.6                | no corner          | no corner          | 1                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| loop         | 9.5                | 5.1                | 6.2                | 20               |
+| loop         | 8.5                | 6.6                | 11.1               | 20               |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| model        | 2.9                | 2.9                | 4.7                | 7                |
+| model        | 2.9                | 3.0                | 4.4                | 7                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| phases       | 2.9 (20 samples)   | 2.5 (20 samples)   | 3.4 (20 samples)   | 0.5 a sample     |
+| phases       | 3.4 (20 samples)   | 2.5 (20 samples)   | 5.7 (20 samples)   | 0.5 a sample     |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| vco          | 0.8                | 1.2                | 2.5                | 3                |
+| vco          | 0.8                | 1.2                | 2.4                | 3                |
 +--------------+--------------------+--------------------+--------------------+------------------+
-| All benches  | 51.5               |                    |                    | 130 in all       |
+| All benches  | 59.2               |                    |                    | 130 in all       |
 +--------------+--------------------+--------------------+--------------------+------------------+
 
-The benches took 51.5 CPU minutes in all. The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 15.3 CPU minutes more: the model bench at three corners 10.2, the vco bench at three corners 4.8 and the logic bench 0.4. Of the run's wall time, signoff's spec group took 433 s and its faults group 403 s.
+The benches took 59.2 CPU minutes in all, from the rounded figures of the table (59.0 from the unrounded ones). The planted faults rerun their rows' benches at every corner on a patched copy, after the benches, and took 15.9 CPU minutes more: the model bench at three corners 10.3, the vco bench at three corners 4.9 and the logic bench 0.7. Of the run's wall time, signoff's spec group took 741 s and its faults group 395 s. The phases bench at ff took 0.29 CPU minutes a sample because 16 of its 20 samples settled through a second window.
 
 2. Against the plan
 ===================
 
-The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run of section 1 every one of these budgets is met. The largest shares of a budget were the vco bench at ff (2.5 of 3), the flow (6.6 of 10) and the model bench at ff (4.7 of 7). On two cores the benches and the faults' reruns together, 66.8 CPU minutes, need at least 34 minutes, inside the 120 at which CI is cut.
+The plan gives the sign-off's benches 130 CPU minutes in all, the flow 10, the logic bench 1, no bench more than 20 at one corner, the model bench 7, the vco bench 3, the phases bench 0.5 a sample, and CI 30 minutes on 8 cores. In the run of section 1 every one of these budgets is met. The largest shares of a budget were the vco bench at ff (2.4 of 3), the flow (6.1 of 10), the model bench at ff (4.4 of 7) and the phases bench at ff (0.29 of 0.5 a sample). On two cores the benches and the faults' reruns together, 75.1 CPU minutes, need at least 38 minutes, inside the 120 at which CI is cut.
 
-Between the CI run of commit b3f1773 (section 3), which missed six of these budgets, and this one, only the flow changed: the detailed router takes the access points of global routing's pin access instead of running its own (note "OpenROAD flow over its CPU budget"). On the host of section 1 that took the flow from 9.71 to 6.30 CPU minutes with the same routed result, run by ``signoff sim`` before and after the change at commits 954a084 and cbed5f3. Every other bench ran the same decks as in the run of commit b3f1773, and their figures differ by the host. The vco bench at tt, whose deck is unchanged since then, took 0.77 CPU minutes in section 1 against 2.1 in that run, and 0.74 alone on the host of section 1 (``signoff sim signoff/belq.toml vco --corner tt``, commit 954a084). The vco bench at ss took 1.19 CPU minutes alone on that host against 3.6 alone on the host of the run of commit b3f1773. A host about 2.5 times slower than the one of section 1 puts the benches near the plan's 130 CPU minutes again, and the run of commit b3f1773 shows one such host. The table gives where each bench's time goes.
+Between the CI run of commit cbed5f3 (section 3) and the one of section 1, on the same host, the ring's output nets gained their wire loads (which moved tt's 800 MHz from band 13 to band 14), the logic bench gained its 30 drift cases (0.4 to 0.6 CPU minutes), the model bench its bandwidth runs at the temperature ends, and the phases bench its second settling window, which 16 of the 20 samples at ff took (3.4 to 5.7 CPU minutes). The loop bench at ff rose from 6.2 to 11.1 CPU minutes. The cause of that rise was not traced. Between the CI run of commit b3f1773, which missed six of these budgets, and the run of commit cbed5f3, only the flow changed: the detailed router takes the access points of global routing's pin access instead of running its own (note "OpenROAD flow over its CPU budget"). On the host of section 1 that took the flow from 9.71 to 6.30 CPU minutes with the same routed result, run by ``signoff sim`` before and after the change at commits 954a084 and cbed5f3. Every other bench ran the same decks in those two runs, and their figures differ by the host. The vco bench at tt took 0.77 CPU minutes in the run of commit cbed5f3 against 2.1 in that of commit b3f1773, and 0.74 alone on the host of section 1 (``signoff sim signoff/belq.toml vco --corner tt``, commit 954a084). The vco bench at ss took 1.19 CPU minutes alone on that host against 3.6 alone on the host of the run of commit b3f1773. A host about 2.2 times slower than the one of section 1 puts the benches near the plan's 130 CPU minutes again, and the run of commit b3f1773 shows one such host. The table gives where each bench's time goes.
 
 +--------+------------+---------------------------------------------------------------------------------------------+
 | Bench  | Budget     | Where the time goes (from each bench's own figures)                                         |
@@ -54,7 +54,8 @@ Between the CI run of commit b3f1773 (section 3), which missed six of these budg
 +--------+------------+---------------------------------------------------------------------------------------------+
 | phases | 0.5 a      | 7 ns of settling at 50 steps a cycle from the operating point, then 10.5 periods at 200     |
 |        | sample     | steps a cycle, 8 of them measured; a sample estimated beyond 0.8% of 800 MHz gets one more  |
-|        |            | settling run                                                                                |
+|        |            | settling run, a record that drifts beyond 200 ppm up to two more settling windows, and a    |
+|        |            | false first operating point one restart from power-up                                       |
 +--------+------------+---------------------------------------------------------------------------------------------+
 | logic  | 1          | the Verilator build of the model and logic, then 104 short cases in parallel                |
 +--------+------------+---------------------------------------------------------------------------------------------+
@@ -63,6 +64,26 @@ Each bench's ``minutes`` in signoff/belq.toml is its time-out in wall minutes, a
 
 3. Earlier runs
 ===============
+
+The clean-clone CI run of commit cbed5f3, before the ring's output nets carried their wire loads and before the drift cases and the phases bench's settling windows, took 15 minutes 26 seconds on 8 cores on the host of section 1. The table gives its benches' CPU minutes, 51.5 in all, with 15.3 more for the faults' reruns (model bench at three corners 10.2, vco bench at three corners 4.8 and logic bench 0.4). Its spec group took 433 s and its faults group 403 s.
+
++--------------+--------------------+--------------------+--------------------+------------------+
+| Bench        | tt                 | ss                 | ff                 | Budget a corner  |
++==============+====================+====================+====================+==================+
+| flow         | 6.6                | no corner          | no corner          | 10               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| logic        | 0.4                | no corner          | no corner          | 1                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| loop         | 9.5                | 5.1                | 6.2                | 20               |
++--------------+--------------------+--------------------+--------------------+------------------+
+| model        | 2.9                | 2.9                | 4.7                | 7                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| phases       | 2.9 (20 samples)   | 2.5 (20 samples)   | 3.4 (20 samples)   | 0.5 a sample     |
++--------------+--------------------+--------------------+--------------------+------------------+
+| vco          | 0.8                | 1.2                | 2.5                | 3                |
++--------------+--------------------+--------------------+--------------------+------------------+
+| All benches  | 51.5               |                    |                    | 130 in all       |
++--------------+--------------------+--------------------+--------------------+------------------+
 
 The clean-clone CI run of commit b3f1773, on the same scaled ring core with its balanced buffers and with the flow's second pin access, took 41 minutes 15 seconds on 8 cores. The table gives its benches' CPU minutes, 152.8 in all, with 33.3 more for the faults' reruns (the model bench at three corners 22.4, the vco bench at three corners 9.9 and the logic bench 0.9), which took 885 s of its wall time. The first ring's vco bench at ss took 2.33 CPU minutes on the host of that run and its phases samples at ss 0.46 to 0.50 (``signoff sim`` at commit 0634879), against 1.7 and about 0.25 in the CI run of commit 8c37272 below.
 

@@ -28,6 +28,7 @@ TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 WHERE         = re.compile(r"^(?P<corner>[A-Za-z]\w*)"
                            r"(?:, (?P<statistic>\w+) of (?P<count>\d+) samples| sample (?P<sample>\d+))?$")
 ITEM_PLACE    = re.compile(r"\((?P<limit>[^()]*)\) at (?P<where>[^;]+)")
+ITEM_RANGE    = re.compile(r"; \d+ values from (?P<least>\S+) to (?P<greatest>\S+)$")
 SAMPLED_BENCH = "phases"
 BENCH_CONFIG  = "belq"
 
@@ -227,18 +228,27 @@ def read_report(path):
     return verdict, {item["name"]: item for item in items}
 
 
-def place_by_item(path, name, item, pool):
-    """The one line of pool whose limit and place are those of the row's
-    report item ('... (at least 840) at ss; ...')."""
+def place_by_item(path, name, item, pool, taken=()):
+    """The line of pool whose limit and place are those of the row's report
+    item ('... (at least 840) at ss; ...'). Lines that fit and read alike
+    in every cell are taken in turn, since either is the row's."""
     if not pool:
         raise DatasheetError(f"{path}: no line of row {name}")
     match = ITEM_PLACE.search(str(item["text"])) if item else None
     if not match:
         raise DatasheetError(f"{path}: row {name} has no line of its own text and no report item to place it by")
     found = [entry for entry in pool if entry["limit"] == match["limit"] and entry["where"] == match["where"]]
-    if len(found) != 1:
+    if len(found) > 1:
+        # an item over several values gives their range, one of a single value none
+        spread = ITEM_RANGE.search(str(item["text"]))
+        found = [entry for entry in found
+                 if (spread and (entry["least"], entry["greatest"]) == (spread["least"], spread["greatest"]))
+                 or (not spread and entry["least"] == entry["greatest"] == entry["worst"])]
+    free = [entry for entry in found if entry["line"] not in taken]
+    alike = len({tuple(sorted((k, str(v)) for k, v in entry.items() if k != "line")) for entry in free}) == 1
+    if len(found) != 1 and not (free and alike):
         raise DatasheetError(f"{path}: {len(found)} lines fit row {name}'s report item '{item['text']}', not one")
-    return found[0]
+    return free[0] if free else found[0]
 
 
 def match_table(path, rows, entries, items):
@@ -255,7 +265,8 @@ def match_table(path, rows, entries, items):
         if len(candidates) == 1 and text not in sharing:
             matched[name] = candidates[0]
         else:
-            matched[name] = place_by_item(path, name, items.get(name), candidates or strays)
+            taken = {entry["line"] for entry in matched.values()}
+            matched[name] = place_by_item(path, name, items.get(name), candidates or strays, taken)
     lines = [entry["line"] for entry in matched.values()]
     twice = sorted({line for line in lines if lines.count(line) > 1})
     if twice:

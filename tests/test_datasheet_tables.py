@@ -181,6 +181,34 @@ def test_rows_of_one_text_are_placed_by_their_items(case, order):
     assert summary_cells(case)["Lock residual"][0] == "0.46105 ps at tt, 1.6483 ps at ff"
 
 
+def test_rows_of_one_text_with_alike_lines_are_both_placed(case):
+    # the worst of every corner at tt, as for lock_typical alone
+    edit(run_file(case, "belq", "table.md"),
+         "| 1.6483 | ps | ff | 0.46105 | 1.6483 | met on the schematic |",
+         "| 0.46105 | ps | tt | 0.46105 | 0.46105 | met on the schematic |")
+    edit(run_file(case, "belq", "report.json"), "1.64834 ps (at most 20) at ff; 3 values from 0.46105 to 1.6483",
+         "0.461051 ps (at most 20) at tt")
+    run = load(case)
+    assert run.signoff["lock_typical"]["line"] != run.signoff["lock_corners"]["line"]
+    assert (run.signoff["lock_corners"]["worst"], run.signoff["lock_corners"]["where"]) == ("0.46105", "tt")
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_rows_of_one_text_at_one_place_are_told_apart_by_their_range(case, order):
+    # lock_corners' worst at tt too, where only its range differs from lock_typical's line
+    edit(run_file(case, "belq", "table.md"), "| 1.6483 | ps | ff | 0.46105 | 1.6483 |", "| 1.6483 | ps | tt | 0.21 | 1.6483 |")
+    edit(run_file(case, "belq", "table.md"), "| 0.46105 | ps | tt | 0.46105 | 0.46105 |", "| 1.6483 | ps | tt | 1.6483 | 1.6483 |")
+    edit(run_file(case, "belq", "report.json"), "0.461051 ps (at most 20) at tt", "1.64834 ps (at most 20) at tt")
+    edit(run_file(case, "belq", "report.json"), "1.64834 ps (at most 20) at ff; 3 values from 0.46105 to 1.6483",
+         "1.64834 ps (at most 20) at tt; 3 values from 0.21 to 1.6483")
+    if order == "reversed":
+        path = run_file(case, "belq", "table.md")
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:2] + lines[2:][::-1]) + "\n")
+    run = load(case)
+    assert (run.signoff["lock_typical"]["least"], run.signoff["lock_corners"]["least"]) == ("1.6483", "0.21")
+
+
 def test_a_row_whose_text_changed_is_placed_by_its_item(case):
     run = load(case)
     assert run.signoff["ring_range_margin"]["row"] == "Fastest band, ring core with eight buffers, slow corner"
