@@ -643,4 +643,4 @@ The locked row ring_range_high still describes the ring core's loads as eight ou
 12. Release runs
 ================
 
-In the CI run of section 5, of commit cbed5f3, both sign-off configurations ended SIGNOFF PASS: signoff/belq.toml with lock, spec (33 of 33 items) and faults (3 of 3 caught) passed, and signoff/ring_core.toml with lock, DRC, LVS, extraction, spec (3 of 3 items) and its layout fault passed. The release bars (``--release``) were not run on this design. They were last run at commit eef707c on the first ring, where the IP ended SIGNOFF FAIL on the quadrature row alone and the ring core SIGNOFF PASS. The CI run of commit b3f1773 (section 10.3) ended SIGNOFF PASS for both configurations too, without ``--release``. A release admits no open item, and the pending list still holds the two logic bench cases of section 11.
+In the CI run of section 5 both sign-off configurations ended SIGNOFF PASS: signoff/belq.toml with lock, spec (33 of 33 items) and faults (3 of 3 caught), and signoff/ring_core.toml with lock, DRC, LVS, extraction, spec (3 of 3 items) and its layout fault. Both were then run with the release bars on the same clean clone of commit a54bc3d with an empty HOME (``signoff run signoff/belq.toml --release`` and ``signoff run signoff/ring_core.toml --release``, each with its own output folder), and both ended SIGNOFF PASS: the IP with spec 33 of 33 and faults 3 of 3, the ring core with every check passed. The release bars judge signoff's own items. The pending list still holds the eight listed misses of the logic bench (section 11.2), bandwidth_n16 at a crossing (section 11.3) and the locked text of section 11.4, so no release is cut until those leave it.

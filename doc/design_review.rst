@@ -198,7 +198,12 @@ The first closed loop was reviewed in the same way, with the model studies, note
 |      |                                              |          | the search can take. The flow's detailed      | The CI run of commit cbed5f3, with the flow's   |
 |      |                                              |          | router takes the access points of global      | one pin access pass, took 51.5 CPU minutes for  |
 |      |                                              |          | routing's pin access.                         | the benches (flow 6.6) and 15 minutes 26        |
-|      |                                              |          |                                               | seconds, and met every budget.                  |
+|      |                                              |          |                                               | seconds, and met every budget. The CI run of    |
+|      |                                              |          |                                               | commit a54bc3d, with the ring's wire loads, the |
+|      |                                              |          |                                               | 30 drift cases and the phases bench's second    |
+|      |                                              |          |                                               | settling window, took 59.0 CPU minutes for the  |
+|      |                                              |          |                                               | benches and 20 minutes 25 seconds, and met      |
+|      |                                              |          |                                               | every budget.                                   |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R18  | Locked at tt, M = 8, BAND = 0x00 written to  | medium   | A BAND or PCODE write loads its value only    | Logic bench cases handback_band_m8 and          |
 |      | hand the band back applied band 0 at once,   |          | with the override bit set, in every mode.     | handback_pcode_m8: lock stays high,             |
