@@ -66,9 +66,10 @@ def read_toml(path):
         raise CrossingsError(f"{path}: {error}") from None
 
 
-def configuration(path=CONFIGURATION):
-    """Corners and rows of a configuration with the files it includes."""
-    corners, rows, seen = [], [], set()
+def config_files(path):
+    """[(file, data)] of a configuration and the files it includes, each
+    included file ahead of the file that includes it."""
+    found, seen = [], set()
 
     def load(file):
         file = (ROOT / file).resolve() if not Path(file).is_absolute() else Path(file)
@@ -79,10 +80,17 @@ def configuration(path=CONFIGURATION):
         include = data.get("include", [])
         for child in [include] if isinstance(include, str) else include:
             load(child)
-        corners.extend(data.get("corner", []))
-        rows.extend(data.get("spec", []))
+        found.append((file, data))
 
     load(path)
+    return found
+
+
+def configuration(path=CONFIGURATION):
+    """Corners and rows of a configuration with the files it includes."""
+    files = config_files(path)
+    corners = [corner for _, data in files for corner in data.get("corner", [])]
+    rows = [row for _, data in files for row in data.get("spec", [])]
     return {c["name"]: c for c in corners}, rows
 
 
@@ -128,19 +136,25 @@ def row_name(rows, bench, about):
     return names[0]
 
 
+def run_files(folder, name, crossing):
+    """Exit status, commit and signoff log that `make crossings` leaves beside
+    the run name at one crossing."""
+    status_text = read_text(folder / f"{name}.status", f"status of {name} at {crossing}").strip()
+    try:
+        status = int(status_text)
+    except ValueError:
+        raise CrossingsError(f"{folder / f'{name}.status'}: status '{status_text}'") from None
+    commit = read_text(folder / f"{name}.commit", f"commit of {name} at {crossing}").strip()
+    if not commit:
+        raise CrossingsError(f"{folder / f'{name}.commit'}: empty")
+    return status, commit, read_text(folder / f"{name}.log", f"signoff log of {name} at {crossing}")
+
+
 def run_record(folder, bench, crossing):
     """Status, commit, CPU minutes, figures, signoff's rows and first error of
     one bench at one crossing."""
     folder = Path(folder)
-    status_text = read_text(folder / f"{bench}.status", f"status of {bench} at {crossing}").strip()
-    try:
-        status = int(status_text)
-    except ValueError:
-        raise CrossingsError(f"{folder / f'{bench}.status'}: status '{status_text}'") from None
-    commit = read_text(folder / f"{bench}.commit", f"commit of {bench} at {crossing}").strip()
-    if not commit:
-        raise CrossingsError(f"{folder / f'{bench}.commit'}: empty")
-    signoff_log = read_text(folder / f"{bench}.log", f"signoff log of {bench} at {crossing}")
+    status, commit, signoff_log = run_files(folder, bench, crossing)
     run = folder / bench / "spec"
     command_log = run / bench / crossing / "command.log"
     text = read_text(command_log, f"command log of {bench} at {crossing}")
@@ -228,15 +242,7 @@ def mismatch_record(folder, crossing, rows, bench=MISMATCH[0], name=MISMATCH[1])
     """Status, commit, CPU minutes, sampled verdicts, figures over the samples
     and first error of the bench's run over mismatch samples at one crossing."""
     folder = Path(folder)
-    status_text = read_text(folder / f"{name}.status", f"status of {name} at {crossing}").strip()
-    try:
-        status = int(status_text)
-    except ValueError:
-        raise CrossingsError(f"{folder / f'{name}.status'}: status '{status_text}'") from None
-    commit = read_text(folder / f"{name}.commit", f"commit of {name} at {crossing}").strip()
-    if not commit:
-        raise CrossingsError(f"{folder / f'{name}.commit'}: empty")
-    signoff_log = read_text(folder / f"{name}.log", f"signoff log of {name} at {crossing}")
+    status, commit, signoff_log = run_files(folder, name, crossing)
     spec = folder / name / "spec"
     samples = sample_folders(spec, bench, crossing)
 

@@ -44,13 +44,6 @@ def read_text(path, what):
         raise DatasheetError(f"no {what}: {error}") from None
 
 
-def read_toml(path):
-    try:
-        return crossings_table.read_toml(path)
-    except crossings_table.CrossingsError as error:
-        raise DatasheetError(str(error)) from None
-
-
 # ----------------------------------------------------------------------------
 # Configurations
 # ----------------------------------------------------------------------------
@@ -58,17 +51,12 @@ def configuration(path):
     """{"name", "corners", "rows", "benches"} of a configuration with the
     files it includes, rows in signoff's order. A row from a file other than
     a .limits.toml is a project row."""
-    corners, rows, benches, seen = [], {}, {}, set()
-
-    def load(file):
-        file = (ROOT / file).resolve() if not Path(file).is_absolute() else Path(file)
-        if file in seen:
-            raise DatasheetError(f"{file}: included twice")
-        seen.add(file)
-        data = read_toml(file)
-        include = data.get("include", [])
-        for child in [include] if isinstance(include, str) else include:
-            load(child)
+    corners, rows, benches = [], {}, {}
+    try:
+        files = crossings_table.config_files(path)
+    except crossings_table.CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    for file, data in files:
         corners.extend(c["name"] for c in data.get("corner", []))
         for row in data.get("spec", []):
             if row.get("name") in rows:
@@ -77,9 +65,7 @@ def configuration(path):
                 raise DatasheetError(f"{file}: row {row.get('name')} without a bench figure")
             rows[row["name"]] = dict(row, project=not file.name.endswith(".limits.toml"))
         benches.update({bench["name"]: bench for bench in data.get("bench", [])})
-        return data
-
-    data = load(path)
+    data = files[-1][1]
     if "name" not in data:
         raise DatasheetError(f"{path}: no name")
     if not corners:
