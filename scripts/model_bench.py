@@ -7,7 +7,6 @@ import argparse
 import json
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import band_search  # noqa: E402
 import bench_common  # noqa: E402
+import crossings_table  # noqa: E402
 import jitter  # noqa: E402
 import loop_fit  # noqa: E402
 import spice  # noqa: E402
@@ -25,7 +25,6 @@ from bench_common import BENCH, REFERENCE_HZ, BenchError, corner, cpu_minutes, w
 ROOT        = Path(__file__).resolve().parent.parent
 LOGIC_BENCH = ROOT / "model" / "run_logic_bench.py"
 TABLES      = ROOT / "tests" / "cases"
-CORNER_DEFINITIONS = (ROOT / "signoff" / "belq.limits.toml", ROOT / "bench" / "crossings.toml")
 
 MODULI      = (4, 5, 6, 7, 8)
 PFD_ALIGNED = ("20.5n", "25n")
@@ -184,17 +183,16 @@ def null_figures(result, n):
 # Temperature drift
 # ----------------------------------------------------------------------------
 def corner_conditions(name):
-    """Process and junction temperature of a corner of the limits, or of a
-    crossing of the ranges."""
-    for path in CORNER_DEFINITIONS:
-        try:
-            corners = tomllib.loads(path.read_text()).get("corner", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise BenchError(f"{path}: {error}") from None
-        for entry in corners:
-            if entry.get("name") == name:
-                return entry["process"], float(entry["temp"])
-    raise BenchError(f"no corner {name} in {', '.join(path.name for path in CORNER_DEFINITIONS)}")
+    """Process and junction temperature of a sign-off corner or of a crossing
+    of the ranges, from the crossings' configuration, which includes the
+    sign-off's."""
+    try:
+        corners, _ = crossings_table.configuration()
+    except crossings_table.CrossingsError as error:
+        raise BenchError(str(error)) from None
+    if name not in corners:
+        raise BenchError(f"no corner {name} in {crossings_table.CONFIGURATION.name} or the files it includes")
+    return corners[name]["process"], float(corners[name]["temp"])
 
 
 def temperature_ends(process):
