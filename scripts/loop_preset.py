@@ -2,6 +2,7 @@
 # loop_preset.py              Co-simulated logic and the loop's preset start
 # ============================================================================
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -169,6 +170,17 @@ def read_raw_state(path):
 RAIL_MARGIN_V = 0.5
 
 
+def supply_excess(voltages, vdd, margin):
+    """{node: volts beyond the supply by more than margin} of {node: volts},
+    an unreadable (NaN) voltage counted as infinitely far."""
+    excess = {}
+    for node, value in voltages.items():
+        beyond = max(-margin - value, value - vdd - margin)
+        if math.isnan(beyond) or beyond > 0:
+            excess[node] = math.inf if math.isnan(beyond) else beyond
+    return excess
+
+
 def state_ic(raw, path, vi_node, vi, vdd, heading, vi_tolerance=1e-3, margin=RAIL_MARGIN_V, error=BenchError):
     """Initial conditions at path from the last point of a rawfile, with vi
     within vi_tolerance of its source and every circuit node within margin
@@ -183,7 +195,7 @@ def state_ic(raw, path, vi_node, vi, vdd, heading, vi_tolerance=1e-3, margin=RAI
     found = voltages.get(vi_node)
     if found is None or abs(found - vi) > vi_tolerance:
         raise error(f"{heading} has no vi at {vi:.4f} V: vi ends at {found} V, see {Path(raw).parent}")
-    outside = sorted(node for node, value in voltages.items() if not -margin <= value <= vdd + margin)
+    outside = sorted(supply_excess(voltages, vdd, margin))
     if outside:
         shown = ", ".join(f"{node} at {voltages[node]:.3g} V" for node in outside[:4])
         raise error(f"{heading} has {len(outside)} node(s) outside the supply ({shown}), see {Path(raw).parent}")

@@ -29,7 +29,6 @@ that drifts beyond SETTLED_PPM carries on from its last state through
 another settling window and is taken again, up to SETTLE_WINDOWS windows.
 """
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -377,9 +376,8 @@ def start_voltages(log):
 def check_start(log, vdd, margin=STATE_MARGIN_V):
     """The run's operating point from its log, held to within margin of the supply."""
     voltages = start_voltages(log)
-    beyond = {node: max(-margin - value, value - vdd - margin) for node, value in voltages.items()}
-    beyond = {node: math.inf if math.isnan(excess) else excess for node, excess in beyond.items()}
-    outside = sorted((node for node, excess in beyond.items() if excess > 0), key=lambda node: -beyond[node])
+    beyond = loop_preset.supply_excess(voltages, vdd, margin)
+    outside = sorted(beyond, key=lambda node: -beyond[node])
     if outside:
         shown = ", ".join(f"{node} at {voltages[node]:.3g} V" for node in outside[:4])
         raise FalseStart(f"false operating point with {len(outside)} node(s) more than {margin:g} V "
