@@ -570,23 +570,25 @@ module belq_model_top;
     end
   endtask
 
-  // drift fraction to the far end and back, each way in drift_steps steps
-  // over drift_ramp
+  // drift fraction moved to target in drift_steps steps over drift_ramp
+  task automatic drift_ramp_to(input real target);
+    real from;
+    from = drift;
+    for (int k = 1; k <= drift_steps; k++) begin
+      #(drift_ramp / real'(drift_steps));
+      drift = from + (target - from) * real'(k) / real'(drift_steps);
+      drift_revision++;
+    end
+  endtask
+
+  // drift fraction to the far end and back
   task automatic drift_cycle();
     real start;
     start = drift;
     note("drift", 1);
-    for (int k = 1; k <= drift_steps; k++) begin
-      #(drift_ramp / real'(drift_steps));
-      drift = start + (1.0 - start) * real'(k) / real'(drift_steps);
-      drift_revision++;
-    end
+    drift_ramp_to(1.0);
     note("drift", 2);
-    for (int k = 1; k <= drift_steps; k++) begin
-      #(drift_ramp / real'(drift_steps));
-      drift = 1.0 + (start - 1.0) * real'(k) / real'(drift_steps);
-      drift_revision++;
-    end
+    drift_ramp_to(start);
     note("drift", 0);
     drift_done = 1'b1;
   endtask
