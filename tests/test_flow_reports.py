@@ -67,15 +67,22 @@ def test_cpu_time_known_answer():
     assert cpu == pytest.approx(3.0)
 
 
-def test_run_folder_prints_every_figure(tmp_path, capsys):
-    logs = tmp_path / "logs" / flow_reports.PLATFORM_PATH
-    reports = tmp_path / "reports" / flow_reports.PLATFORM_PATH
+def flow_work(folder, metrics=True):
+    """A flow's WORK_HOME with the cases' reports and logs, the final
+    metrics (6_report.json) left out without metrics."""
+    logs = folder / "logs" / flow_reports.PLATFORM_PATH
+    reports = folder / "reports" / flow_reports.PLATFORM_PATH
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
     shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "report.log", logs / "6_report.log")
-    shutil.copy(CASES / "report.json", logs / "6_report.json")
+    if metrics:
+        shutil.copy(CASES / "report.json", logs / "6_report.json")
+
+
+def test_run_folder_prints_every_figure(tmp_path, capsys):
+    flow_work(tmp_path)
     assert flow_reports.main(["--work", str(tmp_path), "--time", str(CASES / "time.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["setup_slack_slow_ns"] == "-0.041"
@@ -211,13 +218,7 @@ def test_garbled_die_figures_fail(old, new, message):
 
 
 def test_run_folder_without_metrics_prints_nothing(tmp_path, capsys):
-    logs = tmp_path / "logs" / flow_reports.PLATFORM_PATH
-    reports = tmp_path / "reports" / flow_reports.PLATFORM_PATH
-    logs.mkdir(parents=True)
-    reports.mkdir(parents=True)
-    shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
-    shutil.copy(CASES / "route.log", logs / "5_2_route.log")
-    shutil.copy(CASES / "report.log", logs / "6_report.log")
+    flow_work(tmp_path, metrics=False)
     assert flow_reports.main(["--work", str(tmp_path), "--time", str(CASES / "time.txt")]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "6_report.json" in captured.err
