@@ -28,7 +28,8 @@ lint synth layout layout-plot extracted model model-studies model-bench logic-be
 # logic
 RTL := rtl/belq_delay_line.sv rtl/belq_window_count.sv rtl/belq_phase_window.sv \
        rtl/belq_watchdog.sv rtl/belq_band_search.sv rtl/belq_sequencer.sv \
-       rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_logic.sv
+       rtl/belq_registers.sv rtl/belq_dither.sv rtl/belq_lms.sv rtl/belq_track.sv \
+       rtl/belq_logic.sv
 
 lint:
 	@echo "== lint (Verilator)"

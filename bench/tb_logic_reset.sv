@@ -11,14 +11,17 @@ module tb_logic_reset;
   localparam real SAMPLE_NS     = 1.0;
   localparam real STOP_NS       = 1000.0;
   localparam real LOCK_LIMIT_NS = 80000.0;
-  localparam int  OUTPUT_BITS   = 26;
+  localparam real WINDOW_NS     = 1000.0;
+  localparam int  OUTPUT_BITS   = 29;
 
   logic       ref_clk;
   logic       fb;
   logic       bb;
+  logic       vi_high;
+  logic       vi_low;
   logic       rst_n;
   logic       reg_we;
-  logic [2:0] reg_addr;
+  logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic [3:0] mod;
@@ -29,6 +32,9 @@ module tb_logic_reset;
   logic       lock;
   logic       loss_of_lock;
   logic       cal_failed;
+  logic       track_up;
+  logic       track_dn;
+  logic       track_preset;
 
   belq_logic u_logic (.*);
 
@@ -37,14 +43,18 @@ module tb_logic_reset;
   // --------------------------------------------------------------------------
   logic [OUTPUT_BITS-1:0] outputs;
 
-  assign outputs = {reg_rdata, mod, band, pcode, preset, bias_en, lock, loss_of_lock, cal_failed};
+  assign outputs = {reg_rdata, mod, band, pcode, track_up, track_dn, track_preset,
+                    preset, bias_en, lock, loss_of_lock, cal_failed};
 
   function automatic string bit_name(input int index);
-    if (index >= 18) return $sformatf("reg_rdata[%0d]", index - 18);
-    if (index >= 14) return $sformatf("mod[%0d]", index - 14);
-    if (index >= 10) return $sformatf("band[%0d]", index - 10);
-    if (index >= 5)  return $sformatf("pcode[%0d]", index - 5);
+    if (index >= 21) return $sformatf("reg_rdata[%0d]", index - 21);
+    if (index >= 17) return $sformatf("mod[%0d]", index - 17);
+    if (index >= 13) return $sformatf("band[%0d]", index - 13);
+    if (index >= 8)  return $sformatf("pcode[%0d]", index - 8);
     case (index)
+      7:       return "track_up";
+      6:       return "track_dn";
+      5:       return "track_preset";
       4:       return "preset";
       3:       return "bias_en";
       2:       return "lock";
@@ -100,25 +110,29 @@ module tb_logic_reset;
   initial begin
     rst_n     = 1'bx;
     bb        = 1'bx;
+    vi_high   = 1'bx;
+    vi_low    = 1'bx;
     reg_we    = 1'bx;
-    reg_addr  = 3'bxxx;
+    reg_addr  = 4'bxxxx;
     reg_wdata = 8'hxx;
     #1.0 rst_n = 1'b0;
     #(RESET_NS - 1.0);
     rst_n     = 1'b1;
     bb        = 1'b0;
+    vi_high   = 1'b0;
+    vi_low    = 1'b0;
     reg_we    = 1'b0;
-    reg_addr  = 3'd0;
+    reg_addr  = 4'd0;
     reg_wdata = 8'h00;
   end
 
   // a pseudo-random sign, and every address read in turn
   always @(negedge ref_clk) if (rst_n === 1'b1) begin
     bb <= 1'($random(seed));
-    if (!reg_we) reg_addr <= reg_addr + 3'd1;
+    if (!reg_we) reg_addr <= reg_addr + 4'd1;
   end
 
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(negedge ref_clk);
     reg_we    = 1'b1;
     reg_addr  = address;
@@ -157,13 +171,27 @@ module tb_logic_reset;
   end
 
   // --------------------------------------------------------------------------
-  // Run: lock, a stopped reference, lock again
+  // Run: lock, vi outside each side, a stopped reference, lock again
   // --------------------------------------------------------------------------
   int  lock_rises;
   int  reference_stops;
+  int  up_pulses;
+  int  down_pulses;
   real t_start;
 
-  always @(posedge lock) lock_rises++;
+  always @(posedge lock)     lock_rises++;
+  always @(posedge track_up) up_pulses++;
+  always @(posedge track_dn) down_pulses++;
+
+  task automatic hold_outside(input bit high);
+    @(negedge ref_clk);
+    if (high) vi_high = 1'b1;
+    else      vi_low  = 1'b1;
+    #(WINDOW_NS);
+    @(negedge ref_clk);
+    vi_high = 1'b0;
+    vi_low  = 1'b0;
+  endtask
 
   task automatic wait_lock();
     t_start = $realtime;
@@ -175,10 +203,15 @@ module tb_logic_reset;
 
     lock_rises      = 0;
     reference_stops = 0;
+    up_pulses       = 0;
+    down_pulses     = 0;
     #(RESET_NS);
 
     wait_lock();
     if (lock === 1'b1) begin
+      #2000.0;
+      hold_outside(1'b1);
+      hold_outside(1'b0);
       #2000.0;
       @(posedge ref_clk);
       #(PERIOD_NS / 4.0) reference_run = 1'b0;
@@ -189,7 +222,7 @@ module tb_logic_reset;
       repeat (4) @(posedge ref_clk);
       wait_lock();
       #2000.0;
-      write_register(3'd5, 8'h02);
+      write_register(4'd5, 8'h22);
       #2000.0;
     end
     sampling = 1'b0;
@@ -199,6 +232,8 @@ module tb_logic_reset;
     $display("logic_reset: samples = %0d", samples);
     $display("logic_reset: lock_rises = %0d", lock_rises);
     $display("logic_reset: reference_stops = %0d", reference_stops);
+    $display("logic_reset: up_pulses = %0d", up_pulses);
+    $display("logic_reset: down_pulses = %0d", down_pulses);
     unknown_bits = 0;
     for (int index = OUTPUT_BITS - 1; index >= 0; index--)
       if (unknown_samples[index] > 0) begin

@@ -35,6 +35,11 @@ set reference [at_mean_arrival ref_clk]
 set_input_delay  {*}$reference -max 6.0 [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay  {*}$reference -min 0.5 [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 
+# The window comparator decides on the rising reference edge and holds its
+# flags until the next, where the logic takes them.
+set_input_delay  {*}$reference -max 6.0 [get_ports {vi_high vi_low}]
+set_input_delay  {*}$reference -min 0.2 [get_ports {vi_high vi_low}]
+
 # bb comes from the bang-bang sampler on the rising reference edge and is
 # taken on the falling one.
 set_input_delay  {*}$reference -max 2.0 [get_ports bb]
@@ -62,10 +67,10 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -from [get_ports fb]      -to [get_clocks ref_clk]
 set_false_path -from [get_ports ref_clk] -to [get_clocks fb]
 
-# The watchdog's stopped flag reaches preset, pcode, lock and loss_of_lock
-# without a reference-domain register, because it acts while the reference
-# is stopped. No reference edge then times it, so it is a level to the
-# analog blocks.
+# The watchdog's stopped flag reaches preset, pcode, lock, loss_of_lock and the
+# tracking pulses without a reference-domain register, because it acts while
+# the reference is stopped. No reference edge then times it, so it is a level
+# to the analog blocks.
 set_false_path -from [get_clocks fb] -to $port_outputs
 
 # rst_n also clears the feedback domain's reset synchronizer, whose release

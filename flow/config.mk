@@ -13,7 +13,8 @@ export SYNTH_HDL_FRONTEND                 =  slang
 export VERILOG_FILES                      =  $(addprefix $(PROJECT_DIR)/rtl/, \
                                              belq_delay_line.sv belq_window_count.sv belq_phase_window.sv \
                                              belq_watchdog.sv belq_band_search.sv belq_sequencer.sv \
-                                             belq_registers.sv belq_dither.sv belq_lms.sv belq_logic.sv)
+                                             belq_registers.sv belq_dither.sv belq_lms.sv belq_track.sv \
+                                             belq_logic.sv)
 export SDC_FILE                           =  $(FLOW_DIR)/belq_logic.sdc
 
 # The post-CTS hook reads the constraints again, and the flow has unset

@@ -75,7 +75,7 @@ module belq_model_top;
   // Nets
   // --------------------------------------------------------------------------
   logic       ref_clk, fb, bb, rst_n, reg_we;
-  logic [2:0] reg_addr;
+  logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic [3:0] mod, band, counter_mod, study_mod;
   logic [4:0] pcode;
@@ -118,6 +118,8 @@ module belq_model_top;
     .ref_clk      (ref_clk),
     .fb           (fb),
     .bb           (bb),
+    .vi_high      (1'b0),  // vi window not modelled
+    .vi_low       (1'b0),  // vi window not modelled
     .rst_n        (rst_n),
     .reg_we       (reg_we),
     .reg_addr     (reg_addr),
@@ -130,7 +132,12 @@ module belq_model_top;
     .bias_en      (bias_en),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
-    .cal_failed   (cal_failed)
+    .cal_failed   (cal_failed),
+    /* verilator lint_off PINCONNECTEMPTY */
+    .track_up     (),      // tracking pump not modelled
+    .track_dn     (),      // tracking pump not modelled
+    .track_preset ()       // tracking pump not modelled
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
   belq_model_bias u_bias (
@@ -282,7 +289,7 @@ module belq_model_top;
   logic port_busy;
   initial port_busy = 1'b0;
 
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     while (port_busy) @(negedge ref_clk);
     port_busy = 1'b1;
     @(negedge ref_clk);
@@ -291,7 +298,7 @@ module belq_model_top;
     reg_wdata = data;
     @(negedge ref_clk);
     reg_we    = 1'b0;
-    if (coldstart) reg_addr = 3'd6;
+    if (coldstart) reg_addr = 4'd6;
     port_busy = 1'b0;
   endtask
 
@@ -445,7 +452,7 @@ module belq_model_top;
   always begin
     @(posedge ref_clk);
     #(period / 4.0);
-    if (coldstart && released && !reg_we && reg_addr == 3'd6 && int'(reg_rdata[3:0]) != step_seen) begin
+    if (coldstart && released && !reg_we && reg_addr == 4'd6 && int'(reg_rdata[3:0]) != step_seen) begin
       step_seen = int'(reg_rdata[3:0]);
       note("step", step_seen);
       if (step_seen == 2 && search_cycle < 0) search_cycle = int'(released_cycle);
@@ -507,7 +514,7 @@ module belq_model_top;
   task automatic report_coldstart();
     logic [7:0] status;
     @(negedge ref_clk);
-    reg_addr = 3'd5;
+    reg_addr = 4'd5;
     #(period / 4.0);
     status = reg_rdata;
     figure("lock_time_us", after_us(t_lock, t_release));
@@ -548,7 +555,7 @@ module belq_model_top;
     end
     for (int k = 0; k < 8; k++) if (at[k] >= 0) begin
       wait (released_cycle >= longint'(at[k]) - 1);
-      write_register(3'(address[k]), 8'(data[k]));
+      write_register(4'(address[k]), 8'(data[k]));
       note($sformatf("write%0d", address[k]), data[k]);
     end
   endtask
@@ -628,7 +635,7 @@ module belq_model_top;
     // every flop, with or without a reference.
     rst_n      = 1'b1;
     reg_we     = 1'b0;
-    reg_addr   = 3'd6;
+    reg_addr   = 4'd6;
     reg_wdata  = '0;
     hold       = 1'b1;
     configured = 1'b1;
@@ -659,7 +666,7 @@ module belq_model_top;
       begin
         if (modulus_cycle >= 0) begin
           wait (released_cycle >= longint'(modulus_cycle) - 1);
-          write_register(3'd1, 8'(m));
+          write_register(4'd1, 8'(m));
           note("write1", m);
         end
       end
@@ -691,7 +698,7 @@ module belq_model_top;
         if (lock_write_after >= 0.0) begin
           wait (t_lock >= 0.0);
           #(t_lock + lock_write_after - $realtime);
-          write_register(3'(lock_write_address), 8'(lock_write_data));
+          write_register(4'(lock_write_address), 8'(lock_write_data));
           note($sformatf("write%0d", lock_write_address), lock_write_data);
         end
       end
@@ -827,11 +834,11 @@ module belq_model_top;
       repeat (2) @(posedge ref_clk);
       // BAND and PCODE load only with their override bit. In manual mode the
       // LMS runs whatever that bit, so a study still trims from its preset.
-      write_register(3'd0, control_word(1'b0));
-      write_register(3'd1, 8'(m));
-      write_register(3'd2, 8'h80 | 8'(band_preset));
-      write_register(3'd3, 8'h80 | 8'(pcode_preset));
-      if (weight >= 0) write_register(3'd4, 8'(weight));
+      write_register(4'd0, control_word(1'b0));
+      write_register(4'd1, 8'(m));
+      write_register(4'd2, 8'h80 | 8'(band_preset));
+      write_register(4'd3, 8'h80 | 8'(pcode_preset));
+      if (weight >= 0) write_register(4'd4, 8'(weight));
 
       // The loop closes on a reference edge once the bias has settled. The
       // ring, prescaler and counter start low, so that no edge is counted at
@@ -856,7 +863,7 @@ module belq_model_top;
       // calibration on later, and the run
       if (dither != 0 || lms != 0) begin
         wait (cycle >= longint'(close_edge) + longint'(dither_start));
-        write_register(3'd0, control_word(1'b1));
+        write_register(4'd0, control_word(1'b1));
       end
       if (frequency_scheme && dither != 0) begin
         wait (cycle % 32 == 31 && cycle >= longint'(close_edge) + longint'(dither_start));
@@ -864,7 +871,7 @@ module belq_model_top;
       end
       if (dither_stop > dither_start) begin
         wait (cycle >= longint'(close_edge) + longint'(dither_stop));
-        write_register(3'd0, control_word(1'b0));
+        write_register(4'd0, control_word(1'b0));
         study_running = 1'b0;
       end
       wait (cycle >= longint'(close_edge) + longint'(cycles));

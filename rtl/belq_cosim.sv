@@ -9,8 +9,8 @@ module belq_cosim #(
   parameter int BAND_RESET    = 8,
   parameter int WEIGHT_RESET  = 21
 ) (
-  input  logic [15:0] din,
-  output logic [17:0] dout
+  input  logic [18:0] din,
+  output logic [20:0] dout
 );
 
   // the read-back stays inside, the loop deck has no pins for it
@@ -24,12 +24,14 @@ module belq_cosim #(
     .BAND_RESET    (4'(BAND_RESET)),
     .WEIGHT_RESET  (6'(WEIGHT_RESET))
   ) u_logic (
-    .ref_clk      (din[15]),
-    .fb           (din[14]),
-    .bb           (din[13]),
-    .rst_n        (din[12]),
-    .reg_we       (din[11]),
-    .reg_addr     (din[10:8]),
+    .ref_clk      (din[16]),
+    .fb           (din[15]),
+    .bb           (din[14]),
+    .vi_high      (din[18]),
+    .vi_low       (din[17]),
+    .rst_n        (din[13]),
+    .reg_we       (din[12]),
+    .reg_addr     (din[11:8]),
     .reg_wdata    (din[7:0]),
     .reg_rdata    (register_data),
     .mod          (dout[15:12]),
@@ -39,7 +41,10 @@ module belq_cosim #(
     .bias_en      (dout[1]),
     .cal_failed   (dout[0]),
     .loss_of_lock (dout[16]),
-    .lock         (dout[17])
+    .lock         (dout[17]),
+    .track_up     (dout[20]),
+    .track_dn     (dout[19]),
+    .track_preset (dout[18])
   );
 
 endmodule

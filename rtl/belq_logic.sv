@@ -15,9 +15,11 @@ module belq_logic #(
   input  logic       fb,
   /* verilator lint_on SYNCASYNCNET */
   input  logic       bb,
+  input  logic       vi_high,
+  input  logic       vi_low,
   input  logic       rst_n,
   input  logic       reg_we,
-  input  logic [2:0] reg_addr,
+  input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic [3:0] mod,
@@ -27,7 +29,10 @@ module belq_logic #(
   output logic       bias_en,
   output logic       lock,
   output logic       loss_of_lock,
-  output logic       cal_failed
+  output logic       cal_failed,
+  output logic       track_up,
+  output logic       track_dn,
+  output logic       track_preset
 );
 
   logic       reset_n;
@@ -90,6 +95,12 @@ module belq_logic #(
   logic       lms_update;
   logic [4:0] code;
 
+  // tracking
+  logic        track_enable;
+  logic        clear_limit;
+  logic [11:0] track_count;
+  logic        track_limit;
+
   // --------------------------------------------------------------------------
   // Resets, asserted at once and released on the second clock edge
   // --------------------------------------------------------------------------
@@ -132,6 +143,8 @@ module belq_logic #(
     .weight         (weight),
     .clear_loss     (clear_loss),
     .clear_failure  (clear_failure),
+    .track_enable   (track_enable),
+    .clear_limit    (clear_limit),
     .band_load      (band_load),
     .band_next      (band_next),
     .pcode          (code),
@@ -139,7 +152,9 @@ module belq_logic #(
     .loss_of_lock   (loss_of_lock),
     .cal_failed     (cal_failed),
     .search_done    (search_done),
-    .step           (step)
+    .step           (step),
+    .track_count    (track_count),
+    .track_limit    (track_limit)
   );
 
   belq_sequencer #(
@@ -270,6 +285,31 @@ module belq_logic #(
     .pcode             (code),
     .update            (lms_update),
     .cal_failed        (cal_failed)
+  );
+
+  // --------------------------------------------------------------------------
+  // Tracking of the drift in lock
+  // --------------------------------------------------------------------------
+  // The tracking reads the stopped flag's first synchronized sample, which
+  // keeps a pulse decided before the stop out of the count. The flag has
+  // been steady for the whole stop when it is taken, and it is released only
+  // after lock has fallen.
+  belq_track u_track (
+    .clk            (ref_clk),
+    .reset_n        (reset_n),
+    .enable         (track_enable),
+    .lock           (sequence_lock),
+    .stopped        (stopped),
+    .reference_lost (stopped_sync[0]),
+    .step           (step),
+    .clear_limit    (clear_limit),
+    .vi_high        (vi_high),
+    .vi_low         (vi_low),
+    .track_up       (track_up),
+    .track_dn       (track_dn),
+    .track_preset   (track_preset),
+    .count          (track_count),
+    .limit          (track_limit)
   );
 
   // --------------------------------------------------------------------------

@@ -45,7 +45,9 @@ module belq_window_count (
   // The window count is formed in the half period after the sample and held
   // in a register, so that the band search's scoring has the whole reference
   // period to itself. It equals the binary sample less the count at the last
-  // mark, both as held at the rising edge, modulo 256.
+  // mark, both as held at the rising edge, modulo 256. Both differences are
+  // formed ahead of the mark, which comes late from the sequencer, so that the
+  // mark selects only between them.
   assign start_next = mark ? binary : start;
 
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -56,7 +58,7 @@ module belq_window_count (
     end else begin
       binary <= binary_next;
       start  <= start_next;
-      count  <= binary_next - start_next;
+      count  <= mark ? binary_next - binary : binary_next - start;
     end
 
 endmodule

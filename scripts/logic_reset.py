@@ -5,9 +5,10 @@
 """Icarus reset test of belq_logic: prints reset_unknowns = N.
 
 bench/tb_logic_reset.sv holds every input but rst_n unknown through reset,
-then runs the logic to lock, stops the reference, locks again, and counts the
-output bits that were unknown at any sample after the release. The run must
-cover both locks and the stopped reference, or it reads as a failure.
+then runs the logic to lock, holds vi above and then below its window, stops
+the reference, locks again, and counts the output bits that were unknown at
+any sample after the release. The run must cover both locks, tracking pulses
+both ways and the stopped reference, or it reads as a failure.
 """
 import argparse
 import os
@@ -22,9 +23,10 @@ TOP = "tb_logic_reset"
 PREFIX = "logic_reset: "
 TIMEOUT_S = 600
 
-COUNT_LINE = re.compile(r"^(output_bits|samples|lock_rises|reference_stops|unknown_bits) = (\d+)$")
+COUNT_LINE = re.compile(r"^(output_bits|samples|lock_rises|reference_stops|up_pulses|down_pulses|unknown_bits)"
+                        r" = (\d+)$")
 UNKNOWN_LINE = re.compile(r"^unknown (\w+(?:\[\d+\])?) samples (\d+) first_ns (\d+(?:\.\d+)?)$")
-KEYS = ("output_bits", "samples", "lock_rises", "reference_stops", "unknown_bits")
+KEYS = ("output_bits", "samples", "lock_rises", "reference_stops", "up_pulses", "down_pulses", "unknown_bits")
 
 
 class ResetTestError(RuntimeError):
@@ -75,6 +77,9 @@ def parse(text):
     if counts["lock_rises"] < 2 or counts["reference_stops"] != 1:
         raise ResetTestError(f"the run locked {counts['lock_rises']} times with {counts['reference_stops']} "
                              "reference stops; it must lock, lose the reference and lock again")
+    if counts["up_pulses"] == 0 or counts["down_pulses"] == 0:
+        raise ResetTestError(f"the run gave {counts['up_pulses']} up and {counts['down_pulses']} down tracking "
+                             "pulses; it must track both ways")
     if len(unknown) != counts["unknown_bits"]:
         raise ResetTestError(f"{len(unknown)} unknown bits listed against a count of {counts['unknown_bits']}")
     if len({name for name, _ in unknown}) != len(unknown):
@@ -89,6 +94,7 @@ def parse(text):
 
 def run(folder):
     """Compile and run the testbench in folder; returns the simulator's output."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", TOP, str(BENCH)] + [str(path) for path in rtl_files()]

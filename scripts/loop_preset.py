@@ -30,8 +30,11 @@ START_HOLD = 200e-12
 
 # every module of the logic, the d_cosim wrapper last
 RTL = sorted(p.name for p in (ROOT / "rtl").glob("*.sv") if p.name != "belq_cosim.sv") + ["belq_cosim.sv"]
-LOGIC_INPUTS = "ref fb bb rst_n 0 0 0 0 0 0 0 0 0 0 0 0"
-LOGIC_OUTPUTS = ("l_lock l_loss l_mod3 l_mod2 l_mod1 l_mod0 l_band3 l_band2 l_band1 l_band0 "
+# vi_high and vi_low stay low until the vi window is wired into the loop deck.
+WINDOW_INPUTS = "0 0"
+LOGIC_INPUTS = f"{WINDOW_INPUTS} ref fb bb rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0"
+LOGIC_OUTPUTS = ("l_track_up l_track_dn l_track_preset "
+                 "l_lock l_loss l_mod3 l_mod2 l_mod1 l_mod0 l_band3 l_band2 l_band1 l_band0 "
                  "l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0 l_preset l_bias_en cal_failed")
 CONTROL_LOOP = 1
 CONTROL_CALIBRATE = 13
@@ -70,11 +73,11 @@ def logic_include(folder, library, vdd, write=None, start=None):
     sources = ""
     if write is not None:
         address, data, until = write
-        if not (0 <= address <= 7 and 0 <= data <= 255 and until > 0):
+        if not (0 <= address <= 15 and 0 <= data <= 255 and until > 0):
             raise BenchError(f"register write {write} out of range")
-        bits = [("reg_we", None)] + [(f"reg_a{i}", address >> i & 1) for i in (2, 1, 0)]
+        bits = [("reg_we", None)] + [(f"reg_a{i}", address >> i & 1) for i in (3, 2, 1, 0)]
         bits += [(f"reg_d{i}", data >> i & 1) for i in range(7, -1, -1)]
-        inputs = "ref fb bb rst_n " + " ".join(name for name, _ in bits)
+        inputs = f"{WINDOW_INPUTS} ref fb bb rst_n " + " ".join(name for name, _ in bits)
         lines = [f"vreg_we  reg_we  0  pwl(0 {vdd:.4f} {until:.6e} {vdd:.4f} {until + 100e-12:.6e} 0)"]
         lines += [f"v{name}  {name}  0  {bit * vdd:.4f}" for name, bit in bits[1:]]
         sources = "\n".join(lines) + "\n"
@@ -93,12 +96,17 @@ def logic_include(folder, library, vdd, write=None, start=None):
 .model to_analog  dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=10p t_fall=10p)
 .model logic      d_cosim(simulation="{library}" delay=10p)
 vrst  rst_n  0  pwl(0 0 1n 0 1.1n {vdd:.4f})
+* vi_high and vi_low tied low until the vi window is wired in
 {sources}abridge_in  [{inputs}] [{digital_in}] to_digital
 alogic      [{digital_in}] [{digital_out}] logic
 abridge_out [{digital_out}] [{outputs}] to_analog
 {holds}rfail  cal_failed  0  1meg
 rlock  l_lock      0  1meg
 rloss  l_loss      0  1meg
+* tracking outputs on their own nets until the pump is wired in
+rtrack_up      l_track_up      0  1meg
+rtrack_dn      l_track_dn      0  1meg
+rtrack_preset  l_track_preset  0  1meg
 """
     path = folder / "logic.spice"
     path.write_text(text)
@@ -128,6 +136,9 @@ def preset_bits(band, pcode=LOOP_PCODE):
     bits.update({f"l_pcode{i}": pcode >> i & 1 for i in range(5)})
     bits.update({f"l_mod{i}": LOOP_M >> i & 1 for i in range(4)})
     bits.update(l_preset=0, l_bias_en=1)
+
+    # With the sequence off the logic holds vt at its preset.
+    bits.update(l_track_up=0, l_track_dn=0, l_track_preset=1)
     return bits
 
 

@@ -2,6 +2,7 @@
 # test_belq_bench.py          Lock voltage, rawfile state and presets
 # ============================================================================
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -267,6 +268,7 @@ def test_preset_levels_codes(tmp_path):
     assert [sources[f"l_pcode{i}"] for i in (4, 3, 2, 1, 0)] == [1.2, 0, 0, 0, 0]
     assert [sources[f"l_mod{i}"] for i in (3, 2, 1, 0)] == [1.2, 0, 0, 0]
     assert sources["l_preset"] == 0
+    assert [sources[name] for name in ("l_track_up", "l_track_dn", "l_track_preset")] == [0, 0, 1.2]
     assert sources["l_bias_en"] == 1.2
 
 
@@ -680,12 +682,26 @@ def test_register_write_sources(tmp_path):
         fields = line.split()
         if fields and fields[0].startswith("vreg_") and "pwl" not in line:
             levels[fields[1]] = float(fields[3])
-    assert [levels[f"reg_a{i}"] for i in (2, 1, 0)] == [0, VDD, VDD]
+    assert [levels[f"reg_a{i}"] for i in (3, 2, 1, 0)] == [0, 0, VDD, VDD]
     assert [levels[f"reg_d{i}"] for i in range(7, -1, -1)] == [0, 0, 0, VDD, 0, VDD, 0, 0]
     assert "pwl(0 1.8000 5.500000e-08 1.8000 5.510000e-08 0)" in text
     inputs = next(line for line in text.splitlines() if line.startswith("abridge_in")).split("]")[0]
-    assert inputs.split("[")[1].split() == ["ref", "fb", "bb", "rst_n", "reg_we", "reg_a2", "reg_a1",
-                                            "reg_a0"] + [f"reg_d{i}" for i in range(7, -1, -1)]
+    assert inputs.split("[")[1].split() == ["0", "0", "ref", "fb", "bb", "rst_n", "reg_we", "reg_a3", "reg_a2",
+                                            "reg_a1", "reg_a0"] + [f"reg_d{i}" for i in range(7, -1, -1)]
+
+
+@pytest.mark.parametrize("write", [None, (7, 1, 1e-9)])
+def test_logic_vectors_match_wrapper(tmp_path, write):
+    wrapper = (loop_preset.ROOT / "rtl" / "belq_cosim.sv").read_text()
+    widths = {name: int(high) + 1 for high, name in re.findall(r"logic \[(\d+):0\]\s+(din|dout)\b", wrapper)}
+    text = loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=write).read_text()
+    vectors = {line.split()[0]: re.findall(r"\[([^]]*)\]", line) for line in text.splitlines()
+               if line.startswith("abridge_")}
+    inputs, outputs = vectors["abridge_in"][0].split(), vectors["abridge_out"][1].split()
+    assert len(inputs) == widths["din"] == 19
+    assert inputs[:2] == ["0", "0"]
+    assert len(outputs) == widths["dout"] == 21
+    assert outputs[:3] == ["l_track_up", "l_track_dn", "l_track_preset"]
 
 
 def test_no_register_write(tmp_path):
@@ -694,7 +710,7 @@ def test_no_register_write(tmp_path):
     assert f"[{loop_preset.LOGIC_INPUTS}]" in text
 
 
-@pytest.mark.parametrize("write", [(8, 20, 1e-9), (3, 256, 1e-9), (3, 20, 0.0)])
+@pytest.mark.parametrize("write", [(16, 20, 1e-9), (-1, 20, 1e-9), (3, 256, 1e-9), (3, 20, 0.0)])
 def test_register_write_out_of_range_fails(tmp_path, write):
     with pytest.raises(BenchError):
         loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, write=write)

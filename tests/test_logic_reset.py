@@ -18,7 +18,8 @@ def test_clean_report(cases):
 
 
 @pytest.mark.parametrize("name", ["logic_reset_no_end.txt", "logic_reset_short_list.txt",
-                                  "logic_reset_garbled.txt", "logic_reset_no_relock.txt"])
+                                  "logic_reset_garbled.txt", "logic_reset_no_relock.txt",
+                                  "logic_reset_no_up_pulse.txt", "logic_reset_no_down_pulse.txt"])
 def test_bad_report_fails(cases, name):
     with pytest.raises(logic_reset.ResetTestError):
         logic_reset.parse((cases / name).read_text())

@@ -46,6 +46,11 @@ def test_outputs_follow_writes(figures, time, modulus, band, pcode, preset, bias
     assert figures[f"lock_{time}"] == pytest.approx(0.0)
     assert figures[f"loss_{time}"] == pytest.approx(0.0)
 
+    # the sequence is off throughout, so vt stays preset and never pulses
+    assert figures[f"up_{time}"] == pytest.approx(0.0)
+    assert figures[f"down_{time}"] == pytest.approx(0.0)
+    assert figures[f"vtpre_{time}"] == pytest.approx(1.8)
+
 
 @pytest.mark.parametrize("name", ["mod_delay", "band_delay", "preset_delay"])
 def test_bridge_delay(figures, name):

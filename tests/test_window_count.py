@@ -38,6 +38,7 @@ def test_registered_count_equals_combinational(cases, tmp_path):
 def test_count_one_cycle_late_is_caught(cases, tmp_path):
     late = tmp_path / "belq_window_count.sv"
     text = (cases.parent.parent / ROOT_RTL).read_text()
-    assert "count  <= binary_next - start_next;" in text
-    late.write_text(text.replace("count  <= binary_next - start_next;", "count  <= binary - start;"))
+    line = "count  <= mark ? binary_next - binary : binary_next - start;"
+    assert line in text
+    late.write_text(text.replace(line, "count  <= binary - start;"))
     assert compare(cases, tmp_path, late)["differences"] > 1000

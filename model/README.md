@@ -174,14 +174,19 @@ One row is written a reference cycle, mid-cycle, from the loop closing on, or fr
 
 | din bit | Signal | dout bit | Signal |
 |---|---|---|---|
-| 15 | ref_clk | 17 | lock |
-| 14 | fb | 16 | loss_of_lock |
-| 13 | bb | 15:12 | mod[3:0] |
-| 12 | rst_n | 11:8 | band[3:0] |
-| 11 | reg_we | 7:3 | pcode[4:0] |
-| 10:8 | reg_addr[2:0] | 2 | preset |
-| 7:0 | reg_wdata[7:0] | 1 | bias_en |
+| 18 | vi_high | 20 | track_up |
+| 17 | vi_low | 19 | track_dn |
+| 16 | ref_clk | 18 | track_preset |
+| 15 | fb | 17 | lock |
+| 14 | bb | 16 | loss_of_lock |
+| 13 | rst_n | 15:12 | mod[3:0] |
+| 12 | reg_we | 11:8 | band[3:0] |
+| 11:8 | reg_addr[3:0] | 7:3 | pcode[4:0] |
+| 7:0 | reg_wdata[7:0] | 2 | preset |
+| | | 1 | bias_en |
 | | | 0 | cal_failed |
+
+Until the vi window and the tracking pump are in the loop deck, scripts/loop_preset.py ties vi_high and vi_low low through the input bridge and leaves the three tracking outputs on their own nets.
 
 The library is built in a scratch folder by vlnggen. vlnggen names it after the first `.v` file on its command line, so with `.sv` sources it writes `.so`, which the make fragment renames. A `--top-module` option is taken by ngspice itself and fails, and none is needed because `belq_cosim` is the only module that nothing instantiates.
 
