@@ -43,15 +43,15 @@ xmp_clock2           clock            clock_b          vdd              vdd  sky
 * ----------------------------------------------------------------------------
 * preamplifier
 xmn_pre_tail_high    pre_tail_high    bias_gate        vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_pre_plus_high    amp_n_high       vi               pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.160 as=1.160 pd=8.58 ps=8.58
-xmn_pre_minus_high   amp_p_high       tap_high         pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.160 as=1.160 pd=8.58 ps=8.58
-xr_load_p_high       vdd              amp_p_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=31.70
-xr_load_n_high       vdd              amp_n_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=31.70
+xmn_pre_plus_high    amp_n_high       vi               pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
+xmn_pre_minus_high   amp_p_high       tap_high         pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
+xr_load_p_high       vdd              amp_p_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
+xr_load_n_high       vdd              amp_n_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 
 * strongarm latch
 xmn_tail_high        tail_high        clock            vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_in_p_high        node_p_high      amp_p_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.5  ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_in_n_high        node_n_high      amp_n_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.5  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xmn_in_p_high        node_p_high      amp_p_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
+xmn_in_n_high        node_n_high      amp_n_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
 xmn_latch_p_high     latch_p_high     latch_n_high     node_p_high      vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_latch_n_high     latch_n_high     latch_p_high     node_n_high      vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmp_latch_p_high     latch_p_high     latch_n_high     vdd              vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -88,15 +88,15 @@ xmp_out_high         vi_high          hold_high_b      vdd              vdd  sky
 * ----------------------------------------------------------------------------
 * preamplifier
 xmn_pre_tail_low     pre_tail_low     bias_gate        vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_pre_plus_low     amp_n_low        tap_low          pre_tail_low     vss  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.160 as=1.160 pd=8.58 ps=8.58
-xmn_pre_minus_low    amp_p_low        vi               pre_tail_low     vss  sky130_fd_pr__nfet_01v8  w=4.0  l=1.0  ad=1.160 as=1.160 pd=8.58 ps=8.58
-xr_load_p_low        vdd              amp_p_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=31.70
-xr_load_n_low        vdd              amp_n_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=31.70
+xmn_pre_plus_low     amp_n_low        tap_low          pre_tail_low     vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
+xmn_pre_minus_low    amp_p_low        vi               pre_tail_low     vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
+xr_load_p_low        vdd              amp_p_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
+xr_load_n_low        vdd              amp_n_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 
 * strongarm latch
 xmn_tail_low         tail_low         clock            vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_in_p_low         node_p_low       amp_p_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.5  ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmn_in_n_low         node_n_low       amp_n_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.5  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xmn_in_p_low         node_p_low       amp_p_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
+xmn_in_n_low         node_n_low       amp_n_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
 xmn_latch_p_low      latch_p_low      latch_n_low      node_p_low       vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_latch_n_low      latch_n_low      latch_p_low      node_n_low       vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmp_latch_p_low      latch_p_low      latch_n_low      vdd              vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
