@@ -26,7 +26,7 @@ xc_tap_low           tap_low          vss              sky130_fd_pr__cap_mim_m3_
 * ----------------------------------------------------------------------------
 * preamplifier bias
 * ----------------------------------------------------------------------------
-* About 4 uA from vdd less one gate voltage.
+* About 3.5 uA, vdd less one gate voltage across xr_bias.
 xr_bias              vdd              bias_gate        vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=88.0
 xmn_bias             bias_gate        bias_gate        vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.290 as=0.290 pd=2.58 ps=2.58
 
@@ -42,13 +42,17 @@ xmp_clock2           clock            clock_b          vdd              vdd  sky
 * high comparator, vi against tap_high
 * ----------------------------------------------------------------------------
 * preamplifier
+* The vi gate keeps a steady bias through every clock phase, so the latch's
+* switching charge stays off C_I. The pair is 16 um2 a device for offset,
+* and each 240 kOhm load drops about 0.4 V, a gain near 10, so the latch's
+* own offset counts little.
 xmn_pre_tail_high    pre_tail_high    bias_gate        vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_pre_plus_high    amp_n_high       vi               pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
 xmn_pre_minus_high   amp_p_high       tap_high         pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
 xr_load_p_high       vdd              amp_p_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 xr_load_n_high       vdd              amp_n_high      vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 
-* strongarm latch
+* StrongARM latch
 xmn_tail_high        tail_high        clock            vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_in_p_high        node_p_high      amp_p_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
 xmn_in_n_high        node_n_high      amp_n_high       tail_high        vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
@@ -93,7 +97,7 @@ xmn_pre_minus_low    amp_p_low        vi               pre_tail_low     vss  sky
 xr_load_p_low        vdd              amp_p_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 xr_load_n_low        vdd              amp_n_low       vss  sky130_fd_pr__res_xhigh_po  w=0.69 l=76.08
 
-* strongarm latch
+* StrongARM latch
 xmn_tail_low         tail_low         clock            vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_in_p_low         node_p_low       amp_p_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
 xmn_in_n_low         node_n_low       amp_n_low        tail_low         vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.5  ad=0.580 as=0.580 pd=4.58 ps=4.58
@@ -107,8 +111,6 @@ xmp_pre_np_low       node_p_low       clock            vdd              vdd  sky
 xmp_pre_nn_low       node_n_low       clock            vdd              vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * latch buffers
-* Keep the hold latch's switching off the latch nodes, where its Miller
-* charge favoured the previous decision by several millivolts.
 xmn_set_low          set_low          latch_p_low      vss              vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_set_low          set_low          latch_p_low      vdd              vdd  sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xmn_clear_low        clear_low        latch_n_low      vss              vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
