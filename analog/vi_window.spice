@@ -44,7 +44,7 @@ xmp_clock2           clock            clock_b          vdd              vdd  sky
 * preamplifier
 * The vi gate keeps a steady bias through every clock phase, so the latch's
 * switching charge stays off C_I. The pair is 16 um2 a device for offset,
-* and each 240 kOhm load drops about 0.4 V, a gain near 10, so the latch's
+* and each 240 kOhm load drops about 0.4 V, a gain of about 8, so the latch's
 * own offset counts little.
 xmn_pre_tail_high    pre_tail_high    bias_gate        vss              vss  sky130_fd_pr__nfet_01v8  w=1.0  l=2.0  ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmn_pre_plus_high    amp_n_high       vi               pre_tail_high    vss  sky130_fd_pr__nfet_01v8  w=8.0  l=2.0  ad=2.320 as=2.320 pd=16.58 ps=16.58
