@@ -77,8 +77,10 @@ end
 set kick = "$&kick_mv"
 let inside_high = v(vi_high)[length(v(vi_high)) - 1]
 let inside_low = v(vi_low)[length(v(vi_low)) - 1]
+set inside = 1
 if (inside_high gt $threshold) or (inside_low gt $threshold)
   echo "error: window reads vi outside at vi = vmid"
+  set inside = 0
 end
 
 * ----------------------------------------------------------------------------
@@ -150,8 +152,11 @@ end
 * ----------------------------------------------------------------------------
 * figures
 * ----------------------------------------------------------------------------
-let power_mw = $power
-let kick_mv = $kick
-print power_mw kick_mv
+* A window that reads vmid as outside prints neither figure.
+if $inside eq 1
+  let power_mw = $power
+  let kick_mv = $kick
+  print power_mw kick_mv
+end
 .endc
 .end

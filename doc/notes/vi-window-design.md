@@ -25,7 +25,7 @@ The ports are listed in the subcircuit's order.
 
 ## 3. Bench
 
-bench/tb_vi_window.spice takes vmid from the bias block (cell bias, enabled through a kit buf_2). The clock comes from a 50 ohm source with 300 ps edges through a kit buf_2. vi sits on 7.9 pF and is fed through 1 MOhm from a source that follows vmid plus an offset, so every kick of the comparator stays on the capacitor for the run. Each output drives a kit buf_2 input and 5 fF. Each threshold is found by bisection of the offset to 0.3 mV over 160 mV about its intended value. Every trial is a transient of two decisions from the operating point, and the second decision is read. `alter` keeps the circuit loaded, and with it the sample's mismatch. A search that ends at either end of its range prints no figure. The kick is the largest excursion of vi from its value just before an edge over one cycle, taken with vi at vmid and at every trial. The power is the mean over two cycles, vi at vmid, from the block's vdd and from vmid.
+bench/tb_vi_window.spice takes vmid from the bias block (cell bias, enabled through a kit buf_2). The clock comes from a 50 ohm source with 300 ps edges through a kit buf_2. vi sits on 7.9 pF and is fed through 1 MOhm from a source that follows vmid plus an offset, so every kick of the comparator stays on the capacitor for the run. Each output drives a kit buf_2 input and 5 fF. Each threshold is found by bisection of the offset to 0.3 mV over 160 mV about its intended value. Every trial is a transient of two decisions from the operating point, and the second decision is read. `alter` keeps the circuit loaded, and with it the sample's mismatch. A search that ends at either end of its range prints no figure, and a window that reads vi = vmid as outside prints neither the power nor the kick. The kick is the largest excursion of vi from its value just before an edge over one cycle, taken with vi at vmid and at every trial. The power is the mean over two cycles, vi at vmid, from the block's vdd and from vmid.
 
 The bench prints low_error_mv and high_error_mv (each threshold less vmid -/+ 0.15 V, signed), power_mw and kick_mv.
 
