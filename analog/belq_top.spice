@@ -37,7 +37,8 @@ xcpi   vdd vss up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp   vdd vss up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
 
 * oscillator
-xring  vdd vss vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+* vt sits on vmid until the tracking pump lands and drives it
+xring  vdd vss vi vp vmid band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 
 * balanced output buffers, one on each node pair p<k>, p<k+4>, so that every
 * ring node carries one buffer input

@@ -1,7 +1,7 @@
 * ============================================================================
 * ring_core.spice             Four-stage pseudo-differential ring oscillator
 * ============================================================================
-.subckt ring_core vdd vss vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
+.subckt ring_core vdd vss vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
 
 * Every ring, latch, starving and switch device and every band capacitor is
 * twice the size of the first ring, which halves the mismatch variance of the
@@ -49,18 +49,24 @@ xln3b   p7    p3    vsn   vss  sky130_fd_pr__nfet_01v8    w=4.5   l=0.15  ad=1.3
 xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * starving devices on the shared source rail
-* The fixed path keeps the ring running with vi and vp at vss. Its resistor's
-* current moves less over the corners than a transistor's, which keeps the slow
-* corner's top band fast, and the gate-to-vdd device carries the rest, so the
-* vi share of the current and the tuning spans stay alike at ss and ff.
+* The resistor keeps the ring running with vi, vp and vt at vss. Its current
+* moves less over the corners than a transistor's, which keeps the slow
+* corner's top band fast. It and the vt device replace the first ring's
+* resistor of 11.46 um and gate-to-vdd device of 4.8 um, which carried what
+* the vt device now carries at vt = vmid.
 * The vi device is nfet_01v8_lvt because a regular nfet has no gain below about
 * 0.65 V, which put Kv_i/f near 0.7 per volt at the slow corner's operating
 * points. The vp device gives Kv_p of about 0.25 f per volt. Long channels here
 * because the rail current noise sets the flicker noise.
-xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=11.46 l=6.15
-xsfix   vsn   vdd   vss   vss  sky130_fd_pr__nfet_01v8     w=4.8   l=0.5   ad=1.392 as=1.392 pd=10.18 ps=10.18
+* The vt device carries about half the rail at vt = vmid. Band 15 at ff and
+* 105 C runs near the ring's unstarved limit, so its +16% at the top of vt sets
+* the width, and the span below vmid comes out near -40%. A regular nfet, not
+* lvt, because its higher threshold puts more of the span above vmid; l = 0.5
+* because at l = 0.15 the span below vmid fell to 5% at ss and -40 C.
+xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=6     l=6.15
 xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=2     ad=10.440 as=10.440 pd=72.58 ps=72.58
 xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8     w=8.8   l=0.5   ad=2.552 as=2.552 pd=18.18 ps=18.18
+xsvt    vsn   vt    vss   vss  sky130_fd_pr__nfet_01v8     w=56    l=0.5   ad=16.240 as=16.240 pd=112.58 ps=112.58
 xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.320 as=2.320 pd=16.58 ps=16.58
 
 * vi gain for bands 14 and 15

@@ -2,7 +2,7 @@ ring_core device noise with its nodes held at one point of the cycle
 * ============================================================================
 * tb_noise_ring.spice         Ring device noise at a held bias point
 * ============================================================================
-* Parameters from the runner: band, vi, vp, the ring node voltages v0 to v7
+* Parameters from the runner: band, vi, vp, vt, the ring node voltages v0 to v7
 * and the source rail voltage vrail, taken from the twin ring of
 * tb_ring_isf.spice at one point of its cycle.
 
@@ -12,11 +12,12 @@ ring_core device noise with its nodes held at one point of the cycle
 .param bit0={band-2*floor(band/2)}
 
 * supplies and controls
-* vi, vp and the band bits are ideal, because their noise is counted with the
+* vi, vp, vt and the band bits are ideal, because their noise is counted with the
 * bias and the pumps.
 vcore  vdd    0  {vdd}
 vvi    vi     0  dc {vi} ac 1
 vvp    vp     0  {vp}
+vvt    vt     0  {vt}
 vb3    band3  0  {bit3*vdd}
 vb2    band2  0  {bit2*vdd}
 vb1    band1  0  {bit1*vdd}
@@ -24,7 +25,7 @@ vb0    band0  0  {bit0*vdd}
 
 * The output buffers are left off: with p0 to p7 held they add only gate
 * leakage noise.
-xring  vdd 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+xring  vdd 0 vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 
 * held nodes
 * With every node held, a device's channel noise flows straight into the

@@ -4,7 +4,7 @@ BELQ output phases at one operating point
 * ============================================================================
 * The circuit of tb_vco.spice comes in as an include, and so does the last
 * state of the run before, once there is one. Parameters from the runner:
-* band, vi, vp, maxstep, tsnap, tstop, tprint. The outputs are written at
+* band, vi, vp, vt, maxstep, tsnap, tstop, tprint. The outputs are written at
 * full resolution from tsnap on, and the rawfile keeps every node at three
 * points (tprint is half the window) for the next run's start.
 

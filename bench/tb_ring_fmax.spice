@@ -6,6 +6,7 @@ ring_core fastest band at vi = 1.2 V with its four balanced output buffers
 * The time step is fixed at 8 ps, which is 50 steps a cycle up to 2.5 GHz.
 .param vi_top=1.2
 .param vp_rest=0.85
+.param vt={0.4722*vdd}
 .csparam v_mid={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -25,6 +26,9 @@ cvi  vi      0   1p
 vvp  vp_src  0  {vp_rest}
 rvp  vp_src  vp  1k
 cvp  vp      0   1p
+vvt  vt_src  0  {vt}
+rvt  vt_src  vt  1k
+cvt  vt      0   1p
 
 * ----------------------------------------------------------------------------
 * band 15: every band bit at 1 through a buf_2 driver
@@ -42,7 +46,7 @@ xdb0   b0_in  0 0 vdd_ctl vdd_ctl  band0  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * ring and buffers
 * ----------------------------------------------------------------------------
-xring  vdd_core 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+xring  vdd_core 0 vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 * one balanced buffer on each node pair p<k>, p<k+4>
 xbuf0  vdd_buf 0 p0 p4 ck_t   ck_c   outbuf
 xbuf2  vdd_buf 0 p2 p6 dqs_t  dqs_c  outbuf
@@ -83,7 +87,7 @@ cl5  out5  0  8f
 cl7  out7  0  8f
 
 * start from discharged nodes with one ring node high
-.ic v(p0)={vdd} v(vi)={vi_top} v(vp)={vp_rest}
+.ic v(p0)={vdd} v(vi)={vi_top} v(vp)={vp_rest} v(vt)={vt}
 
 .control
 set num_threads=1

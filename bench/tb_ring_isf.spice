@@ -2,7 +2,7 @@ ring_core impulse sensitivity from charge kicks against an unkicked twin
 * ============================================================================
 * tb_ring_isf.spice           Ring impulse sensitivity from charge kicks
 * ============================================================================
-* Parameters from the runner: band, vi, vp, f_est (Hz), q_kick (C), kicks,
+* Parameters from the runner: band, vi, vp, vt, f_est (Hz), q_kick (C), kicks,
 * rail_kicks, spacing (ring cycles from one kick to the next),
 * start_cycles, kick_width and kick_edge (s).
 
@@ -50,13 +50,15 @@ rb0   b0_src  band0  50
 * ----------------------------------------------------------------------------
 * Each clock-tree clkbuf_16 and the prescaler are lumped into their input
 * capacitance, as in the VCO sweep: outbuf isolates the ring from them.
-.subckt ring_under_test vdd_core vdd_buf vi_set vp_set band3 band2 band1 band0
+.subckt ring_under_test vdd_core vdd_buf vi_set vp_set vt_set band3 band2 band1 band0
 + p0 p1 p2 p3 p4 p5 p6 p7
 rvi   vi_set  vi  1k
 cvi   vi      0   1p
 rvp   vp_set  vp  1k
 cvp   vp      0   1p
-xring vdd_core 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+rvt   vt_set  vt  1k
+cvt   vt      0   1p
+xring vdd_core 0 vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 xbuf0  vdd_buf 0 p0 p4 ck_t    ck_c   outbuf
 xbuf2  vdd_buf 0 p2 p6 dqs_t   dqs_c  outbuf
 xbuf1  vdd_buf 0 p1 p5 pre_clk dum5   outbuf
@@ -95,8 +97,9 @@ ccb  far  0    7f
 * Each ring has its own control filter, so that a kick cannot reach the twin.
 vvi   vi_src  0  {vi}
 vvp   vp_src  0  {vp}
-xk  vdd_core vdd_buf vi_src vp_src band3 band2 band1 band0 k0 k1 k2 k3 k4 k5 k6 k7  ring_under_test
-xr  vdd_core vdd_buf vi_src vp_src band3 band2 band1 band0 r0 r1 r2 r3 r4 r5 r6 r7  ring_under_test
+vvt   vt_src  0  {vt}
+xk  vdd_core vdd_buf vi_src vp_src vt_src band3 band2 band1 band0 k0 k1 k2 k3 k4 k5 k6 k7  ring_under_test
+xr  vdd_core vdd_buf vi_src vp_src vt_src band3 band2 band1 band0 r0 r1 r2 r3 r4 r5 r6 r7  ring_under_test
 
 * ----------------------------------------------------------------------------
 * charge kicks
@@ -115,7 +118,7 @@ vsense_rail   kick_rail   xk.xring.vsn  0
 vsense_check  kick_check  k0            0
 
 * Both rings start from discharged nodes with p0 high, as in tb_vco.spice.
-.ic v(k0)={vdd} v(r0)={vdd} v(xk.vi)={vi} v(xk.vp)={vp} v(xr.vi)={vi} v(xr.vp)={vp}
+.ic v(k0)={vdd} v(r0)={vdd} v(xk.vi)={vi} v(xk.vp)={vp} v(xk.vt)={vt} v(xr.vi)={vi} v(xr.vp)={vp} v(xr.vt)={vt}
 
 * KLU in place of ngspice's default Sparse 1.3, which took 20% longer here.
 .options klu

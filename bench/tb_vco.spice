@@ -3,7 +3,8 @@ ring_core and output buffers on their loads
 * tb_vco.spice                Ring oscillator frequency, duty and power
 * ============================================================================
 
-* band, vi and vp come from the runner as parameters
+* band, vi, vp and vt come from the runner as parameters, vt at the corner's
+* vmid unless a point sets it
 
 * time step from a coarse frequency estimate, fast enough for the ff corner
 .param f_est={1.25e9*(1+0.45*(vi-0.85))/(1+0.24*(15-band))}
@@ -30,6 +31,9 @@ cvi  vi      0   1p
 vvp  vp_src  0  {vp}
 rvp  vp_src  vp  1k
 cvp  vp      0   1p
+vvt  vt_src  0  {vt}
+rvt  vt_src  vt  1k
+cvt  vt      0   1p
 
 * ----------------------------------------------------------------------------
 * band bits from the rails through buf_2 drivers
@@ -54,7 +58,7 @@ xdb0  b0_in  0 0 vdd_ctl vdd_ctl  band0  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * ring and buffers
 * ----------------------------------------------------------------------------
-xring  vdd_core 0 vi vp band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+xring  vdd_core 0 vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 * one balanced buffer on each node pair p<k>, p<k+4>
 xbuf0  vdd_buf 0 p0 p4 ck_t    ck_c   outbuf
 xbuf2  vdd_buf 0 p2 p6 dqs_t   dqs_c  outbuf
@@ -103,7 +107,7 @@ cd7   dum7     0  8f
 * Power-up start from discharged nodes, with one ring node pulled high and the
 * control nodes at their source values. The sweep drops this line for its
 * second start state, the DC operating point.
-.ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}
+.ic v(p0)={vdd} v(vi)={vi} v(vp)={vp} v(vt)={vt}
 
 .control
 set num_threads=1

@@ -127,7 +127,7 @@ def periodic(phases, values, at, period=1.0):
 def ring_isf(folder, corner, fit):
     """Sensitivities of p0 and of the source rail, and the twin's cycle."""
     params = {"band": fit["band"], "vi": f"{fit['vi_lock']:.5f}", "vp": f"{fit['vp_rest']:.5f}",
-              "f_est": f"{fit['target_mhz'] * 1e6:.6e}", "q_kick": Q_KICK, "kicks": NODE_KICKS,
+              "vt": f"{spice.corner_vmid(corner):.4f}", "f_est": f"{fit['target_mhz'] * 1e6:.6e}", "q_kick": Q_KICK, "kicks": NODE_KICKS,
               "rail_kicks": RAIL_KICKS, "spacing": SPACING,
               "start_cycles": START_CYCLES, "kick_width": KICK_WIDTH, "kick_edge": KICK_EDGE}
     run_bench(BENCH / "tb_ring_isf.spice", folder, corner, params, "ring_isf", require=("warm_freq_hz",))

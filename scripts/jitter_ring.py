@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench_common import BENCH  # noqa: E402
 from jitter_files import JitterError, generated_body, interpolate_log, noise_sources, run_bench  # noqa: E402
 from jitter_isf import BIAS_POINTS, periodic  # noqa: E402
+import spice  # noqa: E402
 
 NOISE_SWEEP  = "dec 6 1e3 3e9"
 PRESENT      = 0.5
@@ -36,7 +37,8 @@ def ring_noise(folder, corner, fit, held):
                         f"write ring_{point:02d}_{output}.raw", "destroy all"]
     control += [".endc", ".end"]
     body = generated_body(BENCH / "tb_noise_ring.spice", folder, control, "ring_noise")
-    params = {"band": fit["band"], "vi": f"{fit['vi_lock']:.5f}", "vp": f"{fit['vp_rest']:.5f}"}
+    params = {"band": fit["band"], "vi": f"{fit['vi_lock']:.5f}", "vp": f"{fit['vp_rest']:.5f}",
+              "vt": f"{spice.corner_vmid(corner):.4f}"}
     params.update({name: f"{held[name][0]:.6f}" for name in names})
     run_bench(body, folder, corner, params, "ring_noise")
 

@@ -411,7 +411,8 @@ def run(folder, corner, band, vi, maxstep, settle, window, state=None, power_up=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     includes = [write_circuit(folder, state is not None)] + ([state] if state else [])
-    params = {"band": band, "vi": f"{vi:.5f}", "vp": VP_REST, "maxstep": f"{maxstep:.4e}",
+    params = {"band": band, "vi": f"{vi:.5f}", "vp": VP_REST, "vt": f"{spice.corner_vmid(corner):.4f}",
+              "maxstep": f"{maxstep:.4e}",
               "tsnap": f"{settle:.4e}", "tstop": f"{settle + window:.4e}", "tprint": f"{window / 2:.4e}"}
     spice.run(power_up_deck(folder) if power_up else DECK, folder, corner, params, includes, name="phases")
     if not power_up:

@@ -26,6 +26,7 @@ LIMITS = ROOT / "signoff/belq.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\b")
 FAILURE = re.compile(r"^\s*error\b|\bfailed!|timestep too small|simulation interrupted|"
                      r"no such (vector|variable)", re.I)
+VMID_SHARE = 0.4722
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -47,6 +48,11 @@ def corner_vdd(corner):
     if corner not in corners:
         raise SimulationError(f"no corner {corner} in {LIMITS}")
     return float(corners[corner]["vdd"])
+
+
+def corner_vmid(corner):
+    """vmid of the corner, the bias block's share of its supply."""
+    return VMID_SHARE * corner_vdd(corner)
 
 
 def corner_header(corner, workdir):

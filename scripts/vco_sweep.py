@@ -54,7 +54,7 @@ CLKBUF_LOAD_LINE = "cl   x    0    200f"
 CLKBUF_INPUT = "ccb  far  0    7f"
 PRESCALER_LINES = ("xpre   vdd_pre 0 pre_clk pre_q pre_qb  prescaler", "cpq    pre_q    0  5f")
 PRESCALER_INPUT = "cpre   pre_clk  0  6f"
-START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp}"
+START_LINE = ".ic v(p0)={vdd} v(vi)={vi} v(vp)={vp} v(vt)={vt}"
 
 # A closed band switch must hold its capacitor's bottom plate above -0.3 V,
 # or its drain junction conducts while the ring node falls. The rows' runs
@@ -258,7 +258,13 @@ def state_body(points, known, start):
     return "\n".join(lines)
 
 
-def run_states(points, workdir, corner, name, known):
+def control_params(corner, band, vi, vp, vt=None):
+    """The deck's parameters for its first point, vt at the corner's vmid unless given."""
+    vt = spice.corner_vmid(corner) if vt is None else vt
+    return {"band": band, "vi": vi, "vp": vp, "vt": f"{vt:.4f}"}
+
+
+def run_states(points, workdir, corner, name, known, vt=None):
     """{(point, start): MHz} after SETTLE_NS from each start state.
 
     known gives each point's frequency in MHz from the sweep, for the step and
@@ -272,7 +278,7 @@ def run_states(points, workdir, corner, name, known):
         body = workdir / f"{name}_{start}_body.spice"
         body.write_text(state_body(points, known, start))
         try:
-            figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp},
+            figures = spice.run(body, workdir, corner, control_params(corner, band, vi, vp, vt),
                                 name=f"{name}_{start}")
         except spice.SimulationError as error:
             raise SweepError(str(error)) from error
@@ -284,8 +290,9 @@ def run_states(points, workdir, corner, name, known):
     return results
 
 
-def run_points(points, workdir, corner, name, first_guess=None, known=None, plates=None):
-    """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp).
+def run_points(points, workdir, corner, name, first_guess=None, known=None, plates=None, vt=None):
+    """(point, MHz, duty % at ck_t, ring and buffer mW) for each (band, vi, vp),
+    vt at the corner's vmid unless given (V).
 
     Order the points fastest first where possible; any failed point raises.
     known maps points to frequency estimates in MHz for the step and window.
@@ -297,7 +304,7 @@ def run_points(points, workdir, corner, name, first_guess=None, known=None, plat
     body.write_text(sweep_body(points, first_guess, known, plates is not None))
     band, vi, vp = points[0]
     try:
-        figures = spice.run(body, workdir, corner, {"band": band, "vi": vi, "vp": vp}, name=name)
+        figures = spice.run(body, workdir, corner, control_params(corner, band, vi, vp, vt), name=name)
     except spice.SimulationError as error:
         raise SweepError(str(error)) from error
     results = []
