@@ -12,13 +12,15 @@ xmi_pr_p preset_b preset   vdd vdd sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2
 xmi_pr_n preset_b preset   vss vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* references, 0.2 uA a unit
+* references, 40 nA a unit
 * ----------------------------------------------------------------------------
-* One ibias unit (1 uA) feeds five pmos units, so each unit carries a fifth
-* of it. The sink is l=4 because at l=2 its current rose by 12% over the vt
+* One ibias unit (1 uA) feeds 25 pmos units, so that a pulse moves vt by
+* about 0.04 mV on 20 pF. The ring's largest vt gain is about 3.3 per volt
+* (ff, vt near vmid - 0.05 V, vi at the window's low edge), which allows
+* 0.06 mV. The sink is l=4 because at l=2 its current rose by 12% over the vt
 * range.
 xmn_ref  vpb   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_dio  vpb   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  m=5
+xmp_dio  vpb   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  m=25
 xmp_nrf  vnb   vpb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_dio  vnb   vnb   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -73,6 +75,8 @@ xc_t4    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_t5    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_t6    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_t7    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc_t8    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc_t9    vt    vss               sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * wire loads
 cw_up_b     up_b     vss 1.0f

@@ -3,7 +3,8 @@ track_pump steps across vt, preset settling and power, on the real bias
 * tb_track_pump.spice         Tracking pump steps, preset and power
 * ============================================================================
 * Parameters from the runner: vt0 to vt4 (start of each step pump's vt, V),
-* vt_high and vt_low (start of the two preset pumps, V).
+* vt_high and vt_low (start of the two preset pumps, V), cring0 to cring4
+* (the ring core's vt capacitance at each position, F).
 * Schedule: 8 up pulses of one reference cycle every 40 ns from 100 ns, 8 down
 * pulses from 500 ns, one cycle with up and dn both high at 900 ns, preset of
 * the first preset pump from 1 us and of the second from 2 us, each for 1 us.
@@ -53,6 +54,24 @@ rpb    pb_s   pb_a  50
 xbpb   pb_a   0 0 vdrv vdrv preset_b  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
+* ring core as the load on vt
+* ----------------------------------------------------------------------------
+* The pump's next stage is the vt gate of a ring core, band 0, with vi and vp
+* at vmid through the loop filter's impedance. The operating-point run holds
+* the rings at their operating point, and a ring alone at each position gives
+* its vt capacitance. The step run, where seven rings would cost more than
+* ten times the pumps, replaces them by that capacitance (cring<k>).
+vctl   ctl_s    0  {0.4722*vdd}
+rctl   ctl_s    ctl_ring  1k
+cctl   ctl_ring 0  1p
+rlor   lo_s     lo_ring_a 50
+xblor  lo_ring_a 0 0 vdrv vdrv lo_ring  sky130_fd_sc_hd__buf_2
+
+.subckt ring_load vdd band ctl vt
+xring  vdd 0 ctl ctl vt band band band band p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+.ends
+
+* ----------------------------------------------------------------------------
 * step pumps across vt, each on its ring load
 * ----------------------------------------------------------------------------
 * The third pump has its own supply for the power figure.
@@ -62,20 +81,36 @@ xp2    vdd2 0 track_up track_dn low vmid ibias vt2  track_pump
 xp3    vdd  0 track_up track_dn low vmid ibias vt3  track_pump
 xp4    vdd  0 track_up track_dn low vmid ibias vt4  track_pump
 
-* ring core's vt gate, estimated until the ring core has its vt input
-cr0    vt0  0  0.3p
-cr1    vt1  0  0.3p
-cr2    vt2  0  0.3p
-cr3    vt3  0  0.3p
-cr4    vt4  0  0.3p
+* ring cores on vt, operating-point run
+xr0    vdd lo_ring ctl_ring vt0  ring_load
+xr1    vdd lo_ring ctl_ring vt1  ring_load
+xr2    vdd lo_ring ctl_ring vt2  ring_load
+xr3    vdd lo_ring ctl_ring vt3  ring_load
+xr4    vdd lo_ring ctl_ring vt4  ring_load
+
+* ring cores alone, operating-point run
+xq0    vdd lo_ring ctl_ring vq0  ring_load
+xq1    vdd lo_ring ctl_ring vq1  ring_load
+xq2    vdd lo_ring ctl_ring vq2  ring_load
+xq3    vdd lo_ring ctl_ring vq3  ring_load
+xq4    vdd lo_ring ctl_ring vq4  ring_load
+
+* their vt capacitance, step run
+cr0    vt0  0  {cring0}
+cr1    vt1  0  {cring1}
+cr2    vt2  0  {cring2}
+cr3    vt3  0  {cring3}
+cr4    vt4  0  {cring4}
 
 * ----------------------------------------------------------------------------
 * preset pumps from the ends of vt
 * ----------------------------------------------------------------------------
 xpa    vdd  0 low low preset_a vmid ibias vta  track_pump
 xpb    vdd  0 low low preset_b vmid ibias vtb  track_pump
-cra    vta  0  0.3p
-crb    vtb  0  0.3p
+xra    vdd lo_ring ctl_ring vta  ring_load
+xrb    vdd lo_ring ctl_ring vtb  ring_load
+cra    vta  0  {cring4}
+crb    vtb  0  {cring0}
 
 * pump wire from the pump to the ring core, about 100 um
 cw0    vt0  0  10f

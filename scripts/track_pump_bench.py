@@ -17,6 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench_common  # noqa: E402
 import spice  # noqa: E402
+import vco_sweep  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "bench" / "tb_track_pump.spice"
@@ -46,6 +47,17 @@ LEAK_GMIN = 1e-15
 HOLD_OHM = 100
 CAP_HZ = 1e6
 HELD_NODES = [f"vt{k}" for k in range(POSITIONS)] + ["vta", "vtb"]
+RING_NODES = [f"vq{k}" for k in range(POSITIONS)]
+RING_LINE = re.compile(r"(?m)^x\w+\s.*\sring_load\s*$")
+RING_CAPACITOR_LINE = re.compile(r"(?m)^cr\w+\s.*\{cring\d\}\s*$")
+
+
+# The ring's relative vt gain peaks about 0.05 V below vmid at tt, ss and ff,
+# and is largest with vi at the window's low edge, where the vi device
+# carries least (schematic ring, bands 0 and 8: 3.1, 3.0 and 3.3 per volt).
+GAIN_BANDS = (15, 8, 0)
+GAIN_VT_OFFSETS = (-0.075, -0.025)
+GAIN_VI_OFFSET = -0.18
 
 
 class PumpError(RuntimeError):
@@ -77,12 +89,18 @@ def held_positions(vdd):
 # ----------------------------------------------------------------------------
 # run
 # ----------------------------------------------------------------------------
-def circuit():
+def circuit(run):
+    """The bench's circuit for the "step" run, with the rings replaced by
+    their capacitance, or for the "operating" run, with the rings."""
     text = DECK.read_text()
     end = re.search(r"(?m)^\.end\s*$", text)
     if end is None or text.count(".control") or len(re.findall(r"(?m)^\.ic ", text)) != 1:
         raise PumpError(f"{DECK}: expected one .ic line, no control block and an .end line")
-    return text[:end.start()]
+    rings, capacitors = RING_LINE.findall(text), RING_CAPACITOR_LINE.findall(text)
+    if len(rings) != len(HELD_NODES) + len(RING_NODES) or len(capacitors) != len(HELD_NODES):
+        raise PumpError(f"{DECK}: {len(rings)} ring loads and {len(capacitors)} ring capacitors")
+    drop = {"step": RING_LINE, "operating": RING_CAPACITOR_LINE}[run]
+    return drop.sub("", text[:end.start()])
 
 
 def step_control():
@@ -118,27 +136,52 @@ def step_control():
 def leak_body():
     """The bench with every vt held through HOLD_OHM, inputs at their t = 0
     levels (all low), an operating point at LEAK_TEMP_C and one AC point."""
-    text = re.sub(r"(?m)^\.ic .*$", "", circuit())
+    text = re.sub(r"(?m)^\.ic .*$", "", circuit("operating"))
     holds = [f"vh_{node} vh_{node} 0 {{{node}_hold}} ac 1\nrh_{node} vh_{node} {node} {HOLD_OHM}"
-             for node in HELD_NODES]
+             for node in HELD_NODES + RING_NODES]
     lines = [".control", "set num_threads=1", f"option gmin={LEAK_GMIN}", f"option temp={LEAK_TEMP_C}", "op"]
     lines += [f'echo "{node}_leak_a = $&i(vh_{node})"' for node in HELD_NODES]
     lines += [f"ac lin 1 {CAP_HZ} {CAP_HZ}"]
-    for node in HELD_NODES:
+    for node in HELD_NODES + RING_NODES:
         lines += [f"let cap_{node} = imag(i(vh_{node}))/(-2*pi*{CAP_HZ})",
                   f'echo "{node}_cap_f = $&cap_{node}"']
     lines += [".endc", ".end", ""]
     return text + "\n".join(holds) + "\n" + "\n".join(lines)
 
 
-def run_steps(folder, corner):
+def run_steps(folder, corner, ring_caps):
+    """The step run, with each ring replaced by its vt capacitance (F) at
+    each position."""
     vdd = spice.corner_vdd(corner)
     body = Path(folder) / "track_steps_body.spice"
-    body.write_text(circuit() + step_control())
+    body.write_text(circuit("step") + step_control())
+    params = preset_params(vdd)
+    params.update({f"cring{k}": f"{c:.6e}" for k, c in enumerate(ring_caps)})
     require = [f"p{k}_{name}_mv" for k in range(POSITIONS) for name in BURST_MOVES]
     require += ["vmid_v", "vmid_low_v", "vmid_high_v", "supply_a"]
     require += [f"preset_{name}_{kind}" for name in PRESETS for kind in ("settle_ns", "end_mv")]
-    return spice.run(body, folder, corner, preset_params(vdd), name="track_steps", require=require)
+    return spice.run(body, folder, corner, params, name="track_steps", require=require)
+
+
+def gain_points(corner):
+    """Ring points (band, vi, vp) of the gain runs, and the two vt values."""
+    vmid = spice.corner_vmid(corner)
+    vi = round(vmid + GAIN_VI_OFFSET, 4)
+    return [(band, vi, round(vmid, 4)) for band in GAIN_BANDS], [round(vmid + o, 4) for o in GAIN_VT_OFFSETS]
+
+
+def run_gain(folder, corner):
+    """{vt: {band: MHz}} of the ring on the cell netlist, through the vco
+    bench's deck, at the two vt values."""
+    points, vts = gain_points(corner)
+    runs = {}
+    for index, vt in enumerate(vts):
+        try:
+            records = vco_sweep.run_points(points, Path(folder) / "ring", corner, f"ring_vt{index}", vt=vt)
+        except vco_sweep.SweepError as error:
+            raise PumpError(f"ring run at vt {vt} V: {error}") from None
+        runs[vt] = {point[0]: mhz for point, mhz, _, _ in records}
+    return runs
 
 
 def analysis_temperatures(log_text):
@@ -151,7 +194,9 @@ def run_leak(folder, corner):
     body.write_text(leak_body())
     params = preset_params(vdd)
     params.update({f"{node}_hold": f"{v:.6f}" for node, v in held_positions(vdd).items()})
+    params.update({f"{node}_hold": f"{v:.6f}" for node, v in zip(RING_NODES, vt_positions(vdd))})
     require = [f"{node}_{kind}" for node in HELD_NODES for kind in ("leak_a", "cap_f")]
+    require += [f"{node}_cap_f" for node in RING_NODES]
     figures = spice.run(body, folder, corner, params, name="track_leak", require=require)
     temperatures = analysis_temperatures((Path(folder) / "track_leak.log").read_text())
     if not temperatures or any(abs(t - LEAK_TEMP_C) > 1e-6 for t in temperatures):
@@ -232,6 +277,36 @@ def leak_drifts(figures, nodes=HELD_NODES):
     return drifts
 
 
+def ring_capacitances(figures, nodes=RING_NODES):
+    """The ring core's vt capacitance (F) at each position."""
+    caps = [finite(figures, f"{node}_cap_f") for node in nodes]
+    for node, cap in zip(nodes, caps):
+        if not 0 < cap < 10e-12:
+            raise PumpError(f"ring vt capacitance at {node} is {cap:.3e} F")
+    return caps
+
+
+def relative_gains(runs, bands=GAIN_BANDS):
+    """Relative vt gain (1/f) df/dvt of each band (per volt) between the two
+    vt values of runs, about their mean frequency. A band that does not
+    speed up with vt fails."""
+    if len(runs) != 2:
+        raise PumpError(f"gain needs two vt values, not {len(runs)}")
+    low, high = sorted(runs)
+    gains = {}
+    for band in bands:
+        if band not in runs[low] or band not in runs[high]:
+            raise PumpError(f"no frequency for band {band} at both vt values")
+        f_low, f_high = runs[low][band], runs[high][band]
+        if not (math.isfinite(f_low) and math.isfinite(f_high) and f_low > 0):
+            raise PumpError(f"band {band}: frequencies {f_low} and {f_high} MHz")
+        gain = (f_high - f_low) / ((high - low) * (f_low + f_high) / 2)
+        if gain <= 0:
+            raise PumpError(f"band {band} does not speed up from vt {low} to {high} V")
+        gains[band] = gain
+    return gains
+
+
 def step_pct(step_mv, gain_per_v):
     """Largest ring frequency move a pulse (%)."""
     return step_mv * 1e-3 * gain_per_v * 100
@@ -250,15 +325,19 @@ def bench():
     folder = bench_common.workdir("track_pump")
     vdd = spice.corner_vdd(corner)
 
-    steps = run_steps(folder, corner)
+    operating = run_leak(folder, corner)
+    drifts = leak_drifts(operating)
+    ring_caps = ring_capacitances(operating)
+
+    steps = run_steps(folder, corner, ring_caps)
     figures = step_figures(*burst_steps(steps))
     figures.update(preset_figures(steps, vdd))
-    figures["power_mw"] = power_mw(steps, vdd)
+    figures.update(power_mw=power_mw(steps, vdd), leak_mv_ms=max(abs(d) for d in drifts.values()),
+                   ring_vt_cap_pf=max(ring_caps) * 1e12)
 
-    drifts = leak_drifts(run_leak(folder, corner))
-    figures["leak_mv_ms"] = max(abs(d) for d in drifts.values())
-
-    gain = ring_gain(folder, corner)
+    gains = relative_gains(run_gain(folder, corner))
+    gain = max(gains.values())
+    figures.update({f"gain_band{band}_per_v": g for band, g in gains.items()})
     figures.update(gain_per_v=gain, step_pct=step_pct(figures["step_max_mv"], gain),
                    leak_pct_ms=leak_pct_ms(drifts, gain), cpu_minutes=bench_common.cpu_minutes())
     return figures

@@ -158,12 +158,66 @@ def test_deck_without_initial_condition_fails(tmp_path, monkeypatch):
     deck.write_text("title\nxp vdd 0 a b c d e f track_pump\n.end\n")
     monkeypatch.setattr(bench, "DECK", deck)
     with pytest.raises(PumpError, match=".ic"):
-        bench.circuit()
+        bench.circuit("step")
+
+
+def test_step_run_replaces_the_rings_by_their_capacitance():
+    step, operating = bench.circuit("step"), bench.circuit("operating")
+    assert "ring_load" in step and not bench.RING_LINE.search(step)
+    assert len(bench.RING_CAPACITOR_LINE.findall(step)) == len(bench.HELD_NODES)
+    assert len(bench.RING_LINE.findall(operating)) == len(bench.HELD_NODES) + len(bench.RING_NODES)
+    assert not bench.RING_CAPACITOR_LINE.search(operating)
+
+
+def test_ring_capacitance_missing_or_out_of_range_fails():
+    good = {f"{node}_cap_f": 0.2e-12 for node in bench.RING_NODES}
+    assert bench.ring_capacitances(good) == pytest.approx([0.2e-12] * len(bench.RING_NODES))
+    with pytest.raises(PumpError, match="vq2"):
+        bench.ring_capacitances({k: v for k, v in good.items() if k != "vq2_cap_f"})
+    with pytest.raises(PumpError, match="vq0"):
+        bench.ring_capacitances({**good, "vq0_cap_f": -1e-15})
 
 
 def test_leak_deck_holds_every_position():
     body = bench.leak_body()
     assert ".ic " not in body
-    for node in bench.HELD_NODES:
+    for node in bench.HELD_NODES + bench.RING_NODES:
         assert f"rh_{node} vh_{node} {node} {bench.HOLD_OHM}" in body
     assert f"option temp={bench.LEAK_TEMP_C}" in body
+
+
+# ----------------------------------------------------------------------------
+# Ring gain
+# ----------------------------------------------------------------------------
+def test_known_gain():
+    # 10% faster over 0.05 V about the mean is 2 per volt
+    runs = {0.8: {15: 950.0, 8: 380.0, 0: 200.0}, 0.85: {15: 1050.0, 8: 420.0, 0: 221.0}}
+    gains = bench.relative_gains(runs)
+    assert gains[15] == pytest.approx(2.0, rel=1e-9)
+    assert gains[8] == pytest.approx(2.0, rel=1e-9)
+    assert gains[0] == pytest.approx(21 / 0.05 / 210.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_gain_in_both_orders(order):
+    bands = (15, 8, 0)[::order]
+    runs = {0.8: dict(zip(bands, (100.0, 100.0, 100.0))), 0.85: dict(zip(bands, (110.0, 130.0, 120.0)))}
+    gains = bench.relative_gains(runs, bands)
+    assert max(gains, key=gains.get) == bands[1]
+
+
+def test_gain_sign_and_order_of_vt():
+    runs = {0.85: {15: 1050.0, 8: 420.0, 0: 221.0}, 0.8: {15: 950.0, 8: 380.0, 0: 200.0}}
+    assert bench.relative_gains(runs)[15] == pytest.approx(2.0, rel=1e-9)
+    slower = {0.8: {15: 1050.0, 8: 420.0, 0: 221.0}, 0.85: {15: 950.0, 8: 380.0, 0: 200.0}}
+    with pytest.raises(PumpError, match="does not speed up"):
+        bench.relative_gains(slower)
+
+
+def test_gain_missing_band_or_run_fails():
+    with pytest.raises(PumpError, match="band 0"):
+        bench.relative_gains({0.8: {15: 950.0, 8: 380.0}, 0.85: {15: 1050.0, 8: 420.0, 0: 221.0}})
+    with pytest.raises(PumpError, match="two vt"):
+        bench.relative_gains({0.8: {15: 950.0, 8: 380.0, 0: 200.0}})
+    with pytest.raises(PumpError, match="band 8"):
+        bench.relative_gains({0.8: {15: 950.0, 8: math.nan, 0: 200.0}, 0.85: {15: 1050.0, 8: 420.0, 0: 221.0}})
