@@ -328,6 +328,7 @@ TRACK_R  = EAST + 2610
 
 # edge blocks
 VSS_WEST   = (-14400, -13600)   # vss spine, met3
+RESISTOR_W = 6000
 VSN_SPINE  = (-3000, -2200)     # vsn spine, met3
 VSS_EAST   = (34300, 34900)     # vss spine of the band inverters and vss tracks, met2
 VDD_EAST   = (35200, 35800)     # vdd spine of the band inverters, met2
@@ -516,21 +517,22 @@ def band_lines(d):
 # Starving devices, west of the core
 # ----------------------------------------------------------------------------
 def resistor(d, cx, cy):
-    """res_xhigh_po, 11.46 um wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
-    d.box("poly", cx - 5730, cy - 5155, cx + 5730, cy + 5155)
-    d.box("polyres", cx - 5730, cy - 3075, cx + 5730, cy + 3075)
-    d.box("urpm", cx - 5930, cy - 5355, cx + 5930, cy + 5355)
-    d.box("psdm", cx - 5930, cy - 5355, cx + 5930, cy + 5355)
-    d.box("npc", cx - 5825, cy - 5250, cx + 5825, cy + 5250)
+    """res_xhigh_po, RESISTOR_W wide, body 6.15 um long, ends at cy - 4.125 um and cy + 4.125 um."""
+    half = RESISTOR_W // 2
+    d.box("poly", cx - half, cy - 5155, cx + half, cy + 5155)
+    d.box("polyres", cx - half, cy - 3075, cx + half, cy + 3075)
+    d.box("urpm", cx - half - 200, cy - 5355, cx + half + 200, cy + 5355)
+    d.box("psdm", cx - half - 200, cy - 5355, cx + half + 200, cy + 5355)
+    d.box("npc", cx - half - 95, cy - 5250, cx + half + 95, cy + 5250)
     for side in (1, -1):
-        for x in range(355, 5730 - 300, 710):
+        for x in range(355, half - 300, 710):
             for sign in (1, -1):
                 d.box("licon", cx + sign * x - 95, cy + side * 3075, cx + sign * x + 95, cy + side * 5075)
-        d.box("li", cx - 5730, cy + side * 2995, cx + 5730, cy + side * 5155)
-        for x in cuts(cx - 5730, cx + 5730, CUT, MCON_P, 150):
+        d.box("li", cx - half, cy + side * 2995, cx + half, cy + side * 5155)
+        for x in cuts(cx - half, cx + half, CUT, MCON_P, 150):
             for y in cuts(min(cy + side * 3075, cy + side * 5075), max(cy + side * 3075, cy + side * 5075), CUT, MCON_P, 0):
                 d.centred("mcon", x, y, CUT, CUT)
-        d.box("met1", cx - 5710, cy + side * 3050, cx + 5710, cy + side * 5095)
+        d.box("met1", cx - half + 20, cy + side * 3050, cx + half - 20, cy + side * 5095)
 
 
 def starving(d):
@@ -597,31 +599,56 @@ def starving(d):
         d.centred("via1", xsb.gates[n], line, 150, 150)
         d.centred("met2", xsb.gates[n], line, 260, 320)
 
-    # fixed current, vp device and decoupling above the top vss line
+    # vp device and decoupling above the top vss line
     base = TOP + 1300
-    fixed = Chain(d, -13300, base, 1, "n", [(4800, 500), (8800, 500)], regions=[500] * 3)
+    xsvp = Chain(d, -13300, base, 1, "n", [(8800, 500)], regions=[500] * 2)
     decap = Chain(d, -10200, base, 1, "n", [(8000, 4000)], regions=[500] * 2)
     top = base + 8800
-    for n in (0, 2):
-        low, high = fixed.contact(n)
-        strap(d, fixed.regions[n], TOP + 500, high)
-        via1(d, fixed.regions[n], TOP + 500)
-    for chain, n in ((fixed, 1), (decap, 0), (decap, 1)):
+    low, high = xsvp.contact(0)
+    strap(d, xsvp.regions[0], TOP + 500, high)
+    via1(d, xsvp.regions[0], TOP + 500)
+    for chain, n in ((xsvp, 1), (decap, 0), (decap, 1)):
         low, high = chain.contact(n)
         strap(d, chain.regions[n], low, top + 700)
         via1(d, chain.regions[n], top + 700)
-    d.box("met2", fixed.regions[1] - 200, top + 400, VSN_SPINE[1], top + 1000)
+    d.box("met2", xsvp.regions[1] - 200, top + 400, VSN_SPINE[1], top + 1000)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], top + 400, top + 1000)
-    for chain, n, net in ((fixed, 0, "vdd"), (fixed, 1, "vp"), (decap, 0, "vdd")):
-        x = chain.gates[n]
-        chain.extend(n, top + 300)
+    for chain, net in ((xsvp, "vp"), (decap, "vdd")):
+        x = chain.gates[0]
+        chain.extend(0, top + 300)
         gate_contact(d, x, top + 300, met1=True)
         if net == "vdd":
             strap(d, x, sum(VDD_RAIL) // 2, top + 300)
             via1(d, x, sum(VDD_RAIL) // 2)
         else:
             d.label("met1", "vp", x, top + 300)
-    spine_top = top + 1000
+
+    # xsvt, eight fingers above, drains down to a vsn bar and sources up to a vss bar
+    base = top + 2600
+    xsvt = Chain(d, -13300, base, 1, "n", [(7000, 500)] * 8, regions=[500] * 9)
+    top = base + 7000
+    vsn_y, vss_y = base - 700, top + 1000
+    for n in range(9):
+        low, high = xsvt.contact(n)
+        if n % 2:
+            strap(d, xsvt.regions[n], vsn_y, high)
+            via1(d, xsvt.regions[n], vsn_y)
+        else:
+            strap(d, xsvt.regions[n], low, vss_y)
+            via1(d, xsvt.regions[n], vss_y)
+    d.box("met2", xsvt.regions[1] - 200, vsn_y - 300, VSN_SPINE[1], vsn_y + 300)
+    via2_field(d, VSN_SPINE[0], VSN_SPINE[1], vsn_y - 300, vsn_y + 300)
+    # The substrate tap under the vss bar keeps the chain within 15 um of a tap (LU.2).
+    tap_strip(d, xsvt.regions[0] - 200, xsvt.regions[8] + 200, vss_y - 170, vss_y + 170, "p")
+    for n in range(0, 9, 2):
+        mcon(d, xsvt.regions[n], vss_y, pad=0)
+    d.box("met2", VSS_WEST[0], vss_y - 300, xsvt.regions[8] + 200, vss_y + 300)
+    via2_field(d, VSS_WEST[0], VSS_WEST[1], vss_y - 300, vss_y + 300)
+    d.box("poly", xsvt.gates[0] - 250, top + 130, xsvt.gates[7] + 250, top + 430)
+    gate_contact(d, xsvt.gates[0], top + 330, met1=True)
+    d.label("met1", "vt", xsvt.gates[0], top + 330)
+    spine_top = vsn_y + 300
+    vss_top = vss_y + 300
 
     # resistor from vsn to vss, below the bottom vss line
     cx, cy = -7000, BOTTOM - 850 - 1150 - 5355
@@ -640,7 +667,7 @@ def starving(d):
     d.box("met3", VSN_SPINE[0], cy - 4600, VSN_SPINE[1], spine_top)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], VSN_RAIL[0], VSN_RAIL[1])
     d.label("met3", "vsn", (VSN_SPINE[0] + VSN_SPINE[1]) // 2, 0)
-    d.box("met3", VSS_WEST[0], BOTTOM - 850, VSS_WEST[1], TOP + 850)
+    d.box("met3", VSS_WEST[0], BOTTOM - 850, VSS_WEST[1], vss_top)
 
 
 # ----------------------------------------------------------------------------
