@@ -28,22 +28,25 @@ The port order of the subcircuit is as listed.
 
 bench/tb_track_pump.spice places five pumps with vt starting at 0.35 V, halfway to vmid, vmid, halfway to vdd - 0.45 V and vdd - 0.45 V, on the bias block, driven through buf_2 cells from 50 Ohm sources. Each gets eight up pulses, eight down pulses and one cycle with both inputs high. The step of a position is its burst's move over eight. Two more pumps are preset from the two ends of the range. The leakage run holds every vt through 100 Ohm at 105 C with every input low, with a ring core on each vt at its operating point, and converts the current with the capacitance on vt from an AC point. A ring core alone at each position gives its vt capacitance, which stands in for the ring in the step run. The gain runs take bands 0, 8 and 15 through the vco bench's deck at vt = vmid - 0.075 V and vmid - 0.025 V, with vi = vmid - 0.18 V. step_pct is the largest step times the largest gain, and leak_pct_ms the largest drift times the same gain.
 
-The table gives the figures of `scripts/track_pump_bench.py` at each corner on the schematic ring (commit 1619d54), outside signoff. signoff could not run the bench there, because the ring core's layout has no vt port yet and cannot be extracted (`signoff sim signoff/belq.toml track_pump --corner tt -j 1 --out build/h/track_pump_tt`).
+The table gives the figures of `signoff sim signoff/belq.toml track_pump --corner X -j 1 --out build/h/track_pump_X` at each corner, with the ring core extracted from its layout and the other blocks from their schematics (commit a4738ef). cpu_minutes is the bench's own count of its ngspice runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step_up_min_mv, step_up_max_mv | 0.0363, 0.0402 | 0.0324, 0.0356 | 0.0395, 0.0450 |
-| step_dn_min_mv, step_dn_max_mv | 0.0419, 0.0456 | 0.0366, 0.0394 | 0.0476, 0.0517 |
-| step_mismatch_pct | 14.7 | 12.7 | 18.9 |
-| step_spread_pct | 25.7 | 21.6 | 30.9 |
-| gain_per_v | 3.14 | 2.96 | 3.30 |
-| step_pct (max 0.02) | 0.0143 | 0.0117 | 0.0171 |
+| step_up_min_mv, step_up_max_mv | 0.0363, 0.0402 | 0.0324, 0.0356 | 0.0394, 0.0449 |
+| step_dn_min_mv, step_dn_max_mv | 0.0419, 0.0456 | 0.0366, 0.0394 | 0.0475, 0.0517 |
+| step_mismatch_pct | 14.7 | 12.3 | 19.0 |
+| step_spread_pct | 25.7 | 21.5 | 31.3 |
+| gain_per_v | 3.13 | 2.94 | 3.30 |
+| step_pct (max 0.02) | 0.0143 | 0.0116 | 0.0171 |
 | leak_mv_ms | 0.064 | 0.057 | 0.085 |
 | leak_pct_ms (max 0.1) | 0.020 | 0.017 | 0.028 |
-| preset_settle_ns (to 1 mV of vmid) | 660 | 987 | 450 |
+| ring_vt_cap_pf (largest) | 0.246 | 0.242 | 0.250 |
+| preset_settle_ns (to 1 mV of vmid) | 661 | 988 | 451 |
 | vmid_excursion_mv | 133 | 112 | 166 |
 | power_mw | 0.0038 | 0.0036 | 0.0040 |
-| cpu_minutes | 0.62 | 0.66 | 0.63 |
+| cpu_minutes | 0.77 | 0.77 | 0.86 |
+
+The same script outside signoff on the schematic ring (commit 1619d54) gave step_pct 0.0143, 0.0117 and 0.0171% and leak_pct_ms 0.020, 0.017 and 0.028 %/ms at tt, ss and ff.
 
 The up step falls by about 10% toward the top of the range and the down step by about 7%, and the down step is up to 19% above the up step at ff. The DC currents move by only 1% (source) and 7% (sink) over the range, so most of this is charge that the steering switches inject, which at 0.8 fC a pulse is no longer small. Both rows keep at least 14% of margin at every corner. The preset takes up to 1 us at ss, so the logic must hold preset that long before the first count of a band search relies on vt. vmid moves by up to 0.17 V meanwhile, as it does for the integral pump's preset.
 
