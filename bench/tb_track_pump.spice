@@ -59,8 +59,8 @@ xbpb   pb_a   0 0 vdrv vdrv preset_b  sky130_fd_sc_hd__buf_2
 * The pump's next stage is the vt gate of a ring core, band 0, with vi and vp
 * at vmid through the loop filter's impedance. The operating-point run holds
 * the rings at their operating point, and a ring alone at each position gives
-* its vt capacitance. The step run, where seven rings would cost more than
-* ten times the pumps, replaces them by that capacitance (cring<k>).
+* its vt capacitance. The step run, where seven rings cost nine times the
+* pumps alone, replaces them by that capacitance (cring<k>).
 vctl   ctl_s    0  {0.4722*vdd}
 rctl   ctl_s    ctl_ring  1k
 cctl   ctl_ring 0  1p
