@@ -5,7 +5,8 @@
 * analog supply, as in the chip.
 .subckt belq_top vdd vss ref_in ck_t ck_c dqs_t dqs_c ref fb bb
 + l_band3 l_band2 l_band1 l_band0 l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0
-+ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en
++ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en l_track_up l_track_dn l_track_preset
++ vi_high vi_low
 
 * logic interface buffers
 xbb3  l_band3  vss vss vdd vdd band3  sky130_fd_sc_hd__buf_2
@@ -23,6 +24,9 @@ xbm1  l_mod1   vss vss vdd vdd mod1   sky130_fd_sc_hd__buf_2
 xbm0  l_mod0   vss vss vdd vdd mod0   sky130_fd_sc_hd__buf_2
 xbpr  l_preset vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 xben  l_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbtu  l_track_up     vss vss vdd vdd track_up     sky130_fd_sc_hd__buf_2
+xbtd  l_track_dn     vss vss vdd vdd track_dn     sky130_fd_sc_hd__buf_2
+xbtp  l_track_preset vss vss vdd vdd track_preset sky130_fd_sc_hd__buf_2
 
 * bias and reference path
 xbias  vdd vss bias_en ibias vmid  bias
@@ -36,9 +40,12 @@ xbbpd  vdd vss ref fb bb  bbpd
 xcpi   vdd vss up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp   vdd vss up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
 
+* tracking path, vi held in its window by vt
+xwin   vdd vss ref vi vmid vi_high vi_low  vi_window
+xtrk   vdd vss track_up track_dn track_preset vmid ibias vt  track_pump
+
 * oscillator
-* vt sits on vmid until the tracking pump lands and drives it
-xring  vdd vss vi vp vmid band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
+xring  vdd vss vi vp vt band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7  ring_core
 
 * balanced output buffers, one on each node pair p<k>, p<k+4>, so that every
 * ring node carries one buffer input
@@ -99,4 +106,10 @@ cw_mod2   mod2   vss  4f
 cw_mod1   mod1   vss  4f
 cw_mod0   mod0   vss  4f
 cw_pq_b   pq_b   vss  1f
+cw_vt           vt           vss  5f
+cw_vi_high      vi_high      vss  3f
+cw_vi_low       vi_low       vss  3f
+cw_track_up     track_up     vss  3f
+cw_track_dn     track_dn     vss  3f
+cw_track_preset track_preset vss  3f
 .ends belq_top

@@ -21,7 +21,8 @@ rref   refsrc ref_in  50
 * IP
 xtop  vdd_ring vdd_outbuf vdd_divider vdd_reference vdd_pumps vdd_buffers 0 ref_in ck_t ck_c dqs_t dqs_c ref fb bb
 + l_band3 l_band2 l_band1 l_band0 l_pcode4 l_pcode3 l_pcode2 l_pcode1 l_pcode0
-+ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en  belq_top
++ l_mod3 l_mod2 l_mod1 l_mod0 l_preset l_bias_en l_track_up l_track_dn l_track_preset
++ vi_high vi_low  belq_top
 
 * clock-tree input models, met3 pi into clkbuf_16 on 200 fF
 .subckt tree_input vdd vss in

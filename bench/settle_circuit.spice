@@ -22,6 +22,9 @@ xbp1  l_pcode1 0 0 vdd vdd pcode1 sky130_fd_sc_hd__buf_2
 xbp0  l_pcode0 0 0 vdd vdd pcode0 sky130_fd_sc_hd__buf_2
 xbpr  l_preset 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
 xben  l_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbtu  l_track_up     0 0 vdd vdd track_up     sky130_fd_sc_hd__buf_2
+xbtd  l_track_dn     0 0 vdd vdd track_dn     sky130_fd_sc_hd__buf_2
+xbtp  l_track_preset 0 0 vdd vdd track_preset sky130_fd_sc_hd__buf_2
 
 * IP blocks on transistors
 xbias  vdd 0 bias_en ibias vmid  bias
@@ -30,6 +33,10 @@ xpfd   vdd 0 ref fb up up_b dn dn_b  pfd
 xbbpd  vdd 0 ref fb bb  bbpd
 xcpi   vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp   vdd 0 up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
+* The logic's sequence is off in the settling run and holds the pump's
+* preset, so vt stays at vmid and the oscillator model needs no vt term.
+xwin   vdd 0 ref vi vmid vi_high vi_low  vi_window
+xtrk   vdd 0 track_up track_dn track_preset vmid ibias vt  track_pump
 
 * oscillator and divider model
 * Phase deviation from f_lock in ring cycles on a 1 F integrator, so the node
@@ -41,6 +48,7 @@ rphase dphi 0 1e12
 * ring gate loads on the control nodes
 cgvi   vi  0  20f
 cgvp   vp  0  10f
+cgvt   vt  0  200f
 
 * The divider takes the logic's modulus when fb rises, as the counter does.
 * dpsi carries the feedback phase that moduli other than n/2 add, so that
@@ -74,3 +82,6 @@ cw_vmid   vmid   0  10f
 cw_ref    ref    0  3f
 cw_fb     fb     0  5f
 cw_bb     bb     0  2f
+cw_vt     vt     0  5f
+cw_vi_hi  vi_high 0 3f
+cw_vi_lo  vi_low 0  3f

@@ -30,8 +30,7 @@ START_HOLD = 200e-12
 
 # every module of the logic, the d_cosim wrapper last
 RTL = sorted(p.name for p in (ROOT / "rtl").glob("*.sv") if p.name != "belq_cosim.sv") + ["belq_cosim.sv"]
-# vi_high and vi_low stay low until the vi window is wired into the loop deck.
-WINDOW_INPUTS = "0 0"
+WINDOW_INPUTS = "vi_high vi_low"
 LOGIC_INPUTS = f"{WINDOW_INPUTS} ref fb bb rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0"
 LOGIC_OUTPUTS = ("l_track_up l_track_dn l_track_preset "
                  "l_lock l_loss l_mod3 l_mod2 l_mod1 l_mod0 l_band3 l_band2 l_band1 l_band0 "
@@ -96,17 +95,12 @@ def logic_include(folder, library, vdd, write=None, start=None):
 .model to_analog  dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=10p t_fall=10p)
 .model logic      d_cosim(simulation="{library}" delay=10p)
 vrst  rst_n  0  pwl(0 0 1n 0 1.1n {vdd:.4f})
-* vi_high and vi_low tied low until the vi window is wired in
 {sources}abridge_in  [{inputs}] [{digital_in}] to_digital
 alogic      [{digital_in}] [{digital_out}] logic
 abridge_out [{digital_out}] [{outputs}] to_analog
 {holds}rfail  cal_failed  0  1meg
 rlock  l_lock      0  1meg
 rloss  l_loss      0  1meg
-* tracking outputs on their own nets until the pump is wired in
-rtrack_up      l_track_up      0  1meg
-rtrack_dn      l_track_dn      0  1meg
-rtrack_preset  l_track_preset  0  1meg
 """
     path = folder / "logic.spice"
     path.write_text(text)

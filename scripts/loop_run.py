@@ -25,8 +25,8 @@ SUPPLY_GROUPS = {
     "outbuf":    r"xob\d+",
     "divider":   r"xpre|xcnt",
     "reference": r"xrefb|xpfd|xbbpd",
-    "pumps":     r"xbias|xcpi|xcpp",
-    "buffers":   r"xb[bpm]\d+|xbpr|xben",
+    "pumps":     r"xbias|xcpi|xcpp|xwin|xtrk",
+    "buffers":   r"xb[bpm]\d+|xbpr|xben|xbt[udp]",
 }
 TOP = ROOT / "analog" / "belq_top.spice"
 

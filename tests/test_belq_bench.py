@@ -522,7 +522,7 @@ def test_split_top_groups_every_block(tmp_path):
             assert len(supplies) == 1, line
             counts[supplies.pop()] += 1
         assert "vdd" not in fields, line
-    assert counts == {"ring": 1, "outbuf": 4, "divider": 2, "reference": 3, "pumps": 3, "buffers": 15}
+    assert counts == {"ring": 1, "outbuf": 4, "divider": 2, "reference": 3, "pumps": 5, "buffers": 18}
 
 
 def test_split_top_ports_match_the_loop_circuit(tmp_path):
@@ -686,7 +686,7 @@ def test_register_write_sources(tmp_path):
     assert [levels[f"reg_d{i}"] for i in range(7, -1, -1)] == [0, 0, 0, VDD, 0, VDD, 0, 0]
     assert "pwl(0 1.8000 5.500000e-08 1.8000 5.510000e-08 0)" in text
     inputs = next(line for line in text.splitlines() if line.startswith("abridge_in")).split("]")[0]
-    assert inputs.split("[")[1].split() == ["0", "0", "ref", "fb", "bb", "rst_n", "reg_we", "reg_a3", "reg_a2",
+    assert inputs.split("[")[1].split() == ["vi_high", "vi_low", "ref", "fb", "bb", "rst_n", "reg_we", "reg_a3", "reg_a2",
                                             "reg_a1", "reg_a0"] + [f"reg_d{i}" for i in range(7, -1, -1)]
 
 
@@ -699,7 +699,7 @@ def test_logic_vectors_match_wrapper(tmp_path, write):
                if line.startswith("abridge_")}
     inputs, outputs = vectors["abridge_in"][0].split(), vectors["abridge_out"][1].split()
     assert len(inputs) == widths["din"] == 19
-    assert inputs[:2] == ["0", "0"]
+    assert inputs[:2] == ["vi_high", "vi_low"]
     assert len(outputs) == widths["dout"] == 21
     assert outputs[:3] == ["l_track_up", "l_track_dn", "l_track_preset"]
 
