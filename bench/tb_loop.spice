@@ -7,7 +7,11 @@ BELQ closed loop on transistors, N = 16
 
 * trtol stays at 7 with the logic's bridges in the deck (xtrtol), as in the
 * preset runs and the ring fits, and KLU solves the whole deck faster.
-.options method=trap xtrtol=7 klu
+* The operating point goes straight to gmin stepping (noopiter), because the
+* first Newton step from zero overflowed the voltage term of a kit xhigh_po
+* resistor in the vi window's string and voided the run (note "vi window:
+* operating point error in mismatch samples").
+.options method=trap xtrtol=7 klu noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1

@@ -12,7 +12,11 @@ BELQ loop preset phase, codes and control voltages held
 * the logic takes the same steps as the preset runs without it (at trtol 1
 * it ran the ring 0.14% fast at tt). KLU gives the same time points as the
 * default solver at about 60% of its CPU time.
-.options method=trap xtrtol=7 klu
+* The operating point goes straight to gmin stepping (noopiter), because the
+* first Newton step from zero overflowed the voltage term of a kit xhigh_po
+* resistor in the vi window's string and voided the run (note "vi window:
+* operating point error in mismatch samples").
+.options method=trap xtrtol=7 klu noopiter
 .tran {tprint} {tstop} {tsnap} {maxstep}
 .control
 set num_threads=1

@@ -5,7 +5,11 @@ BELQ settling run, transistor detector and pumps with the oscillator model
 * Parameters from the runner: tstop, maxstep, and those of the circuit. The
 * circuit, the logic and the preset operating point come in as includes.
 
-.options method=trap
+* The operating point goes straight to gmin stepping (noopiter), because the
+* first Newton step from zero overflowed the voltage term of a kit xhigh_po
+* resistor in the vi window's string and voided the run (note "vi window:
+* operating point error in mismatch samples").
+.options method=trap noopiter
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1

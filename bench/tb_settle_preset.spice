@@ -7,7 +7,11 @@ BELQ settling run preset phase, codes and control voltages held
 * and those of the circuit. The rawfile keeps every node at three points
 * from tsnap to tstop (tprint is (tstop - tsnap) / 2).
 
-.options method=trap
+* The operating point goes straight to gmin stepping (noopiter), because the
+* first Newton step from zero overflowed the voltage term of a kit xhigh_po
+* resistor in the vi window's string and voided the run (note "vi window:
+* operating point error in mismatch samples").
+.options method=trap noopiter
 .tran {tprint} {tstop} {tsnap} {maxstep}
 .control
 set num_threads=1
