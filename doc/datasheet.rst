@@ -46,7 +46,7 @@ The IP's ports are listed below. Digital ports are synchronous to the reference 
 +---------------------------------+-----------+----------------------------------------------------------------------+
 | rst_n                           | input     | reset, asserted asynchronously and released synchronously            |
 +---------------------------------+-----------+----------------------------------------------------------------------+
-| reg_we, reg_addr[2:0],          | input     | register write strobe, address and data                              |
+| reg_we, reg_addr[3:0],          | input     | register write strobe, address and data                              |
 | reg_wdata[7:0]                  |           |                                                                      |
 +---------------------------------+-----------+----------------------------------------------------------------------+
 | reg_rdata[7:0]                  | output    | register read data, combinational from reg_addr                      |
@@ -67,13 +67,17 @@ Inside the IP, the logic (belq_logic) drives the analog blocks with the signals 
 +---------------------------------+----------------------------------------------------------------------------------+
 | bias_en                         | enables the bias                                                                 |
 +---------------------------------+----------------------------------------------------------------------------------+
+| track_up, track_dn              | one-cycle pulses that move vt up or down by one step of the tracking pump        |
++---------------------------------+----------------------------------------------------------------------------------+
+| track_preset                    | holds vt at vmid while the sequence is idle, in bias start-up and in band search |
++---------------------------------+----------------------------------------------------------------------------------+
 
-The analog blocks return ref (the buffered reference), fb (the counter's output) and bb (the bang-bang sampler's output) to the logic.
+The analog blocks return ref (the buffered reference), fb (the counter's output), bb (the bang-bang sampler's output), and vi_high and vi_low (the vi window comparator's decisions, taken on each rising reference edge) to the logic.
 
 3. Registers
 ============
 
-The registers are eight bits wide. A write takes effect at the rising reference edge with reg_we high, and a read returns the addressed register at once. Unused bits read 0.
+The registers are eight bits wide at a 4-bit address. A write takes effect at the rising reference edge with reg_we high, and a read returns the addressed register at once. Unused bits and addresses 9 to 15 read 0, and writes to them are ignored.
 
 +----------+---------+-------+-------------------------------------------------------------------------------------------+
 | Register | Address | Reset | Fields                                                                                    |
@@ -91,11 +95,18 @@ The registers are eight bits wide. A write takes effect at the rising reference 
 | TARGET   | 4       | 0x15  | bits 5:0 LMS weight g in units of 1/32 (0.656 at reset)                                   |
 +----------+---------+-------+-------------------------------------------------------------------------------------------+
 | STATUS   | 5       | 0x00  | bit 0 lock, bit 1 loss of lock, bit 2 calibration failed, bit 3 search done, bit 4        |
-|          |         |       | error. Writing 1 to bit 1, 2 or 4 clears it                                               |
+|          |         |       | error, bit 5 track limit. Writing 1 to bit 1, 2, 4 or 5 clears it                         |
 +----------+---------+-------+-------------------------------------------------------------------------------------------+
 | STEP     | 6       | 0x00  | bits 3:0 sequencer step, read only: 0 idle, 1 bias start-up, 2 band search, 3 settling, 4 |
 |          |         |       | calibration, 5 dither stop, 6 settling with the code frozen, 7 lock check, 8 locked, 9    |
 |          |         |       | lost, 10 no reference                                                                     |
++----------+---------+-------+-------------------------------------------------------------------------------------------+
+| TRACK    | 7       | 0x01  | bit 0 tracking enable, bit 1 track limit (read only), bits 7:4 bits 11:8 of the net pulse |
+|          |         |       | count (read only). No write moves vt or the count                                         |
++----------+---------+-------+-------------------------------------------------------------------------------------------+
+| TRACK_   | 8       | 0x00  | bits 7:0 of the net pulse count, read only. The count is signed, saturates at -2048 and   |
+| COUNT    |         |       | 2047 and clears with each preset of vt. Read TRACK and TRACK_COUNT twice until they       |
+|          |         |       | repeat, because a pulse can fall between the two reads                                    |
 +----------+---------+-------+-------------------------------------------------------------------------------------------+
 
 4. Operation
