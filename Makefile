@@ -126,6 +126,16 @@ temperature-tables: layout
 	$(PY) scripts/temperature_tables.py --extracted build/extracted/ring_core.spice \
 	  --workdir $(abspath $(BUILD)/temperature/runs)
 
+# The extracted ring against vt in every band at -40 and 105 C and at the
+# corner's own temperature, outside CI (about CPU_TBD CPU minutes). Writes
+# tests/cases/ring_track_*.csv.
+.PHONY: track-tables
+track-tables: | setup
+track-tables: extracted
+	mkdir -p $(BUILD)/track
+	$(PY) scripts/track_tables.py --extracted $(BUILD)/extracted/ring_core.spice \
+	  --workdir $(abspath $(BUILD)/track/runs)
+
 # the whole transistor loop to lock at one corner, outside CI (about an hour of CPU time at tt)
 loop-full: extracted
 	mkdir -p $(BUILD)/loop_full_$(CORNER) $(PLOTS)

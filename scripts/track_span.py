@@ -49,7 +49,7 @@ class TrackError(RuntimeError):
 
 
 def vmid(vdd):
-    return round(VMID_RATIO * vdd, 4)
+    return round(VMID_RATIO * vdd, 3)
 
 
 def vt_levels(vdd):
@@ -116,8 +116,8 @@ def estimates(points, table, middle):
 
     A point at vt = vmid takes the table's frequency, or the band's last
     vt = vmid point scaled by the table's ratio. A point away from vmid starts
-    from the point before it, which is the same band and vi at vmid where
-    span_points ordered them so."""
+    from the earlier point of its band and vi whose vt is nearest its own, so
+    span_points and the track tables run vt = vmid first."""
     result = []
     last = {}
     for index, (_, band, vi, vt) in enumerate(points):
@@ -129,10 +129,14 @@ def estimates(points, table, middle):
             else:
                 result.append((f"{table_estimate(table, band, vi):.3f}", *FIRST_WINDOW))
             last[band] = (index, vi)
-        elif index and points[index - 1][1:3] == (band, vi) and abs(points[index - 1][3] - middle) < 1e-9:
-            result.append((f"$f{index - 1}", *(UP_WINDOW if vt > middle else DOWN_WINDOW)))
-        else:
-            raise TrackError(f"point {points[index]} does not follow its vt = vmid point")
+            continue
+        earlier = [(abs(point[3] - vt), -number) for number, point in enumerate(points[:index])
+                   if point[1:3] == (band, vi)]
+        if not earlier:
+            raise TrackError(f"point {points[index]} has no earlier point of its band and vi")
+        nearest = -min(earlier)[1]
+        window = UP_WINDOW if vt > points[nearest][3] else DOWN_WINDOW
+        result.append((f"$f{nearest}", *window))
     return result
 
 
