@@ -25,8 +25,6 @@ import vco_sweep  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-# bias block's vmid divider (xr_bot over xr_top plus xr_bot)
-VMID_RATIO   = 0.4722
 VT_BOTTOM    = 0.35
 VT_HEADROOM  = 0.45
 WINDOW_EDGE  = 0.18
@@ -42,6 +40,7 @@ DOWN_WINDOW  = (0.6, 1.05)
 STEPS_MIN    = 49.5
 
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
+VT_SOURCE = re.compile(r"^v\w*\s+\S+\s+0\s+\{vt\}", re.M)
 
 
 class TrackError(RuntimeError):
@@ -49,7 +48,7 @@ class TrackError(RuntimeError):
 
 
 def vmid(vdd):
-    return round(VMID_RATIO * vdd, 3)
+    return round(spice.VMID_SHARE * vdd, 4)
 
 
 def vt_levels(vdd):
@@ -145,7 +144,10 @@ def estimates(points, table, middle):
 # ----------------------------------------------------------------------------
 def deck_body(points, estimates_, temperature):
     """One ngspice deck that runs every point at one temperature."""
-    lines = [vco_sweep.bench_circuit(), f".temp {temperature}", vco_sweep.SOLVER_LINE, ".control",
+    circuit = vco_sweep.bench_circuit()
+    if not VT_SOURCE.search(circuit):
+        raise TrackError("the vco bench has no source driven by the parameter vt")
+    lines = [circuit, f".temp {temperature}", vco_sweep.SOLVER_LINE, ".control",
              "set num_threads=1", "set vmid = \"$&v_mid\"", "set vdd = \"$&v_dd\"",
              "save v(ck_t) i(vcore) i(vbuf)", "set fastest = 0"]
     for index, ((_, band, vi, vt), estimate) in enumerate(zip(points, estimates_)):

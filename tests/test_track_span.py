@@ -23,7 +23,7 @@ def band_points(temperature, band, up_mid, up_end, down_mid, down_end):
 # ----------------------------------------------------------------------------
 # Levels and points
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("vdd, vmid, top", [(1.80, 0.850, 1.35), (1.71, 0.807, 1.26), (1.89, 0.892, 1.44)])
+@pytest.mark.parametrize("vdd, vmid, top", [(1.80, 0.850, 1.35), (1.71, 0.8075, 1.26), (1.89, 0.8925, 1.44)])
 def test_levels_at_each_supply(vdd, vmid, top):
     assert track_span.vt_levels(vdd) == (0.35, pytest.approx(vmid), pytest.approx(top))
 
@@ -147,10 +147,20 @@ def test_log_at_another_temperature_fails(log):
 
 
 def test_deck_sets_temperature_and_vt_of_each_point(monkeypatch):
-    monkeypatch.setattr(track_span.vco_sweep, "bench_circuit", lambda: "title\nxring ring_core")
+    monkeypatch.setattr(track_span.vco_sweep, "bench_circuit", lambda: "title\nvvt  vt_src  0  {vt}\nxring ring_core")
     body = track_span.deck_body(POINTS, [("700", 0.8, 1.25), ("$f0", 0.95, 1.6)], 105)
     assert body.count(".temp 105") == 1
     assert body.index(f"alterparam vt={MIDDLE}") < body.index(f"alterparam vt={TOP}")
+
+
+def test_deck_without_a_vt_source_fails(monkeypatch):
+    monkeypatch.setattr(track_span.vco_sweep, "bench_circuit", lambda: "title\nvvt  vt_src  0  0.85\nxring ring_core")
+    with pytest.raises(TrackError):
+        track_span.deck_body(POINTS, [("700", 0.8, 1.25), ("$f0", 0.95, 1.6)], 105)
+
+
+def test_deck_of_the_vco_bench_has_its_vt_source():
+    assert track_span.VT_SOURCE.search(track_span.vco_sweep.bench_circuit())
 
 
 # ----------------------------------------------------------------------------
