@@ -35,8 +35,9 @@ VP_REST      = vco_sweep.VP_REST
 # frequency windows of a point's run, as shares of its estimate
 FIRST_WINDOW = (0.8, 1.25)
 NEAR_WINDOW  = (0.9, 1.1)
-UP_WINDOW    = (0.95, 1.6)
-DOWN_WINDOW  = (0.6, 1.05)
+RATIO_WINDOW = (0.85, 1.2)
+UP_WINDOW    = (0.95, 2.0)
+DOWN_WINDOW  = (0.4, 1.05)
 STEPS_MIN    = 49.5
 
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
@@ -116,10 +117,15 @@ def estimates(points, table, middle):
     A point at vt = vmid takes the table's frequency, or the band's last
     vt = vmid point scaled by the table's ratio. A point away from vmid starts
     from the earlier point of its band and vi whose vt is nearest its own, so
-    span_points and the track tables run vt = vmid first."""
+    span_points and the track tables run vt = vmid first. Where an earlier
+    band already ran the same step in vt at the same vi, its ratio narrows
+    the window; otherwise the window is wide, because vt moves the slow
+    corner's cold ring by up to 1.9 times."""
     result = []
     last = {}
+    index_of = {}
     for index, (_, band, vi, vt) in enumerate(points):
+        index_of[(band, vi, vt)] = index
         if abs(vt - middle) < 1e-9:
             if band in last:
                 before, before_vi = last[band]
@@ -133,9 +139,16 @@ def estimates(points, table, middle):
                    if point[1:3] == (band, vi)]
         if not earlier:
             raise TrackError(f"point {points[index]} has no earlier point of its band and vi")
-        nearest = -min(earlier)[1]
-        window = UP_WINDOW if vt > points[nearest][3] else DOWN_WINDOW
-        result.append((f"$f{nearest}", *window))
+        base = -min(earlier)[1]
+        others = [other for (other, other_vi, other_vt) in index_of
+                  if other != band and other_vi == vi and other_vt == points[base][3]
+                  and (other, vi, vt) in index_of]
+        if others:
+            other = min(others, key=lambda b: (abs(b - band), b))
+            result.append((f"$f{base}*$f{index_of[(other, vi, vt)]}/$f{index_of[(other, vi, points[base][3])]}",
+                           *RATIO_WINDOW))
+        else:
+            result.append((f"$f{base}", *(UP_WINDOW if vt > points[base][3] else DOWN_WINDOW)))
     return result
 
 

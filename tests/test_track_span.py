@@ -208,6 +208,15 @@ def test_windows_follow_the_vmid_point(cases):
     assert estimates[3] == ("$f2", *track_span.DOWN_WINDOW)
 
 
+def test_second_band_takes_the_ratio_of_the_first(cases):
+    table = track_span.temperature_table("tt", cases)[105]
+    points = track_span.span_points(VDD, {105: [12, 13]})
+    estimates = track_span.estimates(points, table, MIDDLE)
+    assert estimates[1] == ("$f0", *track_span.UP_WINDOW)
+    assert estimates[5] == ("$f4*$f1/$f0", *track_span.RATIO_WINDOW)
+    assert estimates[7] == ("$f6*$f3/$f2", *track_span.RATIO_WINDOW)
+
+
 def test_point_without_an_earlier_one_fails(cases):
     table = track_span.temperature_table("tt", cases)[105]
     with pytest.raises(TrackError):
