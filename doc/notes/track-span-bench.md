@@ -1,0 +1,53 @@
+# Track span bench and track tables
+
+## 1. What the bench runs
+
+The tracking path must move the ring by at least +16% and -10% about its frequency at vt = vmid, with vi at the window's 3-sigma edges, in every band the search can take, at every corner and at both temperature ends (design review R24). The bench track (scripts/track_span.py) measures that alone, so that it stays a short bench.
+
+The bands come from the band search's replay (model/band_search.py) on the corner's temperature table at each end, at M = 4 to 8 and over every count phase. Each end is replayed twice, with vi preset at the table's own 0.85 V, as the logic bench replays it, and at vmid with vp resting there, as the chip presets it, and the bench takes the union. At ff the second preset adds bands 7 and 9 at -40 C and bands 6 and 7 at 105 C.
+
+Every band then gets four runs of the vco bench's deck at the corner's process and supply, with the temperature end set by a .temp line after signoff's header. The bench checks in each log that every analysis ran at that temperature.
+
+| Run | vi | vt |
+|---|---|---|
+| upper edge, reference | vmid + 0.18 V | vmid |
+| upper edge, top | vmid + 0.18 V | vdd - 0.45 V |
+| lower edge, reference | vmid - 0.18 V | vmid |
+| lower edge, bottom | vmid - 0.18 V | 0.35 V |
+
+vp rests at 0.85 V as in the tables, and vmid is the bias block's share of the supply (0.850, 0.8075 and 0.8925 V at tt, ss and ff). A point at vt = vmid takes its window from the temperature table, and a point at an end of vt starts from the frequency just measured at vmid, so no point runs a wide search window.
+
+The bench prints the figures below, and writes every point to track_span_CORNER.csv in its folder.
+
+| Figure | Meaning |
+|---|---|
+| span_up_pct | least rise from vt = vmid to the top, percent of the frequency at vmid |
+| span_down_pct | least fall from vt = vmid to the bottom, as a positive percentage |
+| span_up_band, span_up_temp_c | band and temperature end of the least rise |
+| span_down_band, span_down_temp_c | band and temperature end of the least fall |
+| gain_max_per_v | largest (1/f) df/dvt between a vt end and vmid, f at vmid |
+| bands, points | band and temperature pairs, and ring runs |
+
+## 2. Figures
+
+The bench was run at each corner with `signoff sim signoff/belq.toml track --corner X -j 1 --out build/h/track_X` on the extracted ring with its vt device (layout commit ef0891b, merged at commit 812dfc8), with the bench's code of commit 4a2e1d8 (tt and ss at that commit, ff at commit 1a32153, which adds only the track tables). Both rows are met at every corner. The temperature tables were those of commit 558594c, taken before the ring had its vt device, so the bands are those the search takes on the ring without it.
+
+| Corner | Bands at -40 C | Bands at 105 C | span_up_pct | span_down_pct | gain_max_per_v | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 6, 7, 9 to 13 | 7, 10, 12, 13, 14 | 23.32 (band 14, 105 C) | 39.52 (band 14, 105 C) | 0.974 | 1.45 |
+| ss | 10 to 15 | 10 to 15 | 26.78 (band 15, 105 C) | 37.23 (band 15, 105 C) | 1.146 | 1.34 |
+| ff | 1, 2, 5, 7 to 11 | 3, 6, 7, 9, 11, 12 | 22.78 (band 12, 105 C) | 41.40 (band 12, 105 C) | 0.930 | 2.46 |
+
+At every corner the span is least at 105 C and in the fastest band taken. Over the bands the rise runs from 23.3 to 41.8% at tt, 26.8 to 51.8% at ss and 22.8 to 34.1% at ff, and the fall from 37.2 to 50.5%. Each CPU figure is the bench's own cpu_minutes, with two runs sharing the host at a time.
+
+The frequency of one point moves by up to about 0.1% with its time step and window (23.26 and 23.32% for the least rise at tt from the windows of commits 6728d34 and 4a2e1d8), because each point is measured over four cycles at 50 steps a cycle, as in the vco bench.
+
+gain_max_per_v is a secant from vmid to an end of vt at a window edge. The track tables show that the gain near vmid is steeper: at vi = vmid, vt from vmid to halfway to the top moves band 7 by 2.22/V at tt, 3.52/V at ss and 1.50/V at ff, all at -40 C, in units of the frequency at vmid. The tracking pump's step must be sized from the tables, not from this figure.
+
+## 3. Track tables
+
+`make track-tables` (scripts/track_tables.py) writes tests/cases/ring_track_{tt,ss,ff}.csv from the extracted ring. Every band runs at vi = vmid with vp at rest, at five levels of vt (0.35 V, halfway to vmid, vmid, halfway to vdd - 0.45 V and vdd - 0.45 V), at -40 and 105 C and at the corner's own temperature. The runs share the track bench's deck, windows and temperature check.
+
+The tables of commit 1a32153 were written on the extracted ring of layout commit ef0891b, one corner a process with the commands of `make track-tables` (`scripts/track_tables.py --corner X --extracted build/extracted/ring_core.spice`), two at a time. They took 7.96, 4.96 and 6.46 CPU minutes at tt, ss and ff (240, 160 and 160 points), 19.4 in all. At ss and ff the corner's own temperature is one of the ends, so those tables hold two temperatures.
+
+Below vmid the ring hardly moves at the slow corner when cold: at ss and -40 C, band 0 runs at 92.58 MHz at vt = 0.35 V and 92.74 MHz halfway to vmid, then 133.91 MHz at vmid and 238.59 MHz halfway to the top, so the vt device there conducts little below vmid.
