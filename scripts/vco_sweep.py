@@ -452,8 +452,9 @@ def row_points():
 
 def preset_estimate(table, band):
     """Frequency at the preset vi from both ends of the band, for the step and
-    window of a run there: their geometric mean, which lies within 2.2% of
-    the measured preset on the extracted ring's tables of every corner."""
+    window of a run there: their geometric mean, which lies within 3.2% of
+    the measured preset on the extracted ring's tables of every corner. The
+    run keeps 50 steps a cycle up to 5% above it."""
     return math.sqrt(table[(band, VI_HIGH, VP_REST)] * table[(band, VI_LOW, VP_REST)])
 
 

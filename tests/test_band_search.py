@@ -35,27 +35,27 @@ def bands_around(target_11, target_12):
 # ----------------------------------------------------------------------------
 def test_known_band():
     # At M = 8, band 11 counts 60 and band 12 counts 68 in 64 cycles. Band 11
-    # keeps 476/16384 of its reach upward, band 12 268/16384 downward.
-    assert band_search.reach_score(60, 11) == 476
-    assert band_search.reach_score(68, 12) == 268
+    # keeps 416/16384 of its reach upward, band 12 404/16384 downward.
+    assert band_search.reach_score(60, 11) == 416
+    assert band_search.reach_score(68, 12) == 404
     assert band_search.search_bands(bands_around(750.0, 850.0), 8) == [11]
 
 
 def test_count_on_either_side_gives_both_bands():
-    # Band 12 counts 67.5: a reading of 67 keeps 505 and beats band 11's
-    # 476, a reading of 68 keeps 268 and loses to it.
-    assert band_search.reach_score(67, 12) == 505
-    assert band_search.reach_score(68, 12) == 268
+    # Band 12 counts 67.5: a reading of 67 keeps 639 and beats band 11's
+    # 416, a reading of 68 keeps 404 and loses to it.
+    assert band_search.reach_score(67, 12) == 639
+    assert band_search.reach_score(68, 12) == 404
     assert band_search.search_bands(bands_around(750.0, 843.75), 8) == [11, 12]
 
 
 def test_equal_count_errors_either_side():
-    # Bands 11 and 12 count 58 and 70: 6 counts slow leaves band 11 86
-    # short upward, 6 counts fast leaves band 12 206 short downward, so the
-    # slower band wins.
-    assert band_search.reach_score(58, 11) == -86
-    assert band_search.reach_score(70, 12) == -206
-    assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [11]
+    # Bands 11 and 12 count 58 and 70: 6 counts slow leaves band 11 144
+    # short upward, 6 counts fast leaves band 12 66 short downward, so the
+    # faster band wins, its reach down being the longer.
+    assert band_search.reach_score(58, 11) == -144
+    assert band_search.reach_score(70, 12) == -66
+    assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [12]
 
 
 def test_band_zero_by_extrapolation():
@@ -111,8 +111,8 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
 
 def test_corner_tables_known_bands(cases):
     table = band_search.read_table(cases / "ring_table_ff.csv")
-    assert band_search.search_bands(table, 8) == [11]
-    assert band_search.search_bands(table, 4) == [1, 2]
+    assert band_search.search_bands(table, 8) == [11, 12]
+    assert band_search.search_bands(table, 4) == [2]
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +147,7 @@ def test_falling_band_fails_the_reach():
 
 
 def test_garbled_rtl_fails(tmp_path):
-    text = band_search.RTL.read_text().replace("5'd23, 5'd24, ", "5'd23, ", 1)
+    text = band_search.RTL.read_text().replace("5'd21, 5'd22, ", "5'd21, ", 1)
     path = tmp_path / "belq_band_search.sv"
     path.write_text(text)
     with pytest.raises(band_search.SearchError):

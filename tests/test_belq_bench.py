@@ -879,13 +879,13 @@ def fake_ring(monkeypatch, table):
     return runs
 
 
-@pytest.mark.parametrize("corner, band", [("tt", 14), ("ss", 15), ("ff", 11)])
-def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, band):
+@pytest.mark.parametrize("corner, band, ends", [("tt", 14, [14]), ("ss", 15, [15]), ("ff", 11, [11, 12])])
+def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, band, ends):
     import band_search
     table = corner_table(corner)
     runs = fake_ring(monkeypatch, table)
     found, bands, measured = loop_fit.search_band(tmp_path, 8)
-    assert (found, bands) == (band, [band])
+    assert (found, bands) == (band, ends)
     assert bands == band_search.search_bands(table, 8)
     assert all(len(points) == 1 for points in runs)
     assert runs[0] == [(8, 0.85, REST)]
@@ -904,20 +904,20 @@ def geometric_table(slow_band, slow_error, step):
 
 
 def test_search_band_where_the_nearest_band_differs(monkeypatch, tmp_path):
-    # band 11 is 4.7% slow and band 12 3.1% fast: the weighted frequency
-    # error takes band 12, the search's reach margins take band 11
+    # band 11 is 7.8% slow and band 12 6.6% fast: the weighted frequency
+    # error takes band 11, the search's reach margins take band 12
     import vco_sweep
-    table = geometric_table(11, 0.046875, 1.03125 / 0.953125)
-    assert vco_sweep.nearest_band(table, 800.0) == 12
+    table = geometric_table(11, 0.078125, 1.06640625 / 0.921875)
+    assert vco_sweep.nearest_band(table, 800.0) == 11
     fake_ring(monkeypatch, table)
-    assert loop_fit.search_band(tmp_path, 8)[:2] == (11, [11])
+    assert loop_fit.search_band(tmp_path, 8)[:2] == (12, [12])
 
 
 def test_search_band_takes_the_lowest_of_two(monkeypatch, tmp_path):
-    # the tt table at a vmid of 0.88 V: a count reads either side of a decision
+    # the tt table at a vmid of 0.9 V: a count reads either side of a decision
     import band_search
     table = corner_table("tt")
-    counts = band_search.preset_counts(table, 8, 0.88, 0.88)
+    counts = band_search.preset_counts(table, 8, 0.9, 0.9)
     assert band_search.end_bands(counts) == [13, 14]
     shifted = {(band, 0.85, REST): count * 800.0 / band_search.WINDOW_CYCLES for band, count in counts.items()}
     fake_ring(monkeypatch, shifted)

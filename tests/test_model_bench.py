@@ -91,10 +91,10 @@ def corner_table(corner):
     return band_search.read_table(CASES / f"ring_table_{corner}.csv")
 
 
-@pytest.mark.parametrize("corner, n, vmid, bands", [("ff", 16, 0.85, [11]), ("ss", 16, 0.85, [15]),
-                                                     ("tt", 16, 0.88, [13, 14]), ("tt", 8, 0.89, [6, 7])])
+@pytest.mark.parametrize("corner, n, vmid, bands", [("ff", 16, 0.85, [11, 12]), ("ss", 16, 0.85, [15]),
+                                                     ("tt", 16, 0.9, [13, 14]), ("tt", 8, 0.85, [7, 8])])
 def test_judged_bands_are_every_band_the_search_can_take(corner, n, vmid, bands):
-    # at ff and M = 8 one count used to give band 11 or 12 (design review R16)
+    # at ff and M = 8 one count gives band 11 or 12 (design review R16)
     assert model_bench.judged_bands(corner_table(corner), n, vmid) == bands
 
 

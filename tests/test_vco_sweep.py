@@ -349,7 +349,7 @@ def test_preset_estimate_is_close_on_the_corner_tables(cases, corner):
     table = {(int(r["band"]), float(r["vi"]), float(r["vp"])): float(r["freq_mhz"])
              for r in csv.DictReader(lines)}
     for band in vco_sweep.STATE_BANDS:
-        assert vco_sweep.preset_estimate(table, band) == pytest.approx(table[(band, 0.85, REST)], rel=0.025)
+        assert vco_sweep.preset_estimate(table, band) == pytest.approx(table[(band, 0.85, REST)], rel=0.035)
 
 
 def test_start_state_corners_come_from_the_row():
