@@ -8,7 +8,7 @@ BELQ_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 MODEL_BUILD ?= $(BELQ_ROOT)/build/model
 MODEL       := belq_model_reference belq_model_pfd belq_model_cp_int belq_model_cp_prop \
                belq_model_ring belq_model_prescaler belq_model_counter belq_model_bbpd \
-               belq_model_bias belq_model_top
+               belq_model_bias belq_model_track_pump belq_model_vi_window belq_model_top
 # Every RTL file but the d_cosim wrapper, which the model does not use. The
 # logic has no package, so the order of the files does not matter.
 RTL_FILES   := $(filter-out %/belq_cosim.sv,$(sort $(wildcard $(BELQ_ROOT)/rtl/*.sv)))

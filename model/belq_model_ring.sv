@@ -21,6 +21,14 @@ module belq_model_ring (
   input  real        far_kvp    [16],
   input  real        drift,
   input  int         drift_revision,
+  input  logic       tracking,
+  input  real        track_vt   [5],
+  input  real        track_ratio [16][5],
+  input  real        far_ratio  [16][5],
+  input  real        kvt,
+  input  real        vt_mid,
+  input  real        vt,
+  input  int         vt_revision,
   input  real        speed,
   input  int         speed_revision,
   input  real        kvi_scale,
@@ -48,6 +56,9 @@ module belq_model_ring (
   // its tangents outside them, and r is the band's Kv_p / f. With a far
   // temperature end each of them moves on its own from the start table's
   // value y to the far table's y', as y + d (y' - y) at drift fraction d.
+  // The tracking input multiplies the whole law by f(vt) / f(vt_mid), a
+  // straight line of slope kvt without a track table, and piecewise linear
+  // through the band's measured ratios with one, which drift in the same way.
   real         piece_c0 [3];
   real         piece_c1 [3];
   real         piece_c2 [3];
@@ -189,6 +200,39 @@ module belq_model_ring (
     return table_kvp[b] + drift * (far_kvp[b] - table_kvp[b]);
   endfunction
 
+  // ratio f(vt) / f(vt_mid) of the band at the drift fraction, held at the
+  // end points outside the measured vt range
+  function automatic real track_point(input int b, input int k);
+    if (!drifting) return track_ratio[b][k];
+    return track_ratio[b][k] + drift * (far_ratio[b][k] - track_ratio[b][k]);
+  endfunction
+
+  function automatic real vt_ratio(input int b);
+    real x;
+    if (!tracking) return 1.0 + kvt * (vt - vt_mid);
+    if (vt <= track_vt[0]) return track_point(b, 0);
+    if (vt >= track_vt[4]) return track_point(b, 4);
+    for (int k = 0; k < 4; k++) if (vt <= track_vt[k + 1]) begin
+      x = (vt - track_vt[k]) / (track_vt[k + 1] - track_vt[k]);
+      return track_point(b, k) + x * (track_point(b, k + 1) - track_point(b, k));
+    end
+    return track_point(b, 4);
+  endfunction
+
+  // whole law times the tracking ratio
+  task automatic apply_tracking();
+    real ratio;
+    ratio = vt_ratio(int'(band));
+    assert (ratio > 0.0) else $error("assertion: tracking ratio %f at vt = %f V", ratio, vt);
+    for (int k = 0; k < 3; k++) begin
+      piece_c0[k] *= ratio;
+      piece_c1[k] *= ratio;
+      piece_c2[k] *= ratio;
+    end
+    h_gain *= ratio;
+    f_band *= ratio;
+  endtask
+
   // Lagrange quadratic through the band's three points, tangents outside
   // them. A falling tangent below the points is held flat, because the vi
   // device is off there and the ring runs on its fixed share of current.
@@ -247,6 +291,7 @@ module belq_model_ring (
     p_tau    = vp_tau;
     if (measured) set_measured();
     else          set_linear();
+    apply_tracking();
   endtask
 
   task automatic advance();
@@ -304,7 +349,7 @@ module belq_model_ring (
   end
 
   always begin
-    @(vi_revision or vp_revision or band or speed_revision or drift_revision);
+    @(vi_revision or vp_revision or band or speed_revision or drift_revision or vt_revision);
     if (started) begin
       advance();
       latch();

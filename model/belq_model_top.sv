@@ -10,10 +10,12 @@ module belq_model_top;
   real    ii, ci, ip_unit, rp, cp, t_reset, t_div, t_bb, t_bias;
   real    pump_mismatch, prop_mismatch, phase_step, pm_amplitude, pm_frequency, jitter_rms;
   real    ring_scale, kvi_scale, kvp_scale, vi_min, vi_max, vp_min, vp_max, vi_start;
+  real    kvt, vt_mid, vt_min, vt_max, step_up, step_down, leakage, leak_tick;
+  real    window_half, window_offset_low, window_offset_high, t_window;
   int     updates;
   int     m, pcode_preset, band_preset, weight, cycles, seed, lms, dither, dither_start, dither_stop;
   logic   frequency_scheme, coldstart, measured;
-  string  csv_path, scheme, mode, table_path, far_path;
+  string  csv_path, scheme, mode, table_path, far_path, track_path, track_far_path;
 
   function automatic real real_arg(input string name, input real fallback);
     real value;
@@ -71,6 +73,40 @@ module belq_model_top;
     $fclose(file);
   endtask
 
+  // Track tables, written by run_logic_bench.py from a track table: the five
+  // vt points, then a row a band with f(vt) / f(vt_mid) at each of them. The
+  // middle point is vt_mid, the preset level, and the ends are vt's range.
+  logic tracking;
+  real  track_vt    [5];
+  real  track_ratio [16][5];
+  real  far_vt      [5];
+  real  far_ratio   [16][5];
+
+  task automatic load_track(input string path, output real vt_points [5], output real ratios [16][5]);
+    int    file, count, band_code;
+    real   r [5];
+    string key;
+
+    file = $fopen(path, "r");
+    assert (file != 0) else $fatal(1, "cannot open track table %s", path);
+    count = $fscanf(file, "%s %f %f %f %f %f", key, vt_points[0], vt_points[1], vt_points[2], vt_points[3],
+                    vt_points[4]);
+    assert (count == 6 && key == "vt") else $fatal(1, "%s: no vt line", path);
+    for (int k = 0; k < 4; k++)
+      assert (vt_points[k + 1] > vt_points[k]) else $fatal(1, "%s: vt points do not rise", path);
+    for (int b = 0; b < 16; b++) begin
+      count = $fscanf(file, "%d %f %f %f %f %f", band_code, r[0], r[1], r[2], r[3], r[4]);
+      assert (count == 6 && band_code == b) else $fatal(1, "%s: no row for band %0d", path, b);
+      for (int k = 0; k < 5; k++) begin
+        assert (r[k] > 0.0 && (k == 0 || r[k] > r[k - 1]))
+          else $fatal(1, "%s: band %0d does not rise with vt", path, b);
+        ratios[b][k] = r[k];
+      end
+      assert (r[2] > 0.999999 && r[2] < 1.000001) else $fatal(1, "%s: band %0d is not 1 at vt_mid", path, b);
+    end
+    $fclose(file);
+  endtask
+
   // --------------------------------------------------------------------------
   // Nets
   // --------------------------------------------------------------------------
@@ -94,6 +130,10 @@ module belq_model_top;
   int         speed_revision;
   real        vi_time, vi_value, vi_slope, vp_time, vp_value, vp_target, vp_tau;
   int         vi_revision, vp_revision;
+  logic       track_up, track_dn, track_preset, vi_high, vi_low;
+  logic       study_up, study_dn, pump_up, pump_dn;
+  real        vt;
+  int         vt_revision;
 
   // --------------------------------------------------------------------------
   // Blocks
@@ -214,6 +254,14 @@ module belq_model_top;
     .far_kvp        (far_kvp),
     .drift          (drift),
     .drift_revision (drift_revision),
+    .tracking       (tracking),
+    .track_vt       (track_vt),
+    .track_ratio    (track_ratio),
+    .far_ratio      (far_ratio),
+    .kvt            (kvt),
+    .vt_mid         (vt_mid),
+    .vt             (vt),
+    .vt_revision    (vt_revision),
     .speed          (ring_scale),
     .speed_revision (speed_revision),
     .kvi_scale      (kvi_scale),
@@ -253,6 +301,41 @@ module belq_model_top;
     .bb           (bb)
   );
 
+  // A study drives the pump with its own burst, a cold start through the logic.
+  assign pump_up = track_up || study_up;
+  assign pump_dn = track_dn || study_dn;
+
+  belq_model_track_pump u_track_pump (
+    .ref_clk   (ref_clk),
+    .track_up  (pump_up),
+    .track_dn  (pump_dn),
+    .preset    (track_preset),
+    .period    (period),
+    .step_up   (step_up),
+    .step_down (step_down),
+    .vt_mid    (vt_mid),
+    .vt_min    (vt_min),
+    .vt_max    (vt_max),
+    .leakage   (leakage),
+    .leak_tick (leak_tick),
+    .vt        (vt),
+    .revision  (vt_revision)
+  );
+
+  belq_model_vi_window u_vi_window (
+    .ref_clk     (ref_clk),
+    .vi_time     (vi_time),
+    .vi_value    (vi_value),
+    .vi_slope    (vi_slope),
+    .vmid        (vmid_now),
+    .half_width  (window_half),
+    .offset_low  (window_offset_low),
+    .offset_high (window_offset_high),
+    .t_decision  (t_window),
+    .vi_high     (vi_high),
+    .vi_low      (vi_low)
+  );
+
   // --------------------------------------------------------------------------
   // Frequency-dither study
   // --------------------------------------------------------------------------
@@ -274,6 +357,43 @@ module belq_model_top;
   end
 
   assign counter_mod = frequency_scheme ? study_mod : mod;
+
+  // --------------------------------------------------------------------------
+  // Tracking burst study
+  // --------------------------------------------------------------------------
+  // A study holds vt at vt_mid until the loop closes, and can then give the
+  // pump a burst of pulses of one sign at the logic's fastest rate, each one
+  // reference cycle long and track_spacing cycles apart.
+  int   track_burst, track_sign, track_burst_cycle, track_spacing;
+  logic study_preset;
+
+  initial begin
+    study_up     = 1'b0;
+    study_dn     = 1'b0;
+    study_preset = 1'b0;
+  end
+
+  task automatic track_burst_run();
+    wait (cycle >= longint'(close_edge) + longint'(track_burst_cycle));
+    // Each edge is taken 100 ps after the reference edge, as through the
+    // logic's output buffers, so that the pump sees it after that edge.
+    for (int k = 0; k < track_burst; k++) begin
+      @(posedge ref_clk);
+      #(100.0e-12);
+      if (track_sign > 0) study_up = 1'b1;
+      else                study_dn = 1'b1;
+      @(posedge ref_clk);
+      #(100.0e-12);
+      study_up = 1'b0;
+      study_dn = 1'b0;
+      repeat (track_spacing - 2) @(posedge ref_clk);
+    end
+  endtask
+
+  // logic side of the tracking path, until the logic drives it
+  assign track_up     = 1'b0;
+  assign track_dn     = 1'b0;
+  assign track_preset = study_preset;
 
   // --------------------------------------------------------------------------
   // Register port
@@ -766,6 +886,20 @@ module belq_model_top;
     vi_max        = real_arg("vi_max", coldstart ? 1.6 : 1.0e9);
     vp_min        = real_arg("vp_min", coldstart ? 0.2 : -1.0e9);
     vp_max        = real_arg("vp_max", coldstart ? 1.6 : 1.0e9);
+
+    // Tracking path. The pump steps and the window thresholds are the design
+    // values (0.33 mV a pulse, vmid -/+ 0.15 V) until their benches give them.
+    kvt                = real_arg("kvt", 0.0);
+    vt_mid             = real_arg("vt_mid", vmid);
+    vt_min             = real_arg("vt_min", 0.35);
+    vt_max             = real_arg("vt_max", vdd - 0.45);
+    step_up            = real_arg("track_step_up", 0.33e-3);
+    step_down          = real_arg("track_step_down", 0.33e-3);
+    leakage            = real_arg("track_leak", 0.0);
+    window_half        = real_arg("window_half", 0.15);
+    window_offset_low  = real_arg("window_offset_low", 0.0);
+    window_offset_high = real_arg("window_offset_high", 0.0);
+    t_window           = real_arg("t_window", 1.0e-9);
     pcode_preset  = int_arg("pcode", 16);
     band_preset   = int_arg("band", 8);
     weight        = int_arg("g", -1);
@@ -775,6 +909,12 @@ module belq_model_top;
     dither        = int_arg("dither", 0);
     dither_start  = int_arg("dither_start", 0);
     dither_stop   = int_arg("dither_stop", 0);
+    track_burst       = int_arg("track_burst", 0);
+    track_sign        = int_arg("track_sign", 1);
+    track_burst_cycle = int_arg("track_burst_cycle", 0);
+    track_spacing     = int_arg("track_spacing", 16);
+    assert (track_burst >= 0 && (track_sign == 1 || track_sign == -1) && track_spacing >= 2)
+      else $fatal(1, "track burst of %0d pulses, sign %0d, spacing %0d", track_burst, track_sign, track_spacing);
     if (!$value$plusargs("scheme=%s", scheme)) scheme = "pair";
     if (!$value$plusargs("csv=%s", csv_path)) csv_path = "model.csv";
     measured = $value$plusargs("ring_table=%s", table_path) != 0;
@@ -790,6 +930,27 @@ module belq_model_top;
     end
     assert (drift >= 0.0 && drift <= 1.0 && (drifting || drift == 0.0))
       else $fatal(1, "drift = %f needs ring_table_far and lies within 0 to 1", drift);
+    tracking = $value$plusargs("track_table=%s", track_path) != 0;
+    if (tracking) begin
+      assert (measured) else $fatal(1, "track_table needs ring_table");
+      load_track(track_path, track_vt, track_ratio);
+      far_vt    = track_vt;
+      far_ratio = track_ratio;
+      vt_mid    = track_vt[2];
+      vt_min    = track_vt[0];
+      vt_max    = track_vt[4];
+    end
+    if ($value$plusargs("track_table_far=%s", track_far_path)) begin
+      assert (tracking && drifting) else $fatal(1, "track_table_far needs track_table and ring_table_far");
+      load_track(track_far_path, far_vt, far_ratio);
+      assert (far_vt == track_vt) else $fatal(1, "%s: vt points differ from %s", track_far_path, track_path);
+    end else begin
+      assert (!(tracking && drifting)) else $fatal(1, "a drift with a track table needs track_table_far");
+    end
+    assert (vt_min < vt_mid && vt_mid < vt_max && step_up >= 0.0 && step_down >= 0.0)
+      else $fatal(1, "vt range %f to %f V about %f V or the pump steps are wrong", vt_min, vt_max, vt_mid);
+    // the leakage tick last, which starts the pump's leakage process
+    leak_tick = real_arg("track_leak_tick", 1.0e-6);
     stop_time   = -1.0;
     stop_length = 0.0;
     stop_high   = 1'b0;
@@ -824,6 +985,7 @@ module belq_model_top;
       reg_addr  = '0;
       reg_wdata = '0;
       @(negedge ref_clk) rst_n = 1'b1;
+      study_preset = 1'b1;
       repeat (2) @(posedge ref_clk);
       // BAND and PCODE load only with their override bit. In manual mode the
       // LMS runs whatever that bit, so a study still trims from its preset.
@@ -852,6 +1014,8 @@ module belq_model_top;
       count_start = (n_edges + 1) / 2;
 
       #(t_start - $realtime) hold = 1'b0;
+      study_preset = 1'b0;
+      if (track_burst > 0) fork track_burst_run(); join_none
 
       // calibration on later, and the run
       if (dither != 0 || lms != 0) begin

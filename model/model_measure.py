@@ -140,6 +140,29 @@ def sine_gain(offset_ps, time_ns, fref, frequency, skip):
 
 
 # ----------------------------------------------------------------------------
+# Tracking pulses
+# ----------------------------------------------------------------------------
+def burst_excursion(offset_ps, start, lead=32):
+    """Peak phase excursion from the mean of the lead cycles before a burst
+    of tracking pulses that begins at cycle start, signed, positive late."""
+    offset = np.asarray(offset_ps, dtype=float)
+    if not lead <= start < offset.size - lead:
+        raise MeasureError(f"a burst at cycle {start} needs {lead} cycles before it and after it")
+    if np.any(~np.isfinite(offset[start - lead:])):
+        raise MeasureError("the burst record has cycles without a feedback edge")
+    moved = offset[start:] - offset[start - lead:start].mean()
+    return float(moved[np.argmax(np.abs(moved))])
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, its sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to take the largest from")
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
 def completed_windows(record, skip=0):

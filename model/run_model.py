@@ -36,6 +36,14 @@ CODES        = range(4, 32)
 SPREAD_KVI   = (0.6, 1.0, 1.4, 2.0, 2.3)
 SPREAD_KVP   = (0.6, 1.0, 1.6)
 
+# Tracking burst: 64 pulses at the logic's fastest rate of one every 16
+# cycles, 20 us, many times the loop's slowest time constant (about 0.8 us),
+# so the excursion reaches its steady value under the ramp of frequency.
+TRACK_START   = 200
+TRACK_BURST   = 64
+TRACK_SPACING = 16
+TRACK_TAIL    = 300
+
 
 class ModelError(RuntimeError):
     pass
@@ -356,6 +364,25 @@ def study_drift(model, trim_scales, measure_scales):
     return figures, {}
 
 
+def study_track(model):
+    """Peak phase excursion of a burst of tracking pulses at the logic's
+    fastest rate, each sign, in lock at the preset point."""
+    cases = {}
+    for m in model.moduli:
+        for sign, label in ((1, "up"), (-1, "down")):
+            cases[f"track_m{m}_{label}"] = dict(m=m, phase_step_ps=0.0, t_bias=0.0, track_burst=TRACK_BURST,
+                                                track_sign=sign, track_burst_cycle=TRACK_START,
+                                                track_spacing=TRACK_SPACING,
+                                                cycles=TRACK_START + TRACK_BURST * TRACK_SPACING + TRACK_TAIL)
+    records = model.run_many(cases)
+    figures = {}
+    for name, record in records.items():
+        figures[f"{name}_ps"] = measure.burst_excursion(record["offset_ps"], TRACK_START)
+        figures[f"{name}_vi_moved"] = float(record["vi"][-1] - record["vi"][TRACK_START])
+    figures["track_phase_hit_ps"] = abs(measure.largest_magnitude(figures[f"{name}_ps"] for name in records))
+    return figures, records
+
+
 def study_step(model):
     record = model.run("step", dict(m=8, pcode=16, band=8, vi0=0.85, phase_step_ps=1000.0, t_bias=0.0,
                                     cycles=400))
@@ -491,7 +518,7 @@ def plot_step(traces, path, command, params):
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="BELQ loop model studies")
-    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "drift", "step"))
+    parser.add_argument("command", choices=("build", "lock", "null", "bandwidth", "spread", "drift", "track", "step"))
     parser.add_argument("--build", default=str(ROOT / "build" / "model"), help="Verilator build folder")
     parser.add_argument("--out", default=str(ROOT / "build" / "model_runs"), help="folder for cycle records")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
@@ -526,7 +553,7 @@ def main(argv=None):
         command = " ".join(["run_model.py", args.command] + [f"--param {p}" for p in args.param])
         study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "spread": study_spread,
                  "drift": lambda model: study_drift(model, args.trim_scales, args.measure_scales),
-                 "step": study_step}
+                 "track": study_track, "step": study_step}
         figures, data = study[args.command](model)
 
         if args.plot:
@@ -539,7 +566,7 @@ def main(argv=None):
                 plot_null(data, target, command, params)
             elif args.command == "bandwidth":
                 plot_bandwidth(data, figures, target, command, params, model.fref)
-            elif args.command in ("spread", "drift"):
+            elif args.command in ("spread", "drift", "track"):
                 pass
             else:
                 plot_step(data, target, command, params)

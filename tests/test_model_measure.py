@@ -268,3 +268,56 @@ def test_no_crossing():
 def test_crossings_rejected(values):
     with pytest.raises(MeasureError):
         measure.zero_crossings(values)
+
+
+# ----------------------------------------------------------------------------
+# Tracking pulses
+# ----------------------------------------------------------------------------
+def burst_offsets(peak, start=100, cycles=400, base=12.0):
+    """A flat lead at base, then a rise to base + peak and a slow return."""
+    n = np.arange(cycles)
+    moved = np.where(n < start, 0.0, peak * (1.0 - np.exp(-(n - start) / 20.0)) * np.exp(-np.maximum(n - start - 150, 0) / 30.0))
+    return base + moved
+
+
+@pytest.mark.parametrize("peak", [-42.0, 25.0])
+def test_burst_excursion_known_answer_and_sign(peak):
+    offsets = burst_offsets(peak)
+    expected = peak * (1.0 - math.exp(-150.0 / 20.0))
+    assert measure.burst_excursion(offsets, 100) == pytest.approx(expected, rel=1e-3)
+
+
+def test_burst_excursion_from_the_lead_mean():
+    # a lead at 12 ps is not part of the excursion, so 20 ps is read, not 32 ps
+    offsets = np.full(200, 12.0)
+    offsets[120] = 32.0
+    assert measure.burst_excursion(offsets, 100) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("start", [10, 390])
+def test_burst_excursion_needs_room_around_the_burst(start):
+    with pytest.raises(MeasureError):
+        measure.burst_excursion(burst_offsets(20.0), start)
+
+
+def test_burst_excursion_with_a_missing_edge_fails():
+    offsets = burst_offsets(20.0)
+    offsets[200] = math.nan
+    with pytest.raises(MeasureError):
+        measure.burst_excursion(offsets, 100)
+
+
+@pytest.mark.parametrize("values, largest", [
+    ([-31.0, 25.0], -31.0),
+    ([25.0, -31.0], -31.0),
+    ([31.0, -25.0], 31.0),
+    ([-25.0, 31.0], 31.0),
+])
+def test_largest_magnitude_in_either_order(values, largest):
+    assert measure.largest_magnitude(values) == largest
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan]])
+def test_largest_magnitude_of_nothing_fails(values):
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude(values)
