@@ -111,7 +111,7 @@ module belq_model_top;
   // Nets
   // --------------------------------------------------------------------------
   logic       ref_clk, fb, bb, rst_n, reg_we;
-  logic [2:0] reg_addr;
+  logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic [3:0] mod, band, counter_mod, study_mod;
   logic [4:0] pcode;
@@ -130,7 +130,7 @@ module belq_model_top;
   int         speed_revision;
   real        vi_time, vi_value, vi_slope, vp_time, vp_value, vp_target, vp_tau;
   int         vi_revision, vp_revision;
-  logic       track_up, track_dn, track_preset, vi_high, vi_low;
+  logic       track_up, track_dn, track_preset, logic_preset, vi_high, vi_low;
   logic       study_up, study_dn, pump_up, pump_dn;
   real        vt;
   int         vt_revision;
@@ -163,6 +163,8 @@ module belq_model_top;
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
     .reg_rdata    (reg_rdata),
+    .vi_high      (vi_high),
+    .vi_low       (vi_low),
     .mod          (mod),
     .band         (band),
     .pcode        (pcode),
@@ -170,7 +172,10 @@ module belq_model_top;
     .bias_en      (bias_en),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
-    .cal_failed   (cal_failed)
+    .cal_failed   (cal_failed),
+    .track_up     (track_up),
+    .track_dn     (track_dn),
+    .track_preset (logic_preset)
   );
 
   belq_model_bias u_bias (
@@ -302,8 +307,8 @@ module belq_model_top;
   );
 
   // A study drives the pump with its own burst, a cold start through the logic.
-  assign pump_up = track_up || study_up;
-  assign pump_dn = track_dn || study_dn;
+  assign pump_up = (coldstart && track_up) || study_up;
+  assign pump_dn = (coldstart && track_dn) || study_dn;
 
   belq_model_track_pump u_track_pump (
     .ref_clk   (ref_clk),
@@ -390,10 +395,7 @@ module belq_model_top;
     end
   endtask
 
-  // logic side of the tracking path, until the logic drives it
-  assign track_up     = 1'b0;
-  assign track_dn     = 1'b0;
-  assign track_preset = study_preset;
+  assign track_preset = study_preset || (coldstart && logic_preset);
 
   // --------------------------------------------------------------------------
   // Register port
@@ -402,7 +404,7 @@ module belq_model_top;
   logic port_busy;
   initial port_busy = 1'b0;
 
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     while (port_busy) @(negedge ref_clk);
     port_busy = 1'b1;
     @(negedge ref_clk);
@@ -411,7 +413,7 @@ module belq_model_top;
     reg_wdata = data;
     @(negedge ref_clk);
     reg_we    = 1'b0;
-    if (coldstart) reg_addr = 3'd6;
+    if (coldstart) reg_addr = 4'd6;
     port_busy = 1'b0;
   endtask
 
@@ -565,13 +567,115 @@ module belq_model_top;
   always begin
     @(posedge ref_clk);
     #(period / 4.0);
-    if (coldstart && released && !reg_we && reg_addr == 3'd6 && int'(reg_rdata[3:0]) != step_seen) begin
+    if (coldstart && released && !reg_we && reg_addr == 4'd6 && int'(reg_rdata[3:0]) != step_seen) begin
       step_seen = int'(reg_rdata[3:0]);
       note("step", step_seen);
       if (step_seen == 2 && search_cycle < 0) search_cycle = int'(released_cycle);
       assert (step_seen != 2 || bias_ready)
         else $error("assertion: band search started at cycle %0d before the bias was ready", released_cycle);
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Tracking monitor
+  // --------------------------------------------------------------------------
+  // TRACK (bit 0 enable, bit 1 limit, bits 7:4 the count's bits 11:8) and
+  // TRACK_COUNT (the count's bits 7:0) are read after STEP, and each pulse,
+  // vt step, count and limit change goes to the log as an event.
+  localparam logic [3:0] ADDRESS_TRACK       = 4'd7;
+  localparam logic [3:0] ADDRESS_TRACK_COUNT = 4'd8;
+
+  int     track_ups, track_downs, track_both, track_unlocked, track_in_stop, track_limit_seen;
+  int     track_spacing_min, track_count_seen, track_register;
+  longint last_pulse_cycle;
+  real    up_rise, dn_rise, pulse_width_min, pulse_width_max, vt_low_seen, vt_high_seen;
+
+  initial begin
+    track_ups         = 0;
+    track_downs       = 0;
+    track_both        = 0;
+    track_unlocked    = 0;
+    track_in_stop     = 0;
+    track_limit_seen  = -1;
+    track_spacing_min = 1 << 30;
+    track_count_seen  = 0;
+    track_register    = -1;
+    last_pulse_cycle  = -1;
+    pulse_width_min   = 1.0;
+    pulse_width_max   = 0.0;
+    vt_low_seen       = 1.0e9;
+    vt_high_seen      = -1.0e9;
+  end
+
+  function automatic int signed_count(input logic [7:0] high, input logic [7:0] low);
+    logic [11:0] count;
+    count = {high[7:4], low};
+    return count[11] ? int'(count) - 4096 : int'(count);
+  endfunction
+
+  always begin
+    @(posedge ref_clk);
+    #(period / 4.0 + 1.0e-12);
+    if (coldstart && released && !reg_we && reg_addr == 4'd6) begin
+      logic [7:0] track_value, count_value;
+      reg_addr = ADDRESS_TRACK;
+      #(1.0e-12) track_value = reg_rdata;
+      reg_addr = ADDRESS_TRACK_COUNT;
+      #(1.0e-12) count_value = reg_rdata;
+      reg_addr = 4'd6;
+      track_register = int'(track_value);
+      if (signed_count(track_value, count_value) != track_count_seen) begin
+        track_count_seen = signed_count(track_value, count_value);
+        note("track_count", track_count_seen);
+      end
+      if (int'(track_value[1]) != track_limit_seen) begin
+        track_limit_seen = int'(track_value[1]);
+        note("track_limit", track_limit_seen);
+      end
+    end
+  end
+
+  task automatic pulse_start(input string name, input int count);
+    note(name, count);
+    if (track_up && track_dn) begin
+      track_both++;
+      note("track_both", track_both);
+    end
+    if (!lock) track_unlocked++;
+    if (ref_stopped) track_in_stop++;
+    if (last_pulse_cycle >= 0 && int'(released_cycle - last_pulse_cycle) < track_spacing_min)
+      track_spacing_min = int'(released_cycle - last_pulse_cycle);
+    last_pulse_cycle = released_cycle;
+  endtask
+
+  task automatic pulse_end(input real since);
+    real width;
+    width = $realtime - since;
+    if (width < pulse_width_min) pulse_width_min = width;
+    if (width > pulse_width_max) pulse_width_max = width;
+  endtask
+
+  always @(posedge track_up) if (coldstart) begin
+    up_rise = $realtime;
+    track_ups++;
+    pulse_start("track_up", track_ups);
+  end
+
+  always @(posedge track_dn) if (coldstart) begin
+    dn_rise = $realtime;
+    track_downs++;
+    pulse_start("track_dn", track_downs);
+  end
+
+  always @(negedge track_up) if (coldstart && track_ups > 0) pulse_end(up_rise);
+  always @(negedge track_dn) if (coldstart && track_downs > 0) pulse_end(dn_rise);
+
+  always @(track_preset) note("track_preset", int'(track_preset));
+
+  always @(vt_revision) if (coldstart && released) begin
+    note("vt_uv", int'(vt * 1.0e6));
+    if (vt < vt_low_seen)  vt_low_seen  = vt;
+    if (vt > vt_high_seen) vt_high_seen = vt;
   end
 
   // feedback edges in the last 32 reference cycles, counted apart from the
@@ -627,7 +731,7 @@ module belq_model_top;
   task automatic report_coldstart();
     logic [7:0] status;
     @(negedge ref_clk);
-    reg_addr = 3'd5;
+    reg_addr = 4'd5;
     #(period / 4.0);
     status = reg_rdata;
     figure("lock_time_us", after_us(t_lock, t_release));
@@ -646,6 +750,23 @@ module belq_model_top;
     figure("vi_max", vi_high_seen);
     figure("cycles", real'(released_cycle));
     figure("search_cycle", real'(search_cycle));
+    figure("track_ups", real'(track_ups));
+    figure("track_downs", real'(track_downs));
+    figure("track_both", real'(track_both));
+    figure("track_unlocked", real'(track_unlocked));
+    figure("track_in_stop", real'(track_in_stop));
+    figure("track_spacing_min", real'(track_ups + track_downs > 1 ? track_spacing_min : -1));
+    figure("track_width_min_ns", track_ups + track_downs > 0 ? pulse_width_min * 1.0e9 : -1.0);
+    figure("track_width_max_ns", track_ups + track_downs > 0 ? pulse_width_max * 1.0e9 : -1.0);
+    figure("track_count", real'(track_count_seen));
+    figure("track_register", real'(track_register));
+    figure("track_limit", real'(track_limit_seen));
+    figure("vt_final", vt);
+    figure("vt_min", vt_low_seen < 1.0e8 ? vt_low_seen : vt);
+    figure("vt_max", vt_high_seen > -1.0e8 ? vt_high_seen : vt);
+    figure("vt_mid", vt_mid);
+    figure("vt_low_end", vt_min);
+    figure("vt_high_end", vt_max);
     if (stop_armed) begin
       figure("stop_lock_fall_ns", t_lock_fall < 0.0 ? -1.0 : (t_lock_fall - t_stop_rise) * 1.0e9);
       figure("stop_loss_rise_ns", t_loss_rise < 0.0 ? -1.0 : (t_loss_rise - t_stop_rise) * 1.0e9);
@@ -653,6 +774,23 @@ module belq_model_top;
       figure("stop_vi_min", vi_stop_low);
       figure("stop_vi_max", vi_stop_high);
       figure("relock_time_us", after_us(t_relock, t_ref_back));
+    end
+  endtask
+
+  // up to three more writes this long after lock, in their order
+  task automatic lock_writes();
+    real after;
+    int  address, data;
+    for (int k = 1; k <= 3; k++) begin
+      after   = real_arg($sformatf("lock_write%0d_us", k), -1.0) * 1.0e-6;
+      address = int_arg($sformatf("lock_write%0d_addr", k), 0);
+      data    = int_arg($sformatf("lock_write%0d_data", k), 0);
+      if (after >= 0.0) begin
+        wait (t_lock >= 0.0);
+        if (t_lock + after > $realtime) #(t_lock + after - $realtime);
+        write_register(4'(address), 8'(data));
+        note($sformatf("write%0d", address), data);
+      end
     end
   endtask
 
@@ -668,7 +806,7 @@ module belq_model_top;
     end
     for (int k = 0; k < 8; k++) if (at[k] >= 0) begin
       wait (released_cycle >= longint'(at[k]) - 1);
-      write_register(3'(address[k]), 8'(data[k]));
+      write_register(4'(address[k]), 8'(data[k]));
       note($sformatf("write%0d", address[k]), data[k]);
     end
   endtask
@@ -676,7 +814,8 @@ module belq_model_top;
   real  t_reset_release, ref_delay, stop_at, stop_after_lock, lock_write_after, after_lock, limit;
   real  speed_after, speed_new, speed_ramp, drift_after, drift_ramp;
   int   lock_write_address, lock_write_data, modulus_cycle, drift_steps;
-  logic drift_done;
+  logic drift_done, drift_return;
+  real  stop_after_drift;
 
   // ring speed moved to speed_new at once or in 100 steps over speed_ramp
   task automatic speed_change();
@@ -701,15 +840,17 @@ module belq_model_top;
     end
   endtask
 
-  // drift fraction to the far end and back
+  // drift fraction to the far end and back, or to the far end only
   task automatic drift_cycle();
     real start;
     start = drift;
     note("drift", 1);
     drift_ramp_to(1.0);
     note("drift", 2);
-    drift_ramp_to(start);
-    note("drift", 0);
+    if (drift_return) begin
+      drift_ramp_to(start);
+      note("drift", 0);
+    end
     drift_done = 1'b1;
   endtask
 
@@ -733,6 +874,8 @@ module belq_model_top;
     drift_after        = real_arg("drift_after_us", -1.0) * 1.0e-6;
     drift_ramp         = real_arg("drift_ramp_us", 50.0) * 1.0e-6;
     drift_steps        = int_arg("drift_steps", 100);
+    drift_return       = int_arg("drift_return", 1) != 0;
+    stop_after_drift   = real_arg("stop_after_drift_us", -1.0) * 1.0e-6;
     drift_done         = 1'b0;
     assert (drift_after < 0.0 || (drifting && drift_ramp > 0.0 && drift_steps > 0))
       else $fatal(1, "a drift needs ring_table_far, a positive drift_ramp_us and drift_steps");
@@ -748,7 +891,7 @@ module belq_model_top;
     // every flop, with or without a reference.
     rst_n      = 1'b1;
     reg_we     = 1'b0;
-    reg_addr   = 3'd6;
+    reg_addr   = 4'd6;
     reg_wdata  = '0;
     hold       = 1'b1;
     configured = 1'b1;
@@ -779,7 +922,7 @@ module belq_model_top;
       begin
         if (modulus_cycle >= 0) begin
           wait (released_cycle >= longint'(modulus_cycle) - 1);
-          write_register(3'd1, 8'(m));
+          write_register(4'd1, 8'(m));
           note("write1", m);
         end
       end
@@ -805,23 +948,32 @@ module belq_model_top;
           wait (t_lock >= 0.0);
           #(t_lock + drift_after - $realtime);
           drift_cycle();
+          if (stop_after_drift >= 0.0) begin
+            stop_time  = $realtime + stop_after_drift;
+            stop_armed = 1'b1;
+          end
         end
       end
       begin
         if (lock_write_after >= 0.0) begin
           wait (t_lock >= 0.0);
           #(t_lock + lock_write_after - $realtime);
-          write_register(3'(lock_write_address), 8'(lock_write_data));
+          write_register(4'(lock_write_address), 8'(lock_write_data));
           note($sformatf("write%0d", lock_write_address), lock_write_data);
         end
       end
+      lock_writes();
     join_none
 
     // run until lock has held long enough after the last planned event
     fork
       begin
         wait (t_lock >= 0.0);
-        if (drift_after >= 0.0) begin
+        if (drift_after >= 0.0 && stop_after_drift >= 0.0) begin
+          wait (drift_done);
+          wait (t_relock >= 0.0);
+          #(t_relock + after_lock - $realtime);
+        end else if (drift_after >= 0.0) begin
           wait (drift_done);
           #(after_lock);
         end else if (speed_after >= 0.0) begin
@@ -989,11 +1141,11 @@ module belq_model_top;
       repeat (2) @(posedge ref_clk);
       // BAND and PCODE load only with their override bit. In manual mode the
       // LMS runs whatever that bit, so a study still trims from its preset.
-      write_register(3'd0, control_word(1'b0));
-      write_register(3'd1, 8'(m));
-      write_register(3'd2, 8'h80 | 8'(band_preset));
-      write_register(3'd3, 8'h80 | 8'(pcode_preset));
-      if (weight >= 0) write_register(3'd4, 8'(weight));
+      write_register(4'd0, control_word(1'b0));
+      write_register(4'd1, 8'(m));
+      write_register(4'd2, 8'h80 | 8'(band_preset));
+      write_register(4'd3, 8'h80 | 8'(pcode_preset));
+      if (weight >= 0) write_register(4'd4, 8'(weight));
 
       // The loop closes on a reference edge once the bias has settled. The
       // ring, prescaler and counter start low, so that no edge is counted at
@@ -1020,7 +1172,7 @@ module belq_model_top;
       // calibration on later, and the run
       if (dither != 0 || lms != 0) begin
         wait (cycle >= longint'(close_edge) + longint'(dither_start));
-        write_register(3'd0, control_word(1'b1));
+        write_register(4'd0, control_word(1'b1));
       end
       if (frequency_scheme && dither != 0) begin
         wait (cycle % 32 == 31 && cycle >= longint'(close_edge) + longint'(dither_start));
@@ -1028,7 +1180,7 @@ module belq_model_top;
       end
       if (dither_stop > dither_start) begin
         wait (cycle >= longint'(close_edge) + longint'(dither_stop));
-        write_register(3'd0, control_word(1'b0));
+        write_register(4'd0, control_word(1'b0));
         study_running = 1'b0;
       end
       wait (cycle >= longint'(close_edge) + longint'(cycles));

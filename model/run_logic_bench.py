@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import band_search  # noqa: E402
 import run_model  # noqa: E402
 from band_search import (TEMPERATURES, VI_POINTS, VP_REST, BenchError, band_rows, read_table,  # noqa: E402
-                         read_temperatures)
+                         read_temperatures, require_columns, table_rows)
 
 ROOT   = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases"
@@ -30,9 +30,29 @@ SPEEDS        = (0.6, 1.45)
 REACH_RATIOS  = (1.08, 1.10, 1.12, 1.14)
 VI_WINDOW     = (0.55, 1.15)
 VI_RANGE      = (0.5, 1.2)
+VI_WINDOW_TRACK = (0.69, 1.01)
 DRIFT_LEAD_US = 1.0
-DRIFT_RAMP_US = 50.0
 WORKERS       = 2
+
+# Tracking path: five vt points a band in the track tables, at most one pulse
+# every 16 reference cycles, and track_limit after 4096 cycles outside the
+# window. The pump's step and the window's thresholds are the design values,
+# 0.33 mV a pulse and vmid -/+ 0.15 V, the model's own defaults.
+TRACK_POINTS  = 5
+TRACK_STEP_V  = 0.33e-3
+TRACK_SPACING = 16
+TRACK_LIMIT   = 4096
+TRACK_TABLES  = TABLES
+
+# Drift ramps, each way. The path's fastest slew is one step every 16
+# cycles, 0.4 of f a volt times 0.33 mV or 0.013% per 320 ns, which is
+# 0.041% a microsecond. Between the temperature ends a band moves by at most
+# 7.8% at tt, 4.7% at ss and 14.3% at ff with vi at either edge of the window
+# (0.7 and 1.0 V), which the path follows in 190, 115 and 349 us at that
+# rate. The ramps below leave a margin of at least 1.5 on those times, where
+# 200 us would not be followed at tt or ff.
+DRIFT_RAMP_US = {"tt": 300.0, "ss": 200.0, "ff": 550.0}
+DRIFT_STEPS   = 400
 
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
@@ -89,6 +109,54 @@ def write_ring_file(rows, path):
     """The model's own form of the table, read by belq_model_top."""
     lines = ["vi " + " ".join(f"{v:g}" for v in VI_POINTS), f"vp {VP_REST:g}"]
     lines += [f"{band} {f0:.4f} {f1:.4f} {f2:.4f} {ratio:.6f}" for band, (f0, f1, f2, ratio) in sorted(rows.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_track(path, corner):
+    """Ratios {temperature: {band: (vt points, f(vt) / f(vmid))}} of a track
+    table, every band at five vt points with vi at the corner's vmid, which
+    is the middle vt point; a missing, short or garbled table raises."""
+    rows = table_rows(path, "track table")
+    require_columns(path, rows, ("corner", "temp_c", "band", "vi", "vt", "freq_mhz"))
+    points = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            key = (int(row["temp_c"]), int(row["band"]))
+            vi, vt, frequency = float(row["vi"]), round(float(row["vt"]), 4), float(row["freq_mhz"])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: row {number} is not numeric: {row}") from None
+        if row["corner"] != corner:
+            raise BenchError(f"{path}: row {number} is at corner {row['corner']}, not {corner}")
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise BenchError(f"{path}: row {number} has frequency {frequency}")
+        if vt in points.setdefault(key, {"vi": vi, "f": {}})["f"] or abs(points[key]["vi"] - vi) > 1e-6:
+            raise BenchError(f"{path}: row {number} repeats vt = {vt} V or moves vi")
+        points[key]["f"][vt] = frequency
+    tables = {}
+    for (temperature, band), point in sorted(points.items()):
+        vts = sorted(point["f"])
+        if len(vts) != TRACK_POINTS or abs(vts[TRACK_POINTS // 2] - point["vi"]) > 1e-4:
+            raise BenchError(f"{path}: band {band} at {temperature} C has vt {vts}, not {TRACK_POINTS} points "
+                             f"about vmid = {point['vi']} V")
+        middle = point["f"][vts[TRACK_POINTS // 2]]
+        ratios = tuple(point["f"][vt] / middle for vt in vts)
+        if any(b <= a for a, b in zip(ratios, ratios[1:])):
+            raise BenchError(f"{path}: band {band} at {temperature} C does not speed up with vt")
+        tables.setdefault(temperature, {})[band] = (tuple(vts), ratios)
+    for temperature, bands in tables.items():
+        if sorted(bands) != list(range(16)) or len({vts for vts, _ in bands.values()}) != 1:
+            raise BenchError(f"{path}: at {temperature} C not every band is there on the same vt points")
+    if not set(TEMPERATURES) <= set(tables):
+        raise BenchError(f"{path}: temperatures {sorted(tables)} lack one of {list(TEMPERATURES)}")
+    return tables
+
+
+def write_track_file(bands, path):
+    """The model's own form of one temperature of a track table."""
+    vts = bands[0][0]
+    lines = ["vt " + " ".join(f"{v:g}" for v in vts)]
+    lines += [f"{band} " + " ".join(f"{r:.6f}" for r in ratios) for band, (_, ratios) in sorted(bands.items())]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -161,6 +229,13 @@ def target_mhz(m):
     return 2 * m * FREF / 1e6
 
 
+def band_curve(frequencies, vi):
+    """A band's frequency at vi on the quadratic through its three points."""
+    (x0, x1, x2), (y0, y1, y2) = VI_POINTS, frequencies
+    return (y0 * (vi - x1) * (vi - x2) / ((x0 - x1) * (x0 - x2)) + y1 * (vi - x0) * (vi - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (vi - x0) * (vi - x1) / ((x2 - x0) * (x2 - x1)))
+
+
 def widest_band(rows, m, ratios, speeds=SPEEDS):
     """Band with the widest step to the next band at the preset, among those
     that a ring speed within speeds puts at every ratio of the target."""
@@ -182,6 +257,11 @@ def plan(rings, bench_params):
     def add(name, table, **params):
         runs[name] = dict(bench_params, ring_table=str(rings[table]["file"]), **params)
         return name
+
+    def tracked(name, table, **params):
+        if "track" not in rings[table]:
+            raise BenchError(f"no track table for the ring {table}")
+        return add(name, table, track_table=str(rings[table]["track"]), **params)
 
     # cold start at every corner table and at the ring speed extremes, each
     # corner's start ending on a band that the search's replica allows
@@ -265,15 +345,67 @@ def plan(rings, bench_params):
     # Lock at one end of the junction's temperature range, move the ring over
     # 50 us to its measured table at the other end and back. The pumps stop
     # at the ends of the control range, so a band without the reach loses lock.
+    # The tracking path follows the drift in lock, so vi stays in its window.
     for corner in CORNERS:
+        ramp = DRIFT_RAMP_US[corner]
         for m in MODULI:
             for start, finish in (TEMPERATURES, TEMPERATURES[::-1]):
                 label = f"{corner}_m{m}_from{start}"
-                name = add(f"drift_{label}", f"{corner}_{start}", m=m,
-                           ring_table_far=str(rings[f"{corner}_{finish}"]["file"]),
-                           vi_min=VI_RANGE[0], vi_max=VI_RANGE[1], drift_after_us=DRIFT_LEAD_US,
-                           drift_ramp_us=DRIFT_RAMP_US, max_us=LOCK_LIMIT + DRIFT_LEAD_US + 2 * DRIFT_RAMP_US + 10.0)
+                far = rings[f"{corner}_{finish}"]
+                name = tracked(f"drift_{label}", f"{corner}_{start}", m=m, ring_table_far=str(far["file"]),
+                               track_table_far=str(far["track"]), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                               drift_after_us=DRIFT_LEAD_US, drift_ramp_us=ramp, drift_steps=DRIFT_STEPS,
+                               max_us=LOCK_LIMIT + DRIFT_LEAD_US + 2 * ramp + 10.0)
                 cases.append((f"temperature_drift_{label}", [name], check_drift))
+                cases.append((f"track_rules_drift_{label}", [name], check_track_rules))
+
+    # After the ramp to the far end the reference stops for 5 us with relock
+    # clear: the sequence re-enters at settling with the band and vt it had.
+    for m in (4, 8):
+        start, finish = TEMPERATURES
+        far = rings[f"ff_{finish}"]
+        ramp = DRIFT_RAMP_US["ff"]
+        name = tracked(f"drift_stop_ff_m{m}", f"ff_{start}", m=m, ring_table_far=str(far["file"]),
+                       track_table_far=str(far["track"]), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                       write0_cycle=2, write0_addr=0, write0_data=0x0F, drift_after_us=DRIFT_LEAD_US,
+                       drift_ramp_us=ramp, drift_steps=DRIFT_STEPS, drift_return=0, stop_after_drift_us=1.0,
+                       stop_length_us=5.0, max_us=LOCK_LIMIT + DRIFT_LEAD_US + ramp + 60.0)
+        cases.append((f"track_relock_ff_m{m}", [name], check_track_relock))
+
+    # The ring's speed moves in lock by -14% over 60 us or by +7% over 40 us,
+    # which drives vi out of the window above or below, and the pulses must
+    # bring it back in under the logic's rules, in about 340 and 170 us at
+    # their fastest rate. A ring 4% faster takes a reference stop while the
+    # pulses run, and register writes to TRACK and TRACK_COUNT.
+    for label, speed, ramp, side in (("slow", 0.86, 60.0, "track_ups"), ("fast", 1.07, 40.0, "track_downs")):
+        name = tracked(f"track_pull_{label}", "tt", m=8, speed_step_us=1.0, speed_ramp_us=ramp, speed_step=speed,
+                       max_us=LOCK_LIMIT + 400.0)
+        cases.append((f"track_pull_in_{label}", [name], pull_in_check(side)))
+        cases.append((f"track_rules_pull_in_{label}", [name], check_track_rules))
+    stop = tracked("track_stop", "tt", m=8, speed_step_us=1.0, speed_ramp_us=40.0, speed_step=1.04,
+                   stop_after_lock_us=30.0, stop_length_us=5.0, max_us=LOCK_LIMIT + 120.0)
+    cases.append(("track_reference_stop", [stop], check_track_stop))
+    writes = tracked("track_writes", "tt", m=8, speed_step_us=1.0, speed_ramp_us=40.0, speed_step=1.04,
+                     lock_write_us=20.0, lock_write_addr=8, lock_write_data=0x55,
+                     lock_write1_us=22.0, lock_write1_addr=7, lock_write1_data=0xF3,
+                     lock_write2_us=30.0, lock_write2_addr=7, lock_write2_data=0x00, max_us=LOCK_LIMIT + 60.0)
+    cases.append(("track_register_writes", [writes], check_track_writes))
+
+    # A ring slowed in lock beyond what vt can take up: vt runs to its end,
+    # vi stays above the window, and track_limit rises after 4096 cycles.
+    # The speed puts the locked band at the target with vt at its top end and
+    # vi at 1.10 V, between the window and the end of vi's range.
+    band = band_search.search_bands(rings["tt"]["table"], 8)[0]
+    vts, ratios = rings["tt"]["ratios"][band]
+    speed = f"{target_mhz(8) / (band_curve(tt[band][:3], 1.10) * ratios[-1]):.6f}"
+    # The pump's step is eight times the design value in this case alone, so
+    # that vt crosses its range in about 60 us and the ramp of 200 us asks at
+    # most two thirds of the path's fastest slew. The limit's rule does not
+    # depend on the step.
+    limit = tracked("track_limit", "tt", m=8, vi_max=VI_RANGE[1], speed_step_us=1.0, speed_ramp_us=200.0,
+                    speed_step=speed, track_step_up=8 * TRACK_STEP_V, track_step_down=8 * TRACK_STEP_V,
+                    max_us=LOCK_LIMIT + 1.0 + 200.0 + 2.0 * TRACK_LIMIT / FREF * 1e6)
+    cases.append(("track_limit_at_vt_end", [limit], check_track_limit))
 
     # 23, 24 and 25 updates
     cases.append(("freeze_update_count",
@@ -531,6 +663,180 @@ def check_drift(runs):
             where = "after the drift"
         return (f"lock fell {f['lock_falls']:g} times from band {locked_band}, first {where}, vi reached "
                 f"{f['vi_min']:.3f} to {f['vi_max']:.3f} V")
+    if "track_limit" in f and (f["track_limit"] != 0 or any(value for _, _, value in event_values(run, "track_limit"))):
+        return f"track_limit rose with vt at {f['vt_final']:.3f} V"
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Tracking checks
+# ----------------------------------------------------------------------------
+def track_figures(run):
+    """The run's tracking figures; a run that printed none raises."""
+    f = run["figures"]
+    missing = [name for name in ("track_ups", "track_downs", "track_count", "vt_final", "track_limit") if name not in f]
+    if missing:
+        raise BenchError(f"{run['name']} printed no {', '.join(missing)}")
+    return f
+
+
+def first_lock_us(run):
+    return min([time for time, _, value in event_values(run, "lock") if value == 1], default=math.inf)
+
+
+def pulse_events(run):
+    return sorted((time, cycle, name) for time, cycle, name, _ in run["events"] if name in ("track_up", "track_dn"))
+
+
+def signed_count(ups, downs):
+    """Net pulses as the logic's signed 12-bit count holds them."""
+    return (int(ups - downs) + 2048) % 4096 - 2048
+
+
+def check_track_rules(runs):
+    """Pulses only in lock with the reference running, never both at once,
+    at least 16 cycles apart, each one reference cycle long, and the count
+    equal to up less down pulses."""
+    run = runs[0]
+    reason = asserted(run)
+    if reason:
+        return reason
+    f = track_figures(run)
+    pulses = pulse_events(run)
+    early = [time for time, _, _ in pulses if time < first_lock_us(run)]
+    if early:
+        return f"{len(early)} pulses before the first lock, first at {early[0]:.3f} us"
+    if f["track_unlocked"]:
+        return f"{f['track_unlocked']:g} pulses with lock low"
+    if f["track_both"]:
+        return f"up and down together {f['track_both']:g} times"
+    if f["track_in_stop"]:
+        return f"{f['track_in_stop']:g} pulses with the reference stopped"
+    if len(pulses) > 1 and f["track_spacing_min"] < TRACK_SPACING:
+        return f"pulses {f['track_spacing_min']:g} cycles apart"
+    period_ns = 1e9 / FREF
+    if pulses and not (0.9 * period_ns <= f["track_width_min_ns"] and f["track_width_max_ns"] <= 1.1 * period_ns):
+        return f"pulses {f['track_width_min_ns']:.1f} to {f['track_width_max_ns']:.1f} ns long"
+    if f["track_count"] != signed_count(f["track_ups"], f["track_downs"]):
+        return (f"TRACK count {f['track_count']:g} after {f['track_ups']:g} up and {f['track_downs']:g} down "
+                f"pulses")
+    return None
+
+
+def pull_in_check(side):
+    """With vi driven out of the window in lock, pulses of the side given
+    bring it back in."""
+    def check(runs):
+        run = runs[0]
+        reason = asserted(run) or lock_problem(run)
+        if reason:
+            return reason
+        f = track_figures(run)
+        if f["lock"] != 1 or f["lock_falls"] or f["loss_of_lock"]:
+            return f"lock fell {f['lock_falls']:g} times while the pulses ran"
+        if not f[side]:
+            return f"no {side.replace('track_', '')[:-1]} pulse, vi at {f['vi_final']:.3f} V"
+        if not VI_WINDOW_TRACK[0] <= f["vi_final"] <= VI_WINDOW_TRACK[1]:
+            return f"vi ended at {f['vi_final']:.3f} V after {f['track_ups']:g} up and {f['track_downs']:g} down pulses"
+        if f["track_limit"]:
+            return "track_limit rose"
+        return None
+    return check
+
+
+def check_track_stop(runs):
+    """A reference stop while the pulses run: none in the stop, none longer
+    than a cycle, and relock."""
+    reason = check_track_rules(runs) or check_reference_stop(runs)
+    if reason:
+        return reason
+    run = runs[0]
+    starts = [time for time, _, value in event_values(run, "ref_stopped") if value == 1]
+    pulses = pulse_events(run)
+    if not starts or not [time for time, _, _ in pulses if first_lock_us(run) < time < starts[0]]:
+        return "no pulse ran in lock before the stop"
+    return None
+
+
+def check_track_relock(runs):
+    """Relock clear, reference lost at the far end after the ramp: lock
+    returns from settling, with the band and vt that it had."""
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run) or check_track_rules(runs)
+    if reason:
+        return reason
+    f = run["figures"]
+    if [value for _, _, value in event_values(run, "drift")] != [1, 2]:
+        return "the ramp to the far temperature end did not run to its end"
+    if not 0 < f.get("relock_time_us", -1.0) <= LOCK_LIMIT:
+        return "no relock after the reference stop"
+    steps = [value for _, _, value in event_values(run, "step")]
+    after = steps[steps.index(10) + 1:] if 10 in steps else []
+    if not after or after[0] != 3 or 2 in after:
+        return f"after the stop the sequence went through steps {after}, not back to settling without a search"
+    lock_time = first_lock_us(run)
+    if [time for time, _, value in event_values(run, "band") if time > lock_time]:
+        return "the band moved after lock"
+    presets = [time for time, _, value in event_values(run, "track_preset") if value == 1 and time > lock_time]
+    if presets:
+        return f"vt was preset at {presets[0]:.2f} us, after lock"
+    stop = [time for time, _, value in event_values(run, "ref_stopped") if value == 1][0]
+    before = [value for time, _, value in event_values(run, "vt_uv") if time < stop]
+    if not before or abs(before[-1] - f["vt_mid"] * 1e6) < 1000:
+        return "vt had not left vt_mid at the far end, so the case does not show it kept"
+    return None
+
+
+def check_track_writes(runs):
+    """Writes to TRACK_COUNT and TRACK move no vt and load no count, and a
+    clear enable stops the pulses."""
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run) or check_track_rules(runs)
+    if reason:
+        return reason
+    f = track_figures(run)
+    writes = sorted((time, name) for time, _, name, _ in run["events"] if name in ("write7", "write8"))
+    if len(writes) != 3:
+        return f"{len(writes)} writes to TRACK and TRACK_COUNT in lock, 3 planned"
+    pulses = pulse_events(run)
+    pulse_cycles = {cycle for _, cycle, _ in pulses}
+    lock_time = first_lock_us(run)
+    if event_values(run, "track_preset")[-1][2] != 0 or [1 for time, _, value in event_values(run, "track_preset")
+                                                           if value == 1 and time > lock_time]:
+        return "vt was preset after lock"
+    stray = [time for time, cycle, value in event_values(run, "vt_uv")
+             if time > lock_time and not pulse_cycles & {cycle - 1, cycle, cycle + 1}]
+    if stray:
+        return f"vt moved at {stray[0]:.3f} us without a pulse"
+    disabled = writes[-1][0]
+    if [time for time, _, _ in pulses if time > disabled + 2 * 1e6 / FREF]:
+        return "pulses ran after TRACK's enable was cleared"
+    if not [time for time, _, _ in pulses if writes[1][0] < time < disabled]:
+        return "no pulse between the writes, so they show nothing"
+    if int(f["track_register"]) & 0x01:
+        return f"TRACK reads {int(f['track_register']):#04x} after its enable was cleared"
+    return None
+
+
+def check_track_limit(runs):
+    """A ring beyond vt's reach: vt at its end and track_limit raised after
+    vi has stayed outside the window for 4096 cycles."""
+    run = runs[0]
+    reason = asserted(run) or lock_problem(run) or check_track_rules(runs)
+    if reason:
+        return reason
+    f = track_figures(run)
+    if abs(f["vt_final"] - f["vt_high_end"]) > 1e-6:
+        return f"vt ended at {f['vt_final']:.4f} V, not at its end {f['vt_high_end']:.4f} V"
+    raised = [(time, cycle) for time, cycle, value in event_values(run, "track_limit") if value == 1]
+    if not raised or f["track_limit"] != 1:
+        return f"track_limit stayed low with vt at its end and vi at {f['vi_final']:.3f} V"
+    end_cycles = [cycle for _, cycle, value in event_values(run, "vt_uv") if abs(value - f["vt_high_end"] * 1e6) < 1.0]
+    lock_cycle = min(cycle for _, cycle, value in event_values(run, "lock") if value == 1)
+    if raised[0][1] - lock_cycle < TRACK_LIMIT:
+        return f"track_limit rose {raised[0][1] - lock_cycle} cycles after lock, before {TRACK_LIMIT}"
+    if not end_cycles or end_cycles[0] > raised[0][1]:
+        return "track_limit rose before vt reached its end"
     return None
 
 
@@ -563,9 +869,12 @@ def check_calibration_fails(runs):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def prepare_rings(folder, tables, temperatures=None):
+def prepare_rings(folder, tables, temperatures=None, tracks=None):
     """Model rings of the corner tables and of each corner's temperature ends,
-    each end with its own Kv_p / f."""
+    each end with its own Kv_p / f, and with a corner's track table the ring's
+    vt ratios at each: at the corner's own temperature for its corner table,
+    the one of the track table's temperatures that is not an end, or else the
+    end that is."""
     rings = {}
     for corner, path in tables.items():
         table = read_table(path)
@@ -578,6 +887,19 @@ def prepare_rings(folder, tables, temperatures=None):
             rings[f"{corner}_{temperature}"] = {
                 "table": table, "rows": rows,
                 "file": write_ring_file(rows, Path(folder) / f"ring_{corner}_{temperature}.txt")}
+    for corner, path in (tracks or {}).items():
+        track = read_track(path, corner)
+        own = [temperature for temperature in track if temperature not in TEMPERATURES]
+        if len(own) > 1 or len(track) != len(TEMPERATURES) + len(own):
+            raise BenchError(f"{path}: temperatures {sorted(track)}, the two ends and at most one more")
+        places = {f"{corner}_{temperature}": temperature for temperature in TEMPERATURES}
+        if own:
+            places[corner] = own[0]
+        for place, temperature in places.items():
+            if place not in rings:
+                continue
+            rings[place]["ratios"] = track[temperature]
+            rings[place]["track"] = write_track_file(track[temperature], Path(folder) / f"track_{place}.txt")
     return rings
 
 
@@ -623,7 +945,8 @@ def run_bench(build, out, params, only=None):
     binary = run_model.build(build)
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
     rings = prepare_rings(out, {corner: TABLES / f"ring_table_{corner}.csv" for corner in CORNERS},
-                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in CORNERS})
+                          {corner: TABLES / f"ring_temperature_{corner}.csv" for corner in CORNERS},
+                          {corner: TRACK_TABLES / f"ring_track_{corner}.csv" for corner in CORNERS})
     runs, cases = plan(rings, dict(BENCH_PARAMS, **params))
     if only:
         cases = [case for case in cases if case[0] in only]

@@ -32,6 +32,14 @@ NOMINAL_MHZ = 2.0
 COLD, HOT   = band_search.TEMPERATURES
 END_NAMES   = {COLD: "cold", HOT: "hot"}
 
+# Tracking path at its design values until the ring's vt points, the pump's
+# bench and the window comparator's bench give them at the corner: the ring
+# moves by 0.4 of its frequency a volt of vt about vmid, a pulse moves vt by
+# 0.33 mV, and the window's thresholds sit at vmid -/+ 0.15 V.
+VT_GAIN_PER_V = 0.4
+TRACK_STEP_V  = 0.33e-3
+WINDOW_HALF_V = 0.15
+
 
 # ----------------------------------------------------------------------------
 # Fits
@@ -226,26 +234,71 @@ def lock_point(frequencies, target_mhz):
     return vi, c1 + 2 * c2 * vi
 
 
-def drift_scales(ends, band, target_mhz, temperature):
-    """Scales of Kv_i and Kv_p at each temperature end against the corner's
-    own temperature, {end: (kvi, kvp)}.
+def curve_point(frequencies, vi):
+    """Frequency (MHz) and slope (MHz/V) of the model ring's law at vi."""
+    x0, _, x2 = band_search.VI_POINTS
+    y0, _, y2 = frequencies
+    c2, c1, c0 = np.polyfit(band_search.VI_POINTS, frequencies, 2)
+    if vi < x0:
+        slope = max(c1 + 2 * c2 * x0, 0.0)
+        return y0 + slope * (vi - x0), slope
+    if vi > x2:
+        slope = c1 + 2 * c2 * x2
+        return y2 + slope * (vi - x2), slope
+    return c0 + c1 * vi + c2 * vi * vi, c1 + 2 * c2 * vi
+
+
+def tracked_vi(start, far, target_mhz, window):
+    """vi at lock with the ring at the start end and vt at vmid, and vi at
+    the far end with the tracking holding it in the window (low, high).
+
+    After lock the tracking moves vt until vi is inside the window. vt then
+    scales the whole band by f(vt) / f(vmid), and the drift moves vi to where
+    the far end's band, so scaled, reaches the target. The tracking moves vt
+    again only where that vi lies outside the window, which leaves vi at the
+    threshold it crossed. The ratio's own change with temperature is left
+    out, because it only moves vi inside the window."""
+    low, high = window
+    vi_start = lock_point(start, target_mhz)[0]
+    held = min(max(vi_start, low), high)
+    ratio = target_mhz / curve_point(start, held)[0]
+    vi_far = lock_point(far, target_mhz / ratio)[0]
+    return vi_start, min(max(vi_far, low), high)
+
+
+def drift_scales(ends, band, target_mhz, temperature, window):
+    """Scales of Kv_i and Kv_p of a trim at each temperature end and of the
+    loop at the other end with the tracking holding vi in the window, against
+    the gains at the corner's own temperature: {(trim end, measured end):
+    ((kvi, kvp) at the trim, (kvi, kvp) where it is measured, vi there)}.
 
     The band's points and Kv_p / f are taken linear in temperature between the
-    two ends, as the logic bench's model ring moves them. In lock vp rests at
-    its table value, so Kv_p is the target times Kv_p / f."""
+    two ends, as the logic bench's model ring moves them. The trim runs before
+    lock, with vt at vmid and vi at its lock point. In lock vp rests at its
+    table value and vt scales the band as a whole, so Kv_i / f is the band's
+    own slope over its frequency at vi and Kv_p / f is the table's."""
     fraction = (temperature - COLD) / (HOT - COLD)
     if not 0.0 <= fraction <= 1.0:
         raise BenchError(f"corner temperature {temperature:g} C is outside {COLD} to {HOT} C")
 
-    def gains(x):
+    def at(x):
         *frequencies, ratio = (cold + x * (hot - cold) for cold, hot in zip(ends[COLD][band], ends[HOT][band]))
-        return lock_point(frequencies, target_mhz)[1], ratio
+        return frequencies, ratio
 
-    kvi_here, kvp_here = gains(fraction)
+    def gains(frequencies, ratio, vi):
+        value, slope = curve_point(frequencies, vi)
+        return target_mhz * slope / value, ratio
+
+    here, kvp_ratio_here = at(fraction)
+    kvi_here, kvp_here = gains(here, kvp_ratio_here, lock_point(here, target_mhz)[0])
     scales = {}
-    for end, x in ((COLD, 0.0), (HOT, 1.0)):
-        kvi, kvp = gains(x)
-        scales[end] = (kvi / kvi_here, kvp / kvp_here)
+    for start, finish, x_start, x_finish in ((COLD, HOT, 0.0, 1.0), (HOT, COLD, 1.0, 0.0)):
+        (start_curve, start_kvp), (far_curve, far_kvp) = at(x_start), at(x_finish)
+        vi_start, vi_far = tracked_vi(start_curve, far_curve, target_mhz, window)
+        kvi_trim, kvp_trim = gains(start_curve, start_kvp, vi_start)
+        kvi_far, kvp_far = gains(far_curve, far_kvp, vi_far)
+        scales[(start, finish)] = ((kvi_trim / kvi_here, kvp_trim / kvp_here),
+                                   (kvi_far / kvi_here, kvp_far / kvp_here), vi_far)
     return scales
 
 
@@ -265,6 +318,15 @@ def drift_figures(result, n, start):
     return {f"bandwidth_drift_{label}": farthest_from_nominal([low, high]),
             f"bandwidth_drift_{label}_code_low": low, f"bandwidth_drift_{label}_code_high": high,
             f"drift_pcode_{label}": model_figure(result, f"drift_m{m}_pcode")}
+
+
+def track_figures(result, n):
+    """Signed excursions of the up and down bursts at modulus n, and the
+    larger magnitude of the two."""
+    m = n // 2
+    figures = {f"track_hit_n{n}_{side}_ps": model_figure(result, f"track_m{m}_{side}_ps") for side in ("up", "down")}
+    figures[f"track_phase_hit_n{n}_ps"] = max(abs(value) for value in figures.values())
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -365,21 +427,36 @@ def model_bench():
     # the corner, and a crossing takes the table of its process.
     process, temperature = corner_conditions(corner())
     ends = temperature_ends(process)
+    window = (vmid - WINDOW_HALF_V, vmid + WINDOW_HALF_V)
     for n in (8, 16):
         fit = primary[n]
-        scales = drift_scales(ends, fit["band"], fit["target_mhz"], temperature)
-        for end, (kvi, kvp) in scales.items():
-            figures[f"drift_kvi_scale_n{n}_{END_NAMES[end]}"] = kvi
-            figures[f"drift_kvp_scale_n{n}_{END_NAMES[end]}"] = kvp
+        scales = drift_scales(ends, fit["band"], fit["target_mhz"], temperature, window)
+        for (start, finish), (trim, far, vi_far) in scales.items():
+            label = f"n{n}_trim_{END_NAMES[start]}"
+            figures[f"drift_kvi_scale_{label}"], figures[f"drift_kvp_scale_{label}"] = trim
+            figures[f"drift_kvi_scale_{label}_far"], figures[f"drift_kvp_scale_{label}_far"] = far
+            figures[f"drift_vi_far_{label}"] = vi_far
         for start, finish in ((COLD, HOT), (HOT, COLD)):
+            trim, far, _ = scales[(start, finish)]
             extra = ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build),
-                     "--trim-scales", *(f"{value:.6f}" for value in scales[start]),
-                     "--measure-scales", *(f"{value:.6f}" for value in scales[finish])]
+                     "--trim-scales", *(f"{value:.6f}" for value in trim),
+                     "--measure-scales", *(f"{value:.6f}" for value in far)]
             result = bench_common.run_model("drift", folder / f"drift_n{n}_trim_{END_NAMES[start]}",
                                             loop_fit.model_parameters(fit), extra)
             figures.update(drift_figures(result, n, start))
         figures[f"bandwidth_drift_n{n}"] = farthest_from_nominal(
             [figures[f"bandwidth_drift_n{n}_trim_{END_NAMES[end]}"] for end in (COLD, HOT)])
+
+    # A burst of tracking pulses at the fastest rate, each sign, in lock at
+    # the first judged band with its trimmed code
+    for n in (8, 16):
+        params = dict(loop_fit.model_parameters(primary[n]), pcode=str(trims[n]),
+                      kvt=f"{VT_GAIN_PER_V:.6g}", track_step_up=f"{TRACK_STEP_V:.6g}",
+                      track_step_down=f"{TRACK_STEP_V:.6g}")
+        result = bench_common.run_model("track", folder / f"track_n{n}", params,
+                                        ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build)])
+        figures.update(track_figures(result, n))
+    figures["track_phase_hit_ps"] = max(figures[f"track_phase_hit_n{n}_ps"] for n in (8, 16))
 
     # calibration null at the first judged band
     for n in (8, 16):

@@ -262,19 +262,72 @@ def straight_ends():
     return {-40: cold, 105: hot}
 
 
+WIDE = (0.4, 1.3)
+NARROW = (0.7, 0.8)
+
+
 def test_drift_scales_known_answer():
-    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, -40.0)
-    assert scales[-40] == pytest.approx((1.0, 1.0))
-    assert scales[105] == pytest.approx((120.0 / 140.0, 1.5))
-    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, 32.5)
-    assert scales[-40] == pytest.approx((140.0 / 130.0, 0.20 / 0.25))
-    assert scales[105] == pytest.approx((120.0 / 130.0, 0.30 / 0.25))
+    # a window wider than the drift: vi follows the band to its lock point
+    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, -40.0, WIDE)
+    trim, far, vi_far = scales[(-40, 105)]
+    assert trim == pytest.approx((1.0, 1.0))
+    assert far == pytest.approx((120.0 / 140.0, 1.5))
+    assert vi_far == pytest.approx(0.5 + 70.0 / (120.0 / 0.7))
+    trim, far, vi_far = scales[(105, -40)]
+    assert trim == pytest.approx((120.0 / 140.0, 1.5)) and far == pytest.approx((1.0, 1.0))
+    assert vi_far == pytest.approx(0.75)
+    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, 32.5, WIDE)
+    assert scales[(-40, 105)][0] == pytest.approx((140.0 / 130.0, 0.20 / 0.25))
+    assert scales[(-40, 105)][1] == pytest.approx((120.0 / 130.0, 0.30 / 0.25))
+
+
+def test_drift_scales_with_vi_held_in_the_window():
+    # cold: 400 + 200 (vi - 0.5) MHz, hot: 380 + 171.43 (vi - 0.5) MHz, 450 MHz
+    hot_slope = 120.0 / 0.7
+    scales = model_bench.drift_scales(straight_ends(), 2, 450.0, -40.0, NARROW)
+    trim, far, vi_far = scales[(-40, 105)]
+    # warmed, vi would need 0.908 V and stops at the window's top, 0.8 V
+    assert trim == pytest.approx((1.0, 1.0)) and vi_far == pytest.approx(0.8)
+    assert far[0] == pytest.approx(450.0 * hot_slope / (380.0 + 0.3 * hot_slope) / 200.0)
+    # searched hot at 0.908 V, pulled to 0.8 V in lock, then cooled: vi would
+    # fall to 0.657 V and stops at the window's bottom, 0.7 V
+    trim, far, vi_far = scales[(105, -40)]
+    assert trim[0] == pytest.approx(hot_slope / 200.0) and vi_far == pytest.approx(0.7)
+    assert far[0] == pytest.approx(450.0 * 200.0 / 440.0 / 200.0)
+
+
+def test_tracked_vi_in_both_directions():
+    cold, hot = (400.0, 470.0, 540.0), (380.0, 440.0, 500.0)
+    assert model_bench.tracked_vi(cold, hot, 450.0, NARROW) == pytest.approx((0.75, 0.8))
+    start, far = model_bench.tracked_vi(hot, cold, 450.0, NARROW)
+    assert start == pytest.approx(0.5 + 70.0 / (120.0 / 0.7)) and far == pytest.approx(0.7)
+    # inside the window nothing is held
+    assert model_bench.tracked_vi(cold, hot, 450.0, WIDE)[1] == pytest.approx(0.5 + 70.0 / (120.0 / 0.7))
+
+
+def test_curve_point_follows_the_model_law():
+    points = (300.0, 400.0, 600.0)
+    c2, c1, c0 = np.polyfit((0.5, 0.85, 1.2), points, 2)
+    assert model_bench.curve_point(points, 1.0) == pytest.approx((np.polyval((c2, c1, c0), 1.0), 2 * c2 + c1))
+    high = 2 * c2 * 1.2 + c1
+    assert model_bench.curve_point(points, 1.3) == pytest.approx((600.0 + 0.1 * high, high))
+    assert model_bench.curve_point((300.0, 301.0, 600.0), 0.4) == pytest.approx((300.0, 0.0))
 
 
 @pytest.mark.parametrize("temperature", [-41.0, 106.0])
 def test_drift_scales_outside_the_ends_fail(temperature):
     with pytest.raises(BenchError):
-        model_bench.drift_scales(straight_ends(), 2, 450.0, temperature)
+        model_bench.drift_scales(straight_ends(), 2, 450.0, temperature, WIDE)
+
+
+def test_track_figures_take_the_larger_magnitude_in_either_order():
+    result = {"track_m4_up_ps": -22.0, "track_m4_down_ps": 25.0}
+    assert model_bench.track_figures(result, 8) == {"track_hit_n8_up_ps": -22.0, "track_hit_n8_down_ps": 25.0,
+                                                    "track_phase_hit_n8_ps": 25.0}
+    result = {"track_m8_up_ps": -31.0, "track_m8_down_ps": 25.0}
+    assert model_bench.track_figures(result, 16)["track_phase_hit_n16_ps"] == 31.0
+    with pytest.raises(BenchError):
+        model_bench.track_figures({"track_m4_up_ps": 3.0}, 8)
 
 
 def test_corner_conditions_of_the_limits_and_the_crossings():
@@ -345,3 +398,31 @@ def test_drift_study_with_a_failed_trim_fails():
     model.run_many = failing
     with pytest.raises(run_model.ModelError):
         run_model.study_drift(model, (1.0, 1.0), (1.0, 1.0))
+
+
+class TrackModel:
+    """Stands in for the model: a burst's record moves by the sign's share."""
+    moduli = (8,)
+
+    def __init__(self, up, down):
+        self.moves = {1: up, -1: down}
+        self.cases = {}
+
+    def run_many(self, cases):
+        self.cases.update(cases)
+        records = {}
+        for name, case in cases.items():
+            n = np.arange(case["cycles"])
+            moved = np.where(n >= case["track_burst_cycle"], self.moves[case["track_sign"]], 0.0)
+            records[name] = {"offset_ps": 5.0 + moved, "vi": 0.85 - 1e-4 * moved}
+        return records
+
+
+@pytest.mark.parametrize("up, down, worst", [(-40.0, 30.0, 40.0), (-30.0, 40.0, 40.0)])
+def test_track_study_runs_both_signs_at_the_fastest_rate(up, down, worst):
+    model = TrackModel(up, down)
+    figures, _ = run_model.study_track(model)
+    assert figures["track_m8_up_ps"] == pytest.approx(up) and figures["track_m8_down_ps"] == pytest.approx(down)
+    assert figures["track_phase_hit_ps"] == pytest.approx(worst)
+    assert {case["track_sign"] for case in model.cases.values()} == {1, -1}
+    assert all(case["track_spacing"] == 16 and case["track_burst"] > 0 for case in model.cases.values())
