@@ -729,11 +729,21 @@ module belq_model_top;
   endfunction
 
   task automatic report_coldstart();
-    logic [7:0] status;
+    logic [7:0] status, track_value, count_value;
+    int         track_count;
+    logic       up_in_flight, dn_in_flight;
     @(negedge ref_clk);
     reg_addr = 4'd5;
     #(period / 4.0);
     status = reg_rdata;
+    // A pulse is counted at its end, so one still high is not in the count.
+    reg_addr = ADDRESS_TRACK;
+    #(1.0e-12) track_value = reg_rdata;
+    reg_addr = ADDRESS_TRACK_COUNT;
+    #(1.0e-12) count_value = reg_rdata;
+    track_count  = signed_count(track_value, count_value);
+    up_in_flight = track_up;
+    dn_in_flight = track_dn;
     figure("lock_time_us", after_us(t_lock, t_release));
     figure("band", real'(band));
     figure("pcode", real'(pcode));
@@ -758,8 +768,10 @@ module belq_model_top;
     figure("track_spacing_min", real'(track_ups + track_downs > 1 ? track_spacing_min : -1));
     figure("track_width_min_ns", track_ups + track_downs > 0 ? pulse_width_min * 1.0e9 : -1.0);
     figure("track_width_max_ns", track_ups + track_downs > 0 ? pulse_width_max * 1.0e9 : -1.0);
-    figure("track_count", real'(track_count_seen));
-    figure("track_register", real'(track_register));
+    figure("track_count", real'(track_count));
+    figure("track_up_in_flight", real'(up_in_flight));
+    figure("track_dn_in_flight", real'(dn_in_flight));
+    figure("track_register", real'(track_value));
     figure("track_limit", real'(track_limit_seen));
     figure("vt_final", vt);
     figure("vt_min", vt_low_seen < 1.0e8 ? vt_low_seen : vt);

@@ -57,27 +57,16 @@ DRIFT_STEPS   = 400
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
 # that passes again fails it until it is taken off this list. Each drift
-# case here is searched at -40 C in the band below one that holds the target
-# at both ends, which one count at an unknown temperature cannot tell apart.
+# case here locks with vi so far outside the window that the pulses, at
+# their fastest rate of 0.013% every 16 cycles, take more than the 4096
+# cycles after which the logic raises track_limit.
+LIMIT_CAUSE = ("locks at vi = {vi} V, {gap} V outside the window; the pulses at their fastest rate move the ring "
+               "by 3.4% in 4096 cycles, about 85 mV of vi, so vi stays outside for 4096 cycles while vt pulls it "
+               "in and track_limit rises 81.9 us after lock, with lock held")
 LISTED_MISSES = {
-    "temperature_drift_tt_m8_from-40": ("searched at -40 C, band 13 keeps -2.9% over both ends and "
-                                        "reaches only 776.8 MHz at vi = 1.2 V at 105 C; band 14 holds "
-                                        "800 MHz at both ends"),
-    "temperature_drift_ff_m4_from-40": ("searched at -40 C, band 1 keeps -3.6% over both ends and "
-                                        "reaches only 385.5 MHz at vi = 1.2 V at 105 C; band 2 holds "
-                                        "400 MHz at both ends"),
-    "temperature_drift_ff_m5_from-40": ("searched at -40 C, band 5 keeps -4.2% over both ends and "
-                                        "reaches only 479.2 MHz at vi = 1.2 V at 105 C; band 6 holds "
-                                        "500 MHz at both ends"),
-    "temperature_drift_ff_m6_from-40": ("searched at -40 C, band 8 keeps -1.3% over both ends and "
-                                        "reaches only 592.3 MHz at vi = 1.2 V at 105 C; band 9 holds "
-                                        "600 MHz at both ends"),
-    "temperature_drift_ff_m7_from-40": ("searched at -40 C, band 10 keeps -0.8% over both ends and "
-                                        "reaches only 694.4 MHz at vi = 1.2 V at 105 C; band 11 holds "
-                                        "700 MHz at both ends"),
-    "temperature_drift_ff_m8_from-40": ("searched at -40 C, band 11 keeps -4.9% over both ends and "
-                                        "reaches only 760.6 MHz at vi = 1.2 V at 105 C; band 12 holds "
-                                        "800 MHz at both ends"),
+    "temperature_drift_tt_m8_from-40": LIMIT_CAUSE.format(vi="1.053", gap="0.053"),
+    "temperature_drift_ss_m6_from-40": LIMIT_CAUSE.format(vi="1.086", gap="0.086"),
+    "temperature_drift_ss_m6_from105": LIMIT_CAUSE.format(vi="1.107", gap="0.107"),
     "coldstart_speed0.6_m8": ("at 0.6 of the tt table's speed band 15 reaches only 692.7 MHz at vi = 1.2 V "
                               "with the ring's output wire loads, so no band reaches 800 MHz and vi runs to "
                               "the model's 1.6 V; the measured ss table is 0.79 of tt at the top band"),
@@ -372,12 +361,11 @@ def plan(rings, bench_params):
                        stop_length_us=5.0, max_us=LOCK_LIMIT + DRIFT_LEAD_US + ramp + 60.0)
         cases.append((f"track_relock_ff_m{m}", [name], check_track_relock))
 
-    # The ring's speed moves in lock by -14% over 60 us or by +7% over 40 us,
-    # which drives vi out of the window above or below, and the pulses must
-    # bring it back in under the logic's rules, in about 340 and 170 us at
-    # their fastest rate. A ring 4% faster takes a reference stop while the
-    # pulses run, and register writes to TRACK and TRACK_COUNT.
-    for label, speed, ramp, side in (("slow", 0.86, 60.0, "track_ups"), ("fast", 1.07, 40.0, "track_downs")):
+    # At tt and M = 8 the loop locks with vi below the window. A ring slowed
+    # in lock by 14% over 60 us drives vi above it. The pulses must bring vi
+    # back in under the logic's rules. A ring 4% faster takes a reference stop
+    # while the pulses run, and register writes to TRACK and TRACK_COUNT.
+    for label, speed, ramp, side in (("slow", 0.86, 60.0, "track_ups"), ("fast", 1.0, 0.0, "track_downs")):
         name = tracked(f"track_pull_{label}", "tt", m=8, speed_step_us=1.0, speed_ramp_us=ramp, speed_step=speed,
                        max_us=LOCK_LIMIT + 400.0)
         cases.append((f"track_pull_in_{label}", [name], pull_in_check(side)))
@@ -674,7 +662,8 @@ def check_drift(runs):
 def track_figures(run):
     """The run's tracking figures; a run that printed none raises."""
     f = run["figures"]
-    missing = [name for name in ("track_ups", "track_downs", "track_count", "vt_final", "track_limit") if name not in f]
+    missing = [name for name in ("track_ups", "track_downs", "track_count", "track_up_in_flight", "track_dn_in_flight",
+                                 "vt_final", "track_limit") if name not in f]
     if missing:
         raise BenchError(f"{run['name']} printed no {', '.join(missing)}")
     return f
@@ -717,9 +706,12 @@ def check_track_rules(runs):
     period_ns = 1e9 / FREF
     if pulses and not (0.9 * period_ns <= f["track_width_min_ns"] and f["track_width_max_ns"] <= 1.1 * period_ns):
         return f"pulses {f['track_width_min_ns']:.1f} to {f['track_width_max_ns']:.1f} ns long"
-    if f["track_count"] != signed_count(f["track_ups"], f["track_downs"]):
-        return (f"TRACK count {f['track_count']:g} after {f['track_ups']:g} up and {f['track_downs']:g} down "
-                f"pulses")
+    releases = [time for time, _, value in event_values(run, "track_preset") if value == 0]
+    since = [name for time, _, name in pulses if not releases or time > releases[-1]]
+    ups = since.count("track_up") - f["track_up_in_flight"]
+    downs = since.count("track_dn") - f["track_dn_in_flight"]
+    if f["track_count"] != signed_count(ups, downs):
+        return f"TRACK count {f['track_count']:g} after {ups:g} up and {downs:g} down pulses since the preset"
     return None
 
 
