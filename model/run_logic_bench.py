@@ -247,10 +247,13 @@ def plan(rings, bench_params):
         runs[name] = dict(bench_params, ring_table=str(rings[table]["file"]), **params)
         return name
 
-    def tracked(name, table, **params):
+    def track_file(table):
         if "track" not in rings[table]:
             raise BenchError(f"no track table for the ring {table}")
-        return add(name, table, track_table=str(rings[table]["track"]), **params)
+        return str(rings[table]["track"])
+
+    def tracked(name, table, **params):
+        return add(name, table, track_table=track_file(table), **params)
 
     # cold start at every corner table and at the ring speed extremes, each
     # corner's start ending on a band that the search's replica allows
@@ -342,7 +345,7 @@ def plan(rings, bench_params):
                 label = f"{corner}_m{m}_from{start}"
                 far = rings[f"{corner}_{finish}"]
                 name = tracked(f"drift_{label}", f"{corner}_{start}", m=m, ring_table_far=str(far["file"]),
-                               track_table_far=str(far["track"]), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                               track_table_far=track_file(f"{corner}_{finish}"), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
                                drift_after_us=DRIFT_LEAD_US, drift_ramp_us=ramp, drift_steps=DRIFT_STEPS,
                                max_us=LOCK_LIMIT + DRIFT_LEAD_US + 2 * ramp + 10.0)
                 cases.append((f"temperature_drift_{label}", [name], check_drift))
@@ -355,7 +358,7 @@ def plan(rings, bench_params):
         far = rings[f"ff_{finish}"]
         ramp = DRIFT_RAMP_US["ff"]
         name = tracked(f"drift_stop_ff_m{m}", f"ff_{start}", m=m, ring_table_far=str(far["file"]),
-                       track_table_far=str(far["track"]), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
+                       track_table_far=track_file(f"ff_{finish}"), vi_min=VI_RANGE[0], vi_max=VI_RANGE[1],
                        write0_cycle=2, write0_addr=0, write0_data=0x0F, drift_after_us=DRIFT_LEAD_US,
                        drift_ramp_us=ramp, drift_steps=DRIFT_STEPS, drift_return=0, stop_after_drift_us=1.0,
                        stop_length_us=5.0, max_us=LOCK_LIMIT + DRIFT_LEAD_US + ramp + 60.0)

@@ -182,21 +182,98 @@ DRIFT_NAMES = {f"temperature_drift_{corner}_m{m}_from{start}"
                for corner in ("tt", "ss", "ff") for m in range(4, 9) for start in (-40, 105)}
 
 
+# Track tables for the plan's tests, made here from the temperature tables:
+# every band at vi = vmid scaled by 1 + 0.4 (vt - vmid), which is a test
+# input and not the ring.
+TRACK_SUPPLY = {"tt": (0.850, 1.80, 27), "ss": (0.807, 1.71, 105), "ff": (0.892, 1.89, -40)}
+
+
+def track_text(corner, cases, gain=0.4, drop=None):
+    vmid, vdd, own = TRACK_SUPPLY[corner]
+    ends = band_search.read_temperatures(cases / f"ring_temperature_{corner}.csv")
+    lines = ["# synthetic track table for tests", "corner,temp_c,band,vi,vt,freq_mhz"]
+    for temperature in sorted({-40, 105, own}):
+        x = (temperature + 40) / 145
+        for band in range(16):
+            middle = ends[-40][(band, 0.85, 0.85)] * (1 - x) + ends[105][(band, 0.85, 0.85)] * x
+            for vt in (0.35, (0.35 + vmid) / 2, vmid, (vmid + vdd - 0.45) / 2, vdd - 0.45):
+                if drop != (temperature, band, round(vt, 4)):
+                    lines.append(f"{corner},{temperature},{band},{vmid},{vt:.4f},{middle * (1 + gain * (vt - vmid)):.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def track_tables(folder, cases):
+    paths = {}
+    for corner in bench.CORNERS:
+        paths[corner] = folder / f"ring_track_{corner}.csv"
+        paths[corner].write_text(track_text(corner, cases))
+    return paths
+
+
+def test_track_table_known_answer(tmp_path, cases):
+    path = tmp_path / "track.csv"
+    path.write_text(track_text("ss", cases))
+    track = bench.read_track(path, "ss")
+    assert sorted(track) == [-40, 105]
+    vts, ratios = track[105][9]
+    assert vts == (0.35, 0.5785, 0.807, 1.0335, 1.26)
+    assert ratios[2] == 1.0 and ratios[4] == pytest.approx(1 + 0.4 * (1.26 - 0.807), rel=1e-3)
+    assert ratios[0] == pytest.approx(1 - 0.4 * (0.807 - 0.35), rel=1e-3)
+    text = bench.write_track_file(track[105], tmp_path / "track.txt").read_text().splitlines()
+    assert text[0] == "vt 0.35 0.5785 0.807 1.0335 1.26" and len(text) == 17
+    assert text[10].split()[0] == "9" and float(text[10].split()[3]) == 1.0
+
+
+@pytest.mark.parametrize("kind", ["point", "corner", "number", "falling", "file", "temperature"])
+def test_broken_track_tables_raise(tmp_path, cases, kind):
+    path = tmp_path / "track.csv"
+    text = track_text("tt", cases, drop=(105, 3, 0.6) if kind == "point" else None)
+    if kind == "corner":
+        text = text.replace("\ntt,27,4,", "\nff,27,4,", 1)
+    if kind == "number":
+        text = text.replace("\ntt,27,4,0.85,0.3500,", "\ntt,27,4,0.85,0.3500,x", 1)
+    if kind == "falling":
+        text = track_text("tt", cases, gain=-0.4)
+    if kind == "temperature":
+        text = "\n".join(line for line in text.splitlines() if ",105," not in line) + "\n"
+    if kind != "file":
+        path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_track(path, "tt")
+
+
+@pytest.mark.parametrize("ups, downs, count", [(10, 3, 7), (3, 10, -7), (2047, 0, 2047), (2048, 0, -2048),
+                                               (0, 2049, 2047)])
+def test_signed_count_wraps_as_twelve_bits(ups, downs, count):
+    assert bench.signed_count(ups, downs) == count
+
+
 def test_drift_cases_are_every_corner_modulus_and_end(tmp_path, cases):
     rings = bench.prepare_rings(tmp_path, {c: cases / f"ring_table_{c}.csv" for c in bench.CORNERS},
-                                {c: cases / f"ring_temperature_{c}.csv" for c in bench.CORNERS})
+                                {c: cases / f"ring_temperature_{c}.csv" for c in bench.CORNERS},
+                                track_tables(tmp_path, cases))
     runs, plan = bench.plan(rings, bench.BENCH_PARAMS)
-    drift = {name: names for name, names, _ in plan if "drift" in name}
+    drift = {name: names for name, names, _ in plan if name.startswith("temperature_drift")}
     assert set(drift) == DRIFT_NAMES and len(drift) == 30
     for name, (run,) in drift.items():
         corner, start = name.split("_")[2], int(name.split("from")[1])
         finish = 105 if start == -40 else -40
         assert runs[run]["ring_table"] == str(rings[f"{corner}_{start}"]["file"])
         assert runs[run]["ring_table_far"] == str(rings[f"{corner}_{finish}"]["file"])
+        assert runs[run]["track_table"] == str(rings[f"{corner}_{start}"]["track"])
+        assert runs[run]["track_table_far"] == str(rings[f"{corner}_{finish}"]["track"])
         assert runs[run]["m"] == int(name.split("_m")[1][0])
-        assert runs[run]["drift_ramp_us"] >= 50.0
+        assert runs[run]["drift_ramp_us"] >= 200.0
         assert runs[run]["max_us"] >= bench.LOCK_LIMIT + runs[run]["drift_after_us"] + 2 * runs[run]["drift_ramp_us"]
+        assert f"track_rules_drift_{name.split('drift_')[1]}" in {case for case, _, _ in plan}
     assert set(bench.LISTED_MISSES) <= {name for name, _, _ in plan}
+
+
+def test_plan_without_track_tables_fails(tmp_path, cases):
+    rings = bench.prepare_rings(tmp_path, {c: cases / f"ring_table_{c}.csv" for c in bench.CORNERS},
+                                {c: cases / f"ring_temperature_{c}.csv" for c in bench.CORNERS})
+    with pytest.raises(bench.BenchError):
+        bench.plan(rings, bench.BENCH_PARAMS)
 
 
 def test_temperature_ends_take_their_own_vp_points(tmp_path, cases):
@@ -377,3 +454,92 @@ def test_drift_check_tells_the_way_back():
     events = sorted(DRIFT + [(90.05, 4500, "lock", 0)])
     run = figures_run("drift", events, vi_min=0.8, vi_max=1.2, lock=0, lock_falls=1)
     assert "7.2 us into the drift back" in bench.check_drift([run])
+
+
+# ----------------------------------------------------------------------------
+# Tracking checks
+# ----------------------------------------------------------------------------
+def track_run(events=(), **figures):
+    base = dict(track_ups=2, track_downs=1, track_count=1, track_up_in_flight=0, track_dn_in_flight=0,
+                vt_final=0.85, vt_mid=0.85, vt_high_end=1.35, track_limit=0, track_unlocked=0, track_both=0,
+                track_in_stop=0, track_spacing_min=16, track_width_min_ns=20.0, track_width_max_ns=20.0,
+                vi_final=0.9)
+    base.update(figures)
+    pulses = [(31.85, 1591, "lock", 1), (32.0, 1600, "track_up", 1), (32.32, 1616, "track_dn", 1),
+              (32.64, 1632, "track_up", 2)]
+    return figures_run("track", list(pulses) + list(events), **base)
+
+
+@pytest.mark.parametrize("figures, events, passes", [
+    ({}, [], True),
+    ({"track_spacing_min": 15}, [], False),
+    ({"track_both": 1}, [], False),
+    ({"track_unlocked": 1}, [], False),
+    ({"track_in_stop": 1}, [], False),
+    ({"track_width_max_ns": 160.0}, [], False),
+    ({"track_count": -1}, [], False),
+    ({"track_count": 0, "track_up_in_flight": 1}, [], True),
+    ({}, [(20.0, 1000, "track_up", 1)], False),
+    ({"track_count": 0}, [(32.5, 1624, "track_preset", 1), (32.6, 1630, "track_preset", 0)], False),
+    ({"track_count": 1}, [(32.5, 1624, "track_preset", 1), (32.6, 1630, "track_preset", 0)], True),
+])
+def test_track_rules_check(figures, events, passes):
+    assert (bench.check_track_rules([track_run(events, **figures)]) is None) == passes
+
+
+def test_track_rules_without_figures_fail():
+    run = figures_run("track")
+    with pytest.raises(bench.BenchError):
+        bench.check_track_rules([run])
+
+
+@pytest.mark.parametrize("side, figures, passes", [
+    ("track_ups", {}, True),
+    ("track_downs", {"track_downs": 0}, False),
+    ("track_ups", {"vi_final": 1.05}, False),
+    ("track_ups", {"track_limit": 1}, False),
+    ("track_ups", {"lock_falls": 1}, False),
+])
+def test_pull_in_check(side, figures, passes):
+    assert (bench.pull_in_check(side)([track_run(**figures)]) is None) == passes
+
+
+def drift_run(**figures):
+    events = [(31.85, 1591, "lock", 1), (32.85, 1640, "drift", 1), (332.85, 16640, "drift", 2),
+              (632.85, 31640, "drift", 0), (0.0, -2, "band", 13)]
+    return track_run(events, vi_min=0.7, vi_max=1.0, **figures)
+
+
+@pytest.mark.parametrize("figures, events, passes", [
+    ({}, [], True),
+    ({"track_limit": 1}, [], False),
+    ({}, [(100.0, 5000, "track_limit", 1)], False),
+])
+def test_drift_check_needs_track_limit_low(figures, events, passes):
+    run = drift_run(**figures)
+    run["events"] += events
+    assert (bench.check_drift([run]) is None) == passes
+
+
+def test_track_model_run_moves_vt_by_its_pulses(bench_folder, cases):
+    # tt at M = 8 locks below the window, so down pulses pull vi in; vt moves
+    # by 0.33 mV a pulse, and the ring then runs at the band's frequency at
+    # vi times the track table's ratio at vt
+    binary = bench.run_model.build(bench_folder / "model_build")
+    folder = bench_folder / "track"
+    folder.mkdir()
+    (folder / "track.csv").write_text(track_text("tt", cases))
+    rings = bench.prepare_rings(folder, {"tt": cases / "ring_table_tt.csv"}, {}, {"tt": folder / "track.csv"})
+    run = bench.run_coldstart(binary, folder, "pull", dict(bench.BENCH_PARAMS, ring_table=rings["tt"]["file"],
+                                                          track_table=rings["tt"]["track"], m=8, max_us=120,
+                                                          speed_step_us=1.0, speed_step=1.0))
+    f = run["figures"]
+    assert not run["assertions"] and f["lock"] == 1 and f["track_downs"] > 10
+    net = f["track_ups"] - f["track_downs"] - f["track_up_in_flight"] + f["track_dn_in_flight"]
+    assert f["vt_final"] - f["vt_mid"] == pytest.approx(0.33e-3 * net, abs=1e-9)
+    vts, ratios = rings["tt"]["ratios"][int(f["band"])]
+    ratio = float(np.interp(f["vt_final"], vts, ratios))
+    frequency = bench.band_curve(rings["tt"]["rows"][int(f["band"])][:3], f["vi_final"])
+    frequency *= 1.0 + rings["tt"]["rows"][int(f["band"])][3] * (f["vp_final"] - bench.VP_REST)
+    assert frequency * ratio == pytest.approx(800.0, rel=3e-4)
+    assert frequency != pytest.approx(800.0, rel=3e-3)

@@ -6,6 +6,8 @@ The loop model is real-number SystemVerilog around the same `belq_logic` that is
 
 The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. A second measured table (`+ring_table_far`) is the ring at the other end of the junction's temperature range. At drift fraction d every band's three points and its r_band are then y + d (y' - y), each moving from its value y in the first table to its value y' in the second, so that each point follows its own measured ratio. Both laws integrate in closed form over a vi ramp and a vp exponential, and the drift fraction moves in steps, between which the ring is recomputed. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
 
+The tracking path is three more blocks. The tracking pump moves vt by `track_step_up` or `track_step_down` for each reference period that track_up or track_dn is high, presets it to vt_mid while track_preset is high, stops it at vt_min and vt_max, and moves it by `track_leak` (V/s) in steps of `track_leak_tick`. vt moves in steps, so the ring multiplies its whole law by the ratio f(vt) / f(vt_mid) between events and keeps its closed form. Without a track table the ratio is 1 + kvt (vt - vt_mid). With one (`+track_table`) it is piecewise linear through the band's five measured vt points, held at the end values outside them, and with a far temperature end (`+track_table_far`) each point moves as y + d (y' - y), as the ring's own points do. The vi window comparator samples vi on the rising reference edge and, t_window later, sets vi_high above vmid + window_half + window_offset_high and vi_low below vmid - window_half + window_offset_low, held until the next edge. The pump's steps and the window's thresholds default to their design values, 0.33 mV a pulse and vmid -/+ 0.15 V.
+
 The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there. The limits apply in a cold start by default. A study has none, so that a loop running away still stops on the rail assertion.
 
 The reference can start late, and can stop once for a given time, held low or held high, before it resumes on its own grid of edges.
@@ -30,6 +32,7 @@ make -f model/belq_model.mk MODEL_BUILD=build/model cosim
 | null | window sum against pcode 4 to 31, N = 8 and 16, gain spreads, three correlators; closed LMS from the null +-4 | crossings, null code, final code |
 | bandwidth | step responses at pcode 15, 16, 17 and after trim, sine check at the trimmed -3 dB point | `bw_n8_mhz`, `bw_n16_mhz` and the others |
 | drift | trim with the gains scaled by `--trim-scales KVI KVP`, step responses at both codes of its final cycle with them scaled by `--measure-scales KVI KVP` | `bw_drift_m{4,8}_{low,high}_mhz`, the codes |
+| track | 64 tracking pulses one every 16 cycles from cycle 200, each sign, vt gain `kvt` | `track_m{4,8}_{up,down}_ps` (peak excursion from the lead's mean, signed), `track_phase_hit_ps` |
 | step | the loop deck's start condition, N = 16, pcode 16, band 8, vi0, +1 ns | `step.csv` in `--out` |
 
 In `run_model.py`, kvi and kvp are given at 800 MHz and scaled to each run's fvco, which is N x 50 MHz unless fvco is given. The binary itself takes them at fvco. The studies run the straight-line ring, and their figures did not change when the table, the bias ramp and the sequenced logic were added (lock, null, bandwidth and step compared line by line against the previous model).
@@ -80,6 +83,15 @@ Every parameter is a plusarg of the binary, in SI units unless the name says oth
 | dither_start, dither_stop | 0, 0 | cycles after closing at which calibration is written on and off |
 | scheme | pair | `frequency` replaces the counter modulus by the frequency-dither candidate |
 | cycles | 400 | reference cycles after the loop closes |
+| kvt | 0 | vt gain of the straight-line ratio, f / f(vt_mid) a volt (1/V) |
+| vt_mid, vt_min, vt_max | vmid, 0.35, vdd - 0.45 | vt's preset level and ends (V), from the track table when given |
+| track_table, track_table_far | none | track ratios at the start and the far temperature end (section 4) |
+| track_step_up, track_step_down | 0.33e-3 | vt step a pulse of one reference period (V) |
+| track_leak, track_leak_tick | 0, 1e-6 | vt's drift by leakage (V/s) and the step time it is taken in (s) |
+| window_half | 0.15 | half width of the vi window about vmid (V) |
+| window_offset_low, window_offset_high | 0, 0 | offsets of the window's thresholds (V) |
+| t_window | 1e-9 | comparator decision after the reference edge (s) |
+| track_burst, track_sign, track_burst_cycle, track_spacing | 0, 1, 0, 16 | a study's burst: pulses, sign, first cycle after closing, cycles apart |
 
 The cold start takes these as well. Times are in microseconds after the release of rst_n, and cycles are reference cycles counted from the edge at which the logic leaves its two-stage reset synchroniser (cycle 0), so cycle 1 is the first edge that takes a register write.
 
@@ -95,6 +107,8 @@ The cold start takes these as well. Times are in microseconds after the release 
 | stop_length_us, stop_high | 5, 0 | length and level of the stop |
 | speed_step_us, speed_step, speed_ramp_us | none, ring_scale, 0 | ring_scale moved to speed_step this long after lock, at once or over the ramp |
 | drift_after_us, drift_ramp_us, drift_steps | none, 50, 100 | drift fraction moved to 1 and back this long after lock, each way over the ramp in the given count of steps; the run ends after_lock_us after the return |
+| drift_return, stop_after_drift_us | 1, none | 0 ends the drift at the far end; a reference stop this long after the drift's end, the run ending after_lock_us after relock |
+| lock_writeK_us, lock_writeK_addr, lock_writeK_data | none | up to three more writes after lock, K = 1 to 3, in their order |
 | updates | product | calibration ends after this count of LMS updates |
 | after_lock_us | 2 | run on after lock, or after relock when the reference stops |
 | max_us | 60 | end of the run without lock |
@@ -113,6 +127,8 @@ vp 0.85
 0 247.4300 269.5600 328.6700 0.240763
 ...
 ```
+
+A track table (tests/cases/ring_track_{tt,ss,ff}.csv, columns corner, temp_c, band, vi, vt, freq_mhz) holds every band at five vt points with vi at the corner's vmid, the middle point, at both temperature ends and at the corner's own temperature. `run_logic_bench.py` writes each temperature in the model's form, a `vt` line with the five points and a row a band with f(vt) / f(vmid) at each. A table without every band on the same five rising points, or without either end, is refused, and so is a plan of the bench without the track tables.
 
 The corner tables in tests/cases/ring_table_{tt,ss,ff}.csv were made by `scripts/corner_tables.py`, and their headers name the netlist. The temperature tables in tests/cases/ring_temperature_{tt,ss,ff}.csv hold every band at the three vi points and at vp 0.1 V either side of rest at -40 and 105 C with the corner's process and supply, made by `scripts/temperature_tables.py` (`make temperature-tables`) from the extracted ring. A temperature table that lacks either end, or a band's vp points at either end, is refused, and each end's model ring takes its own Kv_p / f. In the drift cases the model runs on the table of the start end with the other end as its far table.
 
@@ -143,11 +159,17 @@ The logic bench (`python3 model/run_logic_bench.py bench`) builds the model once
 | reference_pause_in_search | reference held low 2 us during band search, relock clear | the sequence goes from the stopped step back to band search, same band, lock within 40 us not counting the pause |
 | band_reach_m{4..8}_{slow,fast}_x{1.08..1.14} | target at 1.08 to 1.14 times the band with the widest step among those that a ring speed of 0.6 to 1 (slow) or 1 to 1.45 (fast) puts there, typical table at that speed | lock within 40 us with vi between 0.55 and 1.15 V |
 | vi_at_range_end | relock off, ring slowed to 0.85 in lock over 10 us, vi_max 1.2 V | lock falls with a full count of 32 and over 1 ns of phase error, loss_of_lock stays set, no lock again |
-| temperature_drift_{tt,ss,ff}_m{4..8}_from{-40,105} | table of one temperature end, ring moved from 1 us after lock over 50 us to the other end's table and over 50 us back, vi stopping at 0.5 and 1.2 V | lock within 40 us, the drift runs to its end, lock never falls and loss_of_lock never rises |
+| temperature_drift_{tt,ss,ff}_m{4..8}_from{-40,105} | table and track table of one temperature end, ring moved from 1 us after lock to the other end's tables and back, each way over 300 us at tt, 200 us at ss and 550 us at ff, vi stopping at 0.5 and 1.2 V | lock within 40 us, the drift runs to its end, lock never falls, loss_of_lock never rises and track_limit stays low |
+| track_rules_drift_{tt,ss,ff}_m{4..8}_from{-40,105} | the drift runs | no pulse before the first lock or with lock low or the reference stopped, never up and down together, pulses at least 16 cycles apart and one reference cycle long, the TRACK count equal to up less down pulses since the last preset |
+| track_relock_ff_m{4,8} | relock clear, ff from -40 C, ramp to 105 C, then the reference stopped 5 us | the rules, relock within 40 us through settling without a band search, the band kept, vt not preset after lock and away from vt_mid at the stop |
+| track_pull_in_{slow,fast}, track_rules_pull_in_{slow,fast} | tt, M = 8, the ring slowed by 14% over 60 us in lock (slow) or left as it locks with vi below the window (fast) | up (slow) or down (fast) pulses bring vi back into the window, lock held, track_limit low; the rules |
+| track_reference_stop | tt, M = 8, ring 4% faster over 40 us, reference stopped 5 us while pulses run | the rules and reference_stop's conditions, pulses before the stop |
+| track_register_writes | as above, TRACK_COUNT written 0x55, TRACK 0xF3 and then 0x00 in lock | the rules, vt moves only with a pulse, pulses between the first writes and none after the enable is cleared, TRACK reads its enable clear |
+| track_limit_at_vt_end | tt, M = 8, ring slowed over 200 us to where vt's top end leaves vi at 1.10 V, pump step eight times its design value | the rules, vt at its end, track_limit raised after vt reached its end and at least 4096 cycles after lock |
 | freeze_update_count | 23, 24 and 25 updates | the same frozen code, no calibration failure |
 | calibration_fails | Kv_p x 0.25 | cal_failed set, pcode 16, lock |
 
-Each run leaves its command line and log (`<run>.log`) and its cycle record (`<run>.csv`) in `runs/` under `--out`, or under `$SIGNOFF_DIR` in a signoff run. A log holds the figures and one line an event, `event <us> <cycle> <name> <value>`, for the band (with `probe_count`, the feedback edges counted by the model over the 32 cycles before the change), pcode, step (read back from the STEP register), preset, the bias, lock, loss_of_lock, cal_failed and the reference stop.
+Each run leaves its command line and log (`<run>.log`) and its cycle record (`<run>.csv`) in `runs/` under `--out`, or under `$SIGNOFF_DIR` in a signoff run. A log holds the figures and one line an event, `event <us> <cycle> <name> <value>`, for the band (with `probe_count`, the feedback edges counted by the model over the 32 cycles before the change), pcode, step (read back from the STEP register), preset, the bias, lock, loss_of_lock, cal_failed and the reference stop, and for the tracking path each pulse (`track_up`, `track_dn`, with their running count), `track_both`, `track_preset`, vt after each step (`vt_uv`), and the count and limit read back from TRACK and TRACK_COUNT after STEP each cycle (`track_count`, `track_limit`).
 
 ## 6. Cycle record
 
