@@ -292,9 +292,12 @@ def bench_folder(tmp_path_factory):
     return tmp_path_factory.mktemp("logic_bench")
 
 
-def test_probe_counts_follow_the_table(bench_folder, capsys):
+def test_probe_counts_follow_the_table(bench_folder, capsys, cases, monkeypatch):
     # Band 8 at the preset vi runs at 900 MHz with this speed, 72 feedback
-    # edges a window at M = 4; each later probe counts its own band.
+    # edges a window at M = 4; each later probe counts its own band. The
+    # plan needs track tables, which this case does not use.
+    monkeypatch.setattr(bench, "TRACK_TABLES", bench_folder)
+    track_tables(bench_folder, cases)
     status = bench.main(["bench", "--case", "count_72_reads_fast", "--out", str(bench_folder)])
     output = capsys.readouterr().out
     assert status == 0

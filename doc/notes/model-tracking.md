@@ -10,7 +10,7 @@ The path's fastest slew is one step every 16 reference cycles, 0.4 x 0.33 mV = 0
 
 ## 2. Logic bench
 
-The table gives the outcome of the bench on the real tracking logic (`python3 model/run_logic_bench.py bench` with the scratch track tables, commit 5bb4e60 with the tracking checks of its working copy). It ran 165 cases in 119.6 CPU seconds (2.0 CPU minutes, the model build 21.7 s of it), against the bench's budget of 1 CPU minute and 44.5 s before the tracking path.
+The table gives the outcome of the bench on the real tracking logic (`python3 model/run_logic_bench.py bench` with the scratch track tables, commit 9020acd). It ran 165 cases with no failure and five listed misses in 121.9 CPU seconds with the model already built, and a build takes about 22 s more, so about 2.4 CPU minutes in all against the bench's budget of 1 CPU minute (44.5 s before the tracking path, the build 19.8 s of it).
 
 | Cases | Outcome |
 |---|---|
@@ -24,7 +24,7 @@ Three drift cases fail and are listed misses: tt, M = 8 from -40 C, and ss, M = 
 
 ## 3. Bandwidth over temperature
 
-The model bench trims at each temperature end with vt at vmid and vi at its lock point, and measures at the other end with vi where the tracking leaves it: pulled into the window after lock, then moved by the drift, and stopped at the threshold it crosses. The figures of `signoff sim signoff/belq.toml model --corner CORNER -j 1` follow (ss and ff at commit 5bb4e60, tt on the same model bench code, commit 738056d). The row takes the figure farthest from 2 MHz over both codes of the final cycle and both trims.
+The model bench trims at each temperature end with vt at vmid and vi at its lock point, and measures at the other end with vi where the tracking leaves it: pulled into the window after lock, then moved by the drift, and stopped at the threshold it crosses. The figures of `signoff sim signoff/belq.toml model --corner CORNER -j 1` follow (ss and ff at commit 5bb4e60, tt at commit 9020acd, the same model bench code). The row takes the figure farthest from 2 MHz over both codes of the final cycle and both trims.
 
 | Corner | N = 8, trimmed cold | N = 8, trimmed hot | N = 16, trimmed cold | N = 16, trimmed hot | Rows |
 |---|---|---|---|---|---|
@@ -54,4 +54,4 @@ The error scales with the step in frequency, so at the design gain a step of abo
 
 ## 5. Run times
 
-The model bench took 3.20 CPU minutes at tt, 3.26 at ss and 5.72 at ff, against 2.9, 3.0 and 4.4 before and a budget of 7. The ff bench's share of the new runs is mostly its drift trims.
+The model bench took 3.44 CPU minutes at tt, 3.26 at ss and 5.72 at ff, against 2.9, 3.0 and 4.4 before and a budget of 7. The ff bench's share of the new runs is mostly its drift trims.
