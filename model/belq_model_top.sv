@@ -10,10 +10,12 @@ module belq_model_top;
   real    ii, ci, ip_unit, rp, cp, t_reset, t_div, t_bb, t_bias;
   real    pump_mismatch, prop_mismatch, phase_step, pm_amplitude, pm_frequency, jitter_rms;
   real    ring_scale, kvi_scale, kvp_scale, vi_min, vi_max, vp_min, vp_max, vi_start;
+  real    kvt, vt_mid, vt_min, vt_max, step_up, step_down, leakage, leak_tick;
+  real    window_half, window_offset_low, window_offset_high, t_window;
   int     updates;
   int     m, pcode_preset, band_preset, weight, cycles, seed, lms, dither, dither_start, dither_stop;
   logic   frequency_scheme, coldstart, measured;
-  string  csv_path, scheme, mode, table_path, far_path;
+  string  csv_path, scheme, mode, table_path, far_path, track_path, track_far_path;
 
   function automatic real real_arg(input string name, input real fallback);
     real value;
@@ -71,6 +73,40 @@ module belq_model_top;
     $fclose(file);
   endtask
 
+  // Track tables, written by run_logic_bench.py from a track table: the five
+  // vt points, then a row a band with f(vt) / f(vt_mid) at each of them. The
+  // middle point is vt_mid, the preset level, and the ends are vt's range.
+  logic tracking;
+  real  track_vt    [5];
+  real  track_ratio [16][5];
+  real  far_vt      [5];
+  real  far_ratio   [16][5];
+
+  task automatic load_track(input string path, output real vt_points [5], output real ratios [16][5]);
+    int    file, count, band_code;
+    real   r [5];
+    string key;
+
+    file = $fopen(path, "r");
+    assert (file != 0) else $fatal(1, "cannot open track table %s", path);
+    count = $fscanf(file, "%s %f %f %f %f %f", key, vt_points[0], vt_points[1], vt_points[2], vt_points[3],
+                    vt_points[4]);
+    assert (count == 6 && key == "vt") else $fatal(1, "%s: no vt line", path);
+    for (int k = 0; k < 4; k++)
+      assert (vt_points[k + 1] > vt_points[k]) else $fatal(1, "%s: vt points do not rise", path);
+    for (int b = 0; b < 16; b++) begin
+      count = $fscanf(file, "%d %f %f %f %f %f", band_code, r[0], r[1], r[2], r[3], r[4]);
+      assert (count == 6 && band_code == b) else $fatal(1, "%s: no row for band %0d", path, b);
+      for (int k = 0; k < 5; k++) begin
+        assert (r[k] > 0.0 && (k == 0 || r[k] > r[k - 1]))
+          else $fatal(1, "%s: band %0d does not rise with vt", path, b);
+        ratios[b][k] = r[k];
+      end
+      assert (r[2] > 0.999999 && r[2] < 1.000001) else $fatal(1, "%s: band %0d is not 1 at vt_mid", path, b);
+    end
+    $fclose(file);
+  endtask
+
   // --------------------------------------------------------------------------
   // Nets
   // --------------------------------------------------------------------------
@@ -94,6 +130,10 @@ module belq_model_top;
   int         speed_revision;
   real        vi_time, vi_value, vi_slope, vp_time, vp_value, vp_target, vp_tau;
   int         vi_revision, vp_revision;
+  logic       track_up, track_dn, track_preset, logic_preset, vi_high, vi_low;
+  logic       study_up, study_dn, pump_up, pump_dn;
+  real        vt;
+  int         vt_revision;
 
   // --------------------------------------------------------------------------
   // Blocks
@@ -118,13 +158,13 @@ module belq_model_top;
     .ref_clk      (ref_clk),
     .fb           (fb),
     .bb           (bb),
-    .vi_high      (1'b0),  // vi window not modelled
-    .vi_low       (1'b0),  // vi window not modelled
     .rst_n        (rst_n),
     .reg_we       (reg_we),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
     .reg_rdata    (reg_rdata),
+    .vi_high      (vi_high),
+    .vi_low       (vi_low),
     .mod          (mod),
     .band         (band),
     .pcode        (pcode),
@@ -133,11 +173,9 @@ module belq_model_top;
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
     .cal_failed   (cal_failed),
-    /* verilator lint_off PINCONNECTEMPTY */
-    .track_up     (),      // tracking pump not modelled
-    .track_dn     (),      // tracking pump not modelled
-    .track_preset ()       // tracking pump not modelled
-    /* verilator lint_on PINCONNECTEMPTY */
+    .track_up     (track_up),
+    .track_dn     (track_dn),
+    .track_preset (logic_preset)
   );
 
   belq_model_bias u_bias (
@@ -221,6 +259,14 @@ module belq_model_top;
     .far_kvp        (far_kvp),
     .drift          (drift),
     .drift_revision (drift_revision),
+    .tracking       (tracking),
+    .track_vt       (track_vt),
+    .track_ratio    (track_ratio),
+    .far_ratio      (far_ratio),
+    .kvt            (kvt),
+    .vt_mid         (vt_mid),
+    .vt             (vt),
+    .vt_revision    (vt_revision),
     .speed          (ring_scale),
     .speed_revision (speed_revision),
     .kvi_scale      (kvi_scale),
@@ -260,6 +306,41 @@ module belq_model_top;
     .bb           (bb)
   );
 
+  // A study drives the pump with its own burst, a cold start through the logic.
+  assign pump_up = (coldstart && track_up) || study_up;
+  assign pump_dn = (coldstart && track_dn) || study_dn;
+
+  belq_model_track_pump u_track_pump (
+    .ref_clk   (ref_clk),
+    .track_up  (pump_up),
+    .track_dn  (pump_dn),
+    .preset    (track_preset),
+    .period    (period),
+    .step_up   (step_up),
+    .step_down (step_down),
+    .vt_mid    (vt_mid),
+    .vt_min    (vt_min),
+    .vt_max    (vt_max),
+    .leakage   (leakage),
+    .leak_tick (leak_tick),
+    .vt        (vt),
+    .revision  (vt_revision)
+  );
+
+  belq_model_vi_window u_vi_window (
+    .ref_clk     (ref_clk),
+    .vi_time     (vi_time),
+    .vi_value    (vi_value),
+    .vi_slope    (vi_slope),
+    .vmid        (vmid_now),
+    .half_width  (window_half),
+    .offset_low  (window_offset_low),
+    .offset_high (window_offset_high),
+    .t_decision  (t_window),
+    .vi_high     (vi_high),
+    .vi_low      (vi_low)
+  );
+
   // --------------------------------------------------------------------------
   // Frequency-dither study
   // --------------------------------------------------------------------------
@@ -281,6 +362,40 @@ module belq_model_top;
   end
 
   assign counter_mod = frequency_scheme ? study_mod : mod;
+
+  // --------------------------------------------------------------------------
+  // Tracking burst study
+  // --------------------------------------------------------------------------
+  // A study holds vt at vt_mid until the loop closes, and can then give the
+  // pump a burst of pulses of one sign at the logic's fastest rate, each one
+  // reference cycle long and track_spacing cycles apart.
+  int   track_burst, track_sign, track_burst_cycle, track_spacing;
+  logic study_preset;
+
+  initial begin
+    study_up     = 1'b0;
+    study_dn     = 1'b0;
+    study_preset = 1'b0;
+  end
+
+  task automatic track_burst_run();
+    wait (cycle >= longint'(close_edge) + longint'(track_burst_cycle));
+    // Each edge is taken 100 ps after the reference edge, as through the
+    // logic's output buffers, so that the pump sees it after that edge.
+    for (int k = 0; k < track_burst; k++) begin
+      @(posedge ref_clk);
+      #(100.0e-12);
+      if (track_sign > 0) study_up = 1'b1;
+      else                study_dn = 1'b1;
+      @(posedge ref_clk);
+      #(100.0e-12);
+      study_up = 1'b0;
+      study_dn = 1'b0;
+      repeat (track_spacing - 2) @(posedge ref_clk);
+    end
+  endtask
+
+  assign track_preset = study_preset || (coldstart && logic_preset);
 
   // --------------------------------------------------------------------------
   // Register port
@@ -461,6 +576,108 @@ module belq_model_top;
     end
   end
 
+  // --------------------------------------------------------------------------
+  // Tracking monitor
+  // --------------------------------------------------------------------------
+  // TRACK (bit 0 enable, bit 1 limit, bits 7:4 the count's bits 11:8) and
+  // TRACK_COUNT (the count's bits 7:0) are read after STEP, and each pulse,
+  // vt step, count and limit change goes to the log as an event.
+  localparam logic [3:0] ADDRESS_TRACK       = 4'd7;
+  localparam logic [3:0] ADDRESS_TRACK_COUNT = 4'd8;
+
+  int     track_ups, track_downs, track_both, track_unlocked, track_in_stop, track_limit_seen;
+  int     track_spacing_min, track_count_seen, track_register;
+  longint last_pulse_cycle;
+  real    up_rise, dn_rise, pulse_width_min, pulse_width_max, vt_low_seen, vt_high_seen;
+
+  initial begin
+    track_ups         = 0;
+    track_downs       = 0;
+    track_both        = 0;
+    track_unlocked    = 0;
+    track_in_stop     = 0;
+    track_limit_seen  = -1;
+    track_spacing_min = 1 << 30;
+    track_count_seen  = 0;
+    track_register    = -1;
+    last_pulse_cycle  = -1;
+    pulse_width_min   = 1.0;
+    pulse_width_max   = 0.0;
+    vt_low_seen       = 1.0e9;
+    vt_high_seen      = -1.0e9;
+  end
+
+  function automatic int signed_count(input logic [7:0] high, input logic [7:0] low);
+    logic [11:0] count;
+    count = {high[7:4], low};
+    return count[11] ? int'(count) - 4096 : int'(count);
+  endfunction
+
+  always begin
+    @(posedge ref_clk);
+    #(period / 4.0 + 1.0e-12);
+    if (coldstart && released && !reg_we && reg_addr == 4'd6) begin
+      logic [7:0] track_value, count_value;
+      reg_addr = ADDRESS_TRACK;
+      #(1.0e-12) track_value = reg_rdata;
+      reg_addr = ADDRESS_TRACK_COUNT;
+      #(1.0e-12) count_value = reg_rdata;
+      reg_addr = 4'd6;
+      track_register = int'(track_value);
+      if (signed_count(track_value, count_value) != track_count_seen) begin
+        track_count_seen = signed_count(track_value, count_value);
+        note("track_count", track_count_seen);
+      end
+      if (int'(track_value[1]) != track_limit_seen) begin
+        track_limit_seen = int'(track_value[1]);
+        note("track_limit", track_limit_seen);
+      end
+    end
+  end
+
+  task automatic pulse_start(input string name, input int count);
+    note(name, count);
+    if (track_up && track_dn) begin
+      track_both++;
+      note("track_both", track_both);
+    end
+    if (!lock) track_unlocked++;
+    if (ref_stopped) track_in_stop++;
+    if (last_pulse_cycle >= 0 && int'(released_cycle - last_pulse_cycle) < track_spacing_min)
+      track_spacing_min = int'(released_cycle - last_pulse_cycle);
+    last_pulse_cycle = released_cycle;
+  endtask
+
+  task automatic pulse_end(input real since);
+    real width;
+    width = $realtime - since;
+    if (width < pulse_width_min) pulse_width_min = width;
+    if (width > pulse_width_max) pulse_width_max = width;
+  endtask
+
+  always @(posedge track_up) if (coldstart) begin
+    up_rise = $realtime;
+    track_ups++;
+    pulse_start("track_up", track_ups);
+  end
+
+  always @(posedge track_dn) if (coldstart) begin
+    dn_rise = $realtime;
+    track_downs++;
+    pulse_start("track_dn", track_downs);
+  end
+
+  always @(negedge track_up) if (coldstart && track_ups > 0) pulse_end(up_rise);
+  always @(negedge track_dn) if (coldstart && track_downs > 0) pulse_end(dn_rise);
+
+  always @(track_preset) note("track_preset", int'(track_preset));
+
+  always @(vt_revision) if (coldstart && released) begin
+    note("vt_uv", int'(vt * 1.0e6));
+    if (vt < vt_low_seen)  vt_low_seen  = vt;
+    if (vt > vt_high_seen) vt_high_seen = vt;
+  end
+
   // feedback edges in the last 32 reference cycles, counted apart from the
   // logic, and given with each band change
   int fb_in_cycle, fb_history [32], fb_slot;
@@ -512,11 +729,21 @@ module belq_model_top;
   endfunction
 
   task automatic report_coldstart();
-    logic [7:0] status;
+    logic [7:0] status, track_value, count_value;
+    int         track_count;
+    logic       up_in_flight, dn_in_flight;
     @(negedge ref_clk);
     reg_addr = 4'd5;
     #(period / 4.0);
     status = reg_rdata;
+    // A pulse is counted at its end, so one still high is not in the count.
+    reg_addr = ADDRESS_TRACK;
+    #(1.0e-12) track_value = reg_rdata;
+    reg_addr = ADDRESS_TRACK_COUNT;
+    #(1.0e-12) count_value = reg_rdata;
+    track_count  = signed_count(track_value, count_value);
+    up_in_flight = track_up;
+    dn_in_flight = track_dn;
     figure("lock_time_us", after_us(t_lock, t_release));
     figure("band", real'(band));
     figure("pcode", real'(pcode));
@@ -533,6 +760,25 @@ module belq_model_top;
     figure("vi_max", vi_high_seen);
     figure("cycles", real'(released_cycle));
     figure("search_cycle", real'(search_cycle));
+    figure("track_ups", real'(track_ups));
+    figure("track_downs", real'(track_downs));
+    figure("track_both", real'(track_both));
+    figure("track_unlocked", real'(track_unlocked));
+    figure("track_in_stop", real'(track_in_stop));
+    figure("track_spacing_min", real'(track_ups + track_downs > 1 ? track_spacing_min : -1));
+    figure("track_width_min_ns", track_ups + track_downs > 0 ? pulse_width_min * 1.0e9 : -1.0);
+    figure("track_width_max_ns", track_ups + track_downs > 0 ? pulse_width_max * 1.0e9 : -1.0);
+    figure("track_count", real'(track_count));
+    figure("track_up_in_flight", real'(up_in_flight));
+    figure("track_dn_in_flight", real'(dn_in_flight));
+    figure("track_register", real'(track_value));
+    figure("track_limit", real'(track_limit_seen));
+    figure("vt_final", vt);
+    figure("vt_min", vt_low_seen < 1.0e8 ? vt_low_seen : vt);
+    figure("vt_max", vt_high_seen > -1.0e8 ? vt_high_seen : vt);
+    figure("vt_mid", vt_mid);
+    figure("vt_low_end", vt_min);
+    figure("vt_high_end", vt_max);
     if (stop_armed) begin
       figure("stop_lock_fall_ns", t_lock_fall < 0.0 ? -1.0 : (t_lock_fall - t_stop_rise) * 1.0e9);
       figure("stop_loss_rise_ns", t_loss_rise < 0.0 ? -1.0 : (t_loss_rise - t_stop_rise) * 1.0e9);
@@ -540,6 +786,23 @@ module belq_model_top;
       figure("stop_vi_min", vi_stop_low);
       figure("stop_vi_max", vi_stop_high);
       figure("relock_time_us", after_us(t_relock, t_ref_back));
+    end
+  endtask
+
+  // up to three more writes this long after lock, in their order
+  task automatic lock_writes();
+    real after;
+    int  address, data;
+    for (int k = 1; k <= 3; k++) begin
+      after   = real_arg($sformatf("lock_write%0d_us", k), -1.0) * 1.0e-6;
+      address = int_arg($sformatf("lock_write%0d_addr", k), 0);
+      data    = int_arg($sformatf("lock_write%0d_data", k), 0);
+      if (after >= 0.0) begin
+        wait (t_lock >= 0.0);
+        if (t_lock + after > $realtime) #(t_lock + after - $realtime);
+        write_register(4'(address), 8'(data));
+        note($sformatf("write%0d", address), data);
+      end
     end
   endtask
 
@@ -563,7 +826,8 @@ module belq_model_top;
   real  t_reset_release, ref_delay, stop_at, stop_after_lock, lock_write_after, after_lock, limit;
   real  speed_after, speed_new, speed_ramp, drift_after, drift_ramp;
   int   lock_write_address, lock_write_data, modulus_cycle, drift_steps;
-  logic drift_done;
+  logic drift_done, drift_return;
+  real  stop_after_drift;
 
   // ring speed moved to speed_new at once or in 100 steps over speed_ramp
   task automatic speed_change();
@@ -588,15 +852,17 @@ module belq_model_top;
     end
   endtask
 
-  // drift fraction to the far end and back
+  // drift fraction to the far end and back, or to the far end only
   task automatic drift_cycle();
     real start;
     start = drift;
     note("drift", 1);
     drift_ramp_to(1.0);
     note("drift", 2);
-    drift_ramp_to(start);
-    note("drift", 0);
+    if (drift_return) begin
+      drift_ramp_to(start);
+      note("drift", 0);
+    end
     drift_done = 1'b1;
   endtask
 
@@ -620,6 +886,8 @@ module belq_model_top;
     drift_after        = real_arg("drift_after_us", -1.0) * 1.0e-6;
     drift_ramp         = real_arg("drift_ramp_us", 50.0) * 1.0e-6;
     drift_steps        = int_arg("drift_steps", 100);
+    drift_return       = int_arg("drift_return", 1) != 0;
+    stop_after_drift   = real_arg("stop_after_drift_us", -1.0) * 1.0e-6;
     drift_done         = 1'b0;
     assert (drift_after < 0.0 || (drifting && drift_ramp > 0.0 && drift_steps > 0))
       else $fatal(1, "a drift needs ring_table_far, a positive drift_ramp_us and drift_steps");
@@ -692,6 +960,10 @@ module belq_model_top;
           wait (t_lock >= 0.0);
           #(t_lock + drift_after - $realtime);
           drift_cycle();
+          if (stop_after_drift >= 0.0) begin
+            stop_time  = $realtime + stop_after_drift;
+            stop_armed = 1'b1;
+          end
         end
       end
       begin
@@ -702,13 +974,18 @@ module belq_model_top;
           note($sformatf("write%0d", lock_write_address), lock_write_data);
         end
       end
+      lock_writes();
     join_none
 
     // run until lock has held long enough after the last planned event
     fork
       begin
         wait (t_lock >= 0.0);
-        if (drift_after >= 0.0) begin
+        if (drift_after >= 0.0 && stop_after_drift >= 0.0) begin
+          wait (drift_done);
+          wait (t_relock >= 0.0);
+          #(t_relock + after_lock - $realtime);
+        end else if (drift_after >= 0.0) begin
           wait (drift_done);
           #(after_lock);
         end else if (speed_after >= 0.0) begin
@@ -773,6 +1050,20 @@ module belq_model_top;
     vi_max        = real_arg("vi_max", coldstart ? 1.6 : 1.0e9);
     vp_min        = real_arg("vp_min", coldstart ? 0.2 : -1.0e9);
     vp_max        = real_arg("vp_max", coldstart ? 1.6 : 1.0e9);
+
+    // Tracking path. The pump steps and the window thresholds are the design
+    // values (0.33 mV a pulse, vmid -/+ 0.15 V) until their benches give them.
+    kvt                = real_arg("kvt", 0.0);
+    vt_mid             = real_arg("vt_mid", vmid);
+    vt_min             = real_arg("vt_min", 0.35);
+    vt_max             = real_arg("vt_max", vdd - 0.45);
+    step_up            = real_arg("track_step_up", 0.33e-3);
+    step_down          = real_arg("track_step_down", 0.33e-3);
+    leakage            = real_arg("track_leak", 0.0);
+    window_half        = real_arg("window_half", 0.15);
+    window_offset_low  = real_arg("window_offset_low", 0.0);
+    window_offset_high = real_arg("window_offset_high", 0.0);
+    t_window           = real_arg("t_window", 1.0e-9);
     pcode_preset  = int_arg("pcode", 16);
     band_preset   = int_arg("band", 8);
     weight        = int_arg("g", -1);
@@ -782,6 +1073,12 @@ module belq_model_top;
     dither        = int_arg("dither", 0);
     dither_start  = int_arg("dither_start", 0);
     dither_stop   = int_arg("dither_stop", 0);
+    track_burst       = int_arg("track_burst", 0);
+    track_sign        = int_arg("track_sign", 1);
+    track_burst_cycle = int_arg("track_burst_cycle", 0);
+    track_spacing     = int_arg("track_spacing", 16);
+    assert (track_burst >= 0 && (track_sign == 1 || track_sign == -1) && track_spacing >= 2)
+      else $fatal(1, "track burst of %0d pulses, sign %0d, spacing %0d", track_burst, track_sign, track_spacing);
     if (!$value$plusargs("scheme=%s", scheme)) scheme = "pair";
     if (!$value$plusargs("csv=%s", csv_path)) csv_path = "model.csv";
     measured = $value$plusargs("ring_table=%s", table_path) != 0;
@@ -797,6 +1094,27 @@ module belq_model_top;
     end
     assert (drift >= 0.0 && drift <= 1.0 && (drifting || drift == 0.0))
       else $fatal(1, "drift = %f needs ring_table_far and lies within 0 to 1", drift);
+    tracking = $value$plusargs("track_table=%s", track_path) != 0;
+    if (tracking) begin
+      assert (measured) else $fatal(1, "track_table needs ring_table");
+      load_track(track_path, track_vt, track_ratio);
+      far_vt    = track_vt;
+      far_ratio = track_ratio;
+      vt_mid    = track_vt[2];
+      vt_min    = track_vt[0];
+      vt_max    = track_vt[4];
+    end
+    if ($value$plusargs("track_table_far=%s", track_far_path)) begin
+      assert (tracking && drifting) else $fatal(1, "track_table_far needs track_table and ring_table_far");
+      load_track(track_far_path, far_vt, far_ratio);
+      assert (far_vt == track_vt) else $fatal(1, "%s: vt points differ from %s", track_far_path, track_path);
+    end else begin
+      assert (!(tracking && drifting)) else $fatal(1, "a drift with a track table needs track_table_far");
+    end
+    assert (vt_min < vt_mid && vt_mid < vt_max && step_up >= 0.0 && step_down >= 0.0)
+      else $fatal(1, "vt range %f to %f V about %f V or the pump steps are wrong", vt_min, vt_max, vt_mid);
+    // the leakage tick last, which starts the pump's leakage process
+    leak_tick = real_arg("track_leak_tick", 1.0e-6);
     stop_time   = -1.0;
     stop_length = 0.0;
     stop_high   = 1'b0;
@@ -831,6 +1149,7 @@ module belq_model_top;
       reg_addr  = '0;
       reg_wdata = '0;
       @(negedge ref_clk) rst_n = 1'b1;
+      study_preset = 1'b1;
       repeat (2) @(posedge ref_clk);
       // BAND and PCODE load only with their override bit. In manual mode the
       // LMS runs whatever that bit, so a study still trims from its preset.
@@ -859,6 +1178,8 @@ module belq_model_top;
       count_start = (n_edges + 1) / 2;
 
       #(t_start - $realtime) hold = 1'b0;
+      study_preset = 1'b0;
+      if (track_burst > 0) fork track_burst_run(); join_none
 
       // calibration on later, and the run
       if (dither != 0 || lms != 0) begin
