@@ -1096,7 +1096,7 @@ module belq_model_top;
       else $fatal(1, "drift = %f needs ring_table_far and lies within 0 to 1", drift);
     tracking = $value$plusargs("track_table=%s", track_path) != 0;
     if (tracking) begin
-      assert (measured) else $fatal(1, "track_table needs ring_table");
+      assert (measured || !coldstart) else $fatal(1, "a cold start's track_table needs ring_table");
       load_track(track_path, track_vt, track_ratio);
       far_vt    = track_vt;
       far_ratio = track_ratio;

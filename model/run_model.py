@@ -36,9 +36,11 @@ CODES        = range(4, 32)
 SPREAD_KVI   = (0.6, 1.0, 1.4, 2.0, 2.3)
 SPREAD_KVP   = (0.6, 1.0, 1.6)
 
-# Tracking burst: 64 pulses at the logic's fastest rate of one every 16
-# cycles, 20 us, many times the loop's slowest time constant (about 0.8 us),
-# so the excursion reaches its steady value under the ramp of frequency.
+# Tracking pulses: one isolated pulse of each sign, and a burst of 64 at the
+# logic's fastest rate of one every 16 cycles. The burst lasts 20 us, many
+# times the loop's slowest time constant (about 0.8 us), so its excursion
+# reaches the steady error of the loop to a ramp of frequency. The tail of
+# 6 us lets the integral path take over a single pulse.
 TRACK_START   = 200
 TRACK_BURST   = 64
 TRACK_SPACING = 16
@@ -73,7 +75,7 @@ def parse_params(pairs):
         try:
             float(value)
         except ValueError:
-            if name not in ("scheme",):
+            if name not in ("scheme", "track_table"):
                 raise ModelError(f"parameter {name} = {value!r} is not a number") from None
         params[name] = value
     return params
@@ -365,21 +367,25 @@ def study_drift(model, trim_scales, measure_scales):
 
 
 def study_track(model):
-    """Peak phase excursion of a burst of tracking pulses at the logic's
-    fastest rate, each sign, in lock at the preset point."""
+    """Peak phase excursion of one isolated tracking pulse and of a burst at
+    the logic's fastest rate, each sign, in lock at the preset point."""
     cases = {}
     for m in model.moduli:
         for sign, label in ((1, "up"), (-1, "down")):
-            cases[f"track_m{m}_{label}"] = dict(m=m, phase_step_ps=0.0, t_bias=0.0, track_burst=TRACK_BURST,
-                                                track_sign=sign, track_burst_cycle=TRACK_START,
-                                                track_spacing=TRACK_SPACING,
-                                                cycles=TRACK_START + TRACK_BURST * TRACK_SPACING + TRACK_TAIL)
+            common = dict(m=m, phase_step_ps=0.0, t_bias=0.0, track_sign=sign, track_burst_cycle=TRACK_START,
+                          track_spacing=TRACK_SPACING)
+            cases[f"track_m{m}_{label}"] = dict(common, track_burst=1, cycles=TRACK_START + TRACK_TAIL)
+            cases[f"track_burst_m{m}_{label}"] = dict(common, track_burst=TRACK_BURST,
+                                                      cycles=TRACK_START + TRACK_BURST * TRACK_SPACING + TRACK_TAIL)
     records = model.run_many(cases)
     figures = {}
     for name, record in records.items():
         figures[f"{name}_ps"] = measure.burst_excursion(record["offset_ps"], TRACK_START)
         figures[f"{name}_vi_moved"] = float(record["vi"][-1] - record["vi"][TRACK_START])
-    figures["track_phase_hit_ps"] = abs(measure.largest_magnitude(figures[f"{name}_ps"] for name in records))
+    single = [f"{name}_ps" for name in records if not name.startswith("track_burst")]
+    burst = [f"{name}_ps" for name in records if name.startswith("track_burst")]
+    figures["track_phase_hit_ps"] = abs(measure.largest_magnitude(figures[key] for key in single))
+    figures["track_burst_phase_ps"] = abs(measure.largest_magnitude(figures[key] for key in burst))
     return figures, records
 
 

@@ -100,7 +100,7 @@ ELECTRICAL = (
     Line(("bandwidth_drift_n8",), "Bandwidth trimmed at one temperature end, judged at the other, N = 8", "model", 3),
     Line(("bandwidth_drift_n16",), "Bandwidth trimmed at one temperature end, judged at the other, N = 16", "model",
          3),
-    Line(("track_phase_hit",), "Phase excursion of a burst of tracking pulses, N = 8 and 16", "model", 1),
+    Line(("track_phase_hit",), "Phase excursion of one tracking pulse, N = 8 and 16", "model", 1),
     Line(("model_null_n8", "model_null_n16"), "Calibration null crossings", "model", 0, merge="each"),
     Line(("jitter_n8",), "Random jitter 100 kHz to 25 MHz, N = 8, estimate", "jitter", 2),
     Line(("jitter_n16",), "Random jitter 100 kHz to 25 MHz, N = 16, estimate", "jitter", 2),

@@ -31,12 +31,13 @@ from jitter_loop import analysis_grid, bandwidth_3db, integrated_jitter, loop_ga
 from jitter_pump import pump_noise  # noqa: E402
 from jitter_reference import reference_noise  # noqa: E402
 from jitter_ring import ring_noise, ring_phase_noise  # noqa: E402
+from jitter_track import track_noise, vt_spectrum  # noqa: E402
 
 MODEL_CI      = 8e-12
 MODEL_CP      = 1e-12
-SOURCES       = ("ring", "bias", "pump", "rp", "reference")
+SOURCES       = ("ring", "bias", "pump", "rp", "reference", "track")
 SOURCE_LABELS = {"ring": "ring", "bias": "bias", "pump": "pumps", "rp": "R_p",
-                 "reference": "reference buffer and PFD"}
+                 "reference": "reference buffer and PFD", "track": "tracking pump on vt"}
 
 
 # ----------------------------------------------------------------------------
@@ -64,13 +65,18 @@ def estimate(fit_n8, fit_n16, corner, folder, pcode_n8, pcode_n16, plot=None):
         results = {n: future.result() for n, future in futures.items()}
     grid = results[16]["grid"]
     reference, crossings = reference_noise(folder / "reference", corner, grid)
+    vt_holds = {fit["vt_lock"] for fit, _ in fits.values()}
+    if len(vt_holds) != 1:
+        raise JitterError(f"the fits hold vt at {sorted(vt_holds)} V, one level expected")
+    vt_noise, vt_constants = track_noise(folder / "track", corner, vt_holds.pop(), grid)
 
     figures, spectra = {}, {}
     for n, (fit, pcode) in fits.items():
         result = results[n]
         constants = result["pump"][2]
         gains = loop_gains(fit, pcode, n, constants["ci"], constants["cp"])
-        spectra[n] = output_spectra(grid, n, gains, result["ring"], result["pump"], reference, fit)
+        track = vt_spectrum(vt_noise, fit["kvt_mhz_per_v"] * 1e6, grid)
+        spectra[n] = output_spectra(grid, n, gains, result["ring"], result["pump"], reference, fit, track)
         carrier = n * REFERENCE_HZ
         shares = {source: integrated_jitter(grid, spectra[n][source], carrier) for source in SOURCES}
         figures[f"rj_n{n}_ps"] = math.sqrt(sum(v ** 2 for v in shares.values())) * 1e12
@@ -86,6 +92,9 @@ def estimate(fit_n8, fit_n16, corner, folder, pcode_n8, pcode_n16, plot=None):
         figures[f"jitter_cp_pf_n{n}"] = constants["cp"] * 1e12
         figures[f"jitter_rp_kohm_n{n}"] = constants["rp"] * 1e-3
         figures[f"jitter_pcode_n{n}"] = pcode
+        figures[f"jitter_kvt_mhz_per_v_n{n}"] = fit["kvt_mhz_per_v"]
+    figures["jitter_vt_cap_pf"] = vt_constants["vt_cap"] * 1e12
+    figures["jitter_vt_noise_1mhz_nv"] = math.sqrt(float(np.interp(1e6, grid, vt_noise))) * 1e9
     figures["jitter_reference_crossings"] = len(crossings)
     figures["jitter_cpu_minutes"] = (cpu_seconds() - started) / 60
     if plot:
@@ -139,11 +148,16 @@ def default_fits(folder, corner):
     os.environ["SIGNOFF_CORNER"] = corner
     detector = loop_fit.fit_detector(folder / "fit" / "detector")
     vmid = loop_fit.fit_loop_pumps(folder / "fit" / "pumps_preset", bench_common.VI_PRESET)["vmid_v"]
+    vt_mid = spice.corner_vmid(corner)
     fits = {}
     for n in (8, 16):
         fit = loop_fit.fit_operating_point(folder / "fit" / f"ring_n{n}", n * REFERENCE_HZ / 1e6, vp_rest=vmid)
         fit.update(loop_fit.fit_loop_pumps(folder / "fit" / f"pumps_n{n}", fit["vi_lock"]))
         fit.update(detector)
+        point = (fit["band"], round(fit["vi_lock"], 4), round(fit["vp_rest"], 4))
+        gain = loop_fit.fit_vt_gain(folder / "fit" / f"ring_vt_n{n}", [point], vt_mid,
+                                    {point: fit["target_mhz"]})[point]
+        fit.update(kvt_per_v=gain, kvt_mhz_per_v=gain * fit["target_mhz"], vt_lock=vt_mid)
         fits[n] = fit
     return fits
 

@@ -69,8 +69,9 @@ def analysis_grid(points=600):
     return np.logspace(math.log10(BAND_LOW_HZ), math.log10(BAND_HIGH_HZ), points)
 
 
-def output_spectra(grid, n, gains, ring, pump, reference, fit):
-    """Output phase noise (rad^2/Hz) of each source with the loop closed."""
+def output_spectra(grid, n, gains, ring, pump, reference, fit, track):
+    """Output phase noise (rad^2/Hz) of each source with the loop closed;
+    track is the free-running phase noise of the noise on vt."""
     carrier = n * REFERENCE_HZ
     loop = open_loop(grid, gains)
     high_pass = np.abs(1 / (1 + loop)) ** 2
@@ -82,4 +83,5 @@ def output_spectra(grid, n, gains, ring, pump, reference, fit):
     for group in ("bias", "pump", "rp"):
         free = sum((kv[node] / grid) ** 2 * currents[node][group] * impedance[node] ** 2 for node in ("vi", "vp"))
         spectra[group] = free * high_pass
+    spectra["track"] = np.asarray(track, dtype=float) * high_pass
     return spectra

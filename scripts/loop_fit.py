@@ -16,6 +16,7 @@ from bench_common import (BENCH, BenchError, LOOP_M, LOOP_PCODE, REFERENCE_HZ, V
 
 VI_STEP = 0.05
 VP_STEP = 0.1
+VT_STEP = 0.02
 VI_SLOPE_GUESS = 0.6
 VI_CLOSE = 0.02
 GUESS_MARGIN = 1.15
@@ -189,6 +190,35 @@ def fit_operating_point(folder, target_mhz, vp_rest=VP_REST, search_m=None):
     return {"band": band, "f_preset_mhz": preset_mhz, "kvi_mhz_per_v": kv_i, "kvp_mhz_per_v": kv_p,
             "vi_lock": vi_lock, "vp_rest": vp_rest, "target_mhz": target_mhz, "vi_gain": vi,
             "ring_points": len(table), **search}
+
+
+def relative_slope(low_mhz, high_mhz, step_v):
+    """(1/f) df/dv (1/V) between two points step_v apart, f their mean. A
+    point that does not rise with v fails."""
+    for value in (low_mhz, high_mhz):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"ring frequency {value} MHz")
+    if not step_v > 0:
+        raise BenchError(f"vt step of {step_v} V")
+    slope = (high_mhz - low_mhz) / (step_v * (high_mhz + low_mhz) / 2)
+    if slope <= 0:
+        raise BenchError(f"the ring does not speed up with vt ({low_mhz:.3f} to {high_mhz:.3f} MHz)")
+    return slope
+
+
+def fit_vt_gain(folder, points, vt_mid, estimates, step=VT_STEP):
+    """Relative vt gain (1/V) of the ring at each lock point (band, vi, vp),
+    from one run of every point at vt_mid - step and one at vt_mid + step.
+    estimates gives each point's frequency (MHz) at vt_mid, for the runs'
+    steps and windows."""
+    points = list(dict.fromkeys(points))
+    levels = {"low": round(vt_mid - step, 4), "high": round(vt_mid + step, 4)}
+    runs = {}
+    for label, vt in levels.items():
+        records = vco_sweep.run_points(points, folder, corner(), f"ring_vt_{label}", known=estimates, vt=vt)
+        runs[label] = {point: frequency for point, frequency, _, _ in records}
+    return {point: relative_slope(runs["low"][point], runs["high"][point], levels["high"] - levels["low"])
+            for point in points}
 
 
 def fit_loop_pumps(folder, vi, code=LOOP_PCODE):

@@ -5,6 +5,7 @@
 """BELQ model bench at the corner in SIGNOFF_CORNER."""
 import argparse
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +19,9 @@ import bench_common  # noqa: E402
 import crossings_table  # noqa: E402
 import jitter  # noqa: E402
 import loop_fit  # noqa: E402
+import run_logic_bench  # noqa: E402
 import spice  # noqa: E402
+import track_pump_bench  # noqa: E402
 import vco_sweep  # noqa: E402
 from bench_common import BENCH, REFERENCE_HZ, BenchError, corner, cpu_minutes, workdir  # noqa: E402
 
@@ -32,13 +35,13 @@ NOMINAL_MHZ = 2.0
 COLD, HOT   = band_search.TEMPERATURES
 END_NAMES   = {COLD: "cold", HOT: "hot"}
 
-# Tracking path at its design values until the ring's vt points, the pump's
-# bench and the window comparator's bench give them at the corner: the ring
-# moves by 0.4 of its frequency a volt of vt about vmid, a pulse moves vt by
-# 0.33 mV, and the window's thresholds sit at vmid -/+ 0.15 V.
-VT_GAIN_PER_V = 0.4
-TRACK_STEP_V  = 0.33e-3
-WINDOW_HALF_V = 0.15
+# The model's vt law takes the track table's own ratios where the table's
+# slope at vmid lies within this share of the fitted gain, and the table
+# scaled to the fitted gain otherwise.
+TRACK_AGREEMENT = 0.2
+WINDOW_HALF_V   = 0.15
+WINDOW_FIGURES  = ("low_error_mv", "high_error_mv")
+WINDOW_TIMEOUT_S = 3600
 
 
 # ----------------------------------------------------------------------------
@@ -320,12 +323,118 @@ def drift_figures(result, n, start):
             f"drift_pcode_{label}": model_figure(result, f"drift_m{m}_pcode")}
 
 
-def track_figures(result, n):
-    """Signed excursions of the up and down bursts at modulus n, and the
-    larger magnitude of the two."""
+# ----------------------------------------------------------------------------
+# Tracking path
+# ----------------------------------------------------------------------------
+def corner_track(process, temperature):
+    """Track table rows {band: (vt points, f(vt) / f(vmid))} of the process at
+    the temperature."""
+    try:
+        tables = run_logic_bench.read_track(TABLES / f"ring_track_{process}.csv", process)
+    except band_search.BenchError as error:
+        raise BenchError(str(error)) from None
+    if round(temperature) not in tables:
+        raise BenchError(f"the {process} track table has no rows at {temperature:g} C, only at "
+                         f"{', '.join(str(t) for t in sorted(tables))} C")
+    return tables[round(temperature)]
+
+
+def track_shape(bands, band, kvt_per_v):
+    """The track table's rows for the model's vt law, with the table's slope
+    at vmid (the secant over its two points next to vmid) and the scale put
+    on every ratio's distance from 1. The scale is 1 where that slope lies
+    within TRACK_AGREEMENT of the fitted gain kvt_per_v, and puts the slope
+    on the fitted gain otherwise."""
+    if band not in bands:
+        raise BenchError(f"the track table has no band {band}")
+    if not kvt_per_v > 0:
+        raise BenchError(f"fitted vt gain of {kvt_per_v} per volt")
+    vts, ratios = bands[band]
+    middle = len(vts) // 2
+    table_gain = (ratios[middle + 1] - ratios[middle - 1]) / (vts[middle + 1] - vts[middle - 1])
+    if not table_gain > 0:
+        raise BenchError(f"band {band} of the track table falls with vt about vmid")
+    scale = 1.0 if abs(table_gain / kvt_per_v - 1) <= TRACK_AGREEMENT else kvt_per_v / table_gain
+    rows = {}
+    for number, (points, values) in bands.items():
+        scaled = tuple(1 + scale * (ratio - 1) for ratio in values)
+        if min(scaled) <= 0:
+            raise BenchError(f"band {number} of the track table scaled by {scale:.3f} falls to "
+                             f"{min(scaled):.3f} of its frequency at vmid")
+        rows[number] = (points, scaled)
+    return rows, table_gain, scale
+
+
+def pump_steps(folder):
+    """Up and down step (V a pulse) of the tracking pump at vt = vmid, from
+    the pump bench's own step run at the corner.
+
+    The run leaves out the ring cores' vt capacitance, about 0.2 pF beside
+    the pump's 20 pF, which makes each step about 1% larger. The pump bench
+    takes that capacitance from an operating-point run of twelve ring cores,
+    which would cost the model bench about a CPU minute."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        steps = track_pump_bench.run_steps(folder, corner(), [0.0] * track_pump_bench.POSITIONS)
+        up, down, _ = track_pump_bench.burst_steps(steps)
+    except track_pump_bench.PumpError as error:
+        raise BenchError(f"tracking pump: {error}") from None
+    middle = track_pump_bench.POSITIONS // 2
+    return up[middle] * 1e-3, down[middle] * 1e-3
+
+
+def window_figures(text):
+    """The window deck's two threshold errors (mV) from its output. The
+    bisection's measures print many figures of their own, which are left
+    out; each threshold must be printed exactly once."""
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name not in WINDOW_FIGURES:
+            continue
+        if name in figures:
+            raise BenchError(f"the window deck printed {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"the window deck printed {line.strip()!r}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"the window deck printed {line.strip()!r}")
+    missing = [name for name in WINDOW_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"the window deck printed no {', '.join(missing)}")
+    return figures
+
+
+def window_offsets(folder):
+    """Low and high threshold (V) of the vi window less vmid -/+ 0.15 V, from
+    the window deck at the corner without mismatch."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "vi_window.spice"
+    deck.write_text(spice.compose(BENCH / "tb_vi_window.spice", corner(), workdir=folder))
+    spice.start_up(folder)
+    code, stdout, stderr, _ = spice.run_ngspice(deck, WINDOW_TIMEOUT_S)
+    (folder / "vi_window.log").write_text(stdout + stderr)
+    failed = [line for line in (stdout + stderr).splitlines() if spice.FAILURE.search(line)]
+    if code != 0 or failed:
+        raise BenchError(f"{deck}: ngspice failed ({code}): " + "; ".join(failed[:5]))
+    figures = window_figures(stdout)
+    return figures["low_error_mv"] * 1e-3, figures["high_error_mv"] * 1e-3
+
+
+def track_figures(result, n, band):
+    """Signed excursions of one pulse and of a burst, up and down, at modulus
+    n in the band, and the larger magnitude of each pair."""
     m = n // 2
-    figures = {f"track_hit_n{n}_{side}_ps": model_figure(result, f"track_m{m}_{side}_ps") for side in ("up", "down")}
-    figures[f"track_phase_hit_n{n}_ps"] = max(abs(value) for value in figures.values())
+    label = f"n{n}_band{band}"
+    figures = {}
+    for kind, key in (("hit", "track_m{m}_{side}_ps"), ("burst", "track_burst_m{m}_{side}_ps")):
+        sides = {side: model_figure(result, key.format(m=m, side=side)) for side in ("up", "down")}
+        figures.update({f"track_{kind}_{label}_{side}_ps": value for side, value in sides.items()})
+        worst = "phase_hit" if kind == "hit" else "burst_phase"
+        figures[f"track_{worst}_{label}_ps"] = max(abs(value) for value in sides.values())
     return figures
 
 
@@ -410,6 +519,26 @@ def model_bench():
     table_path = write_table(folder / "ring_table.csv", table)
     step_minutes("fits")
 
+    # vt gain at every lock point, the pump's step and the window's thresholds
+    vt_mid = spice.corner_vmid(corner())
+    lock_points = {(n, band): (band, fit["vi_lock"], round(fit["vp_rest"], 4))
+                   for n in sorted(fits, reverse=True) for band, fit in fits[n].items()}
+    estimates = {point: fits[n][band]["target_mhz"] for (n, band), point in lock_points.items()}
+    gains = loop_fit.fit_vt_gain(folder / "ring", list(lock_points.values()), vt_mid, estimates)
+    for (n, band), point in lock_points.items():
+        fit = fits[n][band]
+        fit.update(kvt_per_v=gains[point], kvt_mhz_per_v=gains[point] * fit["target_mhz"], vt_lock=vt_mid)
+        (folder / f"fit_n{n}_band{band}.json").write_text(json.dumps(fit, indent=2))
+        figures[f"kvt_per_v_n{n}_band{band}"] = gains[point]
+    for n, fit in primary.items():
+        figures[f"kvt_per_v_n{n}"] = fit["kvt_per_v"]
+    step_up, step_down = pump_steps(folder / "track_pump")
+    figures["track_step_up_mv"], figures["track_step_down_mv"] = step_up * 1e3, step_down * 1e3
+    offset_low, offset_high = window_offsets(folder / "vi_window")
+    window = (vmid - WINDOW_HALF_V + offset_low, vmid + WINDOW_HALF_V + offset_high)
+    figures["window_low_v"], figures["window_high_v"] = window
+    step_minutes("tracking_fits")
+
     # bandwidth after trim at every judged band, the worst of them judged
     trims = {}
     for n in (8, 16):
@@ -427,7 +556,6 @@ def model_bench():
     # the corner, and a crossing takes the table of its process.
     process, temperature = corner_conditions(corner())
     ends = temperature_ends(process)
-    window = (vmid - WINDOW_HALF_V, vmid + WINDOW_HALF_V)
     for n in (8, 16):
         fit = primary[n]
         scales = drift_scales(ends, fit["band"], fit["target_mhz"], temperature, window)
@@ -447,16 +575,26 @@ def model_bench():
         figures[f"bandwidth_drift_n{n}"] = farthest_from_nominal(
             [figures[f"bandwidth_drift_n{n}_trim_{END_NAMES[end]}"] for end in (COLD, HOT)])
 
-    # A burst of tracking pulses at the fastest rate, each sign, in lock at
-    # the first judged band with its trimmed code
+    # One tracking pulse and a burst at the fastest rate, each sign, in lock
+    # at every judged band with its trimmed code, on the track table's shape
+    # with the vt gain fitted there
+    track_bands = corner_track(process, temperature)
     for n in (8, 16):
-        params = dict(loop_fit.model_parameters(primary[n]), pcode=str(trims[n]),
-                      kvt=f"{VT_GAIN_PER_V:.6g}", track_step_up=f"{TRACK_STEP_V:.6g}",
-                      track_step_down=f"{TRACK_STEP_V:.6g}")
-        result = bench_common.run_model("track", folder / f"track_n{n}", params,
-                                        ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build)])
-        figures.update(track_figures(result, n))
+        for band, fit in fits[n].items():
+            rows, table_gain, scale = track_shape(track_bands, band, fit["kvt_per_v"])
+            label = f"n{n}_band{band}"
+            figures[f"track_table_gain_per_v_{label}"] = table_gain
+            figures[f"track_table_scale_{label}"] = scale
+            path = run_logic_bench.write_track_file(rows, folder / f"track_{label}.txt")
+            params = dict(loop_fit.model_parameters(fit), band=str(band), pcode=str(int(figures[f"trim_pcode_{label}"])),
+                          track_table=str(path), track_step_up=f"{step_up:.6e}", track_step_down=f"{step_down:.6e}")
+            result = bench_common.run_model("track", folder / f"track_{label}", params,
+                                            ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build)])
+            figures.update(track_figures(result, n, band))
+        for worst in ("phase_hit", "burst_phase"):
+            figures[f"track_{worst}_n{n}_ps"] = max(figures[f"track_{worst}_n{n}_band{band}_ps"] for band in fits[n])
     figures["track_phase_hit_ps"] = max(figures[f"track_phase_hit_n{n}_ps"] for n in (8, 16))
+    figures["track_burst_phase_ps"] = max(figures[f"track_burst_phase_n{n}_ps"] for n in (8, 16))
 
     # calibration null at the first judged band
     for n in (8, 16):

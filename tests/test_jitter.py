@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +14,7 @@ import jitter_loop
 import jitter_pump
 import jitter_reference
 import jitter_ring
+import jitter_track
 from jitter_files import JitterError
 
 REFERENCE = 1 / jitter_loop.REFERENCE_HZ
@@ -277,3 +279,110 @@ def test_noise_file_without_output_spectrum_fails(cases, tmp_path):
     renamed.write_text(renamed.read_text().replace("onoise_spectrum", "onoise_other"))
     with pytest.raises(JitterError):
         jitter_files.noise_sources(renamed)
+
+
+# ----------------------------------------------------------------------------
+# Tracking pump on vt
+# ----------------------------------------------------------------------------
+def write_raw(path, names, rows, complex_data=False):
+    """An ASCII rawfile of the given vectors, one row a point."""
+    lines = ["Title: jitter test case", "Date: none", "Plotname: test",
+             f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        cells = [f"{complex(v).real:.15e},{complex(v).imag:.15e}" if complex_data else f"{v:.15e}" for v in row]
+        lines.append(f" {k}\t" + "\n\t".join(cells))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def track_files(folder, current=4e-30, capacitance=20e-12, device="xtp.xmp_up", divider_gain=0.0):
+    """The noise bench's files for a held vt on a capacitance, with white noise
+    current from one device and the divider coupling divider_gain A/A."""
+    frequency = [1e3, 1e5, 1e7]
+    write_raw(folder / "track_ac_vt.raw", ["frequency", "y_vt"],
+              [(f, 2j * math.pi * f * capacitance) for f in frequency], complex_data=True)
+    write_raw(folder / "track_ac_vref.raw", ["frequency", "t_vt", "t_vref"],
+              [(f, divider_gain, 1e6) for f in frequency], complex_data=True)
+    density = math.sqrt(current)
+    write_raw(folder / "track_noise_vt.raw",
+              ["frequency", f"onoise.m.{device}.msky130_fd_pr__pfet_01v8.id", "onoise_spectrum"],
+              [(f, density, density) for f in frequency])
+    (folder / "track_noise.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+
+
+def test_held_vt_on_a_capacitance_gives_its_known_voltage(tmp_path):
+    track_files(tmp_path)
+    grid = np.array([1e5, 1e6])
+    voltage, constants = jitter_track.read_track_noise(tmp_path, grid)
+    expected = 4e-30 / (2 * math.pi * grid * 20e-12) ** 2
+    assert voltage == pytest.approx(expected, rel=1e-3)
+    assert voltage[0] == pytest.approx(2.533e-22, rel=1e-3)
+    assert constants["vt_cap"] == pytest.approx(20e-12, rel=1e-9)
+
+
+def test_vmid_divider_noise_reaches_vt_through_its_transfer(tmp_path):
+    track_files(tmp_path, divider_gain=1e-3)
+    grid = np.array([1e5])
+    voltage, _ = jitter_track.read_track_noise(tmp_path, grid)
+    divider = 4 * jitter_track.BOLTZMANN * 300.15 / 1e6 * 1e-6
+    assert voltage[0] == pytest.approx((4e-30 + divider) / (2 * math.pi * 1e5 * 20e-12) ** 2, rel=1e-3)
+
+
+def test_track_noise_of_a_device_outside_the_bench_fails(tmp_path):
+    track_files(tmp_path, device="xcpi.xm1")
+    with pytest.raises(JitterError):
+        jitter_track.read_track_noise(tmp_path, np.array([1e5]))
+
+
+def test_track_noise_without_its_files_fails(tmp_path):
+    track_files(tmp_path)
+    (tmp_path / "track_ac_vt.raw").unlink()
+    with pytest.raises(JitterError):
+        jitter_track.read_track_noise(tmp_path, np.array([1e5]))
+
+
+def test_garbled_track_noise_fails(tmp_path):
+    track_files(tmp_path)
+    path = tmp_path / "track_noise_vt.raw"
+    path.write_text(path.read_text().replace("e-15", "e-15x", 1))
+    with pytest.raises(JitterError):
+        jitter_track.read_track_noise(tmp_path, np.array([1e5]))
+
+
+def test_vt_noise_through_the_vt_gain_integrates_to_its_known_jitter():
+    # White noise voltage S on vt with gain K gives S (K / f)^2 free running,
+    # which integrates to sqrt(S K^2 (1/f1 - 1/f2)) / (2 pi fc) with no loop.
+    grid = jitter_loop.analysis_grid(20000)
+    level, gain, carrier = 1e-18, 2.4e9, 800e6
+    spectrum = jitter_track.vt_spectrum(np.full(grid.size, level), gain, grid)
+    assert spectrum[0] == pytest.approx(level * (gain / 100e3) ** 2)
+    expected = math.sqrt(level * gain ** 2 * (1 / 100e3 - 1 / 25e6)) / (2 * math.pi * carrier)
+    assert jitter_loop.integrated_jitter(grid, spectrum, carrier) == pytest.approx(expected, rel=1e-3)
+    assert jitter_loop.integrated_jitter(grid, jitter_track.vt_spectrum(np.full(grid.size, level), 2 * gain, grid),
+                                         carrier) == pytest.approx(2 * expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.0, -2.4e9])
+def test_vt_gain_that_does_not_raise_the_ring_fails(gain):
+    with pytest.raises(JitterError):
+        jitter_track.vt_spectrum(np.ones(3), gain, np.array([1e5, 1e6, 1e7]))
+
+
+def test_vt_noise_is_shaped_like_the_other_control_sources():
+    grid = np.array([1e5, 1e6, 2e7])
+    gains = (0.0078, 0.144, 0.39)
+    track = np.array([1e-10, 1e-12, 1e-14])
+    fit = {"kvi_mhz_per_v": 300.0, "kvp_mhz_per_v": 200.0}
+    zero = {node: {group: np.zeros(3) for group in ("bias", "pump", "rp")} for node in ("vi", "vp")}
+    pump = (zero, {"vi": np.ones(3), "vp": np.ones(3)}, {})
+    spectra = jitter_loop.output_spectra(grid, 16, gains, np.zeros(3), pump, np.zeros(3), fit, track)
+    loop = jitter_loop.open_loop(grid, gains)
+    assert spectra["track"] == pytest.approx(track * np.abs(1 / (1 + loop)) ** 2)
+    assert spectra["track"][0] < 0.01 * track[0]
+
+
+def test_negative_held_noise_fails():
+    with pytest.raises(JitterError):
+        jitter_track.held_voltage(np.array([-1e-30]), np.array([1e-4j]))

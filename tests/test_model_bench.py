@@ -320,14 +320,78 @@ def test_drift_scales_outside_the_ends_fail(temperature):
         model_bench.drift_scales(straight_ends(), 2, 450.0, temperature, WIDE)
 
 
-def test_track_figures_take_the_larger_magnitude_in_either_order():
-    result = {"track_m4_up_ps": -22.0, "track_m4_down_ps": 25.0}
-    assert model_bench.track_figures(result, 8) == {"track_hit_n8_up_ps": -22.0, "track_hit_n8_down_ps": 25.0,
-                                                    "track_phase_hit_n8_ps": 25.0}
-    result = {"track_m8_up_ps": -31.0, "track_m8_down_ps": 25.0}
-    assert model_bench.track_figures(result, 16)["track_phase_hit_n16_ps"] == 31.0
+@pytest.mark.parametrize("up, down, worst", [(-22.0, 25.0, 25.0), (-31.0, 25.0, 31.0)])
+def test_track_figures_take_the_larger_magnitude_in_either_order(up, down, worst):
+    result = {"track_m4_up_ps": up, "track_m4_down_ps": down,
+              "track_burst_m4_up_ps": 3 * down, "track_burst_m4_down_ps": -3 * up}
+    figures = model_bench.track_figures(result, 8, 5)
+    assert figures["track_hit_n8_band5_up_ps"] == up and figures["track_hit_n8_band5_down_ps"] == down
+    assert figures["track_phase_hit_n8_band5_ps"] == worst
+    assert figures["track_burst_phase_n8_band5_ps"] == 3 * worst
+
+
+def test_track_figures_need_the_single_pulses_and_the_bursts():
     with pytest.raises(BenchError):
-        model_bench.track_figures({"track_m4_up_ps": 3.0}, 8)
+        model_bench.track_figures({"track_m4_up_ps": 3.0, "track_m4_down_ps": -3.0}, 8, 5)
+    with pytest.raises(BenchError):
+        model_bench.track_figures({"track_burst_m4_up_ps": 3.0, "track_burst_m4_down_ps": -3.0}, 8, 5)
+
+
+# ----------------------------------------------------------------------------
+# Tracking path fits
+# ----------------------------------------------------------------------------
+def even_track(gain, points=(0.35, 0.6, 0.85, 1.1, 1.35)):
+    """Every band on a straight vt law of the given slope about 0.85 V."""
+    return {band: (points, tuple(1 + gain * (vt - 0.85) for vt in points)) for band in range(16)}
+
+
+def test_track_table_within_the_agreement_is_taken_as_it_is():
+    bands = even_track(1.0)
+    rows, table_gain, scale = model_bench.track_shape(bands, 4, 1.15)
+    assert table_gain == pytest.approx(1.0) and scale == 1.0
+    assert rows[4][1] == pytest.approx(bands[4][1])
+
+
+@pytest.mark.parametrize("fitted", [1.5, 0.6])
+def test_track_table_outside_the_agreement_is_scaled_to_the_fitted_gain(fitted):
+    rows, table_gain, scale = model_bench.track_shape(even_track(1.0), 4, fitted)
+    assert scale == pytest.approx(fitted)
+    points, ratios = rows[4]
+    assert (ratios[3] - ratios[1]) / (points[3] - points[1]) == pytest.approx(fitted)
+    assert ratios[2] == pytest.approx(1.0)
+
+
+def test_track_table_slope_is_the_secant_next_to_vmid():
+    points = (0.35, 0.6, 0.85, 1.1, 1.35)
+    bands = {band: (points, (0.5, 0.7, 1.0, 1.5, 1.6)) for band in range(16)}
+    assert model_bench.track_shape(bands, 0, 1.6)[1] == pytest.approx(0.8 / 0.5)
+
+
+def test_track_table_scaled_below_zero_fails():
+    with pytest.raises(BenchError):
+        model_bench.track_shape(even_track(1.0), 4, 3.0)
+
+
+@pytest.mark.parametrize("fitted", [0.0, -1.0])
+def test_track_table_needs_a_rising_fitted_gain(fitted):
+    with pytest.raises(BenchError):
+        model_bench.track_shape(even_track(1.0), 4, fitted)
+
+
+def test_falling_track_table_fails():
+    with pytest.raises(BenchError):
+        model_bench.track_shape(even_track(-0.5), 4, 1.0)
+
+
+def test_corner_track_of_the_committed_tables():
+    rows = model_bench.corner_track("tt", 27.0)
+    assert sorted(rows) == list(range(16))
+    points, ratios = rows[8]
+    assert points[2] == pytest.approx(0.85) and ratios[2] == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        model_bench.corner_track("tt", 60.0)
+    with pytest.raises(BenchError):
+        model_bench.corner_track("nokit", 27.0)
 
 
 def test_corner_conditions_of_the_limits_and_the_crossings():
@@ -401,7 +465,8 @@ def test_drift_study_with_a_failed_trim_fails():
 
 
 class TrackModel:
-    """Stands in for the model: a burst's record moves by the sign's share."""
+    """Stands in for the model: a pulse's record moves by the sign's share,
+    and a burst's by four times as much."""
     moduli = (8,)
 
     def __init__(self, up, down):
@@ -413,16 +478,60 @@ class TrackModel:
         records = {}
         for name, case in cases.items():
             n = np.arange(case["cycles"])
-            moved = np.where(n >= case["track_burst_cycle"], self.moves[case["track_sign"]], 0.0)
+            move = self.moves[case["track_sign"]] * (4 if case["track_burst"] > 1 else 1)
+            moved = np.where(n >= case["track_burst_cycle"], move, 0.0)
             records[name] = {"offset_ps": 5.0 + moved, "vi": 0.85 - 1e-4 * moved}
         return records
 
 
 @pytest.mark.parametrize("up, down, worst", [(-40.0, 30.0, 40.0), (-30.0, 40.0, 40.0)])
-def test_track_study_runs_both_signs_at_the_fastest_rate(up, down, worst):
+def test_track_study_runs_one_pulse_and_a_burst_of_each_sign(up, down, worst):
     model = TrackModel(up, down)
     figures, _ = run_model.study_track(model)
     assert figures["track_m8_up_ps"] == pytest.approx(up) and figures["track_m8_down_ps"] == pytest.approx(down)
+    assert figures["track_burst_m8_up_ps"] == pytest.approx(4 * up)
     assert figures["track_phase_hit_ps"] == pytest.approx(worst)
+    assert figures["track_burst_phase_ps"] == pytest.approx(4 * worst)
     assert {case["track_sign"] for case in model.cases.values()} == {1, -1}
-    assert all(case["track_spacing"] == 16 and case["track_burst"] > 0 for case in model.cases.values())
+    assert {case["track_burst"] for case in model.cases.values()} == {1, run_model.TRACK_BURST}
+    assert all(case["track_spacing"] == 16 for case in model.cases.values())
+
+
+# ----------------------------------------------------------------------------
+# Window deck and vt gain
+# ----------------------------------------------------------------------------
+WINDOW_TEXT = """vi_edge = 8.500000e-01
+vi_edge = 8.512000e-01
+high_error_mv = 3.900000e-01
+low_error_mv = -7.110000e+00
+power_mw = 3.950000e-02
+"""
+
+
+def test_window_figures_take_the_thresholds_and_leave_the_measures():
+    assert model_bench.window_figures(WINDOW_TEXT) == {"low_error_mv": -7.11, "high_error_mv": 0.39}
+
+
+@pytest.mark.parametrize("text", [
+    WINDOW_TEXT.replace("low_error_mv = -7.110000e+00\n", ""),
+    WINDOW_TEXT + "high_error_mv = 4.100000e-01\n",
+    WINDOW_TEXT.replace("-7.110000e+00", "-7.11x"),
+    WINDOW_TEXT.replace("-7.110000e+00", "nan"),
+    "",
+])
+def test_window_figures_missing_repeated_or_garbled_fail(text):
+    with pytest.raises(BenchError):
+        model_bench.window_figures(text)
+
+
+def test_relative_vt_slope_known_answer():
+    # 380 and 420 MHz 0.04 V apart about 400 MHz: 40 / 0.04 / 400 = 2.5 per volt
+    assert model_bench.loop_fit.relative_slope(380.0, 420.0, 0.04) == pytest.approx(2.5)
+    assert model_bench.loop_fit.relative_slope(380.0, 420.0, 0.08) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("low, high, step", [(420.0, 380.0, 0.04), (400.0, 400.0, 0.04), (380.0, 420.0, 0.0),
+                                             (float("nan"), 420.0, 0.04), (0.0, 420.0, 0.04)])
+def test_relative_vt_slope_swapped_flat_or_garbled_fails(low, high, step):
+    with pytest.raises(BenchError):
+        model_bench.loop_fit.relative_slope(low, high, step)

@@ -6,7 +6,7 @@ The loop model is real-number SystemVerilog around the same `belq_logic` that is
 
 The ring runs on one of two tuning laws. Without a table it is the straight line of the loop plan, f = f_band (1 + (Kv_i / fvco)(vi - vi0) + (Kv_p / fvco)(vp - vmid)) with uniform bands, which the bandwidth and step studies use with gains taken at the operating point. With a measured table (`+ring_table`) each band follows the quadratic in vi through its three measured points at vi = 0.5, 0.85 and 1.2 V, with tangents outside them (held flat below 0.5 V where the tangent would fall), and the proportional path scales the whole band, f = G_band(vi) (1 + r_band (vp - vp_table)), where r_band is the band's Kv_p / f at the preset. A second measured table (`+ring_table_far`) is the ring at the other end of the junction's temperature range. At drift fraction d every band's three points and its r_band are then y + d (y' - y), each moving from its value y in the first table to its value y' in the second, so that each point follows its own measured ratio. Both laws integrate in closed form over a vi ramp and a vp exponential, and the drift fraction moves in steps, between which the ring is recomputed. `ring_scale` multiplies the whole ring, `kvi_scale` scales the integral slope about the preset point and `kvp_scale` scales r_band.
 
-The tracking path is three more blocks. The tracking pump moves vt by `track_step_up` or `track_step_down` for each reference period that track_up or track_dn is high, presets it to vt_mid while track_preset is high, stops it at vt_min and vt_max, and moves it by `track_leak` (V/s) in steps of `track_leak_tick`. vt moves in steps, so the ring multiplies its whole law by the ratio f(vt) / f(vt_mid) between events and keeps its closed form. Without a track table the ratio is 1 + kvt (vt - vt_mid). With one (`+track_table`) it is piecewise linear through the band's five measured vt points, held at the end values outside them, and with a far temperature end (`+track_table_far`) each point moves as y + d (y' - y), as the ring's own points do. The vi window comparator samples vi on the rising reference edge and, t_window later, sets vi_high above vmid + window_half + window_offset_high and vi_low below vmid - window_half + window_offset_low, held until the next edge. The pump's steps and the window's thresholds default to their design values, 0.33 mV a pulse and vmid -/+ 0.15 V.
+The tracking path is three more blocks. The tracking pump moves vt by `track_step_up` or `track_step_down` for each reference period that track_up or track_dn is high, presets it to vt_mid while track_preset is high, stops it at vt_min and vt_max, and moves it by `track_leak` (V/s) in steps of `track_leak_tick`. vt moves in steps, so the ring multiplies its whole law by the ratio f(vt) / f(vt_mid) between events and keeps its closed form. Without a track table the ratio is 1 + kvt (vt - vt_mid). With one (`+track_table`) it is piecewise linear through the band's five measured vt points, held at the end values outside them (a study can take a track table with the straight-line ring, a cold start only with a ring table), and with a far temperature end (`+track_table_far`) each point moves as y + d (y' - y), as the ring's own points do. The vi window comparator samples vi on the rising reference edge and, t_window later, sets vi_high above vmid + window_half + window_offset_high and vi_low below vmid - window_half + window_offset_low, held until the next edge. The pump's steps and the window's thresholds default to their design values, 0.33 mV a pulse and vmid -/+ 0.15 V.
 
 The bias raises vmid from 0 to its value over t_bias after bias_en, in 40 steps so that the preset vi and the rest level of vp stay piecewise constant, and enables both pumps when the ramp ends. A band search started too early therefore sees a slow ring with vi preset to a low vmid. The pumps saturate at their compliance (vi_min, vi_max, vp_min, vp_max): vi stops at a limit, and vp follows its exponential up to a limit and holds there. The limits apply in a cold start by default. A study has none, so that a loop running away still stops on the rail assertion.
 
@@ -32,7 +32,7 @@ make -f model/belq_model.mk MODEL_BUILD=build/model cosim
 | null | window sum against pcode 4 to 31, N = 8 and 16, gain spreads, three correlators; closed LMS from the null +-4 | crossings, null code, final code |
 | bandwidth | step responses at pcode 15, 16, 17 and after trim, sine check at the trimmed -3 dB point | `bw_n8_mhz`, `bw_n16_mhz` and the others |
 | drift | trim with the gains scaled by `--trim-scales KVI KVP`, step responses at both codes of its final cycle with them scaled by `--measure-scales KVI KVP` | `bw_drift_m{4,8}_{low,high}_mhz`, the codes |
-| track | 64 tracking pulses one every 16 cycles from cycle 200, each sign, vt gain `kvt` | `track_m{4,8}_{up,down}_ps` (peak excursion from the lead's mean, signed), `track_phase_hit_ps` |
+| track | one tracking pulse at cycle 200, and 64 pulses one every 16 cycles from cycle 200, each sign, vt law from `kvt` or `track_table` | `track_m{4,8}_{up,down}_ps` (one pulse) and `track_burst_m{4,8}_{up,down}_ps` (peak excursion from the lead's mean, signed), `track_phase_hit_ps` and `track_burst_phase_ps` (largest magnitude) |
 | step | the loop deck's start condition, N = 16, pcode 16, band 8, vi0, +1 ns | `step.csv` in `--out` |
 
 In `run_model.py`, kvi and kvp are given at 800 MHz and scaled to each run's fvco, which is N x 50 MHz unless fvco is given. The binary itself takes them at fvco. The studies run the straight-line ring, and their figures did not change when the table, the bias ramp and the sequenced logic were added (lock, null, bandwidth and step compared line by line against the previous model).
