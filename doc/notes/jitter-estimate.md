@@ -27,6 +27,7 @@ Each source is read as a noise current into a node held by a voltage source, thr
 - Ring (`bench/tb_noise_ring.spice`): all eight nodes and the rail are held at 24 points of the twin's last cycle, and the noise into p0 and into the rail is read at each point, and into the other seven nodes at every third. A generator seen at p0 and the rail (inverter and latch nmos) acts through the difference of the two sensitivities, one seen at p0 alone (pmos, band switches) through p0's, and one seen at the rail alone (the starving devices) through the rail's. The part of each generator at baseband adds coherently over the cycle, which carries the flicker noise up to the carrier; the parts near the carrier's harmonics are taken at the carrier frequency. vi, vp and the band bits are ideal here.
 - Pumps, bias and R_p (`bench/tb_noise_pump.spice`): bias, cp_int and cp_prop at the lock vi, vp at rest and the trimmed pcode. The noise into held vi and vp is read with both pumps on (the PFD reset pulse in lock) and idle, and weighted by the duty of the reset pulse (reset time over the reference period): white noise by the duty, flicker noise by its square. An AC run gives the admittances of vi and vp, from which C_I, C_p and R_p are read at the corner, and which turn the noise currents into voltages.
 - R_p and the vmid divider: the body of the kit's xhigh_po resistor is a voltage-dependent behavioural element and is silent in .noise, so their thermal noise is added as 4kT/R. R_p is the resistance read from the vp admittance; for the divider an AC current into its tap gives its source resistance and its path to vi and vp. Any other xhigh_po instance in the pump bench stops the run.
+- Tracking pump on vt (`bench/tb_noise_track.spice`, `jitter_track.py`): the bias and the tracking pump with every input low, as between pulses in lock, vt held at the lock point's vt (the corner's vmid) and loaded by 0.25 pF for the ring core's vt gate. The noise current into held vt over the admittance of vt (the pump's capacitor, about 20 pF) gives the noise voltage on vt, and the ring's vt gain at the lock point (the model bench's fit, in Hz per volt) turns it into frequency noise, shaped by 1/(1 + L) like the noise on vi and vp. The vmid divider's thermal noise is added through its AC path to vt, as for vi and vp.
 - Reference buffer and PFD (`bench/tb_noise_ref.spice`): a transient with the reference leading the feedback by 1 ns, then the feedback leading, gives every node crossing of the up path (ref_in to up and up_b) and the dn path (fb to dn and dn_b). At each crossing the buffer, PFD and sampler are held where they stand and the noise current into the crossing node is read. The edge moves by the noise charge over half the transition (at the crossing's slope) divided by the node's charging current, which the holding source carries. Internal nodes of series stacks cross on under 5% of the path's largest current and set no edge, so they are left out; with them the share came to 14 ps (tt, N = 16), mostly from one stack node of the reset gate carrying 0.9 uA. The feedback divider (prescaler and counter) and the reference source are not counted.
 
 ### 1.3 Closed loop
@@ -62,6 +63,8 @@ Both rows hold at every corner, the worst at 6.43 ps (ss, N = 8), 8.6 ps inside 
 The ring's noise is flicker noise. At 1 MHz from 800 MHz at tt, 87% of the ring's phase noise is flicker: the three starving devices on the rail give 44%, the inverter nmos 33% and the latches 9%. The ring at 400 MHz runs in a slower band with more capacitance on each node, so its share does not double at N = 8, as the plan assumed. The free-running ring misses its -96 dBc/Hz budget by 0.2 dB at tt and by 0.8 dB at ss, which the rows absorb. The bias share is the vmid buffer (the flicker noise of its output mirror diode is the largest single part) and the thermal noise of the vmid divider (about 40% of the vmid noise current into vp at 1 MHz), both reaching vp through R_p.
 
 The plot `doc/jitter_sources_tt.png`, written by `scripts/jitter.py --plot`, shows the output phase noise by source at both moduli at tt.
+
+The tracking pump's share (rj_n8_track_ps and rj_n16_track_ps, in the total) was added later and read, from `signoff sim signoff/belq.toml model --corner X -j 1` on the extracted ring of main at commit 35cb18a with the model bench of commit 462cd90, 0.0101 and 0.0105 ps at tt, and 0.0119 and 0.0088 ps at ss (the ff run stopped in the ISF check before this step), an estimate from device noise like every figure here. The noise on vt reads 0.026 to 0.027 nV/√Hz at 1 MHz with 20.3 and 22.7 pF on vt at tt and ss. With every input low the pump's sources are steered into the dummy node, so vt sees only the off switches and the junctions, and its share stays three orders below the ring's.
 
 ## 3. Limits of the method
 

@@ -2,7 +2,7 @@
 
 The model follows the junction's drift in lock through three blocks beside the ring. The tracking pump moves vt by one step for each reference period that track_up or track_dn is high, presets vt to vmid while track_preset is high, and stops it at vt's ends. The ring multiplies its whole tuning law by f(vt) / f(vmid), taken piecewise linear in vt from the corner's track table, and each of the table's points moves between the two temperature ends as the ring's own points do. The vi window comparator samples vi on the rising reference edge against vmid - 0.15 V and vmid + 0.15 V and holds its decision until the next edge. The logic (belq_track) turns the decisions into pulses.
 
-The pump's step, vt's gain and the window's thresholds are at their design values in every figure below: 0.33 mV a pulse, 0.4 of f a volt of vt, vmid -/+ 0.15 V. The pump's bench, the vco bench points with vt and the comparator's bench had not landed when these runs were made. The logic bench figures come from scratch track tables made from the temperature tables with that gain (every band at vi = vmid scaled by 1 + 0.4 (vt - vmid)), because the committed track tables (tests/cases/ring_track_*.csv) were not yet made. Without them the logic bench stops with an error, as it should.
+The pump's step, vt's gain and the window's thresholds are at their design values in sections 1 to 3: 0.33 mV a pulse, 0.4 of f a volt of vt, vmid -/+ 0.15 V. The pump's bench, the vco bench points with vt and the comparator's bench had not landed when those runs were made. The logic bench still runs on the design values. The model bench now fits all three at the corner (section 4). The logic bench figures come from scratch track tables made from the temperature tables with that gain (every band at vi = vmid scaled by 1 + 0.4 (vt - vmid)), because the committed track tables (tests/cases/ring_track_*.csv) were not yet made. Without them the logic bench stops with an error, as it should.
 
 ## 1. Drift ramp
 
@@ -40,18 +40,30 @@ Three attempts were made on the model with the gains fitted at each corner (`pyt
 
 No attempt meets every case, so bandwidth_drift_n8 (missed at ff, 1.477 MHz) and bandwidth_drift_n16 (missed at ss, 2.543 MHz, and at ff, 1.383 MHz) stay in the pending list with the present design's figures. Attempt 2 comes closest. It would need the trim at ff to land higher at 105 C without raising ss, which a weight chosen by the corner cannot give.
 
-## 4. Phase excursion of the tracking pulses
+## 4. Tracking fits and the phase excursion of a pulse
 
-The model bench gives the pump a burst of 64 pulses, one every 16 cycles, of each sign, in lock at the first judged band with its trimmed code and the gains fitted there, and prints the peak phase excursion from the mean of the 32 cycles before the burst. A burst at the fastest rate is a ramp of frequency, and the integral path's steady error to it sets the peak, which a single pulse (about 12 ps) does not show.
+The model bench fits the tracking path at the corner. vt's gain comes from two ring points at vt = vmid -/+ 20 mV at the band, vi and vp of every lock point it fits (the bands the search can take at N = 8 and 16), run through the vco bench's deck on the extracted ring, and is taken as (1/f) df/dvt about their mean. The model's ring follows the corner's track table at the corner's temperature. Where the table's slope at vmid, the secant over its two points next to vmid, lies within 20% of the fitted gain, the table's ratios are used as they are. Otherwise every ratio's distance from 1 is scaled so that this slope equals the fitted gain. At every lock point of the runs below the table's secant fell 30 to 49% short of the fitted gain, because the gain of this vt device peaks near vmid, so every figure below comes from a scaled table. The pump's step a pulse at vt = vmid comes from the pump bench's step run, and the window's thresholds from the window deck without mismatch.
 
-| Corner | N = 8 | N = 16 | track_phase_hit |
+The table gives the fits and the excursions from `signoff sim signoff/belq.toml model --corner X -j 1` on the extracted ring of main at commit 35cb18a with the model bench of commit 462cd90 (the runs were made on that code before it was committed). Each excursion is the largest over the judged bands and both signs. The ff run stopped in the jitter estimate's ISF check ("half-charge kicks miss the phases of their full-charge kicks" at N = 16), after its tracking fits and model runs, so the bench printed no figure there. The ff column is read from that run's own files (the ring points at vt = vmid -/+ 20 mV, the step run's log, the window deck's log and each model run's log), and signoff judged no row at ff.
+
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| tt | 34.8 ps | 41.3 ps | 41.3 ps, missed |
-| ss | 44.2 ps | 34.5 ps | 44.2 ps, missed |
-| ff | 33.8 ps | 34.2 ps | 34.2 ps, missed |
+| vt gain at N = 8 (1/V, per band) | 2.21 (band 7), 2.59 (band 8) | 2.48 (band 11) | 2.12 (band 1), 2.44 (band 2) |
+| vt gain at N = 16 (1/V) | 2.40 (band 14) | 1.89 (band 15) | 2.09 (band 11) |
+| Table scale | 1.43 to 1.95 | 1.50 to 1.57 | not printed |
+| Pump step up, down (mV a pulse) | 0.0405, 0.0441 | 0.0359, 0.0375 | 0.0454, 0.0509 |
+| Window thresholds (V) | 0.7014, 1.0011 | 0.6674, 0.9516 | vmid - 0.1571, vmid + 0.1576 |
+| One pulse, N = 8 | 9.90 ps | 8.75 ps | 11.17 ps |
+| One pulse, N = 16 | 8.85 ps | 5.92 ps | 9.91 ps |
+| track_phase_hit (max 30 ps) | 9.90 ps, met | 8.75 ps, met | 11.17 ps, not judged |
+| Burst at the fastest rate, track_burst_phase_ps | 21.59 ps | 20.09 ps | 22.93 ps |
 
-The error scales with the step in frequency, so at the design gain a step of about 0.2 mV (0.008% a pulse) would meet 30 ps at every corner, at the cost of the drift ramps, whose slew falls in proportion. No attempt on it is recorded yet.
+A single pulse is a step δ in frequency. The proportional path alone would hold it at a timing error of δ / ω_c, where ω_c = Kv_p I_p R_p / N. At tt, N = 8, band 8, the up pulse moves the ring by 0.0405 mV times 2.71 per volt, δ = 0.0110%, and with band 8's Kv_p of 158.9 MHz/V, its trimmed 10 codes of 2.18 uA and 19.99 kOhm the crossover is 1.38 MHz (ω_c = 8.6e6 rad/s), which gives 12.7 ps. The model reads 9.90 ps, because the integral path takes over the error while it builds. The same arithmetic gives 7.2 to 12.7 ps against the model's 5.9 to 9.9 ps at every lock point at tt and ss.
+
+A burst of pulses every 16 reference cycles is a ramp of frequency at R = δ / (16 T_ref), and a type-II loop follows a ramp with a steady error R / ω_n², where ω_n² = I_i (Kv_i / f) f_ref / C_I is the integral path's natural frequency squared. At tt, N = 8, band 8, R = 0.0110% / 320 ns = 344 per second, and with I_i = 4.40 uA, Kv_i / f = 0.634 per volt and the model's C_I of 8 pF, ω_n = 2 pi 0.665 MHz, which gives 19.7 ps against the model's 21.6 ps. At the plan's 0.02% a pulse and 0.41 to 0.58 MHz (design review R23) the same arithmetic gives 47 to 94 ps. The burst's error is therefore the loop's steady error to a ramp and not the hit of a pulse. It is not well under a picosecond, as the architecture's section 9.1 states for one pulse every 16 cycles, and both the burst figure and that statement go to the design review. The burst is printed as model.track_burst_phase_ps and judged by no row.
 
 ## 5. Run times
+
+With the tracking fits (commit 462cd90, runs of section 4) the bench's own cpu_minutes read 4.48 at tt and 3.77 at ss, of which the tracking fits took 0.54 and 0.43 (the vt points, the pump's step run and the window deck), against 4.35 at tt on main at commit 35cb18a on the same host. The ff run printed no figure, and its whole signoff command took 6.97 CPU minutes (user time) up to the ISF check, which comes before the jitter estimate's last steps. Earlier figures follow.
 
 The model bench took 3.44 CPU minutes at tt, 3.26 at ss and 5.72 at ff, against 2.9, 3.0 and 4.4 before and a budget of 7. The ff bench's share of the new runs is mostly its drift trims.
