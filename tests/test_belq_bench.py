@@ -967,7 +967,13 @@ def test_whole_deck_keeps_trtol_with_the_logic(deck):
 
 @pytest.mark.parametrize("deck", ["tb_settle.spice", "tb_settle_preset.spice"])
 def test_settling_form_keeps_the_default_tolerance(deck):
-    assert options(deck) == {"method=trap"}
+    assert options(deck) == {"method=trap", "noopiter"}
+
+
+@pytest.mark.parametrize("deck", ["tb_loop.spice", "tb_loop_preset.spice", "tb_settle.spice",
+                                  "tb_settle_preset.spice"])
+def test_loop_decks_skip_the_first_newton_step(deck):
+    assert "noopiter" in options(deck)
 
 
 # ----------------------------------------------------------------------------
