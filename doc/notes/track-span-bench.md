@@ -4,7 +4,7 @@
 
 The tracking path must move the ring by at least +16% and -10% about its frequency at vt = vmid, with vi at the window's 3-sigma edges, in every band the search can take, at every corner and at both temperature ends (design review R24). The bench track (scripts/track_span.py) measures that alone, so that it stays a short bench.
 
-The bands come from the band search's replay (model/band_search.py) on the corner's temperature table at each end, at M = 4 to 8 and over every count phase. Each end is replayed twice, with vi preset at the table's own 0.85 V, as the logic bench replays it, and at vmid with vp resting there, as the chip presets it, and the bench takes the union. At ff the second preset adds bands 7 and 9 at -40 C and bands 6 and 7 at 105 C.
+The bands come from the band search's replay (model/band_search.py) on the corner's temperature table at each end, at M = 4 to 8 and over every count phase. Each end is replayed twice, with vi preset at the table's own 0.85 V, as the logic bench replays it, and at vmid with vp resting there, as the chip presets it, and the bench takes the union. On the tables taken at vt = vmid the second preset adds bands at ff only (section 2).
 
 Every band then gets four runs of the vco bench's deck at the corner's process and supply, with the temperature end set by a .temp line after signoff's header. The bench checks in each log that every analysis ran at that temperature.
 
@@ -30,15 +30,17 @@ The bench prints the figures below, and writes every point to track_span_CORNER.
 
 ## 2. Figures
 
-The bench was run at each corner with `signoff sim signoff/belq.toml track --corner X -j 1 --out build/h/track_X` on the extracted ring with its vt device (layout commit ef0891b, merged at commit 812dfc8), with the bench's code of commit 4a2e1d8 (tt and ss at that commit, ff at commit 1a32153, which adds only the track tables). Both rows are met at every corner. The temperature tables were those of commit 558594c, taken before the ring had its vt device, so the bands are those the search takes on the ring without it.
+The bench was run at each corner with `signoff sim signoff/belq.toml track --corner X -j 1 --out build/h/track_X` at commit 9936954, on the extracted ring with its vt device (layout commit ef0891b) and the ring and temperature tables taken at vt = vmid on that ring (commit 2c74d83). Both rows are met at every corner.
 
-| Corner | Bands at -40 C | Bands at 105 C | span_up_pct | span_down_pct | gain_max_per_v | CPU minutes |
-|---|---|---|---|---|---|---|
-| tt | 6, 7, 9 to 13 | 7, 10, 12, 13, 14 | 23.32 (band 14, 105 C) | 39.52 (band 14, 105 C) | 0.974 | 1.45 |
-| ss | 10 to 15 | 10 to 15 | 26.78 (band 15, 105 C) | 37.23 (band 15, 105 C) | 1.146 | 1.34 |
-| ff | 1, 2, 5, 7 to 11 | 3, 6, 7, 9, 11, 12 | 22.78 (band 12, 105 C) | 41.40 (band 12, 105 C) | 0.930 | 2.46 |
+| Corner | Bands at -40 C | Bands at 105 C | span_up_pct | span_down_pct | gain_max_per_v | Points | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 8, 11 to 14 | 7, 10 to 14 | 23.31 (band 14, 105 C) | 39.51 (band 14, 105 C) | 0.972 | 44 | 1.33 |
+| ss | 12 to 15 | 11 to 15 | 26.79 (band 15, 105 C) | 37.21 (band 15, 105 C) | 1.095 | 36 | 0.97 |
+| ff | 1, 2, 5, 6, 8 to 12 | 2, 3, 6, 8 to 12 | 22.76 (band 12, 105 C) | 41.40 (band 12, 105 C) | 0.930 | 68 | 3.11 |
 
-At every corner the span is least at 105 C and in the fastest band taken. Over the bands the rise runs from 23.3 to 41.8% at tt, 26.8 to 51.8% at ss and 22.8 to 34.1% at ff, and the fall from 37.2 to 50.5%. Each CPU figure is the bench's own cpu_minutes, with two runs sharing the host at a time.
+At every corner the span is least at 105 C and in the fastest band taken. Over the bands the rise runs from 23.3 to 39.3% at tt, 26.8 to 49.6% at ss and 22.8 to 33.6% at ff, and the fall from 37.2 to 50.5%. Each CPU figure is the bench's own cpu_minutes. The tt and ss runs ran at the same time. At ff the chip's preset at vmid adds bands 1 and 5 at -40 C and band 11 at 105 C to the table's own preset, 12 of the 68 points, and at tt and ss it adds none.
+
+Before the tables were remade, the same bench on the tables of commit 558594c (commit 4a2e1d8, bands of the ring without its vt device) gave 23.32, 26.78 and 22.78% up and 39.52, 37.23 and 41.40% down, in the same bands, with 48, 48 and 56 points in 1.45, 1.34 and 2.46 CPU minutes.
 
 The frequency of one point moves by up to about 0.1% with its time step and window (23.26 and 23.32% for the least rise at tt from the windows of commits 6728d34 and 4a2e1d8), because each point is measured over four cycles at 50 steps a cycle, as in the vco bench.
 
