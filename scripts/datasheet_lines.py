@@ -17,6 +17,7 @@ from datasheet_run import DatasheetError
 FORMS = {
     "vco":        ("vco", "vco bench", {"schematic": "extracted ring core, other blocks schematic"}),
     "ring":       ("ring", "ring bench", {"layout": "extracted ring core"}),
+    "track":      ("track", "track bench", {"schematic": "extracted ring core, other blocks schematic"}),
     "phases":     ("phases", "phases bench, {samples} mismatch samples",
                    {"schematic": "extracted ring core, other blocks schematic"}),
     "settling":   ("loop", "loop bench, settling run",
@@ -71,6 +72,10 @@ ELECTRICAL = (
     Line(("vco_switch_plate",), "Lowest plate of a closed band switch, top of vi in every band", "vco", 3),
     Line(("ring_range_high",), "Ring core alone, band 15 at vi = 1.2 V, four balanced output buffers", "ring", 1),
     Line(("ring_range_margin",), "Same, slow corner margin", "ring", 1),
+    Line(("track_span_up",), "Tracking span up, vt = vmid to vdd - 0.45 V at vi = vmid + 0.18 V, "
+                             "bands the search takes, -40 and 105 C", "track", 1),
+    Line(("track_span_down",), "Tracking span down, vt = vmid to 0.35 V at vi = vmid - 0.18 V, same bands",
+         "track", 1),
     Line(("quadrature",), "Quadrature error at 800 MHz, mean and 3 sigma", "phases", 1),
     Line(("duty_cycle",), "Duty cycle at 800 MHz, every output and sample", "phases", 1),
     Line((), "Differential quadrature error, CK_t/CK_c crossing to DQS_t/DQS_c crossing less a quarter "
