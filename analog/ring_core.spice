@@ -57,18 +57,14 @@ xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.6
 * The vi device is nfet_01v8_lvt because a regular nfet has no gain below about
 * 0.65 V, which put Kv_i/f near 0.7 per volt at the slow corner's operating
 * points. The vp device gives Kv_p of about 0.25 f per volt. Long channels here
-* because the rail current noise sets the flicker noise. With the vt device
-* saturated at vmid the rail no longer takes up current as vsn rises, which
-* raised the vi span of a band from 25-31% to 36-45% and the bandwidth at ss to
-* 2.47 MHz; the vi devices at 26 and 11.5 um, with the resistor at 8 um, bring
-* the span back.
+* because the rail current noise sets the flicker noise.
 * The vt device carries about half the rail at vt = vmid. Band 15 at ff and
 * 105 C runs near the ring's unstarved limit, so its +16% at the top of vt sets
 * the width, and the span below vmid comes out near -40%. A regular nfet, not
 * lvt, because its higher threshold puts more of the span above vmid; l = 0.5
 * because at l = 0.15 the span below vmid fell to 5% at ss and -40 C.
-xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=6.15
-xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=26    l=2     ad=7.540 as=7.540 pd=52.58 ps=52.58
+xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=6     l=6.15
+xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=2     ad=10.440 as=10.440 pd=72.58 ps=72.58
 xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8     w=8.8   l=0.5   ad=2.552 as=2.552 pd=18.18 ps=18.18
 xsvt    vsn   vt    vss   vss  sky130_fd_pr__nfet_01v8     w=56    l=0.5   ad=16.240 as=16.240 pd=112.58 ps=112.58
 xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.320 as=2.320 pd=16.58 ps=16.58
@@ -77,7 +73,7 @@ xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.
 * These bands carry the least capacitance, so the starved edge is a smaller part
 * of their period and they tune least. Band bits 3 to 1 switch in a second vi
 * device that keeps their span above 25%.
-xsvb    vsn   vi    vb1   vss  sky130_fd_pr__nfet_01v8_lvt w=11.5  l=2     ad=3.335 as=3.335 pd=23.58 ps=23.58
+xsvb    vsn   vi    vb1   vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=2     ad=4.640 as=4.640 pd=32.58 ps=32.58
 xsb3    vb1   band3 vb2   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  ad=1.740 as=1.740 pd=12.58 ps=12.58
 xsb2    vb2   band2 vb3   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  ad=1.740 as=1.740 pd=12.58 ps=12.58
 xsb1    vb3   band1 vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  ad=1.740 as=1.740 pd=12.58 ps=12.58

@@ -328,7 +328,7 @@ TRACK_R  = EAST + 2610
 
 # edge blocks
 VSS_WEST   = (-14400, -13600)   # vss spine, met3
-RESISTOR_W = 8000
+RESISTOR_W = 6000
 VSN_SPINE  = (-3000, -2200)     # vsn spine, met3
 VSS_EAST   = (34300, 34900)     # vss spine of the band inverters and vss tracks, met2
 VDD_EAST   = (35200, 35800)     # vdd spine of the band inverters, met2
@@ -536,12 +536,10 @@ def resistor(d, cx, cy):
 
 
 def starving(d):
-    # xsvi, three fingers above the vsn rail, routed as at its first 12 um
+    # xsvi, three fingers above the vsn rail
     base = VSN_RAIL[1] + 400
-    xsvi = Chain(d, -11400, base, 1, "n", [(8665, 2000)] * 3, lvt=True, regions=[500] * 4)
+    xsvi = Chain(d, -11400, base, 1, "n", [(12000, 2000)] * 3, lvt=True, regions=[500] * 4)
     top = base + 12000
-    for n in range(3):
-        xsvi.extend(n, top + 130)
     for n in (1, 3):
         low, high = xsvi.contact(n)
         strap(d, xsvi.regions[n], VSN_RAIL[0] + 100, high)
@@ -563,7 +561,7 @@ def starving(d):
 
     # xsvb and the band switches in its source, above
     base = vss_y + 600
-    xsvb = Chain(d, -11400, base, 1, "n", [(5750, 2000)] * 2, lvt=True, regions=[500] * 3)
+    xsvb = Chain(d, -11400, base, 1, "n", [(8000, 2000)] * 2, lvt=True, regions=[500] * 3)
     xsb = Chain(d, -5100, base, 1, "n", [(6000, 150)] * 3)
     top = base + 8000
     bar = base - 300
