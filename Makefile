@@ -127,7 +127,7 @@ temperature-tables: layout
 	  --workdir $(abspath $(BUILD)/temperature/runs)
 
 # The extracted ring against vt in every band at -40 and 105 C and at the
-# corner's own temperature, outside CI (about 21 CPU minutes). Writes
+# corner's own temperature, outside CI (about 20 CPU minutes). Writes
 # tests/cases/ring_track_*.csv.
 .PHONY: track-tables
 track-tables: | setup
