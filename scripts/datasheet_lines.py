@@ -17,6 +17,7 @@ from datasheet_run import DatasheetError
 FORMS = {
     "vco":        ("vco", "vco bench", {"schematic": "extracted ring core, other blocks schematic"}),
     "ring":       ("ring", "ring bench", {"layout": "extracted ring core"}),
+    "track":      ("track", "track bench", {"schematic": "extracted ring core, other blocks schematic"}),
     "phases":     ("phases", "phases bench, {samples} mismatch samples",
                    {"schematic": "extracted ring core, other blocks schematic"}),
     "settling":   ("loop", "loop bench, settling run",
@@ -31,6 +32,8 @@ FORMS = {
                    {"schematic": "schematics; Kv fitted on the extracted ring"}),
     "track pump": ("track_pump", "tracking pump bench",
                    {"schematic": "extracted ring core, other blocks schematic"}),
+    "window":     ("vi_window", "vi window bench, {samples} mismatch samples",
+                   {"schematic": "schematic"}),
     "model":      ("model", "model bench", {"schematic": "model fitted at the corner"}),
     "jitter":     ("model", "model bench, from simulated sensitivities and device noise",
                    {"schematic": "noise of the extracted ring core and schematic blocks, model loop"}),
@@ -73,6 +76,10 @@ ELECTRICAL = (
     Line(("vco_switch_plate",), "Lowest plate of a closed band switch, top of vi in every band", "vco", 3),
     Line(("ring_range_high",), "Ring core alone, band 15 at vi = 1.2 V, four balanced output buffers", "ring", 1),
     Line(("ring_range_margin",), "Same, slow corner margin", "ring", 1),
+    Line(("track_span_up",), "Tracking span up, vt = vmid to vdd - 0.45 V at vi = vmid + 0.18 V, "
+                             "bands the search takes, -40 and 105 C", "track", 1),
+    Line(("track_span_down",), "Tracking span down, vt = vmid to 0.35 V at vi = vmid - 0.18 V, same bands",
+         "track", 1),
     Line(("quadrature",), "Quadrature error at 800 MHz, mean and 3 sigma", "phases", 1),
     Line(("duty_cycle",), "Duty cycle at 800 MHz, every output and sample", "phases", 1),
     Line((), "Differential quadrature error, CK_t/CK_c crossing to DQS_t/DQS_c crossing less a quarter "
@@ -81,6 +88,9 @@ ELECTRICAL = (
          unit="ps"),
     Line(("track_pulse_step",), "Ring frequency move of one tracking pulse, largest over vt", "track pump", 4),
     Line(("track_leakage",), "Ring frequency drift from tracking pump leakage at 105 C", "track pump", 3),
+    Line(("window_threshold_low",), "vi window lower threshold less vmid - 0.15 V, mean and 3 sigma", "window", 1),
+    Line(("window_threshold_high",), "vi window upper threshold less vmid + 0.15 V, mean and 3 sigma", "window", 1),
+    Line(("window_power",), "vi window comparator power", "window", 3),
     Line(("lock_typical", "lock_corners"), "Lock residual, peak to peak over the last 16 cycles", "settling", 2),
     Line(("static_phase",), "Static phase error", "settling", 2),
     Line(("divider_count",), "Count error", "transistor", 0),
