@@ -51,22 +51,28 @@ xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.6
 * starving devices on the shared source rail
 * The resistor keeps the ring running with vi, vp and vt at vss. Its current
 * moves less over the corners than a transistor's, which keeps the slow
-* corner's top band fast. It and the vt device replace the first ring's
-* resistor of 11.46 um and gate-to-vdd device of 4.8 um, which carried what
-* the vt device now carries at vt = vmid.
+* corner's top band fast.
 * The vi device is nfet_01v8_lvt because a regular nfet has no gain below about
 * 0.65 V, which put Kv_i/f near 0.7 per volt at the slow corner's operating
 * points. The vp device gives Kv_p of about 0.25 f per volt. Long channels here
 * because the rail current noise sets the flicker noise.
-* The vt device carries about half the rail at vt = vmid. Band 15 at ff and
-* 105 C runs near the ring's unstarved limit, so its +16% at the top of vt sets
-* the width, and the span below vmid comes out near -40%. A regular nfet, not
-* lvt, because its higher threshold puts more of the span above vmid; l = 0.5
-* because at l = 0.15 the span below vmid fell to 5% at ss and -40 C.
-xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=6     l=6.15
+* The vt device is nfet_01v8_lvt with about 36 Ohm of source degeneration, so
+* that it already conducts at vt = 0.45 V and its current rises nearly in line
+* with vt up to vmid. A regular nfet of 56/0.5 turned on near vmid, where its
+* relative gain peaked at 3.1 per volt, and gave a few tenths per volt at either
+* end of vt. Band 15 at ss needs the steep part of the curve above vmid for its
+* +16% at the top of vt, so l = 0.35, whose higher threshold moves the knee up
+* (+17.7% there against +16.0% at l = 0.5), and the fixed resistor is narrow so
+* that the vt device carries most of the rail.
+xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=2     l=6.15
 xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=2     ad=10.440 as=10.440 pd=72.58 ps=72.58
 xsvp    vsn   vp    vss   vss  sky130_fd_pr__nfet_01v8     w=8.8   l=0.5   ad=2.552 as=2.552 pd=18.18 ps=18.18
-xsvt    vsn   vt    vss   vss  sky130_fd_pr__nfet_01v8     w=56    l=0.5   ad=16.240 as=16.240 pd=112.58 ps=112.58
+xsvt    vsn   vt    vts   vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.35  ad=10.440 as=10.440 pd=72.58 ps=72.58
+xrvt0   vts   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=0.6
+xrvt1   vts   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=0.6
+xrvt2   vts   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=0.6
+xrvt3   vts   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=0.6
+xrvt4   vts   vss   vss        sky130_fd_pr__res_xhigh_po w=8     l=0.6
 xdcap   vsn   vdd   vsn   vss  sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.320 as=2.320 pd=16.58 ps=16.58
 
 * vi gain for bands 14 and 15
