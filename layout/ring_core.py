@@ -327,16 +327,21 @@ TRACK_L  = WEST - 460
 TRACK_R  = EAST + 2610
 
 # edge blocks
-VSS_WEST   = (-14400, -13600)   # vss spine, met3
-RESISTOR_W = 6000
-VSN_SPINE  = (-3000, -2200)     # vsn spine, met3
-VSS_EAST   = (34300, 34900)     # vss spine of the band inverters and vss tracks, met2
-VDD_EAST   = (35200, 35800)     # vdd spine of the band inverters, met2
-INVERTER   = 36500
-INVERTER_Y = -3000
-INVERTER_P = 5000
-BUS        = 38100
-BUS_P      = 620
+VSS_WEST      = (-14400, -13600)   # vss spine, met3
+RESISTOR_W    = 2000
+VT_FINGER     = (4500, 350)        # xsvt finger, w and l
+VT_RESISTOR_X = -9000              # degeneration strip of xsvt
+VT_RESISTOR_W = 8000
+VT_RESISTOR_L = 600
+VT_RESISTORS  = 5
+VSN_SPINE     = (-3000, -2200)     # vsn spine, met3
+VSS_EAST      = (34300, 34900)     # vss spine of the band inverters and vss tracks, met2
+VDD_EAST      = (35200, 35800)     # vdd spine of the band inverters, met2
+INVERTER      = 36500
+INVERTER_Y    = -3000
+INVERTER_P    = 5000
+BUS           = 38100
+BUS_P         = 620
 
 
 def bus_x(line):
@@ -535,6 +540,42 @@ def resistor(d, cx, cy):
         d.box("met1", cx - half + 20, cy + side * 3050, cx + half - 20, cy + side * 5095)
 
 
+def resistor_strip(d, cx, y0, width, body, count):
+    """count res_xhigh_po bodies in one poly strip from y0 up, width wide and body long, with
+    heads of 2.08 um at the ends and 4.4 um between bodies. Returns the y of each head's met1,
+    from the bottom; the heads alternate between the two ends of the resistors."""
+    half, head, inner = width // 2, 2080, 4400
+    top = y0 + count * body + 2 * head + (count - 1) * inner
+    d.box("poly", cx - half, y0, cx + half, top)
+    d.box("urpm", cx - half - 200, y0 - 200, cx + half + 200, top + 200)
+    d.box("psdm", cx - half - 200, y0 - 200, cx + half + 200, top + 200)
+    d.box("npc", cx - half - 95, y0 - 95, cx + half + 95, top + 95)
+    edges = []
+    y = y0 + head
+    for n in range(count):
+        d.box("polyres", cx - half, y, cx + half, y + body)
+        edges.append((y, y + body))
+        y += body + inner
+    spans = [(y0, edges[0][0])] + [(a[1], b[0]) for a, b in zip(edges, edges[1:])] + [(edges[-1][1], top)]
+    centres = []
+    for low, high in spans:
+        for x in range(355, half - 300, 710):
+            for sign in (1, -1):
+                if high - low >= inner:
+                    d.box("licon", cx + sign * x - 95, low, cx + sign * x + 95, low + 2000)
+                    d.box("licon", cx + sign * x - 95, high - 2000, cx + sign * x + 95, high)
+                else:
+                    d.box("licon", cx + sign * x - 95, low + (high - low - 2000) // 2,
+                          cx + sign * x + 95, low + (high - low + 2000) // 2)
+        d.box("li", cx - half, low - (80 if low > y0 else 0), cx + half, high + (80 if high < top else 0))
+        for x in cuts(cx - half, cx + half, CUT, MCON_P, 150):
+            for yy in cuts(low + 80, high - 80, CUT, MCON_P, 0):
+                d.centred("mcon", x, yy, CUT, CUT)
+        d.box("met1", cx - half + 20, low + 25, cx + half - 20, high - 25)
+        centres.append((low + high) // 2)
+    return centres
+
+
 def starving(d):
     # xsvi, three fingers above the vsn rail
     base = VSN_RAIL[1] + 400
@@ -623,30 +664,45 @@ def starving(d):
         else:
             d.label("met1", "vp", x, top + 300)
 
-    # xsvt, eight fingers above, drains down to a vsn bar and sources up to a vss bar
+    # xsvt, eight low-threshold fingers above, drains down to a vsn bar and sources up to a vts bar
     base = top + 2600
-    xsvt = Chain(d, -13300, base, 1, "n", [(7000, 500)] * 8, regions=[500] * 9)
-    top = base + 7000
-    vsn_y, vss_y = base - 700, top + 1000
+    xsvt = Chain(d, -13300, base, 1, "n", [VT_FINGER] * 8, lvt=True, regions=[500] * 9)
+    top = base + VT_FINGER[0]
+    vsn_y, tap_y, vts_y = base - 700, top + 900, top + 1500
     for n in range(9):
         low, high = xsvt.contact(n)
         if n % 2:
             strap(d, xsvt.regions[n], vsn_y, high)
             via1(d, xsvt.regions[n], vsn_y)
         else:
-            strap(d, xsvt.regions[n], low, vss_y)
-            via1(d, xsvt.regions[n], vss_y)
+            strap(d, xsvt.regions[n], low, vts_y)
+            via1(d, xsvt.regions[n], vts_y)
     d.box("met2", xsvt.regions[1] - 200, vsn_y - 300, VSN_SPINE[1], vsn_y + 300)
     via2_field(d, VSN_SPINE[0], VSN_SPINE[1], vsn_y - 300, vsn_y + 300)
-    # The substrate tap under the vss bar keeps the chain within 15 um of a tap (LU.2).
-    tap_strip(d, xsvt.regions[0] - 200, xsvt.regions[8] + 200, vss_y - 170, vss_y + 170, "p")
-    for n in range(0, 9, 2):
-        mcon(d, xsvt.regions[n], vss_y, pad=0)
-    d.box("met2", VSS_WEST[0], vss_y - 300, xsvt.regions[8] + 200, vss_y + 300)
-    via2_field(d, VSS_WEST[0], VSS_WEST[1], vss_y - 300, vss_y + 300)
+    d.box("met2", xsvt.regions[0] - 200, vts_y - 300, xsvt.regions[8] + 200, vts_y + 300)
     d.box("poly", xsvt.gates[0] - 250, top + 130, xsvt.gates[7] + 250, top + 430)
     gate_contact(d, xsvt.gates[0], top + 330, met1=True)
     d.label("met1", "vt", xsvt.gates[0], top + 330)
+
+    # The substrate tap between the gate bar and the vts bar keeps the chain within 15 um of a
+    # tap (LU.2); its li runs west to the vss spine.
+    tap_strip(d, xsvt.regions[0] - 200, xsvt.regions[8] + 200, tap_y - 170, tap_y + 170, "p")
+    tap_x = (VSS_WEST[0] + VSS_WEST[1]) // 2
+    d.box("li", tap_x - 85, tap_y - 85, xsvt.regions[0], tap_y + 85)
+    mcon(d, tap_x, tap_y)
+    via1(d, tap_x, tap_y)
+    via2(d, tap_x, tap_y)
+
+    # degeneration resistors from vts to vss, one poly strip above
+    heads = resistor_strip(d, VT_RESISTOR_X, vts_y + 1100, VT_RESISTOR_W, VT_RESISTOR_L, VT_RESISTORS)
+    west, east = VT_RESISTOR_X - VT_RESISTOR_W // 2 + 600, VT_RESISTOR_X + VT_RESISTOR_W // 2 - 600
+    for n, y in enumerate(heads):
+        via1(d, west if n % 2 == 0 else east, y)
+    d.box("met2", west - 300, vts_y, west + 300, heads[-2])
+    vss_y = heads[-1] + 2500
+    d.box("met2", east - 300, heads[1], east + 300, vss_y)
+    d.box("met2", VSS_WEST[0], vss_y - 300, east + 300, vss_y + 300)
+    via2_field(d, VSS_WEST[0], VSS_WEST[1], vss_y - 300, vss_y + 300)
     spine_top = vsn_y + 300
     vss_top = vss_y + 300
 
