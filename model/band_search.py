@@ -24,8 +24,8 @@ BAND_FIRST    = 8
 STEPS         = 4
 
 # reach from the preset in 1/UNIT of the preset frequency, as in the RTL
-REACH_DOWN = (19, 19, 19, 19, 19, 19, 19, 19, 19, 19, 19, 19, 19, 19, 23, 23)
-REACH_UP   = (25, 25, 25, 26, 25, 26, 26, 26, 25, 25, 25, 25, 24, 23, 25, 24)
+REACH_DOWN = (21, 21, 21, 21, 21, 21, 22, 22, 21, 21, 21, 21, 21, 21, 25, 24)
+REACH_UP   = (23, 23, 23, 23, 23, 23, 24, 24, 22, 22, 22, 22, 21, 20, 20, 19)
 
 
 class SearchError(RuntimeError):

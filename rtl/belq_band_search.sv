@@ -26,12 +26,12 @@ module belq_band_search #(
   // corner's own temperature and 105 C. Band 15 comes first. The tables are
   // flat vectors because Icarus takes no array parameters.
   localparam logic [79:0] REACH_DOWN = {
-    5'd23, 5'd23, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19,
-    5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19, 5'd19
+    5'd24, 5'd25, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21,
+    5'd22, 5'd22, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21
   };
   localparam logic [79:0] REACH_UP = {
-    5'd24, 5'd25, 5'd23, 5'd24, 5'd25, 5'd25, 5'd25, 5'd25,
-    5'd26, 5'd26, 5'd26, 5'd25, 5'd26, 5'd25, 5'd25, 5'd25
+    5'd19, 5'd20, 5'd20, 5'd21, 5'd22, 5'd22, 5'd22, 5'd22,
+    5'd24, 5'd24, 5'd23, 5'd23, 5'd23, 5'd23, 5'd23, 5'd23
   };
 
   logic               busy;
