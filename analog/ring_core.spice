@@ -56,13 +56,13 @@ xlp3b   p7    p3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=5.6   l=0.15  ad=1.6
 * 0.65 V, which put Kv_i/f near 0.7 per volt at the slow corner's operating
 * points. The vp device gives Kv_p of about 0.25 f per volt. Long channels here
 * because the rail current noise sets the flicker noise.
-* The vt device is nfet_01v8_lvt with about 36 Ohm of source degeneration, so
+* The vt device is nfet_01v8_lvt with about 35 Ohm of source degeneration, so
 * that it already conducts at vt = 0.45 V and its current rises nearly in line
 * with vt up to vmid. A regular nfet of 56/0.5 turned on near vmid, where its
 * relative gain peaked at 3.1 per volt, and gave a few tenths per volt at either
 * end of vt. Band 15 at ss needs the steep part of the curve above vmid for its
 * +16% at the top of vt, so l = 0.35, whose higher threshold moves the knee up
-* (+17.7% there against +16.0% at l = 0.5), and the fixed resistor is narrow so
+* (+17.7% there against +15.7% at l = 0.5), and the fixed resistor is narrow so
 * that the vt device carries most of the rail.
 xrfix   vsn   vss   vss        sky130_fd_pr__res_xhigh_po w=2     l=6.15
 xsvi    vsn   vi    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=2     ad=10.440 as=10.440 pd=72.58 ps=72.58
