@@ -132,12 +132,16 @@ save v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(r0) v(r1) v(r2) v(r3) v(r
 
 * Short coarse run for the period, so that the trains step by close
 * fractions of it. Each kick's phase is measured on the kicked ring itself.
+* The period is taken from rises 9 to 13, because the ring with its vt device
+* settles over about eight cycles from uic at ff: rises 2 to 5 read it 1% short,
+* and the half-charge check kicks then missed their full-charge partners'
+* phases by 0.011 cycles.
 let warm_step = t_warm/(50*start_cycles)
-let warm_stop = 1.5*t_warm
+let warm_stop = 4.5*t_warm
 tran $&warm_step $&warm_stop 0 $&warm_step uic
-meas tran t_a when v(r0)=$&v_mid rise=2
-meas tran t_b when v(r0)=$&v_mid rise=5
-let period_run = (t_b-t_a)/3
+meas tran t_a when v(r0)=$&v_mid rise=9
+meas tran t_b when v(r0)=$&v_mid rise=13
+let period_run = (t_b-t_a)/4
 let f_run = 1/period_run
 set f_warm = "$&f_run"
 alterparam f_est = $&f_run
