@@ -4,8 +4,9 @@
 * The ring, its buffers and the divider are replaced by an oscillator model
 * fitted to the ring's tuning curve at the corner. Everything from the
 * reference input to vi and vp is the IP's own transistor netlist.
-* Parameters: tref, f_lock, kvi, kvp, vi_lock, vp_rest, n, phase0. The
-* latches that hold the divider's modulus come in as an include.
+* Parameters: tref, f_lock, kvi, kvp, kvt, vi_lock, vp_rest, vt_rest, n,
+* phase0. The latches that hold the divider's modulus come in as an
+* include.
 
 * supplies
 vdd    vdd    0  {vdd}
@@ -34,14 +35,14 @@ xbbpd  vdd 0 ref fb bb  bbpd
 xcpi   vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp   vdd 0 up up_b dn dn_b pcode4 pcode3 pcode2 pcode1 pcode0 ibias vmid vp  cp_prop
 * The logic's sequence is off in the settling run and holds the pump's
-* preset, so vt stays at vmid and the oscillator model needs no vt term.
+* preset, so vt stays at vmid unless the runner drives the pump's lines.
 xwin   vdd 0 ref vi vmid vi_high vi_low  vi_window
 xtrk   vdd 0 track_up track_dn track_preset vmid ibias vt  track_pump
 
 * oscillator and divider model
 * Phase deviation from f_lock in ring cycles on a 1 F integrator, so the node
 * stays small and keeps its precision over thousands of cycles.
-bphase 0 dphi i = {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest})
+bphase 0 dphi i = {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest}) + {kvt}*(v(vt)-{vt_rest})
 cphase dphi 0 1
 rphase dphi 0 1e12
 .ic v(dphi)=0
@@ -59,7 +60,7 @@ cgvt   vt  0  200f
 .model modulus_zero d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 abridge_mod [l_mod3 l_mod2 l_mod1 l_mod0 fb] [dmod3 dmod2 dmod1 dmod0 dfb] divider_in
 abridge_held [qmod3 qmod2 qmod1 qmod0] [held3 held2 held1 held0] divider_out
-bpsi   0 dpsi i = ({f_lock} + {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest}))
+bpsi   0 dpsi i = ({f_lock} + {kvi}*(v(vi)-{vi_lock}) + {kvp}*(v(vp)-{vp_rest}) + {kvt}*(v(vt)-{vt_rest}))
 +               * (1/(2*max(3, 8*v(held3) + 4*v(held2) + 2*v(held1) + v(held0))) - 1/{n})
 cpsi   dpsi 0 1
 rpsi   dpsi 0 1e12

@@ -18,6 +18,6 @@ run
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0) v(xpfd.reset_slow) v(xpfd.reset_tail)
+wrdata settle.txt v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vt) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0) v(xpfd.reset_slow) v(xpfd.reset_tail)
 .endc
 .end

@@ -366,17 +366,18 @@ def study_drift(model, trim_scales, measure_scales):
     return figures, {}
 
 
-def study_track(model):
-    """Peak phase excursion of one isolated tracking pulse and of a burst at
-    the logic's fastest rate, each sign, in lock at the preset point."""
+def study_track(model, burst=TRACK_BURST):
+    """Peak phase excursion of one isolated tracking pulse and of a burst of
+    burst pulses at the logic's fastest rate, each sign, in lock at the
+    preset point."""
     cases = {}
     for m in model.moduli:
         for sign, label in ((1, "up"), (-1, "down")):
             common = dict(m=m, phase_step_ps=0.0, t_bias=0.0, track_sign=sign, track_burst_cycle=TRACK_START,
                           track_spacing=TRACK_SPACING)
             cases[f"track_m{m}_{label}"] = dict(common, track_burst=1, cycles=TRACK_START + TRACK_TAIL)
-            cases[f"track_burst_m{m}_{label}"] = dict(common, track_burst=TRACK_BURST,
-                                                      cycles=TRACK_START + TRACK_BURST * TRACK_SPACING + TRACK_TAIL)
+            cases[f"track_burst_m{m}_{label}"] = dict(common, track_burst=burst,
+                                                      cycles=TRACK_START + burst * TRACK_SPACING + TRACK_TAIL)
     records = model.run_many(cases)
     figures = {}
     for name, record in records.items():
@@ -535,11 +536,15 @@ def main(argv=None):
                         help="parameters fitted at a corner: no gain spreads around them")
     parser.add_argument("--m", type=int, action="append", choices=(4, 8),
                         help="modulus of the null and bandwidth studies (default 4 and 8)")
+    parser.add_argument("--burst", type=int, default=TRACK_BURST,
+                        help=f"pulses of the track study's burst (default {TRACK_BURST})")
     parser.add_argument("--trim-scales", type=float, nargs=2, metavar=("KVI", "KVP"),
                         help="gain scales of the trim (drift)")
     parser.add_argument("--measure-scales", type=float, nargs=2, metavar=("KVI", "KVP"),
                         help="gain scales of the bandwidth runs after the trim (drift)")
     args = parser.parse_args(argv)
+    if args.burst < 1:
+        parser.error(f"a burst of {args.burst} pulses")
     if args.command == "drift" and not (args.trim_scales and args.measure_scales):
         parser.error("drift needs --trim-scales and --measure-scales")
     for scale in (args.trim_scales or []) + (args.measure_scales or []):
@@ -559,7 +564,7 @@ def main(argv=None):
         command = " ".join(["run_model.py", args.command] + [f"--param {p}" for p in args.param])
         study = {"lock": study_lock, "null": study_null, "bandwidth": study_bandwidth, "spread": study_spread,
                  "drift": lambda model: study_drift(model, args.trim_scales, args.measure_scales),
-                 "track": study_track, "step": study_step}
+                 "track": lambda model: study_track(model, args.burst), "step": study_step}
         figures, data = study[args.command](model)
 
         if args.plot:

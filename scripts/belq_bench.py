@@ -23,18 +23,30 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from bench_common import (BenchError, LOOP_M, REFERENCE_HZ, corner, cpu_minutes, pyplot, report,
+import model_bench  # noqa: E402
+import model_measure  # noqa: E402
+import run_logic_bench  # noqa: E402
+from bench_common import (BenchError, LOOP_M, LOOP_PCODE, REFERENCE_HZ, corner, cpu_minutes, pyplot, report,
                           run_model, workdir)  # noqa: E402
 from loop_fit import loop_fit, model_parameters  # noqa: E402
 from loop_measure import (LMS_FIRST_EDGE, LMS_UPDATES, SIGNALS, codes_at, end_error_ppm, offsets_ps,
                           ramp_peak_v, settled_spur, start_error_ppm, update_errors)  # noqa: E402
 from loop_plot import plot_full, plot_lock  # noqa: E402
 from loop_preset import CONTROL_CALIBRATE, CONTROL_LOOP, build_logic  # noqa: E402
-from loop_run import model_step, settling_run, transistor_run  # noqa: E402
+from loop_run import TRACK_SPACING, model_step, settling_run, transistor_run  # noqa: E402
 
 SETTLE_US = 3.0
 FULL_US = 3.0
 TRANSISTOR_CYCLES = 10
+
+# A burst of tracking pulses in lock on the settling form: the pump driven
+# from the bench in place of the logic, four pulses at the logic's fastest
+# rate after the settling run's own time, with a tail for the integral path,
+# against the model's burst of the same pulses from the same fit.
+BURST_START = int(SETTLE_US * 1e-6 * REFERENCE_HZ)
+BURST_COUNT = 4
+BURST_TAIL = 60
+BURST_LEAD = 32
 
 LMS_CORNERS = ("tt",)
 LMS_SIDE = 4
@@ -73,14 +85,17 @@ def loop_bench(plot=None):
     libraries = {name: build.result() for name, build in builds.items()}
     model.result()
 
-    # The settling run, the whole transistor run and the LMS sign runs share
-    # only the fit and the logic, so they go at once, each ngspice on one
-    # thread.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # The settling run, the burst run, the whole transistor run and the LMS
+    # sign runs share only the fit and the logic, so they go at once, each
+    # ngspice on one thread.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         settling = pool.submit(settling_run, folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6,
                                library=libraries["loop"])
         whole_run = pool.submit(transistor_run, folder / "transistor", fit, vdd, TRANSISTOR_CYCLES,
                                 library=libraries["loop"])
+        burst = pool.submit(settling_run, folder / "burst", fit, vdd,
+                            cycles=BURST_START + BURST_COUNT * TRACK_SPACING + BURST_TAIL,
+                            library=libraries["loop"], burst=(BURST_START, BURST_COUNT))
         lms = None
         if "calibrate" in libraries:
             lms = pool.submit(lms_sign, folder / "lms", fit, vdd, libraries["calibrate"], model_build)
@@ -132,6 +147,9 @@ def loop_bench(plot=None):
     figures["transistor_min_offset_ps"] = float(min(transistor_ps))
     figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
 
+    # burst of tracking pulses in lock, transistors against the model
+    figures.update(burst_figures(folder / "burst_model", fit, vdd, *burst.result()[:2], model_build))
+
     # LMS sign on transistors, typical corner only
     if lms is not None:
         figures.update(lms.result())
@@ -141,6 +159,36 @@ def loop_bench(plot=None):
         plot_lock(Path(plot), transistor_ps, settle_ps, model_ps, settle)
     figures["cpu_minutes"] = cpu_minutes()
     return figures
+
+
+def burst_figures(folder, fit, vdd, columns, minutes, build):
+    """Peak phase excursion of the transistor burst and of the model's burst
+    of the same pulses, with the pump's step measured in the transistor run
+    and vt's gain from the fit, and the transistor run's vt step a pulse."""
+    reference, offset = offsets_ps(columns, vdd)
+    cycle = 1.0 / REFERENCE_HZ
+    start = int(np.searchsorted(reference, reference[0] + (BURST_START - 0.5) * cycle))
+    transistor_ps = model_measure.burst_excursion(offset, start, lead=BURST_LEAD)
+    time, vt = measure.column(columns, "time"), measure.column(columns, "v(vt)")
+    before = float(np.interp(reference[start] - cycle, time, vt))
+    after = float(np.interp(reference[start] + BURST_COUNT * TRACK_SPACING * cycle, time, vt))
+    step = (after - before) / BURST_COUNT
+    if not step > 0:
+        raise BenchError(f"vt moved by {after - before:.3e} V over the burst of up pulses")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    process, temperature = model_bench.corner_conditions(corner())
+    rows, _, _ = model_bench.track_shape(model_bench.corner_track(process, temperature), fit["band"],
+                                         fit["kvt_per_v"])
+    table = run_logic_bench.write_track_file(rows, folder / "track.txt")
+    params = dict(model_parameters(fit), band=str(fit["band"]), pcode=str(LOOP_PCODE), track_table=str(table),
+                  track_step_up=f"{step:.6e}", track_step_down=f"{step:.6e}")
+    model = run_model("track", folder, params, ["--fitted", f"--m={LOOP_M}", "--burst", str(BURST_COUNT)],
+                      build=build)
+    model_ps = model[f"track_burst_m{LOOP_M}_up_ps"]
+    return {"burst_phase_ps": transistor_ps, "burst_model_phase_ps": model_ps,
+            "burst_ratio": transistor_ps / model_ps if model_ps else float("nan"),
+            "burst_vt_step_mv": step * 1e3, "burst_cpu_minutes": minutes}
 
 
 def tree_power_mw(columns, reference, vdd, cycles):

@@ -261,6 +261,9 @@ def loop_fit(folder):
     fit = {}
     fit.update(fit_loop_pumps(folder / "pumps", VI_PRESET))
     fit.update(fit_operating_point(folder / "ring", target_mhz, vp_rest=fit["vmid_v"], search_m=LOOP_M))
+    point = (fit["band"], fit["vi_lock"], round(fit["vp_rest"], 4))
+    fit["kvt_per_v"] = fit_vt_gain(folder / "ring", [point], spice.corner_vmid(corner()),
+                                   {point: target_mhz})[point]
     fit.update(fit_detector_edges(folder / "detector"))
     (folder / "fit.json").write_text(json.dumps(fit, indent=2))
     return fit

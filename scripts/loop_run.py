@@ -18,6 +18,12 @@ from loop_preset import (CONTROL_LOOP, PRESET_MODEL_NS, build_logic, logic_inclu
 STEP_PS = 1000.0
 SETTLE_MAXSTEP = "1n"
 
+# tracking pulses driven in place of the logic: the logic's spacing, and a
+# start about where its buf_2 output rises after the buffered reference
+TRACK_SPACING = 16
+BURST_DELAY = 0.5e-9
+BURST_EDGE = 100e-12
+
 # Block groups of the IP's top level, by instance name. The whole loop deck
 # gives each group a supply source of its own, in this order of ports.
 SUPPLY_GROUPS = {
@@ -96,20 +102,43 @@ def transistor_run(folder, fit, vdd, cycles, step_ps=STEP_PS, maxstep="25p", dec
 
 
 def settle_params(fit):
+    """The oscillator model's parameters. vt rests at the bias's vmid, where
+    the pump's preset holds it, and the fitted ring frequency is taken there."""
     f_lock = 2 * LOOP_M * REFERENCE_HZ
     return {"f_lock": f"{f_lock:.6e}",
             "kvi": f"{fit['kvi_mhz_per_v'] * 1e6:.6e}", "kvp": f"{fit['kvp_mhz_per_v'] * 1e6:.6e}",
-            "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{fit['vp_rest']:.5f}", "n": 2 * LOOP_M,
-            "phase0": 0}
+            "kvt": f"{fit['kvt_per_v'] * f_lock:.6e}",
+            "vi_lock": f"{fit['vi_lock']:.5f}", "vp_rest": f"{fit['vp_rest']:.5f}",
+            "vt_rest": f"{fit['vmid_v']:.5f}", "n": 2 * LOOP_M, "phase0": 0}
+
+
+def burst_sources(tref, vdd, start, count, spacing=TRACK_SPACING):
+    """Pump lines for a burst of count up pulses, one reference cycle wide and
+    spacing cycles apart from reference cycle start, each beginning where the
+    logic's would, just after a rising reference edge. The preset is released
+    one cycle before the first pulse."""
+    if not (count >= 1 and spacing >= 2 and start >= 1):
+        raise BenchError(f"burst of {count} pulses every {spacing} cycles from cycle {start}")
+    cycle = 1.0 / REFERENCE_HZ
+    points = [(0.0, 0.0)]
+    for pulse in range(count):
+        rise = tref + (start + pulse * spacing) * cycle + BURST_DELAY
+        points += [(rise, 0.0), (rise + BURST_EDGE, vdd), (rise + cycle - BURST_EDGE, vdd), (rise + cycle, 0.0)]
+    release = tref + (start - 1) * cycle + BURST_DELAY
+    pwl = lambda pairs: "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pairs) + ")"
+    return {"l_track_up": pwl(points),
+            "l_track_preset": pwl([(0.0, vdd), (release, vdd), (release + BURST_EDGE, 0.0)])}
 
 
 def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pcode=LOOP_PCODE,
-                 control=CONTROL_LOOP, write=None, library=None, maxstep=SETTLE_MAXSTEP):
+                 control=CONTROL_LOOP, write=None, library=None, maxstep=SETTLE_MAXSTEP, burst=None):
     """Detector, pumps and bias on transistors around the fitted oscillator
     model, feedback step_ps late. The run ends at tstop (s) or after cycles
     reference cycles. write (address, data, edge) is a register write taken
     at reference edge edge of the run, the first being 0. library is the
-    logic built with control, else it is built into folder."""
+    logic built with control, else it is built into folder. burst (start,
+    count) drives the tracking pump with count up pulses from reference
+    cycle start in place of the logic's lines (burst_sources)."""
     folder.mkdir(parents=True, exist_ok=True)
     library = library or build_logic(folder, fit["band"], control)
     params = settle_params(fit)
@@ -120,7 +149,9 @@ def settling_run(folder, fit, vdd, tstop=None, cycles=None, step_ps=STEP_PS, pco
     tref = preset.t_feedback - step_ps * 1e-12 - fit["ref_delay_ps"] * 1e-12 - 150e-12
     if write is not None:
         write = (write[0], write[1], tref + (write[2] + 0.5) / REFERENCE_HZ)
-    includes = circuit + [logic_include(folder, library, vdd, write, preset_bits(fit["band"], pcode)), preset.initial]
+    drive = burst_sources(tref, vdd, *burst) if burst else None
+    includes = circuit + [logic_include(folder, library, vdd, write, preset_bits(fit["band"], pcode), drive),
+                          preset.initial]
     if tstop is None:
         tstop = tref + cycles / REFERENCE_HZ
     params.update(tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", maxstep=maxstep, phase0=f"{-preset.phase:.6f}")

@@ -992,3 +992,53 @@ def test_command_lists_its_benches():
     result = subprocess.run([sys.executable, str(SCRIPT), "--help"], capture_output=True, text=True)
     assert result.returncode == 0
     assert "loop-full" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Burst of tracking pulses
+# ----------------------------------------------------------------------------
+def pwl_points(source):
+    values = [float(v) for v in source[source.index("(") + 1:source.rindex(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_burst_pulses_are_one_cycle_wide_and_spaced():
+    sources = loop_run.burst_sources(1e-9, VDD, 150, 4)
+    points = pwl_points(sources["l_track_up"])
+    rises = [t for (t, v), (_, before) in zip(points[1:], points) if v == VDD and before == 0.0]
+    assert len(rises) == 4
+    cycle = 1 / bench_common.REFERENCE_HZ
+    assert rises[0] == pytest.approx(1e-9 + 150 * cycle + loop_run.BURST_DELAY + loop_run.BURST_EDGE, abs=1e-15)
+    assert np.diff(rises) == pytest.approx([16 * cycle] * 3, abs=1e-15)
+    falls = [t for (t, v), (_, before) in zip(points[1:], points) if v == 0.0 and before == VDD]
+    assert np.array(falls) - np.array(rises) == pytest.approx([cycle - loop_run.BURST_EDGE] * 4, abs=1e-15)
+    assert [t for t, _ in points] == sorted(t for t, _ in points)
+
+
+def test_burst_releases_the_preset_one_cycle_before_the_first_pulse():
+    sources = loop_run.burst_sources(0.0, VDD, 150, 4)
+    points = pwl_points(sources["l_track_preset"])
+    assert points[0][1] == VDD and points[-1][1] == 0.0
+    first = pwl_points(sources["l_track_up"])[1][0]
+    assert first - points[-1][0] == pytest.approx(1 / bench_common.REFERENCE_HZ - loop_run.BURST_EDGE, abs=1e-15)
+
+
+@pytest.mark.parametrize("start, count", [(150, 0), (0, 4)])
+def test_burst_without_pulses_or_start_fails(start, count):
+    with pytest.raises(BenchError):
+        loop_run.burst_sources(0.0, VDD, start, count)
+
+
+def test_driven_outputs_leave_the_logic_on_nodes_of_their_own(tmp_path):
+    drive = {"l_track_up": "pwl(0 0 1n 1.8)"}
+    text = loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, start={"l_track_up": 0, "l_band0": 1},
+                                     drive=drive).read_text()
+    assert "vdrive_l_track_up  l_track_up  0  pwl(0 0 1n 1.8)" in text
+    assert "bhold_l_track_up" not in text and "bhold_l_band0" in text
+    outputs = re.search(r"abridge_out \[[^]]*\] \[([^]]*)\]", text).group(1).split()
+    assert "l_track_up_cosim" in outputs and "l_track_up" not in outputs
+
+
+def test_driving_an_unknown_output_fails(tmp_path):
+    with pytest.raises(BenchError):
+        loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, drive={"l_nothing": "0"})
