@@ -36,40 +36,53 @@ WORKERS       = 2
 
 # Tracking path: five vt points a band in the track tables, at most one pulse
 # every 16 reference cycles, and track_limit after 4096 cycles outside the
-# window. The pump's step and the window's thresholds are the design values,
-# 0.33 mV a pulse and vmid -/+ 0.15 V, the model's own defaults.
+# window, whose thresholds are the design values, vmid -/+ 0.15 V.
 TRACK_POINTS  = 5
-TRACK_STEP_V  = 0.33e-3
 TRACK_SPACING = 16
 TRACK_LIMIT   = 4096
 TRACK_TABLES  = TABLES
 
-# Drift ramps, each way. The path's fastest slew is one step every 16
-# cycles, 0.4 of f a volt times 0.33 mV or 0.013% per 320 ns, which is
-# 0.041% a microsecond. Between the temperature ends a band moves by at most
-# 7.8% at tt, 4.7% at ss and 14.3% at ff with vi at either edge of the window
-# (0.7 and 1.0 V), which the path follows in 190, 115 and 349 us at that
-# rate. The ramps below leave a margin of at least 1.5 on those times, where
-# 200 us would not be followed at tt or ff.
-DRIFT_RAMP_US = {"tt": 300.0, "ss": 200.0, "ff": 550.0}
+# Pump step a pulse at vt = vmid (V, up and down), from the pump's step run
+# in the model bench at each corner (note "Tracking path of the loop model",
+# section 4). The plan's 0.33 mV is kept only as the unit of the limit case.
+TRACK_STEP_V  = 0.33e-3
+TRACK_STEPS   = {"tt": (0.0405e-3, 0.0441e-3),
+                 "ss": (0.0359e-3, 0.0375e-3),
+                 "ff": (0.0454e-3, 0.0509e-3)}
+
+# Drift ramps, each way. The bench's runs at the plan's step of 0.33 mV
+# moved vt by at most 0.0300, 0.0630 and 0.0525 V at tt, ss and ff to hold
+# vi at the window's edge over a drift. At the smaller measured step that
+# takes 741, 1755 and 1156 pulses, 237, 562 and 370 us at one pulse every 16
+# cycles. The ramps leave a margin of 1.5 on those times.
+DRIFT_RAMP_US = {"tt": 360.0, "ss": 850.0, "ff": 560.0}
 DRIFT_STEPS   = 400
 
 # Cases that fail on the present ring tables, kept as they are with their
 # cause. They are printed and counted apart and do not fail the bench; one
-# that passes again fails it until it is taken off this list. Each drift
-# case here locks with vi so far outside the window that the pulses, at
-# their fastest rate of 0.013% every 16 cycles, take more than the 4096
-# cycles after which the logic raises track_limit.
-LIMIT_CAUSE = ("locks at vi = {vi} V, {gap} V outside the window; the pulses at their fastest rate move the ring "
-               "by 3.4% in 4096 cycles, about 85 mV of vi, so vi stays outside for 4096 cycles while vt pulls it "
-               "in and track_limit rises 81.9 us after lock, with lock held")
+# that passes again fails it until it is taken off this list.
+LIMIT_CAUSE = ("at the measured pump step vi stays outside the window for 4096 cycles while the pulses run, "
+               "so track_limit rises {when} with lock held and loss_of_lock low; {why}")
+PULL_IN = ("the loop locks at vi = {vi} V, {gap} V outside the window, and one pulse moves vi by 0.13 to 0.15 mV, "
+           "so the 256 pulses of 4096 cycles pull it in by at most 38 mV")
+FOLLOW = ("the drift asks more than the path's full rate near the far end, where the track table's vt gain "
+          "between its points is lowest")
 LISTED_MISSES = {
-    "temperature_drift_tt_m8_from-40": LIMIT_CAUSE.format(vi="1.053", gap="0.053"),
-    "temperature_drift_ss_m6_from-40": LIMIT_CAUSE.format(vi="1.086", gap="0.086"),
-    "temperature_drift_ss_m6_from105": LIMIT_CAUSE.format(vi="1.107", gap="0.107"),
-    "coldstart_speed0.6_m8": ("at 0.6 of the tt table's speed band 15 reaches only 692.7 MHz at vi = 1.2 V "
-                              "with the ring's output wire loads, so no band reaches 800 MHz and vi runs to "
-                              "the model's 1.6 V; the measured ss table is 0.79 of tt at the top band"),
+    "temperature_drift_tt_m8_from105": LIMIT_CAUSE.format(when="81.9 us after lock", why=PULL_IN.format(vi="0.598", gap="0.102")),
+    "temperature_drift_ss_m6_from105": LIMIT_CAUSE.format(when="81.9 us after lock", why=PULL_IN.format(vi="1.074", gap="0.074")),
+    "temperature_drift_ss_m4_from-40": LIMIT_CAUSE.format(when="413 us into the drift out", why=FOLLOW),
+    "temperature_drift_ss_m5_from-40": LIMIT_CAUSE.format(when="785 us into the drift out", why=FOLLOW),
+    "temperature_drift_ff_m4_from-40": LIMIT_CAUSE.format(when="508 us into the drift out", why=FOLLOW),
+    "temperature_drift_ff_m5_from-40": LIMIT_CAUSE.format(when="476 us into the drift out", why=FOLLOW),
+    "temperature_drift_ff_m8_from-40": LIMIT_CAUSE.format(when="450 us into the drift out", why=FOLLOW),
+    "track_relock_ff_m8": ("an up pulse starts on the last reference edge before the stop and stays high until lock "
+                           "falls 154.7 ns later, so the pump charges vt for about eight pulses without a reference; "
+                           "the tracking logic ends a pulse only on the next reference edge"),
+    "track_pull_in_slow": ("tt at M = 8 locks at vi = 0.641 V, below the window, and the ring slowed by 14% takes vi "
+                           "only to 0.971 V while down pulses run, so no up pulse is needed"),
+    "track_pull_in_fast": LIMIT_CAUSE.format(when="81.9 us after lock", why=PULL_IN.format(vi="0.641", gap="0.059")),
+    "vi_at_range_end_step0.8": ("at 0.8 of its speed vi ends at 1.163 V, short of 0.99 of its 1.2 V end, on the "
+                                "tables of the ring with vt; the cause is not yet traced"),
     "vi_at_range_end": ("tt at M = 8 now locks in band 14, which still reaches 833.6 MHz at vi = 1.2 V at "
                         "0.85 of its speed, so vi stops short of its end; vi_at_range_end_step0.8 drives "
                         "vi to the end"),
@@ -253,7 +266,9 @@ def plan(rings, bench_params):
         return str(rings[table]["track"])
 
     def tracked(name, table, **params):
-        return add(name, table, track_table=track_file(table), **params)
+        up, down = TRACK_STEPS[table.split("_")[0]]
+        steps = dict(track_step_up=f"{up:.4e}", track_step_down=f"{down:.4e}")
+        return add(name, table, track_table=track_file(table), **dict(steps, **params))
 
     # cold start at every corner table and at the ring speed extremes, each
     # corner's start ending on a band that the search's replica allows

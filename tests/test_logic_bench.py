@@ -128,8 +128,8 @@ def test_watchdog_delay_check(fall, loss, passes):
 def test_corner_table_known_answer(cases):
     rows = band_search.band_rows(band_search.read_table(cases / "ring_table_tt.csv"))
     f0, f1, f2, ratio = rows[12]
-    assert (f0, f1, f2) == (524.74, 616.36, 723.77)
-    assert ratio == pytest.approx((641.88 - 597.83) / 0.2 / 616.36, rel=1e-9)
+    assert (f0, f1, f2) == (552.66, 644.26, 741.67)
+    assert ratio == pytest.approx((668.75 - 626.02) / 0.2 / 644.26, rel=1e-9)
 
 
 def table_text(drop=None, vp_points=True, value=None):

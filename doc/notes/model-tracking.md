@@ -67,3 +67,33 @@ A burst of pulses every 16 reference cycles is a ramp of frequency at R = δ / (
 With the tracking fits (commit 462cd90, runs of section 4) the bench's own cpu_minutes read 4.48 at tt and 3.77 at ss, of which the tracking fits took 0.54 and 0.43 (the vt points, the pump's step run and the window deck), against 4.35 at tt on main at commit 35cb18a on the same host. The ff run printed no figure, and its whole signoff command took 6.97 CPU minutes (user time) up to the ISF check, which comes before the jitter estimate's last steps. Earlier figures follow.
 
 The model bench took 3.44 CPU minutes at tt, 3.26 at ss and 5.72 at ff, against 2.9, 3.0 and 4.4 before and a budget of 7. The ff bench's share of the new runs is mostly its drift trims.
+
+## 6. Logic bench on the ring with vt
+
+The logic bench now runs the tracking pump at its measured step a pulse at vt = vmid, 0.0405 and 0.0441 mV up and down at tt, 0.0359 and 0.0375 mV at ss and 0.0454 and 0.0509 mV at ff (section 4), instead of the plan's 0.33 mV. At 0.33 mV the track tables of the ring with vt moved the ring by three to eight times what the pump can, so the drift cases passed on a path that is not built. The runs at 0.33 mV moved vt by at most 0.0300, 0.0630 and 0.0525 V at tt, ss and ff to hold vi at the window's edge. At the smaller measured step that takes 741, 1755 and 1156 pulses, or 237, 562 and 370 us at one pulse every 16 cycles, and the ramps are 360, 850 and 560 us each way, a margin of 1.5.
+
+`python3 model/run_logic_bench.py bench` on the code of this section gave 165 cases, no failure and 12 listed misses in 165.8 CPU seconds, above the bench's aim of about 2 CPU minutes because the ramps are longer. 23 of the 30 drift cases hold lock with loss_of_lock and track_limit low. The other 7 hold lock with loss_of_lock low but raise track_limit, so the architecture's aim is not met on this ring in the model.
+
+| Case | Cause |
+|---|---|
+| temperature_drift_tt_m8_from105, temperature_drift_ss_m6_from105, track_pull_in_fast | lock at vi = 0.598, 1.074 and 0.641 V, 59 to 102 mV outside the window; one pulse moves vi by 0.13 to 0.15 mV, so the 256 pulses of 4096 cycles pull it in by at most 38 mV and track_limit rises 81.9 us after lock |
+| temperature_drift_ss_m{4,5}_from-40, temperature_drift_ff_m{4,5,8}_from-40 | near the far end the drift asks more than the path's full rate, where the table's vt gain is lowest, and vi stays outside the window for 4096 cycles while the pulses run (413 to 785 us into the drift) |
+| track_relock_ff_m8 | an up pulse starts on the last reference edge before the stop and stays high until lock falls 154.7 ns later, about eight pulses of charge without a reference, because the tracking logic ends a pulse only on the next reference edge |
+| track_pull_in_slow | tt at M = 8 locks at vi = 0.641 V, and a ring slowed by 14% takes vi only to 0.971 V, so the case's premise is not reached |
+| vi_at_range_end_step0.8 | vi ends at 1.163 V, short of its end, cause not yet traced |
+
+coldstart_speed0.6_m8 passes on these tables and left the list. The track table's secant gain about vmid (1.0 to 2.1 per volt) is about half the gain that the model bench fits there, so the model's path is slower near vmid than the ring's. The false flag after a lock outside the window belongs to the tracking logic's limit rule or the pump's step, and the pulse held through a reference stop to the tracking logic.
+
+## 7. Drifted bandwidth on the ring with vt
+
+On the temperature tables the gains move far more between the ends than before the vt device. At tt, N = 8, band 8, Kv_i / f is 0.582 per volt at -40 C and 0.351 at 105 C, and Kv_p / f 0.421 and 0.283, ratios of 1.66 and 1.49. On the tables before the vt device (commit 558594c) the same figures were 0.326 and 0.274 (1.19) and 0.271 and 0.240 (1.13). Over the judged bands the Kv_p / f ratio is 1.49 to 1.50 at tt, 1.56 to 1.61 at ss and 1.47 to 1.49 at ff. The vt device carries most of the rail current at vt = vmid, so the ring's gain follows that device's current over temperature. Because 2.4 / 1.6 = 1.5, no trim point can hold both ends in range once the gain moves by more than 1.5.
+
+The attempts ran the straight-line model (`python3 model/run_model.py drift` with ii = 4.375 uA, the trim and measure scales taken from the tables' Kv_i / f and Kv_p / f over the plan's 0.375 and 0.25 per volt, the judged bands of the model bench). Without a change this gives 3.047 and 3.162 MHz at tt, 3.495 and 3.544 at ss and 1.242 and 2.758 at ff (N = 8 and 16), against the model bench's 3.11 and 3.36 at tt and 3.87 and 3.95 at ss. Each figure is the worst over both trims, both codes of the final cycle and the judged bands.
+
+| Attempt | tt N = 8, 16 | ss N = 8, 16 | ff N = 8, 16 | Result |
+|---|---|---|---|---|
+| 1. Both pump currents follow the ring's Kv_p / f ratio between the ends | 1.779, 2.226 MHz | 2.252, 2.333 MHz | 1.639, 1.693 MHz | met in the model, circuit not built |
+| 2. The trim nearer 2 MHz, LMS weight g at 16 and 26 | 3.047, 3.162 MHz | 3.495, 3.544 MHz | 1.242, 2.758 MHz | missed; g did not move the drift study's trim |
+| 3. Both pump currents follow the ring's Kv_i / f ratio | 2.608, 2.574 MHz | 2.367, 2.304 MHz | 1.330, 2.707 MHz | missed |
+
+The geometric mean of the two ratios gave 2.392 and 2.392 MHz at tt, 2.308 and 2.216 at ss and 1.475 and 1.498 at ff, missed at ff. Attempt 1 needs a bias whose current follows the ring's proportional gain over temperature, for example a replica of the vt device, which is not drawn. Attempt 2 did not change any trim, and the cause (the g plusarg in the drift study's trim runs) was not traced.
