@@ -13,7 +13,7 @@ BELQ settling run, transistor detector and pumps with the oscillator model
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 set num_threads=1
-save v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0) v(xpfd.reset_slow) v(xpfd.reset_tail)
+save v(ref) v(fb) v(bb) i(vdd) v(vi) v(vp) v(vt) v(vmid) v(dphi) v(dpsi) v(l_pcode4) v(l_pcode3) v(l_pcode2) v(l_pcode1) v(l_pcode0) v(l_mod3) v(l_mod2) v(l_mod1) v(l_mod0) v(xpfd.reset_slow) v(xpfd.reset_tail)
 run
 set numdgt=15
 set wr_singlescale
