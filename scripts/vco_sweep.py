@@ -46,6 +46,12 @@ STATE_FIGURE = "vco.start_state_pct"
 SETTLE_NS = 100.0
 STATE_CYCLES = 5
 
+# Preset estimate: weight of the high vi end, on a log scale. Bands 14 and 15
+# switch in the second vi device, which moves their preset toward the high end.
+PRESET_WEIGHT = 0.5
+PRESET_WEIGHT_SECOND_VI = 0.58
+SECOND_VI_BANDS = (14, 15)
+
 # The sweep lumps each clock-tree clkbuf_16 and the prescaler into their input
 # capacitances. outbuf isolates the ring from them, so the frequency moves by
 # under 0.1%, and the CPU time of the sweep falls by more than half.
@@ -452,10 +458,19 @@ def row_points():
 
 def preset_estimate(table, band):
     """Frequency at the preset vi from both ends of the band, for the step and
-    window of a run there: their geometric mean, which lies within 3.2% of
-    the measured preset on the extracted ring's tables of every corner. The
-    run keeps 50 steps a cycle up to 5% above it."""
-    return math.sqrt(table[(band, VI_HIGH, VP_REST)] * table[(band, VI_LOW, VP_REST)])
+    window of a run there: low**(1 - w) * high**w, with w = PRESET_WEIGHT, or
+    PRESET_WEIGHT_SECOND_VI in the bands of the second vi device.
+
+    The weight 0.58 was chosen on the corner tables of the extracted ring of
+    layout commit 0eaa6ae, where every band comes within 1.6%
+    of its measured preset and bands 5 and 15 within 1.2%. On the temperature
+    tables that are not also corner tables (tt at -40 and 105 C, ss at -40 C,
+    ff at 105 C) every band comes within 2.9%, the worst band 15 at ss and
+    -40 C reading 2.8% low. The run keeps 50 steps a cycle up to 5% above
+    the estimate."""
+    weight = PRESET_WEIGHT_SECOND_VI if band in SECOND_VI_BANDS else PRESET_WEIGHT
+    low, high = table[(band, VI_LOW, VP_REST)], table[(band, VI_HIGH, VP_REST)]
+    return low * (high / low) ** weight
 
 
 def state_corners(path=CONFIGURATION):

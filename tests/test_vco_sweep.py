@@ -337,9 +337,14 @@ def test_row_points_hold_both_ends_of_every_band():
     assert {p[1:] for p in points} == {(1.2, REST), (0.5, REST)}
 
 
-def test_preset_estimate_is_the_geometric_mean_of_the_ends():
-    table = {(5, 1.2, REST): 400.0, (5, 0.5, REST): 300.0, (5, 0.85, REST): 1000.0}
+def test_preset_estimate_known_answers():
+    # band 5 takes the geometric mean of 300 and 400 MHz, band 15 weights the
+    # high end 0.58: 300 x (4/3)^0.58 = 354.48 MHz
+    table = {}
+    for band in (5, 15):
+        table.update({(band, 1.2, REST): 400.0, (band, 0.5, REST): 300.0, (band, 0.85, REST): 1000.0})
     assert vco_sweep.preset_estimate(table, 5) == pytest.approx(346.41, rel=1e-4)
+    assert vco_sweep.preset_estimate(table, 15) == pytest.approx(354.48, rel=1e-4)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -349,7 +354,7 @@ def test_preset_estimate_is_close_on_the_corner_tables(cases, corner):
     table = {(int(r["band"]), float(r["vi"]), float(r["vp"])): float(r["freq_mhz"])
              for r in csv.DictReader(lines)}
     for band in vco_sweep.STATE_BANDS:
-        assert vco_sweep.preset_estimate(table, band) == pytest.approx(table[(band, 0.85, REST)], rel=0.035)
+        assert vco_sweep.preset_estimate(table, band) == pytest.approx(table[(band, 0.85, REST)], rel=0.025)
 
 
 def test_start_state_corners_come_from_the_row():
@@ -443,7 +448,8 @@ def test_rows_run_the_start_states_only_where_their_row_applies(monkeypatch, tmp
 
     def states(points, workdir, corner, name, known):
         runs.append(name)
-        assert known == {(15, 0.85, REST): pytest.approx(1000.0), (5, 0.85, REST): pytest.approx(1000.0)}
+        # 800 x 1.5625^0.58 in band 15, the geometric mean 1000 in band 5
+        assert known == {(15, 0.85, REST): pytest.approx(1036.35, rel=1e-5), (5, 0.85, REST): pytest.approx(1000.0)}
         return {(p, s): 1000.0 for p in points for s in ("discharged", "operating_point")}
 
     monkeypatch.setattr(vco_sweep, "run_points", points)
