@@ -34,26 +34,30 @@ def bands_around(target_11, target_12):
 # Decision
 # ----------------------------------------------------------------------------
 def test_known_band():
-    # At M = 8, band 11 counts 60 and band 12 counts 68 in 64 cycles. Band 11
-    # keeps 416/16384 of its reach upward, band 12 404/16384 downward.
-    assert band_search.reach_score(60, 11) == 416
-    assert band_search.reach_score(68, 12) == 404
-    assert band_search.search_bands(bands_around(750.0, 850.0), 8) == [11]
+    # At M = 8, band 11 counts 63 and band 12 counts 65 in 64 cycles. Band 11
+    # keeps 1130/16384 of its reach upward, band 12 1109/16384 downward
+    # (worked by hand from REACH_UP and REACH_DOWN).
+    assert band_search.reach_score(63, 11) == 1130
+    assert band_search.reach_score(65, 12) == 1109
+    assert band_search.search_bands(bands_around(787.5, 812.5), 8) == [11]
 
 
 def test_count_on_either_side_gives_both_bands():
-    # Band 12 counts 67.5: a reading of 67 keeps 639 and beats band 11's
-    # 416, a reading of 68 keeps 404 and loses to it.
-    assert band_search.reach_score(67, 12) == 639
+    # Band 12 counts 68.5: a reading of 68 keeps 404 and beats band 11's
+    # 296 at 60 counts, a reading of 69 keeps 169 and loses to it (worked
+    # by hand).
+    assert band_search.reach_score(60, 11) == 296
     assert band_search.reach_score(68, 12) == 404
-    assert band_search.search_bands(bands_around(750.0, 843.75), 8) == [11, 12]
+    assert band_search.reach_score(69, 12) == 169
+    assert band_search.search_bands(bands_around(750.0, 856.25), 8) == [11, 12]
 
 
 def test_equal_count_errors_either_side():
-    # Bands 11 and 12 count 58 and 70: 6 counts slow leaves band 11 144
-    # short upward, 6 counts fast leaves band 12 66 short downward, so the
-    # faster band wins, its reach down being the longer.
-    assert band_search.reach_score(58, 11) == -144
+    # Bands 11 and 12 count 58 and 70: 6 counts slow leaves band 11 260
+    # short upward, 6 counts fast leaves band 12 66 short downward. The faster
+    # band wins because its reach down spans 5.74 counts and band 11's reach
+    # up 4.98 (worked by hand).
+    assert band_search.reach_score(58, 11) == -260
     assert band_search.reach_score(70, 12) == -66
     assert band_search.search_bands(bands_around(725.0, 875.0), 8) == [12]
 
@@ -111,8 +115,13 @@ def test_rtl_constants_match_the_replica_and_the_tables(cases):
 
 def test_corner_tables_known_bands(cases):
     table = band_search.read_table(cases / "ring_table_ff.csv")
-    assert band_search.search_bands(table, 8) == [11, 12]
-    assert band_search.search_bands(table, 4) == [2]
+    assert band_search.search_bands(table, 8) == [11]
+    assert band_search.search_bands(table, 4) == [1]
+
+    # ss at M = 4: band 10 counts 60.76 and band 11 68.05, and readings of
+    # 60 and 68 take band 11 where 61 keeps band 10 (counts from a replay)
+    table = band_search.read_table(cases / "ring_table_ss.csv")
+    assert band_search.search_bands(table, 4) == [10, 11]
 
 
 # ----------------------------------------------------------------------------
@@ -247,7 +256,7 @@ def test_preset_away_from_the_table_known_answer():
 
 
 def test_faster_preset_moves_the_search_down():
-    table = with_vp_points(bands_around(750.0, 843.75), 11, 0.25)
+    table = with_vp_points(bands_around(750.0, 856.25), 11, 0.25)
     assert band_search.search_bands(table, 8) == [11, 12]
     assert band_search.search_bands(table, 8, preset_vi=0.95, rest_vp=0.95) == [11]
     assert band_search.search_bands(table, 8, preset_vi=0.75, rest_vp=0.75) == [12]

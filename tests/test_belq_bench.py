@@ -895,14 +895,15 @@ def fake_ring(monkeypatch, table):
     return runs
 
 
-@pytest.mark.parametrize("corner, band, ends", [("tt", 14, [14]), ("ss", 15, [15]), ("ff", 11, [11, 12])])
-def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, band, ends):
+@pytest.mark.parametrize("corner, m, band, ends", [("tt", 8, 14, [14]), ("ss", 8, 15, [15]), ("ff", 8, 11, [11]),
+                                                   ("ss", 4, 10, [10, 11])])
+def test_search_band_on_corner_tables(monkeypatch, tmp_path, corner, m, band, ends):
     import band_search
     table = corner_table(corner)
     runs = fake_ring(monkeypatch, table)
-    found, bands, measured = loop_fit.search_band(tmp_path, 8)
+    found, bands, measured = loop_fit.search_band(tmp_path, m)
     assert (found, bands) == (band, ends)
-    assert bands == band_search.search_bands(table, 8)
+    assert bands == band_search.search_bands(table, m)
     assert all(len(points) == 1 for points in runs)
     assert runs[0] == [(8, 0.85, REST)]
     assert len(measured) == len(runs) <= 6
@@ -930,10 +931,12 @@ def test_search_band_where_the_nearest_band_differs(monkeypatch, tmp_path):
 
 
 def test_search_band_takes_the_lowest_of_two(monkeypatch, tmp_path):
-    # the tt table at a vmid of 0.9 V: a count reads either side of a decision
+    # the tt table at a vmid of 0.87 V: band 13 counts 59.17 and band 14
+    # 71.95, and readings of 59 and 71 take band 14 where 60 keeps band 13
+    # (counts from a replay with model/band_search.py)
     import band_search
     table = corner_table("tt")
-    counts = band_search.preset_counts(table, 8, 0.9, 0.9)
+    counts = band_search.preset_counts(table, 8, 0.87, 0.87)
     assert band_search.end_bands(counts) == [13, 14]
     shifted = {(band, 0.85, REST): count * 800.0 / band_search.WINDOW_CYCLES for band, count in counts.items()}
     fake_ring(monkeypatch, shifted)

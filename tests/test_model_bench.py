@@ -91,10 +91,13 @@ def corner_table(corner):
     return band_search.read_table(CASES / f"ring_table_{corner}.csv")
 
 
-@pytest.mark.parametrize("corner, n, vmid, bands", [("ff", 16, 0.85, [11, 12]), ("ss", 16, 0.85, [15]),
-                                                     ("tt", 16, 0.9, [13, 14]), ("tt", 8, 0.85, [7, 8])])
+@pytest.mark.parametrize("corner, n, vmid, bands", [("ff", 16, 0.8, [11, 12]), ("ss", 16, 0.85, [15]),
+                                                     ("tt", 16, 0.87, [13, 14]), ("tt", 8, 0.8, [7, 8]),
+                                                     ("ss", 8, 0.85, [10, 11])])
 def test_judged_bands_are_every_band_the_search_can_take(corner, n, vmid, bands):
-    # at ff and M = 8 one count gives band 11 or 12 (design review R16)
+    # Each pair is a count that can read either side of a decision, through
+    # the vi curve at 0.8 and 0.87 V and on the table's preset point at 0.85 V.
+    # The cases were found by a replay with model/band_search.py.
     assert model_bench.judged_bands(corner_table(corner), n, vmid) == bands
 
 
