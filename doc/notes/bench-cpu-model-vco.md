@@ -4,7 +4,7 @@ The plan gives the vco bench 3 CPU minutes a corner and the model bench 7 (desig
 
 ## 1. What each bench runs
 
-The vco bench runs what its rows judge. range_low, range_high and band_overlap need both ends of vi in every band, 32 points. At ss and ff, the corners of the row vco_start_state, it adds the two 100 ns start-state runs of bands 15 and 5, whose step and window come from the geometric mean of the band's two ends (within 2.2% of the measured preset on the committed tables). The bench reads those corners from the row in signoff/belq.toml. The operating points at 400 and 800 MHz and the 0.85 V points are run only by `make vco`, which draws the tuning curves.
+The vco bench runs what its rows judge. range_low, range_high and band_overlap need both ends of vi in every band, 32 points. At ss and ff, the corners of the row vco_start_state, it adds the two 100 ns start-state runs of bands 15 and 5, whose step and window come from an estimate of the preset frequency taken from the band's two ends. It is their geometric mean in band 5 and weights the high end 0.58 in band 15, which switches in the second vi device, and it comes within 1.2% of the measured preset on the corner tables of the extracted ring of layout commit 0eaa6ae. The bench reads those corners from the row in signoff/belq.toml. The operating points at 400 and 800 MHz and the 0.85 V points are run only by `make vco`, which draws the tuning curves.
 
 The model bench still measures the whole 48-point grid, because the cold starts read every band at all three vi from the corner's band table. At each band that `judged_bands` returns for N = 8 and 16 it runs the gain steps on the target's side of the preset, the four points around the lock vi and the pumps at that vi. The first band of each list carries the null, the cold starts' pump fits and the jitter estimate. The detector fit is the PFD's reset pulse alone, because the model takes nothing else from the detector benches.
 
