@@ -51,7 +51,7 @@ Band 8 is tried first, then the binary search sets or clears one bit a step: a c
 score = min(256 x 64 - c (256 - D), c (256 + U) - 256 x 64)
 ```
 
-The reach of each band is a constant table in the RTL, the least over the nine ring tables of the extracted ring (tt, ss and ff, each at -40 C, at its own temperature and at 105 C), and a test checks it against the tables. D runs from 20 to 24 and U from 26 to 29. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its count is extrapolated as 2 c(1) - c(2).
+The reach of each band is a constant table in the RTL, the least over the nine ring tables of the extracted ring (tt, ss and ff, each at -40 C, at its own temperature and at 105 C), and a test checks it against the tables. D runs from 21 to 25 and U from 19 to 24. On a tie the slower band wins. When bands 8, 4, 2 and 1 all read fast, band 0 is never counted, and its count is extrapolated as 2 c(1) - c(2).
 
 model/band_search.py replays the decision for a ring table over every count phase (each window may read either whole number next to its real count) and lists the bands the search can end on. The logic bench checks that each corner's cold start ends on one of them (cases search_band_*). On the committed tables the search takes the bands below.
 
@@ -59,7 +59,7 @@ model/band_search.py replays the decision for a ring table over every count phas
 |---|---|---|---|---|---|
 | tt | 7 | 10 | 11 or 12 | 13 | 14 |
 | ss | 10 or 11 | 12 | 13 or 14 | 14 | 15 |
-| ff | 2 | 6 | 8 | 10 | 11 |
+| ff | 1 | 5 | 8 | 10 | 11 |
 
 The first searches weighed a fast count error by 5/4 against a slow one over 32-cycle windows, which at ff and M = 8 took band 11 or band 12 depending on the count's phase (design review R16). The margin score cannot tell which band holds over the junction's whole temperature range at ff and M = 8, because the count is taken at an unknown temperature (design review R15, logic bench case temperature_drift_ff_m8_from-40, a listed miss).
 
