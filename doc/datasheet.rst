@@ -330,23 +330,23 @@ The plots below show the tuning curves, the lock transient, the phase noise by s
 
 .. figure:: vco_tuning_tt.png
 
-   Tuning curves of the 16 bands at tt, extracted ring core with the balanced buffers and the wire loads on its output nets. ``make vco PLOTS=doc`` at tt, commit 83b26ce with other work uncommitted in the tree.
+   Tuning curves of the 16 bands at tt with vt at vmid, extracted ring core with its tracking input, the balanced buffers and the wire loads on its output nets. ``make vco PLOTS=doc`` at tt, commit 38fd586.
 
 .. figure:: loop_lock_tt.png
 
-   Offset at the PFD inputs after a 1 ns step, and vi and vp of the settling run, with the model and the whole transistor loop's ten cycles. Loop bench at tt (``make loop PLOTS=doc``) outside CI, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics.
+   Offset at the PFD inputs after a 1 ns step, and vi and vp of the settling run, with the model and the whole transistor loop's ten cycles. Loop bench at tt (``make loop PLOTS=doc``) outside CI, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics. The run predates the ring's tracking input and was not redrawn.
 
 .. figure:: loop_full_tt.png
 
-   The whole transistor loop to lock at tt from the same 1 ns step, with the model started from the same point. ``make loop-full PLOTS=doc`` at tt, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics (document "BELQ closed-loop runs", section 6).
+   The whole transistor loop to lock at tt from the same 1 ns step, with the model started from the same point. ``make loop-full PLOTS=doc`` at tt, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics (document "BELQ closed-loop runs", section 6). The run predates the ring's tracking input and was not redrawn.
 
 .. figure:: jitter_sources_tt.png
 
-   Output phase noise by source at N = 8 and 16, tt, estimated from simulated sensitivities and device noise. ``make jitter PLOTS=doc`` at tt, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics, with the model's sources carrying uncommitted work in the tree.
+   Output phase noise by source at N = 8 and 16, tt, estimated from simulated sensitivities and device noise. ``make jitter PLOTS=doc`` at tt, commit 9ff15a5, extracted ring core with its wire loads and the other blocks from their schematics, with the model's sources carrying uncommitted work in the tree. The run predates the ring's tracking input and vt's noise source, and was not redrawn.
 
 .. figure:: ring_core_layout.png
 
-   Layout of the ring core at twice its first size, with a vss track between every two node tracks. ``make layout-plot``, drawn by layout/ring_core.py of commit 7b952f4, the drawing of the CI run above.
+   Layout of the ring core at twice its first size, with a vss track between every two node tracks and the tracking device with its source resistors above the vp device. ``make layout-plot``, drawn by layout/ring_core.py of commit 0eaa6ae.
 
 7. Power
 ========
