@@ -39,11 +39,13 @@ SETTLE_US = 3.0
 FULL_US = 3.0
 TRANSISTOR_CYCLES = 10
 
-# A burst of tracking pulses in lock on the settling form: the pump driven
-# from the bench in place of the logic, four pulses at the logic's fastest
-# rate after the settling run's own time, with a tail for the integral path,
-# against the model's burst of the same pulses from the same fit.
-BURST_START = int(SETTLE_US * 1e-6 * REFERENCE_HZ)
+# A burst of tracking pulses in lock at the end of the settling run: the pump
+# driven from the bench in place of the logic, four pulses at the logic's
+# fastest rate from just after the settling run's own SETTLE_US, with a tail
+# for the integral path, against the model's burst of the same pulses from
+# the same fit. The settling figures are taken up to SETTLE_US, before the
+# preset of vt is released.
+BURST_START = int(SETTLE_US * 1e-6 * REFERENCE_HZ) + 1
 BURST_COUNT = 4
 BURST_TAIL = 60
 BURST_LEAD = 32
@@ -85,23 +87,22 @@ def loop_bench(plot=None):
     libraries = {name: build.result() for name, build in builds.items()}
     model.result()
 
-    # The settling run, the burst run, the whole transistor run and the LMS
-    # sign runs share only the fit and the logic, so they go at once, each
-    # ngspice on one thread.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        settling = pool.submit(settling_run, folder / "settle", fit, vdd, tstop=SETTLE_US * 1e-6,
-                               library=libraries["loop"])
+    # The settling run, the whole transistor run and the LMS sign runs share
+    # only the fit and the logic, so they go at once, each ngspice on one
+    # thread.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(settling_run, folder / "settle", fit, vdd,
+                               cycles=BURST_START + BURST_COUNT * TRACK_SPACING + BURST_TAIL,
+                               library=libraries["loop"], burst=(BURST_START, BURST_COUNT))
         whole_run = pool.submit(transistor_run, folder / "transistor", fit, vdd, TRANSISTOR_CYCLES,
                                 library=libraries["loop"])
-        burst = pool.submit(settling_run, folder / "burst", fit, vdd,
-                            cycles=BURST_START + BURST_COUNT * TRACK_SPACING + BURST_TAIL,
-                            library=libraries["loop"], burst=(BURST_START, BURST_COUNT))
         lms = None
         if "calibrate" in libraries:
             lms = pool.submit(lms_sign, folder / "lms", fit, vdd, libraries["calibrate"], model_build)
 
     # run 1: settling, detector and pumps on transistors, oscillator model
-    settle, settle_minutes, settle_preset = settling.result()
+    settle_burst, settle_minutes, settle_preset = settling.result()
+    settle = until(settle_burst, SETTLE_US * 1e-6)
     _, settle_ps = offsets_ps(settle, vdd)
     figures["lock_residual_ps"] = measure.lock_residual_ps(settle_ps * 1e-12)
     figures["static_phase_error_ps"] = measure.static_phase_error_ps(settle_ps * 1e-12)
@@ -147,8 +148,9 @@ def loop_bench(plot=None):
     figures["transistor_min_offset_ps"] = float(min(transistor_ps))
     figures["model_min_offset_ps"] = float(min(model_ps[:len(transistor_ps)]))
 
-    # burst of tracking pulses in lock, transistors against the model
-    figures.update(burst_figures(folder / "burst_model", fit, vdd, *burst.result()[:2], model_build))
+    # burst of tracking pulses in lock at the settling run's end, transistors
+    # against the model
+    figures.update(burst_figures(folder / "burst_model", fit, vdd, settle_burst, model_build))
 
     # LMS sign on transistors, typical corner only
     if lms is not None:
@@ -161,7 +163,15 @@ def loop_bench(plot=None):
     return figures
 
 
-def burst_figures(folder, fit, vdd, columns, minutes, build):
+def until(columns, stop):
+    """The columns of a run up to time stop (s)."""
+    keep = measure.column(columns, "time") <= stop
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"the run has fewer than two points up to {stop:.3e} s")
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def burst_figures(folder, fit, vdd, columns, build):
     """Peak phase excursion of the transistor burst and of the model's burst
     of the same pulses, with the pump's step measured in the transistor run
     and vt's gain from the fit, and the transistor run's vt step a pulse."""
@@ -188,7 +198,7 @@ def burst_figures(folder, fit, vdd, columns, minutes, build):
     model_ps = model[f"track_burst_m{LOOP_M}_up_ps"]
     return {"burst_phase_ps": transistor_ps, "burst_model_phase_ps": model_ps,
             "burst_ratio": transistor_ps / model_ps if model_ps else float("nan"),
-            "burst_vt_step_mv": step * 1e3, "burst_cpu_minutes": minutes}
+            "burst_vt_step_mv": step * 1e3}
 
 
 def tree_power_mw(columns, reference, vdd, cycles):

@@ -1045,3 +1045,11 @@ def test_driven_outputs_leave_the_logic_on_nodes_of_their_own(tmp_path):
 def test_driving_an_unknown_output_fails(tmp_path):
     with pytest.raises(BenchError):
         loop_preset.logic_include(tmp_path, tmp_path / "logic.so", VDD, drive={"l_nothing": "0"})
+
+
+def test_until_keeps_the_points_up_to_its_time():
+    columns = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "v(vi)": np.array([0.1, 0.2, 0.3, 0.4])}
+    kept = belq_bench.until(columns, 2e-9)
+    assert list(kept["v(vi)"]) == [0.1, 0.2, 0.3]
+    with pytest.raises(BenchError):
+        belq_bench.until(columns, -1e-9)
