@@ -51,15 +51,18 @@ module belq_band_search #(
   logic signed [10:0] slowest_count;
   logic signed [20:0] slowest_score;
   logic         [3:0] final_band;
+  logic         [4:0] trial_down;
+  logic         [4:0] trial_up;
 
   // Margin left at the target on the tighter side, scaled by UNIT times the
   // window. The band that keeps more of its reach both ways wins, so a lock
   // point is not placed next to either end of vi.
-  function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [3:0] band_code);
+  function automatic logic signed [20:0] reach_score(input logic signed [10:0] count, input logic [4:0] reach_down,
+                                                     input logic [4:0] reach_up);
     int target, down, up;
     target = UNIT * WINDOW_CYCLES;
-    down   = target - UNIT * int'(count) + int'(count) * int'(REACH_DOWN[5 * band_code +: 5]);
-    up     = UNIT * int'(count) + int'(count) * int'(REACH_UP[5 * band_code +: 5]) - target;
+    down   = target - UNIT * int'(count) + int'(count) * int'(reach_down);
+    up     = UNIT * int'(count) + int'(count) * int'(reach_up) - target;
     return 21'(down < up ? down : up);
   endfunction
 
@@ -70,7 +73,14 @@ module belq_band_search #(
   endfunction
 
   // band on trial
-  assign score    = reach_score(11'(window_count), trial);
+  // The trial band's reach is looked up a cycle after the band is loaded and
+  // held through its step, because the table lookup in front of the products
+  // left the score path 2.5 ns short of a reference cycle at the slow corner.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) {trial_down, trial_up} <= '0;
+    else          {trial_down, trial_up} <= {REACH_DOWN[5 * trial +: 5], REACH_UP[5 * trial +: 5]};
+
+  assign score    = reach_score(11'(window_count), trial_down, trial_up);
   assign fast     = window_count > 8'(WINDOW_CYCLES);
   assign step_end = busy && timer == 7'(STEP_CYCLES - 1);
   assign bit_mask = 4'b1000 >> step;
@@ -89,7 +99,7 @@ module belq_band_search #(
   // When bands 8, 4, 2 and 1 were all fast, band 0 is never counted. Its
   // count is taken by extrapolation from bands 1 and 2.
   assign slowest_count = (11'(window_count) <<< 1) - 11'(previous_count);
-  assign slowest_score = reach_score(slowest_count, 4'd0);
+  assign slowest_score = reach_score(slowest_count, REACH_DOWN[4:0], REACH_UP[4:0]);
 
   always_comb
     if (kept == 4'd0 && better(slowest_score, 4'd0, step_score, step_band)) final_band = 4'd0;

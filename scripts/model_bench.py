@@ -309,6 +309,8 @@ def farthest_from_nominal(values):
     """The bandwidth farthest from 2 MHz."""
     if not values:
         raise BenchError("no bandwidth to judge")
+    if any(math.isnan(bw) for bw in values):
+        return math.nan
     return max(values, key=lambda bw: abs(bw - NOMINAL_MHZ))
 
 
@@ -569,8 +571,17 @@ def model_bench():
             extra = ["--fitted", "--jobs", "2", f"--m={n // 2}", "--build", str(build),
                      "--trim-scales", *(f"{value:.6f}" for value in trim),
                      "--measure-scales", *(f"{value:.6f}" for value in far)]
-            result = bench_common.run_model("drift", folder / f"drift_n{n}_trim_{END_NAMES[start]}",
-                                            loop_fit.model_parameters(fit), extra)
+            # A trim that fails its calibration has no drifted bandwidth, and
+            # its row then fails on nan, while the bench's other rows stand.
+            try:
+                result = bench_common.run_model("drift", folder / f"drift_n{n}_trim_{END_NAMES[start]}",
+                                                loop_fit.model_parameters(fit), extra)
+            except BenchError as error:
+                if "calibration failed" not in str(error):
+                    raise
+                print(f"note: bandwidth_drift_n{n} trimmed at {END_NAMES[start]}: {error}")
+                figures[f"bandwidth_drift_n{n}_trim_{END_NAMES[start]}"] = math.nan
+                continue
             figures.update(drift_figures(result, n, start))
         figures[f"bandwidth_drift_n{n}"] = farthest_from_nominal(
             [figures[f"bandwidth_drift_n{n}_trim_{END_NAMES[end]}"] for end in (COLD, HOT)])

@@ -3,6 +3,7 @@
 # ============================================================================
 from pathlib import Path
 
+import math
 import numpy as np
 import pytest
 
@@ -538,3 +539,8 @@ def test_relative_vt_slope_known_answer():
 def test_relative_vt_slope_swapped_flat_or_garbled_fails(low, high, step):
     with pytest.raises(BenchError):
         model_bench.loop_fit.relative_slope(low, high, step)
+
+
+@pytest.mark.parametrize("values", [[float("nan"), 2.9], [2.9, float("nan")]])
+def test_farthest_from_nominal_of_a_failed_trim_is_nan(values):
+    assert math.isnan(model_bench.farthest_from_nominal(values))
