@@ -437,7 +437,7 @@ The floorplan sets the die for 35% core utilization (flow/config.mk).
 
 Each block's shortest bench (vco, phases, model, and the ring table that the phases bench reads) was run once without mismatch outside CI at the four crossings that the specification's ranges allow beyond the sign-off corners: ss devices at -40 C and 1.71 V with passives high (ss_cold), ff devices at 105 C and 1.71 V with passives low (ff_hot_low), ff devices at -40 C and 1.89 V with passives high (ff_rc_high), and ss devices at 105 C and 1.71 V with passives low (ss_rc_low). The phases bench was also run over 20 mismatch samples at each crossing, and its quadrature and duty cycle rows were judged by signoff over those samples. Every other crossing figure, the one phases run without mismatch included, comes from one run without mismatch.
 
-Over the samples the quadrature row was met at every crossing (mean and 3 sigma from -8.15 to 7.84 ps at ss_cold, its worst), and the duty cycle lay between 50.48 and 51.88% at the worst output of each crossing. Every other binding row was met except bandwidth_n16 at ff_hot_low, which trimmed to 1.575 MHz against at least 1.6 MHz in band 13 and stands in the pending list (section 11.3). The stretch rows of the bandwidth were missed at three crossings. The document "BELQ at the crossings of the ranges" gives every figure with its command, made by ``make crossings`` at commits b49eaab to fbdb1ac on the wire-loaded ring, most of them with other work uncommitted in the tree (marked dirty there). The phases runs at ss_cold and ff_rc_high were made again at commit fbdb1ac after the bench's own faults at those crossings were mended (note "Phases bench: false first operating point and settling at ff_rc_high").
+On the ring with its tracking input, the crossings were run again by ``make crossings`` at commit bb1b43e in a clean worktree, with the track span, tracking pump and vi window benches added. Over the samples the quadrature row was met at every crossing (mean and 3 sigma from -6.87 to 7.57 ps at ss_cold, its worst), and the duty cycle lay between 49.61 and 51.71% over every output and sample. The range, bandwidth and jitter rows were met wherever the model bench ran (bandwidth_n16 1.839 MHz at ff_hot_low, where the ring before its tracking input trimmed to 1.575 MHz). The vi window's power was met at every crossing, and its threshold rows, which are judged over mismatch samples, were not judged there. The findings below stand in the pending list (section 11.3): track_pulse_step was missed at ss_rc_low (0.0235% against 0.02%), the tracking pump bench and with it the model bench stopped at ss_cold, because the pump's preset from the top of vt did not settle within the bench's window, the track span bench did not run at any crossing, because it looks for a temperature table under the crossing's name, and the drifted bandwidth missed at every crossing where it ran, as at the corners. The document "BELQ at the crossings of the ranges" was not rewritten from these runs, because its generator asks for a command log that the vi window's deck bench does not write, so it still gives the runs on the ring before its tracking input (commits b49eaab to fbdb1ac).
 
 10. Verification
 ================
@@ -661,7 +661,7 @@ Twelve cases of the logic bench fail and are kept as listed misses, which the be
 11.3 Crossings
 --------------
 
-bandwidth_n16 trimmed to 1.575 MHz at ff_hot_low (ff devices, 105 C, 1.71 V, passives low) against at least 1.6 MHz, in band 13 at a lock vi of 0.985 V, in the model bench without mismatch (section 9). Before the wire loads it trimmed to 1.714 MHz there. No attempt has been made on it. It stands in the pending list under corner_crossings:bandwidth_n16:ff_hot_low.
+The crossings of section 9 leave four items in the pending list: track_pulse_step at ss_rc_low (0.0235% against at most 0.02%), the tracking pump bench and the model bench that stop at ss_cold, the track span bench that does not run at a crossing, and the crossings document that its generator could not rewrite. No attempt has been made on them yet.
 
 11.4 Locked text
 ----------------
