@@ -261,3 +261,65 @@ A reading of the design after the scaled ring, its balanced buffers, the flow, t
 |      |                                              |          | buffers; the locked row's text that still     |                                                 |
 |      |                                              |          | names eight is a pending row.                 |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+
+5. Cases from the review of the tracking path
+=============================================
+
+A second reviewer read the plan's section on the tracking path and the duty-cycle corrector against the same material and worked its cases by arithmetic (R23 to R27). The table gives each case with the fix that the design takes and the test or run that covers it.
+
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
++======+==============================================+==========+===============================================+=================================================+
+| R23  | A tracking DAC filtered over 2 to 5 us turns | high     | A tracking pump (track_pump) steps vt by      | Rows track_pulse_step (0.0129, 0.0121 and       |
+|      | a 0.6% step into 68 to 235 ps of phase,      |          | about 0.04 mV a pulse into 20 pF of MIM, from | 0.0135% at tt, ss and ff) and track_phase_hit,  |
+|      | because the integral path alone follows a    |          | 40 nA switched for one reference cycle, at    | one isolated pulse in the model with the gains  |
+|      | slow frequency disturbance and its natural   |          | most one pulse every 16 cycles. Each pulse    | fitted at the lock points (11.6, 8.5 and 11.5   |
+|      | frequency is 0.41 to 0.58 MHz.               |          | moves the ring by at most 0.02%. The plan's   | ps). The model bench prints the burst of 64     |
+|      |                                              |          | statement that a burst at the fastest rate    | pulses apart (26.9, 21.6 and 23.6 ps). The loop |
+|      |                                              |          | leaves well under a picosecond does not hold: | bench runs four pulses at the end of the        |
+|      |                                              |          | the loop's steady error to the frequency ramp | settling run on transistors and on the model    |
+|      |                                              |          | of such a burst is the ramp rate over the     | from the same fit (-5.5, -4.2 and -8.0 ps on    |
+|      |                                              |          | integral path's natural frequency squared,    | transistors against -6.4, -5.6 and -6.1 ps in   |
+|      |                                              |          | 21.6 to 26.9 ps at the built step in the CI   | the model). Figures from the clean-clone CI run |
+|      |                                              |          | run of commit d043c2d (note "Tracking path of | of commit d043c2d.                              |
+|      |                                              |          | the loop model").                             |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R24  | A span of 10% each way does not cover the    | high     | The ring core's vt device is a nfet_01v8_lvt  | Rows track_span_up and track_span_down on the   |
+|      | measured drift: at ff, M = 7 from -40 C the  |          | of 36/0.35 um with about 35 Ohm of            | track bench (up 15.69% at tt, a pending row,    |
+|      | window's upper edge needs +13.9% (+14.8%     |          | res_xhigh_po in its source, and carries most  | 18.68% at ss and 16.03% at ff, down 54.35% at   |
+|      | with the threshold at its 3-sigma low), and  |          | of the rail at vt = vmid. The window's        | least), window_threshold_low and                |
+|      | a single gate-driven device's gain varies by |          | thresholds are referred to vmid by a resistor | window_threshold_high over ten mismatch samples |
+|      | about 2 over bands and corners.              |          | string with vmid's own share of the supply    | (-18.3 to 24.2 mV as mean and 3 sigma at        |
+|      |                                              |          | (vi_window). A first device, a nfet_01v8 of   | worst), and the logic bench drift cases (all 30 |
+|      |                                              |          | 56/0.5 um, met the span with room but put its | hold lock with loss_of_lock low, 7 raise        |
+|      |                                              |          | knee at vmid and raised bandwidth_n8 at ss to | track_limit and are listed misses). Figures     |
+|      |                                              |          | 2.47 MHz (note "Ring core: tracking input     | from the clean-clone CI run of commit d043c2d.  |
+|      |                                              |          | vt").                                         |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R25  | A detector that compares DQS_t's average     | high     | The corrector compares the average of DQS_t   | Not built yet. The duty-cycle corrector is the  |
+|      | with DQS_c's cannot see the duty error that  |          | and DQS_c with vdd/2 from a kit divider in    | plan's next step, and it stands in the pending  |
+|      | both outputs share (51.4 to 52.1% at ss), so |          | both input orders and trims both halves of    | list under dqs_duty_corrector.                  |
+|      | a search on it runs to an end of its range.  |          | the DQS buffer's output stage with one code   |                                                 |
+|      |                                              |          | ("BELQ architecture", section 9.2).           |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R26  | The bandwidth trimmed at one temperature end | medium   | The model bench trims at each end and judges  | Rows bandwidth_drift_n8 and bandwidth_drift_n16 |
+|      | leaves its range at the other, because the   |          | at the other with vi held in the window by    | (3.11 to 3.95 MHz at tt and ss and 1.22 to 1.27 |
+|      | ring's gains move with temperature after the |          | the tracking path. On the ring with vt the    | MHz at ff), missed and pending with three       |
+|      | code is frozen (ff trimmed cold, 1.55 to     |          | gains move further (Kv_p / f by 1.47 to 1.61  | recorded attempts (note "Tracking path of the   |
+|      | 1.57 MHz at 105 C).                          |          | between the ends), because the vt device      | loop model", section 7). Figures from the       |
+|      |                                              |          | carries most of the rail. The pumps' bias     | clean-clone CI run of commit d043c2d.           |
+|      |                                              |          | following the ring's Kv_p / f meets every     |                                                 |
+|      |                                              |          | corner in the model; that bias circuit is not |                                                 |
+|      |                                              |          | built.                                        |                                                 |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R27  | A tracking state reset to mid at a re-entry  | medium   | vt is preset to vmid only while the sequence  | Logic bench relock cases at ff, M = 4 and 8,    |
+|      | after a reference loss leaves the kept band  |          | is idle, in bias start-up and in band search  | after a ramp to the far end (M = 4 returns      |
+|      | short of its target at the far temperature   |          | (track_preset), and kept at every other re-   | without a new search; M = 8 is a listed miss,   |
+|      | end, and a register write that loads a track |          | entry. No register writes vt: TRACK holds the | because an up pulse that starts on the last     |
+|      | state moves the ring by 3 to 6% at once.     |          | enable and reads the count and the limit      | reference edge runs until the watchdog ends     |
+|      |                                              |          | flag.                                         | it), the TRACK write case, and the tracking     |
+|      |                                              |          |                                               | logic's own testbench (bench/tb_belq_track.sv,  |
+|      |                                              |          |                                               | 63 checks, preset only in those steps, no write |
+|      |                                              |          |                                               | moves the count). Figures from the clean-clone  |
+|      |                                              |          |                                               | CI run of commit d043c2d.                       |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
