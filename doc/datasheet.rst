@@ -445,7 +445,7 @@ On the ring with its tracking input, the crossings were run again by ``make cros
 10.1 Design review
 ------------------
 
-The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document).
+The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document), and R23 to R27 from the review of the tracking path (section 5).
 
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | ID    | Severity | Case                           | Covered by                     | Status                           |
@@ -453,10 +453,9 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 | R1    | high     | Dither sign correlation with   | model_null_n8, model_null_n16, | met                              |
 |       |          | no null                        | lms_sign_transistor            |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R2    | high     | Slowest and fastest bands at   | range_low, range_high,         | range rows met; the cold start   |
-|       |          | the corners                    | model_corner_lock              | at 0.6 of the tt ring's speed is |
-|       |          |                                |                                | a listed miss since the wire     |
-|       |          |                                |                                | loads (section 11.2)             |
+| R2    | high     | Slowest and fastest bands at   | range_low, range_high,         | met; the cold start at 0.6 of    |
+|       |          | the corners                    | model_corner_lock              | the tt ring's speed holds again  |
+|       |          |                                |                                | on the ring with vt              |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R3    | high     | Gray count wrap during band    | logic_bench                    | met                              |
 |       |          | search at ff, M = 4            |                                |                                  |
@@ -534,9 +533,10 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 |       |          | needs the ring scaled and      | vco_switch_plate               |                                  |
 |       |          | balanced buffers               |                                |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
-| R20   | high     | Lock lost over temperature at  | logic_bench, 30 drift cases;   | open: 24 of 30 hold, 6 listed    |
-|       |          | ff for most starts, few drift  | bandwidth_drift_n8,            | misses until the tracking path   |
-|       |          | cases on the bench             | bandwidth_drift_n16 (figures)  | lands                            |
+| R20   | high     | Lock lost over temperature at  | logic_bench, 30 drift cases on | 30 of 30 hold lock with          |
+|       |          | ff for most starts, few drift  | the tracking path              | loss_of_lock low; 7 raise        |
+|       |          | cases on the bench             |                                | track_limit and are listed       |
+|       |          |                                |                                | misses (section 11.2)            |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R21   | medium   | Crossings judged without       | phases bench over 20 samples   | quadrature and duty met at every |
 |       |          | mismatch                       | at the four crossings (section | crossing; bandwidth_n16 missed   |
@@ -545,6 +545,28 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 | R22   | medium   | Datasheet rows from another    | scripts/datasheet_tables.py    | met: the tables of sections 5,   |
 |       |          | run than the one named         | (make datasheet) and its unit  | 7, 8 and 10.3 and the README's   |
 |       |          |                                | tests                          | come from the generator          |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R23   | high     | A tracking DAC step turns into | track_pulse_step,              | met; the burst at the fastest    |
+|       |          | 70 to 235 ps of phase          | track_phase_hit, the loop      | rate leaves 21.6 to 26.9 ps in   |
+|       |          |                                | bench's burst                  | the model, against the plan's    |
+|       |          |                                |                                | statement of under a picosecond  |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R24   | high     | A span of 10% each way does    | track_span_up,                 | span up missed at tt (15.69%),   |
+|       |          | not cover the drift            | track_span_down,               | pending; the rest met            |
+|       |          |                                | window_threshold_low,          |                                  |
+|       |          |                                | window_threshold_high          |                                  |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R25   | high     | A detector comparing DQS_t     | duty-cycle corrector           | not built, the plan's next step  |
+|       |          | with DQS_c cannot see the duty |                                | (pending dqs_duty_corrector)     |
+|       |          | error                          |                                |                                  |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R26   | medium   | Trimmed bandwidth leaves its   | bandwidth_drift_n8,            | missed at every corner, pending  |
+|       |          | range at the far temperature   | bandwidth_drift_n16            | with three recorded attempts     |
+|       |          | end                            |                                | (section 11.5)                   |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R27   | medium   | Track state jumps at two mode  | logic_bench relock and TRACK   | met at ff M = 4; M = 8 a listed  |
+|       |          | changes                        | cases, tracking logic          | miss (section 11.2)              |
+|       |          |                                | testbench                      |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 
 10.2 Planted faults

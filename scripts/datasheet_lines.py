@@ -222,9 +222,11 @@ FLOW_BENCH  = "flow"
 FLOW_WIDTHS = [56, 50]
 
 # CPU minutes of the plan: {bench: (budget, unit of the budget: "" for the
-# bench's one run, "corner" or "sample")}, and the benches in all.
+# bench's one run, "corner" or "sample")}, and the benches in all. The plan
+# gives the tracking path's benches no budget of their own (None).
 BUDGETS = {"flow": (10, ""), "logic": (1, ""), "loop": (20, "corner"), "model": (7, "corner"),
-           "phases": (0.5, "sample"), "vco": (3, "corner")}
+           "phases": (0.5, "sample"), "vco": (3, "corner"), "track": (None, "corner"),
+           "track_pump": (None, "corner"), "vi_window": (None, "sample")}
 BUDGET_ALL = 130
 
 

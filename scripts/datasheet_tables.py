@@ -200,6 +200,8 @@ def flow_table(run):
 
 
 def budget_text(budget, unit):
+    if budget is None:
+        return "none in the plan"
     return f"{budget:g}" + (f" a {unit}" if unit else "")
 
 
@@ -209,7 +211,7 @@ def bench_times_table(run, budgets=BUDGETS, budget_all=BUDGET_ALL):
         times = bench_times.bench_times(run.folder / BENCH_CONFIG / "spec", samples)
     except bench_times.TimesError as error:
         raise DatasheetError(str(error)) from None
-    missing = [bench for bench in budgets if bench not in times]
+    missing = [bench for bench, (budget, _) in budgets.items() if bench not in times and budget is not None]
     extra = [bench for bench in times if bench not in budgets]
     if missing or extra:
         raise DatasheetError(f"benches with a budget and no run: {missing}; benches run without a budget: {extra}")

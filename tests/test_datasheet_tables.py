@@ -515,3 +515,8 @@ def test_run_name_is_checked():
     for name in ("", "two\nlines", "a -- b"):
         with pytest.raises(DatasheetError, match="run name"):
             datasheet_markers.check_run_name(name)
+
+
+def test_a_bench_without_a_budget_reads_none_in_the_plan():
+    assert datasheet_tables.budget_text(None, "corner") == "none in the plan"
+    assert datasheet_tables.budget_text(20, "corner") == "20 a corner"
