@@ -572,14 +572,14 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 10.2 Planted faults
 -------------------
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must turn a passing row into a failing one. The table gives each fault and what it did in the same CI run, where signoff reported every fault as caught.
+Five planted faults, each a patch that signoff applies to a copy of the project, must turn a passing row into a failing one, and signoff's verdict on each is that of the CI run of section 5. The figures with the fault come from the CI run of commit a54bc3d on the ring before its tracking input, except those of cp_int_reference_multiplier, from ``signoff sim`` of the model bench at ss and ff on a patched copy of the tree of commit d043c2d with the model bench of commit 3768f23, and those of vi_window_tap_one_unit_low, from the vi window bench on a patched copy of commit 119f4f7 at tt.
 
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
 | Fault                        | Slip                               | Caught by                | Figures with the fault         |
 +==============================+====================================+==========================+================================+
-| cp_int_reference_multiplier  | the integral pump reference device | bandwidth_n16, model     | bandwidth at N = 16 1.575,     |
-|                              | without its multiplier of five, so | bench at every corner    | 1.712, 1.240 MHz at tt, ss and |
-|                              | both integral currents fall to a   |                          | ff, missed at tt and ff        |
+| cp_int_reference_multiplier  | the integral pump reference device | bandwidth_n16, model     | bandwidth at N = 16 1.725 MHz  |
+|                              | without its multiplier of five, so | bench at every corner    | at ss (met) and 1.237 MHz at   |
+|                              | both integral currents fall to a   |                          | ff (missed)                    |
 |                              | fifth                              |                          |                                |
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
 | outbuf_input_width           | the input nmos of both halves of   | range_high, vco bench at | fastest band 696.4, 556.3,     |
@@ -593,6 +593,10 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 | latch_gate_contact           | the li bar from the latch gates    | ring core LVS            | LVS mismatch                   |
 |                              | without its mcon onto the drain    |                          |                                |
 |                              | strap, so the gates float          |                          |                                |
++------------------------------+------------------------------------+--------------------------+--------------------------------+
+| vi_window_tap_one_unit_low   | the high comparator's reference    | window_threshold_high,   | -48.8 mV without mismatch,     |
+|                              | gate one string unit below its tap | vi window bench at every | -59.4 to -37.4 mV over the     |
+|                              |                                    | corner                   | samples at tt                  |
 +------------------------------+------------------------------------+--------------------------+--------------------------------+
 
 10.3 Run times
@@ -629,12 +633,12 @@ The benches' total, in the table's last row, stays well inside the plan's 130 CP
 11. Not met
 ===========
 
-The rows and cases below are not met, and each stands in the pending list, signoff/pending, which CI prints. Every run-time budget of the plan is met in the CI run of section 10.3.
+The rows and cases below are not met, and each stands in the pending list, signoff/pending, which CI prints. Three run-time budgets of the plan are exceeded in the CI run of section 10.3, as that section gives: the loop bench at tt, the model bench at ff and the logic bench.
 
 11.1 Stretch rows
 -----------------
 
-The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at some corners in the CI run of section 5. At N = 8 the trimmed bandwidth is 1.87 MHz at tt, 2.12 MHz at ss and 1.75 MHz at ff, so ff is missed, and at N = 16 it is 1.92, 2.20 and 1.69 MHz, so ss (2.203 MHz) and ff are missed. The trim holds the loop's response shape rather than its bandwidth (design review R9), so the bandwidth follows the gain spread of the corner and of the band's operating point. Stretch rows gate nothing, and no attempt has been made on them.
+The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at tt and ss in the CI run of section 5 (2.244 and 2.370 MHz at N = 8, 2.208 and 2.380 MHz at N = 16) and met at ff (1.817 and 1.925 MHz). The ring with its tracking input tunes more steeply in vi, which raised the trimmed bandwidth at tt and ss. Stretch rows gate nothing, and no attempt has been made on them.
 
 11.2 Logic bench cases
 ----------------------
@@ -690,7 +694,12 @@ The crossings of section 9 leave four items in the pending list: track_pulse_ste
 
 The locked row ring_range_high still describes the ring core's loads as eight output buffers, where the ring core carries four balanced buffers. The locked file is not the project's to change, so the finding stands in the pending list.
 
+11.5 Rows of the tracking path and the logic
+--------------------------------------------
+
+Four binding rows are missed in the CI run of section 5 and stand in the pending list with their figures and attempts. track_span_up is 15.69% at tt in band 14 at -40 C against at least 16% (18.68% at ss, 16.03% at ff). bandwidth_drift_n8 and bandwidth_drift_n16 lie at 3.11 to 3.95 MHz at tt and ss and at 1.22 to 1.27 MHz at ff, because the ring's gains follow the vt device over temperature (Kv_p / f moves by 1.47 to 1.61 between the ends). Of three attempts in the model, only pump currents that follow the ring's Kv_p / f meet every corner, and that bias circuit is not built. flow_setup_slow misses by 1.260 ns in the band search's score path, after four recorded attempts (note "Flow: the band search's score path at the slow corner"). A fifth item of the plan, the duty-cycle corrector, is not built.
+
 12. Release runs
 ================
 
-In the CI run of section 5 both sign-off configurations ended SIGNOFF PASS: signoff/belq.toml with lock, spec (33 of 33 items) and faults (3 of 3 caught), and signoff/ring_core.toml with lock, DRC, LVS, extraction, spec (3 of 3 items) and its layout fault. Both were then run with the release bars on the same clean clone of commit a54bc3d with an empty HOME (``signoff run signoff/belq.toml --release`` and ``signoff run signoff/ring_core.toml --release``, each with its own output folder), and both ended SIGNOFF PASS: the IP with spec 33 of 33 and faults 3 of 3, the ring core with every check passed. The release bars judge signoff's own items. The pending list still holds the eight listed misses of the logic bench (section 11.2), bandwidth_n16 at a crossing (section 11.3) and the locked text of section 11.4, so no release is cut until those leave it.
+No release run was made on the ring with its tracking input. The CI run of section 5 ends SIGNOFF OPEN for signoff/belq.toml, because the rows of section 11.5 fail and stand in the pending list, and the pending list holds the logic bench's listed misses, the crossings' findings and the duty-cycle corrector, so no release is cut.
