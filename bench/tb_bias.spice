@@ -5,7 +5,8 @@ bias start-up from en and from a supply ramp, loaded by both pumps
 * Schedule: the first bias sits on a steady supply with en low until 1 us,
 * then en rises. The second bias has en tied high and its supply ramps from
 * 0 to vdd over the first microsecond. Each carries both pumps, idle at
-* pcode 16 with preset asserted, as in the start-up sequence.
+* pcode 16 with preset asserted, as in the start-up sequence. No initial
+* condition or nodeset is given, so each bias finds its own state.
 
 * supplies
 vbias  vdd_b  0  {vdd}
@@ -60,17 +61,17 @@ vprober iprober 0  0.85
 
 .control
 set num_threads=1
-tran 0.2n 2.5u 0 1n
+tran 0.2n 3u 0 1n
 
 let iprobe  = -i(vprobe)
 let iprober = -i(vprober)
 meas tran vsupply  find v(vdrv)   at=0.5u
 
 * steady state
-meas tran i_ref    avg iprobe     from=2.4u to=2.5u
-meas tran vmid_end avg v(vmid)    from=2.4u to=2.5u
-meas tran i_bias   avg i(vbias)   from=2.4u to=2.5u
-meas tran i_pump   avg i(vpump)   from=2.4u to=2.5u
+meas tran i_ref    avg iprobe     from=2.9u to=3u
+meas tran vmid_end avg v(vmid)    from=2.9u to=3u
+meas tran i_bias   avg i(vbias)   from=2.9u to=3u
+meas tran i_pump   avg i(vpump)   from=2.9u to=3u
 let iref_ua  = i_ref*1e6
 let power_mw = -i_bias*vsupply*1e3
 let power_pumps_mw = -i_pump*vsupply*1e3
@@ -100,8 +101,8 @@ let startup_en_ns = (t_on - t_en)*1e9
 let vi_ready_ns   = (t_vi - t_en)*1e9
 
 * start-up on the supply ramp, counted from the end of the ramp
-meas tran i_refr    avg iprober    from=2.4u to=2.5u
-meas tran vmidr_end avg v(vmidr)   from=2.4u to=2.5u
+meas tran i_refr    avg iprober    from=2.9u to=3u
+meas tran vmidr_end avg v(vmidr)   from=2.9u to=3u
 let i_98r = 0.98*i_refr
 let v_99r = 0.99*vmidr_end
 meas tran t_irefr  when iprober=$&i_98r rise=last
@@ -113,6 +114,32 @@ end
 let startup_ramp_ns = (t_onr - 1e-6)*1e9
 let iref_ramp_ua = i_refr*1e6
 
+* working values 1.0 us on, the sequencer's bias step
+* The design's 10 uA and 0.4722 of the supply are the references, so a bias
+* that settles in a wrong state fails here even though it is steady.
+let i_work = 10e-6
+let v_work = 0.4722*vsupply
+let t_step_en = t_en + 1u
+let t_step_r  = 1u + 1u
+meas tran i_en_hi  max iprobe     from=$&t_step_en to=3u
+meas tran i_en_lo  min iprobe     from=$&t_step_en to=3u
+meas tran v_en_hi  max v(vmid)    from=$&t_step_en to=3u
+meas tran v_en_lo  min v(vmid)    from=$&t_step_en to=3u
+meas tran i_r_hi   max iprober    from=$&t_step_r  to=3u
+meas tran i_r_lo   min iprober    from=$&t_step_r  to=3u
+meas tran v_r_hi   max v(vmidr)   from=$&t_step_r  to=3u
+meas tran v_r_lo   min v(vmidr)   from=$&t_step_r  to=3u
+
+* Each extreme of either start is printed under the row's name, so every
+* one of them is judged.
+foreach extreme i_en_hi i_en_lo i_r_hi i_r_lo
+  let departure = ($extreme - i_work)/i_work*100
+  echo "start_current_pct = $&departure"
+end
+foreach extreme v_en_hi v_en_lo v_r_hi v_r_lo
+  let departure = ($extreme - v_work)/v_work*100
+  echo "start_vmid_pct = $&departure"
+end
 echo "iref_ua = $&iref_ua"
 echo "vmid_v = $&vmid_end"
 echo "startup_en_ns = $&startup_en_ns"
