@@ -5,8 +5,11 @@ bias start-up from en and from a supply ramp, loaded by both pumps
 * Schedule: the first bias sits on a steady supply with en low until 1 us,
 * then en rises. The second bias has en tied high and its supply ramps from
 * 0 to vdd over the first microsecond. Each carries both pumps, idle at
-* pcode 16 with preset asserted, as in the start-up sequence. No initial
-* condition or nodeset is given, so each bias finds its own state.
+* pcode 16 with preset asserted, as in the start-up sequence. Neither of
+* them has an initial condition or nodeset. A third bias, loaded alike and
+* enabled throughout, has its start-up node held low and its core gates
+* set near their working levels for the operating point, and gives the
+* working current that the two starts are judged against.
 
 * supplies
 vbias  vdd_b  0  {vdd}
@@ -59,12 +62,36 @@ cvpr   vpr  0  50f
 xprober iprober ibiasr 0 0  sky130_fd_pr__nfet_01v8  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
 vprober iprober 0  0.85
 
+* ----------------------------------------------------------------------------
+* working state
+* ----------------------------------------------------------------------------
+vwork  vdd_w  0  {vdd}
+renw   vdd_w  enw_a  50
+xbenw  enw_a  0 0 vdd_w vdd_w enw  sky130_fd_sc_hd__buf_2
+xbiasw vdd_w 0 enw ibiasw vmidw  bias
+* held for the operating point alone, released in the transient
+.ic v(xbiasw.st)=0 v(xbiasw.vng)=0.7 v(xbiasw.vpg)=0.6
+
+rprew  vdd_w  prew_a  50
+xbprew prew_a 0 0 vdd_w vdd_w presetw  sky130_fd_sc_hd__buf_2
+rcodew vdd_w  codew_a  50
+xbc4w  codew_a 0 0 vdd_w vdd_w pc4w  sky130_fd_sc_hd__buf_2
+
+xintw  vdd_w 0 low vdd_w low vdd_w presetw vmidw ibiasw viw  cp_int
+xpropw vdd_w 0 low vdd_w low vdd_w pc4w low low low low ibiasw vmidw vpw  cp_prop
+cviw   viw  0  50f
+cvpw   vpw  0  50f
+
+xprobew iprobew ibiasw 0 0  sky130_fd_pr__nfet_01v8  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+vprobew iprobew 0  0.85
+
 .control
 set num_threads=1
 tran 0.2n 3u 0 1n
 
 let iprobe  = -i(vprobe)
 let iprober = -i(vprober)
+let iprobew = -i(vprobew)
 meas tran vsupply  find v(vdrv)   at=0.5u
 
 * steady state
@@ -115,10 +142,19 @@ let startup_ramp_ns = (t_onr - 1e-6)*1e9
 let iref_ramp_ua = i_refr*1e6
 
 * working values 1.0 us on, the sequencer's bias step
-* The design's 10 uA and 0.4722 of the supply are the references, so a bias
-* that settles in a wrong state fails here even though it is steady.
-let i_work = 10e-6
+* The working state's current and 0.4722 of the supply are the references,
+* so a bias that settles in a wrong state fails here even though it is
+* steady.
+meas tran i_work   avg iprobew    from=2.9u to=3u
+meas tran st_work  avg v(xbiasw.st) from=2.9u to=3u
 let v_work = 0.4722*vsupply
+let work_ua = i_work*1e6
+
+* A reference that has left its working state voids the run.
+if st_work > 0.5*vsupply
+  echo "error: the working-state bias has its start-up node high"
+  let void = no_working_state_reference
+end
 let t_step_en = t_en + 1u
 let t_step_r  = 1u + 1u
 meas tran i_en_hi  max iprobe     from=$&t_step_en to=3u
@@ -140,6 +176,8 @@ foreach extreme v_en_hi v_en_lo v_r_hi v_r_lo
   let departure = ($extreme - v_work)/v_work*100
   echo "start_vmid_pct = $&departure"
 end
+echo "work_ua = $&work_ua"
+echo "work_st_v = $&st_work"
 echo "iref_ua = $&iref_ua"
 echo "vmid_v = $&vmid_end"
 echo "startup_en_ns = $&startup_en_ns"
