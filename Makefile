@@ -153,7 +153,7 @@ loop-full: extracted
 # model jobs at once and the mismatch run four samples. A bench that fails
 # leaves its status and log for doc/crossings.rst, and the others still run.
 CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := vco phases model track track_pump vi_window
+CROSSING_BENCHES := vco phases model track track_pump vi_window bias
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	$(PY) scripts/crossings_table.py $(BUILD)/crossings --crossing $(CROSSINGS) \

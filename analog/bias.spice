@@ -23,7 +23,9 @@ xr_deg   deg   vss   vss         sky130_fd_pr__res_high_po  w=0.69 l=18.64
 * Long device so the start-up leg draws well under 1 uA once the core runs.
 xms_pull st    en_b  vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=16   ad=0.12 as=0.12 pd=1.42  ps=1.42
 xms_sens st    vng   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
-xms_kick vpg   st    vng   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
+* The kick pulls the pmos gates to vss, so that the pmos leg conducts and
+* lifts vng past the sense device's threshold even at -40 C on 1.71 V.
+xms_kick vpg   st    vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * power-down clamps
 xmd_vpg  vpg   en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58

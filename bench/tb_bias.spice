@@ -85,6 +85,10 @@ cvpw   vpw  0  50f
 xprobew iprobew ibiasw 0 0  sky130_fd_pr__nfet_01v8  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
 vprobew iprobew 0  0.85
 
+* Gear integration, because trap rings from step to step on the probes'
+* currents after the start-up kick, by 5% at ss and -40 C.
+.options method=gear
+
 .control
 set num_threads=1
 tran 0.2n 3u 0 1n
