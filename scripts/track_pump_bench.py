@@ -116,14 +116,21 @@ def step_control():
               'echo "vmid_v = $&vmid_ref"',
               f"let upper = vmid_ref + {SETTLE_BAND_V}",
               f"let lower = vmid_ref - {SETTLE_BAND_V}"]
+    # A preset that ends outside the band has no last crossing, and a failed
+    # measure would void the run for the model bench, which takes only the
+    # steps. Its settling is then printed as the whole window, and its end
+    # figure fails the pump bench in preset_figures.
     for name, (start, stop) in PRESETS.items():
         node, level, edge = (f"vt{name}", "upper", "fall") if name == "a" else (f"vt{name}", "lower", "rise")
-        lines += [f"meas tran t_{name} when v({node})=$&{level} {edge}=last",
-                  f"let settle_{name} = (t_{name} - {start}e-9)*1e9",
-                  f'echo "preset_{name}_settle_ns = $&settle_{name}"',
-                  f"meas tran end_{name} find v({node}) at={stop - 1}n",
+        lines += [f"meas tran end_{name} find v({node}) at={stop - 1}n",
                   f"let end_{name}_mv = (end_{name} - vmid_ref)*1e3",
-                  f'echo "preset_{name}_end_mv = $&end_{name}_mv"']
+                  f'echo "preset_{name}_end_mv = $&end_{name}_mv"',
+                  f"let settle_{name} = {stop - start:.1f}",
+                  f"if abs(end_{name}_mv) < {SETTLE_BAND_V * 1e3:g}",
+                  f"  meas tran t_{name} when v({node})=$&{level} {edge}=last",
+                  f"  let settle_{name} = (t_{name} - {start}e-9)*1e9",
+                  "end",
+                  f'echo "preset_{name}_settle_ns = $&settle_{name}"']
     lines += [f"meas tran vmid_low min v(vmid) from={PRESETS['a'][0]}n to={STOP_NS}n",
               f"meas tran vmid_high max v(vmid) from={PRESETS['a'][0]}n to={STOP_NS}n",
               'echo "vmid_low_v = $&vmid_low"', 'echo "vmid_high_v = $&vmid_high"',

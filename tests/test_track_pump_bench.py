@@ -221,3 +221,12 @@ def test_gain_missing_band_or_run_fails():
         bench.relative_gains({0.8: {15: 950.0, 8: 380.0, 0: 200.0}})
     with pytest.raises(PumpError, match="band 8"):
         bench.relative_gains({0.8: {15: 950.0, 8: math.nan, 0: 200.0}, 0.85: {15: 1050.0, 8: 420.0, 0: 221.0}})
+
+
+def test_preset_crossing_measured_only_inside_the_band():
+    lines = bench.step_control().splitlines()
+    for name in bench.PRESETS:
+        guard = lines.index(f"if abs(end_{name}_mv) < 1")
+        crossing = next(k for k, line in enumerate(lines) if line.strip().startswith(f"meas tran t_{name} when"))
+        assert lines.index(f'echo "preset_{name}_end_mv = $&end_{name}_mv"') < guard < crossing
+        assert lines[crossing + 2] == "end"
