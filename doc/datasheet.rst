@@ -138,6 +138,8 @@ With CTRL.enable and CTRL.auto set, the sequencer starts from reset release and 
 
 The model bench's cold starts, which run the same logic around the model fitted at each corner, raise lock 31.85 us after reset release at every corner and every M from 4 to 8, against the specification's 40 us.
 
+The bias reaches its working current and vmid within 123 to 315 ns of bias_en, and within 7 to 160 ns of the end of a 1 us supply ramp, at tt, ss, ff and the four crossings of section 9, each at -40, 27 and 105 C on 1.71, 1.80 and 1.89 V (bias bench, 63 runs by ``signoff sim`` at commit 9b14795). Its working current runs from 6.4 to 16.8 uA over those points, and the pumps' currents follow it. The rows bias_start_current and bias_start_vmid hold both starts to the working state from 1.0 us on, at the sign-off corners and at -40 C on 1.71 and 1.80 V.
+
 4.2 Band search
 ---------------
 
@@ -445,7 +447,7 @@ On the ring with its tracking input, the crossings were run again by ``make cros
 10.1 Design review
 ------------------
 
-The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document), and R23 to R27 from the review of the tracking path (section 5).
+The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document), R23 to R27 from the review of the tracking path (section 5), and R28 from a later run (section 6).
 
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | ID    | Severity | Case                           | Covered by                     | Status                           |
@@ -567,6 +569,10 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 | R27   | medium   | Track state jumps at two mode  | logic_bench relock and TRACK   | met at ff M = 4; M = 8 a listed  |
 |       |          | changes                        | cases, tracking logic          | miss (section 11.2)              |
 |       |          |                                | testbench                      |                                  |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R28   | high     | Bias held under 2.2 uA at -40  | bias_start_current,            | met at every corner and cold     |
+|       |          | C on 1.71 and 1.80 V           | bias_start_vmid and their cold | point (signoff sim at commit     |
+|       |          |                                | forms                          | 9b14795); no CI run yet          |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 
 10.2 Planted faults

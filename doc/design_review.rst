@@ -323,3 +323,15 @@ A second reviewer read the plan's section on the tracking path and the duty-cycl
 |      |                                              |          |                                               | moves the count). Figures from the clean-clone  |
 |      |                                              |          |                                               | CI run of commit d043c2d.                       |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+
+6. Cases found after the review
+===============================
+
+The table gives a fault that the review did not find and that a later run showed.
+
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
++======+==============================================+==========+===============================================+=================================================+
+| R28  | At -40 C on 1.71 or 1.80 V the bias stays    | high     | The kick pulls vpg to vss.                    | Rows bias_start_current, bias_start_vmid and    |
+|      | under 2.2 uA, its kick holding vpg on vng.   |          |                                               | their cold forms.                               |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
