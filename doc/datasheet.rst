@@ -441,6 +441,8 @@ Each block's shortest bench (vco, phases, model, and the ring table that the pha
 
 On the ring with its tracking input, the crossings were run again by ``make crossings`` at commit bb1b43e in a clean worktree, with the track span, tracking pump and vi window benches added. Over the samples the quadrature row was met at every crossing (mean and 3 sigma from -6.87 to 7.57 ps at ss_cold, its worst), and the duty cycle lay between 49.61 and 51.71% over every output and sample. The range, bandwidth and jitter rows were met wherever the model bench ran (bandwidth_n16 1.839 MHz at ff_hot_low, where the ring before its tracking input trimmed to 1.575 MHz). The vi window's power was met at every crossing, and its threshold rows, which are judged over mismatch samples, were not judged there. The findings below stand in the pending list (section 11.3): track_pulse_step was missed at ss_rc_low (0.0235% against 0.02%), the tracking pump bench and with it the model bench stopped at ss_cold, because the pump's preset from the top of vt did not settle within the bench's window, the track span bench did not run at any crossing, because it looks for a temperature table under the crossing's name, and the drifted bandwidth missed at every crossing where it ran, as at the corners. The document "BELQ at the crossings of the ranges" was not rewritten from these runs, because its generator asks for a command log that the vi window's deck bench does not write, so it still gives the runs on the ring before its tracking input (commits b49eaab to fbdb1ac).
 
+With the bias's start-up mended (note "Bias: start-up held at -40 C on 1.71 and 1.80 V"), ss_cold was run again by ``make crossing-ss_cold`` at commit 9b14795, and the model and tracking pump benches once more by ``signoff sim`` through the crossings configuration at commit adfd547. The bias bench's rows were met. Over 20 samples the quadrature row was met (-6.87 to 7.57 ps) and the duty cycle lay between 50.73 and 51.38%. The vco bench gave 118.4 to 930.2 MHz with the worst band overlap at 71.9%. The model bench ran at ss_cold for the first time. Its jitter (6.10 and 4.15 ps at N = 8 and 16), lock time (31.85 us), null and cold-start rows and track_phase_hit (6.98 ps) were met, but the trimmed bandwidth was 2.625 MHz at N = 8 and 2.500 MHz at N = 16, above the 2.4 MHz limit, with the working bias current at 6.90 uA there. The drifted bandwidth was 3.809 MHz at N = 8 and gave no value at N = 16, where the trim at the hot end failed to calibrate. The tracking pump bench still fails at ss_cold, because its preset from the top of vt ends 9.36 mV above vmid after the bench's 1 us window with the bias at its working levels, so the cause lies in the pump's preset switch and not in the bias. These findings stand in the pending list (section 11.3).
+
 10. Verification
 ================
 
@@ -693,7 +695,7 @@ Twelve cases of the logic bench fail and are kept as listed misses, which the be
 11.3 Crossings
 --------------
 
-The crossings of section 9 leave four items in the pending list: track_pulse_step at ss_rc_low (0.0235% against at most 0.02%), the tracking pump bench and the model bench that stop at ss_cold, the track span bench that does not run at a crossing, and the crossings document that its generator could not rewrite. No attempt has been made on them yet.
+The crossings of section 9 leave these items in the pending list: track_pulse_step at ss_rc_low (0.0235% against at most 0.02%), the tracking pump bench that fails at ss_cold on its preset's settling, bandwidth_n8 and bandwidth_n16 at ss_cold (2.625 and 2.500 MHz against at most 2.4 MHz), the drifted bandwidth there, the track span bench that does not run at a crossing, and the crossings document that its generator could not rewrite. No attempt has been made on them yet.
 
 11.4 Locked text
 ----------------
