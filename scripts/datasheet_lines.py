@@ -72,7 +72,8 @@ class Line:
 ELECTRICAL = (
     Line(("range_low",), "Slowest band at vi = 0.5 V", "vco", 1),
     Line(("range_high",), "Fastest band at vi = 1.2 V", "vco", 1),
-    Line(("band_overlap",), "Overlap of adjacent bands, worst pair", "vco", 1),
+    Line(("band_overlap",), "Overlap of adjacent bands, worst pair, as a share of the slower band's tuning span "
+                            "from vi = 0.5 V to 1.2 V", "vco", 1),
     Line(("vco_start_state",), "Band frequency after two start states, 100 ns", "vco", 3),
     Line(("vco_switch_plate",), "Lowest plate of a closed band switch, top of vi in every band", "vco", 3),
     Line(("ring_range_high",), "Ring core alone, band 15 at vi = 1.2 V, four balanced output buffers", "ring", 1),
@@ -98,7 +99,7 @@ ELECTRICAL = (
     Line(("bias_start_current_cold",), "Same current, -40 C on 1.71 and 1.80 V", "bias", 2),
     Line(("bias_start_vmid_cold",), "Same vmid, -40 C on 1.71 and 1.80 V", "bias", 2),
     Line(("lock_typical", "lock_corners"), "Lock residual, peak to peak over the last 16 cycles", "settling", 2),
-    Line(("static_phase",), "Static phase error", "settling", 2),
+    Line(("static_phase",), "Static phase error, feedback edge less reference edge at the PFD", "settling", 2),
     Line(("divider_count",), "Count error", "transistor", 0),
     Line(("phase_order",), "Output edges out of order after lock", "transistor", 0),
     Line(("runt_free",), "Runt pulses after lock", "transistor", 0),
@@ -150,10 +151,11 @@ class Summary:
 SUMMARY = (
     Summary("Output range", (("slowest band {worst} at {where}", "range_low"),
                              ("fastest {worst} at {where}", "range_high")), "5"),
-    Summary("Band overlap", (("{worst} at {where}", "band_overlap"),), "5"),
+    Summary("Band overlap", (("{worst} of the slower band's span at {where}", "band_overlap"),), "5"),
     Summary("Quadrature, extracted ring", (("{worst} at {where}", "quadrature"),), "5"),
     Summary("Duty cycle, every output and sample", (("{range}", "duty_cycle"),), "5"),
-    Summary("Static phase error", (("{range}", "static_phase"),), "5"),
+    Summary("Static phase error, positive with the feedback late, settling run about 20 ps above the whole loop",
+            (("{range}", "static_phase"),), "5"),
     Summary("Lock residual", (("{worst} at {where} (lock_typical)", "lock_typical"),
                               ("{worst} at {where} (lock_corners)", "lock_corners")), "5"),
     Summary("Bandwidth after trim", (("{range} at N = 8", "bandwidth_n8"),
