@@ -29,6 +29,9 @@ xbtp  l_track_preset 0 0 vdd vdd track_preset sky130_fd_sc_hd__buf_2
 
 * IP blocks on transistors
 xbias  vdd 0 bias_en ibias vmid  bias
+* Newton can end on a false operating point with vmid below ground, so
+* vmid is set near its working level for the operating point.
+.nodeset v(vmid)={0.4722*vdd}
 xrefb  vdd 0 ref_in ref  ref_buffer
 xpfd   vdd 0 ref fb up up_b dn dn_b  pfd
 xbbpd  vdd 0 ref fb bb  bbpd

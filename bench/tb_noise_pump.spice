@@ -27,6 +27,9 @@ vc0    pc0     0  {vdd*(floor(pcode)    - 2*floor(pcode/2))}
 
 * blocks
 xbias  vdd 0 en ibias vmid  bias
+* Newton can end on a false operating point with vmid below ground, so
+* vmid is set near its working level for the operating point.
+.nodeset v(vmid)={0.4722*vdd}
 xcpi   vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp   vdd 0 up up_b dn dn_b pc4 pc3 pc2 pc1 pc0 ibias vmid vp  cp_prop
 

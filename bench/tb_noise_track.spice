@@ -15,6 +15,9 @@ vpre   preset    0  0
 
 * blocks
 xbias  vdd 0 en ibias vmid  bias
+* Newton can end on a false operating point with vmid below ground, so
+* vmid is set near its working level for the operating point.
+.nodeset v(vmid)={0.4722*vdd}
 xtp    vdd 0 track_up track_dn preset vmid ibias vt  track_pump
 
 * ring core's vt gate, the largest the pump bench reads over vt's range

@@ -43,6 +43,9 @@ xbpre    low_a   0 0 vdd vdd preset     sky130_fd_sc_hd__buf_2
 xbcode   high_a  0 0 vdd vdd code_high  sky130_fd_sc_hd__buf_2
 xbzero   low_a   0 0 vdd vdd code_low   sky130_fd_sc_hd__buf_2
 xbias    vdd 0 bias_en ibias vmid  bias
+* Newton can end on a false operating point with vmid below ground, so
+* vmid is set near its working level for the operating point.
+.nodeset v(vmid)={0.4722*vdd}
 xcpi     vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
 xcpp     vdd 0 up up_b dn dn_b code_high code_low code_low code_low code_low ibias vmid vp  cp_prop
 

@@ -13,6 +13,9 @@ ven      en_src   0  {vdd}
 ren      en_src   en_drv  50
 xbuf_en  en_drv   0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
 xbias    vdd 0 en ibias vmid  bias
+* Newton can end on a false operating point with vmid below ground, so
+* vmid is set near its working level for the operating point.
+.nodeset v(vmid)={0.4722*vdd}
 * ammeter for the current the comparator takes from vmid
 vmeter   vmid     vmid_win  0
 

@@ -17,6 +17,7 @@ BOLTZMANN        = 1.380649e-23
 SILENT_BODY      = re.compile(r"^(x\w+(?:\.x\w+)*)\.rend[12]$")
 PUMP_GROUPS      = (("xbias.", "bias"), ("xcpi.", "pump"), ("xcpp.", "pump"))
 SILENT_RESISTORS = ("xcpp.xr_p", "xbias.xr_top", "xbias.xr_bot")
+RP_TOLERANCE     = 0.2
 
 
 def gated(on, idle, duty, flicker):
@@ -35,6 +36,15 @@ def pump_group(device):
         if device.startswith(prefix):
             return group
     raise JitterError(f"noise generator of unexpected device {device}")
+
+
+def check_rp(r_p, fit, tolerance=RP_TOLERANCE):
+    """R_p read from the noise deck's admittance (Ohm) against the pump
+    fit's. A false operating point shows here first, as a filter resistor
+    that the pump bench never measured."""
+    expected = fit["rp_kohm"] * 1e3
+    if not (expected > 0 and abs(r_p / expected - 1.0) <= tolerance):
+        raise JitterError(f"R_p of the noise deck is {r_p:.4g} Ohm against {expected:.4g} Ohm in the pump fit")
 
 
 def pump_noise(folder, corner, fit, pcode, grid):
@@ -63,6 +73,7 @@ def pump_noise(folder, corner, fit, pcode, grid):
     if not (c_i > 0 and r_p > 0 and c_p > 0 and divider > 0):
         raise JitterError(f"{folder}: C_I {c_i:.3e}, R_p {r_p:.3e}, C_p {c_p:.3e} "
                           f"or divider {divider:.3e} is not positive")
+    check_rp(r_p, fit)
 
     # device noise, gated by the pumps' duty in lock
     duty = fit["reset_ps"] * 1e-12 * REFERENCE_HZ

@@ -386,3 +386,17 @@ def test_vt_noise_is_shaped_like_the_other_control_sources():
 def test_negative_held_noise_fails():
     with pytest.raises(JitterError):
         jitter_track.held_voltage(np.array([-1e-30]), np.array([1e-4j]))
+
+
+def test_rp_against_the_pump_fit():
+    fit = {"rp_kohm": 22.96}
+    jitter_pump.check_rp(24.12e3, fit)
+    jitter_pump.check_rp(21.0e3, fit)
+    with pytest.raises(jitter_files.JitterError, match="R_p of the noise deck"):
+        jitter_pump.check_rp(188.6, fit)
+    with pytest.raises(jitter_files.JitterError):
+        jitter_pump.check_rp(2 * 22.96e3, fit)
+    with pytest.raises(jitter_files.JitterError):
+        jitter_pump.check_rp(22.96e3 / 2, fit)
+    with pytest.raises(jitter_files.JitterError):
+        jitter_pump.check_rp(20e3, {"rp_kohm": 0.0})
