@@ -650,7 +650,7 @@ The rows and cases below are not met, and each stands in the pending list, signo
 11.1 Stretch rows
 -----------------
 
-The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at tt and ss in the CI run of section 5 (2.244 and 2.370 MHz at N = 8, 2.208 and 2.380 MHz at N = 16) and met at ff (1.817 and 1.925 MHz). The ring with its tracking input tunes more steeply in vi, which raised the trimmed bandwidth at tt and ss. Stretch rows gate nothing, and no attempt has been made on them.
+On the present ring, with its tracking input, the model bench trims the bandwidth to 2.244, 2.370 and 1.817 MHz at N = 8 and 2.208, 2.380 and 1.925 MHz at N = 16 at tt, ss and ff, in the clean-clone CI run of commit 8f33a6c. That run failed its sign-off on jitter_n8 at ss alone, because the jitter estimate's pump deck found a false operating point (note "Benches: false operating point with vmid below ground"), which does not touch these figures. The rows bandwidth_n8 and bandwidth_n16 (1.6 to 2.4 MHz) are met there, with about 1% of margin at ss. The stretch rows bandwidth_n8_tight and bandwidth_n16_tight (1.8 to 2.2 MHz) are missed at tt and ss and met at ff. The ring with its tracking input tunes more steeply in vi, which raised the trimmed bandwidth at tt and ss. Stretch rows gate nothing, and no attempt has been made on them.
 
 11.2 Logic bench cases
 ----------------------
