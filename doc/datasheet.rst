@@ -577,8 +577,8 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 |       |          |                                | testbench                      |                                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | R28   | high     | Bias held under 2.2 uA at -40  | bias_start_current,            | met at every corner and cold     |
-|       |          | C on 1.71 and 1.80 V           | bias_start_vmid and their cold | point (signoff sim at commit     |
-|       |          |                                | forms                          | 9b14795); no CI run yet          |
+|       |          | C on 1.71 and 1.80 V           | bias_start_vmid and their cold | point (clean-clone CI run of     |
+|       |          |                                | forms                          | commit 8f33a6c)                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 
 10.2 Planted faults
