@@ -21,10 +21,10 @@ ven    en_s   0  {vdd}
 ren    en_s   en_a  50
 xben   en_a   0 0 vdrv vdrv en  sky130_fd_sc_hd__buf_2
 xbias  vdd 0 en ibias vmid  bias
-
 * Newton can end on a false operating point with vmid below ground, so
 * vmid is set near its working level for the operating point.
 .nodeset v(vmid)={0.4722*vdd}
+
 * ----------------------------------------------------------------------------
 * up and dn levels, 50 Ohm sources into inv_2
 * ----------------------------------------------------------------------------

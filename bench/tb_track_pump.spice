@@ -19,10 +19,10 @@ ven    en_s   0  {vdd}
 ren    en_s   en_a  50
 xben   en_a   0 0 vdrv vdrv en  sky130_fd_sc_hd__buf_2
 xbias  vdd 0 en ibias vmid  bias
-
 * Newton can end on a false operating point with vmid below ground, so
 * vmid is set near its working level for the operating point.
 .nodeset v(vmid)={0.4722*vdd}
+
 * ----------------------------------------------------------------------------
 * logic levels, 50 Ohm sources with 100 ps edges into buf_2
 * ----------------------------------------------------------------------------
