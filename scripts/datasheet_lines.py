@@ -112,6 +112,8 @@ ELECTRICAL = (
     Line(("ref_spur",), "Reference spur at f_out +- 50 MHz, dither off", "spur", 1),
     Line(("bandwidth_n8",), "Bandwidth after trim, N = 8, every band the search can take", "model", 3),
     Line(("bandwidth_n16",), "Bandwidth after trim, N = 16, every band the search can take", "model", 3),
+    Line(("bandwidth_n8_cold",), "Same, N = 8, ss devices and passives, -40 C, 1.71 V", "model", 3),
+    Line(("bandwidth_n16_cold",), "Same, N = 16, ss devices and passives, -40 C, 1.71 V", "model", 3),
     Line(("bandwidth_n8_tight", "bandwidth_n16_tight"), "Bandwidth within 10% of 2 MHz, N = 8 and 16", "model", 3,
          merge="each"),
     Line(("bandwidth_drift_n8",), "Bandwidth trimmed at one temperature end, judged at the other, N = 8", "model", 3),

@@ -6,6 +6,7 @@
 import argparse
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -194,9 +195,17 @@ def null_figures(result, n):
 # Temperature drift
 # ----------------------------------------------------------------------------
 def corner_conditions(name):
-    """Process and junction temperature of a sign-off corner or of a crossing
-    of the ranges, from the crossings' configuration, which includes the
+    """Process and junction temperature of the run: signoff's own where it
+    sets them (a corner, a crossing or a row's point away from its corner,
+    such as ss at -40 C), else those of a sign-off corner or of a crossing of
+    the ranges, from the crossings' configuration, which includes the
     sign-off's."""
+    process, temperature = os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP")
+    if process and temperature:
+        try:
+            return process, float(temperature)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_TEMP is {temperature!r}, not a temperature") from None
     try:
         corners, _ = crossings_table.configuration()
     except crossings_table.CrossingsError as error:

@@ -406,6 +406,15 @@ def test_corner_conditions_of_the_limits_and_the_crossings():
         model_bench.corner_conditions("nokit")
 
 
+def test_corner_conditions_of_a_point_away_from_its_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40.0")
+    assert model_bench.corner_conditions("ss") == ("ss", -40.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(BenchError):
+        model_bench.corner_conditions("ss")
+
+
 def test_temperature_ends_of_the_committed_tables():
     ends = model_bench.temperature_ends("ff")
     assert sorted(ends) == [-40, 105] and len(ends[105]) == 16
