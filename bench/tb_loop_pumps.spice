@@ -2,9 +2,12 @@ BELQ pump currents and R_p at the loop's operating point
 * ============================================================================
 * tb_loop_pumps.spice         Pump currents and R_p from operating points
 * ============================================================================
-* Parameters from the runner: vctl (vi, V) and code (pcode). Each figure is
+* Parameters from the runner: vctl (vi, V) and code (pcode). Each current is
 * an operating point with up, dn or neither held, so the loop bench gets the
 * held currents of tb_cp_int and tb_cp_prop without their long transients.
+* The capacitance on vp and on vi, C_p and C_I with the pumps' own, comes
+* from one small-signal point with both pumps idle, so that the model takes
+* the corner's capacitors as it takes its resistor.
 
 .param vc = {0.4722*vdd}
 .csparam v_dd = {vdd}
@@ -67,10 +70,10 @@ xbc0   c0_a   0 0 vdrv vdrv pc0  sky130_fd_sc_hd__buf_2
 * pumps under test, vi held at vctl through 100 Ohm and vp held at vc
 * ----------------------------------------------------------------------------
 xint   vdd 0 up up_b dn dn_b preset vmid ibias vi  cp_int
-vhi    vh   0  {vctl}
+vhi    vh   0  {vctl} ac 1
 rhi    vh   vi  100
 xprop  vdd 0 up up_b dn dn_b pc4 pc3 pc2 pc1 pc0 ibias vmid vp  cp_prop
-vhp    vp   0  {vc}
+vhp    vp   0  {vc} ac 1
 
 .control
 set num_threads=1
@@ -93,6 +96,17 @@ alter vupb dc = 0
 alter vdn dc = 0
 alter vdnb dc = $&v_dd
 op
+alter vdn dc = $&v_dd
+alter vdnb dc = 0
+ac lin 1 2meg 2meg
+* Both sources drive 1 V: vp sees R_p to vmid in parallel with C_p, and vi
+* sees C_I behind the 100 Ohm of rhi. The small-signal plot is the current
+* one here, whatever its number.
+let w_ac   = 2*pi*2e6
+let y_p    = -vhp#branch
+let z_i    = 1/(-vhi#branch)
+let cp_pf  = imag(y_p)/w_ac*1e12
+let ci_pf  = -1/(w_ac*imag(z_i))*1e12
 
 * i(vhp) is the pump current less the R_p current
 let i_idle = op1.vhi#branch
@@ -114,5 +128,7 @@ echo "prop_iup_ua = $&prop_iup_ua"
 echo "prop_idn_ua = $&prop_idn_ua"
 echo "rp_kohm = $&rp_kohm"
 echo "vmid_v = $&vmid_v"
+echo "cp_pf = $&cp_pf"
+echo "ci_pf = $&ci_pf"
 .endc
 .end

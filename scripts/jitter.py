@@ -33,8 +33,6 @@ from jitter_reference import reference_noise  # noqa: E402
 from jitter_ring import ring_noise, ring_phase_noise  # noqa: E402
 from jitter_track import track_noise, vt_spectrum  # noqa: E402
 
-MODEL_CI      = 8e-12
-MODEL_CP      = 1e-12
 SOURCES       = ("ring", "bias", "pump", "rp", "reference", "track")
 SOURCE_LABELS = {"ring": "ring", "bias": "bias", "pump": "pumps", "rp": "R_p",
                  "reference": "reference buffer and PFD", "track": "tracking pump on vt"}
@@ -84,8 +82,10 @@ def estimate(fit_n8, fit_n16, corner, folder, pcode_n8, pcode_n16, plot=None):
             figures[f"rj_n{n}_{source}_ps"] = shares[source] * 1e12
         figures[f"ring_pn_1mhz_dbc_n{n}"] = 10 * math.log10(result["ring_1mhz"] / 2)
         figures[f"jitter_bw_n{n}_mhz"] = bandwidth_3db(gains) / 1e6
-        nominal = loop_gains(fit, pcode, n, MODEL_CI, MODEL_CP)
-        figures[f"jitter_bw_n{n}_model_caps_mhz"] = bandwidth_3db(nominal) / 1e6
+        # the same loop on the model's capacitors, which the pump fit measures
+        # at one small-signal point, against those of the noise run above
+        fitted = loop_gains(fit, pcode, n, fit["ci_pf"] * 1e-12, fit["cp_pf"] * 1e-12)
+        figures[f"jitter_bw_n{n}_model_caps_mhz"] = bandwidth_3db(fitted) / 1e6
         figures[f"jitter_isf_linearity_pct_n{n}"] = 100 * result["isf"]["linearity"]
         figures[f"jitter_isf_kicks_n{n}"] = result["isf"]["kicks"]
         figures[f"jitter_ci_pf_n{n}"] = constants["ci"] * 1e12

@@ -222,12 +222,15 @@ def fit_vt_gain(folder, points, vt_mid, estimates, step=VT_STEP):
 
 
 def fit_loop_pumps(folder, vi, code=LOOP_PCODE):
-    """Both pumps' held currents, R_p and vmid from operating points."""
+    """Both pumps' held currents, R_p and vmid from operating points, and the
+    capacitance on vp and vi (C_p and C_I) from a small-signal point."""
     result = spice.run(BENCH / "tb_loop_pumps.spice", folder, corner(), {"vctl": f"{vi:.4f}", "code": code},
                        name="loop_pumps", require=("iup_ua", "idn_ua", "prop_iup_ua", "prop_idn_ua",
-                                                   "rp_kohm", "vmid_v"))
+                                                   "rp_kohm", "vmid_v", "cp_pf", "ci_pf"))
     if min(result["iup_ua"], result["idn_ua"], result["prop_iup_ua"], result["prop_idn_ua"]) <= 0:
         raise BenchError(f"pump currents not positive: {result}")
+    if not (result["cp_pf"] > 0 and result["ci_pf"] > 0):
+        raise BenchError(f"loop filter capacitance not positive: {result}")
     return {
         "ii_ua":      (result["iup_ua"] + result["idn_ua"]) / 2,
         "ii_up_ua":   result["iup_ua"],
@@ -235,6 +238,8 @@ def fit_loop_pumps(folder, vi, code=LOOP_PCODE):
         "ip_unit_ua": (result["prop_iup_ua"] + result["prop_idn_ua"]) / 2 / code,
         "rp_kohm":    result["rp_kohm"],
         "vmid_v":     result["vmid_v"],
+        "cp_pf":      result["cp_pf"],
+        "ci_pf":      result["ci_pf"],
     }
 
 
@@ -245,6 +250,8 @@ def model_parameters(fit):
     scale = 800.0 / fit["target_mhz"]
     return {
         "rp":            f"{fit['rp_kohm'] * 1e3:.6e}",
+        "cp":            f"{fit['cp_pf'] * 1e-12:.6e}",
+        "ci":            f"{fit['ci_pf'] * 1e-12:.6e}",
         "vmid":          f"{fit['vmid_v']:.5f}",
         "kvi":           f"{fit['kvi_mhz_per_v'] * 1e6 * scale:.6e}",
         "kvp":           f"{fit['kvp_mhz_per_v'] * 1e6 * scale:.6e}",

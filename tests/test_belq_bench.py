@@ -301,6 +301,8 @@ def test_preset_levels_band_out_of_range_fails(tmp_path, band):
 FIT = {
     "target_mhz":    400.0,
     "rp_kohm":       23.0,
+    "cp_pf":         1.12,
+    "ci_pf":         9.3,
     "vmid_v":        0.81,
     "kvi_mhz_per_v": 150.0,
     "kvp_mhz_per_v": 60.0,
@@ -315,7 +317,8 @@ FIT = {
 def test_model_parameters_scaled_to_800_mhz():
     params = {name: float(value) for name, value in loop_fit.model_parameters(FIT).items()}
     assert params == pytest.approx({"kvi": 300e6, "kvp": 120e6, "ii": 10e-6, "pump_mismatch": 0.2,
-                                    "ip_unit": 2.5e-6, "t_reset": 80e-12, "rp": 23e3, "vmid": 0.81})
+                                    "ip_unit": 2.5e-6, "t_reset": 80e-12, "rp": 23e3, "vmid": 0.81,
+                                    "cp": 1.12e-12, "ci": 9.3e-12})
 
 
 def test_model_parameters_from_fast_band():
@@ -735,6 +738,8 @@ def test_modulus_latch_out_of_range_fails(tmp_path, m):
 TT_FIT = {
     "target_mhz":    800.0,
     "rp_kohm":       20.0,
+    "cp_pf":         1.01,
+    "ci_pf":         8.34,
     "vmid_v":        0.85,
     "kvi_mhz_per_v": 534.0,
     "kvp_mhz_per_v": 162.0,
