@@ -19,22 +19,25 @@ xmp_ref  vpb   vpb   pref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 
 xmp_ren  pref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * nmos reference
-* The sink needs 4.375 ibias units, so it gets its own diode, fed by seven
-* pmos units. Each leg carries a replica of its enable switch at the
-* source's current.
-xmp_nrf  vnb   vpb   nref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=7
+* The sink needs 1.875 uA, so it gets its own diode, fed by three pmos
+* units. Each leg carries a replica of its enable switch at the source's
+* current.
+xmp_nrf  vnb   vpb   nref  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=3
 xmp_nen  nref  vss   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn_dio  vnb   vnb   ndio  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=7
+xmn_dio  vnb   vnb   ndio  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=3
 xmn_den  ndio  vdd   vss   vss   sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * Enable switches sit on the rail side, with replicas in the reference legs,
 * to keep their junctions off the switch nodes. Sources are long and run at
-* the reference's current density (4.375 uA on seven units), so they stay
-* saturated with vi at 1.2 V on a 1.71 V supply.
+* the reference's current density (1.875 uA on three units), so they stay
+* saturated with vi at 1.2 V on a 1.71 V supply. Three units, not the seven
+* of the first cut, keep the integral path's share of the loop small enough
+* that the LMS null holds the trimmed bandwidth over the corners and the
+* crossings (note "Loop: trimmed bandwidth above 2.4 MHz at ss and -40 C").
 xmp_en   psrc  preset vdd  vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=7
+xmp_src  sp    vpb   psrc  vdd   sky130_fd_pr__pfet_01v8  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=3
 xmn_en   nsrc  preset_b vss vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn_src  sn    vnb   nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=7
+xmn_src  sn    vnb   nsrc  vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=3
 
 * ----------------------------------------------------------------------------
 * steering switches
@@ -51,7 +54,7 @@ xmn_dni  vbuf  dn_b  sn    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 
 * Two 5T transconductors share the output: the nmos pair covers the upper
 * part of the vi range and the pmos pair the lower part. Wide pairs run in
 * weak inversion to overlap the two ranges at ff and -40 C. Each tail
-* (about 6 uA) exceeds the 4.375 uA that the buffer carries while only one
+* (about 6 uA) exceeds the 1.875 uA that the buffer carries while only one
 * pump is on.
 xmb_ntl  bnt   ibias vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=6
 xmb_nip  bnd   vi    bnt   vss   sky130_fd_pr__nfet_01v8  w=20   l=2    ad=5.80 as=5.80 pd=40.58 ps=40.58  m=4

@@ -88,9 +88,9 @@ LISTED_MISSES = {
                         "vi to the end"),
 }
 
-# The integral pump as built, 4.375 uA into C_I, against the model's default
+# The integral pump as built, 1.875 uA into C_I, against the model's default
 # of 5 uA.
-BENCH_PARAMS = {"ii": "4.375e-6"}
+BENCH_PARAMS = {"ii": "1.875e-6"}
 
 # Watchdog reaction from the last rising reference edge: the missing edge
 # (one reference period), then three feedback cycles to bring the reference's

@@ -7,7 +7,7 @@ module belq_cosim #(
   parameter int CONTROL_RESET = 31,
   parameter int MODULUS_RESET = 8,
   parameter int BAND_RESET    = 8,
-  parameter int WEIGHT_RESET  = 21
+  parameter int WEIGHT_RESET  = 8
 ) (
   input  logic [18:0] din,
   output logic [20:0] dout

@@ -5,7 +5,7 @@ module belq_registers #(
   parameter logic [7:0] CONTROL_RESET = 8'h1F,
   parameter logic [3:0] MODULUS_RESET = 4'd8,
   parameter logic [3:0] BAND_RESET    = 4'd8,
-  parameter logic [5:0] WEIGHT_RESET  = 6'd21,
+  parameter logic [5:0] WEIGHT_RESET  = 6'd8,
   parameter logic       TRACK_RESET   = 1'b1
 ) (
   input  logic       clk,
