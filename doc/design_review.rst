@@ -108,7 +108,7 @@ One change to the architecture was made after the review, because the model show
 | ID   | Failing case                                 | Severity | Fix                                           | Test or run                                     |
 +======+==============================================+==========+===============================================+=================================================+
 | C1   | With the planned correlation s (x[j] + g     | high     | The LMS correlates s (x[j-3] - g x[j]): the   | Model, nominal and scaled gains (run_model.py   |
-|      | x[j-1]) the window sum stayed at or above    |          | dither seven edges back changes sign with the | null and bandwidth). TARGET reset value 21.     |
+|      | x[j-1]) the window sum stayed at or above    |          | dither seven edges back changes sign with the | null and bandwidth). TARGET reset 8 (R29).      |
 |      | zero from pcode 4 to 31 at nominal Kv_p for  |          | bandwidth. g acts as a coarse target          | Recorded in the model studies, sections 2, 4    |
 |      | every g, so the LMS walks to code 31. The    |          | selector: codes 11 to 31 trim to the 2 MHz    | and 5.                                          |
 |      | frequency-dither candidate had no null       |          | point at nominal gains.                       |                                                 |
@@ -126,8 +126,8 @@ The first closed loop was reviewed in the same way, with the model studies, note
 | R9   | The trim holds a response shape, so an       | high     | The vi device is an nfet_01v8_lvt, which      | Model bench at tt, ss and ff: bw_n8_mhz and     |
 |      | integral gain twice the plan (ss, convex vi  |          | holds Kv_i/f at the operating points within   | bw_n16_mhz at both codes of the final cycle     |
 |      | curve) trimmed to 2.61 MHz at N = 16.        |          | 0.42 to 0.51 per volt at every corner, and    | (rows bandwidth_n8, bandwidth_n16), Kv_i/f      |
-|      |                                              |          | the integral pump runs at 4.375 uA into 8 pF, | printed. Spread table in the model studies,     |
-|      |                                              |          | chosen on the corner fits.                    | section 9 (run_model.py spread).                |
+|      |                                              |          | the integral pump runs at 1.875 uA into 8 pF, | printed. Spread table in the model studies,     |
+|      |                                              |          | chosen on the corner fits (R29).              | section 9 (run_model.py spread).                |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
 | R10  | A ring 0.2 to 0.4% off its preset read as a  | high     | The ring's frequency error is read over many  | Loop bench figures freq_error_start_ppm and     |
 |      | loop gain error in the step comparison.      |          | periods at both ends of the whole transistor  | freq_error_end_ppm (project row                 |
@@ -334,4 +334,7 @@ The table gives a fault that the review did not find and that a later run showed
 +======+==============================================+==========+===============================================+=================================================+
 | R28  | At -40 C on 1.71 or 1.80 V the bias stays    | high     | The kick pulls vpg to vss.                    | Rows bias_start_current, bias_start_vmid and    |
 |      | under 2.2 uA, its kick holding vpg on vng.   |          |                                               | their cold forms.                               |
++------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+
+| R29  | ss at -40 C, 1.71 V trims to 2.81 MHz; the   | medium   | Integral pump 1.875 uA, TARGET reset 8.       | Rows bandwidth_n8_cold, bandwidth_n16_cold.     |
+|      | model lacked the corner's capacitors.        |          |                                               |                                                 |
 +------+----------------------------------------------+----------+-----------------------------------------------+-------------------------------------------------+

@@ -105,7 +105,7 @@ The closed LMS was started four codes above and four below the nominal null and 
 5. Weight default
 =================
 
-Because the window sums are sums of signs, the null moves with g in steps, not smoothly. From the nominal records, g codes 0 to 10 put the null at 18 (N = 8) and 17 (N = 16), codes 11 to 31 put it at 16 at both moduli, and codes 32 to 63 put it at 9. Code 16 gives 1.99 MHz (section 6), so the TARGET reset value is 21 (g = 0.66), the middle of the range that trims to code 16, with ten codes of margin on either side. Values below 11 trim one or two codes higher (2.11 MHz at code 17) and values of 32 and above put the null at code 9. g is therefore a coarse selector of the target, not a fine trim.
+Because the window sums are sums of signs, the null moves with g in steps, not smoothly. From the nominal records, g codes 0 to 10 put the null at 18 (N = 8) and 17 (N = 16), codes 11 to 31 put it at 16 at both moduli, and codes 32 to 63 put it at 9. Code 16 gives 1.99 MHz (section 6), and 21 (g = 0.66), the middle of the range that trims to code 16, was the TARGET reset value of these studies; the product resets TARGET to 8, chosen on the model fitted at the corners and crossings (note "Loop: trimmed bandwidth above 2.4 MHz at ss and -40 C"). Values below 11 trim one or two codes higher (2.11 MHz at code 17) and values of 32 and above put the null at code 9. g is therefore a coarse selector of the target, not a fine trim.
 
 6. Bandwidth (design review R4)
 ===============================
@@ -189,7 +189,7 @@ The plan gives the model bench 7 CPU minutes a corner. The table gives the CPU t
 9. Bandwidth over the gain spread (design review R9)
 ====================================================
 
-The LMS null holds a shape of the loop's response, so the trimmed bandwidth follows the integral path's share of the loop. The table gives the -3 dB bandwidth at both codes of the final one-code cycle, with the integral pump at 4.375 uA as built and the ring gains scaled from the plan's (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz). Model: ``build/bin/python3 model/run_model.py spread --build build/model --out build/model_runs --jobs 2 --param ii=4.375e-6``, at commit a4b360f and uncommitted changes by other work in the tree, 24 updates from code 16.
+The LMS null holds a shape of the loop's response, so the trimmed bandwidth follows the integral path's share of the loop. The table gives the -3 dB bandwidth at both codes of the final one-code cycle, with the integral pump at 4.375 uA, as built before design review R29 took it to 1.875 uA, and the ring gains scaled from the plan's (Kv_i 300 MHz/V and Kv_p 200 MHz/V at 800 MHz). Model: ``build/bin/python3 model/run_model.py spread --build build/model --out build/model_runs --jobs 2 --param ii=4.375e-6``, at commit a4b360f and uncommitted changes by other work in the tree, 24 updates from code 16.
 
 +-----+-------+--------------+--------------+--------------+--------------+--------------+
 | N   | Kv_p  | Kv_i x 0.6   | Kv_i x 1     | Kv_i x 1.4   | Kv_i x 2     | Kv_i x 2.3   |

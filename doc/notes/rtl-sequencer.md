@@ -91,7 +91,7 @@ The register map is given below. Bits not listed read 0 and are ignored on a wri
 | 1 | MODULUS | 3:0 M, 4 to 8; any other write value is refused and sets STATUS.error | MODULUS_RESET (8) |
 | 2 | BAND | 7 override, 3:0 band; a write with bit 7 set, or any write in manual mode, loads the band; reads the band in use, which the search loads unless overridden | BAND_RESET (8), override 0 |
 | 3 | PCODE | 7 override, 4:0 code; a write with bit 7 set, or any write in manual mode, sets the LMS code; reads the code in use | code 16, override 0 |
-| 4 | TARGET | 5:0 g | WEIGHT_RESET (21) |
+| 4 | TARGET | 5:0 g | WEIGHT_RESET (8) |
 | 5 | STATUS | 0 lock, 1 loss_of_lock, 2 cal_failed, 3 search done, 4 error; write 1 to bits 1, 2 or 4 to clear | 0 |
 | 6 | STEP | 3:0 sequencer step (read only) | 0 |
 
