@@ -445,7 +445,9 @@ Each block's shortest bench (vco, phases, model, and the ring table that the pha
 
 On the ring with its tracking input, the crossings were run again by ``make crossings`` at commit bb1b43e in a clean worktree, with the track span, tracking pump and vi window benches added. Over the samples the quadrature row was met at every crossing (mean and 3 sigma from -6.87 to 7.57 ps at ss_cold, its worst), and the duty cycle lay between 49.61 and 51.71% over every output and sample. The range, bandwidth and jitter rows were met wherever the model bench ran (bandwidth_n16 1.839 MHz at ff_hot_low, where the ring before its tracking input trimmed to 1.575 MHz). The vi window's power was met at every crossing, and its threshold rows, which are judged over mismatch samples, were not judged there. The findings below stand in the pending list (section 11.3): track_pulse_step was missed at ss_rc_low (0.0235% against 0.02%), the tracking pump bench and with it the model bench stopped at ss_cold, because the pump's preset from the top of vt did not settle within the bench's window, the track span bench did not run at any crossing, because it looks for a temperature table under the crossing's name, and the drifted bandwidth missed at every crossing where it ran, as at the corners. The document "BELQ at the crossings of the ranges" was not rewritten from these runs, because its generator asks for a command log that the vi window's deck bench does not write, so it still gives the runs on the ring before its tracking input (commits b49eaab to fbdb1ac).
 
-With the bias's start-up mended (note "Bias: start-up held at -40 C on 1.71 and 1.80 V"), ss_cold was run again by ``make crossing-ss_cold`` at commit 9b14795, and the model and tracking pump benches once more by ``signoff sim`` through the crossings configuration at commit adfd547. The bias bench's rows were met. Over 20 samples the quadrature row was met (-6.87 to 7.57 ps) and the duty cycle lay between 50.73 and 51.38%. The vco bench gave 118.4 to 930.2 MHz with the worst band overlap at 71.9%. The model bench ran at ss_cold for the first time. Its jitter (6.10 and 4.15 ps at N = 8 and 16), lock time (31.85 us), null and cold-start rows and track_phase_hit (6.98 ps) were met, but the trimmed bandwidth was 2.625 MHz at N = 8 and 2.500 MHz at N = 16, above the 2.4 MHz limit, with the working bias current at 6.90 uA there. The drifted bandwidth was 3.809 MHz at N = 8 and gave no value at N = 16, where the trim at the hot end failed to calibrate. The tracking pump bench still fails at ss_cold, because its preset from the top of vt ends 9.36 mV above vmid after the bench's 1 us window with the bias at its working levels, so the cause lies in the pump's preset switch and not in the bias. These findings stand in the pending list (section 11.3).
+With the bias's start-up mended (note "Bias: start-up held at -40 C on 1.71 and 1.80 V"), ss_cold was run again by ``make crossing-ss_cold`` at commit 9b14795, and the model and tracking pump benches once more by ``signoff sim`` through the crossings configuration at commit adfd547. The bias bench's rows were met. Over 20 samples the quadrature row was met (-6.87 to 7.57 ps) and the duty cycle lay between 50.73 and 51.38%. The vco bench gave 118.4 to 930.2 MHz with the worst band overlap at 71.9%. The model bench ran at ss_cold for the first time. Its jitter (6.10 and 4.15 ps at N = 8 and 16), lock time (31.85 us), null and cold-start rows and track_phase_hit (6.98 ps) were met. Its trimmed bandwidth on the integral pump of seven units, 2.625 and 2.500 MHz, is taken up in the next paragraph. The drifted bandwidth gives no value at N = 16 there, where the trim at the hot end fails to calibrate, on both pumps. The tracking pump bench still fails at ss_cold, because its preset from the top of vt ends 9.36 mV above vmid after the bench's 1 us window with the bias at its working levels, so the cause lies in the pump's preset switch and not in the bias. These findings stand in the pending list (section 11.3).
+
+The trimmed bandwidth was then taken over the whole ranges: the model bench at tt, ss and ff devices with their passives at -40 and 105 C on 1.71 and 1.89 V, at tt, and at ff_rc_high and ss_rc_low, by ``signoff sim`` with ``--at``. With the model taking each corner's C_p and C_I, which it had not, the integral pump of seven units trimmed above 2.4 MHz at 8 of these 17 points, up to 2.808 MHz with ss devices at -40 C, 1.71 V, and to 1.389 MHz with ff devices at 105 C, 1.89 V (commit a0610ed). With the pump of three units and TARGET reset to 8, every point lies within 1.6 to 2.4 MHz except ff at 105 C, 1.89 V at N = 16, 1.483 MHz (commit 7f0ab21). The note "Loop: trimmed bandwidth above 2.4 MHz at ss and -40 C" gives every point.
 
 10. Verification
 ================
@@ -453,7 +455,7 @@ With the bias's start-up mended (note "Bias: start-up held at -40 C on 1.71 and 
 10.1 Design review
 ------------------
 
-The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document), R23 to R27 from the review of the tracking path (section 5), and R28 from a later run (section 6).
+The plan, the first loop and the drawn ring were reviewed by working concrete cases through them. The document "BELQ design review of the plan" gives each case with its fix. The table gives where each stands in the CI run of section 5. Rows R20 to R22 come from the review of the scaled ring (section 3 of that document), R23 to R27 from the review of the tracking path (section 5), and R28 and R29 from later runs (section 6).
 
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
 | ID    | Severity | Case                           | Covered by                     | Status                           |
@@ -580,6 +582,10 @@ The plan, the first loop and the drawn ring were reviewed by working concrete ca
 |       |          | C on 1.71 and 1.80 V           | bias_start_vmid and their cold | point (clean-clone CI run of     |
 |       |          |                                | forms                          | commit 8f33a6c)                  |
 +-------+----------+--------------------------------+--------------------------------+----------------------------------+
+| R29   | medium   | Trim above 2.4 MHz with ss     | bandwidth_n8_cold,             | met (signoff sim, commit         |
+|       |          | devices at -40 C, 1.71 V       | bandwidth_n16_cold             | 7f0ab21); ff at 105 C, 1.89 V    |
+|       |          |                                |                                | missed at N = 16 (section 11.3)  |
++-------+----------+--------------------------------+--------------------------------+----------------------------------+
 
 10.2 Planted faults
 -------------------
@@ -699,7 +705,7 @@ Twelve cases of the logic bench fail and are kept as listed misses, which the be
 11.3 Crossings
 --------------
 
-The crossings of section 9 leave these items in the pending list: track_pulse_step at ss_rc_low (0.0235% against at most 0.02%), the tracking pump bench that fails at ss_cold on its preset's settling, bandwidth_n8 and bandwidth_n16 at ss_cold (2.625 and 2.500 MHz against at most 2.4 MHz), the drifted bandwidth there, the track span bench that does not run at a crossing, and the crossings document that its generator could not rewrite. No attempt has been made on them yet.
+The crossings of section 9 leave these items in the pending list: track_pulse_step at ss_rc_low (0.0235% against at most 0.02%), the tracking pump bench that fails at ss_cold on its preset's settling, the bandwidth at N = 16 with ff devices at 105 C on 1.89 V (1.483 MHz against at least 1.6 MHz, note "Loop: trimmed bandwidth above 2.4 MHz at ss and -40 C", where four attempts are recorded), the drifted bandwidth at ss_cold, five points of the ranges where the model bench stops after its bandwidth study, the track span bench that does not run at a crossing, and the crossings document that its generator could not rewrite. The bandwidth with ss devices at -40 C on 1.71 V is now judged in every sign-off by the rows bandwidth_n8_cold and bandwidth_n16_cold, and is met. No attempt has been made on the other items yet.
 
 11.4 Locked text
 ----------------

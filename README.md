@@ -43,7 +43,7 @@ The table gives the main rows over tt, ss and ff in the clean-clone CI run of co
 
 The bandwidth after trim in the table is that of the ring before its tracking input, with the first integral pump and a model without each corner's capacitors. Datasheet section 11.1 gives the present loop's, which trims within 1.6 to 2.4 MHz at tt, ss and ff and with ss devices at -40 C on 1.71 V, where the first pump trimmed to 2.81 MHz.
 
-The quadrature row is met at every corner since the ring core was scaled by two and redrawn with equal neighbours on every node track, and a balanced buffer was placed on each pair of complementary nodes (datasheet, section 5). After lock a tracking path holds vi in a window about vmid while the junction temperature moves: a clocked window comparator, a 40 nA tracking pump on 20 pF and a degenerated tracking device in the ring core (datasheet, section 4.7). Every one of the logic bench's 30 drift cases holds lock, and 7 of them raise the tracking limit flag. Four rows are missed and stand in the pending list with their attempts: the tracking span up at tt, the bandwidth trimmed at one temperature end and judged at the other, and the logic flow's setup slack at the slow corner (datasheet, section 11). The duty-cycle corrector is not built yet. The benches' run times, three of them over the plan's budgets, are in datasheet section 10.3, and no release is cut while the pending list holds these items (datasheet, section 12).
+The quadrature row is met at every corner since the ring core was scaled by two and redrawn with equal neighbours on every node track, and a balanced buffer was placed on each pair of complementary nodes (datasheet, section 5). After lock a tracking path holds vi in a window about vmid while the junction temperature moves: a clocked window comparator, a 40 nA tracking pump on 20 pF and a degenerated tracking device in the ring core (datasheet, section 4.7). Every one of the logic bench's 30 drift cases holds lock, and 7 of them raise the tracking limit flag. Four rows are missed and stand in the pending list with their attempts: the tracking span up at tt, the bandwidth trimmed at one temperature end and judged at the other, and the logic flow's setup slack at the slow corner (datasheet, section 11). Of the crossings of the supply and temperature ranges, the bandwidth after trim misses only with ff devices at 105 C on 1.89 V at N = 16 (1.483 MHz against at least 1.6 MHz, datasheet, section 11.3). The duty-cycle corrector is not built yet. The benches' run times, three of them over the plan's budgets, are in datasheet section 10.3, and no release is cut while the pending list holds these items (datasheet, section 12).
 
 The datasheet is the summary. The design review and its cases stand in the document "BELQ design review of the plan", the model studies in "BELQ loop model and bandwidth trim", the loop bench and its figures in "BELQ closed-loop runs", the CPU time of every bench in "BELQ bench run times", the corner crossings in "BELQ at the crossings of the ranges", and each design failure with its cause and fix in a note of its own under doc/notes. What is not met or not built yet stands in the pending list, signoff/pending, which CI prints.
 
