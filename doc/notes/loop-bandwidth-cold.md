@@ -4,7 +4,7 @@ With ss devices and the ss corner's high passives at -40 C on 1.71 V, the LMS tr
 
 ## Cause
 
-The sign-sign LMS does not hold the bandwidth. Its window sum changes sign where the loop's response to a displaced edge, seven edges later, changes sign, and that point moves with the proportional path's time constant R_p C_p and with the integral gain. A least-squares fit over the 24 band fits of the model bench at the twelve crossings of -40 and 105 C, 1.71 and 1.89 V with tt, ss and ff devices (signoff sim at commit 7e73d5d) gives the null's proportional gain Kv_p I_p R_p / f rising with R_p C_p to the power 0.5 and with the integral gain Kv_i I_i T / (f C_I) to the power 0.17, and the -3 dB bandwidth at a fixed code rising with the integral gain as well. With ss devices at -40 C both are at their highest: R_p C_p 26.2 ns against 20.2 ns at tt, and Kv_i / f 1.04 to 1.37 per volt against 0.59 to 0.63 at tt (fits of the runs below).
+The sign-sign LMS does not hold the bandwidth. Its window sum changes sign where the loop's response to a displaced edge, seven edges later, changes sign, and that point moves with the proportional path's time constant R_p C_p and with the integral gain. A least-squares fit over the 24 band fits of the model bench at eleven of the twelve crossings of -40 and 105 C, 1.71 and 1.89 V with tt, ss and ff devices (signoff sim at commit 7e73d5d, ff at -40 C, 1.89 V not yet run) gives the null's proportional gain Kv_p I_p R_p / f rising with R_p C_p to the power 0.5 and with the integral gain Kv_i I_i T / (f C_I) to the power 0.17, and the -3 dB bandwidth at a fixed code rising with the integral gain as well. With ss devices at -40 C both are at their highest: R_p C_p 26.2 ns against 20.2 ns at tt, and Kv_i / f 1.04 to 1.37 per volt against 0.59 to 0.63 at tt (fits of the runs below).
 
 Because the sums are sums of signs, the weight g of the correlator s (x[j-3] - g x[j]) moves the null in steps only: at 12/32, 16/32 and 26/32 every trim of those fits stayed where 21/32 put it.
 
@@ -25,7 +25,7 @@ The trimmed bandwidth of the first circuit, with the bench's capacitors measured
 
 ## Attempts
 
-Each attempt ran the model's bandwidth study (`python3 model/run_model.py bandwidth --fitted`, the trim from code 16 with 24 updates, both codes of the final cycle) on the 41 band fits that those 18 runs wrote, with only the named parameters changed. Ranges are over every fit, as the bench judges them. "The fits without the capacitors" are the 27 band fits of the same points at commit 7e73d5d, before the model took C_p and C_I from the corner.
+Each attempt ran the model's bandwidth study (`python3 model/run_model.py bandwidth --fitted`, the trim from code 16 with 24 updates, both codes of the final cycle) on the 41 band fits that those 18 runs wrote, with only the named parameters changed. Ranges are over every fit, as the bench judges them. "The fits without the capacitors" are the 27 band fits of the twelve crossings at commit 7e73d5d, before the model took C_p and C_I from the corner.
 
 1. The integral pump's current alone, at 0.5 of the built 4.375 uA with g at its reset value 21/32: 1.201 to 2.400 MHz. A lower current takes the top down, but at ff, 105 C, 1.89 V the null at N = 16 falls with it. On the fits without the capacitors, 0.43 to 0.7 of the current with g from 12/32 to 21/32 kept that point at 1.28 to 1.33 MHz.
 2. The proportional path's time constant, C_p at 0.8 of its value: 1.296 to 2.362 MHz; at 0.9 together with attempt 4's pump at 0.5 and g = 8/32, 1.482 to 2.352 MHz. On the fits without the capacitors, C_p at 0.2 and 0.35 of 1 pF stopped the dither windows in the model.
