@@ -620,7 +620,7 @@ Five planted faults, each a patch that signoff applies to a copy of the project,
 10.3 Run times
 --------------
 
-The tables generated from a run (sections 5, 7, 8 and this one) still give the clean-clone CI run of commit a54bc3d, on the ring before its tracking input, because scripts/datasheet_tables.py and scripts/bench_times.py stop on the run of commit dbb51a0: the vi window's rows take 10 mismatch samples where the phases rows take 20, and its deck bench writes no command log. In the run of commit dbb51a0 (36 minutes 30 seconds on 8 cores, SIGNOFF OPEN for signoff/belq.toml with spec 39 of 43 and faults 4 of 4, SIGNOFF PASS for signoff/ring_core.toml), scripts/bench_times.py on a copy of its folder without the vi window bench gave these CPU minutes (tt, ss, ff): flow 9.5, logic 2.9, loop 25.8, 15.1 and 22.2, model 5.1, 5.0 and 8.7, phases 6.4, 4.0 and 5.2 over 20 samples, track 1.6, 1.5 and 3.5, track_pump 1.1 at each corner, vco 1.1, 1.7 and 3.5, 126.1 in all without the vi window bench, whose ten samples a corner were not summed. The loop bench at tt and ff, the model bench at ff and the logic bench exceed the plan's budgets, and with the vi window bench the benches come close to or above the 130 CPU minutes of the plan. The clean-clone CI run of commit 9633fe7 took 27 minutes 4 seconds on 8 cores (SIGNOFF OPEN for signoff/belq.toml with spec 43 of 47 and faults 4 of 4, SIGNOFF PASS for signoff/ring_core.toml). Its benches printed these CPU minutes in their command logs (tt, ss, ff): loop 17.2, 11.0 and 14.7, model 4.4, 4.3 and 6.9, vco 0.9, 1.4 and 3.1, track 1.2, 1.1 and 2.8, track_pump 0.7 at each corner, phases 4.2, 3.0 and 4.2 over 20 samples, logic 3.2 and flow 7.7, 93.6 in all. The vi window and bias benches are decks and print no CPU time. The bias bench makes nine runs of about 0.19 CPU minutes each (ngspice alone at ss), about 1.7 in all. Against the plan's budgets the loop bench at tt (20 a corner) and the logic bench (1) are over, and the total without the vi window bench stays inside 130. The CPU minutes of each bench come from the run of section 5, read by scripts/bench_times.py from the figures that every bench prints in its command log. The phases bench runs once for each of its mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once. The run took 20 minutes 25 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
+The tables generated from a run (sections 5, 7, 8 and this one) still give the clean-clone CI run of commit a54bc3d, on the ring before its tracking input, because scripts/datasheet_tables.py and scripts/bench_times.py stop on the run of commit dbb51a0: the vi window's rows take 10 mismatch samples where the phases rows take 20, and its deck bench writes no command log. In the run of commit dbb51a0 (36 minutes 30 seconds on 8 cores, SIGNOFF OPEN for signoff/belq.toml with spec 39 of 43 and faults 4 of 4, SIGNOFF PASS for signoff/ring_core.toml), scripts/bench_times.py on a copy of its folder without the vi window bench gave these CPU minutes (tt, ss, ff): flow 9.5, logic 2.9, loop 25.8, 15.1 and 22.2, model 5.1, 5.0 and 8.7, phases 6.4, 4.0 and 5.2 over 20 samples, track 1.6, 1.5 and 3.5, track_pump 1.1 at each corner, vco 1.1, 1.7 and 3.5, 126.1 in all without the vi window bench, whose ten samples a corner were not summed. The loop bench at tt and ff, the model bench at ff and the logic bench exceed the plan's budgets, and with the vi window bench the benches come close to or above the 130 CPU minutes of the plan. The clean-clone CI run of commit 9633fe7 took 27 minutes 4 seconds on 8 cores (SIGNOFF OPEN for signoff/belq.toml with spec 43 of 47 and faults 4 of 4, SIGNOFF PASS for signoff/ring_core.toml). Its benches printed these CPU minutes in their command logs (tt, ss, ff): loop 17.2, 11.0 and 14.7, model 4.4, 4.3 and 6.9, vco 0.9, 1.4 and 3.1, track 1.2, 1.1 and 2.8, track_pump 0.7 at each corner, phases 4.2, 3.0 and 4.2 over 20 samples, logic 3.2 and flow 7.7, 93.6 in all. The vi window and bias benches are decks and print no CPU time. The bias bench makes nine runs of about 0.19 CPU minutes each (ngspice alone at ss), about 1.7 in all. Against the plan's budgets the loop bench at tt (20 a corner) and the logic bench (1) are over, and the total without the vi window bench stays inside 130. The clean-clone CI run of commit 4f738ff, with the integral pump of three units and patience = 3, took 64 minutes 19 seconds on another 8-core host (SIGNOFF OPEN for signoff/belq.toml with spec 45 of 49 and faults 4 of 4, SIGNOFF PASS for signoff/ring_core.toml). Its command logs give (tt, ss, ff): loop 45.5, 40.4 and 42.8, model 10.4, 10.3 and 17.8 and 8.4 at ss, -40 C, 1.71 V, vco 2.3, 3.4 and 6.7, track 3.6, 2.9 and 6.6, track_pump 2.0, 2.1 and 2.1, phases 12.5, 8.6 and 11.7 over 20 samples, logic 6.9 and flow 16.9, 264 in all without the deck benches. That is twice the plan's 130 CPU minutes and its wall time twice the 30 minutes, and every bench is over its budget. The unchanged vco bench took 2.6 to 3.7 times its CPU minutes of the run of commit 9633fe7, so most of the rise is the host's; the change's own share was not measured apart. The CPU minutes of each bench come from the run of section 5, read by scripts/bench_times.py from the figures that every bench prints in its command log. The phases bench runs once for each of its mismatch samples, and its figure is the sum over the samples. The logic bench and the flow have no corner, so signoff runs each once. The run took 20 minutes 25 seconds on 8 cores, with the unit tests, the builds, both sign-off configurations and the planted faults.
 
 .. generated by scripts/datasheet_tables.py from clean-clone CI run of commit a54bc3d; rerun make datasheet rather than editing
 
